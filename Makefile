@@ -1,0 +1,63 @@
+# Usvar build, test and sign-off
+
+PYTHON ?= python3
+CORNER ?= typical
+CONFIG := signoff/usvar.toml
+DEV := build/dev
+
+.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# OTA gain at typical, then the predistorted ratios
+ratios:
+	signoff sim $(CONFIG) ota --corner typical --samples 0
+	$(PYTHON) -m usvar.ratios --gain-from build/signoff/usvar.sim.ota/spec/ota/typical/figures.txt \
+		--out circuits/usvar_ratios.toml
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+# Recorded runs. Each writes a deck variant and a configuration of its own under build/dev.
+$(DEV):
+	mkdir -p $@
+
+$(DEV)/%.toml: $(CONFIG) | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" > $@
+
+# psr with no ripple: the solver's floor at f0, with one mismatch sample pair
+POST_psr_floor = python3 benches/psr.py
+$(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
+	sed 's/^\.param ripple=0.02$$/.param ripple=0/' $< > $@
+
+psr-floor: $(DEV)/psr_floor.toml $(DEV)/psr_floor.sp
+	signoff sim $< psr_floor --corner typical --samples 2 | tee doc/runs/psr_floor.txt
+
+# ota with its DC paths left open (1e15 ohm): the operating-point check must fire
+POST_ota_nodc = python3 benches/ota.py
+$(DEV)/ota_nodc.sp: benches/ota.sp | $(DEV)
+	sed 's/^lpath\([^ ]*\) \([^ ]*\) \([^ ]*\) 1e12$$/rpath\1 \2 \3 1e15/' $< > $@
+
+ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
+	signoff sim $< ota_nodc --corner typical --samples 0 | tee doc/runs/ota_nodc.txt
+
+clean:
+	rm -rf build
+
+# design benches of the switches and drivers, at any corner
+POST_switch = true
+POST_driver = true
+$(DEV)/switch.sp: benches/switch.sp | $(DEV)
+	cp $< $@
+$(DEV)/driver.sp: benches/driver.sp | $(DEV)
+	cp $< $@
+
+switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
+	signoff sim $< $* --corner $(CORNER) --samples 0 | tee doc/runs/$*_$(CORNER).txt

@@ -1,0 +1,29 @@
+* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, THD over ten periods
+.include $ROOT/circuits/usvar_biquad.spice
+.include $ROOT/benches/fixture.spice
+
+xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
+
+.param level=0.54
+.param kick=3.71
+vsupply supply 0 {vdd}
+
+* The first period is driven 3.71 times harder, which brings the resonator (tau = 87 us)
+* to its steady amplitude after one period, so the record needs no 450 us of settling.
+vsine_p inp_on vcmo sin(0 {kick*level/4} 36.6k 0)
+vtrim_p inp_trim inp_on sin(0 {-(kick-1)*level/4} 36.6k {1/36.6k})
+rin_p inp_trim inp 1k
+vsine_n inn_on vcmo sin(0 {-kick*level/4} 36.6k 0)
+vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
+rin_n inn_trim inn 1k
+
+.option method=gear reltol=1e-3 trtol=20
+.save v(outp) v(outn)
+.tran 0.1u 394u
+
+.control
+run
+let v1 = v(outp) - v(outn)
+wrdata v1.txt v1
+.endc
+.end

@@ -1,0 +1,50 @@
+* Usvar bench fixture: supply, references, clocks, next-stage load
+
+* supply source (vsupply, node supply) comes from the deck; the meter takes what the biquad draws
+rsupply supply vdd 0.5
+vmeter vdd vdd_ip 0
+
+* 10 uA reference, counted in the biquad's power
+ibias vdd_ip ibias 10u
+rbias vdd_ip ibias 10meg
+
+* VCMO from a resistive divider, so it carries half of any supply ripple
+rcmo_top vdd vcmo 20k
+rcmo_bottom vcmo 0 20k
+ccmo vcmo 0 20p
+
+* VCMI from a ground-referenced source
+vcmi cmi_source 0 0.3
+rcmi cmi_source vcmi 500
+ccmi vcmi 0 20p
+
+* two-phase clocks, 1 MHz, 2 ns edges, 25 ns non-overlap, 500 ohm source
+vph1 ph1_source 0 dc 0 pulse(0 {vdd} 25n 2n 2n 471n 1u)
+rph1 ph1_source ph1 500
+vph2 ph2_source 0 dc 0 pulse(0 {vdd} 525n 2n 2n 471n 1u)
+rph2 ph2_source ph2 500
+
+* Next-stage input branch on each output. Its switches take bench-made phases (early, late
+* 5 ns behind, late inverted) so that no second pair of drivers costs simulation time.
+vload_p1e load_p1e 0 pulse(0 {vdd} 27n 1n 1n 471n 1u)
+vload_p1l load_p1l 0 pulse(0 {vdd} 32n 1n 1n 471n 1u)
+vload_p1lb load_p1lb 0 pulse({vdd} 0 32n 1n 1n 471n 1u)
+vload_p2e load_p2e 0 pulse(0 {vdd} 527n 1n 1n 471n 1u)
+vload_p2l load_p2l 0 pulse(0 {vdd} 532n 1n 1n 471n 1u)
+vload_p2lb load_p2lb 0 pulse({vdd} 0 532n 1n 1n 471n 1u)
+xload_p outp vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
+xload_n outn vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
+cwire_p outp 0 0.5p
+cwire_n outn 0 0.5p
+
+.subckt nextstage in vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd vss
+* sampled in phase 1, dumped into a virtual ground at VCMI in phase 2
+xunit1 top bottom cap_cmim w=14.8u l=14.8u
+xunit2 top bottom cap_cmim w=14.8u l=14.8u
+xsample_n in p1l bottom vss sg13_lv_nmos w=9u l=0.13u
+xsample_p in p1lb bottom vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xreturn_n vcmo p2l bottom vss sg13_lv_nmos w=9u l=0.13u
+xreturn_p vcmo p2lb bottom vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xreset vcmi p1e top vss sg13_lv_nmos w=2u l=0.13u
+xshare vcmi p2e top vss sg13_lv_nmos w=2u l=0.13u
+.ends nextstage

@@ -1,0 +1,27 @@
+* Usvar supply rejection: quiet input, 20 mVpp of ripple at f0 on VDD
+.include $ROOT/circuits/usvar_biquad.spice
+.include $ROOT/benches/fixture.spice
+
+xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
+
+* The first period of ripple is 3.71 times larger, which brings the resonant build-up
+* (tau = 87 us) to its steady spur after one period.
+.param ripple=0.02
+.param kick=3.71
+vsupply supply_trim 0 dc {vdd} sin(0 {kick*ripple/2} 36.6k 0)
+vtrim supply supply_trim sin(0 {-(kick-1)*ripple/2} 36.6k {1/36.6k})
+
+* quiet input held at VCMO
+rin_p vcmo inp 1k
+rin_n vcmo inn 1k
+
+.option method=gear reltol=1e-3 trtol=20
+.save v(outp) v(outn)
+.tran 0.1u 394u
+
+.control
+run
+let v1 = v(outp) - v(outn)
+wrdata v1.txt v1
+.endc
+.end

@@ -1,0 +1,23 @@
+* Usvar start-up: supply ramp from zero in 5 us with the clocks running
+.include $ROOT/circuits/usvar_biquad.spice
+.include $ROOT/benches/fixture.spice
+
+xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
+
+vsupply supply 0 pwl(0 0 5u {vdd})
+
+* quiet input held at VCMO
+rin_p vcmo inp 1k
+rin_n vcmo inn 1k
+
+.option method=gear reltol=1e-3 trtol=20 abstol=1e-10 gmin=1e-11
+.save v(outp) v(outn) v(lpp) v(lpn) v(vcmo)
+.tran 0.1u 60u
+
+.control
+run
+let cm1 = (v(outp) + v(outn)) / 2 - v(vcmo)
+let cm2 = (v(lpp) + v(lpn)) / 2 - v(vcmo)
+wrdata cm.txt cm1 cm2
+.endc
+.end

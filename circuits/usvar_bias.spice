@@ -1,0 +1,62 @@
+* usvar_bias: cascode bias distribution from a 10 uA reference
+
+.subckt usvar_bias IBIAS VBP1 VCP1 VCN1 VBN1 VBP2 VCP2 VCN2 VBN2 VCMREF VDD VSS
+
+* Every NMOS current source is a self-cascoded pair with both gates on IBIAS,
+* so the PMOS references see a high impedance with only about 0.3 V across it.
+
+* reference, 10 uA
+xrefc IBIAS IBIAS REFS VSS sg13_lv_nmos w=8u l=1u ng=4 $ 8 times the W/L of xref, saturated
+xref REFS IBIAS VSS VSS sg13_lv_nmos w=4u l=4u ng=4 $ 4 units of 2.5 uA
+
+* set 1, pmos reference, 5 uA
+xpref1c VBP1 IBIAS PREFS1 VSS sg13_lv_nmos w=4u l=1u ng=2 $ 2 units
+xpref1 PREFS1 IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ 2 units
+xpbias1 PCASC1 VBP1 VDD VDD sg13_lv_pmos w=6u l=2u $ one OTA load finger
+xpbias1c VBP1 VCP1 PCASC1 VDD sg13_lv_pmos w=10u l=1u $ OTA load cascode density
+
+* set 1, pmos cascode gate, 2.5 uA
+xvcp1c VCP1 IBIAS VCPS1 VSS sg13_lv_nmos w=2u l=1u $ 1 unit
+xvcp1s VCPS1 IBIAS VSS VSS sg13_lv_nmos w=1u l=4u $ 1 unit
+xvcp1 VCP1 VCP1 VDD VDD sg13_lv_pmos w=1.5u l=4u $ 0.73 V drop, about 0.23 V on the loads
+
+* set 1, sink gate
+xnfeed1 NFEED1 VBP1 VDD VDD sg13_lv_pmos w=7.5u l=2u $ 6.25 uA
+xnfeed1c VBN1 VCP1 NFEED1 VDD sg13_lv_pmos w=12u l=1u $ cascode for supply rejection
+xnbias1 VBN1 VBN1 VSS VSS sg13_lv_nmos w=2u l=4u $ one sink finger
+
+* set 1, fold reference
+xfollow1 VDD VBN1 VCN1 VSS sg13_lv_nmos w=40u l=4u ng=4 $ weak inversion, sits one overdrive below VBN
+xfollow1s VCN1 IBIAS VSS VSS sg13_lv_nmos w=1u l=4u $ about 3 uA, runs at 0.28 V
+
+* set 2, pmos reference, 5 uA
+xpref2c VBP2 IBIAS PREFS2 VSS sg13_lv_nmos w=4u l=1u ng=2 $ 2 units
+xpref2 PREFS2 IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ 2 units
+xpbias2 PCASC2 VBP2 VDD VDD sg13_lv_pmos w=6u l=2u $ one OTA load finger
+xpbias2c VBP2 VCP2 PCASC2 VDD sg13_lv_pmos w=10u l=1u $ OTA load cascode density
+
+* set 2, pmos cascode gate, 2.5 uA
+xvcp2c VCP2 IBIAS VCPS2 VSS sg13_lv_nmos w=2u l=1u $ 1 unit
+xvcp2s VCPS2 IBIAS VSS VSS sg13_lv_nmos w=1u l=4u $ 1 unit
+xvcp2 VCP2 VCP2 VDD VDD sg13_lv_pmos w=1.5u l=4u $ 0.73 V drop, about 0.23 V on the loads
+
+* set 2, sink gate
+xnfeed2 NFEED2 VBP2 VDD VDD sg13_lv_pmos w=7.5u l=2u $ 6.25 uA
+xnfeed2c VBN2 VCP2 NFEED2 VDD sg13_lv_pmos w=12u l=1u $ cascode for supply rejection
+xnbias2 VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=4u $ one sink finger
+
+* set 2, fold reference
+xfollow2 VDD VBN2 VCN2 VSS sg13_lv_nmos w=40u l=4u ng=4 $ weak inversion, sits one overdrive below VBN
+xfollow2s VCN2 IBIAS VSS VSS sg13_lv_nmos w=1u l=4u $ about 3 uA, runs at 0.28 V
+
+* The sinks run at only 0.26 V of drain voltage and carry about 7% less than
+* a diode at the same gate voltage, so the sink gate feed is raised by that
+* much. The CMFB reference is fed half from each set, 4% below the sink gate
+* feed, which puts the OTA control node within a few mV of VCMREF.
+xrfeed1 RFEED1 VBP1 VDD VDD sg13_lv_pmos w=3.6u l=2u $ 3 uA
+xrfeed1c VCMREF VCP1 RFEED1 VDD sg13_lv_pmos w=6u l=1u $ cascode for supply rejection
+xrfeed2 RFEED2 VBP2 VDD VDD sg13_lv_pmos w=3.6u l=2u $ 3 uA
+xrfeed2c VCMREF VCP2 RFEED2 VDD sg13_lv_pmos w=6u l=1u $ cascode for supply rejection
+xcmref VCMREF VCMREF VSS VSS sg13_lv_nmos w=2u l=4u $ one sink finger
+
+.ends usvar_bias

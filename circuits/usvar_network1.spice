@@ -1,0 +1,146 @@
+* Usvar switch network of integrator 1
+
+* Eight unit capacitors, each its own instance so that each gets its own mismatch draw
+.subckt usvar_network1_unit8 PLUS MINUS
+xu0 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu1 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu2 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu3 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu4 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu5 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu6 PLUS MINUS cap_cmim w=14.8u l=14.8u
+xu7 PLUS MINUS cap_cmim w=14.8u l=14.8u
+.ends usvar_network1_unit8
+
+* Transmission gate of branches b and d
+.subckt usvar_network1_tg_small A B GN GP VDD VSS
+xn A GN B VSS sg13_lv_nmos w=9u l=0.13u ng=1     $ RC of 0.73 pF well under 10 ns at slow_cold
+xp A GP B VDD sg13_lv_pmos w=12u l=0.13u ng=2     $ 6 um fingers, where the PMOS is strongest at slow_cold
+.ends usvar_network1_tg_small
+
+* Transmission gate of branch a
+.subckt usvar_network1_tg_a A B GN GP VDD VSS
+xn A GN B VSS sg13_lv_nmos w=54u l=0.13u ng=3    $ 18 um fingers, RC of 5.2 pF well under 10 ns at slow_cold
+xp A GP B VDD sg13_lv_pmos w=72u l=0.13u ng=8    $ 9 um fingers, where the PMOS is strongest at slow_cold
+.ends usvar_network1_tg_a
+
+* Summing-node switches at VCMI
+.subckt usvar_network1_nsw_small A B G VSS
+xn A G B VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ small for low charge injection, 1.6 kohm at slow_cold
+.ends usvar_network1_nsw_small
+
+.subckt usvar_network1_nsw_a A B G VSS
+xn A G B VSS sg13_lv_nmos w=12u l=0.13u ng=2     $ about a fifth of the branch a switch resistance
+.ends usvar_network1_nsw_a
+
+.subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
+
+* Integrating caps C1, 86 units per side (10 x 8 + 6)
+xc1p_g0 X1P OUTP usvar_network1_unit8
+xc1p_g1 X1P OUTP usvar_network1_unit8
+xc1p_g2 X1P OUTP usvar_network1_unit8
+xc1p_g3 X1P OUTP usvar_network1_unit8
+xc1p_g4 X1P OUTP usvar_network1_unit8
+xc1p_g5 X1P OUTP usvar_network1_unit8
+xc1p_g6 X1P OUTP usvar_network1_unit8
+xc1p_g7 X1P OUTP usvar_network1_unit8
+xc1p_g8 X1P OUTP usvar_network1_unit8
+xc1p_g9 X1P OUTP usvar_network1_unit8
+xc1p_u0 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_u1 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_u2 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_u3 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_u4 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_u5 X1P OUTP cap_cmim w=14.8u l=14.8u
+
+xc1n_g0 X1N OUTN usvar_network1_unit8
+xc1n_g1 X1N OUTN usvar_network1_unit8
+xc1n_g2 X1N OUTN usvar_network1_unit8
+xc1n_g3 X1N OUTN usvar_network1_unit8
+xc1n_g4 X1N OUTN usvar_network1_unit8
+xc1n_g5 X1N OUTN usvar_network1_unit8
+xc1n_g6 X1N OUTN usvar_network1_unit8
+xc1n_g7 X1N OUTN usvar_network1_unit8
+xc1n_g8 X1N OUTN usvar_network1_unit8
+xc1n_g9 X1N OUTN usvar_network1_unit8
+xc1n_u0 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_u1 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_u2 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_u3 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_u4 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_u5 X1N OUTN cap_cmim w=14.8u l=14.8u
+
+* Input branch b, 2 units per side
+xb_p_u0 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
+xb_p_u1 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
+xb_n_u0 b_top_n b_bottom_n cap_cmim w=14.8u l=14.8u
+xb_n_u1 b_top_n b_bottom_n cap_cmim w=14.8u l=14.8u
+
+xb_p_sample INP b_bottom_p P1L P1LB VDD VSS usvar_network1_tg_small
+xb_p_reset b_top_p VCMI P1E VSS usvar_network1_nsw_small
+xb_p_return VCMO b_bottom_p P2L P2LB VDD VSS usvar_network1_tg_small
+xb_p_share b_top_p X1P P2E VSS usvar_network1_nsw_small
+xb_n_sample INN b_bottom_n P1L P1LB VDD VSS usvar_network1_tg_small
+xb_n_reset b_top_n VCMI P1E VSS usvar_network1_nsw_small
+xb_n_return VCMO b_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
+xb_n_share b_top_n X1N P2E VSS usvar_network1_nsw_small
+
+* The kit's cap_cmim carries no plate parasitics, so plate and wiring estimates are added here
+cb_p_bottom b_bottom_p VSS 18.2f
+cb_p_top b_top_p VSS 6.3f
+cb_n_bottom b_bottom_n VSS 18.2f
+cb_n_top b_top_n VSS 6.3f
+
+* Damping branch d, 2 units per side
+xd_p_u0 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
+xd_p_u1 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
+xd_n_u0 d_top_n d_bottom_n cap_cmim w=14.8u l=14.8u
+xd_n_u1 d_top_n d_bottom_n cap_cmim w=14.8u l=14.8u
+
+xd_p_clear VCMO d_bottom_p P1L P1LB VDD VSS usvar_network1_tg_small
+xd_p_reset d_top_p VCMI P1E VSS usvar_network1_nsw_small
+xd_p_output OUTP d_bottom_p P2L P2LB VDD VSS usvar_network1_tg_small
+xd_p_share d_top_p X1P P2E VSS usvar_network1_nsw_small
+xd_n_clear VCMO d_bottom_n P1L P1LB VDD VSS usvar_network1_tg_small
+xd_n_reset d_top_n VCMI P1E VSS usvar_network1_nsw_small
+xd_n_output OUTN d_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
+xd_n_share d_top_n X1N P2E VSS usvar_network1_nsw_small
+
+cd_p_bottom d_bottom_p VSS 18.2f
+cd_p_top d_top_p VSS 6.3f
+cd_n_bottom d_bottom_n VSS 18.2f
+cd_n_top d_top_n VSS 6.3f
+
+* Coupling branch a from V2, 14.19 units per side (8 + 6 + 0.19)
+xa_p_g0 a_top_p a_bottom_p usvar_network1_unit8
+xa_p_u0 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_u1 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_u2 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_u3 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_u4 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_u5 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
+xa_p_f a_top_p a_bottom_p cap_cmim w=6.421u l=6.421u    $ 0.19 unit including its perimeter
+xa_n_g0 a_top_n a_bottom_n usvar_network1_unit8
+xa_n_u0 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_u1 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_u2 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_u3 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_u4 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_u5 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
+xa_n_f a_top_n a_bottom_n cap_cmim w=6.421u l=6.421u
+
+xa_p_clear VCMO a_bottom_p P1L P1LB VDD VSS usvar_network1_tg_a
+xa_p_reset a_top_p VCMI P1E VSS usvar_network1_nsw_a
+xa_p_state LPP a_bottom_p P2L P2LB VDD VSS usvar_network1_tg_a
+xa_p_share a_top_p X1P P2E VSS usvar_network1_nsw_a
+xa_n_clear VCMO a_bottom_n P1L P1LB VDD VSS usvar_network1_tg_a
+xa_n_reset a_top_n VCMI P1E VSS usvar_network1_nsw_a
+xa_n_state LPN a_bottom_n P2L P2LB VDD VSS usvar_network1_tg_a
+xa_n_share a_top_n X1N P2E VSS usvar_network1_nsw_a
+
+ca_p_bottom a_bottom_p VSS 98.9f
+ca_p_top a_top_p VSS 26.5f
+ca_n_bottom a_bottom_n VSS 98.9f
+ca_n_top a_top_n VSS 26.5f
+
+.ends usvar_network1

@@ -1,0 +1,29 @@
+* Usvar wire loads on the nets between blocks
+
+.subckt usvar_wires X1P X1N OUTP OUTN X2P X2N LPP LPN VSS
+
+* The kit's cap_cmim carries no plate parasitics. The integrating caps are 28.46 pF per
+* side, so their top plates add 145.3 fF on the summing nodes and their bottom plates
+* 574.2 fF on the outputs.
+cx1p_plate X1P VSS 145.3f
+cx1n_plate X1N VSS 145.3f
+cx2p_plate X2P VSS 145.3f
+cx2n_plate X2N VSS 145.3f
+coutp_plate OUTP VSS 574.2f
+coutn_plate OUTN VSS 574.2f
+clpp_plate LPP VSS 574.2f
+clpn_plate LPN VSS 574.2f
+
+* Routing estimates. Each summing node runs about 200 um from its array to the OTA
+* input (20 fF). Each output runs about 400 um to its own array, the other network,
+* the CMFB sense caps and, for V1, the next stage (40 fF).
+cx1p_wire X1P VSS 20f
+cx1n_wire X1N VSS 20f
+cx2p_wire X2P VSS 20f
+cx2n_wire X2N VSS 20f
+coutp_wire OUTP VSS 40f
+coutn_wire OUTN VSS 40f
+clpp_wire LPP VSS 40f
+clpn_wire LPN VSS 40f
+
+.ends usvar_wires

@@ -1,0 +1,1 @@
+"""Ratio synthesis and measurement code for the Usvar bandpass biquad."""

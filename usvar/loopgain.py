@@ -1,0 +1,79 @@
+"""Figures of the OTA bench: worst of both OTAs in each held phase."""
+
+import argparse
+import math
+from pathlib import Path
+
+from usvar.records import MeasurementError, run
+
+OTAS = (1, 2)
+PHASES = (1, 2)
+OPERATING_POINT_LIMIT_MV = 5.0
+
+
+def read_figures(path: str | Path) -> dict[str, float]:
+    """Lines of 'name value' as the bench deck writes them."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            name, value = fields[0], float(fields[1]) if len(fields) == 2 else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{path}, line {number}: not a 'name value' pair")
+        figures[name] = value
+    return figures
+
+
+def worst(figures: dict[str, float], pattern: str, pick=min) -> float:
+    names = [pattern.format(ota=ota, phase=phase) for ota in OTAS for phase in PHASES]
+    names = sorted(set(names))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"the bench wrote no {', '.join(missing)}")
+    return pick(figures[name] for name in names)
+
+
+def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
+    """Worst gain and margins, once the operating points agree with the transient."""
+    for phase in PHASES:
+        name = f"op_error_phase{phase}_mv"
+        if name not in figures:
+            raise MeasurementError(f"the bench wrote no {name}")
+        if not figures[name] <= limit_mv:
+            raise MeasurementError(
+                f"the held-phase operating point of phase {phase} lies {figures[name]:.3g} mV from the "
+                f"transient, more than {limit_mv:g} mV"
+            )
+    summary = {}
+    for phase in PHASES:
+        summary[f"gain_phase{phase}_db"] = worst(figures, "gain_ota{ota}_phase" + str(phase) + "_db")
+        summary[f"pm_phase{phase}_deg"] = worst(figures, "pm_ota{ota}_phase" + str(phase) + "_deg")
+    summary["cm_pm_deg"] = worst(figures, "cm_pm_ota{ota}_phase{phase}_deg")
+    for ota in OTAS:
+        summary[f"psr_ota{ota}_db"] = worst(figures, "psr_ota" + str(ota) + "_phase{phase}_db")
+    return summary
+
+
+def measure(argv: list[str] | None = None) -> dict[str, float]:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.loopgain", description=__doc__)
+    parser.add_argument("file", type=Path, help="figures written by the ota bench")
+    parser.add_argument("--limit-mv", type=float, default=OPERATING_POINT_LIMIT_MV,
+                        help="largest operating-point error against the transient")
+    args = parser.parse_args(argv)
+    return summarise(read_figures(args.file), args.limit_mv)
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run(measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,118 @@
+"""Reading ngspice wrdata files and sampling them once a clock period."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path: str | Path) -> np.ndarray:
+    """Whitespace columns as one array of rows.
+
+    A first line without numbers is taken as the vector names that ngspice
+    writes with wr_vecnames set.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+
+    rows = []
+    width = None
+    header = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if not rows and not header:
+                header = True
+                continue
+            raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
+        if width is None:
+            width = len(values)
+        if len(values) != width:
+            raise MeasurementError(f"{path}, line {number}: {len(values)} columns where {width} were expected")
+        rows.append(values)
+
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    if width < 2:
+        raise MeasurementError(f"{path}: a time column and at least one value column are needed")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values in the data")
+    return table
+
+
+def signal(table: np.ndarray, column: int, minus: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Time from the first column and one value column, or the difference of two."""
+    for index in (column, minus):
+        if index is not None and not 1 <= index < table.shape[1]:
+            raise MeasurementError(f"column {index} is not a value column of a {table.shape[1]}-column file")
+    time = table[:, 0]
+    values = table[:, column] - (table[:, minus] if minus is not None else 0.0)
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time column is not in order")
+    return time, values
+
+
+def sample(
+    time: np.ndarray,
+    values: np.ndarray,
+    period: float,
+    start: float | None = None,
+    offset: float = 0.0,
+    stop: float | None = None,
+) -> np.ndarray:
+    """Values at t = start + offset + k * period, linearly interpolated."""
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"sampling period {period} is not positive")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    first = start + offset
+    if first < time[0] or first > stop:
+        raise MeasurementError(f"first sampling instant {first:.6g} s lies outside the record {time[0]:.6g} to {stop:.6g} s")
+
+    # a relative slack keeps the last whole period when stop sits on it
+    count = math.floor((stop - first) / period * (1 + 1e-9)) + 1
+    instants = first + period * np.arange(count)
+    return np.interp(instants, time, values)
+
+
+def add_record_options(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("file", type=Path, help="ngspice wrdata file")
+    parser.add_argument("--column", type=int, default=1, help="value column, counted from 0 (default 1)")
+    parser.add_argument("--minus", type=int, help="column to subtract, for a differential signal")
+    parser.add_argument("--start", type=float, help="start of the time window in s")
+    parser.add_argument("--stop", type=float, help="end of the time window in s")
+    parser.add_argument("--period", type=float, default=1e-6, help="sampling period in s (default 1e-6)")
+    parser.add_argument("--offset", type=float, default=0.0, help="first instant after --start in s")
+
+
+def sampled_record(args: argparse.Namespace) -> np.ndarray:
+    time, values = signal(read_wrdata(args.file), args.column, args.minus)
+    return sample(time, values, args.period, args.start, args.offset, args.stop)
+
+
+def print_figures(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+
+
+def run(measure, argv: list[str] | None) -> int:
+    """Run a command-line measurement and turn its failures into exit code 2."""
+    try:
+        print_figures(measure(argv))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,57 @@
+"""Settling time of the output common modes after power-up."""
+
+import argparse
+
+import numpy as np
+
+from usvar.records import MeasurementError, add_record_options, read_wrdata, run, sample, signal
+
+WINDOW_V = 0.020
+
+
+def settle_time(instants: np.ndarray, deviations: np.ndarray, window: float = WINDOW_V) -> float:
+    """First instant from which every deviation stays inside the window.
+
+    A record that ends outside the window reports its own length, which is
+    then a lower bound on the settling time.
+    """
+    instants = np.asarray(instants, dtype=float)
+    deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
+    if instants.size < 2 or deviations.shape[-1] != instants.size:
+        raise MeasurementError("start-up record needs matching instants and deviations")
+    if not np.all(np.isfinite(deviations)):
+        raise MeasurementError("start-up record contains non-finite deviations")
+    outside = np.flatnonzero(np.any(np.abs(deviations) > window, axis=0))
+    if outside.size == 0:
+        return float(instants[0])
+    last = outside[-1]
+    return float(instants[last + 1] if last + 1 < instants.size else instants[-1])
+
+
+def measure(argv: list[str] | None = None) -> dict[str, float]:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.startup", description=__doc__)
+    add_record_options(parser)
+    parser.add_argument("--columns", type=int, nargs="+", default=[1],
+                        help="deviation columns, each the common mode less its reference")
+    parser.add_argument("--window", type=float, default=WINDOW_V, help="settling window in V")
+    args = parser.parse_args(argv)
+    table = read_wrdata(args.file)
+
+    # sample at the end of every phase, where the switches are still
+    deviations = []
+    for column in args.columns:
+        time, values = signal(table, column)
+        deviations.append(sample(time, values, args.period, args.start, args.offset, args.stop))
+    count = min(len(values) for values in deviations)
+    start = table[0, 0] if args.start is None else args.start
+    instants = start + args.offset + args.period * np.arange(count)
+    settled = settle_time(instants, np.array([values[:count] for values in deviations]), args.window)
+    return {"settle_us": settled * 1e6}
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run(measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
