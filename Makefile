@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIG := signoff/usvar.toml
 DEV := build/dev
 
-.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver clean
+.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver plots clean
 
 all: test
 
@@ -47,6 +47,7 @@ $(DEV)/ota_nodc.sp: benches/ota.sp | $(DEV)
 
 ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee doc/runs/ota_nodc.txt
+	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
 
 clean:
 	rm -rf build
@@ -61,3 +62,7 @@ $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 
 switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 	signoff sim $< $* --corner $(CORNER) --samples 0 | tee doc/runs/$*_$(CORNER).txt
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --out doc

@@ -27,9 +27,10 @@ vinject2c control2_ota control2 dc 0 ac 0
 
 * Bench-only DC paths. A 1e12 H inductor is a short for the operating point and carries
 * no current worth counting in the 30 us transient, and its pole with the node
-* capacitance lies below 0.2 Hz. The CMFB control takes its path from the positive output
-* alone, since a resistive average would have to carry the gate leakage of the sinks. The level shifts start at the nominal common modes and
-* are set from the transient before each held phase.
+* capacitance lies below 0.2 Hz. The CMFB control takes its path from the positive
+* output alone, since a resistive average would have to carry the gate leakage of the
+* sinks. The level shifts start at the nominal common modes and are set from the
+* transient before each held phase.
 .param shift_summing={vdd/2 - 0.3}
 .param shift_control=0.1
 lpath1p outp shift1p 1e12

@@ -21,7 +21,8 @@ column names the test or run that covers it, and says so where that is still ope
        level shifts taken from the transient and poles below 1 Hz.
      - The ota bench fails when its operating point lies more than 5 mV from the
        transient at the end of the same phase. ``make ota-nodc`` runs the deck with
-       the DC paths left open and records the check firing.
+       the DC paths left open and records the check firing (247 mV off at
+       typical).
    * - At 70 dB of OTA supply rejection the two OTAs give up to 166 uVpp of spur in
        phase, against the 0.1 mVpp row (46 dB below 20 mVpp).
      - high
@@ -49,8 +50,9 @@ column names the test or run that covers it, and says so where that is still ope
      - OTA time constant at most 40 ns and switch RC at most 10 ns in every branch,
        so at most 1.1 kohm on the c branch over the swing at slow_cold.
      - The switch bench sweeps each transmission gate over the swing and prints its
-       largest series resistance (``make switch CORNER=slow_cold``). The model's
-       switch RC per branch is open with the model.
+       largest series resistance and branch RC, recorded by
+       ``make switch CORNER=slow_cold``. The model's switch RC per branch is open
+       with the model.
    * - A synthesis built on a loss of 2.6/A predistorts d to 0.02196 and gives
        Q = 10.46 at the transistors. The filter I test exercises only the
        single-amplifier version, so it would not catch this.
