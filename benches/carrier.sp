@@ -17,7 +17,7 @@ vsine_n inn_on vcmo sin(0 {-kick*level/4} 36.6k 0)
 vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
 rin_n inn_trim inn 1k
 
-.option method=gear reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn)
 .tran 0.1u 394u
 

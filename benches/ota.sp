@@ -46,7 +46,7 @@ vshift1c shift1c control1 dc {shift_control}
 lpath2c lpp shift2c 1e12
 vshift2c shift2c control2 dc {shift_control}
 
-.option method=gear reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .tran 0.1u 30u
 
 .control

@@ -15,7 +15,7 @@ vtrim supply supply_trim sin(0 {-(kick-1)*ripple/2} 36.6k {1/36.6k})
 rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
-.option method=gear reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn)
 .tran 0.1u 394u
 

@@ -16,7 +16,7 @@ vburst_n inn_on vcmo sin(0 {-burst/2} 36.6k 0)
 vstop_n inn_off inn_on sin(0 {burst/2} 36.6k {4/36.6k})
 rin_n inn_off inn 1k
 
-.option method=gear reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(vdd_ip) i(vmeter)
 .tran 0.1u 262u
 
