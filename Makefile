@@ -38,15 +38,17 @@ $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 	sed 's/^\.param ripple=0.02$$/.param ripple=0/' $< > $@
 
 psr-floor: $(DEV)/psr_floor.toml $(DEV)/psr_floor.sp
-	signoff sim $< psr_floor --corner typical --samples 2 | tee doc/runs/psr_floor.txt
+	echo "# Recorded by make psr-floor (schematic, typical)" > doc/runs/psr_floor.txt
+	signoff sim $< psr_floor --corner typical --samples 2 | tee -a doc/runs/psr_floor.txt
 
-# ota with its DC paths left open (1e15 ohm): the operating-point check must fire
+# ota with its DC paths left open: the operating-point check must fire
 POST_ota_nodc = python3 benches/ota.py
 $(DEV)/ota_nodc.sp: benches/ota.sp | $(DEV)
-	sed 's/^lpath\([^ ]*\) \([^ ]*\) \([^ ]*\) 1e12$$/rpath\1 \2 \3 1e15/' $< > $@
+	sed '/^alter vpaths dc = 1$$/d' $< > $@
 
 ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
-	signoff sim $< ota_nodc --corner typical --samples 0 | tee doc/runs/ota_nodc.txt
+	echo "# Recorded by make ota-nodc (schematic, typical)" > doc/runs/ota_nodc.txt
+	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
 
 clean:
@@ -61,7 +63,8 @@ $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 	cp $< $@
 
 switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
-	signoff sim $< $* --corner $(CORNER) --samples 0 | tee doc/runs/$*_$(CORNER).txt
+	echo "# Recorded by make $* CORNER=$(CORNER) (schematic)" > doc/runs/$*_$(CORNER).txt
+	signoff sim $< $* --corner $(CORNER) --samples 0 | tee -a doc/runs/$*_$(CORNER).txt
 
 # datasheet plots from the last sign-off run
 plots:

@@ -55,27 +55,27 @@ let low = v(vdd)[0]*0.1
 let high = v(vdd)[0]*0.9
 
 * Second clock period, phase 1 falls near 1.576 us and phase 2 near 2.076 us
-meas tran e1_fall when v(p1e)=$&half fall=2
-meas tran l1_fall when v(p1l)=$&half fall=2
-meas tran e2_fall when v(p2e)=$&half fall=2
-meas tran l2_fall when v(p2l)=$&half fall=2
-meas tran lb1_rise when v(p1lb)=$&half rise=2
-meas tran lb2_rise when v(p2lb)=$&half rise=2
+meas tran e1_fall when v(p1e)=$&half fall=2 > /dev/null
+meas tran l1_fall when v(p1l)=$&half fall=2 > /dev/null
+meas tran e2_fall when v(p2e)=$&half fall=2 > /dev/null
+meas tran l2_fall when v(p2l)=$&half fall=2 > /dev/null
+meas tran lb1_rise when v(p1lb)=$&half rise=2 > /dev/null
+meas tran lb2_rise when v(p2lb)=$&half rise=2 > /dev/null
 
 * Overlap is judged with the gates nearly off on one side and just turning on on the other
-meas tran l1_off when v(p1l)=$&low fall=2
-meas tran lb1_off when v(p1lb)=$&high rise=2
-meas tran e2_on when v(p2e)=$&low rise=2
-meas tran l2_off when v(p2l)=$&low fall=2
-meas tran lb2_off when v(p2lb)=$&high rise=2
-meas tran e1_on when v(p1e)=$&low rise=3
+meas tran l1_off when v(p1l)=$&low fall=2 > /dev/null
+meas tran lb1_off when v(p1lb)=$&high rise=2 > /dev/null
+meas tran e2_on when v(p2e)=$&low rise=2 > /dev/null
+meas tran l2_off when v(p2l)=$&low fall=2 > /dev/null
+meas tran lb2_off when v(p2lb)=$&high rise=2 > /dev/null
+meas tran e1_on when v(p1e)=$&low rise=3 > /dev/null
 
-meas tran l1_fall_start when v(p1l)=$&high fall=2
-meas tran l1_rise_start when v(p1l)=$&low rise=2
-meas tran l1_rise_end when v(p1l)=$&high rise=2
-meas tran l2_fall_start when v(p2l)=$&high fall=2
-meas tran l2_rise_start when v(p2l)=$&low rise=2
-meas tran l2_rise_end when v(p2l)=$&high rise=2
+meas tran l1_fall_start when v(p1l)=$&high fall=2 > /dev/null
+meas tran l1_rise_start when v(p1l)=$&low rise=2 > /dev/null
+meas tran l1_rise_end when v(p1l)=$&high rise=2 > /dev/null
+meas tran l2_fall_start when v(p2l)=$&high fall=2 > /dev/null
+meas tran l2_rise_start when v(p2l)=$&low rise=2 > /dev/null
+meas tran l2_rise_end when v(p2l)=$&high rise=2 > /dev/null
 
 let lead1 = (l1_fall - e1_fall)/1n
 let lead2 = (l2_fall - e2_fall)/1n

@@ -25,26 +25,31 @@ vinject2n gate2n x2p dc 0 ac 0
 vinject1c control1_ota control1 dc 0 ac 0
 vinject2c control2_ota control2 dc 0 ac 0
 
-* Bench-only DC paths. A 1e12 H inductor is a short for the operating point and carries
-* no current worth counting in the 30 us transient, and its pole with the node
+* Bench-only DC paths, open through the clocked transient and closed for each held phase.
+* A 1e12 H inductor is a short for the operating point, and its pole with the node
 * capacitance lies below 0.2 Hz. The CMFB control takes its path from the positive
 * output alone, since a resistive average would have to carry the gate leakage of the
-* sinks. The level shifts start at the nominal common modes and are set from the
-* transient before each held phase.
-.param shift_summing={vdd/2 - 0.3}
-.param shift_control=0.1
-lpath1p outp shift1p 1e12
-vshift1p shift1p x1p dc {shift_summing}
-lpath1n outn shift1n 1e12
-vshift1n shift1n x1n dc {shift_summing}
-lpath2p lpp shift2p 1e12
-vshift2p shift2p x2p dc {shift_summing}
-lpath2n lpn shift2n 1e12
-vshift2n shift2n x2n dc {shift_summing}
-lpath1c outp shift1c 1e12
-vshift1c shift1c control1 dc {shift_control}
-lpath2c lpp shift2c 1e12
-vshift2c shift2c control2 dc {shift_control}
+* sinks. The level shifts are set from the transient before each held phase.
+.model bench_path sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vpaths paths 0 dc 0
+spath1p outp open1p paths 0 bench_path
+lpath1p open1p shift1p 1e12
+vshift1p shift1p x1p dc 0
+spath1n outn open1n paths 0 bench_path
+lpath1n open1n shift1n 1e12
+vshift1n shift1n x1n dc 0
+spath2p lpp open2p paths 0 bench_path
+lpath2p open2p shift2p 1e12
+vshift2p shift2p x2p dc 0
+spath2n lpn open2n paths 0 bench_path
+lpath2n open2n shift2n 1e12
+vshift2n shift2n x2n dc 0
+spath1c outp open1c paths 0 bench_path
+lpath1c open1c shift1c 1e12
+vshift1c shift1c control1 dc 0
+spath2c lpp open2c paths 0 bench_path
+lpath2c open2c shift2c 1e12
+vshift2c shift2c control2 dc 0
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .tran 0.1u 30u
@@ -68,6 +73,7 @@ foreach phase 1 2
   end
 end
 
+alter vpaths dc = 1
 foreach phase 1 2
   if $phase = 1
     let level = tran1.vdd_ip_1

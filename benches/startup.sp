@@ -10,7 +10,7 @@ vsupply supply 0 pwl(0 0 5u {vdd})
 rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
-.option method=gear reltol=1e-3 trtol=20 abstol=1e-10 gmin=1e-11 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(lpp) v(lpn) v(vcmo)
 .tran 0.1u 60u
 

@@ -45,4 +45,11 @@ xboostnb BOOSTNM VCN BOOSTNS BOOSTNS sg13_lv_pmos w=4.4u l=4u $ matches xboostna
 xboostnd BOOSTNM BOOSTNM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror input
 xboostnm GATEN BOOSTNM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror output
 
+* Output compensation, 2 pF across the outputs as two mirrored 1 pF caps, so that each
+* output carries one bottom plate. In the hold phase the branch switches isolate the
+* branch caps above about 30 MHz. Without it the loop crossed 0 dB between 40 and
+* 100 MHz, where its phase falls past -180 degrees (-21 degrees of margin at slow_cold).
+xcompp OUTP OUTN cap_cmim w=25.8u l=25.8u $ 1.0 pF
+xcompn OUTN OUTP cap_cmim w=25.8u l=25.8u $ 1.0 pF, mirrored
+
 .ends usvar_ota

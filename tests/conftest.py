@@ -1,9 +1,12 @@
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -20,3 +23,16 @@ def write_wrdata(name: str, time: np.ndarray, *columns: np.ndarray) -> Path:
 @pytest.fixture
 def cases() -> Path:
     return CASES
+
+
+def run_module(module: str, *arguments) -> subprocess.CompletedProcess:
+    """A measurement command line, run as the benches run it."""
+    return subprocess.run(
+        [sys.executable, "-m", module, *map(str, arguments)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+
+
+def figures(stdout: str) -> dict[str, float]:
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}

@@ -1,17 +1,13 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import figures, run_module, write_wrdata
 from usvar.poles import pole_from_response
 from usvar.records import MeasurementError
 from usvar.ringdown import fit
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def damped_sine(f0=36.6e3, q=10.0, fc=1.0e6, count=300, amplitude=0.2, phase=0.7, offset=0.6):
@@ -21,15 +17,7 @@ def damped_sine(f0=36.6e3, q=10.0, fc=1.0e6, count=300, amplitude=0.2, phase=0.7
 
 
 def run_cli(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "usvar.ringdown", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
-
-
-def figures(stdout):
-    pairs = (line.split(" = ") for line in stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return run_module("usvar.ringdown", *arguments)
 
 
 # Known answers

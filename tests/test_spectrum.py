@@ -1,16 +1,12 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+from conftest import figures, run_module, write_wrdata
 from usvar.records import MeasurementError
 from usvar.spectrum import carrier, spur
 
-ROOT = Path(__file__).resolve().parents[1]
 RATE = 1.0e6
 F0 = 36.6e3
 
@@ -28,15 +24,7 @@ def tone_record(count=273, amplitude=0.25, harmonics=(), extra=(), offset=0.6, r
 
 
 def run_cli(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "usvar.spectrum", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
-
-
-def figures(stdout):
-    pairs = (line.split(" = ") for line in stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return run_module("usvar.spectrum", *arguments)
 
 
 # Known answers

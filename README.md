@@ -56,6 +56,27 @@ counts in the two networks are typed from it.
 
 RESULTS_TABLE
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that instantiates the whole biquad from
+circuits/usvar_biquad.spice, with the clocks (2 ns edges, 25 ns of non-overlap) and the
+signals fed through 500 ohm and 1 kohm, the 10 uA reference from a current source, VCMO from
+a resistive divider of VDD and each output loaded by a next-stage input branch plus 0.5 pF.
+A short Python post script turns the sampled output into figures.
+
+| Bench | Stimulus and measurement | Figures |
+|---|---|---|
+| ringdown | Four periods of f0 (250 mV peak, differential), then 150 us of free decay. V1 is sampled at the end of every phase 1 and fitted with a damped sine | f0_khz, q, power_mw |
+| carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude, then ten periods through a Blackman-Harris FFT | thd_db, output_mvpp, gain_db |
+| psr | Quiet input, 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it | spur_mvpp, rejection_db |
+| ota | Clocked transient, then each held phase with bench-only DC paths set from it, loop gain by voltage injection at each OTA input and at each CMFB control, and the supply error referred to each OTA input at f0 | gain_phase1_db, gain_phase2_db, pm_phase1_deg, pm_phase2_deg, cm_pm_deg, psr_ota1_db, psr_ota2_db |
+| startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
+
+The switch and driver benches (`make switch`, `make driver`) are design benches with no
+row of their own. The long benches run at `reltol=1e-3 trtol=20` with `rshunt=1e12`, which
+lets the operating point converge with the summing nodes floating. At typical the ring-down
+takes about 12 CPU minutes, the carrier about 18 and a psr run about 7.
+
 ## Setting up and testing
 
 The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`,
