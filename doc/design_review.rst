@@ -21,16 +21,18 @@ column names the test or run that covers it, and says so where that is still ope
        level shifts taken from the transient and poles below 1 Hz.
      - The ota bench fails when its operating point lies more than 5 mV from the
        transient at the end of the same phase. ``make ota-nodc`` runs the deck with
-       the DC paths left open and records the check firing (247 mV off at
-       typical).
+       the DC paths left open and records the check firing (599 mV off at
+       typical, with the outputs at the rail).
    * - At 70 dB of OTA supply rejection the two OTAs give up to 166 uVpp of spur in
        phase, against the 0.1 mVpp row (46 dB below 20 mVpp).
      - high
      - Each OTA carries at least 84 dB of differential supply rejection at f0 with
        mismatch, and the two are budgeted in phase (0.033 mVpp together).
      - The ota bench prints each OTA's differential rejection at f0
-       (``psr_ota1_db``, ``psr_ota2_db``), with mismatch samples through
-       ``--samples``. The psr bench's spur stands in the datasheet beside the budget.
+       (``psr_ota1_db``, ``psr_ota2_db``) at every corner. Its rows carry no mismatch
+       samples, so a run with them (``signoff sim ... ota --samples 5``) is still
+       open. The psr bench's spur with mismatch stands in the datasheet beside the
+       budget.
    * - Half-width input devices move the noise from 101 to 115 uVrms and pass the
        120 uVrms row, and the sense caps have no phase to swap, so neither planned
        circuit fault could be caught.
@@ -59,7 +61,7 @@ column names the test or run that covers it, and says so where that is still ope
      - medium
      - The loss is taken from the solved charge equations (about 0.21/A and 0.32/A),
        and the OTA gain target is 65 dB.
-     - ``tests/test_synthesis.py`` runs the Usvar ratios through a step-by-step
+     - ``tests/test_loop_charge.py`` runs the Usvar ratios through a step-by-step
        charge simulation with finite gain and holds its fitted poles to R and theta.
    * - At ngspice's default tolerance each node may carry about 0.6 mV of error,
        against a 0.1 mVpp spur row, and one tight tolerance for all benches would
@@ -67,5 +69,6 @@ column names the test or run that covers it, and says so where that is still ope
      - medium
      - Tolerances are set per bench. The run-time budget is 10 CPU minutes for the
        longest run.
-     - ``make psr-floor`` records a psr run with no ripple at typical. The CPU time
-       of each bench at typical is recorded in the datasheet.
+     - ``make psr-floor`` records a psr run with no ripple at typical, two mismatch
+       samples: 3.4 nVpp at f0, about 90 dB below the 0.1 mVpp row. The run time of
+       each bench is recorded in the datasheet.

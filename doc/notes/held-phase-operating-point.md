@@ -18,10 +18,11 @@ than the millivolts that the check allows.
 ## Fix
 
 The inputs are wired as in usvar_biquad. Each DC path is a 1e12 H inductor in series with
-its level shift. It is a short for the operating point and carries no current worth
-counting in the 30 us transient, and its pole with the node capacitance lies below 0.2 Hz.
-The CMFB control takes its path from the positive output alone. The operating point before
-the transient holds phase 1, so that no branch plate floats. The held operating points now
-lie within 0.02 mV of the transient at the end of each phase at typical, and the bench
-fails when they lie more than 5 mV away (`make ota-nodc` records the check firing with the
-paths left open).
+its level shift and a bench-only switch that is open through the clocked transient and
+closed for the held phases. The inductor is a short for the operating point, and its pole
+with the node capacitance lies below 0.2 Hz. The CMFB control takes its path from the
+positive output alone. An earlier version kept the inductors in place through the
+transient, and its first operating point failed at fast_hot, hence the switches. The held
+operating points lie within 0.02 mV of the transient at the end of each phase at typical,
+and the bench fails when they lie more than 5 mV away (`make ota-nodc` records the check
+firing with the paths left open).

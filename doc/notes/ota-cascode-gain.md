@@ -3,8 +3,9 @@
 ## What happened
 
 The first folded cascode, with plain NMOS cascodes on the folding nodes, reached 57 dB of
-open-loop gain at typical. Longer devices and lower currents took it to about 63 dB at best,
-short of the 65 dB target and too close to the specification's 62 dB row for corners.
+open-loop gain at typical in development runs of the OTA alone (not kept in the project).
+Longer devices and lower currents took it to about 63 dB at best, short of the 65 dB target
+and too close to the specification's 62 dB row for corners.
 
 ## Cause
 
@@ -17,6 +18,7 @@ resistance therefore sets the gain, whatever the PMOS cascode load does.
 Each NMOS cascode has its own booster: a PMOS-input amplifier of five transistors at 5 uA
 that holds its folding node at VCN. VCN now is that reference, about one sink overdrive
 above ground (0.28 V at typical, 0.23 V at slow_cold, 0.32 V at fast_hot), made by an NMOS
-follower in the bias block. The gain is 75 to 77 dB at all three corners with the phase
-margin above 82 degrees. The boosters add noise, which is why the OTA's noise excess factor
-is about 2.4 against the 1.5 of the plan, and is followed up with the noise bench.
+follower in the bias block. In the ota bench of the sign-off run the gain is 72.6 to
+76.5 dB over the three corners. The boosters add noise: the development runs put the OTA's
+noise excess factor near 2.4, against 1.5 in the budget, which the noise bench still has to
+settle.

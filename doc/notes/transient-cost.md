@@ -17,8 +17,11 @@ apiece. The settling stretches between edges cost little.
 ## Fix
 
 - The `.tran` step is 0.1 us, so it no longer caps the internal step.
-- The long benches run at `reltol=1e-3 trtol=20`, about 180 accepted points per period. A
-  ring-down at `reltol=1e-4` is kept as a cross-check of f0 and Q (see the datasheet).
+- The long benches run at `reltol=1e-3 trtol=20`, about 180 accepted points per period.
+  A ring-down at `reltol=1e-4` did not finish within 30 minutes, so the loose tolerance is
+  checked against the charge equations instead. With the first capacitor counts (86 units)
+  and the simulated OTA gain of 75.1 dB the ring-down gave f0 = 36.597 kHz and
+  Q = 9.966, where the equations give 36.606 kHz and 9.966.
 - The next-stage load takes its phases from bench sources in place of a second pair of
   drivers, which saves 44 transistors.
 - The carrier and psr benches drive their first period 3.71 times harder, which brings the
