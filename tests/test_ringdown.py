@@ -9,7 +9,6 @@ from usvar.records import MeasurementError
 from usvar.ringdown import fit
 
 
-
 def damped_sine(f0=36.6e3, q=10.0, fc=1.0e6, count=300, amplitude=0.2, phase=0.7, offset=0.6):
     radius, angle = pole_from_response(f0, q, fc)
     index = np.arange(count)

@@ -12,8 +12,7 @@ PERIOD = 1e-6
 OFFSET = 0.49e-6
 
 
-def held_samples(path: Path, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
-    time, values = signal(read_wrdata(path), 1)
+def held_samples(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
     held = sample(time, values, PERIOD, start, OFFSET, stop)
     return start + OFFSET + PERIOD * np.arange(len(held)), held
 
@@ -22,7 +21,7 @@ def ringdown_plot(record: Path, out: Path, start: float, stop: float, title: str
     import matplotlib.pyplot as plt
 
     time, values = signal(read_wrdata(record), 1)
-    instants, held = held_samples(record, start, stop)
+    instants, held = held_samples(time, values, start, stop)
     fit = ringdown.fit(held, 1 / PERIOD)
     envelope = fit.amplitude * fit.radius ** np.arange(len(held))
 
@@ -43,7 +42,7 @@ def ringdown_plot(record: Path, out: Path, start: float, stop: float, title: str
 def carrier_plot(record: Path, out: Path, start: float, stop: float, frequency: float, title: str) -> None:
     import matplotlib.pyplot as plt
 
-    _, held = held_samples(record, start, stop)
+    _, held = held_samples(*signal(read_wrdata(record), 1), start, stop)
     result = spectrum.carrier(held, 1 / PERIOD, frequency)
     record_spectrum = spectrum.windowed_spectrum(held, 1 / PERIOD)
     bins = np.arange(len(record_spectrum.power)) / record_spectrum.length / PERIOD
