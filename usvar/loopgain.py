@@ -1,35 +1,13 @@
 """Figures of the OTA bench: worst of both OTAs in each held phase."""
 
 import argparse
-import math
 from pathlib import Path
 
-from usvar.records import MeasurementError, run
+from usvar.records import MeasurementError, read_figures, run
 
 OTAS = (1, 2)
 PHASES = (1, 2)
 OPERATING_POINT_LIMIT_MV = 5.0
-
-
-def read_figures(path: str | Path) -> dict[str, float]:
-    """Lines of 'name value' as the bench deck writes them."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            name, value = fields[0], float(fields[1]) if len(fields) == 2 else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise MeasurementError(f"{path}, line {number}: not a 'name value' pair")
-        figures[name] = value
-    return figures
 
 
 def worst(figures: dict[str, float], pattern: str, pick=min) -> float:

@@ -6,9 +6,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from usvar.loopgain import read_figures
 from usvar.poles import pole_from_response, response_from_pole
-from usvar.records import MeasurementError
+from usvar.records import MeasurementError, read_figures
 from usvar.sizing import UNIT_PF, UNIT_SIDE_UM, size_loop, sized_ratios
 from usvar.synthesis import V2_SCALE, LoopRatios, gain_from_db, loop_poles, loop_response, synthesize
 

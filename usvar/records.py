@@ -53,6 +53,27 @@ def read_wrdata(path: str | Path) -> np.ndarray:
     return table
 
 
+def read_figures(path: str | Path) -> dict[str, float]:
+    """Lines of 'name value' as the bench deck writes them."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            name, value = fields[0], float(fields[1]) if len(fields) == 2 else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{path}, line {number}: not a 'name value' pair")
+        figures[name] = value
+    return figures
+
+
 def signal(table: np.ndarray, column: int, minus: int | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Time from the first column and one value column, or the difference of two."""
     for index in (column, minus):
