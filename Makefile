@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIG := signoff/usvar.toml
 DEV := build/dev
 
-.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver plots clean
+.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver plots clean layout
 
 all: test
 
@@ -69,3 +69,8 @@ switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --out doc
+
+# core layout, drawn from the kit's PCells
+layout:
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py

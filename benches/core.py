@@ -1,0 +1,11 @@
+"""Stimulus levels, then the core's margin once its held operating point is checked."""
+import os
+import sys
+
+from usvar import core, stimulus
+
+folder = os.environ["SIGNOFF_DIR"]
+status = stimulus.main([os.path.join(folder, "levels.txt")])
+if status:
+    sys.exit(status)
+sys.exit(core.main([os.path.join(folder, "figures.txt")]))

@@ -1,0 +1,495 @@
+# Usvar core layout: usvar_cmfb and usvar_ota from the SG13_dev PCells
+import os
+
+import klayout.db as db
+
+OUT = os.environ.get("LAYOUT_OUT", "build/layout")
+
+# OTA devices as in the schematic: w and l (um), fingers, and the units each is drawn as
+OTA = {
+    "tail": (120, 2, 20, 2),
+    "tail_cascode": (200, 1, 20, 2),
+    "input": (120, 0.5, 12, 4),
+    "sink": (12, 4, 6, 3),
+    "cascode_n": (20, 1, 4, 2),
+    "load": (24, 2, 4, 2),
+    "cascode_p": (40, 1, 4, 2),
+    "booster_tail": (6, 2, 1, 1),
+    "booster_pair": (4.4, 4, 1, 1),
+    "booster_mirror": (4.4, 2, 1, 1),
+}
+COMPENSATION = 25.8
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def um(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.pins = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layers[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def pcell(self, name, x, y, **params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        return cell
+
+    def via(self, x, y, bottom, top):
+        """Stacked cuts from bottom metal to top metal (Metal1 to Metal5).
+
+        The end pads are 0.29 um square and merge with the wires they land on. Pads in
+        between stand alone, so they are drawn 0.4 um square for the Metal2 and Metal3 area rules.
+        """
+        first, last = METALS.index(bottom), METALS.index(top)
+        for level in range(first, last + 1):
+            half = 0.145 if level in (first, last) else 0.2
+            self.box(METALS[level], x - half, y - half, x + half, y + half)
+        for level in range(first, last):
+            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def top_via(self, x, y, bottom="Metal4"):
+        """TopVia1 down to a via stack, with the TopMetal1 pad the deck needs."""
+        self.pcell("via_stack", x, y, b_layer=bottom, t_layer="TopMetal1",
+                   vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
+
+    def poly_contact(self, x, y):
+        self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+    def label(self, layer, x, y, name, size=0.29):
+        self.cell.shapes(self.pins[layer]).insert(
+            db.Box(um(x - size / 2), um(y - size / 2), um(x + size / 2), um(y + size / 2)))
+        self.cell.shapes(self.pins[layer]).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+
+# MOS devices
+
+def mos(drawing, kind, x, y, w, l, ng=1):
+    """One PCell device with its fingers' strip and gate centres, origin at its lower left."""
+    drawing.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    pitch = l + 0.38
+    return {
+        "strips": [x + 0.15 + i * pitch for i in range(ng + 1)],
+        "gates": [x + 0.34 + l / 2 + i * pitch for i in range(ng)],
+        "bottom": y, "top": y + w / ng, "l": l,
+    }
+
+
+def gate_up(drawing, device, track):
+    """Poly stub and contact above a single-finger gate, then Metal2 up to its Metal3 track."""
+    x = device["gates"][0]
+    drawing.vwire("GatPoly", x, device["top"], device["top"] + 0.3, device["l"])
+    contact = device["top"] + 0.45
+    drawing.poly_contact(x, contact)
+    drawing.via(x, contact, "Metal1", "Metal2")
+    riser(drawing, x, contact, track)
+
+
+def riser(drawing, x, y, track):
+    """Metal2 from a Via1 pad at y to a Via2 on the Metal3 track."""
+    drawing.vwire("Metal2", x, min(y, track) - 0.145, max(y, track) + 0.145, 0.2)
+    drawing.via(x, track, "Metal2", "Metal3")
+
+
+def strip_down(drawing, x, y, track):
+    drawing.via(x, y, "Metal1", "Metal2")
+    riser(drawing, x, y, track)
+
+
+# CMFB
+
+TRACK = 0.8
+BUS = 0.3
+
+
+def cmfb(layout):
+    """Switched-capacitor CMFB, the OUTP half left of the axis and the OUTN half mirrored right of it."""
+    cell = Drawing(layout, "usvar_cmfb")
+
+    # rows and tracks, bottom up
+    y_tap = 0.0
+    low = dict(zip(["RB", "RT", "VCMO", "OUT", "CMC", "VCMREF"], [2.0 + TRACK * i for i in range(6)]))
+    y_nmos = 7.0
+    channel = dict(zip(["P1E", "P2E", "P1L", "P2L", "RB", "VCMO", "OUT"], [9.4 + TRACK * i for i in range(7)]))
+    y_pmos = 15.4
+    high = {"P1LB": 18.8, "P2LB": 19.6}
+    y_ntap = 20.5
+    y_refresh = 25.0
+    refresh = 9.08
+    y_sense = 39.0
+    sense = 25.8
+    half_width = 28.2
+
+    # taps
+    cell.pcell("ptap1", -half_width, y_tap, w=f"{2 * half_width}u", l="1u")
+    cell.pcell("ntap1", -half_width, y_ntap, w=f"{2 * half_width}u", l="1u")
+    cell.box("NWell", -half_width - 0.31, y_pmos - 0.6, half_width + 0.31, y_ntap + 1.24)
+    cell.label("Metal1", 0, y_tap + 0.5, "VSS")
+    cell.label("Metal1", 0, y_ntap + 0.5, "VDD")
+
+    # global buses
+    for name in ("VCMO", "CMC", "VCMREF"):
+        cell.hwire("Metal3", -half_width, half_width, low[name], BUS)
+    cell.hwire("Metal3", -half_width, half_width, channel["VCMO"], BUS)
+    for name in ("P1E", "P2E", "P1L", "P2L"):
+        cell.hwire("Metal3", -half_width, half_width, channel[name], BUS)
+    for name in ("P1LB", "P2LB"):
+        cell.hwire("Metal3", -half_width, half_width, high[name], BUS)
+    for name, y in [("VCMO", low["VCMO"]), ("CMC", low["CMC"]), ("VCMREF", low["VCMREF"])]:
+        cell.label("Metal3", -half_width + 0.3, y, name)
+    for name in ("P1E", "P2E", "P1L", "P2L"):
+        cell.label("Metal3", -half_width + 0.3, channel[name], name)
+    for name in ("P1LB", "P2LB"):
+        cell.label("Metal3", -half_width + 0.3, high[name], name)
+
+    # sense caps' top plates joined across the axis, CMC down the axis
+    cell.box("TopMetal1", -1.8, y_sense + 0.3, 1.8, y_sense + sense - 0.3)
+    cell.box("TopMetal1", -1.8, y_sense - 2.6, 1.8, y_sense + 0.3)
+    cell.top_via(0, y_sense - 1.7)
+    cell.vwire("Metal4", 0, low["CMC"] - 0.145, y_sense - 1.7, 0.29)
+    cell.via(0, low["CMC"], "Metal3", "Metal4")
+
+    for side, out in ((-1, "OUTP"), (1, "OUTN")):
+        def X(u):
+            return side * u
+
+        # sense cap, bottom plate on the output
+        cell.pcell("cmim", X(1.5) if side > 0 else X(1.5 + sense), y_sense, w=f"{sense}u", l=f"{sense}u")
+        cell.box("Metal5", X(26.0), y_sense - 1.8, X(27.9), y_sense)
+        cell.via(X(26.6), y_sense - 1.2, "Metal4", "Metal5")
+        cell.vwire("Metal4", X(26.6), low["OUT"] - 0.145, y_sense - 1.2, 0.29)
+        cell.via(X(26.6), low["OUT"], "Metal3", "Metal4")
+        cell.via(X(26.6), channel["OUT"], "Metal3", "Metal4")
+        cell.hwire("Metal3", X(0.5), X(27.0), low["OUT"], BUS)
+        cell.hwire("Metal3", X(0.5), X(27.0), channel["OUT"], BUS)
+        cell.label("Metal3", X(27.0 - 0.3), low["OUT"], out)
+
+        # VCMO tracks joined at the edge
+        cell.via(X(27.6), low["VCMO"], "Metal3", "Metal4")
+        cell.via(X(27.6), channel["VCMO"], "Metal3", "Metal4")
+        cell.vwire("Metal4", X(27.6), low["VCMO"], channel["VCMO"], 0.29)
+
+        # refresh columns, set B next to the axis and set A outside it
+        for centre, charge, share in ((6.0, ("P2E", "P2L", "P2LB"), ("P1E", "P1L", "P1LB")),
+                                      (18.0, ("P1E", "P1L", "P1LB"), ("P2E", "P2L", "P2LB"))):
+            early, late, late_bar = charge
+            early_share, late_share, late_bar_share = share
+
+            # refresh cap, bottom plate down on Metal5, top plate down on TopMetal1
+            left = centre - refresh / 2
+            cell.pcell("cmim", X(left) if side > 0 else X(left + refresh), y_refresh,
+                       w=f"{refresh}u", l=f"{refresh}u")
+            bottom_x = centre - 4.0
+            cell.box("Metal5", X(centre - 4.5), y_refresh - 1.8, X(centre - 3.5), y_refresh)
+            cell.via(X(bottom_x), y_refresh - 1.4, "Metal4", "Metal5")
+            cell.vwire("Metal4", X(bottom_x), low["RB"] - 0.145, y_refresh - 1.4, 0.29)
+            cell.via(X(bottom_x), low["RB"], "Metal3", "Metal4")
+            cell.via(X(bottom_x), channel["RB"], "Metal3", "Metal4")
+            top_x = centre + 3.0
+            cell.box("TopMetal1", X(centre + 2.0), y_refresh - 2.9, X(centre + 4.0), y_refresh + 0.13)
+            cell.top_via(X(top_x), y_refresh - 2.0)
+            cell.vwire("Metal4", X(top_x), low["RT"] - 0.145, y_refresh - 2.0, 0.29)
+            cell.via(X(top_x), low["RT"], "Metal3", "Metal4")
+            for y in (low["RB"], low["RT"], channel["RB"]):
+                cell.hwire("Metal3", X(centre - 5.5), X(centre + 5.5), y, BUS)
+
+            # switches: top plate to VCMREF and CMC, bottom plate to VCMO and the output
+            switches = [
+                (centre - 4.4, "nmos", "RT", early, "VCMREF"),
+                (centre - 2.0, "nmos", "RT", early_share, "CMC"),
+                (centre + 0.4, "nmos", "RB", late, "VCMO"),
+                (centre + 2.8, "nmos", "RB", late_share, "OUT"),
+                (centre + 0.4, "pmos", "RB", late_bar, "VCMO"),
+                (centre + 2.8, "pmos", "RB", late_bar_share, "OUT"),
+            ]
+            for u, kind, drain, gate, source in switches:
+                y = y_nmos if kind == "nmos" else y_pmos
+                w = 1.0 if kind == "nmos" else 2.0
+                tracks = low if kind == "nmos" else channel
+                gates = channel if kind == "nmos" else high
+                device = mos(cell, kind, X(u) if side > 0 else X(u + 0.81), y, w, 0.13)
+                near, far = device["strips"] if side > 0 else device["strips"][::-1]
+                strip_down(cell, near, y + 0.2, tracks[source])
+                strip_down(cell, far, y + 0.2, tracks[drain])
+                gate_up(cell, device, gates[gate])
+
+    return cell
+
+
+# OTA
+
+def unit(name, d, g, s, dummy=False):
+    w, l, fingers, units = OTA[name]
+    if dummy:
+        return {"w": w / fingers, "l": l, "ng": 1, "d": d, "g": g, "s": s}
+    return {"w": w / units, "l": l, "ng": fingers // units, "d": d, "g": g, "s": s}
+
+
+def finger(name):
+    w, l, fingers, units = OTA[name]
+    return w / fingers
+
+
+def width(part):
+    return part["ng"] * (part["l"] + 0.38) + 0.3
+
+
+def centred(parts, gap=1.0):
+    """Origins of parts placed left to right about the axis, the right half flipped."""
+    total = sum(width(part) for part in parts) + gap * (len(parts) - 1)
+    x = -total / 2
+    for part in parts:
+        part["x"] = x
+        part.setdefault("flip", x + width(part) / 2 > 0)
+        x += width(part) + gap
+    return parts
+
+
+def mirrored(parts, start):
+    """Parts placed outward from start on the left, and their mirror images on the right."""
+    left, right = [], []
+    x = -start
+    for part in parts:
+        x -= width(part)
+        left.append({**part, "x": x, "flip": False})
+        right.append({**part, "x": -x - width(part), "flip": True})
+        x -= 1.0
+    return left, right
+
+
+SIDES = {"GATEP": "GATEN", "BOOSTPM": "BOOSTNM", "BOOSTPS": "BOOSTNS", "FOLDP": "FOLDN"}
+
+
+def opposite(parts):
+    for part in parts:
+        for terminal in "dgs":
+            part[terminal] = SIDES.get(part[terminal], part[terminal])
+
+
+class Router:
+    """Metal2 lines in each row, tapped by Metal4 columns at fixed x."""
+
+    def __init__(self, drawing, columns):
+        self.drawing = drawing
+        self.columns = columns
+        self.reach = {}
+
+    def tap(self, net, y, bottom="Metal2"):
+        for x in self.columns[net]:
+            self.drawing.via(x, y, bottom, "Metal4")
+            low, high = self.reach.get((net, x), (y, y))
+            self.reach[(net, x)] = (min(low, y), max(high, y))
+
+    def row(self, y, parts, kind, levels, gate_levels):
+        """Devices on a common bottom edge, each terminal onto its net's line."""
+        cell = self.drawing
+        top = y + max(part["w"] / part["ng"] for part in parts)
+        spans = {}
+
+        def reach(key, x):
+            low, high = spans.get(key, (x, x))
+            spans[key] = (min(low, x), max(high, x))
+
+        for part in parts:
+            device = mos(cell, kind, part["x"], y, part["w"], part["l"], part["ng"])
+            for index, strip in enumerate(device["strips"]):
+                count = part["ng"] - index if part["flip"] else index
+                net = part["s"] if count % 2 == 0 else part["d"]
+                cell.via(strip, y + levels[net], "Metal1", "Metal2")
+                reach((net, levels[net]), strip)
+
+            # gate bar above the fingers, Metal1 stub up to the gate line
+            gates, length = device["gates"], part["l"]
+            own_top = device["top"]
+            for x in gates:
+                cell.box("GatPoly", x - length / 2, own_top, x + length / 2, own_top + 0.3)
+                cell.box("Cont", x - 0.08, own_top + 0.37, x + 0.08, own_top + 0.53)
+            cell.box("GatPoly", gates[0] - length / 2 - 0.1, own_top + 0.3, gates[-1] + length / 2 + 0.1, own_top + 0.6)
+            cell.box("Metal1", gates[0] - 0.155, own_top + 0.295, gates[-1] + 0.155, own_top + 0.605)
+            middle = (gates[0] + gates[-1]) / 2
+            line = top + gate_levels[part["g"]]
+            cell.vwire("Metal1", middle, own_top + 0.45, line, 0.2)
+            cell.via(middle, line, "Metal1", "Metal2")
+            reach((part["g"], line - y), middle)
+
+        for (net, level), (low, high) in spans.items():
+            xs = [low, high] + self.columns[net]
+            cell.hwire("Metal2", min(xs) - 0.145, max(xs) + 0.145, y + level, 0.29)
+            self.tap(net, y + level)
+        return top + max(gate_levels.values())
+
+    def finish(self, width=0.29):
+        for (net, x), (low, high) in self.reach.items():
+            self.drawing.vwire("Metal4", x, low - 0.145, high + 0.145, width)
+
+
+COLUMNS = {
+    "TAIL": [0.0], "INP": [-1.0], "INN": [1.0], "FOLDP": [-2.0], "FOLDN": [2.0],
+    "VBN": [-3.0], "CMC": [3.0], "OUTP": [-4.5], "OUTN": [4.5], "TAILS": [-5.5], "VCP": [5.5],
+    "VBP": [-6.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5], "VDD": [-9.5, 9.5],
+    "GATEP": [-12.0], "GATEN": [12.0], "BOOSTPM": [-13.0], "BOOSTNM": [13.0],
+    "BOOSTPS": [-14.0], "BOOSTNS": [14.0], "VCN": [],
+}
+
+
+def ota(layout):
+    """Folded cascode: NMOS sinks and cascodes at the bottom, the input pair, then the PMOS tail and loads."""
+    cell = Drawing(layout, "usvar_ota")
+    router = Router(cell, COLUMNS)
+    half = 36.0
+
+    # substrate tie
+    cell.pcell("ptap1", -half, 0, w=f"{2 * half}u", l="1u")
+    router.tap("VSS", 0.5, "Metal1")
+
+    # folding sinks, interdigitated over two rows
+    sink = {"PA": ("FOLDP", "VBN"), "PB": ("FOLDP", "CMC"), "NA": ("FOLDN", "VBN"), "NB": ("FOLDN", "CMC")}
+    levels = {"VSS": 0.35, "FOLDP": 0.95, "FOLDN": 1.55}
+    gate_levels = {"VBN": 1.0, "CMC": 1.6, "VSS": 2.2}
+    y = 2.5
+    for order in (("PA", "NB", "PB", "NA", "PA", "NB"), ("PB", "NA", "PA", "NB", "PB", "NA")):
+        dummy = unit("sink", "VSS", "VSS", "VSS", dummy=True)
+        parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in order] + [dict(dummy)]
+        y = router.row(y, centred(parts), "nmos", levels, gate_levels) + 1.0
+
+    # NMOS cascodes ABBA, booster mirrors outside them
+    y += 0.5
+    dummy = unit("cascode_n", "VSS", "VSS", "VSS", dummy=True)
+    cascode = {"A": ("OUTP", "GATEP", "FOLDP"), "B": ("OUTN", "GATEN", "FOLDN")}
+    parts = centred([dummy] + [unit("cascode_n", *cascode[name]) for name in "ABBA"] + [dict(dummy)])
+    left, right = mirrored([unit("booster_mirror", "GATEP", "BOOSTPM", "VSS"),
+                            unit("booster_mirror", "BOOSTPM", "BOOSTPM", "VSS")], 14.5)
+    opposite(right)
+    levels = {"VSS": 0.4, "BOOSTPM": 1.0, "BOOSTNM": 1.0, "GATEP": 1.6, "GATEN": 1.6,
+              "OUTP": 2.2, "OUTN": 2.8, "FOLDP": 3.4, "FOLDN": 4.0}
+    gate_levels = {"VSS": 1.0, "GATEP": 1.6, "GATEN": 2.2, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
+    y = router.row(y, parts + left + right, "nmos", levels, gate_levels) + 3.0
+
+    # input pair, common centroid ABBA over BAAB, in the tail's own well
+    well_bottom = y
+    cell.pcell("ntap1", -10.5, y + 0.4, w="21u", l="1u")
+    router.tap("TAIL", y + 0.9, "Metal1")
+    cell.pcell("ntap1", -25.2, y + 0.4, w="11.5u", l="1u")
+    cell.pcell("ntap1", 13.7, y + 0.4, w="11.5u", l="1u")
+    router.tap("BOOSTPS", y + 0.9, "Metal1")
+    router.tap("BOOSTNS", y + 0.9, "Metal1")
+    y += 2.0
+
+    # drain and gate of each quad unit
+    quad = (
+        (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN"), ("FOLDN", "INP")),
+        (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP"), ("FOLDP", "INN")),
+    )
+    levels = {"TAIL": 1.0, "FOLDN": 4.0, "FOLDP": 7.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4,
+              "GATEP": 1.6, "GATEN": 1.6, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
+    gate_levels = {"INP": 1.0, "INN": 1.6, "TAIL": 2.2, "FOLDP": 2.8, "FOLDN": 2.8, "VCN": 3.4}
+    left, right = mirrored([unit("booster_pair", "GATEP", "FOLDP", "BOOSTPS"),
+                            unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS")], 14.3)
+    opposite(right)
+    booster_top = y + finger("input") + 0.6
+    cell.label("Metal2", 0, y + finger("input") + gate_levels["VCN"], "VCN")
+    for index, wiring in enumerate(quad):
+        dummy = unit("input", "TAIL", "TAIL", "TAIL", dummy=True)
+        parts = centred([dummy] + [unit("input", drain, gate, "TAIL") for drain, gate in wiring] + [dict(dummy)])
+        if index == 0:
+            parts += left + right
+        y = router.row(y, parts, "pmos", levels, gate_levels) + 1.0
+    cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
+    router.tap("TAIL", y + 0.5, "Metal1")
+    y += 1.6
+    cell.box("NWell", -11.0, well_bottom, 11.0, y)
+    cell.box("NWell", -25.6, well_bottom, -13.3, booster_top)
+    cell.box("NWell", 13.3, well_bottom, 25.6, booster_top)
+
+    # PMOS tail, its cascode and the booster tails, in the supply well
+    y += 2.0
+    supply_bottom = y
+    cell.pcell("ntap1", -26.5, y + 0.4, w="53u", l="1u")
+    router.tap("VDD", y + 0.9, "Metal1")
+    y += 2.0
+    parts = centred([unit("tail_cascode", "TAIL", "VCP", "TAILS") for _ in range(2)], gap=2.0)
+    left, right = mirrored([unit("booster_tail", "BOOSTPS", "VBP", "VDD")], 21.0)
+    opposite(right)
+    levels = {"VDD": 0.4, "TAILS": 1.0, "BOOSTPS": 2.0, "BOOSTNS": 2.0, "TAIL": 3.0}
+    y = router.row(y, parts + left + right, "pmos", levels, {"VCP": 1.0, "VBP": 1.6}) + 1.0
+    parts = centred([unit("tail", "TAILS", "VBP", "VDD") for _ in range(2)], gap=2.0)
+    y = router.row(y, parts, "pmos", {"VDD": 0.5, "TAILS": 2.5}, {"VBP": 1.0}) + 0.6
+    cell.pcell("ntap1", -26.5, y, w="53u", l="1u")
+    router.tap("VDD", y + 0.5, "Metal1")
+    y += 1.6
+
+    # PMOS cascodes and loads, ABBA
+    dummy = unit("cascode_p", "VDD", "VDD", "VDD", dummy=True)
+    cascode = {"A": ("OUTP", "VCP", "LOADP"), "B": ("OUTN", "VCP", "LOADN")}
+    parts = centred([dummy] + [unit("cascode_p", *cascode[name]) for name in "ABBA"] + [dict(dummy)])
+    levels = {"LOADP": 1.0, "LOADN": 3.0, "OUTP": 5.0, "OUTN": 7.0, "VDD": 9.0}
+    y = router.row(y, parts, "pmos", levels, {"VCP": 1.0, "VDD": 1.6}) + 1.0
+    dummy = unit("load", "VDD", "VDD", "VDD", dummy=True)
+    load = {"A": ("LOADP", "VBP", "VDD"), "B": ("LOADN", "VBP", "VDD")}
+    parts = centred([dummy] + [unit("load", *load[name]) for name in "ABBA"] + [dict(dummy)])
+    y = router.row(y, parts, "pmos", {"VDD": 0.5, "LOADP": 2.5, "LOADN": 4.5}, {"VBP": 1.0, "VDD": 1.6}) + 0.6
+    cell.pcell("ntap1", -26.5, y, w="53u", l="1u")
+    router.tap("VDD", y + 0.5, "Metal1")
+    y += 1.6
+    cell.box("NWell", -27.0, supply_bottom, 27.0, y)
+
+    # Compensation across the outputs, two mirrored caps. Each output takes one top plate
+    # on TopMetal1 near the axis and one bottom plate on Metal5 at the caps' inner edges.
+    y_cap = y + 2.0
+    size = COMPENSATION
+    cell.pcell("cmim", -3.0 - size, y_cap, w=f"{size}u", l=f"{size}u")
+    cell.pcell("cmim", 3.0, y_cap, w=f"{size}u", l=f"{size}u")
+    for side, net, top_at, bottom_at in ((-1, "OUTP", 22.0, 16.0), (1, "OUTN", 4.0, 10.0)):
+        column = COLUMNS[net][0]
+        cell.box("TopMetal1", side * 3.3, y_cap + top_at - 0.82, side * 0.18, y_cap + top_at + 0.82)
+        cell.top_via(side * 1.0, y_cap + top_at)
+        cell.hwire("Metal4", column, side * 1.0, y_cap + top_at, 0.29)
+        cell.via(-side * 2.7, y_cap + bottom_at, "Metal4", "Metal5")
+        cell.hwire("Metal4", column, -side * 2.7, y_cap + bottom_at, 0.29)
+        router.reach[(net, column)] = (router.reach[(net, column)][0], y_cap + max(top_at, bottom_at))
+
+    router.finish()
+
+    # ports on the Metal4 columns
+    for net, x in [(net, COLUMNS[net][0]) for net in ("INP", "INN", "OUTP", "OUTN", "CMC", "VBP", "VCP", "VBN")] \
+            + [("VDD", 9.5), ("VSS", 8.5)]:
+        low, high = router.reach[(net, x)]
+        cell.label("Metal4", x, (low + high) / 2, net)
+    return cell
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for build in (cmfb, ota):
+        layout = db.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        drawing = build(layout)
+        layout.write(os.path.join(OUT, drawing.cell.name + ".gds"))
+
+
+main()
