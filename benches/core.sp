@@ -23,31 +23,28 @@ vinjectp gatep x1n dc 0 ac 0
 vinjectn gaten x1p dc 0 ac 0
 
 * Bench-only DC paths, open through the clocked transient and closed for the held phase,
-* with level shifts taken from the transient. The 1e12 H inductors keep their poles
-* below 0.2 Hz.
+* with level shifts taken from the transient. The inductors are 1 uH in the transient and
+* 1e12 H from the held operating point on, which puts their poles below 0.2 Hz. At 1e12 H
+* through the transient the extracted core stopped in its first time step.
 .model bench_path sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vpaths paths 0 dc 0
 spathp outp openp paths 0 bench_path
-lpathp openp shiftp 1e12
+lpathp openp shiftp 1u
 vshiftp shiftp x1p dc 0
 spathn outn openn paths 0 bench_path
-lpathn openn shiftn 1e12
+lpathn openn shiftn 1u
 vshiftn shiftn x1n dc 0
 spathc outp openc paths 0 bench_path
-lpathc openc shiftc 1e12
+lpathc openc shiftc 1u
 vshiftc shiftc control dc 0
-
-* The first operating point can settle with both boosters latched off (fold nodes near
-* the supply, cascode gates at ground), and from there the transient of the extracted
-* core stops in its first step. The nodesets steer it to the biased state.
-.nodeset v(xota.gatep)=0.6 v(xota.gaten)=0.6
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(x1p) v(x1n) v(gatep) v(gaten) v(control) v(vdd_ip) v(vcmo) v(vcmi)
 .tran 0.1u 30u
 
 .control
-* the operating point before the transient holds phase 1, so that every plate has a path
+* The operating point holds phase 1, so that every plate has a path. The transient then
+* starts with both phases low, which ends that phase with an instant edge at time zero.
 let supply = @vsupply[dc]
 alter vph1 dc = $&supply
 run
@@ -69,6 +66,9 @@ end
 
 * phase 2 held, DC paths closed
 alter vpaths dc = 1
+alter lpathp = 1e12
+alter lpathn = 1e12
+alter lpathc = 1e12
 alter vph1 dc = 0
 let level = tran1.vdd_ip_end
 alter vph2 dc = $&level

@@ -366,14 +366,16 @@ def ota(layout):
     cell.pcell("ptap1", -half, 0, w=f"{2 * half}u", l="1u")
     router.tap("VSS", 0.5, "Metal1")
 
-    # folding sinks, interdigitated over two rows
+    # Folding sinks, interdigitated over two rows. The fold lines swap levels from one row
+    # to the next, so that both fold nodes see the same neighbouring lines.
     sink = {"PA": ("FOLDP", "VBN"), "PB": ("FOLDP", "CMC"), "NA": ("FOLDN", "VBN"), "NB": ("FOLDN", "CMC")}
-    levels = {"VSS": 0.35, "FOLDP": 0.95, "FOLDN": 1.55}
     gate_levels = {"VBN": 1.0, "CMC": 1.6, "VSS": 2.2}
     y = 2.5
-    for order in (("PA", "NB", "PB", "NA", "PA", "NB"), ("PB", "NA", "PA", "NB", "PB", "NA")):
+    for order, near, far in ((("PA", "NB", "PB", "NA", "PA", "NB"), "FOLDP", "FOLDN"),
+                             (("PB", "NA", "PA", "NB", "PB", "NA"), "FOLDN", "FOLDP")):
         dummy = unit("sink", "VSS", "VSS", "VSS", dummy=True)
         parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in order] + [dict(dummy)]
+        levels = {"VSS": 0.35, near: 0.95, far: 1.55}
         y = router.row(y, centred(parts), "nmos", levels, gate_levels) + 1.0
 
     # NMOS cascodes ABBA, booster mirrors outside them
@@ -404,7 +406,7 @@ def ota(layout):
         (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN"), ("FOLDN", "INP")),
         (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP"), ("FOLDP", "INN")),
     )
-    levels = {"TAIL": 1.0, "FOLDN": 4.0, "FOLDP": 7.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4,
+    levels = {"TAIL": 1.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4,
               "GATEP": 1.6, "GATEN": 1.6, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
     gate_levels = {"INP": 1.0, "INN": 1.6, "TAIL": 2.2, "FOLDP": 2.8, "FOLDN": 2.8, "VCN": 3.4}
     left, right = mirrored([unit("booster_pair", "GATEP", "FOLDP", "BOOSTPS"),
@@ -417,7 +419,8 @@ def ota(layout):
         parts = centred([dummy] + [unit("input", drain, gate, "TAIL") for drain, gate in wiring] + [dict(dummy)])
         if index == 0:
             parts += left + right
-        y = router.row(y, parts, "pmos", levels, gate_levels) + 1.0
+        lower, upper = ("FOLDN", "FOLDP") if index == 0 else ("FOLDP", "FOLDN")
+        y = router.row(y, parts, "pmos", {**levels, lower: 4.0, upper: 7.0}, gate_levels) + 1.0
     cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
     router.tap("TAIL", y + 0.5, "Metal1")
     y += 1.6

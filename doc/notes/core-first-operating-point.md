@@ -1,27 +1,32 @@
-# Extracted core stops in its first time step
+# Extracted core stops in its first time steps
 
 ## What happened
 
 The core bench ran on the schematic OTA with the drawn CMFB (89.4 deg at typical), but with
 both cells extracted its transient stopped at 6e-14 s with 'timestep too small' on node vdd.
-The ota bench of the whole biquad, run with both cells' layout keys set, stopped the same way
-at its initial time point (`signoff sim signoff/usvar.toml ota --corner typical --samples 0`).
+The ota bench of the whole biquad stopped the same way once the cells took their layout
+keys in the models configuration, at its initial time point with both cells extracted and
+at the first clock edge with only the CMFB extracted.
 
 ## Cause
 
-The first operating point, with the summing nodes and the CMFB control floating, lands
-with both boosters latched off. Each fold node sits near 1.04 V, so the booster's input
-device is cut off, its mirror pulls the cascode gate (GATEP, GATEN) to ground, and both
-outputs sit at VDD. This is a second equilibrium of the boosted cascode, and the clocked
-CMFB pulls the OTA out of it within about 5 us once the transient runs. The schematic
-starts from the same latched point and recovers. With the extracted netlist (junction
-areas and wiring capacitance) ngspice could not take the first step out of it. Removing
-either the wiring capacitance or the junction areas from a copy of the netlist let the
-run start, so no single element of the extraction is at fault.
+The bench-only DC paths are 1e12 H inductors in series with a switch that is open through
+the clocked transient. In a transient the inductor's companion model scales with L over the
+time step, so each of these branches adds an equation some 30 orders of magnitude out of
+scale with the rest of the matrix. On the schematic the runs got through by luck. Small
+changes to the netlist (taking the wiring capacitance or the junction areas out of a copy
+of the extraction, or a nodeset on the cascode gates) moved the failure in time or hid it,
+which is how the inductors were found to be the cause.
+
+The first operating point is poor as well. With the summing nodes and the CMFB control
+floating, both boosters start latched off (fold nodes near 1.04 V, cascode gates at ground,
+outputs at VDD), and the clocked CMFB pulls the OTA out of that state within about 5 us.
+That is a second equilibrium of the boosted cascode that the transient leaves on its own,
+so the bench does not need to avoid it.
 
 ## Fix
 
-The core bench sets `.nodeset v(xota.gatep)=0.6 v(xota.gaten)=0.6`, which steers the
-operating point away from the latched state. The transient then starts at every corner,
-and the held operating point still has to agree with the transient within 5 mV. The ota
-bench has no such nodeset yet, so it does not run on the extracted cells.
+The inductors are 1 uH through the transient and are altered to 1e12 H just before the held
+operating point, where an inductor is a short at any value and the AC runs see the poles
+below 0.2 Hz. The core bench gives the same margin as with a nodeset (89.07 deg at typical)
+and starts at every corner. The ota bench needs the same change in its own deck.
