@@ -4,8 +4,10 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIG := signoff/usvar.toml
 DEV := build/dev
+JOBS ?= 2
 
-.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver plots clean
+.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
+	psr-clean-drivers psr-clean-vcmo ota-nodc switch driver plots clean
 
 all: test
 
@@ -19,7 +21,7 @@ ratios:
 		--out circuits/usvar_ratios.toml
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 signoff:
 	signoff run $(CONFIG)
@@ -38,8 +40,74 @@ $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 	sed 's/^\.param ripple=0.02$$/.param ripple=0/' $< > $@
 
 psr-floor: $(DEV)/psr_floor.toml $(DEV)/psr_floor.sp
-	echo "# Recorded by make psr-floor (schematic, typical)" > doc/runs/psr_floor.txt
-	signoff sim $< psr_floor --corner typical --samples 2 | tee -a doc/runs/psr_floor.txt
+	echo "# Recorded by make psr-floor (schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
+	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
+
+# psr with the first cut's supply line, offset in the dc field: the supply check must fire
+POST_psr_unpowered = python3 benches/psr.py
+$(DEV)/psr_unpowered.sp: benches/psr.sp | $(DEV)
+	sed 's/^vsupply supply_trim 0 sin({vdd} /vsupply supply_trim 0 dc {vdd} sin(0 /' $< > $@
+	grep -q '^vsupply supply_trim 0 dc {vdd} sin(0 ' $@
+
+psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
+	echo "# Recorded by make psr-unpowered (schematic, typical, no mismatch)" > doc/runs/psr_unpowered.txt
+	grep '^vsupply' $(DEV)/psr_unpowered.sp >> doc/runs/psr_unpowered.txt
+	-signoff sim $< psr_unpowered --corner typical --samples 0 | tee -a doc/runs/psr_unpowered.txt
+	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
+
+# Long records of the same stimulus, fitted alike, against which the short ones are held
+POST_psr_long = python3 benches/psr.py --stop 393.6e-6
+$(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 84u$$/.tran 0.1u 394u/' $< > $@
+	grep -q '^\.tran 0\.1u 394u$$' $@
+
+psr-long: $(DEV)/psr_long.toml $(DEV)/psr_long.sp
+	echo "# Recorded by make psr-long (schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
+	signoff sim $< psr_long --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_long.txt
+
+POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
+$(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 84u$$/.tran 0.1u 300u/' $< > $@
+	grep -q '^\.tran 0\.1u 300u$$' $@
+
+ringdown-long: $(DEV)/ringdown_long.toml $(DEV)/ringdown_long.sp
+	echo "# Recorded by make ringdown-long (schematic, typical, no mismatch)" > doc/runs/ringdown_long.txt
+	signoff sim $< ringdown_long --corner typical --samples 0 | tee -a doc/runs/ringdown_long.txt
+
+POST_carrier_long = python3 benches/carrier.py --stop 393.6e-6
+$(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 120u$$/.tran 0.1u 394u/' $< > $@
+	grep -q '^\.tran 0\.1u 394u$$' $@
+
+carrier-long: $(DEV)/carrier_long.toml $(DEV)/carrier_long.sp
+	echo "# Recorded by make carrier-long (schematic, typical, no mismatch)" > doc/runs/carrier_long.txt
+	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
+
+# Spur paths at typical, with the first two mismatch samples of the supply_spur row.
+# The drivers run from a clean copy of the supply, or VCMO divides a clean copy.
+POST_psr_clean_drivers = python3 benches/psr.py
+$(DEV)/biquad_clean_drivers.spice: circuits/usvar_biquad.spice | $(DEV)
+	sed -e 's/^\(\.subckt usvar_biquad .*\) VDD VSS$$/\1 VDD VSS VDDCLEAN/' \
+		-e 's/^\(xdriver[12] .*\) VDD VSS usvar_driver$$/\1 VDDCLEAN VSS usvar_driver/' $< > $@
+	test $$(grep -c 'VDDCLEAN VSS usvar_driver$$' $@) = 2
+$(DEV)/psr_clean_drivers.sp: benches/psr.sp $(DEV)/biquad_clean_drivers.spice | $(DEV)
+	sed -e 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_clean_drivers.spice|' \
+		-e 's/^\(xdut .* vdd_ip 0\) usvar_biquad$$/\1 vdd_clean usvar_biquad\nvclean vdd_clean 0 {vdd}/' $< > $@
+	grep -q '^vclean vdd_clean 0 {vdd}$$' $@
+
+POST_psr_clean_vcmo = python3 benches/psr.py
+$(DEV)/fixture_clean_vcmo.spice: benches/fixture.spice | $(DEV)
+	sed 's/^rcmo_top vdd vcmo 20k$$/rcmo_top vdd_clean vcmo 20k\nvclean vdd_clean 0 {vdd}/' $< > $@
+	grep -q '^vclean vdd_clean 0 {vdd}$$' $@
+$(DEV)/psr_clean_vcmo.sp: benches/psr.sp $(DEV)/fixture_clean_vcmo.spice | $(DEV)
+	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_clean_vcmo.spice|' $< > $@
+	grep -q 'fixture_clean_vcmo' $@
+
+psr-clean-drivers: $(DEV)/psr_clean_drivers.toml $(DEV)/psr_clean_drivers.sp
+psr-clean-vcmo: $(DEV)/psr_clean_vcmo.toml $(DEV)/psr_clean_vcmo.sp
+psr-clean-drivers psr-clean-vcmo:
+	echo "# Recorded by make $@ (schematic, typical, 2 mismatch samples)" > doc/runs/$(subst -,_,$@).txt
+	signoff sim $< $(subst -,_,$@) --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/$(subst -,_,$@).txt
 
 # ota with its DC paths left open: the operating-point check must fire
 POST_ota_nodc = python3 benches/ota.py

@@ -1,4 +1,4 @@
-* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, THD over ten periods
+* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, fitted over a few periods
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
 
@@ -9,7 +9,7 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 vsupply supply 0 {vdd}
 
 * The first period is driven 3.71 times harder, which brings the resonator (tau = 87 us)
-* to its steady amplitude after one period, so the record needs no 450 us of settling.
+* to its steady amplitude after one period.
 vsine_p inp_on vcmo sin(0 {kick*level/4} 36.6k 0)
 vtrim_p inp_trim inp_on sin(0 {-(kick-1)*level/4} 36.6k {1/36.6k})
 rin_p inp_trim inp 1k
@@ -18,12 +18,24 @@ vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
 rin_n inn_trim inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
-.save v(outp) v(outn)
-.tran 0.1u 394u
+.save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
+.tran 0.1u 120u
 
 .control
 run
+
+* levels over whole periods of f0 after the first one
+meas tran vdd_mean avg v(vdd_ip) from=27.322u to=109.290u
+meas tran vcmo_mean avg v(vcmo) from=27.322u to=109.290u
+meas tran vcmi_mean avg v(vcmi) from=27.322u to=109.290u
+echo "vdd $&vdd_mean" > levels.txt
+echo "vcmo $&vcmo_mean" >> levels.txt
+echo "vcmi $&vcmi_mean" >> levels.txt
+
+let vin = v(inp) - v(inn)
+wrdata vin.txt vin
 let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
+rusage time > cpu.txt
 .endc
 .end

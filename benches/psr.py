@@ -1,10 +1,18 @@
-"""Spur of V1 at f0 against 20 mVpp of supply ripple."""
+"""Spur of V1 at f0 against 20 mVpp of supply ripple, fitted with the decaying natural mode."""
 import os
 import sys
 
-from usvar import spectrum
+from usvar import records, stimulus, tones
 
-record = os.path.join(os.environ["SIGNOFF_DIR"], "v1.txt")
-sys.exit(spectrum.main([record, "--freq", "36600", "--ripple-mvpp", "20",
-                        "--start", "120e-6", "--stop", "393.3e-6",
-                        "--period", "1e-6", "--offset", "0.49e-6"]))
+folder = os.environ["SIGNOFF_DIR"]
+if stimulus.main([os.path.join(folder, "levels.txt")]):
+    sys.exit(2)
+
+# V1 once a period at the end of phase 1, from the end of the first ripple period
+status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--ripple-mvpp", "20",
+                     "--start", "29e-6", "--stop", "83.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
+                     *sys.argv[1:]])
+cpu = os.path.join(folder, "cpu.txt")
+if status == 0 and os.path.exists(cpu):
+    records.print_figures({"cpu_s": records.analysis_seconds(cpu)})
+sys.exit(status)

@@ -11,13 +11,23 @@ rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(lpp) v(lpn) v(vcmo)
+.save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
 .tran 0.1u 60u
 
 .control
 run
+
+* levels from the end of the ramp on
+meas tran vdd_mean avg v(vdd_ip) from=5u to=60u
+meas tran vcmo_mean avg v(vcmo) from=5u to=60u
+meas tran vcmi_mean avg v(vcmi) from=5u to=60u
+echo "vdd $&vdd_mean" > levels.txt
+echo "vcmo $&vcmo_mean" >> levels.txt
+echo "vcmi $&vcmi_mean" >> levels.txt
+
 let cm1 = (v(outp) + v(outn)) / 2 - v(vcmo)
 let cm2 = (v(lpp) + v(lpn)) / 2 - v(vcmo)
 wrdata cm.txt cm1 cm2
+rusage time > cpu.txt
 .endc
 .end

@@ -66,3 +66,13 @@ def test_command_line_on_a_known_record(capsys):
 def test_command_line_rejects_bad_records(cases, name, capsys):
     assert main([str(cases / name), "--columns", "1"]) != 0
     assert "error" in capsys.readouterr().err
+
+
+def test_command_line_reports_a_stuck_common_mode_as_the_record_length(capsys):
+    time = np.linspace(0, 60e-6, 12001)
+    stuck = np.full_like(time, -0.45)
+    path = write_wrdata("generated_startup_stuck.txt", time, exponential(time, 3e-6, 0.2), stuck)
+    assert main([str(path), "--columns", "1", "3", "--period", "0.5e-6", "--offset", "0.49e-6"]) == 0
+    captured = capsys.readouterr()
+    assert float(captured.out.split("=")[1]) == pytest.approx(60.0)
+    assert "record length" in captured.err

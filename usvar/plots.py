@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from usvar import ringdown, spectrum
+from usvar import ringdown, tones
 from usvar.records import read_wrdata, sample, signal
 
 PERIOD = 1e-6
@@ -39,22 +39,31 @@ def ringdown_plot(record: Path, out: Path, start: float, stop: float, title: str
     figure.savefig(out)
 
 
-def carrier_plot(record: Path, out: Path, start: float, stop: float, frequency: float, title: str) -> None:
+def tones_plot(record: Path, out: Path, start: float, stop: float, frequency: float, harmonics: int,
+               title: str) -> None:
+    """V1 with its fit of steady tones and the decaying mode, and the misfit below."""
     import matplotlib.pyplot as plt
 
-    _, held = held_samples(*signal(read_wrdata(record), 1), start, stop)
-    result = spectrum.carrier(held, 1 / PERIOD, frequency)
-    record_spectrum = spectrum.windowed_spectrum(held, 1 / PERIOD)
-    bins = np.arange(len(record_spectrum.power)) / record_spectrum.length / PERIOD
-    level = 10 * np.log10(np.maximum(record_spectrum.power, 1e-30) / (result.amplitude**2 / 4))
+    time, values = signal(read_wrdata(record), 1)
+    instants, held = held_samples(time, values, start, stop)
+    fit = tones.fit(held, 1 / PERIOD, frequency, harmonics)
+    index = np.arange(len(held))
+    steady, mode = fit.steady(index), fit.mode(index)
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axes.plot(bins / 1e3, level, linewidth=0.8)
-    axes.set_xlim(0, 250)
-    axes.set_ylim(-140, 5)
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("level (dBc per bin)")
-    axes.set_title(f"{title}: {2e3 * result.amplitude:.0f} mVpp, THD {result.thd_db:.1f} dB", fontsize=9)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    upper.plot(time * 1e6, values * 1e3, color="0.75", linewidth=0.6, label="V1")
+    upper.plot(instants * 1e6, held * 1e3, ".", markersize=2, label="held samples")
+    upper.plot(instants * 1e6, steady * 1e3, "k--", linewidth=0.8,
+               label=f"steady tone, {2e3 * fit.fundamental:.4g} mVpp")
+    upper.plot(instants * 1e6, (fit.offset + mode) * 1e3, ":", linewidth=0.8,
+               label=f"natural mode, {1e3 * fit.mode_amplitude:.3g} mV at {start * 1e6:.0f} us")
+    upper.set_xlim(0, time[-1] * 1e6)
+    upper.set_ylabel("V1, differential (mV)")
+    upper.set_title(title, fontsize=9)
+    upper.legend(fontsize=7, loc="upper right")
+    lower.plot(instants * 1e6, (held - steady - mode) * 1e6, ".-", markersize=2, linewidth=0.5)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("misfit (uV)")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -67,9 +76,11 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     label = f"schematic, {args.corner}"
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
-                  115e-6, 261e-6, f"Ring-down, {label}")
-    carrier_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
-                 120e-6, 393.3e-6, 36.6e3, f"Carrier at f0, {label}")
+                  28e-6, 93.6e-6, f"Ring-down, {label}")
+    tones_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
+               28e-6, 129.6e-6, 36.6e3, 5, f"Carrier at f0, {label}")
+    tones_plot(args.run / "psr" / f"{args.corner}_sample_1" / "v1.txt", args.out / "psr.png",
+               29e-6, 91.6e-6, 36.6e3, 1, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
     return 0
 
 

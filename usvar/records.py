@@ -137,3 +137,22 @@ def run(measure, argv: list[str] | None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def analysis_seconds(path: str | Path) -> float:
+    """Run time that ngspice reports with 'rusage time', which is its CPU time in one thread."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "Total analysis time (seconds)":
+            try:
+                seconds = float(value)
+            except ValueError:
+                break
+            if math.isfinite(seconds) and seconds >= 0:
+                return seconds
+            break
+    raise MeasurementError(f"{path}: no analysis time")

@@ -1,6 +1,7 @@
 """Settling time of the output common modes after power-up."""
 
 import argparse
+import sys
 
 import numpy as np
 
@@ -9,11 +10,18 @@ from usvar.records import MeasurementError, add_record_options, read_wrdata, run
 WINDOW_V = 0.020
 
 
-def settle_time(instants: np.ndarray, deviations: np.ndarray, window: float = WINDOW_V) -> float:
+def settled(deviations: np.ndarray, window: float = WINDOW_V) -> bool:
+    """Whether every deviation ends the record inside the window."""
+    deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
+    return bool(np.all(np.abs(deviations[:, -1]) <= window))
+
+
+def settle_time(instants: np.ndarray, deviations: np.ndarray, window: float = WINDOW_V,
+                length: float | None = None) -> float:
     """First instant from which every deviation stays inside the window.
 
-    A record that ends outside the window reports its own length, which is
-    then a lower bound on the settling time.
+    A record that ends outside the window reports its own length (the last
+    instant unless given), which is then a lower bound on the settling time.
     """
     instants = np.asarray(instants, dtype=float)
     deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
@@ -25,7 +33,9 @@ def settle_time(instants: np.ndarray, deviations: np.ndarray, window: float = WI
     if outside.size == 0:
         return float(instants[0])
     last = outside[-1]
-    return float(instants[last + 1] if last + 1 < instants.size else instants[-1])
+    if last + 1 < instants.size:
+        return float(instants[last + 1])
+    return float(instants[-1] if length is None else length)
 
 
 def measure(argv: list[str] | None = None) -> dict[str, float]:
@@ -45,8 +55,13 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     count = min(len(values) for values in deviations)
     start = table[0, 0] if args.start is None else args.start
     instants = start + args.offset + args.period * np.arange(count)
-    settled = settle_time(instants, np.array([values[:count] for values in deviations]), args.window)
-    return {"settle_us": settled * 1e6}
+    deviations = np.array([values[:count] for values in deviations])
+    length = float(table[-1, 0])
+    if not settled(deviations, args.window):
+        # a common mode stuck at a rail is a miss, so it gets a figure and no error
+        print(f"note: a common mode ends the record outside {1e3 * args.window:g} mV, "
+              f"so settle_us is the record length, {1e6 * length:g} us", file=sys.stderr)
+    return {"settle_us": settle_time(instants, deviations, args.window, length) * 1e6}
 
 
 def main(argv: list[str] | None = None) -> int:

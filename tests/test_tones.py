@@ -1,0 +1,154 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import figures, run_module, write_wrdata
+from usvar.poles import pole_from_response
+from usvar.records import MeasurementError
+from usvar.spectrum import spur
+from usvar.tones import fit
+
+RATE = 1.0e6
+F0 = 36.6e3
+
+
+def record(count=63, first=29, mode=0.6e-3, tone=6e-6, harmonics=(), natural=36.59e3, q=10.0, offset=0.7e-3):
+    """Samples from index first on: a decaying mode of the given amplitude at the first sample, a steady tone and its harmonics."""
+    radius, angle = pole_from_response(natural, q, RATE)
+    index = np.arange(first, first + count)
+    phase = 2 * math.pi * F0 / RATE * index
+    envelope = mode * radius ** (index - first)
+    samples = offset + envelope * np.cos(angle * index + 0.4) + tone * np.cos(phase + 1.0)
+    for order, level_db in harmonics:
+        samples += tone * 10 ** (level_db / 20) * np.cos(order * phase - 0.7)
+    return samples
+
+
+# Known answers
+
+@pytest.mark.parametrize("count", [63, 273])
+def test_tone_under_a_decaying_mode_where_the_fft_fails(count):
+    # 40 dB under the mode at the first sample and 10 Hz from it, so the window lobe holds mostly mode
+    tone = 0.6e-3 / 100
+    samples = record(count=count, first=120, tone=tone)
+    if count >= 273:
+        assert spur(samples, RATE, F0) > 2 * tone
+    assert fit(samples, RATE, F0).fundamental == pytest.approx(tone, rel=0.05)
+
+
+@pytest.mark.parametrize("count, first", [(63, 29), (111, 29), (273, 120)])
+def test_short_and_long_records_agree(count, first):
+    result = fit(record(count=count, first=first), RATE, F0)
+    assert result.fundamental == pytest.approx(6e-6, rel=0.05)
+    f0, q = result.mode_response(RATE)
+    assert f0 == pytest.approx(36.59e3, rel=1e-4)
+    assert q == pytest.approx(10.0, rel=1e-3)
+    assert result.offset == pytest.approx(0.7e-3, rel=1e-3)
+
+
+def test_mode_alone_leaves_no_tone():
+    result = fit(record(tone=0.0), RATE, F0)
+    assert result.fundamental < 1e-4 * 0.6e-3
+    assert result.mode_amplitude > 0.1e-3
+
+
+def test_tone_alone_leaves_no_mode():
+    result = fit(record(mode=0.0, tone=0.25), RATE, F0)
+    assert result.fundamental == pytest.approx(0.25, rel=1e-6)
+    assert result.mode_amplitude < 1e-4 * 0.25
+
+
+@pytest.mark.parametrize("second_db, third_db", [(-60.0, -70.0), (-70.0, -60.0)])
+def test_harmonics_of_a_carrier(second_db, third_db):
+    samples = record(count=102, first=28, mode=5e-3, tone=0.27, harmonics=((2, second_db), (3, third_db)))
+    result = fit(samples, RATE, F0, harmonics=5)
+    assert result.fundamental == pytest.approx(0.27, rel=1e-4)
+    assert 20 * math.log10(result.tones[2] / 0.27) == pytest.approx(second_db, abs=0.1)
+    assert 20 * math.log10(result.tones[3] / 0.27) == pytest.approx(third_db, abs=0.1)
+    expected = 10 * math.log10(10 ** (second_db / 10) + 10 ** (third_db / 10))
+    assert result.thd_db == pytest.approx(expected, abs=0.1)
+
+
+def test_harmonics_above_nyquist_left_out():
+    result = fit(record(count=100, mode=0.0, tone=0.1), RATE, 180e3, harmonics=5)
+    assert sorted(result.tones) == [1, 2]
+
+
+# Garbled records
+
+@pytest.mark.parametrize(
+    "samples, frequency, message",
+    [
+        (record(count=23), F0, "at least 24"),
+        (record(count=40), F0, "periods"),
+        (np.where(np.arange(63) == 9, np.nan, record()), F0, "non-finite"),
+        (np.full(63, 0.6), F0, "flat"),
+        (record(), 0.0, "Nyquist"),
+        (record(), 600e3, "Nyquist"),
+        (np.sign(np.cos(0.23 * np.arange(63))), F0, "not steady tones"),
+        (np.random.default_rng(5).normal(0.0, 1e-3, 63), F0, "not steady tones"),
+    ],
+    ids=["short", "few_periods", "nan", "flat", "zero_frequency", "above_nyquist", "square", "noise"],
+)
+def test_garbled_records_fail(samples, frequency, message):
+    with pytest.raises(MeasurementError, match=message):
+        fit(samples, RATE, frequency)
+
+
+# Command line
+
+def staircase(name, samples, first):
+    """V1 stepped in phase 2 and held through phase 1, as differential outputs."""
+    time, positive = [], []
+    for index, value in enumerate(samples):
+        cycle = (first + index) * 1e-6
+        previous = samples[index - 1] if index else samples[0]
+        time += [cycle + 0.5e-6, cycle + 0.52e-6, cycle + 0.98e-6, cycle + 1.5e-6 - 1e-12]
+        positive += [previous, value, value, value]
+    time, positive = np.array(time), np.array(positive)
+    return write_wrdata(name, time, 0.6 + positive / 2, 0.6 - positive / 2)
+
+
+def run_cli(*arguments):
+    return run_module("usvar.tones", *arguments)
+
+
+def test_cli_supply_spur():
+    path = staircase("generated_tones_spur.txt", record(count=70, first=29, tone=10e-6), 29)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 91.6e-6,
+                   "--offset", 0.9e-6, "--ripple-mvpp", 20)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["spur_mvpp"] == pytest.approx(0.02, rel=0.05)
+    assert found["rejection_db"] == pytest.approx(60.0, abs=0.5)
+    assert found["mode_q"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_cli_carrier():
+    path = staircase("generated_tones_carrier.txt", record(count=110, first=28, mode=2e-3, tone=0.27,
+                                                         harmonics=((2, -62.0), (3, -58.0))), 28)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 28e-6, "--stop", 129.6e-6,
+                   "--offset", 0.9e-6, "--input-mvpp", 270)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["output_mvpp"] == pytest.approx(540.0, rel=1e-3)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert found["thd_db"] == pytest.approx(10 * math.log10(10 ** -6.2 + 10 ** -5.8), abs=0.1)
+
+
+def test_cli_no_fundamental_in_a_spur_record():
+    path = staircase("generated_tones_spur.txt", record(count=70, first=29, tone=10e-6), 29)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--offset", 0.9e-6)
+    assert done.returncode != 0
+    assert "no fundamental" in done.stderr
+
+
+@pytest.mark.parametrize(
+    "name", ["missing.txt", "empty.txt", "garbled.txt", "ragged.txt", "not_a_number.txt", "header_only.txt", "time_reversed.txt"]
+)
+def test_cli_bad_files_fail(cases, name):
+    done = run_cli(cases / name, "--freq", F0, "--ripple-mvpp", 20)
+    assert done.returncode != 0
+    assert done.stderr.startswith("error: ")
+    assert done.stdout == ""

@@ -1,0 +1,203 @@
+"""Steady tones at a known frequency and its harmonics, fitted together with one decaying natural mode."""
+
+import argparse
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from usvar.poles import response_from_pole
+from usvar.records import MeasurementError, add_record_options, run, sampled_record
+
+MINIMUM_SAMPLES = 24
+MINIMUM_PERIODS = 2.0
+MAXIMUM_RESIDUAL = 0.05
+NYQUIST_MARGIN = 0.02
+
+# The mode must fall by at least this much over the record, or it could not be told
+# from a steady tone at the same frequency.
+LEAST_DECAY = 0.9
+
+
+@dataclass(frozen=True)
+class Fit:
+    tones: dict[int, float]
+    phases: dict[int, float]
+    offset: float
+    radius: float
+    angle: float
+    mode_amplitude: float
+    mode_phase: float
+    omega: float
+    residual_rms: float
+    residual: float
+
+    @property
+    def fundamental(self) -> float:
+        return self.tones[1]
+
+    @property
+    def thd_db(self) -> float:
+        distortion = sum(value**2 for order, value in self.tones.items() if order > 1)
+        if distortion == 0:
+            return -math.inf
+        return 10 * math.log10(distortion / self.fundamental**2)
+
+    def mode_response(self, rate: float) -> tuple[float, float]:
+        return response_from_pole(self.radius, self.angle, rate)
+
+    def steady(self, index: np.ndarray) -> np.ndarray:
+        """Offset and tones at the sample indices of the record."""
+        return self.offset + sum(amplitude * np.cos(order * self.omega * index + self.phases[order])
+                                 for order, amplitude in self.tones.items())
+
+    def mode(self, index: np.ndarray) -> np.ndarray:
+        return self.mode_amplitude * self.radius**index * np.cos(self.angle * index + self.mode_phase)
+
+
+def _basis(index: np.ndarray, omega: float, orders: list[int], radius: float, angle: float) -> np.ndarray:
+    columns = [np.ones_like(index)]
+    for order in orders:
+        columns += [np.cos(order * omega * index), np.sin(order * omega * index)]
+    envelope = radius**index
+    columns += [envelope * np.cos(angle * index), envelope * np.sin(angle * index)]
+    return np.column_stack(columns)
+
+
+def _solve(samples, index, omega, orders, radius, angle):
+    basis = _basis(index, omega, orders, radius, angle)
+    terms, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return terms, samples - basis @ terms
+
+
+def _check_record(samples: np.ndarray, rate: float, frequency: float) -> None:
+    if samples.ndim != 1 or len(samples) < MINIMUM_SAMPLES:
+        raise MeasurementError(f"tone fit needs at least {MINIMUM_SAMPLES} samples, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("record contains non-finite samples")
+    if not (math.isfinite(rate) and rate > 0):
+        raise MeasurementError(f"sampling rate {rate} is not positive")
+    if not (math.isfinite(frequency) and 0 < frequency < rate / 2 * (1 - NYQUIST_MARGIN)):
+        raise MeasurementError(f"{frequency:.6g} Hz is not between DC and Nyquist at {rate:.6g} Hz")
+    periods = len(samples) * frequency / rate
+    if periods < MINIMUM_PERIODS:
+        raise MeasurementError(
+            f"record holds {periods:.3g} periods of {frequency:.6g} Hz, at least {MINIMUM_PERIODS:g} are needed"
+        )
+    if np.ptp(samples) <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
+        raise MeasurementError("record is flat")
+
+
+def fit(samples, rate: float, frequency: float, harmonics: int = 1,
+        maximum_residual: float = MAXIMUM_RESIDUAL) -> Fit:
+    """Fit tones at frequency times 1 to harmonics, an offset and R^n cos(theta n + phi).
+
+    The tone amplitudes are peak values. Harmonics at or above Nyquist are left out.
+    The residual is the rms misfit over the rms of the fitted signal without its offset.
+    """
+    samples = np.asarray(samples, dtype=float)
+    _check_record(samples, rate, frequency)
+    if harmonics < 1:
+        raise MeasurementError("at least the fundamental must be fitted")
+    omega = 2 * math.pi * frequency / rate
+    orders = [order for order in range(1, harmonics + 1) if order * omega < math.pi * (1 - NYQUIST_MARGIN)]
+    index = np.arange(len(samples), dtype=float)
+    if len(samples) < 2 * len(orders) + 8:
+        raise MeasurementError(f"{len(samples)} samples are too few for {len(orders)} tones and the mode")
+
+    # coarse search over the mode's pole, each point solved for its linear terms
+    largest_radius = LEAST_DECAY ** (1 / len(samples))
+    radii = 1 - np.geomspace(0.5, 1 - largest_radius, 16)
+    angles = np.linspace(0.02, math.pi * 0.98, 160)
+    best = (math.inf, None)
+    for radius in radii:
+        for angle in angles:
+            _, misfit = _solve(samples, index, omega, orders, radius, angle)
+            error = float(misfit @ misfit)
+            if error < best[0]:
+                best = (error, (radius, angle))
+
+    # refine the pole by variable projection
+    solution = least_squares(
+        lambda pole: _solve(samples, index, omega, orders, *pole)[1],
+        best[1],
+        bounds=([0.5, 0.0], [largest_radius, math.pi]),
+        x_scale=[1e-3, 1e-2],
+        xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=400,
+    )
+    radius, angle = (float(value) for value in solution.x)
+    terms, misfit = _solve(samples, index, omega, orders, radius, angle)
+
+    offset = float(terms[0])
+    tones, phases = {}, {}
+    for position, order in enumerate(orders):
+        cosine, sine = terms[1 + 2 * position : 3 + 2 * position]
+        tones[order] = float(math.hypot(cosine, sine))
+        phases[order] = float(math.atan2(-sine, cosine))
+    mode_amplitude = float(math.hypot(*terms[-2:]))
+    mode_phase = float(math.atan2(-terms[-1], terms[-2]))
+
+    signal = samples - offset - misfit
+    spread = math.sqrt(np.mean(signal**2))
+    if spread == 0:
+        raise MeasurementError("fitted tones and mode have no amplitude")
+    residual_rms = math.sqrt(np.mean(misfit**2))
+    residual = residual_rms / spread
+    if residual > maximum_residual:
+        raise MeasurementError(
+            f"record is not steady tones with one decaying mode (fit residual {residual:.3g} above {maximum_residual:g})"
+        )
+    return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual)
+
+
+def measure(argv: list[str] | None = None) -> dict[str, float]:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.tones", description=__doc__)
+    add_record_options(parser)
+    parser.add_argument("--freq", type=float, required=True, help="frequency of the stimulus in Hz")
+    parser.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted in a carrier record")
+    parser.add_argument("--input-mvpp", type=float, help="input level, for gain_db")
+    parser.add_argument("--ripple-mvpp", type=float,
+                        help="supply ripple; the record is then a quiet-input spur record")
+    parser.add_argument("--max-residual", type=float, default=MAXIMUM_RESIDUAL,
+                        help="largest rms misfit over rms signal")
+    args = parser.parse_args(argv)
+    for name in ("input_mvpp", "ripple_mvpp"):
+        value = getattr(args, name)
+        if value is not None and not value > 0:
+            parser.error(f"--{name.replace('_', '-')} must be positive")
+    samples = sampled_record(args)
+    rate = 1 / args.period
+
+    if args.ripple_mvpp is not None:
+        result = fit(samples, rate, args.freq, 1, args.max_residual)
+        spur_mvpp = 2e3 * result.fundamental
+        if spur_mvpp == 0:
+            raise MeasurementError("fitted spur is exactly zero")
+        figures = {"spur_mvpp": spur_mvpp, "rejection_db": 20 * math.log10(args.ripple_mvpp / spur_mvpp)}
+    else:
+        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual)
+        if result.fundamental**2 / 2 < 0.5 * np.var(samples):
+            raise MeasurementError(f"no fundamental at {args.freq:.6g} Hz (it carries under half of the record's power)")
+        if len(result.tones) < 2:
+            raise MeasurementError(f"no harmonic of {args.freq:.6g} Hz lies below Nyquist")
+        figures = {"thd_db": result.thd_db, "output_mvpp": 2e3 * result.fundamental}
+        if args.input_mvpp is not None:
+            figures["gain_db"] = 20 * math.log10(figures["output_mvpp"] / args.input_mvpp)
+
+    mode_f0, mode_q = result.mode_response(rate)
+    figures.update({
+        "mode_mv": 1e3 * result.mode_amplitude,
+        "mode_f0_khz": mode_f0 / 1e3,
+        "mode_q": mode_q,
+        "fit_residual_uv": 1e6 * result.residual_rms,
+    })
+    return figures
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run(measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
