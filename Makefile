@@ -7,7 +7,8 @@ DEV := build/dev
 JOBS ?= 2
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
-	psr-clean-drivers psr-clean-vcmo ota-nodc switch driver plots clean
+	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc switch driver \
+	plots clean
 
 all: test
 
@@ -27,6 +28,13 @@ signoff:
 	signoff run $(CONFIG)
 
 # Recorded runs. Each writes a deck variant and a configuration of its own under build/dev.
+# each run's spur or ring-down figures and CPU time, for runs with mismatch samples: CONFIG BENCH RECORD
+define per_run
+	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(spur_mvpp|rejection_db|f0_khz|q|thd_db|output_mvpp|settle_us|cpu_s) =' $$log | tr '\n' ' ')"; \
+	done >> $(3)
+endef
+
 $(DEV):
 	mkdir -p $@
 
@@ -42,6 +50,7 @@ $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 psr-floor: $(DEV)/psr_floor.toml $(DEV)/psr_floor.sp
 	echo "# Recorded by make psr-floor (schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
 	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
+	$(call per_run,psr_floor,psr_floor,doc/runs/psr_floor.txt)
 
 # psr with the first cut's supply line, offset in the dc field: the supply check must fire
 POST_psr_unpowered = python3 benches/psr.py
@@ -58,12 +67,13 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 # Long records of the same stimulus, fitted alike, against which the short ones are held
 POST_psr_long = python3 benches/psr.py --stop 393.6e-6
 $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 84u$$/.tran 0.1u 394u/' $< > $@
+	sed 's/^\.tran 0\.1u 100u$$/.tran 0.1u 394u/' $< > $@
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 psr-long: $(DEV)/psr_long.toml $(DEV)/psr_long.sp
 	echo "# Recorded by make psr-long (schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
 	signoff sim $< psr_long --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_long.txt
+	$(call per_run,psr_long,psr_long,doc/runs/psr_long.txt)
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
@@ -73,15 +83,25 @@ $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
 ringdown-long: $(DEV)/ringdown_long.toml $(DEV)/ringdown_long.sp
 	echo "# Recorded by make ringdown-long (schematic, typical, no mismatch)" > doc/runs/ringdown_long.txt
 	signoff sim $< ringdown_long --corner typical --samples 0 | tee -a doc/runs/ringdown_long.txt
+	$(call per_run,ringdown_long,ringdown_long,doc/runs/ringdown_long.txt)
 
 POST_carrier_long = python3 benches/carrier.py --stop 393.6e-6
 $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 120u$$/.tran 0.1u 394u/' $< > $@
+	sed 's/^\.tran 0\.1u 116u$$/.tran 0.1u 394u/' $< > $@
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 carrier-long: $(DEV)/carrier_long.toml $(DEV)/carrier_long.sp
 	echo "# Recorded by make carrier-long (schematic, typical, no mismatch)" > doc/runs/carrier_long.txt
 	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
+	$(call per_run,carrier_long,carrier_long,doc/runs/carrier_long.txt)
+
+# The benches as they stand, recorded at typical beside their long records
+short-psr: SAMPLES = 2
+short-ringdown short-carrier: SAMPLES = 0
+short-psr short-ringdown short-carrier: short-%:
+	echo "# Recorded by make $@ (schematic, typical, $(SAMPLES) mismatch samples)" > doc/runs/$*_short.txt
+	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) | tee -a doc/runs/$*_short.txt
+	$(call per_run,usvar,$*,doc/runs/$*_short.txt)
 
 # Spur paths at typical, with the first two mismatch samples of the supply_spur row.
 # The drivers run from a clean copy of the supply, or VCMO divides a clean copy.
@@ -108,6 +128,7 @@ psr-clean-vcmo: $(DEV)/psr_clean_vcmo.toml $(DEV)/psr_clean_vcmo.sp
 psr-clean-drivers psr-clean-vcmo:
 	echo "# Recorded by make $@ (schematic, typical, 2 mismatch samples)" > doc/runs/$(subst -,_,$@).txt
 	signoff sim $< $(subst -,_,$@) --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/$(subst -,_,$@).txt
+	$(call per_run,$(subst -,_,$@),$(subst -,_,$@),doc/runs/$(subst -,_,$@).txt)
 
 # ota with its DC paths left open: the operating-point check must fire
 POST_ota_nodc = python3 benches/ota.py

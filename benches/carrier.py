@@ -10,11 +10,11 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
 
 # input sampled at the end of phase 1, as branch b samples it
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "540", "--kick", "3.71",
-               "--start", "0", "--stop", "119.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
+               "--start", "0", "--stop", "115.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
 status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--input-mvpp", "540",
-                     "--start", "28e-6", "--stop", "119.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
+                     "--start", "28e-6", "--stop", "115.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
                      *sys.argv[1:]])
 cpu = os.path.join(folder, "cpu.txt")
 if status == 0 and os.path.exists(cpu):

@@ -19,7 +19,7 @@ rin_n inn_trim inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
-.tran 0.1u 120u
+.tran 0.1u 116u
 
 .control
 run

@@ -9,8 +9,8 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
     sys.exit(2)
 
 # V1 once a period at the end of phase 1, from the end of the first ripple period
-status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--ripple-mvpp", "20",
-                     "--start", "29e-6", "--stop", "83.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
+status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--ripple-mvpp", "20", "--harmonics", "3",
+                     "--start", "29e-6", "--stop", "99.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
                      *sys.argv[1:]])
 cpu = os.path.join(folder, "cpu.txt")
 if status == 0 and os.path.exists(cpu):

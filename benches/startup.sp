@@ -10,7 +10,9 @@ vsupply supply 0 pwl(0 0 5u {vdd})
 rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
-.option method=gear reltol=1e-4
+* The loose tolerance of the long benches gives the same settling time as reltol=1e-4
+* in a quarter of the CPU time. rshunt stays out, since the ramp failed with it.
+.option method=gear reltol=1e-3 trtol=20
 .save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
 .tran 0.1u 60u
 

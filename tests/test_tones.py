@@ -13,11 +13,12 @@ RATE = 1.0e6
 F0 = 36.6e3
 
 
-def record(count=63, first=29, mode=0.6e-3, tone=6e-6, harmonics=(), natural=36.59e3, q=10.0, offset=0.7e-3):
+def record(count=63, first=29, mode=0.6e-3, tone=6e-6, harmonics=(), natural=36.59e3, q=10.0, offset=0.7e-3,
+           frequency=F0):
     """Samples from index first on: a decaying mode of the given amplitude at the first sample, a steady tone and its harmonics."""
     radius, angle = pole_from_response(natural, q, RATE)
     index = np.arange(first, first + count)
-    phase = 2 * math.pi * F0 / RATE * index
+    phase = 2 * math.pi * frequency / RATE * index
     envelope = mode * radius ** (index - first)
     samples = offset + envelope * np.cos(angle * index + 0.4) + tone * np.cos(phase + 1.0)
     for order, level_db in harmonics:
@@ -71,8 +72,9 @@ def test_harmonics_of_a_carrier(second_db, third_db):
 
 
 def test_harmonics_above_nyquist_left_out():
-    result = fit(record(count=100, mode=0.0, tone=0.1), RATE, 180e3, harmonics=5)
+    result = fit(record(count=100, tone=0.1, harmonics=((2, -60.0),), frequency=180e3), RATE, 180e3, harmonics=5)
     assert sorted(result.tones) == [1, 2]
+    assert result.tones[2] == pytest.approx(1e-4, rel=1e-3)
 
 
 # Garbled records

@@ -13,11 +13,13 @@ from usvar.records import MeasurementError, add_record_options, run, sampled_rec
 MINIMUM_SAMPLES = 24
 MINIMUM_PERIODS = 2.0
 MAXIMUM_RESIDUAL = 0.05
+MAXIMUM_TONE_ERROR = 0.25
+RESOLUTION = 1e-4
 NYQUIST_MARGIN = 0.02
 
 # The mode must fall by at least this much over the record, or it could not be told
 # from a steady tone at the same frequency.
-LEAST_DECAY = 0.9
+LEAST_DECAY = 0.7
 
 
 @dataclass(frozen=True)
@@ -32,6 +34,7 @@ class Fit:
     omega: float
     residual_rms: float
     residual: float
+    fundamental_error: float
 
     @property
     def fundamental(self) -> float:
@@ -69,6 +72,19 @@ def _solve(samples, index, omega, orders, radius, angle):
     basis = _basis(index, omega, orders, radius, angle)
     terms, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return terms, samples - basis @ terms
+
+
+def _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit) -> np.ndarray:
+    """Covariance of the linear terms from the Jacobian of every parameter, pole included."""
+    basis = _basis(index, omega, orders, radius, angle)
+    cosine, sine = terms[-2:]
+    envelope = radius**index
+    by_radius = index * radius ** (index - 1) * (cosine * np.cos(angle * index) + sine * np.sin(angle * index))
+    by_angle = index * envelope * (-cosine * np.sin(angle * index) + sine * np.cos(angle * index))
+    jacobian = np.column_stack([basis, by_radius, by_angle])
+    freedom = max(len(samples) - jacobian.shape[1], 1)
+    variance = float(misfit @ misfit) / freedom
+    return variance * np.linalg.pinv(jacobian.T @ jacobian)
 
 
 def _check_record(samples: np.ndarray, rate: float, frequency: float) -> None:
@@ -148,14 +164,27 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
         raise MeasurementError(
             f"record is not steady tones with one decaying mode (fit residual {residual:.3g} above {maximum_residual:g})"
         )
-    return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual)
+
+    # A misfit that a second mode or a drift leaves can trade the tone against a mode of
+    # nearly the same frequency. Its standard error then far exceeds what the record allows.
+    covariance = _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit)[1:3, 1:3]
+    direction = terms[1:3] / tones[1] if tones[1] > 0 else np.array([1.0, 0.0])
+    fundamental_error = math.sqrt(max(float(direction @ covariance @ direction), 0.0))
+    allowed = MAXIMUM_TONE_ERROR * max(tones[1], RESOLUTION * spread)
+    if fundamental_error > allowed:
+        raise MeasurementError(
+            f"the tone at {frequency:.6g} Hz cannot be told from the decaying mode "
+            f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
+        )
+    return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual,
+               fundamental_error)
 
 
 def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.tones", description=__doc__)
     add_record_options(parser)
     parser.add_argument("--freq", type=float, required=True, help="frequency of the stimulus in Hz")
-    parser.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted in a carrier record")
+    parser.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted")
     parser.add_argument("--input-mvpp", type=float, help="input level, for gain_db")
     parser.add_argument("--ripple-mvpp", type=float,
                         help="supply ripple; the record is then a quiet-input spur record")
@@ -170,7 +199,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     rate = 1 / args.period
 
     if args.ripple_mvpp is not None:
-        result = fit(samples, rate, args.freq, 1, args.max_residual)
+        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual)
         spur_mvpp = 2e3 * result.fundamental
         if spur_mvpp == 0:
             raise MeasurementError("fitted spur is exactly zero")
@@ -191,6 +220,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         "mode_f0_khz": mode_f0 / 1e3,
         "mode_q": mode_q,
         "fit_residual_uv": 1e6 * result.residual_rms,
+        "tone_error_uv": 1e6 * result.fundamental_error,
     })
     return figures
 
