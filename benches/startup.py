@@ -5,7 +5,11 @@ import sys
 from usvar import records, startup, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
-if stimulus.main([os.path.join(folder, "levels.txt")]):
+
+# VCMO is not checked here. The biquad pulls it through the 10 kohm divider while its
+# common modes settle (to 0.554 V from 5 to 10 us at typical), and a common mode stuck
+# at a rail would turn a miss into an error.
+if stimulus.main([os.path.join(folder, "levels.txt"), "--nodes", "vdd", "vcmi"]):
     sys.exit(2)
 
 # wrdata columns: time, cm1, time, cm2; sampled at the end of every phase

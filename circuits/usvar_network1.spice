@@ -26,11 +26,11 @@ xp A GP B VDD sg13_lv_pmos w=72u l=0.13u ng=8    $ 9 um fingers, where the PMOS 
 
 * Summing-node switches at VCMI
 .subckt usvar_network1_nsw_small A B G VSS
-xn A G B VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ small for low charge injection, 1.6 kohm at slow_cold
+xn A G B VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ its channel charge follows VDD, so it is kept small, 3.8 kohm at slow_cold
 .ends usvar_network1_nsw_small
 
 .subckt usvar_network1_nsw_a A B G VSS
-xn A G B VSS sg13_lv_nmos w=12u l=0.13u ng=2     $ about a fifth of the branch a switch resistance
+xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.71 kohm at slow_cold
 .ends usvar_network1_nsw_a
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS

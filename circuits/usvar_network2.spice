@@ -22,7 +22,7 @@ xp A GP B VDD sg13_lv_pmos w=144u l=0.13u ng=16  $ 9 um fingers, where the PMOS 
 
 * Summing-node switch at VCMI
 .subckt usvar_network2_nsw_c A B G VSS
-xn A G B VSS sg13_lv_nmos w=24u l=0.13u ng=4     $ about a fifth of the branch c switch resistance
+xn A G B VSS sg13_lv_nmos w=8u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.31 kohm at slow_cold
 .ends usvar_network2_nsw_c
 
 .subckt usvar_network2 OUTP OUTN LPP LPN X2P X2N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
