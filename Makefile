@@ -28,7 +28,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # Recorded runs. Each writes a deck variant and a configuration of its own under build/dev.
-# each run's spur or ring-down figures and CPU time, for runs with mismatch samples: CONFIG BENCH RECORD
+# main figures and CPU time of every run of a recorded bench, given config name, bench and record
 define per_run
 	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
 		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(spur_mvpp|rejection_db|f0_khz|q|thd_db|output_mvpp|settle_us|cpu_s) =' $$log | tr '\n' ' ')"; \
