@@ -3,12 +3,12 @@
 ## What happened
 
 With the psr bench powered and the spur fitted, the first two mismatch samples at typical
-gave 59.2 and 54.4 dB against the 60 dB stretch row, and 22 and 38 uVpp against the
-0.05 mVpp that the budget allows. The psr variants of `make psr-clean-drivers` and
-`make psr-clean-vcmo` split the spur into its paths (doc/runs/psr_clean_drivers.txt and
-doc/runs/psr_clean_vcmo.txt). Each keeps the mismatch draws of the psr row, because no
-device is added or moved. The spur was also taken as a phasor at f0 from the same fit,
-so that the paths can be subtracted.
+gave 59.2 and 54.4 dB (22 and 38 uVpp) against the 60 dB stretch row (20 uVpp). The psr
+variants of `make psr-clean-drivers` and `make psr-clean-vcmo` split the spur into its
+paths (doc/runs/psr_clean_drivers_first_cut.txt and doc/runs/psr_clean_vcmo_first_cut.txt).
+Each keeps the mismatch draws of the psr row, because no device is added or moved. The
+spur was also taken as a phasor at f0 from the same fit, so that the paths can be
+subtracted.
 
 | Variant, typical | Sample 1 | Sample 2 |
 |---|---|---|
@@ -59,6 +59,17 @@ Four of the five samples gain 2 to 7.5 dB. Sample 4 gains less than 1 dB, so its
 comes mostly from the other paths. The switch bench keeps every branch RC within 8.6 ns
 at slow_cold (doc/runs/switch_slow_cold.txt) and the drivers keep their timing, with the
 early phase 4.1 to 6.7 ns ahead of the late one (doc/runs/driver_*.txt).
+
+The same decomposition on the narrower switches (doc/runs/psr_clean_drivers.txt and
+doc/runs/psr_clean_vcmo.txt) shows which path is left:
+
+| Variant, typical, narrower switches | Sample 1 | Sample 2 |
+|---|---|---|
+| psr as drawn | 6.8 uV, 63.4 dB | 15.2 uV, 56.4 dB |
+| Both drivers on a clean copy of the supply | 6.9 uV, 63.2 dB | 12.7 uV, 57.9 dB |
+| VCMO divided from a clean copy of the supply | 2.5 uV, 72.1 dB | 9.2 uV, 60.7 dB |
+| Driver path, by difference of phasors | 1.6 uV | 6.8 uV |
+| VCMO path, by difference of phasors | 4.3 uV | 6.4 uV |
 
 The VCMO path needs the output common mode to follow VCMO at f0, which is a matter for
 the CMFB and is not fixed here. A network that clears its bottom plates against each
