@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIG := signoff/usvar.toml
 DEV := build/dev
 
-.PHONY: all test ratios sim signoff psr-floor ota-nodc switch driver plots clean
+.PHONY: all test ratios sim signoff psr-floor ota-nodc ota-mismatch oppoint switch driver plots clean
 
 all: test
 
@@ -69,3 +69,23 @@ switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --out doc
+
+# OTA2 operating point and noise in its integrator, at the three corners
+POST_oppoint = python3 benches/oppoint.py
+$(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
+	cp $< $@
+
+oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
+	for corner in typical slow_cold fast_hot; do \
+		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch)" > doc/runs/oppoint_$$corner.txt; \
+		signoff sim $< oppoint --corner $$corner --samples 0 | tee -a doc/runs/oppoint_$$corner.txt; \
+		echo >> doc/runs/oppoint_$$corner.txt; \
+		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
+	done
+
+# ota with five mismatch samples at each corner, for the supply rejection of each OTA
+ota-mismatch:
+	for corner in typical slow_cold fast_hot; do \
+		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
+		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j 2 | tee -a doc/runs/ota_mismatch_$$corner.txt; \
+	done

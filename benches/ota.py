@@ -1,7 +1,11 @@
-"""Worst gain and margins of both OTAs, after the operating-point check."""
+"""Stimulus levels, then the worst gain and margins of both OTAs."""
 import os
 import sys
 
-from usvar import loopgain
+from usvar import loopgain, stimulus
 
-sys.exit(loopgain.main([os.path.join(os.environ["SIGNOFF_DIR"], "figures.txt")]))
+folder = os.environ["SIGNOFF_DIR"]
+status = stimulus.main([os.path.join(folder, "levels.txt")])
+if status:
+    sys.exit(status)
+sys.exit(loopgain.main([os.path.join(folder, "figures.txt")]))

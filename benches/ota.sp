@@ -2,64 +2,30 @@
 .include $ROOT/benches/fixture.spice
 
 vsupply supply 0 dc {vdd} ac 0
-rin_p vcmo inp 1k
-rin_n vcmo inn 1k
 
-* the biquad, opened at each OTA input and CMFB control for injection
-xdriver1 ph1 p1e p1l p1lb vdd_ip 0 usvar_driver
-xdriver2 ph2 p2e p2l p2lb vdd_ip 0 usvar_driver
-xbias ibias vbp1 vcp1 vcn1 vbn1 vbp2 vcp2 vcn2 vbn2 vcmref vdd_ip 0 usvar_bias
-xota1 gate1p gate1n outp outn control1_ota vbp1 vcp1 vcn1 vbn1 vdd_ip 0 usvar_ota
-xcmfb1 outp outn control1 vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
-xnetwork1 inp inn outp outn lpp lpn x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network1
-xota2 gate2p gate2n lpp lpn control2_ota vbp2 vcp2 vcn2 vbn2 vdd_ip 0 usvar_ota
-xcmfb2 lpp lpn control2 vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
-xnetwork2 outp outn lpp lpn x2p x2n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network2
-xwires x1p x1n outp outn x2p x2n lpp lpn 0 usvar_wires
-
-* injection, differential at the OTA inputs and common mode at the CMFB control
-vinject1p gate1p x1n dc 0 ac 0
-vinject1n gate1n x1p dc 0 ac 0
-vinject2p gate2p x2n dc 0 ac 0
-vinject2n gate2n x2p dc 0 ac 0
-vinject1c control1_ota control1 dc 0 ac 0
-vinject2c control2_ota control2 dc 0 ac 0
-
-* Bench-only DC paths, open through the clocked transient and closed for each held phase.
-* A 1e12 H inductor is a short for the operating point, and its pole with the node
-* capacitance lies below 0.2 Hz. The CMFB control takes its path from the positive
-* output alone, since a resistive average would have to carry the gate leakage of the
-* sinks. The level shifts are set from the transient before each held phase.
-.model bench_path sw vt=0.5 vh=0.1 ron=1 roff=1e15
-vpaths paths 0 dc 0
-spath1p outp open1p paths 0 bench_path
-lpath1p open1p shift1p 1e12
-vshift1p shift1p x1p dc 0
-spath1n outn open1n paths 0 bench_path
-lpath1n open1n shift1n 1e12
-vshift1n shift1n x1n dc 0
-spath2p lpp open2p paths 0 bench_path
-lpath2p open2p shift2p 1e12
-vshift2p shift2p x2p dc 0
-spath2n lpn open2n paths 0 bench_path
-lpath2n open2n shift2n 1e12
-vshift2n shift2n x2n dc 0
-spath1c outp open1c paths 0 bench_path
-lpath1c open1c shift1c 1e12
-vshift1c shift1c control1 dc 0
-spath2c lpp open2c paths 0 bench_path
-lpath2c open2c shift2c 1e12
-vshift2c shift2c control2 dc 0
+.include $ROOT/benches/held_biquad.spice
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
-.tran 0.1u 30u
+
+* The step is held to 20 ns. By default it may reach 600 ns (a fiftieth of the record)
+* between edges, and at slow_cold the solver then failed to step back into the first
+* phase's settling ('timestep too small' at 140 ns).
+.tran 0.1u 30u 0 20n
 
 .control
-* The operating point before the transient holds phase 1, so that every plate has a path.
-let supply = @vsupply[dc]
-alter vph1 dc = $&supply
+* The transient starts from each source's value at time zero, whatever its dc value, so
+* both phases are low there and every switch is open. The start paths of the held-phase
+* circuit set the outputs, summing nodes and CMFB controls for that first point.
 run
-shell rm -f figures.txt
+shell rm -f figures.txt levels.txt
+
+* stimulus levels, once the start has settled
+meas tran vdd_mean avg v(vdd_ip) from=15u to=30u > /dev/null
+meas tran vcmo_mean avg v(vcmo) from=15u to=30u > /dev/null
+meas tran vcmi_mean avg v(vcmi) from=15u to=30u > /dev/null
+echo "vdd $&vdd_mean" >> levels.txt
+echo "vcmo $&vcmo_mean" >> levels.txt
+echo "vcmi $&vcmi_mean" >> levels.txt
 
 * transient values at the end of each phase
 foreach phase 1 2
@@ -166,6 +132,38 @@ foreach phase 1 2
     let margin = 180 + phase_crossing
     echo "cm_pm_ota{$ota}_phase{$phase}_deg $&margin" >> figures.txt
     alter @vinject{$ota}c[acmag] = 0
+
+    * booster loops, voltage then current injection at each joint
+    foreach side p n
+      alter @vbreak{$ota}{$side}[acmag] = 1
+      ac dec 20 100k 1g
+      let voltage_ratio = -v(boost{$ota}{$side}) / v(cascode{$ota}{$side})
+      set voltage_plot = $curplot
+      alter @vbreak{$ota}{$side}[acmag] = 0
+      alter @ibreak{$ota}{$side}[acmag] = 1
+      ac dec 20 100k 1g
+      let current_ratio = i(vbreak{$ota}{$side}) / (1 - i(vbreak{$ota}{$side}))
+      alter @ibreak{$ota}{$side}[acmag] = 0
+      let voltage_ratio = {$voltage_plot}.voltage_ratio
+      let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+      let loop_db = db(loop)
+      let loop_phase = 180 / pi * cph(loop)
+      meas ac crossing when loop_db=0 fall=1 > /dev/null
+      meas ac phase_crossing find loop_phase at=crossing > /dev/null
+      let margin = 180 + phase_crossing
+      let crossing_mhz = crossing / 1e6
+
+      * Gain margin at the first point past -180 degrees. Where the phase never gets
+      * there below 1 GHz, the loss at 1 GHz stands in as a lower bound.
+      let beyond = loop_phase le -180
+      let gain_margin = vecmin(1000 * (1 - beyond) - loop_db)
+      if gain_margin > 999
+        let gain_margin = -loop_db[length(loop_db) - 1]
+      end
+      echo "booster_pm_ota{$ota}{$side}_phase{$phase}_deg $&margin" >> figures.txt
+      echo "booster_ugf_ota{$ota}{$side}_phase{$phase}_mhz $&crossing_mhz" >> figures.txt
+      echo "booster_gm_ota{$ota}{$side}_phase{$phase}_db $&gain_margin" >> figures.txt
+    end
 
     * supply ripple referred to the OTA input, e = vout / A - vgate
     alter @vsupply[acmag] = 1

@@ -1,49 +1,54 @@
 * usvar_ota: folded-cascode OTA, PMOS input, boosted NMOS cascodes
 
-.subckt usvar_ota INP INN OUTP OUTN CMC VBP VCP VCN VBN VDD VSS
+.subckt usvar_ota INP INN OUTP OUTN CMC VBP VCP VCN VBN BOOSTP CASCODEP BOOSTN CASCODEN VDD VSS
 
-* tail, 100 uA
-xtail TAILS VBP VDD VDD sg13_lv_pmos w=120u l=2u ng=20 $ 20 load fingers, 5 uA each from VBP
-xtailc TAIL VCP TAILS VDD sg13_lv_pmos w=200u l=1u ng=20 $ wide for a small drop, supply rejection
+* tail, 96 uA
+* The tail has no cascode. At slow_cold it gets only about 0.30 V between VDD and the
+* pair's sources, which is too little for two devices with 50 mV each to spare.
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=220u l=2u ng=22 $ VBP density, long for output resistance
 
 * input pair, n-well on the tail
-xinp FOLDN INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ moderate inversion, gm near 1 mS
+xinp FOLDN INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ weak inversion, gm near 1.1 mS
 xinn FOLDP INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ same, mirrored side
 
 * folding sinks, half on VBN and half on CMC
-xsinkpa FOLDP VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6 $ 35 uA, low gm/Id for noise
-xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=12u l=4u ng=6 $ 35 uA, common-mode control
-xsinkna FOLDN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6 $ 35 uA, low gm/Id for noise
-xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=12u l=4u ng=6 $ 35 uA, common-mode control
+xsinkpa FOLDP VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
+xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, common-mode control
+xsinkna FOLDN VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
+xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, common-mode control
 
 * nmos cascodes
-xcascnp OUTP GATEP FOLDP VSS sg13_lv_nmos w=20u l=1u ng=4 $ weak inversion, small drop for swing
-xcascnn OUTN GATEN FOLDN VSS sg13_lv_nmos w=20u l=1u ng=4 $ same
+xcascnp OUTP CASCODEP FOLDP VSS sg13_lv_nmos w=40u l=1u ng=4 $ weak inversion, low Vgs leaves the booster pair room
+xcascnn OUTN CASCODEN FOLDN VSS sg13_lv_nmos w=40u l=1u ng=4 $ same
 
-* pmos loads, 20 uA each
-xloadp LOADP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 $ low gm/Id for noise
-xloadn LOADN VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 $ low gm/Id for noise
-xcascpp OUTP VCP LOADP VDD sg13_lv_pmos w=40u l=1u ng=4 $ wide for a small drop
-xcascpn OUTN VCP LOADN VDD sg13_lv_pmos w=40u l=1u ng=4 $ wide for a small drop
+* pmos loads, 21 uA each
+xloadp LOADP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ VBP density, 70 mV or more above Vdsat
+xloadn LOADN VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ same
+xcascpp OUTP VCP LOADP VDD sg13_lv_pmos w=40u l=1u ng=4 $ wide for a small drop at the upper swing peak
+xcascpn OUTN VCP LOADN VDD sg13_lv_pmos w=40u l=1u ng=4 $ same
 
 * The NMOS devices of this kit have only 20 to 40 of intrinsic gain near
 * 0.3 V of drain voltage, so each NMOS cascode gets its own booster. The
-* booster holds its fold node at VCN, which the bias block places one sink
-* overdrive above ground.
+* booster holds its fold node at VCN, which the bias block places about
+* 70 mV above the sinks' Vdsat. Each booster output and the gate it drives
+* are separate ports, joined outside the cell, so that a bench can break the
+* loop there. The layout must keep them apart.
 
 * booster, outp side
-xboostpt BOOSTPS VBP VDD VDD sg13_lv_pmos w=6u l=2u $ one load finger, 5 uA
-xboostpa GATEP FOLDP BOOSTPS BOOSTPS sg13_lv_pmos w=4.4u l=4u $ strong inversion, lifts BOOSTPS above GATEP
-xboostpb BOOSTPM VCN BOOSTPS BOOSTPS sg13_lv_pmos w=4.4u l=4u $ matches xboostpa
-xboostpd BOOSTPM BOOSTPM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror input
-xboostpm GATEP BOOSTPM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror output
+xboostpt BOOSTPS VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 $ VBP density, 5.3 uA
+xboostpa BOOSTP FOLDP BOOSTPS VDD sg13_lv_pmos w=4u l=2u $ n-well on VDD, whose body effect keeps it saturated
+xboostpb BOOSTPM VCN BOOSTPS VDD sg13_lv_pmos w=4u l=2u $ matches xboostpa
+xboostpd BOOSTPM BOOSTPM VSS VSS sg13_lv_nmos w=1u l=4u $ strong inversion, Vgs near the cascode gate for a small offset
+xboostpm BOOSTP BOOSTPM VSS VSS sg13_lv_nmos w=1u l=4u $ mirror output
+xboostpc BOOSTP VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets the booster crossing
 
 * booster, outn side
-xboostnt BOOSTNS VBP VDD VDD sg13_lv_pmos w=6u l=2u $ one load finger, 5 uA
-xboostna GATEN FOLDN BOOSTNS BOOSTNS sg13_lv_pmos w=4.4u l=4u $ strong inversion, lifts BOOSTNS above GATEN
-xboostnb BOOSTNM VCN BOOSTNS BOOSTNS sg13_lv_pmos w=4.4u l=4u $ matches xboostna
-xboostnd BOOSTNM BOOSTNM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror input
-xboostnm GATEN BOOSTNM VSS VSS sg13_lv_nmos w=4.4u l=2u $ mirror output
+xboostnt BOOSTNS VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 $ VBP density, 5.3 uA
+xboostna BOOSTN FOLDN BOOSTNS VDD sg13_lv_pmos w=4u l=2u $ n-well on VDD, whose body effect keeps it saturated
+xboostnb BOOSTNM VCN BOOSTNS VDD sg13_lv_pmos w=4u l=2u $ matches xboostna
+xboostnd BOOSTNM BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ strong inversion, Vgs near the cascode gate for a small offset
+xboostnm BOOSTN BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ mirror output
+xboostnc BOOSTN VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets the booster crossing
 
 * Output compensation, 2 pF across the outputs as two mirrored 1 pF caps, so that each
 * output carries one bottom plate. In the hold phase the branch switches isolate the

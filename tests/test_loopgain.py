@@ -12,6 +12,11 @@ def bench_figures(**changes):
             figures[f"pm_ota{ota}_phase{phase}_deg"] = 85.0
             figures[f"cm_pm_ota{ota}_phase{phase}_deg"] = 110.0
             figures[f"psr_ota{ota}_phase{phase}_db"] = 90.0
+            figures[f"ugf_ota{ota}_phase{phase}_mhz"] = 12.0
+            for side in ("p", "n"):
+                figures[f"booster_pm_ota{ota}{side}_phase{phase}_deg"] = 70.0
+                figures[f"booster_ugf_ota{ota}{side}_phase{phase}_mhz"] = 30.0
+                figures[f"booster_gm_ota{ota}{side}_phase{phase}_db"] = 15.0
     figures.update(changes)
     return figures
 
@@ -38,6 +43,29 @@ def test_supply_rejection_is_worst_per_ota():
     summary = summarise(bench_figures(psr_ota1_phase2_db=70.0, psr_ota2_phase1_db=80.0))
     assert summary["psr_ota1_db"] == 70.0
     assert summary["psr_ota2_db"] == 80.0
+
+
+def test_weakest_booster_is_taken_in_both_orders():
+    for first, second in ((48.0, 66.0), (66.0, 48.0)):
+        summary = summarise(bench_figures(booster_pm_ota1p_phase2_deg=first, booster_pm_ota2n_phase1_deg=second,
+                                          booster_ugf_ota1p_phase2_mhz=41.0, booster_ugf_ota2n_phase1_mhz=23.0))
+        assert summary["booster_pm_deg"] == 48.0
+        assert summary["booster_ugf_mhz"] == (41.0 if first < second else 23.0)
+
+
+def test_booster_gain_margin_and_crossings():
+    summary = summarise(bench_figures(booster_gm_ota2p_phase2_db=6.5, booster_gm_ota1n_phase1_db=9.0,
+                                      booster_ugf_ota1n_phase2_mhz=18.0, ugf_ota2_phase1_mhz=19.5))
+    assert summary["booster_gm_db"] == 6.5
+    assert summary["booster_ugf_low_mhz"] == 18.0
+    assert summary["ugf_high_mhz"] == 19.5
+
+
+def test_missing_booster_loop_fails():
+    figures = bench_figures()
+    del figures["booster_gm_ota2n_phase2_db"]
+    with pytest.raises(MeasurementError, match="booster_gm_ota2n_phase2_db"):
+        summarise(figures)
 
 
 @pytest.mark.parametrize("phase", [1, 2])

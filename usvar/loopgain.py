@@ -7,16 +7,41 @@ from usvar.records import MeasurementError, read_figures, run
 
 OTAS = (1, 2)
 PHASES = (1, 2)
+SIDES = ("p", "n")
 OPERATING_POINT_LIMIT_MV = 5.0
 
 
-def worst(figures: dict[str, float], pattern: str, pick=min) -> float:
-    names = [pattern.format(ota=ota, phase=phase) for ota in OTAS for phase in PHASES]
-    names = sorted(set(names))
+def present(figures: dict[str, float], names: list[str]) -> list[str]:
     missing = [name for name in names if name not in figures]
     if missing:
         raise MeasurementError(f"the bench wrote no {', '.join(missing)}")
-    return pick(figures[name] for name in names)
+    return names
+
+
+def worst(figures: dict[str, float], pattern: str, pick=min) -> float:
+    names = sorted({pattern.format(ota=ota, phase=phase) for ota in OTAS for phase in PHASES})
+    return pick(figures[name] for name in present(figures, names))
+
+
+def boosters(figures: dict[str, float]) -> dict[str, float]:
+    """The booster loop with the least phase margin, and the least gain margin of all.
+
+    booster_ugf_mhz is the crossing of that weakest loop. booster_ugf_low_mhz, the lowest
+    booster crossing, is to be compared with ugf_high_mhz, the highest main-loop crossing.
+    """
+    loops = [f"ota{ota}{side}_phase{phase}" for ota in OTAS for side in SIDES for phase in PHASES]
+    margins = {loop: f"booster_pm_{loop}_deg" for loop in loops}
+    crossings = {loop: f"booster_ugf_{loop}_mhz" for loop in loops}
+    gains = {loop: f"booster_gm_{loop}_db" for loop in loops}
+    present(figures, [*margins.values(), *crossings.values(), *gains.values()])
+    weakest = min(loops, key=lambda loop: figures[margins[loop]])
+    return {
+        "booster_pm_deg": figures[margins[weakest]],
+        "booster_ugf_mhz": figures[crossings[weakest]],
+        "booster_gm_db": min(figures[name] for name in gains.values()),
+        "booster_ugf_low_mhz": min(figures[name] for name in crossings.values()),
+        "ugf_high_mhz": worst(figures, "ugf_ota{ota}_phase{phase}_mhz", max),
+    }
 
 
 def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
@@ -35,6 +60,7 @@ def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT
         summary[f"gain_phase{phase}_db"] = worst(figures, "gain_ota{ota}_phase" + str(phase) + "_db")
         summary[f"pm_phase{phase}_deg"] = worst(figures, "pm_ota{ota}_phase" + str(phase) + "_deg")
     summary["cm_pm_deg"] = worst(figures, "cm_pm_ota{ota}_phase{phase}_deg")
+    summary.update(boosters(figures))
     for ota in OTAS:
         summary[f"psr_ota{ota}_db"] = worst(figures, "psr_ota" + str(ota) + "_phase{phase}_db")
     return summary

@@ -1,0 +1,11 @@
+"""Stimulus levels, then the headroom table of every OTA2 device."""
+import os
+import sys
+
+from usvar import oppoint, stimulus
+
+folder = os.environ["SIGNOFF_DIR"]
+status = stimulus.main([os.path.join(folder, "levels.txt")])
+if status:
+    sys.exit(status)
+sys.exit(oppoint.main([os.path.join(folder, "devices.txt"), "--markdown", os.path.join(folder, "table.md")]))

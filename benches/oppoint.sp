@@ -1,0 +1,117 @@
+* Usvar OTA2 operating point, every device at rest and at both output peaks, and its noise
+.include $ROOT/benches/fixture.spice
+
+vsupply supply 0 dc {vdd} ac 0
+
+.include $ROOT/benches/held_biquad.spice
+
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
+
+* The step is held to 20 ns. By default it may reach 600 ns (a fiftieth of the record)
+* between edges, and at slow_cold the solver then failed to step back into the first
+* phase's settling ('timestep too small' at 140 ns).
+.tran 0.1u 30u 0 20n
+
+.control
+run
+shell rm -f levels.txt devices.txt
+
+* stimulus levels, once the start has settled
+meas tran vdd_mean avg v(vdd_ip) from=15u to=30u > /dev/null
+meas tran vcmo_mean avg v(vcmo) from=15u to=30u > /dev/null
+meas tran vcmi_mean avg v(vcmi) from=15u to=30u > /dev/null
+echo "vdd $&vdd_mean" >> levels.txt
+echo "vcmo $&vcmo_mean" >> levels.txt
+echo "vcmi $&vcmi_mean" >> levels.txt
+
+* OTA2 held in phase 2, with the DC paths set from the end of that phase
+foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip
+  meas tran {$node}_held find v($node) at=29.99u > /dev/null
+end
+alter vpaths dc = 1
+alter vph1 dc = 0
+let level = tran1.vdd_ip_held
+alter vph2 dc = $&level
+let shift1p = tran1.outp_held - tran1.x1p_held
+let shift1n = tran1.outn_held - tran1.x1n_held
+let shift1c = tran1.outp_held - tran1.control1_held
+let shift2p = tran1.lpp_held - tran1.x2p_held
+let shift2n = tran1.lpn_held - tran1.x2n_held
+let shift2c = tran1.lpp_held - tran1.control2_held
+alter vshift1p dc = $&shift1p
+alter vshift1n dc = $&shift1n
+alter vshift1c dc = $&shift1c
+
+* V2 may run to 1.4 times V1, so OTA2 swings 175 mV per side about VCMO. A shift of the
+* differential paths moves the outputs apart, and the same shift of the CMFB path keeps
+* their common mode where the transient left it.
+set peak = 0.175
+foreach sign 0 1 -1
+  if $sign = 0
+    set point = quiescent
+  end
+  if $sign = 1
+    set point = positive
+  end
+  if $sign = -1
+    set point = negative
+  end
+  let shift = tran1.shift2p + ($sign) * $peak
+  alter vshift2p dc = $&shift
+  let shift = tran1.shift2n - ($sign) * $peak
+  alter vshift2n dc = $&shift
+  let shift = tran1.shift2c + ($sign) * $peak
+  alter vshift2c dc = $&shift
+  op
+  if length(v(lpp)) > 1
+    echo "error: the operating point at $point did not converge"
+  end
+  let output_mv = 1000 * (v(lpp) - v(lpn) - tran1.lpp_held + tran1.lpn_held)
+  let common_mv = 1000 * ((v(lpp) + v(lpn) - tran1.lpp_held - tran1.lpn_held) / 2)
+  echo "swing_{$point}_mv = $&output_mv"
+  echo "common_mode_{$point}_mv = $&common_mv"
+  if $sign = 0
+    let error = 0
+    foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2
+      let deviation = abs(v($node) - tran1.{$node}_held)
+      if deviation > error
+        let error = deviation
+      end
+    end
+    let error_mv = 1000 * error
+    echo "op_error_mv = $&error_mv"
+
+    * input-referred noise, and the excess of all OTA2 devices over its input pair
+    noise v(lpp, lpn) vinject2p lin 1 36.6k 36.6k 1
+    let density_nv = 1e9 * inoise_spectrum
+    echo "noise_36k_nv = $&density_nv"
+    noise v(lpp, lpn) vinject2p lin 1 1meg 1meg 1
+    let density_nv = 1e9 * inoise_spectrum
+    echo "noise_1m_nv = $&density_nv"
+    let devices = 0
+    foreach device xtail xinp xinn xloadp xloadn xcascpp xcascpn xboostpt xboostpa xboostpb xboostnt xboostna xboostnb
+      let devices = devices + onoise_n.xota2.{$device}.nsg13_lv_pmos^2
+    end
+    foreach device xsinkpa xsinkpb xsinkna xsinknb xcascnp xcascnn xboostpd xboostpm xboostnd xboostnm
+      let devices = devices + onoise_n.xota2.{$device}.nsg13_lv_nmos^2
+    end
+    let pair = onoise_n.xota2.xinp.nsg13_lv_pmos^2 + onoise_n.xota2.xinn.nsg13_lv_pmos^2
+    let excess = devices / pair
+    let share = devices / onoise_spectrum^2
+    echo "noise_excess_1m = $&excess"
+    echo "noise_ota2_share_1m = $&share"
+  end
+  foreach device xtail xinp xinn xloadp xloadn xcascpp xcascpn xboostpt xboostpa xboostpb xboostnt xboostna xboostnb
+    let vds = @n.xota2.{$device}.nsg13_lv_pmos[vds]
+    let vdsat = @n.xota2.{$device}.nsg13_lv_pmos[vdss]
+    echo "$point $device $&vds $&vdsat" >> devices.txt
+  end
+  foreach device xsinkpa xsinkpb xsinkna xsinknb xcascnp xcascnn xboostpd xboostpm xboostnd xboostnm
+    let vds = @n.xota2.{$device}.nsg13_lv_nmos[vds]
+    let vdsat = @n.xota2.{$device}.nsg13_lv_nmos[vdss]
+    echo "$point $device $&vds $&vdsat" >> devices.txt
+  end
+end
+
+.endc
+.end

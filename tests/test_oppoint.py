@@ -1,0 +1,75 @@
+import pytest
+
+from usvar.oppoint import main, markdown, read_table, summarise
+from usvar.records import MeasurementError
+
+
+def write_rows(path, rows):
+    path.write_text("".join(f"{point} {device} {vds} {vdsat}\n" for point, device, vds, vdsat in rows))
+    return path
+
+
+def device_rows(device, quiescent, positive, negative):
+    return [(point, device, *values) for point, values in
+            (("quiescent", quiescent), ("positive", positive), ("negative", negative))]
+
+
+def test_margins_in_millivolts(tmp_path):
+    # a PMOS reads with negative voltages and counts by magnitude
+    rows = device_rows("xtail", (-0.30, -0.14), (-0.30, -0.14), (-0.30, -0.14))
+    rows += device_rows("xcascnp", (0.31, 0.10), (0.47, 0.10), (0.14, 0.10))
+    summary = summarise(read_table(write_rows(tmp_path / "rows.txt", rows)))
+    assert summary["margin_quiescent_mv"] == pytest.approx(160.0)
+    assert summary["margin_peak_mv"] == pytest.approx(40.0)
+    assert summary["devices"] == 2
+    assert summary["devices_short"] == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_both_orders(tmp_path, order):
+    rows = device_rows("xsinkpa", (0.25, 0.20), (0.25, 0.20), (0.25, 0.20))
+    rows += device_rows("xloadp", (0.24, 0.16), (0.24, 0.16), (0.24, 0.17))
+    table = read_table(write_rows(tmp_path / "rows.txt", rows[::order]))
+    summary = summarise(table)
+    assert summary["margin_quiescent_mv"] == pytest.approx(50.0)
+    assert summary["margin_peak_mv"] == pytest.approx(50.0)
+
+
+def test_a_device_in_triode_at_a_peak_is_short(tmp_path):
+    rows = device_rows("xcascnn", (0.31, 0.12), (0.48, 0.12), (0.11, 0.12))
+    summary = summarise(read_table(write_rows(tmp_path / "rows.txt", rows)))
+    assert summary["margin_peak_mv"] == pytest.approx(-10.0)
+    assert summary["devices_short"] == 1
+    assert "| triode |" in markdown(read_table(tmp_path / "rows.txt"))
+
+
+def test_a_device_just_under_the_quiescent_limit_is_short(tmp_path):
+    rows = device_rows("xsinkpb", (0.249, 0.20), (0.249, 0.20), (0.249, 0.20))
+    assert summarise(read_table(write_rows(tmp_path / "rows.txt", rows)))["devices_short"] == 1
+
+
+def test_command_line_writes_the_table(tmp_path, capsys):
+    rows = device_rows("xinp", (0.49, 0.13), (0.49, 0.13), (0.49, 0.13))
+    path = write_rows(tmp_path / "rows.txt", rows)
+    assert main([str(path), "--markdown", str(tmp_path / "table.md")]) == 0
+    assert "margin_quiescent_mv = 360" in capsys.readouterr().out
+    assert "| xinp | 0.490 | 0.130 | 360 | saturation |" in (tmp_path / "table.md").read_text()
+
+
+def test_a_missing_point_fails(tmp_path):
+    rows = device_rows("xinp", (0.49, 0.13), (0.49, 0.13), (0.49, 0.13))[:2]
+    with pytest.raises(MeasurementError, match="negative"):
+        read_table(write_rows(tmp_path / "rows.txt", rows))
+
+
+@pytest.mark.parametrize("text", ["", "quiescent xinp 0.4\n", "quiescent xinp high 0.1\n",
+                                  "idle xinp 0.4 0.1\n", "quiescent xinp 0.4 0.1 7\n", "quiescent xinp nan 0.1\n"])
+def test_garbled_or_empty_rows_fail(tmp_path, text, capsys):
+    path = tmp_path / "rows.txt"
+    path.write_text(text)
+    assert main([str(path)]) != 0
+    assert "error" in capsys.readouterr().err
+
+
+def test_missing_file_fails(tmp_path):
+    assert main([str(tmp_path / "none.txt")]) != 0
