@@ -37,29 +37,32 @@ vbreak2n cascode2n boost2n dc 0 ac 0
 ibreak2n 0 cascode2n dc 0 ac 0
 
 * Bench-only DC paths, open through the clocked transient and closed for each held phase.
-* A 1e12 H inductor is a short for the operating point, and its pole with the node
-* capacitance lies below 0.2 Hz. The CMFB control takes its path from the positive
-* output alone, since a resistive average would have to carry the gate leakage of the
-* sinks. The deck sets the level shifts from the transient before each held phase.
+* The deck raises each inductor to 1e12 H after the transient, which is a short for the
+* operating point and puts its pole with the node capacitance below 0.2 Hz. It stays at
+* 1 H through the transient, since 1e12 H there made the solver fail at random edges
+* and even at the first step ('timestep too small'). The CMFB control takes its path
+* from the positive output alone, since a resistive average would have to carry the
+* gate leakage of the sinks. The deck sets the level shifts from the transient before
+* each held phase.
 .model bench_path sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vpaths paths 0 dc 0
 spath1p outp open1p paths 0 bench_path
-lpath1p open1p shift1p 1e12
+lpath1p open1p shift1p 1
 vshift1p shift1p x1p dc 0
 spath1n outn open1n paths 0 bench_path
-lpath1n open1n shift1n 1e12
+lpath1n open1n shift1n 1
 vshift1n shift1n x1n dc 0
 spath2p lpp open2p paths 0 bench_path
-lpath2p open2p shift2p 1e12
+lpath2p open2p shift2p 1
 vshift2p shift2p x2p dc 0
 spath2n lpn open2n paths 0 bench_path
-lpath2n open2n shift2n 1e12
+lpath2n open2n shift2n 1
 vshift2n shift2n x2n dc 0
 spath1c outp open1c paths 0 bench_path
-lpath1c open1c shift1c 1e12
+lpath1c open1c shift1c 1
 vshift1c shift1c control1 dc 0
 spath2c lpp open2c paths 0 bench_path
-lpath2c open2c shift2c 1e12
+lpath2c open2c shift2c 1
 vshift2c shift2c control2 dc 0
 
 * Start paths, closed for the first nanosecond of the transient only, so that the clocked

@@ -7,10 +7,7 @@ vsupply supply 0 dc {vdd} ac 0
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
-* The step is held to 20 ns. By default it may reach 600 ns (a fiftieth of the record)
-* between edges, and at slow_cold the solver then failed to step back into the first
-* phase's settling ('timestep too small' at 140 ns).
-.tran 0.1u 30u 0 20n
+.tran 0.1u 30u
 
 .control
 run
@@ -27,6 +24,9 @@ echo "vcmi $&vcmi_mean" >> levels.txt
 * OTA2 held in phase 2, with the DC paths set from the end of that phase
 foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip
   meas tran {$node}_held find v($node) at=29.99u > /dev/null
+end
+foreach path 1p 1n 2p 2n 1c 2c
+  alter lpath$path = 1e12
 end
 alter vpaths dc = 1
 alter vph1 dc = 0

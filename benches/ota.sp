@@ -1,4 +1,4 @@
-* Usvar OTA loop gain, phase margin and supply rejection in each held phase
+* Usvar OTA loop gain, booster loops, phase margins and supply rejection in each held phase
 .include $ROOT/benches/fixture.spice
 
 vsupply supply 0 dc {vdd} ac 0
@@ -7,10 +7,7 @@ vsupply supply 0 dc {vdd} ac 0
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
-* The step is held to 20 ns. By default it may reach 600 ns (a fiftieth of the record)
-* between edges, and at slow_cold the solver then failed to step back into the first
-* phase's settling ('timestep too small' at 140 ns).
-.tran 0.1u 30u 0 20n
+.tran 0.1u 30u
 
 .control
 * The transient starts from each source's value at time zero, whatever its dc value, so
@@ -39,6 +36,9 @@ foreach phase 1 2
   end
 end
 
+foreach path 1p 1n 2p 2n 1c 2c
+  alter lpath$path = 1e12
+end
 alter vpaths dc = 1
 foreach phase 1 2
   if $phase = 1

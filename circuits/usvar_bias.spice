@@ -27,11 +27,12 @@ xnbias1 VBN1 VBN1 VSS VSS sg13_lv_nmos w=4u l=4u $ one sink finger
 
 * set 1, fold reference
 * A self-cascoded pair gives VCN as the drain voltage of its bottom device, which
-* follows the sinks' Vdsat over corners (0.23, 0.28 and 0.33 V at slow_cold, typical
-* and fast_hot, 70 to 95 mV above it).
-xvcnfeed1 VCNFEED1 VBP1 VDD VDD sg13_lv_pmos w=12u l=2u $ 5 uA
-xvcnfeed1c VCNG1 VCP1 VCNFEED1 VDD sg13_lv_pmos w=10u l=1u $ cascode for supply rejection
-xvcntop1 VCNG1 VCNG1 VCN1 VSS sg13_lv_nmos w=2.5u l=4u $ saturated, sets the gate
+* follows the sinks' Vdsat over corners (0.22, 0.26 and 0.30 V at slow_cold, typical
+* and fast_hot, 60 to 70 mV above it). More would crowd the NMOS cascodes at the low
+* swing peak of OTA2 at fast_hot.
+xvcnfeed1 VCNFEED1 VBP1 VDD VDD sg13_lv_pmos w=7.2u l=2u $ 3 uA
+xvcnfeed1c VCNG1 VCP1 VCNFEED1 VDD sg13_lv_pmos w=6u l=1u $ cascode for supply rejection
+xvcntop1 VCNG1 VCNG1 VCN1 VSS sg13_lv_nmos w=5u l=4u $ saturated, sets the gate
 xvcnbottom1 VCN1 VCNG1 VSS VSS sg13_lv_nmos w=1u l=8u $ in triode, its drain voltage is VCN
 
 * set 2, pmos reference, 5 uA
@@ -52,11 +53,12 @@ xnbias2 VBN2 VBN2 VSS VSS sg13_lv_nmos w=4u l=4u $ one sink finger
 
 * set 2, fold reference
 * A self-cascoded pair gives VCN as the drain voltage of its bottom device, which
-* follows the sinks' Vdsat over corners (0.23, 0.28 and 0.33 V at slow_cold, typical
-* and fast_hot, 70 to 95 mV above it).
-xvcnfeed2 VCNFEED2 VBP2 VDD VDD sg13_lv_pmos w=12u l=2u $ 5 uA
-xvcnfeed2c VCNG2 VCP2 VCNFEED2 VDD sg13_lv_pmos w=10u l=1u $ cascode for supply rejection
-xvcntop2 VCNG2 VCNG2 VCN2 VSS sg13_lv_nmos w=2.5u l=4u $ saturated, sets the gate
+* follows the sinks' Vdsat over corners (0.22, 0.26 and 0.30 V at slow_cold, typical
+* and fast_hot, 60 to 70 mV above it). More would crowd the NMOS cascodes at the low
+* swing peak of OTA2 at fast_hot.
+xvcnfeed2 VCNFEED2 VBP2 VDD VDD sg13_lv_pmos w=7.2u l=2u $ 3 uA
+xvcnfeed2c VCNG2 VCP2 VCNFEED2 VDD sg13_lv_pmos w=6u l=1u $ cascode for supply rejection
+xvcntop2 VCNG2 VCNG2 VCN2 VSS sg13_lv_nmos w=5u l=4u $ saturated, sets the gate
 xvcnbottom2 VCN2 VCNG2 VSS VSS sg13_lv_nmos w=1u l=8u $ in triode, its drain voltage is VCN
 
 * The sinks on VBN carry 37 uA each at 0.28 V of drain voltage. The tail leaves

@@ -13,9 +13,9 @@ xinn FOLDP INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ same, mirrored side
 
 * folding sinks, half on VBN and half on CMC
 xsinkpa FOLDP VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
-xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, common-mode control
+xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 32 uA, common-mode control
 xsinkna FOLDN VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
-xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, common-mode control
+xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 32 uA, common-mode control
 
 * nmos cascodes
 xcascnp OUTP CASCODEP FOLDP VSS sg13_lv_nmos w=40u l=1u ng=4 $ weak inversion, low Vgs leaves the booster pair room

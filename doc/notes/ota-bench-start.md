@@ -5,8 +5,9 @@
 With the new OTA in place, the ota bench first failed its stimulus check (VCMO averaged
 0.618 V over the clocked record at typical, 3% high). After a 0.6 um change to one bias
 device it stopped at the first phase edge with 'timestep too small' (trouble with node
-vdd), and once the start was mended it stopped in the same way at 4.53 us at slow_cold.
-The oppoint bench, which runs the same clocked record, failed in the same places.
+vdd). Once the start was mended it stopped in the same way at 4.53 us and then at 140 ns
+at slow_cold, and at 23 fs in one mismatch sample at typical. The oppoint bench, which
+runs the same clocked record, failed in the same places.
 
 ## Cause
 
@@ -18,14 +19,16 @@ Both phases were low and every switch open, the summing nodes and CMFB controls 
 by rshunt alone, and every output started at VDD. The CMFB then pulled the common mode
 down at about 40 mV/us and pumped charge into VCMO through the switches.
 
-The later failures came from the step size. With no maximum given, ngspice lets the step
-grow to a fiftieth of the record, 600 ns, in the quiet stretches, and at reltol=1e-3 it
-then could not always step back into the settling after an edge. The same netlist passed
-when its record was cut to 2 us, which caps the step at 40 ns, and failed again when that
-short record was given a 600 ns maximum. Whether a run failed depended on such details,
-even on the order of two lines in the netlist. Holding PH1 high through the first
-nanosecond, to give the plates DC paths, made the starting point itself fail (gmin and
-source stepping), and the transient fallback left the outputs at 0.93 V.
+The later failures came from the bench's own DC paths. Each is a 1e12 H inductor behind a
+switch that stays open through the transient, but the inductor's branch equation is in
+the matrix all the same, and with steps of picoseconds its coefficient (L over the step)
+reaches 1e26. Whether a run failed then came down to chance: the order of two
+lines in the netlist, the cap on the step, a mismatch sample, or a 10 pF cap on the supply
+node turned failures into passes and back, while reltol=1e-4, itl4=100, abstol and gmin
+did not help. With the inductors at 1 H through the transient, each of six failing
+variants ran. Holding PH1 high through the first nanosecond, to give the plates DC paths,
+made the starting point itself fail (gmin and source stepping), and the transient
+fallback left the outputs at 0.93 V.
 
 ## Fix
 
@@ -34,5 +37,6 @@ with 10 Mohm and a level (VCMO minus VCMI for the summing nodes, 0.4 V below VCM
 controls) on each node that floats, closed by a PWL source for the first nanosecond only.
 Their dc value is 0, so no later op sees them. The clocked record now starts with the
 outputs within 20 mV of VCMO, and the alter of vph1, which did nothing, is gone. The
-stimulus levels are averaged from 15 to 30 us. The ota and oppoint decks cap the step at
-20 ns, which costs about 7% more time points.
+stimulus levels are averaged from 15 to 30 us. The DC-path inductors are 1 H in the
+held-phase circuit, and the ota and oppoint decks raise them to 1e12 H once the clocked
+record is done.

@@ -18,7 +18,7 @@ pair also sat only 40 mV from triode, which cut its gain to about 20 dB.
 
 Each booster output carries an 88 fF cap_cmim to VSS, which brings its crossing to about
 19 MHz at typical, above the 15 MHz of the highest main-loop crossing. The mirror devices
-are 1/4 um in strong inversion, so that the mirror's input sits within 85 mV of the
+are 1/4 um in strong inversion, so that the mirror's input sits within 75 mV of the
 cascode gate and the booster's own offset is a few millivolts. The ota bench breaks every
 booster loop at the joint between the booster output port and the cascode gate port. The
 booster output and the gate are both high-impedance nodes, so the bench injects a voltage
