@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= typical
+JOBS ?= 2
 CONFIG := signoff/usvar.toml
 DEV := build/dev
 
@@ -87,5 +88,5 @@ oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 ota-mismatch:
 	for corner in typical slow_cold fast_hot; do \
 		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
-		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j 2 | tee -a doc/runs/ota_mismatch_$$corner.txt; \
+		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
 	done

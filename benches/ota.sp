@@ -7,7 +7,9 @@ vsupply supply 0 dc {vdd} ac 0
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
-.tran 0.1u 30u
+* The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
+* the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
+.tran 0.1u 30u 0 20n
 
 .control
 * The transient starts from each source's value at time zero, whatever its dc value, so
