@@ -65,12 +65,16 @@ spath2c lpp open2c paths 0 bench_path
 lpath2c open2c shift2c 1
 vshift2c shift2c control2 dc 0
 
-* Start paths, closed for the first nanosecond of the transient only, so that the clocked
-* record starts near its settled state and not with the outputs at VDD. The operating
-* point that starts a transient takes each source's value at time zero, never its dc
-* value, and every later op takes the dc value, so these stay open in the held phases.
-* The 10 Mohm resistors keep the opening gentle and drop microvolts at most.
+* Start paths, closed for the first nanosecond of the transient only. The operating point
+* that starts a transient takes each source's value at time zero, never its dc value, so
+* without them both phases are low there, every switch is open, every plate floats and
+* the outputs start at VDD. The first path holds PH1 high through its 500 ohm source, so
+* that phase 1 gives the plates their DC paths, and the others set the outputs, summing
+* nodes and CMFB controls. Every later op takes the dc value of vstart, 0, so these stay
+* open in the held phases. The 10 Mohm resistors keep the opening gentle and drop
+* microvolts at most.
 vstart start 0 dc 0 pwl(0 1 1n 1 2n 0)
+sstartclock vdd_ip ph1 start 0 bench_path
 sstart1p outp begin1p start 0 bench_path
 rstart1p begin1p level1p 10meg
 vlevel1p level1p x1p dc {vdd/2 - 0.3}

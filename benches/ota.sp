@@ -12,9 +12,8 @@ vsupply supply 0 dc {vdd} ac 0
 .tran 0.1u 30u 0 20n
 
 .control
-* The transient starts from each source's value at time zero, whatever its dc value, so
-* both phases are low there and every switch is open. The start paths of the held-phase
-* circuit set the outputs, summing nodes and CMFB controls for that first point.
+* The start paths of the held-phase circuit hold PH1 high and set the floating nodes for
+* the first point of the transient, which takes no source's dc value.
 run
 shell rm -f figures.txt levels.txt
 
