@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CORNER ?= typical
+JOBS ?= 2
 CONFIG := signoff/usvar.toml
 DEV := build/dev
-JOBS ?= 2
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
-	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc switch driver \
+	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
 	plots clean layout
 
 all: test
@@ -163,3 +163,23 @@ plots:
 layout:
 	mkdir -p build/layout
 	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
+
+# OTA2 operating point and noise in its integrator, at the three corners
+POST_oppoint = python3 benches/oppoint.py
+$(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
+	cp $< $@
+
+oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
+	for corner in typical slow_cold fast_hot; do \
+		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch)" > doc/runs/oppoint_$$corner.txt; \
+		signoff sim $< oppoint --corner $$corner --samples 0 | tee -a doc/runs/oppoint_$$corner.txt; \
+		echo >> doc/runs/oppoint_$$corner.txt; \
+		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
+	done
+
+# ota with five mismatch samples at each corner, for the supply rejection of each OTA
+ota-mismatch:
+	for corner in typical slow_cold fast_hot; do \
+		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
+		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
+	done
