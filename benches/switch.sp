@@ -33,8 +33,8 @@ Vunit unit 0 dc 0 ac 1
 Vfa fa 0 dc 0 ac 1
 Vfc fc 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=14.8u l=14.8u
-xfa fa 0 cap_cmim w=7.080u l=7.080u
-xfc fc 0 cap_cmim w=13.975u l=13.975u
+xfa fa 0 cap_cmim w=6.520u l=6.520u
+xfc fc 0 cap_cmim w=13.430u l=13.430u
 
 .control
 dc Vswing -0.175 0.175 0.005

@@ -35,7 +35,7 @@ xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel cha
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
 
-* Integrating caps C1, 86.312 units per side (10 x 8 + 6 + 0.312)
+* Integrating caps C1, 86.111 units per side (10 x 8 + 6 + 0.111)
 xc1p_g0 X1P OUTP usvar_network1_unit8
 xc1p_g1 X1P OUTP usvar_network1_unit8
 xc1p_g2 X1P OUTP usvar_network1_unit8
@@ -52,7 +52,7 @@ xc1p_u2 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u3 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u4 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u5 X1P OUTP cap_cmim w=14.8u l=14.8u
-xc1p_f X1P OUTP cap_cmim w=8.250u l=8.250u
+xc1p_f X1P OUTP cap_cmim w=4.885u l=4.885u
 
 xc1n_g0 X1N OUTN usvar_network1_unit8
 xc1n_g1 X1N OUTN usvar_network1_unit8
@@ -70,13 +70,13 @@ xc1n_u2 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u3 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u4 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u5 X1N OUTN cap_cmim w=14.8u l=14.8u
-xc1n_f X1N OUTN cap_cmim w=8.250u l=8.250u
+xc1n_f X1N OUTN cap_cmim w=4.885u l=4.885u
 
-* Input branch b, 1.995 units per side (1 + 0.995)
+* Input branch b, 1.990 units per side (1 + 0.990)
 xb_p_u0 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
-xb_p_f b_top_p b_bottom_p cap_cmim w=14.760u l=14.760u
+xb_p_f b_top_p b_bottom_p cap_cmim w=14.725u l=14.725u
 xb_n_u0 b_top_n b_bottom_n cap_cmim w=14.8u l=14.8u
-xb_n_f b_top_n b_bottom_n cap_cmim w=14.760u l=14.760u
+xb_n_f b_top_n b_bottom_n cap_cmim w=14.725u l=14.725u
 
 xb_p_sample INP b_bottom_p P1L P1LB VDD VSS usvar_network1_tg_small
 xb_p_reset b_top_p VCMI P1E VSS usvar_network1_nsw_small
@@ -113,7 +113,7 @@ cd_p_top d_top_p VSS 6.3f
 cd_n_bottom d_bottom_n VSS 18.2f
 cd_n_top d_top_n VSS 6.3f
 
-* Coupling branch a from V2, 14.231 units per side (8 + 6 + 0.231)
+* Coupling branch a from V2, 14.196 units per side (8 + 6 + 0.196)
 xa_p_g0 a_top_p a_bottom_p usvar_network1_unit8
 xa_p_u0 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u1 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
@@ -121,7 +121,7 @@ xa_p_u2 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u3 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u4 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u5 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_f a_top_p a_bottom_p cap_cmim w=7.080u l=7.080u
+xa_p_f a_top_p a_bottom_p cap_cmim w=6.520u l=6.520u
 xa_n_g0 a_top_n a_bottom_n usvar_network1_unit8
 xa_n_u0 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u1 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
@@ -129,7 +129,7 @@ xa_n_u2 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u3 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u4 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u5 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_f a_top_n a_bottom_n cap_cmim w=7.080u l=7.080u
+xa_n_f a_top_n a_bottom_n cap_cmim w=6.520u l=6.520u
 
 xa_p_clear VCMO a_bottom_p P1L P1LB VDD VSS usvar_network1_tg_a
 xa_p_reset a_top_p VCMI P1E VSS usvar_network1_nsw_a
@@ -140,9 +140,9 @@ xa_n_reset a_top_n VCMI P1E VSS usvar_network1_nsw_a
 xa_n_state LPN a_bottom_n P2L P2LB VDD VSS usvar_network1_tg_a
 xa_n_share a_top_n X1N P2E VSS usvar_network1_nsw_a
 
-ca_p_bottom a_bottom_p VSS 99.2f
+ca_p_bottom a_bottom_p VSS 99.0f
 ca_p_top a_top_p VSS 26.5f
-ca_n_bottom a_bottom_n VSS 99.2f
+ca_n_bottom a_bottom_n VSS 99.0f
 ca_n_top a_top_n VSS 26.5f
 
 .ends usvar_network1

@@ -2,17 +2,17 @@
 
 .subckt usvar_wires X1P X1N OUTP OUTN X2P X2N LPP LPN VSS
 
-* The kit's cap_cmim carries no plate parasitics. The integrating caps are 28.56 pF per
-* side, so their top plates add 145.8 fF on the summing nodes and their bottom plates
-* 576.3 fF on the outputs.
-cx1p_plate X1P VSS 145.8f
-cx1n_plate X1N VSS 145.8f
-cx2p_plate X2P VSS 145.8f
-cx2n_plate X2N VSS 145.8f
-coutp_plate OUTP VSS 576.3f
-coutn_plate OUTN VSS 576.3f
-clpp_plate LPP VSS 576.3f
-clpn_plate LPN VSS 576.3f
+* The kit's cap_cmim carries no plate parasitics. The integrating caps are 28.50 pF per
+* side, so their top plates add 145.5 fF on the summing nodes and their bottom plates
+* 575.0 fF on the outputs.
+cx1p_plate X1P VSS 145.5f
+cx1n_plate X1N VSS 145.5f
+cx2p_plate X2P VSS 145.5f
+cx2n_plate X2N VSS 145.5f
+coutp_plate OUTP VSS 575.0f
+coutn_plate OUTN VSS 575.0f
+clpp_plate LPP VSS 575.0f
+clpn_plate LPN VSS 575.0f
 
 * Routing estimates. Each summing node runs about 200 um from its array to the OTA
 * input (20 fF). Each output runs about 400 um to its own array, the other network,
