@@ -13,7 +13,8 @@ rin_n vcmo inn 1k
 xdriver1 ph1 p1e p1l p1lb vdd_ip 0 usvar_driver
 xdriver2 ph2 p2e p2l p2lb vdd_ip 0 usvar_driver
 xbias ibias vbp1 vcp1 vcn1 vbn1 vbp2 vcp2 vcn2 vbn2 vcmref vdd_ip 0 usvar_bias
-xota gatep gaten outp outn control vbp1 vcp1 vcn1 vbn1 vdd_ip 0 usvar_ota
+* Each booster output joins its cascode gate, as in the biquad.
+xota gatep gaten outp outn control vbp1 vcp1 vcn1 vbn1 boostp boostp boostn boostn vdd_ip 0 usvar_ota
 xcmfb outp outn control vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
 xnetwork inp inn outp outn vcmo vcmo x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network1
 xwires x1p x1n outp outn vcmo vcmo vcmo vcmo 0 usvar_wires

@@ -7,17 +7,17 @@ OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
 # OTA devices as in the schematic: w and l (um), fingers, and the units each is drawn as
 OTA = {
-    "tail": (120, 2, 20, 2),
-    "tail_cascode": (200, 1, 20, 2),
+    "tail": (220, 2, 22, 2),
     "input": (120, 0.5, 12, 4),
-    "sink": (12, 4, 6, 3),
-    "cascode_n": (20, 1, 4, 2),
-    "load": (24, 2, 4, 2),
+    "sink": (24, 4, 6, 3),
+    "cascode_n": (40, 1, 4, 2),
+    "load": (48, 2, 6, 2),
     "cascode_p": (40, 1, 4, 2),
-    "booster_tail": (6, 2, 1, 1),
-    "booster_pair": (4.4, 4, 1, 1),
-    "booster_mirror": (4.4, 2, 1, 1),
+    "booster_tail": (12, 2, 2, 1),
+    "booster_pair": (4, 2, 1, 1),
+    "booster_mirror": (1, 4, 1, 1),
 }
+BOOSTER_CAP = 7.6
 COMPENSATION = 25.8
 
 LAYERS = {
@@ -281,7 +281,7 @@ def mirrored(parts, start):
     return left, right
 
 
-SIDES = {"GATEP": "GATEN", "BOOSTPM": "BOOSTNM", "BOOSTPS": "BOOSTNS", "FOLDP": "FOLDN"}
+SIDES = {"BOOSTP": "BOOSTN", "BOOSTPM": "BOOSTNM", "BOOSTPS": "BOOSTNS", "FOLDP": "FOLDN", "CASCODEP": "CASCODEN"}
 
 
 def opposite(parts):
@@ -319,8 +319,15 @@ class Router:
             for index, strip in enumerate(device["strips"]):
                 count = part["ng"] - index if part["flip"] else index
                 net = part["s"] if count % 2 == 0 else part["d"]
-                cell.via(strip, y + levels[net], "Metal1", "Metal2")
-                reach((net, levels[net]), strip)
+                level = levels[net]
+
+                # A line above a short device is reached by its outer strips alone, which
+                # clear the gate bar.
+                if level + 0.145 > device["top"] - y:
+                    assert index in (0, part["ng"]), f"{net} line above an inner strip"
+                    cell.vwire("Metal1", strip, device["top"] - 0.1, y + level + 0.145, 0.16)
+                cell.via(strip, y + level, "Metal1", "Metal2")
+                reach((net, level), strip)
 
             # gate bar above the fingers, Metal1 stub up to the gate line
             gates, length = device["gates"], part["l"]
@@ -344,15 +351,18 @@ class Router:
 
     def finish(self, width=0.29):
         for (net, x), (low, high) in self.reach.items():
-            self.drawing.vwire("Metal4", x, low - 0.145, high + 0.145, width)
+            margin = max(0.145, 0.3 - (high - low) / 2)
+            self.drawing.vwire("Metal4", x, low - margin, high + margin, width)
 
 
+# Metal4 columns. Each booster output and the cascode gate that it drives have columns of
+# their own, since they are separate ports joined only at the level above.
 COLUMNS = {
     "TAIL": [0.0], "INP": [-1.0], "INN": [1.0], "FOLDP": [-2.0], "FOLDN": [2.0],
-    "VBN": [-3.0], "CMC": [3.0], "OUTP": [-4.5], "OUTN": [4.5], "TAILS": [-5.5], "VCP": [5.5],
-    "VBP": [-6.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5], "VDD": [-9.5, 9.5],
-    "GATEP": [-12.0], "GATEN": [12.0], "BOOSTPM": [-13.0], "BOOSTNM": [13.0],
-    "BOOSTPS": [-14.0], "BOOSTNS": [14.0], "VCN": [],
+    "VBN": [-3.0], "CMC": [3.0], "OUTP": [-4.5], "OUTN": [4.5], "VCP": [-5.5],
+    "VBP": [-6.5, 6.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5], "VDD": [-9.5, 9.5],
+    "CASCODEP": [-11.0], "CASCODEN": [11.0], "BOOSTPM": [-12.0], "BOOSTNM": [12.0],
+    "BOOSTP": [-13.0], "BOOSTN": [13.0], "BOOSTPS": [], "BOOSTNS": [], "VCN": [],
 }
 
 
@@ -375,30 +385,53 @@ def ota(layout):
                              (("PB", "NA", "PA", "NB", "PB", "NA"), "FOLDN", "FOLDP")):
         dummy = unit("sink", "VSS", "VSS", "VSS", dummy=True)
         parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in order] + [dict(dummy)]
-        levels = {"VSS": 0.35, near: 0.95, far: 1.55}
+        levels = {"VSS": 0.5, near: 1.7, far: 2.9}
         y = router.row(y, centred(parts), "nmos", levels, gate_levels) + 1.0
 
     # NMOS cascodes ABBA, booster mirrors outside them
     y += 0.5
+    y_cascode = y
     dummy = unit("cascode_n", "VSS", "VSS", "VSS", dummy=True)
-    cascode = {"A": ("OUTP", "GATEP", "FOLDP"), "B": ("OUTN", "GATEN", "FOLDN")}
+    cascode = {"A": ("OUTP", "CASCODEP", "FOLDP"), "B": ("OUTN", "CASCODEN", "FOLDN")}
     parts = centred([dummy] + [unit("cascode_n", *cascode[name]) for name in "ABBA"] + [dict(dummy)])
-    left, right = mirrored([unit("booster_mirror", "GATEP", "BOOSTPM", "VSS"),
+    left, right = mirrored([unit("booster_mirror", "BOOSTP", "BOOSTPM", "VSS"),
                             unit("booster_mirror", "BOOSTPM", "BOOSTPM", "VSS")], 14.5)
     opposite(right)
-    levels = {"VSS": 0.4, "BOOSTPM": 1.0, "BOOSTNM": 1.0, "GATEP": 1.6, "GATEN": 1.6,
-              "OUTP": 2.2, "OUTN": 2.8, "FOLDP": 3.4, "FOLDN": 4.0}
-    gate_levels = {"VSS": 1.0, "GATEP": 1.6, "GATEN": 2.2, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
+    levels = {"VSS": 0.4, "BOOSTPM": 1.6, "BOOSTNM": 1.6, "BOOSTP": 2.8, "BOOSTN": 2.8,
+              "OUTP": 4.0, "OUTN": 5.5, "FOLDP": 7.0, "FOLDN": 8.5}
+    gate_levels = {"VSS": 1.0, "CASCODEP": 1.6, "CASCODEN": 2.2, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
     y = router.row(y, parts + left + right, "nmos", levels, gate_levels) + 3.0
 
-    # input pair, common centroid ABBA over BAAB, in the tail's own well
+    # Booster caps outside the mirrors, 88 fF from each booster output to VSS. The top plate
+    # reaches the booster column through a TopMetal1 tab and Metal4 at the cap's inner edge,
+    # and the bottom plate drops to the row's VSS line.
+    inner = 27.6
+    y_plate = y_cascode + 1.0
+    for side, net in ((-1, "BOOSTP"), (1, "BOOSTN")):
+        cell.pcell("cmim", side * inner if side > 0 else side * (inner + BOOSTER_CAP), y_plate,
+                   w=f"{BOOSTER_CAP}u", l=f"{BOOSTER_CAP}u")
+        via_x = side * 25.6
+        cell.hwire("Metal2", side * 24.0, via_x + side * 0.145, y_cascode + 0.4, 0.29)
+        cell.via(via_x, y_cascode + 0.4, "Metal2", "Metal5")
+        cell.box("Metal5", via_x, y_cascode + 0.1, side * (inner - 0.4), y_plate)
+        y_top = y_plate + 5.0
+        cell.box("TopMetal1", side * (inner + 0.3), y_top - 0.82, via_x - side * 0.82, y_top + 0.82)
+        cell.top_via(via_x, y_top)
+        column = COLUMNS[net][0]
+        cell.hwire("Metal4", column, via_x, y_top, 0.29)
+        low, high = router.reach[(net, column)]
+        router.reach[(net, column)] = (min(low, y_top), max(high, y_top))
+
+    # Input pair, common centroid ABBA over BAAB, in the tail's own well. The boosters' pairs
+    # and tails sit beside it in wells of their own on VDD.
     well_bottom = y
     cell.pcell("ntap1", -10.5, y + 0.4, w="21u", l="1u")
     router.tap("TAIL", y + 0.9, "Metal1")
-    cell.pcell("ntap1", -25.2, y + 0.4, w="11.5u", l="1u")
-    cell.pcell("ntap1", 13.7, y + 0.4, w="11.5u", l="1u")
-    router.tap("BOOSTPS", y + 0.9, "Metal1")
-    router.tap("BOOSTNS", y + 0.9, "Metal1")
+    for side in (-1, 1):
+        cell.pcell("ntap1", side * 13.7 if side > 0 else side * 26.7, y + 0.4, w="13u", l="1u")
+        cell.via(side * 14.2, y + 0.9, "Metal1", "Metal2")
+        cell.hwire("Metal2", side * 9.5, side * 14.345, y + 0.9, 0.29)
+    router.tap("VDD", y + 0.9)
     y += 2.0
 
     # drain and gate of each quad unit
@@ -406,42 +439,44 @@ def ota(layout):
         (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN"), ("FOLDN", "INP")),
         (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP"), ("FOLDP", "INN")),
     )
-    levels = {"TAIL": 1.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4,
-              "GATEP": 1.6, "GATEN": 1.6, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
-    gate_levels = {"INP": 1.0, "INN": 1.6, "TAIL": 2.2, "FOLDP": 2.8, "FOLDN": 2.8, "VCN": 3.4}
-    left, right = mirrored([unit("booster_pair", "GATEP", "FOLDP", "BOOSTPS"),
-                            unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS")], 14.3)
+    levels = {"TAIL": 1.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4, "BOOSTP": 1.6, "BOOSTN": 1.6,
+              "BOOSTPM": 2.8, "BOOSTNM": 2.8, "VDD": 3.4}
+
+    # The input gate lines swap between the two rows with the tail's line between them, so
+    # that the tail couples to both inputs alike.
+    gate_rows = (
+        {"INP": 1.0, "TAIL": 1.6, "INN": 2.2, "FOLDP": 3.4, "FOLDN": 3.4, "VCN": 4.0, "VBP": 4.6},
+        {"INN": 1.0, "TAIL": 1.6, "INP": 2.2},
+    )
+    left, right = mirrored([unit("booster_pair", "BOOSTP", "FOLDP", "BOOSTPS"),
+                            unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS"),
+                            unit("booster_tail", "BOOSTPS", "VBP", "VDD")], 14.3)
     opposite(right)
-    booster_top = y + finger("input") + 0.6
-    cell.label("Metal2", 0, y + finger("input") + gate_levels["VCN"], "VCN")
+    booster_top = y + finger("booster_tail") + 0.6
+    cell.label("Metal2", 0, y + finger("input") + gate_rows[0]["VCN"], "VCN")
     for index, wiring in enumerate(quad):
         dummy = unit("input", "TAIL", "TAIL", "TAIL", dummy=True)
         parts = centred([dummy] + [unit("input", drain, gate, "TAIL") for drain, gate in wiring] + [dict(dummy)])
         if index == 0:
             parts += left + right
         lower, upper = ("FOLDN", "FOLDP") if index == 0 else ("FOLDP", "FOLDN")
-        y = router.row(y, parts, "pmos", {**levels, lower: 4.0, upper: 7.0}, gate_levels) + 1.0
+        y = router.row(y, parts, "pmos", {**levels, lower: 4.0, upper: 7.0}, gate_rows[index]) + 1.0
     cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
     router.tap("TAIL", y + 0.5, "Metal1")
     y += 1.6
     cell.box("NWell", -11.0, well_bottom, 11.0, y)
-    cell.box("NWell", -25.6, well_bottom, -13.3, booster_top)
-    cell.box("NWell", 13.3, well_bottom, 25.6, booster_top)
+    cell.box("NWell", -27.1, well_bottom, -13.3, booster_top)
+    cell.box("NWell", 13.3, well_bottom, 27.1, booster_top)
 
-    # PMOS tail, its cascode and the booster tails, in the supply well
+    # PMOS tail in the supply well
     y += 2.0
     supply_bottom = y
-    cell.pcell("ntap1", -26.5, y + 0.4, w="53u", l="1u")
+    cell.pcell("ntap1", -27.5, y + 0.4, w="55u", l="1u")
     router.tap("VDD", y + 0.9, "Metal1")
     y += 2.0
-    parts = centred([unit("tail_cascode", "TAIL", "VCP", "TAILS") for _ in range(2)], gap=2.0)
-    left, right = mirrored([unit("booster_tail", "BOOSTPS", "VBP", "VDD")], 21.0)
-    opposite(right)
-    levels = {"VDD": 0.4, "TAILS": 1.0, "BOOSTPS": 2.0, "BOOSTNS": 2.0, "TAIL": 3.0}
-    y = router.row(y, parts + left + right, "pmos", levels, {"VCP": 1.0, "VBP": 1.6}) + 1.0
-    parts = centred([unit("tail", "TAILS", "VBP", "VDD") for _ in range(2)], gap=2.0)
-    y = router.row(y, parts, "pmos", {"VDD": 0.5, "TAILS": 2.5}, {"VBP": 1.0}) + 0.6
-    cell.pcell("ntap1", -26.5, y, w="53u", l="1u")
+    parts = centred([unit("tail", "TAIL", "VBP", "VDD") for _ in range(2)], gap=2.0)
+    y = router.row(y, parts, "pmos", {"VDD": 1.0, "TAIL": 5.0}, {"VBP": 1.0}) + 0.6
+    cell.pcell("ntap1", -27.5, y, w="55u", l="1u")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
 
@@ -454,11 +489,11 @@ def ota(layout):
     dummy = unit("load", "VDD", "VDD", "VDD", dummy=True)
     load = {"A": ("LOADP", "VBP", "VDD"), "B": ("LOADN", "VBP", "VDD")}
     parts = centred([dummy] + [unit("load", *load[name]) for name in "ABBA"] + [dict(dummy)])
-    y = router.row(y, parts, "pmos", {"VDD": 0.5, "LOADP": 2.5, "LOADN": 4.5}, {"VBP": 1.0, "VDD": 1.6}) + 0.6
-    cell.pcell("ntap1", -26.5, y, w="53u", l="1u")
+    y = router.row(y, parts, "pmos", {"VDD": 0.8, "LOADP": 3.2, "LOADN": 5.6}, {"VBP": 1.0, "VDD": 1.6}) + 0.6
+    cell.pcell("ntap1", -27.5, y, w="55u", l="1u")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
-    cell.box("NWell", -27.0, supply_bottom, 27.0, y)
+    cell.box("NWell", -28.0, supply_bottom, 28.0, y)
 
     # Compensation across the outputs, two mirrored caps. Each output takes one top plate
     # on TopMetal1 near the axis and one bottom plate on Metal5 at the caps' inner edges.
@@ -478,8 +513,8 @@ def ota(layout):
     router.finish()
 
     # ports on the Metal4 columns
-    for net, x in [(net, COLUMNS[net][0]) for net in ("INP", "INN", "OUTP", "OUTN", "CMC", "VBP", "VCP", "VBN")] \
-            + [("VDD", 9.5), ("VSS", 8.5)]:
+    ports = ("INP", "INN", "OUTP", "OUTN", "CMC", "VBP", "VCP", "VBN", "BOOSTP", "CASCODEP", "BOOSTN", "CASCODEN")
+    for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 9.5), ("VSS", 8.5)]:
         low, high = router.reach[(net, x)]
         cell.label("Metal4", x, (low + high) / 2, net)
     return cell

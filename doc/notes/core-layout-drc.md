@@ -22,3 +22,11 @@ Gate contact pads are 0.31 um square. The pads in the middle of a via stack are 
 square, while the end pads stay at 0.29 um because they merge with their wires. The input
 pair's well has a second tie above its second row, and the supply well one more between
 the tail and the PMOS cascodes. Both cells now give zero errors.
+
+## Redrawn OTA
+
+The OTA redrawn for the split booster ports gave 4 errors of M4.d (Metal4 area under
+0.144 um2) at its first DRC run, while LVS matched. The cascode gate columns and a second
+VCP column each had a single via stack, so their Metal4 was one 0.29 um square pad. Every
+column is now drawn at least 0.6 um long, and VCP has one column, since it is tapped in one
+row only.
