@@ -77,9 +77,10 @@ $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 	cp $< $@
 
 oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
+	signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/oppoint.log
 	for corner in typical slow_cold fast_hot; do \
 		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch)" > doc/runs/oppoint_$$corner.txt; \
-		signoff sim $< oppoint --corner $$corner --samples 0 | tee -a doc/runs/oppoint_$$corner.txt; \
+		grep "^oppoint $$corner:" $(DEV)/oppoint.log >> doc/runs/oppoint_$$corner.txt; \
 		echo >> doc/runs/oppoint_$$corner.txt; \
 		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
 	done
@@ -89,4 +90,7 @@ ota-mismatch:
 	for corner in typical slow_cold fast_hot; do \
 		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
 		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
+		for run in build/signoff/usvar.sim.ota/spec/ota/$$corner*; do \
+			echo "$$(basename $$run): $$(grep -h '^psr_ota\|^error' $$run/post.log | tr '\n' ' ')" >> doc/runs/ota_mismatch_$$corner.txt; \
+		done; \
 	done
