@@ -1,12 +1,11 @@
 """Output noise, 30 to 44 kHz: kT/C of every branch plus both OTAs' .noise in each held phase."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from usvar import noise
-from usvar.netlist import value
+from usvar import loopgain, noise, stimulus
+from usvar.netlist import mim_units, subcircuits
 from usvar.rawfile import read_raw
 from usvar.records import MeasurementError, print_figures, read_figures
 
@@ -50,10 +49,11 @@ def write_decks(folder: Path, header: Path, netlist: Path, geometries) -> list[P
 
 
 def geometries_of(text: str) -> list[tuple[float, float]]:
-    sizes = set()
-    for match in re.finditer(r"cap_cmim\s+w=(\S+)\s+l=(\S+)", text.lower()):
-        sizes.add((round(value(match.group(1)) * 1e6, 4), round(value(match.group(2)) * 1e6, 4)))
-    return sorted(sizes)
+    """Every cap_cmim size of both networks, in um."""
+    cells = subcircuits(text)
+    return sorted({(round(width, 4), round(length, 4))
+                   for cell in ("usvar_network1", "usvar_network2")
+                   for units in mim_units(cells, cell).values() for width, length in units})
 
 
 def measure() -> dict[str, float]:
@@ -85,14 +85,12 @@ def measure() -> dict[str, float]:
         density = noise.device_density(vectors, instances)
         ota[name] = noise.folded_density(vectors["frequency"], density, band)
 
-    stimulus = read_figures(folder / "figures.txt")
-    for phase in (1, 2):
-        error = stimulus.get(f"op_error_phase{phase}_mv")
-        if error is None or not error <= 5.0:
-            raise MeasurementError(f"the held operating point of phase {phase} is off the transient ({error} mV)")
+    levels = stimulus.check(read_figures(folder / "levels.txt"), stimulus.meant(float(os.environ["SIGNOFF_VDD"])))
+    loopgain.check_operating_points(read_figures(folder / "figures.txt"))
 
     result = noise.estimate(capacitors, temperature, ota)
     figures = {"noise_uvrms": result.total_uvrms, "ktc_uvrms": result.ktc_uvrms, "ota_uvrms": result.ota_uvrms}
+    figures.update(levels)
     figures.update({f"{name}_uvrms": part for name, part in result.parts_uvrms.items()})
     figures.update({f"{name}_pf": 1e12 * capacitors.mean(name) for name in ("integrating1", "d", "a", "c")})
     return figures

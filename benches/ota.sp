@@ -83,6 +83,28 @@ foreach phase 1 2
   let error_mv = error * 1000
   echo "op_error_phase{$phase}_mv $&error_mv" >> figures.txt
 
+  * Spectra for the noise bench, which sets noise_spectra. Each OTA is taken at the
+  * plates that sample it: the c branch holds OTA1's output in phase 1 against OTA2's
+  * summing node, and the a branch OTA2's output in phase 2 against OTA1's. Above the
+  * RC of each branch's switches a plate no longer follows its OTA.
+  if $?noise_spectra
+    if $phase = 1
+      noise v(xnetwork2.c_bottom_p, xnetwork2.c_bottom_n) vinject1p dec 20 1 10g 1
+      setplot previous
+      write noise_hold1.raw
+      noise v(xnetwork2.c_top_p, xnetwork2.c_top_n) vinject1p dec 20 1 10g 1
+      setplot previous
+      write noise_update2.raw
+    else
+      noise v(xnetwork1.a_top_p, xnetwork1.a_top_n) vinject1p dec 20 1 10g 1
+      setplot previous
+      write noise_update1.raw
+      noise v(xnetwork1.a_bottom_p, xnetwork1.a_bottom_n) vinject1p dec 20 1 10g 1
+      setplot previous
+      write noise_hold2.raw
+    end
+  end
+
   foreach ota 1 2
     if $ota = 1
       set outputs = "v(outp) - v(outn)"

@@ -2,8 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who worked
-concrete cases through it by hand. Each finding below changed the plan. The last
-column names the test or run that covers it, and says so where that is still open.
+concrete cases through it by hand. A second round read the first cut on transistors
+and backed each finding with short runs, and a third round read the revised plan
+against the locked rows, their samples and the planned faults. Each finding below
+changed the plan or the design. The last column names the test or run that covers
+it, and says so where that is still open.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -21,40 +27,36 @@ column names the test or run that covers it, and says so where that is still ope
        level shifts taken from the transient and poles below 1 Hz.
      - The ota bench fails when its operating point lies more than 5 mV from the
        transient at the end of the same phase. ``make ota-nodc`` runs the deck with
-       the DC paths left open and records the check firing (599 mV off at
-       typical, with the outputs at the rail).
+       the DC paths left open and records the check firing.
    * - At 70 dB of OTA supply rejection the two OTAs give up to 166 uVpp of spur in
        phase, against the 0.1 mVpp row (46 dB below 20 mVpp).
      - high
-     - Each OTA carries at least 84 dB of differential supply rejection at f0 with
-       mismatch, and the two are budgeted in phase (0.033 mVpp together).
-     - The ota bench prints each OTA's differential rejection at f0
-       (``psr_ota1_db``, ``psr_ota2_db``) at every corner. Its rows carry no mismatch
-       samples, so a run with them (``signoff sim ... ota --samples 5``) is still
-       open. The psr bench's spur with mismatch stands in the datasheet beside the
-       budget.
+     - Each OTA carries at least 86.5 dB of differential supply rejection at f0 with
+       mismatch, and the two are budgeted in phase.
+     - ``make ota-mismatch`` records each OTA's input-referred supply error at f0 with
+       five mismatch samples at every corner (89.0 dB worst). One slow_cold sample
+       fails the bench's own stimulus check and is listed as void in its record.
    * - Half-width input devices move the noise from 101 to 115 uVrms and pass the
        120 uVrms row, and the sense caps have no phase to swap, so neither planned
        circuit fault could be caught.
      - high
-     - The damping array one unit short (Q near 20) and the CMFB refresh caps
-       charged from VDD (output common mode at the low rail).
-     - Open: the two ``[[fault]]`` entries are listed in ``signoff/pending``.
+     - The damping array one unit short (Q near 20) and a CMFB reference fault that
+       drives the output common mode to the low rail.
+     - Open: both ``[[fault]]`` entries are listed in ``signoff/pending``.
    * - The OTA noise budget lay below the sampled thermal floor of the OTAs
        (118 uVrms before flicker noise).
      - high
      - Every capacitor scaled by 1.4 (integrating caps of 28 pF). The budget is
        70 uVrms of kT/C and 65 uVrms of OTA noise, 96 uVrms in all at 85 C.
-     - Open: the noise bench is listed in ``signoff/pending``.
+     - The noise bench (row noise, typical at 27 and 85 C).
    * - 8 kohm of transmission gate at VCMO in series with the 9 pF c branch moves f0
        by -0.69% at slow_cold, which predistortion at typical cannot see.
      - medium
      - OTA time constant at most 40 ns and switch RC at most 10 ns in every branch,
        so at most 1.1 kohm on the c branch over the swing at slow_cold.
-     - The switch bench sweeps each transmission gate over the swing and prints its
-       largest series resistance and branch RC, recorded by
-       ``make switch CORNER=slow_cold``. The model's switch RC per branch is open
-       with the model.
+     - ``make switch CORNER=slow_cold`` sweeps each transmission gate over the swing
+       and records its largest series resistance and branch RC. The model's switch RC
+       per branch is open with the model.
    * - A synthesis built on a loss of 2.6/A predistorts d to 0.02196 and gives
        Q = 10.46 at the transistors. The filter I test exercises only the
        single-amplifier version, so it would not catch this.
@@ -67,8 +69,119 @@ column names the test or run that covers it, and says so where that is still ope
        against a 0.1 mVpp spur row, and one tight tolerance for all benches would
        take CI toward 100 minutes.
      - medium
-     - Tolerances are set per bench. The run-time budget is 10 CPU minutes for the
-       longest run.
-     - ``make psr-floor`` records a psr run with no ripple at typical, two mismatch
-       samples: 3.4 nVpp at f0, about 90 dB below the 0.1 mVpp row. The run time of
-       each bench is recorded in the datasheet.
+     - Tolerances are set per bench.
+     - ``make psr-floor`` records a psr run with no ripple at typical with two
+       mismatch samples, at least 20 dB below 0.1 mVpp.
+
+   * - Block simulations gave the model only gain, settling and noise, and the
+       capacitors came from the ratio file. A unit typed a third too small keeps every
+       ratio and f0, Q and the model's Q, but raises the true kT/C noise from 70 to
+       121 uVrms at 85 C.
+     - high
+     - The noise bench and the model read every capacitor from the network blocks in
+       the simulated netlist, and the damping fault is held to the noise row as well.
+     - ``tests/test_noise.py`` shrinks every cap_cmim of the networks to a third of
+       its area and holds the estimate to the square root of 3. The model and the
+       damping fault are open.
+
+First cut on transistors
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The psr supply was ``dc {vdd} sin(0 ...)``, which a transient takes at the SIN
+       offset of 0 V, so every psr figure came from an unpowered biquad.
+     - high
+     - The offset is in the SIN function, and every bench that drives a supply or a
+       reference fails when that node's mean is more than 1% off.
+     - ``tests/test_stimulus.py``. ``make psr-unpowered`` records the check firing on
+       the old supply line. The start-up bench checks VDD and VCMI but not VCMO,
+       which the biquad itself pulls while its common modes settle.
+   * - Powered, the windowed FFT of the psr record read the start-up ringing of the
+       mismatch offset (tau = 87 us, 10 Hz from the tone) as spur.
+     - high
+     - The spur is a least-squares fit of the steady tone with one decaying mode, and
+       the record is short.
+     - ``tests/test_tones.py`` (a record where the windowed FFT is off more than two
+       times). ``make psr-long`` and ``make short-psr`` record the same samples both
+       ways. ``make psr-clean-drivers`` and ``make psr-clean-vcmo`` record the two
+       spur paths. Row supply_spur at every corner with five samples.
+   * - The gain-boost loops had about 35 deg of phase margin and 2.6 to 3.9 dB of gain
+       margin, and no bench looked at them.
+     - high
+     - Each booster output carries 88 fF, which puts its crossing near 19 MHz, above
+       the main loop's. The ota bench breaks every booster loop.
+     - Row booster_pm at every corner on the extracted core.
+   * - The tail cascode sat 28 mV into triode at slow_cold, and the folding sinks and
+       OTA2's cascodes 10 to 25 mV from triode.
+     - medium
+     - No tail cascode, VBP devices and sinks at half their current density, VCN
+       from a self-cascoded pair that follows the sinks' Vdsat.
+     - ``make oppoint`` records Vds, Vdsat and region of every OTA device at rest and
+       at both swing peaks at three corners (smallest margin 61 mV at rest).
+   * - The noise row had no bench, and a unit capacitor typed a third too small would
+       keep every ratio while an estimate from the ratio file stays at 70 uVrms.
+     - high
+     - The noise bench reads every capacitor from the network blocks in the simulated
+       netlist and takes .noise of each OTA in each held phase.
+     - ``tests/test_noise.py`` (a unit a third too small, a missing branch, a swapped
+       phase). Row noise at 27 and 85 C. The damping fault's hold on the noise row is
+       open with the fault.
+   * - The powered psr run took about 17 CPU-minutes and ran 15 times, about
+       500 CPU-minutes for CI before extraction and faults.
+     - medium
+     - Short records with fits that separate the decaying mode.
+     - ``make short-ringdown``, ``short-carrier``, ``short-psr`` against
+       ``ringdown-long``, ``carrier-long`` and ``psr-long``, and the CPU time of each
+       bench in the datasheet.
+   * - The finite-gain synthesis of the published single-amplifier design returns NaN
+       at infinite gain.
+     - low
+     - Take the limit of eqs. (19a) to (20b).
+     - Open, with the model.
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - About 52 runs, 39 of them whole-biquad transients, at up to 10 CPU-minutes each
+       would take a 2-core machine about 225 minutes.
+     - high
+     - Ring-down and psr at most 4 CPU-minutes a run, carrier 6, block benches and
+       start-up 5.
+     - The CPU time of each bench and of ``.ci/run`` in the datasheet.
+   * - A fault patched into a drawn cell's schematic changes only what LVS compares,
+       so a CMFB fault could not be caught once the CMFB is drawn.
+     - high
+     - The circuit fault goes into usvar_bias, which stays schematic, and fails
+       start-up.
+     - Open: ``fault_cmfb_reference_vdd`` in ``signoff/pending``.
+   * - booster_pm could not be measured on the extracted OTA, whose booster loop lies
+       inside one flat cell.
+     - high
+     - Each booster output and its cascode gate are two ports of usvar_ota, joined in
+       usvar_biquad.
+     - The ota bench on the extracted OTA (``doc/runs/ota_extracted.txt``) and row
+       booster_pm in the sign-off run.
+   * - A supply-mean check over the whole start-up record averages 95.8% of VDD.
+     - medium
+     - The check holds from the end of the ramp.
+     - Row startup at every corner with the check in place.
+   * - The spur budget had no line for the VCMO ripple, one of the two main paths.
+     - medium
+     - VCMO has 0.010 mVpp of the 0.05 mVpp budget.
+     - ``make psr-clean-vcmo`` after the switch fix. The VCMO path is not fixed, and
+       the 60 dB stretch row is missed (see the datasheet).

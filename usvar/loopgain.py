@@ -44,8 +44,8 @@ def boosters(figures: dict[str, float]) -> dict[str, float]:
     }
 
 
-def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
-    """Worst gain and margins, once the operating points agree with the transient."""
+def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
+    """Each held phase's operating point must lie within the limit of the clocked transient."""
     for phase in PHASES:
         name = f"op_error_phase{phase}_mv"
         if name not in figures:
@@ -55,6 +55,11 @@ def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT
                 f"the held-phase operating point of phase {phase} lies {figures[name]:.3g} mV from the "
                 f"transient, more than {limit_mv:g} mV"
             )
+
+
+def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
+    """Worst gain and margins, once the operating points agree with the transient."""
+    check_operating_points(figures, limit_mv)
     summary = {}
     for phase in PHASES:
         summary[f"gain_phase{phase}_db"] = worst(figures, "gain_ota{ota}_phase" + str(phase) + "_db")
