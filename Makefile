@@ -8,7 +8,7 @@ DEV := build/dev
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
-	plots clean layout
+	plots clean layout extracted
 
 all: test
 
@@ -163,6 +163,18 @@ plots:
 layout:
 	mkdir -p build/layout
 	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
+
+# Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
+# the rows simulate the same netlist with each device's fingers merged, at half the cost.
+# Magic's netlist comes from a copy of the core configuration without the merged netlists,
+# which do not exist yet.
+$(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
+	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
+
+extracted: layout $(DEV)/magic.toml
+	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
+	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
+		--out build/extracted/merged
 
 # OTA2 operating point and noise in its integrator, at the three corners
 POST_oppoint = python3 benches/oppoint.py

@@ -14,7 +14,10 @@ rin_n vcmo inn 1k
 * in a quarter of the CPU time. rshunt stays out, since the ramp failed with it.
 .option method=gear reltol=1e-3 trtol=20
 .save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
-.tran 0.1u 60u
+
+* The step is held to 20 ns. With the extracted OTA the solver otherwise failed to step
+* through the ramp at slow_cold ('timestep too small' on vdd at 2.3 us).
+.tran 0.1u 60u 0 20n
 
 .control
 run

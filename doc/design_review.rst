@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who worked
-concrete cases through it by hand. A second round read the first cut on transistors
-and backed each finding with short runs, and a third round read the revised plan
-against the locked rows, their samples and the planned faults. Each finding below
-changed the plan or the design. The last column names the test or run that covers
-it, and says so where that is still open.
+The plan was read before any circuit was designed, and concrete cases were worked
+through it by hand. A second round read the first cut on transistors and backed each
+finding with short runs, and a third round read the revised plan against the locked
+rows, their samples and the planned faults. Each finding below changed the plan or the
+design. The last column names the test or run that covers it, and says so where that
+is still open.
 
 Plan
 ----
