@@ -154,3 +154,24 @@ def test_cli_bad_files_fail(cases, name):
     assert done.returncode != 0
     assert done.stderr.startswith("error: ")
     assert done.stdout == ""
+
+
+def noisy(noise, seed=7):
+    rng = np.random.default_rng(seed)
+    return record(count=71, first=29, tone=1e-6) + noise * rng.standard_normal(71)
+
+
+def test_a_spur_under_the_floor_is_held_against_the_floor():
+    # 0.1 uV of misfit leaves the 1 uV tone with an error near 0.7 uV, too much for the
+    # tone itself but small against a 5 uV floor
+    samples = noisy(0.1e-6)
+    with pytest.raises(MeasurementError, match="cannot be told"):
+        fit(samples, RATE, F0, 3)
+    result = fit(samples, RATE, F0, 3, floor=5e-6)
+    assert 0.25 * 1e-6 < result.fundamental_error < 0.25 * 5e-6
+    assert abs(result.fundamental - 1e-6) < 3 * result.fundamental_error
+
+
+def test_a_floor_does_not_pass_a_tone_lost_in_the_mode():
+    with pytest.raises(MeasurementError, match="cannot be told"):
+        fit(noisy(1e-6), RATE, F0, 3, floor=5e-6)

@@ -106,11 +106,13 @@ def _check_record(samples: np.ndarray, rate: float, frequency: float) -> None:
 
 
 def fit(samples, rate: float, frequency: float, harmonics: int = 1,
-        maximum_residual: float = MAXIMUM_RESIDUAL) -> Fit:
+        maximum_residual: float = MAXIMUM_RESIDUAL, floor: float = 0.0) -> Fit:
     """Fit tones at frequency times 1 to harmonics, an offset and R^n cos(theta n + phi).
 
     The tone amplitudes are peak values. Harmonics at or above Nyquist are left out.
     The residual is the rms misfit over the rms of the fitted signal without its offset.
+    A fundamental below floor (peak) has its standard error held against floor, since
+    it only has to be shown that small.
     """
     samples = np.asarray(samples, dtype=float)
     _check_record(samples, rate, frequency)
@@ -170,7 +172,7 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     covariance = _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit)[1:3, 1:3]
     direction = terms[1:3] / tones[1] if tones[1] > 0 else np.array([1.0, 0.0])
     fundamental_error = math.sqrt(max(float(direction @ covariance @ direction), 0.0))
-    allowed = MAXIMUM_TONE_ERROR * max(tones[1], RESOLUTION * spread)
+    allowed = MAXIMUM_TONE_ERROR * max(tones[1], floor, RESOLUTION * spread)
     if fundamental_error > allowed:
         raise MeasurementError(
             f"the tone at {frequency:.6g} Hz cannot be told from the decaying mode "
@@ -190,7 +192,12 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
                         help="supply ripple; the record is then a quiet-input spur record")
     parser.add_argument("--max-residual", type=float, default=MAXIMUM_RESIDUAL,
                         help="largest rms misfit over rms signal")
+    parser.add_argument("--floor-mvpp", type=float, default=0.0,
+                        help="smallest fundamental that matters, against which a smaller one's error is held")
     args = parser.parse_args(argv)
+    if not args.floor_mvpp >= 0:
+        parser.error("--floor-mvpp must not be negative")
+    floor = args.floor_mvpp / 2e3
     for name in ("input_mvpp", "ripple_mvpp"):
         value = getattr(args, name)
         if value is not None and not value > 0:
@@ -199,13 +206,13 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     rate = 1 / args.period
 
     if args.ripple_mvpp is not None:
-        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual)
+        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor)
         spur_mvpp = 2e3 * result.fundamental
         if spur_mvpp == 0:
             raise MeasurementError("fitted spur is exactly zero")
         figures = {"spur_mvpp": spur_mvpp, "rejection_db": 20 * math.log10(args.ripple_mvpp / spur_mvpp)}
     else:
-        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual)
+        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor)
         if result.fundamental**2 / 2 < 0.5 * np.var(samples):
             raise MeasurementError(f"no fundamental at {args.freq:.6g} Hz (it carries under half of the record's power)")
         if len(result.tones) < 2:
