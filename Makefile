@@ -137,6 +137,8 @@ $(DEV)/ota_nodc.sp: benches/ota.sp | $(DEV)
 
 ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	echo "# Recorded by make ota-nodc (schematic, typical)" > doc/runs/ota_nodc.txt
+	echo "# With the DC paths left open the held outputs sit at the rail, where the loop gain has" >> doc/runs/ota_nodc.txt
+	echo "# no crossing, so the run fails at its measures before the post's 5 mV check is reached." >> doc/runs/ota_nodc.txt
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
 

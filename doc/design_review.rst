@@ -26,8 +26,9 @@ Plan
      - The ota bench runs a clocked transient first, then adds bench-only DC paths with
        level shifts taken from the transient and poles below 1 Hz.
      - The ota bench fails when its operating point lies more than 5 mV from the
-       transient at the end of the same phase. ``make ota-nodc`` runs the deck with
-       the DC paths left open and records the check firing.
+       transient at the end of the same phase (tested in ``tests/test_loopgain.py``).
+       ``make ota-nodc`` runs the deck with the DC paths left open and records the
+       held outputs at the rail, 600 mV from the transient, where the run fails.
    * - At 70 dB of OTA supply rejection the two OTAs give up to 166 uVpp of spur in
        phase, against the 0.1 mVpp row (46 dB below 20 mVpp).
      - high

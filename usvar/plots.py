@@ -73,14 +73,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run", type=Path, required=True, help="spec folder of a sign-off run")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
+    parser.add_argument("--netlist", default="extracted OTA and CMFB",
+                        help="what the run simulated, for the titles")
     args = parser.parse_args(argv)
-    label = f"schematic, {args.corner}"
+    label = f"{args.netlist}, {args.corner}"
+
+    # the same windows and harmonics as the benches' own fits
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
-                  28e-6, 93.6e-6, f"Ring-down, {label}")
+                  14e-6, 83.6e-6, f"Ring-down, {label}")
     tones_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
-               28e-6, 129.6e-6, 36.6e3, 5, f"Carrier at f0, {label}")
+               28e-6, 115.6e-6, 36.6e3, 5, f"Carrier at f0, {label}")
     tones_plot(args.run / "psr" / f"{args.corner}_sample_1" / "v1.txt", args.out / "psr.png",
-               29e-6, 91.6e-6, 36.6e3, 1, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
+               29e-6, 99.6e-6, 36.6e3, 3, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
     return 0
 
 

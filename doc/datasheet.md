@@ -1,12 +1,16 @@
 # Usvar datasheet
 
 Usvar is a fully differential switched-capacitor bandpass biquad on IHP SG13G2, clocked at
-1.000 MHz with its pole pair at 36.6 kHz and a Q of 10. Every figure on this page comes
-from simulations of the schematic (kit transistors and cap_cmim arrays with the estimated
-wire and plate loads of usvar_wires and the networks). None comes from an extracted layout,
-because the core is not drawn yet. Unless a line says otherwise, the figures are those of
-the sign-off run `signoff run signoff/usvar.toml` made by `.ci/run` on a clean clone on
-2026-12-19 (run A below).
+1.000 MHz with its pole pair at 36.6 kHz and a Q of 10. It is the carrier-select stage of a
+resonant sensor chip and runs from one supply of 1.08 to 1.32 V over -40 to 85 C, untrimmed.
+
+Unless a line says otherwise, every figure on this page comes from the sign-off run that
+`.ci/run` made from a clean clone of commit dcc3cbc on 2026-12-19 (run S). In that run the
+OTA and the CMFB are their extracted layouts (Magic, capacitance only, each device's fingers
+merged by `make extracted`), and the bias, the networks, the drivers and the wire estimates
+are schematics. signoff words such rows "on the schematic" because part of the biquad is
+still a schematic. Figures from other runs name them. The z-domain model is not built yet,
+so no figure here comes from the model.
 
 ## Operating conditions
 
@@ -16,122 +20,212 @@ the sign-off run `signoff run signoff/usvar.toml` made by `.ci/run` on a clean c
 | slow_cold | ss | 1.08 V | -40 C | wcs (MIM +10%) |
 | fast_hot | ff | 1.32 V | 85 C | bcs (MIM -10%) |
 
-Mismatch samples use the kit's mismatch models with fixed seeds (three samples per corner
-for f0, five for the supply spur).
+Mismatch samples use the kit's mismatch models with fixed seeds (three samples a corner for
+f0, five for the supply spur).
 
 ## Specification rows
 
-Worst case over the three corners and the mismatch samples of each row, from run A (the table
-that `signoff` writes, copied as it was printed).
+Worst case over the three corners and the mismatch samples of each row, as signoff printed
+it in run S.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Centre frequency fitted from the ring-down, typical corner | at least 36.3438, at most 36.8562 | 36.59 | kHz | typical | 36.59 | 36.59 | met on the schematic |
-| Centre frequency fitted from the ring-down, every corner | at least 36.3438, at most 36.8562 | 36.59 | kHz | typical | 36.59 | 36.591 | met on the schematic |
-| Centre frequency within 0.7% of 36.6 kHz, fixed-seed mismatch | at least 36.3438, at most 36.8562 | 36.589 | kHz | typical sample 2 | 36.589 | 36.595 | met on the schematic |
-| Quality factor within 8% of 10, fitted from the ring-down | at least 9.2, at most 10.8 | 9.9894 |  | fast_hot | 9.9894 | 10.005 | met on the schematic |
-| Differential output spur at f0 below a 20 mVpp supply ripple at f0, with mismatch | at least 46 | 48.962 | dB | fast_hot sample 1 | 48.962 | 94.673 | met on the schematic |
-| THD at 500 mVpp differential output at f0 | at most -55 | -97.585 | dB | slow_cold | -106.08 | -97.585 | met on the schematic |
-| Differential output level at which THD is measured | at least 500 | 539.57 | mVpp | fast_hot | 539.57 | 540.38 | met on the schematic |
-| Differential output noise, 30 to 44 kHz, estimated from .noise plus kT/C | at most 120 |  | uVrms |  |  |  | not measured |
-| OTA open-loop gain with its switched load in phase 1 | at least 62 | 72.56 | dB | fast_hot | 72.56 | 76.486 | met on the schematic |
-| OTA open-loop gain with its switched load in phase 2 | at least 62 | 72.94 | dB | fast_hot | 72.94 | 76.5 | met on the schematic |
-| OTA phase margin with its switched load in phase 1 | at least 60 | 100.77 | deg | fast_hot | 100.77 | 105.95 | met on the schematic |
-| OTA phase margin with its switched load in phase 2 | at least 60 | 92.716 | deg | fast_hot | 92.716 | 99.533 | met on the schematic |
-| Supply power with clocks running, 10 uA reference included | at most 0.6 | 0.43337 | mW | typical | 0.43337 | 0.43337 | met on the schematic |
-| Common-mode feedback loop phase margin, in each phase | at least 45 | 125.18 | deg | typical | 125.18 | 132.4 | met on the schematic |
-| Output common mode within 20 mV of its reference after power-up | at most 50 | 17.49 | us | fast_hot | 8.49 | 17.49 | met on the schematic |
-| z-domain model Q against the transistors' Q at the same corner | at least -3, at most 3 |  | % |  |  |  | not measured |
-| Supply spur rejection stretch goal, with mismatch | at least 60 | 48.962 | dB | fast_hot sample 1 | 48.962 | 94.673 | missed on the schematic (stretch) |
-| Quality factor within 4% of 10, stretch goal | at least 9.6, at most 10.4 | 9.9894 |  | fast_hot | 9.9894 | 10.005 | met on the schematic (stretch) |
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| f0, typical | 36.3438 to 36.8562 kHz | 36.595 kHz | typical | | met |
+| f0, every corner | 36.3438 to 36.8562 kHz | 36.595 kHz | typical | 36.595 to 36.596 | met |
+| f0, every corner with mismatch | 36.3438 to 36.8562 kHz | 36.592 kHz | typical sample 3 | 36.592 to 36.593 | met |
+| Q | 9.2 to 10.8 | 9.996 | slow_cold | 9.996 to 9.999 | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 56.6 dB | fast_hot sample 4 | 56.6 to 75.3 | met |
+| THD at f0 | at most -55 dB | -92.6 dB | slow_cold | -97.8 to -92.6 | met |
+| Output level of the THD run | at least 500 mVpp | 540.0 mVpp | slow_cold | | met |
+| Output noise, 30 to 44 kHz (estimate) | at most 120 uVrms | 109.4 uVrms | typical, 85 C | 99.7 to 109.4 | met |
+| OTA gain, phase 1 | at least 62 dB | 80.8 dB | fast_hot | 80.8 to 82.8 | met |
+| OTA gain, phase 2 | at least 62 dB | 81.8 dB | fast_hot | 81.8 to 82.9 | met |
+| OTA phase margin, phase 1 | at least 60 deg | 101.0 deg | fast_hot | 101.0 to 105.7 | met |
+| OTA phase margin, phase 2 | at least 60 deg | 93.3 deg | fast_hot | 93.3 to 99.6 | met |
+| Power at typical | at most 0.6 mW | 0.423 mW | typical | | met |
+| CMFB loop phase margin | at least 45 deg | 146.8 deg | typical | 146.8 to 152.1 | met |
+| Weakest booster loop phase margin | at least 45 deg | 64.4 deg | fast_hot | 64.4 to 67.0 | met |
+| Start-up of the output common modes | at most 50 us | 19.5 us | fast_hot | 5.5 to 19.5 | met |
+| Model Q against the transistors | within 3% | no model yet | | | pending |
+| Stretch: supply rejection | at least 60 dB | 56.6 dB | fast_hot sample 4 | 56.6 to 75.3 | missed (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 9.996 | slow_cold | | met (stretch) |
 
-The noise row and the model agreement row have no bench yet, and both stand in
-signoff/pending. The stretch row for supply rejection (60 dB) is missed by three of the
-five mismatch samples at fast_hot.
+The drawn core is judged alone in configuration usvar_core (run S): zero DRC errors in the
+kit's deck for both cells, an LVS match for both, and core_pm (the drawn OTA with its CMFB
+as a held integrator with its phase 2 load) at 88.9 deg at fast_hot, 90.6 deg at typical
+and 99.9 deg at slow_cold against 60 deg. The planted layout fault (one input-pair gate
+swapped in the common-centroid wiring) is caught by LVS. The two planted circuit faults are
+not built yet and stand in signoff/pending with the model.
 
 ## OTA in its integrators
 
-From the ota bench of run A, worst of both OTAs. Each gain is taken at 10 Hz with the
-switches held, and the operating point lies within 0.01 mV of the clocked transient.
+From the ota bench of run S, worst of both OTAs, with the switches held in each phase and
+the operating point within 5 mV of the clocked transient.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Open-loop gain, phase 1 / phase 2 (dB) | 75.0 / 75.1 | 76.5 / 76.5 | 72.6 / 72.9 |
-| Loop crossing, lowest to highest (MHz) | 11.2 to 15.9 | 13.8 to 19.5 | 10.8 to 15.4 |
-| Phase margin, phase 1 / phase 2 (deg) | 102 / 94 | 106 / 100 | 101 / 93 |
-| Common-mode loop phase margin (deg) | 125 | 132 | 126 |
+| Open-loop gain, phase 1 / phase 2 (dB) | 82.8 / 82.9 | 82.5 / 82.5 | 80.8 / 81.8 |
+| Phase margin, phase 1 / phase 2 (deg) | 102.1 / 94.8 | 105.7 / 99.6 | 101.0 / 93.3 |
+| Highest main-loop crossing (MHz) | 15.1 | 18.7 | 14.4 |
+| Common-mode loop phase margin (deg) | 146.8 | 152.0 | 152.1 |
+| Weakest booster loop margin (deg) and crossing (MHz) | 65.8 at 17.7 | 67.0 at 19.8 | 64.4 at 16.4 |
+| Lowest booster crossing (MHz) | 17.4 | 19.6 | 16.2 |
+| Booster gain margin, least (dB) | 26.4 | 26.3 | 26.3 |
 
-The differential supply rejection that the ota bench prints without mismatch (above
-120 dB) only shows that the bench is symmetric. A run of the ota bench with mismatch
-samples, against the 84 dB that the budget gives each OTA, has not been made yet. The psr
-bench below shows what the mismatch leaves at the output.
+Each booster output carries 88 fF to VSS, which puts its crossing above the main loop's at
+every corner. The supply error referred to each OTA input at f0 is above 130 dB without
+mismatch, which only shows that the bench is symmetric. With five mismatch samples at each
+corner (`make ota-mismatch`, schematic, before the layout keys were set) it is 89.0 dB at
+worst (OTA1, slow_cold sample 4) against the 86.5 dB that the spur budget gives each OTA.
+Sample 3 at slow_cold failed that bench's stimulus check (VCMO 1.9% low after 30 us) and
+its figures are void; the cause is not found yet (doc/notes, one slow_cold mismatch
+sample).
 
-## Supply rejection against its budget
+## OTA operating points
 
-The budget allows 0.05 mVpp of spur at f0 for 20 mVpp of ripple (52 dB), of which both OTAs
-together take 0.033 mVpp. The psr bench of run A, five mismatch samples per corner:
+From `make oppoint` (schematic, no mismatch), OTA2 held in phase 2 at rest and with its
+outputs forced to plus and minus 175 mV per side about VCMO, the peaks of 1.4 times
+500 mVpp at V2. The margin is Vds less Vdsat (for PMOS, Vsd less its saturation voltage).
+Every device is saturated at both peaks at every corner.
 
-| Corner | Worst spur (mVpp) | Worst rejection (dB) | Best rejection (dB) |
-|---|---|---|---|
-| typical | 0.013 | 63.7 | 75.1 |
-| slow_cold | 0.0013 | 83.6 | 94.7 |
-| fast_hot | 0.071 | 49.0 | 64.1 |
+| Device | Role | Least margin at rest (mV) | Least margin at a peak (mV) | Where |
+|---|---|---|---|---|
+| xtail | tail | 160 | 160 | slow_cold |
+| xinp, xinn | input pair | 159 | 159 | fast_hot |
+| xloadp, xloadn | PMOS loads | 71 | 68 | slow_cold |
+| xcascpp, xcascpn | PMOS cascodes | 207 | 34 | slow_cold |
+| xsinkpa to xsinknb | folding sinks | 61 | 61 | slow_cold |
+| xcascnp, xcascnn | boosted NMOS cascodes | 205 | 28 | fast_hot |
+| xboostpt, xboostnt | booster tails | 105 | 105 | slow_cold |
+| xboostpa to xboostnb | booster pairs | 108 | 101 | slow_cold |
+| xboostpd to xboostnm | booster mirrors | 153 | 153 | fast_hot |
 
-Two samples at fast_hot exceed the 0.05 mVpp budget, although all stay within the 46 dB
-row. The solver's floor, recorded by `make psr-floor` (typical, two mismatch samples, no
-ripple), is 3.4 nVpp at f0.
+The full tables, with Vds and Vdsat of every device at each corner, are in doc/runs
+(oppoint_typical, oppoint_slow_cold and oppoint_fast_hot).
 
-## Ring-down and carrier
+## Noise
+
+The noise bench estimates the differential output noise from 30 to 44 kHz. It reads every
+capacitor from the network blocks of the simulated netlist and gets its values at the
+corner from the kit's cap_cmim. kT/C is taken as kT C per side in each of a branch's two
+phases. The OTA noise is .noise of each OTA in each held phase at the plates that sample
+it, summed over its transistors and folded by the sampling, and both go through the loop's
+charge equations to V1. ngspice has no periodic noise analysis and its devices are silent in
+transient, so this is an estimate from .noise, not a transient measurement.
+
+| Part (uVrms) | typical, 27 C | typical, 85 C |
+|---|---|---|
+| kT/C, integrator 1 (b, d, a) | 47.1 | 51.4 |
+| kT/C, integrator 2 (c) | 41.9 | 45.8 |
+| OTA1 in its hold phase, sampled by branch c | 43.6 | 48.0 |
+| OTA2 at its summing node in its update phase | 41.0 | 45.2 |
+| OTA1 at its summing node in its update phase | 34.8 | 38.4 |
+| OTA2 in its hold phase, sampled by branch a | 34.0 | 37.5 |
+| kT/C in all | 63.0 | 68.9 |
+| OTA noise in all | 77.3 | 85.1 |
+| Total | 99.7 | 109.4 |
+
+The OTA noise exceeds its 65 uVrms budget. The operating-point bench puts the OTA's noise
+excess factor at 1.65 at 1 MHz (typical), against 1.5 in the budget, mostly from the loads
+and sinks. The total still holds the 120 uVrms row with 9% to spare at 85 C.
+
+## Supply rejection
+
+The psr bench fits the steady tone at f0 with two harmonics and the decaying natural mode,
+since the mismatch offset rings out at the filter's own frequency from the starting point.
+Run S, five mismatch samples a corner:
+
+| Corner | Samples 1 to 5 (dB) | Worst spur (mVpp) |
+|---|---|---|
+| typical | 61.0, 70.4, 65.8, 59.4, 62.8 | 0.021 |
+| slow_cold | 58.2, 59.6, 58.4, 56.7, 69.8 | 0.029 |
+| fast_hot | 62.6, 72.3, 75.3, 56.6, 59.5 | 0.030 |
+
+Every sample holds the 46 dB row. Seven of the fifteen miss the 60 dB stretch row, and the
+worst, 56.6 dB, is 0.030 mVpp against the 0.05 mVpp budget. The draws differ from those of
+the schematic runs in doc/runs, because the extracted cells hold other devices. The
+decomposition runs on the schematic (doc/runs, psr_clean_drivers and psr_clean_vcmo) show
+the two paths that carry most of the spur. The narrower summing-node switches took the
+driver path down (first two typical samples from 5.2 and 7.8 uV to 1.6 and 6.8 uV of V1).
+The VCMO path is not fixed: the output common mode follows VCMO only through the CMFB,
+whose loop is about as fast as f0, so each branch that clears to VCMO carries a few mV of
+common-mode error that capacitor mismatch turns differential. Clearing the bottom plates
+against each other was tried and was worse (doc/notes, supply spur paths). The solver's
+floor, `make psr-floor` (schematic, no ripple, two samples), is 0.7 and 4.7 uVpp, at least
+26 dB below the 0.1 mVpp row.
+
+## Ring-down, carrier and spur records
 
 ![Ring-down at typical](ringdown.png)
 
-![Carrier spectrum at typical](carrier.png)
+![Carrier at typical](carrier.png)
 
-Both plots are made by `make plots` from the typical runs of run A.
+![Supply ripple at typical, mismatch sample 1](psr.png)
 
-The ratio synthesis predicts the transistor result closely. With the first capacitor
-counts (86 units) and the 75.1 dB gain that the ota bench gives at typical, the charge
-equations put the poles at f0 = 36.606 kHz and Q = 9.966, and the ring-down on transistors
-gave 36.597 kHz and 9.966. The predistorted arrays now in the networks give 36.590 kHz and
-Q = 9.999 at typical, where the equations give 36.600 kHz and 10.000, so the transistors
-sit 0.03% low in f0. No z-domain model run stands behind these figures yet, only the
-synthesis equations.
+All three plots are made by `make plots` from the typical runs of run S, with the same
+windows that the benches fit. The carrier and spur plots show the fitted tones and natural
+mode over V1 and the misfit below.
+
+The ratio synthesis predicts the transistors closely. For the 82.93 dB that the ota bench
+gives at typical, the drawn arrays put the poles at f0 = 36.600 kHz and Q = 10.000 by the
+charge equations (circuits/usvar_ratios.toml). The ring-down gives 36.595 kHz and 9.999 at
+typical, so f0 sits 0.013% low. A short record was checked against a long one at typical
+on the schematic before the OTA was redesigned (doc/runs): the ring-down gave f0 within
+0.003% and Q within 0.0003, the carrier's THD within 0.5 dB and the spur within 0.5 dB.
 
 ## Switches and drivers
 
-Design benches with no row of their own, recorded by `make switch` and `make driver`.
+Design benches with no row of their own, recorded by `make switch` and `make driver`
+(schematic).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | c-branch transmission gate, largest series resistance (ohm) | 43 | 471 | 19 |
 | a-branch transmission gate (ohm) | 87 | 942 | 38 |
 | b and d transmission gates (ohm) | 566 | 7,561 | 237 |
-| Largest branch switch RC (ns) | 0.89 | 6.7 | 0.49 |
-| Early phase leads late falling edge (ns) | 4.9 | 6.6 | 4.0 |
+| Largest branch switch RC (ns) | 1.9 | 8.5 | 1.2 |
+| Early phase leads late falling edge (ns) | 5.0 | 6.7 | 4.1 |
 | Smallest gap between one phase's late and the other's early (ns) | 19.3 | 17.3 | 20.3 |
 | Late phase 10-90% edge (ns) | 1.35 | 1.84 | 1.04 |
 
-The c branch holds its 1.1 kohm limit at slow_cold with a factor of 2.3 to spare, and
-every branch RC stays below 10 ns.
+The summing-node switches are 1 um (b and d), 4 um (a) and 8 um (c) wide, which keeps their
+VDD-borne channel charge small and every branch RC under 10 ns at slow_cold.
+
+## Layout
+
+| Cell | Size (um) | Area (um2) | Extracted devices | After merging fingers |
+|---|---|---|---|---|
+| usvar_ota | 72.06 by 135.63 | 9,773.5 | 124 | 28 |
+| usvar_cmfb | 57.02 by 65.43 | 3,730.8 | 24 | 24 |
+
+![usvar_ota](usvar_ota.png)
+
+![usvar_cmfb](usvar_cmfb.png)
+
+The input pair is an ABBA over BAAB quad with dummies in a well of its own on the tail, the
+sinks, loads and cascodes are interdigitated, and the boosters, their caps and the
+compensation caps are mirrored about the pair's axis (doc/notes, core layout). The wiring
+adds 35.5 and 33.9 fF on OUTP and OUTN, 39.9 and 40.4 fF on the fold nodes, and 472 fF in
+all on the OTA and 166 fF on the CMFB.
 
 ## Power and run time
 
-Power at typical is 0.433 mW (0.6 mW row) with the clocks running and the 10 uA reference
-included. The ring-down runs of run A also give 0.380 mW at slow_cold and 0.486 mW at
-fast_hot.
+Power with the clocks running and the 10 uA reference included, from the ring-down of run
+S: 0.423 mW at typical, 0.370 mW at slow_cold and 0.475 mW at fast_hot. The two OTAs draw
+148 uA each at typical. A breakdown by block from a transient is not made yet.
 
-One run of each bench at typical in run A, as wall time with eight runs at once on eight
-cores (one ngspice thread each), so close to its CPU time:
+CPU time of each run in run S, one ngspice thread a run, eight runs at once on eight cores:
 
-| Bench | Simulated time | Run time |
-|---|---|---|
-| ringdown | 262 us | 11.3 min |
-| carrier | 394 us | 19.8 min |
-| psr (one mismatch sample) | 394 us | 5.8 min |
-| ota | 30 us and the AC runs | 2.5 min |
-| startup | 60 us at reltol=1e-4 | 8.5 min |
+| Bench | Simulated record | Runs | CPU a run (s) |
+|---|---|---|---|
+| ringdown | 84 us | 12 | 252 to 354 |
+| psr | 100 us | 15 | 275 to 338 |
+| carrier | 116 us | 3 | 318 to 367 |
+| startup | 60 us | 3 | 132 to 174 |
+| ota | 30 us and the AC runs | 3 | 142 to 225 (wall) |
+| noise | 30 us, .noise and AC runs | 2 | 180 to 244 (wall) |
+| core | 30 us and the AC runs | 3 | 41 to 48 (wall) |
 
-The carrier run is the longest and exceeds the 10-minute aim of the run-time budget,
-within the 30-minute limit. The start-up bench begins with every supply at zero, and its
-first operating point converges only through ngspice's transient fallback, which the
-sign-off run notes.
+The whole `.ci/run` of run S took 26.4 minutes on eight cores and 173 CPU-minutes, within
+the 200 CPU-minutes that a 2-core machine can land in 120 minutes. The psr runs, at 4.6 to
+5.6 CPU-minutes, exceed their 4-minute aim.
