@@ -3,9 +3,9 @@
 import argparse
 from pathlib import Path
 
+from usvar.loopgain import OPERATING_POINT_LIMIT_MV
 from usvar.records import MeasurementError, read_figures, run
 
-OPERATING_POINT_LIMIT_MV = 5.0
 FIGURES = ("pm_deg", "gain_db", "ugf_mhz")
 
 

@@ -67,11 +67,10 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit dcc3cbc on 2026-12-19
-(26 minutes on eight cores, 173 CPU-minutes), with the OTA
-and the CMFB as their extracted layouts and the bias, networks, drivers and wire estimates
-as schematics, worst over typical, slow_cold and fast_hot and the mismatch samples of each
-row. The Usvar datasheet (section Specification rows) gives the whole table.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit dcc3cbc on
+2026-12-19 (26 minutes on eight cores, 173 CPU-minutes), with the OTA and the CMFB as their
+extracted layouts and the bias, networks, drivers and wire estimates as schematics, worst
+over typical, slow_cold and fast_hot and the mismatch samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
