@@ -1,10 +1,10 @@
 import re
 import tomllib
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from usvar.netlist import mim_units, subcircuits
 from usvar.sizing import square_capacitance
 
 CIRCUITS = Path(__file__).parent.parent / "circuits"
@@ -20,45 +20,13 @@ BRANCHES = {
 }
 
 
-def subcircuits(path: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """Ports and instance lines of every subcircuit in a netlist, in lower case."""
-    result, current = {}, None
-    for line in path.read_text().lower().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        fields = line.split()
-        if fields[0] == ".subckt":
-            current = fields[1]
-            result[current] = (fields[2:], [])
-        elif fields[0] == ".ends":
-            current = None
-        elif current is not None:
-            result[current][1].append(fields)
-    return result
-
-
-def plate_capacitance(cells, name: str) -> dict[tuple[str, str], float]:
-    """cap_cmim capacitance in pF between each (top, bottom) pair of nets."""
-    ports, lines = cells[name]
-    total = defaultdict(float)
-    for fields in lines:
-        if not fields[0].startswith("x"):
-            continue
-        parameters = dict(field.split("=") for field in fields if "=" in field)
-        nodes = [field for field in fields[1:] if "=" not in field]
-        model = nodes.pop()
-        if model == "cap_cmim":
-            width = float(parameters["w"].rstrip("u"))
-            length = float(parameters["l"].rstrip("u"))
-            assert width == length, f"{fields[0]} is not square"
-            total[tuple(nodes)] += square_capacitance(width)
-        elif model in cells:
-            inner_ports = cells[model][0]
-            for (top, bottom), value in plate_capacitance(cells, model).items():
-                mapping = dict(zip(inner_ports, nodes))
-                if top in mapping and bottom in mapping:
-                    total[(mapping[top], mapping[bottom])] += value
+def plate_capacitance(cell: str) -> dict[tuple[str, str], float]:
+    """cap_cmim capacitance in pF between each (top, bottom) pair of nets, every unit square."""
+    units = mim_units(subcircuits((CIRCUITS / f"{cell}.spice").read_text()), cell)
+    total = {}
+    for plates, sizes in units.items():
+        assert all(width == length for width, length in sizes), f"{cell} {plates} has a unit that is not square"
+        total[plates] = sum(square_capacitance(width) for width, _ in sizes)
     return total
 
 
@@ -71,8 +39,7 @@ def ratio_file():
 def test_networks_follow_the_ratio_file(ratio_file, branch):
     wanted = {entry["name"]: entry["capacitance_pf"] for entry in ratio_file["branch"]}[branch]
     for cell, positive, negative in BRANCHES[branch]:
-        cells = subcircuits(CIRCUITS / f"{cell}.spice")
-        capacitance = plate_capacitance(cells, cell)
+        capacitance = plate_capacitance(cell)
         for plates in (positive, negative):
             assert capacitance[plates] == pytest.approx(wanted, rel=2e-4), f"{cell} {plates}"
 

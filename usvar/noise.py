@@ -21,13 +21,12 @@ import numpy as np
 
 from usvar.netlist import grounded_capacitors, mim_units, subcircuits
 from usvar.records import MeasurementError
+from usvar.sizing import AREA_PF_PER_UM2, PERIMETER_PF_PER_UM
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 1.0e6
 BAND_HZ = (30e3, 44e3)
 BAND_POINTS = 561
-AREA_F_PER_UM2 = 1.5e-15
-PERIMETER_F_PER_UM = 40e-18
 BEYOND_SWEEP_LIMIT = 0.02
 
 # (cell, top and bottom plates of the P side, of the N side)
@@ -50,7 +49,7 @@ STRAYS = {
 
 
 def mim_capacitance(width_um: float, length_um: float) -> float:
-    return AREA_F_PER_UM2 * width_um * length_um + PERIMETER_F_PER_UM * 2 * (width_um + length_um)
+    return 1e-12 * (AREA_PF_PER_UM2 * width_um * length_um + PERIMETER_PF_PER_UM * 2 * (width_um + length_um))
 
 
 @dataclass(frozen=True)
