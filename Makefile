@@ -42,6 +42,13 @@ $(DEV)/%.toml: $(CONFIG) | $(DEV)
 	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
 		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" > $@
 
+# the same on the extracted core: the drawn cells' [[cell]] tables of the sign-off configuration
+DRAWN_CELLS = awk '/^\[\[cell\]\]/ { keep = 1 } /^\[/ && !/^\[\[cell\]\]/ { keep = 0 } keep' $(CONFIG)
+$(DEV)/extracted_%.toml: $(CONFIG) | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS))" > $@
+	grep -q '^extracted = ' $@
+
 # psr with no ripple: the solver's floor at f0, with one mismatch sample pair
 POST_psr_floor = python3 benches/psr.py
 $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)

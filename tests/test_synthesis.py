@@ -29,14 +29,26 @@ def test_filter_one_needs_its_finite_gain():
         assert abs(design.ratio_a / 0.01498 - 1) > 0.01
 
 
-def test_filter_one_ideal_limit_meets_transfer_function():
+@pytest.mark.parametrize("gain", [math.inf, 1e15])
+def test_filter_one_ideal_limit_meets_transfer_function(gain):
     radius, angle = pole_from_response(0.0366, 73.14, 1.0)
-    design = version3_finite_gain(radius, angle, gain=1e15, alpha2=1.99)
+    design = version3_finite_gain(radius, angle, gain=gain, alpha2=1.99)
     k = 1 / ((1 + design.alpha1) * (1 + design.ratio_a * design.alpha2))
 
     assert k == pytest.approx(design.k, rel=1e-9)
     assert k + 1 == pytest.approx(2 * radius * math.cos(angle), rel=1e-9)
     assert k * (1 + design.alpha1 * design.alpha2) == pytest.approx(radius**2, rel=1e-9)
+
+
+def test_filter_one_finite_gain_tends_to_the_ideal_design():
+    radius, angle = pole_from_response(0.0366, 73.14, 1.0)
+    ideal = version3_finite_gain(radius, angle, gain=math.inf, alpha2=1.99)
+    assert math.isfinite(ideal.ratio_a) and ideal.k == pytest.approx(2 * radius * math.cos(angle) - 1, rel=1e-12)
+
+    # the correction falls as 1/A
+    errors = [abs(version3_finite_gain(radius, angle, gain=gain, alpha2=1.99).ratio_a / ideal.ratio_a - 1)
+              for gain in (1e4, 1e5)]
+    assert errors[0] == pytest.approx(10 * errors[1], rel=0.05)
 
 
 # Poles

@@ -29,11 +29,16 @@ class Version3Ratios:
 def version3_finite_gain(radius: float, angle: float, gain: float, alpha2: float) -> Version3Ratios:
     """Eqs. (19a) to (20b) of "MOS Sampled Data Recursive Filters Using Switched
     Capacitor Integrators" (section IV.A), written with R and theta in place of
-    the exponential and cosine of f0 and Q."""
-    gamma = 1 - (1 + alpha2) / gain
-    eta = 1 - alpha2 / gain
-    k = (2 * gain * radius * math.cos(angle) - gain * eta + alpha2 * gamma - radius**2) / (
-        gain + gamma * alpha2 - eta
+    the exponential and cosine of f0 and Q.
+
+    Numerator and denominator of k are divided by the gain, so that an
+    infinite gain gives the ideal design and not inf over inf.
+    """
+    inverse = 0.0 if math.isinf(gain) else 1 / gain
+    gamma = 1 - (1 + alpha2) * inverse
+    eta = 1 - alpha2 * inverse
+    k = (2 * radius * math.cos(angle) - eta + (alpha2 * gamma - radius**2) * inverse) / (
+        1 + (gamma * alpha2 - eta) * inverse
     )
     alpha1 = (radius**2 / k - eta) / (gamma * alpha2)
     ratio_a = (1 / (k * (1 + alpha1)) - 1) / alpha2
