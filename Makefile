@@ -8,7 +8,7 @@ DEV := build/dev
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
-	plots clean layout extracted
+	plots clean layout extracted model model-sweeps
 
 all: test
 
@@ -84,13 +84,14 @@ psr-long: $(DEV)/psr_long.toml $(DEV)/psr_long.sp
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 84u$$/.tran 0.1u 300u/' $< > $@
+	sed 's/^\.tran 0\.1u 70u$$/.tran 0.1u 300u/' $< > $@
 	grep -q '^\.tran 0\.1u 300u$$' $@
 
-ringdown-long: $(DEV)/ringdown_long.toml $(DEV)/ringdown_long.sp
-	echo "# Recorded by make ringdown-long (schematic, typical, no mismatch)" > doc/runs/ringdown_long.txt
+ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
+	echo "# Recorded by make ringdown-long (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+		> doc/runs/ringdown_long.txt
 	signoff sim $< ringdown_long --corner typical --samples 0 | tee -a doc/runs/ringdown_long.txt
-	$(call per_run,ringdown_long,ringdown_long,doc/runs/ringdown_long.txt)
+	$(call per_run,extracted_ringdown_long,ringdown_long,doc/runs/ringdown_long.txt)
 
 POST_carrier_long = python3 benches/carrier.py --stop 393.6e-6
 $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
@@ -106,7 +107,8 @@ carrier-long: $(DEV)/carrier_long.toml $(DEV)/carrier_long.sp
 short-psr: SAMPLES = 2
 short-ringdown short-carrier: SAMPLES = 0
 short-psr short-ringdown short-carrier: short-%:
-	echo "# Recorded by make $@ (schematic, typical, $(SAMPLES) mismatch samples)" > doc/runs/$*_short.txt
+	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, typical, $(SAMPLES) mismatch samples)" \
+		> doc/runs/$*_short.txt
 	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) | tee -a doc/runs/$*_short.txt
 	$(call per_run,usvar,$*,doc/runs/$*_short.txt)
 
@@ -163,6 +165,27 @@ $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 	echo "# Recorded by make $* CORNER=$(CORNER) (schematic)" > doc/runs/$*_$(CORNER).txt
 	signoff sim $< $* --corner $(CORNER) --samples 0 | tee -a doc/runs/$*_$(CORNER).txt
+
+# z-domain model at every corner, then its frequency response, ratio Monte Carlo and noise spectrum
+MODEL_RUNS := build/signoff/usvar.sim.model/spec/model
+MODEL_CORNERS := typical slow_cold fast_hot
+MODEL_LABEL := z-domain model, make model (extracted OTA and CMFB, rest schematic)
+
+model:
+	echo "# Recorded by make model (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/model_corners.txt
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 3 | tee -a doc/runs/model_corners.txt
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$corner/parameters.toml build/model/$$corner.toml; done
+
+model-sweeps:
+	$(PYTHON) -m usvar.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) \
+		--response doc/runs/model_response.txt --response-plot doc/frequency_response.png \
+		--points doc/runs/carrier_frequencies.txt --noise-plot doc/noise_spectrum.png --label "$(MODEL_LABEL)"
+	echo "# Recorded by make model-sweeps: ratio Monte Carlo of the z-domain model (cap_cmim mismatch of every unit)" \
+		> doc/runs/model_monte_carlo.txt
+	$(PYTHON) -m usvar.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) --samples 1000 --seed 1 \
+		--monte-carlo build/model/monte_carlo.txt --monte-carlo-plot doc/monte_carlo.png --label "$(MODEL_LABEL)"
+	cat build/model/monte_carlo.txt >> doc/runs/model_monte_carlo.txt
 
 # datasheet plots from the last sign-off run
 plots:

@@ -133,68 +133,77 @@ foreach phase 1 2
     echo "gain_ota{$ota}_phase{$phase}_db $&gain_low" >> figures.txt
     echo "pm_ota{$ota}_phase{$phase}_deg $&margin" >> figures.txt
     echo "ugf_ota{$ota}_phase{$phase}_mhz $&crossing_mhz" >> figures.txt
-
-    * OTA gain at f0, for its input-referred supply error
-    ac lin 1 36.6k 36.6k
-    let gain = ($outputs) / ($gates)
-    let gain_re = real(gain)
-    let gain_im = imag(gain)
-    set gain_re = "$&gain_re"
-    set gain_im = "$&gain_im"
     alter @vinject{$ota}p[acmag] = 0
     alter @vinject{$ota}n[acmag] = 0
 
-    * common-mode loop
-    alter @vinject{$ota}c[acmag] = 1
-    ac dec 20 1 1g
-    let loop = -v(control{$ota}) / v(control{$ota}_ota)
-    let loop_db = db(loop)
-    let loop_phase = 180 / pi * cph(loop)
-    meas ac crossing when loop_db=0 fall=1 > /dev/null
-    meas ac phase_crossing find loop_phase at=crossing > /dev/null
-    let margin = 180 + phase_crossing
-    echo "cm_pm_ota{$ota}_phase{$phase}_deg $&margin" >> figures.txt
-    alter @vinject{$ota}c[acmag] = 0
+    * The noise and model benches set differential_only, since they need no more than
+    * this loop and the rest takes half of the held-phase run.
+    if $?differential_only = 0
 
-    * booster loops, voltage then current injection at each joint
-    foreach side p n
-      alter @vbreak{$ota}{$side}[acmag] = 1
-      ac dec 20 100k 1g
-      let voltage_ratio = -v(boost{$ota}{$side}) / v(cascode{$ota}{$side})
-      set voltage_plot = $curplot
-      alter @vbreak{$ota}{$side}[acmag] = 0
-      alter @ibreak{$ota}{$side}[acmag] = 1
-      ac dec 20 100k 1g
-      let current_ratio = i(vbreak{$ota}{$side}) / (1 - i(vbreak{$ota}{$side}))
-      alter @ibreak{$ota}{$side}[acmag] = 0
-      let voltage_ratio = {$voltage_plot}.voltage_ratio
-      let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+      * OTA gain at f0, for its input-referred supply error
+      alter @vinject{$ota}p[acmag] = 0.5
+      alter @vinject{$ota}n[acmag] = -0.5
+      ac lin 1 36.6k 36.6k
+      let gain = ($outputs) / ($gates)
+      let gain_re = real(gain)
+      let gain_im = imag(gain)
+      set gain_re = "$&gain_re"
+      set gain_im = "$&gain_im"
+      alter @vinject{$ota}p[acmag] = 0
+      alter @vinject{$ota}n[acmag] = 0
+
+      * common-mode loop
+      alter @vinject{$ota}c[acmag] = 1
+      ac dec 20 1 1g
+      let loop = -v(control{$ota}) / v(control{$ota}_ota)
       let loop_db = db(loop)
       let loop_phase = 180 / pi * cph(loop)
       meas ac crossing when loop_db=0 fall=1 > /dev/null
       meas ac phase_crossing find loop_phase at=crossing > /dev/null
       let margin = 180 + phase_crossing
-      let crossing_mhz = crossing / 1e6
+      echo "cm_pm_ota{$ota}_phase{$phase}_deg $&margin" >> figures.txt
+      alter @vinject{$ota}c[acmag] = 0
 
-      * Gain margin at the first point past -180 degrees. Where the phase never gets
-      * there below 1 GHz, the loss at 1 GHz stands in as a lower bound.
-      let beyond = loop_phase le -180
-      let gain_margin = vecmin(1000 * (1 - beyond) - loop_db)
-      if gain_margin > 999
-        let gain_margin = -loop_db[length(loop_db) - 1]
+      * booster loops, voltage then current injection at each joint
+      foreach side p n
+        alter @vbreak{$ota}{$side}[acmag] = 1
+        ac dec 20 100k 1g
+        let voltage_ratio = -v(boost{$ota}{$side}) / v(cascode{$ota}{$side})
+        set voltage_plot = $curplot
+        alter @vbreak{$ota}{$side}[acmag] = 0
+        alter @ibreak{$ota}{$side}[acmag] = 1
+        ac dec 20 100k 1g
+        let current_ratio = i(vbreak{$ota}{$side}) / (1 - i(vbreak{$ota}{$side}))
+        alter @ibreak{$ota}{$side}[acmag] = 0
+        let voltage_ratio = {$voltage_plot}.voltage_ratio
+        let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+        let loop_db = db(loop)
+        let loop_phase = 180 / pi * cph(loop)
+        meas ac crossing when loop_db=0 fall=1 > /dev/null
+        meas ac phase_crossing find loop_phase at=crossing > /dev/null
+        let margin = 180 + phase_crossing
+        let crossing_mhz = crossing / 1e6
+
+        * Gain margin at the first point past -180 degrees. Where the phase never gets
+        * there below 1 GHz, the loss at 1 GHz stands in as a lower bound.
+        let beyond = loop_phase le -180
+        let gain_margin = vecmin(1000 * (1 - beyond) - loop_db)
+        if gain_margin > 999
+          let gain_margin = -loop_db[length(loop_db) - 1]
+        end
+        echo "booster_pm_ota{$ota}{$side}_phase{$phase}_deg $&margin" >> figures.txt
+        echo "booster_ugf_ota{$ota}{$side}_phase{$phase}_mhz $&crossing_mhz" >> figures.txt
+        echo "booster_gm_ota{$ota}{$side}_phase{$phase}_db $&gain_margin" >> figures.txt
       end
-      echo "booster_pm_ota{$ota}{$side}_phase{$phase}_deg $&margin" >> figures.txt
-      echo "booster_ugf_ota{$ota}{$side}_phase{$phase}_mhz $&crossing_mhz" >> figures.txt
-      echo "booster_gm_ota{$ota}{$side}_phase{$phase}_db $&gain_margin" >> figures.txt
-    end
 
-    * supply ripple referred to the OTA input, e = vout / A - vgate
-    alter @vsupply[acmag] = 1
-    ac lin 1 36.6k 36.6k
-    let error = ($outputs) / ($gain_re + j($gain_im)) - ($gates)
-    let rejection = -db(error)
-    echo "psr_ota{$ota}_phase{$phase}_db $&rejection" >> figures.txt
-    alter @vsupply[acmag] = 0
+      * supply ripple referred to the OTA input, e = vout / A - vgate
+      alter @vsupply[acmag] = 1
+      ac lin 1 36.6k 36.6k
+      let error = ($outputs) / ($gain_re + j($gain_im)) - ($gates)
+      let rejection = -db(error)
+      echo "psr_ota{$ota}_phase{$phase}_db $&rejection" >> figures.txt
+      alter @vsupply[acmag] = 0
+    end
   end
 end
 

@@ -10,11 +10,11 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
 
 # input sampled at the end of phase 1, as branch b samples it
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "2000", "--periods", "0.5",
-               "--start", "0", "--stop", "83.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
+               "--start", "0", "--stop", "69.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
 # V1 once a period, at the end of phase 1 where it is held
-status = ringdown.main([os.path.join(folder, "v1.txt"), "--start", "14e-6", "--stop", "83.6e-6",
+status = ringdown.main([os.path.join(folder, "v1.txt"), "--start", "14e-6", "--stop", "69.6e-6",
                         "--period", "1e-6", "--offset", "0.49e-6", *sys.argv[1:]])
 cpu = os.path.join(folder, "cpu.txt")
 if status == 0 and os.path.exists(cpu):

@@ -19,20 +19,20 @@ rin_n inn_off inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) i(vmeter)
-.tran 0.1u 84u
+.tran 0.1u 70u
 
 .control
 run
 
-meas tran vdd_mean avg v(vdd_ip) from=14u to=83u
-meas tran vcmo_mean avg v(vcmo) from=14u to=83u
-meas tran vcmi_mean avg v(vcmi) from=14u to=83u
+meas tran vdd_mean avg v(vdd_ip) from=14u to=69u
+meas tran vcmo_mean avg v(vcmo) from=14u to=69u
+meas tran vcmi_mean avg v(vcmi) from=14u to=69u
 echo "vdd $&vdd_mean" > levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
 
 * power over whole clock periods of the decay
-meas tran supply_current avg i(vmeter) from=20u to=80u
+meas tran supply_current avg i(vmeter) from=20u to=68u
 let power = supply_current * vdd_mean * 1e3
 echo "power_mw = $&power"
 

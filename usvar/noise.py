@@ -97,27 +97,39 @@ class Capacitors:
         return Capacitors(side(self.positive), side(self.negative))
 
 
+def netlist_branches(text: str) -> tuple[list[dict[str, list[tuple[float, float]]]], list[dict[str, float]]]:
+    """The cap_cmim units (w, l in um) of every branch and the summing-node strays (F), for each side.
+
+    Both are lists of two entries, the P side first.
+    """
+    cells = subcircuits(text)
+    units = {cell: mim_units(cells, cell) for cell in ("usvar_network1", "usvar_network2")}
+    strays = {cell: grounded_capacitors(cells, cell) for cell in ("usvar_network1", "usvar_network2", "usvar_wires")}
+
+    branches, summing = [], []
+    for index in (1, 2):
+        found = {}
+        for name, (cell, *plates) in BRANCHES.items():
+            found[name] = units[cell].get(plates[index - 1])
+            if not found[name]:
+                raise MeasurementError(f"{cell} has no cap_cmim on {' and '.join(plates[index - 1])} (branch {name})")
+        branches.append(found)
+        summing.append({name: sum(strays[cell].get(net, 0.0) for cell, *nets in places for net in nets[index - 1])
+                        for name, places in STRAYS.items()})
+    return branches, summing
+
+
 def capacitors_from_netlist(text: str, capacitance=mim_capacitance) -> Capacitors:
     """Every branch of both networks, and the summing-node strays, from the netlist's subcircuits.
 
     capacitance maps a cap_cmim's (w, l) in um to F, so that a bench can use
     the kit's value at its corner.
     """
-    cells = subcircuits(text)
-    units = {cell: mim_units(cells, cell) for cell in ("usvar_network1", "usvar_network2")}
-    strays = {cell: grounded_capacitors(cells, cell) for cell in ("usvar_network1", "usvar_network2", "usvar_wires")}
-
+    branches, summing = netlist_branches(text)
     sides = []
-    for index in (1, 2):
-        values = {}
-        for name, (cell, *plates) in BRANCHES.items():
-            found = units[cell].get(plates[index - 1])
-            if not found:
-                raise MeasurementError(f"{cell} has no cap_cmim on {' and '.join(plates[index - 1])} (branch {name})")
-            values[name] = sum(capacitance(width, length) for width, length in found)
-        for name, places in STRAYS.items():
-            values[name] = sum(strays[cell].get(net, 0.0) for cell, *nets in places for net in nets[index - 1])
-        sides.append(Side(**values))
+    for units, strays in zip(branches, summing):
+        values = {name: sum(capacitance(width, length) for width, length in found) for name, found in units.items()}
+        sides.append(Side(**values, **strays))
     return Capacitors(*sides)
 
 
@@ -188,15 +200,15 @@ def band_frequencies(band: tuple[float, float] = BAND_HZ, points: int = BAND_POI
     return np.linspace(band[0], band[1], points)
 
 
-def estimate(
+def spectra(
     capacitors: Capacitors,
     temperature_c: float,
     ota: dict[str, np.ndarray] | None = None,
     band: tuple[float, float] = BAND_HZ,
     clock: float = CLOCK_HZ,
     points: int = BAND_POINTS,
-) -> Estimate:
-    """Differential output noise over the band.
+) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Frequencies of the band and the PSD (V^2/Hz) of each part of the differential output noise.
 
     ota holds the folded PSD (V^2/Hz at the band's points) of each OTA source:
     update1 and update2 (differential summing-node noise at the end of the
@@ -227,6 +239,19 @@ def estimate(
             raise MeasurementError(f"OTA source {name} has {density.size} points where the band has {points}")
         entry, factor = entries[name]
         parts[f"ota_{name}"] = factor * density * gains[entry]
+    return frequency, parts
+
+
+def estimate(
+    capacitors: Capacitors,
+    temperature_c: float,
+    ota: dict[str, np.ndarray] | None = None,
+    band: tuple[float, float] = BAND_HZ,
+    clock: float = CLOCK_HZ,
+    points: int = BAND_POINTS,
+) -> Estimate:
+    """Differential output noise over the band, in all and by part."""
+    frequency, parts = spectra(capacitors, temperature_c, ota, band, clock, points)
 
     def rms(names) -> float:
         power = sum(parts[name] for name in names)

@@ -80,7 +80,7 @@ def main(argv: list[str] | None = None) -> int:
 
     # the same windows and harmonics as the benches' own fits
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
-                  14e-6, 83.6e-6, f"Ring-down, {label}")
+                  14e-6, 69.6e-6, f"Ring-down, {label}")
     tones_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
                28e-6, 115.6e-6, 36.6e3, 5, f"Carrier at f0, {label}")
     tones_plot(args.run / "psr" / f"{args.corner}_sample_1" / "v1.txt", args.out / "psr.png",
