@@ -8,7 +8,7 @@ DEV := build/dev
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
-	plots clean layout extracted
+	plots clean layout extracted fault-damping-short fault-cmfb-reference-vdd
 
 all: test
 
@@ -148,6 +148,29 @@ ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	echo "# no crossing, so the run fails at its measures before the post's 5 mV check is reached." >> doc/runs/ota_nodc.txt
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
+
+# Planted faults, each on a patched copy of the circuits with the extracted core of the
+# sign-off configuration. A missed row is the expected outcome, so the run may fail.
+$(DEV)/fault_%.toml: $(CONFIG) tests/faults/%.patch $(wildcard circuits/*) | $(DEV)
+	rm -rf $(DEV)/fault_$*
+	mkdir -p $(DEV)/fault_$*
+	cp -r circuits $(DEV)/fault_$*/
+	patch -p1 -d $(DEV)/fault_$* < tests/faults/$*.patch
+	sed -e 's|^schematic = "circuits/|schematic = "$(DEV)/fault_$*/circuits/|' -e '/^\[\[fault\]\]/,/^$$/d' $(CONFIG) > $@
+	grep -q '^schematic = "$(DEV)/fault_$*/circuits/{cell}\.spice"$$' $@
+	grep -q '^extracted = ' $@
+
+fault-damping-short: $(DEV)/fault_damping_short.toml
+	echo "# Recorded by make $@ (extracted OTA and CMFB, typical, 27 C, no mismatch)" > doc/runs/fault_damping_short.txt
+	grep '^-xd_' tests/faults/damping_short.patch >> doc/runs/fault_damping_short.txt
+	-signoff sim $< noise --corner typical --at temp=27 --samples 0 | tee -a doc/runs/fault_damping_short.txt
+
+fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
+	echo "# Recorded by make $@ (extracted OTA and CMFB, typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
+	grep '^+xcmref ' tests/faults/cmfb_reference_vdd.patch >> doc/runs/fault_cmfb_reference_vdd.txt
+	-signoff sim $< startup --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_cmfb_reference_vdd.txt
+	$(call per_run,fault_cmfb_reference_vdd,startup,doc/runs/fault_cmfb_reference_vdd.txt)
+	grep -h '^note:' build/signoff/fault_cmfb_reference_vdd.sim.startup/spec/startup/typical/post.log >> doc/runs/fault_cmfb_reference_vdd.txt
 
 clean:
 	rm -rf build
