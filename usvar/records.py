@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -71,6 +72,28 @@ def read_figures(path: str | Path) -> dict[str, float]:
         if value is None or not math.isfinite(value):
             raise MeasurementError(f"{path}, line {number}: not a 'name value' pair")
         figures[name] = value
+    return figures
+
+
+def post_figures(path: str | Path) -> dict[str, float]:
+    """Figures that a post printed as 'name = value', failing on any error it printed."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("error"):
+            raise MeasurementError(f"{path}: {line}")
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}: {line!r} is not a finite number")
+            figures[match[1]] = value
     return figures
 
 
