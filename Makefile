@@ -7,7 +7,7 @@ CONFIG := signoff/usvar.toml
 DEV := build/dev
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
-	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
+	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
 	plots clean layout extracted
 
 all: test
@@ -102,6 +102,54 @@ carrier-long: $(DEV)/carrier_long.toml $(DEV)/carrier_long.sp
 	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
 	$(call per_run,carrier_long,carrier_long,doc/runs/carrier_long.txt)
 
+# Carrier off f0 on the extracted core, for the points of the frequency response. The kick
+# is tuned to f0, so these runs start from rest with kick = 1 and the natural mode is left
+# to ring. Every run is 131 us long, which gives the fit two whole periods at 20 kHz.
+CARRIER_FREQUENCIES = 20000 30000 34000 39000 44000 60000
+CARRIER_STOP = 130.6e-6
+$(foreach frequency,$(CARRIER_FREQUENCIES),$(eval POST_carrier_at_$(frequency) = python3 $(DEV)/carrier_at_$(frequency).py))
+
+$(DEV)/carrier_at_%.sp: benches/carrier.sp | $(DEV)
+	sed -e 's/^\.param kick=3\.71$$/.param kick=1/' \
+		-e '/^v\(sine\|trim\)_[pn] /s/ 36\.6k / $* /' -e '/^vtrim_[pn] /s/{1\/36\.6k}/{1\/$*}/' \
+		-e 's/^\.tran 0\.1u 116u$$/.tran 0.1u 131u/' \
+		-e '/^\* The first period is driven/,/^\* to its steady amplitude/d' $< > $@
+	grep -q '^\.param kick=1$$' $@
+	test $$(grep -c '^v\(sine\|trim\)_[pn] .* sin(0 {[^}]*} $* ' $@) = 4
+	test $$(grep -c '36\.6k' $@) = 0
+	grep -q '^\.tran 0\.1u 131u$$' $@
+
+$(DEV)/carrier_at_%.py: benches/carrier.py | $(DEV)
+	sed -e 's/"--freq", "36600"/"--freq", "$*"/' -e 's/"--kick", "3\.71"/"--kick", "1"/' \
+		-e 's/"115\.6e-6"/"$(CARRIER_STOP)"/' $< > $@
+	test $$(grep -c '"--freq", "$*"' $@) = 2
+	grep -q '"--kick", "1"' $@
+	test $$(grep -c '"$(CARRIER_STOP)"' $@) = 2
+	test $$(grep -c '36600\|3\.71\|115\.6e-6' $@) = 0
+
+.PRECIOUS: $(DEV)/carrier_at_%.sp $(DEV)/carrier_at_%.py $(DEV)/extracted_carrier_at_%.toml
+carrier_at_folder = build/signoff/extracted_carrier_at_$(1).sim.carrier_at_$(1)
+
+carrier-at-%: $(DEV)/extracted_carrier_at_%.toml $(DEV)/carrier_at_%.sp $(DEV)/carrier_at_%.py
+	rm -rf $(call carrier_at_folder,$*)
+	-signoff sim $< carrier_at_$* --corner typical --samples 0 > $(DEV)/carrier_at_$*.log 2>&1
+
+# A failed run leaves its error as a comment in the record and fails the target.
+carrier-frequencies:
+	$(MAKE) -j $(JOBS) $(CARRIER_FREQUENCIES:%=carrier-at-%)
+	echo "# Recorded by make carrier-frequencies (extracted OTA and CMFB, typical, no mismatch)" > doc/runs/carrier_frequencies.txt
+	echo "# 540 mVpp input from rest, V1 fitted from 28 to 130.6 us with its natural mode" >> doc/runs/carrier_frequencies.txt
+	$(PYTHON) -m usvar.response --header >> doc/runs/carrier_frequencies.txt
+	status=0; for frequency in $(CARRIER_FREQUENCIES); do \
+		folder=$(call carrier_at_folder,$$frequency)/spec/carrier_at_$$frequency/typical; \
+		if ! $(PYTHON) -m usvar.response $$folder --freq $$frequency --start 28e-6 --stop $(CARRIER_STOP) \
+			--offset 0.49e-6 >> doc/runs/carrier_frequencies.txt 2> $(DEV)/carrier_at_row.err; then \
+			echo "# $$frequency Hz failed: $$(cat $(DEV)/carrier_at_row.err)" >> doc/runs/carrier_frequencies.txt; \
+			grep -h '^error' $$folder/post.log | sed 's/^/#   /' >> doc/runs/carrier_frequencies.txt; \
+			status=1; \
+		fi; \
+	done; exit $$status
+
 # The benches as they stand, recorded at typical beside their long records
 short-psr: SAMPLES = 2
 short-ringdown short-carrier: SAMPLES = 0
@@ -166,7 +214,7 @@ switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 
 # datasheet plots from the last sign-off run
 plots:
-	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --out doc
+	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
 # core layout, drawn from the kit's PCells
 layout:
