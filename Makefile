@@ -8,7 +8,7 @@ DEV := build/dev
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
-	oppoint switch driver plots clean layout extracted model model-sweeps fault-damping-short fault-cmfb-reference-vdd
+	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd
 
 all: test
 
@@ -259,6 +259,12 @@ model-sweeps:
 	$(PYTHON) -m usvar.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) --samples 1000 --seed 1 \
 		--monte-carlo build/model/monte_carlo.txt --monte-carlo-plot doc/monte_carlo.png --label "$(MODEL_LABEL)"
 	cat build/model/monte_carlo.txt >> doc/runs/model_monte_carlo.txt
+
+# the datasheet's table of every row at every corner, from the last sign-off run, named by RUN
+rows:
+	test -n "$(RUN)"
+	$(PYTHON) -m usvar.rows --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml \
+		--datasheet doc/datasheet.md --note "$(RUN)"
 
 # datasheet plots from the last sign-off run
 plots:

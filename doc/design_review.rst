@@ -43,7 +43,10 @@ Plan
      - high
      - The damping array one unit short (Q near 20) and a CMFB reference fault that
        drives the output common mode to the low rail.
-     - Open: both ``[[fault]]`` entries are listed in ``signoff/pending``.
+     - Faults ``damping_short`` (fails row noise, 146.6 uVrms at typical and 27 C) and
+       ``cmfb_reference_vdd`` (fails row startup, 60 us at every corner) in
+       ``signoff/usvar.toml``, recorded by ``make fault-damping-short`` and
+       ``make fault-cmfb-reference-vdd``.
    * - The OTA noise budget lay below the sampled thermal floor of the OTAs
        (118 uVrms before flicker noise).
      - high
@@ -56,8 +59,8 @@ Plan
      - OTA time constant at most 40 ns and switch RC at most 10 ns in every branch,
        so at most 1.1 kohm on the c branch over the swing at slow_cold.
      - ``make switch CORNER=slow_cold`` sweeps each transmission gate over the swing
-       and records its largest series resistance and branch RC. The model's switch RC
-       per branch is open with the model.
+       and records its largest series resistance and branch RC. The model bench runs
+       the same deck at each corner and gives the model each branch's resistance.
    * - A synthesis built on a loss of 2.6/A predistorts d to 0.02196 and gives
        Q = 10.46 at the transistors. The filter I test exercises only the
        single-amplifier version, so it would not catch this.
@@ -82,8 +85,9 @@ Plan
      - The noise bench and the model read every capacitor from the network blocks in
        the simulated netlist, and the damping fault is held to the noise row as well.
      - ``tests/test_noise.py`` shrinks every cap_cmim of the networks to a third of
-       its area and holds the estimate to the square root of 3. The model and the
-       damping fault are open.
+       its area and holds the estimate to the square root of 3. The model bench reads
+       its capacitors the same way, and ``make fault-damping-short`` records the
+       damping fault in the noise and model benches.
 
 First cut on transistors
 ------------------------
@@ -144,8 +148,9 @@ First cut on transistors
    * - The finite-gain synthesis of the published single-amplifier design returns NaN
        at infinite gain.
      - low
-     - Take the limit of eqs. (19a) to (20b).
-     - Open, with the model.
+     - Take the limit of eqs. (19a) to (20b), written in the inverse gain.
+     - ``tests/test_synthesis.py`` holds the infinite-gain design of filter I to the
+       ideal transfer function and the finite-gain one to it as 1/A.
 
 Revised plan
 ------------
@@ -169,7 +174,8 @@ Revised plan
      - high
      - The circuit fault goes into usvar_bias, which stays schematic, and fails
        start-up.
-     - Open: ``fault_cmfb_reference_vdd`` in ``signoff/pending``.
+     - Fault ``cmfb_reference_vdd``: xcmref with its source on VDD, startup at 60 us
+       (the record length) at every corner.
    * - booster_pm could not be measured on the extracted OTA, whose booster loop lies
        inside one flat cell.
      - high

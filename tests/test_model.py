@@ -218,3 +218,43 @@ def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model.read_parameters(tmp_path / "absent.toml")
     assert model.main([str(tmp_path / "absent.toml")]) == 2
+
+
+# Recorded sweeps
+
+def test_response_table_holds_the_model_response(ideal):
+    from usvar import sweeps
+
+    parameters = parameters_for(ideal)
+    frequency = np.array([20e3, 36.6e3, 60e3])
+    lines = sweeps.response_table({"typical": parameters}, frequency).splitlines()
+    assert lines[0] == "# frequency_hz typical_db typical_deg"
+    table = np.loadtxt(lines[1:])
+    assert table[:, 1] == pytest.approx(20 * np.log10(np.abs(model.response(parameters, frequency))), abs=1e-4)
+    assert table[1, 1] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_monte_carlo_yield_counts_samples_inside_both_rows(ideal):
+    from usvar import sweeps
+
+    parameters = parameters_for(ideal)
+    wide = {"f0": (36.0, 37.2), "q": (9.0, 11.0)}
+    text, f0_khz, q = sweeps.monte_carlo_summary("typical", parameters, 100, 3, wide)
+    assert text.endswith("inside the f0 and q rows 100 of 100")
+
+    # only the samples above the median f0
+    middle = float(np.median(f0_khz))
+    _, again, _ = sweeps.monte_carlo_summary("typical", parameters, 100, 3, {"f0": (middle, 37.2), "q": (9.0, 11.0)})
+    assert np.array_equal(again, f0_khz)
+    text, _, _ = sweeps.monte_carlo_summary("typical", parameters, 100, 3, {"f0": (middle, 37.2), "q": (9.0, 11.0)})
+    assert text.endswith(f"inside the f0 and q rows {int(np.sum(f0_khz >= middle))} of 100")
+
+
+def test_row_limits_come_from_the_locked_rows(tmp_path):
+    from usvar import sweeps
+
+    assert sweeps.row_limits() == {"f0": (36.3438, 36.8562), "q": (9.2, 10.8)}
+    partial = tmp_path / "limits.toml"
+    partial.write_text('[[spec]]\nname = "f0"\nmin = 36.3\nmax = 36.9\n')
+    with pytest.raises(MeasurementError):
+        sweeps.row_limits(partial)

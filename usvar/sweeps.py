@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from usvar import model
+from usvar.response import read_points
 from usvar.records import MeasurementError
 
 SWEEP_HZ = (20e3, 60e3)
@@ -82,6 +83,8 @@ def plot_monte_carlo(f0_khz: np.ndarray, q: np.ndarray, limits, out: Path, label
     left.set_xlabel("f0 (kHz)")
     right.hist(q, bins=40, color="0.4")
     right.set_xlabel("Q")
+    for axes in (left, right):
+        axes.ticklabel_format(axis="x", useOffset=False)
     left.set_ylabel("samples")
     figure.suptitle(label, fontsize=9)
     figure.tight_layout()
@@ -109,27 +112,6 @@ def plot_noise(corners: dict[str, model.Parameters], out: Path, label: str) -> N
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out)
-
-
-def read_points(path: Path) -> dict[str, np.ndarray]:
-    """frequency_hz and gain_db columns of a recorded table whose header names its columns."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    header = next((line for line in lines if line.startswith("# frequency_hz")), None)
-    if header is None:
-        raise MeasurementError(f"{path} has no '# frequency_hz ...' header")
-    names = header[1:].split()
-    rows = []
-    for line in lines:
-        if line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}: '{line}' does not have the {len(names)} columns of its header")
-        rows.append([float(field) for field in fields])
-    if not rows or "gain_db" not in names:
-        raise MeasurementError(f"{path} holds no gain_db points")
-    table = np.array(rows)
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def main(argv: list[str] | None = None) -> int:
