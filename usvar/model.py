@@ -151,11 +151,15 @@ def poles(parameters: Parameters) -> tuple[float, float]:
 
 
 def response(parameters: Parameters, frequency) -> np.ndarray:
-    """V1 as the next stage reads it in phase 1, over the input, at each frequency."""
+    """V1 as the next stage reads it in phase 1, over the input as branch b samples it at the end of the same phase 1.
+
+    That V1 was updated in the phase 2 before, from the input of the clock
+    before, so the response carries one clock period of delay.
+    """
     system = loop(parameters)
     z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float)) / parameters.clock_hz)
     identity = np.eye(2)
-    return np.array([system.hold1 * np.linalg.solve(point * identity - system.matrix, point * system.input)[0]
+    return np.array([system.hold1 * np.linalg.solve(point * identity - system.matrix, system.input)[0]
                      for point in z])
 
 

@@ -59,18 +59,23 @@ def plot_response(corners: dict[str, model.Parameters], points: dict[str, np.nda
     import matplotlib.pyplot as plt
 
     frequency = np.linspace(*SWEEP_HZ, SWEEP_POINTS)
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
     for name, parameters in corners.items():
-        axes.plot(frequency / 1e3, 20 * np.log10(np.abs(model.response(parameters, frequency))), linewidth=0.9,
-                  label=f"model, {name}")
+        value = model.response(parameters, frequency)
+        gain.plot(frequency / 1e3, 20 * np.log10(np.abs(value)), linewidth=0.9, label=f"model, {name}")
+        phase.plot(frequency / 1e3, np.degrees(np.angle(value)), linewidth=0.9)
     if points is not None:
-        axes.plot(points["frequency_hz"] / 1e3, points["gain_db"], "ko", markersize=3.5,
+        gain.plot(points["frequency_hz"] / 1e3, points["gain_db"], "ko", markersize=3.5,
                   label="transistors, carrier bench, typical")
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("V1 over input (dB)")
-    axes.set_title(label, fontsize=9)
-    axes.grid(linewidth=0.3)
-    axes.legend(fontsize=7)
+        if "phase_deg" in points:
+            phase.plot(points["frequency_hz"] / 1e3, points["phase_deg"], "ko", markersize=3.5)
+    gain.set_ylabel("V1 over input (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (kHz)")
+    gain.set_title(label, fontsize=9)
+    for axes in (gain, phase):
+        axes.grid(linewidth=0.3)
+    gain.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
 
