@@ -110,19 +110,33 @@ because the biquad itself pulls the divider while its common modes settle.
 
 | Bench | Stimulus and measurement | Figures |
 |---|---|---|
-| ringdown | Half a period of f0 at 1 V peak differential, then 70 us of quiet input. V1 is sampled at the end of every phase 1 and fitted with a damped sine | f0_khz, q, power_mw |
+| ringdown | Half a period of f0 at 1 V peak differential, then 56 us of quiet input. V1 is sampled at the end of every phase 1 from 14 us on and fitted with a damped sine | f0_khz, q, power_mw |
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. 116 us are fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together | thd_db, output_mvpp, gain_db |
 | psr | Quiet input, 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it. 100 us are fitted with the steady tone, two harmonics and the decaying natural mode | spur_mvpp, rejection_db |
 | ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input and CMFB control, each booster loop broken at its joint by voltage and current injection, and the supply error referred to each OTA input at f0 | gain, phase margin, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
+| model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |
 | core (configuration usvar_core) | The drawn OTA with its CMFB, bias, drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
 
 Design benches with no row of their own: `make switch` and `make driver` (switch resistance
 and driver timing at any corner), `make oppoint` (every OTA device's Vds against its Vdsat
 at three corners), `make ota-mismatch` (each OTA's supply error with five mismatch samples),
 and the recorded comparisons in doc/runs (short against long records, the spur paths, the
-psr floor, the stimulus and operating-point checks firing on broken decks).
+psr floor, the stimulus and operating-point checks firing on broken decks). The model's
+longer runs are make targets too: `make model` runs the model bench at every corner, and
+`make model-sweeps` draws its frequency response from 20 to 60 kHz, a ratio Monte Carlo of
+1,000 samples and its noise spectrum from those parameter files. `make carrier-frequencies`,
+`make thd-level` and `make power` record the carrier bench at six other frequencies, THD
+against output level and the supply current of every block.
+
+Two circuit faults are planted as patches in tests/faults, each applied by signoff to a copy
+of the project. The damping array of integrator 1 one unit short (Q near 20 in the model and
+the transistors alike) must fail the noise row, and the CMFB reference diode of the bias
+with its source on VDD, which drives both output common modes to the low rail, must fail
+the startup row. `make fault-damping-short` and `make fault-cmfb-reference-vdd` record
+each at typical. The third fault, in configuration usvar_core, swaps one input-pair gate in
+the layout script and must fail LVS.
 
 ## Setting up and testing
 

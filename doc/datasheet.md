@@ -12,6 +12,22 @@ are schematics. signoff words such rows "on the schematic" because part of the b
 still a schematic. Figures from other runs name them. The z-domain model is not built yet,
 so no figure here comes from the model.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | in | Differential input, common mode at VCMO |
+| OUTP, OUTN | out | Bandpass output V1, valid at the end of phase 2 and held through phase 1 |
+| LPP, LPN | out | Lowpass state V2, 1.4 times V1 at f0 |
+| PH1, PH2 | in | Non-overlapping clocks at 1.000 MHz, full swing, from the sensor chip |
+| IBIAS | in | 10 uA reference current, pushed into the pin |
+| VCMI | in | Summing-node common mode, 0.30 V |
+| VCMO | in | Output common-mode reference, VDD/2 |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+Usvar has no logic of its own. The clocks come from the sensor chip, and the IP takes no
+configuration.
+
 ## Operating conditions
 
 | Corner | Process | VDD | Temperature | MIM and resistors |
@@ -56,6 +72,78 @@ as a held integrator with its phase 2 load) at 88.9 deg at fast_hot, 90.6 deg at
 and 99.9 deg at slow_cold against 60 deg. The planted layout fault (one input-pair gate
 swapped in the common-centroid wiring) is caught by LVS. The two planted circuit faults are
 not built yet and stand in signoff/pending with the model.
+
+## z-domain model
+
+The model (usvar.model) writes the charge at each summing node for one clock period, with
+each OTA's summing node at -Vout/A of that OTA in that phase. Integrator 2 updates in
+phase 1 from V1 as OTA1 holds it, and integrator 1 updates in phase 2 from V2 as OTA2 holds
+it. Each update settles from the held output, and the part it leaves unsettled at 450 ns is
+the step response of a cascade of three lags: the updating OTA's closed-loop time constant,
+the slowest branch's switch RC, and the holding OTA's time constant. The state (V1, V2)
+after each update then follows a 2-by-2 recursion, whose eigenvalues give f0 and Q and
+whose response to the input gives the transfer function. The noise is the noise bench's
+own estimate (kT/C of every branch and the OTAs' folded .noise through the loop's charge
+equations), and an error held at either summing node reaches V1 through the same loop.
+
+The model bench (command bench model) takes every parameter at its corner from the
+transistors through the sign-off's header and netlist: each capacitor from the network
+blocks of the simulated netlist with its cap_cmim value at the corner, each OTA's gain and
+loop crossing in each held phase from the ota deck (with `differential_only`, which skips
+the loops that the model does not use), the series resistance of each branch from the
+switch deck, and .noise of each OTA. It writes them to a parameter file, reads that file
+back, and compares the model's Q with a ring-down of the whole biquad at the same corner
+(the ring-down bench's deck, 70 us). From `make model` (extracted OTA and CMFB, rest
+schematic, no mismatch):
+
+| Corner | Model f0 (kHz) | Model Q | Transistors f0 (kHz) | Transistors Q | Q error (%) | Settling left, integrator 1 / 2 |
+|---|---|---|---|---|---|---|
+| typical | 36.600 | 10.000 | 36.596 | 9.9994 | 0.007 | 8e-15 / 8e-13 |
+| slow_cold | 36.600 | 9.9992 | 36.596 | 9.9971 | 0.021 | 9e-18 / 1e-15 |
+| fast_hot | 36.600 | 9.9993 | 36.596 | 9.9978 | 0.016 | 4e-14 / 3e-12 |
+
+The locked model_q row allows 3%. The transistors lie 0.01% below the model in f0 at every
+corner, which is not analysed further, and the settling that the model leaves is far below
+the 1e-4 of the budget. With the damping
+array one unit short (`make fault-damping-short`, typical) the model gives Q = 19.912 and
+f0 = 36.705 kHz, and the transistors 19.912 and 36.701 kHz.
+
+An error held at a summing node through both phases leaves the charge of each branch that
+meets the node in one phase only, so it reaches V1 at f0 with a gain of 9.15 from
+integrator 1 (branches d, a and b) and 10.06 from integrator 2 (branch c). The spur budget
+was worked with 13.7 and 12.4, so it holds margin on both OTAs.
+
+### Frequency response
+
+![Frequency response](frequency_response.png)
+
+`make model-sweeps` draws the model's response from 20 to 60 kHz at each corner, from the
+parameter files of `make model` (doc/runs, model_response), with V1 read as the next stage
+reads it in phase 1, one clock after the input sample. The points are the carrier bench at
+six other frequencies (`make carrier-frequencies`, extracted OTA and CMFB, typical, 540 mVpp
+in, no first-period kick). They lie within 0.006 dB and 0.2 deg of the model at typical.
+The three corners lie within 0.002 dB of each other, since one set of ratios serves every
+corner and the OTA gain is above 80 dB at each.
+
+### Ratio Monte Carlo
+
+![Monte Carlo of f0 and Q](monte_carlo.png)
+
+`make model-sweeps` draws every cap_cmim unit of both sides with the kit's mismatch (a
+relative sigma of 1% over the square root of its area in um2) for 1,000 samples with seed
+1, at each corner (doc/runs, model_monte_carlo). At typical the spread is 3.25 Hz (sigma)
+in f0 and 0.0035 in Q, with every sample inside the f0 and q rows. The corners give the
+same spread, since the kit's mismatch does not depend on the corner.
+
+| Corner | f0 mean (kHz) | f0 sigma (Hz) | f0 range (kHz) | Q mean | Q sigma | Inside f0 and q rows |
+|---|---|---|---|---|---|---|
+| typical | 36.5999 | 3.25 | 36.5882 to 36.6108 | 10.0001 | 0.0035 | 1000 of 1000 |
+| slow_cold | 36.5996 | 3.25 | 36.5879 to 36.6105 | 9.9991 | 0.0035 | 1000 of 1000 |
+| fast_hot | 36.5996 | 3.25 | 36.5879 to 36.6105 | 9.9992 | 0.0035 | 1000 of 1000 |
+
+The transistor runs with mismatch (row f0 with three samples a corner) put f0 between
+36.592 and 36.596 kHz, inside the model's spread, which also holds the mismatch of the
+transistors.
 
 ## OTA in its integrators
 
@@ -128,6 +216,11 @@ transient, so this is an estimate from .noise, not a transient measurement.
 The OTA noise exceeds its 65 uVrms budget. The operating-point bench puts the OTA's noise
 excess factor at 1.65 at 1 MHz (typical), against 1.5 in the budget, mostly from the loads
 and sinks. The total still holds the 120 uVrms row with 9% to spare at 85 C.
+
+![Noise spectrum](noise_spectrum.png)
+
+The noise spectrum is the model's, from the parameter files of `make model` at each corner
+(typical at 27 C, slow_cold at -40 C, fast_hot at 85 C), drawn by `make model-sweeps`.
 
 ## Supply rejection
 
