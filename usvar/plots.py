@@ -6,10 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from usvar import ringdown, tones
-from usvar.records import read_wrdata, sample, signal
+from usvar.records import MeasurementError, read_wrdata, sample, signal
 
 PERIOD = 1e-6
 OFFSET = 0.49e-6
+THD_ROW_DB = -55.0
+THD_LEVEL_HEADER = ["level_mvpp", "input_check", "output_mvpp", "thd_db", "cpu_s", "status"]
+INPUT_CHECKS = {"whole": "input checked over the whole record", "after_first_period": "input checked after the first period"}
 
 
 def held_samples(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
@@ -68,15 +71,89 @@ def tones_plot(record: Path, out: Path, start: float, stop: float, frequency: fl
     figure.savefig(out)
 
 
+def read_thd_level(record: Path) -> list[dict]:
+    """Rows of a make thd-level record, after its header line. A failed run keeps its row."""
+    try:
+        lines = record.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {record}: {error}") from error
+    if THD_LEVEL_HEADER not in [line.split() for line in lines]:
+        raise MeasurementError(f"{record}: no '{' '.join(THD_LEVEL_HEADER)}' line")
+    start = [line.split() for line in lines].index(THD_LEVEL_HEADER) + 1
+
+    rows = []
+    for number, line in enumerate(lines[start:], start=start + 1):
+        fields = line.split(maxsplit=5)
+        if not fields:
+            continue
+        if len(fields) < 6 or fields[1] not in INPUT_CHECKS:
+            raise MeasurementError(f"{record}, line {number}: not a row of the table")
+        check, status = fields[1], fields[5]
+        try:
+            level = float(fields[0])
+            numbers = [None if field == "-" else float(field) for field in fields[2:5]]
+        except ValueError:
+            raise MeasurementError(f"{record}, line {number}: not a row of the table") from None
+        output, thd, cpu = numbers
+        if status == "ok":
+            if output is None or thd is None or cpu is None:
+                raise MeasurementError(f"{record}, line {number}: a run marked ok lacks a figure")
+        elif not status.startswith("failed"):
+            raise MeasurementError(f"{record}, line {number}: status '{status}' is neither ok nor failed")
+        rows.append({"level_mvpp": level, "input_check": check, "output_mvpp": output, "thd_db": thd, "cpu_s": cpu,
+                     "status": status})
+    if not rows:
+        raise MeasurementError(f"{record}: no runs in the table")
+    return rows
+
+
+def thd_level_plot(record: Path, out: Path, title: str) -> None:
+    """THD of V1 against its fitted output level, with the thd row and the runs that failed."""
+    import matplotlib.pyplot as plt
+
+    rows = read_thd_level(record)
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for (check, label), marker in zip(INPUT_CHECKS.items(), ["o-", "s--"]):
+        passed = [row for row in rows if row["input_check"] == check and row["status"] == "ok"]
+        if passed:
+            axes.plot([row["output_mvpp"] for row in passed], [row["thd_db"] for row in passed], marker,
+                      markersize=4, linewidth=0.8, fillstyle="full" if check == "whole" else "none", label=label)
+    axes.axhline(THD_ROW_DB, color="k", linestyle="--", linewidth=0.8, label=f"thd row, {THD_ROW_DB:g} dB")
+
+    # a failed run has no output level, so it is marked at its input level
+    for row in rows:
+        if row["status"] != "ok":
+            axes.axvline(row["level_mvpp"], color="tab:red", linestyle=":", linewidth=0.8)
+            axes.annotate(f"{row['level_mvpp']:g} mVpp in, {row['input_check'].replace('_', ' ')}: failed",
+                          (row["level_mvpp"], THD_ROW_DB), rotation=90, fontsize=6, color="tab:red",
+                          ha="right", va="bottom")
+    axes.set_xlabel("V1 output level, differential (mVpp)")
+    axes.set_ylabel("THD (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.plots", description=__doc__)
-    parser.add_argument("--run", type=Path, required=True, help="spec folder of a sign-off run")
+    parser.add_argument("--run", type=Path, help="spec folder of a sign-off run")
+    parser.add_argument("--thd-level", type=Path, help="record of make thd-level, plotted alone as thd_level.png")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
     parser.add_argument("--netlist", default="extracted OTA and CMFB",
                         help="what the run simulated, for the titles")
     args = parser.parse_args(argv)
     label = f"{args.netlist}, {args.corner}"
+
+    if args.thd_level is not None:
+        thd_level_plot(args.thd_level, args.out / "thd_level.png",
+                       f"THD of V1 at f0 against level, make thd-level, {args.netlist}, rest schematic, {args.corner}")
+        return 0
+    if args.run is None:
+        parser.error("--run or --thd-level is needed")
 
     # the same windows and harmonics as the benches' own fits
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
