@@ -5,10 +5,11 @@ CORNER ?= typical
 JOBS ?= 2
 CONFIG := signoff/usvar.toml
 DEV := build/dev
+comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch oppoint switch driver \
-	plots clean layout extracted
+	plots clean layout extracted power thd-level thd-plot
 
 all: test
 
@@ -208,3 +209,77 @@ ota-mismatch:
 			echo "$$(basename $$run): $$(grep -h '^psr_ota\|^error' $$run/post.log | tr '\n' ' ')" >> doc/runs/ota_mismatch_$$corner.txt; \
 		done; \
 	done
+
+# Supply current of each block at the three corners, on the extracted core. Each block of the
+# biquad copy takes VDD through a 0 V meter of its own, and the bias takes IBIAS through one.
+POST_power = python3 benches/power.py
+$(DEV)/biquad_metered.spice: circuits/usvar_biquad.spice | $(DEV)
+	sed 's/^x\([a-z0-9]*\) \(.*\) VDD VSS \(usvar_[a-z0-9]*\)$$/x\1 \2 VDD_\1 VSS \3\nvmeter_\1 VDD VDD_\1 0/' $< | \
+		sed 's/^xbias IBIAS \(.*\)$$/xbias IBIAS_bias \1\nvmeter_reference IBIAS IBIAS_bias 0/' > $@
+	test $$(grep -c '^vmeter_[a-z0-9]* VDD VDD_[a-z0-9]* 0$$' $@) = 9
+	grep -q '^vmeter_reference IBIAS IBIAS_bias 0$$' $@
+	! grep -q '^x.* VDD ' $@
+$(DEV)/power.sp: benches/power.sp $(DEV)/biquad_metered.spice | $(DEV)
+	cp $< $@
+
+power: $(DEV)/extracted_power.toml $(DEV)/power.sp
+	signoff sim $< power --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/power.log
+	echo "# Recorded by make power (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/power_breakdown.txt
+	echo "# Averages over 20 to 40 us with clocks running and a quiet input. The supply meter is the" >> doc/runs/power_breakdown.txt
+	echo "# bench's vmeter, the figure of the power row, which holds the biquad's VDD and the IBIAS reference." >> doc/runs/power_breakdown.txt
+	echo >> doc/runs/power_breakdown.txt
+	$(PYTHON) -m usvar.power --table $(addprefix build/signoff/extracted_power.sim.power/spec/power/,typical slow_cold fast_hot) \
+		>> doc/runs/power_breakdown.txt
+
+# THD of V1 against level at typical, on the extracted core. The carrier post is copied with
+# the level that signoff sets (SIGNOFF_LEVEL, in Vpp) in place of its fixed 540 mVpp.
+# Above about 900 mVpp the first period, driven 3.71 times harder, takes the input pins past
+# the rails and the carrier's input check fails. The high levels are run again with the input
+# checked from the second period on, where the steady sine that the THD fit assumes begins.
+THD_LEVELS = 0.27,0.54,0.7,0.85,1.0,1.2
+THD_HIGH_LEVELS = 1.0,1.2,1.3,1.4,1.6
+POST_thd_level = python3 $(DEV)/thd_level.py
+POST_thd_level_high = python3 $(DEV)/thd_level_high.py
+$(DEV)/thd_level.sp $(DEV)/thd_level_high.sp: benches/carrier.sp | $(DEV)
+	cp $< $@
+$(DEV)/thd_level.py: benches/carrier.py | $(DEV)
+	sed -e 's/^folder = os.environ\["SIGNOFF_DIR"\]$$/&\nlevel = f"{1e3 * float(os.environ['"'"'SIGNOFF_LEVEL'"'"']):g}"/' \
+		-e 's/"540"/level/g' $< > $@
+	test $$(grep -c '"--mvpp", level\|"--input-mvpp", level' $@) = 2
+	! grep -q '540' $@
+$(DEV)/thd_level_high.py: $(DEV)/thd_level.py
+	sed 's/"--start", "0", "--stop", "115.6e-6"/"--start", "27.322e-6", "--stop", "115.6e-6"/' $< > $@
+	grep -q '"--start", "27.322e-6", "--stop", "115.6e-6"' $@
+
+# level, output, THD, CPU and status of each run of a sweep, given bench, levels and input check
+define thd_rows
+	for level in $(subst $(comma), ,$(2)); do \
+		run=build/signoff/extracted_$(1).sim.$(1)/spec/$(1)/typical_level_$$level; \
+		figure() { sed -n "s/^$$1 = //p" $$run/post.log 2>/dev/null; }; \
+		cpu=$$(figure cpu_s); \
+		[ -n "$$cpu" ] || cpu=$$(sed -n 's/^Total analysis time (seconds) = //p' $$run/cpu.txt 2>/dev/null); \
+		mvpp=$$(awk "BEGIN { print 1000 * $$level }"); \
+		if [ -n "$$(figure thd_db)" ] && [ -n "$$(figure cpu_s)" ]; then \
+			echo "$$mvpp $(3) $$(figure output_mvpp) $$(figure thd_db) $$cpu ok"; \
+		else \
+			echo "$$mvpp $(3) - - $${cpu:--} failed: $$(cat $$run/post.log $$run/run.log 2>/dev/null | grep -m 1 -i -E 'error|timestep too small' || echo 'no post log')"; \
+		fi; \
+	done >> doc/runs/thd_level.txt
+endef
+
+thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.py \
+		$(DEV)/extracted_thd_level_high.toml $(DEV)/thd_level_high.sp $(DEV)/thd_level_high.py
+	signoff sim $(DEV)/extracted_thd_level.toml thd_level --corner typical --samples 0 \
+		--at level=$(THD_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level.log
+	signoff sim $(DEV)/extracted_thd_level_high.toml thd_level_high --corner typical --samples 0 \
+		--at level=$(THD_HIGH_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level_high.log
+	echo "# Recorded by make thd-level (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/thd_level.txt
+	echo "# input_check whole: the carrier post as it stands, at each level" >> doc/runs/thd_level.txt
+	echo "# input_check after_first_period: the input pins checked from 27.322 us on" >> doc/runs/thd_level.txt
+	grep -h '^thd_level' $(DEV)/thd_level.log $(DEV)/thd_level_high.log | sed 's/^/# /' >> doc/runs/thd_level.txt
+	echo "level_mvpp input_check output_mvpp thd_db cpu_s status" >> doc/runs/thd_level.txt
+	$(call thd_rows,thd_level,$(THD_LEVELS),whole)
+	$(call thd_rows,thd_level_high,$(THD_HIGH_LEVELS),after_first_period)
+
+thd-plot:
+	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
