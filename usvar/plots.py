@@ -125,9 +125,12 @@ def thd_level_plot(record: Path, out: Path, title: str) -> None:
     for row in rows:
         if row["status"] != "ok":
             axes.axvline(row["level_mvpp"], color="tab:red", linestyle=":", linewidth=0.8)
-            axes.annotate(f"{row['level_mvpp']:g} mVpp in, {row['input_check'].replace('_', ' ')}: failed",
-                          (row["level_mvpp"], THD_ROW_DB), rotation=90, fontsize=6, color="tab:red",
-                          ha="right", va="bottom")
+            span = "whole" if row["input_check"] == "whole" else "after first period"
+            axes.text(row["level_mvpp"], 0.03, f"{row['level_mvpp']:g} mVpp in ({span}) failed",
+                      transform=axes.get_xaxis_transform(), rotation=90, fontsize=6, color="tab:red",
+                      ha="right", va="bottom")
+    lowest = min((row["thd_db"] for row in rows if row["status"] == "ok"), default=THD_ROW_DB - 40)
+    axes.set_ylim(lowest - 10, THD_ROW_DB + 10)
     axes.set_xlabel("V1 output level, differential (mVpp)")
     axes.set_ylabel("THD (dB)")
     axes.set_title(title, fontsize=9)
@@ -150,7 +153,7 @@ def main(argv: list[str] | None = None) -> int:
 
     if args.thd_level is not None:
         thd_level_plot(args.thd_level, args.out / "thd_level.png",
-                       f"THD of V1 at f0 against level, make thd-level, {args.netlist}, rest schematic, {args.corner}")
+                       f"THD of V1 at f0 against level, make thd-level, {args.corner}\n{args.netlist}, rest schematic")
         return 0
     if args.run is None:
         parser.error("--run or --thd-level is needed")
