@@ -134,6 +134,8 @@ def spur_plot(run: Path, limits: Path, out: Path, title: str) -> None:
     axes.set_ylabel("rejection of 20 mVpp at f0 (dB)")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, loc="lower center", ncol=3)
+    figure.tight_layout()
+    figure.savefig(out)
 
 
 def read_thd_level(record: Path) -> list[dict]:

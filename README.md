@@ -67,16 +67,16 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit dcc3cbc on
-2026-12-19 (26 minutes on eight cores, 173 CPU-minutes), with the OTA and the CMFB as their
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 42f6c17 on
+2026-12-19 (27 minutes on eight cores, 135 CPU-minutes), with the OTA and the CMFB as their
 extracted layouts and the bias, networks, drivers and wire estimates as schematics, worst
 over typical, slow_cold and fast_hot and the mismatch samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| f0, typical | 36.3438 to 36.8562 kHz | 36.595 kHz | met |
+| f0, typical | 36.3438 to 36.8562 kHz | 36.596 kHz | met |
 | f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.592 to 36.596 kHz | met |
-| Q, every corner | 9.2 to 10.8 | 9.996 to 9.999 | met |
+| Q, every corner | 9.2 to 10.8 | 9.997 to 9.999 | met |
 | Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 56.6 dB (fast_hot) | met |
 | THD at f0 | at most -55 dB | -92.6 dB at 540 mVpp | met |
 | Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 109.4 uVrms (85 C) | met |
@@ -87,14 +87,18 @@ over typical, slow_cold and fast_hot and the mismatch samples of each row. The U
 | Start-up of the output common modes | at most 50 us | 19.5 us (fast_hot) | met |
 | Power at typical | at most 0.6 mW | 0.423 mW | met |
 | Drawn core: OTA with CMFB, held integrator | at least 60 deg | 88.9 deg (fast_hot) | met |
-| Model Q against transistors | within 3% | no model yet | pending |
+| z-domain model Q against the transistors, every corner | within 3% | 0.007 to 0.021% | met |
 | Stretch: supply rejection | at least 60 dB | 56.6 dB | missed (stretch) |
-| Stretch: Q within 4% | 9.6 to 10.4 | 9.996 to 9.999 | met (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 9.997 to 9.999 | met (stretch) |
 
 Both layout cells are DRC clean in the kit's deck and match their schematics in LVS, and
-the planted layout fault is caught. The run ends SIGNOFF OPEN for the biquad and SIGNOFF
-PASS for the core. signoff/pending lists what is still open: the z-domain model and its
-row, and the two planted circuit faults.
+all three planted faults are caught (the damping array one unit short fails the noise row
+at 146.6 uVrms, the CMFB reference on VDD fails start-up at 60 us, and the swapped input
+gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the core. signoff/pending
+lists the one figure still short of its goal, the stretch row of the supply spur, which
+gates nothing. The z-domain model gives the same Q as the transistors within 0.021% at every
+corner, and its frequency response, ratio Monte Carlo and noise spectrum are in the
+datasheet.
 
 ## Benches
 
