@@ -99,8 +99,9 @@ run T.
 
 The damping fault also moves the model: `make fault-damping-short` (typical) gives a model Q
 of 19.912 and the same 19.912 from the transistors' ring-down, against 10.000 and 9.9994
-without it. Under the CMFB fault both common modes settle about 0.515 V below VCMO, 0.06 V
-from the low rail.
+without it. Under the CMFB fault (`make fault-cmfb-reference-vdd`, typical) the record ends
+with a common mode more than 20 mV from VCMO, and VCMO itself, which the biquad loads through
+the bench's divider, averages 0.571 V against 0.600 V.
 
 ## z-domain model
 
