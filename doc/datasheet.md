@@ -396,7 +396,7 @@ wall time, which is nearly all ngspice.
 | ota | 30 us and the AC runs | 3 | 180 to 263 (wall) |
 | noise | 30 us, .noise and the differential loops | 2 | 104 to 121 (wall) |
 | model | 30 us held, switches, 70 us ring-down | 3 | 230 to 261 (wall) |
-| fault damping_short (noise) | as noise | 2 | in 141 s for both faults (wall) |
+| fault damping_short (noise) | as noise | 2 | within the 141 s of wall time of the faults check |
 | fault cmfb_reference_vdd (startup) | 60 us | 3 | 128 to 135 |
 | core (usvar_core) | 30 us and the AC runs | 3 | 34 to 39 (wall) |
 
