@@ -2,12 +2,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from usvar import blocks, drive, loopgain, model, noise, ringdown, stimulus
-from usvar.records import MeasurementError, analysis_seconds, print_figures, read_figures
+from usvar.records import MeasurementError, analysis_seconds, read_figures
 
 MINUTES = 15
 FIT_STOP = 69.6e-6
@@ -95,14 +94,5 @@ def measure() -> dict[str, float]:
     return figures
 
 
-def main() -> int:
-    try:
-        print_figures(measure())
-    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(blocks.main(measure))

@@ -1,11 +1,10 @@
 """Output noise, 30 to 44 kHz: kT/C of every branch plus both OTAs' .noise in each held phase."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from usvar import blocks, loopgain, noise, stimulus
-from usvar.records import MeasurementError, print_figures, read_figures
+from usvar.records import read_figures
 
 MINUTES = 15
 
@@ -37,14 +36,5 @@ def measure() -> dict[str, float]:
     return figures
 
 
-def main() -> int:
-    try:
-        print_figures(measure())
-    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(blocks.main(measure))

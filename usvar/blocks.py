@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,7 @@ import numpy as np
 from usvar import noise
 from usvar.netlist import mim_units, subcircuits
 from usvar.rawfile import read_raw
-from usvar.records import MeasurementError, read_figures
+from usvar.records import MeasurementError, print_figures, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -81,18 +82,19 @@ def simulate(deck: Path, minutes: float) -> Path:
     return log
 
 
-def capacitors(folder: Path, text: str, geometries) -> noise.Capacitors:
-    """Every branch of both networks with the sizes that the capacitor deck measured at this corner."""
+def unit_sizes(folder: Path, geometries) -> dict[tuple[float, float], float]:
+    """The capacitance in F that the capacitor deck measured at this corner for each (w, l) in um."""
     measured = read_figures(folder / "capacitors.txt")
     sizes = {geometry: measured.get(f"cap{index}") for index, geometry in enumerate(geometries)}
     if any(size is None or not size > 0 for size in sizes.values()):
         raise MeasurementError("the deck did not measure every cap_cmim size")
+    return sizes
+
+
+def capacitors(folder: Path, text: str, geometries) -> noise.Capacitors:
+    """Every branch of both networks with the sizes that the capacitor deck measured at this corner."""
+    sizes = unit_sizes(folder, geometries)
     return noise.capacitors_from_netlist(text, lambda width, length: sizes[(round(width, 4), round(length, 4))])
-
-
-def unit_sizes(folder: Path, geometries) -> dict[tuple[float, float], float]:
-    measured = read_figures(folder / "capacitors.txt")
-    return {geometry: measured[f"cap{index}"] for index, geometry in enumerate(geometries)}
 
 
 def ota_noise(folder: Path) -> dict[str, np.ndarray]:
@@ -103,3 +105,13 @@ def ota_noise(folder: Path) -> dict[str, np.ndarray]:
         vectors = read_raw(folder / f"noise_{name}.raw")
         folded[name] = noise.folded_density(vectors["frequency"], noise.device_density(vectors, instances), band)
     return folded
+
+
+def main(measure) -> int:
+    """Print a command bench's figures, or its error with exit code 2."""
+    try:
+        print_figures(measure())
+    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -12,7 +12,7 @@ from scipy.linalg import expm
 
 from usvar import noise
 from usvar.poles import response_from_pole
-from usvar.records import MeasurementError, print_figures
+from usvar.records import MeasurementError, run
 
 CLOCK_HZ = 1.0e6
 SETTLE_S = 450e-9
@@ -314,12 +314,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.model", description=__doc__)
     parser.add_argument("parameters", type=Path, help="parameter file of a model bench run")
     args = parser.parse_args(argv)
-    try:
-        print_figures(figures(read_parameters(args.parameters)))
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return run(lambda _: figures(read_parameters(args.parameters)), argv)
 
 
 if __name__ == "__main__":
