@@ -73,6 +73,12 @@ alter lpathc = 1e12
 alter vph1 dc = 0
 let level = tran1.vdd_ip_end
 alter vph2 dc = $&level
+alter vload_p2e dc = $&level
+alter vload_p2l dc = $&level
+alter vload_p2lb dc = 0
+alter vload_p1e dc = 0
+alter vload_p1l dc = 0
+alter vload_p1lb dc = $&level
 let shift = tran1.outp_end - tran1.x1p_end
 alter vshiftp dc = $&shift
 let shift = tran1.outn_end - tran1.x1n_end
