@@ -7,7 +7,7 @@ CONFIG := signoff/usvar.toml
 DEV := build/dev
 comma := ,
 
-.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
+.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot
@@ -37,6 +37,9 @@ define per_run
 	done >> $(3)
 endef
 
+# the folder of a bench's run at typical without mismatch, given config name and bench
+run_folder = build/signoff/$(1).sim.$(2)/spec/$(2)/typical
+
 $(DEV):
 	mkdir -p $@
 
@@ -55,11 +58,12 @@ $(DEV)/extracted_%.toml: $(CONFIG) | $(DEV)
 POST_psr_floor = python3 benches/psr.py
 $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 	sed 's/^\.param ripple=0.02$$/.param ripple=0/' $< > $@
+	grep -q '^\.param ripple=0$$' $@
 
-psr-floor: $(DEV)/psr_floor.toml $(DEV)/psr_floor.sp
-	echo "# Recorded by make psr-floor (schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
+psr-floor: $(DEV)/extracted_psr_floor.toml $(DEV)/psr_floor.sp
+	echo "# Recorded by make psr-floor (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
 	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
-	$(call per_run,psr_floor,psr_floor,doc/runs/psr_floor.txt)
+	$(call per_run,extracted_psr_floor,psr_floor,doc/runs/psr_floor.txt)
 
 # psr with the first cut's supply line, offset in the dc field: the supply check must fire
 POST_psr_unpowered = python3 benches/psr.py
@@ -73,16 +77,57 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 	-signoff sim $< psr_unpowered --corner typical --samples 0 | tee -a doc/runs/psr_unpowered.txt
 	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
 
+# psr with the bias reference open: every OTA is dead, and the live-filter checks must fire
+POST_psr_bias_open = python3 benches/psr.py
+$(DEV)/biquad_bias_open.spice: benches/biquad_metered.spice | $(DEV)
+	sed 's/^vmeter_reference IBIAS IBIAS_bias 0$$/rreference_open IBIAS IBIAS_bias 1e12/' $< > $@
+	grep -q '^rreference_open IBIAS IBIAS_bias 1e12$$' $@
+$(DEV)/psr_bias_open.sp: benches/psr.sp $(DEV)/biquad_bias_open.spice | $(DEV)
+	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
+	grep -q 'biquad_bias_open' $@
+
+psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
+	echo "# Recorded by make psr-bias-open (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/psr_bias_open.txt
+	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The run must fail." >> doc/runs/psr_bias_open.txt
+	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
+	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
+
+# psr with no input kick, to show what the kick costs the spur
+POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
+$(DEV)/psr_no_kick.sp: benches/psr.sp | $(DEV)
+	sed 's/^\.param input_kick=0.02$$/.param input_kick=0/' $< > $@
+	grep -q '^\.param input_kick=0$$' $@
+$(DEV)/psr_no_kick.py: benches/psr.py | $(DEV)
+	sed -e '/^if drive\.main(/,/^    sys\.exit(2)$$/d' -e 's/, "--kick-mv", "20", "--kick-tolerance", "0.4"//' $< > $@
+	! grep -q 'kick-mv\|drive\.main' $@
+
+psr-no-kick: $(DEV)/extracted_psr_no_kick.toml $(DEV)/psr_no_kick.sp $(DEV)/psr_no_kick.py
+	echo "# Recorded by make psr-no-kick (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_no_kick.txt
+	echo "# The psr bench without its input kick, against make short-psr" >> doc/runs/psr_no_kick.txt
+	signoff sim $< psr_no_kick --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_no_kick.txt
+	$(call per_run,extracted_psr_no_kick,psr_no_kick,doc/runs/psr_no_kick.txt)
+
+# psr at reltol=1e-4 and the default trtol, the reference for the bench's tolerance
+POST_psr_reference = python3 benches/psr.py
+$(DEV)/psr_reference.sp: benches/psr.sp | $(DEV)
+	sed 's/^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
+
+psr-reference: $(DEV)/extracted_psr_reference.toml $(DEV)/psr_reference.sp
+	echo "# Recorded by make psr-reference (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_reference.txt
+	signoff sim $< psr_reference --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_reference.txt
+	$(call per_run,extracted_psr_reference,psr_reference,doc/runs/psr_reference.txt)
+
 # Long records of the same stimulus, fitted alike, against which the short ones are held
 POST_psr_long = python3 benches/psr.py --stop 393.6e-6
 $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 100u$$/.tran 0.1u 394u/' $< > $@
+	sed 's/^\.tran 0\.1u 90u$$/.tran 0.1u 394u/' $< > $@
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
-psr-long: $(DEV)/psr_long.toml $(DEV)/psr_long.sp
-	echo "# Recorded by make psr-long (schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
+psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
+	echo "# Recorded by make psr-long (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
 	signoff sim $< psr_long --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_long.txt
-	$(call per_run,psr_long,psr_long,doc/runs/psr_long.txt)
+	$(call per_run,extracted_psr_long,psr_long,doc/runs/psr_long.txt)
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
@@ -165,12 +210,12 @@ short-psr short-ringdown short-carrier: short-%:
 # Spur paths at typical, with the first two mismatch samples of the supply_spur row.
 # The drivers run from a clean copy of the supply, or VCMO divides a clean copy.
 POST_psr_clean_drivers = python3 benches/psr.py
-$(DEV)/biquad_clean_drivers.spice: circuits/usvar_biquad.spice | $(DEV)
+$(DEV)/biquad_clean_drivers.spice: benches/biquad_metered.spice | $(DEV)
 	sed -e 's/^\(\.subckt usvar_biquad .*\) VDD VSS$$/\1 VDD VSS VDDCLEAN/' \
-		-e 's/^\(xdriver[12] .*\) VDD VSS usvar_driver$$/\1 VDDCLEAN VSS usvar_driver/' $< > $@
-	test $$(grep -c 'VDDCLEAN VSS usvar_driver$$' $@) = 2
+		-e 's/^\(vmeter_driver[12]\) VDD /\1 VDDCLEAN /' $< > $@
+	test $$(grep -c '^vmeter_driver[12] VDDCLEAN ' $@) = 2
 $(DEV)/psr_clean_drivers.sp: benches/psr.sp $(DEV)/biquad_clean_drivers.spice | $(DEV)
-	sed -e 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_clean_drivers.spice|' \
+	sed -e 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_clean_drivers.spice|' \
 		-e 's/^\(xdut .* vdd_ip 0\) usvar_biquad$$/\1 vdd_clean usvar_biquad\nvclean vdd_clean 0 {vdd}/' $< > $@
 	grep -q '^vclean vdd_clean 0 {vdd}$$' $@
 
@@ -240,6 +285,10 @@ $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
 	echo "# Recorded by make $* CORNER=$(CORNER) (schematic)" > doc/runs/$*_$(CORNER).txt
 	signoff sim $< $* --corner $(CORNER) --samples 0 | tee -a doc/runs/$*_$(CORNER).txt
+
+# bench copy of the top level with a meter in every block's supply, committed as generated
+benches/biquad_metered.spice: circuits/usvar_biquad.spice
+	$(PYTHON) -m usvar.metering $< --out $@
 
 # z-domain model at every corner, then its frequency response, ratio Monte Carlo and noise spectrum
 MODEL_RUNS := build/signoff/usvar.sim.model/spec/model
@@ -313,16 +362,11 @@ ota-mismatch:
 		done; \
 	done
 
-# Supply current of each block at the three corners, on the extracted core. Each block of the
-# biquad copy takes VDD through a 0 V meter of its own, and the bias takes IBIAS through one.
+# Supply current of each block at the three corners, on the extracted core. The bench
+# copy of the top level takes each block's VDD through a 0 V meter of its own, and the bias
+# its IBIAS through one.
 POST_power = python3 benches/power.py
-$(DEV)/biquad_metered.spice: circuits/usvar_biquad.spice | $(DEV)
-	sed 's/^x\([a-z0-9]*\) \(.*\) VDD VSS \(usvar_[a-z0-9]*\)$$/x\1 \2 VDD_\1 VSS \3\nvmeter_\1 VDD VDD_\1 0/' $< | \
-		sed 's/^xbias IBIAS \(.*\)$$/xbias IBIAS_bias \1\nvmeter_reference IBIAS IBIAS_bias 0/' > $@
-	test $$(grep -c '^vmeter_[a-z0-9]* VDD VDD_[a-z0-9]* 0$$' $@) = 9
-	grep -q '^vmeter_reference IBIAS IBIAS_bias 0$$' $@
-	! grep -q '^x.* VDD ' $@
-$(DEV)/power.sp: benches/power.sp $(DEV)/biquad_metered.spice | $(DEV)
+$(DEV)/power.sp: benches/power.sp | $(DEV)
 	cp $< $@
 
 power: $(DEV)/extracted_power.toml $(DEV)/power.sp

@@ -2,10 +2,11 @@
 import os
 import sys
 
-from usvar import core, stimulus
+from usvar import core, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])
 if status:
     sys.exit(status)
-sys.exit(core.main([os.path.join(folder, "figures.txt")]))
+status = core.main([os.path.join(folder, "figures.txt")])
+sys.exit(records.finish(folder, status))

@@ -2,10 +2,11 @@
 import os
 import sys
 
-from usvar import loopgain, stimulus
+from usvar import loopgain, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])
 if status:
     sys.exit(status)
-sys.exit(loopgain.main([os.path.join(folder, "figures.txt")]))
+status = loopgain.main([os.path.join(folder, "figures.txt")])
+sys.exit(records.finish(folder, status))

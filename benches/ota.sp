@@ -219,5 +219,6 @@ foreach phase 1 2
   end
 end
 
+rusage time > cpu.txt
 .endc
 .end

@@ -1,8 +1,8 @@
 * Usvar supply current of each block, clocks running, quiet input
 
-* The copy that make power writes feeds each block's VDD pin through its own meter
+* The bench copy of the top level feeds each block's VDD pin through its own meter
 * (vmeter_ota1 and so on) and the bias block's IBIAS pin through vmeter_reference.
-.include $ROOT/build/dev/biquad_metered.spice
+.include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad

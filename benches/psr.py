@@ -2,19 +2,28 @@
 import os
 import sys
 
-from usvar import records, stimulus, tones
+from usvar import drive, live, records, stimulus, tones
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):
     sys.exit(2)
 
+# Each OTA draws about 150 uA at every corner. Two thirds of that is the floor, which a
+# dead or open bias set cannot reach.
+if live.main([os.path.join(folder, "currents.txt"), "--blocks", "ota1", "ota2", "--floor-ua", "100"]):
+    sys.exit(2)
+
+# input kick, sampled at the end of phase 1 as branch b samples it
+if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "40", "--periods", "0.5",
+               "--start", "0", "--stop", "89.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
+    sys.exit(2)
+
 # V1 once a period at the end of phase 1, from the end of the first ripple period. A spur
 # under 0.01 mVpp, half of the stretch row's 0.02 mVpp, only has to be shown that small, so
-# its standard error is held against that floor and not against the spur itself.
+# its standard error is held against that floor and not against the spur itself. The kick
+# rings at about 2.4 mV when the fit starts, and the mismatch offset adds a ring of up to
+# 0.6 mV in its own phase, so the ring is held within 40% of the kick's.
 status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--ripple-mvpp", "20", "--harmonics", "3",
-                     "--start", "29e-6", "--stop", "99.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
-                     "--floor-mvpp", "0.01", *sys.argv[1:]])
-cpu = os.path.join(folder, "cpu.txt")
-if status == 0 and os.path.exists(cpu):
-    records.print_figures({"cpu_s": records.analysis_seconds(cpu)})
-sys.exit(status)
+                     "--start", "29e-6", "--stop", "89.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
+                     "--floor-mvpp", "0.01", "--kick-mv", "20", "--kick-tolerance", "0.4", *sys.argv[1:]])
+sys.exit(records.finish(folder, status))

@@ -1,5 +1,5 @@
 * Usvar supply rejection: quiet input, 20 mVpp of ripple at f0 on VDD
-.include $ROOT/circuits/usvar_biquad.spice
+.include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
@@ -13,13 +13,27 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 vsupply supply_trim 0 sin({vdd} {kick*ripple/2} 36.6k 0)
 vtrim supply supply_trim sin(0 {-(kick-1)*ripple/2} 36.6k {1/36.6k})
 
-* quiet input held at VCMO
-rin_p vcmo inp 1k
-rin_n vcmo inn 1k
+* Half a period of f0 at 20 mV peak differential, then a quiet input. A dead or railed
+* biquad would give a large rejection, and the supply ripple alone cannot show that it
+* lives, so the kick must ring out at the filter's pole. Its ring is a decaying mode,
+* which the spur fit separates from the steady tone. The solver's misfit grows with the
+* mode, and at 80 mV the tone's standard error reached a third of the spur, so the kick
+* is kept near four times the ring that the mismatch offset leaves.
+.param input_kick=0.02
+vkick_p inp_on vcmo sin(0 {input_kick/2} 36.6k 0)
+vstop_p inp_off inp_on sin(0 {input_kick/2} 36.6k {0.5/36.6k})
+rin_p inp_off inp 1k
+vkick_n inn_on vcmo sin(0 {-input_kick/2} 36.6k 0)
+vstop_n inn_off inn_on sin(0 {-input_kick/2} 36.6k {0.5/36.6k})
+rin_n inn_off inn 1k
 
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
-.save v(outp) v(outn) v(vdd_ip) v(vcmo) v(vcmi)
-.tran 0.1u 100u
+* At trtol=50 the spur of the first two typical samples came within 1.0 and 2.6 dB of a
+* run at reltol=1e-4 with the default trtol (64.6 and 74.5 dB), against 3.6 and 4.1 dB at
+* trtol=20, in a fifth of the reference's time (make psr-reference).
+.option method=gear reltol=1e-3 trtol=50 rshunt=1e12
+.save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
+.save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
+.tran 0.1u 90u
 
 .control
 run
@@ -31,6 +45,15 @@ meas tran vcmi_mean avg v(vcmi) from=27.322u to=81.967u
 echo "vdd $&vdd_mean" > levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
+
+* each OTA's supply current over the same periods
+meas tran ota1_current avg i(v.xdut.vmeter_ota1) from=27.322u to=81.967u
+meas tran ota2_current avg i(v.xdut.vmeter_ota2) from=27.322u to=81.967u
+echo "ota1 $&ota1_current" > currents.txt
+echo "ota2 $&ota2_current" >> currents.txt
+
+let vin = v(inp) - v(inn)
+wrdata vin.txt vin
 
 let v1 = v(outp) - v(outn)
 wrdata v1.txt v1

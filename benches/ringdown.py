@@ -16,7 +16,4 @@ if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "20
 # V1 once a period, at the end of phase 1 where it is held
 status = ringdown.main([os.path.join(folder, "v1.txt"), "--start", "14e-6", "--stop", "69.6e-6",
                         "--period", "1e-6", "--offset", "0.49e-6", *sys.argv[1:]])
-cpu = os.path.join(folder, "cpu.txt")
-if status == 0 and os.path.exists(cpu):
-    records.print_figures({"cpu_s": records.analysis_seconds(cpu)})
-sys.exit(status)
+sys.exit(records.finish(folder, status))

@@ -1,6 +1,7 @@
 """Block simulations that the command benches run through the sign-off's header and netlist."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -71,6 +72,12 @@ def capacitor_deck(folder: Path, header: Path, geometries) -> Path:
     return deck
 
 
+def children_cpu_seconds() -> float:
+    """User and system time of every finished child process, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(deck: Path, minutes: float) -> Path:
     """Run one deck in its folder and return its log; a failing run raises."""
     log = deck.with_suffix(".log")
@@ -108,9 +115,11 @@ def ota_noise(folder: Path) -> dict[str, np.ndarray]:
 
 
 def main(measure) -> int:
-    """Print a command bench's figures, or its error with exit code 2."""
+    """Print a command bench's figures with the CPU time of its simulations, or its error with exit code 2."""
     try:
-        print_figures(measure())
+        figures = measure()
+        figures["cpu_s"] = children_cpu_seconds()
+        print_figures(figures)
     except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -162,6 +162,14 @@ def run(measure, argv: list[str] | None) -> int:
     return 0
 
 
+def finish(folder: str | Path, status: int) -> int:
+    """A bench post's last step: the deck's CPU time as cpu_s once the figures stand."""
+    cpu = Path(folder) / "cpu.txt"
+    if status == 0 and cpu.exists():
+        print_figures({"cpu_s": analysis_seconds(cpu)})
+    return status
+
+
 def analysis_seconds(path: str | Path) -> float:
     """Run time that ngspice reports with 'rusage time', which is its CPU time in one thread."""
     try:

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from usvar.live import check_mode, kick_ring
 from usvar.poles import response_from_pole
 from usvar.records import MeasurementError, add_record_options, run, sampled_record
 
@@ -194,7 +195,15 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
                         help="largest rms misfit over rms signal")
     parser.add_argument("--floor-mvpp", type=float, default=0.0,
                         help="smallest fundamental that matters, against which a smaller one's error is held")
+    parser.add_argument("--kick-mv", type=float,
+                        help="peak of the half period of f0 at the input that starts the record; "
+                             "the fitted mode must then be its ring")
+    parser.add_argument("--kick-tolerance", type=float, default=0.25, help="largest relative error of the ring")
+    parser.add_argument("--kick-f0-khz", type=float, nargs=2, default=(36.3438, 36.8562), metavar=("LOW", "HIGH"))
+    parser.add_argument("--kick-q", type=float, nargs=2, default=(9.2, 10.8), metavar=("LOW", "HIGH"))
     args = parser.parse_args(argv)
+    if args.kick_mv is not None and not (args.kick_mv > 0 and 0 < args.kick_tolerance < 1):
+        parser.error("--kick-mv must be positive and --kick-tolerance between 0 and 1")
     if not args.floor_mvpp >= 0:
         parser.error("--floor-mvpp must not be negative")
     floor = args.floor_mvpp / 2e3
@@ -229,6 +238,12 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         "fit_residual_uv": 1e6 * result.residual_rms,
         "tone_error_uv": 1e6 * result.fundamental_error,
     })
+    if args.kick_mv is not None:
+        if args.start is None:
+            raise MeasurementError("a kicked record needs the start of its fit")
+        expected_mv = 1e3 * kick_ring(1e-3 * args.kick_mv, args.start, args.freq, offset=args.offset)
+        check_mode(figures, expected_mv, args.kick_tolerance, tuple(args.kick_f0_khz), tuple(args.kick_q))
+        figures["kick_ring_mv"] = expected_mv
     return figures
 
 
