@@ -78,6 +78,8 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
 
 # psr with the bias reference open: every OTA is dead, and the live-filter checks must fire
+PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
+	--floor-mvpp 0.01
 POST_psr_bias_open = python3 benches/psr.py
 $(DEV)/biquad_bias_open.spice: benches/biquad_metered.spice | $(DEV)
 	sed 's/^vmeter_reference IBIAS IBIAS_bias 0$$/rreference_open IBIAS IBIAS_bias 1e12/' $< > $@
@@ -91,6 +93,11 @@ psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
 	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The run must fail." >> doc/runs/psr_bias_open.txt
 	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
 	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
+	echo "# The same record through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt
+	$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
+		>> doc/runs/psr_bias_open.txt 2>&1
+	-$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
+		--kick-mv 20 --kick-tolerance 0.4 >> doc/runs/psr_bias_open.txt 2>&1
 
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
