@@ -9,10 +9,10 @@ OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 OTA = {
     "tail": (220, 2, 22, 2),
     "input": (120, 0.5, 12, 4),
-    "sink": (24, 4, 6, 3),
-    "cascode_n": (40, 1, 4, 2),
-    "load": (48, 2, 6, 2),
-    "cascode_p": (40, 1, 4, 2),
+    "sink": (24, 4, 6, 6),
+    "cascode_n": (40, 1, 4, 4),
+    "load": (48, 2, 6, 6),
+    "cascode_p": (40, 1, 4, 4),
     "booster_tail": (12, 2, 2, 1),
     "booster_pair": (4, 2, 1, 1),
     "booster_mirror": (1, 4, 1, 1),
@@ -298,14 +298,25 @@ class Router:
         self.columns = columns
         self.reach = {}
 
-    def tap(self, net, y, bottom="Metal2"):
-        for x in self.columns[net]:
-            self.drawing.via(x, y, bottom, "Metal4")
-            low, high = self.reach.get((net, x), (y, y))
-            self.reach[(net, x)] = (min(low, y), max(high, y))
+    def columns_of(self, net, side=0):
+        return [x for x in self.columns[net] if side * x >= 0]
 
-    def row(self, y, parts, kind, levels, gate_levels):
-        """Devices on a common bottom edge, each terminal onto its net's line."""
+    def tap(self, net, y, bottom="Metal2", side=0):
+        for x in self.columns_of(net, side):
+            self.drawing.via(x, y, bottom, "Metal4")
+            self.extend(net, x, y)
+
+    def extend(self, net, x, y):
+        low, high = self.reach.get((net, x), (y, y))
+        self.reach[(net, x)] = (min(low, y), max(high, y))
+
+    def row(self, y, parts, kind, levels, gate_levels, pairs=(), side=0):
+        """Devices on a common bottom edge, each terminal onto its net's line.
+
+        The lines of each pair of nets in pairs are drawn over the same span about the axis,
+        so that both nets cross the same strips. With side set, lines reach only the
+        columns on that side of the axis.
+        """
         cell = self.drawing
         top = y + max(part["w"] / part["ng"] for part in parts)
         spans = {}
@@ -343,11 +354,20 @@ class Router:
             cell.via(middle, line, "Metal1", "Metal2")
             reach((part["g"], line - y), middle)
 
+        extents = {}
         for (net, level), (low, high) in spans.items():
-            xs = [low, high] + self.columns[net]
-            cell.hwire("Metal2", min(xs) - 0.145, max(xs) + 0.145, y + level, 0.29)
-            self.tap(net, y + level)
-        return top + max(gate_levels.values())
+            xs = [low, high] + self.columns_of(net, side)
+            extents[(net, level)] = (min(xs), max(xs))
+        for pair in pairs:
+            keys = [key for key in extents if key[0] in pair]
+            assert len(keys) == 2, f"{pair} needs one line each in this row"
+            half = max(abs(x) for key in keys for x in extents[key])
+            for key in keys:
+                extents[key] = (-half, half)
+        for (net, level), (low, high) in extents.items():
+            cell.hwire("Metal2", low - 0.145, high + 0.145, y + level, 0.29)
+            self.tap(net, y + level, side=side)
+        return top + max(gate_levels[part["g"]] for part in parts)
 
     def finish(self, width=0.29):
         for (net, x), (low, high) in self.reach.items():
@@ -355,56 +375,88 @@ class Router:
             self.drawing.vwire("Metal4", x, low - margin, high + margin, width)
 
 
-# Metal4 columns. Each booster output and the cascode gate that it drives have columns of
-# their own, since they are separate ports joined only at the level above.
+# Metal4 columns. Only the input pair's own nets run over the quad, in the middle. Nets
+# that pass the quad take the corridor between the tail's well and the booster wells.
 COLUMNS = {
     "TAIL": [0.0], "INP": [-1.0], "INN": [1.0], "FOLDP": [-2.0], "FOLDN": [2.0],
-    "VBN": [-3.0], "CMC": [3.0], "OUTP": [-4.5], "OUTN": [4.5], "VCP": [-5.5],
-    "VBP": [-6.5, 6.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5], "VDD": [-9.5, 9.5],
-    "CASCODEP": [-11.0], "CASCODEN": [11.0], "BOOSTPM": [-12.0], "BOOSTNM": [12.0],
-    "BOOSTP": [-13.0], "BOOSTN": [13.0], "BOOSTPS": [], "BOOSTNS": [], "VCN": [],
+    "VBN": [-3.0], "CMC": [3.0], "VCP": [-5.5, 5.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5],
+    "CASCODEP": [-11.0], "CASCODEN": [11.0], "OUTP": [-12.0], "OUTN": [12.0],
+    "BOOSTPM": [-13.0], "BOOSTNM": [13.0], "BOOSTP": [-14.0], "BOOSTN": [14.0],
+    "VBP": [-15.0, 15.0], "VDD": [-16.0, 16.0], "VCN": [-17.0, 17.0], "BOOSTPS": [], "BOOSTNS": [],
 }
+
+# Each matched band is two rows, the second with the P and N devices swapped and the
+# P and N lines on each other's levels.
+PAIRS = (("FOLDP", "FOLDN"), ("OUTP", "OUTN"), ("CASCODEP", "CASCODEN"), ("LOADP", "LOADN"), ("INP", "INN"))
+
+
+def swapped(values):
+    flip = {name: partner for pair in PAIRS for name, partner in (pair, pair[::-1])}
+    if isinstance(values, dict):
+        return {flip.get(net, net): level for net, level in values.items()}
+    return tuple(flip.get(net, net) for net in values)
+
+
+def band(router, y, name, order, terminals, kind, levels, gate_levels, gap=1.0, beside=()):
+    """Two rows of unit devices with dummies, the second row's P and N swapped; beside joins the first."""
+    dummy_nets = ("VSS",) * 3 if kind == "nmos" else ("VDD",) * 3
+    for row in range(2):
+        names = order if row == 0 else tuple({"A": "B", "B": "A"}[key] for key in order)
+        row_levels = levels if row == 0 else swapped(levels)
+        row_gates = gate_levels if row == 0 else swapped(gate_levels)
+        dummy = unit(name, *dummy_nets, dummy=True)
+        parts = centred([dummy] + [unit(name, *terminals[key]) for key in names] + [dict(dummy)])
+        pairs = [pair for pair in PAIRS if pair[0] in row_levels or pair[0] in row_gates]
+        y = router.row(y, parts + (list(beside) if row == 0 else []), kind, row_levels, row_gates, pairs) + gap
+    return y
+
+
+def tap_row(cell, x1, x2, y, kind="ptap1"):
+    cell.pcell(kind, x1, y, w=f"{x2 - x1:g}u", l="1u")
 
 
 def ota(layout):
     """Folded cascode: NMOS sinks and cascodes at the bottom, the input pair, then the PMOS tail and loads."""
     cell = Drawing(layout, "usvar_ota")
     router = Router(cell, COLUMNS)
-    half = 36.0
+    ring = 37.0
 
-    # substrate tie
-    cell.pcell("ptap1", -half, 0, w=f"{2 * half}u", l="1u")
+    # substrate ring, bottom side
+    tap_row(cell, -ring, ring, 0)
     router.tap("VSS", 0.5, "Metal1")
 
-    # Folding sinks, interdigitated over two rows. The fold lines swap levels from one row
-    # to the next, so that both fold nodes see the same neighbouring lines.
+    # Folding sinks in units of one finger, the second row the mirror image of the first,
+    # so that all four sinks share one centroid. The fold lines swap levels between the rows.
     sink = {"PA": ("FOLDP", "VBN"), "PB": ("FOLDP", "CMC"), "NA": ("FOLDN", "VBN"), "NB": ("FOLDN", "CMC")}
+    order = ("PA", "NB", "PB", "NA") * 3
     gate_levels = {"VBN": 1.0, "CMC": 1.6, "VSS": 2.2}
     y = 2.5
-    for order, near, far in ((("PA", "NB", "PB", "NA", "PA", "NB"), "FOLDP", "FOLDN"),
-                             (("PB", "NA", "PA", "NB", "PB", "NA"), "FOLDN", "FOLDP")):
+    for names, near, far in ((order, "FOLDP", "FOLDN"), (order[::-1], "FOLDN", "FOLDP")):
         dummy = unit("sink", "VSS", "VSS", "VSS", dummy=True)
-        parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in order] + [dict(dummy)]
+        parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in names] + [dict(dummy)]
         levels = {"VSS": 0.5, near: 1.7, far: 2.9}
-        y = router.row(y, centred(parts), "nmos", levels, gate_levels) + 1.0
+        y = router.row(y, centred(parts, gap=0.4), "nmos", levels, gate_levels, [("FOLDP", "FOLDN")]) + 1.0
 
-    # NMOS cascodes ABBA, booster mirrors outside them
-    y += 0.5
+    # substrate tie between the sinks and the cascodes
+    y_sinks = y
+    tap_row(cell, -ring + 1.0, ring - 1.0, y_sinks)
+    router.tap("VSS", y_sinks + 0.5, "Metal1")
+    y += 2.0
+
+    # NMOS cascodes ABBA over BAAB, booster mirrors outside the first row
     y_cascode = y
-    dummy = unit("cascode_n", "VSS", "VSS", "VSS", dummy=True)
-    cascode = {"A": ("OUTP", "CASCODEP", "FOLDP"), "B": ("OUTN", "CASCODEN", "FOLDN")}
-    parts = centred([dummy] + [unit("cascode_n", *cascode[name]) for name in "ABBA"] + [dict(dummy)])
     left, right = mirrored([unit("booster_mirror", "BOOSTP", "BOOSTPM", "VSS"),
-                            unit("booster_mirror", "BOOSTPM", "BOOSTPM", "VSS")], 14.5)
+                            unit("booster_mirror", "BOOSTPM", "BOOSTPM", "VSS")], 15.0)
     opposite(right)
+    cascode = {"A": ("OUTP", "CASCODEP", "FOLDP"), "B": ("OUTN", "CASCODEN", "FOLDN")}
     levels = {"VSS": 0.4, "BOOSTPM": 1.6, "BOOSTNM": 1.6, "BOOSTP": 2.8, "BOOSTN": 2.8,
               "OUTP": 4.0, "OUTN": 5.5, "FOLDP": 7.0, "FOLDN": 8.5}
     gate_levels = {"VSS": 1.0, "CASCODEP": 1.6, "CASCODEN": 2.2, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
-    y = router.row(y, parts + left + right, "nmos", levels, gate_levels) + 3.0
+    y = band(router, y, "cascode_n", "ABBA", cascode, "nmos", levels, gate_levels, beside=left + right)
 
     # Booster caps outside the mirrors, 88 fF from each booster output to VSS. The top plate
     # reaches the booster column through a TopMetal1 tab and Metal4 at the cap's inner edge,
-    # and the bottom plate drops to the row's VSS line.
+    # and the bottom plate drops to the first row's VSS line.
     inner = 27.6
     y_plate = y_cascode + 1.0
     for side, net in ((-1, "BOOSTP"), (1, "BOOSTN")):
@@ -419,84 +471,113 @@ def ota(layout):
         cell.top_via(via_x, y_top)
         column = COLUMNS[net][0]
         cell.hwire("Metal4", column, via_x, y_top, 0.29)
-        low, high = router.reach[(net, column)]
-        router.reach[(net, column)] = (min(low, y_top), max(high, y_top))
+        router.extend(net, column, y_top)
+
+    # substrate tie between the cascodes and the wells, VCN across beneath the wells
+    y_tie = y
+    tap_row(cell, -ring + 1.0, ring - 1.0, y_tie)
+    router.tap("VSS", y_tie + 0.5, "Metal1")
+    y_vcn = y_tie + 1.6
+    cell.hwire("Metal3", -17.145, 17.145, y_vcn, BUS)
+    for x in COLUMNS["VCN"]:
+        cell.via(x, y_vcn, "Metal3", "Metal4")
+        router.extend("VCN", x, y_vcn)
+    cell.label("Metal3", 0, y_vcn, "VCN")
+    y = y_tie + 2.2
 
     # Input pair, common centroid ABBA over BAAB, in the tail's own well. The boosters' pairs
-    # and tails sit beside it in wells of their own on VDD.
+    # and tails sit beside it in wells of their own on VDD, beyond the corridor.
     well_bottom = y
     cell.pcell("ntap1", -10.5, y + 0.4, w="21u", l="1u")
     router.tap("TAIL", y + 0.9, "Metal1")
+    booster_inner = 18.0
     for side in (-1, 1):
-        cell.pcell("ntap1", side * 13.7 if side > 0 else side * 26.7, y + 0.4, w="13u", l="1u")
-        cell.via(side * 14.2, y + 0.9, "Metal1", "Metal2")
-        cell.hwire("Metal2", side * 9.5, side * 14.345, y + 0.9, 0.29)
-    router.tap("VDD", y + 0.9)
+        cell.pcell("ntap1", 15.8 if side > 0 else -30.8, y + 0.4, w="15u", l="1u")
+        router.tap("VDD", y + 0.9, "Metal1", side=side)
     y += 2.0
+    y_pair = y
 
     # drain and gate of each quad unit
     quad = (
         (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN"), ("FOLDN", "INP")),
         (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP"), ("FOLDP", "INN")),
     )
-    levels = {"TAIL": 1.0, "BOOSTPS": 0.4, "BOOSTNS": 0.4, "BOOSTP": 1.6, "BOOSTN": 1.6,
-              "BOOSTPM": 2.8, "BOOSTNM": 2.8, "VDD": 3.4}
 
     # The input gate lines swap between the two rows with the tail's line between them, so
-    # that the tail couples to both inputs alike.
-    gate_rows = (
-        {"INP": 1.0, "TAIL": 1.6, "INN": 2.2, "FOLDP": 3.4, "FOLDN": 3.4, "VCN": 4.0, "VBP": 4.6},
-        {"INN": 1.0, "TAIL": 1.6, "INP": 2.2},
-    )
-    left, right = mirrored([unit("booster_pair", "BOOSTP", "FOLDP", "BOOSTPS"),
-                            unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS"),
-                            unit("booster_tail", "BOOSTPS", "VBP", "VDD")], 14.3)
-    opposite(right)
-    booster_top = y + finger("booster_tail") + 0.6
-    cell.label("Metal2", 0, y + finger("input") + gate_rows[0]["VCN"], "VCN")
+    # that the tail couples to both inputs alike. The boosters' fold lines pass above the
+    # first row's gate lines.
+    gate_rows = ({"INP": 1.0, "TAIL": 1.6, "INN": 2.2}, {"INN": 1.0, "TAIL": 1.6, "INP": 2.2})
+    fold_line = 3.4
     for index, wiring in enumerate(quad):
         dummy = unit("input", "TAIL", "TAIL", "TAIL", dummy=True)
         parts = centred([dummy] + [unit("input", drain, gate, "TAIL") for drain, gate in wiring] + [dict(dummy)])
-        if index == 0:
-            parts += left + right
         lower, upper = ("FOLDN", "FOLDP") if index == 0 else ("FOLDP", "FOLDN")
-        y = router.row(y, parts, "pmos", {**levels, lower: 4.0, upper: 7.0}, gate_rows[index]) + 1.0
+        levels = {"TAIL": 1.0, lower: 4.0, upper: 7.0}
+        top = router.row(y, parts, "pmos", levels, gate_rows[index], PAIRS[:1] + PAIRS[-1:])
+        if index == 0:
+            y_fold = top - 2.2 + fold_line
+            top = y_fold
+        y = top + 1.0
     cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
     router.tap("TAIL", y + 0.5, "Metal1")
     y += 1.6
     cell.box("NWell", -11.0, well_bottom, 11.0, y)
-    cell.box("NWell", -27.1, well_bottom, -13.3, booster_top)
-    cell.box("NWell", 13.3, well_bottom, 27.1, booster_top)
+
+    # boosters, one mirrored row on each side at the first row of the quad
+    booster_top = y_pair + finger("booster_tail")
+    for side in (-1, 1):
+        left, right = mirrored([unit("booster_pair", "BOOSTP", "FOLDP", "BOOSTPS"),
+                                unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS"),
+                                unit("booster_tail", "BOOSTPS", "VBP", "VDD")], booster_inner)
+        parts = left
+        if side > 0:
+            opposite(right)
+            parts = right
+        levels = {"BOOSTPS": 0.4, "BOOSTNS": 0.4, "BOOSTP": 1.6, "BOOSTN": 1.6,
+                  "BOOSTPM": 2.8, "BOOSTNM": 2.8, "VDD": 3.4}
+        fold = "FOLDP" if side < 0 else "FOLDN"
+        router.row(y_pair, parts, "pmos", levels, {"VCN": 1.0, "VBP": 1.6, fold: y_fold - booster_top}, side=side)
+        outer = max(abs(part["x"]) + width(part) * (part["x"] > 0) for part in parts)
+        cell.box("NWell", side * 15.5, well_bottom, side * (outer + 0.6), booster_top + 0.6)
+
+    # substrate ties beside the tail's well, and between the input wells and the supply well
+    y_upper = y + 0.6
+    for side in (-1, 1):
+        x = side * 11.9
+        cell.pcell("ptap1", x - 0.5, y_tie + 1.0, w="1u", l=f"{y_upper - y_tie - 1.0:.3f}u")
+    tap_row(cell, -ring + 1.0, ring - 1.0, y_upper)
+    router.tap("VSS", y_upper + 0.5, "Metal1")
+    y = y_upper + 1.6
 
     # PMOS tail in the supply well
-    y += 2.0
     supply_bottom = y
-    cell.pcell("ntap1", -27.5, y + 0.4, w="55u", l="1u")
+    tap_row(cell, -27.5, 27.5, y + 0.4, "ntap1")
     router.tap("VDD", y + 0.9, "Metal1")
     y += 2.0
     parts = centred([unit("tail", "TAIL", "VBP", "VDD") for _ in range(2)], gap=2.0)
     y = router.row(y, parts, "pmos", {"VDD": 1.0, "TAIL": 5.0}, {"VBP": 1.0}) + 0.6
-    cell.pcell("ntap1", -27.5, y, w="55u", l="1u")
+    tap_row(cell, -27.5, 27.5, y, "ntap1")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
 
-    # PMOS cascodes and loads, ABBA
-    dummy = unit("cascode_p", "VDD", "VDD", "VDD", dummy=True)
+    # PMOS cascodes ABBA over BAAB, then the loads over two rows of six
     cascode = {"A": ("OUTP", "VCP", "LOADP"), "B": ("OUTN", "VCP", "LOADN")}
-    parts = centred([dummy] + [unit("cascode_p", *cascode[name]) for name in "ABBA"] + [dict(dummy)])
     levels = {"LOADP": 1.0, "LOADN": 3.0, "OUTP": 5.0, "OUTN": 7.0, "VDD": 9.0}
-    y = router.row(y, parts, "pmos", levels, {"VCP": 1.0, "VDD": 1.6}) + 1.0
-    dummy = unit("load", "VDD", "VDD", "VDD", dummy=True)
+    y = band(router, y, "cascode_p", "ABBA", cascode, "pmos", levels, {"VCP": 1.0, "VDD": 1.6}) - 0.4
+    tap_row(cell, -27.5, 27.5, y, "ntap1")
+    router.tap("VDD", y + 0.5, "Metal1")
+    y += 1.6
     load = {"A": ("LOADP", "VBP", "VDD"), "B": ("LOADN", "VBP", "VDD")}
-    parts = centred([dummy] + [unit("load", *load[name]) for name in "ABBA"] + [dict(dummy)])
-    y = router.row(y, parts, "pmos", {"VDD": 0.8, "LOADP": 3.2, "LOADN": 5.6}, {"VBP": 1.0, "VDD": 1.6}) + 0.6
-    cell.pcell("ntap1", -27.5, y, w="55u", l="1u")
+    levels = {"VDD": 0.8, "LOADP": 3.2, "LOADN": 5.6}
+    y = band(router, y, "load", "ABBAAB", load, "pmos", levels, {"VBP": 1.0, "VDD": 1.6}) - 0.4
+    tap_row(cell, -27.5, 27.5, y, "ntap1")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
     cell.box("NWell", -28.0, supply_bottom, 28.0, y)
 
     # Compensation across the outputs, two mirrored caps. Each output takes one top plate
     # on TopMetal1 near the axis and one bottom plate on Metal5 at the caps' inner edges.
+    # Both output columns run to the same height.
     y_cap = y + 2.0
     size = COMPENSATION
     cell.pcell("cmim", -3.0 - size, y_cap, w=f"{size}u", l=f"{size}u")
@@ -508,13 +589,29 @@ def ota(layout):
         cell.hwire("Metal4", column, side * 1.0, y_cap + top_at, 0.29)
         cell.via(-side * 2.7, y_cap + bottom_at, "Metal4", "Metal5")
         cell.hwire("Metal4", column, -side * 2.7, y_cap + bottom_at, 0.29)
-        router.reach[(net, column)] = (router.reach[(net, column)][0], y_cap + max(top_at, bottom_at))
+        router.extend(net, column, y_cap + 22.0)
+
+    # substrate ring, sides and top, with Metal1 across each joint
+    y_ring = y_cap + size + 1.5
+    tap_row(cell, -ring, ring, y_ring)
+    for side in (-1, 1):
+        x = -ring if side < 0 else ring - 1.0
+        cell.pcell("ptap1", x, 1.0, w="1u", l=f"{y_ring - 1.0:.3f}u")
+    for y_joint in (1.0, y_ring):
+        for side in (-1, 1):
+            cell.box("Metal1", side * (ring - 0.08), y_joint - 0.3, side * (ring - 0.92), y_joint + 0.3)
+    for y_joint in (y_sinks + 0.5, y_tie + 0.5, y_upper + 0.5):
+        for side in (-1, 1):
+            cell.box("Metal1", side * (ring - 0.08), y_joint - 0.3, side * (ring - 1.3), y_joint + 0.3)
+    for y_joint in (y_tie + 1.0, y_upper):
+        for side in (-1, 1):
+            cell.box("Metal1", side * 11.42, y_joint - 0.3, side * 12.38, y_joint + 0.3)
 
     router.finish()
 
     # ports on the Metal4 columns
     ports = ("INP", "INN", "OUTP", "OUTN", "CMC", "VBP", "VCP", "VBN", "BOOSTP", "CASCODEP", "BOOSTN", "CASCODEN")
-    for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 9.5), ("VSS", 8.5)]:
+    for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 16.0), ("VSS", 8.5)]:
         low, high = router.reach[(net, x)]
         cell.label("Metal4", x, (low + high) / 2, net)
     return cell
