@@ -390,11 +390,9 @@ COLUMNS = {
 PAIRS = (("FOLDP", "FOLDN"), ("OUTP", "OUTN"), ("CASCODEP", "CASCODEN"), ("LOADP", "LOADN"), ("INP", "INN"))
 
 
-def swapped(values):
+def swapped(levels):
     flip = {name: partner for pair in PAIRS for name, partner in (pair, pair[::-1])}
-    if isinstance(values, dict):
-        return {flip.get(net, net): level for net, level in values.items()}
-    return tuple(flip.get(net, net) for net in values)
+    return {flip.get(net, net): level for net, level in levels.items()}
 
 
 def band(router, y, name, order, terminals, kind, levels, gate_levels, gap=1.0, beside=()):
@@ -545,8 +543,8 @@ def ota(layout):
     for side in (-1, 1):
         x = side * 11.9
         cell.pcell("ptap1", x - 0.5, y_tie + 1.0, w="1u", l=f"{y_upper - y_tie - 1.0:.3f}u")
+    # This row joins VSS through the ring alone, since a column to it would cross the quad.
     tap_row(cell, -ring + 1.0, ring - 1.0, y_upper)
-    router.tap("VSS", y_upper + 0.5, "Metal1")
     y = y_upper + 1.6
 
     # PMOS tail in the supply well
