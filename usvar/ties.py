@@ -1,11 +1,4 @@
-"""Worst distance from any part of a device's active to a tie, read from a layout's own layers.
-
-The kit's latch-up rules ask that every part of N+ active in the substrate lies within
-20 um of a substrate tie, and every part of P+ active in an n-well within 20 um of a tie
-of that well. The kit's deck flags only a shape that has no part within reach, so the
-distance is measured here: the tie region is grown by a disc until it covers every device
-active, and the farthest point is what is left just short of that radius.
-"""
+"""Worst distance from any part of a device's active to a tie, read from a layout's own layers."""
 
 import argparse
 import math
@@ -16,7 +9,8 @@ import klayout.db as db
 
 from usvar.records import MeasurementError
 
-# kit latch-up rules LU.a and LU.b
+# kit latch-up rules LU.a and LU.b, which the kit's deck checks only for shapes with no
+# part within reach
 LIMIT_UM = 20.0
 
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0)}
@@ -57,11 +51,15 @@ def disc(radius: int) -> db.Polygon:
 def grown(ties: db.Region, radius: int) -> db.Region:
     if radius <= 0:
         return ties.dup()
-    return ties.minkowski_sum(disc(radius)).merged() + ties
+    return ties.minkowski_sum(disc(radius)).merged()
 
 
 def farthest(actives: db.Region, ties: db.Region, dbu: float) -> tuple[float, tuple[float, float], db.Box]:
-    """Worst distance (um) from a point of the actives to the ties, that point, and its active's box."""
+    """Worst distance (um) from a point of the actives to the ties, that point, and its active's box.
+
+    The ties are grown by a disc until they cover every active, and the farthest point is
+    what is left just short of that radius.
+    """
     if ties.is_empty():
         raise MeasurementError("no tie within reach of the active")
     step = int(round(RESOLUTION_UM / dbu))

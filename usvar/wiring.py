@@ -1,9 +1,4 @@
-"""Extracted wiring capacitance of each differential pair of the drawn core, against its partner.
-
-A net's figure is the sum of every extracted wiring capacitor with a plate on it: its
-capacitance to VSS, which is also the substrate node of Magic's extraction, and its
-coupling to every other net. Devices (cap_cmim and the transistors) are not counted.
-"""
+"""Extracted wiring capacitance of each differential pair of the drawn core, against its partner."""
 
 import argparse
 import sys
@@ -27,7 +22,11 @@ PAIRS = {
 
 
 def capacitances(text: str) -> tuple[str, dict[str, float], dict[str, float]]:
-    """Subcircuit name, and each net's capacitance to ground and its coupling to other nets (F)."""
+    """Subcircuit name, and each net's capacitance to ground and its coupling to other nets (F).
+
+    VSS is also the substrate node of Magic's extraction. Only the extracted wiring
+    capacitors are summed, so cap_cmim and the transistors are left out.
+    """
     name = None
     ground, coupling = defaultdict(float), defaultdict(float)
     count = 0
