@@ -10,7 +10,7 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot
+	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well
 
 all: test
 
@@ -277,6 +277,24 @@ layout:
 	mkdir -p build/layout
 	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
 
+# Worst distance from any device active to its tie, on the GDS of make layout. The kit's
+# klayout.db comes with its own Python, which the venv need not have.
+KLAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo $(PYTHON) || echo $(PYTHON_EXE))
+CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
+
+tie-distance: layout
+	test -n "$(KLAYOUT_PYTHON)"
+	echo "# Recorded by make tie-distance (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
+		> doc/runs/tie_distance.txt
+	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+		cat doc/runs/tie_distance.txt; exit $$status
+
+# layout pictures of the datasheet, small on purpose
+layout-pictures: layout
+	test -n "$(KLAYOUT_PYTHON)"
+	$(KLAYOUT_PYTHON) -m usvar.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png
+
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
 # Magic's netlist comes from a copy of the core configuration without the merged netlists,
@@ -288,6 +306,39 @@ extracted: layout $(DEV)/magic.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
 	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		--out build/extracted/merged
+
+# wiring capacitance of each differential pair, from Magic's netlists of make extracted
+wiring-balance: extracted
+	echo "# Recorded by make wiring-balance (Magic's extraction of the GDS of make layout, by signoff extract)" \
+		> doc/runs/wiring_balance.txt
+	echo "# total = to VSS (the substrate node) + coupling to every other net; devices not counted" >> doc/runs/wiring_balance.txt
+	status=0; $(PYTHON) -m usvar.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
+		>> doc/runs/wiring_balance.txt || status=$$?; cat doc/runs/wiring_balance.txt; exit $$status
+
+# the core bench at the three corners, on the merged extraction of make extracted
+core-extracted: extracted
+	echo "# Recorded by make core-extracted (extracted usvar_ota and usvar_cmfb, schematic bias, drivers and network 1, no mismatch)" \
+		> doc/runs/core_extracted.txt
+	status=0; signoff sim signoff/usvar_core.toml core --corner typical,slow_cold,fast_hot -j $(JOBS) \
+		>> doc/runs/core_extracted.txt 2>&1 || status=$$?; cat doc/runs/core_extracted.txt; exit $$status
+
+# ota at typical with the tail well's junction to the substrate, which Magic's extraction
+# leaves out, added to a copy of the merged OTA at its value at the typical bias
+TAIL_WELL = 72f
+$(DEV)/tail_well/usvar_ota.spice: build/extracted/merged/usvar_ota.spice | $(DEV)
+	mkdir -p $(dir $@)
+	sed 's/^\.ends usvar_ota$$/Cw_tail_well tail VSS $(TAIL_WELL)\n.ends usvar_ota/' $< > $@
+	test $$(grep -c '^Cw_tail_well tail VSS $(TAIL_WELL)$$' $@) = 1
+
+$(DEV)/tail_well.toml: $(CONFIG) | $(DEV)
+	sed 's|^extracted = "build/extracted/merged/usvar_ota.spice"$$|extracted = "$(DEV)/tail_well/usvar_ota.spice"|' $< > $@
+	grep -q '^extracted = "$(DEV)/tail_well/usvar_ota.spice"$$' $@
+
+tail-well: $(DEV)/tail_well.toml $(DEV)/tail_well/usvar_ota.spice
+	echo "# Recorded by make tail-well (extracted OTA with $(TAIL_WELL) from TAIL to VSS added, extracted CMFB, rest schematic, typical, no mismatch)" \
+		> doc/runs/tail_well.txt
+	status=0; signoff sim $< ota --corner typical --samples 0 >> doc/runs/tail_well.txt 2>&1 || status=$$?; \
+		cat doc/runs/tail_well.txt; exit $$status
 
 # OTA2 operating point and noise in its integrator, at the three corners
 POST_oppoint = python3 benches/oppoint.py
