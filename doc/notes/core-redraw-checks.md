@@ -1,4 +1,4 @@
-# LVS and DRC errors in the redrawn OTA
+# Errors in the redrawn OTA
 
 ## What happened
 
@@ -26,3 +26,15 @@ Each sink is drawn as six units of one finger, three in each row, and the second
 the mirror image of the first. Every sink then has its centroid on the axis and midway
 between the rows. The joining strips sit on the centre line of each tie row. Both cells
 then passed DRC and LVS, and `signoff run signoff/usvar_core.toml` ended SIGNOFF PASS.
+
+## Ties and the quad
+
+The first record of `make tie-distance` on that drawing gave 21.7 um for the N+ active in
+the middle of the first NMOS cascode row, which is over the 20 um of the kit's latch-up
+rule. The ring's bottom side and the tie row above the cascodes were 43.4 um apart, and the
+sinks and both cascode rows lay between them. A tie row between the sinks and the cascodes
+brought the worst N+ to 13.2 um.
+
+The same drawing still tapped the tie row above the input wells from the VSS columns,
+which took those columns over the quad. That row now joins VSS through the ring, and the
+VSS columns stop below the wells.
