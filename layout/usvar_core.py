@@ -513,7 +513,7 @@ def ota(layout):
         levels = {"TAIL": 1.0, lower: 4.0, upper: 7.0}
         top = router.row(y, parts, "pmos", levels, gate_rows[index], PAIRS[:1] + PAIRS[-1:])
         if index == 0:
-            y_fold = top - 2.2 + fold_line
+            y_fold = y + finger("input") + fold_line
             top = y_fold
         y = top + 1.0
     cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
