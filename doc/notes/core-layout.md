@@ -1,10 +1,11 @@
 # Core layout
 
 The OTA and its CMFB are drawn by layout/usvar_core.py from the kit's PCells, as two cells
-that `make layout` writes to build/layout. The CMFB (57.02 by 65.43 um) has the OUTP half of
-its switches and caps left of the axis and the OUTN half mirrored to the right. The OTA
-(74.06 by 175.86 um) is stacked about one vertical axis inside a substrate ring, from the
-bottom up:
+that `make layout` writes to build/layout, and `make layout-pictures` draws their pictures
+(doc/usvar_ota.png, doc/usvar_cmfb.png) from that GDS. The CMFB (57.02 by 65.43 um) has the
+OUTP half of its switches and caps left of the axis and the OUTN half mirrored to the right.
+The OTA (74.06 by 175.86 um) is stacked about one vertical axis inside a substrate ring,
+from the bottom up:
 
 | Band | Devices | Arrangement |
 |---|---|---|
@@ -84,7 +85,8 @@ than the merged multi-finger devices of the schematic.
 
 On the extraction of this drawing, `signoff sim signoff/usvar.toml ota --corner typical
 --samples 0` gave 82.76 and 82.92 dB of gain, 101.5 and 94.6 deg of phase margin, 146.8 deg
-for the CMFB loop and 66.4 deg for the booster loop (66.1 deg before), and the ring-down
+for the CMFB loop and 66.4 deg for the booster loop (66.1 deg before). At slow_cold and
+fast_hot the booster loop kept 67.7 and 65.1 deg (67.3 and 64.8 deg before), and the ring-down
 at typical gave f0 36.596 kHz and Q 9.9995 (36.596 kHz and 9.9994 before, in the short ring-down record).
 
 ## Limits of the drawing
