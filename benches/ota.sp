@@ -32,9 +32,16 @@ foreach phase 1 2
   else
     let instant = 29.99u
   end
-  foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip
+  foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip vcmi
     meas tran {$node}_$phase find v($node) at=$&instant > /dev/null
   end
+
+  * A start from a railed first point can outlast the record, so the summing nodes'
+  * common modes must have reached VCMI before anything is read.
+  let settle1 = abs((tran1.x1p_$phase + tran1.x1n_$phase) / 2 - tran1.vcmi_$phase)
+  let settle2 = abs((tran1.x2p_$phase + tran1.x2n_$phase) / 2 - tran1.vcmi_$phase)
+  let settle_mv = 1000 * max(settle1, settle2)
+  echo "summing_cm_phase{$phase}_mv $&settle_mv" >> figures.txt
 end
 
 foreach path 1p 1n 2p 2n 1c 2c

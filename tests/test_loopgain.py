@@ -5,7 +5,8 @@ from usvar.records import MeasurementError
 
 
 def bench_figures(**changes):
-    figures = {"op_error_phase1_mv": 0.4, "op_error_phase2_mv": 1.2}
+    figures = {"op_error_phase1_mv": 0.4, "op_error_phase2_mv": 1.2,
+               "summing_cm_phase1_mv": 3.1, "summing_cm_phase2_mv": 5.8}
     for ota in (1, 2):
         for phase in (1, 2):
             figures[f"gain_ota{ota}_phase{phase}_db"] = 76.0
@@ -72,6 +73,17 @@ def test_missing_booster_loop_fails():
 def test_operating_point_far_from_the_transient_fails(phase):
     with pytest.raises(MeasurementError, match="operating point"):
         summarise(bench_figures(**{f"op_error_phase{phase}_mv": 5.2}))
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_summing_nodes_not_settled_fail(phase):
+    # the railed start of a slow_cold sample left them 49 mV off after 30 us
+    with pytest.raises(MeasurementError, match="had not settled"):
+        summarise(bench_figures(**{f"summing_cm_phase{phase}_mv": 49.0}))
+    figures = bench_figures()
+    del figures[f"summing_cm_phase{phase}_mv"]
+    with pytest.raises(MeasurementError, match=f"summing_cm_phase{phase}_mv"):
+        summarise(figures)
 
 
 def test_missing_figure_fails():

@@ -10,6 +10,10 @@ PHASES = (1, 2)
 SIDES = ("p", "n")
 OPERATING_POINT_LIMIT_MV = 5.0
 
+# Settled summing nodes sit 2 to 6 mV from VCMI at the end of a phase. The slow_cold
+# sample whose first point was railed still sat 49 mV off after 30 us.
+SETTLING_LIMIT_MV = 20.0
+
 
 def present(figures: dict[str, float], names: list[str]) -> list[str]:
     missing = [name for name in names if name not in figures]
@@ -57,8 +61,22 @@ def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATIN
             )
 
 
+def check_settling(figures: dict[str, float], limit_mv: float = SETTLING_LIMIT_MV) -> None:
+    """The summing nodes' common modes must have settled to VCMI by the end of the transient."""
+    for phase in PHASES:
+        name = f"summing_cm_phase{phase}_mv"
+        if name not in figures:
+            raise MeasurementError(f"the bench wrote no {name}")
+        if not figures[name] <= limit_mv:
+            raise MeasurementError(
+                f"a summing node's common mode lies {figures[name]:.3g} mV from VCMI at the end of phase {phase}, "
+                f"more than {limit_mv:g} mV, so the clocked transient had not settled"
+            )
+
+
 def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
-    """Worst gain and margins, once the operating points agree with the transient."""
+    """Worst gain and margins, once the transient has settled and the operating points agree with it."""
+    check_settling(figures)
     check_operating_points(figures, limit_mv)
     summary = {}
     for phase in PHASES:
