@@ -11,8 +11,9 @@ rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
 * The loose tolerance of the long benches gives the same settling time as reltol=1e-4
-* in a quarter of the CPU time, and trtol=50 the same as trtol=20 at typical and
-* slow_cold in 80% of it. rshunt stays out, since the ramp failed with it.
+* in a quarter of the CPU time. trtol=50 gave the settling times of trtol=20 at typical
+* and slow_cold (15.49 and 5.49 us) in 80% of the time. rshunt stays out, since the
+* ramp failed with it.
 .option method=gear reltol=1e-3 trtol=50
 .save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
 
