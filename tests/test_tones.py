@@ -175,3 +175,80 @@ def test_a_spur_under_the_floor_is_held_against_the_floor():
 def test_a_floor_does_not_pass_a_tone_lost_in_the_mode():
     with pytest.raises(MeasurementError, match="cannot be told"):
         fit(noisy(1e-6), RATE, F0, 3, floor=5e-6)
+
+
+# THD at the fit's floor
+
+def carrier_with_misfit(misfit, harmonics, seed=11, count=42):
+    rng = np.random.default_rng(seed)
+    return record(count=count, first=28, mode=5e-3, tone=0.27, harmonics=harmonics) + misfit * rng.standard_normal(count)
+
+
+def test_resolved_harmonics_read_as_fitted():
+    result = fit(carrier_with_misfit(0.1e-6, ((2, -60.0), (3, -70.0))), RATE, F0, 5, minimum_periods=1.5)
+    assert result.floor == pytest.approx(math.sqrt(2) * result.residual_rms)
+    assert result.thd_db == pytest.approx(10 * math.log10(10**-6 + 10**-7), abs=0.05)
+    assert result.thd_bound_db - result.thd_db < 0.1
+    assert not result.thd_at_floor
+
+
+@pytest.mark.parametrize("second_db, third_db", [(-100.0, -96.0), (-96.0, -100.0)])
+def test_harmonics_in_the_misfit_read_as_a_bound(second_db, third_db):
+    # 4 and 7 uV harmonics under 2 uV of misfit
+    result = fit(carrier_with_misfit(2e-6, ((2, second_db), (3, third_db))), RATE, F0, 5, minimum_periods=1.5)
+    true_db = 10 * math.log10(10 ** (second_db / 10) + 10 ** (third_db / 10))
+    assert result.thd_at_floor
+    assert result.thd_bound_db > true_db
+    assert result.thd_bound_db > result.thd_db + 1.0
+    assert result.thd_bound_db < true_db + 10.0
+    assert {4, 5} <= set(result.unresolved())
+    floor = result.floor
+    counted = sum((result.tones[order] + floor) ** 2 for order in range(2, 6))
+    assert result.thd_bound_db == pytest.approx(10 * math.log10(counted / result.fundamental**2))
+
+
+def test_short_record_needs_its_periods():
+    samples = record(count=42, first=28, mode=5e-3, tone=0.27)
+    with pytest.raises(MeasurementError, match="at least 2 are needed"):
+        fit(samples, RATE, F0, 5)
+    with pytest.raises(MeasurementError, match="at least 1.6 are needed"):
+        fit(samples, RATE, F0, 5, minimum_periods=1.6)
+    assert fit(samples, RATE, F0, 5, minimum_periods=1.5).fundamental == pytest.approx(0.27, rel=1e-6)
+
+
+def split_output(stdout):
+    notes = [line for line in stdout.splitlines() if line.startswith("note:")]
+    return figures("\n".join(line for line in stdout.splitlines() if not line.startswith("note:"))), notes
+
+
+def test_cli_carrier_at_the_floor_prints_the_bound_and_a_note():
+    samples = carrier_with_misfit(2e-6, ((2, -100.0), (3, -96.0)), count=60)
+    path = staircase("generated_tones_floor.txt", samples, 28)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 28e-6, "--stop", 87.99e-6,
+                   "--offset", 0.9e-6, "--label", "v2", "--min-periods", 1.5)
+    assert done.returncode == 0, done.stderr
+    found, notes = split_output(done.stdout)
+    assert found["thd_v2_db"] > found["thd_v2_fitted_db"] + 1.0
+    assert found["output_v2_mvpp"] == pytest.approx(540.0, rel=1e-3)
+    assert "thd_db" not in found and "gain_v2_db" not in found
+    assert len(notes) == 1
+    assert notes[0].startswith(f"note: thd_v2_db = {found['thd_v2_db']:.4g} is a bound")
+
+
+def test_cli_resolved_carrier_prints_no_note():
+    samples = carrier_with_misfit(0.1e-6, ((2, -62.0), (3, -58.0)), count=60)
+    path = staircase("generated_tones_resolved.txt", samples, 28)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 28e-6, "--stop", 87.99e-6,
+                   "--offset", 0.9e-6, "--input-mvpp", 540, "--min-periods", 1.5)
+    assert done.returncode == 0, done.stderr
+    found, notes = split_output(done.stdout)
+    assert notes == []
+    assert found["thd_db"] == pytest.approx(10 * math.log10(10**-6.2 + 10**-5.8), abs=0.1)
+    assert found["thd_db"] >= found["thd_fitted_db"]
+
+
+@pytest.mark.parametrize("option, value", [("--label", "v-2"), ("--min-periods", "0")])
+def test_cli_bad_options_fail(option, value):
+    path = staircase("generated_tones_resolved.txt", carrier_with_misfit(0.1e-6, (), count=60), 28)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 28e-6, option, value)
+    assert done.returncode != 0

@@ -17,6 +17,11 @@ MAXIMUM_TONE_ERROR = 0.25
 RESOLUTION = 1e-4
 NYQUIST_MARGIN = 0.02
 
+# A harmonic counts as resolved once it is twice the floor that the misfit sets, and a THD
+# lies at the floor once the floor raises it by more than 1 dB.
+RESOLVED = 2.0
+AT_FLOOR_DB = 1.0
+
 # The mode must fall by at least this much over the record, or it could not be told
 # from a steady tone at the same frequency.
 LEAST_DECAY = 0.7
@@ -46,6 +51,31 @@ class Fit:
         if distortion == 0:
             return -math.inf
         return 10 * math.log10(distortion / self.fundamental**2)
+
+    @property
+    def floor(self) -> float:
+        """Peak of a sine whose rms is the fit's misfit, the least harmonic that the fit resolves."""
+        return math.sqrt(2) * self.residual_rms
+
+    def unresolved(self) -> list[int]:
+        """Harmonics less than twice the floor, whose fitted amplitude may be mostly misfit."""
+        return [order for order, value in self.tones.items() if order > 1 and value < RESOLVED * self.floor]
+
+    @property
+    def thd_bound_db(self) -> float:
+        """THD with every harmonic counted at its fitted amplitude plus the floor.
+
+        A harmonic far above the floor keeps its own value, and one lost in the misfit is
+        counted at the floor, so the figure bounds the distortion in either case.
+        """
+        distortion = sum((value + self.floor) ** 2 for order, value in self.tones.items() if order > 1)
+        if distortion == 0:
+            return -math.inf
+        return 10 * math.log10(distortion / self.fundamental**2)
+
+    @property
+    def thd_at_floor(self) -> bool:
+        return not self.thd_bound_db - self.thd_db <= AT_FLOOR_DB
 
     def mode_response(self, rate: float) -> tuple[float, float]:
         return response_from_pole(self.radius, self.angle, rate)
@@ -87,7 +117,7 @@ def _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit
     return variance * np.linalg.pinv(jacobian.T @ jacobian)
 
 
-def _check_record(samples: np.ndarray, rate: float, frequency: float) -> None:
+def _check_record(samples: np.ndarray, rate: float, frequency: float, minimum_periods: float = MINIMUM_PERIODS) -> None:
     if samples.ndim != 1 or len(samples) < MINIMUM_SAMPLES:
         raise MeasurementError(f"tone fit needs at least {MINIMUM_SAMPLES} samples, got {samples.size}")
     if not np.all(np.isfinite(samples)):
@@ -97,16 +127,17 @@ def _check_record(samples: np.ndarray, rate: float, frequency: float) -> None:
     if not (math.isfinite(frequency) and 0 < frequency < rate / 2 * (1 - NYQUIST_MARGIN)):
         raise MeasurementError(f"{frequency:.6g} Hz is not between DC and Nyquist at {rate:.6g} Hz")
     periods = len(samples) * frequency / rate
-    if periods < MINIMUM_PERIODS:
+    if periods < minimum_periods:
         raise MeasurementError(
-            f"record holds {periods:.3g} periods of {frequency:.6g} Hz, at least {MINIMUM_PERIODS:g} are needed"
+            f"record holds {periods:.3g} periods of {frequency:.6g} Hz, at least {minimum_periods:g} are needed"
         )
     if np.ptp(samples) <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
         raise MeasurementError("record is flat")
 
 
 def fit(samples, rate: float, frequency: float, harmonics: int = 1,
-        maximum_residual: float = MAXIMUM_RESIDUAL, floor: float = 0.0) -> Fit:
+        maximum_residual: float = MAXIMUM_RESIDUAL, floor: float = 0.0,
+        minimum_periods: float = MINIMUM_PERIODS) -> Fit:
     """Fit tones at frequency times 1 to harmonics, an offset and R^n cos(theta n + phi).
 
     The tone amplitudes are peak values. Harmonics at or above Nyquist are left out.
@@ -115,7 +146,7 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     it only has to be shown that small.
     """
     samples = np.asarray(samples, dtype=float)
-    _check_record(samples, rate, frequency)
+    _check_record(samples, rate, frequency, minimum_periods)
     if harmonics < 1:
         raise MeasurementError("at least the fundamental must be fitted")
     omega = 2 * math.pi * frequency / rate
@@ -182,6 +213,14 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
                fundamental_error)
 
 
+def labelled(name: str, label: str | None) -> str:
+    """Figure name with the signal's label after its first word: thd_db for v2 is thd_v2_db."""
+    if not label:
+        return name
+    head, _, tail = name.partition("_")
+    return f"{head}_{label}_{tail}"
+
+
 def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.tones", description=__doc__)
     add_record_options(parser)
@@ -194,9 +233,16 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
                         help="largest rms misfit over rms signal")
     parser.add_argument("--floor-mvpp", type=float, default=0.0,
                         help="smallest fundamental that matters, against which a smaller one's error is held")
+    parser.add_argument("--min-periods", type=float, default=MINIMUM_PERIODS,
+                        help="fewest periods of the stimulus that the record must hold")
+    parser.add_argument("--label", help="name of the signal, put after the first word of every figure")
     args = parser.parse_args(argv)
     if not args.floor_mvpp >= 0:
         parser.error("--floor-mvpp must not be negative")
+    if not args.min_periods > 0:
+        parser.error("--min-periods must be positive")
+    if args.label is not None and not args.label.isidentifier():
+        parser.error("--label must be a plain word")
     floor = args.floor_mvpp / 2e3
     for name in ("input_mvpp", "ripple_mvpp"):
         value = getattr(args, name)
@@ -204,20 +250,29 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
             parser.error(f"--{name.replace('_', '-')} must be positive")
     samples = sampled_record(args)
     rate = 1 / args.period
+    result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor, args.min_periods)
 
     if args.ripple_mvpp is not None:
-        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor)
         spur_mvpp = 2e3 * result.fundamental
         if spur_mvpp == 0:
             raise MeasurementError("fitted spur is exactly zero")
         figures = {"spur_mvpp": spur_mvpp, "rejection_db": 20 * math.log10(args.ripple_mvpp / spur_mvpp)}
     else:
-        result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor)
         if result.fundamental**2 / 2 < 0.5 * np.var(samples):
             raise MeasurementError(f"no fundamental at {args.freq:.6g} Hz (it carries under half of the record's power)")
         if len(result.tones) < 2:
             raise MeasurementError(f"no harmonic of {args.freq:.6g} Hz lies below Nyquist")
-        figures = {"thd_db": result.thd_db, "output_mvpp": 2e3 * result.fundamental}
+
+        # Harmonics near the misfit cannot be told from it, so the row reads the bound.
+        figures = {"thd_db": result.thd_bound_db, "thd_fitted_db": result.thd_db,
+                   "output_mvpp": 2e3 * result.fundamental}
+        if result.thd_at_floor:
+            unresolved = result.unresolved()
+            amplitudes = ", ".join(f"{1e6 * result.tones[order]:.2g}" for order in unresolved)
+            print(f"note: {labelled('thd_db', args.label)} = {result.thd_bound_db:.4g} is a bound, not a "
+                  f"measurement: harmonics {', '.join(map(str, unresolved))} ({amplitudes} uV) are not resolved "
+                  f"above twice the fit's floor of {1e6 * result.floor:.2g} uV, so each is counted at its "
+                  f"fitted amplitude plus the floor")
         if args.input_mvpp is not None:
             figures["gain_db"] = 20 * math.log10(figures["output_mvpp"] / args.input_mvpp)
 
@@ -229,7 +284,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         "fit_residual_uv": 1e6 * result.residual_rms,
         "tone_error_uv": 1e6 * result.fundamental_error,
     })
-    return figures
+    return {labelled(name, args.label): value for name, value in figures.items()}
 
 
 def main(argv: list[str] | None = None) -> int:
