@@ -1,8 +1,13 @@
-"""THD and level of V1 at f0, fitted with the decaying natural mode, after the stimulus checks."""
+"""THD and level of V1 and V2 at f0, each fitted with the decaying natural mode, after the stimulus checks."""
+import argparse
 import os
 import sys
 
 from usvar import drive, records, stimulus, tones
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--stop", default="69.99e-6", help="end of the fitted record in s")
+args = parser.parse_args()
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):
@@ -10,13 +15,16 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
 
 # input sampled at the end of phase 1, as branch b samples it
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "540", "--kick", "3.71",
-               "--start", "0", "--stop", "115.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
+               "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
-status = tones.main([os.path.join(folder, "v1.txt"), "--freq", "36600", "--input-mvpp", "540",
-                     "--start", "28e-6", "--stop", "115.6e-6", "--period", "1e-6", "--offset", "0.49e-6",
-                     *sys.argv[1:]])
-cpu = os.path.join(folder, "cpu.txt")
-if status == 0 and os.path.exists(cpu):
-    records.print_figures({"cpu_s": records.analysis_seconds(cpu)})
-sys.exit(status)
+# The record holds 1.5 periods of f0 after the kick, which the known frequency and the
+# mode's decay over 41 us (to 0.62) are enough to fit.
+window = ["--freq", "36600", "--start", "28e-6", "--stop", args.stop, "--period", "1e-6", "--min-periods", "1.5"]
+
+# V1 at the end of phase 1, while integrator 1 holds it, and V2 at the end of phase 2
+status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--offset", "0.49e-6", *window])
+status = tones.main([os.path.join(folder, "v2.txt"), "--label", "v2", "--offset", "0.99e-6", *window]) or status
+if status:
+    sys.exit(status)
+sys.exit(records.run(lambda _: {"cpu_s": records.analysis_seconds(os.path.join(folder, "cpu.txt"))}, None))

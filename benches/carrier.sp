@@ -1,4 +1,4 @@
-* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, fitted over a few periods
+* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, V1 and V2 fitted over 1.5 periods
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
 
@@ -18,16 +18,16 @@ vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
 rin_n inn_trim inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
-.save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
-.tran 0.1u 116u
+.save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
+.tran 0.1u 70u
 
 .control
 run
 
-* levels over whole periods of f0 after the first one
-meas tran vdd_mean avg v(vdd_ip) from=27.322u to=109.290u
-meas tran vcmo_mean avg v(vcmo) from=27.322u to=109.290u
-meas tran vcmi_mean avg v(vcmi) from=27.322u to=109.290u
+* levels over the whole period of f0 after the first one
+meas tran vdd_mean avg v(vdd_ip) from=27.322u to=54.645u
+meas tran vcmo_mean avg v(vcmo) from=27.322u to=54.645u
+meas tran vcmi_mean avg v(vcmi) from=27.322u to=54.645u
 echo "vdd $&vdd_mean" > levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
@@ -36,6 +36,8 @@ let vin = v(inp) - v(inn)
 wrdata vin.txt vin
 let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
+let v2 = v(lpp) - v(lpn)
+wrdata v2.txt v2
 rusage time > cpu.txt
 .endc
 .end
