@@ -1,4 +1,4 @@
-"""Stimulus levels, then the headroom table of every OTA2 device."""
+"""Stimulus levels and held swings, then the headroom table of every device of both OTAs."""
 import os
 import sys
 
@@ -8,4 +8,5 @@ folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])
 if status:
     sys.exit(status)
-sys.exit(oppoint.main([os.path.join(folder, "devices.txt"), "--markdown", os.path.join(folder, "table.md")]))
+sys.exit(oppoint.main([os.path.join(folder, "devices.txt"), "--markdown", os.path.join(folder, "table.md"),
+                       "--peaks", os.path.join(folder, "peaks.txt"), "--swings", os.path.join(folder, "swings.txt")]))

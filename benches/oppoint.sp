@@ -1,9 +1,15 @@
-* Usvar OTA2 operating point, every device at rest and at both output peaks, and its noise
+* Usvar operating point of both OTAs, every device at rest and at both output peaks, and OTA2 noise
 .include $ROOT/benches/fixture.spice
 
 vsupply supply 0 dc {vdd} ac 0
 
 .include $ROOT/benches/held_biquad.spice
+
+* peaks a side: V1 at 500 mVpp differential, and V2 at 1.4 times V1
+.param peak1=0.125
+.param peak2=0.175
+vpeak1 peak1 0 {peak1}
+vpeak2 peak2 0 {peak2}
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
@@ -13,7 +19,7 @@ vsupply supply 0 dc {vdd} ac 0
 
 .control
 run
-shell rm -f levels.txt devices.txt
+shell rm -f levels.txt devices.txt peaks.txt swings.txt
 
 * stimulus levels, once the start has settled
 meas tran vdd_mean avg v(vdd_ip) from=15u to=30u > /dev/null
@@ -23,10 +29,14 @@ echo "vdd $&vdd_mean" >> levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
 
-* OTA2 held in phase 2, with the DC paths set from the end of that phase
+* both OTAs held in phase 2, with the DC paths set from the end of that phase
 foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip
   meas tran {$node}_held find v($node) at=29.99u > /dev/null
 end
+meas tran peak1 find v(peak1) at=29.99u > /dev/null
+meas tran peak2 find v(peak2) at=29.99u > /dev/null
+echo "xota1 $&peak1" > peaks.txt
+echo "xota2 $&peak2" >> peaks.txt
 foreach path 1p 1n 2p 2n 1c 2c
   alter lpath$path = 1e12
 end
@@ -50,10 +60,9 @@ alter vshift1p dc = $&shift1p
 alter vshift1n dc = $&shift1n
 alter vshift1c dc = $&shift1c
 
-* V2 may run to 1.4 times V1, so OTA2 swings 175 mV per side about VCMO. A shift of the
-* differential paths moves the outputs apart, and the same shift of the CMFB path keeps
-* their common mode where the transient left it.
-set peak = 0.175
+* Both OTAs are held in phase 2 and shifted together, since they share no DC path. A shift
+* of the differential paths moves the outputs apart, and the same shift of the CMFB path
+* keeps their common mode where the transient left it.
 foreach sign 0 1 -1
   if $sign = 0
     set point = quiescent
@@ -64,20 +73,32 @@ foreach sign 0 1 -1
   if $sign = -1
     set point = negative
   end
-  let shift = tran1.shift2p + ($sign) * $peak
+  let shift = tran1.shift1p + ($sign) * tran1.peak1
+  alter vshift1p dc = $&shift
+  let shift = tran1.shift1n - ($sign) * tran1.peak1
+  alter vshift1n dc = $&shift
+  let shift = tran1.shift1c + ($sign) * tran1.peak1
+  alter vshift1c dc = $&shift
+  let shift = tran1.shift2p + ($sign) * tran1.peak2
   alter vshift2p dc = $&shift
-  let shift = tran1.shift2n - ($sign) * $peak
+  let shift = tran1.shift2n - ($sign) * tran1.peak2
   alter vshift2n dc = $&shift
-  let shift = tran1.shift2c + ($sign) * $peak
+  let shift = tran1.shift2c + ($sign) * tran1.peak2
   alter vshift2c dc = $&shift
   op
   if length(v(lpp)) > 1
     echo "error: the operating point at $point did not converge"
   end
+  let output_mv = 1000 * (v(outp) - v(outn) - tran1.outp_held + tran1.outn_held)
+  let common_mv = 1000 * ((v(outp) + v(outn) - tran1.outp_held - tran1.outn_held) / 2)
+  echo "swing_ota1_{$point}_mv = $&output_mv"
+  echo "common_mode_ota1_{$point}_mv = $&common_mv"
+  echo "xota1 $point $&output_mv $&common_mv" >> swings.txt
   let output_mv = 1000 * (v(lpp) - v(lpn) - tran1.lpp_held + tran1.lpn_held)
   let common_mv = 1000 * ((v(lpp) + v(lpn) - tran1.lpp_held - tran1.lpn_held) / 2)
-  echo "swing_{$point}_mv = $&output_mv"
-  echo "common_mode_{$point}_mv = $&common_mv"
+  echo "swing_ota2_{$point}_mv = $&output_mv"
+  echo "common_mode_ota2_{$point}_mv = $&common_mv"
+  echo "xota2 $point $&output_mv $&common_mv" >> swings.txt
   if $sign = 0
     let error = 0
     foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2
@@ -109,15 +130,17 @@ foreach sign 0 1 -1
     echo "noise_excess_1m = $&excess"
     echo "noise_ota2_share_1m = $&share"
   end
-  foreach device xtail xinp xinn xloadp xloadn xcascpp xcascpn xboostpt xboostpa xboostpb xboostnt xboostna xboostnb
-    let vds = @n.xota2.{$device}.nsg13_lv_pmos[vds]
-    let vdsat = @n.xota2.{$device}.nsg13_lv_pmos[vdss]
-    echo "$point $device $&vds $&vdsat" >> devices.txt
-  end
-  foreach device xsinkpa xsinkpb xsinkna xsinknb xcascnp xcascnn xboostpd xboostpm xboostnd xboostnm
-    let vds = @n.xota2.{$device}.nsg13_lv_nmos[vds]
-    let vdsat = @n.xota2.{$device}.nsg13_lv_nmos[vdss]
-    echo "$point $device $&vds $&vdsat" >> devices.txt
+  foreach ota xota1 xota2
+    foreach device xtail xinp xinn xloadp xloadn xcascpp xcascpn xboostpt xboostpa xboostpb xboostnt xboostna xboostnb
+      let vds = @n.{$ota}.{$device}.nsg13_lv_pmos[vds]
+      let vdsat = @n.{$ota}.{$device}.nsg13_lv_pmos[vdss]
+      echo "$point {$ota}.{$device} $&vds $&vdsat" >> devices.txt
+    end
+    foreach device xsinkpa xsinkpb xsinkna xsinknb xcascnp xcascnn xboostpd xboostpm xboostnd xboostnm
+      let vds = @n.{$ota}.{$device}.nsg13_lv_nmos[vds]
+      let vdsat = @n.{$ota}.{$device}.nsg13_lv_nmos[vdss]
+      echo "$point {$ota}.{$device} $&vds $&vdsat" >> devices.txt
+    end
   end
 end
 

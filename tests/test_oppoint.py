@@ -1,6 +1,6 @@
 import pytest
 
-from usvar.oppoint import main, markdown, read_table, summarise
+from usvar.oppoint import check_swings, main, markdown, read_table, summarise
 from usvar.records import MeasurementError
 
 
@@ -73,3 +73,56 @@ def test_garbled_or_empty_rows_fail(tmp_path, text, capsys):
 
 def test_missing_file_fails(tmp_path):
     assert main([str(tmp_path / "none.txt")]) != 0
+
+
+def write_swings(path, rows):
+    path.write_text("".join(f"{ota} {point} {swing} {common}\n" for ota, point, swing, common in rows))
+    return path
+
+
+PEAKS = {"xota1": 0.125, "xota2": 0.175}
+SWINGS = [("xota1", "quiescent", 0.0, 0.0), ("xota1", "positive", 249.9, 0.01), ("xota1", "negative", -250.1, -0.02),
+          ("xota2", "quiescent", 0.0001, 0.0), ("xota2", "positive", 349.8, 0.03), ("xota2", "negative", -350.0, -0.05)]
+
+
+def test_swings_against_the_peaks(tmp_path):
+    figures = check_swings(write_swings(tmp_path / "swings.txt", SWINGS), PEAKS)
+    assert figures["swing_error_pct"] == pytest.approx(100 * 0.2 / 350)
+    assert figures["common_mode_move_mv"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("index, row, message", [
+    (4, ("xota2", "positive", 250.0, 0.0), "swings 250"),
+    (2, ("xota1", "negative", 250.0, 0.0), "swings 250"),
+    (5, ("xota2", "negative", -350.0, 6.0), "common mode"),
+])
+def test_a_swing_off_its_peak_or_sign_fails(tmp_path, index, row, message):
+    rows = list(SWINGS)
+    rows[index] = row
+    with pytest.raises(MeasurementError, match=message):
+        check_swings(write_swings(tmp_path / "swings.txt", rows), PEAKS)
+
+
+def test_a_missing_swing_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="xota2 at negative"):
+        check_swings(write_swings(tmp_path / "swings.txt", SWINGS[:-1]), PEAKS)
+
+
+@pytest.mark.parametrize("text", ["xota3 positive 250 0\n", "xota1 positive high 0\n", "xota1 peak 250 0\n"])
+def test_garbled_swings_fail(tmp_path, text):
+    path = tmp_path / "swings.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        check_swings(path, PEAKS)
+
+
+def test_command_line_checks_the_peaks(tmp_path, capsys):
+    rows = device_rows("xota1.xinp", (0.49, 0.13), (0.49, 0.13), (0.49, 0.13))
+    path = write_rows(tmp_path / "rows.txt", rows)
+    (tmp_path / "peaks.txt").write_text("xota1 0.125\nxota2 0.175\n")
+    write_swings(tmp_path / "swings.txt", SWINGS)
+    assert main([str(path), "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "peak_ota2_mv = 175" in out
+    write_swings(tmp_path / "swings.txt", SWINGS[:3])
+    assert main([str(path), "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) != 0

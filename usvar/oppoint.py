@@ -7,7 +7,13 @@ from pathlib import Path
 from usvar.records import MeasurementError, run
 
 POINTS = ("quiescent", "positive", "negative")
+SIGNS = {"quiescent": 0, "positive": 1, "negative": -1}
 QUIESCENT_MARGIN_MV = 50.0
+
+# held outputs against the peaks that the deck meant
+SWING_TOLERANCE = 0.01
+SWING_QUIESCENT_MV = 0.5
+COMMON_MODE_MV = 5.0
 
 
 def read_table(path: str | Path) -> dict[str, dict[str, tuple[float, float]]]:
@@ -41,6 +47,62 @@ def read_table(path: str | Path) -> dict[str, dict[str, tuple[float, float]]]:
         if missing:
             raise MeasurementError(f"{path}: {device} has no row at {', '.join(missing)}")
     return table
+
+
+def read_peaks(path: str | Path) -> dict[str, float]:
+    """Lines of 'ota peak' in volts a side, as the oppoint deck writes them."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    peaks = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            ota, value = fields[0], float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}, line {number}: not an 'ota peak' pair") from None
+        if len(fields) != 2 or not value > 0:
+            raise MeasurementError(f"{path}, line {number}: not an 'ota peak' pair")
+        peaks[ota] = value
+    if not peaks:
+        raise MeasurementError(f"{path}: no peaks")
+    return peaks
+
+
+def check_swings(path: str | Path, peaks: dict[str, float]) -> dict[str, float]:
+    """Rows of 'ota point swing_mv common_mv' against twice each OTA's peak, differential.
+
+    Returns the largest relative swing error and common-mode move as figures.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    seen = set()
+    swing_error, common_error = 0.0, 0.0
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            ota, point, swing, common = fields[0], fields[1], float(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}, line {number}: not an 'ota point swing common' row") from None
+        if len(fields) != 4 or ota not in peaks or point not in SIGNS or not (math.isfinite(swing) and math.isfinite(common)):
+            raise MeasurementError(f"{path}, line {number}: not an 'ota point swing common' row")
+        wanted = 2e3 * SIGNS[point] * peaks[ota]
+        allowed = SWING_TOLERANCE * abs(wanted) if wanted else SWING_QUIESCENT_MV
+        if abs(swing - wanted) > allowed:
+            raise MeasurementError(f"{ota} at {point} swings {swing:.4g} mV where the deck meant {wanted:.4g} mV")
+        if abs(common) > COMMON_MODE_MV:
+            raise MeasurementError(f"{ota} at {point} moves its common mode by {common:.4g} mV")
+        if wanted:
+            swing_error = max(swing_error, abs(swing - wanted) / abs(wanted))
+        common_error = max(common_error, abs(common))
+        seen.add((ota, point))
+    missing = [f"{ota} at {point}" for ota in peaks for point in POINTS if (ota, point) not in seen]
+    if missing:
+        raise MeasurementError(f"{path}: no swing of {', '.join(missing)}")
+    return {"swing_error_pct": 100 * swing_error, "common_mode_move_mv": common_error}
 
 
 def margin_mv(row: tuple[float, float]) -> float:
@@ -90,11 +152,20 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser.add_argument("--markdown", type=Path, help="write the device table here")
     parser.add_argument("--limit-mv", type=float, default=QUIESCENT_MARGIN_MV,
                         help="least Vds above Vdsat at the quiescent point")
+    parser.add_argument("--peaks", type=Path, help="peak a side of each OTA, as the deck meant it")
+    parser.add_argument("--swings", type=Path, help="held swings of each OTA, checked against --peaks")
     args = parser.parse_args(argv)
+    if (args.peaks is None) != (args.swings is None):
+        parser.error("--peaks and --swings go together")
+    figures = {}
+    if args.peaks:
+        peaks = read_peaks(args.peaks)
+        figures.update({f"peak_{ota.removeprefix('x')}_mv": 1e3 * value for ota, value in peaks.items()})
+        figures.update(check_swings(args.swings, peaks))
     table = read_table(args.file)
     if args.markdown:
         args.markdown.write_text(markdown(table))
-    return summarise(table, args.limit_mv)
+    return figures | summarise(table, args.limit_mv)
 
 
 def main(argv: list[str] | None = None) -> int:
