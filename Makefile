@@ -10,7 +10,7 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-long ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot
+	power thd-level thd-plot operating-range
 
 all: test
 
@@ -33,7 +33,7 @@ signoff:
 # main figures and CPU time of every run of a recorded bench, given config name, bench and record
 define per_run
 	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
-		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(spur_mvpp|rejection_db|f0_khz|q|thd_db|output_mvpp|settle_us|cpu_s) =' $$log | tr '\n' ' ')"; \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(spur_mvpp|rejection_db|f0_khz|q|thd_db|output_mvpp|thd_v2_db|output_v2_mvpp|settle_us|cpu_s) =' $$log | tr '\n' ' ')"; \
 	done >> $(3)
 endef
 
@@ -95,15 +95,16 @@ ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
 	signoff sim $< ringdown_long --corner typical --samples 0 | tee -a doc/runs/ringdown_long.txt
 	$(call per_run,extracted_ringdown_long,ringdown_long,doc/runs/ringdown_long.txt)
 
-POST_carrier_long = python3 benches/carrier.py --stop 393.6e-6
+POST_carrier_long = python3 benches/carrier.py --stop 393.99e-6
 $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 116u$$/.tran 0.1u 394u/' $< > $@
+	sed 's/^\.tran 0\.1u 70u$$/.tran 0.1u 394u/' $< > $@
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
-carrier-long: $(DEV)/carrier_long.toml $(DEV)/carrier_long.sp
-	echo "# Recorded by make carrier-long (schematic, typical, no mismatch)" > doc/runs/carrier_long.txt
+carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp
+	echo "# Recorded by make carrier-long (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+		> doc/runs/carrier_long.txt
 	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
-	$(call per_run,carrier_long,carrier_long,doc/runs/carrier_long.txt)
+	$(call per_run,extracted_carrier_long,carrier_long,doc/runs/carrier_long.txt)
 
 # Carrier off f0 on the extracted core, for the points of the frequency response. The kick
 # is tuned to f0, so these runs start from rest with kick = 1 and the natural mode is left
@@ -289,7 +290,8 @@ extracted: layout $(DEV)/magic.toml
 	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		--out build/extracted/merged
 
-# OTA2 operating point and noise in its integrator, at the three corners
+# Operating point of both OTAs and OTA2's noise in their integrators, at the three corners.
+# The deck reads every device by its schematic name, so it runs the OTA's schematic.
 POST_oppoint = python3 benches/oppoint.py
 $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 	cp $< $@
@@ -302,6 +304,21 @@ oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		echo >> doc/runs/oppoint_$$corner.txt; \
 		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
 	done
+
+# Operating range: every process corner at both supply ends and both temperature ends. The
+# oppoint bench gives the headroom of both OTAs on their schematic, and the carrier bench
+# the THD of V1 and V2 on the extracted core, as the sign-off configuration simulates it.
+RANGE_AT = --corner typical,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 -j $(JOBS)
+RANGE_RUNS = build/signoff/operating_range
+
+operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
+	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint | tee $(DEV)/range_oppoint.log
+	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier | tee $(DEV)/range_carrier.log
+	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --carrier $(RANGE_RUNS)_carrier/spec/carrier \
+		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
+		--title "Recorded by make operating-range: oppoint on the schematic (both OTAs held in phase 2, V1 peaks" \
+		--title "125 mV a side on OTA1, V2 peaks 175 mV a side on OTA2), carrier at 540 mVpp in on the extracted" \
+		--title "OTA and CMFB with the rest schematic, no mismatch. V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
 ota-mismatch:

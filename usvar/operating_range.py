@@ -1,0 +1,209 @@
+"""OTA headroom and carrier THD at every combination of process, supply and temperature."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from usvar.oppoint import POINTS, QUIESCENT_MARGIN_MV, margin_mv, markdown, read_peaks, read_table
+from usvar.records import MeasurementError, post_figures
+
+CORNERS = {"typical": "tt", "slow_cold": "ss", "fast_hot": "ff"}
+SUPPLIES = (1.08, 1.32)
+TEMPERATURES = (-40.0, 85.0)
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)$")
+CARRIER_FIGURES = ("thd_db", "thd_v2_db", "output_mvpp", "output_v2_mvpp")
+
+# V1 level of the headroom criterion, differential peak to peak
+V1_MVPP = 500.0
+
+# The oppoint deck's peaks may understate V2 by at most this much.
+PEAK_TOLERANCE = 0.01
+
+
+@dataclass(frozen=True, order=True)
+class Combination:
+    corner: str
+    vdd: float
+    temp: float
+
+    @property
+    def process(self) -> str:
+        return CORNERS[self.corner]
+
+    @property
+    def label(self) -> str:
+        return f"{self.process} {self.vdd:.2f} V {self.temp:g} C"
+
+
+def combinations() -> list[Combination]:
+    return [Combination(corner, vdd, temp) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
+
+
+def folders(root: Path) -> dict[Combination, Path]:
+    """Run folders that signoff names CORNER_temp_T_vdd_V, by combination."""
+    found = {}
+    if not root.is_dir():
+        raise MeasurementError(f"{root} is not a folder of runs")
+    for folder in sorted(root.iterdir()):
+        match = FOLDER.match(folder.name)
+        if match and match["corner"] in CORNERS:
+            found[Combination(match["corner"], float(match["vdd"]), float(match["temp"]))] = folder
+    return found
+
+
+@dataclass
+class Row:
+    combination: Combination
+    table: dict = field(default_factory=dict)
+    peaks: dict = field(default_factory=dict)
+    carrier: dict = field(default_factory=dict)
+    bounds: set = field(default_factory=set)
+    failures: list = field(default_factory=list)
+
+    def rest(self) -> tuple[float, str]:
+        return min((margin_mv(rows["quiescent"]), device) for device, rows in self.table.items())
+
+    def peak(self) -> tuple[float, str, str]:
+        return min((margin_mv(rows[point]), device, point)
+                   for device, rows in self.table.items() for point in POINTS[1:])
+
+    def short(self, limit_mv: float = QUIESCENT_MARGIN_MV) -> list[str]:
+        return [device for device, rows in self.table.items()
+                if margin_mv(rows["quiescent"]) < limit_mv or min(margin_mv(rows[point]) for point in POINTS[1:]) < 0]
+
+    def v2_side_mv(self) -> float:
+        """V2 a side with V1 at the criterion's level, scaled from the carrier's two outputs."""
+        return V1_MVPP / 4 * self.carrier["output_v2_mvpp"] / self.carrier["output_mvpp"]
+
+    def holds(self) -> bool:
+        return not self.failures and not self.short()
+
+
+def read_carrier(path: Path) -> tuple[dict[str, float], set[str]]:
+    """Figures of a carrier post log and the THD figures that it noted as bounds."""
+    figures = post_figures(path)
+    missing = [name for name in CARRIER_FIGURES if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    bounds = set()
+    for line in path.read_text().splitlines():
+        match = re.match(r"^note: (thd\w*_db) = \S+ is a bound", line)
+        if match:
+            bounds.add(match[1])
+    return figures, bounds
+
+
+def collect(oppoint_root: Path, carrier_root: Path) -> list[Row]:
+    oppoint_runs, carrier_runs = folders(oppoint_root), folders(carrier_root)
+    rows = []
+    for combination in combinations():
+        row = Row(combination)
+        folder = oppoint_runs.get(combination)
+        if folder is None:
+            row.failures.append(f"no oppoint run in {oppoint_root}")
+        else:
+            try:
+                post_figures(folder / "post.log")
+                row.table = read_table(folder / "devices.txt")
+                peaks = read_peaks(folder / "peaks.txt")
+                if set(peaks) != {"xota1", "xota2"}:
+                    raise MeasurementError(f"{folder / 'peaks.txt'}: the peaks of both OTAs are needed")
+                row.peaks = peaks
+            except MeasurementError as error:
+                row.failures.append(f"oppoint: {error}")
+        folder = carrier_runs.get(combination)
+        if folder is None:
+            row.failures.append(f"no carrier run in {carrier_root}")
+        else:
+            try:
+                row.carrier, row.bounds = read_carrier(folder / "post.log")
+            except MeasurementError as error:
+                row.failures.append(f"carrier: {error}")
+        if row.peaks and row.carrier:
+            wanted = row.v2_side_mv()
+            if 1e3 * row.peaks["xota2"] < wanted * (1 - PEAK_TOLERANCE):
+                row.failures.append(f"V2 runs {wanted:.0f} mV a side at {V1_MVPP:g} mVpp of V1, "
+                                    f"above the {1e3 * row.peaks['xota2']:.0f} mV of the OTA2 peaks")
+        rows.append(row)
+    return rows
+
+
+def device_name(device: str) -> str:
+    ota, _, name = device.partition(".")
+    return f"{name} ({ota.removeprefix('x').upper()})"
+
+
+def thd_cell(row: Row, name: str) -> str:
+    if name not in row.carrier:
+        return "-"
+    mark = " (bound)" if name in row.bounds else ""
+    return f"{row.carrier[name]:.1f}{mark}"
+
+
+def summary(rows: list[Row]) -> str:
+    head = ["Process", "VDD (V)", "Temp (C)", "Least margin at rest (mV)", "Least margin at a peak (mV)",
+            "Devices short", "V2 a side (mV)", "THD V1 (dB)", "THD V2 (dB)", "Holds"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    notes = []
+    for row in rows:
+        combination = row.combination
+        cells = [combination.process, f"{combination.vdd:.2f}", f"{combination.temp:g}"]
+        if row.table:
+            margin, device = row.rest()
+            cells.append(f"{margin:.0f}, {device_name(device)}")
+            margin, device, point = row.peak()
+            cells.append(f"{margin:.0f}, {device_name(device)} {point}")
+            short = row.short()
+            cells.append(f"{len(short)} of {len(row.table)}")
+            if short:
+                notes.append(f"{combination.label}: short are " + ", ".join(map(device_name, short)))
+        else:
+            cells += ["-", "-", "-"]
+        cells.append(f"{row.v2_side_mv():.0f}" if row.carrier else "-")
+        cells += [thd_cell(row, "thd_db"), thd_cell(row, "thd_v2_db")]
+        cells.append("yes" if row.holds() else "no")
+        lines.append("| " + " | ".join(cells) + " |")
+        notes += [f"{combination.label}: failed, {failure}" for failure in row.failures]
+    return "\n".join(lines + [""] + notes) + "\n"
+
+
+def devices(rows: list[Row]) -> str:
+    parts = []
+    for row in rows:
+        parts.append(f"## {row.combination.label}\n")
+        if row.peaks:
+            parts.append(f"Peaks a side: OTA1 {1e3 * row.peaks['xota1']:.0f} mV, OTA2 {1e3 * row.peaks['xota2']:.0f} mV\n")
+        parts.append(markdown(row.table) if row.table else "no table: " + "; ".join(row.failures) + "\n")
+    return "\n".join(parts)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.operating_range", description=__doc__)
+    parser.add_argument("--oppoint", type=Path, required=True, help="folder of the oppoint runs")
+    parser.add_argument("--carrier", type=Path, required=True, help="folder of the carrier runs")
+    parser.add_argument("--summary", type=Path, required=True, help="compact table, written here")
+    parser.add_argument("--devices", type=Path, required=True, help="every device's table, written here")
+    parser.add_argument("--title", action="append", default=[], help="a first line of both records")
+    args = parser.parse_args(argv)
+    try:
+        rows = collect(args.oppoint, args.carrier)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    head = "".join(f"# {line}\n" for line in args.title)
+    args.summary.write_text(head + "\n" + summary(rows))
+    args.devices.write_text(head + "\n" + devices(rows))
+    failed = [row for row in rows if row.failures]
+    for row in failed:
+        print(f"error: {row.combination.label}: {'; '.join(row.failures)}", file=sys.stderr)
+    short = sum(1 for row in rows if not row.failures and row.short())
+    print(f"combinations = {len(rows)}")
+    print(f"combinations_failed = {len(failed)}")
+    print(f"combinations_short = {short}")
+    return 2 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
