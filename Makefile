@@ -97,7 +97,7 @@ ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
 
 POST_carrier_long = python3 benches/carrier.py --stop 393.99e-6
 $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 70u$$/.tran 0.1u 394u/' $< > $@
+	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 394u/' $< > $@
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp

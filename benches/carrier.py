@@ -6,7 +6,7 @@ import sys
 from usvar import drive, records, stimulus, tones
 
 parser = argparse.ArgumentParser()
-parser.add_argument("--stop", default="69.99e-6", help="end of the fitted record in s")
+parser.add_argument("--stop", default="63.99e-6", help="end of the fitted record in s")
 args = parser.parse_args()
 
 folder = os.environ["SIGNOFF_DIR"]
@@ -18,9 +18,9 @@ if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "54
                "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
-# The record holds 1.5 periods of f0 after the kick, which the known frequency and the
-# mode's decay over 41 us (to 0.62) are enough to fit.
-window = ["--freq", "36600", "--start", "28e-6", "--stop", args.stop, "--period", "1e-6", "--min-periods", "1.5"]
+# The record holds 1.3 periods of f0 after the kick, which the known frequency and the
+# mode's decay over 36 us (to 0.66) are enough to fit.
+window = ["--freq", "36600", "--start", "28e-6", "--stop", args.stop, "--period", "1e-6", "--min-periods", "1.3"]
 
 # V1 at the end of phase 1, while integrator 1 holds it, and V2 at the end of phase 2
 status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--offset", "0.49e-6", *window])

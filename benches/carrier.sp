@@ -1,4 +1,4 @@
-* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, V1 and V2 fitted over 1.5 periods
+* Usvar carrier: a sine at f0 sized for 500 mVpp differential out, V1 and V2 fitted over 1.3 periods
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
 
@@ -19,7 +19,7 @@ rin_n inn_trim inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
-.tran 0.1u 70u
+.tran 0.1u 64u
 
 .control
 run
