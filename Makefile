@@ -299,7 +299,7 @@ $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 	signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/oppoint.log
 	for corner in typical slow_cold fast_hot; do \
-		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch)" > doc/runs/oppoint_$$corner.txt; \
+		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch, both OTAs held in phase 2)" > doc/runs/oppoint_$$corner.txt; \
 		grep "^oppoint $$corner:" $(DEV)/oppoint.log >> doc/runs/oppoint_$$corner.txt; \
 		echo >> doc/runs/oppoint_$$corner.txt; \
 		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
@@ -317,7 +317,7 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --carrier $(RANGE_RUNS)_carrier/spec/carrier \
 		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
 		--title "Recorded by make operating-range: oppoint on the schematic (both OTAs held in phase 2, V1 peaks" \
-		--title "125 mV a side on OTA1, V2 peaks 175 mV a side on OTA2), carrier at 540 mVpp in on the extracted" \
+		--title "125 mV a side on OTA1, V2 peaks 180 mV a side on OTA2), carrier at 540 mVpp in on the extracted" \
 		--title "OTA and CMFB with the rest schematic, no mismatch. V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA

@@ -5,9 +5,10 @@ vsupply supply 0 dc {vdd} ac 0
 
 .include $ROOT/benches/held_biquad.spice
 
-* peaks a side: V1 at 500 mVpp differential, and V2 at 1.4 times V1
+* Peaks a side, V1 at 500 mVpp differential. V2 is taken at 1.44 times V1, because the
+* carrier bench puts it at 1.40 to 1.42 times V1 over the operating range.
 .param peak1=0.125
-.param peak2=0.175
+.param peak2=0.18
 vpeak1 peak1 0 {peak1}
 vpeak2 peak2 0 {peak2}
 
