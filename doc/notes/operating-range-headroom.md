@@ -1,0 +1,84 @@
+# Output stack short of headroom at 85 C and 1.08 V
+
+## What happened
+
+`make operating-range` runs the oppoint bench (OTA schematic, both OTAs held in phase 2)
+at every process corner at 1.08 and 1.32 V and at -40 and 85 C. At 1.32 V, and at 1.08 V
+when cold, every device of both OTAs keeps at least 50 mV above Vdsat at rest and stays
+saturated at the peaks. At 1.08 V and 85 C it fails at every process corner:
+
+| Device (least margin, mV) | tt | ss | ff |
+|---|---|---|---|
+| OTA2 NMOS cascode, low V2 peak (180 mV a side) | -112 | -118 | -105 |
+| OTA2 PMOS cascode, high V2 peak | -61 | -64 | -57 |
+| OTA1 NMOS cascode, low V1 peak (125 mV a side) | -50 | -53 | -44 |
+| OTA1 PMOS cascode, high V1 peak | -9 | -12 | -4 |
+| Booster tail (xboostpt), at rest | 46 | 1 | 94 |
+
+These figures are from the schematic. The same target records the THD of V1 and V2 from
+the carrier bench on the extracted core, which at 85 C reads (bound, then fitted, in dB):
+
+| Combination | V1 | V2 |
+|---|---|---|
+| tt, 1.08 V | -80.0, -89.1 | -79.6, -81.0 |
+| ss, 1.08 V | -71.5, -76.2 | -82.5, -86.5 |
+| ff, 1.08 V | -84.9, -90.4 | -80.1, -81.2 |
+| tt, 1.32 V | -81.1, -83.4 | -88.0, -89.1 |
+| ss, 1.32 V | -73.9, -76.5 | -81.1, -82.0 |
+| ff, 1.32 V | -87.4, -96.0 | -96.3, -99.8 |
+
+Every figure holds the -55 dB row. V2 gains 8 to 19 dB at tt and ff once its cascodes are
+saturated at 1.32 V. V1 at ss does not, and it reads -76 dB at both supplies although every
+device holds at 1.32 V (the least margin is 13 mV, on OTA2's NMOS cascode at its low peak).
+That part of the distortion at ss and 85 C has another cause, which we have not looked for.
+
+## Cause
+
+The saturation voltages that the kit's model gives rise steeply with temperature, and they
+hardly fall with current. At tt and 1.08 V, OTA2's four stacked devices need:
+
+| Device | Vdsat at -40 C (mV) | Vdsat at 85 C (mV) |
+|---|---|---|
+| Folding sink (xsinkpa) | 159 | 233 |
+| NMOS cascode | 96 | 143 |
+| PMOS cascode | 122 | 168 |
+| PMOS load | 137 | 185 |
+
+The output common mode is VDD/2, so each half of the stack gets 540 mV at 1.08 V. The NMOS
+half needs the sink's Vdsat plus its 50 mV, the cascode's Vdsat and the peak, which is
+233 + 50 + 143 + 180 = 606 mV at 85 C. The bias can only move the split inside each half
+(VCN sets the fold nodes, VCP the load drains), and both halves are short, so no bias can
+hold the criterion there. We worked out the best case from the sweep itself, with the sinks
+and loads at exactly 50 mV and the output common mode at VDD/2:
+
+| Combination | OTA1 NMOS half (mV) | OTA1 PMOS half (mV) | OTA2 NMOS half (mV) | OTA2 PMOS half (mV) |
+|---|---|---|---|---|
+| tt, 1.08 V, 85 C | -10 | +11 | -65 | -44 |
+| ss, 1.08 V, 85 C | -11 | +10 | -66 | -45 |
+| ff, 1.08 V, 85 C | -9 | +13 | -64 | -42 |
+
+A lower current does not buy it back. A trial copy of the bias with the VBP reference diode
+twice as wide halves every OTA current. One oppoint run of it at ss, 1.08 V, 85 C (not
+recorded) lowered the sink's Vdsat from 234 to 217 mV, the NMOS cascode's from 142 to
+139 mV, the load's from 187 to 176 mV and the PMOS cascode's from 169 to 161 mV. The
+devices sit near their weak-inversion floor, where a wider device gains no more than a
+lower current does.
+
+The booster tail's drain sits at VCN plus the booster pair's source-gate drop, which its
+n-well on VDD makes large. With VCN lowered to hold the sinks at exactly 50 mV, the tail
+would still keep only 33 mV at ss, 1.08 V, 85 C.
+
+## Fix
+
+The bias is not changed, since no bias can hold the criterion at 1.08 V and 85 C. The
+output stack has to lose devices, which is a change to the OTA. We propose
+a two-stage OTA: the folded cascode as it is, driving a common-source PMOS output stage per
+side with an NMOS current source, the CMFB acting on that current source, and Miller
+compensation across the second stage. The folded cascode's own outputs then move only by
+the output swing over the second stage's gain, so its cascodes keep their rest margins, and
+the outputs swing to within one Vdsat plus 50 mV of each rail. At 85 C that is about
+0.28 to 0.84 V at 1.08 V, or 280 mV a side about VDD/2, against the 180 mV that V2 needs.
+A second stage of 20 uA a side in each OTA adds about 0.1 mW, which puts the power near
+0.52 mW against the 0.6 mW row. The booster tail needs a smaller source-gate drop of the
+booster pair in the same change, which trades against the pair's own drain margin (note
+"OTA devices at the edge of saturation", section Fix).
