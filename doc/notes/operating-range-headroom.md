@@ -30,7 +30,10 @@ the carrier bench on the extracted core, which at 85 C reads (bound, then fitted
 Every figure holds the -55 dB row. V2 gains 8 to 19 dB at tt and ff once its cascodes are
 saturated at 1.32 V. V1 at ss does not, and it reads -76 dB at both supplies although every
 device holds at 1.32 V (the least margin is 13 mV, on OTA2's NMOS cascode at its low peak).
-That part of the distortion at ss and 85 C has another cause, which we have not looked for.
+That part of the distortion at ss and 85 C has another cause, which we have not found. It
+is not the OTA's gain at rest: the ota bench at ss and 85 C (two runs, not recorded) gives
+79.9 and 80.1 dB at 1.08 V and 82.8 and 83.1 dB at 1.32 V in the two phases, with 94 to
+103 deg of phase margin and 66 to 68 deg on the boosters.
 
 ## Cause
 
