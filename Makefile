@@ -168,7 +168,7 @@ $(foreach frequency,$(CARRIER_FREQUENCIES),$(eval POST_carrier_at_$(frequency) =
 $(DEV)/carrier_at_%.sp: benches/carrier.sp | $(DEV)
 	sed -e 's/^\.param kick=3\.71$$/.param kick=1/' \
 		-e '/^v\(sine\|trim\)_[pn] /s/ 36\.6k / $* /' -e '/^vtrim_[pn] /s/{1\/36\.6k}/{1\/$*}/' \
-		-e 's/^\.tran 0\.1u 116u$$/.tran 0.1u 131u/' \
+		-e 's/^\.tran 0\.1u 64u$$/.tran 0.1u 131u/' \
 		-e '/^\* The first period is driven/,/^\* to its steady amplitude/d' $< > $@
 	grep -q '^\.param kick=1$$' $@
 	test $$(grep -c '^v\(sine\|trim\)_[pn] .* sin(0 {[^}]*} $* ' $@) = 4
@@ -177,11 +177,11 @@ $(DEV)/carrier_at_%.sp: benches/carrier.sp | $(DEV)
 
 $(DEV)/carrier_at_%.py: benches/carrier.py | $(DEV)
 	sed -e 's/"--freq", "36600"/"--freq", "$*"/' -e 's/"--kick", "3\.71"/"--kick", "1"/' \
-		-e 's/"115\.6e-6"/"$(CARRIER_STOP)"/' $< > $@
+		-e 's/default="63\.99e-6"/default="$(CARRIER_STOP)"/' $< > $@
 	test $$(grep -c '"--freq", "$*"' $@) = 2
 	grep -q '"--kick", "1"' $@
-	test $$(grep -c '"$(CARRIER_STOP)"' $@) = 2
-	test $$(grep -c '36600\|3\.71\|115\.6e-6' $@) = 0
+	test $$(grep -c '"$(CARRIER_STOP)"' $@) = 1
+	test $$(grep -c '36600\|3\.71\|63\.99e-6' $@) = 0
 
 .PRECIOUS: $(DEV)/carrier_at_%.sp $(DEV)/carrier_at_%.py $(DEV)/extracted_carrier_at_%.toml
 carrier_at_folder = build/signoff/extracted_carrier_at_$(1).sim.carrier_at_$(1)

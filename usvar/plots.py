@@ -45,13 +45,13 @@ def ringdown_plot(record: Path, out: Path, start: float, stop: float, title: str
 
 
 def tones_plot(record: Path, out: Path, start: float, stop: float, frequency: float, harmonics: int,
-               title: str) -> None:
+               title: str, minimum_periods: float = tones.MINIMUM_PERIODS) -> None:
     """V1 with its fit of steady tones and the decaying mode, and the misfit below."""
     import matplotlib.pyplot as plt
 
     time, values = signal(read_wrdata(record), 1)
     instants, held = held_samples(time, values, start, stop)
-    fit = tones.fit(held, 1 / PERIOD, frequency, harmonics)
+    fit = tones.fit(held, 1 / PERIOD, frequency, harmonics, minimum_periods=minimum_periods)
     index = np.arange(len(held))
     steady, mode = fit.steady(index), fit.mode(index)
 
@@ -231,9 +231,9 @@ def main(argv: list[str] | None = None) -> int:
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
                   14e-6, 69.6e-6, f"Ring-down, {label}")
     tones_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
-               28e-6, 115.6e-6, 36.6e3, 5, f"Carrier at f0, {label}")
+               28e-6, 63.99e-6, 36.6e3, 5, f"Carrier at f0, {label}", minimum_periods=1.3)
     tones_plot(args.run / "psr" / f"{args.corner}_sample_1" / "v1.txt", args.out / "psr.png",
-               29e-6, 99.6e-6, 36.6e3, 3, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
+               29e-6, 89.6e-6, 36.6e3, 3, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
     spur_plot(args.run, args.limits, args.out / "supply_spur.png",
               f"Supply spur at each corner, {args.netlist}, 20 mVpp ripple at f0")
     return 0

@@ -110,13 +110,16 @@ from a resistive divider of VDD and each output loaded by a next-stage input bra
 they should hold, and its Python post script fails when one of them is more than 1% off
 before it measures anything. The ring-down and carrier posts also hold the input pins to
 the waveform that the deck meant. The start-up bench checks VDD and VCMI but not VCMO,
-because the biquad itself pulls the divider while its common modes settle.
+because the biquad itself pulls the divider while its common modes settle. The psr bench
+takes the biquad through benches/biquad_metered.spice, a copy of the top level with a 0 V
+meter in each block's supply pin, which `python3 -m usvar.metering` writes from
+circuits/usvar_biquad.spice and a test holds to it.
 
 | Bench | Stimulus and measurement | Figures |
 |---|---|---|
 | ringdown | Half a period of f0 at 1 V peak differential, then 56 us of quiet input. V1 is sampled at the end of every phase 1 from 14 us on and fitted with a damped sine | f0_khz, q, power_mw |
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. 116 us are fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together | thd_db, output_mvpp, gain_db |
-| psr | Quiet input, 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it. 100 us are fitted with the steady tone, two harmonics and the decaying natural mode | spur_mvpp, rejection_db |
+| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 20 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 40% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
 | ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input and CMFB control, each booster loop broken at its joint by voltage and current injection, and the supply error referred to each OTA input at f0 | gain, phase margin, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
