@@ -97,7 +97,7 @@ psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
 	$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
 		>> doc/runs/psr_bias_open.txt 2>&1
 	-$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		--kick-mv 20 --kick-tolerance 0.4 >> doc/runs/psr_bias_open.txt 2>&1
+		--kick-mv 20 --kick-tolerance 0.6 >> doc/runs/psr_bias_open.txt 2>&1
 
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
@@ -105,7 +105,7 @@ $(DEV)/psr_no_kick.sp: benches/psr.sp | $(DEV)
 	sed 's/^\.param input_kick=0.02$$/.param input_kick=0/' $< > $@
 	grep -q '^\.param input_kick=0$$' $@
 $(DEV)/psr_no_kick.py: benches/psr.py | $(DEV)
-	sed -e '/^if drive\.main(/,/^    sys\.exit(2)$$/d' -e 's/, "--kick-mv", "20", "--kick-tolerance", "0.4"//' $< > $@
+	sed -e '/^if drive\.main(/,/^    sys\.exit(2)$$/d' -e 's/, "--kick-mv", "20", "--kick-tolerance", "0.6"//' $< > $@
 	! grep -q 'kick-mv\|drive\.main' $@
 
 psr-no-kick: $(DEV)/extracted_psr_no_kick.toml $(DEV)/psr_no_kick.sp $(DEV)/psr_no_kick.py

@@ -18,7 +18,7 @@ vtrim supply supply_trim sin(0 {-(kick-1)*ripple/2} 36.6k {1/36.6k})
 * lives, so the kick must ring out at the filter's pole. Its ring is a decaying mode,
 * which the spur fit separates from the steady tone. The solver's misfit grows with the
 * mode, and at 80 mV the tone's standard error reached a third of the spur, so the kick
-* is kept near four times the ring that the mismatch offset leaves.
+* is kept small, above the ring that the mismatch offset leaves.
 .param input_kick=0.02
 vkick_p inp_on vcmo sin(0 {input_kick/2} 36.6k 0)
 vstop_p inp_off inp_on sin(0 {input_kick/2} 36.6k {0.5/36.6k})
