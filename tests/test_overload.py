@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from conftest import figures, run_module, write_wrdata
+from usvar import overload
+from usvar.poles import pole_from_response
+from usvar.records import MeasurementError
+
+BURST_END = 54.645e-6
+FIT_START = 63.345e-6
+STOP = 118.6e-6
+TIME = np.arange(0, 119e-6, 0.01e-6)
+
+
+def damped(f0=36.6e3, q=10.0, amplitude=0.4, phase=0.3):
+    radius, angle = pole_from_response(f0, q, 1e6)
+    cycles = TIME / 1e-6
+    return amplitude * radius**cycles * np.cos(angle * cycles + phase)
+
+
+def record(departures=None, v1=None, f0=36.6e3, q=10.0):
+    """Every signal on its linear track, plus the departures given as (start, end, volts) by name."""
+    signals = {"v1": damped(f0, q) if v1 is None else v1, "v2": damped(f0, q, 0.55, -1.2)}
+    rest = {"fold": 0.265, "boost": 0.536}
+    slope = {"fold": 0.0006, "boost": -0.02}
+    for name, driver in overload.DRIVER.items():
+        group = "fold" if name.startswith("fold") else "boost"
+        sign = 1 if name.endswith("p") else -1
+        signals[name] = rest[group] + sign * slope[group] * signals[driver]
+    signals["vcn1"] = signals["vcn2"] = np.full_like(TIME, 0.262)
+    for name, (start, end, volts) in (departures or {}).items():
+        signals[name] = signals[name] + np.where((TIME >= start) & (TIME < end), volts, 0.0)
+    return np.column_stack([part for name in overload.SIGNALS for part in (TIME, signals[name])])
+
+
+def recover(table):
+    return overload.recovery(table, BURST_END, FIT_START, STOP)
+
+
+BURST = {"boost2p": (0, 40e-6, -0.5)}
+
+
+# Known answers
+
+def test_linear_record_recovers_when_the_departure_ends():
+    # last sample inside the departure is at 59.99 us, so 60.49 us is the first recovered one
+    found = recover(record({**BURST, "boost2p": (0, 60.2e-6, 0.1)}))
+    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+    assert found["boost_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+    assert found["fold_us"] == 0
+    assert found["linear_us"] == 0
+    assert found["boost_departure_mv"] == pytest.approx(100, rel=1e-6)
+    assert found["f0_khz"] == pytest.approx(36.6, rel=1e-6)
+    assert found["q"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_fitted_ring_down_follows_the_record():
+    found = recover(record(BURST, f0=36.2e3, q=9.4))
+    assert found["f0_khz"] == pytest.approx(36.2, rel=1e-6)
+    assert found["q"] == pytest.approx(9.4, rel=1e-6)
+    assert found["recovery_us"] == 0
+
+
+@pytest.mark.parametrize("volts", [-0.6, 0.6])
+def test_latched_fold_node_of_either_sign_counts(volts):
+    found = recover(record({**BURST, "fold1n": (0, 57.3e-6, volts)}))
+    assert found["fold_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
+    assert found["recovery_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
+    assert found["fold_departure_mv"] == pytest.approx(600, rel=1e-6)
+
+
+def test_latest_of_two_nodes_counts_in_both_orders():
+    early, late = (0, 56.2e-6, -0.4), (0, 61.2e-6, 0.05)
+    for pair in ({"boost1p": early, "boost2n": late}, {"boost1p": late, "boost2n": early}):
+        found = recover(record(pair))
+        assert found["recovery_us"] == pytest.approx(61.49 - 54.645, abs=1e-6)
+
+
+def test_latest_of_the_groups_counts():
+    found = recover(record({**BURST, "fold2p": (0, 58.2e-6, 0.3), "boost1n": (0, 56.2e-6, -0.5)}))
+    assert found["fold_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
+    assert found["boost_us"] == pytest.approx(56.49 - 54.645, abs=1e-6)
+    assert found["recovery_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, tolerance", [("fold1p", overload.FOLD_TOLERANCE_V),
+                                             ("boost2n", overload.BOOST_TOLERANCE_V)])
+def test_tolerance_is_held_within_a_factor_of_two(name, tolerance):
+    inside = recover(record({**BURST, name: (0, 60.2e-6, 0.7 * tolerance)}))
+    outside = recover(record({**BURST, name: (0, 60.2e-6, 1.4 * tolerance)}))
+    assert inside["recovery_us"] == 0
+    assert outside["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+
+
+def test_output_off_its_linear_ring_down_is_not_recovered():
+    v1 = damped() + np.where(TIME < 59.7e-6, 2e-3, 0.0)
+    found = recover(record(BURST, v1=v1))
+    assert found["linear_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+    small = recover(record(BURST, v1=damped() + np.where(TIME < 59.7e-6, 0.2e-3, 0.0)))
+    assert small["linear_us"] == 0
+
+
+def test_linear_track_of_the_output_is_not_a_departure():
+    # the booster outputs swing 11 mV with the outputs here, which the rest fit removes
+    found = recover(record(BURST))
+    assert found["boost_us"] == 0
+
+
+# Failures
+
+def test_booster_latched_to_the_end_fails():
+    with pytest.raises(MeasurementError, match="rest -500 mV apart"):
+        recover(record({"boost1p": (0, 200e-6, -0.5)}))
+
+
+@pytest.mark.parametrize("volts", [0.03, -0.03])
+def test_fold_nodes_off_the_bias_to_the_end_fail(volts):
+    with pytest.raises(MeasurementError, match="from VCN"):
+        recover(record({**BURST, "fold2p": (0, 200e-6, volts), "fold2n": (0, 200e-6, volts)}))
+
+
+def test_burst_that_overloads_nothing_fails():
+    with pytest.raises(MeasurementError, match="did not overload"):
+        recover(record())
+
+
+def test_departure_in_the_fit_window_fails():
+    with pytest.raises(MeasurementError, match="does not track"):
+        recover(record({**BURST, "fold2n": (95e-6, 200e-6, 0.01)}))
+
+
+@pytest.mark.parametrize("columns", [22, 26])
+def test_wrong_column_count_fails(columns):
+    table = record(BURST)
+    table = table[:, :columns] if columns < table.shape[1] else np.column_stack([table, table[:, :2]])
+    with pytest.raises(MeasurementError, match="pairs"):
+        recover(table)
+
+
+def test_short_record_fails():
+    table = record(BURST)
+    with pytest.raises(MeasurementError, match="before the stop"):
+        recover(table[TIME < 100e-6])
+
+
+def test_windows_out_of_order_fail():
+    with pytest.raises(MeasurementError, match="order"):
+        overload.recovery(record(BURST), FIT_START, BURST_END, STOP)
+
+
+def test_recovery_needs_a_finite_record():
+    with pytest.raises(MeasurementError, match="non-finite"):
+        overload.recovered_at(np.arange(4.0), np.array([0, np.nan, 0, 0]), 0.1, 0.0)
+
+
+# Command line
+
+def arguments(path):
+    return (path, "--burst-end", BURST_END, "--fit-start", FIT_START, "--stop", STOP)
+
+
+def write(name, table):
+    return write_wrdata(name, table[:, 0], *table[:, 1::2].T)
+
+
+def test_cli_prints_recovery_and_fit():
+    path = write("generated_overload.txt", record({**BURST, "boost2p": (0, 60.2e-6, 0.1)}))
+    done = run_module("usvar.overload", *arguments(path))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-5)
+    assert found["q"] == pytest.approx(10.0, rel=1e-5)
+
+
+def test_cli_late_recovery_prints_its_figure_and_fails():
+    path = write("generated_overload_late.txt", record({"boost2p": (0, 66.2e-6, 0.1)}))
+    done = run_module("usvar.overload", *arguments(path))
+    assert done.returncode == 2
+    assert figures(done.stdout)["recovery_us"] == pytest.approx(66.49 - 54.645, abs=1e-5)
+    assert "after the ring-down fit began" in done.stderr
+    assert "q" not in figures(done.stdout)
+
+
+def test_cli_latched_to_the_end_fails():
+    path = write("generated_overload_stuck.txt", record({"boost2p": (0, 200e-6, -0.5)}))
+    done = run_module("usvar.overload", *arguments(path))
+    assert done.returncode == 2
+    assert "not at its operating point" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "garbled.txt", "ragged.txt", "time_reversed.txt"])
+def test_cli_bad_files_fail(cases, name):
+    done = run_module("usvar.overload", *arguments(cases / name))
+    assert done.returncode == 2
+    assert done.stderr.startswith("error: ")
+    assert done.stdout == ""
