@@ -54,6 +54,17 @@ def test_linear_record_recovers_when_the_departure_ends():
     assert found["q"] == pytest.approx(10.0, rel=1e-6)
 
 
+def test_start_state_is_left_at_the_first_end_of_phase_near_the_bias():
+    found = recover(record({**BURST, "fold2n": (0, 1.2e-6, 0.7), "fold1p": (0, 0.8e-6, 0.4)}))
+    assert found["start_us"] == pytest.approx(1.49)
+    assert recover(record(BURST))["start_us"] == pytest.approx(0.49)
+
+
+def test_start_state_never_left_fails():
+    with pytest.raises(MeasurementError, match="before the burst ended"):
+        recover(record({**BURST, "fold1n": (0, 60e-6, 0.5)}))
+
+
 def test_fitted_ring_down_follows_the_record():
     found = recover(record(BURST, f0=36.2e3, q=9.4))
     assert found["f0_khz"] == pytest.approx(36.2, rel=1e-6)
@@ -63,7 +74,7 @@ def test_fitted_ring_down_follows_the_record():
 
 @pytest.mark.parametrize("volts", [-0.6, 0.6])
 def test_latched_fold_node_of_either_sign_counts(volts):
-    found = recover(record({**BURST, "fold1n": (0, 57.3e-6, volts)}))
+    found = recover(record({**BURST, "fold1n": (30e-6, 57.3e-6, volts)}))
     assert found["fold_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
     assert found["recovery_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
     assert found["fold_departure_mv"] == pytest.approx(600, rel=1e-6)
@@ -77,7 +88,7 @@ def test_latest_of_two_nodes_counts_in_both_orders():
 
 
 def test_latest_of_the_groups_counts():
-    found = recover(record({**BURST, "fold2p": (0, 58.2e-6, 0.3), "boost1n": (0, 56.2e-6, -0.5)}))
+    found = recover(record({**BURST, "fold2p": (30e-6, 58.2e-6, 0.3), "boost1n": (0, 56.2e-6, -0.5)}))
     assert found["fold_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
     assert found["boost_us"] == pytest.approx(56.49 - 54.645, abs=1e-6)
     assert found["recovery_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
@@ -123,6 +134,11 @@ def test_fold_nodes_off_the_bias_to_the_end_fail(volts):
 def test_burst_that_overloads_nothing_fails():
     with pytest.raises(MeasurementError, match="did not overload"):
         recover(record())
+
+
+def test_departure_only_at_the_start_is_not_an_overload():
+    with pytest.raises(MeasurementError, match="did not overload"):
+        recover(record({"fold1p": (0, 20e-6, 0.7)}))
 
 
 def test_departure_in_the_fit_window_fails():

@@ -132,7 +132,8 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
             rests[name, offset] = rest.value
             deviation[own] = node[own] - rest.value - rest.slope * output[own]
         group = "fold" if name.startswith("fold") else "boost"
-        departure[group] = max(departure[group], float(np.max(np.abs(deviation[instants < burst_end]))))
+        during = (instants >= burst_end / 2) & (instants < burst_end)
+        departure[group] = max(departure[group], float(np.max(np.abs(deviation[during]))))
         instant = recovered_at(instants, deviation, tolerance(name), burst_end)
         if instant is None:
             raise MeasurementError(f"{name} is still off its rest at the end of the record")
@@ -155,8 +156,19 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
                     f"the booster outputs of OTA{stage} rest {1e3 * mismatch:.3g} mV apart "
                     f"(at most {1e3 * BOOST_TOLERANCE_V:g} mV), so one side is not at its operating point")
 
+    # first end of a phase with every fold node near its VCN, which a latched start is not
+    near = np.ones_like(instants, dtype=bool)
+    for stage in ("1", "2"):
+        for side in "pn":
+            near &= np.abs(phase_samples(f"fold{stage}{side}") - phase_samples(f"vcn{stage}")) <= REST_TOLERANCE_V
+    started = np.flatnonzero(near & (instants < burst_end))
+    if started.size == 0:
+        raise MeasurementError("the fold nodes never came within "
+                               f"{1e3 * REST_TOLERANCE_V:g} mV of VCN before the burst ended")
+
+    # The burst is held to overloading the biquad in its second half, after the start has settled.
     if departure["fold"] <= FOLD_TOLERANCE_V and departure["boost"] <= BOOST_TOLERANCE_V:
-        raise MeasurementError("no fold node or booster output left its tolerance during the burst, "
+        raise MeasurementError("no fold node or booster output left its tolerance in the second half of the burst, "
                                "so the burst did not overload the biquad")
     if linear is None:
         raise MeasurementError("V1 is still off its linear ring-down at the end of the record")
@@ -167,6 +179,7 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
         "linear_us": 1e6 * (linear - burst_end),
         "fold_us": 1e6 * (max(times["fold"]) - burst_end),
         "boost_us": 1e6 * (max(times["boost"]) - burst_end),
+        "start_us": 1e6 * instants[started[0]],
         "fold_departure_mv": 1e3 * departure["fold"],
         "boost_departure_mv": 1e3 * departure["boost"],
     }
