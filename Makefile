@@ -339,12 +339,18 @@ power: $(DEV)/extracted_power.toml $(DEV)/power.sp
 # Above about 900 mVpp the first period, driven 3.71 times harder, takes the input pins past
 # the rails and the carrier's input check fails. The high levels are run again with the input
 # checked from the second period on, where the steady sine that the THD fit assumes begins.
+# From 1400 mVpp on, both OTAs' boosters pull their cascode gates to ground for about 100 ns
+# after each phase 1 edge, and the solver stepped into one of those recoveries and stopped.
+# The high levels therefore run with the time step held to 20 ns, as the startup bench does.
 THD_LEVELS = 0.27,0.54,0.7,0.85,1.0,1.2
-THD_HIGH_LEVELS = 1.0,1.2,1.3,1.4,1.6
+THD_HIGH_LEVELS = 1.0,1.2,1.3,1.4,1.6,1.8,2.0
 POST_thd_level = python3 $(DEV)/thd_level.py
 POST_thd_level_high = python3 $(DEV)/thd_level_high.py
-$(DEV)/thd_level.sp $(DEV)/thd_level_high.sp: benches/carrier.sp | $(DEV)
+$(DEV)/thd_level.sp: benches/carrier.sp | $(DEV)
 	cp $< $@
+$(DEV)/thd_level_high.sp: benches/carrier.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 116u$$/.tran 0.1u 116u 0 20n/' $< > $@
+	grep -q '^\.tran 0\.1u 116u 0 20n$$' $@
 $(DEV)/thd_level.py: benches/carrier.py | $(DEV)
 	sed -e 's/^folder = os.environ\["SIGNOFF_DIR"\]$$/&\nlevel = f"{1e3 * float(os.environ['"'"'SIGNOFF_LEVEL'"'"']):g}"/' \
 		-e 's/"540"/level/g' $< > $@
@@ -378,7 +384,7 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 		--at level=$(THD_HIGH_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level_high.log
 	echo "# Recorded by make thd-level (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/thd_level.txt
 	echo "# input_check whole: the carrier post as it stands, at each level" >> doc/runs/thd_level.txt
-	echo "# input_check after_first_period: the input pins checked from 27.322 us on" >> doc/runs/thd_level.txt
+	echo "# input_check after_first_period: the input pins checked from 27.322 us on, time step at most 20 ns" >> doc/runs/thd_level.txt
 	grep -h '^thd_level' $(DEV)/thd_level.log $(DEV)/thd_level_high.log | sed 's/^/# /' >> doc/runs/thd_level.txt
 	echo "level_mvpp input_check output_mvpp thd_db cpu_s status" >> doc/runs/thd_level.txt
 	$(call thd_rows,thd_level,$(THD_LEVELS),whole)
@@ -386,3 +392,63 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 
 thd-plot:
 	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
+
+# Overload at the three corners on the extracted core, from rest and from the boosters'
+# latched-off state (cascode gates at ground, fold nodes and outputs at the top of their range)
+OVERLOAD_CORNERS = typical,slow_cold,fast_hot
+LATCHED_IC = v(outp)={vdd} v(outn)={vdd} v(lpp)={vdd} v(lpn)={vdd} \
+	v(xdut.boost1p)=0 v(xdut.boost1n)=0 v(xdut.boost2p)=0 v(xdut.boost2n)=0 \
+	v(xdut.xota1.foldp)={vdd-0.15} v(xdut.xota1.foldn)={vdd-0.15} \
+	v(xdut.xota2.foldp)={vdd-0.15} v(xdut.xota2.foldn)={vdd-0.15}
+POST_overload_latched = python3 benches/overload.py
+$(DEV)/overload_latched.sp: benches/overload.sp | $(DEV)
+	sed -e '/^\* The first operating point has both/,/^\* common modes settle within/d' \
+		-e 's/^\.option method=gear /* start latched off$(foreach item,$(LATCHED_IC),\n.ic $(item))\n\n&/' $< | \
+		sed 's/ *$$//' | cat -s > $@
+	test $$(grep -c '^\.ic ' $@) = 12
+	! grep -q 'first operating point' $@
+
+# recovery, ring-down and CPU of each run, given config name, bench and record
+define overload_rows
+	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+	done >> $(3)
+endef
+
+overload:
+	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload.txt
+	signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload.txt
+	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
+
+overload-latched: $(DEV)/extracted_overload_latched.toml $(DEV)/overload_latched.sp
+	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload_latched.txt
+	grep '^\.ic ' $(DEV)/overload_latched.sp | sed 's/^/# /' >> doc/runs/overload_latched.txt
+	-signoff sim $< overload_latched --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload_latched.txt
+	$(call overload_rows,extracted_overload_latched,overload_latched,doc/runs/overload_latched.txt)
+
+# The carrier at 1400 mVpp on the extracted core as the thd-level sweep first ran it, with no
+# limit on the time step. The run stops, and the nets of both OTAs are written where it stopped.
+STALL_NETS = outp outn lpp lpn xdut.x1p xdut.x1n xdut.x2p xdut.x2n \
+	xdut.xota1.foldp xdut.xota1.foldn xdut.boost1p xdut.boost1n xdut.xota1.tail \
+	xdut.xota2.foldp xdut.xota2.foldn xdut.boost2p xdut.boost2n xdut.xota2.tail \
+	xdut.cmc1 xdut.cmc2 vdd vdd_ip ph1 ph2
+POST_carrier_stall = true
+$(DEV)/carrier_stall.sp: benches/carrier.sp | $(DEV)
+	sed -e 's/^\.param level=0\.54$$/.param level=1.4/' \
+		-e 's/^\.save .*/.save $(foreach net,$(STALL_NETS),v($(net)))/' \
+		-e 's/^run$$/run\nwrdata stall.txt $(foreach net,$(STALL_NETS),v($(net)))\nquit/' $< > $@
+	grep -q '^\.param level=1\.4$$' $@
+	grep -q '^wrdata stall.txt ' $@
+	grep -q '^\.tran 0\.1u 116u$$' $@
+
+carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
+	rm -rf build/signoff/extracted_carrier_stall.sim.carrier_stall
+	-signoff sim $< carrier_stall --corner typical --samples 0 > $(DEV)/carrier_stall.log 2>&1
+	echo "# Recorded by make carrier-stall (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+		> doc/runs/overload_carrier_1400.txt
+	echo "# The carrier bench at 1400 mVpp with no limit on the time step, nets where the run stopped" \
+		>> doc/runs/overload_carrier_1400.txt
+	grep -h -o 'doAnalyses:.*' build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/run.log \
+		| head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt
+	$(PYTHON) -m usvar.stall build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/stall.txt \
+		--names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt
