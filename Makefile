@@ -468,16 +468,16 @@ POST_thd_level_high = python3 $(DEV)/thd_level_high.py
 $(DEV)/thd_level.sp: benches/carrier.sp | $(DEV)
 	cp $< $@
 $(DEV)/thd_level_high.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 116u$$/.tran 0.1u 116u 0 20n/' $< > $@
-	grep -q '^\.tran 0\.1u 116u 0 20n$$' $@
+	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 20n/' $< > $@
+	grep -q '^\.tran 0\.1u 64u 0 20n$$' $@
 $(DEV)/thd_level.py: benches/carrier.py | $(DEV)
 	sed -e 's/^folder = os.environ\["SIGNOFF_DIR"\]$$/&\nlevel = f"{1e3 * float(os.environ['"'"'SIGNOFF_LEVEL'"'"']):g}"/' \
 		-e 's/"540"/level/g' $< > $@
 	test $$(grep -c '"--mvpp", level\|"--input-mvpp", level' $@) = 2
 	! grep -q '540' $@
 $(DEV)/thd_level_high.py: $(DEV)/thd_level.py
-	sed 's/"--start", "0", "--stop", "115.6e-6"/"--start", "27.322e-6", "--stop", "115.6e-6"/' $< > $@
-	grep -q '"--start", "27.322e-6", "--stop", "115.6e-6"' $@
+	sed 's/"--start", "0", "--stop", args.stop/"--start", "27.322e-6", "--stop", args.stop/' $< > $@
+	grep -q '"--start", "27.322e-6", "--stop", args.stop' $@
 
 # level, output, THD, CPU and status of each run of a sweep, given bench, levels and input check
 define thd_rows

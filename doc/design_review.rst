@@ -192,3 +192,112 @@ Revised plan
      - VCMO has 0.010 mVpp of the 0.05 mVpp budget.
      - ``make psr-clean-vcmo`` after the switch fix. The VCMO path is not fixed, and
        the 60 dB stretch row is missed (see the datasheet).
+
+Signed-off IP with its core drawn
+---------------------------------
+
+The landed IP was read again as a whole, the circuits, benches and model on one side
+and the two drawn cells with their extraction on the other, and re-run at two further
+combinations of process, supply and temperature. The plan that followed was read once
+more before the work began (the last two rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Headroom was checked only where the low supply meets the cold. At 1.08 V with
+       warm or fast silicon OTA2's cascodes went 25 to 98 mV into triode at the V2
+       peaks, and V2, an output port, had no THD figure.
+     - high
+     - Every OTA device at least 50 mV above Vdsat at rest and saturated at the peaks
+       at every combination of tt, ss and ff, 1.08 and 1.32 V, -40 and 85 C. The
+       carrier bench prints V2's THD (``thd_v2_db``), and a THD at the fit's floor is
+       printed as the bound the row reads, with a note line.
+     - ``make operating-range`` records both OTAs' device tables and the THD of V1 and
+       V2 at the twelve combinations. Nine hold. At 1.08 V and 85 C no bias holds the
+       criterion (OTA2's NMOS cascode 105 to 118 mV into triode at the V2 peaks), two
+       attempts are recorded in the note on the output stack's headroom, and the
+       criterion is listed in ``signoff/pending`` with the two-stage OTA it needs. Every
+       THD holds the -55 dB row (-71.5 dB worst, V1 at ss, 1.08 V, 85 C).
+   * - Overload was never shown. The carrier transient stopped at 1400 mVpp, and a
+       starved cascode could leave its booster in the latched-off state of the core
+       bench's first operating point.
+     - high
+     - An overload bench: two periods of f0 at four times full scale, then a quiet
+       input, the ring-down after it fitted, and the time at which V1, the fold nodes
+       and the booster outputs are back on their linear track.
+     - Rows overload_recovery (at most 8.7 us), overload_f0 and overload_q of the
+       project's own in ``signoff/usvar.toml`` at every corner. ``make overload-latched``
+       starts the same deck from the latched-off state at every corner, and no booster
+       stays latched. ``make carrier-stall`` records the 1400 mVpp stop (a solver step
+       into a booster's recovery after a phase edge), and ``make thd-level`` runs to
+       2000 mVpp with the step held to 20 ns.
+   * - The psr post would pass on a powered but dead bias: with the bias reference open
+       the spur fit reads 81.6 dB.
+     - high
+     - A 20 mV kick at the input whose ring must be the fitted mode (f0 and Q inside
+       the rows' limits, amplitude within 60% of the ideal loop's), with no condition,
+       and a floor of 100 uA on each OTA's supply current, read through a bench copy
+       of the top level with a meter in each block's supply.
+     - ``tests/test_live.py``, ``make psr-bias-open`` (the current floor and the mode
+       check both fire) and ``make psr-no-kick`` (what the kick costs the spur).
+   * - The held-phase benches left the next stage switched off, so OTA1's phase-1 load
+       lacked about 0.66 pF a side.
+     - medium
+     - The fixture's load phases carry dc values that the ota, oppoint and core decks
+       alter with the phase they hold, and the noise and model benches run the ota deck.
+     - Rows ota_*, cm_loop_pm, booster_pm, noise, model_q and core_pm in the sign-off
+       run, with the load in place.
+   * - One slow_cold mismatch sample of the ota bench was voided with its cause unknown.
+     - medium
+     - Run again from its commit with every node written out: its first operating point
+       was railed (outputs at 0.02 V, CMFB controls above the supply) and it settled by
+       itself within about 45 us, after the 30 us record. The ota bench now fails on a
+       summing node more than 20 mV from VCMI at the end of its transient.
+     - The note on that sample, ``tests/test_loopgain.py``, and ``make ota-mismatch``
+       at slow_cold on the present design.
+   * - The folding sinks were interdigitated but not common-centroid, 10 um apart.
+     - medium
+     - One-finger units, the second row the mirror of the first, on one centroid.
+     - The layout script and its picture, and the wiring table below.
+   * - The single-row bands put the P side outside and never swapped their lines
+       (CASCODE 16% and LOAD 18% apart), and a VDD line and the VBP columns crossed one
+       row of the input quad.
+     - low
+     - Two-row bands, the second row with P and N swapped and the lines on each other's
+       levels, and only TAIL, INP, INN and the fold nodes over the quad.
+     - ``make wiring-balance``: every pair of the OTA and the CMFB within 1%.
+   * - The OTA had one substrate tie, and 99.8 um2 of N+ lay more than 20 um from it,
+       which the latch-up rule forbids though the kit's deck does not flag it.
+     - high
+     - A ptap ring round the OTA, tie rows above the sinks, the cascodes and the input
+       wells, and strips that close a ring round the TAIL well.
+     - ``make tie-distance`` from the GDS: 13.2 um worst in the OTA and 7.0 um in the
+       CMFB. ``make tail-well`` adds the TAIL well's junction (72 fF) to the extraction,
+       which moves only the CMFB loop's margin (146.78 to 146.62 deg).
+   * - CI's CPU time moved 1.5 times between machines of the same kind, so 200
+       CPU-minutes left no room on a 2-core machine.
+     - high
+     - At most 150 CPU-minutes on the machine that makes the run: trtol=50 for the
+       ring-down, psr, start-up and overload records against a reltol=1e-4 reference,
+       one numpy thread for each post, a 64 us carrier record.
+     - ``.ci/run`` prints every run's own CPU time (``python3 -m usvar.cputime``) and
+       its own ``times``. The datasheet gives both totals.
+   * - A live-filter check by common-mode levels cannot catch a dead bias, since the
+       switched capacitors pump every node toward its reference, and a conditional mode
+       check is skipped exactly when the filter is dead.
+     - high
+     - The kick and the current floor above, both held with no condition.
+     - ``make psr-bias-open``.
+   * - The per-run CPU budgets times the runs that the rows, samples and faults imply
+       came to about 239 CPU-minutes.
+     - high
+     - A run table that sums to 147.5 CPU-minutes, counted as the sum of every run's
+       own CPU time.
+     - The CPU table of the datasheet, from the sign-off run, with short-against-long
+       records per shortened bench (``make psr-long``, ``psr-reference``,
+       ``ringdown-long``, ``carrier-long``).
