@@ -322,7 +322,7 @@ model-sweeps:
 # the datasheet's table of every row at every corner, from the last sign-off run, named by RUN
 rows:
 	test -n "$(RUN)"
-	$(PYTHON) -m usvar.rows --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml \
+	$(PYTHON) -m usvar.rows --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml $(CONFIG) \
 		--datasheet doc/datasheet.md --note "$(RUN)"
 
 # datasheet plots from the last sign-off run

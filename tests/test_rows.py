@@ -78,3 +78,15 @@ def test_missing_run_or_row_fails(run):
     (run / "table.md").write_text(TABLE + "| short | row |\n")
     with pytest.raises(MeasurementError):
         rows.read_statuses(run / "table.md")
+
+
+def test_rows_of_the_project_follow_the_locked_ones(run):
+    (run / "values.csv").write_text(VALUES + "overload_recovery,typical,2.845,us,schematic\n")
+    (run / "table.md").write_text(TABLE + "| Recovery after an overload | at most 8.7 | 2.845 | us | typical | 2.845 | 2.845 | met on the schematic |\n")
+    (run / "config.toml").write_text('[[spec]]\nname = "overload_recovery"\nfigure = "overload.recovery_us"\n'
+                                     'unit = "us"\nabout = "Recovery after an overload"\n')
+    text = rows.table(rows.read_values(run / "values.csv"), rows.read_statuses(run / "table.md"),
+                      run / "limits.toml", run / "config.toml")
+    names = [line.split("|")[1].strip() for line in text.splitlines()[2:]]
+    assert names == ["q", "noise", "overload_recovery"]
+    assert "| overload_recovery | at most 8.7 | us | 2.845 |  |  | met on the schematic |" in text

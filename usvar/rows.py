@@ -58,8 +58,9 @@ def spread(values: list[float]) -> str:
     return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
 
 
-def table(values, statuses, limits: Path) -> str:
-    rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+def table(values, statuses, *limits: Path) -> str:
+    """Rows of each limits or configuration file in turn, the locked ones first."""
+    rows = [row for path in limits for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
@@ -86,12 +87,13 @@ def replace_section(document: Path, text: str, note: str) -> None:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.rows", description=__doc__)
     parser.add_argument("--run", type=Path, required=True, help="spec folder of a sign-off run")
-    parser.add_argument("--limits", type=Path, required=True)
+    parser.add_argument("--limits", type=Path, nargs="+", required=True,
+                        help="the locked limits, then any configuration with rows of its own")
     parser.add_argument("--datasheet", type=Path, required=True)
     parser.add_argument("--note", required=True, help="line that names the run")
     args = parser.parse_args(argv)
     try:
-        text = table(read_values(args.run / "values.csv"), read_statuses(args.run / "table.md"), args.limits)
+        text = table(read_values(args.run / "values.csv"), read_statuses(args.run / "table.md"), *args.limits)
         replace_section(args.datasheet, text, args.note)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
