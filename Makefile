@@ -428,8 +428,9 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		--title "OTA and CMFB with the rest schematic, no mismatch. V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
+OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
 ota-mismatch:
-	for corner in typical slow_cold fast_hot; do \
+	for corner in $(OTA_MISMATCH_CORNERS); do \
 		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
 		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
 		for run in build/signoff/usvar.sim.ota/spec/ota/$$corner*; do \
