@@ -431,7 +431,7 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
 ota-mismatch:
 	for corner in $(OTA_MISMATCH_CORNERS); do \
-		echo "# Recorded by make ota-mismatch (schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
+		echo "# Recorded by make ota-mismatch (extracted OTA and CMFB, rest schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
 		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
 		for run in build/signoff/usvar.sim.ota/spec/ota/$$corner*; do \
 			echo "$$(basename $$run): $$(grep -h '^psr_ota\|^error' $$run/post.log | tr '\n' ' ')" >> doc/runs/ota_mismatch_$$corner.txt; \

@@ -15,7 +15,7 @@ def test_runs_are_summed_by_bench(tmp_path):
     root = tmp_path / "usvar"
     make_run(root, "spec/psr/typical_sample_1", "rejection_db = 60\ncpu_s = 250\n")
     make_run(root, "spec/psr/typical_sample_2", "cpu_s = 230.5\n")
-    make_run(root, "spec/noise/typical", "noise_uvrms = 99\ncpu_s = 110\n", name="run.log")
+    make_run(root, "spec/noise/typical", "noise_uvrms = 99\ncpu_s = 110\n", name="command.log")
     make_run(root, "spec/ota/typical", "error: op failed\n")
     groups, missing = gather([root])
     assert groups == {"usvar/spec/psr": [250.0, 230.5], "usvar/spec/noise": [110.0]}

@@ -8,7 +8,7 @@ from pathlib import Path
 from usvar.records import MeasurementError, run
 
 FIGURE = re.compile(r"^cpu_s = (\S+)$", re.MULTILINE)
-LOGS = ("post.log", "run.log")
+LOGS = ("post.log", "command.log")
 
 
 def run_seconds(folder: Path) -> float | None:

@@ -199,27 +199,51 @@ Sample 3 at slow_cold failed that bench's stimulus check (VCMO 1.9% low after 30
 its figures are void; the cause is not found yet (doc/notes, one slow_cold mismatch
 sample).
 
-## OTA operating points
+## Operating range
 
-From `make oppoint` (schematic, no mismatch), OTA2 held in phase 2 at rest and with its
-outputs forced to plus and minus 175 mV per side about VCMO, the peaks of 1.4 times
-500 mVpp at V2. The margin is Vds less Vdsat (for PMOS, Vsd less its saturation voltage).
-Every device is saturated at both peaks at every corner.
+`make operating-range` runs the oppoint bench and the carrier bench at each of the twelve
+combinations of process (tt, ss, ff), supply (1.08 and 1.32 V) and temperature (-40 and
+85 C). The oppoint bench holds both OTAs in phase 2 on the OTA's schematic and reads every
+device's Vds against its Vdsat at rest and with the outputs forced to the peaks, 125 mV a
+side on OTA1 (500 mVpp of V1) and 180 mV a side on OTA2 (V2 at the same input, which the
+carrier shows at 1.40 to 1.42 times V1). The carrier runs on the extracted OTA and CMFB
+with the rest as schematics. The record was made before the core was redrawn, so its THD
+figures come from the earlier extraction.
 
-| Device | Role | Least margin at rest (mV) | Least margin at a peak (mV) | Where |
-|---|---|---|---|---|
-| xtail | tail | 160 | 160 | slow_cold |
-| xinp, xinn | input pair | 159 | 159 | fast_hot |
-| xloadp, xloadn | PMOS loads | 71 | 68 | slow_cold |
-| xcascpp, xcascpn | PMOS cascodes | 207 | 34 | slow_cold |
-| xsinkpa to xsinknb | folding sinks | 61 | 61 | slow_cold |
-| xcascnp, xcascnn | boosted NMOS cascodes | 205 | 28 | fast_hot |
-| xboostpt, xboostnt | booster tails | 105 | 105 | slow_cold |
-| xboostpa to xboostnb | booster pairs | 108 | 101 | slow_cold |
-| xboostpd to xboostnm | booster mirrors | 153 | 153 | fast_hot |
+| Process | VDD (V) | Temp (C) | Least margin at rest (mV) | Least margin at a peak (mV) | Devices short | THD V1 (dB) | THD V2 (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 57 | 30 | 0 of 46 | -87.3 | -95.1 |
+| tt | 1.08 | 85 | 46 | -112 | 12 of 46 | -80.0 | -79.6 |
+| tt | 1.32 | -40 | 58 | 58 | 0 of 46 | -88.7 | -95.7 |
+| tt | 1.32 | 85 | 79 | 17 | 0 of 46 | -81.1 | -88.0 |
+| ss | 1.08 | -40 | 61 | 29 | 0 of 46 | -88.3 | -92.7 |
+| ss | 1.08 | 85 | 1 | -118 | 12 of 46 | -71.5 | -82.5 |
+| ss | 1.32 | -40 | 62 | 62 | 0 of 46 | -88.2 | -94.7 |
+| ss | 1.32 | 85 | 83 | 13 | 0 of 46 | -73.9 | -81.1 |
+| ff | 1.08 | -40 | 53 | 32 | 0 of 46 | -92.8 | -97.2 |
+| ff | 1.08 | 85 | 73 | -105 | 8 of 46 | -84.9 | -80.1 |
+| ff | 1.32 | -40 | 54 | 54 | 0 of 46 | -90.6 | -97.5 |
+| ff | 1.32 | 85 | 75 | 23 | 0 of 46 | -87.4 | -96.3 |
 
-The full tables, with Vds and Vdsat of every device at each corner, are in doc/runs
-(oppoint_typical, oppoint_slow_cold and oppoint_fast_hot).
+Every device keeps at least 50 mV above Vdsat at rest and stays saturated at the peaks at
+nine combinations. At 1.08 V and 85 C it does not at any process corner: OTA2's NMOS
+cascodes go 105 to 118 mV into triode at the low V2 peak, its PMOS cascodes 57 to 64 mV at
+the high one, OTA1's cascodes up to 53 mV at the V1 peaks, and at ss the booster tail keeps
+only 1 mV at rest. The model's saturation voltages of the four stacked devices rise by
+about half from -40 to 85 C, and each half of the stack then needs more than the 540 mV
+that VDD/2 leaves it, so no bias can hold the criterion there (note "Output stack short of
+headroom at 85 C and 1.08 V", with two attempts). It stays open in signoff/pending. Every
+THD still holds the -55 dB row, and the worst, -71.5 dB at V1, is at ss, 1.08 V, 85 C, where
+V1 reads about -76 dB (fitted) at 1.32 V too with every device saturated, which has another
+cause that is not yet found.
+
+A THD marked as a bound in the records is the figure the row reads: the harmonics that the
+fit cannot resolve above its floor are counted at their fitted amplitude plus the floor, so
+the distortion is at most that. At typical both THDs are bounds (V1 -87.1 dB, V2
+-95.9 dB, `make short-carrier`), and the fitted harmonics alone give -96.9 and -99.3 dB.
+
+The full device tables are in doc/runs (operating_range_devices, and oppoint_typical,
+oppoint_slow_cold and oppoint_fast_hot at the three sign-off corners).
 
 ## Noise
 
@@ -305,11 +329,10 @@ within 0.5 dB and the spur within 0.5 dB.
 ![THD against output level](thd_level.png)
 
 `make thd-level` runs the carrier bench at typical on the extracted core at input levels from
-270 to 1600 mVpp (doc/runs, thd_level). THD stays below -95 dB up to 850 mVpp, and the part
-below 700 mVpp is the fit's floor at reltol=1e-3, not the circuit's. From 1000 mVpp the
-first period, driven 3.71 times harder, takes the input pins past the rails, so the carrier
-post's input check stops those runs, and the levels from 1000 mVpp are run a second time
-with the pins checked from the second period on (doc/notes, carrier bench above 900 mVpp).
+270 to 2000 mVpp (doc/runs, thd_level). It was recorded with the carrier's earlier 116 us
+record, before the core was redrawn. From 1000 mVpp the first period, driven 3.71 times
+harder, takes the input pins past the rails, so those levels are run a second time with the
+pins checked from the second period on and the time step held to 20 ns.
 
 | Input (mVpp) | Output (mVpp) | THD (dB) | Input checked |
 |---|---|---|---|
@@ -317,14 +340,48 @@ with the pins checked from the second period on (doc/notes, carrier bench above 
 | 540 | 540.0 | -97.8 | whole record |
 | 700 | 699.9 | -99.1 | whole record |
 | 850 | 849.2 | -95.2 | whole record |
-| 1000 | 992.9 | -74.6 | after the first period |
-| 1200 | 1162.4 | -64.9 | after the first period |
-| 1300 | 1237.8 | -62.5 | after the first period |
-| 1400, 1600 | | | the transient stopped ('timestep too small' on vdd) |
+| 1000 | 992.8 | -74.3 | after the first period |
+| 1200 | 1162.2 | -64.9 | after the first period |
+| 1300 | 1237.6 | -62.5 | after the first period |
+| 1400 | 1304.1 | -60.4 | after the first period |
+| 1600 | 1407.7 | -56.9 | after the first period |
+| 1800 | 1479.4 | -54.0 | after the first period |
+| 2000 | 1534.2 | -51.7 | after the first period |
 
-The -55 dB of the thd row is not reached before the transient fails at 1400 mVpp, where V2
-would swing about 470 mV per side against the 245 mV of the design. That failure is not
-analysed.
+The -55 dB of the thd row holds up to about 1450 mVpp of output. The earlier stop at
+1400 mVpp ('timestep too small' on vdd) was the solver stepping into a booster's recovery
+just after a phase 1 edge, where both N-side fold nodes fell at 1.2 to 2.4 V/us and their
+boosters' outputs sat at ground (`make carrier-stall`, note on the carrier bench above
+900 mVpp). With the step held to 20 ns the runs go through, and 1000 to 1300 mVpp give
+the same THD within 0.3 dB.
+
+## Overload and recovery
+
+The overload bench drives two periods of f0 at 2000 mVpp differential, four times full
+scale and as hard as the pins allow at 1.08 V, then a quiet input. V1 settles at 865 mVpp
+and V2, which runs 1.5 times V1, clips at 1315 mVpp, where OTA2's NMOS cascode enters triode
+and its booster lifts the gate. Both OTAs slew through the boosters' latched-off state
+inside most phases. The biquad counts as recovered from the first sample after which V1 is
+on its fitted ring-down within 0.445 mV (a -55 dB harmonic of the full-scale peak) and
+every fold node and booster output is on its linear track within 5 and 20 mV at the end
+of each phase (note "Overload bench and its recovery figure").
+
+| Start | Corner | recovery_us | f0 after (kHz) | Q after | CPU (s) |
+|---|---|---|---|---|---|
+| first operating point | typical | 2.845 | 36.599 | 9.9987 | 387 |
+| first operating point | slow_cold | 2.845 | 36.600 | 9.9983 | 467 |
+| first operating point | fast_hot | 2.845 | 36.599 | 9.9984 | 341 |
+| boosters latched off | typical | 2.845 | 36.599 | 9.9987 | 401 |
+| boosters latched off | slow_cold | 2.845 | 36.600 | 9.9983 | 451 |
+| boosters latched off | fast_hot | 2.845 | 36.599 | 9.9984 | 333 |
+
+These are `make overload` and `make overload-latched` on the extracted OTA and CMFB from
+before the redraw. The latched start sets both output pairs to VDD, every booster output
+to 0 V and every fold node to VDD less 0.15 V with .ic, and the biquad leaves it within two
+clock periods at every corner, so no booster stays latched and the OTA needs no clamp. The
+rows of the project's own (overload_recovery at most 8.7 us, a tenth of the 87 us envelope
+time constant, and overload_f0 and overload_q inside the f0 and q rows' limits) are in the
+specification table above, from the sign-off run.
 
 ## Switches and drivers
 
@@ -348,18 +405,36 @@ VDD-borne channel charge small and every branch RC under 10 ns at slow_cold.
 
 | Cell | Size (um) | Area (um2) | Extracted devices | After merging fingers |
 |---|---|---|---|---|
-| usvar_ota | 72.06 by 135.63 | 9,773.5 | 124 | 28 |
+| usvar_ota | 74.06 by 175.86 | 13,024 | 130 | 28 |
 | usvar_cmfb | 57.02 by 65.43 | 3,730.8 | 24 | 24 |
 
 ![usvar_ota](usvar_ota.png)
 
 ![usvar_cmfb](usvar_cmfb.png)
 
-The input pair is an ABBA over BAAB quad with dummies in a well of its own on the tail, the
-sinks, loads and cascodes are interdigitated, and the boosters, their caps and the
-compensation caps are mirrored about the pair's axis (doc/notes, core layout). The wiring
-adds 35.5 and 33.9 fF on OUTP and OUTN, 39.9 and 40.4 fF on the fold nodes, and 472 fF in
-all on the OTA and 166 fF on the CMFB.
+The OTA is stacked about one vertical axis inside a substrate ring. The input pair is an
+ABBA over BAAB quad with dummies in a well of its own on the tail, and only TAIL, INP, INN
+and the fold nodes cross it. The sinks are one-finger units over two rows, the second the
+mirror image of the first, so all four share one centroid. Every other matched band is two
+rows, the second with P and N swapped and the two lines on each other's levels. Tie rows
+run above the sinks, the cascodes and the input wells, and strips close a ring round the
+TAIL well (note "Core layout"). The pictures are drawn from the GDS by `make
+layout-pictures`.
+
+| Check | Figure | Record |
+|---|---|---|
+| Worst distance from an active to a tie of its kind, OTA | 13.2 um (N+ and P+) | `make tie-distance` |
+| Worst distance, CMFB | 7.0 um (N+), 5.1 um (P+) | `make tie-distance` |
+| Differential pairs of the OTA, wiring apart | 0.00 to 0.97% (CASCODE and LOAD the most) | `make wiring-balance` |
+| Differential pairs of the CMFB | 0.00% | `make wiring-balance` |
+| Wiring in all, OTA and CMFB | 559 and 166 fF | Magic's extraction |
+| TAIL well junction to the substrate, left out by Magic | 72 fF at 0.70 V, 98 fF at 0 V | `make tail-well` |
+
+The wiring figure of each net is its capacitance to VSS (the substrate node) plus its
+coupling to every other net, from Magic's extraction. The kit's latch-up rule asks that
+every part of an active lie within 20 um of a tie, which its deck checks only for the
+nearest part, so the distance is measured from the GDS. With the TAIL well's junction added
+to the extraction at typical, only the CMFB loop's margin moves (146.78 to 146.62 deg).
 
 ## Power and run time
 
