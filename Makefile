@@ -7,7 +7,7 @@ CONFIG := signoff/usvar.toml
 DEV := build/dev
 comma := ,
 
-.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-long carrier-long \
+.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range
@@ -97,15 +97,15 @@ psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
 	$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
 		>> doc/runs/psr_bias_open.txt 2>&1
 	-$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		--kick-mv 20 --kick-tolerance 0.6 >> doc/runs/psr_bias_open.txt 2>&1
+		--kick-mv 40 --kick-tolerance 0.5 >> doc/runs/psr_bias_open.txt 2>&1
 
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
 $(DEV)/psr_no_kick.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.param input_kick=0.02$$/.param input_kick=0/' $< > $@
+	sed 's/^\.param input_kick=0.04$$/.param input_kick=0/' $< > $@
 	grep -q '^\.param input_kick=0$$' $@
 $(DEV)/psr_no_kick.py: benches/psr.py | $(DEV)
-	sed -e '/^if drive\.main(/,/^    sys\.exit(2)$$/d' -e 's/, "--kick-mv", "20", "--kick-tolerance", "0.6"//' $< > $@
+	sed -e '/^if drive\.main(/,/^    sys\.exit(2)$$/d' -e 's/, "--kick-mv", "40", "--kick-tolerance", "0.5"//' $< > $@
 	! grep -q 'kick-mv\|drive\.main' $@
 
 psr-no-kick: $(DEV)/extracted_psr_no_kick.toml $(DEV)/psr_no_kick.sp $(DEV)/psr_no_kick.py
@@ -135,6 +135,17 @@ psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
 	echo "# Recorded by make psr-long (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
 	signoff sim $< psr_long --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_long.txt
 	$(call per_run,extracted_psr_long,psr_long,doc/runs/psr_long.txt)
+
+# ringdown at reltol=1e-4 and the default trtol, the reference for the bench's tolerance
+POST_ringdown_reference = python3 benches/ringdown.py
+$(DEV)/ringdown_reference.sp: benches/ringdown.sp | $(DEV)
+	sed 's/^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
+
+ringdown-reference: $(DEV)/extracted_ringdown_reference.toml $(DEV)/ringdown_reference.sp
+	echo "# Recorded by make ringdown-reference (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/ringdown_reference.txt
+	signoff sim $< ringdown_reference --corner typical --samples 0 | tee -a doc/runs/ringdown_reference.txt
+	$(call per_run,extracted_ringdown_reference,ringdown_reference,doc/runs/ringdown_reference.txt)
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)

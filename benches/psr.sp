@@ -13,13 +13,13 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 vsupply supply_trim 0 sin({vdd} {kick*ripple/2} 36.6k 0)
 vtrim supply supply_trim sin(0 {-(kick-1)*ripple/2} 36.6k {1/36.6k})
 
-* Half a period of f0 at 20 mV peak differential, then a quiet input. A dead or railed
+* Half a period of f0 at 40 mV peak differential, then a quiet input. A dead or railed
 * biquad would give a large rejection, and the supply ripple alone cannot show that it
 * lives, so the kick must ring out at the filter's pole. Its ring is a decaying mode,
 * which the spur fit separates from the steady tone. The solver's misfit grows with the
 * mode, and at 80 mV the tone's standard error reached a third of the spur, so the kick
-* is kept small, above the ring that the mismatch offset leaves.
-.param input_kick=0.02
+* is kept small, though well above the ring that the mismatch offset leaves.
+.param input_kick=0.04
 vkick_p inp_on vcmo sin(0 {input_kick/2} 36.6k 0)
 vstop_p inp_off inp_on sin(0 {input_kick/2} 36.6k {0.5/36.6k})
 rin_p inp_off inp 1k
