@@ -239,8 +239,8 @@ more before the work began (the last two rows).
    * - The psr post would pass on a powered but dead bias: with the bias reference open
        the spur fit reads 81.6 dB.
      - high
-     - A 20 mV kick at the input whose ring must be the fitted mode (f0 and Q inside
-       the rows' limits, amplitude within 60% of the ideal loop's), with no condition,
+     - A 40 mV kick at the input whose ring must be the fitted mode (f0 and Q inside
+       the rows' limits, amplitude within 50% of the ideal loop's), with no condition,
        and a floor of 100 uA on each OTA's supply current, read through a bench copy
        of the top level with a meter in each block's supply.
      - ``tests/test_live.py``, ``make psr-bias-open`` (the current floor and the mode

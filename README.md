@@ -119,7 +119,7 @@ circuits/usvar_biquad.spice and a test holds to it.
 |---|---|---|
 | ringdown | Half a period of f0 at 1 V peak differential, then 56 us of quiet input. V1 is sampled at the end of every phase 1 from 14 to 69.6 us and fitted with a damped sine | f0_khz, q, power_mw |
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together | thd_db, output_mvpp, gain_db, thd_v2_db, output_v2_mvpp |
-| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 20 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 40% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
+| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
 | ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input and CMFB control, each booster loop broken at its joint by voltage and current injection, and the supply error referred to each OTA input at f0 | gain, phase margin, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
 | overload | Two periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on its linear track within 5 and 20 mV, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant | recovery_us, f0_khz, q |
