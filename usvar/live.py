@@ -1,5 +1,4 @@
-"""Signs that the biquad is alive under a quiet-input record: a known input kick rings out at
-the filter's own pole, and each OTA draws its supply current."""
+"""Signs of a live biquad in a quiet-input record: an input kick's ring and each OTA's supply current."""
 
 import argparse
 import math

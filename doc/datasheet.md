@@ -191,13 +191,17 @@ the operating point within 5 mV of the clocked transient.
 | Booster gain margin, least (dB) | 26.4 | 26.3 | 26.3 |
 
 Each booster output carries 88 fF to VSS, which puts its crossing above the main loop's at
-every corner. The supply error referred to each OTA input at f0 is above 130 dB without
-mismatch, which only shows that the bench is symmetric. With five mismatch samples at each
-corner (`make ota-mismatch`, schematic, before the layout keys were set) it is 89.0 dB at
-worst (OTA1, slow_cold sample 4) against the 86.5 dB that the spur budget gives each OTA.
-Sample 3 at slow_cold failed that bench's stimulus check (VCMO 1.9% low after 30 us) and
-its figures are void; the cause is not found yet (doc/notes, one slow_cold mismatch
-sample).
+every corner. The held phases switch the next stage's load in with the phase they hold. The
+supply error referred to each OTA input at f0 is above 130 dB without mismatch, which only
+shows that the bench is symmetric. With five mismatch samples at slow_cold on the redrawn
+core (`make ota-mismatch`, extracted OTA and CMFB) it is 82.1 dB at worst (OTA1, sample 2)
+and 85.7 dB in sample 1, under the 86.5 dB that the spur budget gives each OTA, and 88.2
+to 102.1 dB in the others. The spur itself is measured by the psr bench. Every sample
+settles and passes the bench's checks. The sample that was void in the earlier record
+started from a railed first operating point and settled only after the 30 us record
+(note "One slow_cold mismatch sample off its levels in the ota bench"), and the bench now
+fails a transient whose summing nodes have not reached VCMI. The typical and fast_hot
+records in doc/runs predate the redrawn core and the switched-in load.
 
 ## Operating range
 
