@@ -283,10 +283,12 @@ more before the work began (the last two rows).
        CPU-minutes left no room on a 2-core machine.
      - high
      - At most 150 CPU-minutes on the machine that makes the run: trtol=50 for the
-       ring-down, psr, start-up and overload records against a reltol=1e-4 reference,
-       one numpy thread for each post, a 64 us carrier record.
+       ring-down, psr and start-up records, held against runs at reltol=1e-4, one numpy
+       thread for each post, a 64 us carrier record.
      - ``.ci/run`` prints every run's own CPU time (``python3 -m usvar.cputime``) and
-       its own ``times``. The datasheet gives both totals.
+       its own ``times``: 118.0 and 123.9 CPU-minutes in run W. The datasheet gives
+       both, with each bench's CPU a run. The overload runs are over their aim (4.2 to
+       5.1 CPU-minutes), since trtol=50 stopped at slow_cold.
    * - A live-filter check by common-mode levels cannot catch a dead bias, since the
        switched capacitors pump every node toward its reference, and a conditional mode
        check is skipped exactly when the filter is dead.
@@ -300,4 +302,6 @@ more before the work began (the last two rows).
        own CPU time.
      - The CPU table of the datasheet, from the sign-off run, with short-against-long
        records per shortened bench (``make psr-long``, ``psr-reference``,
-       ``ringdown-long``, ``carrier-long``).
+       ``ringdown-long``, ``ringdown-reference``, ``carrier-long``). The psr spur above
+       0.01 mVpp lies 0.9 dB from the reference and 3.1 dB from the long record, whose
+       late samples drift at trtol=50, and the ring-down's f0 0.008% from its reference.

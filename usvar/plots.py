@@ -45,13 +45,13 @@ def ringdown_plot(record: Path, out: Path, start: float, stop: float, title: str
 
 
 def tones_plot(record: Path, out: Path, start: float, stop: float, frequency: float, harmonics: int,
-               title: str, minimum_periods: float = tones.MINIMUM_PERIODS) -> None:
+               title: str, minimum_periods: float = tones.MINIMUM_PERIODS, floor: float = 0.0) -> None:
     """V1 with its fit of steady tones and the decaying mode, and the misfit below."""
     import matplotlib.pyplot as plt
 
     time, values = signal(read_wrdata(record), 1)
     instants, held = held_samples(time, values, start, stop)
-    fit = tones.fit(held, 1 / PERIOD, frequency, harmonics, minimum_periods=minimum_periods)
+    fit = tones.fit(held, 1 / PERIOD, frequency, harmonics, floor=floor, minimum_periods=minimum_periods)
     index = np.arange(len(held))
     steady, mode = fit.steady(index), fit.mode(index)
 
@@ -233,7 +233,8 @@ def main(argv: list[str] | None = None) -> int:
     tones_plot(args.run / "carrier" / args.corner / "v1.txt", args.out / "carrier.png",
                28e-6, 63.99e-6, 36.6e3, 5, f"Carrier at f0, {label}", minimum_periods=1.3)
     tones_plot(args.run / "psr" / f"{args.corner}_sample_1" / "v1.txt", args.out / "psr.png",
-               29e-6, 89.6e-6, 36.6e3, 3, f"Supply ripple at f0, quiet input, {label}, mismatch sample 1")
+               29e-6, 89.6e-6, 36.6e3, 3, f"Supply ripple at f0, kicked input, {label}, mismatch sample 1",
+               floor=5e-6)
     spur_plot(args.run, args.limits, args.out / "supply_spur.png",
               f"Supply spur at each corner, {args.netlist}, 20 mVpp ripple at f0")
     return 0

@@ -67,38 +67,43 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit 42f6c17 on
-2026-12-19 (27 minutes on eight cores, 135 CPU-minutes), with the OTA and the CMFB as their
-extracted layouts and the bias, networks, drivers and wire estimates as schematics, worst
-over typical, slow_cold and fast_hot and the mismatch samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 1706be6 on
+2026-12-19 (run W, 21.7 minutes on eight cores, 123.9 CPU-minutes), with the OTA and the
+CMFB as their redrawn, extracted layouts and the bias, networks, drivers and wire
+estimates as schematics, worst over typical, slow_cold and fast_hot and the mismatch
+samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| f0, typical | 36.3438 to 36.8562 kHz | 36.596 kHz | met |
-| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.592 to 36.596 kHz | met |
-| Q, every corner | 9.2 to 10.8 | 9.997 to 9.999 | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 56.6 dB (fast_hot) | met |
-| THD at f0 | at most -55 dB | -92.6 dB at 540 mVpp | met |
-| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 109.4 uVrms (85 C) | met |
-| OTA gain, each phase | at least 62 dB | 80.8 dB (fast_hot) | met |
-| OTA phase margin, each phase | at least 60 deg | 93.3 deg (fast_hot) | met |
+| f0, typical | 36.3438 to 36.8562 kHz | 36.595 kHz | met |
+| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.591 to 36.595 kHz | met |
+| Q, every corner | 9.2 to 10.8 | 9.995 to 9.999 | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 54.9 dB (slow_cold) | met |
+| THD at f0 | at most -55 dB | -86.6 dB at 542 mVpp (a bound at the fit's floor) | met |
+| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 108.8 uVrms (85 C) | met |
+| OTA gain, each phase | at least 62 dB | 80.7 dB (fast_hot) | met |
+| OTA phase margin, each phase | at least 60 deg | 93.1 deg (fast_hot) | met |
 | CMFB loop phase margin | at least 45 deg | 146.8 deg | met |
-| Booster loop phase margin | at least 45 deg | 64.4 deg (fast_hot) | met |
+| Booster loop phase margin | at least 45 deg | 65.1 deg (fast_hot) | met |
 | Start-up of the output common modes | at most 50 us | 19.5 us (fast_hot) | met |
-| Power at typical | at most 0.6 mW | 0.423 mW | met |
-| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 88.9 deg (fast_hot) | met |
-| z-domain model Q against the transistors, every corner | within 3% | 0.007 to 0.021% | met |
-| Stretch: supply rejection | at least 60 dB | 56.6 dB | missed (stretch) |
-| Stretch: Q within 4% | 9.6 to 10.4 | 9.997 to 9.999 | met (stretch) |
+| Power at typical | at most 0.6 mW | 0.424 mW | met |
+| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 88.8 deg (fast_hot) | met |
+| z-domain model Q against the transistors, every corner | within 3% | 0.015 to 0.041% | met |
+| Recovery after a 2000 mVpp burst (the project's own) | at most 8.7 us | 2.845 us | met |
+| f0 and Q after the burst (the project's own) | f0 and q limits | 36.599 kHz, 9.997 to 9.999 | met |
+| Stretch: supply rejection | at least 60 dB | 54.9 dB | missed (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 9.995 to 9.999 | met (stretch) |
 
-Both layout cells are DRC clean in the kit's deck and match their schematics in LVS, and
-all three planted faults are caught (the damping array one unit short fails the noise row
-at 146.6 uVrms, the CMFB reference on VDD fails start-up at 60 us, and the swapped input
-gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the core. signoff/pending
-lists the one figure still short of its goal, the stretch row of the supply spur, which
-gates nothing. The z-domain model gives the same Q as the transistors within 0.021% at every
-corner, and its frequency response, ratio Monte Carlo and noise spectrum are in the
-datasheet.
+Both layout cells are DRC clean in the kit's deck and match their schematics in LVS, every
+active lies within 13.2 um of a tie and every differential pair's wiring within 1% of its
+partner's, and all three planted faults are caught (the damping array one unit short fails
+the noise row at 145.7 uVrms, the CMFB reference on VDD fails start-up at 60 us, and the
+swapped input gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the core.
+signoff/pending lists what is still short of its goal: the stretch row of the supply spur,
+which gates nothing, and the headroom of the output stack at 1.08 V and 85 C, where
+`make operating-range` shows the OTA cascodes in triode at the swing peaks at every
+process corner (the THD rows hold there, -71.5 dB worst at V1), which needs a second
+output stage.
 
 ## Benches
 
