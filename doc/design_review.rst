@@ -237,7 +237,7 @@ more before the work began (the last two rows).
        into a booster's recovery after a phase edge), and ``make thd-level`` runs to
        2000 mVpp with the step held to 20 ns.
    * - The psr post would pass on a powered but dead bias: with the bias reference open
-       the spur fit reads 81.6 dB.
+       the spur fit reads 86.9 dB.
      - high
      - A 40 mV kick at the input whose ring must be the fitted mode (f0 and Q inside
        the rows' limits, amplitude within 50% of the ideal loop's), with no condition,

@@ -296,7 +296,7 @@ Before it reads the spur it holds the record to a live filter: each OTA must dra
 100 uA (149 to 150 uA at typical), and the fitted mode must be the kick's ring, inside the
 f0 and q rows' limits with an amplitude within 50% of the 4.86 mV that the ideal loop gives
 (4.1 to 5.9 mV in run W). With the bias reference open (`make psr-bias-open`) both checks
-fire, where the spur fit alone reads 81.6 dB. Run W, five mismatch samples a corner:
+fire, where the spur fit alone reads 86.9 dB. Run W, five mismatch samples a corner:
 
 | Corner | Samples 1 to 5 (dB) | Worst spur (mVpp) |
 |---|---|---|

@@ -4,7 +4,8 @@
 
 The psr bench checked only the means of VDD, VCMO and VCMI and its own fit. With the bias
 block's IBIAS pin left open (`make psr-bias-open`), both OTAs draw 0.009 uA, and the spur
-fit of that record still reads 81.6 dB of rejection, far above the 46 dB row. The
+fit of that record still reads 86.9 dB of rejection (81.6 dB with the 20 mV kick of a
+first cut), far above the 46 dB row. The
 switched capacitors pump every node toward its reference whether the OTAs work or not,
 so the levels hold, and a dead filter has nothing at f0 to leak.
 
@@ -24,7 +25,7 @@ input also gets half a period of f0 at 40 mV peak differential at the start, and
 fitted mode must lie within the f0 and q rows' limits with an amplitude within 50% of
 what the ideal loop gives for that kick (4.86 mV at the first fitted sample). Both
 checks fire on the open-reference copy: the current floor first, and on the same record
-the mode at 4.75 kHz with a Q of 0.53.
+the mode at 4.70 kHz with a Q of 0.5.
 
 The kick's size came from three tries. At 80 mV peak the kick rang at 10 mV, and the
 solver's misfit grew with it (0.39 uV rms against 0.02 uV), so the tone's standard error
