@@ -48,30 +48,28 @@ def boosters(figures: dict[str, float]) -> dict[str, float]:
     }
 
 
-def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
-    """Each held phase's operating point must lie within the limit of the clocked transient."""
+def _held_in_each_phase(figures: dict[str, float], pattern: str, limit_mv: float, failure) -> None:
+    """A figure written for each phase must be present and at most the limit."""
     for phase in PHASES:
-        name = f"op_error_phase{phase}_mv"
+        name = pattern.format(phase=phase)
         if name not in figures:
             raise MeasurementError(f"the bench wrote no {name}")
         if not figures[name] <= limit_mv:
-            raise MeasurementError(
-                f"the held-phase operating point of phase {phase} lies {figures[name]:.3g} mV from the "
-                f"transient, more than {limit_mv:g} mV"
-            )
+            raise MeasurementError(failure(phase, figures[name], limit_mv))
+
+
+def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
+    """Each held phase's operating point must lie within the limit of the clocked transient."""
+    _held_in_each_phase(figures, "op_error_phase{phase}_mv", limit_mv, lambda phase, value, limit: (
+        f"the held-phase operating point of phase {phase} lies {value:.3g} mV from the "
+        f"transient, more than {limit:g} mV"))
 
 
 def check_settling(figures: dict[str, float], limit_mv: float = SETTLING_LIMIT_MV) -> None:
     """The summing nodes' common modes must have settled to VCMI by the end of the transient."""
-    for phase in PHASES:
-        name = f"summing_cm_phase{phase}_mv"
-        if name not in figures:
-            raise MeasurementError(f"the bench wrote no {name}")
-        if not figures[name] <= limit_mv:
-            raise MeasurementError(
-                f"a summing node's common mode lies {figures[name]:.3g} mV from VCMI at the end of phase {phase}, "
-                f"more than {limit_mv:g} mV, so the clocked transient had not settled"
-            )
+    _held_in_each_phase(figures, "summing_cm_phase{phase}_mv", limit_mv, lambda phase, value, limit: (
+        f"a summing node's common mode lies {value:.3g} mV from VCMI at the end of phase {phase}, "
+        f"more than {limit:g} mV, so the clocked transient had not settled"))
 
 
 def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
