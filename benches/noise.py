@@ -25,7 +25,9 @@ def measure() -> dict[str, float]:
         blocks.simulate(deck, MINUTES)
 
     levels = stimulus.check(read_figures(folder / "levels.txt"), stimulus.meant(float(os.environ["SIGNOFF_VDD"])))
-    loopgain.check_operating_points(read_figures(folder / "figures.txt"))
+    held = read_figures(folder / "figures.txt")
+    loopgain.check_settling(held)
+    loopgain.check_operating_points(held)
 
     capacitors = blocks.capacitors(folder, text, geometries)
     result = noise.estimate(capacitors, temperature, blocks.ota_noise(folder))

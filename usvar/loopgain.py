@@ -10,7 +10,7 @@ PHASES = (1, 2)
 SIDES = ("p", "n")
 OPERATING_POINT_LIMIT_MV = 5.0
 
-# Settled summing nodes sit 2 to 6 mV from VCMI at the end of a phase. The slow_cold
+# Settled summing nodes sit 2 to 8 mV from VCMI at the end of a phase. The slow_cold
 # sample whose first point was railed still sat 49 mV off after 30 us.
 SETTLING_LIMIT_MV = 20.0
 

@@ -32,7 +32,7 @@ recovery from a railed output.
 
 The ota bench now writes each summing node pair's common mode against VCMI at the end
 of each phase of its transient, and its post fails when one is more than 20 mV off
-(settled samples sit 2 to 6 mV off), with a message that names the unsettled transient.
+(settled runs sit 2 to 8 mV off), with a message that names the unsettled transient.
 Since the networks were retyped after that commit, the draws changed, and sample 3 at
 slow_cold now starts at 0.333 V on its summing nodes and settles within 15 us, on the
 schematic and on the extracted core alike. `make ota-mismatch` records every sample at
