@@ -171,6 +171,7 @@ PATH=$PWD/build/venv/bin:$PATH make test
 ```
 
 `bash .ci/run` does the same from a clean clone, builds the layout and the merged
-extraction (`make extracted`), runs `signoff run` on every configuration in signoff/ and
-prints signoff/pending. While designing, one bench runs at one corner with
+extraction (`make extracted`), runs `signoff run` on every configuration in signoff/, prints
+the CPU time that every simulation run printed (`python3 -m usvar.cputime`), signoff/pending
+and its own `times`. While designing, one bench runs at one corner with
 `make sim BENCH=ringdown CORNER=typical`.
