@@ -68,7 +68,8 @@ applies.
 ## Results
 
 Figures from the sign-off run of `.ci/run` from a clean clone of commit 1706be6 on
-2026-12-19 (run W, 21.7 minutes on eight cores, 123.9 CPU-minutes), with the OTA and the
+2026-12-19 (run W, 21.7 minutes on eight cores, 123.9 CPU-minutes; the same work half an
+hour later took 159.1, see the datasheet's section Power and run time), with the OTA and the
 CMFB as their redrawn, extracted layouts and the bias, networks, drivers and wire
 estimates as schematics, worst over typical, slow_cold and fast_hot and the mismatch
 samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.

@@ -516,7 +516,13 @@ analysis time, and a command bench the user and system time of the simulations i
 The whole `.ci/run` of run W took 21.7 minutes on eight cores and 123.9 CPU-minutes by its
 own `times` (user 122.9, system 1.0), which also counts the tests, the layout, the
 extraction, LVS and DRC. The runs' own figures add up to 118.0. Both are within the
-150 CPU-minutes that leave room on a 2-core machine whose CPU time runs 1.5 times longer.
-The overload runs, at 4.2 to 5.1 CPU-minutes, are over their 3-minute aim: their record
+150 CPU-minutes of the budget.
+The same work run again half an hour later on the same machine (run X, `.ci/run` on a
+clean clone of commit ce00487, which adds only the summing-node check to the noise and
+model benches, with every row's figure the same to the digit) took 27.6 minutes and
+159.1 CPU-minutes by `times` (user 158.0, system 1.2), its runs 153.1: each run 1.3 times
+slower, over the 150. The machine's speed moved that much between two runs half an hour
+apart, so the budget holds on a fast hour and not on a slow one. The overload runs, at 4.2 to 5.1
+CPU-minutes in run W, are over their 3-minute aim: their record
 cannot be shorter than the burst, the 8.7 us bound and the ring-down that the fit needs, and
 at trtol=50 the run stopped at slow_cold.
