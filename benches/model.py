@@ -66,8 +66,7 @@ def measure() -> dict[str, float]:
     levels = stimulus.check(read_figures(folder / "levels.txt"), wanted)
     stimulus.check(read_figures(folder / "ringdown_levels.txt"), wanted)
     held = read_figures(folder / "figures.txt")
-    loopgain.check_settling(held)
-    loopgain.check_operating_points(held)
+    loopgain.check_held(held)
 
     # parameters at this corner, through their file
     sizes = blocks.unit_sizes(folder, geometries)

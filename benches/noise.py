@@ -26,8 +26,7 @@ def measure() -> dict[str, float]:
 
     levels = stimulus.check(read_figures(folder / "levels.txt"), stimulus.meant(float(os.environ["SIGNOFF_VDD"])))
     held = read_figures(folder / "figures.txt")
-    loopgain.check_settling(held)
-    loopgain.check_operating_points(held)
+    loopgain.check_held(held)
 
     capacitors = blocks.capacitors(folder, text, geometries)
     result = noise.estimate(capacitors, temperature, blocks.ota_noise(folder))

@@ -16,7 +16,4 @@ if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "20
 # The ring-down is fitted from the recovery bound on (8.7 us after the burst's end at 54.645 us).
 status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "54.645e-6",
                         "--fit-start", "63.345e-6", "--stop", "118.6e-6"])
-cpu = os.path.join(folder, "cpu.txt")
-if status == 0 and os.path.exists(cpu):
-    records.print_figures({"cpu_s": records.analysis_seconds(cpu)})
-sys.exit(status)
+sys.exit(records.finish(folder, status))

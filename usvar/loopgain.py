@@ -72,10 +72,15 @@ def check_settling(figures: dict[str, float], limit_mv: float = SETTLING_LIMIT_M
         f"more than {limit:g} mV, so the clocked transient had not settled"))
 
 
-def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
-    """Worst gain and margins, once the transient has settled and the operating points agree with it."""
+def check_held(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
+    """The held-phase deck's transient has settled, and its operating points agree with it."""
     check_settling(figures)
     check_operating_points(figures, limit_mv)
+
+
+def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:
+    """Worst gain and margins, once the transient has settled and the operating points agree with it."""
+    check_held(figures, limit_mv)
     summary = {}
     for phase in PHASES:
         summary[f"gain_phase{phase}_db"] = worst(figures, "gain_ota{ota}_phase" + str(phase) + "_db")
