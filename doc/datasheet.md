@@ -521,8 +521,10 @@ The same work run again half an hour later on the same machine (run X, `.ci/run`
 clean clone of commit ce00487, which adds only the summing-node check to the noise and
 model benches, with every row's figure the same to the digit) took 27.6 minutes and
 159.1 CPU-minutes by `times` (user 158.0, system 1.2), its runs 153.1: each run 1.3 times
-slower, over the 150. The machine's speed moved that much between two runs half an hour
-apart, so the budget holds on a fast hour and not on a slow one. The overload runs, at 4.2 to 5.1
+slower, over the 150. A third run right after it (run Y, commit 4823f2e, which only joins
+two post checks into one call, rows the same to the digit) took 25.5 minutes and
+143.6 CPU-minutes by `times`, its runs 136.8. The machine's speed moved that much between
+runs half an hour apart, so the budget holds on a fast hour and not on a slow one. The overload runs, at 4.2 to 5.1
 CPU-minutes in run W, are over their 3-minute aim: their record
 cannot be shorter than the burst, the 8.7 us bound and the ring-down that the fit needs, and
 at trtol=50 the run stopped at slow_cold.
