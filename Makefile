@@ -497,7 +497,7 @@ define thd_rows
 		run=build/signoff/extracted_$(1).sim.$(1)/spec/$(1)/typical_level_$$level; \
 		figure() { sed -n "s/^$$1 = //p" $$run/post.log 2>/dev/null; }; \
 		cpu=$$(figure cpu_s); \
-		[ -n "$$cpu" ] || cpu=$$(sed -n 's/^Total analysis time (seconds) = //p' $$run/cpu.txt 2>/dev/null); \
+		[ -n "$$cpu" ] || cpu=$$(awk '{ seconds += $$2 } END { if (NR) print seconds }' $$run/cpu.txt 2>/dev/null); \
 		mvpp=$$(awk "BEGIN { print 1000 * $$level }"); \
 		if [ -n "$$(figure thd_db)" ] && [ -n "$$(figure cpu_s)" ]; then \
 			echo "$$mvpp $(3) $$(figure output_mvpp) $$(figure thd_db) $$cpu ok"; \

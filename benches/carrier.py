@@ -27,4 +27,4 @@ status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--o
 status = tones.main([os.path.join(folder, "v2.txt"), "--label", "v2", "--offset", "0.99e-6", *window]) or status
 if status:
     sys.exit(status)
-sys.exit(records.run(lambda _: {"cpu_s": records.analysis_seconds(os.path.join(folder, "cpu.txt"))}, None))
+sys.exit(records.finish(folder, 0))

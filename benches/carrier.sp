@@ -38,6 +38,6 @@ let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
 let v2 = v(lpp) - v(lpn)
 wrdata v2.txt v2
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -123,6 +123,6 @@ echo "gain_db $&gain_low" >> figures.txt
 echo "pm_deg $&margin" >> figures.txt
 echo "ugf_mhz $&crossing_mhz" >> figures.txt
 wrdata core_loop.txt loop_db loop_phase
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

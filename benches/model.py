@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from usvar import blocks, drive, loopgain, model, noise, ringdown, stimulus
-from usvar.records import MeasurementError, analysis_seconds, read_figures
+from usvar.records import MeasurementError, process_seconds, read_figures
 
 MINUTES = 15
 FIT_STOP = 69.6e-6
@@ -90,7 +90,7 @@ def measure() -> dict[str, float]:
                     "q_error_pct": 100 * (figures["model_q"] / transistors["q"] - 1),
                     "f0_error_pct": 100 * (figures["model_f0_khz"] / transistors["f0_khz"] - 1)})
     figures.update(levels)
-    figures["ringdown_cpu_s"] = analysis_seconds(folder / "cpu.txt")
+    figures["ringdown_cpu_s"] = process_seconds(folder / "cpu.txt")
     return figures
 
 

@@ -226,6 +226,6 @@ foreach phase 1 2
   end
 end
 
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -43,6 +43,6 @@ wrdata vin.txt vin
 let v1 = v(outp) - v(outn)
 let v2 = v(lpp) - v(lpn)
 wrdata recovery.txt v1 v2 v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.boost1p) v(xdut.boost1n) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

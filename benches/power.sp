@@ -64,6 +64,6 @@ echo "network1 $&network1" >> currents.txt
 echo "network2 $&network2" >> currents.txt
 echo "reference $&reference" >> currents.txt
 echo "vcmo_divider $&vcmo_divider" >> currents.txt
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -57,6 +57,6 @@ wrdata vin.txt vin
 
 let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -42,6 +42,6 @@ let vin = v(inp) - v(inn)
 wrdata vin.txt vin
 let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -35,6 +35,6 @@ echo "vcmi $&vcmi_mean" >> levels.txt
 let cm1 = (v(outp) + v(outn)) / 2 - v(vcmo)
 let cm2 = (v(lpp) + v(lpn)) / 2 - v(vcmo)
 wrdata cm.txt cm1 cm2
-rusage time > cpu.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -33,7 +33,7 @@ def write_run(folder, currents=None, vdd=1.2, cpu=True):
     (folder / "currents.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in currents.items()))
     (folder / "levels.txt").write_text(f"vdd {vdd}\nvcmo {vdd / 2}\nvcmi 0.3\n")
     if cpu:
-        (folder / "cpu.txt").write_text("Total analysis time (seconds) = 123.4\n")
+        (folder / "cpu.txt").write_text("user_s 120.1\nsystem_s 3.3\n")
     return folder
 
 

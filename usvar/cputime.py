@@ -1,4 +1,4 @@
-"""CPU time of every simulation run of one or more sign-off runs, from the cpu_s that each run printed."""
+"""CPU time of every simulation run of one or more sign-off runs, from the cpu_s (user plus system time) that each run printed."""
 
 import argparse
 import re

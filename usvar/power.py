@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from usvar.records import MeasurementError, analysis_seconds, print_figures, read_figures
+from usvar.records import MeasurementError, process_seconds, print_figures, read_figures
 
 # meter names as the deck writes them, with the block each one feeds
 BLOCKS = {
@@ -100,7 +100,7 @@ def table(folders: list[Path]) -> str:
     runs = {}
     for folder in folders:
         figures = measure_run(folder / "currents.txt", folder / "levels.txt")
-        figures["cpu_s"] = analysis_seconds(folder / "cpu.txt")
+        figures["cpu_s"] = process_seconds(folder / "cpu.txt")
         runs[folder.name] = figures
 
     header = "| Block | " + " | ".join(f"{corner} uA | {corner} uW" for corner in runs) + " |"

@@ -163,27 +163,16 @@ def run(measure, argv: list[str] | None) -> int:
 
 
 def finish(folder: str | Path, status: int) -> int:
-    """A bench post's last step: the deck's CPU time as cpu_s once the figures stand."""
-    cpu = Path(folder) / "cpu.txt"
-    if status == 0 and cpu.exists():
-        print_figures({"cpu_s": analysis_seconds(cpu)})
-    return status
+    """A bench post's last step: the deck's own CPU time as cpu_s once the figures stand."""
+    if status:
+        return status
+    return run(lambda _: {"cpu_s": process_seconds(Path(folder) / "cpu.txt")}, None)
 
 
-def analysis_seconds(path: str | Path) -> float:
-    """Run time that ngspice reports with 'rusage time', which is its CPU time in one thread."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in text.splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "Total analysis time (seconds)":
-            try:
-                seconds = float(value)
-            except ValueError:
-                break
-            if math.isfinite(seconds) and seconds >= 0:
-                return seconds
-            break
-    raise MeasurementError(f"{path}: no analysis time")
+def process_seconds(path: str | Path) -> float:
+    """User plus system time of the ngspice process, as benches/cpu.sh wrote it at the end of the deck."""
+    figures = read_figures(path)
+    parts = [figures.get(name) for name in ("user_s", "system_s")]
+    if any(part is None or not part >= 0 for part in parts):
+        raise MeasurementError(f"{path}: no user_s and system_s of the ngspice process")
+    return sum(parts)
