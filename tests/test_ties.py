@@ -9,12 +9,9 @@ from conftest import CASES, ROOT
 
 
 def klayout_python():
-    """This interpreter if it has klayout.db, else the kit's (PYTHON_EXE); without either the tests fail."""
-    if importlib.util.find_spec("klayout") is not None:
-        return sys.executable
-    python = os.environ.get("PYTHON_EXE", "")
-    assert python, "no Python with klayout.db: set PYTHON_EXE"
-    return python
+    """This interpreter, which has klayout.db from the project's test extras; without it the tests fail."""
+    assert importlib.util.find_spec("klayout") is not None, "klayout.db is missing: install the project's test extras"
+    return sys.executable
 
 
 def ties(*layouts):
