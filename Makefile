@@ -10,7 +10,7 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range
+	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range slow-hot
 
 all: test
 
@@ -583,3 +583,22 @@ carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 		| head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt
 	$(PYTHON) -m usvar.stall build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/stall.txt \
 		--names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt
+
+# Every bench at slow_hot (ss, 1.08 V, 85 C, wcs), the slow_cold corner with its supply and
+# temperature moved, on the extracted core, with the samples that the f0 and supply_spur rows take
+SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+SLOW_HOT_RUNS = build/signoff/slow_hot
+SLOW_HOT_BENCHES = ringdown psr carrier ota startup overload model
+
+slow-hot: | $(DEV)
+	echo "# Recorded by make slow-hot at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic," > doc/runs/slow_hot.txt
+	echo "# ss, 1.08 V, 85 C with the wcs models; ringdown with 3 mismatch samples, psr with 5, the others none)" >> doc/runs/slow_hot.txt
+	status=0; for bench in $(SLOW_HOT_BENCHES); do \
+		samples=0; case $$bench in ringdown) samples=3 ;; psr) samples=5 ;; esac; \
+		signoff sim $(CONFIG) $$bench $(SLOW_HOT) --samples $$samples -j $(JOBS) --out $(SLOW_HOT_RUNS)/$$bench \
+			> $(DEV)/slow_hot_$$bench.log 2>&1 || status=1; \
+		grep -v '^Not a sign-off' $(DEV)/slow_hot_$$bench.log >> doc/runs/slow_hot.txt; \
+	done; \
+	signoff sim signoff/usvar_core.toml core $(SLOW_HOT) -j $(JOBS) --out $(SLOW_HOT_RUNS)/core > $(DEV)/slow_hot_core.log 2>&1 || status=1; \
+	grep -v '^Not a sign-off' $(DEV)/slow_hot_core.log >> doc/runs/slow_hot.txt; \
+	exit $$status
