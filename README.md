@@ -164,7 +164,9 @@ the layout script and must fail LVS.
 The project needs the `signoff` command, ngspice, KLayout, Magic and Netgen, and the IHP
 SG13G2 PDK under `$PDK_ROOT`, as installed on the design machines. `signoff` is the
 project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in signoff/pending.
+OPEN means that everything that failed is listed in signoff/pending. The Python side needs
+numpy and scipy, and its tests pytest and the klayout package (for klayout.db, which the
+tests that read a GDS import), all from the test extras.
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
@@ -173,6 +175,8 @@ PATH=$PWD/build/venv/bin:$PATH make test
 
 `bash .ci/run` does the same from a clean clone, builds the layout and the merged
 extraction (`make extracted`), runs `signoff run` on every configuration in signoff/, prints
-the CPU time that every simulation run printed (`python3 -m usvar.cputime`), signoff/pending
-and its own `times`. While designing, one bench runs at one corner with
-`make sim BENCH=ringdown CORNER=typical`.
+the CPU time of every simulation run (`python3 -m usvar.cputime`), signoff/pending and its
+own `times`. A deck's CPU time is its ngspice process's own user and system time, which
+benches/cpu.sh reads from /proc at the end of the deck, and a command bench's is that of
+the simulations it ran. ngspice's "Total analysis time" is elapsed time, so it is not used.
+While designing, one bench runs at one corner with `make sim BENCH=ringdown CORNER=typical`.
