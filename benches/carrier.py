@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from usvar import drive, records, stimulus, tones
+from usvar import drive, records, settling, stimulus, tones
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--stop", default="63.99e-6", help="end of the fitted record in s")
@@ -27,4 +27,8 @@ status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--o
 status = tones.main([os.path.join(folder, "v2.txt"), "--label", "v2", "--offset", "0.99e-6", *window]) or status
 if status:
     sys.exit(status)
+
+# booster cut-off in every phase and the settling of each output at the end of its update
+if settling.main([os.path.join(folder, "settling.txt"), "--start", "28e-6", "--stop", args.stop]):
+    sys.exit(2)
 sys.exit(records.finish(folder, 0))

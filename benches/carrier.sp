@@ -18,7 +18,9 @@ vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
 rin_n inn_trim inn 1k
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
-.save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
+.save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) v(ph1) v(ph2)
++ v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
++ v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn)
 .tran 0.1u 64u
 
 .control
@@ -38,6 +40,9 @@ let v1 = v(outp) - v(outn)
 wrdata v1.txt v1
 let v2 = v(lpp) - v(lpn)
 wrdata v2.txt v2
+
+* clocks, outputs, boosters and fold nodes at every accepted time point
+wrdata settling.txt v(ph1) v(ph2) v1 v2 v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2)
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end
