@@ -10,7 +10,8 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range
+	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
+	boosters
 
 all: test
 
@@ -583,3 +584,78 @@ carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 		| head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt
 	$(PYTHON) -m usvar.stall build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/stall.txt \
 		--names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt
+
+# Booster cut-off and settling at full scale, on the extracted core. The carrier bench lets
+# its time step grow to 100 ns in the quiet end of each phase, which the integration formula
+# damps at its own rate, so a tail as slow as the budget's 40 ns is not followed there. The
+# settling is therefore recorded on a copy with the step held to 5 ns at every corner, and that
+# copy is held at typical against one at reltol=1e-4. The bench as it stands gives the booster
+# figures at its own step, and a copy without the nodes saved for this gives their cost.
+BOOSTERS_RUNS = build/signoff/boosters
+BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
+	settling_v1 settling_v1_bound settling_v1_tau_ns settling_v2 settling_v2_bound settling_v2_tau_ns \
+	thd_db output_mvpp cpu_s
+
+POST_carrier_step = python3 benches/carrier.py
+$(DEV)/carrier_step.sp: benches/carrier.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 5n/' $< > $@
+	grep -q '^\.tran 0\.1u 64u 0 5n$$' $@
+
+POST_carrier_reference = python3 benches/carrier.py
+$(DEV)/carrier_reference.sp: $(DEV)/carrier_step.sp
+	sed 's/^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
+
+POST_carrier_unsaved = true
+$(DEV)/carrier_unsaved.sp: benches/carrier.sp | $(DEV)
+	sed -e 's/ v(ph1) v(ph2)$$//' -e '/^+ v(xdut\./d' -e '/^wrdata settling\.txt /d' $< > $@
+	! grep -q 'xdut\.\|settling\|ph1' $@
+
+# one line of figures for every run folder under a --out folder, then the run's notes on
+# V1 and V2 or its errors
+define booster_rows
+	for folder in $(1)/spec/*/*/; do \
+		log=$$folder/post.log; \
+		if [ -s $$folder/cpu.txt ] && ! grep -q '^error' $$log 2>/dev/null; then \
+			cpu=$$(awk '{ seconds += $$2 } END { printf "%.1f", seconds }' $$folder/cpu.txt); \
+			echo "$(2) $$(basename $$folder): $$(for name in $(BOOSTERS_FIGURES); do sed -n "s/^\($$name\) = /\1=/p" $$log; done | tr '\n' ' ')ngspice_cpu_s=$$cpu"; \
+			grep -h '^note: v[12] ' $$log | sed 's/^/    /'; \
+		else \
+			echo "$(2) $$(basename $$folder): failed: $$(grep -h -m 1 -i -E 'error|timestep too small' $$log $$folder/run.log 2>/dev/null || echo 'no post log')"; \
+			status=1; \
+		fi; \
+	done >> doc/runs/boosters.txt
+endef
+
+boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extracted_carrier_reference.toml \
+		$(DEV)/carrier_reference.sp $(DEV)/extracted_carrier_unsaved.toml $(DEV)/carrier_unsaved.sp
+	rm -rf $(BOOSTERS_RUNS)_*
+	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step --corner typical,slow_cold,fast_hot --samples 0 \
+		--out $(BOOSTERS_RUNS)_step; \
+	  signoff sim $(CONFIG) carrier $(BOOSTERS_SLOW_HOT) --samples 0 --out $(BOOSTERS_RUNS)_bench_hot; \
+	  signoff sim $(DEV)/extracted_carrier_unsaved.toml carrier_unsaved --corner typical --samples 0 \
+		--out $(BOOSTERS_RUNS)_unsaved ) > $(DEV)/boosters_lane1.log 2>&1 & \
+	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step $(BOOSTERS_SLOW_HOT) --samples 0 \
+		--out $(BOOSTERS_RUNS)_step_hot; \
+	  signoff sim $(DEV)/extracted_carrier_reference.toml carrier_reference --corner typical --samples 0 \
+		--out $(BOOSTERS_RUNS)_reference; \
+	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 --out $(BOOSTERS_RUNS)_bench \
+	) > $(DEV)/boosters_lane2.log 2>&1; wait
+	echo "# Recorded by make boosters (extracted OTA and CMFB, rest schematic, typical, slow_cold, fast_hot and" \
+		"slow_hot as slow_cold at 1.08 V and 85 C, no mismatch, decks and posts of commit $$(git rev-parse --short HEAD))" \
+		> doc/runs/boosters.txt
+	echo "# step_5ns: the carrier deck with its time step held to 5 ns; reference: the same at reltol=1e-4;" \
+		"bench: the carrier bench as it stands; unsaved: the bench without the nodes saved for this record" >> doc/runs/boosters.txt
+	echo "# settling_v1 and settling_v2 are fractions of the phase's step (budget 1e-4), over the phases" \
+		"whose step is at least half the largest; cpu_s and ngspice_cpu_s are the deck's user and system time" \
+		>> doc/runs/boosters.txt
+	status=0; \
+	$(call booster_rows,$(BOOSTERS_RUNS)_step,step_5ns); \
+	$(call booster_rows,$(BOOSTERS_RUNS)_step_hot,step_5ns); \
+	$(call booster_rows,$(BOOSTERS_RUNS)_reference,reference); \
+	$(call booster_rows,$(BOOSTERS_RUNS)_bench,bench); \
+	$(call booster_rows,$(BOOSTERS_RUNS)_bench_hot,bench); \
+	$(call booster_rows,$(BOOSTERS_RUNS)_unsaved,unsaved); \
+	test $$(grep -c '^[a-z_0-9]* [a-z_0-9.]*: ' doc/runs/boosters.txt) = 10 || status=1; \
+	cat doc/runs/boosters.txt; exit $$status
