@@ -591,6 +591,7 @@ carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 # settling is therefore recorded on a copy with the step held to 5 ns at every corner, and that
 # copy is held at typical against one at reltol=1e-4. The bench as it stands gives the booster
 # figures at its own step, and a copy without the nodes saved for this gives their cost.
+# The runs go in two lanes of one ngspice run each.
 BOOSTERS_RUNS = build/signoff/boosters
 BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
@@ -631,16 +632,16 @@ endef
 boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extracted_carrier_reference.toml \
 		$(DEV)/carrier_reference.sp $(DEV)/extracted_carrier_unsaved.toml $(DEV)/carrier_unsaved.sp
 	rm -rf $(BOOSTERS_RUNS)_*
-	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step --corner typical,slow_cold,fast_hot --samples 0 \
+	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step --corner typical,slow_cold,fast_hot --samples 0 -j 1 \
 		--out $(BOOSTERS_RUNS)_step; \
-	  signoff sim $(CONFIG) carrier $(BOOSTERS_SLOW_HOT) --samples 0 --out $(BOOSTERS_RUNS)_bench_hot; \
-	  signoff sim $(DEV)/extracted_carrier_unsaved.toml carrier_unsaved --corner typical --samples 0 \
+	  signoff sim $(CONFIG) carrier $(BOOSTERS_SLOW_HOT) --samples 0 -j 1 --out $(BOOSTERS_RUNS)_bench_hot; \
+	  signoff sim $(DEV)/extracted_carrier_unsaved.toml carrier_unsaved --corner typical --samples 0 -j 1 \
 		--out $(BOOSTERS_RUNS)_unsaved ) > $(DEV)/boosters_lane1.log 2>&1 & \
-	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step $(BOOSTERS_SLOW_HOT) --samples 0 \
+	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step $(BOOSTERS_SLOW_HOT) --samples 0 -j 1 \
 		--out $(BOOSTERS_RUNS)_step_hot; \
-	  signoff sim $(DEV)/extracted_carrier_reference.toml carrier_reference --corner typical --samples 0 \
+	  signoff sim $(DEV)/extracted_carrier_reference.toml carrier_reference --corner typical --samples 0 -j 1 \
 		--out $(BOOSTERS_RUNS)_reference; \
-	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 --out $(BOOSTERS_RUNS)_bench \
+	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out $(BOOSTERS_RUNS)_bench \
 	) > $(DEV)/boosters_lane2.log 2>&1; wait
 	echo "# Recorded by make boosters (extracted OTA and CMFB, rest schematic, typical, slow_cold, fast_hot and" \
 		"slow_hot as slow_cold at 1.08 V and 85 C, no mismatch, decks and posts of commit $$(git rev-parse --short HEAD))" \
