@@ -595,7 +595,8 @@ carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 BOOSTERS_RUNS = build/signoff/boosters
 BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
-	settling_v1 settling_v1_bound settling_v1_tau_ns settling_v2 settling_v2_bound settling_v2_tau_ns \
+	settling_v1 settling_v1_bound settling_v1_motion settling_v1_tau_ns settling_v1_drifts \
+	settling_v2 settling_v2_bound settling_v2_motion settling_v2_tau_ns settling_v2_drifts \
 	thd_db output_mvpp cpu_s
 
 POST_carrier_step = python3 benches/carrier.py
@@ -648,9 +649,10 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 		> doc/runs/boosters.txt
 	echo "# step_5ns: the carrier deck with its time step held to 5 ns; reference: the same at reltol=1e-4;" \
 		"bench: the carrier bench as it stands; unsaved: the bench without the nodes saved for this record" >> doc/runs/boosters.txt
-	echo "# settling_v1 and settling_v2 are fractions of the phase's step (budget 1e-4), over the phases" \
-		"whose step is at least half the largest; cpu_s and ngspice_cpu_s are the deck's user and system time" \
-		>> doc/runs/boosters.txt
+	echo "# settling_v1 and settling_v2 are the exponential left at the end of the update as a fraction of the" \
+		"phase's step (budget 1e-4), bound adds three standard errors, motion is the largest departure from" \
+		"the end value over the last 100 ns, all over the phases whose step is at least half the largest" >> doc/runs/boosters.txt
+	echo "# cpu_s is the post's figure and ngspice_cpu_s the same user and system time read from cpu.txt" >> doc/runs/boosters.txt
 	status=0; \
 	$(call booster_rows,$(BOOSTERS_RUNS)_step,step_5ns); \
 	$(call booster_rows,$(BOOSTERS_RUNS)_step_hot,step_5ns); \

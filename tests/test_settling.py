@@ -105,6 +105,26 @@ def test_settling_error_is_the_exponential_left_at_the_end_of_the_update():
     assert notes == []
 
 
+def test_motion_over_the_window_follows_the_exponential():
+    found, _ = measure(record(tau1=40e-9))
+    error = expected_error("v1", 40e-9)
+    assert found["settling_v1_motion"] == pytest.approx(error * (math.exp(100e-9 / 40e-9) - 1), rel=0.01)
+    assert found["settling_v1_drifts"] == 0
+
+
+def test_a_slow_drift_is_counted_and_noted():
+    time = grid()
+    table = record(time=time)
+    into = np.mod(time, PERIOD) - 0.89e-6
+    ramp = 2e-6 * np.clip(into / 100e-9, 0, 1) * (into < 0.11e-6)
+    table[:, 2 * settling.SIGNALS.index("v1") + 1] += ramp
+    found, notes = measure(table)
+    assert found["settling_v1_drifts"] == found["settling_v1_phases"]
+    assert found["settling_v1_tau_ns"] == pytest.approx(2000)
+    assert any(note.startswith("v1 ends") and "drift" in note for note in notes)
+    assert found["settling_v2_drifts"] == 0
+
+
 def test_time_constant_half_as_long_is_told_apart():
     slow, _ = measure(record(tau1=40e-9))
     fast, _ = measure(record(tau1=20e-9))

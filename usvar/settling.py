@@ -1,9 +1,9 @@
 """Booster cut-off and settling at the end of each phase, from the carrier's full-rate record.
 
 Each booster output is followed through every phase for its least value and its time at or
-below 50 mV. Each output is then fitted, over the tail of every phase in which it updates,
-with a constant plus one exponential, and the exponential left at the end of the phase is
-the settling error, taken relative to that phase's output step.
+below 50 mV. Each output is then fitted, over the last 100 ns of every phase in which it
+updates, with a constant plus one exponential, and the exponential left at the end of the
+phase is the settling error, taken relative to that phase's output step.
 """
 
 import argparse
@@ -37,10 +37,16 @@ BUDGET = 1e-4
 # The tail fit's window, and what it needs to resolve an exponential there: enough accepted
 # points, and solver steps no longer than half the budget's 40 ns OTA time constant, since
 # a longer step damps a tail of that speed by the integration formula, not by the circuit.
-TAIL_S = 200e-9
+# A window of 100 ns keeps the end of the main settling out of the fit, which a single
+# exponential cannot follow together with a slower part.
+TAIL_S = 100e-9
 LEAST_POINTS = 12
 LONGEST_STEP_S = 20e-9
+
+# A tail that the fit can only call slower than two clock periods is a drift, and it is
+# counted as if it settled with 2 us, which overstates what it leaves.
 TAUS_S = np.geomspace(2e-9, 2e-6, 241)
+DRIFT_S = 1e-6
 
 # Only phases whose step is at least half the record's largest are held to the budget,
 # since a small step leaves an error that the floor swamps.
@@ -55,6 +61,7 @@ class Tail:
     error: float
     spread: float
     tau: float
+    motion: float
     largest_step: float
     points: int
 
@@ -141,18 +148,21 @@ def boosters(time: np.ndarray, columns: dict, windows, period: float, stop: floa
     return figures
 
 
-def tail_fit(time: np.ndarray, values: np.ndarray, end: float, span: float = TAIL_S) -> Tail:
+def tail_fit(time: np.ndarray, values: np.ndarray, end: float, span: float | None = None) -> Tail:
     """Constant plus exponential over the accepted points of the tail, the exponential's value at the end.
 
     The spread is the standard error of that value from the fit's own misfit, which
-    holds the solver's jitter as well as any departure from one exponential.
+    holds the solver's jitter as well as any departure from one exponential. The motion
+    is the largest departure from the end value over the window.
     """
+    span = TAIL_S if span is None else span
     inside = (time >= end - span) & (time < end)
     points = np.concatenate([time[inside], [end]])
     samples = np.concatenate([values[inside], [np.interp(end, time, values)]])
+    motion = float(np.max(np.abs(samples - samples[-1])))
     steps = np.diff(np.concatenate([time[time <= end - span][-1:], points]))
     if points.size < LEAST_POINTS:
-        return Tail(math.nan, math.nan, math.nan, float(np.max(steps, initial=span)), int(points.size))
+        return Tail(math.nan, math.nan, math.nan, motion, float(np.max(steps, initial=span)), int(points.size))
 
     # The exponential is scaled to 1 at the window's start, where it is largest.
     def fitted(tau):
@@ -171,7 +181,7 @@ def tail_fit(time: np.ndarray, values: np.ndarray, end: float, span: float = TAI
     variance = misfit / max(points.size - 3, 1)
     covariance = variance * np.linalg.pinv(basis.T @ basis)
     left = math.exp(-(end - points[0]) / tau)
-    return Tail(float(solution[1] * left), float(math.sqrt(covariance[1, 1]) * left), float(tau),
+    return Tail(float(solution[1] * left), float(math.sqrt(covariance[1, 1]) * left), float(tau), motion,
                 float(np.max(steps)), int(points.size))
 
 
@@ -199,21 +209,28 @@ def settling(time: np.ndarray, columns: dict, windows, period: float,
             figures[f"settling_{name}_resolved"] = 0.0
             continue
 
-        errors = np.array([abs(tails[index].error) / abs(steps[index]) for index in held])
-        bounds = np.array([(abs(tails[index].error) + CONFIDENCE * tails[index].spread) / abs(steps[index])
-                           for index in held])
+        chosen = [tails[index] for index in held]
+        sizes = np.abs(steps[held])
+        errors = np.array([abs(tail.error) for tail in chosen]) / sizes
+        bounds = np.array([abs(tail.error) + CONFIDENCE * tail.spread for tail in chosen]) / sizes
+        lowest = np.array([abs(tail.error) - CONFIDENCE * tail.spread for tail in chosen]) / sizes
+        motions = np.array([tail.motion for tail in chosen]) / sizes
         worst = int(np.argmax(bounds))
-        lowest = np.array([(abs(tails[index].error) - CONFIDENCE * tails[index].spread) / abs(steps[index])
-                           for index in held])
+        drifts = sum(tail.tau > DRIFT_S for tail in chosen)
         figures.update({
             f"settling_{name}_resolved": 1.0,
             f"settling_{name}": float(np.max(errors)),
             f"settling_{name}_bound": float(bounds[worst]),
-            f"settling_{name}_error_uv": 1e6 * max(abs(tails[index].error) for index in held),
-            f"settling_{name}_tau_ns": 1e9 * max(tail.tau for tail in tails),
+            f"settling_{name}_error_uv": 1e6 * abs(chosen[worst].error),
+            f"settling_{name}_tau_ns": 1e9 * chosen[worst].tau,
+            f"settling_{name}_motion": float(np.max(motions)),
+            f"settling_{name}_drifts": float(drifts),
             f"settling_{name}_step_mv": 1e3 * largest,
             f"settling_{name}_phases": float(len(held)),
         })
+        if drifts:
+            notes.append(f"{name} ends {drifts} of {len(held)} phases in a drift that the fit calls slower than "
+                         f"{1e6 * DRIFT_S:g} us, counted as settling with {1e6 * TAUS_S[-1]:g} us")
         if np.max(lowest) > budget:
             notes.append(f"{name} misses the {budget:g} settling budget: {np.max(errors):.3g} of the step, "
                          f"at least {np.max(lowest):.3g} beyond the fit's spread")
