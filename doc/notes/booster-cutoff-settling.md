@@ -89,15 +89,15 @@ mismatch, the deck with the step held to 5 ns:
 | fast_hot | 74 mV | 0 | 0 | 231 mV | 2.2e-7 (a drift) | 5.0e-7 | 29.9 ns |
 | slow_hot (ss, 1.08 V, 85 C) | 55 mV | 0 | 0 | 296 mV | 7.3e-5 (a drift) | 2.3e-5 | 39.6 ns |
 
-Both outputs settle within the 1e-4 budget at every corner, including the phases in which
-a booster is cut off. The largest figure, V1 at slow_hot, comes from one phase that ends in a drift of 0.2 uV
-over the last 100 ns, which the fit can only call slower than 1 us, so its 7.3e-5 is the
-overstated count at 2 us. V1 moves at most 7.8e-6 of its step over the last 100 ns of any
-phase there. V2 settles in phase 1 together with V1, which gives
-charge to branch c then. Its tail (46.5 ns at slow_cold) is slower than the budget's 40 ns
-for one OTA, while the error left stays at 3.3e-6. At slow_hot V2 moves 2.5e-4 of its
-step over the last 100 ns, but with a 40 ns tail that leaves 2.3e-5 at the end. The booster
-outputs never fall below 50 mV at fast_hot or slow_hot.
+Both outputs settle within the 1e-4 budget at every corner, including the phases in which a
+booster is cut off. The largest figure, V1 at slow_hot, comes from one phase that ends in a
+drift of 0.2 uV over the last 100 ns, which the fit can only call slower than 1 us, so its
+7.3e-5 is the overstated count at 2 us. V1 moves at most 7.8e-6 of its step over the last
+100 ns of any phase there. V2 settles in phase 1 together with V1, which gives charge to
+branch c then. Its tail (46.5 ns at slow_cold) is slower than the budget's 40 ns for one
+OTA, while the error left stays at 3.3e-6. At slow_hot V2 moves 2.5e-4 of its step over the
+last 100 ns, but with a 40 ns tail that leaves 2.3e-5 at the end. The booster outputs never
+fall below 50 mV at fast_hot or slow_hot.
 
 ## Cost
 
