@@ -7,7 +7,7 @@ CONFIG := signoff/usvar.toml
 DEV := build/dev
 comma := ,
 
-.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long \
+.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range
@@ -164,8 +164,8 @@ $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp
-	echo "# Recorded by make carrier-long (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
-		> doc/runs/carrier_long.txt
+	echo "# Recorded by make carrier-long (extracted OTA and CMFB, rest schematic, typical, no mismatch," \
+		"commit $$(git rev-parse --short HEAD))" > doc/runs/carrier_long.txt
 	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
 	$(call per_run,extracted_carrier_long,carrier_long,doc/runs/carrier_long.txt)
 
@@ -221,10 +221,38 @@ carrier-frequencies:
 short-psr: SAMPLES = 2
 short-ringdown short-carrier: SAMPLES = 0
 short-psr short-ringdown short-carrier: short-%:
-	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, typical, $(SAMPLES) mismatch samples)" \
-		> doc/runs/$*_short.txt
+	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, typical, $(SAMPLES) mismatch samples," \
+		"commit $$(git rev-parse --short HEAD))" > doc/runs/$*_short.txt
 	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) | tee -a doc/runs/$*_short.txt
 	$(call per_run,usvar,$*,doc/runs/$*_short.txt)
+	$(call sample_notes,usvar.sim.$*,$*,doc/runs/$*_short.txt)
+
+# The psr and carrier at ss, 1.08 V, 85 C with the wcs models and five mismatch samples.
+# Every figure of each sample goes into the record with the post's notes, and the target
+# fails after writing the record when the run failed.
+SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+
+define every_figure
+	for log in build/signoff/$(1)/spec/$(2)/*/post.log; do \
+		echo "$$(basename $$(dirname $$log)): $$(sed -n 's/^\([a-z0-9_]*\) = \(.*\)$$/\1=\2/p' $$log | tr '\n' ' ')"; \
+		grep -h '^\(note\|error\)' $$log | sed 's/^/  /'; \
+	done >> $(3)
+endef
+
+define sample_notes
+	for log in build/signoff/$(1)/spec/$(2)/*/post.log; do \
+		grep -h '^note:' $$log | sed "s/^/$$(basename $$(dirname $$log)): /"; \
+	done >> $(3)
+endef
+
+psr-slow-hot carrier-slow-hot: %-slow-hot: | $(DEV)
+	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, slow_hot: ss, 1.08 V, 85 C, wcs," \
+		"5 mismatch samples, commit $$(git rev-parse --short HEAD))" > doc/runs/$*_slow_hot.txt
+	signoff sim $(CONFIG) $* $(SLOW_HOT) --samples 5 -j $(JOBS) --out build/signoff/$*_slow_hot \
+		> $(DEV)/$*_slow_hot.log 2>&1; status=$$?; \
+		cat $(DEV)/$*_slow_hot.log >> doc/runs/$*_slow_hot.txt; \
+		$(call every_figure,$*_slow_hot,$*,doc/runs/$*_slow_hot.txt); \
+		exit $$status
 
 # Spur paths at typical, with the first two mismatch samples of the supply_spur row.
 # The drivers run from a clean copy of the supply, or VCMO divides a clean copy.

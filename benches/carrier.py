@@ -22,8 +22,12 @@ if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "54
 # mode's decay over 36 us (to 0.66) are enough to fit.
 window = ["--freq", "36600", "--start", "28e-6", "--stop", args.stop, "--period", "1e-6", "--min-periods", "1.3"]
 
-# V1 at the end of phase 1, while integrator 1 holds it, and V2 at the end of phase 2
-status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--offset", "0.49e-6", *window])
+# V1 at the end of phase 1, while integrator 1 holds it, and V2 at the end of phase 2. V1's
+# level is fitted again at the end of phase 2, where it is valid. At the end of phase 1,
+# after integrator 2 has drawn its charge from V1, the misfit was 13 uV against 1.6 uV at
+# ss, 1.08 V, 85 C, and the level's standard error eight times larger.
+status = tones.main([os.path.join(folder, "v1.txt"), "--input-mvpp", "540", "--offset", "0.49e-6",
+                     "--level-offset", "0.99e-6", *window])
 status = tones.main([os.path.join(folder, "v2.txt"), "--label", "v2", "--offset", "0.99e-6", *window]) or status
 if status:
     sys.exit(status)

@@ -27,6 +27,14 @@ AT_FLOOR_DB = 1.0
 # from a steady tone at the same frequency.
 LEAST_DECAY = 0.7
 
+# A tone that the fit cannot tell from the mode is counted at its fitted amplitude plus
+# this many standard errors, and so is a level that a row holds from below.
+BOUND_ERRORS = 3.0
+
+# Share of the misfit's power that a drift or a second mode may take before a record that
+# holds an unresolved tone is refused. Fits of white misfit gave at most 0.14 and 0.34.
+LARGEST_STRUCTURE = 0.5
+
 
 @dataclass(frozen=True)
 class Fit:
@@ -41,10 +49,21 @@ class Fit:
     residual_rms: float
     residual: float
     fundamental_error: float
+    resolved: bool = True
 
     @property
     def fundamental(self) -> float:
         return self.tones[1]
+
+    @property
+    def fundamental_bound(self) -> float:
+        """Largest fundamental that the fit allows."""
+        return self.fundamental + BOUND_ERRORS * self.fundamental_error
+
+    @property
+    def fundamental_least(self) -> float:
+        """Smallest fundamental that the fit allows."""
+        return self.fundamental - BOUND_ERRORS * self.fundamental_error
 
     @property
     def thd_db(self) -> float:
@@ -118,6 +137,48 @@ def _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit
     return variance * np.linalg.pinv(jacobian.T @ jacobian)
 
 
+def _refine(residuals, start, lower, upper, scale):
+    return least_squares(residuals, start, bounds=(lower, upper), x_scale=scale,
+                         xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=400).x
+
+
+def _misfit_power(samples, basis) -> float:
+    misfit = samples - basis @ np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(misfit @ misfit)
+
+
+def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> dict[str, float]:
+    """Share of the misfit's power that a drift, or a second decaying mode, takes once it joins the fit."""
+    alone = _misfit_power(samples, _basis(index, omega, orders, radius, angle))
+    if alone == 0:
+        return {}
+    scaled = index / len(index)
+
+    def with_drift(pole):
+        return np.column_stack([_basis(index, omega, orders, *pole), scaled, scaled**2])
+
+    def with_second(poles):
+        envelope = poles[2] ** index
+        return np.column_stack([_basis(index, omega, orders, *poles[:2]),
+                                envelope * np.cos(poles[3] * index), envelope * np.sin(poles[3] * index)])
+
+    def misfit(build):
+        return lambda poles: samples - build(poles) @ np.linalg.lstsq(build(poles), samples, rcond=None)[0]
+
+    pole = _refine(misfit(with_drift), [radius, angle], [0.5, 0.0], [largest_radius, math.pi], [1e-3, 1e-2])
+    shares = {"a drift": 1 - _misfit_power(samples, with_drift(pole)) / alone}
+
+    # second pole searched with the first held, then both refined
+    starts = [(radius, angle, second_radius, second_angle)
+              for second_radius in 1 - np.geomspace(0.5, 1 - largest_radius, 12)
+              for second_angle in np.linspace(0.0, math.pi, 120)]
+    start = min(starts, key=lambda poles: _misfit_power(samples, with_second(poles)))
+    poles = _refine(misfit(with_second), start, [0.5, 0.0, 0.5, 0.0], [largest_radius, math.pi, largest_radius, math.pi],
+                    [1e-3, 1e-2, 1e-3, 1e-2])
+    shares["a second decaying mode"] = 1 - _misfit_power(samples, with_second(poles)) / alone
+    return shares
+
+
 def _check_record(samples: np.ndarray, rate: float, frequency: float, minimum_periods: float = MINIMUM_PERIODS) -> None:
     if samples.ndim != 1 or len(samples) < MINIMUM_SAMPLES:
         raise MeasurementError(f"tone fit needs at least {MINIMUM_SAMPLES} samples, got {samples.size}")
@@ -138,13 +199,15 @@ def _check_record(samples: np.ndarray, rate: float, frequency: float, minimum_pe
 
 def fit(samples, rate: float, frequency: float, harmonics: int = 1,
         maximum_residual: float = MAXIMUM_RESIDUAL, floor: float = 0.0,
-        minimum_periods: float = MINIMUM_PERIODS) -> Fit:
+        minimum_periods: float = MINIMUM_PERIODS, bound: bool = False) -> Fit:
     """Fit tones at frequency times 1 to harmonics, an offset and R^n cos(theta n + phi).
 
     The tone amplitudes are peak values. Harmonics at or above Nyquist are left out.
     The residual is the rms misfit over the rms of the fitted signal without its offset.
     A fundamental below floor (peak) has its standard error held against floor, since
-    it only has to be shown that small.
+    it only has to be shown that small. A fundamental that the fit cannot tell from the
+    mode fails the fit, unless bound is set: the fit is then returned as unresolved,
+    once neither a drift nor a second mode moves the fundamental beyond its bound.
     """
     samples = np.asarray(samples, dtype=float)
     _check_record(samples, rate, frequency, minimum_periods)
@@ -205,13 +268,25 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     direction = terms[1:3] / tones[1] if tones[1] > 0 else np.array([1.0, 0.0])
     fundamental_error = math.sqrt(max(float(direction @ covariance @ direction), 0.0))
     allowed = MAXIMUM_TONE_ERROR * max(tones[1], floor, RESOLUTION * spread)
-    if fundamental_error > allowed:
+    resolved = fundamental_error <= allowed
+    if not resolved and not bound:
         raise MeasurementError(
             f"the tone at {frequency:.6g} Hz cannot be told from the decaying mode "
             f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
         )
+
+    # The standard error holds only for tones, one mode and a misfit without structure, so a
+    # bound is given only where neither a drift nor a second mode takes much of the misfit.
+    if not resolved:
+        for name, share in _structure(samples, index, omega, orders, radius, angle, largest_radius).items():
+            if share > LARGEST_STRUCTURE:
+                raise MeasurementError(
+                    f"record is not steady tones with one decaying mode: {name} takes {100 * share:.3g}% of "
+                    f"the misfit, and the tone at {frequency:.6g} Hz cannot be told from the mode "
+                    f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
+                )
     return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual,
-               fundamental_error)
+               fundamental_error, resolved)
 
 
 def labelled(name: str, label: str | None) -> str:
@@ -242,6 +317,9 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser.add_argument("--kick-q", type=float, nargs=2, default=(9.2, 10.8), metavar=("LOW", "HIGH"))
     parser.add_argument("--min-periods", type=float, default=MINIMUM_PERIODS,
                         help="fewest periods of the stimulus that the record must hold")
+    parser.add_argument("--level-offset", type=float,
+                        help="instant in each period at which the signal is valid, where its level is fitted; "
+                             "by default the level comes from the same samples as the THD")
     parser.add_argument("--label", help="name of the signal, put after the first word of every figure")
     args = parser.parse_args(argv)
     if args.kick_mv is not None and not (args.kick_mv > 0 and 0 < args.kick_tolerance < 1):
@@ -252,6 +330,10 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         parser.error("--min-periods must be positive")
     if args.label is not None and not args.label.isidentifier():
         parser.error("--label must be a plain word")
+    if args.level_offset is not None and not 0 <= args.level_offset < args.period:
+        parser.error("--level-offset must lie within one period")
+    if args.level_offset is not None and args.ripple_mvpp is not None:
+        parser.error("--level-offset is for a carrier record, not a spur record")
     floor = args.floor_mvpp / 2e3
     for name in ("input_mvpp", "ripple_mvpp"):
         value = getattr(args, name)
@@ -259,13 +341,26 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
             parser.error(f"--{name.replace('_', '-')} must be positive")
     samples = sampled_record(args)
     rate = 1 / args.period
-    result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor, args.min_periods)
+    spur_record = args.ripple_mvpp is not None
+    result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor, args.min_periods,
+                 bound=spur_record)
 
-    if args.ripple_mvpp is not None:
-        spur_mvpp = 2e3 * result.fundamental
-        if spur_mvpp == 0:
+    if spur_record:
+        if result.fundamental == 0:
             raise MeasurementError("fitted spur is exactly zero")
-        figures = {"spur_mvpp": spur_mvpp, "rejection_db": 20 * math.log10(args.ripple_mvpp / spur_mvpp)}
+
+        # An unresolved spur is counted at its bound, so the rejection is the least that the fit allows.
+        spur_mvpp = 2e3 * (result.fundamental if result.resolved else result.fundamental_bound)
+        rejection_db = 20 * math.log10(args.ripple_mvpp / spur_mvpp)
+        figures = {"spur_mvpp": spur_mvpp, "rejection_db": rejection_db,
+                   "spur_fitted_mvpp": 2e3 * result.fundamental}
+        if not result.resolved:
+            mode_f0, _ = result.mode_response(rate)
+            print(f"note: {labelled('rejection_db', args.label)} = {rejection_db:.4g} is a bound, not a measurement: "
+                  f"the tone at {args.freq:.6g} Hz ({1e6 * result.fundamental:.3g} uV, standard error "
+                  f"{1e6 * result.fundamental_error:.3g} uV) is not resolved from the decaying mode at "
+                  f"{mode_f0 / 1e3:.5g} kHz, so the spur is counted at the fitted tone plus {BOUND_ERRORS:g} "
+                  f"standard errors")
     else:
         if result.fundamental**2 / 2 < 0.5 * np.var(samples):
             raise MeasurementError(f"no fundamental at {args.freq:.6g} Hz (it carries under half of the record's power)")
@@ -273,8 +368,16 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
             raise MeasurementError(f"no harmonic of {args.freq:.6g} Hz lies below Nyquist")
 
         # Harmonics near the misfit cannot be told from it, so the row reads the bound.
-        figures = {"thd_db": result.thd_bound_db, "thd_fitted_db": result.thd_db,
-                   "output_mvpp": 2e3 * result.fundamental}
+        figures = {"thd_db": result.thd_bound_db, "thd_fitted_db": result.thd_db}
+        level = result if args.level_offset is None else level_fit(args, rate, result)
+        if not level.fundamental_least > 0:
+            raise MeasurementError(
+                f"the level at {args.freq:.6g} Hz ({2e3 * level.fundamental:.4g} mVpp) is lost in its standard "
+                f"error ({2e3 * level.fundamental_error:.3g} mVpp)")
+
+        # The row reads the least level that the fit allows.
+        figures.update({"output_mvpp": 2e3 * level.fundamental_least, "output_fitted_mvpp": 2e3 * level.fundamental,
+                        "output_error_mvpp": 2e3 * level.fundamental_error})
         if result.thd_at_floor:
             unresolved = result.unresolved()
             amplitudes = ", ".join(f"{1e6 * result.tones[order]:.2g}" for order in unresolved)
@@ -283,7 +386,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
                   f"above twice the fit's floor of {1e6 * result.floor:.2g} uV, so each is counted at its "
                   f"fitted amplitude plus the floor")
         if args.input_mvpp is not None:
-            figures["gain_db"] = 20 * math.log10(figures["output_mvpp"] / args.input_mvpp)
+            figures["gain_db"] = 20 * math.log10(figures["output_fitted_mvpp"] / args.input_mvpp)
 
     mode_f0, mode_q = result.mode_response(rate)
     figures.update({
@@ -300,6 +403,21 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         check_mode(figures, expected_mv, args.kick_tolerance, tuple(args.kick_f0_khz), tuple(args.kick_q))
         figures["kick_ring_mv"] = expected_mv
     return {labelled(name, args.label): value for name, value in figures.items()}
+
+
+def level_fit(args: argparse.Namespace, rate: float, distortion: Fit) -> Fit:
+    """The tone fitted again where the signal is valid, which must agree with the THD's own fit."""
+    instants = argparse.Namespace(**{**vars(args), "offset": args.level_offset})
+    level = fit(sampled_record(instants), rate, args.freq, args.harmonics, args.max_residual,
+                minimum_periods=args.min_periods)
+    apart = abs(level.fundamental - distortion.fundamental)
+    allowed = BOUND_ERRORS * math.hypot(level.fundamental_error, distortion.fundamental_error)
+    if apart > allowed:
+        raise MeasurementError(
+            f"the level at {1e6 * args.level_offset:.3g} us of each period ({2e3 * level.fundamental:.5g} mVpp) "
+            f"and at {1e6 * args.offset:.3g} us ({2e3 * distortion.fundamental:.5g} mVpp) differ by more than "
+            f"{BOUND_ERRORS:g} standard errors of the two ({2e3 * allowed / BOUND_ERRORS:.3g} mVpp)")
+    return level
 
 
 def main(argv: list[str] | None = None) -> int:
