@@ -123,6 +123,7 @@ def test_cli_supply_spur():
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["spur_mvpp"] == pytest.approx(0.02, rel=0.05)
+    assert found["spur_fitted_mvpp"] == found["spur_mvpp"]
     assert found["rejection_db"] == pytest.approx(60.0, abs=0.5)
     assert found["mode_q"] == pytest.approx(10.0, rel=1e-3)
 
@@ -252,3 +253,155 @@ def test_cli_bad_options_fail(option, value):
     path = staircase("generated_tones_resolved.txt", carrier_with_misfit(0.1e-6, (), count=60), 28)
     done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 28e-6, option, value)
     assert done.returncode != 0
+
+
+# A spur that the fit cannot tell from the mode
+
+TRUE_SPUR = 5.4e-6
+
+
+def beside_the_mode(seed, noise=0.15e-6):
+    """A 5.4 uV spur 20 Hz from a 5.9 mV mode, as at ss, 1.08 V, 85 C, with white misfit."""
+    rng = np.random.default_rng(seed)
+    samples = record(count=61, first=29, mode=5.9e-3, tone=TRUE_SPUR, natural=36.62e3)
+    return samples + noise * rng.standard_normal(61)
+
+
+@pytest.mark.parametrize("seed", [2, 3, 4, 5])
+def test_an_unresolved_spur_is_bounded(seed):
+    samples = beside_the_mode(seed)
+    with pytest.raises(MeasurementError, match="cannot be told"):
+        fit(samples, RATE, F0, 3)
+    result = fit(samples, RATE, F0, 3, bound=True)
+    assert not result.resolved
+    assert result.fundamental_error > 0.25 * result.fundamental
+    assert result.fundamental_bound == pytest.approx(result.fundamental + 3 * result.fundamental_error)
+    assert TRUE_SPUR < result.fundamental_bound < TRUE_SPUR + 6 * result.fundamental_error
+
+
+def test_the_bound_holds_over_draws_of_the_misfit():
+    # the standard error must be the fit's own scatter, so that three of them bound the spur
+    results = [fit(beside_the_mode(seed), RATE, F0, 3, bound=True) for seed in range(10, 22)]
+    scatter = [(result.fundamental - TRUE_SPUR) / result.fundamental_error for result in results]
+    assert all(result.fundamental_bound > TRUE_SPUR for result in results)
+    assert 0.5 < np.std(scatter) < 2.0
+    assert sum(not result.resolved for result in results) >= 6
+
+
+def test_a_resolved_spur_is_not_bounded():
+    result = fit(record(count=70, first=29, tone=10e-6), RATE, F0, 3, bound=True)
+    assert result.resolved
+    assert result.fundamental == pytest.approx(10e-6, rel=0.05)
+
+
+def second_mode(samples, frequency, q, amplitude):
+    radius, angle = pole_from_response(frequency, q, RATE)
+    index = np.arange(len(samples))
+    return samples + amplitude * radius**index * np.cos(angle * index)
+
+
+@pytest.mark.parametrize(
+    "samples, message",
+    [
+        (second_mode(beside_the_mode(3), 120e3, 10.0, 3e-6), "a second decaying mode takes"),
+        (second_mode(beside_the_mode(3), 250e3, 10.0, 2e-6), "a second decaying mode takes"),
+        (beside_the_mode(3) + 10e-6 * np.arange(61) / 61, "takes"),
+        (beside_the_mode(3) + 10e-6 * np.exp(-np.arange(61) / 20), "takes"),
+        (np.random.default_rng(5).normal(0.0, 1e-3, 61), "fit residual"),
+        (beside_the_mode(3, noise=0.3e-3), "fit residual"),
+    ],
+    ids=["second_mode_120k", "second_mode_250k", "ramp", "settling", "noise", "mode_in_noise"],
+)
+def test_a_record_that_is_not_one_mode_still_fails(samples, message):
+    with pytest.raises(MeasurementError, match="not steady tones with one decaying mode"):
+        fit(samples, RATE, F0, 3, bound=True)
+    with pytest.raises(MeasurementError, match=message):
+        fit(samples, RATE, F0, 3, bound=True)
+
+
+def test_cli_unresolved_spur_prints_the_bound_and_a_note():
+    path = staircase("generated_tones_unresolved.txt", beside_the_mode(3), 29)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 89.6e-6,
+                   "--offset", 0.9e-6, "--harmonics", 3, "--ripple-mvpp", 20)
+    assert done.returncode == 0, done.stderr
+    found, notes = split_output(done.stdout)
+    bound_mvpp = found["spur_fitted_mvpp"] + 3 * 2e-3 * found["tone_error_uv"]
+    assert found["spur_mvpp"] == pytest.approx(bound_mvpp, rel=1e-6)
+    assert found["spur_mvpp"] > 2e3 * TRUE_SPUR
+    assert found["rejection_db"] == pytest.approx(20 * math.log10(20 / found["spur_mvpp"]), abs=1e-4)
+    assert found["rejection_db"] < 20 * math.log10(20 / found["spur_fitted_mvpp"]) - 3.0
+    assert len(notes) == 1
+    assert notes[0].startswith(f"note: rejection_db = {found['rejection_db']:.4g} is a bound")
+
+
+def test_cli_a_two_mode_spur_record_fails():
+    path = staircase("generated_tones_two_modes.txt", second_mode(beside_the_mode(3), 120e3, 10.0, 3e-6), 29)
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 89.6e-6,
+                   "--offset", 0.9e-6, "--harmonics", 3, "--ripple-mvpp", 20)
+    assert done.returncode != 0
+    assert "not steady tones with one decaying mode" in done.stderr
+    assert done.stdout == ""
+
+
+# Carrier level where V1 is valid
+
+def two_phase(name, valid, disturbed, first):
+    """V1 valid in phase 2 (second half of each period) and held, with a disturbance, through phase 1."""
+    time, positive = [], []
+    for index, value in enumerate(valid):
+        cycle = (first + index) * 1e-6
+        held = disturbed[index - 1] if index else disturbed[0]
+        time += [cycle + 0.02e-6, cycle + 0.48e-6, cycle + 0.52e-6, cycle + 0.98e-6]
+        positive += [held, held, value, value]
+    time, positive = np.array(time), np.array(positive)
+    return write_wrdata(name, time, 0.6 + positive / 2, 0.6 - positive / 2)
+
+
+def carrier_phases(level, settling=13e-6, valid_misfit=1.6e-6, seed=17, count=40):
+    rng = np.random.default_rng(seed)
+    samples = record(count=count, first=28, mode=4e-3, tone=level / 2, natural=36.59e3,
+                     harmonics=((2, -90.0), (3, -80.0)))
+    valid = samples + valid_misfit * rng.standard_normal(count)
+    return valid, valid + settling * rng.standard_normal(count)
+
+
+def run_level(path, *extra):
+    return run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 66.99e-6,
+                   "--offset", 0.49e-6, "--min-periods", 1.3, "--input-mvpp", 540, *extra)
+
+
+@pytest.mark.parametrize("level", [0.54, 1.08])
+def test_cli_level_where_v1_is_valid(level):
+    path = two_phase("generated_tones_level.txt", *carrier_phases(level), 28)
+    held = figures(split_output_text(run_level(path)))
+    valid = figures(split_output_text(run_level(path, "--level-offset", 0.99e-6)))
+    for found in (held, valid):
+        assert found["output_mvpp"] == pytest.approx(found["output_fitted_mvpp"] - 3 * found["output_error_mvpp"])
+    assert valid["output_mvpp"] < 1e3 * level < valid["output_fitted_mvpp"] + 3 * valid["output_error_mvpp"]
+    assert valid["output_fitted_mvpp"] == pytest.approx(1e3 * level, abs=3 * valid["output_error_mvpp"])
+    assert valid["output_error_mvpp"] < held["output_error_mvpp"]
+    assert valid["output_mvpp"] == pytest.approx(1e3 * level, rel=0.01)
+    assert valid["gain_db"] == pytest.approx(20 * math.log10(1e3 * level / 540), abs=0.05)
+    assert valid["thd_fitted_db"] == held["thd_fitted_db"]
+
+
+def split_output_text(done):
+    assert done.returncode == 0, done.stderr
+    return "\n".join(line for line in done.stdout.splitlines() if not line.startswith("note:"))
+
+
+def test_cli_level_at_an_instant_where_v1_is_not_valid_fails():
+    valid, disturbed = carrier_phases(0.54)
+    path = two_phase("generated_tones_level_wrong.txt", 0.5 * valid, disturbed, 28)
+    done = run_level(path, "--level-offset", 0.99e-6)
+    assert done.returncode != 0
+    assert "differ by more than" in done.stderr
+
+
+@pytest.mark.parametrize("extra", [("--level-offset", "1e-6"), ("--level-offset", "-1e-7"),
+                                   ("--level-offset", "0.99e-6", "--ripple-mvpp", "20")])
+def test_cli_bad_level_offsets_fail(extra):
+    path = two_phase("generated_tones_level.txt", *carrier_phases(0.54), 28)
+    done = run_level(path, *extra)
+    assert done.returncode != 0
+    assert "--level-offset" in done.stderr

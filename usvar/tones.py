@@ -35,6 +35,10 @@ BOUND_ERRORS = 3.0
 # holds an unresolved tone is refused. Fits of white misfit gave at most 0.14 and 0.34.
 LARGEST_STRUCTURE = 0.5
 
+# A level fitted at another instant of the period may differ by that phase's settling, which
+# was 0.02% between the ends of the two phases in a long carrier record at ss, 1.08 V, 85 C.
+LEVEL_AGREEMENT = 0.01
+
 
 @dataclass(frozen=True)
 class Fit:
@@ -411,12 +415,12 @@ def level_fit(args: argparse.Namespace, rate: float, distortion: Fit) -> Fit:
     level = fit(sampled_record(instants), rate, args.freq, args.harmonics, args.max_residual,
                 minimum_periods=args.min_periods)
     apart = abs(level.fundamental - distortion.fundamental)
-    allowed = BOUND_ERRORS * math.hypot(level.fundamental_error, distortion.fundamental_error)
-    if apart > allowed:
+    errors = math.hypot(level.fundamental_error, distortion.fundamental_error)
+    if apart > BOUND_ERRORS * errors + LEVEL_AGREEMENT * level.fundamental:
         raise MeasurementError(
             f"the level at {1e6 * args.level_offset:.3g} us of each period ({2e3 * level.fundamental:.5g} mVpp) "
             f"and at {1e6 * args.offset:.3g} us ({2e3 * distortion.fundamental:.5g} mVpp) differ by more than "
-            f"{BOUND_ERRORS:g} standard errors of the two ({2e3 * allowed / BOUND_ERRORS:.3g} mVpp)")
+            f"{100 * LEVEL_AGREEMENT:g}% and {BOUND_ERRORS:g} standard errors of the two ({2e3 * errors:.3g} mVpp)")
     return level
 
 
