@@ -275,15 +275,16 @@ def test_an_unresolved_spur_is_bounded(seed):
     result = fit(samples, RATE, F0, 3, bound=True)
     assert not result.resolved
     assert result.fundamental_error > 0.25 * result.fundamental
-    assert result.fundamental_bound == pytest.approx(result.fundamental + 3 * result.fundamental_error)
-    assert TRUE_SPUR < result.fundamental_bound < TRUE_SPUR + 6 * result.fundamental_error
+    assert result.alternative_bound > 0
+    assert result.fundamental_bound == max(result.fundamental + 3 * result.fundamental_error, result.alternative_bound)
+    assert TRUE_SPUR < result.fundamental_bound < 5 * TRUE_SPUR
 
 
 def test_the_bound_holds_over_draws_of_the_misfit():
     # the standard error must be the fit's own scatter, so that three of them bound the spur
     results = [fit(beside_the_mode(seed), RATE, F0, 3, bound=True) for seed in range(10, 22)]
     scatter = [(result.fundamental - TRUE_SPUR) / result.fundamental_error for result in results]
-    assert all(result.fundamental_bound > TRUE_SPUR for result in results)
+    assert all(result.fundamental + 3 * result.fundamental_error > TRUE_SPUR for result in results)
     assert 0.5 < np.std(scatter) < 2.0
     assert sum(not result.resolved for result in results) >= 6
 
@@ -321,13 +322,14 @@ def test_a_record_that_is_not_one_mode_still_fails(samples, message):
 
 def test_cli_unresolved_spur_prints_the_bound_and_a_note():
     path = staircase("generated_tones_unresolved.txt", beside_the_mode(3), 29)
-    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 89.6e-6,
+    done = run_cli(path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 89.99e-6,
                    "--offset", 0.9e-6, "--harmonics", 3, "--ripple-mvpp", 20)
     assert done.returncode == 0, done.stderr
     found, notes = split_output(done.stdout)
-    bound_mvpp = found["spur_fitted_mvpp"] + 3 * 2e-3 * found["tone_error_uv"]
-    assert found["spur_mvpp"] == pytest.approx(bound_mvpp, rel=1e-6)
-    assert found["spur_mvpp"] > 2e3 * TRUE_SPUR
+    result = fit(beside_the_mode(3), RATE, F0, 3, bound=True)
+    assert found["spur_mvpp"] == pytest.approx(2e3 * result.fundamental_bound, rel=1e-6)
+    assert found["spur_mvpp"] >= found["spur_fitted_mvpp"] + 3 * 2e-3 * found["tone_error_uv"] - 1e-9
+    assert 2e3 * TRUE_SPUR < found["spur_mvpp"] < 10e3 * TRUE_SPUR
     assert found["rejection_db"] == pytest.approx(20 * math.log10(20 / found["spur_mvpp"]), abs=1e-4)
     assert found["rejection_db"] < 20 * math.log10(20 / found["spur_fitted_mvpp"]) - 3.0
     assert len(notes) == 1

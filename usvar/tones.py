@@ -32,8 +32,10 @@ LEAST_DECAY = 0.7
 BOUND_ERRORS = 3.0
 
 # Share of the misfit's power that a drift or a second mode may take before a record that
-# holds an unresolved tone is refused. Fits of white misfit gave at most 0.14 and 0.34.
-LARGEST_STRUCTURE = 0.5
+# holds an unresolved tone is refused. White misfit gave at most 0.07 and 0.34, and the
+# solver's slow wander at the floor up to 0.70, so only a misfit that is mostly one of them
+# marks a record that is not tones with one mode.
+LARGEST_STRUCTURE = 0.9
 
 # A level fitted at another instant of the period may differ by that phase's settling, which
 # was 0.02% between the ends of the two phases in a long carrier record at ss, 1.08 V, 85 C.
@@ -54,6 +56,7 @@ class Fit:
     residual: float
     fundamental_error: float
     resolved: bool = True
+    alternative_bound: float = 0.0
 
     @property
     def fundamental(self) -> float:
@@ -61,8 +64,8 @@ class Fit:
 
     @property
     def fundamental_bound(self) -> float:
-        """Largest fundamental that the fit allows."""
-        return self.fundamental + BOUND_ERRORS * self.fundamental_error
+        """Largest fundamental that the fit allows, with a drift or a second mode as well where unresolved."""
+        return max(self.fundamental + BOUND_ERRORS * self.fundamental_error, self.alternative_bound)
 
     @property
     def fundamental_least(self) -> float:
@@ -151,11 +154,28 @@ def _misfit_power(samples, basis) -> float:
     return float(misfit @ misfit)
 
 
-def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> dict[str, float]:
-    """Share of the misfit's power that a drift, or a second decaying mode, takes once it joins the fit."""
+def _tone_of(samples, build, poles) -> tuple[float, float]:
+    """Fundamental and its standard error for a basis built from poles, each pole by a numerical derivative."""
+    basis = build(poles)
+    terms, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    misfit = samples - basis @ terms
+    columns = [basis]
+    for position, value in enumerate(poles):
+        step = 1e-7 * max(abs(value), 1e-3)
+        moved = list(poles)
+        moved[position] += step
+        columns.append(((build(moved) - basis) @ terms / step)[:, None])
+    jacobian = np.hstack(columns)
+    variance = float(misfit @ misfit) / max(len(samples) - jacobian.shape[1], 1)
+    covariance = variance * np.linalg.pinv(jacobian.T @ jacobian)[1:3, 1:3]
+    amplitude = float(math.hypot(*terms[1:3]))
+    direction = terms[1:3] / amplitude if amplitude > 0 else np.array([1.0, 0.0])
+    return amplitude, math.sqrt(max(float(direction @ covariance @ direction), 0.0))
+
+
+def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> dict[str, tuple[float, float, float]]:
+    """Share of the misfit's power, fundamental and its error once a drift, or a second mode, joins the fit."""
     alone = _misfit_power(samples, _basis(index, omega, orders, radius, angle))
-    if alone == 0:
-        return {}
     scaled = index / len(index)
 
     def with_drift(pole):
@@ -169,8 +189,9 @@ def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> 
     def misfit(build):
         return lambda poles: samples - build(poles) @ np.linalg.lstsq(build(poles), samples, rcond=None)[0]
 
+    found = {}
     pole = _refine(misfit(with_drift), [radius, angle], [0.5, 0.0], [largest_radius, math.pi], [1e-3, 1e-2])
-    shares = {"a drift": 1 - _misfit_power(samples, with_drift(pole)) / alone}
+    found["a drift"] = (with_drift, list(pole))
 
     # second pole searched with the first held, then both refined
     starts = [(radius, angle, second_radius, second_angle)
@@ -179,8 +200,10 @@ def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> 
     start = min(starts, key=lambda poles: _misfit_power(samples, with_second(poles)))
     poles = _refine(misfit(with_second), start, [0.5, 0.0, 0.5, 0.0], [largest_radius, math.pi, largest_radius, math.pi],
                     [1e-3, 1e-2, 1e-3, 1e-2])
-    shares["a second decaying mode"] = 1 - _misfit_power(samples, with_second(poles)) / alone
-    return shares
+    found["a second decaying mode"] = (with_second, list(poles))
+
+    return {name: (1 - _misfit_power(samples, build(poles)) / alone if alone > 0 else 0.0, *_tone_of(samples, build, poles))
+            for name, (build, poles) in found.items()}
 
 
 def _check_record(samples: np.ndarray, rate: float, frequency: float, minimum_periods: float = MINIMUM_PERIODS) -> None:
@@ -210,8 +233,8 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     The residual is the rms misfit over the rms of the fitted signal without its offset.
     A fundamental below floor (peak) has its standard error held against floor, since
     it only has to be shown that small. A fundamental that the fit cannot tell from the
-    mode fails the fit, unless bound is set: the fit is then returned as unresolved,
-    once neither a drift nor a second mode moves the fundamental beyond its bound.
+    mode fails the fit, unless bound is set: the fit is then returned as unresolved, with a
+    bound that also covers a fit with a drift and one with a second mode.
     """
     samples = np.asarray(samples, dtype=float)
     _check_record(samples, rate, frequency, minimum_periods)
@@ -279,18 +302,22 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
             f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
         )
 
-    # The standard error holds only for tones, one mode and a misfit without structure, so a
-    # bound is given only where neither a drift nor a second mode takes much of the misfit.
+    # The standard error holds only for a misfit without structure, and the solver's misfit
+    # wanders. An unresolved tone is therefore bounded over the fit with a drift and the fit
+    # with a second mode as well, and a record whose misfit is mostly either is refused.
+    alternative_bound = 0.0
     if not resolved:
-        for name, share in _structure(samples, index, omega, orders, radius, angle, largest_radius).items():
+        for name, (share, moved, error) in _structure(samples, index, omega, orders, radius, angle,
+                                                      largest_radius).items():
             if share > LARGEST_STRUCTURE:
                 raise MeasurementError(
                     f"record is not steady tones with one decaying mode: {name} takes {100 * share:.3g}% of "
                     f"the misfit, and the tone at {frequency:.6g} Hz cannot be told from the mode "
                     f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
                 )
+            alternative_bound = max(alternative_bound, moved + BOUND_ERRORS * error)
     return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual,
-               fundamental_error, resolved)
+               fundamental_error, resolved, alternative_bound)
 
 
 def labelled(name: str, label: str | None) -> str:
@@ -363,8 +390,8 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
             print(f"note: {labelled('rejection_db', args.label)} = {rejection_db:.4g} is a bound, not a measurement: "
                   f"the tone at {args.freq:.6g} Hz ({1e6 * result.fundamental:.3g} uV, standard error "
                   f"{1e6 * result.fundamental_error:.3g} uV) is not resolved from the decaying mode at "
-                  f"{mode_f0 / 1e3:.5g} kHz, so the spur is counted at the fitted tone plus {BOUND_ERRORS:g} "
-                  f"standard errors")
+                  f"{mode_f0 / 1e3:.5g} kHz, so the spur is counted at the largest fitted tone plus {BOUND_ERRORS:g} "
+                  f"standard errors of the fit alone, with a drift or with a second decaying mode")
     else:
         if result.fundamental**2 / 2 < 0.5 * np.var(samples):
             raise MeasurementError(f"no fundamental at {args.freq:.6g} Hz (it carries under half of the record's power)")
