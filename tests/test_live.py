@@ -135,3 +135,30 @@ def test_cli_dead_filter_fails():
     done = run_kicked(staircase("generated_live_dead.txt", samples, 29))
     assert done.returncode != 0
     assert "error" in done.stderr
+
+
+def unresolved_kicked_spur(name, scale):
+    # the kick's ring 20 Hz from the ripple, so that the spur is only bounded
+    expected = kick_ring(0.08, 29e-6, offset=0.9e-6)
+    rng = np.random.default_rng(3)
+    samples = record(count=70, first=29, mode=scale * expected, tone=5.4e-6, natural=36.62e3)
+    return staircase(name, samples + 0.3e-6 * rng.standard_normal(70), 29), 1e3 * expected
+
+
+def test_cli_a_bounded_spur_still_holds_the_kick_ring():
+    path, expected = unresolved_kicked_spur("generated_live_bounded.txt", 1.0)
+    done = run_kicked(path)
+    assert done.returncode == 0, done.stderr
+    notes = [line for line in done.stdout.splitlines() if line.startswith("note:")]
+    found = figures("\n".join(line for line in done.stdout.splitlines() if not line.startswith("note:")))
+    assert len(notes) == 1 and "is a bound" in notes[0]
+    assert found["spur_mvpp"] > found["spur_fitted_mvpp"]
+    assert found["mode_mv"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_cli_a_bounded_spur_without_the_kick_ring_fails(scale):
+    path, _ = unresolved_kicked_spur("generated_live_bounded_wrong.txt", scale)
+    done = run_kicked(path)
+    assert done.returncode != 0
+    assert "not alive" in done.stderr

@@ -36,4 +36,5 @@ At typical every THD is now printed as a bound. The misfit of the V1 fit at
 counted at their fitted value plus the floor. That is why the row reads -87 dB where the
 fitted harmonics alone gave -97 to -108 dB. The short record costs a larger error on the
 tone where the misfit is large (12 mV at ss, 1.08 V, 85 C, against 0.6 to 1.3 mV at the three
-sign-off corners), so the level of a strongly distorted run is known only to a few percent.
+sign-off corners). The level is therefore fitted again where V1 is valid and held to its
+error, as the note "Carrier level known only to a few percent" describes.
