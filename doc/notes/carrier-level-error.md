@@ -49,7 +49,17 @@ its standard error in the same way, though no row reads it.
 | 394 us | end of phase 2 | 538.80 mVpp | 0.001 mVpp | 3.6 uV |
 
 The row now reads 529.3 mVpp there. The 64 us level lies 0.15 mVpp from the long record's,
-well inside its stated error.
+well inside its stated error. With the five mismatch samples of that corner
+(doc/runs/carrier_slow_hot.txt):
+
+| Run | Fitted level | Standard error | Row reads | thd_db |
+|---|---|---|---|---|
+| no mismatch | 538.65 mVpp | 3.12 mVpp | 529.29 mVpp | -71.46 dB |
+| sample 1 | 539.25 mVpp | 2.21 mVpp | 532.61 mVpp | -72.04 dB |
+| sample 2 | 538.29 mVpp | 2.99 mVpp | 529.33 mVpp | -70.83 dB |
+| sample 3 | 539.37 mVpp | 3.41 mVpp | 529.14 mVpp | -71.67 dB |
+| sample 4 | 539.29 mVpp | 3.26 mVpp | 529.51 mVpp | -71.86 dB |
+| sample 5 | 537.07 mVpp | 3.73 mVpp | 525.88 mVpp | -71.35 dB |
 
 Three other ways were tried on the same records, and a fourth was weighed:
 
