@@ -75,5 +75,14 @@ Three other ways were tried on the same records, and a fourth was weighed:
 - The pole held within the f0 and q rows' limits, which was not run. It borrows the rows of
   another bench, and by estimate the width of those limits alone leaves about 0.2 mV a side.
 
-The typical records, 64 us against `make carrier-long`, are in doc/runs/carrier_short.txt
-and doc/runs/carrier_long.txt.
+At typical, `make short-carrier` against `make carrier-long` (394 us of the same stimulus,
+both on the extracted OTA and CMFB) gives:
+
+| Record | Fitted level | Standard error | Row reads | thd_db | V2 fitted level | cpu_s |
+|---|---|---|---|---|---|---|
+| 64 us | 540.52 mVpp | 1.15 mVpp | 537.08 mVpp | -86.56 dB | 760.23 mVpp | 85.1 |
+| 394 us | 539.93 mVpp | 0.0006 mVpp | 539.93 mVpp | -87.27 dB | 760.23 mVpp | 609.3 |
+
+The short level lies 0.59 mVpp (half a standard error) from the long one. The long record's
+mode is the filter's (36.592 kHz, Q 10.03), while the short one's is still not (37.26 kHz,
+Q 8.0), which is why the error is worth printing.

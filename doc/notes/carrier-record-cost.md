@@ -25,7 +25,9 @@ fits this short a record. `make short-carrier` and `make carrier-long` hold it a
 | 64 us | -87.09 | -96.88 | 541.32 | -95.87 | -99.29 | 760.67 | 165.3 |
 | 394 us | -88.08 | -98.05 | 539.96 | -93.92 | -99.67 | 760.28 | 1285.0 |
 
-The levels agree within 0.25% and the THD of V1 within 1.0 dB. The THD of V2 differs by
+Both records have since been made again with the level fitted where V1 is valid and held to
+its standard error, and the note "Carrier level known only to a few percent" gives their
+figures. In the table above the levels agree within 0.25% and the THD of V1 within 1.0 dB. The THD of V2 differs by
 1.95 dB, which is the floor and not the circuit: both records' V2 harmonics are below the
 floor (1.8 and 1.6 uV at the third), and the long record's V2 misfit carries a slow wander
 of about 2 uV that the short one does not, which raises its floor. The fitted THDs of V2
