@@ -166,8 +166,11 @@ $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
 carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp
 	echo "# Recorded by make carrier-long (extracted OTA and CMFB, rest schematic, typical, no mismatch," \
 		"commit $$(git rev-parse --short HEAD))" > doc/runs/carrier_long.txt
-	signoff sim $< carrier_long --corner typical --samples 0 | tee -a doc/runs/carrier_long.txt
-	$(call per_run,extracted_carrier_long,carrier_long,doc/runs/carrier_long.txt)
+	signoff sim $< carrier_long --corner typical --samples 0 > $(DEV)/carrier_long.log 2>&1; status=$$?; \
+		tee -a doc/runs/carrier_long.txt < $(DEV)/carrier_long.log; \
+		$(call per_run,extracted_carrier_long,carrier_long,doc/runs/carrier_long.txt); \
+		$(call sample_notes,extracted_carrier_long.sim.carrier_long,carrier_long,doc/runs/carrier_long.txt); \
+		exit $$status
 
 # Carrier off f0 on the extracted core, for the points of the frequency response. The kick
 # is tuned to f0, so these runs start from rest with kick = 1 and the natural mode is left
@@ -220,12 +223,14 @@ carrier-frequencies:
 # The benches as they stand, recorded at typical beside their long records
 short-psr: SAMPLES = 2
 short-ringdown short-carrier: SAMPLES = 0
-short-psr short-ringdown short-carrier: short-%:
+short-psr short-ringdown short-carrier: short-%: | $(DEV)
 	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, typical, $(SAMPLES) mismatch samples," \
 		"commit $$(git rev-parse --short HEAD))" > doc/runs/$*_short.txt
-	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) | tee -a doc/runs/$*_short.txt
-	$(call per_run,usvar,$*,doc/runs/$*_short.txt)
-	$(call sample_notes,usvar.sim.$*,$*,doc/runs/$*_short.txt)
+	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) > $(DEV)/$*_short.log 2>&1; status=$$?; \
+		tee -a doc/runs/$*_short.txt < $(DEV)/$*_short.log; \
+		$(call per_run,usvar,$*,doc/runs/$*_short.txt); \
+		$(call sample_notes,usvar.sim.$*,$*,doc/runs/$*_short.txt); \
+		exit $$status
 
 # The psr and carrier at ss, 1.08 V, 85 C with the wcs models and five mismatch samples.
 # Every figure of each sample goes into the record with the post's notes, and the target
