@@ -407,3 +407,20 @@ def test_cli_bad_level_offsets_fail(extra):
     done = run_level(path, *extra)
     assert done.returncode != 0
     assert "--level-offset" in done.stderr
+
+
+def wandering(size, seed=8):
+    """A smooth misfit like the solver's at reltol=1e-3, scaled to size rms."""
+    rng = np.random.default_rng(seed)
+    walk = np.convolve(rng.standard_normal(80), np.hanning(15), mode="same")[10:71]
+    walk -= walk.mean()
+    return size * walk / np.sqrt(np.mean(walk**2))
+
+
+def test_the_solvers_wander_is_bounded_and_a_large_one_refused():
+    samples = beside_the_mode(5, noise=0.02e-6) + wandering(0.15e-6, seed=11)
+    result = fit(samples, RATE, F0, 3, floor=5e-6, bound=True)
+    assert not result.resolved
+    assert TRUE_SPUR < result.fundamental_bound < 6 * TRUE_SPUR
+    with pytest.raises(MeasurementError, match="not steady tones with one decaying mode"):
+        fit(beside_the_mode(5, noise=0.02e-6) + wandering(1.5e-6, seed=11), RATE, F0, 3, floor=5e-6, bound=True)

@@ -31,11 +31,13 @@ LEAST_DECAY = 0.7
 # this many standard errors, and so is a level that a row holds from below.
 BOUND_ERRORS = 3.0
 
-# Share of the misfit's power that a drift or a second mode may take before a record that
-# holds an unresolved tone is refused. White misfit gave at most 0.07 and 0.34, and the
-# solver's slow wander at the floor up to 0.70, so only a misfit that is mostly one of them
-# marks a record that is not tones with one mode.
-LARGEST_STRUCTURE = 0.9
+# A record that holds an unresolved tone is refused when a drift or a second mode takes
+# more than half of the misfit's power and what it takes is larger, in rms, than this part
+# of the floor. White misfit gave at most 15% and 32%. The solver's own wander is a drift of
+# 0.02 to 0.06 uV rms that takes up to 90%, and a spur under the psr's floor of 5 uV peak
+# only has to be shown that small, so only a drift or mode near a twentieth of it counts.
+LARGEST_SHARE = 0.5
+LARGEST_STRUCTURE = 0.05
 
 # A level fitted at another instant of the period may differ by that phase's settling, which
 # was 0.02% between the ends of the two phases in a long carrier record at ss, 1.08 V, 85 C.
@@ -304,15 +306,18 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
 
     # The standard error holds only for a misfit without structure, and the solver's misfit
     # wanders. An unresolved tone is therefore bounded over the fit with a drift and the fit
-    # with a second mode as well, and a record whose misfit is mostly either is refused.
+    # with a second mode as well, and a record that holds a sizeable one of either is refused.
     alternative_bound = 0.0
+    scale = max(floor, RESOLUTION * spread)
     if not resolved:
         for name, (share, moved, error) in _structure(samples, index, omega, orders, radius, angle,
                                                       largest_radius).items():
-            if share > LARGEST_STRUCTURE:
+            structure = math.sqrt(share) * residual_rms
+            if share > LARGEST_SHARE and structure > LARGEST_STRUCTURE * scale:
                 raise MeasurementError(
                     f"record is not steady tones with one decaying mode: {name} takes {100 * share:.3g}% of "
-                    f"the misfit, and the tone at {frequency:.6g} Hz cannot be told from the mode "
+                    f"the misfit ({structure:.3g} rms against {LARGEST_STRUCTURE * scale:.3g}), and the tone at "
+                    f"{frequency:.6g} Hz cannot be told from the mode "
                     f"(standard error {fundamental_error:.3g} against {tones[1]:.3g})"
                 )
             alternative_bound = max(alternative_bound, moved + BOUND_ERRORS * error)

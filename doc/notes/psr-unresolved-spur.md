@@ -29,14 +29,23 @@ drift and once with a second decaying mode whose pole is searched and refined, a
 spur is counted at the largest of the three fitted tones plus three of its own standard
 errors.
 
-A record whose misfit is mostly one of those two is not tones with one decaying mode,
-and the post still refuses it. The line is drawn at 90% of the misfit's power. On records
-of a 5.4 uV tone beside a 5.9 mV mode with white misfit, the drift took at most 7% and the
-second mode at most 34%, and the solver's wander at most 70%. A ramp or a settling
-exponential of 3 to 10 uV, or a second mode of 2 to 3 uV at 120 or 250 kHz, took 93 to
-100%. A second mode close to the first (36.2 kHz, Q 8) is absorbed by the one-mode fit
-and leaves nothing in the misfit, so no test can tell it. Resolved spurs keep their figure
-and are not tested for structure, and the live-filter checks are unchanged.
+A record that holds a sizeable drift or second mode is not tones with one decaying mode,
+and the post still refuses it: when either takes more than half of the misfit's power and
+what it takes is more than a twentieth of the floor in rms (0.25 uV against the psr's
+floor of 5 uV peak). Share alone cannot draw the line, because the solver's wander is
+itself a drift. In the typical samples a drift takes 87 to 89% of the misfit, and at
+ss, 1.08 V, 85 C up to 70%, but what it takes is only 0.02 to 0.06 uV rms. On records of a
+5.4 uV tone beside a 5.9 mV mode with white misfit, the drift took at most 15% and the
+second mode at most 32%. A ramp or a settling exponential of 3 to 10 uV, or a second mode
+of 2 to 3 uV at 120 or 250 kHz, took 93 to 100% and 0.5 to 2.2 uV rms, and is refused. A
+second mode close to the first (36.2 kHz, Q 8) is absorbed by the one-mode fit and leaves
+nothing in the misfit, so no test can tell it. Resolved spurs keep their figure and are not
+tested for structure, and the live-filter checks are unchanged.
+
+Note that the wander also reaches resolved spurs. On synthetic records with a smooth misfit
+of 0.15 uV rms, resolved spurs came out up to five of their standard errors from the true
+5.4 uV. That is far inside the supply_spur row, but the standard error printed with a
+resolved spur is not a bound.
 
 On the refused record:
 
