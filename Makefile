@@ -62,7 +62,7 @@ $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 	grep -q '^\.param ripple=0$$' $@
 
 psr-floor: $(DEV)/extracted_psr_floor.toml $(DEV)/psr_floor.sp
-	echo "# Recorded by make psr-floor (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
+	echo "# Recorded by make psr-floor at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
 	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
 	$(call per_run,extracted_psr_floor,psr_floor,doc/runs/psr_floor.txt)
 
@@ -547,7 +547,7 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 		--at level=$(THD_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level.log
 	signoff sim $(DEV)/extracted_thd_level_high.toml thd_level_high --corner typical --samples 0 \
 		--at level=$(THD_HIGH_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level_high.log
-	echo "# Recorded by make thd-level (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/thd_level.txt
+	echo "# Recorded by make thd-level at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/thd_level.txt
 	echo "# input_check whole: the carrier post as it stands, at each level" >> doc/runs/thd_level.txt
 	echo "# input_check after_first_period: the input pins checked from 27.322 us on, time step at most 20 ns" >> doc/runs/thd_level.txt
 	grep -h '^thd_level' $(DEV)/thd_level.log $(DEV)/thd_level_high.log | sed 's/^/# /' >> doc/runs/thd_level.txt
@@ -592,31 +592,38 @@ overload-latched: $(DEV)/extracted_overload_latched.toml $(DEV)/overload_latched
 	$(call overload_rows,extracted_overload_latched,overload_latched,doc/runs/overload_latched.txt)
 
 # The carrier at 1400 mVpp on the extracted core as the thd-level sweep first ran it, with no
-# limit on the time step. The run stops, and the nets of both OTAs are written where it stopped.
+# limit on the time step. Where the run stops, the nets of both OTAs are written where it
+# stopped. A run that reaches the end of its record is written down as such.
 STALL_NETS = outp outn lpp lpn xdut.x1p xdut.x1n xdut.x2p xdut.x2n \
 	xdut.xota1.foldp xdut.xota1.foldn xdut.boost1p xdut.boost1n xdut.xota1.tail \
 	xdut.xota2.foldp xdut.xota2.foldn xdut.boost2p xdut.boost2n xdut.xota2.tail \
 	xdut.cmc1 xdut.cmc2 vdd vdd_ip ph1 ph2
+STALL_RUN = build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical
 POST_carrier_stall = true
 $(DEV)/carrier_stall.sp: benches/carrier.sp | $(DEV)
-	sed -e 's/^\.param level=0\.54$$/.param level=1.4/' \
+	sed -e 's/^\.param level=0\.54$$/.param level=1.4/' -e '/^+ v(/d' \
 		-e 's/^\.save .*/.save $(foreach net,$(STALL_NETS),v($(net)))/' \
 		-e 's/^run$$/run\nwrdata stall.txt $(foreach net,$(STALL_NETS),v($(net)))\nquit/' $< > $@
 	grep -q '^\.param level=1\.4$$' $@
+	test $$(grep -c '^\.save ' $@) = 1
+	! grep -q '^+' $@
 	grep -q '^wrdata stall.txt ' $@
-	grep -q '^\.tran 0\.1u 116u$$' $@
+	grep -q '^\.tran 0\.1u 64u$$' $@
 
 carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 	rm -rf build/signoff/extracted_carrier_stall.sim.carrier_stall
 	-signoff sim $< carrier_stall --corner typical --samples 0 > $(DEV)/carrier_stall.log 2>&1
-	echo "# Recorded by make carrier-stall (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+	echo "# Recorded by make carrier-stall at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
 		> doc/runs/overload_carrier_1400.txt
 	echo "# The carrier bench at 1400 mVpp with no limit on the time step, nets where the run stopped" \
 		>> doc/runs/overload_carrier_1400.txt
-	grep -h -o 'doAnalyses:.*' build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/run.log \
-		| head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt
-	$(PYTHON) -m usvar.stall build/signoff/extracted_carrier_stall.sim.carrier_stall/spec/carrier_stall/typical/stall.txt \
-		--names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt
+	if grep -q 'doAnalyses:' $(STALL_RUN)/run.log; then \
+		grep -h -o 'doAnalyses:.*' $(STALL_RUN)/run.log | head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt; \
+		$(PYTHON) -m usvar.stall $(STALL_RUN)/stall.txt --names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt; \
+	else \
+		test -s $(STALL_RUN)/stall.txt; \
+		echo "# The run reached the end of its record with no stop." >> doc/runs/overload_carrier_1400.txt; \
+	fi
 
 # Every bench at slow_hot (ss, 1.08 V, 85 C, wcs), the slow_cold corner with its supply and
 # temperature moved, on the extracted core, with the samples that the f0 and supply_spur rows take
