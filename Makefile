@@ -10,7 +10,8 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range
+	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
+	oppoint-nodc overload overload-latched overload-reference
 
 all: test
 
@@ -415,13 +416,40 @@ $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 	cp $< $@
 
 oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/oppoint.log
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py)
+	rm -rf build/signoff/oppoint.sim.oppoint
+	status=0; signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) > $(DEV)/oppoint.log 2>&1 \
+		|| status=$$?; \
 	for corner in typical slow_cold fast_hot; do \
-		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch, both OTAs held in phase 2)" > doc/runs/oppoint_$$corner.txt; \
+		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch, both OTAs held in phase 2), commit $(COMMIT)" \
+			> doc/runs/oppoint_$$corner.txt; \
 		grep "^oppoint $$corner:" $(DEV)/oppoint.log >> doc/runs/oppoint_$$corner.txt; \
+		grep -h '^error' build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/post.log >> doc/runs/oppoint_$$corner.txt; \
 		echo >> doc/runs/oppoint_$$corner.txt; \
 		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
-	done
+	done; exit $$status
+
+# oppoint with its DC paths left open: the held-point checks must fire, so the run must fail
+POST_oppoint_nodc = python3 benches/oppoint.py
+$(DEV)/oppoint_nodc.sp: benches/oppoint.sp | $(DEV)
+	sed '/^alter vpaths dc = 1$$/d' $< > $@
+	grep -q '^alter vpaths dc = 1$$' $<
+	! grep -q '^alter vpaths' $@
+
+oppoint-nodc: $(DEV)/oppoint_nodc.toml $(DEV)/oppoint_nodc.sp
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py Makefile)
+	rm -rf build/signoff/oppoint_nodc.sim.oppoint_nodc
+	echo "# Recorded by make oppoint-nodc (schematic, typical, no mismatch, both OTAs held in phase 2), commit $(COMMIT)" \
+		> doc/runs/oppoint_nodc.txt
+	echo "# The oppoint deck with its bench-only DC paths left open. The run must fail." >> doc/runs/oppoint_nodc.txt
+	if signoff sim $< oppoint_nodc --corner typical --samples 0 > $(DEV)/oppoint_nodc.log 2>&1; then \
+		echo "# the run passed, so the held-point checks did not fire" >> doc/runs/oppoint_nodc.txt; exit 1; fi
+	cat $(DEV)/oppoint_nodc.log >> doc/runs/oppoint_nodc.txt
+	echo "# figures.txt as the deck wrote it:" >> doc/runs/oppoint_nodc.txt
+	cat $(call run_folder,oppoint_nodc,oppoint_nodc)/figures.txt >> doc/runs/oppoint_nodc.txt
+	echo "# post.log:" >> doc/runs/oppoint_nodc.txt
+	cat $(call run_folder,oppoint_nodc,oppoint_nodc)/post.log >> doc/runs/oppoint_nodc.txt
+	grep -q '^error' $(call run_folder,oppoint_nodc,oppoint_nodc)/post.log
 
 # Operating range: every process corner at both supply ends and both temperature ends. The
 # oppoint bench gives the headroom of both OTAs on their schematic, and the carrier bench
@@ -524,38 +552,118 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 thd-plot:
 	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
 
-# Overload at the three corners on the extracted core, from rest and from the boosters'
-# latched-off state (cascode gates at ground, fold nodes and outputs at the top of their range)
+# Overload on the extracted core at the three corners and slow_hot (ss, 1.08 V, 85 C with the
+# wcs models), from rest and from each rail's latched state
 OVERLOAD_CORNERS = typical,slow_cold,fast_hot
-LATCHED_IC = v(outp)={vdd} v(outn)={vdd} v(lpp)={vdd} v(lpn)={vdd} \
+SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+SLOW_HOT_RUN = slow_cold_temp_85.0_vdd_1.08
+
+# A record names the commit of the decks and posts that it ran, which must hold them.
+COMMIT = $(shell git rev-parse --short HEAD)
+committed = git diff --quiet HEAD -- $(1) || { echo "commit $(1) before recording" >&2; exit 1; }
+
+# The top rail: cascode gates at ground, fold nodes and outputs at the top of their range.
+# The bottom rail: outputs and summing nodes at ground, CMFB controls at VDD.
+LATCHED_IC_top = v(outp)={vdd} v(outn)={vdd} v(lpp)={vdd} v(lpn)={vdd} \
 	v(xdut.boost1p)=0 v(xdut.boost1n)=0 v(xdut.boost2p)=0 v(xdut.boost2n)=0 \
 	v(xdut.xota1.foldp)={vdd-0.15} v(xdut.xota1.foldn)={vdd-0.15} \
 	v(xdut.xota2.foldp)={vdd-0.15} v(xdut.xota2.foldn)={vdd-0.15}
-POST_overload_latched = python3 benches/overload.py
-$(DEV)/overload_latched.sp: benches/overload.sp | $(DEV)
+LATCHED_IC_bottom = v(outp)=0 v(outn)=0 v(lpp)=0 v(lpn)=0 \
+	v(xdut.x1p)=0 v(xdut.x1n)=0 v(xdut.x2p)=0 v(xdut.x2n)=0 \
+	v(xdut.cmc1)={vdd} v(xdut.cmc2)={vdd}
+LATCHED_COUNT_top = 12
+LATCHED_COUNT_bottom = 10
+RAIL_NETS = v(outp) v(outn) v(lpp) v(lpn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) \
+	v(xdut.cmc1) v(xdut.cmc2) v(vcmo) v(vcmi) v(vdd_ip)
+POST_overload_top = python3 benches/overload.py --rail top
+POST_overload_bottom = python3 benches/overload.py --rail bottom
+
+.PRECIOUS: $(DEV)/overload_%.sp
+$(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/overload.sp | $(DEV)
 	sed -e '/^\* The first operating point has both/,/^\* common modes settle within/d' \
-		-e 's/^\.option method=gear /* start latched off$(foreach item,$(LATCHED_IC),\n.ic $(item))\n\n&/' $< | \
+		-e 's/^\.option method=gear /* start latched at the $* rail$(foreach item,$(LATCHED_IC_$*),\n.ic $(item))\n\n&/' \
+		-e 's/^\.tran /.save $(RAIL_NETS)\n&/' \
+		-e 's|^shell sh \$$ROOT/benches/cpu\.sh$$|wrdata rail.txt $(RAIL_NETS)\n&|' $< | \
 		sed 's/ *$$//' | cat -s > $@
-	test $$(grep -c '^\.ic ' $@) = 12
+	test $$(grep -c '^\.ic ' $@) = $(LATCHED_COUNT_$*)
+	grep -q '^wrdata rail.txt ' $@
 	! grep -q 'first operating point' $@
 
-# recovery, ring-down and CPU of each run, given config name, bench and record
+# recovery, ring-down, latched start and CPU of each run, given config name, bench and record
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|\
+	rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
 	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
-		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^($(OVERLOAD_FIGURES)) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+		grep -h '^note:' $$log | sed 's/^/  /'; \
 	done >> $(3)
 endef
 
-overload:
-	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload.txt
-	signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload.txt
-	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
+# Every run of an overload record must pass, except that the recovery at slow_hot may fail in
+# the way the overload note explains: OTA2's booster off its linear track at the end of the
+# record, with V2 still near full scale. Given config name, bench and record.
+define overload_status
+	status=0; for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
+		run=$$(basename $$(dirname $$log)); \
+		grep -q '^cpu_s = ' $$log && continue; \
+		if [ $$run = $(SLOW_HOT_RUN) ] && grep -q '^error: boost2[pn] does not track its output linearly' $$log; then \
+			echo "# $$run: failed as expected, OTA2's booster is off its linear track at the end of the record" >> $(3); \
+		else \
+			echo "# $$run: failed" >> $(3); status=1; \
+		fi; \
+	done; \
+	test $$(ls -d build/signoff/$(1).sim.$(2)/spec/$(2)/*/ | wc -l) = 4 || { echo "# not every corner ran" >> $(3); status=1; }; \
+	exit $$status
+endef
 
-overload-latched: $(DEV)/extracted_overload_latched.toml $(DEV)/overload_latched.sp
-	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload_latched.txt
-	grep '^\.ic ' $(DEV)/overload_latched.sp | sed 's/^/# /' >> doc/runs/overload_latched.txt
-	-signoff sim $< overload_latched --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload_latched.txt
-	$(call overload_rows,extracted_overload_latched,overload_latched,doc/runs/overload_latched.txt)
+overload:
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py)
+	rm -rf build/signoff/usvar.sim.overload
+	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload.txt
+	-signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload.log 2>&1
+	-signoff sim $(CONFIG) overload $(SLOW_HOT) --samples 0 > $(DEV)/overload_slow_hot.log 2>&1
+	grep -h '^overload \|^row ' $(DEV)/overload.log $(DEV)/overload_slow_hot.log >> doc/runs/overload.txt || true
+	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
+	$(call overload_status,usvar,overload,doc/runs/overload.txt)
+
+# One rail's latched start at the four corners, one run at a time, so that both rails run together.
+overload-latched-%: $(DEV)/extracted_overload_%.toml $(DEV)/overload_%.sp
+	rm -rf build/signoff/extracted_overload_$*.sim.overload_$*
+	-signoff sim $< overload_$* --corner $(OVERLOAD_CORNERS) --samples 0 -j 1 > $(DEV)/overload_$*.log 2>&1
+	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 >> $(DEV)/overload_$*.log 2>&1
+
+overload-latched:
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
+	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload_latched.txt
+	for rail in top bottom; do \
+		echo "# $$rail rail:" >> doc/runs/overload_latched.txt; \
+		grep '^\.ic ' $(DEV)/overload_$$rail.sp | sed 's/^/#   /' >> doc/runs/overload_latched.txt; \
+	done
+	status=0; for rail in top bottom; do \
+		echo >> doc/runs/overload_latched.txt; echo "## $$rail rail" >> doc/runs/overload_latched.txt; \
+		$(call overload_rows,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt); \
+		( $(call overload_status,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
+	done; exit $$status
+
+# overload at trtol=20, as the deck stood before its tolerance was loosened
+POST_overload_reference = python3 benches/overload.py
+$(DEV)/overload_reference.sp: benches/overload.sp | $(DEV)
+	sed 's/^\.option method=gear reltol=1e-3 trtol=[0-9]* /.option method=gear reltol=1e-3 trtol=20 /' $< > $@
+	grep -q '^\.option method=gear reltol=1e-3 trtol=20 ' $@
+
+overload-reference: $(DEV)/extracted_overload_reference.toml $(DEV)/overload_reference.sp
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	rm -rf build/signoff/extracted_overload_reference.sim.overload_reference
+	echo "# Recorded by make overload-reference (extracted OTA and CMFB, rest schematic, no mismatch) at typical and slow_cold, commit $(COMMIT)" \
+		> doc/runs/overload_reference.txt
+	echo "# The overload deck at trtol=20, as it stood before its tolerance was loosened" >> doc/runs/overload_reference.txt
+	status=0; signoff sim $< overload_reference --corner typical,slow_cold --samples 0 -j $(JOBS) \
+		> $(DEV)/overload_reference.log 2>&1 || status=$$?; \
+		grep -h '^overload_reference ' $(DEV)/overload_reference.log >> doc/runs/overload_reference.txt; \
+		$(call overload_rows,extracted_overload_reference,overload_reference,doc/runs/overload_reference.txt); exit $$status
 
 # The carrier at 1400 mVpp on the extracted core as the thd-level sweep first ran it, with no
 # limit on the time step. The run stops, and the nets of both OTAs are written where it stopped.

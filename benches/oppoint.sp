@@ -20,7 +20,7 @@ vpeak2 peak2 0 {peak2}
 
 .control
 run
-shell rm -f levels.txt devices.txt peaks.txt swings.txt
+shell rm -f levels.txt devices.txt peaks.txt swings.txt figures.txt
 
 * stimulus levels, once the start has settled
 meas tran vdd_mean avg v(vdd_ip) from=15u to=30u > /dev/null
@@ -31,9 +31,16 @@ echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
 
 * both OTAs held in phase 2, with the DC paths set from the end of that phase
-foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip
+foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip vcmi
   meas tran {$node}_held find v($node) at=29.99u > /dev/null
 end
+
+* A start from a railed first point can outlast the record, so the summing nodes'
+* common modes must have reached VCMI before the held point is read.
+let settle1 = abs((tran1.x1p_held + tran1.x1n_held) / 2 - tran1.vcmi_held)
+let settle2 = abs((tran1.x2p_held + tran1.x2n_held) / 2 - tran1.vcmi_held)
+let settle_mv = 1000 * max(settle1, settle2)
+echo "summing_cm_phase2_mv $&settle_mv" >> figures.txt
 meas tran peak1 find v(peak1) at=29.99u > /dev/null
 meas tran peak2 find v(peak2) at=29.99u > /dev/null
 echo "xota1 $&peak1" > peaks.txt
@@ -86,10 +93,31 @@ foreach sign 0 1 -1
   alter vshift2n dc = $&shift
   let shift = tran1.shift2c + ($sign) * tran1.peak2
   alter vshift2c dc = $&shift
+  * An op that finds no solution leaves no plot of its own, so the transient's plot is
+  * made current first and is still current after a failed op.
+  setplot tran1
   op
   if length(v(lpp)) > 1
-    echo "error: the operating point at $point did not converge"
+    echo "the operating point at $point did not converge"
+    echo "converged_{$point} 0" >> figures.txt
+  else
+    echo "converged_{$point} 1" >> figures.txt
   end
+
+  * every node against where the held point should put it, and the summing nodes against VCMI
+  let error = abs(v(outp) - tran1.outp_held - ($sign) * tran1.peak1)
+  let error = max(error, abs(v(outn) - tran1.outn_held + ($sign) * tran1.peak1))
+  let error = max(error, abs(v(lpp) - tran1.lpp_held - ($sign) * tran1.peak2))
+  let error = max(error, abs(v(lpn) - tran1.lpn_held + ($sign) * tran1.peak2))
+  foreach node x1p x1n x2p x2n control1 control2
+    let error = max(error, abs(v($node) - tran1.{$node}_held))
+  end
+  let error_mv = 1000 * error
+  echo "op_error_{$point}_mv $&error_mv" >> figures.txt
+  let settle1 = abs((v(x1p) + v(x1n)) / 2 - tran1.vcmi_held)
+  let settle2 = abs((v(x2p) + v(x2n)) / 2 - tran1.vcmi_held)
+  let settle_mv = 1000 * max(settle1, settle2)
+  echo "summing_cm_{$point}_mv $&settle_mv" >> figures.txt
   let output_mv = 1000 * (v(outp) - v(outn) - tran1.outp_held + tran1.outn_held)
   let common_mv = 1000 * ((v(outp) + v(outn) - tran1.outp_held - tran1.outn_held) / 2)
   echo "swing_ota1_{$point}_mv = $&output_mv"
@@ -101,15 +129,7 @@ foreach sign 0 1 -1
   echo "common_mode_ota2_{$point}_mv = $&common_mv"
   echo "xota2 $point $&output_mv $&common_mv" >> swings.txt
   if $sign = 0
-    let error = 0
-    foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2
-      let deviation = abs(v($node) - tran1.{$node}_held)
-      if deviation > error
-        let error = deviation
-      end
-    end
-    let error_mv = 1000 * error
-    echo "op_error_mv = $&error_mv"
+    echo "op_error_phase2_mv $&error_mv" >> figures.txt
 
     * input-referred noise, and the excess of all OTA2 devices over its input pair
     noise v(lpp, lpn) vinject2p lin 1 36.6k 36.6k 1
@@ -145,5 +165,6 @@ foreach sign 0 1 -1
   end
 end
 
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

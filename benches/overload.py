@@ -1,8 +1,14 @@
 """Recovery from a burst that overloads the biquad, and its ring-down after it, after the stimulus checks."""
+import argparse
 import os
 import sys
 
 from usvar import drive, overload, records, stimulus
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--stop", default="118.6e-6", help="end of the fitted record in s")
+parser.add_argument("--rail", choices=["top", "bottom"], help="also time the latched start from this rail")
+args = parser.parse_args()
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):
@@ -10,10 +16,16 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
 
 # input sampled at the end of phase 1, as branch b samples it
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "2000", "--periods", "2",
-               "--start", "0", "--stop", "118.6e-6", "--period", "1e-6", "--offset", "0.49e-6"]):
+               "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
+    sys.exit(2)
+
+# A latched start is timed first, so that its figures stand in the record even where the
+# burst's recovery fails.
+if args.rail and overload.rail_main([os.path.join(folder, "rail.txt"), "--rail", args.rail, "--stop", args.stop]):
     sys.exit(2)
 
 # The ring-down is fitted from the recovery bound on (8.7 us after the burst's end at 54.645 us).
+# Its 56 samples are one more than the two cycles that the fit takes.
 status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "54.645e-6",
-                        "--fit-start", "63.345e-6", "--stop", "118.6e-6"])
+                        "--fit-start", "63.345e-6", "--stop", args.stop])
 sys.exit(records.finish(folder, status))

@@ -1,6 +1,6 @@
 import pytest
 
-from usvar.loopgain import main, read_figures, summarise
+from usvar.loopgain import check_held, main, read_figures, summarise
 from usvar.records import MeasurementError
 
 
@@ -111,3 +111,16 @@ def test_garbled_or_empty_figures_fail(tmp_path, text, capsys):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_figures(tmp_path / "none.txt")
+
+
+def test_a_deck_that_holds_one_phase_is_checked_in_that_phase_only():
+    figures = {"op_error_phase2_mv": 1.2, "summing_cm_phase2_mv": 5.8}
+    check_held(figures, phases=(2,))
+    with pytest.raises(MeasurementError, match="summing_cm_phase1_mv"):
+        check_held(figures)
+    with pytest.raises(MeasurementError, match="phase 2 lies 6"):
+        check_held(figures | {"op_error_phase2_mv": 6.0}, phases=(2,))
+    with pytest.raises(MeasurementError, match="had not settled"):
+        check_held(figures | {"summing_cm_phase2_mv": 21.0}, phases=(2,))
+    with pytest.raises(MeasurementError, match="no held phase"):
+        check_held(figures, phases=())

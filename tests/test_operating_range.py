@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from usvar.operating_range import Combination, collect, combinations, folders, main
 from usvar.oppoint import read_peaks
 from usvar.records import MeasurementError
 
+HELD = (Path(__file__).parent / "cases" / "oppoint_held.txt").read_text()
 CARRIER = "thd_db = -92.5\nthd_fitted_db = -95\noutput_mvpp = 540\nthd_v2_db = -80.25\noutput_v2_mvpp = 756\n"
 
 
@@ -16,7 +19,7 @@ def device_lines(margins, ota="xota2"):
     return "".join(lines)
 
 
-def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.125\nxota2 0.175\n"):
+def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.125\nxota2 0.175\n", held=HELD):
     name = f"{combination.corner}_temp_{combination.temp:.1f}_vdd_{combination.vdd:g}"
     oppoint = root / "oppoint" / name
     oppoint.mkdir(parents=True, exist_ok=True)
@@ -24,6 +27,8 @@ def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.1
     (oppoint / "devices.txt").write_text(devices or device_lines({"xcascnp": (200, 380, 20), "xcascnn": (200, 20, 380)}))
     if peaks is not None:
         (oppoint / "peaks.txt").write_text(peaks)
+    if held is not None:
+        (oppoint / "figures.txt").write_text(held)
     folder = root / "carrier" / name
     folder.mkdir(parents=True, exist_ok=True)
     if carrier is not None:
@@ -95,7 +100,7 @@ def test_bound_noted_by_the_carrier_is_marked(tmp_path, capsys):
                  "--summary", str(summary), "--devices", str(devices), "--title", "made by a test"]) == 0
     text = summary.read_text()
     assert text.startswith("# made by a test\n")
-    assert "| tt | 1.08 | -40 | 200, xcascnn (OTA2) | 20, xcascnn (OTA2) positive | 0 of 2 | 175 | -92.5 (bound) | -80.2 | yes |" in text
+    assert "| tt | 1.08 | -40 | 2.40 | 200, xcascnn (OTA2) | 20, xcascnn (OTA2) positive | 0 of 2 | 175 | -92.5 (bound) | -80.2 | yes |" in text
     assert "## ff 1.32 V 85 C" in devices.read_text()
     assert "combinations_failed = 0" in capsys.readouterr().out
 
@@ -134,3 +139,20 @@ def test_garbled_peaks_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_peaks(path)
+
+
+@pytest.mark.parametrize("held, message", [
+    (None, "figures.txt"),
+    (HELD.replace("converged_positive 1", "converged_positive 0"), "did not converge"),
+    (HELD.replace("summing_cm_phase2_mv 4.2", "summing_cm_phase2_mv 49"), "had not settled"),
+    (HELD.replace("op_error_quiescent_mv 0.35", "op_error_quiescent_mv 620"), "620 mV"),
+    (HELD.replace("summing_cm_negative_mv 3.7\n", ""), "summing_cm_negative_mv"),
+])
+def test_a_combination_without_a_sound_held_point_is_refused(tmp_path, held, message):
+    # the post log of such a run may still read clean, so the held figures are read again
+    combination = combinations()[10]
+    rows = sweep(tmp_path, {combination: {"held": held}})
+    row = next(row for row in rows if row.combination == combination)
+    assert not row.holds() and not row.table
+    assert any(message in failure for failure in row.failures)
+    assert [other for other in rows if other.failures] == [row]

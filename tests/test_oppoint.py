@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from usvar.oppoint import check_swings, main, markdown, read_table, summarise
-from usvar.records import MeasurementError
+from usvar.oppoint import check_held_points, check_swings, main, markdown, read_table, summarise
+from usvar.records import MeasurementError, read_figures
+
+HELD = Path(__file__).parent / "cases" / "oppoint_held.txt"
 
 
 def write_rows(path, rows):
@@ -51,7 +55,7 @@ def test_a_device_just_under_the_quiescent_limit_is_short(tmp_path):
 def test_command_line_writes_the_table(tmp_path, capsys):
     rows = device_rows("xinp", (0.49, 0.13), (0.49, 0.13), (0.49, 0.13))
     path = write_rows(tmp_path / "rows.txt", rows)
-    assert main([str(path), "--markdown", str(tmp_path / "table.md")]) == 0
+    assert main([str(path), "--held", str(HELD), "--markdown", str(tmp_path / "table.md")]) == 0
     assert "margin_quiescent_mv = 360" in capsys.readouterr().out
     assert "| xinp | 0.490 | 0.130 | 360 | saturation |" in (tmp_path / "table.md").read_text()
 
@@ -67,12 +71,12 @@ def test_a_missing_point_fails(tmp_path):
 def test_garbled_or_empty_rows_fail(tmp_path, text, capsys):
     path = tmp_path / "rows.txt"
     path.write_text(text)
-    assert main([str(path)]) != 0
+    assert main([str(path), "--held", str(HELD)]) != 0
     assert "error" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path):
-    assert main([str(tmp_path / "none.txt")]) != 0
+    assert main([str(tmp_path / "none.txt"), "--held", str(HELD)]) != 0
 
 
 def write_swings(path, rows):
@@ -121,8 +125,63 @@ def test_command_line_checks_the_peaks(tmp_path, capsys):
     path = write_rows(tmp_path / "rows.txt", rows)
     (tmp_path / "peaks.txt").write_text("xota1 0.125\nxota2 0.175\n")
     write_swings(tmp_path / "swings.txt", SWINGS)
-    assert main([str(path), "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) == 0
+    held = ["--held", str(HELD)]
+    assert main([str(path), *held, "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) == 0
     out = capsys.readouterr().out
     assert "peak_ota2_mv = 175" in out
     write_swings(tmp_path / "swings.txt", SWINGS[:3])
-    assert main([str(path), "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) != 0
+    assert main([str(path), *held, "--peaks", str(tmp_path / "peaks.txt"), "--swings", str(tmp_path / "swings.txt")]) != 0
+
+
+# held points
+
+def test_held_points_give_their_worst():
+    figures = check_held_points(read_figures(HELD))
+    assert figures["op_error_mv"] == pytest.approx(2.4)
+    assert figures["summing_cm_mv"] == pytest.approx(4.6)
+
+
+@pytest.mark.parametrize("first, second", [(0.8, 3.3), (3.3, 0.8)])
+def test_worst_held_point_in_both_orders(first, second):
+    figures = read_figures(HELD) | {"op_error_positive_mv": first, "op_error_negative_mv": second,
+                                    "summing_cm_positive_mv": 5 * second, "summing_cm_negative_mv": 5 * first}
+    worst = check_held_points(figures)
+    assert worst["op_error_mv"] == pytest.approx(3.3)
+    assert worst["summing_cm_mv"] == pytest.approx(5 * max(first, second))
+
+
+@pytest.mark.parametrize("change, message", [
+    # the voided slow_cold sample: outputs near ground, summing nodes far from VCMI
+    ({"summing_cm_phase2_mv": 49.0}, "had not settled"),
+    ({"op_error_phase2_mv": 5.2}, "phase 2"),
+    ({"converged_positive": 0}, "at positive did not converge"),
+    ({"op_error_negative_mv": 5.2}, "at negative lies 5.2 mV"),
+    ({"op_error_quiescent_mv": 510.0}, "at quiescent lies 510 mV"),
+    ({"summing_cm_quiescent_mv": 280.0}, "280 mV from VCMI at quiescent"),
+    ({"summing_cm_positive_mv": 20.5}, "at positive"),
+])
+def test_a_held_point_off_its_place_fails(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        check_held_points(read_figures(HELD) | change)
+
+
+@pytest.mark.parametrize("name", ["summing_cm_phase2_mv", "op_error_phase2_mv", "converged_negative",
+                                  "op_error_positive_mv", "summing_cm_quiescent_mv"])
+def test_a_missing_held_figure_fails(name):
+    figures = read_figures(HELD)
+    del figures[name]
+    with pytest.raises(MeasurementError, match=name):
+        check_held_points(figures)
+
+
+def test_command_line_needs_and_checks_the_held_point(tmp_path, capsys):
+    path = write_rows(tmp_path / "rows.txt", device_rows("xinp", (0.49, 0.13), (0.49, 0.13), (0.49, 0.13)))
+    with pytest.raises(SystemExit):
+        main([str(path)])
+    held = tmp_path / "held.txt"
+    held.write_text(HELD.read_text().replace("converged_negative 1", "converged_negative 0"))
+    assert main([str(path), "--held", str(held)]) != 0
+    assert "at negative did not converge" in capsys.readouterr().err
+    held.write_text(HELD.read_text().replace("op_error_positive_mv 1.9", "op_error_positive_mv high"))
+    assert main([str(path), "--held", str(held)]) != 0
+    assert main([str(path), "--held", str(tmp_path / "none.txt")]) != 0

@@ -212,3 +212,88 @@ def test_cli_bad_files_fail(cases, name):
     assert done.returncode == 2
     assert done.stderr.startswith("error: ")
     assert done.stdout == ""
+
+
+# Latched starts
+
+VDD, VCMO, VCMI = 1.08, 0.54, 0.30
+
+
+def rail_record(output_ends=(25e-6, 25e-6), summing_ends=(31e-6, 31e-6), start="bottom", offsets=(0.003, -0.004)):
+    """Nets at their latched start until each integrator's given end, then at rest with small offsets."""
+    signals = {"vdd": np.full_like(TIME, VDD), "vcmo": np.full_like(TIME, VCMO), "vcmi": np.full_like(TIME, VCMI)}
+    rail = 0.0 if start == "bottom" else VDD
+    for stage, (outputs, end) in enumerate(((("outp", "outn"), output_ends[0]), (("lpp", "lpn"), output_ends[1]))):
+        for side, name in zip((0.25, -0.25), outputs):
+            signals[name] = np.where(TIME < end, rail, VCMO + offsets[0] + side)
+    for stage, end in zip((1, 2), summing_ends):
+        for side, name in zip((0.001, -0.001), (f"x{stage}p", f"x{stage}n")):
+            signals[name] = np.where(TIME < end, 0.0 if start == "bottom" else VCMI, VCMI + offsets[1] + side)
+        signals[f"cmc{stage}"] = np.where(TIME < end, VDD if start == "bottom" else 0.5, 0.45)
+    return np.column_stack([part for name in overload.RAIL_SIGNALS for part in (TIME, signals[name])])
+
+
+def test_bottom_rail_start_is_timed_by_its_slower_group():
+    found = overload.rail_exit(rail_record(), "bottom", STOP)
+    assert found["rail_output_us"] == pytest.approx(25.49)
+    assert found["rail_summing_us"] == pytest.approx(31.49)
+    assert found["rail_us"] == pytest.approx(31.49)
+    assert found["rail_output_start_mv"] == pytest.approx(1e3 * VCMO)
+    assert found["rail_summing_start_mv"] == pytest.approx(1e3 * VCMI)
+
+
+@pytest.mark.parametrize("ends", [(4e-6, 27e-6), (27e-6, 4e-6)])
+def test_slower_integrator_counts_in_both_orders(ends):
+    found = overload.rail_exit(rail_record(output_ends=ends, summing_ends=ends), "bottom", STOP)
+    assert found["rail_output_us"] == pytest.approx(27.49)
+    assert found["rail_us"] == pytest.approx(27.49)
+
+
+@pytest.mark.parametrize("offset, settled", [(0.015, True), (-0.015, True), (0.030, False), (-0.030, False)])
+def test_common_mode_tolerance_of_either_sign(offset, settled):
+    table = rail_record(offsets=(offset, 0.0))
+    if settled:
+        assert overload.rail_exit(table, "bottom", STOP)["rail_output_us"] == pytest.approx(25.49)
+    else:
+        with pytest.raises(MeasurementError, match="output common modes are still"):
+            overload.rail_exit(table, "bottom", STOP)
+
+
+def test_top_rail_start_is_checked_at_its_own_rail():
+    table = rail_record(output_ends=(1.2e-6, 1.7e-6), summing_ends=(0, 0), start="top")
+    found = overload.rail_exit(table, "top", STOP)
+    assert found["rail_output_us"] == pytest.approx(1.99)
+    with pytest.raises(MeasurementError, match="not the bottom rail"):
+        overload.rail_exit(table, "bottom", STOP)
+    with pytest.raises(MeasurementError, match="not the top rail"):
+        overload.rail_exit(rail_record(), "top", STOP)
+
+
+def test_rail_record_that_is_short_or_wrong_fails():
+    with pytest.raises(MeasurementError, match="before the stop"):
+        overload.rail_exit(rail_record(), "bottom", 130e-6)
+    with pytest.raises(MeasurementError, match="time and value pairs"):
+        overload.rail_exit(rail_record()[:, :-2], "bottom", STOP)
+    with pytest.raises(MeasurementError, match="no latched start"):
+        overload.rail_exit(rail_record(), "middle", STOP)
+    with pytest.raises(MeasurementError, match="summing common modes are still"):
+        overload.rail_exit(rail_record(summing_ends=(31e-6, 200e-6)), "bottom", STOP)
+
+
+def test_cli_notes_a_start_later_than_the_bound():
+    path = write("generated_overload_rail.txt", rail_record())
+    done = run_module("usvar.overload", "rail", path, "--rail", "bottom", "--stop", STOP)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert figures("\n".join(line for line in lines if " = " in line))["rail_us"] == pytest.approx(31.49)
+    assert lines[-1] == "note: the common modes left the railed start 31.49 us after it, later than the 8.7 us overload bound"
+    path = write("generated_overload_rail_fast.txt", rail_record(output_ends=(1e-6, 1e-6), summing_ends=(2e-6, 2e-6)))
+    done = run_module("usvar.overload", "rail", path, "--rail", "bottom", "--stop", STOP)
+    assert done.returncode == 0 and "note:" not in done.stdout
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "garbled.txt", "ragged.txt", "time_reversed.txt"])
+def test_cli_rail_bad_files_fail(cases, name):
+    done = run_module("usvar.overload", "rail", cases / name, "--rail", "bottom", "--stop", STOP)
+    assert done.returncode == 2
+    assert done.stderr.startswith("error: ")

@@ -48,9 +48,12 @@ def boosters(figures: dict[str, float]) -> dict[str, float]:
     }
 
 
-def _held_in_each_phase(figures: dict[str, float], pattern: str, limit_mv: float, failure) -> None:
+def _held_in_each_phase(figures: dict[str, float], pattern: str, limit_mv: float, failure,
+                        phases: tuple[int, ...] = PHASES) -> None:
     """A figure written for each phase must be present and at most the limit."""
-    for phase in PHASES:
+    if not phases:
+        raise MeasurementError("no held phase to check")
+    for phase in phases:
         name = pattern.format(phase=phase)
         if name not in figures:
             raise MeasurementError(f"the bench wrote no {name}")
@@ -58,24 +61,30 @@ def _held_in_each_phase(figures: dict[str, float], pattern: str, limit_mv: float
             raise MeasurementError(failure(phase, figures[name], limit_mv))
 
 
-def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
+def check_operating_points(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV,
+                           phases: tuple[int, ...] = PHASES) -> None:
     """Each held phase's operating point must lie within the limit of the clocked transient."""
     _held_in_each_phase(figures, "op_error_phase{phase}_mv", limit_mv, lambda phase, value, limit: (
         f"the held-phase operating point of phase {phase} lies {value:.3g} mV from the "
-        f"transient, more than {limit:g} mV"))
+        f"transient, more than {limit:g} mV"), phases)
 
 
-def check_settling(figures: dict[str, float], limit_mv: float = SETTLING_LIMIT_MV) -> None:
+def check_settling(figures: dict[str, float], limit_mv: float = SETTLING_LIMIT_MV,
+                   phases: tuple[int, ...] = PHASES) -> None:
     """The summing nodes' common modes must have settled to VCMI by the end of the transient."""
     _held_in_each_phase(figures, "summing_cm_phase{phase}_mv", limit_mv, lambda phase, value, limit: (
         f"a summing node's common mode lies {value:.3g} mV from VCMI at the end of phase {phase}, "
-        f"more than {limit:g} mV, so the clocked transient had not settled"))
+        f"more than {limit:g} mV, so the clocked transient had not settled"), phases)
 
 
-def check_held(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> None:
-    """The held-phase deck's transient has settled, and its operating points agree with it."""
-    check_settling(figures)
-    check_operating_points(figures, limit_mv)
+def check_held(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV,
+               phases: tuple[int, ...] = PHASES) -> None:
+    """The held-phase deck's transient has settled, and its operating points agree with it.
+
+    A deck that holds only some phases names them, and a figure of each must be there.
+    """
+    check_settling(figures, phases=phases)
+    check_operating_points(figures, limit_mv, phases)
 
 
 def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT_MV) -> dict[str, float]:

@@ -6,8 +6,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from usvar.oppoint import POINTS, QUIESCENT_MARGIN_MV, margin_mv, markdown, read_peaks, read_table
-from usvar.records import MeasurementError, post_figures
+from usvar.oppoint import (POINTS, QUIESCENT_MARGIN_MV, check_held_points, margin_mv, markdown, read_peaks,
+                            read_table)
+from usvar.records import MeasurementError, post_figures, read_figures
 
 CORNERS = {"typical": "tt", "slow_cold": "ss", "fast_hot": "ff"}
 SUPPLIES = (1.08, 1.32)
@@ -58,6 +59,7 @@ class Row:
     combination: Combination
     table: dict = field(default_factory=dict)
     peaks: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
     carrier: dict = field(default_factory=dict)
     bounds: set = field(default_factory=set)
     failures: list = field(default_factory=list)
@@ -104,14 +106,18 @@ def collect(oppoint_root: Path, carrier_root: Path) -> list[Row]:
         if folder is None:
             row.failures.append(f"no oppoint run in {oppoint_root}")
         else:
+            # The post ran these checks too, and a post log without an error does not stand
+            # in for them: the held point is checked again from the deck's own figures.
             try:
                 post_figures(folder / "post.log")
+                row.held = check_held_points(read_figures(folder / "figures.txt"))
                 row.table = read_table(folder / "devices.txt")
                 peaks = read_peaks(folder / "peaks.txt")
                 if set(peaks) != {"xota1", "xota2"}:
                     raise MeasurementError(f"{folder / 'peaks.txt'}: the peaks of both OTAs are needed")
                 row.peaks = peaks
             except MeasurementError as error:
+                row.table, row.peaks, row.held = {}, {}, {}
                 row.failures.append(f"oppoint: {error}")
         folder = carrier_runs.get(combination)
         if folder is None:
@@ -143,13 +149,14 @@ def thd_cell(row: Row, name: str) -> str:
 
 
 def summary(rows: list[Row]) -> str:
-    head = ["Process", "VDD (V)", "Temp (C)", "Least margin at rest (mV)", "Least margin at a peak (mV)",
-            "Devices short", "V2 a side (mV)", "THD V1 (dB)", "THD V2 (dB)", "Holds"]
+    head = ["Process", "VDD (V)", "Temp (C)", "Held point error (mV)", "Least margin at rest (mV)",
+            "Least margin at a peak (mV)", "Devices short", "V2 a side (mV)", "THD V1 (dB)", "THD V2 (dB)", "Holds"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     notes = []
     for row in rows:
         combination = row.combination
         cells = [combination.process, f"{combination.vdd:.2f}", f"{combination.temp:g}"]
+        cells.append(f"{row.held['op_error_mv']:.2f}" if row.held else "-")
         if row.table:
             margin, device = row.rest()
             cells.append(f"{margin:.0f}, {device_name(device)}")

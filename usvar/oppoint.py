@@ -4,11 +4,15 @@ import argparse
 import math
 from pathlib import Path
 
-from usvar.records import MeasurementError, run
+from usvar import loopgain
+from usvar.records import MeasurementError, read_figures, run
 
 POINTS = ("quiescent", "positive", "negative")
 SIGNS = {"quiescent": 0, "positive": 1, "negative": -1}
 QUIESCENT_MARGIN_MV = 50.0
+
+# The oppoint deck holds both OTAs in phase 2 only.
+HELD_PHASES = (2,)
 
 # held outputs against the peaks that the deck meant
 SWING_TOLERANCE = 0.01
@@ -105,6 +109,37 @@ def check_swings(path: str | Path, peaks: dict[str, float]) -> dict[str, float]:
     return {"swing_error_pct": 100 * swing_error, "common_mode_move_mv": common_error}
 
 
+def check_held_points(figures: dict[str, float],
+                      limit_mv: float = loopgain.OPERATING_POINT_LIMIT_MV,
+                      settling_mv: float = loopgain.SETTLING_LIMIT_MV) -> dict[str, float]:
+    """The held transient and every point read from it, as the oppoint deck writes them.
+
+    The end of the clocked transient goes through the ota bench's checks. Each point must
+    then have converged, lie within limit_mv of where its DC paths should put every node,
+    and keep both summing nodes' common modes within settling_mv of VCMI. Returns the worst
+    error and summing-node common mode over the points.
+    """
+    loopgain.check_held(figures, limit_mv, HELD_PHASES)
+    errors, summing = [], []
+    for point in POINTS:
+        names = [f"converged_{point}", f"op_error_{point}_mv", f"summing_cm_{point}_mv"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MeasurementError(f"the bench wrote no {', '.join(missing)}")
+        converged, error, common = (figures[name] for name in names)
+        if converged != 1:
+            raise MeasurementError(f"the operating point at {point} did not converge")
+        if not error <= limit_mv:
+            raise MeasurementError(f"the operating point at {point} lies {error:.3g} mV from where its DC paths "
+                                   f"should hold it, more than {limit_mv:g} mV")
+        if not common <= settling_mv:
+            raise MeasurementError(f"a summing node's common mode lies {common:.3g} mV from VCMI at {point}, "
+                                   f"more than {settling_mv:g} mV")
+        errors.append(error)
+        summing.append(common)
+    return {"op_error_mv": max(errors), "summing_cm_mv": max([*summing, figures["summing_cm_phase2_mv"]])}
+
+
 def margin_mv(row: tuple[float, float]) -> float:
     vds, vdsat = row
     return 1000 * (vds - vdsat)
@@ -149,6 +184,8 @@ def markdown(table: dict[str, dict[str, tuple[float, float]]]) -> str:
 def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.oppoint", description=__doc__)
     parser.add_argument("file", type=Path, help="rows written by the oppoint deck")
+    parser.add_argument("--held", type=Path, required=True,
+                        help="figures of the held point written by the oppoint deck")
     parser.add_argument("--markdown", type=Path, help="write the device table here")
     parser.add_argument("--limit-mv", type=float, default=QUIESCENT_MARGIN_MV,
                         help="least Vds above Vdsat at the quiescent point")
@@ -157,7 +194,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     args = parser.parse_args(argv)
     if (args.peaks is None) != (args.swings is None):
         parser.error("--peaks and --swings go together")
-    figures = {}
+    figures = check_held_points(read_figures(args.held))
     if args.peaks:
         peaks = read_peaks(args.peaks)
         figures.update({f"peak_{ota.removeprefix('x')}_mv": 1e3 * value for ota, value in peaks.items()})

@@ -190,6 +190,87 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     return figures
 
 
+# Column order of the wrdata file of a latched start
+RAIL_SIGNALS = ("outp", "outn", "lpp", "lpn", "x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "vcmo", "vcmi", "vdd")
+
+# Nets that each latched start sets, and the rail at which it sets them
+RAIL_STARTS = {
+    "top": {"outp": "vdd", "outn": "vdd", "lpp": "vdd", "lpn": "vdd"},
+    "bottom": {"outp": "vss", "outn": "vss", "lpp": "vss", "lpn": "vss", "x1p": "vss", "x1n": "vss",
+               "x2p": "vss", "x2n": "vss", "cmc1": "vdd", "cmc2": "vdd"},
+}
+
+# Overload bound of the project's own recovery row, against which a latched start is held too
+RECOVERY_BOUND_US = 8.7
+
+
+def rail_exit(table: np.ndarray, rail: str, stop: float, period: float = 1e-6) -> dict[str, float]:
+    """When a start from a railed state has left it, from the common modes at the end of each phase.
+
+    The record's first row must hold every net of the start at its rail. Each output
+    common mode is then held to VCMO and each summing-node common mode to VCMI, within
+    the rest tolerance, from the instant returned to the stop. Times are from the start
+    of the record.
+    """
+    if rail not in RAIL_STARTS:
+        raise MeasurementError(f"no latched start is known at the {rail} rail")
+    if table.shape[1] != 2 * len(RAIL_SIGNALS):
+        raise MeasurementError(f"expected {len(RAIL_SIGNALS)} time and value pairs, got {table.shape[1]} columns")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time column is not in order")
+    if not 0 < stop <= time[-1] + 1e-12:
+        raise MeasurementError(f"the record ends at {time[-1]:.6g} s, before the stop at {stop:.6g} s")
+    first = {name: float(table[0, 2 * index + 1]) for index, name in enumerate(RAIL_SIGNALS)}
+    for name, level in RAIL_STARTS[rail].items():
+        wanted = first["vdd"] if level == "vdd" else 0.0
+        if not abs(first[name] - wanted) <= REST_TOLERANCE_V:
+            raise MeasurementError(f"the record starts with {name} at {first[name]:.4g} V, not at {level.upper()} "
+                                   f"({wanted:.4g} V), so it is not the {rail} rail's latched start")
+
+    instants = np.sort(np.concatenate([offset + period * np.arange(int(stop / period) + 1) for offset in PHASE_ENDS]))
+    instants = instants[instants <= stop]
+    columns = {name: np.interp(instants, time, table[:, 2 * index + 1]) for index, name in enumerate(RAIL_SIGNALS)}
+
+    def common(first: str, second: str, reference: str) -> np.ndarray:
+        return (columns[first] + columns[second]) / 2 - columns[reference]
+
+    groups = {
+        "output": [common("outp", "outn", "vcmo"), common("lpp", "lpn", "vcmo")],
+        "summing": [common("x1p", "x1n", "vcmi"), common("x2p", "x2n", "vcmi")],
+    }
+    figures = {}
+    for group, deviations in groups.items():
+        worst = np.max(np.abs(deviations), axis=0)
+        instant = recovered_at(instants, worst, REST_TOLERANCE_V, float(instants[0]))
+        if instant is None:
+            raise MeasurementError(f"the {group} common modes are still more than {1e3 * REST_TOLERANCE_V:g} mV "
+                                   "off their references at the end of the record")
+        figures[f"rail_{group}_us"] = 1e6 * instant
+        figures[f"rail_{group}_start_mv"] = 1e3 * float(worst[0])
+    figures["rail_us"] = max(figures["rail_output_us"], figures["rail_summing_us"])
+    return figures
+
+
+def rail_main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.overload rail", description=rail_exit.__doc__)
+    parser.add_argument("file", help="wrdata file of " + ", ".join(RAIL_SIGNALS))
+    parser.add_argument("--rail", choices=sorted(RAIL_STARTS), required=True, help="rail of the latched start")
+    parser.add_argument("--stop", type=float, required=True, help="end of the record in s")
+    parser.add_argument("--period", type=float, default=1e-6, help="clock period in s")
+    args = parser.parse_args(argv)
+    try:
+        figures = rail_exit(read_wrdata(args.file), args.rail, args.stop, args.period)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print_figures(figures)
+    if figures["rail_us"] > RECOVERY_BOUND_US:
+        print(f"note: the common modes left the railed start {figures['rail_us']:.4g} us after it, "
+              f"later than the {RECOVERY_BOUND_US:g} us overload bound")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.overload", description=__doc__)
     parser.add_argument("file", help="wrdata file of " + ", ".join(SIGNALS))
@@ -215,4 +296,6 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["rail"]:
+        raise SystemExit(rail_main(sys.argv[2:]))
     raise SystemExit(main())
