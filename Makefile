@@ -11,7 +11,7 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
-	oppoint-nodc overload overload-latched overload-reference
+	oppoint-nodc overload overload-latched overload-trtol FORCE
 
 all: test
 
@@ -648,22 +648,26 @@ overload-latched:
 		( $(call overload_status,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
 	done; exit $$status
 
-# overload at trtol=20, as the deck stood before its tolerance was loosened
-POST_overload_reference = python3 benches/overload.py
-$(DEV)/overload_reference.sp: benches/overload.sp | $(DEV)
-	sed 's/^\.option method=gear reltol=1e-3 trtol=[0-9]* /.option method=gear reltol=1e-3 trtol=20 /' $< > $@
-	grep -q '^\.option method=gear reltol=1e-3 trtol=20 ' $@
+# overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
+# its ring-down. A trial that stops at one corner is rejected there.
+TRTOL ?= 35
+TRTOL_CORNERS ?= slow_cold
+POST_overload_trtol = python3 benches/overload.py
+$(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
+	sed 's/^\.option method=gear reltol=1e-3 trtol=20 /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
+	grep -q '^\.option method=gear reltol=1e-3 trtol=$(TRTOL) ' $@
 
-overload-reference: $(DEV)/extracted_overload_reference.toml $(DEV)/overload_reference.sp
+overload-trtol: $(DEV)/extracted_overload_trtol.toml $(DEV)/overload_trtol.sp
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
-	rm -rf build/signoff/extracted_overload_reference.sim.overload_reference
-	echo "# Recorded by make overload-reference (extracted OTA and CMFB, rest schematic, no mismatch) at typical and slow_cold, commit $(COMMIT)" \
-		> doc/runs/overload_reference.txt
-	echo "# The overload deck at trtol=20, as it stood before its tolerance was loosened" >> doc/runs/overload_reference.txt
-	status=0; signoff sim $< overload_reference --corner typical,slow_cold --samples 0 -j $(JOBS) \
-		> $(DEV)/overload_reference.log 2>&1 || status=$$?; \
-		grep -h '^overload_reference ' $(DEV)/overload_reference.log >> doc/runs/overload_reference.txt; \
-		$(call overload_rows,extracted_overload_reference,overload_reference,doc/runs/overload_reference.txt); exit $$status
+	rm -rf build/signoff/extracted_overload_trtol.sim.overload_trtol
+	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) (extracted OTA and CMFB, rest schematic, no mismatch) at $(TRTOL_CORNERS), commit $(COMMIT)" \
+		> doc/runs/overload_trtol_$(TRTOL).txt
+	status=0; signoff sim $< overload_trtol --corner $(TRTOL_CORNERS) --samples 0 -j $(JOBS) \
+		> $(DEV)/overload_trtol.log 2>&1 || status=$$?; \
+		grep -h '^overload_trtol \|^row ' $(DEV)/overload_trtol.log >> doc/runs/overload_trtol_$(TRTOL).txt; \
+		$(call overload_rows,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); exit $$status
+
+FORCE:
 
 # The carrier at 1400 mVpp on the extracted core as the thd-level sweep first ran it, with no
 # limit on the time step. The run stops, and the nets of both OTAs are written where it stopped.
