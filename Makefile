@@ -558,6 +558,11 @@ OVERLOAD_CORNERS = typical,slow_cold,fast_hot
 SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 SLOW_HOT_RUN = slow_cold_temp_85.0_vdd_1.08
 
+# run folders of a bench at the three corners and at slow_hot, given config name and bench.
+# slow_hot runs into a folder of its own, because every signoff sim empties its own first.
+overload_runs = build/signoff/$(1).sim.$(2)/spec/$(2)/* build/signoff/$(1).slow_hot/spec/$(2)/*
+overload_slow_hot = --out build/signoff/$(1).slow_hot
+
 # A record names the commit of the decks and posts that it ran, which must hold them.
 COMMIT = $(shell git rev-parse --short HEAD)
 committed = git diff --quiet HEAD -- $(1) || { echo "commit $(1) before recording" >&2; exit 1; }
@@ -590,10 +595,10 @@ $(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/
 	! grep -q 'first operating point' $@
 
 # recovery, ring-down, latched start and CPU of each run, given config name, bench and record
-OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|\
-	rail_output_us|rail_summing_us|rail_us|cpu_s
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
-	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
+	for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
+		[ -e $$log ] || continue; \
 		echo "$$(basename $$(dirname $$log)): $$(grep -E '^($(OVERLOAD_FIGURES)) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
 		grep -h '^note:' $$log | sed 's/^/  /'; \
 	done >> $(3)
@@ -603,7 +608,8 @@ endef
 # the way the overload note explains: OTA2's booster off its linear track at the end of the
 # record, with V2 still near full scale. Given config name, bench and record.
 define overload_status
-	status=0; for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
+	status=0; for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
+		[ -e $$log ] || continue; \
 		run=$$(basename $$(dirname $$log)); \
 		grep -q '^cpu_s = ' $$log && continue; \
 		if [ $$run = $(SLOW_HOT_RUN) ] && grep -q '^error: boost2[pn] does not track its output linearly' $$log; then \
@@ -612,26 +618,28 @@ define overload_status
 			echo "# $$run: failed" >> $(3); status=1; \
 		fi; \
 	done; \
-	test $$(ls -d build/signoff/$(1).sim.$(2)/spec/$(2)/*/ | wc -l) = 4 || { echo "# not every corner ran" >> $(3); status=1; }; \
+	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(1),$(2))) 2>/dev/null | wc -l) = 4 \
+		|| { echo "# not every corner has a post log" >> $(3); status=1; }; \
 	exit $$status
 endef
 
 overload:
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py)
-	rm -rf build/signoff/usvar.sim.overload
+	rm -rf build/signoff/usvar.sim.overload build/signoff/usvar.slow_hot
 	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload.txt
 	-signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload.log 2>&1
-	-signoff sim $(CONFIG) overload $(SLOW_HOT) --samples 0 > $(DEV)/overload_slow_hot.log 2>&1
+	-signoff sim $(CONFIG) overload $(SLOW_HOT) --samples 0 $(call overload_slow_hot,usvar) > $(DEV)/overload_slow_hot.log 2>&1
 	grep -h '^overload \|^row ' $(DEV)/overload.log $(DEV)/overload_slow_hot.log >> doc/runs/overload.txt || true
 	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
 	$(call overload_status,usvar,overload,doc/runs/overload.txt)
 
 # One rail's latched start at the four corners, one run at a time, so that both rails run together.
 overload-latched-%: $(DEV)/extracted_overload_%.toml $(DEV)/overload_%.sp
-	rm -rf build/signoff/extracted_overload_$*.sim.overload_$*
+	rm -rf build/signoff/extracted_overload_$*.sim.overload_$* build/signoff/extracted_overload_$*.slow_hot
 	-signoff sim $< overload_$* --corner $(OVERLOAD_CORNERS) --samples 0 -j 1 > $(DEV)/overload_$*.log 2>&1
-	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 >> $(DEV)/overload_$*.log 2>&1
+	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 $(call overload_slow_hot,extracted_overload_$*) \
+		>> $(DEV)/overload_$*.log 2>&1
 
 overload-latched:
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
