@@ -11,7 +11,7 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
-	oppoint-nodc overload overload-latched overload-trtol FORCE
+	oppoint-nodc overload overload-latched overload-trtol overload-steady FORCE
 
 all: test
 
@@ -655,6 +655,44 @@ overload-latched:
 		$(call overload_rows,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt); \
 		( $(call overload_status,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
 	done; exit $$status
+
+# The overload deck with no burst: a steady sine at f0 whose V2 in the window of the rest fit
+# is about what it is there after the burst, its first period 3.71 times larger so that the
+# resonator starts at its level. The same linear-track criterion is read on both records.
+STEADY_MVPP = 480
+POST_overload_steady = python3 benches/overload.py --steady $(STEADY_MVPP)
+$(DEV)/overload_steady.sp: benches/overload.sp | $(DEV)
+	sed -e '/^\* 2000 mVpp differential for two periods/,/^\* from the end of the burst on\./c\* a steady sine at f0, its first period 3.71 times larger' \
+		-e 's/^\.param burst=2\.0$$/.param burst=$(STEADY_MVPP)m\n.param kick=3.71/' \
+		-e 's/^vburst_p inp_on vcmo sin(0 {burst\/4} /vburst_p inp_on vcmo sin(0 {kick*burst\/4} /' \
+		-e 's/^vstop_p inp_off inp_on sin(0 {-burst\/4} 36\.6k {2\/36\.6k})$$/vstop_p inp_off inp_on sin(0 {(1-kick)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e 's/^vburst_n inn_on vcmo sin(0 {-burst\/4} /vburst_n inn_on vcmo sin(0 {-kick*burst\/4} /' \
+		-e 's/^vstop_n inn_off inn_on sin(0 {burst\/4} 36\.6k {2\/36\.6k})$$/vstop_n inn_off inn_on sin(0 {(kick-1)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e '1s/.*/* Usvar overload deck with no burst: a steady sine at f0, for the linear tracks at that level/' $< > $@
+	test $$(grep -c 'kick' $@) = 5
+	! grep -q '2/36\.6k\|2000 mVpp' $@
+
+STEADY_CORNERS = typical
+overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	rm -rf build/signoff/extracted_overload_steady.sim.overload_steady build/signoff/extracted_overload_steady.slow_hot
+	-signoff sim $< overload_steady --corner $(STEADY_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload_steady.log 2>&1
+	-signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_steady) \
+		>> $(DEV)/overload_steady.log 2>&1
+	echo "# Recorded by make overload-steady (extracted OTA and CMFB, rest schematic, no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload_steady.txt
+	echo "# The linear-track criterion of the overload recovery, read over the same window (90.97 to 118.6 us)" >> doc/runs/overload_steady.txt
+	echo "# on a steady $(STEADY_MVPP) mVpp sine at f0 with no burst, and on the records of make overload after the burst." >> doc/runs/overload_steady.txt
+	echo "# misfit_ratio is the worst node's rms misfit over the quarter of its tolerance that the criterion allows." \
+		>> doc/runs/overload_steady.txt
+	status=0; for run in $(call overload_runs,extracted_overload_steady,overload_steady) $(call overload_runs,usvar,overload); do \
+		[ -e $$run/recovery.txt ] || continue; \
+		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.overload linearity $$run/recovery.txt \
+			--fit-start 63.345e-6 --stop 118.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|misfit_boost2[pn]_mv|misfit_fold2[pn]_mv|misfit_ratio) =|^error' | tr '\n' ' ')" \
+			>> doc/runs/overload_steady.txt; \
+	done
+	grep -h '^overload_steady ' $(DEV)/overload_steady.log >> doc/runs/overload_steady.txt
+	test $$(ls $(addsuffix /post.log,$(call overload_runs,extracted_overload_steady,overload_steady)) | wc -l) = 2
 
 # overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
 # its ring-down. A trial that stops at one corner is rejected there.

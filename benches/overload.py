@@ -8,6 +8,7 @@ from usvar import drive, overload, records, stimulus
 parser = argparse.ArgumentParser()
 parser.add_argument("--stop", default="118.6e-6", help="end of the fitted record in s")
 parser.add_argument("--rail", choices=["top", "bottom"], help="also time the latched start from this rail")
+parser.add_argument("--steady", help="no burst: a steady sine at this level in mVpp, its first period 3.71 times larger")
 args = parser.parse_args()
 
 folder = os.environ["SIGNOFF_DIR"]
@@ -15,9 +16,16 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
     sys.exit(2)
 
 # input sampled at the end of phase 1, as branch b samples it
-if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "2000", "--periods", "2",
+shape = ["--mvpp", args.steady, "--kick", "3.71"] if args.steady else ["--mvpp", "2000", "--periods", "2"]
+if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", *shape,
                "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
+
+# With no burst, only the linear tracks that the recovery criterion reads are measured.
+if args.steady:
+    status = overload.linearity_main([os.path.join(folder, "recovery.txt"), "--fit-start", "63.345e-6",
+                                      "--stop", args.stop])
+    sys.exit(records.finish(folder, status))
 
 # A latched start is timed first, so that its figures stand in the record even where the
 # burst's recovery fails.

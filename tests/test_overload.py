@@ -297,3 +297,52 @@ def test_cli_rail_bad_files_fail(cases, name):
     done = run_module("usvar.overload", "rail", cases / name, "--rail", "bottom", "--stop", STOP)
     assert done.returncode == 2
     assert done.stderr.startswith("error: ")
+
+
+# Linear tracks of the fold nodes and boosters
+
+def alternating(table, name, volts):
+    """A departure of +-volts on one node that changes sign every clock period."""
+    table = table.copy()
+    column = 2 * overload.SIGNALS.index(name) + 1
+    table[:, column] += volts * (-1.0) ** np.floor(table[:, 0] / 1e-6 + 1e-9)
+    return table
+
+
+def test_linear_tracks_leave_no_misfit():
+    found = overload.linearity(record(), FIT_START, STOP)
+    assert found["misfit_ratio"] < 1e-6
+    assert found["v2_window_mvpp"] > found["v1_window_mvpp"] > 0
+
+
+@pytest.mark.parametrize("name, volts, ratio", [("boost2n", 0.008, 1.6), ("boost1p", 0.002, 0.4),
+                                                ("fold2p", 0.0025, 2.0), ("fold1n", 0.0005, 0.4)])
+def test_misfit_against_its_own_tolerance(name, volts, ratio):
+    found = overload.linearity(alternating(record(), name, volts), FIT_START, STOP)
+    assert found[f"misfit_{name}_mv"] == pytest.approx(1e3 * volts, rel=0.1)
+    assert found["misfit_ratio"] == pytest.approx(ratio, rel=0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_misfit_in_both_orders(order):
+    first, second = [("boost2n", 0.003), ("boost2p", 0.009)][::order]
+    table = alternating(alternating(record(), *first), *second)
+    assert overload.linearity(table, FIT_START, STOP)["misfit_ratio"] == pytest.approx(1.8, rel=0.1)
+
+
+def test_linearity_agrees_with_the_recovery_criterion():
+    table = alternating(record(BURST), "boost2n", 0.016)
+    with pytest.raises(MeasurementError, match="boost2n does not track"):
+        recover(table)
+    assert overload.linearity(table, FIT_START, STOP)["misfit_ratio"] > 1
+
+
+def test_cli_linearity_notes_a_misfit(cases):
+    path = write("generated_overload_linearity.txt", alternating(record(), "boost2n", 0.016))
+    done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", STOP)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1].startswith("note: a node is further off")
+    done = run_module("usvar.overload", "linearity", cases / "garbled.txt", "--fit-start", FIT_START, "--stop", STOP)
+    assert done.returncode == 2 and done.stderr.startswith("error: ")
+    done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", 130e-6)
+    assert done.returncode == 2 and "before the stop" in done.stderr

@@ -190,6 +190,64 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     return figures
 
 
+def linearity(table: np.ndarray, fit_start: float, stop: float, period: float = 1e-6) -> dict[str, float]:
+    """How far each fold node and booster output is off a linear track of its own output.
+
+    The same rest fit as the recovery takes, over the same window (the second half of the
+    ring-down window), with the worst phase of each node. A record with no burst at the
+    same output level tells whether a misfit is left over from the burst or belongs to
+    that level.
+    """
+    if table.shape[1] != 2 * len(SIGNALS):
+        raise MeasurementError(f"expected {len(SIGNALS)} time and value pairs, got {table.shape[1]} columns")
+    if not 0 < fit_start < stop:
+        raise MeasurementError("fit start and stop must be in that order after time zero")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time column is not in order")
+    if stop > time[-1] + 1e-12:
+        raise MeasurementError(f"the record ends at {time[-1]:.6g} s, before the stop at {stop:.6g} s")
+    columns = {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+    instants = np.sort(np.concatenate([offset + period * np.arange(int(stop / period) + 1) for offset in PHASE_ENDS]))
+    instants = instants[instants <= stop]
+    phases = np.isclose(np.mod(instants, period), PHASE_ENDS[1], rtol=0, atol=1e-3 * period)
+    start = (fit_start + stop) / 2
+    window = instants >= start
+
+    figures = {}
+    for output in ("v1", "v2"):
+        inside = (time >= start) & (time <= stop)
+        figures[f"{output}_window_mvpp"] = 1e3 * float(np.ptp(columns[output][inside]))
+    worst = 0.0
+    for name, driver in DRIVER.items():
+        node = np.interp(instants, time, columns[name])
+        output = np.interp(instants, time, columns[driver])
+        misfit = max(rest_fit(node[phases == bool(phase)], output[phases == bool(phase)],
+                              window[phases == bool(phase)]).misfit for phase in range(2))
+        figures[f"misfit_{name}_mv"] = 1e3 * misfit
+        worst = max(worst, misfit / (REST_FIT_LIMIT * tolerance(name)))
+    figures["misfit_ratio"] = worst
+    return figures
+
+
+def linearity_main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m usvar.overload linearity", description=linearity.__doc__)
+    parser.add_argument("file", help="wrdata file of " + ", ".join(SIGNALS))
+    parser.add_argument("--fit-start", type=float, required=True, help="start of the ring-down window in s")
+    parser.add_argument("--stop", type=float, required=True, help="end of the record in s")
+    parser.add_argument("--period", type=float, default=1e-6, help="clock period in s")
+    args = parser.parse_args(argv)
+    try:
+        figures = linearity(read_wrdata(args.file), args.fit_start, args.stop, args.period)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print_figures(figures)
+    if figures["misfit_ratio"] > 1:
+        print("note: a node is further off its linear track than the recovery criterion allows")
+    return 0
+
+
 # Column order of the wrdata file of a latched start
 RAIL_SIGNALS = ("outp", "outn", "lpp", "lpn", "x1p", "x1n", "x2p", "x2n", "cmc1", "cmc2", "vcmo", "vcmi", "vdd")
 
@@ -298,4 +356,6 @@ def main(argv: list[str] | None = None) -> int:
 if __name__ == "__main__":
     if sys.argv[1:2] == ["rail"]:
         raise SystemExit(rail_main(sys.argv[2:]))
+    if sys.argv[1:2] == ["linearity"]:
+        raise SystemExit(linearity_main(sys.argv[2:]))
     raise SystemExit(main())
