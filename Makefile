@@ -457,14 +457,20 @@ oppoint-nodc: $(DEV)/oppoint_nodc.toml $(DEV)/oppoint_nodc.sp
 RANGE_AT = --corner typical,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 -j $(JOBS)
 RANGE_RUNS = build/signoff/operating_range
 
+# The carrier runs last, on the carrier bench of this commit, whose own last change the title names.
+CARRIER_COMMIT = $(shell git log -1 --format=%h -- benches/carrier.sp benches/carrier.py usvar/tones.py)
 operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint | tee $(DEV)/range_oppoint.log
-	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier | tee $(DEV)/range_carrier.log
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py usvar/operating_range.py \
+		benches/carrier.sp benches/carrier.py Makefile)
+	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint > $(DEV)/range_oppoint.log 2>&1
+	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier > $(DEV)/range_carrier.log 2>&1
 	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --carrier $(RANGE_RUNS)_carrier/spec/carrier \
 		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
-		--title "Recorded by make operating-range: oppoint on the schematic (both OTAs held in phase 2, V1 peaks" \
-		--title "125 mV a side on OTA1, V2 peaks 180 mV a side on OTA2), carrier at 540 mVpp in on the extracted" \
-		--title "OTA and CMFB with the rest schematic, no mismatch. V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
+		--title "Recorded by make operating-range at commit $(COMMIT), the twelve combinations of tt, ss and ff, 1.08 and 1.32 V," \
+		--title "-40 and 85 C, no mismatch. oppoint on the schematic, both OTAs held in phase 2 (V1 peaks 125 mV a side on OTA1," \
+		--title "V2 peaks 180 mV a side on OTA2), each held point checked against the clocked transient before it is read." \
+		--title "carrier at 540 mVpp in on the extracted OTA and CMFB with the rest schematic, run last, its bench as of commit" \
+		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
 OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
