@@ -665,7 +665,7 @@ overload-latched:
 # The overload deck with no burst: a steady sine at f0 whose V2 in the window of the rest fit
 # is about what it is there after the burst, its first period 3.71 times larger so that the
 # resonator starts at its level. The same linear-track criterion is read on both records.
-STEADY_MVPP = 480
+STEADY_MVPP = 550
 POST_overload_steady = python3 benches/overload.py --steady $(STEADY_MVPP)
 $(DEV)/overload_steady.sp: benches/overload.sp | $(DEV)
 	sed -e '/^\* 2000 mVpp differential for two periods/,/^\* from the end of the burst on\./c\* a steady sine at f0, its first period 3.71 times larger' \
