@@ -10,7 +10,7 @@ and V1 is fitted with usvar.ringdown from 63.345 us (the recovery bound after th
 118.6 us, the 56 samples that the fit needs for two cycles. The deck starts from ngspice's
 first operating point, which has both boosters latched off at all three corners (the
 fold nodes up to 700 to 780 mV above VCN at the first end of a phase) and, at typical, the
-outputs at VDD. The biquad leaves that state within two clock periods, and the common
+outputs at VDD. The boosters leave that state within two clock periods, and the common
 modes settle within about 15 us, well inside the burst.
 
 Two periods cannot drive V1 itself to the rail. V2 runs about 1.5 times V1 at f0 and
@@ -81,15 +81,18 @@ that bound, so a later recovery prints its figure and fails the bench.
 ## Results
 
 `make overload` (doc/runs/overload.txt) ran the bench with the OTA and CMFB extracted and
-the rest as schematics, without mismatch. The waveforms at typical were plotted and looked
+the rest as schematics, without mismatch, at the three corners and at slow_hot (ss, 1.08 V,
+85 C with the wcs models). The waveforms at typical and slow_cold were plotted and looked
 at. start_us is the first end of a phase at which every fold node lies within 20 mV of
-its VCN, the time the biquad leaves its first operating point.
+its VCN, the time the biquad leaves its first operating point. cpu_s is the ngspice
+process's own user and system time.
 
 | Corner | recovery_us | linear_us | fold_us | boost_us | start_us | f0_khz | q | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.845 | 0 | 0.845 | 2.845 | 1.49 | 36.599 | 9.9987 | 387 |
-| slow_cold | 2.845 | 0 | 1.845 | 2.845 | 1.99 | 36.600 | 9.9983 | 467 |
-| fast_hot | 2.845 | 0 | 0 | 2.845 | 1.49 | 36.599 | 9.9984 | 341 |
+| typical | 2.845 | 0 | 0.845 | 2.845 | 1.49 | 36.599 | 9.9985 | 186 |
+| slow_cold | 2.845 | 0 | 1.845 | 2.845 | 1.99 | 36.599 | 9.9974 | 205 |
+| fast_hot | 2.845 | 0 | 0 | 2.845 | 1.49 | 36.599 | 9.9983 | 191 |
+| slow_hot | not measured, see below | | | | | | | 228 |
 
 At every corner the last sample out of tolerance is OTA2's booster output BOOST2P at the
 end of phase 2 at 56.99 us, 21 to 24 mV off its track with V2 at 1190 mVpp, its first peak
@@ -98,30 +101,101 @@ ring-down from the burst's end on, and no booster output or fold node stays latc
 Because the last departure is that close to its tolerance, the figure is really "within
 one V2 peak of the burst's end" and moves in steps of half a clock period.
 
-## From the latched-off state
+## From a railed state
 
-`make overload-latched` (doc/runs/overload_latched.txt) runs a copy of the deck that
-starts with .ic on the cascode gates of both OTAs (BOOST1P to BOOST2N at 0 V), their fold
-nodes at VDD - 0.15 V and the four outputs at VDD, with everything else as in the bench.
+`make overload-latched` (doc/runs/overload_latched.txt) runs two copies of the deck with
+.ic on the biquad's nets, and everything else as in the bench. The top-rail start has the
+cascode gates of both OTAs (BOOST1P to BOOST2N) at 0 V, their fold nodes at VDD - 0.15 V
+and the four outputs at VDD. The bottom-rail start has the four outputs and the four
+summing nodes at VSS and both CMFB controls (CMC1, CMC2) at VDD, which is the state of the
+slow_cold sample that the ota bench once voided. Both copies also write the common modes,
+and the post gives the first end of a phase from which both output common modes stay
+within 20 mV of VCMO (rail_output_us) and both summing-node common modes within 20 mV of
+VCMI (rail_summing_us) to the end of the record.
 
-| Corner | start_us | recovery_us | f0_khz | q | cpu_s |
-|---|---|---|---|---|---|
-| typical | 1.49 | 2.845 | 36.599 | 9.9987 | 401 |
-| slow_cold | 1.99 | 2.845 | 36.600 | 9.9983 | 451 |
-| fast_hot | 0.99 | 2.845 | 36.599 | 9.9984 | 333 |
+| Start | Corner | rail_output_us | rail_summing_us | start_us | recovery_us | f0_khz | q | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| top | typical | 17.49 | 14.99 | 1.49 | 2.845 | 36.599 | 9.9985 | 192 |
+| top | slow_cold | 19.49 | 15.99 | 1.99 | 2.845 | 36.599 | 9.9973 | 234 |
+| top | fast_hot | 15.99 | 14.99 | 0.99 | 2.845 | 36.599 | 9.9983 | 223 |
+| top | slow_hot | 16.99 | 13.99 | | not measured | | | 201 |
+| bottom | typical | 24.49 | 23.49 | 11.99 | 2.845 | 36.599 | 9.9990 | 194 |
+| bottom | slow_cold | 22.49 | 21.99 | 11.49 | 2.845 | 36.599 | 9.9983 | 229 |
+| bottom | fast_hot | 25.99 | 24.99 | 11.99 | 1.845 | 36.598 | 9.9987 | 231 |
+| bottom | slow_hot | 25.49 | 24.49 | | not measured | | | 217 |
 
-Both OTAs leave that state within the first two clock periods, as they do from the first
-operating point, and the waveforms at all three corners show every fold node back at
-its VCN and every booster output near its rest within 2 us. No booster stays latched at
-any of the three corners, so the OTA is not changed. The recovery, f0 and Q after the
-burst are those of the bench to four digits.
+The waveforms at every corner were plotted and looked at. From the top rail the boosters
+let go within two clock periods, as from the first operating point. From the bottom rail
+the CMFB controls hold the sinks on and the outputs down, the fold nodes sit near 0.8 V
+and the cascode gates near ground, and the boosters stay latched off for about 12 us,
+until the controls have come down to their rest near 0.35 to 0.4 V. The burst's own
+recovery, f0 and Q are those of the bench in either case, because both starts are over
+long before the burst ends.
+
+Neither start meets the 8.7 us overload bound. The output common modes take 16 to 19.5 us
+to return from the top rail and 22.5 to 26 us from the bottom rail, and the summing nodes
+14 to 16 us and 22 to 25 us. So the IP does not leave a railed output within two clock
+periods: only its boosters do, and only from the top.
+
+What sets the time is the CMFB's pumping rate. The CMFB has no static current. Its
+control node CMC sits on the two 1 pF sense caps, and the only charge that moves it comes
+from the refresh caps, 0.25 pF a side in two sets of 0.125 pF, one set switched onto CMC
+in each phase after it was charged to VCMREF - VCMO. Each phase therefore moves the sense
+voltage by about 0.25 / (2 + 0.25), 11% of its error, which is an exponential settling with
+a time constant of about 8.5 phases (4.2 us). From the bottom rail the error is about
+1.4 V (CMC at VDD against its rest, with the outputs held at VSS), and coming within 20 mV
+of it takes about ln(1.4 / 0.02), 4.2 time constants, or 18 us. The top rail starts with
+a smaller error, about 1 V, hence its shorter time. The measured times add the last few
+microseconds in which the outputs slew up once the sinks release them.
+
+The fix waits for the CMFB change of later work (the CMFB is redrawn with the refresh that
+targets its VCMO path). A larger share of refresh charge per phase, or a large-signal path
+that acts only while an output is near a rail, would shorten the start. The bound and the
+CMFB stay as they are here.
+
+## At slow_hot
+
+At slow_hot the post stops before it measures: "boost2n does not track its output linearly
+at the end of the record (16 mV rms), so it has not recovered" from the first operating
+point, and 16 and 12.9 mV rms from the top and bottom rails. The rest fit reads the second
+half of the ring-down window (90.97 to 118.6 us), and there V2 still spans about 780 mVpp
+at every corner, about 1.1 times its full scale, because the burst leaves V1 near 580 mVpp
+in that window. At 1.08 V and 85 C OTA2's NMOS cascode is already 112 to 118 mV into
+triode at its V2 peaks of 180 mV a side (doc/runs/operating_range.txt), so at those peaks
+each booster lifts its cascode's gate to hold its fold node. Plotted against V2 at the end
+of each phase, BOOST2N sits on one smooth curve in both phases, flat near 0.60 V up to
+about +0.25 V of V2 and rising to 0.67 V at +0.39 V, with BOOST2P the mirror image. That
+is a static curve of V2, the same in every period of the window, and not a state left over
+from the burst. A straight-line track leaves it as a 13 to 16 mV rms misfit against the
+5 mV that the criterion allows.
+
+STEADY_PARAGRAPH
 
 ## Cost
 
-The bench misses its CPU goal of 3 minutes a run at typical (387 CPU-seconds in the
-record, 341 to 467 over the corners). The record cannot be shorter than the burst
-(54.6 us), the bound (8.7 us) and the fit's two cycles (55 us), and this deck runs at
-about 3 to 4 CPU-seconds per microsecond against about 2 for the ring-down, because both
-OTAs slew through their latched-off state at most clock edges while the outputs are
-large. Three overload rows at three corners therefore add about 20 CPU-minutes to a
-sign-off run, against the 9 that the budget gives them.
+The overload run is the longest of the block benches. Its own CPU time is 161 to 234
+seconds a run in the runs above, with two of this project's runs and other work sharing the
+machine, against the goal of 3 CPU-minutes. The 341 to 467 seconds of the earlier records
+were ngspice's analysis time, which is elapsed time. About 180 time points fall in every
+microsecond all through the record, because both OTAs slew through their latched-off state
+at most clock edges while the outputs are large, so the cost goes with the record's length.
+
+No shortening holds what the bench shows:
+
+- The fit after the bound cannot be shorter. usvar.ringdown takes at least two cycles of
+  f0, 55 samples, and the 56 of the record leave one to spare.
+- The burst cannot be shorter or weaker. Two periods at 2000 mVpp already keep only 40 mV
+  inside the rails at 1.08 V. By the resonator's build-up (1 - exp(-t / 87 us)), one period
+  would leave V1 near 540 mVpp and V2 near 760 mVpp, only just past full scale, against
+  865 and 1315 mVpp after two. That estimate was not run.
+- The saved nodes are the 21 that the posts read, and their cost is small against the
+  solver's.
+- No step cap is set (ngspice takes a fiftieth of the record, 2.4 us), so a cap can only
+  add steps.
+- A looser trtol stops at slow_cold. At trtol=50 the run stopped during the burst, and at
+  trtol=35 (`make overload-trtol`, doc/runs/overload_trtol_35.txt) at 76.1 us in the
+  ring-down, with 'timestep too small'. That trial was rejected at its first corner, so it
+  was not run at the other three.
+
+The bench therefore stays at 119 us and trtol=20. Measured as CPU, it meets its goal at
+typical when the machine is quiet (161 s) and misses it by 5 to 30% elsewhere.
