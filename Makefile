@@ -678,13 +678,19 @@ $(DEV)/overload_steady.sp: benches/overload.sp | $(DEV)
 	test $$(grep -c 'kick' $@) = 5
 	! grep -q '2/36\.6k\|2000 mVpp' $@
 
+# The level is in the post's command line, which the configuration keeps, so both are made afresh.
+$(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp: FORCE
+
+# typical and slow_hot run side by side
 STEADY_CORNERS = typical
 overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	grep -q -- '--steady $(STEADY_MVPP)"' $<
+	grep -q '^\.param burst=$(STEADY_MVPP)m$$' $(DEV)/overload_steady.sp
 	rm -rf build/signoff/extracted_overload_steady.sim.overload_steady build/signoff/extracted_overload_steady.slow_hot
-	-signoff sim $< overload_steady --corner $(STEADY_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload_steady.log 2>&1
-	-signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_steady) \
-		>> $(DEV)/overload_steady.log 2>&1
+	-signoff sim $< overload_steady --corner $(STEADY_CORNERS) --samples 0 > $(DEV)/overload_steady.log 2>&1 & \
+	signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_steady) \
+		> $(DEV)/overload_steady_slow_hot.log 2>&1; wait
 	echo "# Recorded by make overload-steady (extracted OTA and CMFB, rest schematic, no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_steady.txt
 	echo "# The linear-track criterion of the overload recovery, read over the same window (90.97 to 118.6 us)" >> doc/runs/overload_steady.txt
@@ -697,7 +703,7 @@ overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
 			--fit-start 63.345e-6 --stop 118.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|misfit_boost2[pn]_mv|misfit_fold2[pn]_mv|misfit_ratio) =|^error' | tr '\n' ' ')" \
 			>> doc/runs/overload_steady.txt; \
 	done
-	grep -h '^overload_steady ' $(DEV)/overload_steady.log >> doc/runs/overload_steady.txt
+	grep -h '^overload_steady ' $(DEV)/overload_steady.log $(DEV)/overload_steady_slow_hot.log >> doc/runs/overload_steady.txt
 	test $$(ls $(addsuffix /post.log,$(call overload_runs,extracted_overload_steady,overload_steady)) | wc -l) = 2
 
 # overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
