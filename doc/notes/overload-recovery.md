@@ -169,7 +169,35 @@ is a static curve of V2, the same in every period of the window, and not a state
 from the burst. A straight-line track leaves it as a 13 to 16 mV rms misfit against the
 5 mV that the criterion allows.
 
-STEADY_PARAGRAPH
+The criterion cannot tell a biquad that has not recovered from one that is simply driven
+there. `make overload-steady` (doc/runs/overload_steady.txt) runs the same deck with no
+burst, a steady 550 mVpp sine at f0 whose first period is 3.71 times larger so that the
+resonator starts at its level, and reads the same linear tracks over the same window. The
+same reading is taken on the records of `make overload`.
+
+| Record | Corner | V1 in window (mVpp) | V2 in window (mVpp) | BOOST2P misfit (mV rms) | BOOST2N misfit (mV rms) | Worst over allowed |
+|---|---|---|---|---|---|---|
+| after the burst | typical | 581 | 784 | 0.29 | 0.31 | 0.06 |
+| steady, no burst | typical | 556 | 799 | 0.30 | 0.30 | 0.06 |
+| after the burst | slow_hot | 568 | 762 | 4.9 | 16.0 | 3.19 |
+| steady, no burst | slow_hot | 554 | 793 | 12.1 | 12.3 | 2.47 |
+
+At typical both records sit at the same 6% of what the criterion allows. At slow_hot the
+steady record, which was never overloaded, fails the criterion too, by 2.5 times, at about
+the V2 of the record after the burst. So at slow_hot the post's stop says that OTA2 is
+nonlinear at 1.1 times full scale on the present stack, not that it has not recovered.
+Plotted against V2 at the end of each phase, the boosters of both slow_hot records lie on
+one curve. The two records only split the misfit differently: in its window the record
+after the burst reaches +0.40 V of V2 but only -0.34 V, so BOOST2N, which bends at positive
+V2, carries most of it, while the steady record swings to about 0.39 V either way.
+
+The window lies 36 to 64 us after the burst, where V1 still spans about 1.15 times its
+500 mVpp full scale, so the criterion judges the boosters above full scale. That is a
+finding, not a bound to ease: a resized output stack is held saturated at full scale, and
+whether its boosters stay on a straight track at 1.1 to 1.15 times that at 1.08 V and 85 C
+is not known until it is simulated. If they do not, no resize that meets the headroom
+criterion will meet this one, and the recovery criterion itself, its window or its level,
+will need a decision. Nothing here was changed to make slow_hot pass.
 
 ## Cost
 
