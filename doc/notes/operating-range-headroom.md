@@ -15,19 +15,25 @@ saturated at the peaks. At 1.08 V and 85 C it fails at every process corner:
 | OTA1 PMOS cascode, high V1 peak | -9 | -12 | -4 |
 | Booster tail (xboostpt), at rest | 46 | 1 | 94 |
 
-These figures are from the schematic. The same target records the THD of V1 and V2 from
-the carrier bench on the extracted core, which at 85 C reads (bound, then fitted, in dB):
+These figures are from the schematic, and every held point that they are read at has been
+checked against the clocked transient (note "Held points of the oppoint bench"). In the
+record on the present core the twelve points lie within 0.10 mV of where their DC paths
+should put them, worst at 1.08 V and 85 C, and the summing nodes within 8.9 mV of VCMI, so
+the table is read at the operating point that the circuit has. The same target records
+the THD of V1 and V2 from the carrier bench on the extracted core, which at 85 C reads
+(bound, then fitted, in dB):
 
 | Combination | V1 | V2 |
 |---|---|---|
-| tt, 1.08 V | -80.0, -89.1 | -79.6, -81.0 |
-| ss, 1.08 V | -71.5, -76.2 | -82.5, -86.5 |
-| ff, 1.08 V | -84.9, -90.4 | -80.1, -81.2 |
-| tt, 1.32 V | -81.1, -83.4 | -88.0, -89.1 |
-| ss, 1.32 V | -73.9, -76.5 | -81.1, -82.0 |
-| ff, 1.32 V | -87.4, -96.0 | -96.3, -99.8 |
+| tt, 1.08 V | -79.4, -87.8 | -79.8, -81.2 |
+| ss, 1.08 V | -71.5, -76.4 | -82.8, -87.1 |
+| ff, 1.08 V | -84.2, -91.6 | -80.2, -81.4 |
+| tt, 1.32 V | -80.5, -83.1 | -87.5, -88.7 |
+| ss, 1.32 V | -73.5, -76.4 | -80.7, -81.8 |
+| ff, 1.32 V | -86.9, -95.4 | -94.5, -98.0 |
 
-Every figure holds the -55 dB row. V2 gains 8 to 19 dB at tt and ff once its cascodes are
+These are from the record on the present core (doc/runs/operating_range.txt). Every
+figure holds the -55 dB row. V2 gains 8 to 14 dB at tt and ff once its cascodes are
 saturated at 1.32 V. V1 at ss does not, and it reads -76 dB at both supplies although every
 device holds at 1.32 V (the least margin is 13 mV, on OTA2's NMOS cascode at its low peak).
 That part of the distortion at ss and 85 C has another cause, which we have not found. It

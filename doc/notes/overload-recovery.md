@@ -201,9 +201,10 @@ will need a decision. Nothing here was changed to make slow_hot pass.
 
 ## Cost
 
-The overload run is the longest of the block benches. Its own CPU time is 161 to 234
-seconds a run in the runs above, with two of this project's runs and other work sharing the
-machine, against the goal of 3 CPU-minutes. The 341 to 467 seconds of the earlier records
+The overload run is the longest of the block benches. Its own CPU time is 161 to 244
+seconds a run in the runs of this note (186, 205 and 191 s at typical, slow_cold and
+fast_hot in `make overload`, 228 s at slow_hot), with two runs at a time and other work
+sharing the machine, against the goal of 3 CPU-minutes. The 341 to 467 seconds of the earlier records
 were ngspice's analysis time, which is elapsed time. About 180 time points fall in every
 microsecond all through the record, because both OTAs slew through their latched-off state
 at most clock edges while the outputs are large, so the cost goes with the record's length.
