@@ -707,9 +707,13 @@ overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
 	test $$(ls $(addsuffix /post.log,$(call overload_runs,extracted_overload_steady,overload_steady)) | wc -l) = 2
 
 # overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
-# its ring-down. A trial that stops at one corner is rejected there.
+# its ring-down, at TRTOL_CORNERS one run at a time and, with TRTOL_SLOW_HOT=yes, slow_hot
+# beside them, and it passes when all four ran as the bench does. A trial that stops at one
+# corner is rejected there. The accepted time points
+# of each run are counted, since they do not move with the load of the machine as CPU does.
 TRTOL ?= 35
 TRTOL_CORNERS ?= slow_cold
+TRTOL_SLOW_HOT ?= no
 POST_overload_trtol = python3 benches/overload.py
 $(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
 	sed 's/^\.option method=gear reltol=1e-3 trtol=20 /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
@@ -717,13 +721,23 @@ $(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
 
 overload-trtol: $(DEV)/extracted_overload_trtol.toml $(DEV)/overload_trtol.sp
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
-	rm -rf build/signoff/extracted_overload_trtol.sim.overload_trtol
-	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) (extracted OTA and CMFB, rest schematic, no mismatch) at $(TRTOL_CORNERS), commit $(COMMIT)" \
+	rm -rf build/signoff/extracted_overload_trtol.sim.overload_trtol build/signoff/extracted_overload_trtol.slow_hot
+	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) (extracted OTA and CMFB, rest schematic, no mismatch) at $(TRTOL_CORNERS)$(if $(filter yes,$(TRTOL_SLOW_HOT)), and slow_hot), commit $(COMMIT)" \
 		> doc/runs/overload_trtol_$(TRTOL).txt
-	status=0; signoff sim $< overload_trtol --corner $(TRTOL_CORNERS) --samples 0 -j $(JOBS) \
-		> $(DEV)/overload_trtol.log 2>&1 || status=$$?; \
-		grep -h '^overload_trtol \|^row ' $(DEV)/overload_trtol.log >> doc/runs/overload_trtol_$(TRTOL).txt; \
-		$(call overload_rows,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); exit $$status
+	status=0; signoff sim $< overload_trtol --corner $(TRTOL_CORNERS) --samples 0 -j 1 \
+		> $(DEV)/overload_trtol.log 2>&1 & \
+	if [ $(TRTOL_SLOW_HOT) = yes ]; then \
+		signoff sim $< overload_trtol $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_trtol) \
+			> $(DEV)/overload_trtol_slow_hot.log 2>&1 || status=1; \
+	else : > $(DEV)/overload_trtol_slow_hot.log; fi; \
+	wait $$! || status=1; \
+	grep -h '^overload_trtol \|^row ' $(DEV)/overload_trtol.log $(DEV)/overload_trtol_slow_hot.log >> doc/runs/overload_trtol_$(TRTOL).txt; \
+	$(call overload_rows,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); \
+	for run in $(call overload_runs,extracted_overload_trtol,overload_trtol); do \
+		[ -e $$run/recovery.txt ] && echo "$$(basename $$run): $$(grep -c . $$run/recovery.txt) time points" \
+			>> doc/runs/overload_trtol_$(TRTOL).txt; \
+	done
+	$(call overload_status,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt)
 
 FORCE:
 
