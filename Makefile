@@ -716,7 +716,7 @@ TRTOL_CORNERS ?= slow_cold
 TRTOL_SLOW_HOT ?= no
 POST_overload_trtol = python3 benches/overload.py
 $(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
-	sed 's/^\.option method=gear reltol=1e-3 trtol=20 /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
+	sed 's/^\.option method=gear reltol=1e-3 trtol=[0-9]* /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
 	grep -q '^\.option method=gear reltol=1e-3 trtol=$(TRTOL) ' $@
 
 overload-trtol: $(DEV)/extracted_overload_trtol.toml $(DEV)/overload_trtol.sp

@@ -20,10 +20,11 @@ rin_n inn_off inn 1k
 * The first operating point has both boosters latched off and the outputs at VDD. The
 * common modes settle within about 15 us, during the burst.
 
-* trtol stays at 20. At slow_cold the run stopped with 'timestep too small' at trtol=50
-* during the burst (at 27.6 us, and at 35.1 us with the step held to 20 ns), and at
-* trtol=35 in the ring-down after it (at 76.1 us).
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
+* trtol=25 holds at all four corners with 4 to 8% fewer time points than trtol=20. At
+* slow_cold the run stopped with 'timestep too small' at trtol=50 during the burst (at
+* 27.6 us, and at 35.1 us with the step held to 20 ns), and at trtol=35 in the ring-down
+* after it (at 76.1 us).
+.option method=gear reltol=1e-3 trtol=25 rshunt=1e12
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 + v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.boost1p) v(xdut.boost1n)
 + v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
