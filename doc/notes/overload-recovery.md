@@ -89,10 +89,13 @@ process's own user and system time.
 
 | Corner | recovery_us | linear_us | fold_us | boost_us | start_us | f0_khz | q | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.845 | 0 | 0.845 | 2.845 | 1.49 | 36.599 | 9.9985 | 186 |
-| slow_cold | 2.845 | 0 | 1.845 | 2.845 | 1.99 | 36.599 | 9.9974 | 205 |
-| fast_hot | 2.845 | 0 | 0 | 2.845 | 1.49 | 36.599 | 9.9983 | 191 |
-| slow_hot | not measured, see below | | | | | | | 228 |
+| typical | 2.845 | 0 | 0.845 | 2.845 | 1.49 | 36.599 | 9.9988 | 200 |
+| slow_cold | 2.845 | 0 | 1.845 | 2.845 | 1.99 | 36.599 | 9.9982 | 215 |
+| fast_hot | 2.845 | 0 | 0 | 2.845 | 1.49 | 36.599 | 9.9983 | 201 |
+| slow_hot | not measured, see below | | | | | | | 194 |
+
+These ran at trtol=25. The slow_hot CPU is read from the run's cpu.txt, since its post
+stopped before it prints cpu_s.
 
 At every corner the last sample out of tolerance is OTA2's booster output BOOST2P at the
 end of phase 2 at 56.99 us, 21 to 24 mV off its track with V2 at 1190 mVpp, its first peak
@@ -104,9 +107,10 @@ one V2 peak of the burst's end" and moves in steps of half a clock period.
 ## From a railed state
 
 `make overload-latched` (doc/runs/overload_latched.txt) runs two copies of the deck with
-.ic on the biquad's nets, and everything else as in the bench. The top-rail start has the
-cascode gates of both OTAs (BOOST1P to BOOST2N) at 0 V, their fold nodes at VDD - 0.15 V
-and the four outputs at VDD. The bottom-rail start has the four outputs and the four
+.ic on the biquad's nets, and everything else as in the bench. They ran at trtol=20, before
+the bench moved to trtol=25 (section Cost), as did the steady-sine records below. The
+top-rail start has the cascode gates of both OTAs (BOOST1P to BOOST2N) at 0 V, their fold
+nodes at VDD - 0.15 V and the four outputs at VDD. The bottom-rail start has the four outputs and the four
 summing nodes at VSS and both CMFB controls (CMC1, CMC2) at VDD, which is the state of the
 slow_cold sample that the ota bench once voided. Both copies also write the common modes,
 and the post gives the first end of a phase from which both output common modes stay
@@ -158,9 +162,9 @@ CMFB stay as they are here.
 At slow_hot the post stops before it measures: "boost2n does not track its output linearly
 at the end of the record (16 mV rms), so it has not recovered" from the first operating
 point, and 16 and 12.9 mV rms from the top and bottom rails. The rest fit reads the second
-half of the ring-down window (90.97 to 118.6 us), and there V2 still spans about 780 mVpp
-at every corner, about 1.1 times its full scale, because the burst leaves V1 near 580 mVpp
-in that window. At 1.08 V and 85 C OTA2's NMOS cascode is already 112 to 118 mV into
+half of the ring-down window (90.97 to 118.6 us), and there V2 still spans 760 to
+785 mVpp at every corner, about 1.1 times its full scale, because the burst leaves V1 near
+570 to 580 mVpp in that window. At 1.08 V and 85 C OTA2's NMOS cascode is already 112 to 118 mV into
 triode at its V2 peaks of 180 mV a side (doc/runs/operating_range.txt), so at those peaks
 each booster lifts its cascode's gate to hold its fold node. Plotted against V2 at the end
 of each phase, BOOST2N sits on one smooth curve in both phases, flat near 0.60 V up to
@@ -209,7 +213,7 @@ were ngspice's analysis time, which is elapsed time. About 180 time points fall 
 microsecond all through the record, because both OTAs slew through their latched-off state
 at most clock edges while the outputs are large, so the cost goes with the record's length.
 
-No shortening holds what the bench shows:
+The record cannot be shorter without showing less:
 
 - The fit after the bound cannot be shorter. usvar.ringdown takes at least two cycles of
   f0, 55 samples, and the 56 of the record leave one to spare.
@@ -221,10 +225,24 @@ No shortening holds what the bench shows:
   solver's.
 - No step cap is set (ngspice takes a fiftieth of the record, 2.4 us), so a cap can only
   add steps.
-- A looser trtol stops at slow_cold. At trtol=50 the run stopped during the burst, and at
-  trtol=35 (`make overload-trtol`, doc/runs/overload_trtol_35.txt) at 76.1 us in the
-  ring-down, with 'timestep too small'. That trial was rejected at its first corner, so it
-  was not run at the other three.
 
-The bench therefore stays at 119 us and trtol=20. Measured as CPU, it meets its goal at
-typical when the machine is quiet (161 s) and misses it by 5 to 30% elsewhere.
+What is left is the solver's tolerance, and each trial ran at all four corners unless it
+stopped at one. At trtol=50 the run stopped at slow_cold during the burst, and at trtol=35
+(doc/runs/overload_trtol_35.txt) at 76.1 us in the ring-down, both with 'timestep too
+small'. trtol=25 (doc/runs/overload_trtol_25.txt) holds at all four corners, and the bench
+now runs there. Against trtol=20 (doc/runs/overload_trtol_20.txt) it gives:
+
+| Corner | Time points at 20 | Time points at 25 | recovery_us at 20 and 25 | f0_khz at 20, 25 | q at 20, 25 |
+|---|---|---|---|---|---|
+| typical | 21506 | 20126 | 2.845, 2.845 | 36.5990, 36.5989 | 9.9985, 9.9988 |
+| slow_cold | 24554 | 22813 | 2.845, 2.845 | 36.5994, 36.5991 | 9.9974, 9.9982 |
+| fast_hot | 22174 | 21325 | 2.845, 2.845 | 36.5985, 36.5985 | 9.9983, 9.9983 |
+| slow_hot | 24256 | 22440 | not measured at either | | |
+
+The recovery is the same sample at every corner, f0 moves by at most 0.001% and Q by at
+most 0.0008, far inside the rows. The time points fall by 4 to 8%, which is what the
+change buys. CPU moved more than that with the load of the machine: the trial gave 155,
+200 and 170 s and `make overload` 200, 215 and 201 s for the very same time points, against
+186, 205 and 191 s at trtol=20, so the count of time points is the fairer measure. The
+bench still misses its 3 CPU-minute goal on a loaded machine at every corner, by up to a
+fifth, and what remains is the cost of the record itself.
