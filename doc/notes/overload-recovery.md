@@ -240,7 +240,9 @@ now runs there. Against trtol=20 (doc/runs/overload_trtol_20.txt) it gives:
 | slow_hot | 24256 | 22440 | not measured at either | | |
 
 The recovery is the same sample at every corner, f0 moves by at most 0.001% and Q by at
-most 0.0008, far inside the rows. The time points fall by 4 to 8%, which is what the
+most 0.0008, far inside the rows, and V1 at the ends of phase 1 differs between the two
+tolerances by at most 0.02 mV at typical and 0.04 mV at slow_cold (plotted), against the
+0.445 mV of its linear track. The time points fall by 4 to 8%, which is what the
 change buys. CPU moved more than that with the load of the machine: the trial gave 155,
 200 and 170 s and `make overload` 200, 215 and 201 s for the very same time points, against
 186, 205 and 191 s at trtol=20, so the count of time points is the fairer measure. The
