@@ -11,7 +11,7 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
-	boosters slow-hot
+	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady FORCE
 
 all: test
 
@@ -449,13 +449,40 @@ $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 	cp $< $@
 
 oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/oppoint.log
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py)
+	rm -rf build/signoff/oppoint.sim.oppoint
+	status=0; signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) > $(DEV)/oppoint.log 2>&1 \
+		|| status=$$?; \
 	for corner in typical slow_cold fast_hot; do \
-		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch, both OTAs held in phase 2)" > doc/runs/oppoint_$$corner.txt; \
+		echo "# Recorded by make oppoint (schematic, $$corner, no mismatch, both OTAs held in phase 2), commit $(COMMIT)" \
+			> doc/runs/oppoint_$$corner.txt; \
 		grep "^oppoint $$corner:" $(DEV)/oppoint.log >> doc/runs/oppoint_$$corner.txt; \
+		grep -h '^error' build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/post.log >> doc/runs/oppoint_$$corner.txt; \
 		echo >> doc/runs/oppoint_$$corner.txt; \
 		cat build/signoff/oppoint.sim.oppoint/spec/oppoint/$$corner/table.md >> doc/runs/oppoint_$$corner.txt; \
-	done
+	done; exit $$status
+
+# oppoint with its DC paths left open: the held-point checks must fire, so the run must fail
+POST_oppoint_nodc = python3 benches/oppoint.py
+$(DEV)/oppoint_nodc.sp: benches/oppoint.sp | $(DEV)
+	sed '/^alter vpaths dc = 1$$/d' $< > $@
+	grep -q '^alter vpaths dc = 1$$' $<
+	! grep -q '^alter vpaths' $@
+
+oppoint-nodc: $(DEV)/oppoint_nodc.toml $(DEV)/oppoint_nodc.sp
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py Makefile)
+	rm -rf build/signoff/oppoint_nodc.sim.oppoint_nodc
+	echo "# Recorded by make oppoint-nodc (schematic, typical, no mismatch, both OTAs held in phase 2), commit $(COMMIT)" \
+		> doc/runs/oppoint_nodc.txt
+	echo "# The oppoint deck with its bench-only DC paths left open. The run must fail." >> doc/runs/oppoint_nodc.txt
+	if signoff sim $< oppoint_nodc --corner typical --samples 0 > $(DEV)/oppoint_nodc.log 2>&1; then \
+		echo "# the run passed, so the held-point checks did not fire" >> doc/runs/oppoint_nodc.txt; exit 1; fi
+	cat $(DEV)/oppoint_nodc.log >> doc/runs/oppoint_nodc.txt
+	echo "# figures.txt as the deck wrote it:" >> doc/runs/oppoint_nodc.txt
+	cat $(call run_folder,oppoint_nodc,oppoint_nodc)/figures.txt >> doc/runs/oppoint_nodc.txt
+	echo "# post.log:" >> doc/runs/oppoint_nodc.txt
+	cat $(call run_folder,oppoint_nodc,oppoint_nodc)/post.log >> doc/runs/oppoint_nodc.txt
+	grep -q '^error' $(call run_folder,oppoint_nodc,oppoint_nodc)/post.log
 
 # Operating range: every process corner at both supply ends and both temperature ends. The
 # oppoint bench gives the headroom of both OTAs on their schematic, and the carrier bench
@@ -463,14 +490,20 @@ oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 RANGE_AT = --corner typical,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 -j $(JOBS)
 RANGE_RUNS = build/signoff/operating_range
 
+# The carrier runs last, on the carrier bench of this commit, whose own last change the title names.
+CARRIER_COMMIT = $(shell git log -1 --format=%h -- benches/carrier.sp benches/carrier.py usvar/tones.py)
 operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint | tee $(DEV)/range_oppoint.log
-	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier | tee $(DEV)/range_carrier.log
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py usvar/operating_range.py \
+		benches/carrier.sp benches/carrier.py Makefile)
+	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint > $(DEV)/range_oppoint.log 2>&1
+	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier > $(DEV)/range_carrier.log 2>&1
 	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --carrier $(RANGE_RUNS)_carrier/spec/carrier \
 		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
-		--title "Recorded by make operating-range: oppoint on the schematic (both OTAs held in phase 2, V1 peaks" \
-		--title "125 mV a side on OTA1, V2 peaks 180 mV a side on OTA2), carrier at 540 mVpp in on the extracted" \
-		--title "OTA and CMFB with the rest schematic, no mismatch. V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
+		--title "Recorded by make operating-range at commit $(COMMIT), the twelve combinations of tt, ss and ff, 1.08 and 1.32 V," \
+		--title "-40 and 85 C, no mismatch. oppoint on the schematic, both OTAs held in phase 2 (V1 peaks 125 mV a side on OTA1," \
+		--title "V2 peaks 180 mV a side on OTA2), each held point checked against the clocked transient before it is read." \
+		--title "carrier at 540 mVpp in on the extracted OTA and CMFB with the rest schematic, run last, its bench as of commit" \
+		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
 OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
@@ -558,38 +591,188 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 thd-plot:
 	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
 
-# Overload at the three corners on the extracted core, from rest and from the boosters'
-# latched-off state (cascode gates at ground, fold nodes and outputs at the top of their range)
+# Overload on the extracted core at the three corners and slow_hot (ss, 1.08 V, 85 C with the
+# wcs models), from rest and from each rail's latched state
 OVERLOAD_CORNERS = typical,slow_cold,fast_hot
-LATCHED_IC = v(outp)={vdd} v(outn)={vdd} v(lpp)={vdd} v(lpn)={vdd} \
+SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+SLOW_HOT_RUN = slow_cold_temp_85.0_vdd_1.08
+
+# run folders of a bench at the three corners and at slow_hot, given config name and bench.
+# slow_hot runs into a folder of its own, because every signoff sim empties its own first.
+overload_runs = build/signoff/$(1).sim.$(2)/spec/$(2)/* build/signoff/$(1).slow_hot/spec/$(2)/*
+overload_slow_hot = --out build/signoff/$(1).slow_hot
+
+# A record names the commit of the decks and posts that it ran, which must hold them.
+COMMIT = $(shell git rev-parse --short HEAD)
+committed = git diff --quiet HEAD -- $(1) || { echo "commit $(1) before recording" >&2; exit 1; }
+
+# The top rail: cascode gates at ground, fold nodes and outputs at the top of their range.
+# The bottom rail: outputs and summing nodes at ground, CMFB controls at VDD.
+LATCHED_IC_top = v(outp)={vdd} v(outn)={vdd} v(lpp)={vdd} v(lpn)={vdd} \
 	v(xdut.boost1p)=0 v(xdut.boost1n)=0 v(xdut.boost2p)=0 v(xdut.boost2n)=0 \
 	v(xdut.xota1.foldp)={vdd-0.15} v(xdut.xota1.foldn)={vdd-0.15} \
 	v(xdut.xota2.foldp)={vdd-0.15} v(xdut.xota2.foldn)={vdd-0.15}
-POST_overload_latched = python3 benches/overload.py
-$(DEV)/overload_latched.sp: benches/overload.sp | $(DEV)
+LATCHED_IC_bottom = v(outp)=0 v(outn)=0 v(lpp)=0 v(lpn)=0 \
+	v(xdut.x1p)=0 v(xdut.x1n)=0 v(xdut.x2p)=0 v(xdut.x2n)=0 \
+	v(xdut.cmc1)={vdd} v(xdut.cmc2)={vdd}
+LATCHED_COUNT_top = 12
+LATCHED_COUNT_bottom = 10
+RAIL_NETS = v(outp) v(outn) v(lpp) v(lpn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) \
+	v(xdut.cmc1) v(xdut.cmc2) v(vcmo) v(vcmi) v(vdd_ip)
+POST_overload_top = python3 benches/overload.py --rail top
+POST_overload_bottom = python3 benches/overload.py --rail bottom
+
+.PRECIOUS: $(DEV)/overload_%.sp
+$(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/overload.sp | $(DEV)
 	sed -e '/^\* The first operating point has both/,/^\* common modes settle within/d' \
-		-e 's/^\.option method=gear /* start latched off$(foreach item,$(LATCHED_IC),\n.ic $(item))\n\n&/' $< | \
+		-e 's/^\.option method=gear /* start latched at the $* rail$(foreach item,$(LATCHED_IC_$*),\n.ic $(item))\n\n&/' \
+		-e 's/^\.tran /.save $(RAIL_NETS)\n&/' \
+		-e 's|^shell sh \$$ROOT/benches/cpu\.sh$$|wrdata rail.txt $(RAIL_NETS)\n&|' $< | \
 		sed 's/ *$$//' | cat -s > $@
-	test $$(grep -c '^\.ic ' $@) = 12
+	test $$(grep -c '^\.ic ' $@) = $(LATCHED_COUNT_$*)
+	grep -q '^wrdata rail.txt ' $@
 	! grep -q 'first operating point' $@
 
-# recovery, ring-down and CPU of each run, given config name, bench and record
+# recovery, ring-down, latched start and CPU of each run, given config name, bench and record
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
-	for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
-		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+	for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
+		[ -e $$log ] || continue; \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^($(OVERLOAD_FIGURES)) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+		grep -h '^note:' $$log | sed 's/^/  /'; \
 	done >> $(3)
 endef
 
-overload:
-	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload.txt
-	signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload.txt
-	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
+# Every run of an overload record must pass, except that the recovery at slow_hot may fail in
+# the way the overload note explains: OTA2's booster off its linear track at the end of the
+# record, with V2 still near full scale. Given config name, bench and record.
+define overload_status
+	status=0; for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
+		[ -e $$log ] || continue; \
+		run=$$(basename $$(dirname $$log)); \
+		grep -q '^cpu_s = ' $$log && continue; \
+		if [ $$run = $(SLOW_HOT_RUN) ] && grep -q '^error: boost2[pn] does not track its output linearly' $$log; then \
+			echo "# $$run: failed as expected, OTA2's booster is off its linear track at the end of the record" >> $(3); \
+		else \
+			echo "# $$run: failed" >> $(3); status=1; \
+		fi; \
+	done; \
+	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(1),$(2))) 2>/dev/null | wc -l) = 4 \
+		|| { echo "# not every corner has a post log" >> $(3); status=1; }; \
+	exit $$status
+endef
 
-overload-latched: $(DEV)/extracted_overload_latched.toml $(DEV)/overload_latched.sp
-	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/overload_latched.txt
-	grep '^\.ic ' $(DEV)/overload_latched.sp | sed 's/^/# /' >> doc/runs/overload_latched.txt
-	-signoff sim $< overload_latched --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) | tee -a doc/runs/overload_latched.txt
-	$(call overload_rows,extracted_overload_latched,overload_latched,doc/runs/overload_latched.txt)
+overload:
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py)
+	rm -rf build/signoff/usvar.sim.overload build/signoff/usvar.slow_hot
+	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload.txt
+	-signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload.log 2>&1
+	-signoff sim $(CONFIG) overload $(SLOW_HOT) --samples 0 $(call overload_slow_hot,usvar) > $(DEV)/overload_slow_hot.log 2>&1
+	grep -h '^overload \|^row ' $(DEV)/overload.log $(DEV)/overload_slow_hot.log >> doc/runs/overload.txt || true
+	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
+	$(call overload_status,usvar,overload,doc/runs/overload.txt)
+
+# One rail's latched start at the four corners, one run at a time, so that both rails run together.
+overload-latched-%: $(DEV)/extracted_overload_%.toml $(DEV)/overload_%.sp
+	rm -rf build/signoff/extracted_overload_$*.sim.overload_$* build/signoff/extracted_overload_$*.slow_hot
+	-signoff sim $< overload_$* --corner $(OVERLOAD_CORNERS) --samples 0 -j 1 > $(DEV)/overload_$*.log 2>&1
+	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 $(call overload_slow_hot,extracted_overload_$*) \
+		>> $(DEV)/overload_$*.log 2>&1
+
+overload-latched:
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
+	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload_latched.txt
+	for rail in top bottom; do \
+		echo "# $$rail rail:" >> doc/runs/overload_latched.txt; \
+		grep '^\.ic ' $(DEV)/overload_$$rail.sp | sed 's/^/#   /' >> doc/runs/overload_latched.txt; \
+	done
+	status=0; for rail in top bottom; do \
+		echo >> doc/runs/overload_latched.txt; echo "## $$rail rail" >> doc/runs/overload_latched.txt; \
+		$(call overload_rows,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt); \
+		( $(call overload_status,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
+	done; exit $$status
+
+# The overload deck with no burst: a steady sine at f0 whose V2 in the window of the rest fit
+# is about what it is there after the burst, its first period 3.71 times larger so that the
+# resonator starts at its level. The same linear-track criterion is read on both records.
+STEADY_MVPP = 550
+POST_overload_steady = python3 benches/overload.py --steady $(STEADY_MVPP)
+$(DEV)/overload_steady.sp: benches/overload.sp | $(DEV)
+	sed -e '/^\* 2000 mVpp differential for two periods/,/^\* from the end of the burst on\./c\* a steady sine at f0, its first period 3.71 times larger' \
+		-e 's/^\.param burst=2\.0$$/.param burst=$(STEADY_MVPP)m\n.param kick=3.71/' \
+		-e 's/^vburst_p inp_on vcmo sin(0 {burst\/4} /vburst_p inp_on vcmo sin(0 {kick*burst\/4} /' \
+		-e 's/^vstop_p inp_off inp_on sin(0 {-burst\/4} 36\.6k {2\/36\.6k})$$/vstop_p inp_off inp_on sin(0 {(1-kick)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e 's/^vburst_n inn_on vcmo sin(0 {-burst\/4} /vburst_n inn_on vcmo sin(0 {-kick*burst\/4} /' \
+		-e 's/^vstop_n inn_off inn_on sin(0 {burst\/4} 36\.6k {2\/36\.6k})$$/vstop_n inn_off inn_on sin(0 {(kick-1)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e '1s/.*/* Usvar overload deck with no burst: a steady sine at f0, for the linear tracks at that level/' $< > $@
+	test $$(grep -c 'kick' $@) = 5
+	! grep -q '2/36\.6k\|2000 mVpp' $@
+
+# The level is in the post's command line, which the configuration keeps, so both are made afresh.
+$(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp: FORCE
+
+# typical and slow_hot run side by side
+STEADY_CORNERS = typical
+overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	grep -q -- '--steady $(STEADY_MVPP)"' $<
+	grep -q '^\.param burst=$(STEADY_MVPP)m$$' $(DEV)/overload_steady.sp
+	rm -rf build/signoff/extracted_overload_steady.sim.overload_steady build/signoff/extracted_overload_steady.slow_hot
+	-signoff sim $< overload_steady --corner $(STEADY_CORNERS) --samples 0 > $(DEV)/overload_steady.log 2>&1 & \
+	signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_steady) \
+		> $(DEV)/overload_steady_slow_hot.log 2>&1; wait
+	echo "# Recorded by make overload-steady (extracted OTA and CMFB, rest schematic, no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
+		> doc/runs/overload_steady.txt
+	echo "# The linear-track criterion of the overload recovery, read over the same window (90.97 to 118.6 us)" >> doc/runs/overload_steady.txt
+	echo "# on a steady $(STEADY_MVPP) mVpp sine at f0 with no burst, and on the records of make overload after the burst." >> doc/runs/overload_steady.txt
+	echo "# misfit_ratio is the worst node's rms misfit over the quarter of its tolerance that the criterion allows." \
+		>> doc/runs/overload_steady.txt
+	status=0; for run in $(call overload_runs,extracted_overload_steady,overload_steady) $(call overload_runs,usvar,overload); do \
+		[ -e $$run/recovery.txt ] || continue; \
+		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.overload linearity $$run/recovery.txt \
+			--fit-start 63.345e-6 --stop 118.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|misfit_boost2[pn]_mv|misfit_fold2[pn]_mv|misfit_ratio) =|^error' | tr '\n' ' ')" \
+			>> doc/runs/overload_steady.txt; \
+	done
+	grep -h '^overload_steady ' $(DEV)/overload_steady.log $(DEV)/overload_steady_slow_hot.log >> doc/runs/overload_steady.txt
+	test $$(ls $(addsuffix /post.log,$(call overload_runs,extracted_overload_steady,overload_steady)) | wc -l) = 2
+
+# overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
+# its ring-down, at TRTOL_CORNERS one run at a time and, with TRTOL_SLOW_HOT=yes, slow_hot
+# beside them, and it passes when all four ran as the bench does. A trial that stops at one
+# corner is rejected there. The accepted time points
+# of each run are counted, since they do not move with the load of the machine as CPU does.
+TRTOL ?= 35
+TRTOL_CORNERS ?= slow_cold
+TRTOL_SLOW_HOT ?= no
+POST_overload_trtol = python3 benches/overload.py
+$(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
+	sed 's/^\.option method=gear reltol=1e-3 trtol=[0-9]* /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
+	grep -q '^\.option method=gear reltol=1e-3 trtol=$(TRTOL) ' $@
+
+overload-trtol: $(DEV)/extracted_overload_trtol.toml $(DEV)/overload_trtol.sp
+	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	rm -rf build/signoff/extracted_overload_trtol.sim.overload_trtol build/signoff/extracted_overload_trtol.slow_hot
+	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) (extracted OTA and CMFB, rest schematic, no mismatch) at $(TRTOL_CORNERS)$(if $(filter yes,$(TRTOL_SLOW_HOT)), and slow_hot), commit $(COMMIT)" \
+		> doc/runs/overload_trtol_$(TRTOL).txt
+	status=0; signoff sim $< overload_trtol --corner $(TRTOL_CORNERS) --samples 0 -j 1 \
+		> $(DEV)/overload_trtol.log 2>&1 & \
+	if [ $(TRTOL_SLOW_HOT) = yes ]; then \
+		signoff sim $< overload_trtol $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_trtol) \
+			> $(DEV)/overload_trtol_slow_hot.log 2>&1 || status=1; \
+	else : > $(DEV)/overload_trtol_slow_hot.log; fi; \
+	wait $$! || status=1; \
+	grep -h '^overload_trtol \|^row ' $(DEV)/overload_trtol.log $(DEV)/overload_trtol_slow_hot.log >> doc/runs/overload_trtol_$(TRTOL).txt; \
+	$(call overload_rows,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); \
+	for run in $(call overload_runs,extracted_overload_trtol,overload_trtol); do \
+		[ -e $$run/recovery.txt ] && echo "$$(basename $$run): $$(grep -c . $$run/recovery.txt) time points" \
+			>> doc/runs/overload_trtol_$(TRTOL).txt; \
+	done
+	$(call overload_status,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt)
+
+FORCE:
 
 # The carrier at 1400 mVpp on the extracted core as the thd-level sweep first ran it, with no
 # limit on the time step. Where the run stops, the nets of both OTAs are written where it
