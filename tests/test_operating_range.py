@@ -7,7 +7,7 @@ from usvar.oppoint import read_peaks
 from usvar.records import MeasurementError
 
 HELD = (Path(__file__).parent / "cases" / "oppoint_held.txt").read_text()
-CARRIER = "thd_db = -92.5\nthd_fitted_db = -95\noutput_mvpp = 540\nthd_v2_db = -80.25\noutput_v2_mvpp = 756\n"
+CARRIER = "thd_db = -92.5\nthd_fitted_db = -95\noutput_fitted_mvpp = 540\nthd_v2_db = -80.25\noutput_v2_fitted_mvpp = 756\n"
 
 
 def device_lines(margins, ota="xota2"):
@@ -85,7 +85,7 @@ def test_a_rest_margin_under_50_mv_is_short(tmp_path):
 
 
 def test_v2_beyond_the_oppoint_peak_fails(tmp_path):
-    carrier = CARRIER.replace("output_v2_mvpp = 756", "output_v2_mvpp = 800")
+    carrier = CARRIER.replace("output_v2_fitted_mvpp = 756", "output_v2_fitted_mvpp = 800")
     combination = combinations()[5]
     rows = sweep(tmp_path, {combination: {"carrier": carrier}})
     row = next(row for row in rows if row.combination == combination)
@@ -105,7 +105,7 @@ def test_bound_noted_by_the_carrier_is_marked(tmp_path, capsys):
     assert "combinations_failed = 0" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("change", [{"carrier": None}, {"carrier": "thd_db = -90\noutput_mvpp = 540\n"},
+@pytest.mark.parametrize("change", [{"carrier": None}, {"carrier": "thd_db = -90\noutput_fitted_mvpp = 540\n"},
                                     {"carrier": "error: fit failed\n"}, {"peaks": None}, {"peaks": "xota1 0.125\n"},
                                     {"devices": "quiescent xota1.xinp 0.4\n"}])
 def test_a_missing_or_garbled_run_fails(tmp_path, change, capsys):

@@ -14,7 +14,7 @@ CORNERS = {"typical": "tt", "slow_cold": "ss", "fast_hot": "ff"}
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40.0, 85.0)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)$")
-CARRIER_FIGURES = ("thd_db", "thd_v2_db", "output_mvpp", "output_v2_mvpp")
+CARRIER_FIGURES = ("thd_db", "thd_v2_db", "output_fitted_mvpp", "output_v2_fitted_mvpp")
 
 # V1 level of the headroom criterion, differential peak to peak
 V1_MVPP = 500.0
@@ -77,7 +77,7 @@ class Row:
 
     def v2_side_mv(self) -> float:
         """V2 a side with V1 at the criterion's level, scaled from the carrier's two outputs."""
-        return V1_MVPP / 4 * self.carrier["output_v2_mvpp"] / self.carrier["output_mvpp"]
+        return V1_MVPP / 4 * self.carrier["output_v2_fitted_mvpp"] / self.carrier["output_fitted_mvpp"]
 
     def holds(self) -> bool:
         return not self.failures and not self.short()
