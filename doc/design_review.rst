@@ -305,3 +305,97 @@ more before the work began (the last two rows).
        ``ringdown-long``, ``ringdown-reference``, ``carrier-long``). The psr spur above
        0.01 mVpp lies 0.9 dB from the reference and 3.1 dB from the long record, whose
        late samples drift at trtol=50, and the ring-down's f0 0.008% from its reference.
+
+Operating range, overload and redrawn core as landed
+----------------------------------------------------
+
+The landed operating-range work was read by three reviewers, on the benches and
+circuits, on the output stack's headroom and on the redrawn layout from its GDS, and
+parts of it were re-run at ss, 1.08 V and 85 C. The rows below are the findings on the
+benches and records. The resized output stack that the same round asked for is later
+work, and its rows are added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The latched-off overload record started only from the top rail. From outputs at
+       VSS with the CMFB controls high the common modes took 25 to 30 us to return,
+       while the documents said the IP leaves a railed output within two clock periods.
+     - medium
+     - ``make overload-latched`` starts from both rails at the three corners and at
+       slow_hot. The common modes take 16 to 19.5 us from the top rail and 22.5 to 26 us
+       from the bottom, set by the CMFB's pumping rate (a refresh of 0.25 pF into 2.25 pF
+       a phase, about 4.2 us of time constant, with no static current). The datasheet
+       states 30 us as the railed-start bound, and the CMFB change of the networks work
+       is the fix.
+     - ``doc/runs/overload_latched.txt`` and the note on overload recovery. The burst's
+       own recovery, f0 and Q are those of the overload rows from either start.
+   * - The oppoint bench checked nothing of its held point. Its convergence test could
+       not fail, op_error_mv was never read, and no summing-node level was written.
+     - high
+     - The deck writes each point's operating-point error and summing-node common mode
+       and the transient's settling figures, the post holds them with the ota bench's
+       held-deck checks, and the operating-range record refuses a combination without
+       them.
+     - ``tests/test_oppoint.py``, ``tests/test_operating_range.py``, ``make oppoint-nodc``
+       (the point at rest 602 mV from the transient, the run fails) and ``make
+       operating-range``, whose twelve combinations pass their checks.
+   * - ngspice's "Total analysis time" is elapsed time, so every bench's cpu_s and the
+       datasheet's CPU table were contended wall times.
+     - medium
+     - Each deck ends with ``benches/cpu.sh``, which reads its ngspice process's user and
+       system time from /proc, and the posts print that as cpu_s.
+     - ``tests/test_process_cpu.py`` (the script inside a real ngspice run, and failing
+       outside one) and the datasheet's CPU table, with ``times`` as the total.
+   * - The boosters pass through cut-off at full scale, and no record showed that V1
+       and V2 still settle to 1e-4 by the end of each phase.
+     - medium
+     - The carrier bench records each booster's least output and its time below 50 mV in
+       every phase, and the settling of each output over the last 100 ns of its update.
+       At the bench's own step the solver leaves two to four points there, so the bench
+       says that it cannot decide the budget, and a copy with the step held to 5 ns
+       decides it.
+     - ``tests/test_settling.py`` and ``make boosters`` at four corners: boosters cut
+       off in 24 and 34 of 72 phases for up to 34 ns at typical and slow_cold, never at
+       fast_hot and slow_hot, and both outputs within 1e-4 everywhere (7.3e-5 at worst,
+       V1 at slow_hot, counted as a drift).
+   * - Records predated their decks: the psr floor with the old kick, the overload,
+       THD-against-level, carrier short-against-long and operating-range records, and
+       a carrier-stall target whose deck line was gone.
+     - low
+     - Every one re-run on the present decks and core, each record naming its commit.
+     - ``doc/runs``: psr_floor, overload, overload_latched, thd_level, carrier_short,
+       carrier_long, overload_carrier_1400 (the 1400 mVpp stop, still at 48.13 us) and
+       operating_range.
+   * - The psr post refused a good circuit at ss, 1.08 V, 85 C, where the spur (5.4 uV)
+       could not be told from the decaying mode, so the supply_spur row was not measured.
+     - high
+     - Where the spur is not resolved the post counts it at the largest of three fits
+       (the mode, the mode with a drift, the mode with a second mode), each plus three of
+       its standard errors, prints that bound with a note line, and fails only where a
+       drift or second mode carries most of a sizeable misfit.
+     - ``tests/test_tones.py`` and ``make psr-slow-hot`` with five samples (55.95 dB, a
+       bound, to 60.86 dB). The carrier's level is held the same way: ``output_mvpp`` is
+       the level fitted where V1 is valid less three standard errors (``make
+       carrier-slow-hot``, ``make carrier-long``).
+   * - A fourth corner did not fit the CI figure: 136.2 CPU-minutes at three corners plus
+       about 46 for slow_hot.
+     - medium
+     - One figure, 200 CPU-minutes by ``times`` at four corners and 150 at three, aiming
+       at 30 minutes on eight cores. The overload bench runs at trtol=25, held against
+       trtol=20 at four corners.
+     - The CPU of ``.ci/run`` by ``times`` in the datasheet, and
+       ``doc/runs/overload_trtol_25.txt``.
+   * - At slow_hot the overload post stops, since OTA2's boosters are off their linear
+       track at the end of the record.
+     - high
+     - None in this work. The same criterion on a steady sine that reaches the same V2
+       with no burst fails alike (12 mV rms against 16), so it reads OTA2's cascodes
+       leaving saturation above full scale, not a biquad that has not recovered.
+     - ``make overload-steady`` and the overload note. The slow_hot corner comes into
+       the configurations with the resized output stack.
