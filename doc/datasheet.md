@@ -35,9 +35,12 @@ configuration.
 | typical | tt | 1.20 V | 27 C | typical |
 | slow_cold | ss | 1.08 V | -40 C | wcs (MIM +10%) |
 | fast_hot | ff | 1.32 V | 85 C | bcs (MIM -10%) |
+| slow_hot (records only) | ss | 1.08 V | 85 C | wcs (MIM +10%) |
 
 Mismatch samples use the kit's mismatch models with fixed seeds (three samples a corner for
-f0, five for the supply spur).
+f0, five for the supply spur). The sign-off holds the first three corners. slow_hot, where
+the low supply meets the heat, is run by `make slow-hot` and the records below, and it comes
+into the configurations with the resized output stack (section At slow_hot).
 
 ## Specification rows
 
@@ -305,7 +308,17 @@ fire, where the spur fit alone reads 86.9 dB. Run W, five mismatch samples a cor
 | fast_hot | 80.6, 61.2, 60.6, 64.8, 60.3 | 0.019 |
 
 Every sample holds the 46 dB row. Six of the fifteen miss the 60 dB stretch row, and the
-worst, 54.9 dB, is 0.036 mVpp against the 0.05 mVpp budget. The draws differ from those of
+worst, 54.9 dB, is 0.036 mVpp against the 0.05 mVpp budget.
+
+A small spur can lie so close to the decaying mode that the fit cannot tell the two apart.
+The post then counts the spur at the largest tone of three fits (the mode alone, the mode
+with a slow drift, the mode with a second mode), each plus three of its own standard
+errors, prints that as the rejection with a `note:` line saying that it is a bound, and
+fails only a record in which a drift or a second mode carries most of a sizeable misfit
+(note "psr post refused a good circuit at ss, 1.08 V, 85 C"). At slow_hot with five samples
+(`make psr-slow-hot`, commit e8556b8) the rejection is 55.95 dB in sample 1, a bound (5.4 uV
+of spur with a standard error of 1.7 uV beside a mode at 36.623 kHz), and 59.2, 59.6, 60.1
+and 60.9 dB in the others. The draws differ from those of
 earlier runs, because the redrawn cells hold other devices. The decomposition runs on the
 schematic (doc/runs, psr_clean_drivers and psr_clean_vcmo, made with the earlier psr deck)
 show the two paths that carry most of the spur. The narrower summing-node switches took the
@@ -345,49 +358,88 @@ the make targets named, two mismatch samples for psr.
 | psr, sample 1 (dB) | 75.1 (90 us, trtol=50) | 70.4 (394 us) | 65.3 (90 us) |
 | psr, sample 2 (dB) | 60.8 | 63.9 | 61.7 |
 | psr without its kick, samples 1 and 2 (dB) | 82.6, 61.7 | | |
-| carrier, THD of V1 and of V2 (dB) | -87.1, -95.9 (64 us, trtol=20) | -88.1, -93.9 (394 us) | |
+| carrier, THD of V1 and of V2 (dB) | -86.6, -95.7 (64 us, trtol=20) | -87.3, -91.9 (394 us) | |
+| carrier, level of V1 (mVpp) | 540.52 with a standard error of 1.15 | 539.93 | |
 
 The short ring-down lies within 0.008% in f0 and 0.014% in Q of the reference, closer than
 the long one, whose late samples drift at trtol=50 (f0 fitted from 150 us on is 0.03% lower
 than from 14 us). For psr the spur of sample 2, the one above the 0.01 mVpp that the fit
 must resolve, lies 0.9 dB from the reference and 3.1 dB from the long record. Sample 1's
 spur is 3.5, 6.0 and 10.8 uVpp in the three runs, under 0.01 mVpp in each and near the
-solver's floor, which `make psr-floor` gives as 5.9 and 1.5 uVpp with no ripple at all,
-at least 24 dB below the 0.1 mVpp row. The kick costs sample 2 0.9 dB against
-`make psr-no-kick`. The carrier's short record was made before the core was redrawn, and
-the V2 THD of the two records differs by 2.0 dB, both bounds at the fit's floor (the
-fitted V2 THDs agree within 0.4 dB, note "Carrier run over its CPU budget").
+solver's floor, which `make psr-floor` gives as 6.5 and 2.3 uVpp with no ripple at all
+(with the 40 mV kick, commit 9bc2de4), at least 23.8 dB below the 0.1 mVpp row. The kick
+costs sample 2 0.9 dB against `make psr-no-kick`. The carrier's short and long records
+(`make short-carrier` and `make carrier-long`, commit e05af70) give the same level within
+half a standard error. Their THDs are bounds at the fits' floors, whose fitted V2 THDs agree
+within 0.4 dB (note "Carrier run over its CPU budget").
+
+The level that the thd_level row reads is V1's tone fitted at the end of phase 2, where V1
+is valid, less three of its standard errors. At the end of phase 1, where the THD is read,
+integrator 2 has just drawn its charge from V1, and the misfit there is about eight times
+larger (13 against 1.6 uV at slow_hot), so its level is that much less certain (note "Carrier
+level known only to a few percent"). The fitted natural mode of so short a record still lands
+off the filter's pole, which the level's error now carries.
 
 ## THD against output level
 
 ![THD against output level](thd_level.png)
 
 `make thd-level` runs the carrier bench at typical on the extracted core at input levels from
-270 to 2000 mVpp (doc/runs, thd_level). It was recorded with the carrier's earlier 116 us
-record, before the core was redrawn. From 1000 mVpp the first period, driven 3.71 times
-harder, takes the input pins past the rails, so those levels are run a second time with the
-pins checked from the second period on and the time step held to 20 ns.
+270 to 2000 mVpp (doc/runs, thd_level, at commit 2fa4db3). From 1000 mVpp the first period,
+driven 3.71 times harder, takes the input pins past the rails, so those levels are run a
+second time with the pins checked from the second period on and the time step held to 20 ns.
+The output is the level that the thd_level row reads, the fitted level less three of its
+standard errors.
 
 | Input (mVpp) | Output (mVpp) | THD (dB) | Input checked |
 |---|---|---|---|
-| 270 | 270.0 | -85.8 | whole record |
-| 540 | 540.0 | -97.8 | whole record |
-| 700 | 699.9 | -99.1 | whole record |
-| 850 | 849.2 | -95.2 | whole record |
-| 1000 | 992.8 | -74.3 | after the first period |
-| 1200 | 1162.2 | -64.9 | after the first period |
-| 1300 | 1237.6 | -62.5 | after the first period |
-| 1400 | 1304.1 | -60.4 | after the first period |
-| 1600 | 1407.7 | -56.9 | after the first period |
-| 1800 | 1479.4 | -54.0 | after the first period |
-| 2000 | 1534.2 | -51.7 | after the first period |
+| 270 | 263.1 | -81.8 | whole record |
+| 540 | 537.1 | -86.6 | whole record |
+| 700 | 693.3 | -91.4 | whole record |
+| 850 | 843.8 | -93.6 | whole record |
+| 1000 | 989.1 | -72.7 | after the first period |
+| 1200 | 1129.5 | -65.3 | after the first period |
+| 1300 | 1228.0 | -63.6 | after the first period |
+| 1400 | 1323.8 | -62.3 | after the first period |
+| 1600 | 1476.6 | -59.9 | after the first period |
+| 1800 | 1460.6 | -57.3 | after the first period |
+| 2000 | 1497.7 | -55.3 | after the first period |
 
-The -55 dB of the thd row holds up to about 1450 mVpp of output. The earlier stop at
-1400 mVpp ('timestep too small' on vdd) was the solver stepping into a booster's recovery
-just after a phase 1 edge, where both N-side fold nodes fell at 1.2 to 2.4 V/us and their
-boosters' outputs sat at ground (`make carrier-stall`, note on the carrier bench above
-900 mVpp). With the step held to 20 ns the runs go through, and 1000 to 1300 mVpp give
-the same THD within 0.3 dB.
+Up to 850 mVpp every THD is a bound at the fit's floor, so the curve there shows the floor
+and not the distortion. The -55 dB of the thd row holds to the 2000 mVpp input, about
+1500 mVpp out. From 1200 mVpp the level's standard error grows to 19 to 48 mVpp, because
+the mode and the tone are no longer apart, so the output levels there are lower bounds. The
+stop at 1400 mVpp without the 20 ns step ('timestep too small' on vdd at 48.13 us, `make
+carrier-stall` on the present deck) is the solver stepping into a booster's recovery just
+after a phase 1 edge, where both N-side fold nodes fall at 1.2 to 2.4 V/us and their
+boosters' outputs sit at ground.
+
+## Boosters and settling at full scale
+
+At the carrier's 540 mVpp a phase edge kicks the summing nodes apart, one fold node rises a
+few hundred millivolts above VCN and its booster pulls the cascode gate toward ground for
+20 to 35 ns. The carrier bench therefore records, for every phase from 28 us on, each
+booster's least output and its time at or below 50 mV, each fold node's largest rise above
+VCN, and the settling error of V1 and V2 over the last 100 ns of their updates (note
+"Booster cut-off and settling at full scale"). At its own time step the bench leaves two to
+four accepted points in that window, so it prints that it cannot decide the 1e-4 budget.
+`make boosters` (doc/runs, boosters) decides it on a copy of the deck with the step held to
+5 ns, held at typical against the same copy at reltol=1e-4 (extracted OTA and CMFB, rest
+schematic, no mismatch).
+
+| Corner | Least booster output (mV) | Longest below 50 mV (ns) | Phases at or below 50 mV (of 72) | Settling error, V1 | Settling error, V2 |
+|---|---|---|---|---|---|
+| typical | 6.4 | 23.4 | 24 | 7.8e-8 | 4.6e-7 |
+| slow_cold | -5.9 | 34.1 | 34 | 4.4e-7 | 3.3e-6 |
+| fast_hot | 74 | 0 | 0 | 2.2e-7 | 5.0e-7 |
+| slow_hot (ss, 1.08 V, 85 C) | 55 | 0 | 0 | 7.3e-5 | 2.3e-5 |
+
+Both outputs settle within 1e-4 of their step at every corner, the cut-off phases included.
+V1's figure at slow_hot is a drift of 0.2 uV that the fit counts as if it settled with 2 us,
+which overstates it, and V1 moves at most 7.8e-6 of its step over the last 100 ns there. The
+held step also lowers the tone fit's misfit from about 3 to 0.04 to 0.18 uV rms, and the THD
+read at slow_hot from -71.5 dB at the bench's step to -91.6 dB, so most of the distortion
+that the bench reads there comes from the solver's long steps in the phase tails.
 
 ## Overload and recovery
 
@@ -398,24 +450,45 @@ and its booster lifts the gate. Both OTAs slew through the boosters' latched-off
 inside most phases. The biquad counts as recovered from the first sample after which V1 is
 on its fitted ring-down within 0.445 mV (a -55 dB harmonic of the full-scale peak) and
 every fold node and booster output is on its linear track within 5 and 20 mV at the end
-of each phase (note "Overload bench and its recovery figure").
+of each phase (note "Overload bench and its recovery figure"). The bench runs at
+trtol=25, which gave the same recovery sample, f0 within 0.001% and Q within 0.0008 of
+trtol=20 at four corners with 4 to 8% fewer time points (doc/runs, overload_trtol_25).
+At trtol=35 the run stopped at slow_cold.
 
-| Start | Corner | recovery_us | f0 after (kHz) | Q after | CPU (s) |
+`make overload` (doc/runs, overload) and `make overload-latched` (overload_latched) on the
+extracted OTA and CMFB, no mismatch:
+
+| Start | Corner | recovery_us | f0 after (kHz) | Q after | Common modes back (us) |
 |---|---|---|---|---|---|
-| first operating point | typical | 2.845 | 36.599 | 9.9987 | 387 |
-| first operating point | slow_cold | 2.845 | 36.600 | 9.9983 | 467 |
-| first operating point | fast_hot | 2.845 | 36.599 | 9.9984 | 341 |
-| boosters latched off | typical | 2.845 | 36.599 | 9.9987 | 401 |
-| boosters latched off | slow_cold | 2.845 | 36.600 | 9.9983 | 451 |
-| boosters latched off | fast_hot | 2.845 | 36.599 | 9.9984 | 333 |
+| first operating point | typical | 2.845 | 36.599 | 9.9988 | |
+| first operating point | slow_cold | 2.845 | 36.599 | 9.9982 | |
+| first operating point | fast_hot | 2.845 | 36.599 | 9.9983 | |
+| top rail | typical | 2.845 | 36.599 | 9.9985 | 17.5 |
+| top rail | slow_cold | 2.845 | 36.599 | 9.9973 | 19.5 |
+| top rail | fast_hot | 2.845 | 36.599 | 9.9983 | 16.0 |
+| bottom rail | typical | 2.845 | 36.599 | 9.9990 | 24.5 |
+| bottom rail | slow_cold | 2.845 | 36.599 | 9.9983 | 22.5 |
+| bottom rail | fast_hot | 1.845 | 36.598 | 9.9987 | 26.0 |
 
-These are `make overload` and `make overload-latched` on the extracted OTA and CMFB from
-before the redraw. The latched start sets both output pairs to VDD, every booster output
-to 0 V and every fold node to VDD less 0.15 V with .ic, and the biquad leaves it within two
-clock periods at every corner, so no booster stays latched and the OTA needs no clamp. The
-rows of the project's own (overload_recovery at most 8.7 us, a tenth of the 87 us envelope
-time constant, and overload_f0 and overload_q inside the f0 and q rows' limits) are in the
-specification table above, from the sign-off run.
+The top-rail start sets both output pairs to VDD, every booster output to 0 V and every
+fold node to VDD less 0.15 V with .ic. The bottom-rail start sets the outputs and the
+summing nodes to VSS and both CMFB controls to VDD. From either rail the boosters let go
+within about 12 us and the burst that follows is recovered from as from the first operating
+point, so no booster stays latched and the OTA needs no clamp. The common modes take longer.
+They are back within 20 mV of VCMO and VCMI 16 to 19.5 us after a top-rail start and 22.5 to
+26 us after a bottom-rail start, not within the 8.7 us of the overload rows. The CMFB has no
+static current and moves its sense node by a refresh of 0.25 pF into 2.25 pF each phase, 11%
+of the error, a time constant of about 4.2 us, so a 1.4 V error takes about 18 us. The IP
+therefore leaves a railed state within 30 us at every corner and at slow_hot, which is the
+railed-start bound of this datasheet. A faster large-signal CMFB path is the fix and comes
+with the CMFB change of the switch-network work.
+
+At slow_hot (ss, 1.08 V, 85 C) the post stops from every start, because OTA2's boosters are
+12 to 16 mV rms off their linear track at the end of the record. `make overload-steady`
+reads the same criterion on a steady 550 mVpp sine that reaches the same V2 with no burst,
+and it fails alike (12.1 and 12.3 mV rms), so at that corner the criterion reads OTA2's
+cascodes leaving saturation above full scale, not a biquad that has not recovered. The
+overload rows therefore cannot be signed off there on the present output stack.
 
 ## Switches and drivers
 
