@@ -216,27 +216,29 @@ records in doc/runs predate the redrawn core and the switched-in load.
 
 `make operating-range` runs the oppoint bench and the carrier bench at each of the twelve
 combinations of process (tt, ss, ff), supply (1.08 and 1.32 V) and temperature (-40 and
-85 C). The oppoint bench holds both OTAs in phase 2 on the OTA's schematic and reads every
-device's Vds against its Vdsat at rest and with the outputs forced to the peaks, 125 mV a
-side on OTA1 (500 mVpp of V1) and 180 mV a side on OTA2 (V2 at the same input, which the
-carrier shows at 1.40 to 1.42 times V1). The carrier runs on the extracted OTA and CMFB
-with the rest as schematics. The record was made before the core was redrawn, so its THD
-figures come from the earlier extraction.
+85 C), at commit 5701e54. The oppoint bench holds both OTAs in phase 2 on the OTA's schematic
+and reads every device's Vds against its Vdsat at rest and with the outputs forced to the
+peaks, 125 mV a side on OTA1 (500 mVpp of V1) and 180 mV a side on OTA2 (V2 at the same
+input, which the carrier shows at 1.40 to 1.42 times V1). Each held point is checked first:
+the clocked transient's summing nodes must lie within 20 mV of VCMI and every point within
+5 mV of where the DC paths put it, and a combination without those figures is refused
+(`make oppoint-nodc` shows the check firing). The carrier runs on the extracted OTA and CMFB
+with the rest as schematics.
 
-| Process | VDD (V) | Temp (C) | Least margin at rest (mV) | Least margin at a peak (mV) | Devices short | THD V1 (dB) | THD V2 (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.08 | -40 | 57 | 30 | 0 of 46 | -87.3 | -95.1 |
-| tt | 1.08 | 85 | 46 | -112 | 12 of 46 | -80.0 | -79.6 |
-| tt | 1.32 | -40 | 58 | 58 | 0 of 46 | -88.7 | -95.7 |
-| tt | 1.32 | 85 | 79 | 17 | 0 of 46 | -81.1 | -88.0 |
-| ss | 1.08 | -40 | 61 | 29 | 0 of 46 | -88.3 | -92.7 |
-| ss | 1.08 | 85 | 1 | -118 | 12 of 46 | -71.5 | -82.5 |
-| ss | 1.32 | -40 | 62 | 62 | 0 of 46 | -88.2 | -94.7 |
-| ss | 1.32 | 85 | 83 | 13 | 0 of 46 | -73.9 | -81.1 |
-| ff | 1.08 | -40 | 53 | 32 | 0 of 46 | -92.8 | -97.2 |
-| ff | 1.08 | 85 | 73 | -105 | 8 of 46 | -84.9 | -80.1 |
-| ff | 1.32 | -40 | 54 | 54 | 0 of 46 | -90.6 | -97.5 |
-| ff | 1.32 | 85 | 75 | 23 | 0 of 46 | -87.4 | -96.3 |
+| Process | VDD (V) | Temp (C) | Held point error (mV) | Least margin at rest (mV) | Least margin at a peak (mV) | Devices short | THD V1 (dB) | THD V2 (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 0.04 | 57 | 30 | 0 of 46 | -87.7 | -94.2 |
+| tt | 1.08 | 85 | 0.10 | 46 | -112 | 12 of 46 | -79.4 | -79.8 |
+| tt | 1.32 | -40 | 0.02 | 58 | 58 | 0 of 46 | -89.0 | -95.4 |
+| tt | 1.32 | 85 | 0.03 | 79 | 17 | 0 of 46 | -80.5 | -87.5 |
+| ss | 1.08 | -40 | 0.04 | 61 | 29 | 0 of 46 | -88.2 | -93.4 |
+| ss | 1.08 | 85 | 0.10 | 1 | -118 | 12 of 46 | -71.5 | -82.8 |
+| ss | 1.32 | -40 | 0.02 | 62 | 62 | 0 of 46 | -88.7 | -95.5 |
+| ss | 1.32 | 85 | 0.03 | 83 | 13 | 0 of 46 | -73.5 | -80.7 |
+| ff | 1.08 | -40 | 0.04 | 53 | 32 | 0 of 46 | -93.6 | -98.9 |
+| ff | 1.08 | 85 | 0.09 | 73 | -105 | 8 of 46 | -84.2 | -80.2 |
+| ff | 1.32 | -40 | 0.02 | 54 | 54 | 0 of 46 | -90.4 | -97.4 |
+| ff | 1.32 | 85 | 0.03 | 75 | 23 | 0 of 46 | -86.9 | -94.5 |
 
 Every device keeps at least 50 mV above Vdsat at rest and stays saturated at the peaks at
 nine combinations. At 1.08 V and 85 C it does not at any process corner: OTA2's NMOS
@@ -246,14 +248,16 @@ only 1 mV at rest. The model's saturation voltages of the four stacked devices r
 about half from -40 to 85 C, and each half of the stack then needs more than the 540 mV
 that VDD/2 leaves it, so no bias can hold the criterion there (note "Output stack short of
 headroom at 85 C and 1.08 V", with two attempts). It stays open in signoff/pending. Every
-THD still holds the -55 dB row, and the worst, -71.5 dB at V1, is at ss, 1.08 V, 85 C, where
-V1 reads about -76 dB (fitted) at 1.32 V too with every device saturated, which has another
-cause that is not yet found.
+THD still holds the -55 dB row, and the worst, -71.5 dB at V1, is at ss, 1.08 V, 85 C. V1
+reads about -74 dB at ss, 1.32 V, 85 C too, with every device saturated. The carrier at
+ss, 1.08 V, 85 C with its time step held to 5 ns reads -91.6 dB (section Boosters and
+settling at full scale), so most of that figure comes from the solver's long steps in the
+phase tails and not from the circuit.
 
 A THD marked as a bound in the records is the figure the row reads: the harmonics that the
 fit cannot resolve above its floor are counted at their fitted amplitude plus the floor, so
-the distortion is at most that. At typical both THDs are bounds (V1 -87.1 dB, V2
--95.9 dB, `make short-carrier`), and the fitted harmonics alone give -96.9 and -99.3 dB.
+the distortion is at most that. Every THD of the table is a bound. At typical (V1 -86.6 dB,
+V2 -95.7 dB, `make short-carrier`) the fitted harmonics alone give -94.4 and -99.0 dB.
 
 The full device tables are in doc/runs (operating_range_devices, and oppoint_typical,
 oppoint_slow_cold and oppoint_fast_hot at the three sign-off corners).
