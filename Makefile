@@ -820,7 +820,7 @@ slow-hot: | $(DEV)
 	status=0; for bench in $(SLOW_HOT_BENCHES); do \
 		samples=0; case $$bench in ringdown) samples=3 ;; psr) samples=5 ;; esac; \
 		signoff sim $(CONFIG) $$bench $(SLOW_HOT) --samples $$samples -j $(JOBS) --out $(SLOW_HOT_RUNS)/$$bench \
-			> $(DEV)/slow_hot_$$bench.log 2>&1 || status=1; \
+			> $(DEV)/slow_hot_$$bench.log 2>&1 || { status=1; echo "# $$bench: signoff sim failed" >> doc/runs/slow_hot.txt; }; \
 		grep -v '^Not a sign-off' $(DEV)/slow_hot_$$bench.log >> doc/runs/slow_hot.txt; \
 	done; \
 	signoff sim signoff/usvar_core.toml core $(SLOW_HOT) -j $(JOBS) --out $(SLOW_HOT_RUNS)/core > $(DEV)/slow_hot_core.log 2>&1 || status=1; \
