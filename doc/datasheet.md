@@ -93,6 +93,40 @@ zero (the supply ramp starts at 0 V) and ngspice's transient op found the first 
 typical and fast_hot gmin stepping converged. The settling figure is read from the
 transient that follows the ramp, at 5.5 us for slow_cold.
 
+## At slow_hot
+
+The three sign-off corners never meet the low supply with the heat, where the kit's
+saturation voltages are highest and the output stack has the least headroom. `make
+slow-hot` runs every bench there (ss, 1.08 V, 85 C with the wcs models, as slow_cold with
+its supply and temperature moved) with the samples that the f0 and supply_spur rows take,
+at commit f89afb0 on the extracted OTA and CMFB with the rest as schematics (doc/runs,
+slow_hot). The noise row is held at typical and hot only, so it is not run there.
+
+| Row | Limit | slow_hot | Status |
+|---|---|---|---|
+| function_typical, function | 36.3438 to 36.8562 kHz | 36.615 | met |
+| f0, 3 mismatch samples | 36.3438 to 36.8562 kHz | 36.611 to 36.613 | met |
+| q | 9.2 to 10.8 | 10.000 | met |
+| power | at most 0.6 mW | 0.370 | met |
+| supply_spur, 5 mismatch samples | at least 46 dB | 55.95 (a bound) to 60.86 | met |
+| thd | at most -55 dB | -71.5 | met |
+| thd_level | at least 500 mVpp | 529.3 | met |
+| ota_gain_phase1, ota_gain_phase2 | at least 62 dB | 79.9, 80.1 | met |
+| ota_pm_phase1, ota_pm_phase2 | at least 60 deg | 102.7, 96.1 | met |
+| cm_loop_pm | at least 45 deg | 144.0 | met |
+| booster_pm | at least 45 deg | 68.8 | met |
+| startup | at most 50 us | 15.49 | met |
+| model_q | within 3% | -0.067 | met |
+| core_pm (usvar_core) | at least 60 deg | 92.8 | met |
+| overload_recovery, overload_f0, overload_q | 8.7 us, f0 and q limits | not measured | the post stops |
+| supply_spur_stretch | at least 60 dB | 55.95 to 60.86 | missed at 3 of 5 (stretch) |
+| q_stretch | 9.6 to 10.4 | 10.000 | met (stretch) |
+
+Every row of the specification holds at slow_hot. The overload rows of the project's own do
+not, because their criterion reads OTA2's boosters off their linear track at the end of the
+record, which a steady sine at the same level shows as well (section Overload and recovery).
+The resized output stack brings this corner into the configurations.
+
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each was caught in
