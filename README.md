@@ -124,11 +124,11 @@ circuits/usvar_biquad.spice and a test holds to it.
 | Bench | Stimulus and measurement | Figures |
 |---|---|---|
 | ringdown | Half a period of f0 at 1 V peak differential, then 56 us of quiet input. V1 is sampled at the end of every phase 1 from 14 to 69.6 us and fitted with a damped sine | f0_khz, q, power_mw |
-| carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together | thd_db, output_mvpp, gain_db, thd_v2_db, output_v2_mvpp |
-| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
+| carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together, V1's level a second time at the end of phase 2, where V1 is valid. Each booster's least output and time below 50 mV are recorded in every phase | thd_db, output_mvpp (the fitted level less three standard errors), output_error_mvpp, gain_db, thd_v2_db, output_v2_mvpp, booster figures |
+| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
 | ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input and CMFB control, each booster loop broken at its joint by voltage and current injection, and the supply error referred to each OTA input at f0 | gain, phase margin, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
-| overload | Two periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on its linear track within 5 and 20 mV, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant | recovery_us, f0_khz, q |
+| overload | Two periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input, at trtol=25. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on its linear track within 5 and 20 mV, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant | recovery_us, f0_khz, q |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
 | model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |
 | core (configuration usvar_core) | The drawn OTA with its CMFB, bias, drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
@@ -142,7 +142,12 @@ at the peaks of V1 and V2) and the carrier at the twelve combinations of tt, ss 
 
 Design benches with no row of their own: `make switch` and `make driver` (switch resistance
 and driver timing at any corner), `make oppoint` (every OTA device's Vds against its Vdsat
-at three corners), `make ota-mismatch` (each OTA's supply error with five mismatch samples),
+at three corners, each held point checked against the clocked transient first), `make
+ota-mismatch` (each OTA's supply error with five mismatch samples), `make boosters`
+(booster cut-off and the settling of V1 and V2 at full scale, on a copy of the carrier with
+the step held to 5 ns, since the bench's own step cannot resolve 1e-4), `make
+overload-latched` (the overload from the top and the bottom rail), `make slow-hot` (every
+bench at ss, 1.08 V, 85 C),
 and the recorded comparisons in doc/runs (short against long records, the spur paths, the
 psr floor, the stimulus and operating-point checks firing on broken decks). The model's
 longer runs are make targets too: `make model` runs the model bench at every corner, and

@@ -36,8 +36,11 @@ These are from the record on the present core (doc/runs/operating_range.txt). Ev
 figure holds the -55 dB row. V2 gains 8 to 14 dB at tt and ff once its cascodes are
 saturated at 1.32 V. V1 at ss does not, and it reads -76 dB at both supplies although every
 device holds at 1.32 V (the least margin is 13 mV, on OTA2's NMOS cascode at its low peak).
-That part of the distortion at ss and 85 C has another cause, which we have not found. It
-is not the OTA's gain at rest: the ota bench at ss and 85 C (two runs, not recorded) gives
+That part of the distortion at ss and 85 C has another cause. Most of it is the solver's:
+the carrier at ss, 1.08 V, 85 C with its time step held to 5 ns reads -91.6 dB against
+-71.5 dB at the bench's own step (note "Booster cut-off and settling at full scale"), which
+leaves the long steps in the quiet end of each phase as the main source. A decomposition
+with the step held at every combination has not been run. It is not the OTA's gain at rest: the ota bench at ss and 85 C (two runs, not recorded) gives
 79.9 and 80.1 dB at 1.08 V and 82.8 and 83.1 dB at 1.32 V in the two phases, with 94 to
 103 deg of phase margin and 66 to 68 deg on the boosters.
 
@@ -91,3 +94,12 @@ A second stage of 20 uA a side in each OTA adds about 0.1 mW, which puts the pow
 0.52 mW against the 0.6 mW row. The booster tail needs a smaller source-gate drop of the
 booster pair in the same change, which trades against the pair's own drain margin (note
 "OTA devices at the edge of saturation", section Fix).
+
+The two-stage proposal above was worked through afterwards and does not close: at 20 uA a
+side its closed-loop time constant is near 90 ns against the 40 ns of the settling budget,
+it needs about 9 pF of Miller capacitance a side to hold the noise, and its first stage's
+PMOS half loses the headroom that it was meant to gain. The folding sinks (24u/4u at 36 uA)
+are in strong inversion, so the stack itself has room. The third attempt is therefore the
+single-stage stack resized for 1.08 V and 85 C (wider and shorter sinks near 160 mV of
+Vdsat, wider cascodes and loads, a cascode branch near 14 uA), which is the next work on
+the OTA and its layout.
