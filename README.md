@@ -67,12 +67,12 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit 1706be6 on
-2026-12-19 (run W, 21.7 minutes on eight cores, 123.9 CPU-minutes; the same work half an
-hour later took 159.1, see the datasheet's section Power and run time), with the OTA and the
-CMFB as their redrawn, extracted layouts and the bias, networks, drivers and wire
-estimates as schematics, worst over typical, slow_cold and fast_hot and the mismatch
-samples of each row. The Usvar datasheet (section Specification rows) gives the whole table.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 1e3f5c3 on
+2026-12-20 (run Z, 18.5 minutes on eight cores, 98.7 CPU-minutes by its `times`), with the
+OTA and the CMFB as their redrawn, extracted layouts and the bias, networks, drivers and
+wire estimates as schematics, worst over typical, slow_cold and fast_hot and the mismatch
+samples of each row. The Usvar datasheet (section Specification rows) gives the whole table,
+and its section At slow_hot the same rows at ss, 1.08 V, 85 C from `make slow-hot`.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -80,7 +80,7 @@ samples of each row. The Usvar datasheet (section Specification rows) gives the 
 | f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.591 to 36.595 kHz | met |
 | Q, every corner | 9.2 to 10.8 | 9.995 to 9.999 | met |
 | Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 54.9 dB (slow_cold) | met |
-| THD at f0 | at most -55 dB | -86.6 dB at 542 mVpp (a bound at the fit's floor) | met |
+| THD at f0 | at most -55 dB | -86.6 dB at 537 mVpp (a bound at the fit's floor) | met |
 | Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 108.8 uVrms (85 C) | met |
 | OTA gain, each phase | at least 62 dB | 80.7 dB (fast_hot) | met |
 | OTA phase margin, each phase | at least 60 deg | 93.1 deg (fast_hot) | met |
@@ -103,8 +103,8 @@ swapped input gate fails LVS). The run ends SIGNOFF PASS for the biquad and for 
 signoff/pending lists what is still short of its goal: the stretch row of the supply spur,
 which gates nothing, and the headroom of the output stack at 1.08 V and 85 C, where
 `make operating-range` shows the OTA cascodes in triode at the swing peaks at every
-process corner (the THD rows hold there, -71.5 dB worst at V1), which needs a second
-output stage.
+process corner (the THD rows hold there, -71.5 dB worst at V1), which needs the output
+stack resized for that corner.
 
 ## Benches
 
