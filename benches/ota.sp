@@ -83,7 +83,9 @@ foreach phase 1 2
   let shift = tran1.lpp_$phase - tran1.control2_$phase
   alter vshift2c dc = $&shift
 
-  * operating point against the transient at the end of the same phase
+  * Operating point against the transient at the end of the same phase. The transient's
+  * plot is made current first, so that a failed op leaves it current and fails the test.
+  setplot tran1
   op
   let error = 0
   if length(v(outp)) > 1
