@@ -1,12 +1,13 @@
-"""Stimulus levels, then the worst gain and margins of both OTAs."""
+"""Stimulus levels, then the worst gain and margins of both OTAs and their gain at the swing peaks."""
 import os
 import sys
 
-from usvar import loopgain, records, stimulus
+from usvar import loopgain, peakgain, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])
 if status:
     sys.exit(status)
-status = loopgain.main([os.path.join(folder, "figures.txt")])
+figures = os.path.join(folder, "figures.txt")
+status = loopgain.main([figures]) or peakgain.main([figures])
 sys.exit(records.finish(folder, status))

@@ -1,9 +1,17 @@
-* Usvar OTA loop gain, booster loops, phase margins and supply rejection in each held phase
+* Usvar OTA loop gain, booster loops, phase margins, supply rejection and peak gain in each held phase
 .include $ROOT/benches/fixture.spice
 
 vsupply supply 0 dc {vdd} ac 0
 
 .include $ROOT/benches/held_biquad.spice
+
+* Output peaks a side for the gain at the swing peaks. V1 is at 500 mVpp differential, and
+* V2 at 1.44 times V1, since the carrier bench finds V2 at 1.40 to 1.42 times V1 over the
+* operating range.
+.param peak1=0.125
+.param peak2=0.18
+.csparam peak1={peak1}
+.csparam peak2={peak2}
 
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 
@@ -225,6 +233,109 @@ foreach phase 1 2
       echo "psr_ota{$ota}_phase{$phase}_db $&rejection" >> figures.txt
       alter @vsupply[acmag] = 0
     end
+  end
+
+  * Gain at the swing peaks. Both OTAs are shifted together, since they share no DC path,
+  * and each CMFB path moves with its output so that the common mode stays where the
+  * transient left it.
+  if $?differential_only = 0
+    if $phase = 1
+      echo "peak_ota1_v $&peak1" >> figures.txt
+      echo "peak_ota2_v $&peak2" >> figures.txt
+    end
+
+    * Each ac point keeps its own operating point as a plot, so that one solution serves
+    * both the node check and the gain. Every operating point of this deck fails its first
+    * Newton run and goes on to gmin stepping, so these points skip that run. Both options
+    * are restored before the next phase.
+    option keepopinfo
+    option noopiter
+    foreach sign 1 -1
+      if $sign = 1
+        set point = positive
+      else
+        set point = negative
+      end
+      let shift = tran1.outp_$phase - tran1.x1p_$phase + ($sign) * peak1
+      alter vshift1p dc = $&shift
+      let shift = tran1.outn_$phase - tran1.x1n_$phase - ($sign) * peak1
+      alter vshift1n dc = $&shift
+      let shift = tran1.outp_$phase - tran1.control1_$phase + ($sign) * peak1
+      alter vshift1c dc = $&shift
+      let shift = tran1.lpp_$phase - tran1.x2p_$phase + ($sign) * peak2
+      alter vshift2p dc = $&shift
+      let shift = tran1.lpn_$phase - tran1.x2n_$phase - ($sign) * peak2
+      alter vshift2n dc = $&shift
+      let shift = tran1.lpp_$phase - tran1.control2_$phase + ($sign) * peak2
+      alter vshift2c dc = $&shift
+
+      * where the shifted paths should put every node, kept with the transient
+      setplot tran1
+      let meant_outp = outp_$phase + ($sign) * peak1
+      let meant_outn = outn_$phase - ($sign) * peak1
+      let meant_lpp = lpp_$phase + ($sign) * peak2
+      let meant_lpn = lpn_$phase - ($sign) * peak2
+      foreach node x1p x1n x2p x2n control1 control2
+        let meant_{$node} = {$node}_$phase
+      end
+
+      foreach ota 1 2
+        set where = phase{$phase}_ota{$ota}_{$point}
+        if $ota = 1
+          set outputs = "v(outp) - v(outn)"
+          set gates = "v(gate1p) - v(gate1n)"
+          set positive = outp
+          set negative = outn
+        else
+          set outputs = "v(lpp) - v(lpn)"
+          set gates = "v(gate2p) - v(gate2n)"
+          set positive = lpp
+          set negative = lpn
+        end
+
+        * A failed operating point leaves the transient's plot current, whose long
+        * vectors keep the gain from being written.
+        alter @vinject{$ota}p[acmag] = 0.5
+        alter @vinject{$ota}n[acmag] = -0.5
+        setplot tran1
+        ac lin 1 10 10
+        alter @vinject{$ota}p[acmag] = 0
+        alter @vinject{$ota}n[acmag] = 0
+        let gain = ($outputs) / ($gates)
+        if length(gain) = 1
+          let gain_db = db(gain)
+          let gain_deg = 180 / pi * ph(gain)
+          echo "gain_peak_{$where}_db $&gain_db" >> figures.txt
+          echo "gain_peak_{$where}_deg $&gain_deg" >> figures.txt
+
+          * the ac point's own operating point
+          setplot previous
+          echo "converged_$where 1" >> figures.txt
+          let error = 0
+          foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2
+            let held = v($node)
+            let meant = tran1.meant_{$node}
+            echo "peak $where $node: held $&held, meant $&meant"
+            let error = max(error, abs(held - meant))
+          end
+          let error_mv = 1000 * error
+          echo "op_error_{$where}_mv $&error_mv" >> figures.txt
+          let settle1 = abs((v(x1p) + v(x1n)) / 2 - tran1.vcmi_$phase)
+          let settle2 = abs((v(x2p) + v(x2n)) / 2 - tran1.vcmi_$phase)
+          let settle_mv = 1000 * max(settle1, settle2)
+          echo "summing_cm_{$where}_mv $&settle_mv" >> figures.txt
+          let swing_mv = 1000 * (v($positive) - v($negative) - tran1.{$positive}_$phase + tran1.{$negative}_$phase)
+          let common_mv = 1000 * ((v($positive) + v($negative) - tran1.{$positive}_$phase - tran1.{$negative}_$phase) / 2)
+          echo "swing_{$where}_mv $&swing_mv" >> figures.txt
+          echo "common_mode_{$where}_mv $&common_mv" >> figures.txt
+        else
+          echo "the operating point of OTA$ota in phase $phase at the $point peak did not converge"
+          echo "converged_$where 0" >> figures.txt
+        end
+      end
+    end
+    option keepopinfo=0
+    option noopiter=0
   end
 end
 
