@@ -330,12 +330,31 @@ clean:
 # design benches of the switches and drivers, at any corner
 POST_switch = true
 POST_driver = true
-$(DEV)/switch.sp: benches/switch.sp | $(DEV)
+$(DEV)/switch.sp: benches/switch.sp benches/switch_capacitors.spice | $(DEV)
 	cp $< $@
 $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 	cp $< $@
 
-switch driver: %: $(DEV)/%.toml $(DEV)/%.sp
+# the switch bench's branch capacitors, committed as generated
+SWITCH_NETWORKS = circuits/usvar_network1.spice circuits/usvar_network2.spice
+benches/switch_capacitors.spice: $(SWITCH_NETWORKS) usvar/switch_capacitors.py
+	$(PYTHON) -m usvar.switch_capacitors $(SWITCH_NETWORKS) --out $@
+
+# slow_hot is no corner of the configuration, so it runs as slow_cold at 85 C
+SWITCH_CORNER = $(if $(filter slow_hot,$(CORNER)),--corner slow_cold --at vdd=1.08 --at temp=85,--corner $(CORNER))
+SWITCH_RUN = build/signoff/switch_$(CORNER)
+
+switch: $(DEV)/switch.toml $(DEV)/switch.sp
+	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) usvar/switch_capacitors.py Makefile)
+	rm -rf $(SWITCH_RUN)
+	echo "# Recorded by make switch CORNER=$(CORNER) at commit $(COMMIT) (schematic, no mismatch, signoff sim $(SWITCH_CORNER))" \
+		> doc/runs/switch_$(CORNER).txt
+	signoff sim $< switch $(SWITCH_CORNER) --samples 0 -j 1 --out $(SWITCH_RUN) > $(DEV)/switch_$(CORNER).log 2>&1; status=$$?; \
+		sed -n 's/^\* run at /# The deck ran at /p' $(SWITCH_RUN)/spec/switch/*/run.sp >> doc/runs/switch_$(CORNER).txt || status=1; \
+		grep -q '^# The deck ran at ' doc/runs/switch_$(CORNER).txt || status=1; \
+		tee -a doc/runs/switch_$(CORNER).txt < $(DEV)/switch_$(CORNER).log; exit $$status
+
+driver: %: $(DEV)/%.toml $(DEV)/%.sp
 	echo "# Recorded by make $* CORNER=$(CORNER) (schematic)" > doc/runs/$*_$(CORNER).txt
 	signoff sim $< $* --corner $(CORNER) --samples 0 | tee -a doc/runs/$*_$(CORNER).txt
 

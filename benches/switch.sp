@@ -28,13 +28,12 @@ xnsw_small sum nsmall vdd 0 usvar_network1_nsw_small
 xnsw_a sum na vdd 0 usvar_network1_nsw_a
 xnsw_c sum nc vdd 0 usvar_network2_nsw_c
 
-* Capacitors at this corner
-Vunit unit 0 dc 0 ac 1
-Vfa fa 0 dc 0 ac 1
-Vfc fc 0 dc 0 ac 1
-xunit unit 0 cap_cmim w=14.8u l=14.8u
-xfa fa 0 cap_cmim w=6.520u l=6.520u
-xfc fc 0 cap_cmim w=13.430u l=13.430u
+* Each branch's capacitors as the networks hold them, at this corner
+.include $ROOT/benches/switch_capacitors.spice
+
+* The top plates float behind off switches, and without a DC path to them the operating
+* point fails and falls back to a transient one that leaves the first sweep point wrong.
+.option rshunt=1e12
 
 .control
 dc Vswing -0.175 0.175 0.005
@@ -42,6 +41,14 @@ let r_small = 1m/abs(i(Vinput))
 let r_small_output = 1m/abs(i(Voutput))
 let r_a = 1m/abs(i(Vstate))
 let r_c = 1m/abs(i(Vcross))
+
+* Integrator 2's caps are the only load of VHOLD, so any current there means no DC solution
+let hold_current = vecmax(abs(i(Vhold)))
+if hold_current > 1n
+  echo "error: $&hold_current A flows into the integrating caps over the swing"
+  quit 1
+end
+
 let worst = vecmax(r_small)
 set rtg_small = "$&worst"
 let worst = vecmax(r_small_output)
@@ -56,6 +63,12 @@ dc Vsum -0.02 0.02 0.002
 let r_nsmall = 1m/abs(i(Vnsmall))
 let r_na = 1m/abs(i(Vna))
 let r_nc = 1m/abs(i(Vnc))
+let hold_current = vecmax(abs(i(Vhold)))
+if hold_current > 1n
+  echo "error: $&hold_current A flows into the integrating caps at the summing node sweep"
+  quit 1
+end
+
 let worst = vecmax(r_nsmall)
 set rn_small = "$&worst"
 let worst = vecmax(r_na)
@@ -64,25 +77,33 @@ let worst = vecmax(r_nc)
 set rn_c = "$&worst"
 
 ac lin 1 1meg 1meg
-let cu = mag(i(Vunit))/(2*pi*1meg)
-let cfa = mag(i(Vfa))/(2*pi*1meg)
-let cfc = mag(i(Vfc))/(2*pi*1meg)
+let cap_b = mag(i(vprobe_b))/(2*pi*1meg)
+let cap_d = mag(i(vprobe_d))/(2*pi*1meg)
+let cap_a = mag(i(vprobe_a))/(2*pi*1meg)
+let cap_c = mag(i(vprobe_c))/(2*pi*1meg)
 
-let rtg_bd = $rtg_small
-if $rtg_small_output > rtg_bd
-  let rtg_bd = $rtg_small_output
+* The kit's corners move cap_cmim by 10%, so a probe 15% off its nominal is wired or sized wrong
+let probe_error = abs(cap_b/nominal_b - 1)
+let probe_error = max(probe_error, abs(cap_d/nominal_d - 1))
+let probe_error = max(probe_error, abs(cap_a/nominal_a - 1))
+let probe_error = max(probe_error, abs(cap_c/nominal_c - 1))
+if probe_error > 0.15
+  echo "error: a branch capacitance is $&probe_error off its nominal"
+  quit 1
 end
-let rc_bd = (rtg_bd + $rn_small)*2*cu/1n
-let rc_a = ($rtg_a + $rn_a)*(14*cu + cfa)/1n
-let rc_c = ($rtg_c + $rn_c)*(27*cu + cfc)/1n
-let rc_max = rc_bd
-if rc_a > rc_max
-  let rc_max = rc_a
-end
-if rc_c > rc_max
-  let rc_max = rc_c
-end
-let unit_ff = cu/1f
+
+* b and d share one gate size, and b sits on the input port, d on the output port
+let rc_b = ($rtg_small + $rn_small)*cap_b/1n
+let rc_d = ($rtg_small_output + $rn_small)*cap_d/1n
+let rtg_bd = max($rtg_small, $rtg_small_output)
+let rc_bd = max(rc_b, rc_d)
+let rc_a = ($rtg_a + $rn_a)*cap_a/1n
+let rc_c = ($rtg_c + $rn_c)*cap_c/1n
+let rc_max = max(rc_bd, max(rc_a, rc_c))
+let cap_b_pf = cap_b/1p
+let cap_d_pf = cap_d/1p
+let cap_a_pf = cap_a/1p
+let cap_c_pf = cap_c/1p
 
 echo "rmax_bd_ohm = $&rtg_bd"
 echo "rmax_a_ohm = $rtg_a"
@@ -90,7 +111,10 @@ echo "rmax_c_ohm = $rtg_c"
 echo "rmax_nbd_ohm = $rn_small"
 echo "rmax_na_ohm = $rn_a"
 echo "rmax_nc_ohm = $rn_c"
-echo "unit_cap_ff = $&unit_ff"
+echo "cap_b_pf = $&cap_b_pf"
+echo "cap_d_pf = $&cap_d_pf"
+echo "cap_a_pf = $&cap_a_pf"
+echo "cap_c_pf = $&cap_c_pf"
 echo "rc_bd_ns = $&rc_bd"
 echo "rc_a_ns = $&rc_a"
 echo "rc_c_ns = $&rc_c"
