@@ -2,53 +2,53 @@
 
 .subckt usvar_ota INP INN OUTP OUTN CMC VBP VCP VCN VBN BOOSTP CASCODEP BOOSTN CASCODEN VDD VSS
 
-* tail, 96 uA
-* The tail has no cascode. At slow_cold it gets only about 0.30 V between VDD and the
+* tail, 97 uA
+* The tail has no cascode. At slow_cold it gets only about 0.29 V between VDD and the
 * pair's sources, which is too little for two devices with 50 mV each to spare.
-xtail TAIL VBP VDD VDD sg13_lv_pmos w=220u l=2u ng=22 $ VBP density, long for output resistance
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=464u l=2u ng=58 $ 58 units of 8u/2u, 97 uA, Vdsat 160 mV at ss and 85 C
 
 * input pair, n-well on the tail
 xinp FOLDN INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ weak inversion, gm near 1.1 mS
 xinn FOLDP INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 $ same, mirrored side
 
 * folding sinks, half on VBN and half on CMC
-xsinkpa FOLDP VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
-xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 32 uA, common-mode control
-xsinkna FOLDN VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 36 uA, Vdsat 0.16 to 0.23 V
-xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=24u l=4u ng=6 $ 32 uA, common-mode control
+xsinkpa FOLDP VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=8 $ 31 uA, Vdsat 152 mV at ss and 85 C
+xsinkpb FOLDP CMC VSS VSS sg13_lv_nmos w=64u l=2u ng=8 $ 31 uA, common-mode control
+xsinkna FOLDN VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=8 $ 31 uA, Vdsat 152 mV at ss and 85 C
+xsinknb FOLDN CMC VSS VSS sg13_lv_nmos w=64u l=2u ng=8 $ 31 uA, common-mode control
 
 * nmos cascodes
-xcascnp OUTP CASCODEP FOLDP VSS sg13_lv_nmos w=40u l=1u ng=4 $ weak inversion, low Vgs leaves the booster pair room
-xcascnn OUTN CASCODEN FOLDN VSS sg13_lv_nmos w=40u l=1u ng=4 $ same
+xcascnp OUTP CASCODEP FOLDP VSS sg13_lv_nmos w=80u l=1u ng=8 $ weak inversion, Vdsat 132 mV at ss and 85 C
+xcascnn OUTN CASCODEN FOLDN VSS sg13_lv_nmos w=80u l=1u ng=8 $ same
 
-* pmos loads, 21 uA each
-xloadp LOADP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ VBP density, 70 mV or more above Vdsat
-xloadn LOADN VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=6 $ same
-xcascpp OUTP VCP LOADP VDD sg13_lv_pmos w=40u l=1u ng=4 $ wide for a small drop at the upper swing peak
-xcascpn OUTN VCP LOADN VDD sg13_lv_pmos w=40u l=1u ng=4 $ same
+* pmos loads, 13.3 uA each
+xloadp LOADP VBP VDD VDD sg13_lv_pmos w=64u l=2u ng=8 $ eight units, Vdsat 161 mV at ss and 85 C
+xloadn LOADN VBP VDD VDD sg13_lv_pmos w=64u l=2u ng=8 $ same
+xcascpp OUTP VCP LOADP VDD sg13_lv_pmos w=80u l=0.5u ng=8 $ wide and short, Vdsat 134 mV at ss and 85 C
+xcascpn OUTN VCP LOADN VDD sg13_lv_pmos w=80u l=0.5u ng=8 $ same
 
 * The NMOS devices of this kit have only 20 to 40 of intrinsic gain near
 * 0.3 V of drain voltage, so each NMOS cascode gets its own booster. The
-* booster holds its fold node at VCN, which the bias block places about
-* 70 mV above the sinks' Vdsat. Each booster output and the gate it drives
+* booster holds its fold node at VCN, which the bias block places 50 to
+* 64 mV above the sinks' Vdsat. Each booster output and the gate it drives
 * are separate ports, joined outside the cell, so that a bench can break the
 * loop there. The layout must keep them apart.
 
 * booster, outp side
-xboostpt BOOSTPS VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 $ VBP density, 5.3 uA
+xboostpt BOOSTPS VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=3 $ three units, 5 uA
 xboostpa BOOSTP FOLDP BOOSTPS VDD sg13_lv_pmos w=4u l=2u $ n-well on VDD, whose body effect keeps it saturated
 xboostpb BOOSTPM VCN BOOSTPS VDD sg13_lv_pmos w=4u l=2u $ matches xboostpa
 xboostpd BOOSTPM BOOSTPM VSS VSS sg13_lv_nmos w=1u l=4u $ strong inversion, Vgs near the cascode gate for a small offset
 xboostpm BOOSTP BOOSTPM VSS VSS sg13_lv_nmos w=1u l=4u $ mirror output
-xboostpc BOOSTP VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets the booster crossing
+xboostpc BOOSTP VSS cap_cmim w=4.5u l=4.5u $ 31 fF, puts the booster crossing above the main loop's
 
 * booster, outn side
-xboostnt BOOSTNS VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 $ VBP density, 5.3 uA
+xboostnt BOOSTNS VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=3 $ three units, 5 uA
 xboostna BOOSTN FOLDN BOOSTNS VDD sg13_lv_pmos w=4u l=2u $ n-well on VDD, whose body effect keeps it saturated
 xboostnb BOOSTNM VCN BOOSTNS VDD sg13_lv_pmos w=4u l=2u $ matches xboostna
 xboostnd BOOSTNM BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ strong inversion, Vgs near the cascode gate for a small offset
 xboostnm BOOSTN BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ mirror output
-xboostnc BOOSTN VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets the booster crossing
+xboostnc BOOSTN VSS cap_cmim w=4.5u l=4.5u $ 31 fF, puts the booster crossing above the main loop's
 
 * Output compensation, 2 pF across the outputs as two mirrored 1 pF caps, so that each
 * output carries one bottom plate. In the hold phase the branch switches isolate the
