@@ -504,8 +504,9 @@ oppoint-nodc: $(DEV)/oppoint_nodc.toml $(DEV)/oppoint_nodc.sp
 	grep -q '^error' $(call run_folder,oppoint_nodc,oppoint_nodc)/post.log
 
 # Operating range: every process corner at both supply ends and both temperature ends. The
-# oppoint bench gives the headroom of both OTAs on their schematic, and the carrier bench
-# the THD of V1 and V2 on the extracted core, as the sign-off configuration simulates it.
+# oppoint bench gives the headroom of both OTAs on their schematic, the ota bench their gain
+# at rest and at their own swing peaks, and the carrier bench the THD of V1 and V2. The ota
+# and carrier benches run on the extracted core, as the sign-off configuration simulates it.
 RANGE_AT = --corner typical,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 -j $(JOBS)
 RANGE_RUNS = build/signoff/operating_range
 
@@ -513,14 +514,19 @@ RANGE_RUNS = build/signoff/operating_range
 CARRIER_COMMIT = $(shell git log -1 --format=%h -- benches/carrier.sp benches/carrier.py usvar/tones.py)
 operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py usvar/operating_range.py \
-		benches/carrier.sp benches/carrier.py Makefile)
+		benches/ota.sp benches/ota.py usvar/peakgain.py benches/carrier.sp benches/carrier.py Makefile)
 	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint > $(DEV)/range_oppoint.log 2>&1
+	-signoff sim $(CONFIG) ota $(RANGE_AT) --out $(RANGE_RUNS)_ota > $(DEV)/range_ota.log 2>&1
 	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier > $(DEV)/range_carrier.log 2>&1
-	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --carrier $(RANGE_RUNS)_carrier/spec/carrier \
+	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --ota $(RANGE_RUNS)_ota/spec/ota \
+		--carrier $(RANGE_RUNS)_carrier/spec/carrier \
 		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
 		--title "Recorded by make operating-range at commit $(COMMIT), the twelve combinations of tt, ss and ff, 1.08 and 1.32 V," \
 		--title "-40 and 85 C, no mismatch. oppoint on the schematic, both OTAs held in phase 2 (V1 peaks 125 mV a side on OTA1," \
 		--title "V2 peaks 180 mV a side on OTA2), each held point checked against the clocked transient before it is read." \
+		--title "ota on the extracted OTA and CMFB with the rest schematic, one run per combination, each OTA's gain at 10 Hz" \
+		--title "in each held phase at rest and held at its own peaks (the same 125 and 180 mV a side), each held point checked" \
+		--title "again from the run's figures. Holds also needs the least gain at a peak to be at least 62 dB (row ota_gain_peak)." \
 		--title "carrier at 540 mVpp in on the extracted OTA and CMFB with the rest schematic, run last, its bench as of commit" \
 		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 

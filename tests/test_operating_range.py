@@ -1,12 +1,16 @@
+import shutil
 from pathlib import Path
 
 import pytest
 
-from usvar.operating_range import Combination, collect, combinations, folders, main
+from usvar.operating_range import Combination, collect, combinations, folders, main, summary
 from usvar.oppoint import read_peaks
 from usvar.records import MeasurementError
 
-HELD = (Path(__file__).parent / "cases" / "oppoint_held.txt").read_text()
+CASES = Path(__file__).parent / "cases"
+HELD = (CASES / "oppoint_held.txt").read_text()
+OTA = (CASES / "ota_range.txt").read_text()
+OTA_POST = "gain_phase1_db = 80.2\ngain_phase2_db = 80.5\ngain_peak_db = 78\ncpu_s = 106.5\n"
 CARRIER = "thd_db = -92.5\nthd_fitted_db = -95\noutput_fitted_mvpp = 540\nthd_v2_db = -80.25\noutput_v2_fitted_mvpp = 756\n"
 
 
@@ -19,7 +23,23 @@ def device_lines(margins, ota="xota2"):
     return "".join(lines)
 
 
-def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.125\nxota2 0.175\n", held=HELD):
+def ota_figures(**changes):
+    """The ota case with some figures set to other values, or left out where the value is None."""
+    lines = []
+    for line in OTA.splitlines():
+        name = line.split()[0]
+        if name not in changes:
+            lines.append(line)
+        elif changes[name] is not None:
+            lines.append(f"{name} {changes.pop(name)}")
+        else:
+            changes.pop(name)
+    assert not changes, f"no such figure in the case: {changes}"
+    return "\n".join(lines) + "\n"
+
+
+def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.125\nxota2 0.175\n", held=HELD,
+              ota=OTA, ota_post=OTA_POST):
     name = f"{combination.corner}_temp_{combination.temp:.1f}_vdd_{combination.vdd:g}"
     oppoint = root / "oppoint" / name
     oppoint.mkdir(parents=True, exist_ok=True)
@@ -33,13 +53,28 @@ def write_run(root, combination, devices=None, carrier=CARRIER, peaks="xota1 0.1
     folder.mkdir(parents=True, exist_ok=True)
     if carrier is not None:
         (folder / "post.log").write_text(carrier)
+    folder = root / "ota" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if ota is not None:
+        (folder / "figures.txt").write_text(ota)
+    if ota_post is not None:
+        (folder / "post.log").write_text(ota_post)
 
 
 def sweep(root, changes=None):
     changes = changes or {}
     for combination in combinations():
         write_run(root, combination, **changes.get(combination, {}))
-    return collect(root / "oppoint", root / "carrier")
+    return collect(root / "oppoint", root / "carrier", root / "ota")
+
+
+def arguments(root, summary="s.txt", devices="d.txt"):
+    return ["--oppoint", str(root / "oppoint"), "--carrier", str(root / "carrier"), "--ota", str(root / "ota"),
+            "--summary", str(root / summary), "--devices", str(root / devices)]
+
+
+def row_at(rows, combination):
+    return next(row for row in rows if row.combination == combination)
 
 
 def test_twelve_combinations_in_order():
@@ -95,14 +130,14 @@ def test_v2_beyond_the_oppoint_peak_fails(tmp_path):
 def test_bound_noted_by_the_carrier_is_marked(tmp_path, capsys):
     carrier = "note: thd_db = -92.5 is a bound, not a measurement\n" + CARRIER
     sweep(tmp_path, {combination: {"carrier": carrier} for combination in combinations()})
-    summary, devices = tmp_path / "summary.txt", tmp_path / "devices.txt"
-    assert main(["--oppoint", str(tmp_path / "oppoint"), "--carrier", str(tmp_path / "carrier"),
-                 "--summary", str(summary), "--devices", str(devices), "--title", "made by a test"]) == 0
-    text = summary.read_text()
+    assert main(arguments(tmp_path, "summary.txt", "devices.txt") + ["--title", "made by a test"]) == 0
+    text = (tmp_path / "summary.txt").read_text()
     assert text.startswith("# made by a test\n")
-    assert "| tt | 1.08 | -40 | 2.40 | 200, xcascnn (OTA2) | 20, xcascnn (OTA2) positive | 0 of 2 | 175 | -92.5 (bound) | -80.2 | yes |" in text
-    assert "## ff 1.32 V 85 C" in devices.read_text()
-    assert "combinations_failed = 0" in capsys.readouterr().out
+    assert ("| tt | 1.08 | -40 | 2.40 | 200, xcascnn (OTA2) | 20, xcascnn (OTA2) positive | 0 of 2 | 80.2 | 80.5 | "
+            "78.0, OTA2 phase 2 positive | 175 | -92.5 (bound) | -80.2 | yes |") in text
+    assert "## ff 1.32 V 85 C" in (tmp_path / "devices.txt").read_text()
+    out = capsys.readouterr().out
+    assert "combinations_failed = 0" in out and "combinations_low_gain = 0" in out
 
 
 @pytest.mark.parametrize("change", [{"carrier": None}, {"carrier": "thd_db = -90\noutput_fitted_mvpp = 540\n"},
@@ -113,9 +148,7 @@ def test_a_missing_or_garbled_run_fails(tmp_path, change, capsys):
     rows = sweep(tmp_path, {combination: change})
     row = next(row for row in rows if row.combination == combination)
     assert row.failures and not row.holds()
-    status = main(["--oppoint", str(tmp_path / "oppoint"), "--carrier", str(tmp_path / "carrier"),
-                   "--summary", str(tmp_path / "s.txt"), "--devices", str(tmp_path / "d.txt")])
-    assert status != 0
+    assert main(arguments(tmp_path)) != 0
     assert "error: " + combination.label in capsys.readouterr().err
     assert "failed" in (tmp_path / "s.txt").read_text()
 
@@ -123,13 +156,20 @@ def test_a_missing_or_garbled_run_fails(tmp_path, change, capsys):
 def test_a_missing_combination_fails(tmp_path):
     sweep(tmp_path)
     (tmp_path / "oppoint" / "fast_hot_temp_85.0_vdd_1.32" / "devices.txt").unlink()
-    rows = collect(tmp_path / "oppoint", tmp_path / "carrier")
+    rows = collect(tmp_path / "oppoint", tmp_path / "carrier", tmp_path / "ota")
     assert [row.combination.label for row in rows if row.failures] == ["ff 1.32 V 85 C"]
 
 
 def test_no_folder_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not a folder"):
-        collect(tmp_path / "none", tmp_path / "none")
+        collect(tmp_path / "none", tmp_path / "none", tmp_path / "none")
+
+
+def test_no_ota_folder_fails(tmp_path, capsys):
+    sweep(tmp_path)
+    shutil.rmtree(tmp_path / "ota")
+    assert main(arguments(tmp_path)) != 0
+    assert "not a folder" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text", ["", "xota1 high\nxota2 0.175\n", "xota1 0.125 1\nxota2 0.175\n",
@@ -156,3 +196,111 @@ def test_a_combination_without_a_sound_held_point_is_refused(tmp_path, held, mes
     assert not row.holds() and not row.table
     assert any(message in failure for failure in row.failures)
     assert [other for other in rows if other.failures] == [row]
+
+
+# gains at rest and at the peaks, from the ota runs
+
+def test_gains_at_rest_and_at_the_peaks(tmp_path):
+    row = sweep(tmp_path)[0]
+    assert row.ota["gain_phase1_db"] == pytest.approx(80.2)
+    assert row.ota["gain_phase2_db"] == pytest.approx(80.5)
+    assert row.peak_gain() == (pytest.approx(78.0), 2, 2, "positive")
+    assert row.ota["gain_peak_db"] == pytest.approx(78.0)
+    assert not row.low_gain() and row.holds()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_peak_gain_and_its_place_in_both_orders(tmp_path, order):
+    low = dict(zip(["gain_peak_phase1_ota1_negative_db", "gain_peak_phase2_ota2_positive_db"], [61.5, 66.0][::order]))
+    combination = combinations()[2]
+    row = row_at(sweep(tmp_path, {combination: {"ota": ota_figures(**low)}}), combination)
+    gain, ota, phase, point = row.peak_gain()
+    assert gain == pytest.approx(61.5)
+    assert (ota, phase, point) == ((1, 1, "negative") if order == 1 else (2, 2, "positive"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_rest_gain_in_both_orders(tmp_path, order):
+    rest = dict(zip(["gain_ota1_phase2_db", "gain_ota2_phase2_db"], [70.25, 75.5][::order]))
+    combination = combinations()[4]
+    row = row_at(sweep(tmp_path, {combination: {"ota": ota_figures(**rest)}}), combination)
+    assert row.ota["gain_phase2_db"] == pytest.approx(70.25)
+    assert row.ota["gain_phase1_db"] == pytest.approx(80.2)
+
+
+@pytest.mark.parametrize("gain, holds", [(62.0, True), (61.9, False), (31.0, False)])
+def test_holds_needs_62_db_at_every_peak(tmp_path, gain, holds, capsys):
+    combination = Combination("slow_cold", 1.08, 85.0)
+    figures = ota_figures(gain_peak_phase1_ota2_negative_db=gain)
+    rows = sweep(tmp_path, {combination: {"ota": figures}})
+    row = row_at(rows, combination)
+    assert not row.failures and row.holds() is holds
+    text = summary(rows)
+    line = next(line for line in text.splitlines() if line.startswith("| ss | 1.08 | 85 |"))
+    assert line.endswith(f" {gain:.1f}, OTA2 phase 1 negative | 175 | -92.5 | -80.2 | {'yes' if holds else 'no'} |")
+    assert ("ss 1.08 V 85 C: the gain at a peak is under 62 dB" in text) is not holds
+    assert main(arguments(tmp_path)) == 0
+    assert f"combinations_low_gain = {0 if holds else 1}" in capsys.readouterr().out
+
+
+def test_the_devices_record_lists_every_peak_gain(tmp_path):
+    sweep(tmp_path)
+    assert main(arguments(tmp_path)) == 0
+    text = (tmp_path / "d.txt").read_text()
+    assert "| 1 | OTA2 | 80.20 | 78.30 | 78.20 |" in text
+    assert "| 2 | OTA2 | 80.50 | 78.00 | 78.10 |" in text
+    assert text.count("| Phase | OTA |") == 12
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ota": None}, "figures.txt"),
+    ({"ota_post": None}, "post.log"),
+    ({"ota_post": "error: the bench wrote no gain_peak_phase1_ota1_positive_db\n"}, "wrote no gain_peak"),
+    ({"ota_post": "gain_peak_db = nan\n"}, "not a finite number"),
+    ({"ota": OTA + "gain_peak_phase1_ota1_positive_db high\n"}, "not a 'name value' pair"),
+    ({"ota": ""}, "wrote no"),
+    ({"ota": ota_figures(gain_peak_phase2_ota1_negative_db=None)}, "gain_peak_phase2_ota1_negative_db"),
+    ({"ota": ota_figures(gain_ota2_phase1_db=None)}, "gain_ota2_phase1_db"),
+    ({"ota": ota_figures(converged_phase1_ota2_positive=0)}, "did not converge"),
+    ({"ota": ota_figures(op_error_phase2_ota2_negative_mv=5.5)}, "lies 5.5 mV"),
+    ({"ota": ota_figures(summing_cm_phase1_mv=49)}, "had not settled"),
+    ({"ota": ota_figures(swing_phase2_ota1_positive_mv=-249.97)}, "meant 250 mV"),
+    ({"ota": ota_figures(gain_peak_phase1_ota2_negative_deg=179.5)}, "phase of 179.5 deg"),
+])
+def test_a_combination_without_a_valid_ota_run_is_refused(tmp_path, change, message, capsys):
+    combination = combinations()[9]
+    rows = sweep(tmp_path, {combination: change})
+    row = row_at(rows, combination)
+    assert not row.holds() and not row.ota
+    assert any(failure.startswith("ota: ") and message in failure for failure in row.failures)
+    assert [other for other in rows if other.failures] == [row]
+    assert main(arguments(tmp_path)) != 0
+    assert "error: " + combination.label in capsys.readouterr().err
+    line = next(line for line in (tmp_path / "s.txt").read_text().splitlines()
+                if line.startswith("| ff | 1.08 | 85 |"))
+    assert line.endswith("| - | - | - | 175 | -92.5 | -80.2 | no |")
+
+
+def test_a_missing_ota_run_is_refused(tmp_path):
+    sweep(tmp_path)
+    shutil.rmtree(tmp_path / "ota" / "typical_temp_85.0_vdd_1.32")
+    rows = collect(tmp_path / "oppoint", tmp_path / "carrier", tmp_path / "ota")
+    row = row_at(rows, Combination("typical", 1.32, 85.0))
+    assert row.failures == [f"no ota run in {tmp_path / 'ota'}"]
+    assert not row.holds()
+
+
+@pytest.mark.parametrize("peak, ota", [("peak_ota2_v", 2), ("peak_ota1_v", 1)])
+def test_ota_peaks_under_the_swing_fail(tmp_path, peak, ota):
+    # V1 runs 125 mV a side and V2 175 mV with this carrier
+    value = {2: 0.17, 1: 0.0625}[ota]
+    figures = ota_figures(**{peak: value, f"swing_phase1_ota{ota}_positive_mv": 2e3 * value,
+                             f"swing_phase2_ota{ota}_positive_mv": 2e3 * value,
+                             f"swing_phase1_ota{ota}_negative_mv": -2e3 * value,
+                             f"swing_phase2_ota{ota}_negative_mv": -2e3 * value})
+    combination = combinations()[6]
+    row = row_at(sweep(tmp_path, {combination: {"ota": figures}}), combination)
+    level = {2: 175, 1: 125}[ota]
+    assert any(f"V{ota} runs {level} mV a side" in failure and f"OTA{ota} peaks of ota" in failure
+               for failure in row.failures)
+    assert not row.holds()

@@ -1,4 +1,5 @@
-"""OTA headroom and carrier THD at every combination of process, supply and temperature."""
+"""OTA headroom, OTA gain at rest and at the swing peaks, and carrier THD at every combination of
+process, supply and temperature."""
 
 import argparse
 import re
@@ -6,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from usvar import loopgain, peakgain
 from usvar.oppoint import (POINTS, QUIESCENT_MARGIN_MV, check_held_points, margin_mv, markdown, read_peaks,
                             read_table)
 from usvar.records import MeasurementError, post_figures, read_figures
@@ -19,8 +21,11 @@ CARRIER_FIGURES = ("thd_db", "thd_v2_db", "output_fitted_mvpp", "output_v2_fitte
 # V1 level of the headroom criterion, differential peak to peak
 V1_MVPP = 500.0
 
-# The oppoint deck's peaks may understate V2 by at most this much.
+# The peaks of the oppoint and ota decks may understate V1 and V2 by at most this much.
 PEAK_TOLERANCE = 0.01
+
+# least incremental gain at the swing peaks, as in the row ota_gain_peak
+GAIN_PEAK_MIN_DB = 62.0
 
 
 @dataclass(frozen=True, order=True)
@@ -61,6 +66,7 @@ class Row:
     peaks: dict = field(default_factory=dict)
     held: dict = field(default_factory=dict)
     carrier: dict = field(default_factory=dict)
+    ota: dict = field(default_factory=dict)
     bounds: set = field(default_factory=set)
     failures: list = field(default_factory=list)
 
@@ -75,12 +81,20 @@ class Row:
         return [device for device, rows in self.table.items()
                 if margin_mv(rows["quiescent"]) < limit_mv or min(margin_mv(rows[point]) for point in POINTS[1:]) < 0]
 
+    def peak_gain(self) -> tuple[float, int, int, str]:
+        """The least gain at a peak, with its OTA, phase and peak."""
+        return min((self.ota[f"gain_peak_phase{phase}_ota{ota}_{point}_db"], ota, phase, point)
+                   for phase in loopgain.PHASES for ota in loopgain.OTAS for point in peakgain.POINTS)
+
+    def low_gain(self) -> bool:
+        return self.peak_gain()[0] < GAIN_PEAK_MIN_DB
+
     def v2_side_mv(self) -> float:
         """V2 a side with V1 at the criterion's level, scaled from the carrier's two outputs."""
         return V1_MVPP / 4 * self.carrier["output_v2_fitted_mvpp"] / self.carrier["output_fitted_mvpp"]
 
     def holds(self) -> bool:
-        return not self.failures and not self.short()
+        return not self.failures and not self.short() and not self.low_gain()
 
 
 def read_carrier(path: Path) -> tuple[dict[str, float], set[str]]:
@@ -97,8 +111,33 @@ def read_carrier(path: Path) -> tuple[dict[str, float], set[str]]:
     return figures, bounds
 
 
-def collect(oppoint_root: Path, carrier_root: Path) -> list[Row]:
-    oppoint_runs, carrier_runs = folders(oppoint_root), folders(carrier_root)
+def read_ota(folder: Path) -> dict[str, float]:
+    """Gains of an ota run at rest and at the peaks.
+
+    As with the oppoint runs, a clean post log is not enough: every held point is checked
+    again from the deck's own figures.
+    """
+    post_figures(folder / "post.log")
+    figures = read_figures(folder / "figures.txt")
+    gains = peakgain.summarise(figures)
+    for phase in loopgain.PHASES:
+        rest = {ota: peakgain.figure(figures, f"gain_ota{ota}_phase{phase}_db") for ota in loopgain.OTAS}
+        gains |= {f"rest_phase{phase}_ota{ota}_db": gain for ota, gain in rest.items()}
+        gains[f"gain_phase{phase}_db"] = min(rest.values())
+    return gains
+
+
+def check_peaks(row: Row, bench: str, peaks_mv: dict[int, float]) -> None:
+    """A deck's peaks a side must reach V1 at the criterion's level and V2 scaled to it."""
+    wanted = {1: V1_MVPP / 4, 2: row.v2_side_mv()}
+    for ota, level in wanted.items():
+        if peaks_mv[ota] < level * (1 - PEAK_TOLERANCE):
+            row.failures.append(f"V{ota} runs {level:.0f} mV a side at {V1_MVPP:g} mVpp of V1, "
+                                f"above the {peaks_mv[ota]:.0f} mV of the OTA{ota} peaks of {bench}")
+
+
+def collect(oppoint_root: Path, carrier_root: Path, ota_root: Path) -> list[Row]:
+    oppoint_runs, carrier_runs, ota_runs = folders(oppoint_root), folders(carrier_root), folders(ota_root)
     rows = []
     for combination in combinations():
         row = Row(combination)
@@ -119,6 +158,14 @@ def collect(oppoint_root: Path, carrier_root: Path) -> list[Row]:
             except MeasurementError as error:
                 row.table, row.peaks, row.held = {}, {}, {}
                 row.failures.append(f"oppoint: {error}")
+        folder = ota_runs.get(combination)
+        if folder is None:
+            row.failures.append(f"no ota run in {ota_root}")
+        else:
+            try:
+                row.ota = read_ota(folder)
+            except MeasurementError as error:
+                row.failures.append(f"ota: {error}")
         folder = carrier_runs.get(combination)
         if folder is None:
             row.failures.append(f"no carrier run in {carrier_root}")
@@ -127,11 +174,11 @@ def collect(oppoint_root: Path, carrier_root: Path) -> list[Row]:
                 row.carrier, row.bounds = read_carrier(folder / "post.log")
             except MeasurementError as error:
                 row.failures.append(f"carrier: {error}")
-        if row.peaks and row.carrier:
-            wanted = row.v2_side_mv()
-            if 1e3 * row.peaks["xota2"] < wanted * (1 - PEAK_TOLERANCE):
-                row.failures.append(f"V2 runs {wanted:.0f} mV a side at {V1_MVPP:g} mVpp of V1, "
-                                    f"above the {1e3 * row.peaks['xota2']:.0f} mV of the OTA2 peaks")
+        if row.carrier:
+            if row.peaks:
+                check_peaks(row, "oppoint", {1: 1e3 * row.peaks["xota1"], 2: 1e3 * row.peaks["xota2"]})
+            if row.ota:
+                check_peaks(row, "ota", {ota: row.ota[f"peak_ota{ota}_mv"] for ota in loopgain.OTAS})
         rows.append(row)
     return rows
 
@@ -148,9 +195,18 @@ def thd_cell(row: Row, name: str) -> str:
     return f"{row.carrier[name]:.1f}{mark}"
 
 
+def gain_cells(row: Row) -> list[str]:
+    if not row.ota:
+        return ["-", "-", "-"]
+    gain, ota, phase, point = row.peak_gain()
+    return [f"{row.ota['gain_phase1_db']:.1f}", f"{row.ota['gain_phase2_db']:.1f}",
+            f"{gain:.1f}, OTA{ota} phase {phase} {point}"]
+
+
 def summary(rows: list[Row]) -> str:
     head = ["Process", "VDD (V)", "Temp (C)", "Held point error (mV)", "Least margin at rest (mV)",
-            "Least margin at a peak (mV)", "Devices short", "V2 a side (mV)", "THD V1 (dB)", "THD V2 (dB)", "Holds"]
+            "Least margin at a peak (mV)", "Devices short", "Gain at rest, phase 1 (dB)", "Gain at rest, phase 2 (dB)",
+            "Least gain at a peak (dB)", "V2 a side (mV)", "THD V1 (dB)", "THD V2 (dB)", "Holds"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     notes = []
     for row in rows:
@@ -168,6 +224,9 @@ def summary(rows: list[Row]) -> str:
                 notes.append(f"{combination.label}: short are " + ", ".join(map(device_name, short)))
         else:
             cells += ["-", "-", "-"]
+        cells += gain_cells(row)
+        if row.ota and row.low_gain():
+            notes.append(f"{combination.label}: the gain at a peak is under {GAIN_PEAK_MIN_DB:g} dB")
         cells.append(f"{row.v2_side_mv():.0f}" if row.carrier else "-")
         cells += [thd_cell(row, "thd_db"), thd_cell(row, "thd_v2_db")]
         cells.append("yes" if row.holds() else "no")
@@ -183,19 +242,32 @@ def devices(rows: list[Row]) -> str:
         if row.peaks:
             parts.append(f"Peaks a side: OTA1 {1e3 * row.peaks['xota1']:.0f} mV, OTA2 {1e3 * row.peaks['xota2']:.0f} mV\n")
         parts.append(markdown(row.table) if row.table else "no table: " + "; ".join(row.failures) + "\n")
+        if row.ota:
+            parts.append(peak_gains(row))
     return "\n".join(parts)
+
+
+def peak_gains(row: Row) -> str:
+    lines = ["| Phase | OTA | Gain at rest (dB) | Positive peak (dB) | Negative peak (dB) |", "|---|---|---|---|---|"]
+    for phase in loopgain.PHASES:
+        for ota in loopgain.OTAS:
+            gains = [row.ota[f"gain_peak_phase{phase}_ota{ota}_{point}_db"] for point in peakgain.POINTS]
+            lines.append(f"| {phase} | OTA{ota} | {row.ota[f'rest_phase{phase}_ota{ota}_db']:.2f} | "
+                         + " | ".join(f"{gain:.2f}" for gain in gains) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.operating_range", description=__doc__)
     parser.add_argument("--oppoint", type=Path, required=True, help="folder of the oppoint runs")
     parser.add_argument("--carrier", type=Path, required=True, help="folder of the carrier runs")
+    parser.add_argument("--ota", type=Path, required=True, help="folder of the ota runs")
     parser.add_argument("--summary", type=Path, required=True, help="compact table, written here")
     parser.add_argument("--devices", type=Path, required=True, help="every device's table, written here")
     parser.add_argument("--title", action="append", default=[], help="a first line of both records")
     args = parser.parse_args(argv)
     try:
-        rows = collect(args.oppoint, args.carrier)
+        rows = collect(args.oppoint, args.carrier, args.ota)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -208,7 +280,9 @@ def main(argv: list[str] | None = None) -> int:
     short = sum(1 for row in rows if not row.failures and row.short())
     print(f"combinations = {len(rows)}")
     print(f"combinations_failed = {len(failed)}")
+    low = sum(1 for row in rows if not row.failures and row.low_gain())
     print(f"combinations_short = {short}")
+    print(f"combinations_low_gain = {low}")
     return 2 if failed else 0
 
 
