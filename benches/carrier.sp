@@ -21,7 +21,11 @@ rin_n inn_trim inn 1k
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) v(ph1) v(ph2)
 + v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
 + v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn)
-.tran 0.1u 64u
+* The step is held to 10 ns. At the default of 100 ns the quiet end of each phase is
+* taken in a few long steps, which read V1's THD at ss, 1.08 V, 85 C at -76 dB against
+* -92 dB at 10, 5 and 2.5 ns, and the resized OTA's schematic stopped with 'timestep too
+* small' in the first microseconds there.
+.tran 0.1u 64u 0 10n
 
 .control
 run

@@ -12,7 +12,9 @@ vsupply supply 0 dc {vdd} ac 0
 vpeak1 peak1 0 {peak1}
 vpeak2 peak2 0 {peak2}
 
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
+* Each held point's op gets up to 1000 Newton iterations. With the default 100 the
+* negative peak at tt, 1.32 V, -40 C failed gmin and source stepping alike.
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000
 
 * The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
