@@ -5,23 +5,23 @@ import klayout.db as db
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
-# OTA devices as in the schematic: w and l (um), fingers, and the units each is drawn as
+# OTA devices as in the schematic: w and l (um), fingers, and how many devices share the size
 OTA = {
-    "tail": (220, 2, 22, 2),
-    "input": (120, 0.5, 12, 4),
-    "sink": (24, 4, 6, 6),
-    "cascode_n": (40, 1, 4, 4),
-    "load": (48, 2, 6, 6),
-    "cascode_p": (40, 1, 4, 4),
-    "booster_tail": (12, 2, 2, 1),
-    "booster_pair": (4, 2, 1, 1),
-    "booster_mirror": (1, 4, 1, 1),
+    "tail": (464, 2, 58, 1),
+    "input": (120, 0.5, 12, 2),
+    "sink": (64, 2, 8, 4),
+    "cascode_n": (80, 1, 8, 2),
+    "load": (64, 2, 8, 2),
+    "cascode_p": (80, 0.5, 8, 2),
+    "booster_tail": (24, 2, 3, 2),
+    "booster_pair": (4, 2, 1, 4),
+    "booster_mirror": (1, 4, 1, 4),
 }
-BOOSTER_CAP = 7.6
+BOOSTER_CAP = 4.5
 COMPENSATION = 25.8
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -88,10 +88,19 @@ class Drawing:
 
 # MOS devices
 
-def mos(drawing, kind, x, y, w, l, ng=1):
-    """One PCell device with its fingers' strip and gate centres, origin at its lower left."""
-    drawing.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+def mos(drawing, kind, x, y, w, l, ng=1, mirror=False):
+    """One PCell device with its fingers' strip and gate centres, origin at its lower left.
+
+    A mirrored device is the PCell flipped about its own vertical centre line, which puts its
+    strips and gates where the plain one has them.
+    """
     pitch = l + 0.38
+    if mirror:
+        cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+        span = ng * pitch + 0.3
+        drawing.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90, db.Vector(um(x + span), um(y)))))
+    else:
+        drawing.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
     return {
         "strips": [x + 0.15 + i * pitch for i in range(ng + 1)],
         "gates": [x + 0.34 + l / 2 + i * pitch for i in range(ng)],
@@ -242,52 +251,83 @@ def cmfb(layout):
 
 # OTA
 
-def unit(name, d, g, s, dummy=False):
-    w, l, fingers, units = OTA[name]
-    if dummy:
-        return {"w": w / fingers, "l": l, "ng": 1, "d": d, "g": g, "s": s}
-    return {"w": w / units, "l": l, "ng": fingers // units, "d": d, "g": g, "s": s}
+# The OTA is drawn as two mirror images about x = 0: the left half carries the P side and
+# the right half the same drawing with every net exchanged for its partner. A differential
+# net therefore has a line of its own in each half and a column on each side, and its two
+# columns meet in one strap of Metal3.
+PARTNERS = (("INP", "INN"), ("FOLDP", "FOLDN"), ("CASCODEP", "CASCODEN"), ("OUTP", "OUTN"), ("LOADP", "LOADN"),
+            ("BOOSTP", "BOOSTN"), ("BOOSTPM", "BOOSTNM"), ("BOOSTPS", "BOOSTNS"))
+PARTNER = {net: other for pair in PARTNERS for net, other in (pair, pair[::-1])}
 
 
-def finger(name):
-    w, l, fingers, units = OTA[name]
-    return w / fingers
+def image(net):
+    return PARTNER.get(net, net)
+
+
+def unit(name, fingers, d, g, s, flip=False):
+    w, l, ng, _ = OTA[name]
+    return {"w": w / ng * fingers, "l": l, "ng": fingers, "d": d, "g": g, "s": s, "flip": flip, "kind": name}
+
+
+def dummy(name, net):
+    """One finger of the device's own size, every terminal on net, so that LVS drops it."""
+    w, l, ng, _ = OTA[name]
+    return {"w": w / ng, "l": l, "ng": 1, "d": net, "g": net, "s": net, "flip": False, "kind": None}
 
 
 def width(part):
     return part["ng"] * (part["l"] + 0.38) + 0.3
 
 
-def centred(parts, gap=1.0):
-    """Origins of parts placed left to right about the axis, the right half flipped."""
-    total = sum(width(part) for part in parts) + gap * (len(parts) - 1)
+def finger(name):
+    w, l, ng, _ = OTA[name]
+    return w / ng
+
+
+def mirror_of(part):
+    mirrored = {**part, "x": -part["x"] - width(part), "flip": not part["flip"]}
+    for terminal in "dgs":
+        mirrored[terminal] = image(part[terminal])
+    return mirrored
+
+
+def flanks(left):
+    """Parts placed on the left, then their mirror images on the right."""
+    return list(left) + [mirror_of(part) for part in reversed(left)]
+
+
+def centred(left, gap, centre=None):
+    """A row on the axis: the left half outer end first, an optional centre part, then the image."""
+    count = 2 * len(left) + (centre is not None)
+    total = 2 * sum(width(part) for part in left) + (width(centre) if centre else 0) + gap * (count - 1)
     x = -total / 2
-    for part in parts:
+    for part in left:
         part["x"] = x
-        part.setdefault("flip", x + width(part) / 2 > 0)
         x += width(part) + gap
-    return parts
+    middle = []
+    if centre:
+        centre["x"] = -width(centre) / 2
+        middle = [centre]
+    return left + middle + [mirror_of(part) for part in reversed(left)]
 
 
-def mirrored(parts, start):
-    """Parts placed outward from start on the left, and their mirror images on the right."""
-    left, right = [], []
-    x = -start
+def check_mirrored(parts):
+    def key(part, x, nets):
+        oriented = part["ng"] % 2 == 1 and nets[0] != nets[2]
+        return (round(x, 4), part["ng"], part["w"], part["l"], part["flip"] if oriented else None, nets)
+
+    drawn = {key(part, part["x"], (part["d"], part["g"], part["s"])) for part in parts}
     for part in parts:
-        x -= width(part)
-        left.append({**part, "x": x, "flip": False})
-        right.append({**part, "x": -x - width(part), "flip": True})
-        x -= 1.0
-    return left, right
+        nets = tuple(image(part[terminal]) for terminal in "dgs")
+        flipped = {**part, "flip": not part["flip"]}
+        assert key(flipped, -part["x"] - width(part), nets) in drawn, f"no mirror image of {part}"
 
 
-SIDES = {"BOOSTP": "BOOSTN", "BOOSTPM": "BOOSTNM", "BOOSTPS": "BOOSTNS", "FOLDP": "FOLDN", "CASCODEP": "CASCODEN"}
-
-
-def opposite(parts):
-    for part in parts:
-        for terminal in "dgs":
-            part[terminal] = SIDES.get(part[terminal], part[terminal])
+def sides_of(net, x):
+    if abs(x) < 1e-6:
+        assert net not in PARTNER, f"{net} on the axis"
+        return (-1, 1)
+    return (-1,) if x < 0 else (1,)
 
 
 class Router:
@@ -297,6 +337,9 @@ class Router:
         self.drawing = drawing
         self.columns = columns
         self.reach = {}
+        self.fingers = {}
+        for net, xs in columns.items():
+            assert sorted(-x for x in xs) == sorted(columns[image(net)]), f"{net} columns are not mirrored"
 
     def columns_of(self, net, side=0):
         return [x for x in self.columns[net] if side * x >= 0]
@@ -310,27 +353,71 @@ class Router:
         low, high = self.reach.get((net, x), (y, y))
         self.reach[(net, x)] = (min(low, y), max(high, y))
 
-    def row(self, y, parts, kind, levels, gate_levels, pairs=(), side=0):
+    def strap(self, net, y):
+        """Metal3 from one column of a differential net to its other one."""
+        xs = self.columns[net]
+        assert len(xs) == 2 and xs[0] * xs[1] < 0, f"{net} needs one column on each side"
+        self.drawing.hwire("Metal3", min(xs) - 0.15, max(xs) + 0.15, y, BUS)
+        for x in xs:
+            self.drawing.via(x, y, "Metal3", "Metal4")
+            self.extend(net, x, y)
+
+    def channel(self, y, nets, half, tap_y):
+        """Straps of nets between two shield lines over a plate, tied to the tap row beneath at tap_y.
+
+        The tracks read the same from either end with P and N exchanged, and every strap's
+        columns cross the whole channel, so each strap's surroundings are the image of its
+        partner's. Without the shields and plate the outer straps see the rows nearby, and
+        one strap of a pair sees them more than the other.
+        """
+        assert list(nets) == [image(net) for net in reversed(nets)], f"{nets} do not read the same reversed"
+        cell = self.drawing
+        top = y + 0.6 * (len(nets) + 1)
+        cell.box("Metal2", -half, y - 0.3, half, top + 0.3)
+        for track in (y, top):
+            cell.hwire("Metal3", -half, half, track, BUS)
+        count = int(half) + 1
+        for index in range(count):
+            x = -half + 0.5 + index * (2 * half - 1.0) / (count - 1)
+            for track in (y, top):
+                cell.via(x, track, "Metal2", "Metal3")
+            cell.via(x, tap_y, "Metal1", "Metal2")
+        for index, net in enumerate(nets):
+            self.strap(net, y + 0.6 * (index + 1))
+            for x in self.columns[net]:
+                self.extend(net, x, y - 0.3)
+                self.extend(net, x, top + 0.3)
+        return top
+
+    def row(self, y, parts, kind, levels, gate_levels, apart=False):
         """Devices on a common bottom edge, each terminal onto its net's line.
 
-        The lines of each pair of nets in pairs are drawn over the same span about the axis,
-        so that both nets cross the same strips. With side set, lines reach only the
-        columns on that side of the axis.
+        The levels are those of the left half. The right half takes its partner's level for
+        every net, so that a differential net's line in one half is the image of its partner's
+        line in the other. A line never crosses the axis unless its net is common to both halves.
         """
+        check_mirrored(parts)
         cell = self.drawing
         top = y + max(part["w"] / part["ng"] for part in parts)
         spans = {}
 
-        def reach(key, x):
-            low, high = spans.get(key, (x, x))
-            spans[key] = (min(low, x), max(high, x))
+        def level_of(table, net, x):
+            return table[image(net)] if x > 0 else table[net]
+
+        def reach(net, level, x):
+            for side in sides_of(net, x):
+                low, high = spans.get((net, level, side), (x, x))
+                spans[(net, level, side)] = (min(low, x), max(high, x))
 
         for part in parts:
-            device = mos(cell, kind, part["x"], y, part["w"], part["l"], part["ng"])
+            mirror = part["x"] + width(part) / 2 > 1e-6
+            device = mos(cell, kind, part["x"], y, part["w"], part["l"], part["ng"], mirror=mirror)
+            if part["kind"]:
+                self.fingers[part["kind"]] = self.fingers.get(part["kind"], 0) + part["ng"]
             for index, strip in enumerate(device["strips"]):
                 count = part["ng"] - index if part["flip"] else index
                 net = part["s"] if count % 2 == 0 else part["d"]
-                level = levels[net]
+                level = level_of(levels, net, strip)
 
                 # A line above a short device is reached by its outer strips alone, which
                 # clear the gate bar.
@@ -338,7 +425,7 @@ class Router:
                     assert index in (0, part["ng"]), f"{net} line above an inner strip"
                     cell.vwire("Metal1", strip, device["top"] - 0.1, y + level + 0.145, 0.16)
                 cell.via(strip, y + level, "Metal1", "Metal2")
-                reach((net, level), strip)
+                reach(net, level, strip)
 
             # gate bar above the fingers, Metal1 stub up to the gate line
             gates, length = device["gates"], part["l"]
@@ -349,64 +436,60 @@ class Router:
             cell.box("GatPoly", gates[0] - length / 2 - 0.1, own_top + 0.3, gates[-1] + length / 2 + 0.1, own_top + 0.6)
             cell.box("Metal1", gates[0] - 0.155, own_top + 0.295, gates[-1] + 0.155, own_top + 0.605)
             middle = (gates[0] + gates[-1]) / 2
-            line = top + gate_levels[part["g"]]
+            line = top + level_of(gate_levels, part["g"], middle)
             cell.vwire("Metal1", middle, own_top + 0.45, line, 0.2)
             cell.via(middle, line, "Metal1", "Metal2")
-            reach((part["g"], line - y), middle)
+            reach(part["g"], line - y, middle)
 
-        extents = {}
-        for (net, level), (low, high) in spans.items():
+        # The PMOS PCells' P+ implants stop 0.18 um beyond the active, so closely spaced
+        # devices get the gap between them filled to keep pSD.b.
+        if kind == "pmos":
+            ordered = sorted(parts, key=lambda part: part["x"])
+            for first, second in zip(ordered, ordered[1:]):
+                left_edge, right_edge = first["x"] + width(first), second["x"]
+                if right_edge - left_edge < 0.7:
+                    height = min(part["w"] / part["ng"] for part in (first, second))
+                    cell.box("pSD", left_edge, y - 0.3, right_edge, y + height + 0.3)
+
+        # A common net's two half lines are one line unless the row's halves stand apart.
+        lines = {}
+        for (net, level, side), (low, high) in spans.items():
+            assert self.columns_of(net, side), f"{net} has no column on side {side}"
             xs = [low, high] + self.columns_of(net, side)
-            extents[(net, level)] = (min(xs), max(xs))
-        for pair in pairs:
-            keys = [key for key in extents if key[0] in pair]
-            assert len(keys) == 2, f"{pair} needs one line each in this row"
-            half = max(abs(x) for key in keys for x in extents[key])
-            for key in keys:
-                extents[key] = (-half, half)
-        for (net, level), (low, high) in extents.items():
+            lines[(net, level, side)] = (min(xs), max(xs))
+        for (net, level, side), (low, high) in list(lines.items()):
+            if net not in PARTNER and side < 0 and not apart:
+                del lines[(net, level, 1)]
+                lines[(net, level, side)] = (low, -low)
+        for (net, level, side), (low, high) in lines.items():
             cell.hwire("Metal2", low - 0.145, high + 0.145, y + level, 0.29)
-            self.tap(net, y + level, side=side)
-        return top + max(gate_levels[part["g"]] for part in parts)
+            self.tap(net, y + level, side=side if high < 0 or low > 0 else 0)
+        return top + max(gate_levels.values())
 
     def finish(self, width=0.29):
         for (net, x), (low, high) in self.reach.items():
             margin = max(0.145, 0.3 - (high - low) / 2)
             self.drawing.vwire("Metal4", x, low - margin, high + margin, width)
 
+    def check_fingers(self):
+        """Every finger has its device's own width, so with LVS holding each device's total
+        width this fixes each device's finger count too."""
+        for name, (w, l, ng, devices) in OTA.items():
+            drawn = self.fingers.get(name, 0)
+            assert drawn == ng * devices, f"{name}: {drawn} fingers drawn, {ng * devices} in the schematic"
 
-# Metal4 columns. Only the input pair's own nets run over the quad, in the middle. Nets
-# that pass the quad take the corridor between the tail's well and the booster wells.
+
+# Metal4 columns, P side first. Only the input pair's own nets run over the quad, near the
+# axis. Nets that pass the quad take the corridor between the tail's well and the booster wells.
+# Columns at the same x serve nets in different bands.
 COLUMNS = {
-    "TAIL": [0.0], "INP": [-1.0], "INN": [1.0], "FOLDP": [-2.0], "FOLDN": [2.0],
-    "VBN": [-3.0], "CMC": [3.0], "VCP": [-5.5, 5.5], "LOADP": [-7.5], "LOADN": [7.5], "VSS": [-8.5, 8.5],
-    "CASCODEP": [-11.0], "CASCODEN": [11.0], "OUTP": [-12.0], "OUTN": [12.0],
-    "BOOSTPM": [-13.0], "BOOSTNM": [13.0], "BOOSTP": [-14.0], "BOOSTN": [14.0],
-    "VBP": [-15.0, 15.0], "VDD": [-16.0, 16.0], "VCN": [-17.0, 17.0], "BOOSTPS": [], "BOOSTNS": [],
+    "TAIL": [0.0], "INP": [-1.0, 2.0], "INN": [1.0, -2.0], "FOLDP": [-3.0, 4.0], "FOLDN": [3.0, -4.0],
+    "VBN": [-5.0, 5.0], "CMC": [-6.0, 6.0], "CASCODEP": [-7.0, 8.0], "CASCODEN": [7.0, -8.0], "VSS": [-10.0, 10.0],
+    "LOADP": [-2.0, 3.0], "LOADN": [2.0, -3.0], "VCP": [-5.0, 5.0],
+    "OUTP": [-13.5, 14.5], "OUTN": [13.5, -14.5], "BOOSTPM": [-15.5], "BOOSTNM": [15.5],
+    "BOOSTP": [-16.5], "BOOSTN": [16.5], "VBP": [-17.5, 17.5], "VDD": [-18.5, 18.5], "VCN": [-19.5, 19.5],
+    "BOOSTPS": [-26.56], "BOOSTNS": [26.56],
 }
-
-# Each matched band is two rows, the second with the P and N devices swapped and the
-# P and N lines on each other's levels.
-PAIRS = (("FOLDP", "FOLDN"), ("OUTP", "OUTN"), ("CASCODEP", "CASCODEN"), ("LOADP", "LOADN"), ("INP", "INN"))
-
-
-def swapped(levels):
-    flip = {name: partner for pair in PAIRS for name, partner in (pair, pair[::-1])}
-    return {flip.get(net, net): level for net, level in levels.items()}
-
-
-def band(router, y, name, order, terminals, kind, levels, gate_levels, gap=1.0, beside=()):
-    """Two rows of unit devices with dummies, the second row's P and N swapped; beside joins the first."""
-    dummy_nets = ("VSS",) * 3 if kind == "nmos" else ("VDD",) * 3
-    for row in range(2):
-        names = order if row == 0 else tuple({"A": "B", "B": "A"}[key] for key in order)
-        row_levels = levels if row == 0 else swapped(levels)
-        row_gates = gate_levels if row == 0 else swapped(gate_levels)
-        dummy = unit(name, *dummy_nets, dummy=True)
-        parts = centred([dummy] + [unit(name, *terminals[key]) for key in names] + [dict(dummy)])
-        pairs = [pair for pair in PAIRS if pair[0] in row_levels or pair[0] in row_gates]
-        y = router.row(y, parts + (list(beside) if row == 0 else []), kind, row_levels, row_gates, pairs) + gap
-    return y
 
 
 def tap_row(cell, x1, x2, y, kind="ptap1"):
@@ -418,176 +501,193 @@ def ota(layout):
     cell = Drawing(layout, "usvar_ota")
     router = Router(cell, COLUMNS)
     ring = 37.0
+    ties = []
+
+    # A tall tie row keeps clear of the ring, whose contacts would otherwise join its own in
+    # one large array (Cnt.b1). Metal1 bridges the gap.
+    def tie(y, height=1.0):
+        inset = 1.0 if height <= 1.0 else 1.6
+        cell.pcell("ptap1", -ring + inset, y, w=f"{2 * (ring - inset):g}u", l=f"{height:g}u")
+        router.tap("VSS", y + height / 2, "Metal1")
+        ties.append(y + height / 2)
 
     # substrate ring, bottom side
     tap_row(cell, -ring, ring, 0)
     router.tap("VSS", 0.5, "Metal1")
 
-    # Folding sinks in units of one finger, the second row the mirror image of the first,
-    # so that all four sinks share one centroid. The fold lines swap levels between the rows.
+    # Folding sinks in units of one finger. Each row is its own mirror image with P and N
+    # exchanged, and the second row is the first reversed, so all four sinks share one centroid.
     sink = {"PA": ("FOLDP", "VBN"), "PB": ("FOLDP", "CMC"), "NA": ("FOLDN", "VBN"), "NB": ("FOLDN", "CMC")}
-    order = ("PA", "NB", "PB", "NA") * 3
-    gate_levels = {"VBN": 1.0, "CMC": 1.6, "VSS": 2.2}
     y = 2.5
-    for names, near, far in ((order, "FOLDP", "FOLDN"), (order[::-1], "FOLDN", "FOLDP")):
-        dummy = unit("sink", "VSS", "VSS", "VSS", dummy=True)
-        parts = [dummy] + [unit("sink", *sink[name], "VSS") for name in names] + [dict(dummy)]
-        levels = {"VSS": 0.5, near: 1.7, far: 2.9}
-        y = router.row(y, centred(parts, gap=0.4), "nmos", levels, gate_levels, [("FOLDP", "FOLDN")]) + 1.0
+    for order in (("PA", "NB", "PB", "NA") * 2, ("NA", "PB", "NB", "PA") * 2):
+        left = [dummy("sink", "VSS")] + [unit("sink", 1, *sink[name], "VSS") for name in order]
+        levels = {"VSS": 0.6, "FOLDP": 3.0, "FOLDN": 5.4}
+        y = router.row(y, centred(left, gap=0.4), "nmos", levels, {"VBN": 1.0, "CMC": 1.6, "VSS": 2.2}) + 1.0
 
-    # substrate tie between the sinks and the cascodes
-    y_sinks = y
-    tap_row(cell, -ring + 1.0, ring - 1.0, y_sinks)
-    router.tap("VSS", y_sinks + 0.5, "Metal1")
+    # straps of the cascode gates and fold nodes on a tall tie row
+    tie(y, 4.4)
+    router.channel(y + 0.7, ("CASCODEP", "FOLDP", "FOLDN", "CASCODEN"), 9.4, y + 2.2)
+    y += 6.4
+
+    # NMOS cascodes in units of two fingers, source on the fold node at both ends
+    cascode = {"A": unit("cascode_n", 2, "OUTP", "CASCODEP", "FOLDP"), "B": unit("cascode_n", 2, "OUTN", "CASCODEN", "FOLDN")}
+    left = [dummy("cascode_n", "VSS")] + [dict(cascode[name]) for name in "ABBA"]
+    levels = {"VSS": 0.6, "FOLDP": 2.6, "FOLDN": 4.6, "OUTP": 6.6, "OUTN": 8.6}
+    gate_levels = {"CASCODEP": 1.0, "CASCODEN": 1.6, "VSS": 2.2}
+    y = router.row(y, centred(left, gap=1.0), "nmos", levels, gate_levels) + 1.0
+    tie(y)
+    y_below_mirrors = ties[-1]
     y += 2.0
 
-    # NMOS cascodes ABBA over BAAB, booster mirrors outside the first row
-    y_cascode = y
-    left, right = mirrored([unit("booster_mirror", "BOOSTP", "BOOSTPM", "VSS"),
-                            unit("booster_mirror", "BOOSTPM", "BOOSTPM", "VSS")], 15.0)
-    opposite(right)
-    cascode = {"A": ("OUTP", "CASCODEP", "FOLDP"), "B": ("OUTN", "CASCODEN", "FOLDN")}
-    levels = {"VSS": 0.4, "BOOSTPM": 1.6, "BOOSTNM": 1.6, "BOOSTP": 2.8, "BOOSTN": 2.8,
-              "OUTP": 4.0, "OUTN": 5.5, "FOLDP": 7.0, "FOLDN": 8.5}
-    gate_levels = {"VSS": 1.0, "CASCODEP": 1.6, "CASCODEN": 2.2, "BOOSTPM": 2.8, "BOOSTNM": 2.8}
-    y = band(router, y, "cascode_n", "ABBA", cascode, "nmos", levels, gate_levels, beside=left + right)
+    # Booster mirrors, each pair between two dummies with their sources facing, both
+    # boosters in one row about a shared dummy on the axis
+    y_mirror = y
+    left = [dummy("booster_mirror", "VSS"), unit("booster_mirror", 1, "BOOSTP", "BOOSTPM", "VSS", flip=True),
+            unit("booster_mirror", 1, "BOOSTPM", "BOOSTPM", "VSS")]
+    parts = centred(left, gap=0.4, centre=dummy("booster_mirror", "VSS"))
+    y = router.row(y, parts, "nmos", {"VSS": 0.5, "BOOSTP": 1.9, "BOOSTPM": 2.5}, {"BOOSTPM": 1.5, "VSS": 2.1}) + 1.0
 
-    # Booster caps outside the mirrors, 88 fF from each booster output to VSS. The top plate
-    # reaches the booster column through a TopMetal1 tab and Metal4 at the cap's inner edge,
-    # and the bottom plate drops to the first row's VSS line.
-    inner = 27.6
-    y_plate = y_cascode + 1.0
+    # Booster caps beside the mirrors, 31 fF from each booster output to VSS. The top
+    # plate reaches the booster column through a TopMetal1 tab and Metal4, and the bottom
+    # plate drops to the tie row below.
+    inner = 20.7
+    y_plate = y_below_mirrors + 0.2
+    size = BOOSTER_CAP
     for side, net in ((-1, "BOOSTP"), (1, "BOOSTN")):
-        cell.pcell("cmim", side * inner if side > 0 else side * (inner + BOOSTER_CAP), y_plate,
-                   w=f"{BOOSTER_CAP}u", l=f"{BOOSTER_CAP}u")
-        via_x = side * 25.6
-        cell.hwire("Metal2", side * 24.0, via_x + side * 0.145, y_cascode + 0.4, 0.29)
-        cell.via(via_x, y_cascode + 0.4, "Metal2", "Metal5")
-        cell.box("Metal5", via_x, y_cascode + 0.1, side * (inner - 0.4), y_plate)
-        y_top = y_plate + 5.0
-        cell.box("TopMetal1", side * (inner + 0.3), y_top - 0.82, via_x - side * 0.82, y_top + 0.82)
-        cell.top_via(via_x, y_top)
+        cell.pcell("cmim", side * inner if side > 0 else side * (inner + size), y_plate, w=f"{size}u", l=f"{size}u")
+        for offset in (1.0, 2.25, 3.5):
+            cell.via(side * (inner + offset), y_below_mirrors, "Metal1", "Metal5")
+        tab = y_plate + size / 2
+        via_x = side * 19.0
+        cell.box("TopMetal1", side * (inner + 0.6), tab - 0.82, via_x - side * 0.82, tab + 0.82)
+        cell.top_via(via_x, tab)
         column = COLUMNS[net][0]
-        cell.hwire("Metal4", column, via_x, y_top, 0.29)
-        router.extend(net, column, y_top)
+        cell.hwire("Metal4", column, via_x, tab, 0.29)
+        router.extend(net, column, tab)
 
-    # substrate tie between the cascodes and the wells, VCN across beneath the wells
+    # straps of the input gates on a tall tie row
     y_tie = y
-    tap_row(cell, -ring + 1.0, ring - 1.0, y_tie)
-    router.tap("VSS", y_tie + 0.5, "Metal1")
-    y_vcn = y_tie + 1.6
-    cell.hwire("Metal3", -17.145, 17.145, y_vcn, BUS)
+    tie(y, 3.6)
+    router.channel(y + 0.6, ("INP", "INN"), 5.0, y + 1.5)
+    y_tie_top = y + 3.6
+
+    # VCN across beneath the wells
+    y_vcn = y_tie_top + 0.8
+    cell.hwire("Metal3", -19.65, 19.65, y_vcn, BUS)
     for x in COLUMNS["VCN"]:
         cell.via(x, y_vcn, "Metal3", "Metal4")
         router.extend("VCN", x, y_vcn)
     cell.label("Metal3", 0, y_vcn, "VCN")
-    y = y_tie + 2.2
+    y = y_vcn + 0.8
 
-    # Input pair, common centroid ABBA over BAAB, in the tail's own well. The boosters' pairs
-    # and tails sit beside it in wells of their own on VDD, beyond the corridor.
+    # Input pair in the tail's own well, two rows of six units of two fingers (ABBAAB over
+    # BAABBA), drain in the middle of each unit. Both rows draw INP's gate line below
+    # INN's in the left half, and the right half is its image.
     well_bottom = y
     cell.pcell("ntap1", -10.5, y + 0.4, w="21u", l="1u")
     router.tap("TAIL", y + 0.9, "Metal1")
-    booster_inner = 18.0
     for side in (-1, 1):
-        cell.pcell("ntap1", 15.8 if side > 0 else -30.8, y + 0.4, w="15u", l="1u")
+        cell.pcell("ntap1", 18.0 if side > 0 else -33.0, y + 0.4, w="15u", l="1u")
         router.tap("VDD", y + 0.9, "Metal1", side=side)
     y += 2.0
     y_pair = y
 
-    # drain and gate of each quad unit
+    # drain and gate of each unit in the left half of each row, outer end first
     quad = (
-        (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN"), ("FOLDN", "INP")),
-        (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP"), ("FOLDP", "INN")),
+        (("FOLDN", "INP"), ("FOLDP", "INN"), ("FOLDP", "INN")),
+        (("FOLDP", "INN"), ("FOLDN", "INP"), ("FOLDN", "INP")),
     )
-
-    # The input gate lines swap between the two rows with the tail's line between them, so
-    # that the tail couples to both inputs alike. The boosters' fold lines pass above the
-    # first row's gate lines.
-    gate_rows = ({"INP": 1.0, "TAIL": 1.6, "INN": 2.2}, {"INN": 1.0, "TAIL": 1.6, "INP": 2.2})
-    fold_line = 3.4
-    for index, wiring in enumerate(quad):
-        dummy = unit("input", "TAIL", "TAIL", "TAIL", dummy=True)
-        parts = centred([dummy] + [unit("input", drain, gate, "TAIL") for drain, gate in wiring] + [dict(dummy)])
-        lower, upper = ("FOLDN", "FOLDP") if index == 0 else ("FOLDP", "FOLDN")
-        levels = {"TAIL": 1.0, lower: 4.0, upper: 7.0}
-        top = router.row(y, parts, "pmos", levels, gate_rows[index], PAIRS[:1] + PAIRS[-1:])
-        if index == 0:
-            y_fold = y + finger("input") + fold_line
-            top = y_fold
-        y = top + 1.0
+    fold_level = 7.0
+    for wiring in quad:
+        left = [dummy("input", "TAIL")] + [unit("input", 2, drain, gate, "TAIL") for drain, gate in wiring]
+        levels = {"TAIL": 1.0, "FOLDN": 4.0, "FOLDP": fold_level}
+        y = router.row(y, centred(left, gap=1.0), "pmos", levels, {"INP": 1.0, "TAIL": 1.6, "INN": 2.2}) + 1.2
     cell.pcell("ntap1", -10.5, y, w="21u", l="1u")
     router.tap("TAIL", y + 0.5, "Metal1")
     y += 1.6
-    cell.box("NWell", -11.0, well_bottom, 11.0, y)
+    cell.box("NWell", -11.4, well_bottom, 11.4, y)
 
-    # boosters, one mirrored row on each side at the first row of the quad
-    booster_top = y_pair + finger("booster_tail")
+    # Boosters in wells of their own on VDD, at the first row of the quad. The pair sits
+    # between two dummies with the sources facing, and the gate on the fold node shares the
+    # quad's fold line. The tail is a row of its own above.
+    pair_width = 4 * width(dummy("booster_pair", "VDD")) + 3 * 0.4
+    left = [dummy("booster_pair", "VDD"), unit("booster_pair", 1, "BOOSTPM", "VCN", "BOOSTPS", flip=True),
+            unit("booster_pair", 1, "BOOSTP", "FOLDP", "BOOSTPS"), dummy("booster_pair", "VDD")]
+    x = -inner - pair_width
+    for part in left:
+        part["x"] = x
+        x += width(part) + 0.4
+    pair_height = finger("booster_pair")
+    gate_levels = {"VCN": 1.0, "VDD": 1.6, "FOLDP": fold_level - pair_height}
+    levels = {"VDD": 0.5, "BOOSTPS": 1.3, "BOOSTP": 2.1, "BOOSTPM": 2.9}
+    y_tail = router.row(y_pair, flanks(left), "pmos", levels, gate_levels, apart=True) + 1.0
+    booster_tail = unit("booster_tail", 3, "BOOSTPS", "VBP", "VDD")
+    booster_tail["x"] = -inner - 1.5 - width(booster_tail)
+    y_booster = router.row(y_tail, flanks([booster_tail]), "pmos", {"VDD": 0.6, "BOOSTPS": 2.0}, {"VBP": 1.0},
+                           apart=True) + 0.6
     for side in (-1, 1):
-        left, right = mirrored([unit("booster_pair", "BOOSTP", "FOLDP", "BOOSTPS"),
-                                unit("booster_pair", "BOOSTPM", "VCN", "BOOSTPS"),
-                                unit("booster_tail", "BOOSTPS", "VBP", "VDD")], booster_inner)
-        parts = left
-        if side > 0:
-            opposite(right)
-            parts = right
-        levels = {"BOOSTPS": 0.4, "BOOSTNS": 0.4, "BOOSTP": 1.6, "BOOSTN": 1.6,
-                  "BOOSTPM": 2.8, "BOOSTNM": 2.8, "VDD": 3.4}
-        fold = "FOLDP" if side < 0 else "FOLDN"
-        router.row(y_pair, parts, "pmos", levels, {"VCN": 1.0, "VBP": 1.6, fold: y_fold - booster_top}, side=side)
-        outer = max(abs(part["x"]) + width(part) * (part["x"] > 0) for part in parts)
-        cell.box("NWell", side * 15.5, well_bottom, side * (outer + 0.6), booster_top + 0.6)
+        cell.pcell("ntap1", 18.0 if side > 0 else -33.0, y_booster, w="15u", l="1u")
+        router.tap("VDD", y_booster + 0.5, "Metal1", side=side)
+        cell.box("NWell", side * 17.7, well_bottom, side * 33.4, y_booster + 1.6)
 
-    # substrate ties beside the tail's well, and between the input wells and the supply well
+    # substrate ties beside the tail's well, and above the input wells
     y_upper = y + 0.6
     for side in (-1, 1):
-        x = side * 11.9
-        cell.pcell("ptap1", x - 0.5, y_tie + 1.0, w="1u", l=f"{y_upper - y_tie - 1.0:.3f}u")
+        cell.pcell("ptap1", side * 12.3 - 0.5, y_tie_top + 0.4, w="1u", l=f"{y_upper - y_tie_top - 0.4:.3f}u")
     # This row joins VSS through the ring alone, since a column to it would cross the quad.
     tap_row(cell, -ring + 1.0, ring - 1.0, y_upper)
     y = y_upper + 1.6
 
-    # PMOS tail in the supply well
+    # PMOS tail in the supply well, three rows of one device each, centred
     supply_bottom = y
     tap_row(cell, -27.5, 27.5, y + 0.4, "ntap1")
     router.tap("VDD", y + 0.9, "Metal1")
     y += 2.0
-    parts = centred([unit("tail", "TAIL", "VBP", "VDD") for _ in range(2)], gap=2.0)
-    y = router.row(y, parts, "pmos", {"VDD": 1.0, "TAIL": 5.0}, {"VBP": 1.0}) + 0.6
+    for fingers in (20, 18, 20):
+        tail = unit("tail", fingers, "TAIL", "VBP", "VDD")
+        y = router.row(y, centred([], gap=0, centre=tail), "pmos", {"VDD": 1.0, "TAIL": 5.0}, {"VBP": 1.0}) + 1.0
+    y -= 0.4
     tap_row(cell, -27.5, 27.5, y, "ntap1")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
 
-    # PMOS cascodes ABBA over BAAB, then the loads over two rows of six
-    cascode = {"A": ("OUTP", "VCP", "LOADP"), "B": ("OUTN", "VCP", "LOADN")}
-    levels = {"LOADP": 1.0, "LOADN": 3.0, "OUTP": 5.0, "OUTN": 7.0, "VDD": 9.0}
-    y = band(router, y, "cascode_p", "ABBA", cascode, "pmos", levels, {"VCP": 1.0, "VDD": 1.6}) - 0.4
-    tap_row(cell, -27.5, 27.5, y, "ntap1")
-    router.tap("VDD", y + 0.5, "Metal1")
-    y += 1.6
-    load = {"A": ("LOADP", "VBP", "VDD"), "B": ("LOADN", "VBP", "VDD")}
-    levels = {"VDD": 0.8, "LOADP": 3.2, "LOADN": 5.6}
-    y = band(router, y, "load", "ABBAAB", load, "pmos", levels, {"VBP": 1.0, "VDD": 1.6}) - 0.4
+    # PMOS cascodes and then the loads, each in units of two fingers (ABBA BAAB)
+    cascode = {"A": unit("cascode_p", 2, "OUTP", "VCP", "LOADP"), "B": unit("cascode_p", 2, "OUTN", "VCP", "LOADN")}
+    left = [dummy("cascode_p", "VDD")] + [dict(cascode[name]) for name in "ABBA"]
+    levels = {"VDD": 0.6, "LOADP": 2.6, "LOADN": 4.6, "OUTP": 6.6, "OUTN": 8.6}
+    y = router.row(y, centred(left, gap=1.0), "pmos", levels, {"VCP": 1.0, "VDD": 1.6}) + 0.9
+    tap_row(cell, -27.5, 27.5, y + 0.4, "ntap1")
+    router.tap("VDD", y + 0.9, "Metal1")
+    router.channel(y, ("LOADP", "LOADN"), 4.4, y + 0.9)
+    y += 3.0
+    load = {"A": unit("load", 2, "LOADP", "VBP", "VDD"), "B": unit("load", 2, "LOADN", "VBP", "VDD")}
+    left = [dummy("load", "VDD")] + [dict(load[name]) for name in "ABBA"]
+    levels = {"VDD": 1.0, "LOADP": 3.5, "LOADN": 6.0}
+    y = router.row(y, centred(left, gap=0.4), "pmos", levels, {"VBP": 1.0, "VDD": 1.6}) + 0.6
     tap_row(cell, -27.5, 27.5, y, "ntap1")
     router.tap("VDD", y + 0.5, "Metal1")
     y += 1.6
     cell.box("NWell", -28.0, supply_bottom, 28.0, y)
 
-    # Compensation across the outputs, two mirrored caps. Each output takes one top plate
-    # on TopMetal1 near the axis and one bottom plate on Metal5 at the caps' inner edges.
-    # Both output columns run to the same height.
+    # Compensation across the outputs, two mirrored caps. Each output takes the top plate of
+    # the cap on its own side, through a via stack beside the axis, and the bottom plate of
+    # the other one straight down onto its far column. The output straps run under the caps.
     y_cap = y + 2.0
     size = COMPENSATION
     cell.pcell("cmim", -3.0 - size, y_cap, w=f"{size}u", l=f"{size}u")
     cell.pcell("cmim", 3.0, y_cap, w=f"{size}u", l=f"{size}u")
-    for side, net, top_at, bottom_at in ((-1, "OUTP", 22.0, 16.0), (1, "OUTN", 4.0, 10.0)):
-        column = COLUMNS[net][0]
-        cell.box("TopMetal1", side * 3.3, y_cap + top_at - 0.82, side * 0.18, y_cap + top_at + 0.82)
-        cell.top_via(side * 1.0, y_cap + top_at)
-        cell.hwire("Metal4", column, side * 1.0, y_cap + top_at, 0.29)
-        cell.via(-side * 2.7, y_cap + bottom_at, "Metal4", "Metal5")
-        cell.hwire("Metal4", column, -side * 2.7, y_cap + bottom_at, 0.29)
-        router.extend(net, column, y_cap + 22.0)
+    router.strap("OUTP", y_cap + 10.0)
+    router.strap("OUTN", y_cap + 10.8)
+    for side, net in ((-1, "OUTP"), (1, "OUTN")):
+        near, far = COLUMNS[net]
+        top = y_cap + 20.0
+        cell.box("TopMetal1", side * 3.3, top - 0.82, side * 0.88, top + 0.82)
+        cell.top_via(side * 1.7, top)
+        cell.hwire("Metal4", near, side * 1.7, top, 0.29)
+        router.extend(net, near, top)
+        bottom = y_cap + 14.0
+        cell.via(-far, bottom, "Metal4", "Metal5")
+        router.extend(image(net), -far, bottom)
 
     # substrate ring, sides and top, with Metal1 across each joint
     y_ring = y_cap + size + 1.5
@@ -598,18 +698,19 @@ def ota(layout):
     for y_joint in (1.0, y_ring):
         for side in (-1, 1):
             cell.box("Metal1", side * (ring - 0.08), y_joint - 0.3, side * (ring - 0.92), y_joint + 0.3)
-    for y_joint in (y_sinks + 0.5, y_tie + 0.5, y_upper + 0.5):
+    for y_joint in ties + [y_upper + 0.5]:
         for side in (-1, 1):
-            cell.box("Metal1", side * (ring - 0.08), y_joint - 0.3, side * (ring - 1.3), y_joint + 0.3)
-    for y_joint in (y_tie + 1.0, y_upper):
-        for side in (-1, 1):
-            cell.box("Metal1", side * 11.42, y_joint - 0.3, side * 12.38, y_joint + 0.3)
+            cell.box("Metal1", side * (ring - 0.08), y_joint - 0.3, side * (ring - 1.9), y_joint + 0.3)
+    for side in (-1, 1):
+        cell.box("Metal1", side * 11.82, y_tie_top - 0.3, side * 12.78, y_tie_top + 0.7)
+        cell.box("Metal1", side * 11.82, y_upper - 0.3, side * 12.78, y_upper + 0.3)
 
     router.finish()
+    router.check_fingers()
 
     # ports on the Metal4 columns
     ports = ("INP", "INN", "OUTP", "OUTN", "CMC", "VBP", "VCP", "VBN", "BOOSTP", "CASCODEP", "BOOSTN", "CASCODEN")
-    for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 16.0), ("VSS", 8.5)]:
+    for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 18.5), ("VSS", 10.0)]:
         low, high = router.reach[(net, x)]
         cell.label("Metal4", x, (low + high) / 2, net)
     return cell
