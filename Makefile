@@ -405,7 +405,7 @@ CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
 
 tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
-	echo "# Recorded by make tie-distance (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
+	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
 	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
@@ -428,11 +428,13 @@ extracted: layout $(DEV)/magic.toml
 	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		--out build/extracted/merged
 
-# wiring capacitance of each differential pair, from Magic's netlists of make extracted
+# wiring capacitance of each differential pair and of each coupling against its mirror image,
+# from Magic's netlists of make extracted
 wiring-balance: extracted
-	echo "# Recorded by make wiring-balance (Magic's extraction of the GDS of make layout, by signoff extract)" \
+	echo "# Recorded by make wiring-balance at commit $$(git rev-parse --short HEAD) (python3 -m usvar.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
 		> doc/runs/wiring_balance.txt
 	echo "# total = to VSS (the substrate node) + coupling to every other net; devices not counted" >> doc/runs/wiring_balance.txt
+	echo "# mirror image = the same coupling with each net of a pair exchanged for its partner" >> doc/runs/wiring_balance.txt
 	status=0; $(PYTHON) -m usvar.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		>> doc/runs/wiring_balance.txt || status=$$?; cat doc/runs/wiring_balance.txt; exit $$status
 
