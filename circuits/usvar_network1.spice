@@ -35,7 +35,7 @@ xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel cha
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
 
-* Integrating caps C1, 86.111 units per side (10 x 8 + 6 + 0.111)
+* Integrating caps C1, 86.109 units per side (10 x 8 + 6 + 0.109)
 xc1p_g0 X1P OUTP usvar_network1_unit8
 xc1p_g1 X1P OUTP usvar_network1_unit8
 xc1p_g2 X1P OUTP usvar_network1_unit8
@@ -52,7 +52,7 @@ xc1p_u2 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u3 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u4 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u5 X1P OUTP cap_cmim w=14.8u l=14.8u
-xc1p_f X1P OUTP cap_cmim w=4.885u l=4.885u
+xc1p_f X1P OUTP cap_cmim w=4.845u l=4.845u
 
 xc1n_g0 X1N OUTN usvar_network1_unit8
 xc1n_g1 X1N OUTN usvar_network1_unit8
@@ -70,7 +70,7 @@ xc1n_u2 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u3 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u4 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u5 X1N OUTN cap_cmim w=14.8u l=14.8u
-xc1n_f X1N OUTN cap_cmim w=4.885u l=4.885u
+xc1n_f X1N OUTN cap_cmim w=4.845u l=4.845u
 
 * Input branch b, 1.990 units per side (1 + 0.990)
 xb_p_u0 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
@@ -121,7 +121,7 @@ xa_p_u2 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u3 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u4 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
 xa_p_u5 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_f a_top_p a_bottom_p cap_cmim w=6.520u l=6.520u
+xa_p_f a_top_p a_bottom_p cap_cmim w=6.515u l=6.515u
 xa_n_g0 a_top_n a_bottom_n usvar_network1_unit8
 xa_n_u0 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u1 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
@@ -129,7 +129,7 @@ xa_n_u2 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u3 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u4 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
 xa_n_u5 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_f a_top_n a_bottom_n cap_cmim w=6.520u l=6.520u
+xa_n_f a_top_n a_bottom_n cap_cmim w=6.515u l=6.515u
 
 xa_p_clear VCMO a_bottom_p P1L P1LB VDD VSS usvar_network1_tg_a
 xa_p_reset a_top_p VCMI P1E VSS usvar_network1_nsw_a
