@@ -48,3 +48,13 @@ def test_every_unit_is_its_own_instance():
     for cell in ("usvar_network1", "usvar_network2"):
         text = (CIRCUITS / f"{cell}.spice").read_text().lower()
         assert not re.search(r"cap_cmim[^\n]*\bm\s*=", text)
+
+
+def test_spice_numbers_take_every_scale_suffix():
+    from usvar.netlist import value
+
+    assert value("50a") == pytest.approx(50e-18)
+    assert value("145.8f") == pytest.approx(145.8e-15)
+    assert value("14.8u") == pytest.approx(14.8e-6)
+    assert value("2meg") == pytest.approx(2e6)
+    assert value("3") == pytest.approx(3.0)

@@ -206,7 +206,7 @@ def test_a_pair_net_missing_from_the_netlist_fails():
         mirrors(text)
 
 
-@pytest.mark.parametrize("old, new", [("C6 INP VDD 50e-18", "C6 INP VDD 50a"), ("C6 INP VDD 50e-18", "C6 INP VDD 5e-9")])
+@pytest.mark.parametrize("old, new", [("C6 INP VDD 50e-18", "C6 INP VDD 50z"), ("C6 INP VDD 50e-18", "C6 INP VDD 5e-9")])
 def test_a_misread_capacitance_fails(old, new):
     with pytest.raises(MeasurementError, match="not understood"):
         mirrors(edited((old, new)))
