@@ -11,7 +11,8 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
-	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady FORCE
+	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
+	thd-decomposition-runs FORCE
 
 all: test
 
@@ -904,3 +905,163 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 	$(call booster_rows,$(BOOSTERS_RUNS)_unsaved,unsaved); \
 	test $$(grep -c '^[a-z_0-9]* [a-z_0-9.]*: ' doc/runs/boosters.txt) = 10 || status=1; \
 	cat doc/runs/boosters.txt; exit $$status
+
+# V1's distortion at 85 C taken apart, on the extracted core as the sign-off configuration
+# runs it. The solver's part: the carrier deck at its own time step and with the step held
+# to 10, 5 and 2.5 ns at reltol=1e-3, then at reltol=1e-4 with the default trtol at the
+# bench's own step and at 5 ns, each at ss with wcs at 1.08 and 1.32 V and at tt at 1.08 V.
+# The circuit's part, at 1.08 V with the step held to 2.5 ns: the biquad clocked at 500 kHz
+# with the carrier at 18.3 kHz, which doubles the time every phase has to settle and leaves
+# the filter as it is, and the carrier at half its level. Every run's V1 harmonics are also
+# split into the parts that each integrator's own distortion puts there.
+# Every run is one ngspice job, so JOBS=3 keeps three on the machine. A run's exit status is
+# kept beside its folder, and a run is made again only when its deck, configuration, post or
+# the extracted core changes, so the target can be run unchanged once the OTA is resized and
+# extracted again.
+THD_RUNS = build/signoff/thd_decomposition
+THD_SOLVER = bench step_10ns step_5ns step_2p5ns reltol_bench reltol_5ns
+THD_CIRCUIT = half_rate half_level
+THD_PAIRS = $(foreach variant,$(THD_SOLVER),$(addprefix $(variant)/,ss_1v08 ss_1v32 tt_1v08)) \
+	$(foreach variant,$(THD_CIRCUIT),$(addprefix $(variant)/,ss_1v08 tt_1v08))
+THD_AT_ss_1v08 = --corner slow_cold --at vdd=1.08 --at temp=85
+THD_AT_ss_1v32 = --corner slow_cold --at vdd=1.32 --at temp=85
+THD_AT_tt_1v08 = --corner typical --at vdd=1.08 --at temp=85
+THD_STEP_10ns = 10n
+THD_STEP_5ns = 5n
+THD_STEP_2p5ns = 2.5n
+THD_CORE = build/extracted/merged/usvar_ota.spice build/extracted/merged/usvar_cmfb.spice
+THD_POST = benches/carrier.py usvar/tones.py usvar/settling.py usvar/drive.py usvar/stimulus.py usvar/records.py
+THD_OTA_SOURCES = circuits/usvar_ota.spice circuits/usvar_cmfb.spice layout/usvar_core.py
+THD_FIGURES = thd_db thd_fitted_db output_mvpp fit_residual_uv thd_v2_db thd_v2_fitted_db \
+	booster_least_mv booster_phases settling_v1_motion settling_v2_motion cpu_s
+THD_HARMONICS = --freq 36600 --start 28e-6 --stop 63.99e-6 --period 1e-6 --offset 0.49e-6 --min-periods 1.3
+THD_HARMONICS_half_rate = --freq 18300 --start 56e-6 --stop 127.98e-6 --period 2e-6 --offset 0.98e-6 --min-periods 1.3
+THD_SOURCES = --ratios circuits/usvar_ratios.toml --freq 36600 --start 28e-6 --stop 63.99e-6 --period 1e-6 \
+	--v1-offset 0.49e-6 --v2-offset 0.99e-6 --min-periods 1.3
+THD_SOURCES_half_rate = --ratios circuits/usvar_ratios.toml --freq 18300 --start 56e-6 --stop 127.98e-6 --period 2e-6 \
+	--v1-offset 0.98e-6 --v2-offset 1.98e-6 --min-periods 1.3
+$(foreach variant,$(THD_SOLVER),$(eval POST_thd_$(variant) = python3 benches/carrier.py))
+POST_thd_half_rate = python3 $(DEV)/thd_half_rate.py
+POST_thd_half_level = python3 $(DEV)/thd_half_level.py
+
+.PRECIOUS: $(DEV)/thd_%.sp $(DEV)/extracted_thd_%.toml
+$(DEV)/thd_bench.sp: benches/carrier.sp | $(DEV)
+	cp $< $@
+	grep -q '^\.tran 0\.1u 64u$$' $@
+	grep -q '^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$' $@
+
+$(DEV)/thd_step_%.sp: $(DEV)/thd_bench.sp
+	test -n "$(THD_STEP_$*)"
+	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 $(THD_STEP_$*)/' $< > $@
+	grep -q '^\.tran 0\.1u 64u 0 $(THD_STEP_$*)$$' $@
+
+$(DEV)/thd_reltol_bench.sp: $(DEV)/thd_bench.sp
+$(DEV)/thd_reltol_5ns.sp: $(DEV)/thd_step_5ns.sp
+$(DEV)/thd_reltol_bench.sp $(DEV)/thd_reltol_5ns.sp:
+	sed 's/^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
+
+# Half rate: every clock and next-stage phase keeps its edges and its 25 ns of non-overlap
+# and lasts 500 ns longer
+$(DEV)/thd_fixture_half_rate.spice: benches/fixture.spice | $(DEV)
+	sed -e '/^v\(ph\|load_p\)[12]/s/ 471n 1u)$$/ 971n 2u)/' -e '/^v\(ph\|load_p\)2/s/ 5\(2[57]\|32\)n / 10\1n /' $< > $@
+	test $$(grep -c ' 971n 2u)$$' $@) = 8
+	test $$(grep -c ' 1u)$$\| 471n ' $@) = 0
+	grep -q '^vph2 ph2_source 0 dc 0 pulse(0 {vdd} 1025n 2n 2n 971n 2u)$$' $@
+	test $$(grep -c ' pulse([^ ]* [^ ]* 10\(27\|32\)n 1n 1n 971n 2u)$$' $@) = 3
+
+# the supply and references checked over the second period of 18.3 kHz
+$(DEV)/thd_half_rate.sp: $(DEV)/thd_step_2p5ns.sp $(DEV)/thd_fixture_half_rate.spice
+	sed -e 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/thd_fixture_half_rate.spice|' \
+		-e '/^v\(sine\|trim\)_[pn] /s/ 36\.6k / 18.3k /' -e '/^vtrim_[pn] /s/{1\/36\.6k}/{1\/18.3k}/' \
+		-e 's/^\.tran 0\.1u 64u 0 2\.5n$$/.tran 0.2u 128u 0 2.5n/' \
+		-e '/^meas tran /s/from=27\.322u to=54\.645u$$/from=54.645u to=109.29u/' $< > $@
+	test $$(grep -c '^v\(sine\|trim\)_[pn] .* 18\.3k ' $@) = 4
+	test $$(grep -c '36\.6k\|27\.322u' $@) = 0
+	grep -q '^\.tran 0\.2u 128u 0 2\.5n$$' $@
+	test $$(grep -c '^meas tran .* from=54\.645u to=109\.29u$$' $@) = 3
+	grep -q 'thd_fixture_half_rate' $@
+
+# The settling measure reads phases of 1 us only, so the half-rate post leaves it out.
+$(DEV)/thd_half_rate.py: benches/carrier.py | $(DEV)
+	sed -e 's/"36600"/"18300"/g' -e 's/"1e-6"/"2e-6"/g' -e 's/"0\.49e-6"/"0.98e-6"/g' -e 's/"0\.99e-6"/"1.98e-6"/g' \
+		-e 's/"28e-6"/"56e-6"/g' -e 's/default="63\.99e-6"/default="127.98e-6"/' \
+		-e '/^# booster cut-off in every phase/,/^    sys\.exit(2)$$/d' $< > $@
+	test $$(grep -c '"18300"' $@) = 2
+	test $$(grep -c '"2e-6"' $@) = 2
+	test $$(grep -c '36600\|"1e-6"\|0\.49e-6\|0\.99e-6\|"28e-6"\|63\.99e-6\|settling\.main' $@) = 0
+
+$(DEV)/thd_half_level.sp: $(DEV)/thd_step_2p5ns.sp
+	sed 's/^\.param level=0\.54$$/.param level=0.27/' $< > $@
+	grep -q '^\.param level=0\.27$$' $@
+$(DEV)/thd_half_level.py: benches/carrier.py | $(DEV)
+	sed 's/"540"/"270"/g' $< > $@
+	test $$(grep -c '"270"' $@) = 2
+	! grep -q '540' $@
+
+define thd_run
+$(THD_RUNS)/$(1).status: $(DEV)/extracted_thd_$(word 1,$(subst /, ,$(1))).toml $(DEV)/thd_$(word 1,$(subst /, ,$(1))).sp \
+		$(filter $(DEV)/%,$(POST_thd_$(word 1,$(subst /, ,$(1))))) $(THD_CORE) $(THD_POST)
+	mkdir -p $(dir $(THD_RUNS)/$(1))
+	rm -rf $(THD_RUNS)/$(1) $$@
+	status=0; signoff sim $(DEV)/extracted_thd_$(word 1,$(subst /, ,$(1))).toml thd_$(word 1,$(subst /, ,$(1))) \
+		$(THD_AT_$(word 2,$(subst /, ,$(1)))) --samples 0 -j 1 --out $(THD_RUNS)/$(1) > $(THD_RUNS)/$(1).log 2>&1 \
+		|| status=$$$$?; echo $$$$status > $$@
+endef
+$(foreach pair,$(THD_PAIRS),$(eval $(call thd_run,$(pair))))
+
+# the costliest runs first, so that the lanes finish together
+thd-decomposition-runs: $(foreach variant,half_rate reltol_5ns reltol_bench half_level step_2p5ns step_5ns step_10ns bench,\
+	$(patsubst %,$(THD_RUNS)/%.status,$(filter $(variant)/%,$(THD_PAIRS))))
+
+# For every run, one line of the post's figures and the accepted time points, one of V1's
+# harmonics and one of V1's harmonics split by integrator, or the run's error. A failed run
+# loses its status file, so that the next call makes it again.
+define thd_rows
+	for pair in $(THD_PAIRS); do \
+		variant=$${pair%/*}; \
+		case $$variant in \
+		half_rate) window="$(THD_HARMONICS_half_rate)"; sources="$(THD_SOURCES_half_rate)" ;; \
+		*) window="$(THD_HARMONICS)"; sources="$(THD_SOURCES)" ;; \
+		esac; \
+		folder=$$(ls -d $(THD_RUNS)/$$pair/spec/thd_$$variant/*/ 2>/dev/null | head -1); \
+		log=$${folder}post.log; \
+		if [ "$$(cat $(THD_RUNS)/$$pair.status)" = 0 ] && [ -s "$$log" ] && ! grep -q '^error' $$log; then \
+			echo "$$variant $${pair#*/}: $$(for name in $(THD_FIGURES); do sed -n "s/^\($$name\) = /\1=/p" $$log; done | tr '\n' ' ')time_points=$$(grep -c . $${folder}v1.txt)"; \
+			if harmonics=$$($(PYTHON) -m usvar.harmonics $${folder}v1.txt $$window 2>&1); then \
+				echo "    v1 $$(echo "$$harmonics" | sed 's/ = /=/' | tr '\n' ' ')"; \
+			else echo "    v1 failed: $$harmonics"; status=1; fi; \
+			if split=$$($(PYTHON) -m usvar.harmonic_sources $$folder $$sources 2>&1); then \
+				echo "    by integrator $$(echo "$$split" | sed 's/ = /=/' | tr '\n' ' ')"; \
+			else echo "    by integrator failed: $$split"; status=1; fi; \
+		else \
+			echo "$$variant $${pair#*/}: failed: $$(grep -h -m 1 -i -E 'error|timestep too small' $$log $${folder}run.log $(THD_RUNS)/$$pair.log 2>/dev/null | head -1)"; \
+			rm -f $(THD_RUNS)/$$pair.status; status=1; \
+		fi; \
+	done >> doc/runs/thd_decomposition.txt
+endef
+
+thd-decomposition:
+	$(call committed,benches/carrier.sp benches/fixture.spice $(THD_POST) usvar/harmonics.py usvar/harmonic_sources.py \
+		circuits/usvar_ratios.toml $(THD_OTA_SOURCES) Makefile)
+	for netlist in $(THD_CORE); do for source in $(THD_OTA_SOURCES); do \
+		[ $$netlist -nt $$source ] || { echo "$$netlist is older than $$source, run make extracted" >&2; exit 1; }; \
+	done; done
+	$(MAKE) -j $(JOBS) thd-decomposition-runs
+	echo "# Recorded by make thd-decomposition at commit $(COMMIT) (extracted OTA and CMFB, rest schematic, no mismatch)," \
+		"OTA and CMFB of commit $$(git log -1 --format=%h -- $(THD_OTA_SOURCES)), merged netlists sha256" \
+		"$$(cat $(THD_CORE) | sha256sum | cut -c 1-12)" > doc/runs/thd_decomposition.txt
+	echo "# ss_1v08: slow_cold (ss, wcs) at 1.08 V and 85 C; ss_1v32: the same at 1.32 V; tt_1v08: typical at 1.08 V and 85 C" \
+		>> doc/runs/thd_decomposition.txt
+	echo "# bench: the carrier deck as it stands (reltol=1e-3 trtol=20, largest step 100 ns); step_N: the same with the" \
+		"time step held to N; reltol_bench and reltol_5ns: reltol=1e-4 with the default trtol, at the bench's step and at 5 ns" \
+		>> doc/runs/thd_decomposition.txt
+	echo "# half_rate: step held to 2.5 ns, clock at 500 kHz with 25 ns of non-overlap, carrier at 18.3 kHz, V1 fitted" \
+		"from 56 us at 0.98 us of each 2 us period; half_level: step held to 2.5 ns, carrier at 270 mVpp" \
+		>> doc/runs/thd_decomposition.txt
+	echo "# first line: the carrier post's figures and the accepted time points of the run; second line: V1 as the post" \
+		"samples it for the THD, each harmonic's peak amplitude and standard error in uV and its level in dBc, by" \
+		"python3 -m usvar.harmonics; third line: V1's and V2's harmonics and the parts of V1's harmonic that each" \
+		"integrator's own distortion puts there, which add as phasors, with the predistorted ratios of the ratio file," \
+		"by python3 -m usvar.harmonic_sources" >> doc/runs/thd_decomposition.txt
+	status=0; $(call thd_rows); cat doc/runs/thd_decomposition.txt; exit $$status
