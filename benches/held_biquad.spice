@@ -24,6 +24,11 @@ vinject2n gate2n x2p dc 0 ac 0
 vinject1c control1_ota control1 dc 0 ac 0
 vinject2c control2_ota control2 dc 0 ac 0
 
+* The resized sinks put several pF of gate on each CMFB control, more than the CMFB's own
+* output holds, so the common-mode loop takes a current injection at the same joint too.
+iinject1c 0 control1_ota dc 0 ac 0
+iinject2c 0 control2_ota dc 0 ac 0
+
 * Booster breaks, a voltage and a current injection at each joint. The booster output
 * and the cascode gate are both high-impedance nodes, so a voltage injection alone
 * would misread the loop, and the two are combined as in Middlebrook's method.

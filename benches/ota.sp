@@ -181,17 +181,24 @@ foreach phase 1 2
       alter @vinject{$ota}p[acmag] = 0
       alter @vinject{$ota}n[acmag] = 0
 
-      * common-mode loop
+      * common-mode loop, voltage then current injection at the control joint
       alter @vinject{$ota}c[acmag] = 1
       ac dec 20 1 1g
-      let loop = -v(control{$ota}) / v(control{$ota}_ota)
+      let voltage_ratio = -v(control{$ota}) / v(control{$ota}_ota)
+      set voltage_plot = $curplot
+      alter @vinject{$ota}c[acmag] = 0
+      alter @iinject{$ota}c[acmag] = 1
+      ac dec 20 1 1g
+      let current_ratio = i(vinject{$ota}c) / (1 - i(vinject{$ota}c))
+      alter @iinject{$ota}c[acmag] = 0
+      let voltage_ratio = {$voltage_plot}.voltage_ratio
+      let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
       let loop_db = db(loop)
       let loop_phase = 180 / pi * cph(loop)
       meas ac crossing when loop_db=0 fall=1 > /dev/null
       meas ac phase_crossing find loop_phase at=crossing > /dev/null
       let margin = 180 + phase_crossing
       echo "cm_pm_ota{$ota}_phase{$phase}_deg $&margin" >> figures.txt
-      alter @vinject{$ota}c[acmag] = 0
 
       * booster loops, voltage then current injection at each joint
       foreach side p n
