@@ -33,7 +33,8 @@ rin_n inn_off inn 1k
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
-.tran 0.1u 90u
+* The step is held to 10 ns, as in the ring-down bench, for the same railed start.
+.tran 0.1u 90u 0 10n
 
 .control
 run

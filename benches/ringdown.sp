@@ -21,7 +21,9 @@ rin_n inn_off inn 1k
 * 62% of the time that trtol=20 takes over the same 70 us.
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) i(vmeter)
-.tran 0.1u 70u
+* The step is held to 10 ns. With the resized OTA extracted, the default 100 ns let the
+* solver stop with 'timestep too small' on vdd in the railed start (2.6 us at typical).
+.tran 0.1u 70u 0 10n
 
 .control
 run
