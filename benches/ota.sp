@@ -13,7 +13,10 @@ vsupply supply 0 dc {vdd} ac 0
 .csparam peak1={peak1}
 .csparam peak2={peak2}
 
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
+* Each held op gets up to 1000 Newton iterations. With the default 100 an op of the
+* extracted resized OTA at slow_cold failed gmin and source stepping and fell back on a
+* transient op that outran the bench's 20 minutes.
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000
 
 * The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.

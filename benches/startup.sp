@@ -17,10 +17,11 @@ rin_n vcmo inn 1k
 .option method=gear reltol=1e-3 trtol=50
 .save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
 
-* The step is held to 10 ns. With the extracted OTA the solver otherwise failed to step
-* through the ramp at slow_cold ('timestep too small' on vdd at 2.3 us with the first OTA
-* and 100 ns, and at 2.6 us with the resized one and 20 ns).
-.tran 0.1u 60u 0 10n
+* The step is held to 5 ns. With the extracted OTA the solver otherwise failed to step
+* through the ramp ('timestep too small' on vdd at 2.3 us at slow_cold with the first OTA
+* and 100 ns, and with the resized one at 2.6 us at slow_cold with 20 ns and at 2.57 us
+* at slow_hot with 10 ns).
+.tran 0.1u 60u 0 5n
 
 .control
 run
