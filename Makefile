@@ -616,11 +616,28 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 thd-plot:
 	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
 
-# Overload on the extracted core at the three corners and slow_hot (ss, 1.08 V, 85 C with the
-# wcs models), from rest and from each rail's latched state
+# Overload at the three corners and slow_hot (ss, 1.08 V, 85 C with the wcs models), from rest
+# and from each rail's latched state. OVERLOAD_VIEW=schematic runs every block as its schematic,
+# with the sign-off configuration less its [[cell]] tables, while a drawn block is being redrawn.
 OVERLOAD_CORNERS = typical,slow_cold,fast_hot
 SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 SLOW_HOT_RUN = slow_cold_temp_85.0_vdd_1.08
+OVERLOAD_VIEW ?= extracted
+ifeq ($(OVERLOAD_VIEW),schematic)
+OVERLOAD_CONFIG = $(DEV)/overload_schematic.toml
+OVERLOAD_PREFIX =
+OVERLOAD_BUILT = every block as its schematic
+else
+OVERLOAD_CONFIG = $(CONFIG)
+OVERLOAD_PREFIX = extracted_
+OVERLOAD_BUILT = extracted OTA and CMFB, rest schematic
+endif
+OVERLOAD_NAME = $(basename $(notdir $(OVERLOAD_CONFIG)))
+
+$(DEV)/overload_schematic.toml: $(CONFIG) FORCE | $(DEV)
+	awk '/^\[\[cell\]\]/ { skip = 1; next } /^\[/ { skip = 0 } !skip' $< > $@
+	! grep -q '^\[\[cell\]\]\|^extracted = ' $@
+	grep -q '^name = "overload_recovery"$$' $@
 
 # run folders of a bench at the three corners and at slow_hot, given config name and bench.
 # slow_hot runs into a folder of its own, because every signoff sim empties its own first.
@@ -658,57 +675,55 @@ $(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/
 	grep -q '^wrdata rail.txt ' $@
 	! grep -q 'first operating point' $@
 
-# recovery, ring-down, latched start and CPU of each run, given config name, bench and record
-OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
+# recovery, ring-down, latched start and CPU of each run, given config name, bench and record.
+# A post that fails prints no cpu_s, so the deck's own cpu.txt gives it.
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|v2_full_scale_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
 	for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
-		echo "$$(basename $$(dirname $$log)): $$(grep -E '^($(OVERLOAD_FIGURES)) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)"; \
+		cpu=$$(grep -q '^cpu_s = ' $$log || awk '{ total += $$2 } END { if (NR) printf "cpu_s = %.2f (cpu.txt) ", total }' \
+			$$(dirname $$log)/cpu.txt 2>/dev/null); \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^($(OVERLOAD_FIGURES)) =' $$log | tr '\n' ' ')$$cpu$$(grep -h -m 1 '^error' $$log)"; \
 		grep -h '^note:' $$log | sed 's/^/  /'; \
 	done >> $(3)
 endef
 
-# Every run of an overload record must pass, except that the recovery at slow_hot may fail in
-# the way the overload note explains: OTA2's booster off its linear track at the end of the
-# record, with V2 still near full scale. Given config name, bench and record.
+# Every run of an overload record must pass, and all four must have run. Given config name,
+# bench and record.
 define overload_status
 	status=0; for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
-		run=$$(basename $$(dirname $$log)); \
 		grep -q '^cpu_s = ' $$log && continue; \
-		if [ $$run = $(SLOW_HOT_RUN) ] && grep -q '^error: boost2[pn] does not track its output linearly' $$log; then \
-			echo "# $$run: failed as expected, OTA2's booster is off its linear track at the end of the record" >> $(3); \
-		else \
-			echo "# $$run: failed" >> $(3); status=1; \
-		fi; \
+		echo "# $$(basename $$(dirname $$log)): failed" >> $(3); status=1; \
 	done; \
 	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(1),$(2))) 2>/dev/null | wc -l) = 4 \
 		|| { echo "# not every corner has a post log" >> $(3); status=1; }; \
 	exit $$status
 endef
 
-overload:
+overload: $(OVERLOAD_CONFIG)
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py)
-	rm -rf build/signoff/usvar.sim.overload build/signoff/usvar.slow_hot
-	echo "# Recorded by make overload (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+	rm -rf build/signoff/$(OVERLOAD_NAME).sim.overload build/signoff/$(OVERLOAD_NAME).slow_hot
+	echo "# Recorded by make overload OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload.txt
-	-signoff sim $(CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload.log 2>&1
-	-signoff sim $(CONFIG) overload $(SLOW_HOT) --samples 0 $(call overload_slow_hot,usvar) > $(DEV)/overload_slow_hot.log 2>&1
+	-signoff sim $(OVERLOAD_CONFIG) overload --corner $(OVERLOAD_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/overload.log 2>&1
+	-signoff sim $(OVERLOAD_CONFIG) overload $(SLOW_HOT) --samples 0 $(call overload_slow_hot,$(OVERLOAD_NAME)) \
+		> $(DEV)/overload_slow_hot.log 2>&1
 	grep -h '^overload \|^row ' $(DEV)/overload.log $(DEV)/overload_slow_hot.log >> doc/runs/overload.txt || true
-	$(call overload_rows,usvar,overload,doc/runs/overload.txt)
-	$(call overload_status,usvar,overload,doc/runs/overload.txt)
+	$(call overload_rows,$(OVERLOAD_NAME),overload,doc/runs/overload.txt)
+	$(call overload_status,$(OVERLOAD_NAME),overload,doc/runs/overload.txt)
 
 # One rail's latched start at the four corners, one run at a time, so that both rails run together.
-overload-latched-%: $(DEV)/extracted_overload_%.toml $(DEV)/overload_%.sp
-	rm -rf build/signoff/extracted_overload_$*.sim.overload_$* build/signoff/extracted_overload_$*.slow_hot
+overload-latched-%: $(DEV)/$(OVERLOAD_PREFIX)overload_%.toml $(DEV)/overload_%.sp
+	rm -rf build/signoff/$(OVERLOAD_PREFIX)overload_$*.sim.overload_$* build/signoff/$(OVERLOAD_PREFIX)overload_$*.slow_hot
 	-signoff sim $< overload_$* --corner $(OVERLOAD_CORNERS) --samples 0 -j 1 > $(DEV)/overload_$*.log 2>&1
-	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 $(call overload_slow_hot,extracted_overload_$*) \
+	-signoff sim $< overload_$* $(SLOW_HOT) --samples 0 -j 1 $(call overload_slow_hot,$(OVERLOAD_PREFIX)overload_$*) \
 		>> $(DEV)/overload_$*.log 2>&1
 
 overload-latched:
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
 	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
-	echo "# Recorded by make overload-latched (extracted OTA and CMFB, rest schematic, no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
+	echo "# Recorded by make overload-latched OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_latched.txt
 	for rail in top bottom; do \
 		echo "# $$rail rail:" >> doc/runs/overload_latched.txt; \
@@ -716,53 +731,57 @@ overload-latched:
 	done
 	status=0; for rail in top bottom; do \
 		echo >> doc/runs/overload_latched.txt; echo "## $$rail rail" >> doc/runs/overload_latched.txt; \
-		$(call overload_rows,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt); \
-		( $(call overload_status,extracted_overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
+		$(call overload_rows,$(OVERLOAD_PREFIX)overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt); \
+		( $(call overload_status,$(OVERLOAD_PREFIX)overload_$$rail,overload_$$rail,doc/runs/overload_latched.txt) ) || status=1; \
 	done; exit $$status
 
-# The overload deck with no burst: a steady sine at f0 whose V2 in the window of the rest fit
-# is about what it is there after the burst, its first period 3.71 times larger so that the
-# resonator starts at its level. The same linear-track criterion is read on both records.
-STEADY_MVPP = 550
-POST_overload_steady = python3 benches/overload.py --steady $(STEADY_MVPP)
+# The overload deck with no burst: a sine at f0 whose first period is STEADY_KICK times larger,
+# so that the resonator starts near its level. In the window of the ring-down fit its outputs
+# span about what they span there after the burst, and the post reads the same tracks.
+STEADY_MVPP = 1250
+STEADY_KICK = 1.6
+POST_overload_steady = python3 benches/overload.py --steady $(STEADY_MVPP) --kick $(STEADY_KICK)
 $(DEV)/overload_steady.sp: benches/overload.sp | $(DEV)
-	sed -e '/^\* 2000 mVpp differential for two periods/,/^\* from the end of the burst on\./c\* a steady sine at f0, its first period 3.71 times larger' \
-		-e 's/^\.param burst=2\.0$$/.param burst=$(STEADY_MVPP)m\n.param kick=3.71/' \
+	sed -e '/^\* 2000 mVpp differential for three periods/,/^\* its range at fast_hot, where V2/c\* a sine at f0 with no burst, its first period $(STEADY_KICK) times larger' \
+		-e 's/^\.param burst=2\.0$$/.param burst=$(STEADY_MVPP)m\n.param kick=$(STEADY_KICK)/' \
 		-e 's/^vburst_p inp_on vcmo sin(0 {burst\/4} /vburst_p inp_on vcmo sin(0 {kick*burst\/4} /' \
-		-e 's/^vstop_p inp_off inp_on sin(0 {-burst\/4} 36\.6k {2\/36\.6k})$$/vstop_p inp_off inp_on sin(0 {(1-kick)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e 's/^vstop_p inp_off inp_on sin(0 {-burst\/4} 36\.6k {3\/36\.6k})$$/vstop_p inp_off inp_on sin(0 {(1-kick)*burst\/4} 36.6k {1\/36.6k})/' \
 		-e 's/^vburst_n inn_on vcmo sin(0 {-burst\/4} /vburst_n inn_on vcmo sin(0 {-kick*burst\/4} /' \
-		-e 's/^vstop_n inn_off inn_on sin(0 {burst\/4} 36\.6k {2\/36\.6k})$$/vstop_n inn_off inn_on sin(0 {(kick-1)*burst\/4} 36.6k {1\/36.6k})/' \
-		-e '1s/.*/* Usvar overload deck with no burst: a steady sine at f0, for the linear tracks at that level/' $< > $@
+		-e 's/^vstop_n inn_off inn_on sin(0 {burst\/4} 36\.6k {3\/36\.6k})$$/vstop_n inn_off inn_on sin(0 {(kick-1)*burst\/4} 36.6k {1\/36.6k})/' \
+		-e '1s/.*/* Usvar overload deck with no burst: a sine at f0, for the tracks of its nodes at that level/' $< > $@
 	test $$(grep -c 'kick' $@) = 5
-	! grep -q '2/36\.6k\|2000 mVpp' $@
+	! grep -q '3/36\.6k\|2000 mVpp\|three periods' $@
 
 # The level is in the post's command line, which the configuration keeps, so both are made afresh.
-$(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp: FORCE
+$(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_steady.sp: FORCE
 
 # typical and slow_hot run side by side
 STEADY_CORNERS = typical
-overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
+STEADY_NAME = $(OVERLOAD_PREFIX)overload_steady
+overload-steady: $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_steady.sp
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
-	grep -q -- '--steady $(STEADY_MVPP)"' $<
+	grep -q -- '--steady $(STEADY_MVPP) --kick $(STEADY_KICK)"' $<
 	grep -q '^\.param burst=$(STEADY_MVPP)m$$' $(DEV)/overload_steady.sp
-	rm -rf build/signoff/extracted_overload_steady.sim.overload_steady build/signoff/extracted_overload_steady.slow_hot
+	rm -rf build/signoff/$(STEADY_NAME).sim.overload_steady build/signoff/$(STEADY_NAME).slow_hot
 	-signoff sim $< overload_steady --corner $(STEADY_CORNERS) --samples 0 > $(DEV)/overload_steady.log 2>&1 & \
-	signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_steady) \
+	signoff sim $< overload_steady $(SLOW_HOT) --samples 0 $(call overload_slow_hot,$(STEADY_NAME)) \
 		> $(DEV)/overload_steady_slow_hot.log 2>&1; wait
-	echo "# Recorded by make overload-steady (extracted OTA and CMFB, rest schematic, no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
+	echo "# Recorded by make overload-steady OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_steady.txt
-	echo "# The linear-track criterion of the overload recovery, read over the same window (90.97 to 118.6 us)" >> doc/runs/overload_steady.txt
-	echo "# on a steady $(STEADY_MVPP) mVpp sine at f0 with no burst, and on the records of make overload after the burst." >> doc/runs/overload_steady.txt
-	echo "# misfit_ratio is the worst node's rms misfit over the quarter of its tolerance that the criterion allows." \
+	echo "# The tracks of the overload recovery, read over the same window (90.667 to 146.6 us) on a $(STEADY_MVPP) mVpp" >> doc/runs/overload_steady.txt
+	echo "# sine at f0 with no burst, its first period $(STEADY_KICK) times larger, and on the records of make overload after the burst." >> doc/runs/overload_steady.txt
+	echo "# misfit_ratio is the worst node's rms misfit over the quarter of its tolerance that the criterion allows, track_ratio" \
 		>> doc/runs/overload_steady.txt
-	status=0; for run in $(call overload_runs,extracted_overload_steady,overload_steady) $(call overload_runs,usvar,overload); do \
+	echo "# its largest deviation inside full scale over its tolerance, beyond_* the largest deviation past full scale, which is not judged." \
+		>> doc/runs/overload_steady.txt
+	for run in $(call overload_runs,$(STEADY_NAME),overload_steady) $(call overload_runs,$(OVERLOAD_NAME),overload); do \
 		[ -e $$run/recovery.txt ] || continue; \
 		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.overload linearity $$run/recovery.txt \
-			--fit-start 63.345e-6 --stop 118.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|misfit_boost2[pn]_mv|misfit_fold2[pn]_mv|misfit_ratio) =|^error' | tr '\n' ' ')" \
+			--fit-start 90.667e-6 --stop 146.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|v2_full_scale_mv|misfit_ratio|track_ratio|beyond_(fold|boost)2[pn]_mv|beyond_boost1[pn]_mv) =|^error' | tr '\n' ' ')" \
 			>> doc/runs/overload_steady.txt; \
 	done
 	grep -h '^overload_steady ' $(DEV)/overload_steady.log $(DEV)/overload_steady_slow_hot.log >> doc/runs/overload_steady.txt
-	test $$(ls $(addsuffix /post.log,$(call overload_runs,extracted_overload_steady,overload_steady)) | wc -l) = 2
+	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(STEADY_NAME),overload_steady)) | wc -l) = 2
 
 # overload at a looser trtol (TRTOL), to see whether the solver holds through the burst and
 # its ring-down, at TRTOL_CORNERS one run at a time and, with TRTOL_SLOW_HOT=yes, slow_hot
@@ -772,30 +791,31 @@ overload-steady: $(DEV)/extracted_overload_steady.toml $(DEV)/overload_steady.sp
 TRTOL ?= 35
 TRTOL_CORNERS ?= slow_cold
 TRTOL_SLOW_HOT ?= no
+TRTOL_NAME = $(OVERLOAD_PREFIX)overload_trtol
 POST_overload_trtol = python3 benches/overload.py
 $(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
 	sed 's/^\.option method=gear reltol=1e-3 trtol=[0-9]* /.option method=gear reltol=1e-3 trtol=$(TRTOL) /' $< > $@
 	grep -q '^\.option method=gear reltol=1e-3 trtol=$(TRTOL) ' $@
 
-overload-trtol: $(DEV)/extracted_overload_trtol.toml $(DEV)/overload_trtol.sp
+overload-trtol: $(DEV)/$(OVERLOAD_PREFIX)overload_trtol.toml $(DEV)/overload_trtol.sp
 	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
-	rm -rf build/signoff/extracted_overload_trtol.sim.overload_trtol build/signoff/extracted_overload_trtol.slow_hot
-	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) (extracted OTA and CMFB, rest schematic, no mismatch) at $(TRTOL_CORNERS)$(if $(filter yes,$(TRTOL_SLOW_HOT)), and slow_hot), commit $(COMMIT)" \
+	rm -rf build/signoff/$(TRTOL_NAME).sim.overload_trtol build/signoff/$(TRTOL_NAME).slow_hot
+	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(TRTOL_CORNERS)$(if $(filter yes,$(TRTOL_SLOW_HOT)), and slow_hot), commit $(COMMIT)" \
 		> doc/runs/overload_trtol_$(TRTOL).txt
 	status=0; signoff sim $< overload_trtol --corner $(TRTOL_CORNERS) --samples 0 -j 1 \
 		> $(DEV)/overload_trtol.log 2>&1 & \
 	if [ $(TRTOL_SLOW_HOT) = yes ]; then \
-		signoff sim $< overload_trtol $(SLOW_HOT) --samples 0 $(call overload_slow_hot,extracted_overload_trtol) \
+		signoff sim $< overload_trtol $(SLOW_HOT) --samples 0 $(call overload_slow_hot,$(TRTOL_NAME)) \
 			> $(DEV)/overload_trtol_slow_hot.log 2>&1 || status=1; \
 	else : > $(DEV)/overload_trtol_slow_hot.log; fi; \
 	wait $$! || status=1; \
 	grep -h '^overload_trtol \|^row ' $(DEV)/overload_trtol.log $(DEV)/overload_trtol_slow_hot.log >> doc/runs/overload_trtol_$(TRTOL).txt; \
-	$(call overload_rows,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); \
-	for run in $(call overload_runs,extracted_overload_trtol,overload_trtol); do \
+	$(call overload_rows,$(TRTOL_NAME),overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt); \
+	for run in $(call overload_runs,$(TRTOL_NAME),overload_trtol); do \
 		[ -e $$run/recovery.txt ] && echo "$$(basename $$run): $$(grep -c . $$run/recovery.txt) time points" \
 			>> doc/runs/overload_trtol_$(TRTOL).txt; \
 	done
-	$(call overload_status,extracted_overload_trtol,overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt)
+	$(call overload_status,$(TRTOL_NAME),overload_trtol,doc/runs/overload_trtol_$(TRTOL).txt)
 
 FORCE:
 

@@ -6,9 +6,10 @@ import sys
 from usvar import drive, overload, records, stimulus
 
 parser = argparse.ArgumentParser()
-parser.add_argument("--stop", default="118.6e-6", help="end of the fitted record in s")
+parser.add_argument("--stop", default="146.6e-6", help="end of the fitted record in s")
 parser.add_argument("--rail", choices=["top", "bottom"], help="also time the latched start from this rail")
-parser.add_argument("--steady", help="no burst: a steady sine at this level in mVpp, its first period 3.71 times larger")
+parser.add_argument("--steady", help="no burst: a sine at this level in mVpp")
+parser.add_argument("--kick", default="1", help="with --steady, how much larger the sine's first period is")
 args = parser.parse_args()
 
 folder = os.environ["SIGNOFF_DIR"]
@@ -16,14 +17,14 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
     sys.exit(2)
 
 # input sampled at the end of phase 1, as branch b samples it
-shape = ["--mvpp", args.steady, "--kick", "3.71"] if args.steady else ["--mvpp", "2000", "--periods", "2"]
+shape = ["--mvpp", args.steady, "--kick", args.kick] if args.steady else ["--mvpp", "2000", "--periods", "3"]
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", *shape,
                "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
-# With no burst, only the linear tracks that the recovery criterion reads are measured.
+# With no burst, only the tracks that the recovery criterion reads are measured.
 if args.steady:
-    status = overload.linearity_main([os.path.join(folder, "recovery.txt"), "--fit-start", "63.345e-6",
+    status = overload.linearity_main([os.path.join(folder, "recovery.txt"), "--fit-start", "90.667e-6",
                                       "--stop", args.stop])
     sys.exit(records.finish(folder, status))
 
@@ -32,8 +33,8 @@ if args.steady:
 if args.rail and overload.rail_main([os.path.join(folder, "rail.txt"), "--rail", args.rail, "--stop", args.stop]):
     sys.exit(2)
 
-# The ring-down is fitted from the recovery bound on (8.7 us after the burst's end at 54.645 us).
+# The ring-down is fitted from the recovery bound on (8.7 us after the burst's end at 81.967 us).
 # Its 56 samples are one more than the two cycles that the fit takes.
-status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "54.645e-6",
-                        "--fit-start", "63.345e-6", "--stop", args.stop])
+status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "81.967e-6",
+                        "--fit-start", "90.667e-6", "--stop", args.stop])
 sys.exit(records.finish(folder, status))

@@ -1,4 +1,4 @@
-* Usvar overload: two periods of f0 at four times full scale, then a quiet input while V1 rings down
+* Usvar overload: three periods of f0 at four times full scale, then a quiet input while V1 rings down
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
 
@@ -6,15 +6,16 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 
 vsupply supply 0 {vdd}
 
-* 2000 mVpp differential for two periods, four times the 500 mVpp full scale. Each side then
+* 2000 mVpp differential for three periods, four times the 500 mVpp full scale. Each side then
 * keeps 40 mV inside the rails at 1.08 V. The second source of each side cancels the first
-* from the end of the burst on.
+* from the end of the burst on. Three periods are the fewest that take OTA2's output stack past
+* its range at fast_hot, where V2 reaches about 0.85 V.
 .param burst=2.0
 vburst_p inp_on vcmo sin(0 {burst/4} 36.6k 0)
-vstop_p inp_off inp_on sin(0 {-burst/4} 36.6k {2/36.6k})
+vstop_p inp_off inp_on sin(0 {-burst/4} 36.6k {3/36.6k})
 rin_p inp_off inp 1k
 vburst_n inn_on vcmo sin(0 {-burst/4} 36.6k 0)
-vstop_n inn_off inn_on sin(0 {burst/4} 36.6k {2/36.6k})
+vstop_n inn_off inn_on sin(0 {burst/4} 36.6k {3/36.6k})
 rin_n inn_off inn 1k
 
 * The first operating point has both boosters latched off and the outputs at VDD. The
@@ -28,14 +29,16 @@ rin_n inn_off inn 1k
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 + v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.boost1p) v(xdut.boost1n)
 + v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
-.tran 0.1u 119u
+* The step is held to 10 ns, as in the carrier bench, which also gets the resized OTA's
+* schematic through its railed start at ss, 1.08 V, 85 C.
+.tran 0.1u 147u 0 10n
 
 .control
 run
 
-meas tran vdd_mean avg v(vdd_ip) from=14u to=118u
-meas tran vcmo_mean avg v(vcmo) from=14u to=118u
-meas tran vcmi_mean avg v(vcmi) from=14u to=118u
+meas tran vdd_mean avg v(vdd_ip) from=14u to=146u
+meas tran vcmo_mean avg v(vcmo) from=14u to=146u
+meas tran vcmi_mean avg v(vcmi) from=14u to=146u
 echo "vdd $&vdd_mean" > levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt

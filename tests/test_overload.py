@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -6,27 +8,48 @@ from usvar import overload
 from usvar.poles import pole_from_response
 from usvar.records import MeasurementError
 
-BURST_END = 54.645e-6
-FIT_START = 63.345e-6
-STOP = 118.6e-6
-TIME = np.arange(0, 119e-6, 0.01e-6)
+BURST_END = 81.967e-6
+FIT_START = 90.667e-6
+STOP = 146.6e-6
+TIME = np.arange(0, 147e-6, 0.01e-6)
+
+# V2 peaks at the burst's end, as on the bench. Its full scale is then 0.25 * 2.0 / 1.4 V, and it
+# is first inside it after the burst at 86.99 us, then from 99.99 to 105.49 us. V1 is inside
+# its own from 81.99 to 83.99 us and from 93.49 to 97.99 us.
+V2_FIRST = 86.99 - 81.967
+V1_FIRST = 81.99 - 81.967
 
 
-def damped(f0=36.6e3, q=10.0, amplitude=0.4, phase=0.3):
+def damped(f0=36.6e3, q=10.0, amplitude=1.4, phase=-math.pi / 2):
+    """A damped sine after the burst, growing towards its level before, as a resonator driven at f0."""
     radius, angle = pole_from_response(f0, q, 1e6)
     cycles = TIME / 1e-6
-    return amplitude * radius**cycles * np.cos(angle * cycles + phase)
+    end = BURST_END / 1e-6
+    envelope = np.where(cycles < end, radius**end * (1 - radius**cycles) / (1 - radius**end), radius**cycles)
+    return amplitude * envelope * np.cos(angle * cycles + phase)
 
 
-def record(departures=None, v1=None, f0=36.6e3, q=10.0):
-    """Every signal on its linear track, plus the departures given as (start, end, volts) by name."""
-    signals = {"v1": damped(f0, q) if v1 is None else v1, "v2": damped(f0, q, 0.55, -1.2)}
+def knee(output, side):
+    """Memoryless curvature of one side of the stack, beyond 0.5 V of its output."""
+    return np.maximum(0.0, side * output - 0.5) ** 2
+
+
+def record(departures=None, v1=None, f0=36.6e3, q=10.0, curvature=(2.0, -0.3), cubic=0.0):
+    """Every node on a static track of its output, plus the departures given as (start, end, volts).
+
+    The boosters rise and the fold nodes fall past 0.5 V of the output on their own side, by
+    the factors in curvature, and cubic adds a term (output / 0.25 V) ** 3 in volts to boost1p.
+    """
+    signals = {"v1": damped(f0, q) if v1 is None else v1, "v2": damped(f0, q, 2.0, 0.0)}
     rest = {"fold": 0.265, "boost": 0.536}
     slope = {"fold": 0.0006, "boost": -0.02}
+    bend = {"boost": curvature[0], "fold": curvature[1]}
     for name, driver in overload.DRIVER.items():
         group = "fold" if name.startswith("fold") else "boost"
-        sign = 1 if name.endswith("p") else -1
-        signals[name] = rest[group] + sign * slope[group] * signals[driver]
+        side = 1 if name.endswith("n") else -1
+        output = signals[driver]
+        signals[name] = rest[group] - side * slope[group] * output + bend[group] * knee(output, side)
+    signals["boost1p"] = signals["boost1p"] + cubic * (signals["v1"] / 0.25) ** 3
     signals["vcn1"] = signals["vcn2"] = np.full_like(TIME, 0.262)
     for name, (start, end, volts) in (departures or {}).items():
         signals[name] = signals[name] + np.where((TIME >= start) & (TIME < end), volts, 0.0)
@@ -37,85 +60,144 @@ def recover(table):
     return overload.recovery(table, BURST_END, FIT_START, STOP)
 
 
-BURST = {"boost2p": (0, 40e-6, -0.5)}
+def peak_knee(start, end, curvature=2.0, side=None):
+    """Largest curvature at the ends of the phases from start to end, from the record's own V2, of one side or either."""
+    instants, _ = overload.phase_instants(STOP, 1e-6)
+    instants = instants[(instants >= start) & (instants < end)]
+    v2 = np.interp(instants, TIME, damped(amplitude=2.0, phase=0.0))
+    return curvature * float(np.max(knee(v2 if side else np.abs(v2), side or 1)))
 
 
 # Known answers
 
-def test_linear_record_recovers_when_the_departure_ends():
-    # last sample inside the departure is at 59.99 us, so 60.49 us is the first recovered one
-    found = recover(record({**BURST, "boost2p": (0, 60.2e-6, 0.1)}))
-    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
-    assert found["boost_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
-    assert found["fold_us"] == 0
+def test_static_curvature_recovers_at_the_first_end_of_phase_inside_full_scale():
+    found = recover(record())
+    assert found["boost_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert found["fold_us"] == pytest.approx(V2_FIRST, abs=1e-6)
     assert found["linear_us"] == 0
-    assert found["boost_departure_mv"] == pytest.approx(100, rel=1e-6)
+    assert found["recovery_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert found["v2_full_scale_mv"] == pytest.approx(250 * 2.0 / 1.4, rel=0.05)
     assert found["f0_khz"] == pytest.approx(36.6, rel=1e-6)
     assert found["q"] == pytest.approx(10.0, rel=1e-6)
 
 
+def test_curvature_in_the_burst_is_its_departure():
+    found = recover(record())
+    assert found["boost_departure_mv"] == pytest.approx(1e3 * peak_knee(BURST_END / 2, BURST_END), rel=1e-3)
+    assert found["fold_departure_mv"] == pytest.approx(1e3 * peak_knee(BURST_END / 2, BURST_END, 0.3), rel=1e-3)
+
+
+def test_node_held_off_its_track_recovers_only_when_released():
+    # boost2n is off at 99.99, 100.49 and 100.99 us, and V2 is inside full scale at 101.49 us
+    found = recover(record({"boost2n": (0, 101.2e-6, 0.05)}))
+    assert found["boost_us"] == pytest.approx(101.49 - 81.967, abs=1e-6)
+    assert found["recovery_us"] == pytest.approx(101.49 - 81.967, abs=1e-6)
+    assert found["late"] == 1
+    assert "q" not in found
+
+
+def test_rest_that_moved_is_timed_by_its_return():
+    # 40 mV decaying with 4 us is over 5 mV up to 89.99 us, inside full scale from 86.99 us
+    moved = np.where(TIME >= BURST_END, 0.04 * np.exp(-(TIME - BURST_END) / 4e-6), 0.0)
+    table = record()
+    table[:, 2 * overload.SIGNALS.index("fold2p") + 1] += moved
+    assert recover(table)["fold_us"] == pytest.approx(90.49 - 81.967, abs=1e-6)
+
+
 def test_start_state_is_left_at_the_first_end_of_phase_near_the_bias():
-    found = recover(record({**BURST, "fold2n": (0, 1.2e-6, 0.7), "fold1p": (0, 0.8e-6, 0.4)}))
+    found = recover(record({"fold2n": (0, 1.2e-6, 0.7), "fold1p": (0, 0.8e-6, 0.4)}))
     assert found["start_us"] == pytest.approx(1.49)
-    assert recover(record(BURST))["start_us"] == pytest.approx(0.49)
+    assert recover(record())["start_us"] == pytest.approx(0.49)
 
 
 def test_start_state_never_left_fails():
     with pytest.raises(MeasurementError, match="before the burst ended"):
-        recover(record({**BURST, "fold1n": (0, 60e-6, 0.5)}))
+        recover(record({"fold1n": (0, 85e-6, 0.5)}))
 
 
 def test_fitted_ring_down_follows_the_record():
-    found = recover(record(BURST, f0=36.2e3, q=9.4))
+    found = recover(record(f0=36.2e3, q=9.4))
     assert found["f0_khz"] == pytest.approx(36.2, rel=1e-6)
     assert found["q"] == pytest.approx(9.4, rel=1e-6)
-    assert found["recovery_us"] == 0
 
 
 @pytest.mark.parametrize("volts", [-0.6, 0.6])
 def test_latched_fold_node_of_either_sign_counts(volts):
-    found = recover(record({**BURST, "fold1n": (30e-6, 57.3e-6, volts)}))
-    assert found["fold_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
-    assert found["recovery_us"] == pytest.approx(57.49 - 54.645, abs=1e-6)
-    assert found["fold_departure_mv"] == pytest.approx(600, rel=1e-6)
+    # V1 is inside full scale from 81.99 to 83.99 us, then again from 93.49 us
+    found = recover(record({"fold1n": (30e-6, 83.2e-6, volts)}))
+    assert found["fold_us"] == pytest.approx(83.49 - 81.967, abs=1e-6) or found["fold_us"] == pytest.approx(V2_FIRST)
+    found = recover(record({"fold1n": (30e-6, 84.2e-6, volts)}))
+    assert found["fold_us"] == pytest.approx(93.49 - 81.967, abs=1e-6)
 
 
 def test_latest_of_two_nodes_counts_in_both_orders():
-    early, late = (0, 56.2e-6, -0.4), (0, 61.2e-6, 0.05)
-    for pair in ({"boost1p": early, "boost2n": late}, {"boost1p": late, "boost2n": early}):
-        found = recover(record(pair))
-        assert found["recovery_us"] == pytest.approx(61.49 - 54.645, abs=1e-6)
+    # boost1p off until 89.2 us is next seen inside full scale at 93.49 us, boost2n at 89.49 us
+    early, late = (0, 83.2e-6, -0.4), (0, 89.2e-6, 0.05)
+    assert recover(record({"boost1p": early, "boost2n": late}))["recovery_us"] == pytest.approx(89.49 - 81.967, abs=1e-6)
+    assert recover(record({"boost1p": late, "boost2n": early}))["recovery_us"] == pytest.approx(93.49 - 81.967, abs=1e-6)
+
+
+def test_later_node_of_either_stage_sets_the_recovery():
+    # boost2n off until 89.2 us is seen at 88.99 us and not at 89.49 us; boost1p off until 89.2 us
+    # is next seen inside full scale at 93.49 us.
+    assert recover(record({"boost2n": (0, 89.2e-6, 0.05)}))["recovery_us"] == pytest.approx(89.49 - 81.967, abs=1e-6)
+    assert recover(record({"boost1p": (0, 89.2e-6, 0.05)}))["recovery_us"] == pytest.approx(93.49 - 81.967, abs=1e-6)
+    both = recover(record({"boost2n": (0, 89.2e-6, 0.05), "boost1p": (0, 85e-6, -0.05)}))
+    assert both["recovery_us"] == pytest.approx(93.49 - 81.967, abs=1e-6)
+    both = recover(record({"boost2n": (0, 89.2e-6, -0.05), "boost1p": (0, 83.2e-6, 0.05)}))
+    assert both["recovery_us"] == pytest.approx(89.49 - 81.967, abs=1e-6)
 
 
 def test_latest_of_the_groups_counts():
-    found = recover(record({**BURST, "fold2p": (30e-6, 58.2e-6, 0.3), "boost1n": (0, 56.2e-6, -0.5)}))
-    assert found["fold_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
-    assert found["boost_us"] == pytest.approx(56.49 - 54.645, abs=1e-6)
-    assert found["recovery_us"] == pytest.approx(58.49 - 54.645, abs=1e-6)
+    found = recover(record({"fold2p": (30e-6, 88.2e-6, 0.3), "boost1n": (0, 83.2e-6, -0.5)}))
+    assert found["fold_us"] == pytest.approx(88.49 - 81.967, abs=1e-6)
+    assert found["boost_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert found["recovery_us"] == pytest.approx(88.49 - 81.967, abs=1e-6)
 
 
-@pytest.mark.parametrize("name, tolerance", [("fold1p", overload.FOLD_TOLERANCE_V),
+@pytest.mark.parametrize("name, tolerance", [("fold2p", overload.FOLD_TOLERANCE_V),
                                              ("boost2n", overload.BOOST_TOLERANCE_V)])
 def test_tolerance_is_held_within_a_factor_of_two(name, tolerance):
-    inside = recover(record({**BURST, name: (0, 60.2e-6, 0.7 * tolerance)}))
-    outside = recover(record({**BURST, name: (0, 60.2e-6, 1.4 * tolerance)}))
-    assert inside["recovery_us"] == 0
-    assert outside["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
+    inside = recover(record({name: (0, 89.2e-6, 0.7 * tolerance)}))
+    outside = recover(record({name: (0, 89.2e-6, 1.4 * tolerance)}))
+    assert inside["recovery_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert outside["recovery_us"] == pytest.approx(89.49 - 81.967, abs=1e-6)
+
+
+def test_node_beyond_full_scale_is_not_judged():
+    # boost2n is off only from 91.2 to 99.2 us, while V2 is past full scale
+    found = recover(record({"boost2n": (91.2e-6, 99.2e-6, 0.1)}))
+    assert found["boost_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+
+
+def test_cubic_inside_full_scale_is_part_of_the_track():
+    found = recover(record(cubic=0.03))
+    assert found["boost_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert overload.linearity(record(cubic=0.03), FIT_START, STOP)["misfit_boost1p_mv"] < 1e-6
 
 
 def test_output_off_its_linear_ring_down_is_not_recovered():
-    v1 = damped() + np.where(TIME < 59.7e-6, 2e-3, 0.0)
-    found = recover(record(BURST, v1=v1))
-    assert found["linear_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
-    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-6)
-    small = recover(record(BURST, v1=damped() + np.where(TIME < 59.7e-6, 0.2e-3, 0.0)))
+    v1 = damped() + np.where(TIME < 86.7e-6, 2e-3, 0.0)
+    found = recover(record(v1=v1))
+    assert found["linear_us"] == pytest.approx(87.49 - 81.967, abs=1e-6)
+    small = recover(record(v1=damped() + np.where(TIME < 86.7e-6, 0.2e-3, 0.0)))
     assert small["linear_us"] == 0
 
 
-def test_linear_track_of_the_output_is_not_a_departure():
-    # the booster outputs swing 11 mV with the outputs here, which the rest fit removes
-    found = recover(record(BURST))
-    assert found["boost_us"] == 0
+def test_track_is_a_cubic_inside_full_scale_and_its_tangent_beyond():
+    track = overload.Track(np.array([1.0, 2.0, 0.0, 0.5]), 0.5, 0.0)
+    assert track(0.25) == pytest.approx(1 + 1 + 0.0625)
+    assert track(1.0) == pytest.approx(3.5 + 3.5)
+    assert track(-1.0) == pytest.approx(-1.5 - 3.5)
+    assert track.rest == 1.0
+
+
+def test_full_scale_of_v2_goes_with_its_ratio_to_v1():
+    v1 = np.sin(np.linspace(0, 20, 400))
+    assert overload.full_scale(v1, 1.5 * v1)["v2"] == pytest.approx(0.375)
+    assert overload.full_scale(v1, -0.75 * v1)["v2"] == pytest.approx(0.1875)
+    with pytest.raises(MeasurementError, match="flat"):
+        overload.full_scale(np.zeros(10), v1[:10])
 
 
 # Failures
@@ -128,41 +210,74 @@ def test_booster_latched_to_the_end_fails():
 @pytest.mark.parametrize("volts", [0.03, -0.03])
 def test_fold_nodes_off_the_bias_to_the_end_fail(volts):
     with pytest.raises(MeasurementError, match="from VCN"):
-        recover(record({**BURST, "fold2p": (0, 200e-6, volts), "fold2n": (0, 200e-6, volts)}))
+        recover(record({"fold2p": (0, 200e-6, volts), "fold2n": (0, 200e-6, volts)}))
 
 
 def test_burst_that_overloads_nothing_fails():
     with pytest.raises(MeasurementError, match="did not overload"):
-        recover(record())
+        recover(record(curvature=(0.0, 0.0)))
 
 
 def test_departure_only_at_the_start_is_not_an_overload():
     with pytest.raises(MeasurementError, match="did not overload"):
-        recover(record({"fold1p": (0, 20e-6, 0.7)}))
+        recover(record({"fold1p": (0, 20e-6, 0.7)}, curvature=(0.0, 0.0)))
 
 
-def test_departure_in_the_fit_window_fails():
-    with pytest.raises(MeasurementError, match="does not track"):
-        recover(record({**BURST, "fold2n": (95e-6, 200e-6, 0.01)}))
+def test_node_that_follows_no_track_fails():
+    table = alternating(record(), "boost2n", 0.03)
+    with pytest.raises(MeasurementError, match="follows none"):
+        recover(table)
+
+
+def test_node_loosely_on_its_track_fails():
+    with pytest.raises(MeasurementError, match="boost2n misses its track"):
+        recover(alternating(record(), "boost2n", 0.008))
+
+
+def test_node_still_off_at_the_end_fails():
+    # off at the last five ends of a phase inside full scale, too few to move its track
+    with pytest.raises(MeasurementError, match="still off its track"):
+        recover(record({"boost2n": (144.2e-6, 200e-6, 0.05)}))
+
+
+def test_output_that_stays_inside_half_of_full_scale_fails():
+    small = damped(amplitude=0.1)
+    table = record(v1=small)
+    table[:, 2 * overload.SIGNALS.index("v2") + 1] = 0.1 * small
+    with pytest.raises(MeasurementError, match="does not swing through full scale"):
+        recover(table)
+
+
+def test_too_few_samples_inside_full_scale_fail():
+    nodes = record()
+    with pytest.raises(MeasurementError, match="fewer than"):
+        overload.track_fit(nodes[:5, 9], nodes[:5, 3], np.ones(5, dtype=bool), 0.25, 0.02)
+
+
+def test_unrecovered_output_keeps_the_node_figures():
+    v1 = damped() + np.where(TIME > 146e-6, 2e-3, 0.0)
+    with pytest.raises(overload.Unrecovered, match="still off its linear ring-down") as error:
+        recover(record(v1=v1))
+    assert error.value.figures["boost_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert "recovery_us" not in error.value.figures
 
 
 @pytest.mark.parametrize("columns", [22, 26])
 def test_wrong_column_count_fails(columns):
-    table = record(BURST)
+    table = record()
     table = table[:, :columns] if columns < table.shape[1] else np.column_stack([table, table[:, :2]])
     with pytest.raises(MeasurementError, match="pairs"):
         recover(table)
 
 
 def test_short_record_fails():
-    table = record(BURST)
     with pytest.raises(MeasurementError, match="before the stop"):
-        recover(table[TIME < 100e-6])
+        recover(record()[TIME < 130e-6])
 
 
 def test_windows_out_of_order_fail():
     with pytest.raises(MeasurementError, match="order"):
-        overload.recovery(record(BURST), FIT_START, BURST_END, STOP)
+        overload.recovery(record(), FIT_START, BURST_END, STOP)
 
 
 def test_recovery_needs_a_finite_record():
@@ -181,21 +296,31 @@ def write(name, table):
 
 
 def test_cli_prints_recovery_and_fit():
-    path = write("generated_overload.txt", record({**BURST, "boost2p": (0, 60.2e-6, 0.1)}))
+    path = write("generated_overload.txt", record({"boost2n": (0, 89.2e-6, 0.1)}))
     done = run_module("usvar.overload", *arguments(path))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["recovery_us"] == pytest.approx(60.49 - 54.645, abs=1e-5)
+    assert found["recovery_us"] == pytest.approx(89.49 - 81.967, abs=1e-5)
     assert found["q"] == pytest.approx(10.0, rel=1e-5)
 
 
 def test_cli_late_recovery_prints_its_figure_and_fails():
-    path = write("generated_overload_late.txt", record({"boost2p": (0, 66.2e-6, 0.1)}))
+    path = write("generated_overload_late.txt", record({"boost2n": (0, 101.2e-6, 0.1)}))
     done = run_module("usvar.overload", *arguments(path))
     assert done.returncode == 2
-    assert figures(done.stdout)["recovery_us"] == pytest.approx(66.49 - 54.645, abs=1e-5)
+    assert figures(done.stdout)["recovery_us"] == pytest.approx(101.49 - 81.967, abs=1e-5)
     assert "after the ring-down fit began" in done.stderr
     assert "q" not in figures(done.stdout)
+
+
+def test_cli_unrecovered_output_prints_the_node_figures_and_fails():
+    v1 = damped() + np.where(TIME > 146e-6, 2e-3, 0.0)
+    path = write("generated_overload_unrecovered.txt", record(v1=v1))
+    done = run_module("usvar.overload", *arguments(path))
+    assert done.returncode == 2
+    assert figures(done.stdout)["boost_us"] == pytest.approx(V2_FIRST, abs=1e-5)
+    assert "recovery_us" not in figures(done.stdout)
+    assert done.stderr.startswith("error: V1 is still off")
 
 
 def test_cli_latched_to_the_end_fails():
@@ -271,7 +396,7 @@ def test_top_rail_start_is_checked_at_its_own_rail():
 
 def test_rail_record_that_is_short_or_wrong_fails():
     with pytest.raises(MeasurementError, match="before the stop"):
-        overload.rail_exit(rail_record(), "bottom", 130e-6)
+        overload.rail_exit(rail_record(), "bottom", 160e-6)
     with pytest.raises(MeasurementError, match="time and value pairs"):
         overload.rail_exit(rail_record()[:, :-2], "bottom", STOP)
     with pytest.raises(MeasurementError, match="no latched start"):
@@ -299,7 +424,7 @@ def test_cli_rail_bad_files_fail(cases, name):
     assert done.stderr.startswith("error: ")
 
 
-# Linear tracks of the fold nodes and boosters
+# Tracks of the fold nodes and boosters on a record of their own
 
 def alternating(table, name, volts):
     """A departure of +-volts on one node that changes sign every clock period."""
@@ -309,9 +434,12 @@ def alternating(table, name, volts):
     return table
 
 
-def test_linear_tracks_leave_no_misfit():
+def test_static_curvature_is_off_the_track_only_beyond_full_scale():
     found = overload.linearity(record(), FIT_START, STOP)
     assert found["misfit_ratio"] < 1e-6
+    assert found["track_ratio"] < 1e-6
+    assert found["beyond_boost2n_mv"] == pytest.approx(1e3 * peak_knee(FIT_START, STOP, side=1), rel=1e-3)
+    assert found["beyond_fold2p_mv"] == pytest.approx(1e3 * peak_knee(FIT_START, STOP, 0.3, side=-1), rel=1e-3)
     assert found["v2_window_mvpp"] > found["v1_window_mvpp"] > 0
 
 
@@ -330,19 +458,36 @@ def test_worst_misfit_in_both_orders(order):
     assert overload.linearity(table, FIT_START, STOP)["misfit_ratio"] == pytest.approx(1.8, rel=0.1)
 
 
+def test_node_held_off_its_track_in_the_window_is_seen():
+    # boost2n 30 mV off over 99.99 to 105.49 us, the only stretch of that length, is left out of
+    # its track and found against it
+    found = overload.linearity(record({"boost2n": (99.7e-6, 105.7e-6, 0.03)}), FIT_START, STOP)
+    assert found["within_boost2n_mv"] == pytest.approx(30, rel=1e-3)
+    assert found["track_ratio"] == pytest.approx(1.5, rel=1e-3)
+    assert found["misfit_ratio"] < 1e-6
+
+
 def test_linearity_agrees_with_the_recovery_criterion():
-    table = alternating(record(BURST), "boost2n", 0.016)
-    with pytest.raises(MeasurementError, match="boost2n does not track"):
+    table = alternating(record(), "boost2n", 0.03)
+    with pytest.raises(MeasurementError, match="follows none"):
+        recover(table)
+    with pytest.raises(MeasurementError, match="follows none"):
+        overload.linearity(table, FIT_START, STOP)
+    table = alternating(record(), "boost2n", 0.008)
+    with pytest.raises(MeasurementError, match="boost2n misses its track"):
         recover(table)
     assert overload.linearity(table, FIT_START, STOP)["misfit_ratio"] > 1
 
 
-def test_cli_linearity_notes_a_misfit(cases):
-    path = write("generated_overload_linearity.txt", alternating(record(), "boost2n", 0.016))
+def test_cli_linearity_notes_a_node_off_its_track(cases):
+    path = write("generated_overload_linearity.txt", record({"boost2n": (99.7e-6, 105.7e-6, 0.03)}))
     done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", STOP)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines()[-1].startswith("note: a node is further off")
+    assert done.stdout.splitlines()[-1].startswith("note: a node is further off its track")
+    path = write("generated_overload_linearity_static.txt", record())
+    done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", STOP)
+    assert done.returncode == 0 and "note:" not in done.stdout
     done = run_module("usvar.overload", "linearity", cases / "garbled.txt", "--fit-start", FIT_START, "--stop", STOP)
     assert done.returncode == 2 and done.stderr.startswith("error: ")
-    done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", 130e-6)
+    done = run_module("usvar.overload", "linearity", path, "--fit-start", FIT_START, "--stop", 160e-6)
     assert done.returncode == 2 and "before the stop" in done.stderr

@@ -21,19 +21,43 @@ BOOST_TOLERANCE_V = 0.020
 REST_TOLERANCE_V = 0.020
 LINEAR_TOLERANCE_V = 0.25 * 10 ** (-55 / 20)
 
-# The rest of each node is fitted over the second half of the ring-down window, so that a
-# recovery late in the first half is still measured. A rest fit that misses its own window
-# by more than a quarter of the tolerance is not of a linear record.
-REST_FIT_LIMIT = 0.25
+# V1's peak at the 500 mVpp full scale. V2's full scale is the V2 that goes with it, from the
+# ratio of the two outputs over the ring-down window.
+FULL_SCALE_V = 0.25
+
+# Each node's track is a cubic of its OTA's output inside full scale, fitted over the whole
+# ring-down window. A track that misses its own samples by more than a quarter of the
+# tolerance (rms) is not of a recovered record.
+TRACK_ORDER = 3
+TRACK_FIT_LIMIT = 0.25
+
+# Samples off the fit by more than the tolerance are left out of the next one, so that a
+# recovery late in the window is still timed. If more than a quarter are off, there is no track.
+TRACK_KEPT = 0.75
+TRACK_SAMPLES = 8
+TRACK_PASSES = 10
 
 PHASE_ENDS = (0.49e-6, 0.99e-6)
 
 
 @dataclass(frozen=True)
-class Rest:
-    value: float
-    slope: float
+class Track:
+    """A node against its OTA's output: a cubic inside full scale, straight on along its tangent beyond."""
+
+    coefficients: np.ndarray
+    edge: float
     misfit: float
+
+    @property
+    def rest(self) -> float:
+        return float(self.coefficients[0])
+
+    def __call__(self, output) -> np.ndarray:
+        scaled = np.asarray(output, dtype=float) / self.edge
+        inner = np.clip(scaled, -1.0, 1.0)
+        polynomial = np.polynomial.polynomial
+        slope = polynomial.polyval(inner, polynomial.polyder(self.coefficients))
+        return polynomial.polyval(inner, self.coefficients) + slope * (scaled - inner)
 
 
 def tolerance(name: str) -> float:
@@ -67,17 +91,52 @@ def recovered_at(instants, deviations, window: float, since: float) -> float | N
     return float(instants[last + 1])
 
 
-def rest_fit(node, output, window) -> Rest:
-    """Node value at zero differential output, from its linear track of that output over the window."""
+def full_scale(v1, v2) -> dict[str, float]:
+    """Full-scale peak of each output, V2's from its ratio to V1 over the samples given."""
+    v1 = np.asarray(v1, dtype=float)
+    v2 = np.asarray(v2, dtype=float)
+    level = float(np.sqrt(np.mean(v1**2)))
+    if not level > 0:
+        raise MeasurementError("V1 is flat over the ring-down window, so the outputs have no ratio")
+    return {"v1": FULL_SCALE_V, "v2": FULL_SCALE_V * float(np.sqrt(np.mean(v2**2))) / level}
+
+
+def track_fit(node, output, window, edge: float, allowed: float, start=None) -> Track:
+    """The node's track over the window, from its samples with the output inside full scale.
+
+    The first fit is a straight line over the samples in `start`, the whole window if none.
+    """
     node = np.asarray(node, dtype=float)
     output = np.asarray(output, dtype=float)
-    window = np.asarray(window, dtype=bool)
-    if window.sum() < 3:
-        raise MeasurementError("the rest fit needs at least three samples in its window")
-    basis = np.column_stack([np.ones(window.sum()), output[window]])
-    (value, slope), *_ = np.linalg.lstsq(basis, node[window], rcond=None)
-    misfit = float(np.sqrt(np.mean((node[window] - value - slope * output[window]) ** 2)))
-    return Rest(float(value), float(slope), misfit)
+    inside = np.asarray(window, dtype=bool) & (np.abs(output) <= edge)
+    first = inside if start is None else inside & np.asarray(start, dtype=bool)
+    if inside.sum() < TRACK_SAMPLES:
+        raise MeasurementError(f"the ring-down window holds {inside.sum()} samples inside full scale, "
+                               f"fewer than the {TRACK_SAMPLES} that a track needs")
+    if not (output[inside].min() <= -edge / 2 and output[inside].max() >= edge / 2):
+        raise MeasurementError("the output does not swing through full scale in the ring-down window")
+    scaled = output / edge
+    polynomial = np.polynomial.polynomial
+
+    # A straight line over the second half of the window comes first, because a cluster of
+    # samples off the track, as a late recovery leaves, would bend a cubic towards itself.
+    # Then cubics without the samples off the last fit, until the samples kept stay the same.
+    if first.sum() < 2 or np.ptp(output[first]) == 0:
+        raise MeasurementError("the output does not swing inside full scale in the second half of the window")
+    kept = first
+    for fit in range(TRACK_PASSES):
+        coefficients = polynomial.polyfit(scaled[kept], node[kept], 1 if fit == 0 else TRACK_ORDER)
+        deviation = node - polynomial.polyval(scaled, coefficients)
+        fitted, kept = kept, inside & (np.abs(deviation) <= allowed)
+        if kept.sum() < max(TRACK_SAMPLES, TRACK_KEPT * inside.sum()):
+            raise MeasurementError(f"{kept.sum()} of the {inside.sum()} samples inside full scale lie within "
+                                   f"{1e3 * allowed:g} mV of a track, so the node follows none")
+        if fit > 0 and np.array_equal(kept, fitted):
+            break
+    else:
+        raise MeasurementError(f"the track of a node did not settle in {TRACK_PASSES} fits")
+    misfit = float(np.sqrt(np.mean(deviation[kept] ** 2)))
+    return Track(coefficients, edge, misfit)
 
 
 def extrapolated(fit: ringdown.Ringdown, index) -> np.ndarray:
@@ -86,18 +145,56 @@ def extrapolated(fit: ringdown.Ringdown, index) -> np.ndarray:
     return fit.amplitude * fit.radius**index * np.cos(fit.angle * index + fit.phase) + fit.offset
 
 
-def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
-             period: float = 1e-6) -> dict[str, float]:
+def read_columns(table: np.ndarray, stop: float) -> dict[str, np.ndarray]:
     if table.shape[1] != 2 * len(SIGNALS):
         raise MeasurementError(f"expected {len(SIGNALS)} time and value pairs, got {table.shape[1]} columns")
-    if not 0 < burst_end < fit_start < stop:
-        raise MeasurementError("burst end, fit start and stop must be in that order after time zero")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time column is not in order")
     if stop > time[-1] + 1e-12:
         raise MeasurementError(f"the record ends at {time[-1]:.6g} s, before the stop at {stop:.6g} s")
     columns = {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+    columns["time"] = time
+    return columns
+
+
+def phase_instants(stop: float, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Ends of both phases up to the stop in time order, and which of them end phase 2."""
+    instants = np.sort(np.concatenate([offset + period * np.arange(int(stop / period) + 1) for offset in PHASE_ENDS]))
+    instants = instants[instants <= stop]
+    return instants, np.isclose(np.mod(instants, period), PHASE_ENDS[1], rtol=0, atol=1e-3 * period)
+
+
+def node_tracks(columns, instants, phases, window) -> tuple[dict, dict, dict]:
+    """Each node and its output at the phase ends, and its track in each phase."""
+    if not np.any(window):
+        raise MeasurementError("no end of a phase lies in the ring-down window")
+    sampled = {name: np.interp(instants, columns["time"], columns[name]) for name in SIGNALS}
+    late = window & (instants >= (instants[window][0] + instants[-1]) / 2)
+    edges = full_scale(sampled["v1"][window], sampled["v2"][window])
+    tracks = {}
+    for name, driver in DRIVER.items():
+        for phase in range(2):
+            own = phases == bool(phase)
+            tracks[name, phase] = track_fit(sampled[name][own], sampled[driver][own], window[own], edges[driver],
+                                            tolerance(name), late[own])
+    return sampled, edges, tracks
+
+
+class Unrecovered(MeasurementError):
+    """The record ends with the biquad not recovered. The figures measured so far go with it."""
+
+    def __init__(self, message: str, figures: dict[str, float]):
+        super().__init__(message)
+        self.figures = figures
+
+
+def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
+             period: float = 1e-6) -> dict[str, float]:
+    if not 0 < burst_end < fit_start < stop:
+        raise MeasurementError("burst end, fit start and stop must be in that order after time zero")
+    columns = read_columns(table, stop)
+    time = columns["time"]
 
     # V1 on its linear ring-down, held in phase 1
     offset = PHASE_ENDS[0]
@@ -108,49 +205,49 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     model = extrapolated(fit, np.arange(v1.size) - np.flatnonzero(window)[0])
     linear = recovered_at(instants, v1 - model, LINEAR_TOLERANCE_V, burst_end)
 
-    # fold nodes and booster outputs at the end of each phase, the two phases in time order
-    instants = np.sort(np.concatenate([offset + period * np.arange(v1.size + 1) for offset in PHASE_ENDS]))
-    instants = instants[instants <= stop]
-    phases = np.isclose(np.mod(instants, period), PHASE_ENDS[1], rtol=0, atol=1e-3 * period)
+    # fold nodes and booster outputs at the end of each phase
+    instants, phases = phase_instants(stop, period)
+    window = instants >= fit_start
+    sampled, edges, tracks = node_tracks(columns, instants, phases, window)
 
-    def phase_samples(name: str) -> np.ndarray:
-        return np.interp(instants, time, columns[name])
-
-    rests, times = {}, {"fold": [], "boost": []}
+    times = {"fold": [], "boost": []}
     departure = {"fold": 0.0, "boost": 0.0}
-    window = instants >= (fit_start + stop) / 2
+    during = (instants >= burst_end / 2) & (instants < burst_end)
     for name, driver in DRIVER.items():
-        node, output = phase_samples(name), phase_samples(driver)
-        deviation = np.empty_like(node)
-        for phase, offset in enumerate(PHASE_ENDS):
+        deviation = np.empty_like(instants)
+        for phase in range(2):
             own = phases == bool(phase)
-            rest = rest_fit(node[own], output[own], window[own])
-            if rest.misfit > REST_FIT_LIMIT * tolerance(name):
+            track = tracks[name, phase]
+            if track.misfit > TRACK_FIT_LIMIT * tolerance(name):
                 raise MeasurementError(
-                    f"{name} does not track its output linearly at the end of the record "
-                    f"({1e3 * rest.misfit:.3g} mV rms), so it has not recovered")
-            rests[name, offset] = rest.value
-            deviation[own] = node[own] - rest.value - rest.slope * output[own]
+                    f"{name} misses its track inside full scale by {1e3 * track.misfit:.3g} mV rms over the "
+                    "ring-down window, so it has not recovered")
+            deviation[own] = sampled[name][own] - track(sampled[driver][own])
         group = "fold" if name.startswith("fold") else "boost"
-        during = (instants >= burst_end / 2) & (instants < burst_end)
         departure[group] = max(departure[group], float(np.max(np.abs(deviation[during]))))
-        instant = recovered_at(instants, deviation, tolerance(name), burst_end)
+
+        # Beyond full scale the stack leaves its track with no burst before it, so a node is
+        # judged only where its output is inside full scale.
+        judged = (instants >= burst_end) & (np.abs(sampled[driver]) <= edges[driver])
+        if judged.sum() < 2:
+            raise MeasurementError(f"{driver} is inside full scale at fewer than two ends of a phase after the burst")
+        instant = recovered_at(instants[judged], deviation[judged], tolerance(name), float(instants[judged][0]))
         if instant is None:
-            raise MeasurementError(f"{name} is still off its rest at the end of the record")
+            raise MeasurementError(f"{name} is still off its track at the end of the record")
         times[group].append(instant)
 
-    # A node latched from the burst to the end would pass as its own rest, so each rest is
+    # A node latched from the burst to the end would pass as its own track, so each rest is
     # held to the bias, and the two sides of each booster to each other.
     for stage in ("1", "2"):
-        reference = float(np.mean(phase_samples(f"vcn{stage}")[window]))
-        for offset in PHASE_ENDS:
+        reference = float(np.mean(sampled[f"vcn{stage}"][window]))
+        for phase in range(2):
             for side in "pn":
-                value = rests[f"fold{stage}{side}", offset]
+                value = tracks[f"fold{stage}{side}", phase].rest
                 if not abs(value - reference) <= REST_TOLERANCE_V:
                     raise MeasurementError(
                         f"fold{stage}{side} rests at {value:.4g} V, {1e3 * (value - reference):.3g} mV from VCN "
                         f"(at most {1e3 * REST_TOLERANCE_V:g} mV), so OTA{stage} is not at its operating point")
-            mismatch = rests[f"boost{stage}p", offset] - rests[f"boost{stage}n", offset]
+            mismatch = tracks[f"boost{stage}p", phase].rest - tracks[f"boost{stage}n", phase].rest
             if not abs(mismatch) <= BOOST_TOLERANCE_V:
                 raise MeasurementError(
                     f"the booster outputs of OTA{stage} rest {1e3 * mismatch:.3g} mV apart "
@@ -160,7 +257,7 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     near = np.ones_like(instants, dtype=bool)
     for stage in ("1", "2"):
         for side in "pn":
-            near &= np.abs(phase_samples(f"fold{stage}{side}") - phase_samples(f"vcn{stage}")) <= REST_TOLERANCE_V
+            near &= np.abs(sampled[f"fold{stage}{side}"] - sampled[f"vcn{stage}"]) <= REST_TOLERANCE_V
     started = np.flatnonzero(near & (instants < burst_end))
     if started.size == 0:
         raise MeasurementError("the fold nodes never came within "
@@ -170,19 +267,19 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     if departure["fold"] <= FOLD_TOLERANCE_V and departure["boost"] <= BOOST_TOLERANCE_V:
         raise MeasurementError("no fold node or booster output left its tolerance in the second half of the burst, "
                                "so the burst did not overload the biquad")
-    if linear is None:
-        raise MeasurementError("V1 is still off its linear ring-down at the end of the record")
 
-    latest = max(linear, *times["fold"], *times["boost"])
     figures = {
-        "recovery_us": 1e6 * (latest - burst_end),
-        "linear_us": 1e6 * (linear - burst_end),
         "fold_us": 1e6 * (max(times["fold"]) - burst_end),
         "boost_us": 1e6 * (max(times["boost"]) - burst_end),
         "start_us": 1e6 * instants[started[0]],
         "fold_departure_mv": 1e3 * departure["fold"],
         "boost_departure_mv": 1e3 * departure["boost"],
+        "v2_full_scale_mv": 1e3 * edges["v2"],
     }
+    if linear is None:
+        raise Unrecovered("V1 is still off its linear ring-down at the end of the record", figures)
+    latest = max(linear, *times["fold"], *times["boost"])
+    figures = {"recovery_us": 1e6 * (latest - burst_end), "linear_us": 1e6 * (linear - burst_end), **figures}
     if latest > fit_start:
         figures["late"] = 1.0
         return figures
@@ -191,42 +288,44 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
 
 
 def linearity(table: np.ndarray, fit_start: float, stop: float, period: float = 1e-6) -> dict[str, float]:
-    """How far each fold node and booster output is off a linear track of its own output.
+    """How far each fold node and booster output is off its track over the ring-down window.
 
-    The same rest fit as the recovery takes, over the same window (the second half of the
-    ring-down window), with the worst phase of each node. A record with no burst at the
-    same output level tells whether a misfit is left over from the burst or belongs to
-    that level.
+    The same tracks as the recovery takes, with the worst phase of each node. Inside full
+    scale the misfit and the largest deviation are what the recovery criterion holds; beyond
+    it the largest deviation is the stack's own curvature, which the criterion does not judge.
+    A record with no burst at the same output level tells whether the deviations are left
+    over from the burst or belong to that level.
     """
-    if table.shape[1] != 2 * len(SIGNALS):
-        raise MeasurementError(f"expected {len(SIGNALS)} time and value pairs, got {table.shape[1]} columns")
     if not 0 < fit_start < stop:
         raise MeasurementError("fit start and stop must be in that order after time zero")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time column is not in order")
-    if stop > time[-1] + 1e-12:
-        raise MeasurementError(f"the record ends at {time[-1]:.6g} s, before the stop at {stop:.6g} s")
-    columns = {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
-    instants = np.sort(np.concatenate([offset + period * np.arange(int(stop / period) + 1) for offset in PHASE_ENDS]))
-    instants = instants[instants <= stop]
-    phases = np.isclose(np.mod(instants, period), PHASE_ENDS[1], rtol=0, atol=1e-3 * period)
-    start = (fit_start + stop) / 2
-    window = instants >= start
+    columns = read_columns(table, stop)
+    instants, phases = phase_instants(stop, period)
+    window = instants >= fit_start
+    sampled, edges, tracks = node_tracks(columns, instants, phases, window)
 
     figures = {}
+    inside = (columns["time"] >= fit_start) & (columns["time"] <= stop)
     for output in ("v1", "v2"):
-        inside = (time >= start) & (time <= stop)
         figures[f"{output}_window_mvpp"] = 1e3 * float(np.ptp(columns[output][inside]))
-    worst = 0.0
+    figures["v2_full_scale_mv"] = 1e3 * edges["v2"]
+    misfit_ratio = track_ratio = 0.0
     for name, driver in DRIVER.items():
-        node = np.interp(instants, time, columns[name])
-        output = np.interp(instants, time, columns[driver])
-        misfit = max(rest_fit(node[phases == bool(phase)], output[phases == bool(phase)],
-                              window[phases == bool(phase)]).misfit for phase in range(2))
+        misfit = within = beyond = 0.0
+        for phase in range(2):
+            own = window & (phases == bool(phase))
+            track = tracks[name, phase]
+            deviation = np.abs(sampled[name][own] - track(sampled[driver][own]))
+            judged = np.abs(sampled[driver][own]) <= edges[driver]
+            misfit = max(misfit, track.misfit)
+            within = max(within, float(np.max(deviation[judged])))
+            beyond = max(beyond, float(np.max(deviation[~judged], initial=0.0)))
         figures[f"misfit_{name}_mv"] = 1e3 * misfit
-        worst = max(worst, misfit / (REST_FIT_LIMIT * tolerance(name)))
-    figures["misfit_ratio"] = worst
+        figures[f"within_{name}_mv"] = 1e3 * within
+        figures[f"beyond_{name}_mv"] = 1e3 * beyond
+        misfit_ratio = max(misfit_ratio, misfit / (TRACK_FIT_LIMIT * tolerance(name)))
+        track_ratio = max(track_ratio, within / tolerance(name))
+    figures["misfit_ratio"] = misfit_ratio
+    figures["track_ratio"] = track_ratio
     return figures
 
 
@@ -243,8 +342,8 @@ def linearity_main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print_figures(figures)
-    if figures["misfit_ratio"] > 1:
-        print("note: a node is further off its linear track than the recovery criterion allows")
+    if figures["misfit_ratio"] > 1 or figures["track_ratio"] > 1:
+        print("note: a node is further off its track inside full scale than the recovery criterion allows")
     return 0
 
 
@@ -339,6 +438,10 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         figures = recovery(read_wrdata(args.file), args.burst_end, args.fit_start, args.stop, args.period)
+    except Unrecovered as error:
+        print_figures(error.figures)
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
