@@ -123,11 +123,13 @@ def test_fitted_ring_down_follows_the_record():
 
 @pytest.mark.parametrize("volts", [-0.6, 0.6])
 def test_latched_fold_node_of_either_sign_counts(volts):
-    # V1 is inside full scale from 81.99 to 83.99 us, then again from 93.49 us
+    # V1 is inside full scale from 81.99 to 83.99 us, then again from 93.49 us, and FOLD2P is
+    # first seen at 86.99 us
     found = recover(record({"fold1n": (30e-6, 83.2e-6, volts)}))
-    assert found["fold_us"] == pytest.approx(83.49 - 81.967, abs=1e-6) or found["fold_us"] == pytest.approx(V2_FIRST)
+    assert found["fold_us"] == pytest.approx(V2_FIRST, abs=1e-6)
     found = recover(record({"fold1n": (30e-6, 84.2e-6, volts)}))
     assert found["fold_us"] == pytest.approx(93.49 - 81.967, abs=1e-6)
+    assert found["fold_departure_mv"] == pytest.approx(600, rel=1e-3)
 
 
 def test_latest_of_two_nodes_counts_in_both_orders():
