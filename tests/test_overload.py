@@ -17,7 +17,6 @@ TIME = np.arange(0, 147e-6, 0.01e-6)
 # is first inside it after the burst at 86.99 us, then from 99.99 to 105.49 us. V1 is inside
 # its own from 81.99 to 83.99 us and from 93.49 to 97.99 us.
 V2_FIRST = 86.99 - 81.967
-V1_FIRST = 81.99 - 81.967
 
 
 def damped(f0=36.6e3, q=10.0, amplitude=1.4, phase=-math.pi / 2):
