@@ -399,3 +399,50 @@ work, and its rows are added with it.
        leaving saturation above full scale, not a biquad that has not recovered.
      - ``make overload-steady`` and the overload note. The slow_hot corner comes into
        the configurations with the resized output stack.
+
+Output stack resized and the fourth corner
+------------------------------------------
+
+The same round measured the output stack at 1.08 V and 85 C and read the plan for its
+resize, V2's scale, the noise budget and the fourth corner by arithmetic. These rows close
+those findings with the resized OTA, its bias and the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - At 1.08 V and 85 C OTA2's NMOS cascodes went 105 to 118 mV into triode at the V2
+       peaks, and each OTA's gain at its own swing peaks fell to 59 to 60 dB. A second
+       stage did not close.
+     - high
+     - Single stage resized: sinks 64u/2u, NMOS cascodes 80u/1u, loads 64u/2u and PMOS
+       cascodes 80u/0.5u at a 13.3 uA cascode branch, VBP at half its density from 8u/2u
+       units, booster caps 31 fF, the bias replicas at the new densities. V2 stays at 1.4
+       times V1.
+     - The row ota_gain_peak at every corner, slow_hot among them, and ``make
+       operating-range`` on the redrawn core (doc/runs, operating_range). The criterion
+       stands open where the sinks keep under 50 mV at rest at -40 C (signoff/pending).
+   * - V2 at 1.2 with every capacitor 1.2 times larger would have grown branch a's switch
+       RC to 11.7 ns at slow_cold, and the switch bench typed its unit counts.
+     - high
+     - V2 stays at 1.4 and the capacitors keep their counts, since the resized stack saves
+       every device at the V2 peaks there. The switch bench takes each branch's
+       capacitance from the network netlists through a generated include.
+     - ``make switch`` at four corners (doc/runs, switch_*), the largest RC 8.5 ns at
+       slow_cold.
+   * - The noise budget did not add up, and a smaller V2 would have raised OTA2's share
+       through 1/k squared.
+     - high
+     - With V2 at 1.4 only the sinks' higher gm/Id adds noise (excess factor 1.65 to
+       1.89 at 1 MHz).
+     - The noise row at typical and hot on the redrawn core.
+   * - At slow_hot the overload post stopped, reading OTA2's boosters off their track
+       above full scale.
+     - high
+     - The burst now lasts three periods, so that it overloads the wider stack, and each
+       node is held to a cubic track of its OTA's output only where that output is
+       inside full scale. At slow_hot a common burst still leaves V2 past the stack's
+       knee for longer than the bound, so the overload rows run at the three corners of
+       the lock and stand open at slow_hot.
+     - ``make overload`` and ``make overload-steady`` (doc/runs, overload and
+       overload_steady), the notes on the overload bench, and signoff/pending.
