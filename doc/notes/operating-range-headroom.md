@@ -1,5 +1,8 @@
 # Output stack short of headroom at 85 C and 1.08 V
 
+The first two sections below describe the first OTA (sinks 24u/4u, cascodes 40u/1u, loads
+48u/2u at 21 uA). The last section is the third attempt, the resized single stage.
+
 ## What happened
 
 `make operating-range` runs the oppoint bench (OTA schematic, both OTAs held in phase 2)
@@ -103,3 +106,25 @@ are in strong inversion, so the stack itself has room. The third attempt is ther
 single-stage stack resized for 1.08 V and 85 C (wider and shorter sinks near 160 mV of
 Vdsat, wider cascodes and loads, a cascode branch near 14 uA), which is the next work on
 the OTA and its layout.
+
+## Third attempt: the resized single stage
+
+The OTA stays a folded cascode and its stack is resized for 1.08 V and 85 C. The sinks are
+64u/2u (152 mV of Vdsat at ss and 85 C against 233 mV), the NMOS cascodes 80u/1u and the
+PMOS cascodes 80u/0.5u, both near their weak-inversion floor of about 130 mV there, and the
+loads 64u/2u at half the old VBP density (161 mV). The cascode branch carries 13.3 uA, so
+each sink carries 31 uA. VCN sits 40 to 64 mV above the sinks' Vdsat and VCP leaves the
+loads 49 to 65 mV over the twelve combinations (note "First runs of the resized OTA"). V2 stays at 1.4 times V1, because
+the resized stack holds it and a smaller V2 would cost noise.
+
+At ss, 1.08 V, 85 C every device of both OTAs is saturated at both swing peaks, with 6 mV
+to spare on OTA2's NMOS and PMOS cascodes at the V2 peaks (180 mV a side), and each OTA's
+gain at its own peaks is 78.2 dB against 80.6 dB at rest (ota bench, extracted OTA). V1's
+THD there reads -110 dB with the carrier's step held to 10 ns (note "V1 distortion at ss and
+85 C"). `make operating-range` on the redrawn core gives the twelve combinations (doc/runs,
+operating_range). The criterion of 50 mV at rest is missed at -40 C at tt and ff, where the
+sinks keep 40 to 48 mV (still saturated). VCN follows the sinks' Vdsat to within 40 to
+64 mV over process and temperature, while the V2 peaks at 85 C leave it no more than about
+68 mV at ss. A reference that tracks the sinks' Vdsat over process better than the
+self-cascoded pair does would close the criterion. It stays open in signoff/pending with
+this figure.
