@@ -30,6 +30,10 @@ rin_n inn_off inn 1k
 * At trtol=50 the spur of the first two typical samples came within 1.0 and 2.6 dB of a
 * run at reltol=1e-4 with the default trtol (64.6 and 74.5 dB), against 3.6 and 4.1 dB at
 * trtol=20, in a fifth of the reference's time (make psr-reference).
+* Both output pairs start at VDD/2. From its own first operating point the resized OTA
+* started one mismatch sample at fast_hot with V1 at 303 mV, whose ring (218 mV) hid the
+* kick's.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
