@@ -7,6 +7,7 @@ VALUES = """row,where,value,unit,netlist
 q,typical,9.9994,,schematic
 q,slow_cold,9.9971,,schematic
 q,fast_hot,9.9978,,schematic
+q,slow_hot,9.9990,,schematic
 noise,typical temp=27,99.711,uVrms,schematic
 noise,typical temp=85,109.45,uVrms,schematic
 """
@@ -41,8 +42,8 @@ def test_each_corner_gets_its_values_in_both_orders(run):
     assert values["noise"]["typical"] == [99.711, 109.45]
     assert rows.spread([109.45, 99.711]) == rows.spread([99.711, 109.45]) == "99.711 to 109.45"
     text = rows.table(values, rows.read_statuses(run / "table.md"), run / "limits.toml")
-    assert "| q | at least 9.2, at most 10.8 |  | 9.9994 | 9.9971 | 9.9978 | met on the schematic |" in text
-    assert "| noise | at most 120 | uVrms | 99.711 to 109.45 |  |  | met on the schematic |" in text
+    assert "| q | at least 9.2, at most 10.8 |  | 9.9994 | 9.9971 | 9.9978 | 9.999 | met on the schematic |" in text
+    assert "| noise | at most 120 | uVrms | 99.711 to 109.45 |  |  |  | met on the schematic |" in text
 
 
 def test_datasheet_section_is_replaced_between_its_markers(run):
@@ -89,4 +90,4 @@ def test_rows_of_the_project_follow_the_locked_ones(run):
                       run / "limits.toml", run / "config.toml")
     names = [line.split("|")[1].strip() for line in text.splitlines()[2:]]
     assert names == ["q", "noise", "overload_recovery"]
-    assert "| overload_recovery | at most 8.7 | us | 2.845 |  |  | met on the schematic |" in text
+    assert "| overload_recovery | at most 8.7 | us | 2.845 |  |  |  | met on the schematic |" in text
