@@ -67,44 +67,46 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit 1e3f5c3 on
-2026-12-20 (run Z, 18.5 minutes on eight cores, 98.7 CPU-minutes by its `times`), with the
-OTA and the CMFB as their redrawn, extracted layouts and the bias, networks, drivers and
-wire estimates as schematics, worst over typical, slow_cold and fast_hot and the mismatch
-samples of each row. The Usvar datasheet (section Specification rows) gives the whole table,
-and its section At slow_hot the same rows at ss, 1.08 V, 85 C from `make slow-hot`.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit a396d07 on
+2026-12-20 (run AA, 21.8 minutes on eight cores, 135.7 CPU-minutes by its `times`), with the
+resized OTA and the CMFB as their redrawn, extracted layouts and the bias, networks, drivers
+and wire estimates as schematics, worst over typical, slow_cold, fast_hot and slow_hot
+(ss, 1.08 V, 85 C) and the mismatch samples of each row. The Usvar datasheet (section
+Specification rows) gives the whole table.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| f0, typical | 36.3438 to 36.8562 kHz | 36.595 kHz | met |
-| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.591 to 36.595 kHz | met |
-| Q, every corner | 9.2 to 10.8 | 9.995 to 9.999 | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 54.9 dB (slow_cold) | met |
-| THD at f0 | at most -55 dB | -86.6 dB at 537 mVpp (a bound at the fit's floor) | met |
-| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 108.8 uVrms (85 C) | met |
-| OTA gain, each phase | at least 62 dB | 80.7 dB (fast_hot) | met |
-| OTA phase margin, each phase | at least 60 deg | 93.1 deg (fast_hot) | met |
-| CMFB loop phase margin | at least 45 deg | 146.8 deg | met |
-| Booster loop phase margin | at least 45 deg | 65.1 deg (fast_hot) | met |
+| f0, typical | 36.3438 to 36.8562 kHz | 36.599 kHz | met |
+| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.592 to 36.600 kHz | met |
+| Q, every corner | 9.2 to 10.8 | 9.995 to 10.001 | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 50.8 dB (slow_cold) | met |
+| THD at f0 | at most -55 dB | -101.9 dB at 540 mVpp (a bound at the fit's floor) | met |
+| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 112.5 uVrms (85 C) | met |
+| OTA gain, each phase | at least 62 dB | 79.8 dB (fast_hot) | met |
+| OTA gain at its own swing peaks (the project's own) | at least 62 dB | 78.2 dB (slow_hot) | met |
+| OTA phase margin, each phase | at least 60 deg | 88.9 deg (fast_hot) | met |
+| CMFB loop phase margin | at least 45 deg | 96.5 deg | met |
+| Booster loop phase margin | at least 45 deg | 64.9 deg (fast_hot) | met |
 | Start-up of the output common modes | at most 50 us | 19.5 us (fast_hot) | met |
-| Power at typical | at most 0.6 mW | 0.424 mW | met |
-| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 88.8 deg (fast_hot) | met |
-| z-domain model Q against the transistors, every corner | within 3% | 0.015 to 0.041% | met |
-| Recovery after a 2000 mVpp burst (the project's own) | at most 8.7 us | 2.845 us | met |
-| f0 and Q after the burst (the project's own) | f0 and q limits | 36.599 kHz, 9.997 to 9.999 | met |
-| Stretch: supply rejection | at least 60 dB | 54.9 dB | missed (stretch) |
-| Stretch: Q within 4% | 9.6 to 10.4 | 9.995 to 9.999 | met (stretch) |
+| Power at typical | at most 0.6 mW | 0.394 mW | met |
+| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 84.9 deg (fast_hot) | met |
+| z-domain model Q against the transistors, every corner | within 3% | -0.004 to 0.001% | met |
+| Recovery after a 2000 mVpp burst (the project's own, three corners) | at most 8.7 us | 5.523 us | met |
+| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.598 to 36.600 kHz, 9.997 to 10.001 | met |
+| Stretch: supply rejection | at least 60 dB | 50.8 dB | missed (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 9.995 to 10.001 | met (stretch) |
 
 Both layout cells are DRC clean in the kit's deck and match their schematics in LVS, every
-active lies within 13.2 um of a tie and every differential pair's wiring within 1% of its
-partner's, and all three planted faults are caught (the damping array one unit short fails
-the noise row at 145.7 uVrms, the CMFB reference on VDD fails start-up at 60 us, and the
-swapped input gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the core.
-signoff/pending lists what is still short of its goal: the stretch row of the supply spur,
-which gates nothing, and the headroom of the output stack at 1.08 V and 85 C, where
-`make operating-range` shows the OTA cascodes in triode at the swing peaks at every
-process corner (the THD rows hold there, -71.5 dB worst at V1), which needs the output
-stack resized for that corner.
+active lies within 15.1 um of a tie, every coupling of a differential net within 0.12% of
+its mirror image, and all three planted faults are caught (the damping array one unit short
+fails the noise row at 151.2 uVrms, the CMFB reference on VDD fails start-up at 60 us, and
+the swapped input gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the
+core. signoff/pending lists what is still short of its goal: the stretch row of the supply
+spur, which gates nothing, the 50 mV headroom criterion at rest, which the folding sinks
+miss by up to 10 mV at -40 C at tt and ff while every device stays saturated at the swing
+peaks at all twelve combinations (`make operating-range`), and the overload rows at
+slow_hot, where a burst that overloads the other corners leaves V2 past the stack's knee
+for 14.5 us against the 8.7 us bound.
 
 ## Benches
 
@@ -119,16 +121,18 @@ the waveform that the deck meant. The start-up bench checks VDD and VCMI but not
 because the biquad itself pulls the divider while its common modes settle. The psr bench
 takes the biquad through benches/biquad_metered.spice, a copy of the top level with a 0 V
 meter in each block's supply pin, which `python3 -m usvar.metering` writes from
-circuits/usvar_biquad.spice and a test holds to it.
+circuits/usvar_biquad.spice and a test holds to it. The transient benches hold their step to
+10 ns (start-up 5 ns, ota and oppoint 20 ns), because at ngspice's default the resized OTA's
+extraction stopped the solver in the railed start, and the carrier needs it for its THD.
 
 | Bench | Stimulus and measurement | Figures |
 |---|---|---|
 | ringdown | Half a period of f0 at 1 V peak differential, then 56 us of quiet input. V1 is sampled at the end of every phase 1 from 14 to 69.6 us and fitted with a damped sine | f0_khz, q, power_mw |
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together, V1's level a second time at the end of phase 2, where V1 is valid. Each booster's least output and time below 50 mV are recorded in every phase | thd_db, output_mvpp (the fitted level less three standard errors), output_error_mvpp, gain_db, thd_v2_db, output_v2_mvpp, booster figures |
-| psr | 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
-| ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input and CMFB control, each booster loop broken at its joint by voltage and current injection, and the supply error referred to each OTA input at f0 | gain, phase margin, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
+| psr | Both output pairs started at VDD/2, then 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
+| ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input, the CMFB loop and each booster loop broken at their joints by voltage and current injection (Middlebrook's method), each OTA's gain with its output held at its own swing peaks (125 and 180 mV a side), and the supply error referred to each OTA input at f0 | gain, phase margin, gain_peak_db, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes sampled at the end of every phase | settle_us |
-| overload | Two periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input, at trtol=25. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on its linear track within 5 and 20 mV, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant | recovery_us, f0_khz, q |
+| overload | Three periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input, at trtol=25 with the step held to 10 ns. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on a cubic track of its OTA's output within 5 and 20 mV wherever that output is inside full scale, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant, at the three corners of the lock | recovery_us, f0_khz, q |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
 | model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |
 | core (configuration usvar_core) | The drawn OTA with its CMFB, bias, drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
@@ -137,8 +141,10 @@ The carrier bench fits V1 and V2 alike and prints `thd_v2_db` and `output_v2_mvp
 V1's figures. Where a harmonic is not resolved above the fit's floor, the THD that the row
 reads counts it at its fitted amplitude plus the floor, so it is a bound, and the post says
 so in a `note:` line. `make operating-range` runs the oppoint bench (both OTAs, at rest and
-at the peaks of V1 and V2) and the carrier at the twelve combinations of tt, ss and ff,
-1.08 and 1.32 V, and -40 and 85 C.
+at the peaks of V1 and V2), the ota bench (each OTA's gain at rest and at its own peaks)
+and the carrier at the twelve combinations of tt, ss and ff, 1.08 and 1.32 V, and -40 and
+85 C. `make thd-decomposition` splits V1's THD at 85 C into the solver's share and the
+circuit's (against the step, reltol, half rate and half level, and by integrator).
 
 Design benches with no row of their own: `make switch` and `make driver` (switch resistance
 and driver timing at any corner), `make oppoint` (every OTA device's Vds against its Vdsat
@@ -146,8 +152,9 @@ at three corners, each held point checked against the clocked transient first), 
 ota-mismatch` (each OTA's supply error with five mismatch samples), `make boosters`
 (booster cut-off and the settling of V1 and V2 at full scale, on a copy of the carrier with
 the step held to 5 ns, since the bench's own step cannot resolve 1e-4), `make
-overload-latched` (the overload from the top and the bottom rail), `make slow-hot` (every
-bench at ss, 1.08 V, 85 C),
+overload-latched` (the overload from the top and the bottom rail), `make overload-steady`
+(the recovery criterion on a steady sine with no burst), `make slow-hot` (every bench at
+ss, 1.08 V, 85 C),
 and the recorded comparisons in doc/runs (short against long records, the spur paths, the
 psr floor, the stimulus and operating-point checks firing on broken decks). The model's
 longer runs are make targets too: `make model` runs the model bench at every corner, and

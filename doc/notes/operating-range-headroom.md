@@ -120,7 +120,7 @@ the resized stack holds it and a smaller V2 would cost noise.
 At ss, 1.08 V, 85 C every device of both OTAs is saturated at both swing peaks, with 6 mV
 to spare on OTA2's NMOS and PMOS cascodes at the V2 peaks (180 mV a side), and each OTA's
 gain at its own peaks is 78.2 dB against 80.6 dB at rest (ota bench, extracted OTA). V1's
-THD there reads -110 dB with the carrier's step held to 10 ns (note "V1 distortion at ss and
+THD there reads -110 dB with the carrier's step held to 10 ns (note "V1's distortion at ss and
 85 C"). `make operating-range` on the redrawn core gives the twelve combinations (doc/runs,
 operating_range). The criterion of 50 mV at rest is missed at -40 C at tt and ff, where the
 sinks keep 40 to 48 mV (still saturated). VCN follows the sinks' Vdsat to within 40 to

@@ -52,7 +52,7 @@ On the schematic at ss, 1.08 V, 85 C the carrier and overload benches stopped wi
 down from VDD and booster 1 sat at -4 mV. The same deck run to 3 us in place of 64 us got
 through, so the stop depends on the step sequence and not on a state the circuit cannot
 leave. The carrier and overload benches hold the step to 10 ns, which got both through
-there and which the carrier needs for its THD anyway (note "V1 distortion at ss and 85 C").
+there and which the carrier needs for its THD anyway (note "V1's distortion at ss and 85 C").
 The ring-down bench stopped the same way on the schematic at typical (2.2 us). The
 sign-off configuration simulates the extracted OTA, where the ring-down ran at every
 corner, so the ring-down bench was left as it is.
