@@ -2,7 +2,7 @@
 
 The OTA was resized for 1.08 V and 85 C (sinks 64u/2u, NMOS cascodes 80u/1u, loads 64u/2u
 and PMOS cascodes 80u/0.5u at a 13.3 uA cascode branch, VBP at half the old density). The
-first runs on its schematic found five faults, one in the circuit and four in the benches.
+first runs found several faults, one in the circuit and the rest in the benches.
 Each is listed with its cause and fix.
 
 ## Output common mode 100 mV low
@@ -45,17 +45,45 @@ injects a voltage and then a current at the control and combines them as it does
 boosters (Middlebrook's method). At slow_cold the common-mode margin then reads 103.5
 degrees on the schematic.
 
-## Transient stops on the schematic at the railed start
+## Transient stops at the railed start
 
 On the schematic at ss, 1.08 V, 85 C the carrier and overload benches stopped with
 'timestep too small' (trouble with node vdd) at 1.23 and 1.24 us, while the outputs came
 down from VDD and booster 1 sat at -4 mV. The same deck run to 3 us in place of 64 us got
 through, so the stop depends on the step sequence and not on a state the circuit cannot
-leave. The carrier and overload benches hold the step to 10 ns, which got both through
-there and which the carrier needs for its THD anyway (note "V1's distortion at ss and 85 C").
-The ring-down bench stopped the same way on the schematic at typical (2.2 us). The
-sign-off configuration simulates the extracted OTA, where the ring-down ran at every
-corner, so the ring-down bench was left as it is.
+leave. The first sign-off run on the extracted resized OTA then stopped the same way in 7 of
+the 9 ring-downs of the f0 row and 9 of the 15 psr runs (1.2 to 4.1 us), and the start-up at
+slow_cold with its step held to 20 ns (2.6 us). A copy of the failing ring-down at typical
+stopped at 2.608 us as it stood, with gmin at 1e-11 and with maxord=2, and got through with
+the step held to 10 ns or at trtol=20. The start-up at slow_hot still stopped with 10 ns
+(2.57 us) and got through at 5 ns, at trtol=20 or at reltol=1e-4. The carrier, overload,
+ring-down and psr benches now hold the step to 10 ns and the start-up bench to 5 ns. The
+carrier needs it for its THD anyway (note "V1's distortion at ss and 85 C"). In the sign-off
+run that followed every run of those benches got through at all four corners.
+
+## A psr sample started far off balance
+
+In that run psr at fast_hot, sample 2, stopped on its live check: the decaying mode was
+fitted at 218 mV where the input kick rings at 4.86 mV. V1 already read 303 mV at the first
+point, so ngspice's first operating point of this draw had settled the two output pairs
+apart, and the ring of that start hid the kick's. The psr bench now starts both output
+pairs at VDD/2 with .ic, and all twenty samples then pass their live check.
+
+## Held op of the ota bench at slow_cold
+
+On the extraction at slow_cold one held op of the ota bench failed gmin and source stepping
+and fell back on a transient op, which outran the bench's 20 minutes. With up to 1000
+Newton iterations (itl1) it converges in 3.5 CPU-minutes for the whole run.
+
+## Ota bench at four combinations of the operating range
+
+In `make operating-range` the ota bench stopped in ngspice at tt, -40 C at both supplies
+and at ff, 1.08 V at both temperatures: 'timestep too small' on a bench-only DC path (open1p,
+open1c) or a start path's source (vlevel2c) 33 ns after a clock edge, or an op that gmin
+and source stepping could not find. The stops fall at the same instants with the step held
+to 10 ns. These nodes sit between a switch that is open through the transient and a 1 H
+inductor, which makes them stiff. The four combinations have no gain figures in the record,
+and a bench path that the solver steps through at every combination is still to be found.
 
 ## Held op of the oppoint bench at tt, 1.32 V, -40 C
 
