@@ -82,8 +82,18 @@ and at ff, 1.08 V at both temperatures: 'timestep too small' on a bench-only DC 
 open1c) or a start path's source (vlevel2c) 33 ns after a clock edge, or an op that gmin
 and source stepping could not find. The stops fall at the same instants with the step held
 to 10 ns. These nodes sit between a switch that is open through the transient and a 1 H
-inductor, which makes them stiff. The four combinations have no gain figures in the record,
-and a bench path that the solver steps through at every combination is still to be found.
+inductor, which makes them stiff. Copies of the deck were run at tt and ff at both supplies
+and temperatures. At trtol=10 three of the four got through and ff, 1.08 V, -40 C stopped
+at 3.03 us. At reltol=1e-4 all eight got through, and the four that had run before gave
+the same least gain at the peaks within 0.002 dB (78.155, 81.355, 83.884 and 79.377 dB),
+at about 1.5 times the CPU. With the bench itself at reltol=1e-4, though, the sign-off
+run on a clean clone stopped at typical, where an op failed gmin and source stepping and
+the transient op that followed stopped too. The bench therefore stays at reltol=1e-3,
+which got through at all four corners of the sign-off, and the four combinations keep no
+gain figures in the record. From the reltol=1e-4 copies their least gains at the peaks are
+82.3 and 84.5 dB at tt, -40 C (1.08 and 1.32 V), 82.1 dB at ff, 1.08 V, -40 C and 77.6 dB
+at ff, 1.08 V, 85 C, all above the 62 dB of ota_gain_peak. A bench path that the solver
+steps through at every combination and tolerance is still to be found.
 
 ## Held op of the oppoint bench at tt, 1.32 V, -40 C
 
