@@ -289,7 +289,10 @@ leave it no more than about 68 mV (note "Output stack short of headroom at 85 C 
 1.08 V", third attempt). It stays open in signoff/pending. The ota bench stopped in ngspice
 at four combinations ('timestep too small' on one of its bench-only DC paths, or an op that
 gmin and source stepping could not find, at tt and -40 C and at ff and 1.08 V), so their
-gains are not in the record. Every THD is a bound at the fit's
+gains are not in the record. Copies of the ota deck at reltol=1e-4 got through there and give
+82.3, 84.5, 82.1 and 77.6 dB as the least gain at the peaks, and the same gains within
+0.002 dB where the bench ran, but the bench itself at that tolerance stopped at typical in
+the sign-off, so it stays at reltol=1e-3 (note "First runs of the resized OTA"). Every THD is a bound at the fit's
 floor, -101.9 dB at worst. With the carrier's step held to 10 ns they read 20 to 35 dB
 lower than the first OTA's record at the bench's old step, most of which was the solver
 (note "V1's distortion at ss and 85 C", whose decomposition ran on the first OTA and leaves
