@@ -434,7 +434,7 @@ those findings with the resized OTA, its bias and the redrawn core.
        through 1/k squared.
      - high
      - With V2 at 1.4 only the sinks' higher gm/Id adds noise (excess factor 1.65 to
-       1.89 at 1 MHz).
+       1.94 at 1 MHz, typical), 112.5 uVrms at 85 C.
      - The noise row at typical and hot on the redrawn core.
    * - At slow_hot the overload post stopped, reading OTA2's boosters off their track
        above full scale.
