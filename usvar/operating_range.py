@@ -121,9 +121,9 @@ def read_ota(folder: Path) -> dict[str, float]:
     figures = read_figures(folder / "figures.txt")
     gains = peakgain.summarise(figures)
     for phase in loopgain.PHASES:
-        rest = {ota: peakgain.figure(figures, f"gain_ota{ota}_phase{phase}_db") for ota in loopgain.OTAS}
-        gains |= {f"rest_phase{phase}_ota{ota}_db": gain for ota, gain in rest.items()}
-        gains[f"gain_phase{phase}_db"] = min(rest.values())
+        pattern = "gain_ota{ota}_phase" + str(phase) + "_db"
+        gains[f"gain_phase{phase}_db"] = loopgain.worst(figures, pattern)
+        gains |= {f"rest_phase{phase}_ota{ota}_db": figures[pattern.format(ota=ota)] for ota in loopgain.OTAS}
     return gains
 
 
