@@ -22,7 +22,7 @@ test:
 # OTA gain at typical, then the predistorted ratios
 ratios:
 	signoff sim $(CONFIG) ota --corner typical --samples 0
-	$(PYTHON) -m usvar.ratios --gain-from build/signoff/usvar.sim.ota/spec/ota/typical/figures.txt \
+	$(PYTHON) -m usvar.design.ratios --gain-from build/signoff/usvar.sim.ota/spec/ota/typical/figures.txt \
 		--out circuits/usvar_ratios.toml
 
 sim:
@@ -96,9 +96,9 @@ psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
 	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
 	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
 	echo "# The same record through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt
-	$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
+	$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
 		>> doc/runs/psr_bias_open.txt 2>&1
-	-$(PYTHON) -m usvar.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
+	-$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
 		--kick-mv 40 --kick-tolerance 0.5 >> doc/runs/psr_bias_open.txt 2>&1
 
 # psr with no input kick, to show what the kick costs the spur
@@ -211,10 +211,10 @@ carrier-frequencies:
 	$(MAKE) -j $(JOBS) $(CARRIER_FREQUENCIES:%=carrier-at-%)
 	echo "# Recorded by make carrier-frequencies (extracted OTA and CMFB, typical, no mismatch)" > doc/runs/carrier_frequencies.txt
 	echo "# 540 mVpp input from rest, V1 fitted from 28 to 130.6 us with its natural mode" >> doc/runs/carrier_frequencies.txt
-	$(PYTHON) -m usvar.response --header >> doc/runs/carrier_frequencies.txt
+	$(PYTHON) -m usvar.measure.response --header >> doc/runs/carrier_frequencies.txt
 	status=0; for frequency in $(CARRIER_FREQUENCIES); do \
 		folder=$(call carrier_at_folder,$$frequency)/spec/carrier_at_$$frequency/typical; \
-		if ! $(PYTHON) -m usvar.response $$folder --freq $$frequency --start 28e-6 --stop $(CARRIER_STOP) \
+		if ! $(PYTHON) -m usvar.measure.response $$folder --freq $$frequency --start 28e-6 --stop $(CARRIER_STOP) \
 			--offset 0.49e-6 >> doc/runs/carrier_frequencies.txt 2> $(DEV)/carrier_at_row.err; then \
 			echo "# $$frequency Hz failed: $$(cat $(DEV)/carrier_at_row.err)" >> doc/runs/carrier_frequencies.txt; \
 			grep -h '^error' $$folder/post.log | sed 's/^/#   /' >> doc/runs/carrier_frequencies.txt; \
@@ -338,15 +338,15 @@ $(DEV)/driver.sp: benches/driver.sp | $(DEV)
 
 # the switch bench's branch capacitors, committed as generated
 SWITCH_NETWORKS = circuits/usvar_network1.spice circuits/usvar_network2.spice
-benches/switch_capacitors.spice: $(SWITCH_NETWORKS) usvar/switch_capacitors.py
-	$(PYTHON) -m usvar.switch_capacitors $(SWITCH_NETWORKS) --out $@
+benches/switch_capacitors.spice: $(SWITCH_NETWORKS) usvar/design/switch_capacitors.py
+	$(PYTHON) -m usvar.design.switch_capacitors $(SWITCH_NETWORKS) --out $@
 
 # slow_hot is no corner of the configuration, so it runs as slow_cold at 85 C
 SWITCH_CORNER = $(if $(filter slow_hot,$(CORNER)),--corner slow_cold --at vdd=1.08 --at temp=85,--corner $(CORNER))
 SWITCH_RUN = build/signoff/switch_$(CORNER)
 
 switch: $(DEV)/switch.toml $(DEV)/switch.sp
-	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) usvar/switch_capacitors.py Makefile)
+	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) usvar/design/switch_capacitors.py Makefile)
 	rm -rf $(SWITCH_RUN)
 	echo "# Recorded by make switch CORNER=$(CORNER) at commit $(COMMIT) (schematic, no mismatch, signoff sim $(SWITCH_CORNER))" \
 		> doc/runs/switch_$(CORNER).txt
@@ -361,7 +361,7 @@ driver: %: $(DEV)/%.toml $(DEV)/%.sp
 
 # bench copy of the top level with a meter in every block's supply, committed as generated
 benches/biquad_metered.spice: circuits/usvar_biquad.spice
-	$(PYTHON) -m usvar.metering $< --out $@
+	$(PYTHON) -m usvar.measure.metering $< --out $@
 
 # z-domain model at every corner, then its frequency response, ratio Monte Carlo and noise spectrum
 MODEL_RUNS := build/signoff/usvar.sim.model/spec/model
@@ -375,24 +375,24 @@ model:
 	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$corner/parameters.toml build/model/$$corner.toml; done
 
 model-sweeps:
-	$(PYTHON) -m usvar.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) \
+	$(PYTHON) -m usvar.design.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) \
 		--response doc/runs/model_response.txt --response-plot doc/frequency_response.png \
 		--points doc/runs/carrier_frequencies.txt --noise-plot doc/noise_spectrum.png --label "$(MODEL_LABEL)"
 	echo "# Recorded by make model-sweeps: ratio Monte Carlo of the z-domain model (cap_cmim mismatch of every unit)" \
 		> doc/runs/model_monte_carlo.txt
-	$(PYTHON) -m usvar.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) --samples 1000 --seed 1 \
+	$(PYTHON) -m usvar.design.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) --samples 1000 --seed 1 \
 		--monte-carlo build/model/monte_carlo.txt --monte-carlo-plot doc/monte_carlo.png --label "$(MODEL_LABEL)"
 	cat build/model/monte_carlo.txt >> doc/runs/model_monte_carlo.txt
 
 # the datasheet's table of every row at every corner, from the last sign-off run, named by RUN
 rows:
 	test -n "$(RUN)"
-	$(PYTHON) -m usvar.rows --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml $(CONFIG) \
+	$(PYTHON) -m usvar.reports.rows --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml $(CONFIG) \
 		--datasheet doc/datasheet.md --note "$(RUN)"
 
 # datasheet plots from the last sign-off run
 plots:
-	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
+	$(PYTHON) -m usvar.reports.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
 # core layout, drawn from the kit's PCells
 layout:
@@ -408,13 +408,13 @@ tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
-	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+	status=0; $(KLAYOUT_PYTHON) -m usvar.layout.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
 
 # layout pictures of the datasheet, small on purpose
 layout-pictures: layout
 	test -n "$(KLAYOUT_PYTHON)"
-	$(KLAYOUT_PYTHON) -m usvar.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	$(KLAYOUT_PYTHON) -m usvar.layout.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png
 
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
@@ -426,17 +426,17 @@ $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 
 extracted: layout $(DEV)/magic.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
-	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
+	$(PYTHON) -m usvar.layout.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		--out build/extracted/merged
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
 # from Magic's netlists of make extracted
 wiring-balance: extracted
-	echo "# Recorded by make wiring-balance at commit $$(git rev-parse --short HEAD) (python3 -m usvar.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
+	echo "# Recorded by make wiring-balance at commit $$(git rev-parse --short HEAD) (python3 -m usvar.layout.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
 		> doc/runs/wiring_balance.txt
 	echo "# total = to VSS (the substrate node) + coupling to every other net; devices not counted" >> doc/runs/wiring_balance.txt
 	echo "# mirror image = the same coupling with each net of a pair exchanged for its partner" >> doc/runs/wiring_balance.txt
-	status=0; $(PYTHON) -m usvar.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
+	status=0; $(PYTHON) -m usvar.layout.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		>> doc/runs/wiring_balance.txt || status=$$?; cat doc/runs/wiring_balance.txt; exit $$status
 
 # the core bench at the three corners, on the merged extraction of make extracted
@@ -471,7 +471,7 @@ $(DEV)/oppoint.sp: benches/oppoint.sp | $(DEV)
 	cp $< $@
 
 oppoint: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py)
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/measure/oppoint.py usvar/measure/loopgain.py)
 	rm -rf build/signoff/oppoint.sim.oppoint
 	status=0; signoff sim $< oppoint --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) > $(DEV)/oppoint.log 2>&1 \
 		|| status=$$?; \
@@ -492,7 +492,7 @@ $(DEV)/oppoint_nodc.sp: benches/oppoint.sp | $(DEV)
 	! grep -q '^alter vpaths' $@
 
 oppoint-nodc: $(DEV)/oppoint_nodc.toml $(DEV)/oppoint_nodc.sp
-	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py Makefile)
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/measure/oppoint.py usvar/measure/loopgain.py Makefile)
 	rm -rf build/signoff/oppoint_nodc.sim.oppoint_nodc
 	echo "# Recorded by make oppoint-nodc (schematic, typical, no mismatch, both OTAs held in phase 2), commit $(COMMIT)" \
 		> doc/runs/oppoint_nodc.txt
@@ -514,14 +514,14 @@ RANGE_AT = --corner typical,slow_cold,fast_hot --samples 0 --at vdd=1.08,1.32 --
 RANGE_RUNS = build/signoff/operating_range
 
 # The carrier runs last, on the carrier bench of this commit, whose own last change the title names.
-CARRIER_COMMIT = $(shell git log -1 --format=%h -- benches/carrier.sp benches/carrier.py usvar/tones.py)
+CARRIER_COMMIT = $(shell git log -1 --format=%h -- benches/carrier.sp benches/carrier.py usvar/measure/tones.py)
 operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
-	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/oppoint.py usvar/loopgain.py usvar/operating_range.py \
-		benches/ota.sp benches/ota.py usvar/peakgain.py benches/carrier.sp benches/carrier.py Makefile)
+	$(call committed,benches/oppoint.sp benches/oppoint.py usvar/measure/oppoint.py usvar/measure/loopgain.py usvar/reports/operating_range.py \
+		benches/ota.sp benches/ota.py usvar/measure/peakgain.py benches/carrier.sp benches/carrier.py Makefile)
 	-signoff sim $(DEV)/oppoint.toml oppoint $(RANGE_AT) --out $(RANGE_RUNS)_oppoint > $(DEV)/range_oppoint.log 2>&1
 	-signoff sim $(CONFIG) ota $(RANGE_AT) --out $(RANGE_RUNS)_ota > $(DEV)/range_ota.log 2>&1
 	-signoff sim $(CONFIG) carrier $(RANGE_AT) --out $(RANGE_RUNS)_carrier > $(DEV)/range_carrier.log 2>&1
-	$(PYTHON) -m usvar.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --ota $(RANGE_RUNS)_ota/spec/ota \
+	$(PYTHON) -m usvar.reports.operating_range --oppoint $(RANGE_RUNS)_oppoint/spec/oppoint --ota $(RANGE_RUNS)_ota/spec/ota \
 		--carrier $(RANGE_RUNS)_carrier/spec/carrier \
 		--summary doc/runs/operating_range.txt --devices doc/runs/operating_range_devices.txt \
 		--title "Recorded by make operating-range at commit $(COMMIT), the twelve combinations of tt, ss and ff, 1.08 and 1.32 V," \
@@ -557,7 +557,7 @@ power: $(DEV)/extracted_power.toml $(DEV)/power.sp
 	echo "# Averages over 20 to 40 us with clocks running and a quiet input. The supply meter is the" >> doc/runs/power_breakdown.txt
 	echo "# bench's vmeter, the figure of the power row, which holds the biquad's VDD and the IBIAS reference." >> doc/runs/power_breakdown.txt
 	echo >> doc/runs/power_breakdown.txt
-	$(PYTHON) -m usvar.power --table $(addprefix build/signoff/extracted_power.sim.power/spec/power/,typical slow_cold fast_hot) \
+	$(PYTHON) -m usvar.measure.power --table $(addprefix build/signoff/extracted_power.sim.power/spec/power/,typical slow_cold fast_hot) \
 		>> doc/runs/power_breakdown.txt
 
 # THD of V1 against level at typical, on the extracted core. The carrier post is copied with
@@ -617,7 +617,7 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 	$(call thd_rows,thd_level_high,$(THD_HIGH_LEVELS),after_first_period)
 
 thd-plot:
-	$(PYTHON) -m usvar.plots --thd-level doc/runs/thd_level.txt --out doc
+	$(PYTHON) -m usvar.reports.plots --thd-level doc/runs/thd_level.txt --out doc
 
 # Overload at the three corners and slow_hot (ss, 1.08 V, 85 C with the wcs models), from rest
 # and from each rail's latched state. OVERLOAD_VIEW=schematic runs every block as its schematic,
@@ -705,7 +705,7 @@ define overload_status
 endef
 
 overload: $(OVERLOAD_CONFIG)
-	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py)
+	$(call committed,benches/overload.sp benches/overload.py usvar/measure/overload.py)
 	rm -rf build/signoff/$(OVERLOAD_NAME).sim.overload build/signoff/$(OVERLOAD_NAME).slow_hot
 	echo "# Recorded by make overload OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload.txt
@@ -724,7 +724,7 @@ overload-latched-%: $(DEV)/$(OVERLOAD_PREFIX)overload_%.toml $(DEV)/overload_%.s
 		>> $(DEV)/overload_$*.log 2>&1
 
 overload-latched:
-	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	$(call committed,benches/overload.sp benches/overload.py usvar/measure/overload.py Makefile)
 	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
 	echo "# Recorded by make overload-latched OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_latched.txt
@@ -762,7 +762,7 @@ $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_steady.sp: FORCE
 STEADY_CORNERS = typical
 STEADY_NAME = $(OVERLOAD_PREFIX)overload_steady
 overload-steady: $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_steady.sp
-	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	$(call committed,benches/overload.sp benches/overload.py usvar/measure/overload.py Makefile)
 	grep -q -- '--steady $(STEADY_MVPP) --kick $(STEADY_KICK)"' $<
 	grep -q '^\.param burst=$(STEADY_MVPP)m$$' $(DEV)/overload_steady.sp
 	rm -rf build/signoff/$(STEADY_NAME).sim.overload_steady build/signoff/$(STEADY_NAME).slow_hot
@@ -779,7 +779,7 @@ overload-steady: $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_s
 		>> doc/runs/overload_steady.txt
 	for run in $(call overload_runs,$(STEADY_NAME),overload_steady) $(call overload_runs,$(OVERLOAD_NAME),overload); do \
 		[ -e $$run/recovery.txt ] || continue; \
-		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.overload linearity $$run/recovery.txt \
+		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.measure.overload linearity $$run/recovery.txt \
 			--fit-start 90.667e-6 --stop 146.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|v2_full_scale_mv|misfit_ratio|track_ratio|beyond_(fold|boost)2[pn]_mv|beyond_boost1[pn]_mv) =|^error' | tr '\n' ' ')" \
 			>> doc/runs/overload_steady.txt; \
 	done
@@ -801,7 +801,7 @@ $(DEV)/overload_trtol.sp: benches/overload.sp FORCE | $(DEV)
 	grep -q '^\.option method=gear reltol=1e-3 trtol=$(TRTOL) ' $@
 
 overload-trtol: $(DEV)/$(OVERLOAD_PREFIX)overload_trtol.toml $(DEV)/overload_trtol.sp
-	$(call committed,benches/overload.sp benches/overload.py usvar/overload.py Makefile)
+	$(call committed,benches/overload.sp benches/overload.py usvar/measure/overload.py Makefile)
 	rm -rf build/signoff/$(TRTOL_NAME).sim.overload_trtol build/signoff/$(TRTOL_NAME).slow_hot
 	echo "# Recorded by make overload-trtol TRTOL=$(TRTOL) OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(TRTOL_CORNERS)$(if $(filter yes,$(TRTOL_SLOW_HOT)), and slow_hot), commit $(COMMIT)" \
 		> doc/runs/overload_trtol_$(TRTOL).txt
@@ -850,7 +850,7 @@ carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 		>> doc/runs/overload_carrier_1400.txt
 	if grep -q 'doAnalyses:' $(STALL_RUN)/run.log; then \
 		grep -h -o 'doAnalyses:.*' $(STALL_RUN)/run.log | head -1 | sed 's/^/# /' >> doc/runs/overload_carrier_1400.txt; \
-		$(PYTHON) -m usvar.stall $(STALL_RUN)/stall.txt --names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt; \
+		$(PYTHON) -m usvar.measure.stall $(STALL_RUN)/stall.txt --names $(STALL_NETS) >> doc/runs/overload_carrier_1400.txt; \
 	else \
 		test -s $(STALL_RUN)/stall.txt; \
 		echo "# The run reached the end of its record with no stop." >> doc/runs/overload_carrier_1400.txt; \
@@ -977,7 +977,7 @@ THD_STEP_10ns = 10n
 THD_STEP_5ns = 5n
 THD_STEP_2p5ns = 2.5n
 THD_CORE = build/extracted/merged/usvar_ota.spice build/extracted/merged/usvar_cmfb.spice
-THD_POST = benches/carrier.py usvar/tones.py usvar/settling.py usvar/drive.py usvar/stimulus.py usvar/records.py
+THD_POST = benches/carrier.py usvar/measure/tones.py usvar/measure/settling.py usvar/measure/drive.py usvar/measure/stimulus.py usvar/measure/records.py
 THD_OTA_SOURCES = circuits/usvar_ota.spice circuits/usvar_cmfb.spice layout/usvar_core.py
 THD_FIGURES = thd_db thd_fitted_db output_mvpp fit_residual_uv thd_v2_db thd_v2_fitted_db \
 	booster_least_mv booster_phases settling_v1_motion settling_v2_motion cpu_s
@@ -1075,10 +1075,10 @@ define thd_rows
 		log=$${folder}post.log; \
 		if [ "$$(cat $(THD_RUNS)/$$pair.status)" = 0 ] && [ -s "$$log" ] && ! grep -q '^error' $$log; then \
 			echo "$$variant $${pair#*/}: $$(for name in $(THD_FIGURES); do sed -n "s/^\($$name\) = /\1=/p" $$log; done | tr '\n' ' ')time_points=$$(grep -c . $${folder}v1.txt)"; \
-			if harmonics=$$($(PYTHON) -m usvar.harmonics $${folder}v1.txt $$window 2>&1); then \
+			if harmonics=$$($(PYTHON) -m usvar.measure.harmonics $${folder}v1.txt $$window 2>&1); then \
 				echo "    v1 $$(echo "$$harmonics" | sed 's/ = /=/' | tr '\n' ' ')"; \
 			else echo "    v1 failed: $$harmonics"; status=1; fi; \
-			if split=$$($(PYTHON) -m usvar.harmonic_sources $$folder $$sources 2>&1); then \
+			if split=$$($(PYTHON) -m usvar.measure.harmonic_sources $$folder $$sources 2>&1); then \
 				echo "    by integrator $$(echo "$$split" | sed 's/ = /=/' | tr '\n' ' ')"; \
 			else echo "    by integrator failed: $$split"; status=1; fi; \
 		else \
@@ -1089,7 +1089,7 @@ define thd_rows
 endef
 
 thd-decomposition:
-	$(call committed,benches/carrier.sp benches/fixture.spice $(THD_POST) usvar/harmonics.py usvar/harmonic_sources.py \
+	$(call committed,benches/carrier.sp benches/fixture.spice $(THD_POST) usvar/measure/harmonics.py usvar/measure/harmonic_sources.py \
 		circuits/usvar_ratios.toml $(THD_OTA_SOURCES) Makefile)
 	for netlist in $(THD_CORE); do for source in $(THD_OTA_SOURCES); do \
 		[ $$netlist -nt $$source ] || { echo "$$netlist is older than $$source, run make extracted" >&2; exit 1; }; \
@@ -1108,7 +1108,7 @@ thd-decomposition:
 		>> doc/runs/thd_decomposition.txt
 	echo "# first line: the carrier post's figures and the accepted time points of the run; second line: V1 as the post" \
 		"samples it for the THD, each harmonic's peak amplitude and standard error in uV and its level in dBc, by" \
-		"python3 -m usvar.harmonics; third line: V1's and V2's harmonics and the parts of V1's harmonic that each" \
+		"python3 -m usvar.measure.harmonics; third line: V1's and V2's harmonics and the parts of V1's harmonic that each" \
 		"integrator's own distortion puts there, which add as phasors, with the predistorted ratios of the ratio file," \
-		"by python3 -m usvar.harmonic_sources" >> doc/runs/thd_decomposition.txt
+		"by python3 -m usvar.measure.harmonic_sources" >> doc/runs/thd_decomposition.txt
 	status=0; $(call thd_rows); cat doc/runs/thd_decomposition.txt; exit $$status

@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from usvar import drive, records, settling, stimulus, tones
+from usvar.measure import drive, records, settling, stimulus, tones
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--stop", default="63.99e-6", help="end of the fitted record in s")

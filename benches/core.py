@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import core, records, stimulus
+from usvar.measure import core, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])

@@ -5,8 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from usvar import blocks, drive, loopgain, model, noise, ringdown, stimulus
-from usvar.records import MeasurementError, process_seconds, read_figures
+from usvar.design import blocks, model, noise
+
+from usvar.measure import drive, loopgain, ringdown, stimulus
+from usvar.measure.records import MeasurementError, process_seconds, read_figures
 
 MINUTES = 15
 FIT_STOP = 69.6e-6

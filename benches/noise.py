@@ -3,8 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from usvar import blocks, loopgain, noise, stimulus
-from usvar.records import read_figures
+from usvar.design import blocks, noise
+
+from usvar.measure import loopgain, stimulus
+from usvar.measure.records import read_figures
 
 MINUTES = 15
 

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import loopgain, peakgain, records, stimulus
+from usvar.measure import loopgain, peakgain, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 status = stimulus.main([os.path.join(folder, "levels.txt")])

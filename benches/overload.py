@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from usvar import drive, overload, records, stimulus
+from usvar.measure import drive, overload, records, stimulus
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--stop", default="146.6e-6", help="end of the fitted record in s")

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import power, records, stimulus
+from usvar.measure import power, records, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):

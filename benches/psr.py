@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import drive, live, records, stimulus, tones
+from usvar.measure import drive, live, records, stimulus, tones
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import drive, records, ringdown, stimulus
+from usvar.measure import drive, records, ringdown, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt")]):

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from usvar import records, startup, stimulus
+from usvar.measure import records, startup, stimulus
 
 folder = os.environ["SIGNOFF_DIR"]
 

@@ -26,7 +26,7 @@ Plan
      - The ota bench runs a clocked transient first, then adds bench-only DC paths with
        level shifts taken from the transient and poles below 1 Hz.
      - The ota bench fails when its operating point lies more than 5 mV from the
-       transient at the end of the same phase (tested in ``tests/test_loopgain.py``).
+       transient at the end of the same phase (tested in ``tests/measure/test_loopgain.py``).
        ``make ota-nodc`` runs the deck with the DC paths left open and records the
        held outputs at the rail, 600 mV from the transient, where the run fails.
    * - At 70 dB of OTA supply rejection the two OTAs give up to 166 uVpp of spur in
@@ -67,7 +67,7 @@ Plan
      - medium
      - The loss is taken from the solved charge equations (about 0.21/A and 0.32/A),
        and the OTA gain target is 65 dB.
-     - ``tests/test_loop_charge.py`` runs the Usvar ratios through a step-by-step
+     - ``tests/design/test_loop_charge.py`` runs the Usvar ratios through a step-by-step
        charge simulation with finite gain and holds its fitted poles to R and theta.
    * - At ngspice's default tolerance each node may carry about 0.6 mV of error,
        against a 0.1 mVpp spur row, and one tight tolerance for all benches would
@@ -84,7 +84,7 @@ Plan
      - high
      - The noise bench and the model read every capacitor from the network blocks in
        the simulated netlist, and the damping fault is held to the noise row as well.
-     - ``tests/test_noise.py`` shrinks every cap_cmim of the networks to a third of
+     - ``tests/design/test_noise.py`` shrinks every cap_cmim of the networks to a third of
        its area and holds the estimate to the square root of 3. The model bench reads
        its capacitors the same way, and ``make fault-damping-short`` records the
        damping fault in the noise and model benches.
@@ -105,7 +105,7 @@ First cut on transistors
      - high
      - The offset is in the SIN function, and every bench that drives a supply or a
        reference fails when that node's mean is more than 1% off.
-     - ``tests/test_stimulus.py``. ``make psr-unpowered`` records the check firing on
+     - ``tests/measure/test_stimulus.py``. ``make psr-unpowered`` records the check firing on
        the old supply line. The start-up bench checks VDD and VCMI but not VCMO,
        which the biquad itself pulls while its common modes settle.
    * - Powered, the windowed FFT of the psr record read the start-up ringing of the
@@ -113,7 +113,7 @@ First cut on transistors
      - high
      - The spur is a least-squares fit of the steady tone with one decaying mode, and
        the record is short.
-     - ``tests/test_tones.py`` (a record where the windowed FFT is off more than two
+     - ``tests/measure/test_tones.py`` (a record where the windowed FFT is off more than two
        times). ``make psr-long`` and ``make short-psr`` record the same samples both
        ways. ``make psr-clean-drivers`` and ``make psr-clean-vcmo`` record the two
        spur paths. Row supply_spur at every corner with five samples.
@@ -135,7 +135,7 @@ First cut on transistors
      - high
      - The noise bench reads every capacitor from the network blocks in the simulated
        netlist and takes .noise of each OTA in each held phase.
-     - ``tests/test_noise.py`` (a unit a third too small, a missing branch, a swapped
+     - ``tests/design/test_noise.py`` (a unit a third too small, a missing branch, a swapped
        phase). Row noise at 27 and 85 C. The damping fault's hold on the noise row is
        open with the fault.
    * - The powered psr run took about 17 CPU-minutes and ran 15 times, about
@@ -149,7 +149,7 @@ First cut on transistors
        at infinite gain.
      - low
      - Take the limit of eqs. (19a) to (20b), written in the inverse gain.
-     - ``tests/test_synthesis.py`` holds the infinite-gain design of filter I to the
+     - ``tests/design/test_synthesis.py`` holds the infinite-gain design of filter I to the
        ideal transfer function and the finite-gain one to it as 1/A.
 
 Revised plan
@@ -243,7 +243,7 @@ more before the work began (the last two rows).
        the rows' limits, amplitude within 50% of the ideal loop's), with no condition,
        and a floor of 100 uA on each OTA's supply current, read through a bench copy
        of the top level with a meter in each block's supply.
-     - ``tests/test_live.py``, ``make psr-bias-open`` (the current floor and the mode
+     - ``tests/measure/test_live.py``, ``make psr-bias-open`` (the current floor and the mode
        check both fire) and ``make psr-no-kick`` (what the kick costs the spur).
    * - The held-phase benches left the next stage switched off, so OTA1's phase-1 load
        lacked about 0.66 pF a side.
@@ -258,7 +258,7 @@ more before the work began (the last two rows).
        was railed (outputs at 0.02 V, CMFB controls above the supply) and it settled by
        itself within about 45 us, after the 30 us record. The ota bench now fails on a
        summing node more than 20 mV from VCMI at the end of its transient.
-     - The note on that sample, ``tests/test_loopgain.py``, and ``make ota-mismatch``
+     - The note on that sample, ``tests/measure/test_loopgain.py``, and ``make ota-mismatch``
        at slow_cold on the present design.
    * - The folding sinks were interdigitated but not common-centroid, 10 um apart.
      - medium
@@ -285,7 +285,7 @@ more before the work began (the last two rows).
      - At most 150 CPU-minutes on the machine that makes the run: trtol=50 for the
        ring-down, psr and start-up records, held against runs at reltol=1e-4, one numpy
        thread for each post, a 64 us carrier record.
-     - ``.ci/run`` prints every run's own CPU time (``python3 -m usvar.cputime``) and
+     - ``.ci/run`` prints every run's own CPU time (``python3 -m usvar.reports.cputime``) and
        its own ``times``: 118.0 and 123.9 CPU-minutes in run W. The datasheet gives
        both, with each bench's CPU a run. The overload runs are over their aim (4.2 to
        5.1 CPU-minutes), since trtol=50 stopped at slow_cold.
@@ -342,7 +342,7 @@ work, and its rows are added with it.
        and the transient's settling figures, the post holds them with the ota bench's
        held-deck checks, and the operating-range record refuses a combination without
        them.
-     - ``tests/test_oppoint.py``, ``tests/test_operating_range.py``, ``make oppoint-nodc``
+     - ``tests/measure/test_oppoint.py``, ``tests/reports/test_operating_range.py``, ``make oppoint-nodc``
        (the point at rest 602 mV from the transient, the run fails) and ``make
        operating-range``, whose twelve combinations pass their checks.
    * - ngspice's "Total analysis time" is elapsed time, so every bench's cpu_s and the
@@ -350,7 +350,7 @@ work, and its rows are added with it.
      - medium
      - Each deck ends with ``benches/cpu.sh``, which reads its ngspice process's user and
        system time from /proc, and the posts print that as cpu_s.
-     - ``tests/test_process_cpu.py`` (the script inside a real ngspice run, and failing
+     - ``tests/measure/test_process_cpu.py`` (the script inside a real ngspice run, and failing
        outside one) and the datasheet's CPU table, with ``times`` as the total.
    * - The boosters pass through cut-off at full scale, and no record showed that V1
        and V2 still settle to 1e-4 by the end of each phase.
@@ -360,7 +360,7 @@ work, and its rows are added with it.
        At the bench's own step the solver leaves two to four points there, so the bench
        says that it cannot decide the budget, and a copy with the step held to 5 ns
        decides it.
-     - ``tests/test_settling.py`` and ``make boosters`` at four corners: boosters cut
+     - ``tests/measure/test_settling.py`` and ``make boosters`` at four corners: boosters cut
        off in 24 and 34 of 72 phases for up to 34 ns at typical and slow_cold, never at
        fast_hot and slow_hot, and both outputs within 1e-4 everywhere (7.3e-5 at worst,
        V1 at slow_hot, counted as a drift).
@@ -379,7 +379,7 @@ work, and its rows are added with it.
        (the mode, the mode with a drift, the mode with a second mode), each plus three of
        its standard errors, prints that bound with a note line, and fails only where a
        drift or second mode carries most of a sizeable misfit.
-     - ``tests/test_tones.py`` and ``make psr-slow-hot`` with five samples (55.95 dB, a
+     - ``tests/measure/test_tones.py`` and ``make psr-slow-hot`` with five samples (55.95 dB, a
        bound, to 60.86 dB). The carrier's level is held the same way: ``output_mvpp`` is
        the level fitted where V1 is valid less three standard errors (``make
        carrier-slow-hot``, ``make carrier-long``).

@@ -130,7 +130,7 @@ the bench's divider, averages 0.571 V against 0.600 V.
 
 ## z-domain model
 
-The model (usvar.model) writes the charge at each summing node for one clock period, with
+The model (usvar.design.model) writes the charge at each summing node for one clock period, with
 each OTA's summing node at -Vout/A of that OTA in that phase. Integrator 2 updates in
 phase 1 from V1 as OTA1 holds it, and integrator 1 updates in phase 2 from V2 as OTA2 holds
 it. Each update settles from the held output, and the part it leaves unsettled at 450 ns is
@@ -628,7 +628,7 @@ divider, which the sensor chip provides. The psr bench's meters read 138.6 to 14
 each OTA over the five typical samples of run AA.
 
 CPU time of each run in run AA, one ngspice thread a run, eight runs at once on eight cores,
-as `.ci/run` prints it (`python3 -m usvar.cputime`). A deck's figure is its ngspice
+as `.ci/run` prints it (`python3 -m usvar.reports.cputime`). A deck's figure is its ngspice
 process's own user and system time, read from /proc by benches/cpu.sh at the end of the
 deck, and a command bench's is that of the simulations it ran. ngspice's "Total analysis
 time" is elapsed time and read up to 1.3 times more on a loaded machine, so it is not used.

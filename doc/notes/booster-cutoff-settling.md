@@ -15,7 +15,7 @@ not shown that V1 and V2 still settle to the settling budget's 1e-4 by the end o
 
 The carrier deck writes the clocks, V1, V2, the four booster outputs, the four fold nodes and
 both VCN at every accepted time point (settling.txt), and the carrier post reads it through
-`python3 -m usvar.settling` after the tone fits. The record from 28 us on is cut into 72
+`python3 -m usvar.measure.settling` after the tone fits. The record from 28 us on is cut into 72
 phases. Phase 1 is the first half of each clock period and phase 2 the second, each from
 just before its own rising edge, so that a dip after an edge falls in the phase it starts.
 

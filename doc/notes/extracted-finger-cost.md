@@ -20,7 +20,7 @@ evaluating them.
 `make extracted` takes Magic's netlist of each drawn cell (`signoff extract`) and merges
 the fingers that share all four nets, the model, the length and the finger width into one
 device of the kit with ng fingers, with their drain and source areas summed by net
-(usvar.extraction). Every extracted capacitor is kept. The rows simulate that netlist
+(usvar.layout.extraction). Every extracted capacitor is kept. The rows simulate that netlist
 through the `extracted` key of each drawn cell, and signoff still matches it against the
 schematic and holds its capacitance to Magic's. Each OTA now has 28 transistors (four of
 them shorted dummies), and a ring-down at typical took 256 CPU-seconds on the merged

@@ -28,13 +28,13 @@ a device.
 | summing_cm_POINT_mv | Worst summing-node common mode against VCMI at that point | 20 mV |
 
 POINT is quiescent, positive or negative. The first two figures are the ota bench's own and
-go through the same check (usvar.loopgain.check_held, here for phase 2 only). The deck makes
+go through the same check (usvar.measure.loopgain.check_held, here for phase 2 only). The deck makes
 the transient's plot current before each op, so an op that finds no solution leaves the
 transient's vectors current and the test on their length now fires. We have not seen it
 fire on this circuit: a failing op of ngspice mostly ends in its transient fallback, which
 makes a plot of its own, and two small decks meant to make op fail (a loop of two voltage
 sources through an inductor, and diodes with one iteration and no stepping) both returned
-one. Such a point is what the error and summing-node figures catch. usvar.operating_range
+one. Such a point is what the error and summing-node figures catch. usvar.reports.operating_range
 reads figures.txt again for every combination and refuses one whose figures are missing or
 fail, whatever its post log says.
 

@@ -6,7 +6,7 @@ The overload bench drives the whole biquad, built as the other benches build it,
 periods of f0 at 2000 mVpp differential, four times the 500 mVpp full scale. That is as hard
 as a sine can drive the pins at the low supply, because each side then stays 40 mV inside the
 rails at 1.08 V. The input is quiet after the burst, which ends at 81.967 us, and V1 is fitted
-with usvar.ringdown from 90.667 us (the recovery bound after the burst) to 146.6 us, the 56
+with usvar.measure.ringdown from 90.667 us (the recovery bound after the burst) to 146.6 us, the 56
 samples that the fit needs for two cycles. The time step is held to 10 ns, which the
 schematic of the resized OTA needs through its railed start at slow_hot.
 
@@ -232,7 +232,7 @@ three periods save 27 us of it against four.
 
 The record cannot be shorter without showing less:
 
-- The fit after the bound cannot be shorter. usvar.ringdown takes at least two cycles of
+- The fit after the bound cannot be shorter. usvar.measure.ringdown takes at least two cycles of
   f0, 55 samples, and the 56 of the record leave one to spare.
 - The burst cannot be shorter or weaker. At 2000 mVpp each side keeps only 40 mV inside the
   rails at 1.08 V, and two periods leave the stack on its tracks at typical, slow_cold and

@@ -18,7 +18,7 @@ afford, and it has not decayed by 120 us. The FFT adds its energy to the spur.
 
 The spur is a least-squares fit of the steady tone at the ripple frequency, its second
 and third harmonics, an offset and one decaying mode whose frequency and damping are
-fitted too (usvar.tones). The fit fails when its misfit exceeds 5% of the signal, or when
+fitted too (usvar.measure.tones). The fit fails when its misfit exceeds 5% of the signal, or when
 the standard error of the tone, taken from the Jacobian of every parameter, exceeds a
 quarter of the tone, which is what a mode traded against a tone of nearly the same
 frequency looks like. Since the mode is part of the model, the record can start right

@@ -17,7 +17,7 @@ at 1.08 and at 1.32 V, and tt at 1.08 V as the reference, all at 85 C. The solve
 read from the deck at its own step (reltol=1e-3, trtol=20, steps up to 100 ns), with the
 step held to 10, 5 and 2.5 ns, and at reltol=1e-4 with the default trtol, once at the
 bench's step and once at 5 ns. Every run is fitted by the carrier post, and V1 once more by
-`python3 -m usvar.harmonics`, which prints each harmonic's amplitude with its standard error
+`python3 -m usvar.measure.harmonics`, which prints each harmonic's amplitude with its standard error
 from the same fit. The first line of the record names the commit it ran at and the commit of
 the OTA and CMFB it ran on, since the OTA is being resized. The bench copy at ss, 1.08 V
 gives -71.46 dB, the figure that `make boosters` recorded there to the last digit.
@@ -84,7 +84,7 @@ by 29 dB and the fifth by 37 dB, where a smooth cubic and quintic would fall by 
 1.08 V and 85 C (booster_phases = 0 in every run there), while at 1.32 V, where they do in a
 few phases, V1 is clean, so the booster leaving cut-off carries none of it.
 
-`python3 -m usvar.harmonic_sources` splits V1's harmonics into what each integrator's own
+`python3 -m usvar.measure.harmonic_sources` splits V1's harmonics into what each integrator's own
 distortion puts there. It fits V1 and V2, puts their phasors into the loop's two charge
 equations with the ratio file's a, c and d, and takes what each equation leaves over as that
 integrator's own source. The fundamentals must give back c within 2% and 2 degrees, and the
