@@ -17,8 +17,7 @@ FIT_STOP = 69.6e-6
 PHASES = {"ota1_update": (1, 2), "ota1_hold": (1, 1), "ota2_update": (2, 1), "ota2_hold": (2, 2)}
 
 # series resistance of each branch, its transmission gate and its summing-node switch
-SWITCHES = {"b": ("rmax_bd_ohm", "rmax_nbd_ohm"), "d": ("rmax_bd_ohm", "rmax_nbd_ohm"),
-            "a": ("rmax_a_ohm", "rmax_na_ohm"), "c": ("rmax_c_ohm", "rmax_nc_ohm")}
+SWITCHES = {name: f"r_{name}_ohm" for name in ("b", "d", "a", "c")}
 ECHOED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
@@ -48,10 +47,10 @@ def amplifiers(figures: dict[str, float]) -> dict[str, model.Amplifier]:
 
 def switches(log: Path) -> dict[str, float]:
     echoed = {name: float(value) for name, value in ECHOED.findall(log.read_text())}
-    missing = sorted({name for pair in SWITCHES.values() for name in pair} - set(echoed))
+    missing = sorted(set(SWITCHES.values()) - set(echoed))
     if missing:
         raise MeasurementError(f"the switch deck printed no {', '.join(missing)}")
-    return {branch: echoed[gate] + echoed[summing] for branch, (gate, summing) in SWITCHES.items()}
+    return {branch: echoed[figure] for branch, figure in SWITCHES.items()}
 
 
 def measure() -> dict[str, float]:

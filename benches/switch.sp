@@ -1,121 +1,226 @@
-Usvar switch resistance over the output swing
+Usvar switch time constants through the networks' ports
 
 Vdd vdd 0 {vdd}
 Vcmo cmo 0 {vdd/2}
 Vcmi cmi 0 0.3
 
-* Both networks with every transmission gate on and every summing-node switch off.
-* Each input, output and state port feeds the P and N sides, each through two equal
-* gates in series to VCMO, which follows the sweep. The port current then gives the
-* resistance of one gate.
-Vswing common cmo dc 0
-Vinput input common dc 1m
-Voutput output common dc 1m
-Vstate state common dc 1m
-Vcross cross common dc 1m
-xnetwork1 input input output output state state cmi cmi cmi common
-+ 0 vdd 0 0 vdd 0 vdd 0 usvar_network1
-xnetwork2 cross cross hold hold cmi cmi cmi common
-+ 0 vdd 0 0 vdd 0 vdd 0 usvar_network2
-Vhold hold cmo dc 0
+* Phase lines, set by the control block
+Vp1e p1e 0 0
+Vp1l p1l 0 0
+Vp1lb p1lb 0 0
+Vp2e p2e 0 0
+Vp2l p2l 0 0
+Vp2lb p2lb 0 0
 
-* Summing-node switches, one instance of each size, swept about VCMI
+* Both networks as drawn, every port on a source of its own. The driven ports sit at
+* VCMO plus the swing and the summing nodes at VCMI plus their offset, so that each
+* branch's transmission gate and summing-node switch carry their own levels.
+Vswing level cmo dc 0
+Vinp inp level dc 0 ac 0
+Vinn inn level dc 0 ac 0
+Voutp outp level dc 0 ac 0
+Voutn outn level dc 0 ac 0
+Vlpp lpp level dc 0 ac 0
+Vlpn lpn level dc 0 ac 0
 Vsum sum cmi dc 0
-Vnsmall nsmall sum dc 1m
-Vna na sum dc 1m
-Vnc nc sum dc 1m
-xnsw_small sum nsmall vdd 0 usvar_network1_nsw_small
-xnsw_a sum na vdd 0 usvar_network1_nsw_a
-xnsw_c sum nc vdd 0 usvar_network2_nsw_c
+Vx1p x1p sum dc 0
+Vx1n x1n sum dc 0
+Vx2p x2p sum dc 0
+Vx2n x2n sum dc 0
+xnetwork1 inp inn outp outn lpp lpn x1p x1n sum cmo p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network1
+xnetwork2 outp outn lpp lpn x2p x2n sum cmo p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network2
 
-* Each branch's capacitors as the networks hold them, at this corner
+* Nominal capacitance of each branch
 .include $ROOT/benches/switch_capacitors.spice
+.csparam high = {vdd}
 
-* The top plates float behind off switches, and without a DC path to them the operating
-* point fails and falls back to a transient one that leaves the first sweep point wrong.
 .option rshunt=1e12
 
 .control
-dc Vswing -0.175 0.175 0.005
-let r_small = 1m/abs(i(Vinput))
-let r_small_output = 1m/abs(i(Voutput))
-let r_a = 1m/abs(i(Vstate))
-let r_c = 1m/abs(i(Vcross))
+* In each phase a driven port reaches VCMI or a summing node through exactly one
+* branch, its gate, its capacitor and its summing-node switch, and through nothing
+* else but capacitance. The real part of the port admittance at two frequencies then
+* gives that series RC whatever capacitance hangs on the port (C1 on OUTP, for one).
+* The gates are swept over the output swing in 5 mV steps, and every 25 mV the
+* summing-node switches sit 20 mV either side of VCMI as well.
+set level = ( -0.175 -0.17 -0.165 -0.16 -0.155 -0.15 -0.145 -0.14 -0.135 -0.13 -0.125 -0.12 -0.115 -0.11 -0.105 -0.1 -0.095 -0.09 -0.085 -0.08 -0.075 -0.07 -0.065 -0.06 -0.055 -0.05 -0.045 -0.04 -0.035 -0.03 -0.025 -0.02 -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.055 0.06 0.065 0.07 0.075 0.08 0.085 0.09 0.095 0.1 0.105 0.11 0.115 0.12 0.125 0.13 0.135 0.14 0.145 0.15 0.155 0.16 0.165 0.17 0.175 -0.175 -0.175 -0.15 -0.15 -0.125 -0.125 -0.1 -0.1 -0.075 -0.075 -0.05 -0.05 -0.025 -0.025 0 0 0.025 0.025 0.05 0.05 0.075 0.075 0.1 0.1 0.125 0.125 0.15 0.15 0.175 0.175 )
+set offset = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 )
+set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 )
 
-* Integrator 2's caps are the only load of VHOLD, so any current there means no DC solution
-let hold_current = vecmax(abs(i(Vhold)))
-if hold_current > 1n
-  echo "error: $&hold_current A flows into the integrating caps over the swing"
+* phase 1
+alter vp1e dc = $&high
+alter vp1l dc = $&high
+alter vp2lb dc = $&high
+
+* branch b from INP and INN, sampling
+set tau = 0
+set cap = 0
+foreach port inp inn
+  alter v$port ac = 1
+  foreach point $points
+    alter vswing dc = $level[$point]
+    alter vsum dc = $offset[$point]
+    ac lin 3 4meg 16meg
+    let g = -real(i(v$port))
+    let w = 2*pi*real(frequency)
+    let ratio = g[0]/g[2]
+    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
+    if tau2 <= 0
+      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
+      quit 1
+    end
+    let tau = sqrt(tau2)
+    if tau > $tau
+      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
+      set tau = "$&tau"
+      set cap = "$&cap"
+    end
+    destroy all
+  end
+  alter v$port ac = 0
+end
+set tau_b = $tau
+set cap_b = $cap
+
+* branch c from OUTN and OUTP, sampling V1
+set tau = 0
+set cap = 0
+foreach port outn outp
+  alter v$port ac = 1
+  foreach point $points
+    alter vswing dc = $level[$point]
+    alter vsum dc = $offset[$point]
+    ac lin 3 4meg 16meg
+    let g = -real(i(v$port))
+    let w = 2*pi*real(frequency)
+    let ratio = g[0]/g[2]
+    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
+    if tau2 <= 0
+      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
+      quit 1
+    end
+    let tau = sqrt(tau2)
+    if tau > $tau
+      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
+      set tau = "$&tau"
+      set cap = "$&cap"
+    end
+    destroy all
+  end
+  alter v$port ac = 0
+end
+set tau_c = $tau
+set cap_c = $cap
+
+* phase 2
+alter vp1e dc = 0
+alter vp1l dc = 0
+alter vp2lb dc = 0
+alter vp1lb dc = $&high
+alter vp2e dc = $&high
+alter vp2l dc = $&high
+
+* branch d from OUTP and OUTN, sharing V1
+set tau = 0
+set cap = 0
+foreach port outp outn
+  alter v$port ac = 1
+  foreach point $points
+    alter vswing dc = $level[$point]
+    alter vsum dc = $offset[$point]
+    ac lin 3 4meg 16meg
+    let g = -real(i(v$port))
+    let w = 2*pi*real(frequency)
+    let ratio = g[0]/g[2]
+    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
+    if tau2 <= 0
+      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
+      quit 1
+    end
+    let tau = sqrt(tau2)
+    if tau > $tau
+      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
+      set tau = "$&tau"
+      set cap = "$&cap"
+    end
+    destroy all
+  end
+  alter v$port ac = 0
+end
+set tau_d = $tau
+set cap_d = $cap
+
+* branch a from LPP and LPN, sharing V2
+set tau = 0
+set cap = 0
+foreach port lpp lpn
+  alter v$port ac = 1
+  foreach point $points
+    alter vswing dc = $level[$point]
+    alter vsum dc = $offset[$point]
+    ac lin 3 4meg 16meg
+    let g = -real(i(v$port))
+    let w = 2*pi*real(frequency)
+    let ratio = g[0]/g[2]
+    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
+    if tau2 <= 0
+      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
+      quit 1
+    end
+    let tau = sqrt(tau2)
+    if tau > $tau
+      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
+      set tau = "$&tau"
+      set cap = "$&cap"
+    end
+    destroy all
+  end
+  alter v$port ac = 0
+end
+set tau_a = $tau
+set cap_a = $cap
+
+* The kit's corners move cap_cmim by 10% and the plates add their strays, so a
+* branch outside 0.85 to 1.5 times its nominal was measured on the wrong port or phase
+let nominal = vector(4)
+let nominal[0] = nominal_b
+let nominal[1] = nominal_d
+let nominal[2] = nominal_a
+let nominal[3] = nominal_c
+let measured = vector(4)
+let measured[0] = $cap_b
+let measured[1] = $cap_d
+let measured[2] = $cap_a
+let measured[3] = $cap_c
+let scale = measured/nominal
+if vecmin(scale) < 0.85 or vecmax(scale) > 1.5
+  echo "error: a branch capacitance is outside 0.85 to 1.5 times its nominal"
   quit 1
 end
 
-let worst = vecmax(r_small)
-set rtg_small = "$&worst"
-let worst = vecmax(r_small_output)
-set rtg_small_output = "$&worst"
-let worst = vecmax(r_a)
-set rtg_a = "$&worst"
-let worst = vecmax(r_c)
-set rtg_c = "$&worst"
-
-* The summing node moves only by the OTA error and switch kicks, so 20 mV covers it
-dc Vsum -0.02 0.02 0.002
-let r_nsmall = 1m/abs(i(Vnsmall))
-let r_na = 1m/abs(i(Vna))
-let r_nc = 1m/abs(i(Vnc))
-let hold_current = vecmax(abs(i(Vhold)))
-if hold_current > 1n
-  echo "error: $&hold_current A flows into the integrating caps at the summing node sweep"
-  quit 1
-end
-
-let worst = vecmax(r_nsmall)
-set rn_small = "$&worst"
-let worst = vecmax(r_na)
-set rn_a = "$&worst"
-let worst = vecmax(r_nc)
-set rn_c = "$&worst"
-
-ac lin 1 1meg 1meg
-let cap_b = mag(i(vprobe_b))/(2*pi*1meg)
-let cap_d = mag(i(vprobe_d))/(2*pi*1meg)
-let cap_a = mag(i(vprobe_a))/(2*pi*1meg)
-let cap_c = mag(i(vprobe_c))/(2*pi*1meg)
-
-* The kit's corners move cap_cmim by 10%, so a probe 15% off its nominal is wired or sized wrong
-let probe_error = abs(cap_b/nominal_b - 1)
-let probe_error = max(probe_error, abs(cap_d/nominal_d - 1))
-let probe_error = max(probe_error, abs(cap_a/nominal_a - 1))
-let probe_error = max(probe_error, abs(cap_c/nominal_c - 1))
-if probe_error > 0.15
-  echo "error: a branch capacitance is $&probe_error off its nominal"
-  quit 1
-end
-
-* b and d share one gate size, and b sits on the input port, d on the output port
-let rc_b = ($rtg_small + $rn_small)*cap_b/1n
-let rc_d = ($rtg_small_output + $rn_small)*cap_d/1n
-let rtg_bd = max($rtg_small, $rtg_small_output)
-let rc_bd = max(rc_b, rc_d)
-let rc_a = ($rtg_a + $rn_a)*cap_a/1n
-let rc_c = ($rtg_c + $rn_c)*cap_c/1n
-let rc_max = max(rc_bd, max(rc_a, rc_c))
-let cap_b_pf = cap_b/1p
-let cap_d_pf = cap_d/1p
-let cap_a_pf = cap_a/1p
-let cap_c_pf = cap_c/1p
-
-echo "rmax_bd_ohm = $&rtg_bd"
-echo "rmax_a_ohm = $rtg_a"
-echo "rmax_c_ohm = $rtg_c"
-echo "rmax_nbd_ohm = $rn_small"
-echo "rmax_na_ohm = $rn_a"
-echo "rmax_nc_ohm = $rn_c"
-echo "cap_b_pf = $&cap_b_pf"
-echo "cap_d_pf = $&cap_d_pf"
-echo "cap_a_pf = $&cap_a_pf"
-echo "cap_c_pf = $&cap_c_pf"
-echo "rc_bd_ns = $&rc_bd"
+let rc_b = $tau_b/1n
+let r_b = $tau_b/$cap_b
+let cap_b = $cap_b/1p
+let rc_d = $tau_d/1n
+let r_d = $tau_d/$cap_d
+let cap_d = $cap_d/1p
+let rc_a = $tau_a/1n
+let r_a = $tau_a/$cap_a
+let cap_a = $cap_a/1p
+let rc_c = $tau_c/1n
+let r_c = $tau_c/$cap_c
+let cap_c = $cap_c/1p
+let rc_max = max(max(rc_b, rc_d), max(rc_a, rc_c))
+echo "r_b_ohm = $&r_b"
+echo "r_d_ohm = $&r_d"
+echo "r_a_ohm = $&r_a"
+echo "r_c_ohm = $&r_c"
+echo "cap_b_pf = $&cap_b"
+echo "cap_d_pf = $&cap_d"
+echo "cap_a_pf = $&cap_a"
+echo "cap_c_pf = $&cap_c"
+echo "rc_b_ns = $&rc_b"
+echo "rc_d_ns = $&rc_d"
 echo "rc_a_ns = $&rc_a"
 echo "rc_c_ns = $&rc_c"
 echo "rc_max_ns = $&rc_max"
