@@ -12,7 +12,7 @@ comma := ,
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs FORCE
+	thd-decomposition-runs strays FORCE
 
 all: test
 
@@ -1112,3 +1112,32 @@ thd-decomposition:
 		"integrator's own distortion puts there, which add as phasors, with the predistorted ratios of the ratio file," \
 		"by python3 -m usvar.measure.harmonic_sources" >> doc/runs/thd_decomposition.txt
 	status=0; $(call thd_rows); cat doc/runs/thd_decomposition.txt; exit $$status
+
+# Stray insensitivity on the layout: 50 fF added to every summing-node-side net and every
+# bottom plate of both extracted networks, the ring-down at typical against the same
+# extraction without them
+STRAY = 50f
+STRAY_NETS_1 = X1P X1N OUTP OUTN b_top_p b_top_n d_top_p d_top_n a_top_p a_top_n \
+	b_bottom_p b_bottom_n d_bottom_p d_bottom_n a_bottom_p a_bottom_n
+STRAY_NETS_2 = X2P X2N LPP LPN c_top_p c_top_n c_bottom_p c_bottom_n
+$(DEV)/strays/usvar_network%.spice: build/extracted/merged/usvar_network%.spice | $(DEV)
+	mkdir -p $(@D)
+	awk -v nets="$(STRAY_NETS_$*)" -v value=$(STRAY) \
+		'/^\.ends/ { n = split(nets, list, " "); for (i = 1; i <= n; i++) print "cstray_" list[i], list[i], "VSS", value } { print }' $< > $@
+	test $$(grep -c '^cstray_' $@) = $(words $(STRAY_NETS_$*))
+
+$(DEV)/strays.toml: $(CONFIG) | $(DEV)
+	sed -e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(DEV)/strays/\1.spice"|' $< \
+		| sed -e '/^\[\[fault\]\]/,/^$$/d' > $@
+	test $$(grep -c '^extracted = "$(DEV)/strays/' $@) = 2
+
+strays: $(DEV)/strays.toml $(DEV)/strays/usvar_network1.spice $(DEV)/strays/usvar_network2.spice
+	rm -rf build/signoff/strays.sim.ringdown build/signoff/usvar.sim.ringdown
+	signoff sim $(CONFIG) ringdown --corner typical --samples 0 > $(DEV)/strays_without.log 2>&1
+	signoff sim $< ringdown --corner typical --samples 0 > $(DEV)/strays_with.log 2>&1
+	echo "# Recorded by make strays at commit $(COMMIT) (ring-down at typical, no mismatch, every drawn cell extracted," \
+		"$(STRAY) added to each of $(words $(STRAY_NETS_1) $(STRAY_NETS_2)) nets of the extracted networks)" > doc/runs/strays.txt
+	echo "# nets: $(STRAY_NETS_1) $(STRAY_NETS_2)" >> doc/runs/strays.txt
+	$(PYTHON) -m usvar.reports.strays build/signoff/usvar.sim.ringdown/spec/ringdown/typical/post.log \
+		build/signoff/strays.sim.ringdown/spec/ringdown/typical/post.log >> doc/runs/strays.txt
+	cat doc/runs/strays.txt

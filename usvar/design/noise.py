@@ -41,9 +41,9 @@ BRANCHES = {
 
 # stray capacitance that is charged to the summing-node voltage in the update phase
 STRAYS = {
-    "stray1": [("usvar_network1", ("b_top_p", "d_top_p", "a_top_p"), ("b_top_n", "d_top_n", "a_top_n")),
+    "stray1": [("usvar_network1", ("x1p", "b_top_p", "d_top_p", "a_top_p"), ("x1n", "b_top_n", "d_top_n", "a_top_n")),
                ("usvar_wires", ("x1p",), ("x1n",))],
-    "stray2": [("usvar_network2", ("c_top_p",), ("c_top_n",)),
+    "stray2": [("usvar_network2", ("x2p", "c_top_p"), ("x2n", "c_top_n")),
                ("usvar_wires", ("x2p",), ("x2n",))],
 }
 
