@@ -13,43 +13,85 @@ Rph2 ph2_source ph2 500
 xdriver1 ph1 p1e p1l p1lb vdd 0 usvar_driver
 xdriver2 ph2 p2e p2l p2lb vdd 0 usvar_driver
 
-* Loads: both switch networks, then the CMFB and the next stage input branch
+* Loads: both switch networks by their ports, both CMFBs, the next stage's input branch
+* and the clock lines
 xnetwork1 cmo cmo cmo cmo cmo cmo cmi cmi cmi cmo
 + p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network1
 xnetwork2 cmo cmo cmo cmo cmi cmi cmi cmo
 + p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network2
+xcmfb1 cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_cmfb_switches
+xcmfb2 cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_cmfb_switches
+xnext cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_next_input
 
-* Six small gates and six small summing switches per phase (CMFB four each, next stage two)
-xextra1_tg0 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_tg1 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_tg2 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_tg3 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_tg4 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_tg5 cmo cmo p1l p1lb vdd 0 usvar_network1_tg_small
-xextra1_n0 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra1_n1 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra1_n2 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra1_n3 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra1_n4 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra1_n5 cmi cmi p1e 0 usvar_network1_nsw_small
-xextra2_tg0 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_tg1 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_tg2 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_tg3 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_tg4 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_tg5 cmo cmo p2l p2lb vdd 0 usvar_network1_tg_small
-xextra2_n0 cmi cmi p2e 0 usvar_network1_nsw_small
-xextra2_n1 cmi cmi p2e 0 usvar_network1_nsw_small
-xextra2_n2 cmi cmi p2e 0 usvar_network1_nsw_small
-xextra2_n3 cmi cmi p2e 0 usvar_network1_nsw_small
-xextra2_n4 cmi cmi p2e 0 usvar_network1_nsw_small
-xextra2_n5 cmi cmi p2e 0 usvar_network1_nsw_small
+* Clock line wiring, estimated at 150 fF a line
+cwire_p1e p1e 0 150f
+cwire_p1l p1l 0 150f
+cwire_p1lb p1lb 0 150f
+cwire_p2e p2e 0 150f
+cwire_p2l p2l 0 150f
+cwire_p2lb p2lb 0 150f
+
+* Schematic copy of the 24 switches of one usvar_cmfb, four gates on each phase line. The
+* top plates sit near VCMREF (0.19 to 0.34 V over the corners), so they are held at VCMI.
+.subckt driver_cmfb_switches VCMO VCMREF P1E P1L P1LB P2E P2L P2LB VDD VSS
+xsaptr VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsapbr VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsapbrp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsaptc VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsapbc VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsapbcp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsantr VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsanbr VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsanbrp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsantc VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsanbc VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsanbcp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsbptr VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsbpbr VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsbpbrp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsbptc VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsbpbc VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsbpbcp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsbntr VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsbnbr VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsbnbrp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+xsbntc VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
+xsbnbc VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
+xsbnbcp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
+.ends driver_cmfb_switches
+
+* Schematic copy of the switches of the next stage's input branch (branch b of
+* usvar_network1), two transmission gates and two summing-node switches on each phase
+.subckt driver_next_input VCMO VCMI P1E P1L P1LB P2E P2L P2LB VDD VSS
+xsample_pn VCMO P1L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
+xsample_pp VCMO P1LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xsample_nn VCMO P1L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
+xsample_np VCMO P1LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xreturn_pn VCMO P2L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
+xreturn_pp VCMO P2LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xreturn_nn VCMO P2L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
+xreturn_np VCMO P2LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xreset_p VCMI P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xreset_n VCMI P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xshare_p VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xshare_n VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends driver_next_input
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(p1e) v(p1l) v(p1lb) v(p2e) v(p2l) v(p2lb)
+.save v(vdd) v(cmo) v(cmi) v(p1e) v(p1l) v(p1lb) v(p2e) v(p2l) v(p2lb)
 
 .control
 tran 0.5n 2.7u
+shell rm -f figures.txt levels.txt
+
+* stimulus levels
+meas tran vdd_mean avg v(vdd) from=0.1u to=2.7u > /dev/null
+meas tran vcmo_mean avg v(cmo) from=0.1u to=2.7u > /dev/null
+meas tran vcmi_mean avg v(cmi) from=0.1u to=2.7u > /dev/null
+echo "vdd $&vdd_mean" >> levels.txt
+echo "vcmo $&vcmo_mean" >> levels.txt
+echo "vcmi $&vcmi_mean" >> levels.txt
+wrdata driver_tran.txt v(p1e) v(p1l) v(p1lb) v(p2e) v(p2l) v(p2lb)
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]*0.1
 let high = v(vdd)[0]*0.9
@@ -106,11 +148,12 @@ end
 let edge = edge/1n
 let skew = (lb1_rise - l1_fall)/1n
 
-echo "lead1_ns = $&lead1"
-echo "lead2_ns = $&lead2"
-echo "gap_ns = $&gap"
-echo "edge_ns = $&edge"
-echo "skew_ns = $&skew"
+echo "lead1_ns $&lead1" >> figures.txt
+echo "lead2_ns $&lead2" >> figures.txt
+echo "gap_ns $&gap" >> figures.txt
+echo "edge_ns $&edge" >> figures.txt
+echo "skew_ns $&skew" >> figures.txt
+shell sh $ROOT/benches/cpu.sh
 .endc
 
 .end

@@ -39,9 +39,4 @@ xpass_p late2 VSS pass VDD sg13_lv_pmos w=2u l=0.13u ng=1    $ twice n
 xl5_n LATEB pass VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ 0.9 pF of TG PMOS gates and wire, 1 to 2 ns edges
 xl5_p LATEB pass VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1      $ twice n
 
-* Clock line wiring estimate, 150 fF each
-cearly_wire EARLY VSS 150f
-clate_wire LATE VSS 150f
-clateb_wire LATEB VSS 150f
-
 .ends usvar_driver

@@ -1,0 +1,206 @@
+# Usvar phase driver layout: usvar_driver from the SG13_dev PCells
+import os
+
+import klayout.db as db
+
+OUT = os.environ.get("LAYOUT_OUT", "build/layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+# inverter columns as in the schematic: gate net, drain net, NMOS and PMOS widths, length (um)
+INVERTERS = {
+    "in": ("PH", "in_b", 0.5, 1, 0.13),
+    "buf": ("in_b", "phase", 1, 2, 0.13),
+    "e1": ("phase", "early_b", 0.5, 1, 0.13),
+    "e2": ("early_b", "EARLY", 2, 4, 0.13),
+    "d1": ("phase", "delay1", 0.5, 1, 1),
+    "d2": ("delay1", "delay2", 0.5, 1, 1),
+    "l1": ("delay2", "late1", 0.5, 1, 0.13),
+    "l2": ("late1", "late2", 0.5, 1, 0.13),
+    "l3": ("late2", "late3", 1, 2, 0.13),
+    "l4": ("late3", "LATE", 1.5, 3, 0.13),
+    "l5": ("pass", "LATEB", 2, 4, 0.13),
+}
+PASS = (1, 2, 0.13)
+DELAY_CAP = 7.5
+
+# Metal2 tracks between the rows, one per net, bottom up
+TRACKS = ["PH", "in_b", "phase", "early_b", "EARLY", "delay1", "delay2",
+          "late1", "late2", "late3", "LATE", "pass", "LATEB"]
+PORTS = ("PH", "EARLY", "LATE", "LATEB")
+
+Y_NMOS = 2.0
+Y_TRACK = 4.6
+PITCH = 0.55
+Y_PMOS = Y_TRACK + PITCH * (len(TRACKS) - 1) + 0.8
+Y_NTAP = Y_PMOS + 4.8
+GAP = 1.0
+
+
+def um(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.pins = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.layers[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def pcell(self, name, x, y, **params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+    def via(self, x, y, bottom, top):
+        """Stacked cuts, with 0.4 um pads in the middle of the stack for the area rules."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for level in range(first, last + 1):
+            half = 0.145 if level in (first, last) else 0.2
+            self.box(METALS[level], x - half, y - half, x + half, y + half)
+        for level in range(first, last):
+            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def poly_contact(self, x, y):
+        self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+    def label(self, layer, x, y, name, size=0.29):
+        self.cell.shapes(self.pins[layer]).insert(
+            db.Box(um(x - size / 2), um(y - size / 2), um(x + size / 2), um(y + size / 2)))
+        self.cell.shapes(self.pins[layer]).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+
+def track(net):
+    return Y_TRACK + PITCH * TRACKS.index(net)
+
+
+def driver(layout):
+    """Inverter columns left to right along the chain, NMOS over a ptap row, PMOS under an ntap row."""
+    cell = Drawing(layout, "usvar_driver")
+    taps = {}
+
+    def tap(net, x):
+        taps.setdefault(net, []).append(x)
+
+    def gate_to_track(x, net):
+        """Poly contact left of a column's gate, on its input net's track."""
+        y = track(net)
+        cell.box("GatPoly", x, y - 0.15, x + 0.45, y + 0.15)
+        cell.poly_contact(x + 0.15, y)
+        cell.via(x + 0.15, y, "Metal1", "Metal2")
+        tap(net, x + 0.15)
+
+    # Each column's NMOS and PMOS share one poly gate across the channel and one Metal1
+    # drain strap. Sources drop to the rails.
+    x = 0.0
+    columns = {}
+    for name, (gate, drain, wn, wp, length) in INVERTERS.items():
+        if name == "l5":
+            x += GAP
+            columns["pass"] = x
+            x += length + 0.68 + 2 * GAP
+        columns[name] = x
+        source, output = x + 0.15, x + length + 0.53
+        cell.pcell("nmos", x, Y_NMOS, w=f"{wn}u", l=f"{length}u", ng="1")
+        cell.pcell("pmos", x, Y_PMOS, w=f"{wp}u", l=f"{length}u", ng="1")
+        cell.box("GatPoly", x + 0.34, Y_NMOS + wn, x + 0.34 + length, Y_PMOS)
+        cell.vwire("Metal1", source, 0.5, Y_NMOS + 0.1, 0.16)
+        cell.vwire("Metal1", source, Y_PMOS + wp - 0.1, Y_NTAP + 0.5, 0.16)
+        cell.vwire("Metal1", output, Y_NMOS + 0.1, Y_PMOS + 0.1, 0.16)
+        cell.via(output, track(drain), "Metal1", "Metal2")
+        tap(drain, output)
+        gate_to_track(x, gate)
+        x += length + 0.68 + GAP
+    right = x - GAP
+
+    # Pass gate standing in for one inverter delay: both devices from late2 to pass, the
+    # NMOS gate on VDD and the PMOS gate on VSS. Each gate leaves sideways on poly to a
+    # strap of its own rail, clear of the two drain straps.
+    wn, wp, length = PASS
+    x = columns["pass"]
+    cell.pcell("nmos", x, Y_NMOS, w=f"{wn}u", l=f"{length}u", ng="1")
+    cell.pcell("pmos", x, Y_PMOS, w=f"{wp}u", l=f"{length}u", ng="1")
+    for strip, net in ((x + 0.15, "late2"), (x + length + 0.53, "pass")):
+        cell.vwire("Metal1", strip, Y_NMOS + 0.1, Y_PMOS + 0.1, 0.16)
+        cell.via(strip, track(net), "Metal1", "Metal2")
+        tap(net, strip)
+    gate = x + 0.34 + length / 2
+    low, high = x - 0.6, x + length + 0.68 + 0.6
+    y = Y_NMOS + wn + 0.45
+    cell.box("GatPoly", x + 0.34, Y_NMOS + wn, x + 0.34 + length, y + 0.15)
+    cell.box("GatPoly", low, y - 0.15, gate + length / 2, y + 0.15)
+    cell.poly_contact(low, y)
+    cell.vwire("Metal1", low, y, Y_NTAP + 0.5, 0.16)
+    y = Y_PMOS - 0.45
+    cell.box("GatPoly", x + 0.34, y - 0.15, x + 0.34 + length, Y_PMOS)
+    cell.box("GatPoly", gate - length / 2, y - 0.15, high, y + 0.15)
+    cell.poly_contact(high, y)
+    cell.vwire("Metal1", high, 0.5, y, 0.16)
+
+    # Delay caps below the ptap row, top plate on the delay node and bottom plate on VSS.
+    # The top plate leaves on a TopMetal1 tab at its upper right corner and climbs on Metal4
+    # to its track, and the bottom plate reaches the ptap row on Metal5 at its upper left.
+    y_cap = -4.0 - DELAY_CAP
+    for index, net in enumerate(("delay1", "delay2")):
+        left = columns["d1"] - 2.0 + index * (DELAY_CAP + 2.0)
+        cell.pcell("cmim", left, y_cap, w=f"{DELAY_CAP}u", l=f"{DELAY_CAP}u")
+        cell.box("Metal5", left, y_cap + DELAY_CAP, left + 3.0, 0.7)
+        for offset in (0.5, 1.5, 2.5):
+            cell.via(left + offset, 0.5, "Metal1", "Metal5")
+        tab = left + DELAY_CAP - 1.5
+        cell.box("TopMetal1", tab - 1.0, y_cap + DELAY_CAP - 0.13, tab + 1.0, y_cap + DELAY_CAP + 2.9)
+        cell.pcell("via_stack", tab, y_cap + DELAY_CAP + 2.0, b_layer="Metal4", t_layer="TopMetal1",
+                   vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
+        cell.vwire("Metal4", tab, y_cap + DELAY_CAP + 1.855, track(net) + 0.145, 0.29)
+        cell.via(tab, track(net), "Metal2", "Metal4")
+        tap(net, tab)
+
+    # tracks, from their first tap to their last; the ports run out to the cell's edge
+    for net, xs in taps.items():
+        ends = [min(xs), max(xs)]
+        if net == "PH":
+            ends[0] = -1.0
+        elif net in PORTS:
+            ends[1] = right + 1.0
+        cell.hwire("Metal2", ends[0] - 0.145, ends[1] + 0.145, track(net), 0.2)
+        if net in PORTS:
+            cell.label("Metal2", ends[0] if net == "PH" else ends[1], track(net), net, size=0.2)
+
+    # rails
+    cell.pcell("ptap1", -1.0, 0.0, w=f"{right + 2.0:g}u", l="1u")
+    cell.pcell("ntap1", -1.0, Y_NTAP, w=f"{right + 2.0:g}u", l="1u")
+    cell.box("NWell", -1.31, Y_PMOS - 0.6, right + 1.31, Y_NTAP + 1.24)
+    cell.label("Metal1", right / 2, 0.5, "VSS")
+    cell.label("Metal1", right / 2, Y_NTAP + 0.5, "VDD")
+    return cell
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    drawing = driver(layout)
+    layout.write(os.path.join(OUT, drawing.cell.name + ".gds"))
+
+
+main()
