@@ -328,12 +328,9 @@ fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
 clean:
 	rm -rf build
 
-# design benches of the switches and drivers, at any corner
+# design bench of the switches, at any corner
 POST_switch = true
-POST_driver = true
 $(DEV)/switch.sp: benches/switch.sp benches/switch_capacitors.spice | $(DEV)
-	cp $< $@
-$(DEV)/driver.sp: benches/driver.sp | $(DEV)
 	cp $< $@
 
 # the switch bench's branch capacitors, committed as generated
@@ -355,9 +352,15 @@ switch: $(DEV)/switch.toml $(DEV)/switch.sp
 		grep -q '^# The deck ran at ' doc/runs/switch_$(CORNER).txt || status=1; \
 		tee -a doc/runs/switch_$(CORNER).txt < $(DEV)/switch_$(CORNER).log; exit $$status
 
-driver: %: $(DEV)/%.toml $(DEV)/%.sp
-	echo "# Recorded by make $* CORNER=$(CORNER) (schematic)" > doc/runs/$*_$(CORNER).txt
-	signoff sim $< $* --corner $(CORNER) --samples 0 | tee -a doc/runs/$*_$(CORNER).txt
+# the driver bench on the merged extraction of make extracted, one corner at a time
+DRIVER_CORNERS = typical slow_cold fast_hot slow_hot
+driver: extracted
+	$(call committed,benches/driver.sp benches/driver.py usvar/driver.py circuits/usvar_driver.spice layout/usvar_driver.py signoff/usvar_driver.toml)
+	status=0; for corner in $(DRIVER_CORNERS); do \
+		echo "# Recorded by make driver at commit $(COMMIT) (extracted usvar_driver, schematic networks, no mismatch)" > doc/runs/driver_$$corner.txt; \
+		signoff sim signoff/usvar_driver.toml driver --corner $$corner --samples 0 >> doc/runs/driver_$$corner.txt 2>&1 || status=1; \
+		cat doc/runs/driver_$$corner.txt; \
+	done; exit $$status
 
 # bench copy of the top level with a meter in every block's supply, committed as generated
 benches/biquad_metered.spice: circuits/usvar_biquad.spice
@@ -394,28 +397,31 @@ rows:
 plots:
 	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
-# core layout, drawn from the kit's PCells
+# core and driver layouts, drawn from the kit's PCells
 layout:
 	mkdir -p build/layout
 	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
+	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_driver.py
 
 # Worst distance from any device active to its tie, on the GDS of make layout. The kit's
 # klayout.db comes with its own Python, which the venv need not have.
 KLAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo $(PYTHON) || echo $(PYTHON_EXE))
 CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
+DRIVER_GDS = build/layout/usvar_driver.gds
 
 tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
-	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) $(DRIVER_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
 
 # layout pictures of the datasheet, small on purpose
 layout-pictures: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	$(KLAYOUT_PYTHON) -m usvar.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png
+		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png \
+		$(DRIVER_GDS) doc/usvar_driver.png
 
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
@@ -423,11 +429,14 @@ layout-pictures: layout
 # which do not exist yet.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
+$(DEV)/magic_driver.toml: signoff/usvar_driver.toml | $(DEV)
+	sed -e '/^extracted = /d' $< > $@
 
-extracted: layout $(DEV)/magic.toml
+extracted: layout $(DEV)/magic.toml $(DEV)/magic_driver.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
+	signoff extract $(DEV)/magic_driver.toml usvar_driver
 	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
-		--out build/extracted/merged
+		build/extracted/usvar_driver.spice --out build/extracted/merged
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
 # from Magic's netlists of make extracted

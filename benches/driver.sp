@@ -77,7 +77,7 @@ xshare_p VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xshare_n VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends driver_next_input
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(cmo) v(cmi) v(p1e) v(p1l) v(p1lb) v(p2e) v(p2l) v(p2lb)
 
 .control
