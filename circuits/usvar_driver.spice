@@ -17,10 +17,10 @@ xe2_p EARLY early_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1    $ twice n
 * Delay of the late phase
 xd1_n delay1 phase VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1     $ long channel for a slow, controlled ramp
 xd1_p delay1 phase VDD VDD sg13_lv_pmos w=1u l=1u ng=1       $ twice n, so both edges are delayed alike
-xd1_c delay1 VSS cap_cmim w=7.5u l=7.5u                      $ 86 fF, sets about half of the 5 ns lead
+xd1_c delay1 VSS cap_cmim w=6.5u l=6.5u                      $ 64 fF, holds the lead within 3 to 8 ns up to slow_hot
 xd2_n delay2 delay1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1    $ as the first delay stage
 xd2_p delay2 delay1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1      $ as the first delay stage
-xd2_c delay2 VSS cap_cmim w=7.5u l=7.5u                      $ as the first delay stage
+xd2_c delay2 VSS cap_cmim w=6.5u l=6.5u                      $ as the first delay stage
 
 * Late buffer
 xl1_n late1 delay2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ squares up the slow ramp

@@ -28,7 +28,7 @@ INVERTERS = {
     "l5": ("pass", "LATEB", 2, 4, 0.13),
 }
 PASS = (1, 2, 0.13)
-DELAY_CAP = 7.5
+DELAY_CAP = 6.5
 
 # Metal2 tracks between the rows, one per net, bottom up
 TRACKS = ["PH", "in_b", "phase", "early_b", "EARLY", "delay1", "delay2",
