@@ -22,6 +22,12 @@ ends needs a smaller cap, not a different delay structure.
 ## Fix
 
 The delay caps are 6.5 um (64 fF each). A copy of the extraction and schematic with 6.3 um
-caps gave 7.09 ns at slow_hot and 3.55 ns at fast_hot, which leaves little at the fast end,
-and 6.5 um gave 3.67 to 7.38 ns over the four corners, with the gap 16.5 ns or more. The
-records of make driver are those of the 6.5 um caps.
+caps gave 7.09 ns at slow_hot and 3.55 ns at fast_hot, which leaves little at the fast end.
+The driver redrawn with 6.5 um caps gives these figures (make driver):
+
+| Corner | Lead (ns) | Gap (ns) |
+|---|---|---|
+| typical | 4.43 | 19.89 |
+| slow_cold | 5.88 | 18.12 |
+| fast_hot | 3.65 | 20.78 |
+| slow_hot | 7.33 | 16.60 |
