@@ -77,7 +77,10 @@ xshare_p VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xshare_n VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends driver_next_input
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* The plates between open switches have no DC path, so rshunt gives them one. With the
+* default 100 Newton iterations the operating point at slow_hot still fell back on a
+* transient op.
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 .save v(vdd) v(cmo) v(cmi) v(p1e) v(p1l) v(p1lb) v(p2e) v(p2l) v(p2lb)
 
 .control

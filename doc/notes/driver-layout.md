@@ -32,6 +32,7 @@ deck finds nothing.
 ## Operating point of the bench
 
 The driver bench's first runs reached their operating point only through ngspice's
-transient fallback, since the networks' plates between open switches have no DC path. The
-bench now sets rshunt=1e12, which gives gmin stepping a solution at every corner, and its
-figures did not move (18.979 ns of gap at typical either way).
+transient fallback, since the networks' plates between open switches have no DC path. With
+rshunt=1e12 gmin stepping found a solution at three corners, and at slow_hot once the
+Newton iterations were raised to 1000 (itl1). The figures did not move (18.979 ns of gap at
+typical, 16.596 ns at slow_hot, either way).
