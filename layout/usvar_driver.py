@@ -114,6 +114,7 @@ def driver(layout):
     x = 0.0
     columns = {}
     for name, (gate, drain, wn, wp, length) in INVERTERS.items():
+        # the pass gate's column before the last inverter, with room for its rail straps
         if name == "l5":
             x += GAP
             columns["pass"] = x
