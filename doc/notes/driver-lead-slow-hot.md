@@ -31,3 +31,25 @@ The driver redrawn with 6.5 um caps gives these figures (make driver):
 | slow_cold | 5.88 | 18.12 |
 | fast_hot | 3.65 | 20.78 |
 | slow_hot | 7.33 | 16.60 |
+
+## Operating range
+
+Over the twelve combinations of process (tt, ss, ff), supply (1.08, 1.32 V) and temperature
+(-40, 85 C) the redrawn driver leads by 2.76 to 7.33 ns, and keeps a gap of 16.6 ns or more
+(`signoff sim signoff/usvar_driver.toml driver --corner typical,slow_cold,fast_hot --at
+vdd=1.08,1.32 --at temp=-40,85 --samples 0`). The shortest lead is at ff, 1.32 V and -40 C,
+which is no corner, and it falls 0.24 ns short of 3 ns there. EARLY still falls in under
+0.5 ns, so it is off about 2 ns before LATE begins to fall.
+
+No delay cap holds 3 to 8 ns at all twelve combinations with any margin, since the lead
+spreads by a factor of 2.66 against the window's 2.67. Copies with other caps gave:
+
+| Cap (um) | Lead at ff, 1.32 V, -40 C (ns) | Lead at slow_hot (ns) |
+|---|---|---|
+| 6.5 | 2.76 | 7.33 |
+| 7.0 | 3.00 | 8.07 |
+| 7.5 | 3.26 | 8.90 |
+
+We kept 6.5 um, which holds the window at the four corners with 0.65 ns to spare at each end.
+Holding it over the whole range needs a delay that spreads less with process, supply and
+temperature than the long-channel inverters do.
