@@ -20,5 +20,5 @@ xcmfb2 LPP LPN CMC2 VCMO VCMREF P1E P1L P1LB P2E P2L P2LB VDD VSS usvar_cmfb
 xnetwork2 OUTP OUTN LPP LPN X2P X2N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS usvar_network2
 
 * estimated wiring between blocks
-xwires X1P X1N OUTP OUTN X2P X2N LPP LPN VSS usvar_wires
+xwires X1P X1N OUTP OUTN X2P X2N LPP LPN P1E P1L P1LB P2E P2L P2LB VSS usvar_wires
 .ends usvar_biquad

@@ -1,6 +1,6 @@
 * Usvar wire loads on the nets between blocks
 
-.subckt usvar_wires X1P X1N OUTP OUTN X2P X2N LPP LPN VSS
+.subckt usvar_wires X1P X1N OUTP OUTN X2P X2N LPP LPN P1E P1L P1LB P2E P2L P2LB VSS
 
 * The kit's cap_cmim carries no plate parasitics. The integrating caps are 28.50 pF per
 * side, so their top plates add 145.5 fF on the summing nodes and their bottom plates
@@ -25,5 +25,13 @@ coutp_wire OUTP VSS 40f
 coutn_wire OUTN VSS 40f
 clpp_wire LPP VSS 40f
 clpn_wire LPN VSS 40f
+
+* Each phase line runs from its driver across both networks and both CMFBs (150 fF)
+cp1e_wire P1E VSS 150f
+cp1l_wire P1L VSS 150f
+cp1lb_wire P1LB VSS 150f
+cp2e_wire P2E VSS 150f
+cp2l_wire P2L VSS 150f
+cp2lb_wire P2LB VSS 150f
 
 .ends usvar_wires
