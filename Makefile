@@ -394,40 +394,50 @@ rows:
 plots:
 	$(PYTHON) -m usvar.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
-# core layout, drawn from the kit's PCells
+# core and network layouts, drawn from the kit's PCells
 layout:
 	mkdir -p build/layout
-	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
+	for script in layout/usvar_core.py layout/usvar_networks.py; do \
+		LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r $$script || exit 1; \
+	done
 
 # Worst distance from any device active to its tie, on the GDS of make layout. The kit's
 # klayout.db comes with its own Python, which the venv need not have.
 KLAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo $(PYTHON) || echo $(PYTHON_EXE))
 CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
+NETWORK_GDS = build/layout/usvar_network1.gds build/layout/usvar_network2.gds
 
 tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
-	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+	status=0; $(KLAYOUT_PYTHON) -m usvar.ties $(CORE_GDS) $(NETWORK_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
 
 # layout pictures of the datasheet, small on purpose
 layout-pictures: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	$(KLAYOUT_PYTHON) -m usvar.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png
+		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png \
+		build/layout/usvar_network1.gds doc/usvar_network1.png build/layout/usvar_network2.gds doc/usvar_network2.png
 
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
-# Magic's netlist comes from a copy of the core configuration without the merged netlists,
-# which do not exist yet.
+# Magic's netlist comes from copies of the core and network configurations without the
+# merged netlists, which do not exist yet. Every cap_cmim unit stays a device of its own.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
+$(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
+	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
 
-extracted: layout $(DEV)/magic.toml
+EXTRACTED = usvar_ota usvar_cmfb usvar_network1 usvar_network2
+extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
-	$(PYTHON) -m usvar.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
-		--out build/extracted/merged
+	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
+	$(PYTHON) -m usvar.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
+	for cell in $(EXTRACTED); do \
+		test $$(grep -c ' cap_cmim ' build/extracted/$$cell.spice) = $$(grep -c ' cap_cmim ' build/extracted/merged/$$cell.spice) || exit 1; \
+	done
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
 # from Magic's netlists of make extracted

@@ -87,12 +87,6 @@ xb_n_reset b_top_n VCMI P1E VSS usvar_network1_nsw_small
 xb_n_return VCMO b_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
 xb_n_share b_top_n X1N P2E VSS usvar_network1_nsw_small
 
-* The kit's cap_cmim carries no plate parasitics, so plate and wiring estimates are added here
-cb_p_bottom b_bottom_p VSS 18.2f
-cb_p_top b_top_p VSS 6.3f
-cb_n_bottom b_bottom_n VSS 18.2f
-cb_n_top b_top_n VSS 6.3f
-
 * Damping branch d, 2.000 units per side (2)
 xd_p_u0 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
 xd_p_u1 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
@@ -107,11 +101,6 @@ xd_n_clear VCMO d_bottom_n P1L P1LB VDD VSS usvar_network1_tg_small
 xd_n_reset d_top_n VCMI P1E VSS usvar_network1_nsw_small
 xd_n_output OUTN d_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
 xd_n_share d_top_n X1N P2E VSS usvar_network1_nsw_small
-
-cd_p_bottom d_bottom_p VSS 18.2f
-cd_p_top d_top_p VSS 6.3f
-cd_n_bottom d_bottom_n VSS 18.2f
-cd_n_top d_top_n VSS 6.3f
 
 * Coupling branch a from V2, 14.196 units per side (8 + 6 + 0.196)
 xa_p_g0 a_top_p a_bottom_p usvar_network1_unit8
@@ -139,10 +128,5 @@ xa_n_clear VCMO a_bottom_n P1L P1LB VDD VSS usvar_network1_tg_a
 xa_n_reset a_top_n VCMI P1E VSS usvar_network1_nsw_a
 xa_n_state LPN a_bottom_n P2L P2LB VDD VSS usvar_network1_tg_a
 xa_n_share a_top_n X1N P2E VSS usvar_network1_nsw_a
-
-ca_p_bottom a_bottom_p VSS 99.0f
-ca_p_top a_top_p VSS 26.5f
-ca_n_bottom a_bottom_n VSS 99.0f
-ca_n_top a_top_n VSS 26.5f
 
 .ends usvar_network1

@@ -90,10 +90,4 @@ xc_n_share c_top_n X2N P1E VSS usvar_network2_nsw_c
 xc_n_clear VCMO c_bottom_n P2L P2LB VDD VSS usvar_network2_tg_c
 xc_n_reset c_top_n VCMI P2E VSS usvar_network2_nsw_c
 
-* The kit's cap_cmim carries no plate parasitics, so plate and wiring estimates are added here
-cc_p_bottom c_bottom_p VSS 189.2f
-cc_p_top c_top_p VSS 49.0f
-cc_n_bottom c_bottom_n VSS 189.2f
-cc_n_top c_top_n VSS 49.0f
-
 .ends usvar_network2
