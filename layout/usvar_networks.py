@@ -86,10 +86,11 @@ def heights(total, parts, parity=None):
 def place(whole, fraction=None):
     """Cells of one array in grid units: x, y, half, side length (um) and offset (um) in the cell.
 
-    Each half's whole units are mirror images about the vertical axis, and every column is
-    centred on the horizontal one, so the two halves share their centroid. A fractional
-    unit takes a cell of its own half next to the centre. Where each half has an odd number of
-    cells, the two fractional squares share the centre cell instead, side by side.
+    Each half's cells are mirror images about a centre column, and every column is centred on
+    the horizontal axis, so the two halves share their centroid. The centre column is dummies,
+    so that the columns beside it face as many dummy units as the outer columns do. Where each
+    half has an odd number of cells, the two fractional squares share the centre cell, side by
+    side. Otherwise a fractional unit takes a cell of its own half next to the centre.
     """
     count = whole + (1 if fraction else 0)
     if count == 1:
@@ -103,11 +104,10 @@ def place(whole, fraction=None):
     tall = heights(per_side, parts, 1 if centre else None)
 
     cells = []
-    first = 1.0 if centre else 0.5
     for side in (-1, 1):
         for index, height in enumerate(tall):
             for offset, half in enumerate("PN"):
-                x = side * (first + 2 * index + offset)
+                x = side * (1 + 2 * index + offset)
                 for row in range(height):
                     cells.append({"x": x, "y": row - (height - 1) / 2, "half": half, "size": UNIT, "offset": 0.0})
     if centre:
@@ -115,7 +115,7 @@ def place(whole, fraction=None):
         cells += [{"x": 0.0, "y": 0.0, "half": "P", "size": fraction, "offset": -shift},
                   {"x": 0.0, "y": 0.0, "half": "N", "size": fraction, "offset": shift}]
     elif fraction:
-        for half, x in (("P", -first), ("N", -first - 1)):
+        for half, x in (("P", -1), ("N", -2)):
             nearest = min((cell for cell in cells if cell["x"] == x), key=lambda cell: abs(cell["y"]))
             nearest["size"] = fraction
     return cells

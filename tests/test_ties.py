@@ -65,3 +65,12 @@ def test_a_missing_or_garbled_layout_fails(case):
     assert result.returncode == 2
     assert result.stderr.startswith("error:")
     assert not rows
+
+
+def test_a_network_cell_name_keeps_the_columns(tmp_path):
+    layout = tmp_path / "ties_network.txt"
+    layout.write_text((CASES / "ties_substrate.txt").read_text().replace("STRNAME substrate", "STRNAME usvar_network2"))
+    result, rows = ties(layout)
+    assert result.returncode == 0, result.stderr
+    header, row = result.stdout.splitlines()[:2]
+    assert row.index("N+ in substrate") == header.index("active")

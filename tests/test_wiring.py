@@ -210,3 +210,14 @@ def test_a_pair_net_missing_from_the_netlist_fails():
 def test_a_misread_capacitance_fails(old, new):
     with pytest.raises(MeasurementError, match="not understood"):
         mirrors(edited((old, new)))
+
+
+@pytest.mark.parametrize("cell", ["usvar_network1", "usvar_network2"])
+def test_the_networks_pairs_are_nets_of_their_schematic(cell):
+    from conftest import ROOT
+    from usvar.wiring import pairs_of
+
+    text = (ROOT / "circuits" / f"{cell}.spice").read_text().lower()
+    for _, positive, negative in pairs_of(cell):
+        for net in (positive, negative):
+            assert f" {net.lower()} " in text or f" {net.lower()}\n" in text, f"{cell} has no net {net}"

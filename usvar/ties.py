@@ -136,14 +136,14 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    print(f"{'cell':<12} {'active':<16} {'worst_um':>9}  {'farthest point (um)':<22} {'active shape (um)':<36} status")
+    print(f"{'cell':<15} {'active':<16} {'worst_um':>9}  {'farthest point (um)':<22} {'active shape (um)':<36} status")
     status = 0
     for row in rows:
         met = row["worst_um"] <= LIMIT_UM
         status |= 0 if met else 1
         x, y = row["at"]
         left, bottom, right, top = row["shape"]
-        print(f"{row['cell']:<12} {row['active']:<16} {row['worst_um']:>9.3f}  {f'({x:.2f}, {y:.2f})':<22} "
+        print(f"{row['cell']:<15} {row['active']:<16} {row['worst_um']:>9.3f}  {f'({x:.2f}, {y:.2f})':<22} "
               f"{f'({left:.2f}, {bottom:.2f}) to ({right:.2f}, {top:.2f})':<36} "
               f"{'met' if met else 'missed'} (at most {LIMIT_UM:g})")
     return status

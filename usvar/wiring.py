@@ -1,4 +1,4 @@
-"""Extracted wiring capacitance of the drawn core's differential nets, each pair's totals and each coupling against its mirror image."""
+"""Extracted wiring capacitance of the drawn cells' differential nets, each pair's totals and each coupling against its mirror image."""
 
 import argparse
 import sys
@@ -25,6 +25,12 @@ PAIRS = {
                   ("BOOST source", "BOOSTPS", "BOOSTNS"), ("LOAD", "LOADP", "LOADN"), ("OUT", "OUTP", "OUTN")],
     "usvar_cmfb": [("OUT", "OUTP", "OUTN"), ("set A top", "RAPT", "RANT"), ("set A bottom", "RAPB", "RANB"),
                    ("set B top", "RBPT", "RBNT"), ("set B bottom", "RBPB", "RBNB")],
+    "usvar_network1": [("X", "X1P", "X1N"), ("OUT", "OUTP", "OUTN"), ("b top", "B_TOP_P", "B_TOP_N"),
+                       ("b bottom", "B_BOTTOM_P", "B_BOTTOM_N"), ("d top", "D_TOP_P", "D_TOP_N"),
+                       ("d bottom", "D_BOTTOM_P", "D_BOTTOM_N"), ("a top", "A_TOP_P", "A_TOP_N"),
+                       ("a bottom", "A_BOTTOM_P", "A_BOTTOM_N"), ("IN", "INP", "INN"), ("LP", "LPP", "LPN")],
+    "usvar_network2": [("X", "X2P", "X2N"), ("LP", "LPP", "LPN"), ("c top", "C_TOP_P", "C_TOP_N"),
+                       ("c bottom", "C_BOTTOM_P", "C_BOTTOM_N"), ("OUT", "OUTP", "OUTN")],
 }
 
 
