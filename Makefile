@@ -10,7 +10,7 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
+	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs FORCE
 
@@ -448,6 +448,30 @@ wiring-balance: extracted
 	echo "# mirror image = the same coupling with each net of a pair exchanged for its partner" >> doc/runs/wiring_balance.txt
 	status=0; $(PYTHON) -m usvar.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		>> doc/runs/wiring_balance.txt || status=$$?; cat doc/runs/wiring_balance.txt; exit $$status
+
+# Plate and wiring capacitance of the drawn networks against the estimates that the
+# schematics carried for the branches and usvar_wires still carries for the integrating caps
+PLATE_ESTIMATES = usvar_network1:X=145.5 usvar_network1:OUT=575.0 usvar_network1:b_top=6.3 usvar_network1:b_bottom=18.2 \
+	usvar_network1:d_top=6.3 usvar_network1:d_bottom=18.2 usvar_network1:a_top=26.5 usvar_network1:a_bottom=99.0 \
+	usvar_network2:X=145.5 usvar_network2:LP=575.0 usvar_network2:c_top=49.0 usvar_network2:c_bottom=189.2
+network-plates: extracted
+	$(PYTHON) -m usvar.wiring build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		> $(DEV)/network_wiring.txt || test $$? = 1
+	echo "# Recorded by make network-plates at commit $$(git rev-parse --short HEAD) (python3 -m usvar.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
+		> doc/runs/network_plates.txt
+	echo "# estimate = the plate and wiring capacitance to VSS that the schematics or usvar_wires carry for each net" >> doc/runs/network_plates.txt
+	echo "# to_VSS and total (to VSS and every other net) of the P and N net, from the extracted wiring, devices not counted" \
+		>> doc/runs/network_plates.txt
+	printf '%-15s %-12s %-24s %11s %17s %17s %13s\n' cell plate nets estimate_fF to_VSS_fF total_fF to_VSS/estimate \
+		>> doc/runs/network_plates.txt
+	awk -v estimates="$(PLATE_ESTIMATES)" 'BEGIN { count = split(estimates, pairs, " "); \
+		for (i = 1; i <= count; i++) { split(pairs[i], entry, "="); wanted[entry[1]] = entry[2] } } \
+		/^usvar_network/ { for (i = 2; i <= NF && $$i !~ /\//; i++); key = $$1 ":" $$2 (i > 3 ? "_" $$3 : ""); \
+		if (key in wanted) printf "%-15s %-12s %-24s %11.1f %17s %17s %13.2f\n", $$1, substr(key, index(key, ":") + 1), \
+			$$i, wanted[key], $$(i + 3) " " $$(i + 4), $$(i + 1) " " $$(i + 2), $$(i + 3) / wanted[key] }' \
+		$(DEV)/network_wiring.txt >> doc/runs/network_plates.txt
+	test $$(grep -c '^usvar_network' doc/runs/network_plates.txt) = 12
+	cat doc/runs/network_plates.txt
 
 # the core bench at the three corners, on the merged extraction of make extracted
 core-extracted: extracted
