@@ -255,7 +255,6 @@ class Network:
             edge = max(edge, top * PITCH + UNIT / 2 + 0.6)
             x = right + 4.0
         self.edge = edge
-        self.width = x - 4.0
 
     def array(self, centre, cells, dummies, nets):
         cell = self.drawing
@@ -270,7 +269,7 @@ class Network:
                 size = part["size"]
                 cell.pcell("cmim", x - size / 2, y - size / 2, w=f"{size:.3f}u", l=f"{size:.3f}u")
 
-            # bottom plates joined on Metal5, 1.2 um longer at the end of the bottom plate's exit
+            # bottom plates joined on Metal5, reaching 1.2 um past the units at the bottom plate's exit
             low, high = ys[0] - footprint - 0.6, ys[-1] + footprint + 0.6
             if side > 0:
                 low -= 0.6
@@ -308,8 +307,8 @@ class Network:
                 cell.box("TopMetal1", mid_x - half_x + (2.0 if dx else 0), mid_y - half_y + (2.0 if dy else 0),
                          mid_x + half_x - (2.0 if dx else 0), mid_y + half_y - (2.0 if dy else 0))
                 cell.top_via(mid_x, mid_y, "Metal5")
-        sides = [p for p in dummies if p[0] in (min(q[0] for q in dummies), max(q[0] for q in dummies))]
-        for place_x, place_y in sides:
+        outer = (min(place_x for place_x, _ in dummies), max(place_x for place_x, _ in dummies))
+        for place_x, place_y in [place for place in dummies if place[0] in outer]:
             outward = -1 if place_x < 0 else 1
             x = centre + place_x * PITCH + outward * (UNIT / 2 + 0.6)
             self.vss_taps.append((x, place_y * PITCH, outward))
@@ -374,9 +373,6 @@ class Network:
         self.levels = {net: start + index * TRACK for index, net in enumerate(inner_nets)}
         self.band_inner = start + len(inner_nets) * TRACK + 0.5
 
-    def band_y(self, side, distance):
-        return side * distance
-
     def switch_bands(self):
         cell = self.drawing
         tallest = max(device[0][0] / device[0][2] for device in SWITCHES.values())
@@ -386,9 +382,8 @@ class Network:
         outer_start = ptap_outer + 2.0
         for index, net in enumerate(self.outer_nets):
             self.levels[net] = outer_start + index * TRACK
-        self.outer_edge = outer_start + len(self.outer_nets) * TRACK
         left, right = self.strips[0] - 1.0, self.strips[-1] + 2.0
-        self.left, self.right = left, right
+        self.left = left
 
         for side in (1, -1):
             def Y(distance):
