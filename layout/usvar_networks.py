@@ -486,7 +486,6 @@ class Network:
             set(net for net, _, _ in self.drops[-1] + self.exits[-1])
         both = [net for net in self.outer_nets if net in both]
         edge_x = {net: self.left - 1.5 - index * TRACK for index, net in enumerate(both)}
-        self.left_edge = self.left - 1.5 - len(both) * TRACK
 
         reach = {}
         for side in (1, -1):
