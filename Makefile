@@ -300,12 +300,13 @@ ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
 
-# Planted faults, each on a patched copy of the circuits with the extracted core of the
-# sign-off configuration. A missed row is the expected outcome, so the run may fail.
+# Planted faults, each on a patched copy of the circuits and layout scripts with the
+# extracted core of the sign-off configuration. A missed row is the expected outcome, so
+# the run may fail.
 $(DEV)/fault_%.toml: $(CONFIG) tests/faults/%.patch $(wildcard circuits/*) | $(DEV)
 	rm -rf $(DEV)/fault_$*
 	mkdir -p $(DEV)/fault_$*
-	cp -r circuits $(DEV)/fault_$*/
+	cp -r circuits layout $(DEV)/fault_$*/
 	patch -p1 -d $(DEV)/fault_$* < tests/faults/$*.patch
 	sed -e 's|^schematic = "circuits/|schematic = "$(DEV)/fault_$*/circuits/|' -e '/^\[\[fault\]\]/,/^$$/d' $(CONFIG) > $@
 	grep -q '^schematic = "$(DEV)/fault_$*/circuits/{cell}\.spice"$$' $@
