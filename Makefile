@@ -10,7 +10,7 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
+	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays FORCE
 
@@ -300,12 +300,13 @@ ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
 
-# Planted faults, each on a patched copy of the circuits with the extracted core of the
-# sign-off configuration. A missed row is the expected outcome, so the run may fail.
+# Planted faults, each on a patched copy of the circuits and layout scripts with the
+# extracted core of the sign-off configuration. A missed row is the expected outcome, so
+# the run may fail.
 $(DEV)/fault_%.toml: $(CONFIG) tests/faults/%.patch $(wildcard circuits/*) | $(DEV)
 	rm -rf $(DEV)/fault_$*
 	mkdir -p $(DEV)/fault_$*
-	cp -r circuits $(DEV)/fault_$*/
+	cp -r circuits layout $(DEV)/fault_$*/
 	patch -p1 -d $(DEV)/fault_$* < tests/faults/$*.patch
 	sed -e 's|^schematic = "circuits/|schematic = "$(DEV)/fault_$*/circuits/|' -e '/^\[\[fault\]\]/,/^$$/d' $(CONFIG) > $@
 	grep -q '^schematic = "$(DEV)/fault_$*/circuits/{cell}\.spice"$$' $@
@@ -397,23 +398,26 @@ rows:
 plots:
 	$(PYTHON) -m usvar.reports.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
-# core and driver layouts, drawn from the kit's PCells
+# core, network and driver layouts, drawn from the kit's PCells
+LAYOUT_SCRIPTS = layout/usvar_core.py layout/usvar_networks.py layout/usvar_driver.py
 layout:
 	mkdir -p build/layout
-	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_core.py
-	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_driver.py
+	for script in $(LAYOUT_SCRIPTS); do \
+		LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r $$script || exit 1; \
+	done
 
 # Worst distance from any device active to its tie, on the GDS of make layout. The kit's
 # klayout.db comes with its own Python, which the venv need not have.
 KLAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo $(PYTHON) || echo $(PYTHON_EXE))
 CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
 DRIVER_GDS = build/layout/usvar_driver.gds
+NETWORK_GDS = build/layout/usvar_network1.gds build/layout/usvar_network2.gds
 
 tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
-	status=0; $(KLAYOUT_PYTHON) -m usvar.layout.ties $(CORE_GDS) $(DRIVER_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+	status=0; $(KLAYOUT_PYTHON) -m usvar.layout.ties $(CORE_GDS) $(NETWORK_GDS) $(DRIVER_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
 
 # layout pictures of the datasheet, small on purpose
@@ -421,22 +425,30 @@ layout-pictures: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	$(KLAYOUT_PYTHON) -m usvar.layout.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png \
+		build/layout/usvar_network1.gds doc/usvar_network1.png build/layout/usvar_network2.gds doc/usvar_network2.png \
 		$(DRIVER_GDS) doc/usvar_driver.png
 
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
-# Magic's netlist comes from a copy of the core configuration without the merged netlists,
-# which do not exist yet.
+# Magic's netlist comes from copies of the core and network configurations without the
+# merged netlists, which do not exist yet. Every cap_cmim unit stays a device of its own.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
+$(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
+	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
+
 $(DEV)/magic_driver.toml: signoff/usvar_driver.toml | $(DEV)
 	sed -e '/^extracted = /d' $< > $@
 
-extracted: layout $(DEV)/magic.toml $(DEV)/magic_driver.toml
+EXTRACTED = usvar_ota usvar_cmfb usvar_network1 usvar_network2 usvar_driver
+extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
+	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
 	signoff extract $(DEV)/magic_driver.toml usvar_driver
-	$(PYTHON) -m usvar.layout.extraction build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
-		build/extracted/usvar_driver.spice --out build/extracted/merged
+	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
+	for cell in $(EXTRACTED); do \
+		test $$(grep -c ' cap_cmim ' build/extracted/$$cell.spice) = $$(grep -c ' cap_cmim ' build/extracted/merged/$$cell.spice) || exit 1; \
+	done
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
 # from Magic's netlists of make extracted
@@ -447,6 +459,30 @@ wiring-balance: extracted
 	echo "# mirror image = the same coupling with each net of a pair exchanged for its partner" >> doc/runs/wiring_balance.txt
 	status=0; $(PYTHON) -m usvar.layout.wiring build/extracted/usvar_ota.spice build/extracted/usvar_cmfb.spice \
 		>> doc/runs/wiring_balance.txt || status=$$?; cat doc/runs/wiring_balance.txt; exit $$status
+
+# Plate and wiring capacitance of the drawn networks against the estimates that the
+# schematics carried for the branches and usvar_wires still carries for the integrating caps
+PLATE_ESTIMATES = usvar_network1:X=145.5 usvar_network1:OUT=575.0 usvar_network1:b_top=6.3 usvar_network1:b_bottom=18.2 \
+	usvar_network1:d_top=6.3 usvar_network1:d_bottom=18.2 usvar_network1:a_top=26.5 usvar_network1:a_bottom=99.0 \
+	usvar_network2:X=145.5 usvar_network2:LP=575.0 usvar_network2:c_top=49.0 usvar_network2:c_bottom=189.2
+network-plates: extracted
+	$(PYTHON) -m usvar.layout.wiring build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		> $(DEV)/network_wiring.txt || test $$? = 1
+	echo "# Recorded by make network-plates at commit $$(git rev-parse --short HEAD) (python3 -m usvar.layout.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
+		> doc/runs/network_plates.txt
+	echo "# estimate = the plate and wiring capacitance to VSS that the schematics or usvar_wires carry for each net" >> doc/runs/network_plates.txt
+	echo "# to_VSS and total (to VSS and every other net) of the P and N net, from the extracted wiring, devices not counted" \
+		>> doc/runs/network_plates.txt
+	printf '%-15s %-12s %-24s %11s %17s %17s %13s\n' cell plate nets estimate_fF to_VSS_fF total_fF to_VSS/estimate \
+		>> doc/runs/network_plates.txt
+	awk -v estimates="$(PLATE_ESTIMATES)" 'BEGIN { count = split(estimates, pairs, " "); \
+		for (i = 1; i <= count; i++) { split(pairs[i], entry, "="); wanted[entry[1]] = entry[2] } } \
+		/^usvar_network/ { for (i = 2; i <= NF && $$i !~ /\//; i++); key = $$1 ":" $$2 (i > 3 ? "_" $$3 : ""); \
+		if (key in wanted) printf "%-15s %-12s %-24s %11.1f %17s %17s %13.2f\n", $$1, substr(key, index(key, ":") + 1), \
+			$$i, wanted[key], $$(i + 3) " " $$(i + 4), $$(i + 1) " " $$(i + 2), $$(i + 3) / wanted[key] }' \
+		$(DEV)/network_wiring.txt >> doc/runs/network_plates.txt
+	test $$(grep -c '^usvar_network' doc/runs/network_plates.txt) = 12
+	cat doc/runs/network_plates.txt
 
 # the core bench at the three corners, on the merged extraction of make extracted
 core-extracted: extracted

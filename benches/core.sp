@@ -1,7 +1,8 @@
 * Usvar core: the OTA with its CMFB as integrator 1, loop gain held in phase 2
 .include $ROOT/circuits/usvar_bias.spice
-.include $ROOT/circuits/usvar_driver.spice
-.include $ROOT/circuits/usvar_network1.spice
+* the drawn driver and network 1 as extracted by make extracted
+.include $ROOT/build/extracted/merged/usvar_driver.spice
+.include $ROOT/build/extracted/merged/usvar_network1.spice
 .include $ROOT/circuits/usvar_wires.spice
 .include $ROOT/benches/fixture.spice
 

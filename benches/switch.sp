@@ -41,6 +41,8 @@ xnetwork2 outp outn lpp lpn x2p x2n sum cmo p1e p1l p1lb p2e p2l p2lb vdd 0 usva
 * branch, its gate, its capacitor and its summing-node switch, and through nothing
 * else but capacitance. The real part of the port admittance at two frequencies then
 * gives that series RC whatever capacitance hangs on the port (C1 on OUTP, for one).
+* The pair is taken two octaves apart around the RC's own corner, where the figure is
+* best conditioned and the plates' distributed strays matter least.
 * The gates are swept over the output swing in 5 mV steps, and every 25 mV the
 * summing-node switches sit 20 mV either side of VCMI as well.
 set level = ( -0.175 -0.17 -0.165 -0.16 -0.155 -0.15 -0.145 -0.14 -0.135 -0.13 -0.125 -0.12 -0.115 -0.11 -0.105 -0.1 -0.095 -0.09 -0.085 -0.08 -0.075 -0.07 -0.065 -0.06 -0.055 -0.05 -0.045 -0.04 -0.035 -0.03 -0.025 -0.02 -0.015 -0.01 -0.005 0 0.005 0.01 0.015 0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.055 0.06 0.065 0.07 0.075 0.08 0.085 0.09 0.095 0.1 0.105 0.11 0.115 0.12 0.125 0.13 0.135 0.14 0.145 0.15 0.155 0.16 0.165 0.17 0.175 -0.175 -0.175 -0.15 -0.15 -0.125 -0.125 -0.1 -0.1 -0.075 -0.075 -0.05 -0.05 -0.025 -0.025 0 0 0.025 0.025 0.05 0.05 0.075 0.075 0.1 0.1 0.125 0.125 0.15 0.15 0.175 0.175 )
@@ -60,18 +62,28 @@ foreach port inp inn
   foreach point $points
     alter vswing dc = $level[$point]
     alter vsum dc = $offset[$point]
-    ac lin 3 4meg 16meg
+    ac oct 1 1meg 1024meg
     let g = -real(i(v$port))
     let w = 2*pi*real(frequency)
-    let ratio = g[0]/g[2]
-    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
-    if tau2 <= 0
+    let found = 0
+    let k = 0
+    while k < 9
+      let ratio = g[k]/g[k+2]
+      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
+      if tau2 > 0
+        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
+          let tau = sqrt(tau2)
+          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+    if found = 0
       echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
       quit 1
     end
-    let tau = sqrt(tau2)
     if tau > $tau
-      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
       set tau = "$&tau"
       set cap = "$&cap"
     end
@@ -90,18 +102,28 @@ foreach port outn outp
   foreach point $points
     alter vswing dc = $level[$point]
     alter vsum dc = $offset[$point]
-    ac lin 3 4meg 16meg
+    ac oct 1 1meg 1024meg
     let g = -real(i(v$port))
     let w = 2*pi*real(frequency)
-    let ratio = g[0]/g[2]
-    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
-    if tau2 <= 0
+    let found = 0
+    let k = 0
+    while k < 9
+      let ratio = g[k]/g[k+2]
+      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
+      if tau2 > 0
+        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
+          let tau = sqrt(tau2)
+          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+    if found = 0
       echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
       quit 1
     end
-    let tau = sqrt(tau2)
     if tau > $tau
-      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
       set tau = "$&tau"
       set cap = "$&cap"
     end
@@ -128,18 +150,28 @@ foreach port outp outn
   foreach point $points
     alter vswing dc = $level[$point]
     alter vsum dc = $offset[$point]
-    ac lin 3 4meg 16meg
+    ac oct 1 1meg 1024meg
     let g = -real(i(v$port))
     let w = 2*pi*real(frequency)
-    let ratio = g[0]/g[2]
-    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
-    if tau2 <= 0
+    let found = 0
+    let k = 0
+    while k < 9
+      let ratio = g[k]/g[k+2]
+      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
+      if tau2 > 0
+        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
+          let tau = sqrt(tau2)
+          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+    if found = 0
       echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
       quit 1
     end
-    let tau = sqrt(tau2)
     if tau > $tau
-      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
       set tau = "$&tau"
       set cap = "$&cap"
     end
@@ -158,18 +190,28 @@ foreach port lpp lpn
   foreach point $points
     alter vswing dc = $level[$point]
     alter vsum dc = $offset[$point]
-    ac lin 3 4meg 16meg
+    ac oct 1 1meg 1024meg
     let g = -real(i(v$port))
     let w = 2*pi*real(frequency)
-    let ratio = g[0]/g[2]
-    let tau2 = (w[0]^2 - ratio*w[2]^2)/(w[0]^2*w[2]^2*(ratio - 1))
-    if tau2 <= 0
+    let found = 0
+    let k = 0
+    while k < 9
+      let ratio = g[k]/g[k+2]
+      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
+      if tau2 > 0
+        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
+          let tau = sqrt(tau2)
+          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+    if found = 0
       echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
       quit 1
     end
-    let tau = sqrt(tau2)
     if tau > $tau
-      let cap = g[0]*(1 + w[0]^2*tau2)/(w[0]^2*tau)
       set tau = "$&tau"
       set cap = "$&cap"
     end

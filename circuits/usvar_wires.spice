@@ -2,18 +2,6 @@
 
 .subckt usvar_wires X1P X1N OUTP OUTN X2P X2N LPP LPN P1E P1L P1LB P2E P2L P2LB VSS
 
-* The kit's cap_cmim carries no plate parasitics. The integrating caps are 28.50 pF per
-* side, so their top plates add 145.5 fF on the summing nodes and their bottom plates
-* 575.0 fF on the outputs.
-cx1p_plate X1P VSS 145.5f
-cx1n_plate X1N VSS 145.5f
-cx2p_plate X2P VSS 145.5f
-cx2n_plate X2N VSS 145.5f
-coutp_plate OUTP VSS 575.0f
-coutn_plate OUTN VSS 575.0f
-clpp_plate LPP VSS 575.0f
-clpn_plate LPN VSS 575.0f
-
 * Routing estimates. Each summing node runs about 200 um from its array to the OTA
 * input (20 fF). Each output runs about 400 um to its own array, the other network,
 * the CMFB sense caps and, for V1, the next stage (40 fF).
@@ -26,7 +14,7 @@ coutn_wire OUTN VSS 40f
 clpp_wire LPP VSS 40f
 clpn_wire LPN VSS 40f
 
-* Each phase line runs from its driver across both networks and both CMFBs (150 fF)
+* Each phase line runs between its driver, both networks and both CMFBs (150 fF)
 cp1e_wire P1E VSS 150f
 cp1l_wire P1L VSS 150f
 cp1lb_wire P1LB VSS 150f
