@@ -12,7 +12,7 @@ comma := ,
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays FORCE
+	thd-decomposition-runs strays extracted-cost FORCE
 
 all: test
 
@@ -431,7 +431,8 @@ layout-pictures: layout
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
 # Magic's netlist comes from copies of the core and network configurations without the
-# merged netlists, which do not exist yet. Every cap_cmim unit stays a device of its own.
+# merged netlists, which do not exist yet. Every cap_cmim unit stays a device of its own,
+# except the dummies, whose plates are both on VSS.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
 $(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
@@ -447,7 +448,7 @@ extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_drive
 	signoff extract $(DEV)/magic_driver.toml usvar_driver
 	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
 	for cell in $(EXTRACTED); do \
-		test $$(grep -c ' cap_cmim ' build/extracted/$$cell.spice) = $$(grep -c ' cap_cmim ' build/extracted/merged/$$cell.spice) || exit 1; \
+		test $$(awk '$$4 == "cap_cmim" && $$2 != $$3' build/extracted/$$cell.spice | wc -l) = $$(grep -c ' cap_cmim ' build/extracted/merged/$$cell.spice) || exit 1; \
 	done
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
@@ -1186,3 +1187,34 @@ strays: $(DEV)/strays.toml $(DEV)/strays/usvar_network1.spice $(DEV)/strays/usva
 	$(PYTHON) -m usvar.reports.strays build/signoff/usvar.sim.ringdown/spec/ringdown/typical/post.log \
 		build/signoff/strays.sim.ringdown/spec/ringdown/typical/post.log >> doc/runs/strays.txt
 	cat doc/runs/strays.txt
+
+# Cost of the extracted networks: the ring-down at typical on the extraction as merged and on
+# the same netlists with their dummy capacitor units put back, with ngspice's own counts
+POST_ringdown_cost = python3 benches/ringdown.py
+$(DEV)/ringdown_cost.sp: benches/ringdown.sp | $(DEV)
+	sed 's|^shell sh $$ROOT/benches/cpu.sh$$|rusage all\n&|' $< > $@
+	grep -q '^rusage all$$' $@
+
+$(DEV)/dummies/usvar_network%.spice: build/extracted/merged/usvar_network%.spice | $(DEV)
+	mkdir -p $(@D)
+	awk 'NR == FNR { if ($$4 == "cap_cmim" && $$2 == $$3) dummies = dummies $$0 "\n"; next } /^\.ends/ { printf "%s", dummies } { print }' \
+		build/extracted/usvar_network$*.spice $< > $@
+	test $$(grep -c ' cap_cmim ' $@) = $$(grep -c ' cap_cmim ' build/extracted/usvar_network$*.spice)
+
+$(DEV)/dummies_ringdown_cost.toml: $(DEV)/extracted_ringdown_cost.toml
+	sed -e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(DEV)/dummies/\1.spice"|' $< > $@
+	test $$(grep -c '^extracted = "$(DEV)/dummies/' $@) = 2
+
+extracted-cost: $(DEV)/extracted_ringdown_cost.toml $(DEV)/dummies_ringdown_cost.toml $(DEV)/ringdown_cost.sp \
+		$(DEV)/dummies/usvar_network1.spice $(DEV)/dummies/usvar_network2.spice
+	echo "# Recorded by make extracted-cost at commit $(COMMIT) (ring-down at typical, no mismatch, every drawn cell extracted)" \
+		> doc/runs/extracted_cost.txt
+	for view in extracted dummies; do \
+		rm -rf build/signoff/$${view}_ringdown_cost.sim.ringdown_cost; \
+		signoff sim $(DEV)/$${view}_ringdown_cost.toml ringdown_cost --corner typical --samples 0 > $(DEV)/$${view}_cost.log 2>&1 || exit 1; \
+		folder=build/signoff/$${view}_ringdown_cost.sim.ringdown_cost/spec/ringdown_cost/typical; \
+		echo "$$view: $$(grep -E '^(f0_khz|q|cpu_s) =' $$folder/post.log | tr '\n' ' ')" >> doc/runs/extracted_cost.txt; \
+		grep -E '^(Circuit Equations|Transient timepoints|Accepted timepoints|Rejected timepoints|Transient iterations)' $$folder/run.log \
+			| sed 's/^/    /' >> doc/runs/extracted_cost.txt; \
+	done
+	cat doc/runs/extracted_cost.txt

@@ -1,6 +1,6 @@
 import pytest
 
-from usvar.layout.extraction import main, merge
+from usvar.layout.extraction import drop_shorted, main, merge
 from usvar.measure.records import MeasurementError
 
 CELL = """* cell, extracted by Magic
@@ -81,3 +81,10 @@ def test_a_netlist_without_transistors_fails(tmp_path):
     source.write_text(".subckt c A B\nX0 A B cap_cmim l=7.6u w=7.6u\n.ends\n")
     assert main([str(source), "--out", str(tmp_path / "merged")]) != 0
     assert main([str(tmp_path / "none.spice"), "--out", str(tmp_path / "merged")]) != 0
+
+
+def test_dummy_units_leave_and_the_rest_stay():
+    text, dropped = drop_shorted("X0 A B cap_cmim l=5u w=5u\nX1 VSS VSS cap_cmim l=5u w=5u\n"
+                                 "X2 vss VSS cap_cmim l=5u w=5u\nX3 A A sg13_lv_nmos w=1u l=1u\nCw0 VSS VSS 1f\n")
+    assert dropped == 2
+    assert text.splitlines() == ["X0 A B cap_cmim l=5u w=5u", "X3 A A sg13_lv_nmos w=1u l=1u", "Cw0 VSS VSS 1f"]

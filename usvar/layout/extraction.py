@@ -4,7 +4,9 @@ Magic extracts every finger of a drawn device as a transistor of its own. Finger
 that share all four nets, the model, the length and the finger width are one
 device of the kit with ng fingers, and simulate as such at a fraction of the
 cost. Drain and source areas follow the nets they sit on, so a finger drawn the
-other way round adds its drain area to the merged device's source.
+other way round adds its drain area to the merged device's source. Dummy capacitor
+units, drawn with both plates on one net, carry no charge and are left out, since each
+cap_cmim is a node of its own in the simulation.
 """
 
 import argparse
@@ -87,6 +89,19 @@ def merge(text: str) -> tuple[str, int, int]:
     return "\n".join(rendered) + "\n", before, len(order)
 
 
+def drop_shorted(text: str) -> tuple[str, int]:
+    """The netlist without the cap_cmim units whose plates are one net, and their count."""
+    kept, dropped = [], 0
+    for line in _joined(text):
+        fields = line.split()
+        if len(fields) > 3 and fields[0][:1] in "xX" and fields[3].lower() == "cap_cmim" \
+                and fields[1].lower() == fields[2].lower():
+            dropped += 1
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.layout.extraction", description=__doc__)
     parser.add_argument("netlists", type=Path, nargs="+", help="extracted cells, one subcircuit each")
@@ -98,8 +113,10 @@ def main(argv: list[str] | None = None) -> int:
             text, before, after = merge(path.read_text())
             if after == 0:
                 raise MeasurementError(f"{path} holds no transistor of the kit")
+            text, dummies = drop_shorted(text)
             (args.out / path.name).write_text(text)
-            print(f"{path.name}: {before} extracted transistors merged into {after}")
+            print(f"{path.name}: {before} extracted transistors merged into {after}"
+                  + (f", {dummies} dummy capacitor units left out" if dummies else ""))
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
