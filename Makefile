@@ -329,36 +329,27 @@ fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
 clean:
 	rm -rf build
 
-# design bench of the switches, at any corner
-POST_switch = true
-$(DEV)/switch.sp: benches/switch.sp benches/switch_capacitors.spice | $(DEV)
-	cp $< $@
-
 # the switch bench's branch capacitors, committed as generated
 SWITCH_NETWORKS = circuits/usvar_network1.spice circuits/usvar_network2.spice
 benches/switch_capacitors.spice: $(SWITCH_NETWORKS) usvar/design/switch_capacitors.py
 	$(PYTHON) -m usvar.design.switch_capacitors $(SWITCH_NETWORKS) --out $@
 
-# slow_hot is no corner of the configuration, so it runs as slow_cold at 85 C
-SWITCH_CORNER = $(if $(filter slow_hot,$(CORNER)),--corner slow_cold --at vdd=1.08 --at temp=85,--corner $(CORNER))
-SWITCH_RUN = build/signoff/switch_$(CORNER)
-
-switch: $(DEV)/switch.toml $(DEV)/switch.sp
-	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) usvar/design/switch_capacitors.py Makefile)
-	rm -rf $(SWITCH_RUN)
-	echo "# Recorded by make switch CORNER=$(CORNER) at commit $(COMMIT) (schematic, no mismatch, signoff sim $(SWITCH_CORNER))" \
-		> doc/runs/switch_$(CORNER).txt
-	signoff sim $< switch $(SWITCH_CORNER) --samples 0 -j 1 --out $(SWITCH_RUN) > $(DEV)/switch_$(CORNER).log 2>&1; status=$$?; \
-		sed -n 's/^\* run at /# The deck ran at /p' $(SWITCH_RUN)/spec/switch/*/run.sp >> doc/runs/switch_$(CORNER).txt || status=1; \
-		grep -q '^# The deck ran at ' doc/runs/switch_$(CORNER).txt || status=1; \
-		tee -a doc/runs/switch_$(CORNER).txt < $(DEV)/switch_$(CORNER).log; exit $$status
+# the switch bench on the merged extraction of make extracted, one corner at a time
+SWITCH_CORNERS = typical slow_cold fast_hot slow_hot
+switch: extracted
+	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) layout/usvar_networks.py signoff/usvar_network.toml)
+	status=0; for corner in $(SWITCH_CORNERS); do \
+		echo "# Recorded by make switch at commit $(COMMIT) (extracted usvar_network1 and usvar_network2, no mismatch)" > doc/runs/switch_$$corner.txt; \
+		signoff sim signoff/usvar_network.toml switch --corner $$corner --samples 0 >> doc/runs/switch_$$corner.txt 2>&1 || status=1; \
+		cat doc/runs/switch_$$corner.txt; \
+	done; exit $$status
 
 # the driver bench on the merged extraction of make extracted, one corner at a time
 DRIVER_CORNERS = typical slow_cold fast_hot slow_hot
 driver: extracted
 	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice layout/usvar_driver.py signoff/usvar_driver.toml)
 	status=0; for corner in $(DRIVER_CORNERS); do \
-		echo "# Recorded by make driver at commit $(COMMIT) (extracted usvar_driver, schematic networks, no mismatch)" > doc/runs/driver_$$corner.txt; \
+		echo "# Recorded by make driver at commit $(COMMIT) (extracted usvar_driver and networks, no mismatch)" > doc/runs/driver_$$corner.txt; \
 		signoff sim signoff/usvar_driver.toml driver --corner $$corner --samples 0 >> doc/runs/driver_$$corner.txt 2>&1 || status=1; \
 		cat doc/runs/driver_$$corner.txt; \
 	done; exit $$status
@@ -1205,11 +1196,15 @@ $(DEV)/dummies_ringdown_cost.toml: $(DEV)/extracted_ringdown_cost.toml
 	sed -e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(DEV)/dummies/\1.spice"|' $< > $@
 	test $$(grep -c '^extracted = "$(DEV)/dummies/' $@) = 2
 
-extracted-cost: $(DEV)/extracted_ringdown_cost.toml $(DEV)/dummies_ringdown_cost.toml $(DEV)/ringdown_cost.sp \
+$(DEV)/schematic_ringdown_cost.toml: $(DEV)/extracted_ringdown_cost.toml
+	awk -v RS= -v ORS='\n\n' '!/name = "usvar_network[12]"/' $< > $@
+	! grep -q '^name = "usvar_network' $@
+
+extracted-cost: $(DEV)/schematic_ringdown_cost.toml $(DEV)/extracted_ringdown_cost.toml $(DEV)/dummies_ringdown_cost.toml $(DEV)/ringdown_cost.sp \
 		$(DEV)/dummies/usvar_network1.spice $(DEV)/dummies/usvar_network2.spice
 	echo "# Recorded by make extracted-cost at commit $(COMMIT) (ring-down at typical, no mismatch, every drawn cell extracted)" \
 		> doc/runs/extracted_cost.txt
-	for view in extracted dummies; do \
+	for view in schematic extracted dummies; do \
 		rm -rf build/signoff/$${view}_ringdown_cost.sim.ringdown_cost; \
 		signoff sim $(DEV)/$${view}_ringdown_cost.toml ringdown_cost --corner typical --samples 0 > $(DEV)/$${view}_cost.log 2>&1 || exit 1; \
 		folder=build/signoff/$${view}_ringdown_cost.sim.ringdown_cost/spec/ringdown_cost/typical; \
