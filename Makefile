@@ -8,7 +8,7 @@ DEV := build/dev
 comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
-	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo ota-nodc ota-mismatch \
+	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
@@ -55,6 +55,20 @@ $(DEV)/extracted_%.toml: $(CONFIG) | $(DEV)
 	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
 		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS))" > $@
 	grep -q '^extracted = ' $@
+
+# The sign-off configuration with usvar_cmfb simulated from its schematic while it is redesigned,
+# every other drawn cell from its extraction; and the same for a deck variant under build/dev
+WITHOUT_CMFB_CELL = awk 'function flush() { if (table !~ /\nname = "usvar_cmfb"\n/) printf "%s", table; table = "" } \
+	/^\[/ { flush() } { table = table $$0 "\n" } END { flush() }'
+$(DEV)/cmfb_schematic.toml: $(CONFIG) FORCE | $(DEV)
+	$(WITHOUT_CMFB_CELL) $< > $@
+	! grep -q '^name = "usvar_cmfb"$$' $@
+	grep -q '^name = "usvar_ota"$$' $@
+$(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS) | $(WITHOUT_CMFB_CELL))" > $@
+	! grep -q '^name = "usvar_cmfb"$$' $@
+	grep -q '^name = "usvar_ota"$$' $@
 
 # psr with no ripple: the solver's floor at f0, with one mismatch sample pair
 POST_psr_floor = python3 benches/psr.py
@@ -262,7 +276,23 @@ psr-slow-hot carrier-slow-hot: %-slow-hot: | $(DEV)
 		exit $$status
 
 # Spur paths at typical, with the first two mismatch samples of the supply_spur row.
-# The drivers run from a clean copy of the supply, or VCMO divides a clean copy.
+# The drivers run from a clean copy of the supply, or VCMO divides a clean copy. Each sample's
+# spur is also printed as a phasor (peak uV and degrees at the first fitted sample), so that
+# the paths can be taken by difference from a psr run of the same view and draws.
+# CLEAN_VIEW=cmfb_schematic runs usvar_cmfb from its schematic and the OTA extracted;
+# CLEAN_VIEW=schematic runs every block from its schematic.
+CLEAN_VIEW ?= extracted
+ifeq ($(CLEAN_VIEW),schematic)
+CLEAN_PREFIX =
+CLEAN_BUILT = every block as its schematic
+else ifeq ($(CLEAN_VIEW),cmfb_schematic)
+CLEAN_PREFIX = cmfb_schematic_
+CLEAN_BUILT = extracted OTA, CMFB and the rest schematic
+else
+CLEAN_PREFIX = extracted_
+CLEAN_BUILT = extracted OTA and CMFB, rest schematic
+endif
+
 POST_psr_clean_drivers = python3 benches/psr.py
 $(DEV)/biquad_clean_drivers.spice: benches/biquad_metered.spice | $(DEV)
 	sed -e 's/^\(\.subckt usvar_biquad .*\) VDD VSS$$/\1 VDD VSS VDDCLEAN/' \
@@ -281,12 +311,38 @@ $(DEV)/psr_clean_vcmo.sp: benches/psr.sp $(DEV)/fixture_clean_vcmo.spice | $(DEV
 	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_clean_vcmo.spice|' $< > $@
 	grep -q 'fixture_clean_vcmo' $@
 
-psr-clean-drivers: $(DEV)/psr_clean_drivers.toml $(DEV)/psr_clean_drivers.sp
-psr-clean-vcmo: $(DEV)/psr_clean_vcmo.toml $(DEV)/psr_clean_vcmo.sp
+# the spur of V1 of each run as a phasor, given config name, bench and record
+define spur_phasors
+	for record in build/signoff/$(1).sim.$(2)/spec/$(2)/*/v1.txt; do \
+		$(PYTHON) -c 'import argparse, math, sys; from usvar import records, tones; \
+			args = argparse.Namespace(file=sys.argv[1], column=1, minus=None, start=29e-6, stop=89.6e-6, period=1e-6, offset=0.49e-6); \
+			result = tones.fit(records.sampled_record(args), 1e6, 36600, 3, bound=True); \
+			print(f"{sys.argv[2]}: phasor {1e6 * result.tones[1]:.3f} uV at {math.degrees(result.phases[1]):.1f} deg")' \
+			$$record $$(basename $$(dirname $$record)) || exit 1; \
+	done >> $(3)
+endef
+
+psr-clean-drivers: $(DEV)/$(CLEAN_PREFIX)psr_clean_drivers.toml $(DEV)/psr_clean_drivers.sp
+psr-clean-vcmo: $(DEV)/$(CLEAN_PREFIX)psr_clean_vcmo.toml $(DEV)/psr_clean_vcmo.sp
 psr-clean-drivers psr-clean-vcmo:
-	echo "# Recorded by make $@ (schematic, typical, 2 mismatch samples)" > doc/runs/$(subst -,_,$@).txt
+	echo "# Recorded by make $@ CLEAN_VIEW=$(CLEAN_VIEW) at commit $(COMMIT) ($(CLEAN_BUILT), typical, 2 mismatch samples)" \
+		> doc/runs/$(subst -,_,$@).txt
 	signoff sim $< $(subst -,_,$@) --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/$(subst -,_,$@).txt
-	$(call per_run,$(subst -,_,$@),$(subst -,_,$@),doc/runs/$(subst -,_,$@).txt)
+	$(call per_run,$(CLEAN_PREFIX)$(subst -,_,$@),$(subst -,_,$@),doc/runs/$(subst -,_,$@).txt)
+	$(call spur_phasors,$(CLEAN_PREFIX)$(subst -,_,$@),$(subst -,_,$@),doc/runs/$(subst -,_,$@).txt)
+
+# The psr bench itself at typical with the five samples of the stretch row, in the view of
+# CLEAN_VIEW, with each sample's phasor
+PSR_CONFIG_extracted = $(CONFIG)
+PSR_CONFIG_cmfb_schematic = $(DEV)/cmfb_schematic.toml
+PSR_RECORD ?= psr_phasors_$(CLEAN_VIEW)
+psr-phasors: $(PSR_CONFIG_$(CLEAN_VIEW))
+	test -n "$<"
+	echo "# Recorded by make psr-phasors CLEAN_VIEW=$(CLEAN_VIEW) at commit $(COMMIT) ($(CLEAN_BUILT), typical, 5 mismatch samples)" \
+		> doc/runs/$(PSR_RECORD).txt
+	signoff sim $< psr --corner typical --samples 5 -j $(JOBS) | tee -a doc/runs/$(PSR_RECORD).txt
+	$(call per_run,$(basename $(notdir $<)),psr,doc/runs/$(PSR_RECORD).txt)
+	$(call spur_phasors,$(basename $(notdir $<)),psr,doc/runs/$(PSR_RECORD).txt)
 
 # ota with its DC paths left open: the operating-point check must fire
 POST_ota_nodc = python3 benches/ota.py
