@@ -287,7 +287,7 @@ CLEAN_PREFIX =
 CLEAN_BUILT = every block as its schematic
 else ifeq ($(CLEAN_VIEW),cmfb_schematic)
 CLEAN_PREFIX = cmfb_schematic_
-CLEAN_BUILT = extracted OTA, CMFB and the rest schematic
+CLEAN_BUILT = extracted OTA, schematic CMFB and the rest schematic
 else
 CLEAN_PREFIX = extracted_
 CLEAN_BUILT = extracted OTA and CMFB, rest schematic
