@@ -64,6 +64,10 @@ $(DEV)/cmfb_schematic.toml: $(CONFIG) FORCE | $(DEV)
 	$(WITHOUT_CMFB_CELL) $< > $@
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
+$(DEV)/core_cmfb_schematic.toml: signoff/usvar_core.toml FORCE | $(DEV)
+	sed -e '/^\[library\]/,/^\[/{/^layout = \|^extracted = /d}' -e '/^\[\[fault\]\]/,$$d' $< > $@
+	printf '[[cell]]\nname = "usvar_ota"\nlayout = "build/layout/usvar_ota.gds"\nextracted = "build/extracted/merged/usvar_ota.spice"\n' >> $@
+	! grep -q '{cell}.gds' $@
 $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
 		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS) | $(WITHOUT_CMFB_CELL))" > $@
