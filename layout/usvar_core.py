@@ -143,19 +143,24 @@ def cmfb(layout):
     y_tap = 0.0
     low = dict(zip(["RB", "RT", "VCMO", "OUT", "CMC", "VCMREF"], [2.0 + TRACK * i for i in range(6)]))
     y_nmos = 7.0
-    channel = dict(zip(["P1E", "P2E", "P1L", "P2L", "RB", "VCMO", "OUT"], [9.4 + TRACK * i for i in range(7)]))
-    y_pmos = 15.4
-    high = {"P1LB": 18.8, "P2LB": 19.6}
-    y_ntap = 20.5
-    y_refresh = 25.0
-    refresh = 9.08
-    y_sense = 39.0
-    sense = 25.8
-    half_width = 28.2
+    channel = dict(zip(["P1E", "P2E", "P1L", "P2L", "RB", "VCMO", "OUT"], [10.4 + TRACK * i for i in range(7)]))
+    y_pmos = 16.4
+    high = {"P1LB": 21.35, "P2LB": 22.15}
+    y_ntap = 23.5
+    y_refresh = 28.0
+    refresh = 18.2
+    y_sense = 50.7
+    sense = 12.86
+    columns = (1.5 + refresh / 2, 1.5 + refresh * 1.5 + 2.92)
+    half_width = columns[1] + refresh / 2 + 1.7
+
+    # The sense cap's bottom plate comes down to the output tracks between the two refresh
+    # columns, so that no output line runs under a refresh cap.
+    out_x = columns[0] + refresh / 2 + 1.46
 
     # taps
-    cell.pcell("ptap1", -half_width, y_tap, w=f"{2 * half_width}u", l="1u")
-    cell.pcell("ntap1", -half_width, y_ntap, w=f"{2 * half_width}u", l="1u")
+    cell.pcell("ptap1", -half_width, y_tap, w=f"{2 * half_width:g}u", l="1u")
+    cell.pcell("ntap1", -half_width, y_ntap, w=f"{2 * half_width:g}u", l="1u")
     cell.box("NWell", -half_width - 0.31, y_pmos - 0.6, half_width + 0.31, y_ntap + 1.24)
     cell.label("Metal1", 0, y_tap + 0.5, "VSS")
     cell.label("Metal1", 0, y_ntap + 0.5, "VDD")
@@ -188,23 +193,24 @@ def cmfb(layout):
 
         # sense cap, bottom plate on the output
         cell.pcell("cmim", X(1.5) if side > 0 else X(1.5 + sense), y_sense, w=f"{sense}u", l=f"{sense}u")
-        cell.box("Metal5", X(26.0), y_sense - 1.8, X(27.9), y_sense)
-        cell.via(X(26.6), y_sense - 1.2, "Metal4", "Metal5")
-        cell.vwire("Metal4", X(26.6), low["OUT"] - 0.145, y_sense - 1.2, 0.29)
-        cell.via(X(26.6), low["OUT"], "Metal3", "Metal4")
-        cell.via(X(26.6), channel["OUT"], "Metal3", "Metal4")
-        cell.hwire("Metal3", X(0.5), X(27.0), low["OUT"], BUS)
-        cell.hwire("Metal3", X(0.5), X(27.0), channel["OUT"], BUS)
-        cell.label("Metal3", X(27.0 - 0.3), low["OUT"], out)
+        cell.box("Metal5", X(1.5 + sense - 1.3), y_sense - 1.8, X(out_x + 0.5), y_sense - 1.0)
+        cell.box("Metal5", X(1.5 + sense - 1.3), y_sense - 1.8, X(1.5 + sense + 0.6), y_sense)
+        cell.via(X(out_x), y_sense - 1.4, "Metal4", "Metal5")
+        cell.vwire("Metal4", X(out_x), low["OUT"] - 0.145, y_sense - 1.4, 0.29)
+        cell.via(X(out_x), low["OUT"], "Metal3", "Metal4")
+        cell.via(X(out_x), channel["OUT"], "Metal3", "Metal4")
+        cell.hwire("Metal3", X(0.5), X(half_width - 1.2), low["OUT"], BUS)
+        cell.hwire("Metal3", X(0.5), X(half_width - 1.2), channel["OUT"], BUS)
+        cell.label("Metal3", X(half_width - 1.5), low["OUT"], out)
 
         # VCMO tracks joined at the edge
-        cell.via(X(27.6), low["VCMO"], "Metal3", "Metal4")
-        cell.via(X(27.6), channel["VCMO"], "Metal3", "Metal4")
-        cell.vwire("Metal4", X(27.6), low["VCMO"], channel["VCMO"], 0.29)
+        cell.via(X(half_width - 0.6), low["VCMO"], "Metal3", "Metal4")
+        cell.via(X(half_width - 0.6), channel["VCMO"], "Metal3", "Metal4")
+        cell.vwire("Metal4", X(half_width - 0.6), low["VCMO"], channel["VCMO"], 0.29)
 
         # refresh columns, set B next to the axis and set A outside it
-        for centre, charge, share in ((6.0, ("P2E", "P2L", "P2LB"), ("P1E", "P1L", "P1LB")),
-                                      (18.0, ("P1E", "P1L", "P1LB"), ("P2E", "P2L", "P2LB"))):
+        for centre, charge, share in ((columns[0], ("P2E", "P2L", "P2LB"), ("P1E", "P1L", "P1LB")),
+                                      (columns[1], ("P1E", "P1L", "P1LB"), ("P2E", "P2L", "P2LB"))):
             early, late, late_bar = charge
             early_share, late_share, late_bar_share = share
 
@@ -219,7 +225,8 @@ def cmfb(layout):
             cell.via(X(bottom_x), low["RB"], "Metal3", "Metal4")
             cell.via(X(bottom_x), channel["RB"], "Metal3", "Metal4")
             top_x = centre + 3.0
-            cell.box("TopMetal1", X(centre + 2.0), y_refresh - 2.9, X(centre + 4.0), y_refresh + 0.13)
+            # The PCell insets this plate's TopMetal1 by 0.28 um, against 0.13 um at the sense cap's size.
+            cell.box("TopMetal1", X(centre + 2.0), y_refresh - 2.9, X(centre + 4.0), y_refresh + 0.5)
             cell.top_via(X(top_x), y_refresh - 2.0)
             cell.vwire("Metal4", X(top_x), low["RT"] - 0.145, y_refresh - 2.0, 0.29)
             cell.via(X(top_x), low["RT"], "Metal3", "Metal4")
@@ -237,7 +244,7 @@ def cmfb(layout):
             ]
             for u, kind, drain, gate, source in switches:
                 y = y_nmos if kind == "nmos" else y_pmos
-                w = 1.0 if kind == "nmos" else 2.0
+                w = 2.0 if kind == "nmos" else 4.0
                 tracks = low if kind == "nmos" else channel
                 gates = channel if kind == "nmos" else high
                 device = mos(cell, kind, X(u) if side > 0 else X(u + 0.81), y, w, 0.13)
