@@ -8,7 +8,7 @@ DEV := build/dev
 comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
-	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-phasors ota-nodc ota-mismatch \
+	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
@@ -315,6 +315,28 @@ $(DEV)/psr_clean_vcmo.sp: benches/psr.sp $(DEV)/fixture_clean_vcmo.spice | $(DEV
 	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_clean_vcmo.spice|' $< > $@
 	grep -q 'fixture_clean_vcmo' $@
 
+# The VCMO path split in two. The CMFBs take VCMO from a divider of their own: in
+# psr-clean-vcmo-cmfb that one divides a clean copy of the supply and every other VCMO pin
+# (networks, input, next stage) ripples; in psr-clean-vcmo-networks the CMFBs' VCMO ripples
+# and the rest divides the clean copy. Against psr-clean-vcmo, their sum is the part of the
+# path that comes with the output common modes following VCMO, with no clearing error.
+$(DEV)/biquad_vcmo_cmfb.spice: benches/biquad_metered.spice | $(DEV)
+	sed -e 's/^\(\.subckt usvar_biquad .*\) VDD VSS$$/\1 VDD VSS VCMOCMFB/' \
+		-e 's/^\(xcmfb[12] [A-Z]* [A-Z]* CMC[12]\) VCMO /\1 VCMOCMFB /' $< > $@
+	test $$(grep -c '^xcmfb[12] .* VCMOCMFB ' $@) = 2
+POST_psr_clean_vcmo_cmfb = python3 benches/psr.py
+$(DEV)/psr_clean_vcmo_cmfb.sp: benches/psr.sp $(DEV)/biquad_vcmo_cmfb.spice | $(DEV)
+	sed -e 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_vcmo_cmfb.spice|' \
+		-e 's/^\(xdut .* vdd_ip 0\) usvar_biquad$$/\1 vcmo_cmfb usvar_biquad\nvclean vdd_clean 0 {vdd}\nrcmfb_top vdd_clean vcmo_cmfb 20k\nrcmfb_bottom vcmo_cmfb 0 20k\nccmfb vcmo_cmfb 0 20p/' $< > $@
+	grep -q '^rcmfb_top vdd_clean vcmo_cmfb 20k$$' $@
+POST_psr_clean_vcmo_networks = python3 benches/psr.py
+$(DEV)/psr_clean_vcmo_networks.sp: benches/psr.sp $(DEV)/biquad_vcmo_cmfb.spice $(DEV)/fixture_clean_vcmo.spice | $(DEV)
+	sed -e 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_vcmo_cmfb.spice|' \
+		-e 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_clean_vcmo.spice|' \
+		-e 's/^\(xdut .* vdd_ip 0\) usvar_biquad$$/\1 vcmo_cmfb usvar_biquad\nrcmfb_top vdd vcmo_cmfb 20k\nrcmfb_bottom vcmo_cmfb 0 20k\nccmfb vcmo_cmfb 0 20p/' $< > $@
+	grep -q '^rcmfb_top vdd vcmo_cmfb 20k$$' $@
+	grep -q 'fixture_clean_vcmo' $@
+
 # the spur of V1 of each run as a phasor, given config name, bench and record
 define spur_phasors
 	for record in build/signoff/$(1).sim.$(2)/spec/$(2)/*/v1.txt; do \
@@ -328,7 +350,9 @@ endef
 
 psr-clean-drivers: $(DEV)/$(CLEAN_PREFIX)psr_clean_drivers.toml $(DEV)/psr_clean_drivers.sp
 psr-clean-vcmo: $(DEV)/$(CLEAN_PREFIX)psr_clean_vcmo.toml $(DEV)/psr_clean_vcmo.sp
-psr-clean-drivers psr-clean-vcmo:
+psr-clean-vcmo-cmfb: $(DEV)/$(CLEAN_PREFIX)psr_clean_vcmo_cmfb.toml $(DEV)/psr_clean_vcmo_cmfb.sp
+psr-clean-vcmo-networks: $(DEV)/$(CLEAN_PREFIX)psr_clean_vcmo_networks.toml $(DEV)/psr_clean_vcmo_networks.sp
+psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks:
 	echo "# Recorded by make $@ CLEAN_VIEW=$(CLEAN_VIEW) at commit $(COMMIT) ($(CLEAN_BUILT), typical, 2 mismatch samples)" \
 		> doc/runs/$(subst -,_,$@).txt
 	signoff sim $< $(subst -,_,$@) --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/$(subst -,_,$@).txt
