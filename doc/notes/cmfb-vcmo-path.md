@@ -105,7 +105,8 @@ the ripple at the top plate. That is why the path kept its size and turned by 67
 Samples 3 and 4 were split by the same two targets run with four samples
 (doc/runs/psr_paths_four_samples.txt). Sample 4, the one under 60 dB, has a VCMO path of
 11.2 uV against 2.2 uV from the drivers and 6.1 uV left for the OTAs and the rest, so it
-is this part of the VCMO path that holds it under the row. Sample 3 has 3.6 uV.
+is the VCMO path that holds it under the row. It was not split further, but with the
+clearing error at 6 to 8% most of it should be the summing-node part. Sample 3 has 3.6 uV.
 
 Cutting it needs the summing nodes' reference to carry the ripple that they follow, or a
 common-mode level for the CMFBs and the clearing branches that carries none. Either is a
