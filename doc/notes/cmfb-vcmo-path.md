@@ -97,13 +97,14 @@ The clearing error is now within the 2 uV that the stretch row needs from this p
 larger part comes from the other plate. Each branch's top plate is reset to VCMI and
 shared into a summing node whose common mode follows the output common mode through the
 integrating caps, while VCMI is ground-referenced. A branch therefore moves a common-mode
-charge of about C (Vx - VCMI) - C (Vout - VCMO), where Vx follows Vout with a factor k near
-0.6 to 0.8 at f0. A CMFB can only choose how Vout follows VCMO: with Vout held still the
+charge of about C (Vx - VCMI) - C (Vout - VCMO), where the summing-node common mode Vx
+follows Vout with a factor k below one (0.6 to 0.8 at f0 by an estimate from the
+integrating caps against the top plates that reset each period). A CMFB can only choose how Vout follows VCMO: with Vout held still the
 charge is C times the ripple at the bottom plate, and with Vout following it is k C times
 the ripple at the top plate. That is why the path kept its size and turned by 67 deg.
 
-Samples 3 and 4 were split by the same two targets run with four samples
-(doc/runs/psr_paths_four_samples.txt). Sample 4, the one under 60 dB, has a VCMO path of
+Samples 3 and 4 were decomposed with the decks of psr-clean-vcmo and psr-clean-drivers run
+with four samples (doc/runs/psr_paths_four_samples.txt). Sample 4, the one under 60 dB, has a VCMO path of
 11.2 uV against 2.2 uV from the drivers and 6.1 uV left for the OTAs and the rest, so it
 is the VCMO path that holds it under the row. It was not split further, but with the
 clearing error at 6 to 8% most of it should be the summing-node part. Sample 3 has 3.6 uV.
