@@ -66,8 +66,11 @@ redrawn cell in the last (psr_phasors_extracted.txt). Phasors are peak uV of V1 
 | 4 | 58.3 dB, 12.2 uV at -113 deg | 59.6 dB, 10.5 uV at -113 deg | 59.2 dB, 10.9 uV at -113 deg |
 | 5 | 74.1 dB, 2.0 uV at 163 deg | 68.3 dB, 3.9 uV at -175 deg | 69.4 dB, 3.4 uV at 180 deg |
 
-Four samples clear 60 dB. Sample 4 keeps its phase and most of its size, so its spur comes
-from another path.
+Four samples clear 60 dB. Sample 4 keeps its phase and most of its size (section below).
+On the extracted CMFB the other two corners of the stretch row give 57.4, 64.2, 58.8, 59.0
+and 54.7 dB at slow_cold and 66.6, 69.7, 64.8, 61.1 and 65.7 dB at fast_hot
+(doc/runs/psr_corners_extracted.txt), so 10 of the 15 samples clear 60 dB and the worst is
+54.7 dB, against 8 of 15 and 50.8 dB in the last sign-off run on the first cut.
 
 ## What is left of the VCMO path
 
