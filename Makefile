@@ -39,6 +39,9 @@ define per_run
 	done >> $(3)
 endef
 
+# what the sign-off configuration and its copies simulate from their extraction
+EXTRACTED_VIEW = every drawn cell extracted, bias and wire estimates schematic
+
 # the folder of a bench's run at typical without mismatch, given config name and bench
 run_folder = build/signoff/$(1).sim.$(2)/spec/$(2)/typical
 
@@ -81,7 +84,7 @@ $(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
 	grep -q '^\.param ripple=0$$' $@
 
 psr-floor: $(DEV)/extracted_psr_floor.toml $(DEV)/psr_floor.sp
-	echo "# Recorded by make psr-floor at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
+	echo "# Recorded by make psr-floor at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
 	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
 	$(call per_run,extracted_psr_floor,psr_floor,doc/runs/psr_floor.txt)
 
@@ -109,7 +112,7 @@ $(DEV)/psr_bias_open.sp: benches/psr.sp $(DEV)/biquad_bias_open.spice | $(DEV)
 	grep -q 'biquad_bias_open' $@
 
 psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
-	echo "# Recorded by make psr-bias-open (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/psr_bias_open.txt
+	echo "# Recorded by make psr-bias-open ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/psr_bias_open.txt
 	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The run must fail." >> doc/runs/psr_bias_open.txt
 	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
 	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
@@ -129,7 +132,7 @@ $(DEV)/psr_no_kick.py: benches/psr.py | $(DEV)
 	! grep -q 'kick-mv\|drive\.main' $@
 
 psr-no-kick: $(DEV)/extracted_psr_no_kick.toml $(DEV)/psr_no_kick.sp $(DEV)/psr_no_kick.py
-	echo "# Recorded by make psr-no-kick (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_no_kick.txt
+	echo "# Recorded by make psr-no-kick ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_no_kick.txt
 	echo "# The psr bench without its input kick, against make short-psr" >> doc/runs/psr_no_kick.txt
 	signoff sim $< psr_no_kick --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_no_kick.txt
 	$(call per_run,extracted_psr_no_kick,psr_no_kick,doc/runs/psr_no_kick.txt)
@@ -141,7 +144,7 @@ $(DEV)/psr_reference.sp: benches/psr.sp | $(DEV)
 	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
 
 psr-reference: $(DEV)/extracted_psr_reference.toml $(DEV)/psr_reference.sp
-	echo "# Recorded by make psr-reference (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_reference.txt
+	echo "# Recorded by make psr-reference ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_reference.txt
 	signoff sim $< psr_reference --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_reference.txt
 	$(call per_run,extracted_psr_reference,psr_reference,doc/runs/psr_reference.txt)
 
@@ -152,7 +155,7 @@ $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
-	echo "# Recorded by make psr-long (extracted OTA and CMFB, rest schematic, typical, 2 mismatch samples)" > doc/runs/psr_long.txt
+	echo "# Recorded by make psr-long ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_long.txt
 	signoff sim $< psr_long --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_long.txt
 	$(call per_run,extracted_psr_long,psr_long,doc/runs/psr_long.txt)
 
@@ -163,7 +166,7 @@ $(DEV)/ringdown_reference.sp: benches/ringdown.sp | $(DEV)
 	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
 
 ringdown-reference: $(DEV)/extracted_ringdown_reference.toml $(DEV)/ringdown_reference.sp
-	echo "# Recorded by make ringdown-reference (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/ringdown_reference.txt
+	echo "# Recorded by make ringdown-reference ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/ringdown_reference.txt
 	signoff sim $< ringdown_reference --corner typical --samples 0 | tee -a doc/runs/ringdown_reference.txt
 	$(call per_run,extracted_ringdown_reference,ringdown_reference,doc/runs/ringdown_reference.txt)
 
@@ -173,7 +176,7 @@ $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
 	grep -q '^\.tran 0\.1u 300u$$' $@
 
 ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
-	echo "# Recorded by make ringdown-long (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+	echo "# Recorded by make ringdown-long ($(EXTRACTED_VIEW), typical, no mismatch)" \
 		> doc/runs/ringdown_long.txt
 	signoff sim $< ringdown_long --corner typical --samples 0 | tee -a doc/runs/ringdown_long.txt
 	$(call per_run,extracted_ringdown_long,ringdown_long,doc/runs/ringdown_long.txt)
@@ -184,7 +187,7 @@ $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
 	grep -q '^\.tran 0\.1u 394u$$' $@
 
 carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp
-	echo "# Recorded by make carrier-long (extracted OTA and CMFB, rest schematic, typical, no mismatch," \
+	echo "# Recorded by make carrier-long ($(EXTRACTED_VIEW), typical, no mismatch," \
 		"commit $$(git rev-parse --short HEAD))" > doc/runs/carrier_long.txt
 	signoff sim $< carrier_long --corner typical --samples 0 > $(DEV)/carrier_long.log 2>&1; status=$$?; \
 		tee -a doc/runs/carrier_long.txt < $(DEV)/carrier_long.log; \
@@ -227,7 +230,7 @@ carrier-at-%: $(DEV)/extracted_carrier_at_%.toml $(DEV)/carrier_at_%.sp $(DEV)/c
 # A failed run leaves its error as a comment in the record and fails the target.
 carrier-frequencies:
 	$(MAKE) -j $(JOBS) $(CARRIER_FREQUENCIES:%=carrier-at-%)
-	echo "# Recorded by make carrier-frequencies (extracted OTA and CMFB, typical, no mismatch)" > doc/runs/carrier_frequencies.txt
+	echo "# Recorded by make carrier-frequencies ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/carrier_frequencies.txt
 	echo "# 540 mVpp input from rest, V1 fitted from 28 to 130.6 us with its natural mode" >> doc/runs/carrier_frequencies.txt
 	$(PYTHON) -m usvar.measure.response --header >> doc/runs/carrier_frequencies.txt
 	status=0; for frequency in $(CARRIER_FREQUENCIES); do \
@@ -244,7 +247,7 @@ carrier-frequencies:
 short-psr: SAMPLES = 2
 short-ringdown short-carrier: SAMPLES = 0
 short-psr short-ringdown short-carrier: short-%: | $(DEV)
-	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, typical, $(SAMPLES) mismatch samples," \
+	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, $(SAMPLES) mismatch samples," \
 		"commit $$(git rev-parse --short HEAD))" > doc/runs/$*_short.txt
 	signoff sim $(CONFIG) $* --corner typical --samples $(SAMPLES) -j $(JOBS) > $(DEV)/$*_short.log 2>&1; status=$$?; \
 		tee -a doc/runs/$*_short.txt < $(DEV)/$*_short.log; \
@@ -271,7 +274,7 @@ define sample_notes
 endef
 
 psr-slow-hot carrier-slow-hot: %-slow-hot: | $(DEV)
-	echo "# Recorded by make $@ (extracted OTA and CMFB, rest schematic, slow_hot: ss, 1.08 V, 85 C, wcs," \
+	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), slow_hot: ss, 1.08 V, 85 C, wcs," \
 		"5 mismatch samples, commit $$(git rev-parse --short HEAD))" > doc/runs/$*_slow_hot.txt
 	signoff sim $(CONFIG) $* $(SLOW_HOT) --samples 5 -j $(JOBS) --out build/signoff/$*_slow_hot \
 		> $(DEV)/$*_slow_hot.log 2>&1; status=$$?; \
@@ -340,7 +343,7 @@ $(DEV)/psr_clean_vcmo_networks.sp: benches/psr.sp $(DEV)/biquad_vcmo_cmfb.spice 
 # the spur of V1 of each run as a phasor, given config name, bench and record
 define spur_phasors
 	for record in build/signoff/$(1).sim.$(2)/spec/$(2)/*/v1.txt; do \
-		$(PYTHON) -c 'import argparse, math, sys; from usvar import records, tones; \
+		$(PYTHON) -c 'import argparse, math, sys; from usvar.measure import records, tones; \
 			args = argparse.Namespace(file=sys.argv[1], column=1, minus=None, start=29e-6, stop=89.6e-6, period=1e-6, offset=0.49e-6); \
 			result = tones.fit(records.sampled_record(args), 1e6, 36600, 3, bound=True); \
 			print(f"{sys.argv[2]}: phasor {1e6 * result.tones[1]:.3f} uV at {math.degrees(result.phases[1]):.1f} deg")' \
@@ -397,14 +400,14 @@ $(DEV)/fault_%.toml: $(CONFIG) tests/faults/%.patch $(wildcard circuits/*) | $(D
 	grep -q '^extracted = ' $@
 
 fault-damping-short: $(DEV)/fault_damping_short.toml
-	echo "# Recorded by make $@ (extracted OTA and CMFB, typical, 27 C, no mismatch): noise, then model" \
+	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, 27 C, no mismatch): noise, then model" \
 		> doc/runs/fault_damping_short.txt
 	grep '^-xd_' tests/faults/damping_short.patch >> doc/runs/fault_damping_short.txt
 	-signoff sim $< noise --corner typical --at temp=27 --samples 0 | tee -a doc/runs/fault_damping_short.txt
 	-signoff sim $< model --corner typical --samples 0 | tee -a doc/runs/fault_damping_short.txt
 
 fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
-	echo "# Recorded by make $@ (extracted OTA and CMFB, typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
+	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
 	grep '^+xcmref ' tests/faults/cmfb_reference_vdd.patch >> doc/runs/fault_cmfb_reference_vdd.txt
 	-signoff sim $< startup --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_cmfb_reference_vdd.txt
 	$(call per_run,fault_cmfb_reference_vdd,startup,doc/runs/fault_cmfb_reference_vdd.txt)
@@ -445,10 +448,10 @@ benches/biquad_metered.spice: circuits/usvar_biquad.spice
 # z-domain model at every corner, then its frequency response, ratio Monte Carlo and noise spectrum
 MODEL_RUNS := build/signoff/usvar.sim.model/spec/model
 MODEL_CORNERS := typical slow_cold fast_hot
-MODEL_LABEL := z-domain model, make model (extracted OTA and CMFB, rest schematic)
+MODEL_LABEL := z-domain model, make model ($(EXTRACTED_VIEW))
 
 model:
-	echo "# Recorded by make model (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/model_corners.txt
+	echo "# Recorded by make model ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/model_corners.txt
 	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 3 | tee -a doc/runs/model_corners.txt
 	mkdir -p build/model
 	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUNS)/$$corner/parameters.toml build/model/$$corner.toml; done
@@ -648,17 +651,17 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		--title "Recorded by make operating-range at commit $(COMMIT), the twelve combinations of tt, ss and ff, 1.08 and 1.32 V," \
 		--title "-40 and 85 C, no mismatch. oppoint on the schematic, both OTAs held in phase 2 (V1 peaks 125 mV a side on OTA1," \
 		--title "V2 peaks 180 mV a side on OTA2), each held point checked against the clocked transient before it is read." \
-		--title "ota on the extracted OTA and CMFB with the rest schematic, one run per combination, each OTA's gain at 10 Hz" \
+		--title "ota with $(EXTRACTED_VIEW), one run per combination, each OTA's gain at 10 Hz" \
 		--title "in each held phase at rest and held at its own peaks (the same 125 and 180 mV a side), each held point checked" \
 		--title "again from the run's figures. Holds also needs the least gain at a peak to be at least 62 dB (row ota_gain_peak)." \
-		--title "carrier at 540 mVpp in on the extracted OTA and CMFB with the rest schematic, run last, its bench as of commit" \
+		--title "carrier at 540 mVpp in with $(EXTRACTED_VIEW), run last, its bench as of commit" \
 		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
 OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
 ota-mismatch:
 	for corner in $(OTA_MISMATCH_CORNERS); do \
-		echo "# Recorded by make ota-mismatch (extracted OTA and CMFB, rest schematic, $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
+		echo "# Recorded by make ota-mismatch ($(EXTRACTED_VIEW), $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
 		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
 		for run in build/signoff/usvar.sim.ota/spec/ota/$$corner*; do \
 			echo "$$(basename $$run): $$(grep -h '^psr_ota\|^error' $$run/post.log | tr '\n' ' ')" >> doc/runs/ota_mismatch_$$corner.txt; \
@@ -674,7 +677,7 @@ $(DEV)/power.sp: benches/power.sp | $(DEV)
 
 power: $(DEV)/extracted_power.toml $(DEV)/power.sp
 	signoff sim $< power --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/power.log
-	echo "# Recorded by make power (extracted OTA and CMFB, rest schematic, no mismatch)" > doc/runs/power_breakdown.txt
+	echo "# Recorded by make power ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/power_breakdown.txt
 	echo "# Averages over 20 to 40 us with clocks running and a quiet input. The supply meter is the" >> doc/runs/power_breakdown.txt
 	echo "# bench's vmeter, the figure of the power row, which holds the biquad's VDD and the IBIAS reference." >> doc/runs/power_breakdown.txt
 	echo >> doc/runs/power_breakdown.txt
@@ -729,7 +732,7 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 		--at level=$(THD_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level.log
 	signoff sim $(DEV)/extracted_thd_level_high.toml thd_level_high --corner typical --samples 0 \
 		--at level=$(THD_HIGH_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level_high.log
-	echo "# Recorded by make thd-level at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, no mismatch)" > doc/runs/thd_level.txt
+	echo "# Recorded by make thd-level at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/thd_level.txt
 	echo "# input_check whole: the carrier post as it stands, at each level" >> doc/runs/thd_level.txt
 	echo "# input_check after_first_period: the input pins checked from 27.322 us on, time step at most 20 ns" >> doc/runs/thd_level.txt
 	grep -h '^thd_level' $(DEV)/thd_level.log $(DEV)/thd_level_high.log | sed 's/^/# /' >> doc/runs/thd_level.txt
@@ -754,7 +757,7 @@ OVERLOAD_BUILT = every block as its schematic
 else
 OVERLOAD_CONFIG = $(CONFIG)
 OVERLOAD_PREFIX = extracted_
-OVERLOAD_BUILT = extracted OTA and CMFB, rest schematic
+OVERLOAD_BUILT = $(EXTRACTED_VIEW)
 endif
 OVERLOAD_NAME = $(basename $(notdir $(OVERLOAD_CONFIG)))
 
@@ -965,7 +968,7 @@ $(DEV)/carrier_stall.sp: benches/carrier.sp | $(DEV)
 carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 	rm -rf build/signoff/extracted_carrier_stall.sim.carrier_stall
 	-signoff sim $< carrier_stall --corner typical --samples 0 > $(DEV)/carrier_stall.log 2>&1
-	echo "# Recorded by make carrier-stall at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic, typical, no mismatch)" \
+	echo "# Recorded by make carrier-stall at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, no mismatch)" \
 		> doc/runs/overload_carrier_1400.txt
 	echo "# The carrier bench at 1400 mVpp with no limit on the time step, nets where the run stopped" \
 		>> doc/runs/overload_carrier_1400.txt
@@ -984,7 +987,7 @@ SLOW_HOT_RUNS = build/signoff/slow_hot
 SLOW_HOT_BENCHES = ringdown psr carrier ota startup overload model
 
 slow-hot: | $(DEV)
-	echo "# Recorded by make slow-hot at commit $$(git rev-parse --short HEAD) (extracted OTA and CMFB, rest schematic," > doc/runs/slow_hot.txt
+	echo "# Recorded by make slow-hot at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW)," > doc/runs/slow_hot.txt
 	echo "# ss, 1.08 V, 85 C with the wcs models; ringdown with 3 mismatch samples, psr with 5, the others none)" >> doc/runs/slow_hot.txt
 	status=0; for bench in $(SLOW_HOT_BENCHES); do \
 		samples=0; case $$bench in ringdown) samples=3 ;; psr) samples=5 ;; esac; \
@@ -1055,7 +1058,7 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 		--out $(BOOSTERS_RUNS)_reference; \
 	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out $(BOOSTERS_RUNS)_bench \
 	) > $(DEV)/boosters_lane2.log 2>&1; wait
-	echo "# Recorded by make boosters (extracted OTA and CMFB, rest schematic, typical, slow_cold, fast_hot and" \
+	echo "# Recorded by make boosters ($(EXTRACTED_VIEW), typical, slow_cold, fast_hot and" \
 		"slow_hot as slow_cold at 1.08 V and 85 C, no mismatch, decks and posts of commit $$(git rev-parse --short HEAD))" \
 		> doc/runs/boosters.txt
 	echo "# step_5ns: the carrier deck with its time step held to 5 ns; reference: the same at reltol=1e-4;" \
@@ -1216,7 +1219,7 @@ thd-decomposition:
 		[ $$netlist -nt $$source ] || { echo "$$netlist is older than $$source, run make extracted" >&2; exit 1; }; \
 	done; done
 	$(MAKE) -j $(JOBS) thd-decomposition-runs
-	echo "# Recorded by make thd-decomposition at commit $(COMMIT) (extracted OTA and CMFB, rest schematic, no mismatch)," \
+	echo "# Recorded by make thd-decomposition at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)," \
 		"OTA and CMFB of commit $$(git log -1 --format=%h -- $(THD_OTA_SOURCES)), merged netlists sha256" \
 		"$$(cat $(THD_CORE) | sha256sum | cut -c 1-12)" > doc/runs/thd_decomposition.txt
 	echo "# ss_1v08: slow_cold (ss, wcs) at 1.08 V and 85 C; ss_1v32: the same at 1.32 V; tt_1v08: typical at 1.08 V and 85 C" \
