@@ -460,7 +460,7 @@ model-sweeps:
 	$(PYTHON) -m usvar.design.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) \
 		--response doc/runs/model_response.txt --response-plot doc/frequency_response.png \
 		--points doc/runs/carrier_frequencies.txt --noise-plot doc/noise_spectrum.png --label "$(MODEL_LABEL)"
-	echo "# Recorded by make model-sweeps: ratio Monte Carlo of the z-domain model (cap_cmim mismatch of every unit)" \
+	echo "# Recorded by make model-sweeps: ratio Monte Carlo of the z-domain model (cap_cmim mismatch of every unit, each unit and its area as the parameter files of make model read them from the simulated netlist)" \
 		> doc/runs/model_monte_carlo.txt
 	$(PYTHON) -m usvar.design.sweeps $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).toml) --samples 1000 --seed 1 \
 		--monte-carlo build/model/monte_carlo.txt --monte-carlo-plot doc/monte_carlo.png --label "$(MODEL_LABEL)"

@@ -446,3 +446,85 @@ those findings with the resized OTA, its bias and the redrawn core.
        the lock and stand open at slow_hot.
      - ``make overload`` and ``make overload-steady`` (doc/runs, overload and
        overload_steady), the notes on the overload bench, and signoff/pending.
+
+Networks and drivers drawn
+--------------------------
+
+The fifth and seventh rounds' findings on the drawn networks, the drivers, the faults that
+must survive the drawing and the CMFB's VCMO path close here. Both networks and the
+drivers are drawn, extracted and simulated in every row of the whole biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - The switch bench instantiated the networks' inner summing-node switches, the driver
+       bench 24 copies of their small gates, and the model bench ran the switch deck, none
+       of which a flat extraction holds. The switch bench typed each branch's capacitance.
+     - high
+     - The switch bench drives each branch through a network port in the phase where that
+       port reaches a summing node through exactly one branch, and reads the series RC
+       from the real part of the port admittance at two frequencies two octaves apart
+       around the branch's own corner, so it counts every plate it charges and is blind
+       to the capacitance hanging on the port. The driver bench names its CMFB and
+       next-stage loads as schematic copies, and its configuration lists both networks
+       with their layout keys.
+     - network_settling and driver_gap in their configurations at four corners, model_q on
+       the extracted networks (``make switch``, ``make driver``, doc/runs).
+   * - The damping fault could not be caught once network 1 is drawn, since its patch
+       edited only the schematic.
+     - high
+     - The patch takes the second d unit out of the layout script and the schematic alike,
+       and the fault's build step makes the layout and its extraction again.
+     - The damping_short fault caught by the noise row on the extraction in sign-off.
+   * - Swapping a P unit with an N unit leaves the netlist unchanged, so such a layout
+       fault could not fail.
+     - high
+     - The planted fault puts one unit's top plate on the other half's summing node
+       (network_top_plate, on C2's P-side fractional unit).
+     - The network_top_plate fault caught by LVS in usvar_network.
+   * - The plate estimates inside the network schematics are ideal capacitors that LVS
+       refuses.
+     - lesser
+     - They left the networks, and the integrating caps' plate estimates left usvar_wires.
+       The extraction holds the plates: 140.1 and 136.5 fF on X1P and X2P against 145.5 fF
+       estimated, 313.8 and 275.7 fF on OUTP and LPP against 575 fF, and more than
+       estimated on the small branches' top plates (31 to 37 fF against 6.3 fF), whose exits
+       run past the C1 array. The noise bench and the model read the summing-node strays,
+       X1 and X2 among them, from the extracted networks.
+     - doc/runs, network_plates (``make network-plates``), and the noise row in sign-off.
+   * - The spur decomposition targets built schematic-only configurations.
+     - lesser
+     - They run on the drawn cells' extraction.
+     - ``make psr-clean-drivers`` and ``make psr-clean-vcmo`` (doc/runs).
+   * - The input_gate_swap patch had to be made again on the redrawn core script.
+     - lesser
+     - The CMFB redraw left the patch's context as it was (it applies 7 lines lower), so
+       it stands as made for the redrawn OTA.
+     - The input_gate_swap fault caught by LVS in usvar_core.
+   * - A THD at the fit's floor must be printed as the bound the row reads.
+     - lesser
+     - The carrier post prints it with a ``note:`` line (landed with the output stack).
+     - The carrier records of sign-off.
+   * - The networks order kept the core's layout script as it was while the CMFB, which
+       that script draws, was to be redrawn.
+     - medium
+     - The core script changed only in its CMFB cell (0.5 pF refresh caps in two columns
+       a side, 0.25 pF sense caps, 2 and 4 um switches, 85.7 by 64.2 um), with DRC, LVS,
+       the tie distance, the wiring balance and input_gate_swap run again.
+     - usvar_core SIGNOFF PASS in sign-off, input_gate_swap caught, ``make tie-distance``
+       and ``make wiring-balance`` (doc/runs).
+   * - A refresh once a clock cannot make the output common mode follow VCMO at f0
+       within a few percent, and the 60 dB row needs the VCMO path's part of V1 near
+       2 uV.
+     - medium
+     - Each refresh set now holds twice the sense cap, so every phase moves the output
+       common mode two thirds of the way to the VCMO that the clearing branches sample,
+       which leaves 5.6 to 7.6% of common-mode error at their sampling instants against
+       69 to 74% before. The clearing error's share of V1 fell to 1.8 and 0.4 uV. The
+       VCMO path kept its size (7.4 and 1.2 uV), because the summing nodes follow the
+       outputs through the integrating caps while the top plates reset to a clean VCMI,
+       which a CMFB cannot change.
+     - ``make psr-clean-vcmo``, ``psr-clean-vcmo-cmfb`` and ``psr-clean-vcmo-networks``
+       on the extracted blocks (doc/runs), the note on the CMFB refresh, and
+       supply_spur_stretch in signoff/pending.

@@ -185,17 +185,20 @@ corner and the OTA gain is above 80 dB at each.
 
 ![Monte Carlo of f0 and Q](monte_carlo.png)
 
-`make model-sweeps` (first OTA, capacitors as today) draws every cap_cmim unit of both sides with the kit's mismatch (a
+`make model-sweeps` draws every cap_cmim unit of both sides with the kit's mismatch (a
 relative sigma of 1% over the square root of its area in um2) for 1,000 samples with seed
-1, at each corner (doc/runs, model_monte_carlo). At typical the spread is 3.25 Hz (sigma)
-in f0 and 0.0035 in Q, with every sample inside the f0 and q rows. The corners give the
-same spread, since the kit's mismatch does not depend on the corner.
+1, at each corner (doc/runs, model_monte_carlo). The units are those of the drawn arrays:
+the parameter files of `make model` read each unit and its area from the extracted
+networks (87 units in C1 and in C2, 15 in a, 28 in c and 2 each in b and d, a side, the
+fractional units among them). At typical the spread is 3.23 Hz (sigma) in f0 and 0.0035 in
+Q, with every sample inside the f0 and q rows. The corners give the same spread, since
+the kit's mismatch does not depend on the corner.
 
 | Corner | f0 mean (kHz) | f0 sigma (Hz) | f0 range (kHz) | Q mean | Q sigma | Inside f0 and q rows |
 |---|---|---|---|---|---|---|
-| typical | 36.5999 | 3.25 | 36.5882 to 36.6108 | 10.0001 | 0.0035 | 1000 of 1000 |
-| slow_cold | 36.5996 | 3.25 | 36.5879 to 36.6105 | 9.9991 | 0.0035 | 1000 of 1000 |
-| fast_hot | 36.5996 | 3.25 | 36.5879 to 36.6105 | 9.9992 | 0.0035 | 1000 of 1000 |
+| typical | 36.5999 | 3.23 | 36.5884 to 36.6110 | 10.0001 | 0.0035 | 1000 of 1000 |
+| slow_cold | 36.5999 | 3.23 | 36.5884 to 36.6110 | 10.0007 | 0.0035 | 1000 of 1000 |
+| fast_hot | 36.5992 | 3.23 | 36.5877 to 36.6103 | 9.9966 | 0.0035 | 1000 of 1000 |
 
 The transistor runs with mismatch of run AA (rows f0 and f0_slow_hot, three samples a
 corner) put f0 between 36.592 and 36.600 kHz, inside the model's spread, which also holds
@@ -529,45 +532,81 @@ recovery on the schematic (`make overload OVERLOAD_VIEW=schematic`, commit 71348
 the fold nodes and boosters back at 5.52 us. The overload rows therefore run at the three
 corners of the lock and stand open at slow_hot in signoff/pending.
 
-The railed starts of `make overload-latched` were recorded on the first OTA and the
-two-period bench (doc/runs, overload_latched) and not again. There the common modes came
-back within 20 mV of VCMO and VCMI 16 to 19.5 us after a top-rail start and 22.5 to 26 us
-after a bottom-rail start, set by the CMFB's refresh of 0.25 pF into 2.25 pF each phase
-(about 4.2 us), which the resize does not change. The railed-start bound of this datasheet
-stays 30 us, and a faster large-signal CMFB path comes with the CMFB change of the
-switch-network work.
+The railed starts of `make overload-latched` (doc/runs, overload_latched, OTA and CMFB
+extracted, networks and drivers as schematics, commit 821e861) start once from the top rail
+and once from the bottom. With the refresh of the present CMFB, which moves the output
+common mode two thirds of the way to VCMO each phase, the output common modes come back
+within 20 mV in 3.0 to 5.0 us from either rail, against 16 to 26 us with the first CMFB.
+The summing nodes then take 9.5 to 18 us: they are carried with the outputs through the
+integrating caps, overshoot VCMI by about 120 mV and are taken back by the branches'
+top-plate resets at about 15% a clock period (note "CMFB refresh and the VCMO path of the
+supply spur"). The railed-start bound of this datasheet is therefore 20 us, and the 8.7 us
+of the overload rows is met by the burst of those rows, which does not rail the common
+modes.
 
 ## Switches and drivers
 
-Design benches with no row of their own, recorded by `make switch` and `make driver`
-(schematic). The switch bench takes each branch's capacitance from the cap_cmim units of
-the network netlists through a generated include (benches/switch_capacitors.spice), so its
-RC follows the networks.
+The switch bench and the driver bench are the benches of the usvar_network and
+usvar_driver configurations, whose locked rows (network_settling and driver_gap) they
+feed. `make switch` and `make driver` record them on the extracted networks and driver at
+four corners (doc/runs, switch_* and driver_*).
+
+The switch bench drives each branch through a network port in the phase where that port
+reaches a summing node or VCMI through that branch alone, and reads its series RC from the
+real part of the port admittance at two frequencies two octaves apart around the RC's own
+corner. It therefore counts every plate that the branch charges and none of the
+capacitance on the port itself (C1 on OUTP). The gates are swept over the output swing
+(VCMO plus or minus 175 mV) in 5 mV steps, with the summing-node switches 20 mV either side
+of VCMI every 25 mV.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| c-branch transmission gate, largest series resistance (ohm) | 43 | 471 | 19 | 111 |
-| a-branch transmission gate (ohm) | 87 | 942 | 38 | 223 |
-| b and d transmission gates (ohm) | 566 | 7,561 | 237 | 1,536 |
-| Largest branch switch RC (ns) | 1.9 | 8.5 | 1.2 | 4.4 |
-| Early phase leads late falling edge (ns) | 5.0 | 6.7 | 4.1 | |
-| Smallest gap between one phase's late and the other's early (ns) | 19.3 | 17.3 | 20.3 | |
-| Late phase 10-90% edge (ns) | 1.35 | 1.84 | 1.04 | |
+| Branch b, series resistance of gate and switch (ohm) | 2,080 | 10,949 | 1,324 | 4,587 |
+| Branch d (ohm) | 2,082 | 10,966 | 1,322 | 4,594 |
+| Branch a (ohm) | 405 | 1,573 | 277 | 837 |
+| Branch c (ohm) | 190 | 741 | 133 | 385 |
+| Largest branch RC (ns), network_settling at most 10 | 1.94 (a) | 8.66 (d) | 1.19 (a) | 4.41 (a) |
+| Early phase leads the late falling edge (ns) | 4.46 | 5.94 | 3.65 | 7.39 |
+| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 19.47 | 17.48 | 20.46 | 15.92 |
+| Late phase 10-90% edge (ns) | 1.75 | 2.43 | 1.31 | 2.63 |
 
-The summing-node switches are 1 um (b and d), 4 um (a) and 8 um (c) wide, which keeps their
-VDD-borne channel charge small and every branch RC under 10 ns at slow_cold. The driver was
-not recorded at slow_hot.
+The branch capacitances that the switch bench reads include their plates, for example
+0.787 pF for b and 10.51 pF for c at slow_cold, where the cap_cmim units alone give 0.724
+and 10.12 pF. On the network schematics the same bench gave 8.50 ns at slow_cold, and the
+former bench, which summed the worst gate and the worst switch resistance at different
+levels and took the units alone, 8.51 ns. The summing-node switches are 1 um (b and d),
+4 um (a) and 8 um (c) wide. The driver's delay caps are 6.5 um, which hold the early
+phase's lead within 3.65 to 7.39 ns at the four corners (8.9 ns at slow_hot with the 7.5 um
+of the first cut). At ff, 1.32 V, -40 C the lead is 2.76 ns (note "Driver lead at
+slow_hot"), and with the networks as schematics the gap was 16.6 ns or more at all twelve
+combinations (same note). The driver bench loads the drivers with both extracted networks,
+two copies of the CMFB's switches and the next stage's input branch, named in the bench as
+schematic copies, and 150 fF of estimated wiring on each phase line, the same estimate that
+usvar_wires places between the blocks.
 
 ## Layout
 
-| Cell | Size (um) | Area (um2) | Extracted devices | After merging fingers |
+Every block but the bias is drawn, by layout/usvar_core.py (the OTA and the CMFB),
+layout/usvar_networks.py (both switch networks) and layout/usvar_driver.py (the phase
+driver). The areas are signoff's figures.
+
+| Cell | Size (um) | Area (um2) | Extracted devices | Simulated |
 |---|---|---|---|---|
-| usvar_ota | 74.06 by 179.26 | 13,276 | 197 | 30 (28 and two shorted dummies) |
-| usvar_cmfb | 57.02 by 65.43 | 3,730.8 | 24 | 24 |
+| usvar_ota | 74.06 by 179.26 | 13,276 | 197 transistors | 30 (28 and two shorted dummies) |
+| usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 |
+| usvar_network1 | 674.7 by 396.8 | 267,720 | 80 transistors, 354 cap_cmim | 36 and 212 (142 dummy units left out) |
+| usvar_network2 | 489.1 by 386.8 | 189,180 | 92 transistors, 347 cap_cmim | 12 and 230 (117 dummy units left out) |
+| usvar_driver | 27.1 by 29.1 | 789 | 24 transistors, 2 cap_cmim | 24 and 2 |
 
 ![usvar_ota](usvar_ota.png)
 
 ![usvar_cmfb](usvar_cmfb.png)
+
+![usvar_network1](usvar_network1.png)
+
+![usvar_network2](usvar_network2.png)
+
+![usvar_driver](usvar_driver.png)
 
 The OTA is drawn as two mirror images about one vertical axis inside a substrate ring. The
 left half carries the P-side nets and the right half is the same drawing with every net
@@ -580,13 +619,31 @@ the cascodes and loads one row each (ABBA BAAB), and the tail three rows of 20, 
 fingers, every array with its centroid on the axis and dummies at its ends. The booster
 pairs and mirrors are one finger each, so each pair sits between two dummies with its
 sources facing rather than interleaved, and both mirrors share one row about a dummy on the
-axis. Every dummy has all four terminals on one net, which LVS leaves out. The CMFB cell is
-as before. The pictures are drawn from the GDS by `make layout-pictures`.
+axis. Every dummy has all four terminals on one net, which LVS leaves out. The CMFB keeps
+its floor plan at its new sizes, the 0.5 pF refresh caps in two columns a side with their
+switches beneath and the 0.25 pF sense caps above.
+
+Each capacitor of a network (C1, a, b and d in network 1, c and C2 in network 2) is an
+array of 14.8 um cap_cmim units on an 18.2 um grid, with the schematic's fractional units
+as smaller squares. A column holds units of one half only, the two halves are mirror
+images about a centre column of dummies, and every column is centred on the horizontal
+axis, so the P and N halves of every capacitor share one centroid (0.12 um apart at worst,
+by capacitance). A ring of dummy units surrounds each array, with both plates on VSS. P
+columns take their top plate out at the upper end and N columns at the lower, and the
+Metal3 tracks beside an array carry the summing nodes and top plates first, then a VSS
+shield, then the driven plates. The switches sit in a band above and below their branch,
+the summing-node NMOS at VCMI and the transmission gates on the driven side, each PMOS in
+a well of its own between ptap rows. The driver is one column an inverter along the chain
+from PH to LATEB, with its two delay caps below. The pictures are drawn from the GDS by
+`make layout-pictures`.
 
 | Check | Figure | Record |
 |---|---|---|
 | Worst distance from an active to a tie of its kind, OTA | 11.2 um (N+), 15.1 um (P+) | `make tie-distance` |
-| Worst distance, CMFB | 7.0 um (N+), 5.1 um (P+) | `make tie-distance` |
+| Worst distance, CMFB | 8.0 um (N+), 7.1 um (P+) | `make tie-distance` |
+| Worst distance, networks | 10.3 um (N+), 9.3 um (P+) | `make tie-distance` |
+| Worst distance, driver | 3.0 um (N+), 4.8 um (P+) | `make tie-distance` |
+| P and N plate nets of the networks, wiring in all | 0.75% apart at worst (X1P against X1N, 399.4 and 396.4 fF), b, c and d within 0.06% | `make network-plates` |
 | Differential pairs of the OTA, wiring in all | 0.00 to 0.01% apart | `make wiring-balance` |
 | Each coupling of a differential net against its mirror image, above 10 aF | 0.12% at worst (INP and INN to VSS, 1268.8 against 1267.3 aF) | `make wiring-balance` |
 | Differential pairs of the CMFB | 0.00% | `make wiring-balance` |
@@ -600,7 +657,20 @@ drawing are now equal (4961.1 and 3962.4 aF on each side), as are INP and INN to
 (50.4 aF each). The kit's latch-up rule asks that every part of an active lie within 20 um
 of a tie, which its deck checks only for the nearest part, so the distance is measured from
 the GDS. The input_gate_swap fault (one input unit's gate, and with it its mirror image,
-on the other input) fails LVS with 15 layout PMOS against 13 in the schematic.
+on the other input) fails LVS with 15 layout PMOS against 13 in the schematic, and the
+network_top_plate fault (C2's P-side fractional unit with its top plate bridged onto X2N)
+fails LVS in usvar_network.
+
+The extraction holds the plates that the schematics estimated (doc/runs, network_plates).
+Each summing node carries 136.5 to 140.1 fF to VSS against 145.5 fF estimated, each output
+272.6 to 313.8 fF against 575 fF, and the small branches' top plates 31 to 52 fF against
+6.3 to 26.5 fF, since their exits run past the height of the C1 array. Those plates are
+switched between VCMI and the virtual ground, so they cost settling time and a little noise
+but no ratio. Each capacitor also carries a little capacitance from its top plate to its
+own bottom plate, 0.60% of C1, C2, a and c but 0.36% of b and d, so b and d are 0.25% low
+against C1 and the transistors' Q reads 10.025 against 10.001 on the schematic networks
+(`make extracted-cost`), which the model, reading the cap_cmim units and the strays to VSS,
+does not see.
 
 ## Power and run time
 
