@@ -213,7 +213,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--thd-level", type=Path, help="record of make thd-level, plotted alone as thd_level.png")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
-    parser.add_argument("--netlist", default="extracted OTA and CMFB",
+    parser.add_argument("--netlist", default="every drawn cell extracted",
                         help="what the run simulated, for the titles")
     parser.add_argument("--limits", type=Path, default=Path("signoff/usvar.limits.toml"),
                         help="limits file with the supply_spur rows")

@@ -74,46 +74,52 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit a396d07 on
-2026-12-20 (run AA, 21.8 minutes on eight cores, 135.7 CPU-minutes by its `times`), with the
-resized OTA and the CMFB as their redrawn, extracted layouts and the bias, networks, drivers
-and wire estimates as schematics, worst over typical, slow_cold, fast_hot and slow_hot
-(ss, 1.08 V, 85 C) and the mismatch samples of each row. The Usvar datasheet (section
-Specification rows) gives the whole table.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 2d5f7d8 on
+2026-12-20 (run AC, 31.6 minutes on eight cores, 190.0 CPU-minutes by its `times`), with
+the OTA, the CMFB, both switch networks and the drivers as their extracted layouts and the
+bias and the wiring estimates between the blocks as schematics, worst over typical,
+slow_cold, fast_hot and slow_hot (ss, 1.08 V, 85 C) and the mismatch samples of each row.
+The Usvar datasheet (section Specification rows) gives the whole table.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| f0, typical | 36.3438 to 36.8562 kHz | 36.599 kHz | met |
-| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.592 to 36.600 kHz | met |
-| Q, every corner | 9.2 to 10.8 | 9.995 to 10.001 | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 50.8 dB (slow_cold) | met |
-| THD at f0 | at most -55 dB | -101.9 dB at 540 mVpp (a bound at the fit's floor) | met |
-| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 112.5 uVrms (85 C) | met |
-| OTA gain, each phase | at least 62 dB | 79.8 dB (fast_hot) | met |
+| f0, typical | 36.3438 to 36.8562 kHz | 36.597 kHz | met |
+| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.596 to 36.603 kHz | met |
+| Q, every corner | 9.2 to 10.8 | 10.017 to 10.025 | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 53.4 dB (slow_cold) | met |
+| THD at f0 | at most -55 dB | -102.3 dB at 539 mVpp (slow_cold) | met |
+| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 114.6 uVrms (85 C) | met |
+| OTA gain, each phase | at least 62 dB | 79.9 dB (fast_hot) | met |
 | OTA gain at its own swing peaks (the project's own) | at least 62 dB | 78.2 dB (slow_hot) | met |
-| OTA phase margin, each phase | at least 60 deg | 88.9 deg (fast_hot) | met |
-| CMFB loop phase margin | at least 45 deg | 96.5 deg | met |
-| Booster loop phase margin | at least 45 deg | 64.9 deg (fast_hot) | met |
-| Start-up of the output common modes | at most 50 us | 19.5 us (fast_hot) | met |
-| Power at typical | at most 0.6 mW | 0.394 mW | met |
-| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 84.9 deg (fast_hot) | met |
-| z-domain model Q against the transistors, every corner | within 3% | -0.004 to 0.001% | met |
+| OTA phase margin, each phase | at least 60 deg | 89.1 deg (fast_hot) | met |
+| CMFB loop phase margin | at least 45 deg | 96.6 deg (slow_cold) | met |
+| Booster loop phase margin | at least 45 deg | 65.1 deg (typical) | met |
+| Start-up of the output common modes | at most 50 us | 8.0 us (slow_hot) | met |
+| Power at typical | at most 0.6 mW | 0.396 mW | met |
+| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 85.0 deg (fast_hot) | met |
+| Drawn networks: largest branch RC | at most 10 ns | 8.66 ns (slow_cold) | met |
+| Drawn drivers: non-overlap under the switch load | at least 10 ns | 15.92 ns (slow_hot) | met |
+| z-domain model Q against the transistors, every corner | within 3% | -0.27 to -0.22% | met |
 | Recovery after a 2000 mVpp burst (the project's own, three corners) | at most 8.7 us | 5.523 us | met |
-| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.598 to 36.600 kHz, 9.997 to 10.001 | met |
-| Stretch: supply rejection | at least 60 dB | 50.8 dB | missed (stretch) |
-| Stretch: Q within 4% | 9.6 to 10.4 | 9.995 to 10.001 | met (stretch) |
+| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.597 to 36.599 kHz, 10.022 to 10.025 | met |
+| Stretch: supply rejection | at least 60 dB | 53.4 dB | missed (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 10.017 to 10.025 | met (stretch) |
 
-Both layout cells are DRC clean in the kit's deck and match their schematics in LVS, every
-active lies within 15.1 um of a tie, every coupling of a differential net within 0.12% of
-its mirror image, and all three planted faults are caught (the damping array one unit short
-fails the noise row at 151.2 uVrms, the CMFB reference on VDD fails start-up at 60 us, and
-the swapped input gate fails LVS). The run ends SIGNOFF PASS for the biquad and for the
-core. signoff/pending lists what is still short of its goal: the stretch row of the supply
-spur, which gates nothing, the 50 mV headroom criterion at rest, which the folding sinks
-miss by up to 10 mV at -40 C at tt and ff while every device stays saturated at the swing
-peaks at all twelve combinations (`make operating-range`), and the overload rows at
-slow_hot, where a burst that overloads the other corners leaves V2 past the stack's knee
-for 14.5 us against the 8.7 us bound.
+Every drawn cell is DRC clean in the kit's deck and matches its schematic in LVS, every
+active lies within 15.1 um of a tie, every coupling of a differential net of the OTA within
+0.12% of its mirror image and every P and N plate net of the networks within 0.75%, and all
+four planted faults are caught (the damping array one unit short, drawn and extracted,
+fails the noise row at 168.5 uVrms, the CMFB reference on VDD fails start-up at 60 us, the
+swapped input gate and a capacitor unit's top plate on the other half's summing node fail
+LVS). 50 fF added to every summing-node and bottom-plate net of the extracted networks moves
+f0 by 0.0006% and Q by 0.008% (`make strays`). All four configurations end SIGNOFF PASS.
+signoff/pending lists what is still short of its goal: the stretch row of the supply spur,
+which gates nothing and which the redesigned CMFB brought from 50.8 to 53.4 dB at worst,
+the 50 mV headroom criterion at rest, which the folding sinks miss by up to 10 mV at
+-40 C at tt and ff while every device stays saturated at the swing peaks at all twelve
+combinations (`make operating-range`), and the overload rows at slow_hot, where a burst
+that overloads the other corners leaves V2 past the stack's knee for 14.5 us against the
+8.7 us bound.
 
 ## Benches
 
@@ -142,7 +148,9 @@ extraction stopped the solver in the railed start, and the carrier needs it for 
 | overload | Three periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input, at trtol=25 with the step held to 10 ns. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on a cubic track of its OTA's output within 5 and 20 mV wherever that output is inside full scale, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant, at the three corners of the lock | recovery_us, f0_khz, q |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
 | model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |
-| core (configuration usvar_core) | The drawn OTA with its CMFB, bias, drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
+| core (configuration usvar_core) | The drawn OTA with its CMFB, the bias, the drawn drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
+| switch (configuration usvar_network) | Both networks, every port on a source. In each phase a port reaches a summing node or VCMI through one branch only, and the real part of its admittance at two frequencies two octaves apart around the branch's corner gives that branch's series RC, over the output swing in 5 mV steps | rc_max_ns, each branch's resistance, capacitance and RC |
+| driver (configuration usvar_driver) | Both drivers with clocks of 25 ns non-overlap, loaded by both networks, two bench copies of the CMFB's switches, the next stage's input branch and 150 fF of estimated wiring a phase line | gap_ns, lead, edge and skew |
 
 The carrier bench fits V1 and V2 alike and prints `thd_v2_db` and `output_v2_mvpp` beside
 V1's figures. Where a harmonic is not resolved above the fit's floor, the THD that the row
@@ -153,8 +161,8 @@ and the carrier at the twelve combinations of tt, ss and ff, 1.08 and 1.32 V, an
 85 C. `make thd-decomposition` splits V1's THD at 85 C into the solver's share and the
 circuit's (against the step, reltol, half rate and half level, and by integrator).
 
-Design benches with no row of their own: `make switch` and `make driver` (switch resistance
-and driver timing at any corner), `make oppoint` (every OTA device's Vds against its Vdsat
+`make switch` and `make driver` record the switch and driver benches at four corners.
+Design benches with no row of their own: `make oppoint` (every OTA device's Vds against its Vdsat
 at three corners, each held point checked against the clocked transient first), `make
 ota-mismatch` (each OTA's supply error with five mismatch samples), `make boosters`
 (booster cut-off and the settling of V1 and V2 at full scale, on a copy of the carrier with
@@ -168,15 +176,23 @@ longer runs are make targets too: `make model` runs the model bench at every cor
 `make model-sweeps` draws its frequency response from 20 to 60 kHz, a ratio Monte Carlo of
 1,000 samples and its noise spectrum from those parameter files. `make carrier-frequencies`,
 `make thd-level` and `make power` record the carrier bench at six other frequencies, THD
-against output level and the supply current of every block.
+against output level and the supply current of every block. `make strays` runs the
+ring-down with 50 fF added to every summing-node and bottom-plate net of the extracted
+networks, `make network-plates` compares the networks' extracted plates with the old
+estimates, and `make extracted-cost` counts the ring-down's equations and time points on
+the schematic networks, the extraction and the extraction with its dummy units.
 
 Two circuit faults are planted as patches in tests/faults, each applied by signoff to a copy
 of the project. The damping array of integrator 1 one unit short (Q near 20 in the model and
-the transistors alike) must fail the noise row, and the CMFB reference diode of the bias
-with its source on VDD, which drives both output common modes to the low rail, must fail
-the startup row. `make fault-damping-short` and `make fault-cmfb-reference-vdd` record
-each at typical. The third fault, in configuration usvar_core, swaps one input-pair gate in
-the layout script and must fail LVS.
+the transistors alike) must fail the noise row. Its patch takes the unit out of the layout
+script and the schematic alike, and its build step makes the layout and the extraction
+again, so that LVS still matches and the noise row reads the short array from the
+extraction. The CMFB reference diode of the bias with its source on VDD, which drives both
+output common modes to the low rail, must fail the startup row. `make fault-damping-short`
+and `make fault-cmfb-reference-vdd` record each at typical. Two layout faults must fail LVS:
+one input-pair gate swapped in the core's layout script (configuration usvar_core), and
+one capacitor unit's top plate bridged onto the other half's summing node in the networks'
+layout script (configuration usvar_network).
 
 ## Setting up and testing
 
