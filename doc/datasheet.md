@@ -615,7 +615,7 @@ networks and drivers as schematics and the first CMFB (run AA):
 |---|---|---|---|---|
 | typical | 36.597 | 36.599 | 10.025 | 10.000 |
 | slow_cold | 36.598 | 36.598 | 10.023 | 10.001 |
-| fast_hot | 36.597 | 36.598 | 10.024 | 9.9966 |
+| fast_hot | 36.596 | 36.598 | 10.024 | 9.9966 |
 | slow_hot | 36.597 | 36.598 | 10.017 | 9.9954 |
 
 At typical with the present CMFB in both (`make extracted-cost`, doc/runs, extracted_cost)
