@@ -49,15 +49,30 @@ set level = ( -0.175 -0.17 -0.165 -0.16 -0.155 -0.15 -0.145 -0.14 -0.135 -0.13 -
 set offset = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 -0.02 0.02 )
 set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 )
 
-* phase 1
+* Each branch from the two ports that reach it alone, b and c in phase 1 (sampling the
+* input and V1), d and a in phase 2 (sharing V1 and V2)
+set ports = ( inp inn outn outp outp outn lpp lpn )
+set branches = ( b b c c d d a a )
 alter vp1e dc = $&high
 alter vp1l dc = $&high
 alter vp2lb dc = $&high
-
-* branch b from INP and INN, sampling
-set tau = 0
-set cap = 0
-foreach port inp inn
+foreach j 1 2 3 4 5 6 7 8
+  set port = $ports[$j]
+  set branch = $branches[$j]
+  if $j = 5
+    alter vp1e dc = 0
+    alter vp1l dc = 0
+    alter vp2lb dc = 0
+    alter vp1lb dc = $&high
+    alter vp2e dc = $&high
+    alter vp2l dc = $&high
+  end
+  let first = $j % 2
+  set first = "$&first"
+  if $first = 1
+    set tau = 0
+    set cap = 0
+  end
   alter v$port ac = 1
   foreach point $points
     alter vswing dc = $level[$point]
@@ -90,137 +105,11 @@ foreach port inp inn
     destroy all
   end
   alter v$port ac = 0
-end
-set tau_b = $tau
-set cap_b = $cap
-
-* branch c from OUTN and OUTP, sampling V1
-set tau = 0
-set cap = 0
-foreach port outn outp
-  alter v$port ac = 1
-  foreach point $points
-    alter vswing dc = $level[$point]
-    alter vsum dc = $offset[$point]
-    ac oct 1 1meg 1024meg
-    let g = -real(i(v$port))
-    let w = 2*pi*real(frequency)
-    let found = 0
-    let k = 0
-    while k < 9
-      let ratio = g[k]/g[k+2]
-      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
-      if tau2 > 0
-        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
-          let tau = sqrt(tau2)
-          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
-          let found = 1
-        end
-      end
-      let k = k + 1
-    end
-    if found = 0
-      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
-      quit 1
-    end
-    if tau > $tau
-      set tau = "$&tau"
-      set cap = "$&cap"
-    end
-    destroy all
+  if $first = 0
+    set tau_$branch = $tau
+    set cap_$branch = $cap
   end
-  alter v$port ac = 0
 end
-set tau_c = $tau
-set cap_c = $cap
-
-* phase 2
-alter vp1e dc = 0
-alter vp1l dc = 0
-alter vp2lb dc = 0
-alter vp1lb dc = $&high
-alter vp2e dc = $&high
-alter vp2l dc = $&high
-
-* branch d from OUTP and OUTN, sharing V1
-set tau = 0
-set cap = 0
-foreach port outp outn
-  alter v$port ac = 1
-  foreach point $points
-    alter vswing dc = $level[$point]
-    alter vsum dc = $offset[$point]
-    ac oct 1 1meg 1024meg
-    let g = -real(i(v$port))
-    let w = 2*pi*real(frequency)
-    let found = 0
-    let k = 0
-    while k < 9
-      let ratio = g[k]/g[k+2]
-      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
-      if tau2 > 0
-        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
-          let tau = sqrt(tau2)
-          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
-          let found = 1
-        end
-      end
-      let k = k + 1
-    end
-    if found = 0
-      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
-      quit 1
-    end
-    if tau > $tau
-      set tau = "$&tau"
-      set cap = "$&cap"
-    end
-    destroy all
-  end
-  alter v$port ac = 0
-end
-set tau_d = $tau
-set cap_d = $cap
-
-* branch a from LPP and LPN, sharing V2
-set tau = 0
-set cap = 0
-foreach port lpp lpn
-  alter v$port ac = 1
-  foreach point $points
-    alter vswing dc = $level[$point]
-    alter vsum dc = $offset[$point]
-    ac oct 1 1meg 1024meg
-    let g = -real(i(v$port))
-    let w = 2*pi*real(frequency)
-    let found = 0
-    let k = 0
-    while k < 9
-      let ratio = g[k]/g[k+2]
-      let tau2 = (w[k]^2 - ratio*w[k+2]^2)/(w[k]^2*w[k+2]^2*(ratio - 1))
-      if tau2 > 0
-        if w[k+1]^2*tau2 >= 0.5 and w[k+1]^2*tau2 < 2
-          let tau = sqrt(tau2)
-          let cap = g[k]*(1 + w[k]^2*tau2)/(w[k]^2*tau)
-          let found = 1
-        end
-      end
-      let k = k + 1
-    end
-    if found = 0
-      echo "error: the admittance at $port is no switch in series with a capacitor at $level[$point] V"
-      quit 1
-    end
-    if tau > $tau
-      set tau = "$&tau"
-      set cap = "$&cap"
-    end
-    destroy all
-  end
-  alter v$port ac = 0
-end
-set tau_a = $tau
-set cap_a = $cap
 
 * The kit's corners move cap_cmim by 10% and the plates add their strays, so a
 * branch outside 0.85 to 1.5 times its nominal was measured on the wrong port or phase
