@@ -421,25 +421,24 @@ SWITCH_NETWORKS = circuits/usvar_network1.spice circuits/usvar_network2.spice
 benches/switch_capacitors.spice: $(SWITCH_NETWORKS) usvar/design/switch_capacitors.py
 	$(PYTHON) -m usvar.design.switch_capacitors $(SWITCH_NETWORKS) --out $@
 
-# the switch bench on the merged extraction of make extracted, one corner at a time
-SWITCH_CORNERS = typical slow_cold fast_hot slow_hot
+# A block's bench on the merged extraction of make extracted, one record a corner, given
+# configuration, bench and what the configuration extracts
+BLOCK_CORNERS = typical slow_cold fast_hot slow_hot
+define block_records
+	status=0; for corner in $(BLOCK_CORNERS); do \
+		echo "# Recorded by make $(2) at commit $(COMMIT) ($(3), no mismatch)" > doc/runs/$(2)_$$corner.txt; \
+		signoff sim $(1) $(2) --corner $$corner --samples 0 >> doc/runs/$(2)_$$corner.txt 2>&1 || status=1; \
+		cat doc/runs/$(2)_$$corner.txt; \
+	done; exit $$status
+endef
+
 switch: extracted
 	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) layout/usvar_networks.py signoff/usvar_network.toml)
-	status=0; for corner in $(SWITCH_CORNERS); do \
-		echo "# Recorded by make switch at commit $(COMMIT) (extracted usvar_network1 and usvar_network2, no mismatch)" > doc/runs/switch_$$corner.txt; \
-		signoff sim signoff/usvar_network.toml switch --corner $$corner --samples 0 >> doc/runs/switch_$$corner.txt 2>&1 || status=1; \
-		cat doc/runs/switch_$$corner.txt; \
-	done; exit $$status
+	$(call block_records,signoff/usvar_network.toml,switch,extracted usvar_network1 and usvar_network2)
 
-# the driver bench on the merged extraction of make extracted, one corner at a time
-DRIVER_CORNERS = typical slow_cold fast_hot slow_hot
 driver: extracted
 	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice layout/usvar_driver.py signoff/usvar_driver.toml)
-	status=0; for corner in $(DRIVER_CORNERS); do \
-		echo "# Recorded by make driver at commit $(COMMIT) (extracted usvar_driver and networks, no mismatch)" > doc/runs/driver_$$corner.txt; \
-		signoff sim signoff/usvar_driver.toml driver --corner $$corner --samples 0 >> doc/runs/driver_$$corner.txt 2>&1 || status=1; \
-		cat doc/runs/driver_$$corner.txt; \
-	done; exit $$status
+	$(call block_records,signoff/usvar_driver.toml,driver,extracted usvar_driver and networks)
 
 # bench copy of the top level with a meter in every block's supply, committed as generated
 benches/biquad_metered.spice: circuits/usvar_biquad.spice
