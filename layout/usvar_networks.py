@@ -1,7 +1,11 @@
 # Usvar switch networks: usvar_network1 and usvar_network2 from the SG13_dev PCells
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
@@ -153,58 +157,18 @@ def stacks(cells):
 
 # Drawing
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
+class NetworkDrawing(Drawing):
+    """The shared drawing with its vias on the grid and a record of the Metal4 lines."""
 
-
-def um(value):
-    return int(round(value * 1000 / 5)) * 5
-
-
-class Drawing:
     def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
-        self.pins = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
+        super().__init__(layout, name)
         self.columns = []
 
-    def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.cell.shapes(self.layers[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-
-    def hwire(self, layer, x1, x2, y, width):
-        self.box(layer, x1, y - width / 2, x2, y + width / 2)
-
-    def vwire(self, layer, x, y1, y2, width):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def pcell(self, name, x, y, **params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
-        return cell
-
     def via(self, x, y, bottom, top):
-        """Stacked cuts from bottom metal to top metal (Metal1 to Metal5), inner pads 0.4 um for the area rules."""
-        x, y = um(x) / 1000, um(y) / 1000
-        first, last = METALS.index(bottom), METALS.index(top)
-        for level in range(first, last + 1):
-            half = 0.145 if level in (first, last) else 0.2
-            self.box(METALS[level], x - half, y - half, x + half, y + half)
-        for level in range(first, last):
-            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        super().via(um(x) / 1000, um(y) / 1000, bottom, top)
 
     def top_via(self, x, y, bottom):
-        x, y = um(x) / 1000, um(y) / 1000
-        self.pcell("via_stack", x, y, b_layer=bottom, t_layer="TopMetal1",
-                   vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
+        super().top_via(um(x) / 1000, um(y) / 1000, bottom)
 
     def column(self, net, x, y1, y2):
         """A Metal4 line, kept for the check that no two nets' lines touch."""
@@ -219,18 +183,13 @@ class Drawing:
                 if net != other and abs(x - x2) < 0.6 and low < high2 and low2 < high:
                     raise AssertionError(f"Metal4 of {net} and {other} meet at x = {x:.2f}")
 
-    def label(self, layer, x, y, name, size=0.29):
-        self.cell.shapes(self.pins[layer]).insert(
-            db.Box(um(x - size / 2), um(y - size / 2), um(x + size / 2), um(y + size / 2)))
-        self.cell.shapes(self.pins[layer]).insert(db.Text(name, db.Trans(um(x), um(y))))
-
 
 class Network:
     """One network: its arrays in a row about y = 0, a switch band above and below, tracks between."""
 
     def __init__(self, layout, name):
         self.name = name
-        self.drawing = Drawing(layout, name)
+        self.drawing = NetworkDrawing(layout, name)
         self.exits = {1: [], -1: []}      # (net, x, y) Metal4 ends to reach each side's tracks
         self.drops = {1: [], -1: []}
         self.spans = {}                   # array name: (left, right) of its dummy ring's Metal5

@@ -51,6 +51,7 @@ every corner.
 | Layout of the OTA and the CMFB | layout/usvar_core.py |
 | Layout of both switch networks | layout/usvar_networks.py |
 | Layout of the phase driver | layout/usvar_driver.py |
+| Drawing helpers the three layout scripts share | layout/drawing.py |
 
 Each booster output of the OTA and the cascode gate that it drives are two ports of
 usvar_ota, joined in usvar_biquad.spice, so that the ota bench can break the booster loop
