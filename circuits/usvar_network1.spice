@@ -35,7 +35,7 @@ xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel cha
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
 
-* Integrating caps C1, 86.109 units per side (10 x 8 + 6 + 0.109)
+* Integrating caps C1, 103.330 units per side (12 x 8 + 7 + 0.330)
 xc1p_g0 X1P OUTP usvar_network1_unit8
 xc1p_g1 X1P OUTP usvar_network1_unit8
 xc1p_g2 X1P OUTP usvar_network1_unit8
@@ -46,13 +46,16 @@ xc1p_g6 X1P OUTP usvar_network1_unit8
 xc1p_g7 X1P OUTP usvar_network1_unit8
 xc1p_g8 X1P OUTP usvar_network1_unit8
 xc1p_g9 X1P OUTP usvar_network1_unit8
+xc1p_g10 X1P OUTP usvar_network1_unit8
+xc1p_g11 X1P OUTP usvar_network1_unit8
 xc1p_u0 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u1 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u2 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u3 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u4 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u5 X1P OUTP cap_cmim w=14.8u l=14.8u
-xc1p_f X1P OUTP cap_cmim w=4.845u l=4.845u
+xc1p_u6 X1P OUTP cap_cmim w=14.8u l=14.8u
+xc1p_f X1P OUTP cap_cmim w=8.485u l=8.485u
 
 xc1n_g0 X1N OUTN usvar_network1_unit8
 xc1n_g1 X1N OUTN usvar_network1_unit8
@@ -64,19 +67,24 @@ xc1n_g6 X1N OUTN usvar_network1_unit8
 xc1n_g7 X1N OUTN usvar_network1_unit8
 xc1n_g8 X1N OUTN usvar_network1_unit8
 xc1n_g9 X1N OUTN usvar_network1_unit8
+xc1n_g10 X1N OUTN usvar_network1_unit8
+xc1n_g11 X1N OUTN usvar_network1_unit8
 xc1n_u0 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u1 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u2 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u3 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u4 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u5 X1N OUTN cap_cmim w=14.8u l=14.8u
-xc1n_f X1N OUTN cap_cmim w=4.845u l=4.845u
+xc1n_u6 X1N OUTN cap_cmim w=14.8u l=14.8u
+xc1n_f X1N OUTN cap_cmim w=8.485u l=8.485u
 
-* Input branch b, 1.990 units per side (1 + 0.990)
+* Input branch b, 2.388 units per side (2 + 0.388)
 xb_p_u0 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
-xb_p_f b_top_p b_bottom_p cap_cmim w=14.725u l=14.725u
+xb_p_u1 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
+xb_p_f b_top_p b_bottom_p cap_cmim w=9.2u l=9.2u
 xb_n_u0 b_top_n b_bottom_n cap_cmim w=14.8u l=14.8u
-xb_n_f b_top_n b_bottom_n cap_cmim w=14.725u l=14.725u
+xb_n_u1 b_top_n b_bottom_n cap_cmim w=14.8u l=14.8u
+xb_n_f b_top_n b_bottom_n cap_cmim w=9.2u l=9.2u
 
 xb_p_sample INP b_bottom_p P1L P1LB VDD VSS usvar_network1_tg_small
 xb_p_reset b_top_p VCMI P1E VSS usvar_network1_nsw_small
@@ -87,11 +95,13 @@ xb_n_reset b_top_n VCMI P1E VSS usvar_network1_nsw_small
 xb_n_return VCMO b_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
 xb_n_share b_top_n X1N P2E VSS usvar_network1_nsw_small
 
-* Damping branch d, 2.000 units per side (2)
+* Damping branch d, 2.400 units per side (2 + 0.400)
 xd_p_u0 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
 xd_p_u1 d_top_p d_bottom_p cap_cmim w=14.8u l=14.8u
+xd_p_f d_top_p d_bottom_p cap_cmim w=9.34u l=9.34u
 xd_n_u0 d_top_n d_bottom_n cap_cmim w=14.8u l=14.8u
 xd_n_u1 d_top_n d_bottom_n cap_cmim w=14.8u l=14.8u
+xd_n_f d_top_n d_bottom_n cap_cmim w=9.34u l=9.34u
 
 xd_p_clear VCMO d_bottom_p P1L P1LB VDD VSS usvar_network1_tg_small
 xd_p_reset d_top_p VCMI P1E VSS usvar_network1_nsw_small
@@ -102,23 +112,15 @@ xd_n_reset d_top_n VCMI P1E VSS usvar_network1_nsw_small
 xd_n_output OUTN d_bottom_n P2L P2LB VDD VSS usvar_network1_tg_small
 xd_n_share d_top_n X1N P2E VSS usvar_network1_nsw_small
 
-* Coupling branch a from V2, 14.196 units per side (8 + 6 + 0.196)
+* Coupling branch a from V2, 17.035 units per side (2 x 8 + 1 + 0.035)
 xa_p_g0 a_top_p a_bottom_p usvar_network1_unit8
+xa_p_g1 a_top_p a_bottom_p usvar_network1_unit8
 xa_p_u0 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_u1 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_u2 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_u3 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_u4 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_u5 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_f a_top_p a_bottom_p cap_cmim w=6.515u l=6.515u
+xa_p_f a_top_p a_bottom_p cap_cmim w=2.715u l=2.715u
 xa_n_g0 a_top_n a_bottom_n usvar_network1_unit8
+xa_n_g1 a_top_n a_bottom_n usvar_network1_unit8
 xa_n_u0 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_u1 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_u2 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_u3 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_u4 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_u5 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_f a_top_n a_bottom_n cap_cmim w=6.515u l=6.515u
+xa_n_f a_top_n a_bottom_n cap_cmim w=2.715u l=2.715u
 
 xa_p_clear VCMO a_bottom_p P1L P1LB VDD VSS usvar_network1_tg_a
 xa_p_reset a_top_p VCMI P1E VSS usvar_network1_nsw_a

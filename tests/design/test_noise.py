@@ -69,7 +69,7 @@ def test_doubling_every_capacitor_halves_the_ktc_power():
 
 def test_a_missing_branch_fails():
     def drop_damping(text):
-        return "\n".join(line for line in text.splitlines() if not line.startswith("xd_p_u"))
+        return "\n".join(line for line in text.splitlines() if not line.startswith(("xd_p_u", "xd_p_f")))
 
     with pytest.raises(MeasurementError, match="branch d"):
         capacitors_from_netlist(netlist(drop_damping))

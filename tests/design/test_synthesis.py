@@ -113,12 +113,13 @@ def test_arrays(gain_db):
     radius, angle = pole_from_response(F0, Q, FC)
     predistorted = synthesize(radius, angle, gain_from_db(gain_db), 0.5 / 28)
     branches = size_loop(predistorted)
-    integrating_units = 2 / predistorted.d
+    integrating_units = 2.4 / predistorted.d
 
-    assert branches["d"].units == 2 and branches["d"].fraction_side_um is None
-    assert branches["d"].capacitance_pf == pytest.approx(2 * UNIT_PF, rel=1e-12)
+    # d is two whole units and a 0.4-unit square
+    assert branches["d"].units == 2 and branches["d"].fraction_side_um == pytest.approx(9.34, abs=0.01)
+    assert branches["d"].capacitance_pf == pytest.approx(2.4 * UNIT_PF, rel=2e-4)
     assert branches["integrating"].capacitance_pf == pytest.approx(integrating_units * UNIT_PF, abs=0.002)
-    assert 28.0 < branches["integrating"].capacitance_pf < 29.5
+    assert 33.5 < branches["integrating"].capacitance_pf < 35.5
 
     for name, ratio in (("integrating", 1.0), ("a", predistorted.a), ("c", predistorted.c), ("b", predistorted.b)):
         found = branches[name]

@@ -10,7 +10,7 @@ PERIMETER_PF_PER_UM = 40e-6
 UNIT_SIDE_UM = 14.8
 MINIMUM_SIDE_UM = 1.14
 GRID_UM = 0.005
-DAMPING_UNITS = 2
+DAMPING_UNITS = 2.4
 
 
 def square_capacitance(side_um: float) -> float:
@@ -53,7 +53,7 @@ def branch(name: str, size_in_units: float) -> Branch:
 
 
 def size_loop(ratios: LoopRatios) -> dict[str, Branch]:
-    """Branch arrays with d at exactly two units, so Cint is 2 / d units."""
+    """Branch arrays with d at DAMPING_UNITS units, so Cint is DAMPING_UNITS / d units."""
     integrating = DAMPING_UNITS / ratios.d
     return {
         "integrating": branch("integrating", integrating),
