@@ -50,11 +50,13 @@ xboostnd BOOSTNM BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ strong inversion, Vgs 
 xboostnm BOOSTN BOOSTNM VSS VSS sg13_lv_nmos w=1u l=4u $ mirror output
 xboostnc BOOSTN VSS cap_cmim w=4.5u l=4.5u $ 31 fF, puts the booster crossing above the main loop's
 
-* Output compensation, 2 pF across the outputs as two mirrored 1 pF caps, so that each
+* Output compensation, 4 pF across the outputs as two mirrored 2 pF caps, so that each
 * output carries one bottom plate. In the hold phase the branch switches isolate the
 * branch caps above about 30 MHz. Without it the loop crossed 0 dB between 40 and
 * 100 MHz, where its phase falls past -180 degrees (-21 degrees of margin at slow_cold).
-xcompp OUTP OUTN cap_cmim w=25.8u l=25.8u $ 1.0 pF
-xcompn OUTN OUTP cap_cmim w=25.8u l=25.8u $ 1.0 pF, mirrored
+* The OTA's sampled noise falls with this load and hardly with the branch caps, so it is
+* twice the 2 pF that stability needs: 91 to 78 uVrms of OTA noise at typical and 85 C.
+xcompp OUTP OUTN cap_cmim w=25.8u l=51.6u $ 2.0 pF
+xcompn OUTN OUTP cap_cmim w=25.8u l=51.6u $ 2.0 pF, mirrored
 
 .ends usvar_ota

@@ -22,7 +22,7 @@ OTA = {
     "booster_mirror": (1, 4, 1, 4),
 }
 BOOSTER_CAP = 4.5
-COMPENSATION = 25.8
+COMPENSATION = (25.8, 51.6)
 
 # MOS devices
 
@@ -618,9 +618,9 @@ def ota(layout):
     # the cap on its own side, through a via stack beside the axis, and the bottom plate of
     # the other one straight down onto its far column. The output straps run under the caps.
     y_cap = y + 2.0
-    size = COMPENSATION
-    cell.pcell("cmim", -3.0 - size, y_cap, w=f"{size}u", l=f"{size}u")
-    cell.pcell("cmim", 3.0, y_cap, w=f"{size}u", l=f"{size}u")
+    cap_width, cap_length = COMPENSATION
+    cell.pcell("cmim", -3.0 - cap_width, y_cap, w=f"{cap_width}u", l=f"{cap_length}u")
+    cell.pcell("cmim", 3.0, y_cap, w=f"{cap_width}u", l=f"{cap_length}u")
     router.strap("OUTP", y_cap + 10.0)
     router.strap("OUTN", y_cap + 10.8)
     for side, net in ((-1, "OUTP"), (1, "OUTN")):
@@ -635,7 +635,7 @@ def ota(layout):
         router.extend(image(net), -far, bottom)
 
     # substrate ring, sides and top, with Metal1 across each joint
-    y_ring = y_cap + size + 1.5
+    y_ring = y_cap + cap_length + 1.5
     tap_row(cell, -ring, ring, y_ring)
     for side in (-1, 1):
         x = -ring if side < 0 else ring - 1.0
