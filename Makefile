@@ -7,7 +7,7 @@ CONFIG := signoff/usvar.toml
 DEV := build/dev
 comma := ,
 
-.PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
+.PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
@@ -76,6 +76,25 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS) | $(WITHOUT_CMFB_CELL))" > $@
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
+
+# Clocks stopped from 40 to 240 us with every phase line at its idle level, the next stage's
+# too, then running again: the state the stop leaves and the time the later common mode takes
+# to come back within 20 mV
+POST_stopped_clock = python3 benches/stopped_clock.py
+$(DEV)/fixture_stopped_clock.spice: benches/fixture.spice | $(DEV)
+	sed -E 's/^(v(ph|load_)[a-z0-9]+) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \3_free 0 dc \4 \5\nb\1 \3 0 v = (time < 40u || time > 240u) ? v(\3_free) : \4/' $< > $@
+	test $$(grep -c '^bv.* v = (time < 40u || time > 240u) ? ' $@) = 8
+$(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
+	cp $< $@
+
+STOPPED_CLOCK_CORNERS = typical fast_hot
+stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV)/fixture_stopped_clock.spice
+	echo "# Recorded by make stopped-clock at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, clocks stopped from 40 to 240 us; *_mv at the end of the stop, restart_us until every common mode is back within 20 mV)" > doc/runs/stopped_clock.txt
+	for corner in $(STOPPED_CLOCK_CORNERS); do \
+		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || exit 1; \
+		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock/$$corner/post.log | tr '\n' ' ')" >> doc/runs/stopped_clock.txt; \
+	done
+	cat doc/runs/stopped_clock.txt
 
 # psr with no ripple: the solver's floor at f0, with one mismatch sample pair
 POST_psr_floor = python3 benches/psr.py
