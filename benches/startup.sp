@@ -1,5 +1,5 @@
 * Usvar start-up: supply ramp from zero in 5 us with the clocks running
-.include $ROOT/circuits/usvar_biquad.spice
+.include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
@@ -16,6 +16,10 @@ rin_n vcmo inn 1k
 * ramp failed with it.
 .option method=gear reltol=1e-3 trtol=50
 .save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2)
+.save v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
+.save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
 
 * The step is held to 5 ns. With the extracted OTA the solver otherwise failed to step
 * through the ramp ('timestep too small' on vdd at 2.3 us at slow_cold with the first OTA
@@ -34,9 +38,19 @@ echo "vdd $&vdd_mean" > levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
 
+* each OTA's supply current over the last ten periods
+meas tran ota1_current avg i(v.xdut.vmeter_ota1) from=50u to=60u
+meas tran ota2_current avg i(v.xdut.vmeter_ota2) from=50u to=60u
+echo "ota1 $&ota1_current" > currents.txt
+echo "ota2 $&ota2_current" >> currents.txt
+
+* output common modes about VCMO, summing-node common modes about VCMI
 let cm1 = (v(outp) + v(outn)) / 2 - v(vcmo)
 let cm2 = (v(lpp) + v(lpn)) / 2 - v(vcmo)
-wrdata cm.txt cm1 cm2
+let cmx1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcmi)
+let cmx2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcmi)
+wrdata cm.txt cm1 cm2 cmx1 cmx2
+wrdata nodes.txt v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2) v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -81,6 +81,26 @@ def check_currents(measured: dict[str, float], blocks: list[str], floor: float) 
     return figures
 
 
+
+def under_floor(measured: dict[str, float], blocks: list[str], floor: float) -> tuple[dict[str, float], list[str]]:
+    """Each block's current in uA, and a line for each one under the floor.
+
+    For a bench whose figure already counts a dead block as a miss. A block with no
+    current in the record is still an error.
+    """
+    if not blocks:
+        raise MeasurementError("no block current to check")
+    figures, dead = {}, []
+    for block in blocks:
+        if block not in measured:
+            raise MeasurementError(f"the bench wrote no supply current of {block}")
+        current = measured[block]
+        figures[f"{block}_ua"] = 1e6 * current
+        if not current >= floor:
+            dead.append(f"{block} drew {1e6 * current:.4g} uA from the supply, under its floor of "
+                        f"{1e6 * floor:.4g} uA, so its bias is dead or open")
+    return figures, dead
+
 def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.measure.live", description=__doc__)
     parser.add_argument("file", type=Path, help="'block current' lines written by the bench deck, in A")
