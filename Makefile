@@ -9,7 +9,7 @@ comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
-	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
+	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost FORCE
@@ -406,12 +406,41 @@ fault-damping-short: $(DEV)/fault_damping_short.toml
 	-signoff sim $< noise --corner typical --at temp=27 --samples 0 | tee -a doc/runs/fault_damping_short.txt
 	-signoff sim $< model --corner typical --samples 0 | tee -a doc/runs/fault_damping_short.txt
 
+# The startup post prints the record length as settle_us for a biquad that has not started,
+# so each of these records fails unless every run printed exactly that.
+STARTUP_LENGTH_US = 60
+define startup_missed
+	test $$(ls build/signoff/$(1)/spec/$(2)/*/post.log | wc -l) -gt 0
+	for log in build/signoff/$(1)/spec/$(2)/*/post.log; do \
+		grep -q '^settle_us = $(STARTUP_LENGTH_US)$$' $$log || { echo "# $$log: the row was not missed" >> $(3); exit 1; }; \
+	done
+endef
+
 fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
-	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py tests/faults/cmfb_reference_vdd.patch)
+	rm -rf build/signoff/fault_cmfb_reference_vdd.sim.startup
+	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
 	grep '^+xcmref ' tests/faults/cmfb_reference_vdd.patch >> doc/runs/fault_cmfb_reference_vdd.txt
 	-signoff sim $< startup --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_cmfb_reference_vdd.txt
-	$(call per_run,fault_cmfb_reference_vdd,startup,doc/runs/fault_cmfb_reference_vdd.txt)
-	grep -h '^note:' build/signoff/fault_cmfb_reference_vdd.sim.startup/spec/startup/typical/post.log >> doc/runs/fault_cmfb_reference_vdd.txt
+	$(call every_figure,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
+	$(call startup_missed,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
+
+# startup with the bias reference open: the OTAs are dead while the switched capacitors
+# still pump the common modes towards their references, and the row must be missed
+POST_startup_bias_open = python3 benches/startup.py
+$(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
+	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
+	grep -q 'biquad_bias_open' $@
+
+startup-bias-open: $(DEV)/extracted_startup_bias_open.toml $(DEV)/startup_bias_open.sp
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py)
+	rm -rf build/signoff/extracted_startup_bias_open.sim.startup_bias_open
+	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
+		> doc/runs/startup_bias_open.txt
+	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The startup row must be missed." >> doc/runs/startup_bias_open.txt
+	-signoff sim $< startup_bias_open --corner typical,slow_cold --samples 0 -j $(JOBS) 2>&1 | tee -a doc/runs/startup_bias_open.txt
+	$(call every_figure,extracted_startup_bias_open.sim.startup_bias_open,startup_bias_open,doc/runs/startup_bias_open.txt)
+	$(call startup_missed,extracted_startup_bias_open.sim.startup_bias_open,startup_bias_open,doc/runs/startup_bias_open.txt)
 
 clean:
 	rm -rf build
@@ -437,7 +466,7 @@ switch: extracted
 	$(call block_records,signoff/usvar_network.toml,switch,extracted usvar_network1 and usvar_network2)
 
 driver: extracted
-	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice layout/usvar_driver.py signoff/usvar_driver.toml)
+	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice circuits/usvar_cmfb.spice layout/usvar_driver.py signoff/usvar_driver.toml)
 	$(call block_records,signoff/usvar_driver.toml,driver,extracted usvar_driver and networks)
 
 # bench copy of the top level with a meter in every block's supply, committed as generated

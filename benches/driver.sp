@@ -1,4 +1,5 @@
 Usvar switch drivers under the switch load of the whole biquad
+.include $ROOT/circuits/usvar_cmfb.spice
 
 Vdd vdd 0 {vdd}
 Vcmo cmo 0 {vdd/2}
@@ -19,8 +20,11 @@ xnetwork1 cmo cmo cmo cmo cmo cmo cmi cmi cmi cmo
 + p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network1
 xnetwork2 cmo cmo cmo cmo cmi cmi cmi cmo
 + p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_network2
-xcmfb1 cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_cmfb_switches
-xcmfb2 cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_cmfb_switches
+* The CMFBs are the cell itself, so that their 24 switches load the lines as drawn in the
+* schematic. Their control and reference sit near VCMREF (0.19 to 0.34 V over the corners),
+* so both are held at VCMI.
+xcmfb1 cmo cmo cmi cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_cmfb
+xcmfb2 cmo cmo cmi cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 usvar_cmfb
 xnext cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_next_input
 
 * Clock line wiring, estimated at 150 fF a line
@@ -30,35 +34,6 @@ cwire_p1lb p1lb 0 150f
 cwire_p2e p2e 0 150f
 cwire_p2l p2l 0 150f
 cwire_p2lb p2lb 0 150f
-
-* Schematic copy of the 24 switches of one usvar_cmfb, four gates on each phase line. The
-* top plates sit near VCMREF (0.19 to 0.34 V over the corners), so they are held at VCMI.
-.subckt driver_cmfb_switches VCMO VCMREF P1E P1L P1LB P2E P2L P2LB VDD VSS
-xsaptr VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsapbr VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsapbrp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsaptc VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsapbc VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsapbcp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsantr VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsanbr VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsanbrp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsantc VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsanbc VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsanbcp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsbptr VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsbpbr VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsbpbrp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsbptc VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsbpbc VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsbpbcp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsbntr VCMREF P2E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsbnbr VCMO P2L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsbnbrp VCMO P2LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-xsbntc VCMREF P1E VCMREF VSS sg13_lv_nmos w=1u l=0.13u
-xsbnbc VCMO P1L VCMO VSS sg13_lv_nmos w=1u l=0.13u
-xsbnbcp VCMO P1LB VCMO VDD sg13_lv_pmos w=2u l=0.13u
-.ends driver_cmfb_switches
 
 * Schematic copy of the switches of the next stage's input branch (branch b of
 * usvar_network1), two transmission gates and two summing-node switches on each phase
