@@ -11,7 +11,7 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
-	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
+	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost FORCE
 
 all: test
@@ -1039,6 +1039,8 @@ BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
 	settling_v1 settling_v1_bound settling_v1_motion settling_v1_tau_ns settling_v1_drifts \
 	settling_v2 settling_v2_bound settling_v2_motion settling_v2_tau_ns settling_v2_drifts \
+	settling_v1_hold settling_v1_hold_bound settling_v1_hold_motion settling_v1_hold_tau_ns settling_v1_hold_drifts \
+	settling_v2_hold settling_v2_hold_bound settling_v2_hold_motion settling_v2_hold_tau_ns settling_v2_hold_drifts \
 	thd_db output_mvpp cpu_s
 
 POST_carrier_step = python3 benches/carrier.py
@@ -1057,7 +1059,7 @@ $(DEV)/carrier_unsaved.sp: benches/carrier.sp | $(DEV)
 	! grep -q 'xdut\.\|settling\|v(ph1)' $@
 
 # one line of figures for every run folder under a --out folder, then the run's notes on
-# V1 and V2 or its errors
+# V1 and V2 or its errors, into the record given or the boosters record
 define booster_rows
 	for folder in $(1)/spec/*/*/; do \
 		log=$$folder/post.log; \
@@ -1069,7 +1071,7 @@ define booster_rows
 			echo "$(2) $$(basename $$folder): failed: $$(grep -h -m 1 -i -E 'error|timestep too small' $$log $$folder/run.log 2>/dev/null || echo 'no post log')"; \
 			status=1; \
 		fi; \
-	done >> doc/runs/boosters.txt
+	done >> $(or $(3),doc/runs/boosters.txt)
 endef
 
 boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extracted_carrier_reference.toml \
@@ -1094,6 +1096,7 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 	echo "# settling_v1 and settling_v2 are the exponential left at the end of the update as a fraction of the" \
 		"phase's step (budget 1e-4), bound adds three standard errors, motion is the largest departure from" \
 		"the end value over the last 100 ns, all over the phases whose step is at least half the largest" >> doc/runs/boosters.txt
+	echo "$(BOOSTERS_HOLD_WORDS)" >> doc/runs/boosters.txt
 	echo "# cpu_s is the post's figure and ngspice_cpu_s the same user and system time read from cpu.txt" >> doc/runs/boosters.txt
 	status=0; \
 	$(call booster_rows,$(BOOSTERS_RUNS)_step,step_5ns); \
@@ -1104,6 +1107,27 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 	$(call booster_rows,$(BOOSTERS_RUNS)_unsaved,unsaved); \
 	test $$(grep -c '^[a-z_0-9]* [a-z_0-9.]*: ' doc/runs/boosters.txt) = 10 || status=1; \
 	cat doc/runs/boosters.txt; exit $$status
+
+BOOSTERS_HOLD_WORDS = \# settling_v1_hold and settling_v2_hold are the same at the end of each output's hold phase \
+	(V1 in phase 1, V2 in phase 2), over every hold phase and as a fraction of the output's largest update step
+
+# The hold-phase settling and the booster figures on the copy with the step held to 5 ns, at
+# one corner, slow_cold unless given, where both outputs settle the slowest
+BOOSTERS_HOLD_CORNER ?= slow_cold
+boosters-hold: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp
+	$(call committed,benches/carrier.sp benches/carrier.py usvar/measure/settling.py Makefile)
+	rm -rf $(BOOSTERS_RUNS)_hold
+	-signoff sim $< carrier_step --corner $(BOOSTERS_HOLD_CORNER) --samples 0 -j 1 --out $(BOOSTERS_RUNS)_hold \
+		> $(DEV)/boosters_hold.log 2>&1
+	echo "# Recorded by make boosters-hold at commit $(COMMIT) ($(EXTRACTED_VIEW), $(BOOSTERS_HOLD_CORNER), no mismatch)," \
+		"the carrier deck with its time step held to 5 ns" > doc/runs/boosters_hold.txt
+	echo "# settling_v1 and settling_v2 are the exponential left at the end of the update as a fraction of the" \
+		"phase's step (budget 1e-4), over the phases whose step is at least half the largest" >> doc/runs/boosters_hold.txt
+	echo "$(BOOSTERS_HOLD_WORDS)" >> doc/runs/boosters_hold.txt
+	status=0; \
+	$(call booster_rows,$(BOOSTERS_RUNS)_hold,step_5ns,doc/runs/boosters_hold.txt); \
+	test $$(grep -c '^step_5ns [a-z_0-9.]*: booster' doc/runs/boosters_hold.txt) = 1 || status=1; \
+	cat doc/runs/boosters_hold.txt; exit $$status
 
 # V1's distortion at 85 C taken apart, on the extracted core as the sign-off configuration
 # runs it. The solver's part: the carrier deck at its own time step and with the step held

@@ -158,8 +158,10 @@ def test_steps_are_taken_between_phase_ends():
 def test_coarse_tail_steps_leave_the_settling_undecided():
     found, notes = measure(record(time=grid(tail_step=100e-9)))
     assert found["settling_v1_resolved"] == 0 and found["settling_v2_resolved"] == 0
+    assert found["settling_v1_hold_resolved"] == 0 and found["settling_v2_hold_resolved"] == 0
     assert "settling_v1" not in found and "settling_v2" not in found
-    assert sum("cannot decide the 0.0001 budget" in note for note in notes) == 2
+    assert "settling_v1_hold" not in found and "settling_v2_hold" not in found
+    assert sum("cannot decide the 0.0001 budget" in note for note in notes) == 4
 
 
 def test_booster_dip_gives_least_value_and_time_below():
@@ -204,6 +206,115 @@ def test_time_below_on_a_known_segment():
     values = np.array([0.1, 0.0, 0.0, 0.1])
     assert settling.time_below(time, values, 0.05) == pytest.approx(20e-9)
     assert settling.time_below(time, values + 1, 0.05) == 0
+
+
+
+# Hold phases
+
+# the other integrator's late switches close 27 ns into each phase
+HOLD_STARTS = {"v1": 0.027e-6, "v2": 0.527e-6}
+
+
+def kicked(table, name, tau, amplitude, phase_start=None):
+    """A kick on an output from the other integrator's switch-in, decaying with tau in each of its phases."""
+    time = table[:, 0]
+    begin = HOLD_STARTS[name] if phase_start is None else phase_start
+    into = np.mod(time, PERIOD) - begin
+    inside = (into >= 0) & (into < PERIOD / 2 - 1e-9)
+    table[:, 2 * settling.SIGNALS.index(name) + 1] += np.where(inside, amplitude * np.exp(-np.clip(into, 0, None) / tau), 0)
+    return table
+
+
+def expected_hold(found, name, tau, amplitude):
+    left = amplitude * math.exp(-(UPDATE_ENDS["v2" if name == "v1" else "v1"] - HOLD_STARTS[name]) / tau)
+    return left / (1e-3 * found[f"settling_{name}_step_mv"])
+
+
+def test_hold_error_is_the_kick_left_at_the_end_over_the_largest_update_step():
+    found, notes = measure(kicked(record(), "v1", 30e-9, 0.02))
+    assert found["settling_v1_hold_resolved"] == 1 and found["settling_v2_hold_resolved"] == 1
+    assert found["settling_v1_hold"] == pytest.approx(expected_hold(found, "v1", 30e-9, 0.02), rel=0.01)
+    assert found["settling_v1_hold_tau_ns"] == pytest.approx(30, rel=0.01)
+    assert found["settling_v1_hold_phases"] == 6
+    assert found["settling_v2_hold"] < 1e-9
+    assert notes == []
+
+
+def test_a_kick_twice_as_large_leaves_twice_the_error():
+    single, _ = measure(kicked(record(), "v2", 40e-9, 0.01))
+    double, _ = measure(kicked(record(), "v2", 40e-9, 0.02))
+    assert double["settling_v2_hold"] == pytest.approx(2 * single["settling_v2_hold"], rel=0.01)
+    assert single["settling_v2_hold"] == pytest.approx(expected_hold(single, "v2", 40e-9, 0.01), rel=0.01)
+
+
+def test_a_slow_hold_recovery_misses_the_budget_with_a_note():
+    found, notes = measure(kicked(record(), "v1", 60e-9, 0.02))
+    assert found["settling_v1_hold"] == pytest.approx(expected_hold(found, "v1", 60e-9, 0.02), rel=0.01)
+    assert found["settling_v1_hold"] > settling.BUDGET
+    assert found["settling_v1"] < settling.BUDGET
+    assert any(note.startswith("v1 in its hold phase misses the 0.0001 settling budget") for note in notes)
+    assert not any(note.startswith("v2") for note in notes)
+
+
+@pytest.mark.parametrize("name", ["v1", "v2"])
+def test_a_kick_in_the_update_phase_is_not_read_as_the_hold(name):
+    update_start = UPDATE_STARTS[name]
+    found, _ = measure(kicked(record(), name, 60e-9, 0.02, phase_start=update_start))
+    assert found[f"settling_{name}"] > settling.BUDGET
+    assert found[f"settling_{name}_hold"] < 1e-9
+    held, _ = measure(kicked(record(), name, 60e-9, 0.02))
+    assert held[f"settling_{name}_hold"] > settling.BUDGET
+    assert held[f"settling_{name}"] < settling.BUDGET
+
+
+def test_hold_phases_of_the_two_outputs_are_not_mixed_up_in_either_order():
+    first, _ = measure(kicked(kicked(record(), "v1", 30e-9, 0.02), "v2", 45e-9, 0.02))
+    second, _ = measure(kicked(kicked(record(), "v1", 45e-9, 0.02), "v2", 30e-9, 0.02))
+    assert first["settling_v1_hold_tau_ns"] == pytest.approx(30, rel=0.01)
+    assert first["settling_v2_hold_tau_ns"] == pytest.approx(45, rel=0.01)
+    assert second["settling_v1_hold_tau_ns"] == pytest.approx(45, rel=0.01)
+    assert second["settling_v2_hold_tau_ns"] == pytest.approx(30, rel=0.01)
+    assert first["settling_v2_hold"] == pytest.approx(expected_hold(first, "v2", 45e-9, 0.02), rel=0.01)
+    assert second["settling_v1_hold"] == pytest.approx(expected_hold(second, "v1", 45e-9, 0.02), rel=0.01)
+
+
+def test_coarse_steps_in_the_hold_tails_leave_only_the_hold_undecided():
+    time = grid()
+    offset = np.mod(time, PERIOD)
+    # phase 1 tails at 100 ns steps, which v1 holds and v2 updates in
+    coarse = np.arange(27e-6, 34e-6, 100e-9) + 0.3e-6
+    time = np.union1d(time[~((offset > 0.2e-6) & (offset < 0.49e-6))], coarse[np.mod(coarse, PERIOD) < 0.49e-6])
+    found, notes = measure(record(time=time))
+    assert found["settling_v1_hold_resolved"] == 0 and found["settling_v1_resolved"] == 1
+    assert found["settling_v2_resolved"] == 0 and found["settling_v2_hold_resolved"] == 1
+    assert any(note.startswith("v1 hold settling is not resolved") for note in notes)
+
+
+def test_a_clock_missing_in_a_hold_phase_fails():
+    table = record()
+    time = table[:, 0]
+    gone = (time > 30.0e-6) & (time < 30.5e-6)
+    table[gone, 2 * settling.SIGNALS.index("ph1") + 1] = 0.0
+    with pytest.raises(MeasurementError, match="phase 1 ending at 30.49 us does not match the clocks"):
+        measure(table)
+
+
+def test_command_line_prints_the_hold_figures(tmp_path):
+    table = kicked(record(), "v2", 60e-9, 0.02)
+    path = write_wrdata("generated_settling_hold.txt", table[:, 0], *table[:, 1::2].T)
+    result = run_module("usvar.measure.settling", path, "--start", START, "--stop", STOP)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    found = figures("\n".join(line for line in lines if not line.startswith("note:")))
+    assert found["settling_v2_hold"] == pytest.approx(expected_hold(found, "v2", 60e-9, 0.02), rel=0.01)
+    assert [line for line in lines if line.startswith("note:")] == [
+        next(line for line in lines if line.startswith("note: v2 in its hold phase misses"))]
+
+
+def test_command_line_fails_on_a_ragged_file(cases):
+    result = run_module("usvar.measure.settling", cases / "ragged.txt", "--start", START, "--stop", STOP)
+    assert result.returncode == 2
+    assert result.stderr.startswith("error:")
 
 
 # Garbled and missing input

@@ -1,9 +1,10 @@
 """Booster cut-off and settling at the end of each phase, from the carrier's full-rate record.
 
 Each booster output is followed through every phase for its least value and its time at or
-below 50 mV. Each output is then fitted, over the last 100 ns of every phase in which it
-updates, with a constant plus one exponential, and the exponential left at the end of the
-phase is the settling error, taken relative to that phase's output step.
+below 50 mV. Each output is then fitted, over the last 100 ns of every phase, with a constant
+plus one exponential, and the exponential left at the end of the phase is the settling error.
+In the phase in which an output updates it is taken relative to that phase's output step, and
+in the phase in which it holds, relative to the largest update step of the record.
 """
 
 import argparse
@@ -28,8 +29,9 @@ FOLDS = {"fold1p": "vcn1", "fold1n": "vcn1", "fold2p": "vcn2", "fold2n": "vcn2"}
 PHASE_STARTS = {1: 0.0, 2: 0.5}
 PHASE_ENDS = {1: 0.49, 2: 0.99}
 
-# V1 updates in phase 2 and V2 in phase 1
+# V1 updates in phase 2 and V2 in phase 1, and each holds in the other
 UPDATES = {"v1": 2, "v2": 1}
+HOLDS = {"v1": 1, "v2": 2}
 
 CUTOFF_V = 0.05
 BUDGET = 1e-4
@@ -185,6 +187,45 @@ def tail_fit(time: np.ndarray, values: np.ndarray, end: float, span: float | Non
                 float(np.max(steps)), int(points.size))
 
 
+def unresolved_note(label: str, unresolved: list[Tail], count: int, budget: float) -> str:
+    tail = max(unresolved, key=lambda tail: tail.largest_step)
+    return (f"{label} is not resolved in {len(unresolved)} of {count} phases: "
+            f"{tail.points} accepted points in the last {1e9 * TAIL_S:g} ns with steps up to "
+            f"{1e9 * tail.largest_step:.3g} ns, against {LEAST_POINTS} points and steps of at most "
+            f"{1e9 * LONGEST_STEP_S:g} ns, so the record cannot decide the {budget:g} budget")
+
+
+def judged(prefix: str, label: str, chosen: list[Tail], sizes: np.ndarray, budget: float,
+           phase_words: str) -> tuple[dict[str, float], list[str]]:
+    """Figures and notes of the tails, each error over its size."""
+    errors = np.array([abs(tail.error) for tail in chosen]) / sizes
+    bounds = np.array([abs(tail.error) + CONFIDENCE * tail.spread for tail in chosen]) / sizes
+    lowest = np.array([abs(tail.error) - CONFIDENCE * tail.spread for tail in chosen]) / sizes
+    motions = np.array([tail.motion for tail in chosen]) / sizes
+    worst = int(np.argmax(bounds))
+    drifts = sum(tail.tau > DRIFT_S for tail in chosen)
+    figures = {
+        f"{prefix}_resolved": 1.0,
+        prefix: float(np.max(errors)),
+        f"{prefix}_bound": float(bounds[worst]),
+        f"{prefix}_error_uv": 1e6 * abs(chosen[worst].error),
+        f"{prefix}_tau_ns": 1e9 * chosen[worst].tau,
+        f"{prefix}_motion": float(np.max(motions)),
+        f"{prefix}_drifts": float(drifts),
+    }
+    notes = []
+    if drifts:
+        notes.append(f"{label} ends {drifts} of {len(chosen)} phases in a drift that the fit calls slower than "
+                     f"{1e6 * DRIFT_S:g} us, counted as settling with {1e6 * TAUS_S[-1]:g} us")
+    if np.max(lowest) > budget:
+        notes.append(f"{label} misses the {budget:g} settling budget: {np.max(errors):.3g} of {phase_words}, "
+                     f"at least {np.max(lowest):.3g} beyond the fit's spread")
+    elif bounds[worst] > budget:
+        notes.append(f"{label} settling cannot be told from the {budget:g} budget: {np.max(errors):.3g} of "
+                     f"{phase_words} with a bound of {bounds[worst]:.3g}")
+    return figures, notes
+
+
 def settling(time: np.ndarray, columns: dict, windows, period: float,
              budget: float = BUDGET) -> tuple[dict[str, float], list[str]]:
     figures, notes = {}, []
@@ -195,49 +236,42 @@ def settling(time: np.ndarray, columns: dict, windows, period: float,
         largest = float(np.max(np.abs(steps)))
         if not largest > 0:
             raise MeasurementError(f"{name} does not move between the ends of its phases")
+        figures[f"settling_{name}_step_mv"] = 1e3 * largest
+
+        # update phases, each held to its own step
         tails = [tail_fit(time, columns[name], end) for end in ends]
         held = [index for index, step in enumerate(steps) if abs(step) >= LEAST_STEP * largest]
-
-        unresolved = [tail for tail in tails if not (tail.points >= LEAST_POINTS
-                                                     and tail.largest_step <= LONGEST_STEP_S)]
+        unresolved = [tail for tail in tails if not resolved(tail)]
         if unresolved:
-            tail = max(unresolved, key=lambda tail: tail.largest_step)
-            notes.append(f"{name} settling is not resolved in {len(unresolved)} of {len(tails)} phases: "
-                         f"{tail.points} accepted points in the last {1e9 * TAIL_S:g} ns with steps up to "
-                         f"{1e9 * tail.largest_step:.3g} ns, against {LEAST_POINTS} points and steps of at most "
-                         f"{1e9 * LONGEST_STEP_S:g} ns, so the record cannot decide the {budget:g} budget")
+            notes.append(unresolved_note(f"{name} settling", unresolved, len(tails), budget))
             figures[f"settling_{name}_resolved"] = 0.0
-            continue
+        else:
+            found, said = judged(f"settling_{name}", name, [tails[index] for index in held], np.abs(steps[held]),
+                                 budget, "the step")
+            figures.update(found)
+            figures[f"settling_{name}_phases"] = float(len(held))
+            notes += said
 
-        chosen = [tails[index] for index in held]
-        sizes = np.abs(steps[held])
-        errors = np.array([abs(tail.error) for tail in chosen]) / sizes
-        bounds = np.array([abs(tail.error) + CONFIDENCE * tail.spread for tail in chosen]) / sizes
-        lowest = np.array([abs(tail.error) - CONFIDENCE * tail.spread for tail in chosen]) / sizes
-        motions = np.array([tail.motion for tail in chosen]) / sizes
-        worst = int(np.argmax(bounds))
-        drifts = sum(tail.tau > DRIFT_S for tail in chosen)
-        figures.update({
-            f"settling_{name}_resolved": 1.0,
-            f"settling_{name}": float(np.max(errors)),
-            f"settling_{name}_bound": float(bounds[worst]),
-            f"settling_{name}_error_uv": 1e6 * abs(chosen[worst].error),
-            f"settling_{name}_tau_ns": 1e9 * chosen[worst].tau,
-            f"settling_{name}_motion": float(np.max(motions)),
-            f"settling_{name}_drifts": float(drifts),
-            f"settling_{name}_step_mv": 1e3 * largest,
-            f"settling_{name}_phases": float(len(held)),
-        })
-        if drifts:
-            notes.append(f"{name} ends {drifts} of {len(held)} phases in a drift that the fit calls slower than "
-                         f"{1e6 * DRIFT_S:g} us, counted as settling with {1e6 * TAUS_S[-1]:g} us")
-        if np.max(lowest) > budget:
-            notes.append(f"{name} misses the {budget:g} settling budget: {np.max(errors):.3g} of the step, "
-                         f"at least {np.max(lowest):.3g} beyond the fit's spread")
-        elif bounds[worst] > budget:
-            notes.append(f"{name} settling cannot be told from the {budget:g} budget: {np.max(errors):.3g} of "
-                         f"the step with a bound of {bounds[worst]:.3g}")
+        # Hold phases, every one held to the largest update step. In its hold phase an output
+        # recovers from the charge that the other integrator's branch draws from it, and what
+        # is left at the end is read by that integrator as it updates.
+        ends = [end for own, _, end in windows if own == HOLDS[name]]
+        tails = [tail_fit(time, columns[name], end) for end in ends]
+        unresolved = [tail for tail in tails if not resolved(tail)]
+        if unresolved:
+            notes.append(unresolved_note(f"{name} hold settling", unresolved, len(tails), budget))
+            figures[f"settling_{name}_hold_resolved"] = 0.0
+            continue
+        found, said = judged(f"settling_{name}_hold", f"{name} in its hold phase", tails,
+                             np.full(len(tails), largest), budget, "the largest update step")
+        figures.update(found)
+        figures[f"settling_{name}_hold_phases"] = float(len(tails))
+        notes += said
     return figures, notes
+
+
+def resolved(tail: Tail) -> bool:
+    return tail.points >= LEAST_POINTS and tail.largest_step <= LONGEST_STEP_S
 
 
 def measure(table: np.ndarray, start: float, stop: float, period: float = 1e-6) -> tuple[dict[str, float], list[str]]:
