@@ -410,7 +410,7 @@ fault-damping-short: $(DEV)/fault_damping_short.toml
 # so each of these records fails unless every run printed exactly that.
 STARTUP_LENGTH_US = 60
 define startup_missed
-	test $$(ls build/signoff/$(1)/spec/$(2)/*/post.log | wc -l) -gt 0
+	test $$(ls build/signoff/$(1)/spec/$(2)/*/post.log | wc -l) -gt 0 || exit 1; \
 	for log in build/signoff/$(1)/spec/$(2)/*/post.log; do \
 		grep -q '^settle_us = $(STARTUP_LENGTH_US)$$' $$log || { echo "# $$log: the row was not missed" >> $(3); exit 1; }; \
 	done
@@ -425,22 +425,41 @@ fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
 	$(call every_figure,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
 	$(call startup_missed,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
 
-# startup with the bias reference open: the OTAs are dead while the switched capacitors
-# still pump the common modes towards their references, and the row must be missed
+# startup with the bias reference open behind 1 Tohm, and with the bench's 10 uA reference at
+# 0 A, where its 10 Mohm still feeds the bias a little: the OTAs are dead while the switched
+# capacitors still pump the common modes towards their references, and the row must be missed
 POST_startup_bias_open = python3 benches/startup.py
 $(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
 	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
 	grep -q 'biquad_bias_open' $@
 
-startup-bias-open: $(DEV)/extracted_startup_bias_open.toml $(DEV)/startup_bias_open.sp
-	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py)
-	rm -rf build/signoff/extracted_startup_bias_open.sim.startup_bias_open
+POST_startup_reference_zero = python3 benches/startup.py
+$(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
+	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
+	grep -q '^ibias vdd_ip ibias 0$$' $@
+$(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
+	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' $< > $@
+	grep -q 'fixture_reference_zero' $@
+
+STARTUP_DEAD = startup_bias_open startup_reference_zero
+startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice)
+	rm -rf $(STARTUP_DEAD:%=build/signoff/extracted_%.sim.%)
 	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
 		> doc/runs/startup_bias_open.txt
-	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The startup row must be missed." >> doc/runs/startup_bias_open.txt
-	-signoff sim $< startup_bias_open --corner typical,slow_cold --samples 0 -j $(JOBS) 2>&1 | tee -a doc/runs/startup_bias_open.txt
-	$(call every_figure,extracted_startup_bias_open.sim.startup_bias_open,startup_bias_open,doc/runs/startup_bias_open.txt)
-	$(call startup_missed,extracted_startup_bias_open.sim.startup_bias_open,startup_bias_open,doc/runs/startup_bias_open.txt)
+	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
+	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place" >> doc/runs/startup_bias_open.txt
+	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
+	for bench in $(STARTUP_DEAD); do \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner typical,slow_cold --samples 0 -j $(JOBS) \
+			> $(DEV)/$$bench.log 2>&1 & \
+	done; wait
+	status=0; for bench in $(STARTUP_DEAD); do \
+		echo "## $$bench" >> doc/runs/startup_bias_open.txt; \
+		grep -h '^row \|^startup' $(DEV)/$$bench.log >> doc/runs/startup_bias_open.txt; \
+		$(call every_figure,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt); \
+		( $(call startup_missed,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt) ) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -1045,7 +1064,7 @@ BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_
 
 POST_carrier_step = python3 benches/carrier.py
 $(DEV)/carrier_step.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 5n/' $< > $@
+	sed 's/^\.tran 0\.1u 64u\( 0 [0-9]*n\)\{0,1\}$$/.tran 0.1u 64u 0 5n/' $< > $@
 	grep -q '^\.tran 0\.1u 64u 0 5n$$' $@
 
 POST_carrier_reference = python3 benches/carrier.py
