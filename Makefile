@@ -410,9 +410,10 @@ fault-damping-short: $(DEV)/fault_damping_short.toml
 # so each of these records fails unless every run printed exactly that.
 STARTUP_LENGTH_US = 60
 define startup_missed
-	test $$(ls build/signoff/$(1)/spec/$(2)/*/post.log | wc -l) -gt 0 || exit 1; \
-	for log in build/signoff/$(1)/spec/$(2)/*/post.log; do \
-		grep -q '^settle_us = $(STARTUP_LENGTH_US)$$' $$log || { echo "# $$log: the row was not missed" >> $(3); exit 1; }; \
+	test $$(ls -d build/signoff/$(1)/spec/$(2)/*/ | wc -l) -gt 0 || exit 1; \
+	for folder in build/signoff/$(1)/spec/$(2)/*/; do \
+		grep -q '^settle_us = $(STARTUP_LENGTH_US)$$' $${folder}post.log 2>/dev/null \
+			|| { echo "# $$(basename $$folder): no miss at the record length in its post log" >> $(3); exit 1; }; \
 	done
 endef
 
@@ -433,13 +434,17 @@ $(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | 
 	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
 	grep -q 'biquad_bias_open' $@
 
+# With the reference at 0 A and the step held to 5 ns as in the bench, the run stopped at
+# slow_cold with 'timestep too small' on VDD at 3.54 us, so this copy holds it to 2.5 ns.
 POST_startup_reference_zero = python3 benches/startup.py
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
 $(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
-	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' $< > $@
+	sed -e 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' \
+		-e 's/^\.tran 0\.1u 60u 0 5n$$/.tran 0.1u 60u 0 2.5n/' $< > $@
 	grep -q 'fixture_reference_zero' $@
+	grep -q '^\.tran 0\.1u 60u 0 2\.5n$$' $@
 
 STARTUP_DEAD = startup_bias_open startup_reference_zero
 startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
@@ -448,7 +453,8 @@ startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(
 	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
 		> doc/runs/startup_bias_open.txt
 	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
-	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place" >> doc/runs/startup_bias_open.txt
+	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place, step held to 2.5 ns" \
+		>> doc/runs/startup_bias_open.txt
 	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
 	for bench in $(STARTUP_DEAD); do \
 		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner typical,slow_cold --samples 0 -j $(JOBS) \

@@ -99,6 +99,32 @@ OTA, while the error left stays at 3.3e-6. At slow_hot V2 moves 2.5e-4 of its st
 last 100 ns, but with a 40 ns tail that leaves 2.3e-5 at the end. The booster outputs never
 fall below 50 mV at fast_hot or slow_hot.
 
+## Hold phases
+
+Each output is also judged in the phase in which it holds: V1 in phase 1, while branch c of
+network 2 samples it, and V2 in phase 2, while branch a of network 1 samples it. What the
+holding OTA has not recovered by the end of that phase is read by the other integrator as it
+updates. The same tail fit runs over the last 100 ns of every hold phase, and the error left
+is taken over the output's largest update step in the record, since a hold phase has no step
+of its own. Every hold phase is judged, and the post prints settling_v1_hold and
+settling_v2_hold with the same bound, motion, time constant and drift figures as above.
+
+`make boosters-hold` runs the 5 ns copy at one corner, slow_cold unless given, where both
+outputs settle the slowest. Its first record (doc/runs, boosters_hold), on every drawn cell
+extracted with no mismatch:
+
+| Corner | settling_v1_hold | V1 hold motion | settling_v2_hold | V2 hold time constant | settling_v1 | settling_v2 |
+|---|---|---|---|---|---|---|
+| slow_cold | 1.5e-5 (a drift) | 1.8e-5 | 1.5e-8 | 27.8 ns | 7.1e-7 (a drift) | 1.1e-6 |
+
+Both outputs hold within the 1e-4 budget. V1's figure comes from 2 of 36 hold phases that
+end in a drift the fit can only call slower than 1 us, so it is the overstated count at 2 us,
+and V1 moves at most 1.8e-5 of its largest step over the last 100 ns of any hold phase. V2
+recovers from branch a's charge with 27.8 ns and leaves 1.5e-8. The same run has a booster
+at or below 50 mV in 49 of 72 phases, for up to 79.6 ns, on the resized OTA, against 34 phases
+and 34.1 ns in the record above, which predates it. The other three corners have not been
+run with the hold phases yet.
+
 ## Cost
 
 The record saves 12 more vectors and writes one more file of about 5 MB a run, which costs
