@@ -9,9 +9,9 @@ comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
-	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
+	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
-	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
+	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost FORCE
 
 all: test
@@ -425,12 +425,66 @@ fault-damping-short: $(DEV)/fault_damping_short.toml
 	-signoff sim $< noise --corner typical --at temp=27 --samples 0 | tee -a doc/runs/fault_damping_short.txt
 	-signoff sim $< model --corner typical --samples 0 | tee -a doc/runs/fault_damping_short.txt
 
+# The startup post prints the record length as settle_us for a biquad that has not started,
+# so each of these records fails unless every run printed exactly that.
+STARTUP_LENGTH_US = 60
+define startup_missed
+	test $$(ls -d build/signoff/$(1)/spec/$(2)/*/ | wc -l) -gt 0 || exit 1; \
+	for folder in build/signoff/$(1)/spec/$(2)/*/; do \
+		grep -q '^settle_us = $(STARTUP_LENGTH_US)$$' $${folder}post.log 2>/dev/null \
+			|| { echo "# $$(basename $$folder): no miss at the record length in its post log" >> $(3); exit 1; }; \
+	done
+endef
+
 fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
-	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py tests/faults/cmfb_reference_vdd.patch)
+	rm -rf build/signoff/fault_cmfb_reference_vdd.sim.startup
+	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
 	grep '^+xcmref ' tests/faults/cmfb_reference_vdd.patch >> doc/runs/fault_cmfb_reference_vdd.txt
 	-signoff sim $< startup --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_cmfb_reference_vdd.txt
-	$(call per_run,fault_cmfb_reference_vdd,startup,doc/runs/fault_cmfb_reference_vdd.txt)
-	grep -h '^note:' build/signoff/fault_cmfb_reference_vdd.sim.startup/spec/startup/typical/post.log >> doc/runs/fault_cmfb_reference_vdd.txt
+	$(call every_figure,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
+	$(call startup_missed,fault_cmfb_reference_vdd.sim.startup,startup,doc/runs/fault_cmfb_reference_vdd.txt)
+
+# startup with the bias reference open behind 1 Tohm, and with the bench's 10 uA reference at
+# 0 A, where its 10 Mohm still feeds the bias a little: the OTAs are dead while the switched
+# capacitors still pump the common modes towards their references, and the row must be missed
+POST_startup_bias_open = python3 benches/startup.py
+$(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
+	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
+	grep -q 'biquad_bias_open' $@
+
+# With the reference at 0 A and the step held to 5 ns as in the bench, the run stopped at
+# slow_cold with 'timestep too small' on VDD at 3.54 us, so this copy holds it to 2.5 ns.
+POST_startup_reference_zero = python3 benches/startup.py
+$(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
+	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
+	grep -q '^ibias vdd_ip ibias 0$$' $@
+$(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
+	sed -e 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' \
+		-e 's/^\.tran 0\.1u 60u 0 5n$$/.tran 0.1u 60u 0 2.5n/' $< > $@
+	grep -q 'fixture_reference_zero' $@
+	grep -q '^\.tran 0\.1u 60u 0 2\.5n$$' $@
+
+STARTUP_DEAD = startup_bias_open startup_reference_zero
+startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice)
+	rm -rf $(STARTUP_DEAD:%=build/signoff/extracted_%.sim.%)
+	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
+		> doc/runs/startup_bias_open.txt
+	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
+	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place, step held to 2.5 ns" \
+		>> doc/runs/startup_bias_open.txt
+	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
+	for bench in $(STARTUP_DEAD); do \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner typical,slow_cold --samples 0 -j $(JOBS) \
+			> $(DEV)/$$bench.log 2>&1 & \
+	done; wait
+	status=0; for bench in $(STARTUP_DEAD); do \
+		echo "## $$bench" >> doc/runs/startup_bias_open.txt; \
+		grep -h '^row \|^startup' $(DEV)/$$bench.log >> doc/runs/startup_bias_open.txt; \
+		$(call every_figure,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt); \
+		( $(call startup_missed,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt) ) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -456,7 +510,7 @@ switch: extracted
 	$(call block_records,signoff/usvar_network.toml,switch,extracted usvar_network1 and usvar_network2)
 
 driver: extracted
-	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice layout/usvar_driver.py signoff/usvar_driver.toml)
+	$(call committed,benches/driver.sp benches/driver.py usvar/measure/driver.py circuits/usvar_driver.spice circuits/usvar_cmfb.spice layout/usvar_driver.py signoff/usvar_driver.toml)
 	$(call block_records,signoff/usvar_driver.toml,driver,extracted usvar_driver and networks)
 
 # bench copy of the top level with a meter in every block's supply, committed as generated
@@ -1029,11 +1083,13 @@ BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
 BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
 	settling_v1 settling_v1_bound settling_v1_motion settling_v1_tau_ns settling_v1_drifts \
 	settling_v2 settling_v2_bound settling_v2_motion settling_v2_tau_ns settling_v2_drifts \
+	settling_v1_hold settling_v1_hold_bound settling_v1_hold_motion settling_v1_hold_tau_ns settling_v1_hold_drifts \
+	settling_v2_hold settling_v2_hold_bound settling_v2_hold_motion settling_v2_hold_tau_ns settling_v2_hold_drifts \
 	thd_db output_mvpp cpu_s
 
 POST_carrier_step = python3 benches/carrier.py
 $(DEV)/carrier_step.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 5n/' $< > $@
+	sed 's/^\.tran 0\.1u 64u\( 0 [0-9]*n\)\{0,1\}$$/.tran 0.1u 64u 0 5n/' $< > $@
 	grep -q '^\.tran 0\.1u 64u 0 5n$$' $@
 
 POST_carrier_reference = python3 benches/carrier.py
@@ -1047,7 +1103,7 @@ $(DEV)/carrier_unsaved.sp: benches/carrier.sp | $(DEV)
 	! grep -q 'xdut\.\|settling\|v(ph1)' $@
 
 # one line of figures for every run folder under a --out folder, then the run's notes on
-# V1 and V2 or its errors
+# V1 and V2 or its errors, into the record given or the boosters record
 define booster_rows
 	for folder in $(1)/spec/*/*/; do \
 		log=$$folder/post.log; \
@@ -1059,7 +1115,7 @@ define booster_rows
 			echo "$(2) $$(basename $$folder): failed: $$(grep -h -m 1 -i -E 'error|timestep too small' $$log $$folder/run.log 2>/dev/null || echo 'no post log')"; \
 			status=1; \
 		fi; \
-	done >> doc/runs/boosters.txt
+	done >> $(or $(3),doc/runs/boosters.txt)
 endef
 
 boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extracted_carrier_reference.toml \
@@ -1084,6 +1140,7 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 	echo "# settling_v1 and settling_v2 are the exponential left at the end of the update as a fraction of the" \
 		"phase's step (budget 1e-4), bound adds three standard errors, motion is the largest departure from" \
 		"the end value over the last 100 ns, all over the phases whose step is at least half the largest" >> doc/runs/boosters.txt
+	echo "$(BOOSTERS_HOLD_WORDS)" >> doc/runs/boosters.txt
 	echo "# cpu_s is the post's figure and ngspice_cpu_s the same user and system time read from cpu.txt" >> doc/runs/boosters.txt
 	status=0; \
 	$(call booster_rows,$(BOOSTERS_RUNS)_step,step_5ns); \
@@ -1094,6 +1151,27 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 	$(call booster_rows,$(BOOSTERS_RUNS)_unsaved,unsaved); \
 	test $$(grep -c '^[a-z_0-9]* [a-z_0-9.]*: ' doc/runs/boosters.txt) = 10 || status=1; \
 	cat doc/runs/boosters.txt; exit $$status
+
+BOOSTERS_HOLD_WORDS = \# settling_v1_hold and settling_v2_hold are the same at the end of each output's hold phase \
+	(V1 in phase 1, V2 in phase 2), over every hold phase and as a fraction of the output's largest update step
+
+# The hold-phase settling and the booster figures on the copy with the step held to 5 ns, at
+# one corner, slow_cold unless given, where both outputs settle the slowest
+BOOSTERS_HOLD_CORNER ?= slow_cold
+boosters-hold: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp
+	$(call committed,benches/carrier.sp benches/carrier.py usvar/measure/settling.py Makefile)
+	rm -rf $(BOOSTERS_RUNS)_hold
+	-signoff sim $< carrier_step --corner $(BOOSTERS_HOLD_CORNER) --samples 0 -j 1 --out $(BOOSTERS_RUNS)_hold \
+		> $(DEV)/boosters_hold.log 2>&1
+	echo "# Recorded by make boosters-hold at commit $(COMMIT) ($(EXTRACTED_VIEW), $(BOOSTERS_HOLD_CORNER), no mismatch)," \
+		"the carrier deck with its time step held to 5 ns" > doc/runs/boosters_hold.txt
+	echo "# settling_v1 and settling_v2 are the exponential left at the end of the update as a fraction of the" \
+		"phase's step (budget 1e-4), over the phases whose step is at least half the largest" >> doc/runs/boosters_hold.txt
+	echo "$(BOOSTERS_HOLD_WORDS)" >> doc/runs/boosters_hold.txt
+	status=0; \
+	$(call booster_rows,$(BOOSTERS_RUNS)_hold,step_5ns,doc/runs/boosters_hold.txt); \
+	test $$(grep -c '^step_5ns [a-z_0-9.]*: booster' doc/runs/boosters_hold.txt) = 1 || status=1; \
+	cat doc/runs/boosters_hold.txt; exit $$status
 
 # V1's distortion at 85 C taken apart, on the extracted core as the sign-off configuration
 # runs it. The solver's part: the carrier deck at its own time step and with the step held
