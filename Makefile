@@ -12,7 +12,7 @@ comma := ,
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length overload-length FORCE
 
 all: test
 
@@ -172,8 +172,8 @@ ringdown-reference: $(DEV)/extracted_ringdown_reference.toml $(DEV)/ringdown_ref
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 70u$$/.tran 0.1u 300u/' $< > $@
-	grep -q '^\.tran 0\.1u 300u$$' $@
+	sed 's/^\.tran 0\.1u 44u 0 10n$$/.tran 0.1u 300u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 300u 0 10n$$' $@
 
 ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
 	echo "# Recorded by make ringdown-long ($(EXTRACTED_VIEW), typical, no mismatch)" \
@@ -792,14 +792,14 @@ POST_overload_bottom = python3 benches/overload.py --rail bottom
 
 .PRECIOUS: $(DEV)/overload_%.sp
 $(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/overload.sp | $(DEV)
-	sed -e '/^\* The first operating point has both/,/^\* common modes settle within/d' \
+	sed -e '/^\* Both output pairs start at VDD\/2/,/^\.ic v(xdut\.x1p)=0\.3 /d' \
 		-e 's/^\.option method=gear /* start latched at the $* rail$(foreach item,$(LATCHED_IC_$*),\n.ic $(item))\n\n&/' \
 		-e 's/^\.tran /.save $(RAIL_NETS)\n&/' \
 		-e 's|^shell sh \$$ROOT/benches/cpu\.sh$$|wrdata rail.txt $(RAIL_NETS)\n&|' $< | \
 		sed 's/ *$$//' | cat -s > $@
 	test $$(grep -c '^\.ic ' $@) = $(LATCHED_COUNT_$*)
 	grep -q '^wrdata rail.txt ' $@
-	! grep -q 'first operating point' $@
+	! grep -q '{vdd/2}\|=0\.3 ' $@
 
 # recovery, ring-down, latched start and CPU of each run, given config name, bench and record.
 # A post that fails prints no cpu_s, so the deck's own cpu.txt gives it.
@@ -894,7 +894,7 @@ overload-steady: $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_s
 		> $(DEV)/overload_steady_slow_hot.log 2>&1; wait
 	echo "# Recorded by make overload-steady OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(STEADY_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_steady.txt
-	echo "# The tracks of the overload recovery, read over the same window (90.667 to 146.6 us) on a $(STEADY_MVPP) mVpp" >> doc/runs/overload_steady.txt
+	echo "# The tracks of the overload recovery, read over the same window (90.667 to 120.6 us) on a $(STEADY_MVPP) mVpp" >> doc/runs/overload_steady.txt
 	echo "# sine at f0 with no burst, its first period $(STEADY_KICK) times larger, and on the records of make overload after the burst." >> doc/runs/overload_steady.txt
 	echo "# misfit_ratio is the worst node's rms misfit over the quarter of its tolerance that the criterion allows, track_ratio" \
 		>> doc/runs/overload_steady.txt
@@ -903,7 +903,7 @@ overload-steady: $(DEV)/$(OVERLOAD_PREFIX)overload_steady.toml $(DEV)/overload_s
 	for run in $(call overload_runs,$(STEADY_NAME),overload_steady) $(call overload_runs,$(OVERLOAD_NAME),overload); do \
 		[ -e $$run/recovery.txt ] || continue; \
 		echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$($(PYTHON) -m usvar.measure.overload linearity $$run/recovery.txt \
-			--fit-start 90.667e-6 --stop 146.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|v2_full_scale_mv|misfit_ratio|track_ratio|beyond_(fold|boost)2[pn]_mv|beyond_boost1[pn]_mv) =|^error' | tr '\n' ' ')" \
+			--fit-start 90.667e-6 --stop 120.6e-6 2>&1 | grep -E '^(v1_window_mvpp|v2_window_mvpp|v2_full_scale_mv|misfit_ratio|track_ratio|beyond_(fold|boost)2[pn]_mv|beyond_boost1[pn]_mv) =|^error' | tr '\n' ' ')" \
 			>> doc/runs/overload_steady.txt; \
 	done
 	grep -h '^overload_steady ' $(DEV)/overload_steady.log $(DEV)/overload_steady_slow_hot.log >> doc/runs/overload_steady.txt
@@ -1299,3 +1299,76 @@ extracted-cost: $(DEV)/schematic_ringdown_cost.toml $(DEV)/extracted_ringdown_co
 			| sed 's/^/    /' >> doc/runs/extracted_cost.txt; \
 	done
 	cat doc/runs/extracted_cost.txt
+
+# Record lengths: the ring-down, the model's ring-down and the overload as they stand against
+# the long records they replaced (70 us and 147 us), at the three corners of the overload rows.
+# The short figures must agree with the long ones within 0.01% in f0 and 0.3% in Q, and the
+# overload's recovery must be the same.
+LENGTH_CORNERS = typical,slow_cold,fast_hot
+length_runs = build/signoff/length.$(1)
+
+# one line a corner of the figures and CPU of both runs and their differences, failing when they
+# disagree; given long run, long bench, short run, short bench and record
+define length_rows
+	status=0; for corner in $(subst $(comma), ,$(LENGTH_CORNERS)); do \
+		long=$(call length_runs,$(1))/spec/$(2)/$$corner/post.log; short=$(call length_runs,$(3))/spec/$(4)/$$corner/post.log; \
+		awk -v corner=$$corner 'FNR == 1 { run++ } \
+			/^(f0_khz|q|recovery_us|summing_start_mv|cpu_s) = / { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
+			END { \
+				if (!seen[1, "f0_khz"] || !seen[1, "q"] || !seen[2, "f0_khz"] || !seen[2, "q"]) { print corner ": a run gave no f0_khz or q"; exit 1 } \
+				f0 = 100 * (value[2, "f0_khz"] / value[1, "f0_khz"] - 1); q = 100 * (value[2, "q"] / value[1, "q"] - 1); \
+				line = sprintf("%s: long f0_khz %.5f q %.5f cpu_s %s, short f0_khz %.5f q %.5f cpu_s %s summing_start_mv %s, f0 %+.4f%% Q %+.3f%%", \
+					corner, value[1, "f0_khz"], value[1, "q"], value[1, "cpu_s"], value[2, "f0_khz"], value[2, "q"], value[2, "cpu_s"], \
+					value[2, "summing_start_mv"], f0, q); \
+				bad = (f0 > 0.01 || f0 < -0.01 || q > 0.3 || q < -0.3); \
+				if (seen[1, "recovery_us"] || seen[2, "recovery_us"]) { \
+					line = line sprintf(", recovery_us %s and %s", value[1, "recovery_us"], value[2, "recovery_us"]); \
+					recovery = value[2, "recovery_us"] - value[1, "recovery_us"]; bad = bad || recovery > 1e-3 || recovery < -1e-3; \
+				} \
+				print line (bad ? ": disagree" : ": agree"); exit bad }' $$long $$short || status=1; \
+	done >> $(5); exit $$status
+endef
+
+POST_ringdown_70us = python3 benches/ringdown.py --stop 69.6e-6
+$(DEV)/ringdown_70us.sp: benches/ringdown.sp | $(DEV)
+	sed -e 's/^\.tran 0\.1u 44u 0 10n$$/.tran 0.1u 70u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 70u 0 10n$$' $@
+
+ringdown-length: $(DEV)/extracted_ringdown_70us.toml $(DEV)/ringdown_70us.sp
+	$(call committed,benches/ringdown.sp benches/ringdown.py usvar/measure/ringdown.py usvar/measure/summing.py Makefile)
+	echo "# Recorded by make ringdown-length at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/ringdown_length.txt
+	echo "# ringdown as it stands (fit 14 to 43.6 us) against the same deck run to 70 us (fit 14 to 69.6 us)" >> doc/runs/ringdown_length.txt
+	-signoff sim $< ringdown_70us --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,ringdown_70us) \
+		> $(DEV)/ringdown_70us.log 2>&1
+	-signoff sim $(CONFIG) ringdown --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,ringdown) \
+		> $(DEV)/ringdown_length.log 2>&1
+	$(call length_rows,ringdown_70us,ringdown_70us,ringdown,ringdown,doc/runs/ringdown_length.txt)
+
+# The model's ring-down is the ring-down deck, held to the 70 us runs of make ringdown-length.
+model-length:
+	$(call committed,benches/model.py benches/ringdown.sp usvar/design/blocks.py usvar/measure/ringdown.py usvar/measure/summing.py Makefile)
+	test -e $(call length_runs,ringdown_70us)/spec/ringdown_70us/typical/post.log || { echo "run make ringdown-length first" >&2; exit 1; }
+	echo "# Recorded by make model-length at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/model_length.txt
+	echo "# the model bench's transistor ring-down (fit 14 to 43.6 us) against the ring-down deck run to 70 us by make ringdown-length" \
+		>> doc/runs/model_length.txt
+	-signoff sim $(CONFIG) model --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,model) \
+		> $(DEV)/model_length.log 2>&1
+	grep -h '^model \|^row ' $(DEV)/model_length.log >> doc/runs/model_length.txt || true
+	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt)
+
+POST_overload_147us = python3 benches/overload.py --stop 146.6e-6
+$(DEV)/overload_147us.sp: benches/overload.sp | $(DEV)
+	sed -e 's/^\.tran 0\.1u 121u 0 10n$$/.tran 0.1u 147u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 147u 0 10n$$' $@
+
+overload-length: $(DEV)/extracted_overload_147us.toml $(DEV)/overload_147us.sp
+	$(call committed,benches/overload.sp benches/overload.py usvar/measure/overload.py usvar/measure/ringdown.py usvar/measure/summing.py Makefile)
+	echo "# Recorded by make overload-length at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/overload_length.txt
+	echo "# overload as it stands (121 us, fit 90.667 to 120.6 us) against the same deck run to 147 us (fit to 146.6 us)" \
+		>> doc/runs/overload_length.txt
+	-signoff sim $< overload_147us --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,overload_147us) \
+		> $(DEV)/overload_147us.log 2>&1
+	-signoff sim $(CONFIG) overload --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,overload) \
+		> $(DEV)/overload_length.log 2>&1
+	grep -h '^overload \|^row ' $(DEV)/overload_length.log >> doc/runs/overload_length.txt || true
+	$(call length_rows,overload_147us,overload_147us,overload,overload,doc/runs/overload_length.txt)

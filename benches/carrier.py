@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from usvar.measure import drive, records, settling, stimulus, tones
+from usvar.measure import drive, records, settling, stimulus, summing, tones
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--stop", default="63.99e-6", help="end of the fitted record in s")
@@ -16,6 +16,10 @@ if stimulus.main([os.path.join(folder, "levels.txt")]):
 # input sampled at the end of phase 1, as branch b samples it
 if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", "--mvpp", "540", "--kick", "3.71",
                "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
+    sys.exit(2)
+
+# summing nodes at the fit's first sample
+if summing.main([os.path.join(folder, "summing.txt"), "--at", "28.49e-6"]):
     sys.exit(2)
 
 # The record holds 1.3 periods of f0 after the kick, which the known frequency and the

@@ -17,10 +17,18 @@ vsine_n inn_on vcmo sin(0 {-kick*level/4} 36.6k 0)
 vtrim_n inn_trim inn_on sin(0 {(kick-1)*level/4} 36.6k {1/36.6k})
 rin_n inn_trim inn 1k
 
+* Both output pairs start at VDD/2, as in the psr bench, and the summing nodes at VCMI.
+* From its own first operating point the biquad starts with both boosters latched off and
+* the outputs at VDD, and every switch is open at time zero, so the summing nodes have no
+* DC path there and started 60 mV or more above VCMI.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+.ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
+
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) v(ph1) v(ph2)
 + v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
 + v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * The step is held to 10 ns. At the default of 100 ns the quiet end of each phase is
 * taken in a few long steps, which read V1's THD at ss, 1.08 V, 85 C at -76 dB against
 * -92 dB at 10, 5 and 2.5 ns, and the resized OTA's schematic stopped with 'timestep too
@@ -47,6 +55,7 @@ wrdata v2.txt v2
 
 * clocks, outputs, boosters and fold nodes at every accepted time point
 wrdata settling.txt v(ph1) v(ph2) v1 v2 v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2)
+wrdata summing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmi)
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -7,11 +7,14 @@ from pathlib import Path
 
 from usvar.design import blocks, model, noise
 
-from usvar.measure import drive, loopgain, ringdown, stimulus
-from usvar.measure.records import MeasurementError, process_seconds, read_figures
+from usvar.measure import drive, loopgain, ringdown, stimulus, summing
+from usvar.measure.records import MeasurementError, process_seconds, read_figures, read_wrdata
 
 MINUTES = 15
-FIT_STOP = 69.6e-6
+
+# the ring-down bench's own fit window
+FIT_START = 14e-6
+FIT_STOP = 43.6e-6
 
 # OTA and phase of each amplifier of the model: OTA1 updates in phase 2, OTA2 in phase 1
 PHASES = {"ota1_update": (1, 2), "ota1_hold": (1, 1), "ota2_update": (2, 1), "ota2_hold": (2, 2)}
@@ -82,15 +85,17 @@ def measure() -> dict[str, float]:
     model.write_parameters(folder / "parameters.toml", parameters)
     figures = model.figures(model.read_parameters(folder / "parameters.toml"))
 
-    # transistors, V1 once a period at the end of phase 1
+    # transistors, V1 once a period at the end of phase 1, from settled summing nodes
     drive.measure([str(folder / "vin.txt"), "--freq", "36600", "--mvpp", "2000", "--periods", "0.5",
                    "--start", "0", "--stop", str(FIT_STOP), "--period", "1e-6", "--offset", "0.49e-6"])
-    transistors = ringdown.measure([str(folder / "v1.txt"), "--start", "14e-6", "--stop", str(FIT_STOP),
+    start = summing.check(read_wrdata(folder / "summing.txt"), FIT_START + 0.49e-6)
+    transistors = ringdown.measure([str(folder / "v1.txt"), "--start", str(FIT_START), "--stop", str(FIT_STOP),
                                     "--period", "1e-6", "--offset", "0.49e-6"])
     figures.update({"f0_khz": transistors["f0_khz"], "q": transistors["q"],
                     "q_error_pct": 100 * (figures["model_q"] / transistors["q"] - 1),
                     "f0_error_pct": 100 * (figures["model_f0_khz"] / transistors["f0_khz"] - 1)})
     figures.update(levels)
+    figures.update(start)
     figures["ringdown_cpu_s"] = process_seconds(folder / "cpu.txt")
     return figures
 

@@ -3,10 +3,10 @@ import argparse
 import os
 import sys
 
-from usvar.measure import drive, overload, records, stimulus
+from usvar.measure import drive, overload, records, stimulus, summing
 
 parser = argparse.ArgumentParser()
-parser.add_argument("--stop", default="146.6e-6", help="end of the fitted record in s")
+parser.add_argument("--stop", default="120.6e-6", help="end of the fitted record in s")
 parser.add_argument("--rail", choices=["top", "bottom"], help="also time the latched start from this rail")
 parser.add_argument("--steady", help="no burst: a sine at this level in mVpp")
 parser.add_argument("--kick", default="1", help="with --steady, how much larger the sine's first period is")
@@ -22,8 +22,13 @@ if drive.main([os.path.join(folder, "vin.txt"), "--freq", "36600", *shape,
                "--start", "0", "--stop", args.stop, "--period", "1e-6", "--offset", "0.49e-6"]):
     sys.exit(2)
 
+# summing nodes at the fit's first sample
+start_check = [os.path.join(folder, "summing.txt"), "--at", "91.49e-6"]
+
 # With no burst, only the tracks that the recovery criterion reads are measured.
 if args.steady:
+    if summing.main(start_check):
+        sys.exit(2)
     status = overload.linearity_main([os.path.join(folder, "recovery.txt"), "--fit-start", "90.667e-6",
                                       "--stop", args.stop])
     sys.exit(records.finish(folder, status))
@@ -32,9 +37,11 @@ if args.steady:
 # burst's recovery fails.
 if args.rail and overload.rail_main([os.path.join(folder, "rail.txt"), "--rail", args.rail, "--stop", args.stop]):
     sys.exit(2)
+if summing.main(start_check):
+    sys.exit(2)
 
 # The ring-down is fitted from the recovery bound on (8.7 us after the burst's end at 81.967 us).
-# Its 56 samples are one more than the two cycles that the fit takes.
+# Its 30 samples give f0 and Q as the 56 of a 147 us record did (make overload-length).
 status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "81.967e-6",
                         "--fit-start", "90.667e-6", "--stop", args.stop])
 sys.exit(records.finish(folder, status))

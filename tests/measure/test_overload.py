@@ -114,8 +114,18 @@ def test_start_state_never_left_fails():
         recover(record({"fold1n": (0, 85e-6, 0.5)}))
 
 
+def scaled_burst(table, factor, outputs=("v1", "v2")):
+    """The outputs before the burst's end scaled by the factor."""
+    table = table.copy()
+    for name in outputs:
+        column = 2 * overload.SIGNALS.index(name) + 1
+        table[:, column] = np.where(TIME < BURST_END, factor, 1.0) * table[:, column]
+    return table
+
+
 def test_fitted_ring_down_follows_the_record():
-    found = recover(record(f0=36.2e3, q=9.4))
+    # at Q = 9.4 the record's own burst reaches 1.99 times full scale, so it is made larger
+    found = recover(scaled_burst(record(f0=36.2e3, q=9.4), 1.2))
     assert found["f0_khz"] == pytest.approx(36.2, rel=1e-6)
     assert found["q"] == pytest.approx(9.4, rel=1e-6)
 
@@ -214,14 +224,32 @@ def test_fold_nodes_off_the_bias_to_the_end_fail(volts):
         recover(record({"fold2p": (0, 200e-6, volts), "fold2n": (0, 200e-6, volts)}))
 
 
-def test_burst_that_overloads_nothing_fails():
-    with pytest.raises(MeasurementError, match="did not overload"):
-        recover(record(curvature=(0.0, 0.0)))
+# Both outputs build up to R ** 82 of their ring-down's level at the burst's end, V1 1.4 V
+# against its 0.25 V full scale and V2 2.0 V against 0.357 V. The ends of the phases catch
+# the last peak up to 6% low.
+OVERDRIVE = 1.4 * pole_from_response(36.6e3, 10.0, 1e6)[0] ** 81.967 / 0.25
 
 
-def test_departure_only_at_the_start_is_not_an_overload():
-    with pytest.raises(MeasurementError, match="did not overload"):
-        recover(record({"fold1p": (0, 20e-6, 0.7)}, curvature=(0.0, 0.0)))
+def test_overdrive_is_the_larger_output_over_its_full_scale():
+    assert recover(record())["overdrive"] == pytest.approx(0.97 * OVERDRIVE, rel=0.03)
+    assert recover(scaled_burst(record(), 0.5, ["v1"]))["overdrive"] == pytest.approx(0.97 * OVERDRIVE, rel=0.03)
+    assert recover(scaled_burst(record(), 0.5, ["v2"]))["overdrive"] == pytest.approx(0.97 * OVERDRIVE, rel=0.03)
+    assert recover(scaled_burst(record(), 1.5, ["v2"]))["overdrive"] == pytest.approx(1.5 * 0.97 * OVERDRIVE, rel=0.03)
+
+
+def test_burst_under_twice_full_scale_fails():
+    found = recover(record())["overdrive"]
+    assert recover(scaled_burst(record(), 2.02 / found))["overdrive"] == pytest.approx(2.02)
+    with pytest.raises(MeasurementError, match="1.98 times their full scale"):
+        recover(scaled_burst(record(), 1.98 / found))
+
+
+def test_stack_that_stays_linear_is_measured():
+    found = recover(record(curvature=(0.0, 0.0)))
+    assert found["fold_departure_mv"] < 1e-6
+    assert found["boost_departure_mv"] < 1e-6
+    assert found["recovery_us"] == pytest.approx(V2_FIRST, abs=1e-6)
+    assert found["q"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_node_that_follows_no_track_fails():
@@ -322,6 +350,14 @@ def test_cli_unrecovered_output_prints_the_node_figures_and_fails():
     assert figures(done.stdout)["boost_us"] == pytest.approx(V2_FIRST, abs=1e-5)
     assert "recovery_us" not in figures(done.stdout)
     assert done.stderr.startswith("error: V1 is still off")
+
+
+def test_cli_linear_stack_passes_with_a_note():
+    path = write("generated_overload_linear.txt", record(curvature=(0.0, 0.0)))
+    done = run_module("usvar.measure.overload", *arguments(path))
+    assert done.returncode == 0, done.stderr
+    assert "note: no fold node or booster output left its tolerance" in done.stdout
+    assert "q = 10" in done.stdout
 
 
 def test_cli_latched_to_the_end_fails():

@@ -37,6 +37,12 @@ def test_other_clock_rate():
     assert result.q == pytest.approx(73.14, rel=1e-6)
 
 
+def test_one_cycle_is_enough():
+    result = fit(damped_sine(count=28))
+    assert result.f0 == pytest.approx(36.6e3, rel=1e-6)
+    assert result.q == pytest.approx(10.0, rel=1e-6)
+
+
 def test_noisy_damped_sine():
     generator = np.random.default_rng(20)
     samples = damped_sine() + generator.normal(0.0, 2e-4, 300)
@@ -58,7 +64,8 @@ def test_negative_phase_and_offset():
 @pytest.mark.parametrize(
     "samples, message",
     [
-        (damped_sine(count=49), "at least 50"),
+        (damped_sine(count=24), "at least 25"),
+        (damped_sine(count=26), "oscillate"),
         (np.where(np.arange(300) == 40, np.nan, damped_sine()), "non-finite"),
         (np.where(np.arange(300) == 40, np.inf, damped_sine()), "non-finite"),
         (np.full(300, 0.6), "flat"),
@@ -68,7 +75,7 @@ def test_negative_phase_and_offset():
         (np.random.default_rng(3).normal(0.0, 0.1, 300), None),
         (np.sign(np.cos(0.23 * np.arange(300))) * 0.99 ** np.arange(300), "not a damped sine"),
     ],
-    ids=["short", "nan", "inf", "flat", "decay", "growing", "undamped", "noise", "square"],
+    ids=["short", "under_a_cycle", "nan", "inf", "flat", "decay", "growing", "undamped", "noise", "square"],
 )
 def test_garbled_records_fail(samples, message):
     with pytest.raises(MeasurementError) as failure:
@@ -111,9 +118,9 @@ def test_cli_single_ended_column():
 
 def test_cli_window_too_short():
     path = staircase("generated_ringdown_staircase.txt")
-    done = run_cli(path, "--column", 1, "--start", 120e-6, "--offset", 0.9e-6, "--stop", 160e-6)
+    done = run_cli(path, "--column", 1, "--start", 120e-6, "--offset", 0.9e-6, "--stop", 143e-6)
     assert done.returncode != 0
-    assert "at least 50" in done.stderr
+    assert "at least 25" in done.stderr
 
 
 @pytest.mark.parametrize(

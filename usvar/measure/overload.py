@@ -21,6 +21,12 @@ BOOST_TOLERANCE_V = 0.020
 REST_TOLERANCE_V = 0.020
 LINEAR_TOLERANCE_V = 0.25 * 10 ** (-55 / 20)
 
+# The burst must take an output past twice its full scale in its second half. Three periods
+# at 2000 mVpp take V2 to about 2.4 times at every corner. Whether the stack leaves its tracks
+# there belongs to the circuit and is printed as the departures, so a stack that stays
+# linear is measured, not refused.
+OVERDRIVE_MINIMUM = 2.0
+
 # V1's peak at the 500 mVpp full scale. V2's full scale is the V2 that goes with it, from the
 # ratio of the two outputs over the ring-down window.
 FULL_SCALE_V = 0.25
@@ -263,15 +269,17 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
         raise MeasurementError("the fold nodes never came within "
                                f"{1e3 * REST_TOLERANCE_V:g} mV of VCN before the burst ended")
 
-    # The burst is held to overloading the biquad in its second half, after the start has settled.
-    if departure["fold"] <= FOLD_TOLERANCE_V and departure["boost"] <= BOOST_TOLERANCE_V:
-        raise MeasurementError("no fold node or booster output left its tolerance in the second half of the burst, "
-                               "so the burst did not overload the biquad")
+    # The burst is held to overdriving the biquad in its second half, after the start has settled.
+    overdrive = max(float(np.max(np.abs(sampled[output][during]))) / edges[output] for output in ("v1", "v2"))
+    if not overdrive >= OVERDRIVE_MINIMUM:
+        raise MeasurementError(f"the outputs reached {overdrive:.3g} times their full scale in the second half of "
+                               f"the burst, under {OVERDRIVE_MINIMUM:g}, so the burst did not overload the biquad")
 
     figures = {
         "fold_us": 1e6 * (max(times["fold"]) - burst_end),
         "boost_us": 1e6 * (max(times["boost"]) - burst_end),
         "start_us": 1e6 * instants[started[0]],
+        "overdrive": overdrive,
         "fold_departure_mv": 1e3 * departure["fold"],
         "boost_departure_mv": 1e3 * departure["boost"],
         "v2_full_scale_mv": 1e3 * edges["v2"],
@@ -449,6 +457,8 @@ def main(argv: list[str] | None = None) -> int:
     # A late recovery is printed before the failure, so that the record shows how late it was.
     late = figures.pop("late", 0.0)
     print_figures(figures)
+    if figures["fold_departure_mv"] <= 1e3 * FOLD_TOLERANCE_V and figures["boost_departure_mv"] <= 1e3 * BOOST_TOLERANCE_V:
+        print("note: no fold node or booster output left its tolerance in the burst, so the stack stayed on its tracks")
     if late:
         print(f"error: the biquad recovered {figures['recovery_us']:.4g} us after the burst, after the "
               f"ring-down fit began at {1e6 * (args.fit_start - args.burst_end):.4g} us", file=sys.stderr)

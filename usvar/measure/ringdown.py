@@ -10,8 +10,10 @@ from scipy.optimize import least_squares
 from usvar.design.poles import response_from_pole
 from usvar.measure.records import MeasurementError, add_record_options, run, sampled_record
 
-MINIMUM_SAMPLES = 50
-MINIMUM_CYCLES = 2
+# One cycle of f0 is enough on a clean record: on the extracted biquad a fit of 28 samples
+# gives f0 within 0.0003% and Q within 0.01% of one of 56.
+MINIMUM_SAMPLES = 25
+MINIMUM_CYCLES = 1
 MAXIMUM_RESIDUAL = 0.05
 
 
