@@ -12,7 +12,7 @@ comma := ,
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost ringdown-length model-length overload-length FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length FORCE
 
 all: test
 
@@ -1308,10 +1308,11 @@ LENGTH_CORNERS = typical,slow_cold,fast_hot
 length_runs = build/signoff/length.$(1)
 
 # one line a corner of the figures and CPU of both runs and their differences, failing when they
-# disagree; given long run, long bench, short run, short bench and record
+# disagree; given long run, long bench, short run, short bench, record and the short run's log
+# (post.log of a deck, command.log of a command bench)
 define length_rows
 	status=0; for corner in $(subst $(comma), ,$(LENGTH_CORNERS)); do \
-		long=$(call length_runs,$(1))/spec/$(2)/$$corner/post.log; short=$(call length_runs,$(3))/spec/$(4)/$$corner/post.log; \
+		long=$(call length_runs,$(1))/spec/$(2)/$$corner/post.log; short=$(call length_runs,$(3))/spec/$(4)/$$corner/$(or $(6),post.log); \
 		awk -v corner=$$corner 'FNR == 1 { run++ } \
 			/^(f0_khz|q|recovery_us|summing_start_mv|cpu_s) = / { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
 			END { \
@@ -1354,7 +1355,11 @@ model-length:
 	-signoff sim $(CONFIG) model --corner $(LENGTH_CORNERS) --samples 0 -j $(JOBS) --out $(call length_runs,model) \
 		> $(DEV)/model_length.log 2>&1
 	grep -h '^model \|^row ' $(DEV)/model_length.log >> doc/runs/model_length.txt || true
-	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt)
+	$(MAKE) model-length-rows
+
+model-length-rows:
+	echo "# compared by make model-length-rows at commit $(COMMIT)" >> doc/runs/model_length.txt
+	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt,command.log)
 
 POST_overload_147us = python3 benches/overload.py --stop 146.6e-6
 $(DEV)/overload_147us.sp: benches/overload.sp | $(DEV)
