@@ -1314,13 +1314,14 @@ define length_rows
 	status=0; for corner in $(subst $(comma), ,$(LENGTH_CORNERS)); do \
 		long=$(call length_runs,$(1))/spec/$(2)/$$corner/post.log; short=$(call length_runs,$(3))/spec/$(4)/$$corner/$(or $(6),post.log); \
 		awk -v corner=$$corner 'FNR == 1 { run++ } \
-			/^(f0_khz|q|recovery_us|summing_start_mv|cpu_s) = / { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
+			/^(f0_khz|q|recovery_us|summing_start_mv|ringdown_cpu_s|cpu_s) = / { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
 			END { \
 				if (!seen[1, "f0_khz"] || !seen[1, "q"] || !seen[2, "f0_khz"] || !seen[2, "q"]) { print corner ": a run gave no f0_khz or q"; exit 1 } \
 				f0 = 100 * (value[2, "f0_khz"] / value[1, "f0_khz"] - 1); q = 100 * (value[2, "q"] / value[1, "q"] - 1); \
 				line = sprintf("%s: long f0_khz %.5f q %.5f cpu_s %s, short f0_khz %.5f q %.5f cpu_s %s summing_start_mv %s, f0 %+.4f%% Q %+.3f%%", \
 					corner, value[1, "f0_khz"], value[1, "q"], value[1, "cpu_s"], value[2, "f0_khz"], value[2, "q"], value[2, "cpu_s"], \
 					value[2, "summing_start_mv"], f0, q); \
+				if (seen[2, "ringdown_cpu_s"]) line = line sprintf(" (its ring-down %s)", value[2, "ringdown_cpu_s"]); \
 				bad = (f0 > 0.01 || f0 < -0.01 || q > 0.3 || q < -0.3); \
 				if (seen[1, "recovery_us"] || seen[2, "recovery_us"]) { \
 					line = line sprintf(", recovery_us %s and %s", value[1, "recovery_us"], value[2, "recovery_us"]); \
@@ -1358,6 +1359,7 @@ model-length:
 	$(MAKE) model-length-rows
 
 model-length-rows:
+	sed -i '/^# compared by make model-length-rows/,$$d' doc/runs/model_length.txt
 	echo "# compared by make model-length-rows at commit $(COMMIT)" >> doc/runs/model_length.txt
 	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt,command.log)
 
