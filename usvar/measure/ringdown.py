@@ -10,8 +10,8 @@ from scipy.optimize import least_squares
 from usvar.design.poles import response_from_pole
 from usvar.measure.records import MeasurementError, add_record_options, run, sampled_record
 
-# One cycle of f0 is enough on a clean record: on the extracted biquad a fit of 28 samples
-# gives f0 within 0.0003% and Q within 0.01% of one of 56.
+# One cycle of f0 is enough on a settled record. On the extracted biquad a fit of 28 samples
+# gave f0 within 0.0003% and Q within 0.01% of a fit of 56.
 MINIMUM_SAMPLES = 25
 MINIMUM_CYCLES = 1
 MAXIMUM_RESIDUAL = 0.05
