@@ -202,8 +202,8 @@ ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
 
 POST_carrier_long = python3 benches/carrier.py --stop 393.99e-6
 $(DEV)/carrier_long.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 394u/' $< > $@
-	grep -q '^\.tran 0\.1u 394u$$' $@
+	sed 's/^\.tran 0\.1u 64u 0 10n$$/.tran 0.1u 394u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 394u 0 10n$$' $@
 
 carrier-long: $(DEV)/extracted_carrier_long.toml $(DEV)/carrier_long.sp
 	echo "# Recorded by make carrier-long ($(EXTRACTED_VIEW), typical, no mismatch," \
@@ -224,12 +224,12 @@ $(foreach frequency,$(CARRIER_FREQUENCIES),$(eval POST_carrier_at_$(frequency) =
 $(DEV)/carrier_at_%.sp: benches/carrier.sp | $(DEV)
 	sed -e 's/^\.param kick=3\.71$$/.param kick=1/' \
 		-e '/^v\(sine\|trim\)_[pn] /s/ 36\.6k / $* /' -e '/^vtrim_[pn] /s/{1\/36\.6k}/{1\/$*}/' \
-		-e 's/^\.tran 0\.1u 64u$$/.tran 0.1u 131u/' \
+		-e 's/^\.tran 0\.1u 64u 0 10n$$/.tran 0.1u 131u 0 10n/' \
 		-e '/^\* The first period is driven/,/^\* to its steady amplitude/d' $< > $@
 	grep -q '^\.param kick=1$$' $@
 	test $$(grep -c '^v\(sine\|trim\)_[pn] .* sin(0 {[^}]*} $* ' $@) = 4
 	test $$(grep -c '36\.6k' $@) = 0
-	grep -q '^\.tran 0\.1u 131u$$' $@
+	grep -q '^\.tran 0\.1u 131u 0 10n$$' $@
 
 $(DEV)/carrier_at_%.py: benches/carrier.py | $(DEV)
 	sed -e 's/"--freq", "36600"/"--freq", "$*"/' -e 's/"--kick", "3\.71"/"--kick", "1"/' \
@@ -763,7 +763,7 @@ power: $(DEV)/extracted_power.toml $(DEV)/power.sp
 # checked from the second period on, where the steady sine that the THD fit assumes begins.
 # From 1400 mVpp on, both OTAs' boosters pull their cascode gates to ground for about 100 ns
 # after each phase 1 edge, and the solver stepped into one of those recoveries and stopped.
-# The high levels therefore run with the time step held to 20 ns, as the startup bench does.
+# The high levels therefore run with the time step held, which the carrier deck now does itself (10 ns).
 THD_LEVELS = 0.27,0.54,0.7,0.85,1.0,1.2
 THD_HIGH_LEVELS = 1.0,1.2,1.3,1.4,1.6,1.8,2.0
 POST_thd_level = python3 $(DEV)/thd_level.py
@@ -771,8 +771,8 @@ POST_thd_level_high = python3 $(DEV)/thd_level_high.py
 $(DEV)/thd_level.sp: benches/carrier.sp | $(DEV)
 	cp $< $@
 $(DEV)/thd_level_high.sp: benches/carrier.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 20n/' $< > $@
-	grep -q '^\.tran 0\.1u 64u 0 20n$$' $@
+	cp $< $@
+	grep -q '^\.tran 0\.1u 64u 0 10n$$' $@
 $(DEV)/thd_level.py: benches/carrier.py | $(DEV)
 	sed -e 's/^folder = os.environ\["SIGNOFF_DIR"\]$$/&\nlevel = f"{1e3 * float(os.environ['"'"'SIGNOFF_LEVEL'"'"']):g}"/' \
 		-e 's/"540"/level/g' $< > $@
@@ -1035,7 +1035,7 @@ $(DEV)/carrier_stall.sp: benches/carrier.sp | $(DEV)
 	test $$(grep -c '^\.save ' $@) = 1
 	! grep -q '^+' $@
 	grep -q '^wrdata stall.txt ' $@
-	grep -q '^\.tran 0\.1u 64u$$' $@
+	grep -q '^\.tran 0\.1u 64u 0 10n$$' $@
 
 carrier-stall: $(DEV)/extracted_carrier_stall.toml $(DEV)/carrier_stall.sp
 	rm -rf build/signoff/extracted_carrier_stall.sim.carrier_stall
@@ -1214,12 +1214,12 @@ POST_thd_half_level = python3 $(DEV)/thd_half_level.py
 .PRECIOUS: $(DEV)/thd_%.sp $(DEV)/extracted_thd_%.toml
 $(DEV)/thd_bench.sp: benches/carrier.sp | $(DEV)
 	cp $< $@
-	grep -q '^\.tran 0\.1u 64u$$' $@
+	grep -q '^\.tran 0\.1u 64u 0 10n$$' $@
 	grep -q '^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$' $@
 
 $(DEV)/thd_step_%.sp: $(DEV)/thd_bench.sp
 	test -n "$(THD_STEP_$*)"
-	sed 's/^\.tran 0\.1u 64u$$/.tran 0.1u 64u 0 $(THD_STEP_$*)/' $< > $@
+	sed 's/^\.tran 0\.1u 64u 0 10n$$/.tran 0.1u 64u 0 $(THD_STEP_$*)/' $< > $@
 	grep -q '^\.tran 0\.1u 64u 0 $(THD_STEP_$*)$$' $@
 
 $(DEV)/thd_reltol_bench.sp: $(DEV)/thd_bench.sp
