@@ -1,0 +1,46 @@
+# ota bench started from set node values
+
+## What happened
+
+The held-phase deck was to start its clocked record from set node values, as the psr deck
+does with .ic, so that the record could be cut from 30 us. Every start we tried failed at
+one corner or another, on the extracted cells and without mismatch.
+
+| Start | Seen |
+|---|---|
+| .ic of the outputs (VDD/2), summing nodes (VCMI) and CMFB controls (0.4 V) | 'timestep too small' at open1p, 14 ps in at slow_cold and 17 ps in at typical |
+| .ic of the outputs alone, or of the outputs and summing nodes | ran at typical, but the outputs fell 290 mV below VCMO in the first phase |
+| no .ic, start levels set from a first op so that the outputs start at VCMO | within 1.1 mV at typical and slow_cold and every figure within 0.02 dB and deg of the 30 us record at typical, slow_cold and fast_hot; at slow_hot the transient's op failed gmin and source stepping and its transient op left the summing nodes 138 mV high, and in the noise bench at typical and 85 C the held op of phase 2 failed |
+| .ic of the outputs and summing nodes, each control's level from a first op | ran 1.2 us at slow_hot, then 'timestep too small' at open2p 19 ps in at typical |
+
+The start paths' own first point puts the outputs and summing nodes about 136 mV under
+VCMO and VCMI at typical and 58 mV under at slow_cold, and from there every phase ends
+within 1 mV of the 30 us record by 5 us. The 20 us that the deck was sized for came from
+earlier designs.
+
+## Cause
+
+The start paths close a DC loop through each CMFB control, so at the first point the
+control sits where the sinks balance (0.264 V at typical, 0.341 V at slow_cold). With the
+outputs fixed by .ic that loop is open, and the start path puts the control 0.2 V below
+the outputs instead, 134 mV above its balance, so the sinks pull the outputs down as soon
+as they are released. The balance moves with the corner, so no fixed value in .ic suits
+every corner. The failures at open1p and open2p are of the kind described in the note on
+the ota bench's railed start, the inductor of a bench DC path behind an open switch, and
+came with every .ic of the summing nodes that we tried except one. The op failures are
+convergence failures from a cold start that a small change of the start levels or of the
+transient's end point turns on or off.
+
+A 10 us record from the start paths' own first point was not clear either. It held every
+ota figure within 0.002 dB and deg of the 30 us record at typical and slow_hot, and the
+noise estimate within 0.01% at fast_hot, but in the noise bench at typical and 85 C its
+held op of phase 1 failed gmin stepping, source stepping and the transient op, where the op
+from the end of the 30 us record converged. It saved about 50 to 70 CPU-s a run, since the
+held-phase AC and op work, about 240 s of each ota run, is untouched by the record length.
+
+## Fix
+
+None landed. The deck keeps its 30 us record from the start paths' own first point. A set
+start needs the bench's DC paths made robust at the first steps, which touches the
+held-phase circuit that the oppoint bench shares, and a shorter record needs a held op
+that converges from every end point it can be given.
