@@ -70,7 +70,7 @@ def test_rows_of_the_limits_file():
     rows = spur_rows(ROOT / "signoff" / "usvar.limits.toml")
     assert rows["supply_spur"]["min"] == 46
     assert rows["supply_spur_stretch"]["min"] == 60
-    assert rows["supply_spur"]["corners"] == CORNERS
+    assert rows["supply_spur"]["corners"] == CORNERS + ["slow_hot"]
     assert rows["supply_spur"]["samples"] == 5
 
 
