@@ -12,25 +12,27 @@ xu6 PLUS MINUS cap_cmim w=14.8u l=14.8u
 xu7 PLUS MINUS cap_cmim w=14.8u l=14.8u
 .ends usvar_network1_unit8
 
-* Transmission gate of branches b and d
+* Transmission gate of branches b and d. The gates take the extra width of the 1.2 times
+* larger capacitors, and the summing-node switches stay as they were, because their
+* channel charge follows VDD.
 .subckt usvar_network1_tg_small A B GN GP VDD VSS
-xn A GN B VSS sg13_lv_nmos w=9u l=0.13u ng=1     $ RC of 0.73 pF well under 10 ns at slow_cold
-xp A GP B VDD sg13_lv_pmos w=12u l=0.13u ng=2     $ 6 um fingers, where the PMOS is strongest at slow_cold
+xn A GN B VSS sg13_lv_nmos w=18u l=0.13u ng=1    $ one 18 um finger, whose threshold is the lowest at slow_cold, 2.8 kohm there at worst
+xp A GP B VDD sg13_lv_pmos w=24u l=0.13u ng=4    $ 6 um fingers, where the PMOS is strongest at slow_cold
 .ends usvar_network1_tg_small
 
 * Transmission gate of branch a
 .subckt usvar_network1_tg_a A B GN GP VDD VSS
-xn A GN B VSS sg13_lv_nmos w=54u l=0.13u ng=3    $ 18 um fingers, RC of 5.2 pF well under 10 ns at slow_cold
-xp A GP B VDD sg13_lv_pmos w=72u l=0.13u ng=8    $ 9 um fingers, where the PMOS is strongest at slow_cold
+xn A GN B VSS sg13_lv_nmos w=144u l=0.13u ng=8   $ 18 um fingers, 0.36 kohm at slow_cold, so that 6.4 pF settles in 9 ns with VCMI 40 mV high
+xp A GP B VDD sg13_lv_pmos w=189u l=0.13u ng=21  $ 9 um fingers, where the PMOS is strongest at slow_cold
 .ends usvar_network1_tg_a
 
 * Summing-node switches at VCMI
 .subckt usvar_network1_nsw_small A B G VSS
-xn A G B VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ its channel charge follows VDD, so it is kept small, 3.8 kohm at slow_cold
+xn A G B VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ its channel charge follows VDD, so it is kept small, 3.8 kohm at slow_cold and 5.4 with VCMI 40 mV high
 .ends usvar_network1_nsw_small
 
 .subckt usvar_network1_nsw_a A B G VSS
-xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.71 kohm at slow_cold
+xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.71 kohm at slow_cold and 0.98 with VCMI 40 mV high
 .ends usvar_network1_nsw_a
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS

@@ -14,15 +14,16 @@ xu7 PLUS MINUS cap_cmim w=14.8u l=14.8u
 
 * Transmission gate of branch c. At slow_cold both devices sit near threshold at VCMO,
 * so the resistance there is about ten times the typical one and follows threshold
-* shifts closely. The mismatch runs should recheck it.
+* shifts closely. The mismatch runs should recheck it. The gate takes the extra width
+* of the 1.2 times larger capacitors, and the summing-node switch stays as it was.
 .subckt usvar_network2_tg_c A B GN GP VDD VSS
-xn A GN B VSS sg13_lv_nmos w=108u l=0.13u ng=6   $ 18 um fingers, 470 ohm at slow_cold against the 1.1 kohm limit
-xp A GP B VDD sg13_lv_pmos w=144u l=0.13u ng=16  $ 9 um fingers, where the PMOS is strongest at slow_cold
+xn A GN B VSS sg13_lv_nmos w=216u l=0.13u ng=12  $ 18 um fingers, 235 ohm at slow_cold, so that 12.5 pF settles in 9 ns with VCMI 40 mV high
+xp A GP B VDD sg13_lv_pmos w=288u l=0.13u ng=32  $ 9 um fingers, where the PMOS is strongest at slow_cold
 .ends usvar_network2_tg_c
 
 * Summing-node switch at VCMI
 .subckt usvar_network2_nsw_c A B G VSS
-xn A G B VSS sg13_lv_nmos w=8u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.31 kohm at slow_cold
+xn A G B VSS sg13_lv_nmos w=8u l=0.13u ng=1      $ narrow, since its channel charge follows VDD, 0.31 kohm at slow_cold and 0.41 with VCMI 40 mV high
 .ends usvar_network2_nsw_c
 
 .subckt usvar_network2 OUTP OUTN LPP LPN X2P X2N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
