@@ -10,72 +10,145 @@ SPEC = importlib.util.spec_from_file_location("usvar_networks", ROOT / "layout" 
 networks = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(networks)
 
-ARRAYS = [(cell, *array) for cell, arrays in networks.ARRAYS.items() for array in arrays]
-NAMES = [f"{cell}-{array[0]}" for cell, *array in ARRAYS]
+CELLS = list(networks.COLUMNS)
+ARRAYS = [(cell, array) for cell in CELLS for array in sorted({part["array"] for part in networks.place(cell)[0]})]
+NAMES = [f"{cell}-{array}" for cell, array in ARRAYS]
 
 
 def schematic(cell):
     return subcircuits((ROOT / "circuits" / f"{cell}.spice").read_text())
 
 
-@pytest.mark.parametrize("cell, name, whole, fraction, p_nets, n_nets", ARRAYS, ids=NAMES)
-def test_both_halves_share_one_centroid(cell, name, whole, fraction, p_nets, n_nets):
-    cells = networks.place(whole, fraction)
+def mim_boxes(cell):
+    cells, spares = networks.place(cell)
+    return cells, spares, networks.dummies(cells, spares)
 
-    # the grid places, each counted once, share the centroid exactly
-    places = [{**part, "size": networks.UNIT, "offset": 0.0} for part in cells]
-    for axis in (0, 1):
-        assert networks.centroid(places, "P")[axis] == pytest.approx(networks.centroid(places, "N")[axis], abs=1e-9)
 
-    # the fractional squares leave each half's centroid at most 1% of a pitch off
-    p, n = networks.centroid(cells, "P"), networks.centroid(cells, "N")
+@pytest.mark.parametrize("cell, array", ARRAYS, ids=NAMES)
+def test_each_half_is_the_others_mirror_image(cell, array):
+    cells = [part for part in networks.place(cell)[0] if part["array"] == array]
+    drawn = Counter((part["half"], part["x"], part["y"], round(part["size"], 3)) for part in cells)
+    mirrored = Counter(("N" if half == "P" else "P", -x, y, size) for half, x, y, size in drawn)
+    assert drawn == mirrored
+
+
+@pytest.mark.parametrize("cell, array", ARRAYS, ids=NAMES)
+def test_both_halves_share_one_centroid(cell, array):
+    cells = networks.place(cell)[0]
+    p, n = networks.centroid(cells, array, "P"), networks.centroid(cells, array, "N")
     assert abs(p[0] - n[0]) < 0.01 * networks.PITCH
     assert abs(p[1] - n[1]) < 0.01 * networks.PITCH
+    # on the axis itself, to the drawing grid
+    assert abs(p[0]) < 0.005
 
 
-@pytest.mark.parametrize("cell, name, whole, fraction, p_nets, n_nets", ARRAYS, ids=NAMES)
-def test_every_unit_is_the_schematics(cell, name, whole, fraction, p_nets, n_nets):
+def test_the_column_offset_cancels_the_moment():
+    # two units at 1 pitch on the left against one at 2 on the right balance at no offset
+    assert networks.column_offset((2, 1), (-1, 1), 0, 0.0) == pytest.approx(0.0)
+    # one unit each side balances only where the columns meet on the axis
+    assert networks.column_offset((1, 3), (-1, 1), 1, 0.0) == pytest.approx(-2.5)
+    with pytest.raises(ZeroDivisionError):
+        networks.column_offset((1, 1), (-1, 1), 0, 0.0)
+
+
+@pytest.mark.parametrize("cell, array", ARRAYS, ids=NAMES)
+def test_every_unit_is_the_schematics(cell, array):
     units = mim_units(schematic(cell), cell)
-    cells = networks.place(whole, fraction)
-    for half, (top, bottom) in (("P", p_nets), ("N", n_nets)):
-        drawn = Counter(round(part["size"], 3) for part in cells if part["half"] == half)
+    cells = networks.place(cell)[0]
+    nets = networks.nets_of(cell)
+    for half in "PN":
+        top, bottom = nets[(array, half)]
+        drawn = Counter(round(part["size"], 3) for part in cells if part["array"] == array and part["half"] == half)
         wanted = Counter(round(w, 3) for w, l in units[(top.lower(), bottom.lower())])
-        assert drawn == wanted, f"{cell} {name} {half}"
+        assert drawn == wanted, f"{cell} {array} {half}"
 
 
 def test_every_unit_of_the_schematics_is_drawn():
-    for cell, arrays in networks.ARRAYS.items():
-        drawn = {(net.lower(), bottom.lower()) for *_, p_nets, n_nets in arrays for net, bottom in (p_nets, n_nets)}
+    for cell in CELLS:
+        drawn = {(top.lower(), bottom.lower()) for top, bottom in networks.nets_of(cell).values()}
         assert set(mim_units(schematic(cell), cell)) == drawn
 
 
-@pytest.mark.parametrize("cell, name, whole, fraction, p_nets, n_nets", ARRAYS, ids=NAMES)
-def test_the_dummy_ring_closes_round_the_array_in_one_piece(cell, name, whole, fraction, p_nets, n_nets):
-    cells = networks.place(whole, fraction)
-    taken = {(part["x"], part["y"]) for part in cells}
-    dummies = set(networks.ring(cells))
-    assert not taken & dummies
-    for x, y in taken:
-        for dx in (-1, 0, 1):
-            for dy in (-1, 0, 1):
-                assert (x + dx, y + dy) in taken | dummies
-
-    # one piece through side neighbours, so that every dummy's plates reach VSS
-    start = min(dummies)
-    reached, frontier = {start}, [start]
-    while frontier:
-        x, y = frontier.pop()
-        for step in ((x + 1, y), (x - 1, y), (x, y + 1), (x, y - 1)):
-            if step in dummies and step not in reached:
-                reached.add(step)
-                frontier.append(step)
-    assert reached == dummies
+def test_columns_keep_one_half_and_one_place():
+    for cell in CELLS:
+        groups = {}
+        for part in networks.place(cell)[0]:
+            groups.setdefault(part["column"], []).append(part)
+        for parts in groups.values():
+            assert len({part["half"] for part in parts}) == 1
+            assert len({part["x"] for part in parts}) == 1
 
 
-def test_columns_keep_one_half_each():
-    for stack in networks.stacks(networks.place(86, 4.845)):
-        assert len({part["half"] for part in stack}) == 1
-        assert len({part["x"] for part in stack}) == 1
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_two_mims_come_closer_than_the_kit_allows(cell):
+    cells, spares, dummies = mim_boxes(cell)
+    boxes = [networks.cell_box(part) for part in cells] + spares + dummies
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            assert not networks.overlaps(first, second, 0.6 - 1e-6), (first, second)
+    for found in dummies:
+        assert min(found[2] - found[0], found[3] - found[1]) >= 1.14
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_live_unit_faces_a_mim_at_one_gap(cell):
+    """Each side of a whole unit sees a MIM edge exactly GAP away along its whole length,
+    except where it faces the slot of a fractional square, which stands back in it."""
+    cells, spares, dummies = mim_boxes(cell)
+    fractions = [networks.cell_box(part, slot="slot" in part) for part in cells if part["size"] != networks.UNIT]
+    others = [networks.cell_box(part) for part in cells] + spares + dummies
+    for part in cells:
+        if part["size"] != networks.UNIT:
+            continue
+        own = networks.cell_box(part)
+        for side in networks.SIDES:
+            strip = networks.side_box(own, side, 0.01)
+            # a fractional square closer than two gaps and the narrowest MIM leaves no room for a dummy
+            reach = networks.side_box(own, side, networks.GAP + 1.14)
+            if any(networks.overlaps(networks.zone_box(own, side), fraction) or networks.overlaps(reach, fraction)
+                   for fraction in fractions):
+                continue
+            facing = [other for other in others if other != own and networks.overlaps(strip, other)]
+            assert facing, f"{cell}: unit at ({part['x']}, {part['y']}) has nothing at GAP on its {side}"
+            gap = [other for other in others if other != own and networks.overlaps(networks.zone_box(own, side), other)
+                   and not networks.overlaps(strip, other)]
+            assert not gap, f"{cell}: unit at ({part['x']}, {part['y']}) has a MIM inside its {side} gap"
+
+
+def test_dummies_are_narrow_and_take_a_small_share_of_the_mim():
+    for cell in CELLS:
+        cells, spares, dummies = mim_boxes(cell)
+        live = sum(part["size"] ** 2 for part in cells)
+        dummy = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in spares + dummies)
+        assert dummy < 0.15 * live, cell
+        for x1, y1, x2, y2 in dummies:
+            assert min(x2 - x1, y2 - y1) < networks.UNIT / 2
+
+
+def test_a_lone_unit_gets_a_full_ring():
+    cell = {"array": "t", "half": "P", "column": ("t", 0, "P"), "x": 0.0, "y": 0.0, "size": networks.UNIT}
+    dummies = networks.dummies([cell], [])
+    assert len(dummies) == 8
+    corners = [found for found in dummies if found[2] - found[0] == pytest.approx(networks.RING)
+               and found[3] - found[1] == pytest.approx(networks.RING)]
+    assert len(corners) == 4
+
+
+def test_facing_units_share_one_dummy_or_none():
+    def pair(distance):
+        return [{"array": "t", "half": half, "column": ("t", 0, half), "x": sign * distance / 2, "y": 0.0,
+                 "size": networks.UNIT} for half, sign in (("P", -1), ("N", 1))]
+
+    # 10 um between their edges leaves 3.2 um between the two gaps
+    edge = networks.UNIT + 10.0
+    shared = [found for found in networks.dummies(pair(edge), []) if found[0] < 0 < found[2]
+              and found[3] - found[1] == pytest.approx(networks.UNIT)]
+    assert len(shared) == 1
+    assert shared[0][2] - shared[0][0] == pytest.approx(10.0 - 2 * networks.GAP)
+    # 7 um leaves no room for the kit's narrowest MIM
+    between = [found for found in networks.dummies(pair(networks.UNIT + 7.0), []) if found[0] < 0 < found[2]
+               and found[3] - found[1] == pytest.approx(networks.UNIT)]
+    assert between == []
 
 
 def schematic_switches(cell):
@@ -91,7 +164,7 @@ def schematic_switches(cell):
     return found
 
 
-@pytest.mark.parametrize("cell", list(networks.BANDS))
+@pytest.mark.parametrize("cell", CELLS)
 def test_the_bands_hold_the_schematics_switches(cell):
     drawn = Counter()
     for switches in networks.BANDS[cell].values():
@@ -103,7 +176,7 @@ def test_the_bands_hold_the_schematics_switches(cell):
 
 
 def test_switch_sizes_are_the_schematics():
-    for cell in networks.BANDS:
+    for cell in CELLS:
         cells = schematic(cell)
         for kind, devices in networks.SWITCHES.items():
             name = f"{cell}_{kind}"
@@ -122,15 +195,29 @@ def test_ports_are_the_schematics():
         assert [port.lower() for port in ports.split()] == schematic(cell)[cell].ports
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_net_of_the_bands_has_a_track(cell):
+    tracks = set()
+    for side in ("top", "bottom"):
+        for entry in networks.TRACKS[cell][side] + networks.TRACKS[cell][side + "_outer"]:
+            tracks.update(entry if isinstance(entry, tuple) else (entry,))
+        for kind, near, far, *gates in networks.BANDS[cell][side]:
+            assert {near, far, *gates} <= tracks, (side, near, far, gates)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_clock_track_lies_beside_a_reference(cell):
+    clocks = {"P1E", "P1L", "P1LB", "P2E", "P2L", "P2LB"}
+    for side in ("top", "bottom"):
+        outer = networks.TRACKS[cell][side + "_outer"]
+        for index, net in enumerate(outer):
+            if net in ("VCMO", "VCMI"):
+                neighbours = outer[max(0, index - 1):index] + outer[index + 1:index + 2]
+                assert not clocks & set(neighbours), (side, net, neighbours)
+
+
 @pytest.mark.parametrize("net, partner", [("X2P", "X2N"), ("c_top_p", "c_top_n"), ("INN", "INP"),
                                           ("LPP", "LPN"), ("VCMO", "VCMO"), ("P1LB", "P1LB")])
 def test_image_exchanges_the_halves(net, partner):
     assert networks.image(net) == partner
     assert networks.image(partner) == net
-
-
-def test_column_heights_share_a_parity():
-    assert networks.heights(43, 3, 1) == [15, 15, 13]
-    assert networks.heights(14, 2) == [7, 7]
-    with pytest.raises(ValueError):
-        networks.heights(43, 2, 1)
