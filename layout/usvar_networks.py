@@ -701,6 +701,50 @@ class Network:
         for y in (self.body[0] + UNIT / 2, self.body[1] - UNIT / 2):
             cell.stack("VSS", x, snap(y), "Metal4", "Metal5")
 
+    # shield
+
+    def shield(self):
+        """TopMetal2 on VSS over every array and the summing-node tracks, slit in the gaps between
+        columns (the kit asks for a slit in any metal wider than 30 um, and none over MIM)."""
+        cell = self.half
+        low, high = snap(self.plate_bottom), self.Y("top", self.band_inner["top"] - 0.5)
+        left = snap(self.outer - 1.1)
+        cell.box("TopMetal2", left, low, 0.0, high)
+        mims = db.Region()
+        for found in [cell_box(part) for part in self.cells] + self.spares + self.dummy_boxes:
+            mims.insert(db.Box(um(found[0]), um(found[1]), um(found[2]), um(found[3])))
+        mims = mims.sized(um(0.3))
+        gaps = sorted({snap(part["x"] + sign * PITCH / 2) for part in self.cells if part["x"] < 0 for sign in (-1, 1)})
+        gaps = [x for x in gaps if left + 2.5 < x < -2.5]
+        slits = db.Region()
+        for x in gaps:
+            band = db.Box(um(x - 1.4), um(low + 1.0), um(x + 1.4), um(high - 1.0))
+            blocked = sorted((piece.bbox().bottom, piece.bbox().top) for piece in (mims & db.Region(band)).each())
+            start = band.bottom
+            for bottom, top in blocked + [(band.top, band.top)]:
+                # in pieces of at most 18 um, since a slit's edge may not exceed 20 um
+                count = (bottom - start + um(3.0)) // um(21.0) + 1
+                length = (bottom - start - (count - 1) * um(3.0)) // count // 5 * 5
+                if length >= um(5.0):
+                    for index in range(count):
+                        y = start + index * (length + um(3.0))
+                        found = db.Box(band.left, y, band.right, y + length)
+                        if slits.interacting(db.Region(found.enlarged(um(2.0), 0))).is_empty():
+                            slits.insert(found)
+                start = max(start, top)
+        cell.cell.shapes(self.layout.layer(134, 24)).insert(slits)
+        wide = (db.Region(db.Box(um(left), um(low), 0, um(high))) - slits).sized(-um(15.0))
+        wide = wide & db.Region(db.Box(um(left + 15.0), um(low + 15.0), -um(15.0), um(high - 15.0)))
+        assert wide.is_empty(), f"{self.name}: TopMetal2 wider than 30 um near {wide.bbox()}"
+
+        # ties over the columns: a Metal5 finger from the plate, TopVia1, a TopMetal1 pad, TopVia2
+        base = self.body[1] + GAP + RING
+        for x in sorted({part["x"] for part in self.cells if part["x"] < -10.0 and part["array"] in ("c1", "c2")})[::2]:
+            cell.box("Metal5", x - 0.5, base, x + 0.5, base + 2.9)
+            cell.box("TopVia1", x - 0.21, base + 2.2, x + 0.21, base + 2.62)
+            cell.box("TopMetal1", x - 1.0, base + 1.6, x + 1.0, base + 4.6)
+            cell.box("TopVia2", x - 0.45, base + 3.15, x + 0.45, base + 4.05)
+
     # the axis: pairs change levels, and the cell is put together
 
     def crossover(self, layer, y_p, y_n):
@@ -764,6 +808,7 @@ def network(layout, name):
     drawn.plate()
     drawn.bands()
     drawn.tracks()
+    drawn.shield()
     drawn.half.check()
     drawn.crossovers()
     drawn.assemble()
