@@ -701,6 +701,79 @@ class Network:
         for y in (self.body[0] + UNIT / 2, self.body[1] - UNIT / 2):
             cell.stack("VSS", x, snap(y), "Metal4", "Metal5")
 
+    # fill
+
+    def fill(self):
+        """VSS fill under the arrays as one mesh: stripes on Activ (p+ on the substrate), GatPoly,
+        Metal2 and Metal4 along the columns and on Metal1 and Metal3 across them, each layer joined
+        to the next where they cross and Metal4 to the plate. Metal4 lies only under Metal5, so that
+        no top plate sees it through a gap, and beside each column's exit. None is drawn near the
+        axis, where the pairs change levels."""
+        cell = self.half
+        drawn = {layer: db.Region(cell.cell.begin_shapes_rec(cell.layers[layer])).merged()
+                 for layer in ("Metal1", "Metal2", "Metal3", "Metal4")}
+        low, high = self.body[0] - GAP - RING, self.body[1] + GAP + RING
+        area = db.Region(db.Box(um(self.outer), um(low), um(-4.0), um(high)))
+
+        def stripes(along, width, pitch, offset=0.0):
+            region = db.Region()
+            if along == "x":
+                y = low + offset
+                while y + width <= high:
+                    region.insert(db.Box(um(self.outer), um(y), um(-4.0), um(y + width)))
+                    y += pitch
+            else:
+                x = -4.0 - offset - width
+                while x >= self.outer:
+                    region.insert(db.Box(um(x), um(low), um(x + width), um(high)))
+                    x -= pitch
+            return region
+
+        def trimmed(region, layer):
+            return ((region & area) - drawn[layer].sized(um(0.5))).merged().sized(-um(0.15)).sized(um(0.15))
+
+        layers = {}
+        layers["Activ"] = (stripes("y", 2.4, 5.0) & area).merged()
+        layers["GatPoly"] = (stripes("y", 1.0, 5.0, 3.3) & area).merged()
+        layers["Metal1"] = trimmed(stripes("x", 2.5, 5.0, 0.25), "Metal1")
+        layers["Metal2"] = trimmed(stripes("y", 2.5, 5.0, 1.0), "Metal2")
+        layers["Metal3"] = trimmed(stripes("x", 2.5, 5.0, 2.5), "Metal3")
+        columns = db.Region()
+        for x in sorted({part["x"] for part in self.cells if part["x"] < 0 and part["size"] == UNIT}):
+            for near, far in ((1.2, 6.0), (-6.0, -1.2)):
+                columns.insert(db.Box(um(x + near), um(low), um(x + far), um(high)))
+        under = (self.live_metal5 + self.plate_region).merged().sized(-um(0.5))
+        layers["Metal4"] = trimmed(columns & under, "Metal4")
+
+        def cuts(lower, upper, size, step=10.0):
+            """Cuts where two layers cross, every step at most."""
+            found = db.Region()
+            for piece in (layers[lower] & layers[upper]).sized(-um(size / 2 + 0.1)).each():
+                box = piece.bbox()
+                nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
+                for i in range(nx):
+                    for j in range(ny):
+                        x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
+                        y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
+                        if piece.inside(db.Point(x, y)):
+                            found.insert(db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
+            return found
+
+        # each diffusion and poly stripe is kept within 6 um of a contact, as the latch-up rules ask
+        contacts = {}
+        for layer in ("Activ", "GatPoly"):
+            contacts[layer] = cuts(layer, "Metal1", 0.16, 5.0)
+            layers[layer] = (layers[layer] & contacts[layer].sized(um(1.0), um(5.9), 2)).merged()
+        layers["Metal5"] = self.plate_region
+        found = {"Cont": contacts["Activ"] + contacts["GatPoly"], "Via1": cuts("Metal1", "Metal2", 0.19),
+                 "Via2": cuts("Metal2", "Metal3", 0.19), "Via3": cuts("Metal3", "Metal4", 0.19),
+                 "Via4": cuts("Metal4", "Metal5", 0.19)}
+        del layers["Metal5"]
+        for layer, region in list(layers.items()) + list(found.items()):
+            cell.cell.shapes(cell.layers[layer]).insert(region)
+        cell.cell.shapes(cell.layers["pSD"]).insert(layers["Activ"].sized(um(0.03)))
+        self.fill_layers = layers
+
     # shield
 
     def shield(self):
@@ -808,6 +881,7 @@ def network(layout, name):
     drawn.plate()
     drawn.bands()
     drawn.tracks()
+    drawn.fill()
     drawn.shield()
     drawn.half.check()
     drawn.crossovers()
