@@ -82,17 +82,23 @@ BANDS = {
 TRACKS = {
     "usvar_network1": {
         "top": [("X1P", "X1N"), "VSS", ("a_top_p", "a_top_n"), "VSS", "b_top_p", "d_top_p", "VSS"],
-        "top_outer": ["P1E", "VSS", "VCMI", "VSS", "P2E"],
+        "top_outer": ["VSS", "P1E", "VSS", "VCMI", "VSS", "P2E", "VSS"],
         "bottom": [("OUTP", "OUTN"), "VSS", ("d_bottom_p", "d_bottom_n"), "a_bottom_p", "b_bottom_p"],
         "bottom_outer": ["INP", "LPP", "VSS", "P1L", "P1LB", "VSS", "VCMO", "VSS", "P2L", "P2LB", "VDD"],
     },
     "usvar_network2": {
         "top": [("X2P", "X2N"), "VSS", ("c_top_p", "c_top_n"), "VSS"],
-        "top_outer": ["P1E", "VSS", "VCMI", "VSS", "P2E"],
+        "top_outer": ["VSS", "P1E", "VSS", "VCMI", "VSS", "P2E", "VSS"],
         "bottom": [("LPP", "LPN"), "VSS", ("c_bottom_p", "c_bottom_n")],
         "bottom_outer": ["OUTN", "VSS", "P1L", "P1LB", "VSS", "VCMO", "VSS", "P2L", "P2LB", "VDD"],
     },
 }
+
+# Every reset switch couples its own gate to VCMI, and one network's resets all take one phase,
+# so short lines of the other phase crossing the VCMI track at the left edge even the two out:
+# the phase, the number of lines in each half and how far each reaches past the middle of the
+# VCMI track toward the next VSS one, as a fraction of the way
+BALANCE = {"usvar_network1": ("P2E", 2, 0.5), "usvar_network2": ("P1E", 2, 0.1)}
 
 PORTS = {
     "usvar_network1": "INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS",
@@ -616,7 +622,8 @@ class Network:
         devices = [("nmos", nmos, gates[0])] + ([("pmos", pmos, gates[1])] if pmos else [])
         width = {name: spec[2] * (spec[1] + 0.38) + 0.3 for name, spec, _ in devices}
         low = min(spec[0] / spec[2] for _, spec, _ in devices)
-        levels = (base + max(0.2, 0.25 * low), base + max(0.8, 0.75 * low))
+        # the far net's line lies nearer the device's foot, away from the gate strap
+        levels = (base + max(0.8, 0.75 * low), base + max(0.2, 0.25 * low))
         drops = [snap(x)]
         place = x + 0.8
         strips = {0: [], 1: []}
@@ -639,6 +646,7 @@ class Network:
             middle = snap((centres[0] + centres[-1]) / 2)
             cell.stack(gate, middle, Y(top + 0.45), "Metal1", "Metal4")
             self.drops[side].append((gate, middle, Y(top + 0.45), "Metal4"))
+            shields = [middle - 0.6, middle + 0.6] if side == "top" and pmos is None else []
             place += width[name]
             if name == "pmos":
                 tap = place + 0.8
@@ -649,6 +657,22 @@ class Network:
                 place = tap + 1.0
         drops.append(snap(place + 0.8))
         assert abs(drops[1] - x - self.span(kind)) < 0.02, "switch width"
+
+        # VSS on Metal4 beside the gate's line, and beside a reference's, up past the farther of
+        # their tracks, so that the early phases meet VCMI only where one line crosses another
+        # and each phase does so alike
+        if shields:
+            tracks = self.level[side]
+            ptap = self.band_ptap[side][1] + 0.5
+            outer = [tracks[net] for net in nets if tracks[net] > ptap]
+            if outer:
+                shields.append(drops[1] + 0.6)
+            reach = min(distance for distance in self.vss_levels[side] if distance > max([tracks[gates[0]]] + outer))
+            for stub in shields:
+                stub = snap(stub)
+                cell.vline("Metal4", "VSS", stub, Y(base), Y(reach))
+                cell.stack("VSS", stub, Y(ptap), "Metal1", "Metal4")
+                cell.stack("VSS", stub, Y(reach), "Metal3", "Metal4")
 
         # channel lines on Metal2, the near net from the left drop and the far net to the right one
         for terminal in (0, 1):
@@ -685,6 +709,18 @@ class Network:
                 self.track_y[(side, net)] = y
             for distance in self.vss_levels[side]:
                 cell.hline("Metal3", "VSS", self.edge + 1.5, 0.0, self.Y(side, distance))
+
+        # the other phase's crossings of VCMI
+        phase, count, reach = BALANCE[self.name]
+        levels = self.level["top"]
+        beyond = min(distance for distance in self.vss_levels["top"] if distance > levels["VCMI"])
+        before = max(distance for distance in self.vss_levels["top"] if distance < levels["VCMI"])
+        end = beyond if levels[phase] < levels["VCMI"] else before
+        for index in range(count):
+            x = snap(self.edge + 6.0 + 2.0 * index)
+            cell.stack(phase, x, self.Y("top", levels[phase]), "Metal3", "Metal4")
+            cell.route("Metal4", phase, x - 0.1, self.Y("top", levels[phase]), x + 0.1,
+                       self.Y("top", levels["VCMI"] + reach * (end - levels["VCMI"])))
 
         # VSS: a Metal4 line at the left edge joins every VSS track, both tie rows of each band
         # and the plate
