@@ -10,7 +10,8 @@ comma := ,
 .PHONY: all test ratios sim signoff psr-floor psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
-	power thd-level thd-plot tie-distance wiring-balance network-plates core-extracted layout-pictures tail-well operating-range \
+	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
+	network-straps core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost FORCE
 
@@ -543,9 +544,10 @@ wiring-balance: extracted
 PLATE_ESTIMATES = usvar_network1:X=145.5 usvar_network1:OUT=575.0 usvar_network1:b_top=6.3 usvar_network1:b_bottom=18.2 \
 	usvar_network1:d_top=6.3 usvar_network1:d_bottom=18.2 usvar_network1:a_top=26.5 usvar_network1:a_bottom=99.0 \
 	usvar_network2:X=145.5 usvar_network2:LP=575.0 usvar_network2:c_top=49.0 usvar_network2:c_bottom=189.2
+# The mirror check of usvar.layout.wiring follows the table and fails the target when it misses.
 network-plates: extracted
-	$(PYTHON) -m usvar.layout.wiring build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
-		> $(DEV)/network_wiring.txt || test $$? = 1
+	status=0; $(PYTHON) -m usvar.layout.wiring build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		> $(DEV)/network_wiring.txt || status=$$?; test $$status -le 1
 	echo "# Recorded by make network-plates at commit $$(git rev-parse --short HEAD) (python3 -m usvar.layout.wiring on Magic's extraction of the GDS of make layout, by signoff extract)" \
 		> doc/runs/network_plates.txt
 	echo "# estimate = the plate and wiring capacitance to VSS that the schematics or usvar_wires carry for each net" >> doc/runs/network_plates.txt
@@ -560,7 +562,99 @@ network-plates: extracted
 			$$i, wanted[key], $$(i + 3) " " $$(i + 4), $$(i + 1) " " $$(i + 2), $$(i + 3) / wanted[key] }' \
 		$(DEV)/network_wiring.txt >> doc/runs/network_plates.txt
 	test $$(grep -c '^usvar_network' doc/runs/network_plates.txt) = 12
+	echo >> doc/runs/network_plates.txt
+	echo "# every pair's totals and every coupling of a differential net against its mirror image, from the same netlists" \
+		>> doc/runs/network_plates.txt
+	cat $(DEV)/network_wiring.txt >> doc/runs/network_plates.txt
 	cat doc/runs/network_plates.txt
+	$(PYTHON) -m usvar.layout.wiring build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice > /dev/null
+
+# The shield's record: copies of both networks with a VDD strap on TopMetal2 at the least
+# spacing from the shield, along its top edge over the summing-node tracks (edge) or beside
+# the branch arrays below it (branch), each extracted and put into the whole biquad, then the
+# psr at typical with mismatch samples 1 and 2 against the same samples on the networks as
+# drawn. signoff extract writes build/extracted, so the drawn networks are extracted again last.
+STRAPS = edge branch
+STRAP_RUNS = $(DEV)/straps
+STRAP_NETWORKS = usvar_network1 usvar_network2
+$(DEV)/strap_%.toml: $(CONFIG) | $(DEV)
+	sed -e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(STRAP_RUNS)/$*/merged/\1.spice"|' \
+		-e '/^\[\[fault\]\]/,/^$$/d' $< > $@
+	test $$(grep -c '^extracted = "$(STRAP_RUNS)/$*/merged/' $@) = 2
+
+network-straps: extracted $(foreach strap,$(STRAPS),$(DEV)/strap_$(strap).toml)
+	$(call committed,layout/usvar_networks.py benches/psr.sp benches/psr.py)
+	for strap in $(STRAPS); do \
+		mkdir -p $(STRAP_RUNS)/$$strap/merged; \
+		NETWORK_STRAP=$$strap LAYOUT_OUT=$(STRAP_RUNS)/$$strap KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+			klayout -zz -t -r layout/usvar_networks.py || exit 1; \
+		sed 's|^layout = "build/layout/{cell}\.gds"$$|layout = "$(STRAP_RUNS)/'$$strap'/{cell}.gds"|' $(DEV)/magic_network.toml \
+			> $(STRAP_RUNS)/$$strap/magic.toml; \
+		grep -q '^layout = "$(STRAP_RUNS)/' $(STRAP_RUNS)/$$strap/magic.toml || exit 1; \
+		signoff extract $(STRAP_RUNS)/$$strap/magic.toml $(STRAP_NETWORKS) || exit 1; \
+		for cell in $(STRAP_NETWORKS); do cp build/extracted/$$cell.spice $(STRAP_RUNS)/$$strap/; done; \
+		$(PYTHON) -m usvar.layout.extraction $(STRAP_NETWORKS:%=$(STRAP_RUNS)/$$strap/%.spice) --out $(STRAP_RUNS)/$$strap/merged || exit 1; \
+	done
+	signoff extract $(DEV)/magic_network.toml $(STRAP_NETWORKS)
+	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
+	echo "# Recorded by make network-straps at commit $(COMMIT) ($(EXTRACTED_VIEW), psr at typical, mismatch samples 1 and 2)" \
+		> doc/runs/network_straps.txt
+	echo "# each strap's coupling to the summing nodes and top plates in the extracted copies (aF)" >> doc/runs/network_straps.txt
+	for strap in $(STRAPS); do for cell in $(STRAP_NETWORKS); do \
+		echo "$$strap $$cell: $$(awk '$$1 ~ /^C/ && ($$2 == "VDD" || $$3 == "VDD") && ($$2 ~ /^(X[12][PN]|[abcd]_top_[pn])$$/ || $$3 ~ /^(X[12][PN]|[abcd]_top_[pn])$$/) \
+			{ other = ($$2 == "VDD") ? $$3 : $$2; printf "%s=%.1f ", other, $$4 * 1e18 }' $(STRAP_RUNS)/$$strap/$$cell.spice)"; \
+	done; done >> doc/runs/network_straps.txt
+	rm -rf build/signoff/usvar.sim.psr $(foreach strap,$(STRAPS),build/signoff/strap_$(strap).sim.psr)
+	signoff sim $(CONFIG) psr --corner typical --samples 2 -j $(JOBS) > $(DEV)/straps_none.log 2>&1 || true
+	for strap in $(STRAPS); do signoff sim $(DEV)/strap_$$strap.toml psr --corner typical --samples 2 -j $(JOBS) \
+		> $(DEV)/straps_$$strap.log 2>&1 || true; done
+	echo "# the psr's figures of each run, without a strap and with each" >> doc/runs/network_straps.txt
+	echo "none:" >> doc/runs/network_straps.txt
+	$(call per_run,usvar,psr,doc/runs/network_straps.txt)
+	for strap in $(STRAPS); do echo "$$strap:" >> doc/runs/network_straps.txt; \
+		for log in build/signoff/strap_$$strap.sim.psr/spec/psr/*/post.log; do \
+			echo "$$(basename $$(dirname $$log)): $$(grep -E '^(spur_mvpp|rejection_db|cpu_s) =' $$log | tr '\n' ' ')"; \
+		done >> doc/runs/network_straps.txt; \
+	done
+	status=0; $(PYTHON) -m usvar.layout.straps doc/runs/network_straps.txt > $(DEV)/straps_changes.txt || status=$$?; \
+		cat $(DEV)/straps_changes.txt >> doc/runs/network_straps.txt; cat doc/runs/network_straps.txt; exit $$status
+
+# Coupling of the clock lines to the references in the extracted networks
+network-references: extracted
+	echo "# Recorded by make network-references at commit $(COMMIT) (python3 -m usvar.layout.references on Magic's extraction of the GDS of make layout, by signoff extract)" \
+		> doc/runs/network_references.txt
+	status=0; $(PYTHON) -m usvar.layout.references build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		>> doc/runs/network_references.txt || status=$$?; cat doc/runs/network_references.txt; exit $$status
+
+# Each network's densities under the kit's density deck, run on one thread
+DENSITY_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/density.drc
+network-density: layout | $(DEV)
+	echo "# Recorded by make network-density at commit $(COMMIT) (the kit's density deck on the GDS of make layout, one thread)" \
+		> doc/runs/network_density.txt
+	for cell in usvar_network1 usvar_network2; do \
+		klayout -b -r $(DENSITY_DECK) -rd input=$(CURDIR)/build/layout/$$cell.gds -rd topcell=$$cell -rd threads=1 \
+			-rd report=$(CURDIR)/$(DEV)/$$cell.density.lyrdb -rd log=$(CURDIR)/$(DEV)/$$cell.density.log > $(DEV)/$$cell.density.out 2>&1 || exit 1; \
+		test $$(grep -c 'Density % =' $(DEV)/$$cell.density.out) = 10 || exit 1; \
+		sed -n "s/^.*: \([A-Za-z0-9]* *Density % = .*\)$$/$$cell \1/p" $(DEV)/$$cell.density.out >> doc/runs/network_density.txt; \
+	done
+	cat doc/runs/network_density.txt
+
+# The switch bench at slow_cold with VCMI 40 mV above nominal, on the merged extraction
+$(DEV)/switch_vcmi_high.sp: benches/switch.sp | $(DEV)
+	sed 's/^Vcmi cmi 0 0\.3$$/Vcmi cmi 0 0.34/' $< > $@
+	grep -q '^Vcmi cmi 0 0\.34$$' $@
+$(DEV)/switch_vcmi_high.toml: signoff/usvar_network.toml | $(DEV)
+	sed -e '/^\[\[bench\]\]/,$$d' $< > $@
+	printf '[[bench]]\nname = "switch_vcmi_high"\ndeck = "$(DEV)/switch_vcmi_high.sp"\nminutes = 10\n' >> $@
+	grep -q '^extracted = ' $@
+
+switch-vcmi-high: extracted $(DEV)/switch_vcmi_high.toml $(DEV)/switch_vcmi_high.sp
+	$(call committed,benches/switch.sp benches/switch_capacitors.spice $(SWITCH_NETWORKS) layout/usvar_networks.py signoff/usvar_network.toml)
+	echo "# Recorded by make switch-vcmi-high at commit $(COMMIT) (extracted usvar_network1 and usvar_network2, no mismatch, VCMI at 0.34 V)" \
+		> doc/runs/switch_vcmi_high.txt
+	signoff sim $(DEV)/switch_vcmi_high.toml switch_vcmi_high --corner slow_cold --samples 0 >> doc/runs/switch_vcmi_high.txt 2>&1
+	grep -q '^Vcmi cmi 0 0\.34$$' build/signoff/switch_vcmi_high.sim.switch_vcmi_high/spec/switch_vcmi_high/slow_cold/run.sp
+	cat doc/runs/switch_vcmi_high.txt
 
 # the core bench at the three corners, on the merged extraction of make extracted
 core-extracted: extracted

@@ -8,6 +8,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import LAYERS, Drawing, um  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
+# A copy for the shield's record: a VDD strap on TopMetal2 at the least spacing from the shield,
+# along its top edge over the summing-node tracks ("edge") or beside the branch arrays below it
+# ("branch"). Never part of the cell itself.
+STRAP = os.environ.get("NETWORK_STRAP", "")
 
 UNIT = 14.8
 GAP = 3.4
@@ -889,6 +893,43 @@ class Network:
                     self.top.hwire(layer, -2.0, 2.0, y, WIDTH[layer])
                 self.top.via(0.0, y, "Metal2", "Metal4")
 
+    def strap(self):
+        """The record's VDD strap, 10 um wide and 2 um (TM2.b) from the shield, joined to the VDD
+        track by a line that leaves the shield and runs down beyond the cell's left edge."""
+        if not STRAP:
+            return
+        cell = self.top
+        shield_left, shield_top = snap(self.outer - 1.1), self.Y("top", self.band_inner["top"] - 0.5)
+        far = snap(shield_left - 12.0)
+        vdd = self.track_y[("bottom", "VDD")]
+        if STRAP == "edge":
+            low = shield_top + 2.0
+            strap = (shield_left, low, -shield_left, low + 10.0)
+            path = [(far, low, shield_left, low + 10.0)]
+        elif STRAP == "branch":
+            high = snap(self.plate_bottom) - 2.0
+            strap = (-62.0, high - 10.0, 62.0, high)
+            turn = snap(vdd - 1.0)
+            path = [(-62.0, turn, -60.0, high - 10.0), (far, turn, -60.0, turn + 2.0)]
+        else:
+            raise ValueError(f"no such strap: {STRAP}")
+        for found in [strap] + path:
+            cell.box("TopMetal2", *found)
+        cell.box("TopMetal2", far, vdd - 1.0, far + 2.0, path[0][3])
+
+        # down to the VDD track, carried out to the line
+        x = far + 1.0
+        cell.hwire("Metal3", x - 0.3, self.edge + 1.5, vdd, 0.4)
+        cell.via(x, vdd, "Metal3", "Metal5")
+        cell.box("Metal5", x - 0.5, vdd - 0.5, x + 0.5, vdd + 0.5)
+        cell.box("TopVia1", x - 0.21, vdd - 0.21, x + 0.21, vdd + 0.21)
+        cell.box("TopMetal1", x - 1.0, vdd - 1.0, x + 1.0, vdd + 1.0)
+        cell.box("TopVia2", x - 0.45, vdd - 0.45, x + 0.45, vdd + 0.45)
+        pins = self.layout.layer(134, 2)
+        middle, level = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
+        cell.cell.shapes(pins).insert(db.Box(um(middle - 1.0), um(level - 1.0), um(middle + 1.0), um(level + 1.0)))
+        cell.cell.shapes(pins).insert(db.Text("VDD", db.Trans(um(middle), um(level))))
+
     def assemble(self):
         top = self.top.cell
         index = self.half.cell.cell_index()
@@ -922,6 +963,7 @@ def network(layout, name):
     drawn.half.check()
     drawn.crossovers()
     drawn.assemble()
+    drawn.strap()
     return drawn
 
 

@@ -221,3 +221,33 @@ def test_the_networks_pairs_are_nets_of_their_schematic(cell):
     for _, positive, negative in pairs_of(cell):
         for net in (positive, negative):
             assert f" {net.lower()} " in text or f" {net.lower()}\n" in text, f"{cell} has no net {net}"
+
+
+NETWORK = """* usvar_network2, extracted by Magic
+.subckt usvar_network2 X2P X2N LPP LPN OUTP OUTN VSS
+Cw0 X2P VSS 100f
+Cw1 X2N VSS 100f
+Cw2 LPP VSS 300f
+Cw3 LPN VSS 300f
+Cw4 c_top_p VSS 40f
+Cw5 c_top_n VSS 40f
+Cw6 c_bottom_p VSS 110f
+Cw7 c_bottom_n VSS 110f
+Cw8 OUTP VSS 27f
+Cw9 OUTN VSS 27f
+Cw10 X2P c_top_n {p}
+Cw11 X2N c_top_p {n}
+.ends
+"""
+
+
+@pytest.mark.parametrize("p, n, met", [("230a", "231.1a", True), ("231.1a", "230a", True),
+                                       ("230a", "233.5a", False), ("233.5a", "230a", False)])
+def test_the_networks_mirror_images_agree_within_one_percent(tmp_path, p, n, met):
+    # 0.48% apart passes and 1.52% fails, though the other cells' 2% would pass it
+    path = tmp_path / "usvar_network2.spice"
+    path.write_text(NETWORK.format(p=p, n=n))
+    assert main([str(path)]) == (0 if met else 1)
+    _, rows = mirrors(NETWORK.format(p=p, n=n))
+    row = next(row for row in rows if set(row["nets"]) == {"X2P", "C_TOP_N"})
+    assert row["met"] is met

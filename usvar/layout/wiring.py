@@ -8,8 +8,10 @@ from pathlib import Path
 from usvar.design.netlist import value
 from usvar.measure.records import MeasurementError
 
-# matched totals and mirrored couplings agree within this fraction of the smaller one
+# matched totals and mirrored couplings agree within this fraction of the smaller one, and the
+# mirrored networks within a tighter one
 BALANCE = 0.02
+TIGHTER = {"usvar_network1": 0.01, "usvar_network2": 0.01}
 GROUND = "vss"
 
 # Couplings of at most 10 aF on both sides are printed but not held to the balance. That is a
@@ -85,6 +87,10 @@ def capacitances(text: str) -> tuple[str, dict[str, float], dict[str, float]]:
     return name, dict(ground), dict(coupling)
 
 
+def limit(name: str) -> float:
+    return TIGHTER.get(name, BALANCE)
+
+
 def pairs_of(name: str) -> list[tuple[str, str, str]]:
     if name not in PAIRS:
         raise MeasurementError(f"no pairs known for {name}")
@@ -143,7 +149,7 @@ def mirrors(text: str) -> tuple[str, list[dict]]:
         difference = (own - other) / min(own, other) if min(own, other) > 0 else float("inf")
         rows.append({"nets": order(nets, rank), "image": order(mirrored, rank), "p": own, "n": other,
                      "difference": difference, "checked": checked,
-                     "met": not checked or abs(difference) <= BALANCE})
+                     "met": not checked or abs(difference) <= limit(name)})
     rows.sort(key=lambda row: -max(row["p"], row["n"]))
     return name, rows
 
@@ -174,13 +180,13 @@ def main(argv: list[str] | None = None) -> int:
           f"{'mismatch':>9}  status")
     for name, rows in totals:
         for row in rows:
-            met = abs(row["mismatch"]) <= BALANCE
+            met = abs(row["mismatch"]) <= limit(name)
             status |= 0 if met else 1
             p, n = (tuple(part * 1e15 for part in row[key]) for key in ("p", "n"))
             nets = "/".join(row["nets"])
             print(f"{name:<11} {row['pair']:<13} {nets:<18} {f'{sum(p):.3f} {sum(n):.3f}':>17} "
                   f"{f'{p[0]:.3f} {n[0]:.3f}':>15} {f'{p[1]:.3f} {n[1]:.3f}':>15} "
-                  f"{100 * row['mismatch']:>8.2f}%  {'met' if met else 'missed'} (within {100 * BALANCE:g}%)")
+                  f"{100 * row['mismatch']:>8.2f}%  {'met' if met else 'missed'} (within {100 * limit(name):g}%)")
 
     print()
     print(f"{'cell':<11} {'coupling':<22} {'mirror image':<22} {'aF':>10} {'image_aF':>10} {'difference':>11}  status")
@@ -190,7 +196,7 @@ def main(argv: list[str] | None = None) -> int:
             if not row["checked"]:
                 verdict = f"under the floor ({FLOOR * 1e18:g} aF)"
             else:
-                verdict = f"{'met' if row['met'] else 'missed'} (within {100 * BALANCE:g}%)"
+                verdict = f"{'met' if row['met'] else 'missed'} (within {100 * limit(name):g}%)"
             print(f"{name:<11} {' to '.join(row['nets']):<22} {' to '.join(row['image']):<22} "
                   f"{row['p'] * 1e18:>10.1f} {row['n'] * 1e18:>10.1f} {100 * row['difference']:>10.2f}%  {verdict}")
 
