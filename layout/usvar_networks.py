@@ -514,7 +514,9 @@ class Network:
                     xs = reach.get(net, [])
                     if net in channel:
                         xs = xs + [channel[net][0]]
-                    cell.hline(layer, net, min(xs), -CROSS, level)
+                    if xs:
+                        cell.hline(layer, net, min(xs), -CROSS, level)
+                        corridor.setdefault("lines", set()).add(net)
             cell.hline("Metal3", "VSS", comb, 0.0, corridor["shield_y"])
         for net, distance, layer in CHANNEL[self.name]:
             x = -distance
@@ -880,7 +882,8 @@ class Network:
         for corridor in CORRIDORS[self.name]:
             for key, layer in (("quiet", "Metal3"), ("driven", "Metal2")):
                 p, n = corridor[key]
-                self.crossover(layer, self.corridor_of(p)[2], self.corridor_of(n)[2])
+                if {p, n} <= corridor.get("lines", set()):
+                    self.crossover(layer, self.corridor_of(p)[2], self.corridor_of(n)[2])
 
         # The two levels of a pair change on Metal2 for one net and Metal4 for the other, so
         # each VSS track between pairs walls them off on both layers at the axis.
