@@ -898,36 +898,39 @@ class Network:
 
     def strap(self):
         """The record's VDD strap, 10 um wide and 2 um (TM2.b) from the shield, joined to the VDD
-        track by a line that leaves the shield and runs down beyond the cell's left edge."""
+        track symmetrically about the axis, so that the joint adds no P or N coupling of its own:
+        the edge strap by a line down each side beyond the cell, the branch strap on the axis."""
         if not STRAP:
             return
         cell = self.top
         shield_left, shield_top = snap(self.outer - 1.1), self.Y("top", self.band_inner["top"] - 0.5)
-        far = snap(shield_left - 12.0)
         vdd = self.track_y[("bottom", "VDD")]
         if STRAP == "edge":
             low = shield_top + 2.0
-            strap = (shield_left, low, -shield_left, low + 10.0)
-            path = [(far, low, shield_left, low + 10.0)]
+            far = snap(shield_left - 12.0)
+            strap = (far, low, -far, low + 10.0)
+            joints = [far + 1.0, -far - 1.0]
+            for x in joints:
+                # the VDD track carried out from its own end to the joint
+                end = self.edge + 1.5 if x < 0 else -(self.edge + 1.5)
+                cell.box("TopMetal2", x - 1.0, vdd - 1.0, x + 1.0, low)
+                cell.hwire("Metal3", min(x, end) - 0.3, max(x, end) + 0.3, vdd, 0.4)
         elif STRAP == "branch":
             high = snap(self.plate_bottom) - 2.0
             strap = (-62.0, high - 10.0, 62.0, high)
-            turn = snap(vdd - 1.0)
-            path = [(-62.0, turn, -60.0, high - 10.0), (far, turn, -60.0, turn + 2.0)]
+            joints = [0.0]
+            cell.box("TopMetal2", -1.0, vdd - 1.0, 1.0, high - 10.0)
         else:
             raise ValueError(f"no such strap: {STRAP}")
-        for found in [strap] + path:
-            cell.box("TopMetal2", *found)
-        cell.box("TopMetal2", far, vdd - 1.0, far + 2.0, path[0][3])
+        cell.box("TopMetal2", *strap)
 
-        # down to the VDD track, carried out to the line
-        x = far + 1.0
-        cell.hwire("Metal3", x - 0.3, self.edge + 1.5, vdd, 0.4)
-        cell.via(x, vdd, "Metal3", "Metal5")
-        cell.box("Metal5", x - 0.5, vdd - 0.5, x + 0.5, vdd + 0.5)
-        cell.box("TopVia1", x - 0.21, vdd - 0.21, x + 0.21, vdd + 0.21)
-        cell.box("TopMetal1", x - 1.0, vdd - 1.0, x + 1.0, vdd + 1.0)
-        cell.box("TopVia2", x - 0.45, vdd - 0.45, x + 0.45, vdd + 0.45)
+        # down to the VDD track at each joint
+        for x in joints:
+            cell.via(x, vdd, "Metal3", "Metal5")
+            cell.box("Metal5", x - 0.5, vdd - 0.5, x + 0.5, vdd + 0.5)
+            cell.box("TopVia1", x - 0.21, vdd - 0.21, x + 0.21, vdd + 0.21)
+            cell.box("TopMetal1", x - 1.0, vdd - 1.0, x + 1.0, vdd + 1.0)
+            cell.box("TopVia2", x - 0.45, vdd - 0.45, x + 0.45, vdd + 0.45)
         pins = self.layout.layer(134, 2)
         middle, level = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
         cell.cell.shapes(pins).insert(db.Box(um(middle - 1.0), um(level - 1.0), um(middle + 1.0), um(level + 1.0)))

@@ -1,84 +1,87 @@
 # Network layout
 
 The two switch networks are drawn by layout/usvar_networks.py from the kit's PCells, as
-usvar_network1 (674.7 by 396.8 um) and usvar_network2 (489.1 by 386.8 um), which `make
-layout` writes to build/layout beside the core. Each network is a row of capacitor arrays
-about the horizontal axis, with a switch band above and below and Metal3 tracks between
-the arrays and the bands. Network 1 holds C1, a, b and d from left to right, network 2
-holds c and C2.
+usvar_network1 (483.6 by 297.6 um) and usvar_network2 (469.3 by 295.6 um), which `make
+layout` writes to build/layout beside the core. Each network is drawn once as its left half
+and placed with its own mirror image about the vertical axis, the right half carrying every
+net's partner, so that each coupling of a P net has an N image of the same geometry. The
+summing-node side is the top edge, where an OTA can sit on the axis with its own mirror axis
+on the network's; the driven side is the bottom edge.
 
 ## Capacitor arrays
 
-Every unit of the schematic is its own cap_cmim PCell, with the fractional units drawn as
-the smaller squares the schematic gives, so each unit keeps its own mismatch draw in the
-extraction. The arrays are built from columns on an 18.2 um grid (14.8 um units and 3.4 um
-gaps). A column holds units of one half only. Their bottom plates are one Metal5 strip and
-their top plates are joined by TopMetal1 bridges.
+Every unit of the schematic is its own cap_cmim PCell, with the fractional units drawn as the
+smaller squares the schematic gives. The integrating caps C1 and C2 stand in nine columns a
+side of twelve rows on an 18.2 um pitch (14.8 um units, 3.4 um gaps). A column holds units of
+one half, fills from the top row down, takes its fractional square next where it has one, and
+keeps dummies in its spare slots, so every column starts at the summing-node edge.
 
-Each half's columns are mirror images about a centre column, and every column is centred
-on the horizontal axis, so the P and N halves share one centroid. Where each half has an
-odd number of cells (C1, C2 and a), the two fractional squares share the centre cell, side
-by side. Otherwise the fractional unit takes the cell of its half nearest the centre, which
-leaves at most 0.12 um between the two halves' capacitance-weighted centroids.
+Network 1 has a, b and d stacked at its centre: a in three column pairs at the top, then the b
+row and the d row, each two whole units a half at 0.5 and 1.5 pitches with its fractional
+square out at the place that cancels the P moment (47.1 um for b, 45.7 um for d). Network 2
+has c at its centre in three column pairs. Because the right half is the left half's image,
+the y centroids of P and N agree by construction, and the x centroid of P lands on the axis
+when the column heights, the sides of each column's P half and the columns' offset from the
+axis balance the moments. The offset is solved from the heights and sides, and the heights
+were found by a search over columns of at most the array's rows with at most two short ones:
 
-| Array | Units per half | Columns of each half (heights) | Dummies | Centroid offset (um) |
-|---|---|---|---|---|
-| C1, C2 | 86 + 0.109 | 6 (15, 15, 13 on each side), fractions at the centre | 74 | 0.008 |
-| a | 14 + 0.196 | 2 (7 on each side), fractions at the centre | 34 | 0.114 |
-| c | 27 + 0.823 | 4 (7 on each side) | 43 | 0.116 |
-| b | 1 + 0.990 | 2 (1 on each side) | 17 | 0.092 |
-| d | 2 | 2 (1 on each side) | 17 | 0 |
+| Array | Units a half | Column heights from the axis | Offset (pitches) |
+|---|---|---|---|
+| C1 | 103 + 0.329 | 12, 12, 12, 12, 11 + fraction, 12, 12, 12, 8 | 3.350 |
+| C2 | 103 + 0.329 | 12, 11 + fraction, 12, 8, 12, 12, 12, 12, 12 | 2.958 |
+| a | 17 + 0.034 | 7, 5 + fraction, 5 | -0.294 |
+| c | 33 + 0.386 | 12, 11 + fraction, 10 | -0.357 |
 
-The centre column is filled with dummies, so that the columns beside it face as many dummy
-units as the outer columns do. A ring of dummy units follows the outline of each array.
-Their plates are joined on Metal5 and TopMetal1 and tied to VSS, so LVS drops them as
-shorted dummies, and each ring reaches the ptap strips beside its array on Metal5.
+With 103 units a half, no arrangement of thirteen-row columns with one short column balances
+at an offset between 3.5 and 30 pitches, which is why C1 and C2 have twelve rows.
 
-P columns take their top plate out at the upper end and their bottom plate at the lower
-end, and N columns the reverse, on Metal4 beneath the ring. The upper tracks therefore
-carry X1P or X2P, the P top plates and the N bottom plates, and the lower tracks are their
-images. The tracks nearest an array hold the summing nodes and top plates, then a VSS
-shield, then the driven plates, so that no summing node runs beside a driven net for the
-width of the cell.
+Every live unit has a MIM edge at 3.4 um on each side: another unit, a spare slot's dummy, or a
+narrow dummy 2.6 um wide, which also stands at the corners of each outline. Two that would face
+each other across one gap become one dummy between them (the axis of a and c, the gap between
+c and C2). A unit beside a fractional square sees it across the wider gap of its slot, as
+before. Each dummy has both plates on VSS: one cut into its top plate, and TopMetal1 to a
+TopVia1 on its own Metal5 past one end. A Metal5 plate on VSS covers all of the body that is
+not a live plate, 2.2 um clear of every live Metal5, so every Metal4 line in the body runs
+under VSS.
 
-## Switches
+## Exits, stack corridors and channels
 
-Each band sits above or below its branch: the P side's NMOS summing-node switches and the
-N side's transmission gates above, and their images below. Every device is one PCell with
-the schematic's width and fingers. A transmission gate has its PMOS in a well of its own
-with an ntap strip beside it. Ptap rows run along both edges of every band. The clocks,
-VCMI, VCMO and VDD run on tracks outside the bands, and each such net joins between the two
-bands on a Metal4 line at the left edge of the cell. Every port is labelled on its Metal3
-track, and VSS on a ptap row.
+Each column's top plate leaves above its highest unit and its bottom plate below its lowest,
+both on Metal4. In network 1's stack, b's and d's top plates rise into the corridor above their
+row and a's, b's bottom plates fall into the corridor below theirs, the quiet pair on Metal3
+and the driven pair on Metal2 with a VSS line between. The corridors open onto a channel
+between the stack and C1, where the quiet lines climb on Metal4 to the top tracks and the driven
+ones fall on Metal2 to the bottom tracks. A VSS comb on Metal3 lies between the two groups and
+under every quiet line that crosses a driven one.
 
-`make tie-distance` gives 10.3 um for the worst N+ active (the middle of an 18 um finger)
-and 9.3 um for the worst P+ active in a well, against 20 um (doc/runs/tie_distance.txt).
+## Tracks, crossings and bands
 
-## Plate and wiring capacitance
+The tracks nearest the body carry the plates: on the top the summing nodes and the branch top
+plates, on the bottom the outputs and the branch bottom plates. A pair whose units stand on
+both sides of the axis takes two levels, the P net on the first level in the left half and on
+the second in the right, and changes level at the axis on Metal2 for one net and Metal4 for the
+other. A VSS track walls each pair's change off from the next, with VSS on Metal2 and Metal4 at
+the axis.
 
-`make network-plates` compares the extracted capacitance of every plate net with the
-estimates that the schematics carried (doc/runs/network_plates.txt). The integrating caps'
-top plates come to 140 and 137 fF to VSS against 145.5 fF in usvar_wires, and their bottom
-plates to 273 to 314 fF against 575 fF, so usvar_wires overstates the outputs' plate load
-by about half. The branch top plates carry 1.4 (c) to 6 (d) times their estimates, mostly
-from their exits, which run to the tracks at the edge of the tallest array. The b and d top
-plates have 31 and 37 fF against 6.3 fF. These plates are stray-insensitive, so the extra
-capacitance costs settling and a little noise, not ratio.
+The summing-node switches and their tie rows lie beyond the top tracks, the transmission gates
+beyond the bottom ones, the P side's in the left half from 20 um off the axis outward. Beyond
+each band run the references, clocks and VDD. P1E, VCMI and P2E each lie between VSS tracks,
+and VCMO lies between two VSS tracks with the late phases beyond them.
 
-Each P and N pair agrees within 0.75% in total. The summing nodes of each network differ by
-about 3 fF to VSS (140.1 against 137.1 fF in network 1), and that is all of the 0.75%
-between their totals, since their couplings agree within 0.01 fF.
+## Shield and fill
 
-The extraction also holds a parallel capacitance from each top plate to its own bottom
-plate, where the TopMetal1 bridges and exits pass over the Metal5 strips. It is 0.60% of
-C1, C2, a and c, and 0.36% of b and d, whose single units have no bridges. So the drawn b
-and d ratios to C1 are 0.25% lower than the schematic's. The P and N summing nodes couple
-68.5 fF to each other along the interleaved columns, and each summing node couples 6 fF to
-the other half's output.
+TopMetal2 on VSS covers every array and the top tracks, slit in the gaps between columns in
+pieces of at most 18 um (the kit asks for a slit in any metal wider than 30 um, none over a
+MIM, and none longer than 20 um), and tied through TopVia2 above the columns. Under the arrays
+a VSS mesh of stripes fills Activ (p+ on the substrate), GatPoly and Metal1 to Metal4, each
+layer joined to the next where they cross and Metal4 to the plate. Metal4 lies only under
+Metal5, beside each column's exit, so that no top plate sees it through a gap. Nothing is
+filled within 4 um of the axis, where the pairs change levels. The densities are in
+doc/runs/network_density.txt.
 
 ## Limits of the drawing
 
-The dummies are 259 of the 701 units in the two networks, and the networks' MIM comes to
-about 153,000 um2, near the kit's recommended chip maximum of 174,800 um2 (MIM.gR). Magic's
-netlist keeps the dummies as cap_cmim devices with both plates on VSS, so a reader of the
-extracted networks by plate nets must skip them. The extraction is capacitance only.
+Magic's netlist keeps the dummies as cap_cmim devices with both plates on VSS, which `make
+extracted` leaves out. The extraction is capacitance only. Metal5 covers about 67% of each
+network and TopMetal2 about 69%, near the kit's global maxima of 60% and 70% for a finished
+block, and Activ and GatPoly fall just short of 35% and 15% because the bands hold no fill.
