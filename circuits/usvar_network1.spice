@@ -37,7 +37,7 @@ xn A G B VSS sg13_lv_nmos w=4u l=0.13u ng=1      $ narrow, since its channel cha
 
 .subckt usvar_network1 INP INN OUTP OUTN LPP LPN X1P X1N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
 
-* Integrating caps C1, 103.330 units per side (12 x 8 + 7 + 0.330)
+* Integrating caps C1, 103.332 units per side (12 x 8 + 7 + 0.332)
 xc1p_g0 X1P OUTP usvar_network1_unit8
 xc1p_g1 X1P OUTP usvar_network1_unit8
 xc1p_g2 X1P OUTP usvar_network1_unit8
@@ -57,7 +57,7 @@ xc1p_u3 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u4 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u5 X1P OUTP cap_cmim w=14.8u l=14.8u
 xc1p_u6 X1P OUTP cap_cmim w=14.8u l=14.8u
-xc1p_f X1P OUTP cap_cmim w=8.485u l=8.485u
+xc1p_f X1P OUTP cap_cmim w=8.515u l=8.515u
 
 xc1n_g0 X1N OUTN usvar_network1_unit8
 xc1n_g1 X1N OUTN usvar_network1_unit8
@@ -78,7 +78,7 @@ xc1n_u3 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u4 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u5 X1N OUTN cap_cmim w=14.8u l=14.8u
 xc1n_u6 X1N OUTN cap_cmim w=14.8u l=14.8u
-xc1n_f X1N OUTN cap_cmim w=8.485u l=8.485u
+xc1n_f X1N OUTN cap_cmim w=8.515u l=8.515u
 
 * Input branch b, 2.388 units per side (2 + 0.388)
 xb_p_u0 b_top_p b_bottom_p cap_cmim w=14.8u l=14.8u
@@ -118,11 +118,11 @@ xd_n_share d_top_n X1N P2E VSS usvar_network1_nsw_small
 xa_p_g0 a_top_p a_bottom_p usvar_network1_unit8
 xa_p_g1 a_top_p a_bottom_p usvar_network1_unit8
 xa_p_u0 a_top_p a_bottom_p cap_cmim w=14.8u l=14.8u
-xa_p_f a_top_p a_bottom_p cap_cmim w=2.715u l=2.715u
+xa_p_f a_top_p a_bottom_p cap_cmim w=2.73u l=2.73u
 xa_n_g0 a_top_n a_bottom_n usvar_network1_unit8
 xa_n_g1 a_top_n a_bottom_n usvar_network1_unit8
 xa_n_u0 a_top_n a_bottom_n cap_cmim w=14.8u l=14.8u
-xa_n_f a_top_n a_bottom_n cap_cmim w=2.715u l=2.715u
+xa_n_f a_top_n a_bottom_n cap_cmim w=2.73u l=2.73u
 
 xa_p_clear VCMO a_bottom_p P1L P1LB VDD VSS usvar_network1_tg_a
 xa_p_reset a_top_p VCMI P1E VSS usvar_network1_nsw_a

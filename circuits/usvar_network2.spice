@@ -28,7 +28,7 @@ xn A G B VSS sg13_lv_nmos w=8u l=0.13u ng=1      $ narrow, since its channel cha
 
 .subckt usvar_network2 OUTP OUTN LPP LPN X2P X2N VCMI VCMO P1E P1L P1LB P2E P2L P2LB VDD VSS
 
-* Integrating caps C2, 103.330 units per side (12 x 8 + 7 + 0.330)
+* Integrating caps C2, 103.332 units per side (12 x 8 + 7 + 0.332)
 xc2p_g0 X2P LPP usvar_network2_unit8
 xc2p_g1 X2P LPP usvar_network2_unit8
 xc2p_g2 X2P LPP usvar_network2_unit8
@@ -48,7 +48,7 @@ xc2p_u3 X2P LPP cap_cmim w=14.8u l=14.8u
 xc2p_u4 X2P LPP cap_cmim w=14.8u l=14.8u
 xc2p_u5 X2P LPP cap_cmim w=14.8u l=14.8u
 xc2p_u6 X2P LPP cap_cmim w=14.8u l=14.8u
-xc2p_f X2P LPP cap_cmim w=8.485u l=8.485u
+xc2p_f X2P LPP cap_cmim w=8.515u l=8.515u
 
 xc2n_g0 X2N LPN usvar_network2_unit8
 xc2n_g1 X2N LPN usvar_network2_unit8
@@ -69,7 +69,7 @@ xc2n_u3 X2N LPN cap_cmim w=14.8u l=14.8u
 xc2n_u4 X2N LPN cap_cmim w=14.8u l=14.8u
 xc2n_u5 X2N LPN cap_cmim w=14.8u l=14.8u
 xc2n_u6 X2N LPN cap_cmim w=14.8u l=14.8u
-xc2n_f X2N LPN cap_cmim w=8.485u l=8.485u
+xc2n_f X2N LPN cap_cmim w=8.515u l=8.515u
 
 * Coupling branch c from V1, 33.388 units per side (4 x 8 + 1 + 0.388)
 xc_p_g0 c_top_p c_bottom_p usvar_network2_unit8
@@ -77,13 +77,13 @@ xc_p_g1 c_top_p c_bottom_p usvar_network2_unit8
 xc_p_g2 c_top_p c_bottom_p usvar_network2_unit8
 xc_p_g3 c_top_p c_bottom_p usvar_network2_unit8
 xc_p_u0 c_top_p c_bottom_p cap_cmim w=14.8u l=14.8u
-xc_p_f c_top_p c_bottom_p cap_cmim w=9.2u l=9.2u
+xc_p_f c_top_p c_bottom_p cap_cmim w=9.205u l=9.205u
 xc_n_g0 c_top_n c_bottom_n usvar_network2_unit8
 xc_n_g1 c_top_n c_bottom_n usvar_network2_unit8
 xc_n_g2 c_top_n c_bottom_n usvar_network2_unit8
 xc_n_g3 c_top_n c_bottom_n usvar_network2_unit8
 xc_n_u0 c_top_n c_bottom_n cap_cmim w=14.8u l=14.8u
-xc_n_f c_top_n c_bottom_n cap_cmim w=9.2u l=9.2u
+xc_n_f c_top_n c_bottom_n cap_cmim w=9.205u l=9.205u
 
 * Cross-coupled from V1: OUTN feeds the P side
 xc_p_output OUTN c_bottom_p P1L P1LB VDD VSS usvar_network2_tg_c

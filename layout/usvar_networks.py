@@ -29,14 +29,14 @@ INNER = GAP + RING + 2.0   # first track beyond the ring, clear of its dummies a
 # fills from the top row down, the fractional square next, and spare slots hold dummies.
 COLUMNS = {
     "usvar_network1": [
-        ("c1", 103, 8.485, (12, 12, 12, 12, 11, 12, 12, 12, 8), (-1, -1, 1, -1, -1, 1, -1, 1, 1), 4, (0, 12),
+        ("c1", 103, 8.515, (12, 12, 12, 12, 11, 12, 12, 12, 8), (-1, -1, 1, -1, -1, 1, -1, 1, 1), 4, (0, 12),
          ("X1P", "OUTP"), ("X1N", "OUTN")),
-        ("a", 17, 2.715, (7, 5, 5), (-1, -1, 1), 1, (5, 12), ("a_top_p", "a_bottom_p"), ("a_top_n", "a_bottom_n")),
+        ("a", 17, 2.73, (7, 5, 5), (-1, -1, 1), 1, (5, 12), ("a_top_p", "a_bottom_p"), ("a_top_n", "a_bottom_n")),
     ],
     "usvar_network2": [
-        ("c2", 103, 8.485, (12, 11, 12, 8, 12, 12, 12, 12, 12), (-1, -1, -1, 1, 1, -1, 1, -1, 1), 1, (0, 12),
+        ("c2", 103, 8.515, (12, 11, 12, 8, 12, 12, 12, 12, 12), (-1, -1, -1, 1, 1, -1, 1, -1, 1), 1, (0, 12),
          ("X2P", "LPP"), ("X2N", "LPN")),
-        ("c", 33, 9.2, (12, 11, 10), (-1, -1, 1), 1, (0, 12), ("c_top_p", "c_bottom_p"), ("c_top_n", "c_bottom_n")),
+        ("c", 33, 9.205, (12, 11, 10), (-1, -1, 1), 1, (0, 12), ("c_top_p", "c_bottom_p"), ("c_top_n", "c_bottom_n")),
     ],
 }
 
