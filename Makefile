@@ -11,7 +11,7 @@ comma := ,
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
-	network-straps core-extracted layout-pictures tail-well operating-range \
+	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost FORCE
 
@@ -406,6 +406,36 @@ fault-damping-short: $(DEV)/fault_damping_short.toml
 	grep '^-xd_' tests/faults/damping_short.patch >> doc/runs/fault_damping_short.txt
 	-signoff sim $< noise --corner typical --at temp=27 --samples 0 | tee -a doc/runs/fault_damping_short.txt
 	-signoff sim $< model --corner typical --samples 0 | tee -a doc/runs/fault_damping_short.txt
+
+# The damping fault drawn: network 1's patched layout extracted and simulated with its patched
+# schematic, the noise at typical on that extraction. signoff extract writes build/extracted,
+# so the drawn networks are extracted again last.
+DAMPING_RUNS = $(DEV)/damping_short
+fault-damping-short-drawn: extracted | $(DEV)
+	$(call committed,tests/faults/damping_short.patch layout/usvar_networks.py circuits/usvar_network1.spice)
+	rm -rf $(DAMPING_RUNS) && mkdir -p $(DAMPING_RUNS)/merged
+	cp -r circuits layout $(DAMPING_RUNS)/
+	patch -p1 -d $(DAMPING_RUNS) < tests/faults/damping_short.patch
+	LAYOUT_OUT=$(DAMPING_RUNS)/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r $(DAMPING_RUNS)/layout/usvar_networks.py
+	sed -e 's|^layout = "build/layout/{cell}\.gds"$$|layout = "$(DAMPING_RUNS)/gds/{cell}.gds"|' \
+		-e 's|^schematic = "circuits/{cell}\.spice"$$|schematic = "$(DAMPING_RUNS)/circuits/{cell}.spice"|' $(DEV)/magic_network.toml \
+		> $(DAMPING_RUNS)/magic.toml
+	test $$(grep -c '$(DAMPING_RUNS)/' $(DAMPING_RUNS)/magic.toml) = 2
+	signoff extract $(DAMPING_RUNS)/magic.toml usvar_network1 usvar_network2
+	cp build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice $(DAMPING_RUNS)/
+	$(PYTHON) -m usvar.layout.extraction $(DAMPING_RUNS)/usvar_network1.spice $(DAMPING_RUNS)/usvar_network2.spice --out $(DAMPING_RUNS)/merged
+	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
+	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
+	sed -e 's|^schematic = "circuits/|schematic = "$(DAMPING_RUNS)/circuits/|' \
+		-e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(DAMPING_RUNS)/merged/\1.spice"|' \
+		-e '/^\[\[fault\]\]/,/^$$/d' $(CONFIG) > $(DEV)/fault_damping_short_drawn.toml
+	test $$(grep -c '$(DAMPING_RUNS)/' $(DEV)/fault_damping_short_drawn.toml) = 3
+	echo "# Recorded by make $@ at commit $(COMMIT) (every drawn cell extracted, network 1 from its patched layout, bias and wire estimates schematic, typical, no mismatch)" \
+		> doc/runs/fault_damping_short_drawn.txt
+	grep '^-xd_' tests/faults/damping_short.patch >> doc/runs/fault_damping_short_drawn.txt
+	echo "# live cap_cmim units in the patched network 1: $$(grep -c ' cap_cmim ' $(DAMPING_RUNS)/merged/usvar_network1.spice)" \
+		>> doc/runs/fault_damping_short_drawn.txt
+	-signoff sim $(DEV)/fault_damping_short_drawn.toml noise --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_damping_short_drawn.txt
 
 fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
 	echo "# Recorded by make $@ ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/fault_cmfb_reference_vdd.txt
