@@ -632,7 +632,8 @@ from 10.0248 to 10.0240 (-0.008%), against bounds of 0.05% and 0.5%.
 The switch bench and the driver bench are the benches of the usvar_network and
 usvar_driver configurations, whose locked rows (network_settling and driver_gap) they
 feed. `make switch` and `make driver` record them on the extracted networks and driver at
-four corners (doc/runs, switch_* and driver_*).
+four corners (doc/runs, switch_* and driver_*), and `make switch-vcmi-high` records the
+switch bench at slow_cold with VCMI 40 mV above nominal (doc/runs, switch_vcmi_high).
 
 The switch bench drives each branch through a network port in the phase where that port
 reaches a summing node or VCMI through that branch alone, and reads its series RC from the
@@ -644,28 +645,37 @@ of VCMI every 25 mV.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| Branch b, series resistance of gate and switch (ohm) | 2,080 | 10,949 | 1,324 | 4,587 |
-| Branch d (ohm) | 2,082 | 10,966 | 1,322 | 4,594 |
-| Branch a (ohm) | 405 | 1,573 | 277 | 837 |
-| Branch c (ohm) | 190 | 741 | 133 | 385 |
-| Largest branch RC (ns), network_settling at most 10 | 1.94 (a) | 8.66 (d) | 1.19 (a) | 4.41 (a) |
-| Early phase leads the late falling edge (ns) | 4.46 | 5.94 | 3.65 | 7.39 |
-| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 19.47 | 17.48 | 20.46 | 15.92 |
-| Late phase 10-90% edge (ns) | 1.75 | 2.43 | 1.31 | 2.63 |
+| Branch b, series resistance of gate and switch (ohm) | 1,867 | 6,117 | 1,268 | 3,860 |
+| Branch d (ohm) | 1,916 | 6,252 | 1,368 | 3,878 |
+| Branch a (ohm) | 352 | 988 | 254 | 698 |
+| Branch c (ohm) | 168 | 506 | 123 | 328 |
+| Largest branch RC (ns), network_settling at most 10 | 2.02 (a) | 6.58 (c) | 1.31 (a) | 4.44 (a) |
+| Largest branch RC with VCMI at 0.34 V (ns) | | 8.29 (a) | | |
+| Early phase leads the late falling edge (ns) | 4.77 | 6.39 | 3.93 | 7.85 |
+| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 18.99 | 16.83 | 20.04 | 15.23 |
+| Late phase 10-90% edge (ns) | 2.22 | 3.05 | 1.69 | 3.30 |
+
+The switches are sized for the 1.2 times larger capacitors (note "Switches on the 1.2 times
+larger capacitors"). The summing-node switches stay at 1 um (b and d), 4 um (a) and 8 um
+(c), since their channel charge follows VDD, and the transmission gates take the width:
+18u/24u for b and d, with the NMOS as one 18 um finger, 144u/189u for a and 216u/288u for
+c. With VCMI 40 mV high the summing-node switches carry the whole rise, and branch a reads
+8.29 ns against 6.58 ns for the slowest branch at nominal VCMI.
 
 The branch capacitances that the switch bench reads include their plates, for example
-0.787 pF for b and 10.51 pF for c at slow_cold, where the cap_cmim units alone give 0.724
-and 10.12 pF. On the network schematics the same bench gave 8.50 ns at slow_cold, and the
-former bench, which summed the worst gate and the worst switch resistance at different
-levels and took the units alone, 8.51 ns. The summing-node switches are 1 um (b and d),
-4 um (a) and 8 um (c) wide. The driver's delay caps are 6.5 um, which hold the early
-phase's lead within 3.65 to 7.39 ns at the four corners (8.9 ns at slow_hot with the 7.5 um
-of the first cut). At ff, 1.32 V, -40 C the lead is 2.76 ns (note "Driver lead at
-slow_hot"), and with the networks as schematics the gap was 16.6 ns or more at all twelve
-combinations (same note). The driver bench loads the drivers with both extracted networks,
-two copies of the CMFB's switches and the next stage's input branch, named in the bench as
-schematic copies, and 150 fF of estimated wiring on each phase line, the same estimate that
-usvar_wires places between the blocks.
+0.958 pF for b and 13.01 pF for c at slow_cold, where the cap_cmim units alone give 0.869
+and 12.15 pF. The shield, the fill and the plates add them. On the network schematics the
+same bench gave 6.50 ns at slow_cold and 8.16 ns with VCMI high.
+
+The driver's delay caps are 6.5 um, which hold the early phase's lead within 3.93 to
+7.85 ns at the four corners. The wider gates slow the late edges to 3.30 ns at slow_hot
+against 2.63 ns before and take the gap from 15.92 to 15.23 ns there. At ff, 1.32 V,
+-40 C the lead was 2.76 ns on the former gates (note "Driver lead at slow_hot") and was not
+run again. The driver bench loads the drivers with both extracted networks, two copies of
+the CMFB's switches and the next stage's input branch, named in the bench as schematic
+copies, and 150 fF of estimated wiring on each phase line, the same estimate that
+usvar_wires places between the blocks. Its copy of the next stage's branch b still has the
+former 9u/12u transmission gates.
 
 ## Layout
 
@@ -673,13 +683,17 @@ Every block but the bias is drawn, by layout/usvar_core.py (the OTA and the CMFB
 layout/usvar_networks.py (both switch networks) and layout/usvar_driver.py (the phase
 driver). The areas are signoff's figures.
 
-| Cell | Size (um) | Area (um2) | Extracted devices | Simulated |
-|---|---|---|---|---|
-| usvar_ota | 74.06 by 179.26 | 13,276 | 197 transistors | 30 (28 and two shorted dummies) |
-| usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 |
-| usvar_network1 | 674.7 by 396.8 | 267,720 | 80 transistors, 354 cap_cmim | 36 and 212 (142 dummy units left out) |
-| usvar_network2 | 489.1 by 386.8 | 189,180 | 92 transistors, 347 cap_cmim | 12 and 230 (117 dummy units left out) |
-| usvar_driver | 27.1 by 29.1 | 789 | 24 transistors, 2 cap_cmim | 24 and 2 |
+| Cell | Size (um) | Area (um2) | Extracted devices | Simulated | Live MIM (um2) | Dummy MIM (um2) |
+|---|---|---|---|---|---|---|
+| usvar_ota | 74.06 by 179.26 | 13,276 | 197 transistors | 30 (28 and two shorted dummies) | 1,372 | 0 |
+| usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 | 1,656 | 0 |
+| usvar_network1 | 483.6 by 297.6 | 143,922 | 168 transistors, 415 cap_cmim | 36 and 256 (159 dummy units left out) | 54,824 | 8,123 |
+| usvar_network2 | 469.3 by 295.6 | 138,734 | 180 transistors, 402 cap_cmim | 12 and 276 (126 dummy units left out) | 59,892 | 6,473 |
+| usvar_driver | 27.1 by 29.1 | 789 | 24 transistors, 2 cap_cmim | 24 and 2 | 84.5 | 0 |
+
+The two networks take 282,656 um2 together, 38% less than the 456,900 um2 of the first
+drawing. All the IP's MIM, both networks, both OTAs, both CMFBs and both drivers, comes to
+135,538 um2, 14,596 of it dummies, against the chip's recommended 174,800 um2 (MIM.gR).
 
 ![usvar_ota](usvar_ota.png)
 
@@ -706,27 +720,42 @@ axis. Every dummy has all four terminals on one net, which LVS leaves out. The C
 its floor plan at its new sizes, the 0.5 pF refresh caps in two columns a side with their
 switches beneath and the 0.25 pF sense caps above.
 
-Each capacitor of a network (C1, a, b and d in network 1, c and C2 in network 2) is an
-array of 14.8 um cap_cmim units on an 18.2 um grid, with the schematic's fractional units
-as smaller squares. A column holds units of one half only, the two halves are mirror
-images about a centre column of dummies, and every column is centred on the horizontal
-axis, so the P and N halves of every capacitor share one centroid (0.12 um apart at worst,
-by capacitance). A ring of dummy units surrounds each array, with both plates on VSS. P
-columns take their top plate out at the upper end and N columns at the lower, and the
-Metal3 tracks beside an array carry the summing nodes and top plates first, then a VSS
-shield, then the driven plates. The switches sit in a band above and below their branch,
-the summing-node NMOS at VCMI and the transmission gates on the driven side, each PMOS in
-a well of its own between ptap rows. The driver is one column an inverter along the chain
-from PH to LATEB, with its two delay caps below. The pictures are drawn from the GDS by
-`make layout-pictures`.
+Each network is drawn as its left half and placed with its own mirror image about the
+vertical axis, the right half carrying every net's partner, the same way as the OTA. Every
+capacitor is an array of 14.8 um cap_cmim units on an 18.2 um pitch, with the schematic's
+fractional units as smaller squares, and a column holds units of one half only. C1 and C2
+stand in nine columns a side of twelve rows. Network 1 has a, b and d stacked at its
+centre, a in three column pairs and b and d in one row each, and network 2 has c at its
+centre. The column heights, the side of each column's P half and the columns' distance
+from the axis put every capacitor's P and N centroids on the axis (within 1 nm, by
+capacitance), and the mirror image puts them at one height. Every live unit has a MIM edge
+3.4 um away on each side, another unit or a dummy 2.6 um wide, except beside a fractional
+square, and every dummy has both plates on VSS. A VSS plate on Metal5 covers the rest of
+the body, so every exit runs under VSS.
+
+The summing-node edge is the top: every top plate leaves upward, on the stack through its
+corridor and a channel beside it, to tracks that carry the summing nodes and top plates,
+then the summing-node switches, then P1E, VCMI and P2E, each between VSS tracks. The
+driven plates leave downward to the outputs' and bottom plates' tracks and the transmission
+gates, each PMOS in a well of its own between ptap rows, then INP or LPP, the late phases,
+VCMO between VSS tracks, and VDD. A pair whose units stand on both sides of the axis changes
+its two levels there. A TopMetal2 shield on VSS covers every array and the top tracks, and a
+VSS mesh of Activ, GatPoly and Metal1 to Metal4 stripes fills the body under the arrays, its
+Metal4 only under Metal5. An OTA can sit above the top edge with its axis on the network's.
+The driver is one column an inverter along the chain from PH to LATEB, with its two delay
+caps below. The pictures are drawn from the GDS by `make layout-pictures`.
 
 | Check | Figure | Record |
 |---|---|---|
 | Worst distance from an active to a tie of its kind, OTA | 11.2 um (N+), 15.1 um (P+) | `make tie-distance` |
 | Worst distance, CMFB | 8.0 um (N+), 7.1 um (P+) | `make tie-distance` |
-| Worst distance, networks | 10.3 um (N+), 9.3 um (P+) | `make tie-distance` |
+| Worst distance, networks | 10.3 um (N+), 17.4 um (P+, the 288 um PMOS of c) | `make tie-distance` |
 | Worst distance, driver | 3.0 um (N+), 4.8 um (P+) | `make tie-distance` |
-| P and N plate nets of the networks, wiring in all | 0.75% apart at worst (X1P against X1N, 399.4 and 396.4 fF), b, c and d within 0.06% | `make network-plates` |
+| P and N plate nets of the networks, wiring in all | 0.16% apart at worst (b_top_p against b_top_n, 87.53 and 87.67 fF) | `make network-plates` |
+| Each coupling of a network's differential net against its mirror image, above 10 aF, within 1% | 0.65% at worst (b_top_p to a_bottom_n against b_top_n to a_bottom_p), network 2 0.02% | `make network-plates` |
+| P1E and P2E to each reference, within 10% of each other and under 5 fF | VCMI 0.330 and 0.346 fF (network 1), 0.188 and 0.185 fF (network 2), VCMO under 10 aF | `make network-references` |
+| VDD strap on TopMetal2 2 um from the shield, along its top edge or below the branch arrays | the supply spur of typical samples 1 and 2 moves by 0.47 dB at most (66.55 and 71.15 dB without) | `make network-straps` |
+| Densities of each network under the kit's deck | Metal1 to Metal4 37 to 40%, Activ 34.1 and 34.0%, GatPoly 14.7 and 15.0%, Metal5 66.3 and 66.0%, TopMetal1 36.1 and 40.8%, TopMetal2 68.8 and 67.8% | `make network-density` |
 | Differential pairs of the OTA, wiring in all | 0.00 to 0.01% apart | `make wiring-balance` |
 | Each coupling of a differential net against its mirror image, above 10 aF | 0.12% at worst (INP and INN to VSS, 1268.8 against 1267.3 aF) | `make wiring-balance` |
 | Differential pairs of the CMFB | 0.00% | `make wiring-balance` |
@@ -741,18 +770,25 @@ drawing are now equal (4961.1 and 3962.4 aF on each side), as are INP and INN to
 of a tie, which its deck checks only for the nearest part, so the distance is measured from
 the GDS. The input_gate_swap fault (one input unit's gate, and with it its mirror image,
 on the other input) fails LVS with 15 layout PMOS against 13 in the schematic, and the
-network_top_plate fault (C2's P-side fractional unit with its top plate bridged onto X2N)
-fails LVS in usvar_network.
+network_top_plate fault (C2's P-side fractional unit with its top plate taken out on its
+own line to X2N, and by the mirror the N side's onto X2P) fails LVS in usvar_network. The
+damping_short fault, drawn in network 1's layout and schematic alike, matches LVS and
+reads 155.0 and 169.7 uVrms in the noise row at typical (`make fault-damping-short-drawn`).
+
+The networks fall short of the kit's global minima for a finished block in Activ and
+GatPoly, since the switch bands hold no fill, and exceed its maxima in Metal5, where the
+bottom plates alone cover half of each network. TopMetal2 sits just under its 70% because
+the shield is slit in the gaps between columns. The macro's own channels bring its global
+figures toward the targets.
 
 The extraction holds the plates that the schematics estimated (doc/runs, network_plates).
-Each summing node carries 136.5 to 140.1 fF to VSS against 145.5 fF estimated, each output
-272.6 to 313.8 fF against 575 fF, and the small branches' top plates 31 to 52 fF against
-6.3 to 26.5 fF, since their exits run past the height of the C1 array. Those plates are
+Each summing node carries 494 fF to VSS against 145.5 fF estimated, most of it the shield
+over its top plates, each output 1,936 fF against 575 fF, most of it the fill's Metal4
+under its bottom plates, and the branches' top plates 65 to 167 fF. Those plates are
 switched between VCMI and the virtual ground, so they cost settling time and a little noise
 but no ratio. Each capacitor also carries a little capacitance from its top plate to its
-own bottom plate, 0.60% of C1, C2, a and c but 0.36% of b and d, so b and d are 0.25% low
-against C1 and the transistors' Q reads 10.025 against 10.001 on the schematic networks
-(`make extracted-cost`), which the model, reading the cap_cmim units and the strays to VSS,
+own bottom plate, 0.62 to 0.64% of C1, C2, a and c but 0.43% of b and d, so b and d are
+0.19% low against C1, which the model, reading the cap_cmim units and the strays to VSS,
 does not see.
 
 ## Power and run time
