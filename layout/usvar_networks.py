@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, Drawing, um  # noqa: E402
+from drawing import Drawing, um  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 # A copy for the shield's record: a VDD strap on TopMetal2 at the least spacing from the shield,
