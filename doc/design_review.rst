@@ -528,3 +528,115 @@ drivers are drawn, extracted and simulated in every row of the whole biquad.
      - ``make psr-clean-vcmo``, ``psr-clean-vcmo-cmfb`` and ``psr-clean-vcmo-networks``
        on the extracted blocks (doc/runs), the note on the CMFB refresh, and
        supply_spur_stretch in signoff/pending.
+
+Networks compact, shielded and filled
+-------------------------------------
+
+The eighth round read the resized stack, the drawn networks and drivers and the CMFB as
+landed, with the top level in view, and the ninth read the plan that followed. Their
+findings on the networks, the noise margin, start-up, the benches and the CPU of CI close
+here. The macro's own findings (the bias drawn, one extraction, the abstract) come with
+the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - The summing-node plates were TopMetal1, open to anything above: 32 fF from a VDD
+       TopMetal2 strap to X1P took two typical samples of the supply spur from 60.5 and
+       75.8 dB to 42.1 and 42.8 dB.
+     - high
+     - A TopMetal2 shield on VSS over every array whose top plate is or is switched onto a
+       summing node and over the summing-node tracks, tied to the dummy ring and slit in
+       the gaps between columns as the kit's slot rules ask. It is extracted with the cell.
+     - ``make network-straps`` (doc/runs, network_straps): a VDD strap at minimum spacing
+       along the shield's edge couples 56 to 131 aF to each summing node and top plate,
+       the same on P and N, and it and a strap beside a branch array move the spur of
+       typical samples 1 and 2 by 0.47 dB at most. The macro's obstruction comes with its
+       abstract.
+   * - The noise estimate had 4.5% of margin at typical and 85 C and 0.4% at fast_hot,
+       where the MIM sits 10% low.
+     - high
+     - Every capacitor scaled by 1.2 (d at 2.4 units, C1 and C2 at 34.2 pF), which takes
+       the kT/C part down as planned. The OTA part did not follow the capacitors, so the
+       OTA's output compensation was doubled to two 2 pF caps (note "Noise margin from the
+       OTA's load, not from the branch caps"). The switches were resized with their
+       capacitors.
+     - The noise row and the project's own noise_corners row (fast_hot and slow_hot at
+       85 C) in sign-off; the budget of 108 and 114 uVrms in the datasheet, section Noise.
+   * - The networks were 40% and 34% dummy units and a third of network 1 was empty, with
+       153,000 um2 of MIM against the chip's recommended 174,800 um2.
+     - medium
+     - a, b and d stacked at network 1's centre and c at network 2's, C1 and C2 in nine
+       columns a side, each network's left half drawn once and placed with its mirror
+       image, narrow dummies one gap from every live unit.
+     - The datasheet's layout table (area, live and dummy MIM of each cell).
+   * - The network mirror check failed and was swallowed by make network-plates, with P
+       columns at odd and N columns at even grid positions.
+     - medium
+     - P and N columns at mirrored positions, with pairs of tracks that change levels at
+       the axis; make network-plates fails when a coupling above 10 aF lies more than 1%
+       from its mirror image.
+     - ``make network-plates`` (doc/runs, network_plates): 0.65% at worst in network 1 and
+       0.02% in network 2.
+   * - Density and fill were not planned, and fill drawn only at the top level would
+       escape the networks' extraction and checks.
+     - medium
+     - Each network draws its own VSS fill under its arrays (Activ, GatPoly and Metal1 to
+       Metal4 stripes in one mesh, Metal4 only under Metal5), mirrored, with none on
+       TopMetal1 or TopMetal2 over a top plate or summing-node track. The extraction holds
+       it.
+     - ``make network-density`` (doc/runs, network_density): Metal1 to Metal4 37 to 40%,
+       Activ 34.0 and 34.1% and GatPoly 14.7 and 15.0% against 35 and 15%, and Metal5 at
+       66.0 and 66.3% over the kit's 60% maximum, which the macro's density check must
+       settle. The networks are not judged with density on.
+   * - P1E ran beside VCMO in both networks (53.5 and 27.8 fF against 0.58 and 0.38 fF for
+       P2E), and the datasheet gave no port requirements.
+     - medium
+     - The early phases and VCMI each between VSS tracks, VSS beside every summing-node
+       switch's gate and reference lines, and short lines of the other phase trimmed so
+       that P1E and P2E couple to VCMI alike. The datasheet's section "What the ports
+       need" gives the sources, loads and clock edges the rows were verified with, and a
+       record of a stopped clock.
+     - ``make network-references`` (doc/runs, network_references): P1E and P2E 0.33 and
+       0.35 fF to VCMI in network 1 and 0.19 and 0.19 fF in network 2, none to VCMO;
+       ``make stopped-clock``.
+   * - The start-up row timed the outputs only, while the summing nodes took about 21 us,
+       and a biquad with no bias was refused only by how slowly the capacitors pump.
+     - medium
+     - The figure is the later of the outputs' and the summing nodes' settling within
+       20 mV, and a biquad whose OTAs draw under 100 uA, whose fold nodes sit off VCN or
+       whose boosters are cut off at the end of the record gets the record length.
+     - The startup row in sign-off; ``make startup-bias-open`` (doc/runs,
+       startup_bias_open), 60 us against 50 with the reference open and at 0 A.
+   * - The overload post refused a more linear stack with "burst did not overload".
+     - low
+     - The burst must take an output to at least twice its full scale; the departures of
+       the fold nodes and boosters are printed as figures.
+     - The overload rows at three corners in sign-off.
+   * - The driver bench's copy of the CMFB's switches was stale.
+     - low
+     - The driver bench loads its lines with the CMFB cell itself.
+     - driver_gap in usvar_driver.
+   * - CI had no CPU left for the macro (199.3 CPU-minutes by ``times``).
+     - medium
+     - The ring-down record is 44 us, the overload 121 us and the model's ring-down 44 us,
+       each from set outputs and summing nodes, with records that show the long and short
+       figures agree. A 10 us held-phase record was tried and not landed (note "ota
+       bench started from set node values").
+     - ``make ringdown-length``, ``make overload-length``, ``make model-length`` (doc/runs);
+       the CPU of .ci/run in the datasheet, section Power and run time.
+   * - The ring-down, carrier and overload decks started from a latched first point, and
+       their fits began with the summing nodes up to 30 mV off. The settling post checked
+       update phases only.
+     - lesser
+     - Each starts from set outputs and summing nodes and holds every summing node within
+       20 mV of VCMI at its fit's first sample. The settling post judges each output in its
+       hold phase too.
+     - The ring-down, carrier and overload rows in sign-off; ``make boosters-hold``
+       (doc/runs, boosters_hold).
+   * - The booster crossing sat 1 to 13% under the main loop's.
+     - lesser
+     - The doubled compensation lowers the main loop's crossing, so the boosters now cross
+       above it.
+     - The ota bench's booster_ugf_low_mhz against ugf_high_mhz in sign-off.

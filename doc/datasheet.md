@@ -5,17 +5,20 @@ Usvar is a fully differential switched-capacitor bandpass biquad on IHP SG13G2, 
 resonant sensor chip and runs from one supply of 1.08 to 1.32 V over -40 to 85 C, untrimmed.
 
 Unless a line says otherwise, every figure on this page comes from the sign-off run that
-`.ci/run` made from a clean clone of commit 2d5f7d8 on 2026-12-20 (run AC), which ended
+`.ci/run` made from a clean clone of commit 3dcb957 on 2026-12-20 (run AD), which ended
 SIGNOFF PASS for all four configurations (usvar, usvar_core, usvar_network and
-usvar_driver) at four corners. It is the first sign-off with both switch networks and the
-drivers drawn (section Layout) and with the redesigned CMFB (section Supply rejection). In
+usvar_driver) at four corners. It is the first sign-off with the networks redrawn compact,
+mirrored, shielded and filled, with every capacitor 1.2 times larger and the OTA's output
+compensation doubled (sections Layout and Noise). A second clean-clone run of commit
+cef9b3a (run AE), whose code differs from 3dcb957 only in record targets and comments,
+gives the CPU figures of section Power and run time. In
 that run the OTA, the CMFB, both networks and the drivers are their extracted layouts
 (Magic, capacitance only, each device's fingers merged and the dummy capacitor units left
 out by `make extracted`), and the bias and the estimated wiring between the blocks are
 schematics. signoff words such rows "on the schematic" because part of the biquad is still
 a schematic. Figures of the z-domain model say so, figures from other runs name their make
-target, and a figure kept from run AA (the previous sign-off, networks and drivers as
-schematics, the first CMFB) or from the first OTA says so.
+target, and a figure kept from run AC (the previous sign-off, the first drawing of the
+networks, 2 pF of compensation) or from an earlier design says so.
 
 ## Ports
 
@@ -33,6 +36,33 @@ schematics, the first CMFB) or from the first OTA says so.
 Usvar has no logic of its own. The clocks come from the sensor chip, and the IP takes no
 configuration.
 
+### What the ports need
+
+The rows were verified with the sources and loads below, which the bench fixture
+(benches/fixture.spice) provides. Other conditions have not been run, so a user who drives
+the IP differently should treat these as the verified envelope.
+
+| Port | Verified with | Why it matters |
+|---|---|---|
+| PH1, PH2 | 1.000 MHz, 0 to VDD, 2 ns edges, 25 ns of non-overlap at the pins, 500 ohm source | The drivers keep at least 15.2 ns of non-overlap at the switches from these edges (driver_gap) |
+| VCMO | VDD/2 from a 20 kohm to 20 kohm divider (10 kohm) with 20 pF to VSS at the pin, so it carries half of any supply ripple | Every clearing branch and both CMFBs sample it each phase, and each phase line's coupling to it kicks it by that coupling times VDD over the pin's capacitance |
+| VCMI | 0.30 V through 500 ohm with 20 pF to VSS, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
+| OUTP, OUTN | The next stage's input branch on each output (two 14.8 um units sampled in phase 1 and dumped in phase 2, its own bench-made phases) plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
+| LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
+| IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | Start-up fails by a clear factor with the pin open or the reference at 0 A (doc/runs, startup_bias_open) |
+
+The phase lines' couplings to the references inside the networks are in section Layout.
+With 20 pF on the pin, 5 fF of coupling from a 1.2 V phase line kicks a reference by
+0.3 mV, which the reference's own source takes out well within the phase.
+
+A stopped clock leaves every switch open with both integrators holding their charge, and
+the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
+every phase line at its idle level from 40 to 240 us and then restarts the clocks; the
+record (doc/runs, stopped_clock) gives the common modes that the stop leaves and the time
+until every output and summing-node common mode is back within 20 mV. A stop much longer
+than the record, or a stop with the supply off, ends as a power-up, which the startup row
+covers.
+
 ## Operating conditions
 
 | Corner | Process | VDD | Temperature | MIM and resistors |
@@ -43,10 +73,9 @@ configuration.
 | slow_hot | ss | 1.08 V | 85 C | wcs (MIM +10%) |
 
 Mismatch samples use the kit's mismatch models with fixed seeds (three samples a corner for
-f0, five for the supply spur). The sign-off holds all four corners. slow_hot, where the low
-supply meets the heat, is a corner of the project's own in all four configurations, and its
-rows f0_slow_hot and supply_spur_slow_hot repeat the specification's f0 and supply_spur
-rows there with the same samples and limits.
+f0, five for the supply spur). The sign-off holds all four corners, each of them a corner
+of the locked limits in every configuration, and f0 and the supply spur take their samples
+at slow_hot too, where the low supply meets the heat.
 
 ## Specification rows
 
@@ -54,49 +83,48 @@ Every row of the locked limits at each corner, over the mismatch samples where t
 them (least to greatest), with the limit and the status as signoff printed them. Rows of
 the whole biquad ran with every drawn cell extracted and the bias and wire estimates as
 schematics, which signoff calls "on the schematic". The model_q row compares the z-domain model with the
-transistors, and the noise row is the estimate from .noise and kT/C, at 27 and 85 C.
+transistors, and the noise rows are the estimate from .noise and kT/C, at 27 and 85 C at
+typical and at 85 C at fast_hot and slow_hot (noise_corners, the project's own).
 
 <!-- specification rows: generated by make rows, do not edit -->
-Sign-off run of .ci/run from a clean clone of commit 2d5f7d8 on 2026-12-20 (run AC), every drawn cell extracted.
+Sign-off run of .ci/run from a clean clone of commit 3dcb957 on 2026-12-20 (run AD), every drawn cell extracted.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | slow_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | at least 36.3438, at most 36.8562 | kHz | 36.597 |  |  |  | met on the schematic |
-| function | at least 36.3438, at most 36.8562 | kHz | 36.597 | 36.598 | 36.596 | 36.597 | met on the schematic |
-| f0 | at least 36.3438, at most 36.8562 | kHz | 36.596 to 36.601 | 36.597 to 36.603 | 36.596 to 36.601 |  | met on the schematic |
-| q | at least 9.2, at most 10.8 |  | 10.025 | 10.023 | 10.024 | 10.017 | met on the schematic |
-| supply_spur | at least 46 | dB | 59.384 to 75.824 | 53.425 to 64.399 | 58.893 to 66.343 |  | met on the schematic |
-| thd | at most -55 | dB | -103.43 | -102.32 | -103.88 | -107.93 | met on the schematic |
-| thd_level | at least 500 | mVpp | 538.82 | 538.86 | 538.67 | 539.15 | met on the schematic |
-| noise | at most 120 | uVrms | 104.63 to 114.55 |  |  |  | met on the schematic |
-| ota_gain_phase1 | at least 62 | dB | 82.91 | 83.475 | 79.934 | 80.565 | met on the schematic |
-| ota_gain_phase2 | at least 62 | dB | 83.06 | 83.493 | 80.856 | 80.747 | met on the schematic |
-| ota_pm_phase1 | at least 60 | deg | 99.46 | 105.01 | 97.93 | 100.97 | met on the schematic |
-| ota_pm_phase2 | at least 60 | deg | 91.104 | 96.22 | 89.149 | 93.188 | met on the schematic |
-| power | at most 0.6 | mW | 0.3962 |  |  |  | met on the schematic |
-| cm_loop_pm | at least 45 | deg | 100.23 | 96.646 | 99.395 | 101.46 | met on the schematic |
-| booster_pm | at least 45 | deg | 65.093 | 65.468 | 65.159 | 65.662 | met on the schematic |
-| startup | at most 50 | us | 6.99 | 5.99 | 6.99 | 7.99 | met on the schematic |
-| model_q | at least -3, at most 3 | % | -0.2455 | -0.22073 | -0.27092 | -0.21998 | met on the schematic |
-| supply_spur_stretch | at least 60 | dB | 59.384 to 75.824 | 53.425 to 64.399 | 58.893 to 66.343 |  | missed on the schematic (stretch) |
-| q_stretch | at least 9.6, at most 10.4 |  | 10.025 | 10.023 | 10.024 | 10.017 | met on the schematic (stretch) |
+| function_typical | at least 36.3438, at most 36.8562 | kHz | 36.607 |  |  |  | met on the schematic |
+| function | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.607 | 36.607 | 36.604 | met on the schematic |
+| f0 | at least 36.3438, at most 36.8562 | kHz | 36.607 to 36.608 | 36.607 to 36.608 | 36.606 to 36.608 | 36.603 to 36.605 | met on the schematic |
+| q | at least 9.2, at most 10.8 |  | 10.021 | 10.021 | 10.018 | 10.014 | met on the schematic |
+| supply_spur | at least 46 | dB | 55.183 to 76.904 | 52.079 to 70.695 | 54.438 to 69.57 | 53.716 to 72.056 | met on the schematic |
+| thd | at most -55 | dB | -110.73 | -106.34 | -112.69 | -96.838 | met on the schematic |
+| thd_level | at least 500 | mVpp | 539.26 | 539.21 | 539.38 | 539.46 | met on the schematic |
+| noise | at most 120 | uVrms | 89.886 to 98.405 |  |  |  | met on the schematic |
+| ota_gain_phase1 | at least 62 | dB | 82.674 | 83.448 | 78.584 | 80.275 | met on the schematic |
+| ota_gain_phase2 | at least 62 | dB | 82.858 | 83.469 | 79.617 | 80.507 | met on the schematic |
+| ota_pm_phase1 | at least 60 | deg | 95.48 | 99.18 | 94.453 | 96.426 | met on the schematic |
+| ota_pm_phase2 | at least 60 | deg | 89.967 | 93.476 | 88.84 | 90.995 | met on the schematic |
+| power | at most 0.6 | mW | 0.39735 |  |  |  | met on the schematic |
+| cm_loop_pm | at least 45 | deg | 95.421 | 87.502 | 94.831 | 96.202 | met on the schematic |
+| booster_pm | at least 45 | deg | 65.762 | 66.385 | 66.029 | 66.282 | met on the schematic |
+| startup | at most 50 | us | 21.99 | 20.99 | 21.99 | 20.99 | met on the schematic |
+| model_q | at least -3, at most 3 | % | -0.2064 | -0.18811 | -0.22478 | -0.17829 | met on the schematic |
+| supply_spur_stretch | at least 60 | dB | 55.183 to 76.904 | 52.079 to 70.695 | 54.438 to 69.57 | 53.716 to 72.056 | missed on the schematic (stretch) |
+| q_stretch | at least 9.6, at most 10.4 |  | 10.021 | 10.021 | 10.018 | 10.014 | met on the schematic (stretch) |
 | overload_recovery | at most 8.7 | us | 5.523 | 5.523 | 5.523 |  | met on the schematic |
-| overload_f0 | at least 36.3438, at most 36.8562 | kHz | 36.598 | 36.599 | 36.597 |  | met on the schematic |
-| overload_q | at least 9.2, at most 10.8 |  | 10.025 | 10.022 | 10.024 |  | met on the schematic |
-| f0_slow_hot | at least 36.3438, at most 36.8562 | kHz |  |  |  | 36.596 to 36.601 | met on the schematic |
-| supply_spur_slow_hot | at least 46 | dB |  |  |  | 57.884 to 69.121 | met on the schematic |
-| ota_gain_peak | at least 62 | dB | 82.306 | 82.423 | 79.519 | 78.168 | met on the schematic |
+| overload_f0 | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.606 | 36.606 |  | met on the schematic |
+| overload_q | at least 9.2, at most 10.8 |  | 10.02 | 10.02 | 10.017 |  | met on the schematic |
+| noise_corners | at most 120 | uVrms |  |  | 102.28 | 94.845 | met on the schematic |
+| ota_gain_peak | at least 62 | dB | 82.076 | 82.393 | 78.048 | 77.988 | met on the schematic |
 <!-- end of specification rows -->
 
 Each drawn block is judged alone in a configuration of its own, with zero DRC errors in
 the kit's deck and an LVS match for every cell. In usvar_core core_pm (the drawn OTA with
 its CMFB as a held integrator with its phase 2 load, the drawn driver and network 1 as
-its load) reads 84.98 deg at fast_hot, 87.24 deg at typical, 90.22 deg at slow_hot and
-98.15 deg at slow_cold against 60 deg. In usvar_network network_settling (the largest
-branch RC) reads 8.66 ns at slow_cold, the worst corner, against 10 ns, and in
-usvar_driver driver_gap reads 15.92 ns at slow_hot, the worst corner, against 10 ns
-(section Switches and drivers). The overload rows and
-ota_gain_peak are the project's own, from signoff/usvar.toml, and the overload rows run at
+its load) reads 86.75 deg at fast_hot and up to 92.82 deg at the other corners against
+60 deg. In usvar_network network_settling (the largest branch RC) reads 6.58 ns at
+slow_cold, the worst corner, against 10 ns, and in usvar_driver driver_gap reads 15.19 ns
+at slow_hot, the worst corner, against 10 ns (section Switches and drivers). The overload
+rows, noise_corners and ota_gain_peak are the project's own, from signoff/usvar.toml, and the overload rows run at
 the three corners of the lock only (section Overload and recovery).
 
 The stretch row supply_spur_stretch is missed (section Supply rejection) and stands in
@@ -108,23 +136,22 @@ figure is read from the transient that follows.
 ## At slow_hot
 
 slow_hot (ss, 1.08 V, 85 C with the wcs models) is where the kit's saturation voltages are
-highest and the output stack has the least headroom. Every row of the table above without a
-corner list ran there in run AC, and so did f0 and supply_spur with their three and five
-samples as the project's rows f0_slow_hot and supply_spur_slow_hot. Every row holds there:
-f0 36.596 to 36.601 kHz, Q 10.017, the supply spur 57.9 to 69.1 dB, THD -107.9 dB at
-539.2 mVpp, each OTA's gain at its swing peaks 78.2 dB, core_pm 90.2 deg, the largest
-branch RC 4.41 ns and the drivers' gap 15.92 ns. The overload
-rows do not run there (section Overload and recovery). The records at slow_hot made on the
-first OTA (doc/runs, slow_hot, psr_slow_hot and carrier_slow_hot) predate the resize.
+highest and the output stack has the least headroom. It is a corner of the locked limits,
+every row without a corner list runs there, and f0 and the supply spur take their three and
+five samples there too. Every row holds there in run AD: f0 36.603 to 36.605 kHz, Q 10.014,
+the supply spur 53.7 to 72.1 dB, THD -96.8 dB at 539.5 mVpp (a bound, section Ring-down,
+carrier and spur records), each OTA's gain at its swing peaks 78.0 dB, the noise estimate
+94.8 uVrms, core_pm 89.4 deg, the largest branch RC 4.44 ns and the drivers' gap 15.19 ns.
+The overload rows do not run there (section Overload and recovery).
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each was caught in
-run AC.
+run AD.
 
-| Fault | Slip | Row it must fail | Figure in run AC |
+| Fault | Slip | Row it must fail | Figure in run AD |
 |---|---|---|---|
-| damping_short | The second unit of the damping array of integrator 1 deleted on both sides, from the layout script and the schematic alike, the layout and its extraction built again | noise (at most 120 uVrms) | 153.9 and 168.5 uVrms at 27 and 85 C |
+| damping_short | The damping array of integrator 1 at one whole unit a side, its second unit and its 0.4-unit square deleted, from the layout script and the schematic alike, the layout and its extraction built again | noise (at most 120 uVrms) | 145.6 and 159.4 uVrms at 27 and 85 C |
 | cmfb_reference_vdd | The CMFB reference diode of usvar_bias with its source and bulk on VDD, so VCMREF sits at VDD | startup (at most 50 us) | 60 us, the record length, at every corner |
 | input_gate_swap (usvar_core) | One input-pair gate on INN in place of INP in the layout script | lvs | no match |
 | network_top_plate (usvar_network) | The top plate of C2's P-side fractional unit bridged onto X2N in the layout script | lvs | no match |
@@ -159,23 +186,25 @@ loop crossing in each held phase from the ota deck (with `differential_only`, wh
 the loops that the model does not use), the series resistance of each branch from the
 switch deck, and .noise of each OTA. It writes them to a parameter file, reads that file
 back, and compares the model's Q with a ring-down of the whole biquad at the same corner
-(the ring-down bench's deck, 70 us). From the model bench of run AC:
+(the ring-down bench's deck, 44 us from set outputs and summing nodes, whose f0 and Q agree
+with the 70 us record within 0.0004% and 0.002%, `make model-length`). From the model bench
+of run AD:
 
 | Corner | Model f0 (kHz) | Model Q | Transistors f0 (kHz) | Transistors Q | Q error (%) | Settling left, integrator 1 / 2 |
 |---|---|---|---|---|---|---|
-| typical | 36.600 | 10.000 | 36.597 | 10.025 | -0.246 | 3e-15 / 4e-13 |
-| slow_cold | 36.600 | 10.001 | 36.598 | 10.023 | -0.221 | 1e-19 / 5e-17 |
-| fast_hot | 36.599 | 9.9967 | 36.597 | 10.024 | -0.271 | 2e-14 / 2e-12 |
-| slow_hot | 36.599 | 9.9952 | 36.597 | 10.017 | -0.220 | 3e-12 / 2e-10 |
+| typical | 36.600 | 10.001 | 36.607 | 10.021 | -0.206 | 7e-9 / 2e-7 |
+| slow_cold | 36.600 | 10.002 | 36.607 | 10.021 | -0.188 | 3e-10 / 9e-9 |
+| fast_hot | 36.598 | 9.9958 | 36.607 | 10.018 | -0.225 | 2e-8 / 4e-7 |
+| slow_hot | 36.599 | 9.9960 | 36.604 | 10.014 | -0.178 | 5e-7 / 6e-6 |
 
-The locked model_q row allows 3%. In run AA, with the networks as schematics, the
-transistors lay within 0.004% of the model in f0 and Q at every corner. On the extracted
-networks the transistors' Q is 0.22 to 0.27% higher, because each drawn capacitor carries
-a little capacitance from its top plate to its own bottom plate, 0.60% of C1 but 0.36% of
-b and d, which the model does not read (section Layout). f0 is within 0.008%. The settling that the model leaves
-is far below the 1e-4 of the budget. With the damping array one unit short (`make
-fault-damping-short`, typical, first OTA) the model gives Q = 19.912 and f0 = 36.705 kHz,
-and the transistors 19.912 and 36.701 kHz.
+The locked model_q row allows 3%. The transistors' Q is 0.18 to 0.23% higher than the
+model's, because each drawn capacitor carries a little capacitance from its top plate to its
+own bottom plate, which the model does not read (section Layout), and f0 is within 0.025%.
+The settling that the model leaves grew by several decades from run AC, since the doubled
+compensation and the fill under the networks load each OTA's output more, and it is still
+17 times under the 1e-4 of the budget at slow_hot, the worst corner. With the damping array
+one unit short on the first design (`make fault-damping-short`, typical, first OTA) the
+model gave Q = 19.912 and f0 = 36.705 kHz, and the transistors 19.912 and 36.701 kHz.
 
 An error held at a summing node through both phases leaves the charge of each branch that
 meets the node in one phase only, so it reaches V1 at f0 with a gain of 9.15 from
@@ -245,28 +274,29 @@ saturation voltages are highest (note "Output stack short of headroom at 85 C an
 | PMOS loads | 64u/2u, 8 | 13.3 uA | 161 mV |
 | PMOS cascodes | 80u/0.5u, 8 | 13.3 uA | 134 mV |
 | Booster tail, pair, mirror | 24u/2u (3); 4u/2u; 1u/4u | 5 uA | |
-| Booster output cap, compensation | 31 fF each; 2 x 1 pF | | |
+| Booster output cap, compensation | 31 fF each; 2 x 2 pF | | |
 | CMFB sense and refresh caps (each output) | 0.25 pF; 0.5 pF a phase | | |
 
 Every device on VBP is made of 8u/2u units, so the tail, the loads, the booster tails and
 the bias feeds mirror by count. VCN is set 40 to 64 mV above the sinks' Vdsat and VCP leaves
 the loads 49 to 65 mV over the twelve combinations of the operating range. V2 stays at 1.4
-times V1, so the capacitors and switches are those of the first cut.
+times V1. The output compensation is two mirrored 2 pF caps across the outputs, twice what
+stability needs, because it sets the OTA's sampled noise (section Noise).
 
-From the ota bench of run AC, worst of both OTAs, with the switches held in each phase, the
+From the ota bench of run AD, worst of both OTAs, with the switches held in each phase, the
 next stage switched in with the held phase, the summing nodes settled to VCMI and the
 operating point within 5 mV of the clocked transient.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| Open-loop gain, phase 1 / phase 2 (dB) | 82.9 / 83.1 | 83.5 / 83.5 | 79.9 / 80.9 | 80.6 / 80.7 |
-| Least gain at the swing peaks (dB) | 82.3 | 82.4 | 79.5 | 78.2 |
-| Phase margin, phase 1 / phase 2 (deg) | 99.5 / 91.1 | 105.0 / 96.2 | 97.9 / 89.1 | 101.0 / 93.2 |
-| Highest main-loop crossing (MHz) | 15.7 | 20.9 | 14.8 | 12.7 |
-| Common-mode loop phase margin (deg) | 100.2 | 96.6 | 99.4 | 101.5 |
-| Weakest booster loop margin (deg) and crossing (MHz) | 65.1 at 15.8 | 65.5 at 18.4 | 65.2 at 14.0 | 65.7 at 13.4 |
-| Lowest booster crossing (MHz) | 15.6 | 18.1 | 13.7 | 13.1 |
-| Booster gain margin, least (dB) | 27.8 | 27.2 | 29.1 | 29.6 |
+| Open-loop gain, phase 1 / phase 2 (dB) | 82.7 / 82.9 | 83.4 / 83.5 | 78.6 / 79.6 | 80.3 / 80.5 |
+| Least gain at the swing peaks (dB) | 82.1 | 82.4 | 78.0 | 78.0 |
+| Phase margin, phase 1 / phase 2 (deg) | 95.5 / 90.0 | 99.2 / 93.5 | 94.5 / 88.8 | 96.4 / 91.0 |
+| Highest main-loop crossing (MHz) | 8.7 | 10.2 | 8.2 | 6.9 |
+| Common-mode loop phase margin (deg) | 95.4 | 87.5 | 94.8 | 96.2 |
+| Weakest booster loop margin (deg) and crossing (MHz) | 65.8 at 15.2 | 66.4 at 17.5 | 66.0 at 13.4 | 66.3 at 12.8 |
+| Lowest booster crossing (MHz) | 15.0 | 17.4 | 13.3 | 12.7 |
+| Booster gain margin, least (dB) | 28.8 | 28.2 | 29.0 | 29.6 |
 
 The gain at the peaks (row ota_gain_peak) holds each OTA's output at its own peak, 125 mV a
 side for OTA1 and 180 mV for OTA2, through the bench's DC paths and reads the gain there in
@@ -275,13 +305,11 @@ the CMFB control by a voltage and a current injection combined as in Middlebrook
 since each control now carries the gates of two 64u/2u sinks, more than the CMFB's own
 output, and a voltage injection alone read their capacitance ratio as a loop gain of unity
 above 100 MHz (note "First runs of the resized OTA"). Each booster output carries 31 fF to
-VSS. The lowest booster crossing sits below the highest main-loop crossing by 1% at
-typical, 7% at fast_hot and 13% at slow_cold (2 to 3% in run AA), because the present CMFB
-loads each output with 0.75 pF in place of 1.125 pF and the main loop crosses higher. A
-doublet there has a time constant of 9 to 12 ns, which settles within the phase, so the
-booster margin of 65 deg is the figure that matters.
+VSS. With the doubled compensation and the fill under the networks the main loop crosses
+at 6.9 to 10.2 MHz, so the lowest booster crossing lies 1.6 to 1.8 times above it at every
+corner, where in run AC it sat 1 to 13% below.
 The supply rejection referred to each OTA input without mismatch only shows that the bench
-is symmetric. `make ota-mismatch` was not rerun on the resized OTA.
+is symmetric. `make ota-mismatch` was not run again on the present design.
 
 ## Operating range
 
@@ -343,57 +371,63 @@ it, summed over its transistors and folded by the sampling, and both go through 
 charge equations to V1. ngspice has no periodic noise analysis and its devices are silent in
 transient, so this is an estimate from .noise, not a transient measurement.
 
-| Part (uVrms) | typical, 27 C | typical, 85 C |
-|---|---|---|
-| kT/C, integrator 1 (b, d, a) | 47.1 | 51.4 |
-| kT/C, integrator 2 (c) | 41.9 | 45.8 |
-| OTA1 in its hold phase, sampled by branch c | 46.4 | 50.9 |
-| OTA2 at its summing node in its update phase | 44.4 | 48.6 |
-| OTA1 at its summing node in its update phase | 38.1 | 41.8 |
-| OTA2 in its hold phase, sampled by branch a | 37.4 | 41.0 |
-| kT/C in all | 63.0 | 68.9 |
-| OTA noise in all | 83.5 | 91.5 |
-| Total | 104.6 | 114.6 |
+| Part (uVrms) | typical, 27 C | typical, 85 C | fast_hot, 85 C | slow_hot, 85 C |
+|---|---|---|---|---|
+| kT/C, integrator 1 (b, d, a) | 43.0 | 47.0 | 49.5 | 44.8 |
+| kT/C, integrator 2 (c) | 38.3 | 41.8 | 44.0 | 39.9 |
+| OTA1 in its hold phase, sampled by branch c | 38.0 | 41.6 | 42.6 | 40.7 |
+| OTA2 at its summing node in its update phase | 37.2 | 40.8 | 42.0 | 39.5 |
+| OTA1 at its summing node in its update phase | 32.9 | 36.1 | 37.5 | 34.7 |
+| OTA2 in its hold phase, sampled by branch a | 29.3 | 32.1 | 33.0 | 31.3 |
+| kT/C in all | 57.6 | 62.9 | 66.2 | 60.0 |
+| OTA noise in all | 69.0 | 75.7 | 77.9 | 73.5 |
+| Total | 89.9 | 98.4 | 102.3 | 94.8 |
 
-The capacitors are those of the first OTA, so kT/C is unchanged. The OTA noise rose from
-76.5 and 84.3 uVrms on the first OTA, because the wider and shorter sinks run at a higher
-gm/Id: the operating-point bench puts the OTA's noise excess factor at 1.94 at 1 MHz
-(typical, schematic) against 1.65 before. It rose again from 81.2 and 89.0 uVrms in run
-AA, because the noise bench now reads the summing-node strays from the extracted networks,
-whose small branches' top plates carry more than the schematics estimated, and each OTA's
-noise reaches V1 through them. The total holds the 120 uVrms row with 4.5% to spare at
-85 C, and it is 0.6 uVrms over the budget's 114 uVrms.
+Every capacitor is 1.2 times what run AC had (C1 and C2 at 34.2 pF, d at 2.4 units), which
+took the kT/C part from 68.9 to 62.9 uVrms at typical and 85 C, as one over the square root
+of the scale. The OTA part did not follow the capacitors, because each OTA's noise is
+band-limited by the load on its output and reaches V1 through ratios of branch caps, so the
+OTA's output compensation was doubled to two 2 pF caps (note "Noise margin from the OTA's
+load, not from the branch caps"). The networks' fill adds about 1.6 pF to each OTA1 output,
+which lowers the OTA part a little more. The total keeps 18% of margin under the 120 uVrms
+row at typical and 85 C and 15% at fast_hot, where the MIM sits 10% low, within the budget
+of 108 and 114 uVrms that leaves room for the macro's wiring. The noise_corners row holds
+fast_hot and slow_hot to the specification's limit.
 
 ![Noise spectrum](noise_spectrum.png)
 
 The noise spectrum is the model's, from the parameter files of `make model` with every
 drawn cell extracted (typical at 27 C, slow_cold at -40 C, fast_hot at 85 C), drawn by
-`make model-sweeps`.
+`make model-sweeps` on the first drawing of the networks with 2 pF of compensation, before
+the capacitors were scaled. It has not been drawn again.
 
 ## Supply rejection
 
 The psr bench fits the steady tone at f0 with two harmonics and the decaying natural mode,
 since the mismatch offset and the input kick both ring out at the filter's own frequency.
 Before it reads the spur it holds the record to a live filter: each OTA must draw at least
-100 uA (138.6 to 142.3 uA at typical over the five samples), and the fitted mode must be the kick's ring, inside the
+100 uA (138.5 to 142.2 uA at typical over the five samples of run AD), and the fitted mode must be the kick's ring, inside the
 f0 and q rows' limits with an amplitude within 50% of the 4.86 mV that the ideal loop gives
-(in run AC every sample's mode lies within 4.27 to 5.35 mV). With the bias reference open (`make psr-bias-open`, first OTA) both checks
+(in run AD every sample's mode lies within 3.67 to 5.89 mV). With the bias reference open (`make psr-bias-open`, first OTA) both checks
 fire, where the spur fit alone reads 86.9 dB. Both output pairs start at VDD/2, since from
 its own first operating point the resized OTA started one fast_hot sample with V1 at
-303 mV, whose 218 mV ring hid the kick's. Run AC, five mismatch samples a corner:
+303 mV, whose 218 mV ring hid the kick's. Run AD, five mismatch samples a corner:
 
 | Corner | Samples 1 to 5 (dB) | Worst spur (mVpp) |
 |---|---|---|
-| typical | 60.5, 75.8, 71.4, 62.7, 59.4 | 0.021 |
-| slow_cold | 58.3, 64.4, 62.8, 53.4, 59.4 | 0.043 |
-| fast_hot | 59.0, 58.9 (a bound), 66.3, 61.3, 59.0 | 0.023 |
-| slow_hot | 58.3, 69.1, 66.1, 57.9, 60.5 | 0.026 |
+| typical | 55.2, 76.9, 64.2, 64.6, 57.4 | 0.035 |
+| slow_cold | 53.2, 62.8, 62.5, 70.7, 52.1 | 0.050 |
+| fast_hot | 54.4, 69.6, 62.2, 65.2, 58.3 | 0.038 |
+| slow_hot | 53.7, 72.1, 62.4, 63.9, 55.6 | 0.041 |
 
-Every sample holds the 46 dB row, and every spur but one is resolved (fast_hot sample 2 is
-counted at its bound). Seven of the fifteen samples of the stretch row's three corners miss
-its 60 dB, as in run AA, but the worst, 53.4 dB at slow_cold sample 4 (0.043 mVpp), is
-2.6 dB better than run AA's 50.8 dB and within the 0.05 mVpp budget. The draws are not
-those of run AA, because the extracted networks hold their devices in another order.
+Every sample holds the 46 dB row and every spur is resolved. Eight of the twenty samples
+miss the stretch row's 60 dB, against seven of fifteen in run AC, and the worst, 52.1 dB at
+slow_cold sample 5 (0.050 mVpp), sits at the edge of the 0.05 mVpp budget. The draws are
+not those of run AC, because the redrawn networks hold their devices in another order, so
+single samples cannot be compared. The shield keeps metal above the summing nodes out of
+this figure: a VDD strap at the least spacing beside it moves typical samples 1 and 2 by
+0.47 dB at most (`make network-straps`, doc/runs, on the redrawn networks before `make
+ratios` moved the fractional squares by up to 30 nm).
 
 The CMFB was redesigned for this row. The output common modes follow VCMO only through the
 CMFB, and each branch that clears to VCMO in one phase and samples an output in the next
@@ -411,8 +445,17 @@ follows the outputs through the integrating caps while the top plates reset to V
 which carries no ripple: with the outputs following VCMO, the same charge moves on the top
 plates. Cutting that part needs a change to the networks or the references, not to the
 CMFB. Half-size dummies on the summing-node switches did not cut the driver path (note
-"Half-size dummies on the summing-node switches"). Start-up now settles in 6.0 to 8.0 us
-against 13.0 to 19.5 us in run AA.
+"Half-size dummies on the summing-node switches"). With this CMFB the output common modes
+settle after power-up in 6.0 to 8.0 us against 13.0 to 19.5 us in run AA.
+
+The startup row now takes the later of the outputs' and the summing nodes' settling within
+20 mV, and the summing nodes set it: 20.99 to 21.99 us in run AD, the outputs 5.99 to
+7.99 us. The summing nodes float on the integrating caps, ride up with the outputs and come
+back to VCMI through the branches' top-plate resets alone, at 12 to 18% of their error a
+period (note "Start-up judged on the summing nodes"). The post also requires each OTA to
+draw at least 100 uA, each fold node to sit within 20 mV of its VCN and each booster output
+above 50 mV at the end of the record, or it prints the record length (60 us) with a note,
+so a powered but dead biquad misses the row by 1.2 times (`make startup-bias-open`).
 
 On the fully extracted biquad the decomposition no longer splits the paths
 (`make psr-clean-drivers` and `make psr-clean-vcmo`, doc/runs). With VCMO divided from a
@@ -445,16 +488,16 @@ VCMO").
 
 ![Supply spur at each corner](supply_spur.png)
 
-All four plots are made by `make plots` from run AC, the first three from its typical runs
+All four plots are made by `make plots` from run AD, the first three from its typical runs
 with the same windows that the benches fit. The carrier and spur plots show the fitted tones
 and natural mode over V1 and the misfit below.
 
-The ratio synthesis predicts the transistors closely. For the 83.05 dB that the ota bench
-gives at typical on the resized OTA (`make ratios`), the drawn arrays put the poles at
-f0 = 36.600 kHz and Q = 10.000 by the charge equations (circuits/usvar_ratios.toml), and
-the ring-down gives 36.599 kHz and 10.000 at typical in run AA, with the networks as
-schematics, and 36.597 kHz and 10.025 in run AC on the extracted networks (section Stray
-insensitivity on the layout).
+The ratio synthesis predicts the transistors closely. For the 82.94 dB that the ota bench
+gives at typical with the doubled compensation on the redrawn networks (`make ratios`), the
+drawn arrays put the poles at f0 = 36.600 kHz and Q = 10.000 by the charge equations
+(circuits/usvar_ratios.toml), and the ring-down gives 36.607 kHz and 10.021 at typical in
+run AD, against 36.597 kHz and 10.025 in run AC on the first drawing of the networks
+(section Stray insensitivity on the layout).
 
 Each shortened record was held against a long record of the same deck and, where the
 tolerance changed, against the same record at reltol=1e-4 with the default trtol. All of
@@ -552,31 +595,38 @@ held step also lowers the tone fit's misfit from about 3 to 0.04 to 0.18 uV rms,
 read at slow_hot from -71.5 dB at the bench's step to -91.6 dB, so most of the distortion
 that the bench reads there comes from the solver's long steps in the phase tails.
 
+The settling post now judges each output in its hold phase as well, against the largest
+update step (note "Booster cut-off and settling at full scale"). `make boosters-hold` ran it
+at slow_cold on the first drawing of the networks with 2 pF of compensation (doc/runs,
+boosters_hold): V1 1.5e-5 and V2 1.5e-8 in their hold phases, 7.1e-7 and 1.1e-6 in their
+updates. Neither record was made again with the doubled compensation and the redrawn
+networks, where the model's settling left is at most 6e-6 (section z-domain model).
+
 ## Overload and recovery
 
-The overload bench drives three periods of f0 at 2000 mVpp differential, four times full
-scale and as hard as the pins allow at 1.08 V, then a quiet input. Two periods took V1 only
-to about 940 mVpp, which the resized stack carries, so the burst lasts until V1 is near
-1200 mVpp and V2 past the knee of OTA2's stack at every corner of the lock. The biquad counts
+The overload bench starts with both output pairs at VDD/2 and the summing nodes at VCMI,
+drives three periods of f0 at 2000 mVpp differential, four times full scale and as hard as
+the pins allow at 1.08 V, then a quiet input to 121 us. The burst must take an output to at
+least twice its full scale in its second half, which it does by 2.38 to 2.39 times, so a
+more linear stack is never refused as "not overloaded". The biquad counts
 as recovered from the first sample after which V1 is on its fitted ring-down within
 0.445 mV (a -55 dB harmonic of the full-scale peak) and every fold node and booster output
 is on its track within 5 and 20 mV at the end of each phase. Each node's track is a cubic of
-its own OTA's output in each phase, fitted over the ring-down window, and the node is judged
-only where that output is inside full scale, because past the knee the stack leaves any
-track with or without a burst before it (notes "Overload bench and its recovery figure" and
-"Overload bench on the resized output stack"). The first judged sample of OTA2 falls
-5.52 us after the burst.
+its own OTA's output in each phase, fitted over the 30 periods of the ring-down window, and
+the node is judged only where that output is inside full scale, because past the knee the
+stack leaves any track with or without a burst before it (notes "Overload bench and its
+recovery figure", "Overload bench on the resized output stack" and "Bench starts and record
+lengths"). The first judged sample of OTA2 falls 5.52 us after the burst. The 121 us record
+gives the recovery of the 147 us one to the sample and f0 and Q within 0.001% and 0.03%
+(`make overload-length`, doc/runs).
 
-From run AC (every drawn cell extracted, no mismatch):
+From run AD (every drawn cell extracted, no mismatch):
 
-| Corner | recovery_us | linear_us | Fold and booster departure in the burst (mV) | f0 after (kHz) | Q after | cpu_s |
-|---|---|---|---|---|---|---|
-| typical | 5.523 | 0 | 10.1, 151.2 | 36.598 | 10.025 | 309 |
-| slow_cold | 5.523 | 1.523 | 38.0, 219.4 | 36.599 | 10.022 | 346 |
-| fast_hot | 5.523 | 0 | 1.1, 33.4 | 36.597 | 10.024 | 347 |
-
-The departures show that the burst overloads the stack at every corner, if only just at
-fast_hot, where OTA2's booster leaves its track by 33 mV against 20 mV.
+| Corner | recovery_us | linear_us | Overdrive | Fold and booster departure in the burst (mV) | f0 after (kHz) | Q after | cpu_s |
+|---|---|---|---|---|---|---|---|
+| typical | 5.523 | 0 | 2.38 | 10.2, 150.4 | 36.607 | 10.020 | 349 |
+| slow_cold | 5.523 | 1.523 | 2.38 | 37.9, 219.3 | 36.606 | 10.020 | 370 |
+| fast_hot | 5.523 | 0 | 2.39 | 1.1, 34.8 | 36.606 | 10.017 | 379 |
 
 A steady 1250 mVpp sine with no burst (`make overload-steady`, schematic, commit 7134861)
 passes the same criterion at typical and slow_hot with its worst node at 0.2 and 0.9% of the
@@ -607,25 +657,20 @@ modes.
 
 Every branch is stray-insensitive: its top plate switches between VCMI and a summing node
 that the OTA holds at VCMI, and its bottom plate between low-impedance nodes, so the plate
-capacitance of the drawn arrays should move neither f0 nor Q. The ring-down without
-mismatch, with every drawn cell extracted (run AC), against the same bench with the
-networks and drivers as schematics and the first CMFB (run AA):
-
-| Corner | f0, extracted (kHz) | f0, schematic networks (kHz) | Q, extracted | Q, schematic networks |
-|---|---|---|---|---|
-| typical | 36.597 | 36.599 | 10.025 | 10.000 |
-| slow_cold | 36.598 | 36.598 | 10.023 | 10.001 |
-| fast_hot | 36.596 | 36.598 | 10.024 | 9.9966 |
-| slow_hot | 36.597 | 36.598 | 10.017 | 9.9954 |
-
-At typical with the present CMFB in both (`make extracted-cost`, doc/runs, extracted_cost)
-the schematic networks give 36.5981 kHz and 10.0007 against 36.5971 kHz and 10.0248 on the
-extraction. f0 moves by 0.003% and Q by 0.24%, the Q from the capacitance between each
+capacitance of the drawn arrays should move neither f0 nor Q. On the redrawn networks
+(`make extracted-cost`, doc/runs, extracted_cost, typical, no mismatch, before `make
+ratios` moved the fractional squares by up to 30 nm) the schematic networks give
+36.5995 kHz and 10.0007 against 36.6076 kHz and 10.0212 on the extraction, with its shield
+and fill. f0 moves by 0.022% and Q by 0.20%, the Q mostly from the capacitance between each
 capacitor's top and bottom plates, which is a ratio error of b and d against C1 and no
-stray (section Layout). `make strays` adds 50 fF to every summing node, every top plate,
-every bottom plate and every output of both extracted networks (24 nets, doc/runs, strays)
-and runs the ring-down at typical: f0 moves from 36.5971 to 36.5973 kHz (0.0006%) and Q
-from 10.0248 to 10.0240 (-0.008%), against bounds of 0.05% and 0.5%.
+stray (section Layout). Both runs solve 1468 equations, so the fill and the shield add no
+nodes to the merged extraction.
+
+On the first drawing of the networks (run AC) the shift was 0.003% in f0 and 0.24% in Q,
+and `make strays`, which adds 50 fF to every summing node, every top plate, every bottom
+plate and every output of both extracted networks (24 nets, doc/runs, strays), moved f0 by
+0.0006% and Q by -0.008% at typical, against bounds of 0.05% and 0.5%. `make strays` was
+not run again on the redrawn networks.
 
 ## Switches and drivers
 
@@ -652,8 +697,8 @@ of VCMI every 25 mV.
 | Largest branch RC (ns), network_settling at most 10 | 2.02 (a) | 6.58 (c) | 1.31 (a) | 4.44 (a) |
 | Largest branch RC with VCMI at 0.34 V (ns) | | 8.29 (a) | | |
 | Early phase leads the late falling edge (ns) | 4.77 | 6.39 | 3.93 | 7.85 |
-| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 18.99 | 16.83 | 20.04 | 15.23 |
-| Late phase 10-90% edge (ns) | 2.22 | 3.05 | 1.69 | 3.30 |
+| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 18.97 | 16.79 | 20.02 | 15.19 |
+| Late phase 10-90% edge (ns) | 2.24 | 3.09 | 1.71 | 3.33 |
 
 The switches are sized for the 1.2 times larger capacitors (note "Switches on the 1.2 times
 larger capacitors"). The summing-node switches stay at 1 um (b and d), 4 um (a) and 8 um
@@ -667,13 +712,17 @@ The branch capacitances that the switch bench reads include their plates, for ex
 and 12.15 pF. The shield, the fill and the plates add them. On the network schematics the
 same bench gave 6.50 ns at slow_cold and 8.16 ns with VCMI high.
 
-The driver's delay caps are 6.5 um, which hold the early phase's lead within 3.93 to
-7.85 ns at the four corners. The wider gates slow the late edges to 3.30 ns at slow_hot
-against 2.63 ns before and take the gap from 15.92 to 15.23 ns there. At ff, 1.32 V,
+The switch figures are from `make switch` on the redrawn networks before `make ratios`
+moved the fractional squares by up to 30 nm, and run AD gives the same 6.58 ns at
+slow_cold. The driver figures are run AD's. The driver's delay caps are 6.5 um, which hold
+the early phase's lead within 3.93 to 7.86 ns at the four corners. The wider gates slow the
+late edges to 3.33 ns at slow_hot against 2.63 ns before and take the gap from 15.92 to
+15.19 ns there. At ff, 1.32 V,
 -40 C the lead was 2.76 ns on the former gates (note "Driver lead at slow_hot") and was not
-run again. The driver bench loads the drivers with both extracted networks, two copies of
-the CMFB's switches and the next stage's input branch, named in the bench as schematic
-copies, and 150 fF of estimated wiring on each phase line, the same estimate that
+run again. The driver bench loads the drivers with both extracted networks, both CMFBs (the cell's
+schematic, so that a change to its switches reaches the bench; note "Driver bench loaded by
+a stale copy of the CMFB switches"), the next stage's input branch, named in the bench as a schematic copy, and
+150 fF of estimated wiring on each phase line, the same estimate that
 usvar_wires places between the blocks. Its copy of the next stage's branch b still has the
 former 9u/12u transmission gates.
 
@@ -685,7 +734,7 @@ driver). The areas are signoff's figures.
 
 | Cell | Size (um) | Area (um2) | Extracted devices | Simulated | Live MIM (um2) | Dummy MIM (um2) |
 |---|---|---|---|---|---|---|
-| usvar_ota | 74.06 by 179.26 | 13,276 | 197 transistors | 30 (28 and two shorted dummies) | 1,372 | 0 |
+| usvar_ota | 74.06 by 205.06 | 15,187 | 197 transistors | 30 (28 and two shorted dummies) | 2,703 | 0 |
 | usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 | 1,656 | 0 |
 | usvar_network1 | 483.6 by 297.6 | 143,922 | 168 transistors, 415 cap_cmim | 36 and 256 (159 dummy units left out) | 54,824 | 8,123 |
 | usvar_network2 | 469.3 by 295.6 | 138,734 | 180 transistors, 402 cap_cmim | 12 and 276 (126 dummy units left out) | 59,892 | 6,473 |
@@ -693,7 +742,9 @@ driver). The areas are signoff's figures.
 
 The two networks take 282,656 um2 together, 38% less than the 456,900 um2 of the first
 drawing. All the IP's MIM, both networks, both OTAs, both CMFBs and both drivers, comes to
-135,538 um2, 14,596 of it dummies, against the chip's recommended 174,800 um2 (MIM.gR).
+138,200 um2, 14,596 of it dummies, against the chip's recommended 174,800 um2 (MIM.gR).
+The OTA grew by 25.8 um in height when its output compensation was doubled to two 2 pF caps
+of 25.8 by 51.6 um (section Noise).
 
 ![usvar_ota](usvar_ota.png)
 
@@ -773,7 +824,9 @@ on the other input) fails LVS with 15 layout PMOS against 13 in the schematic, a
 network_top_plate fault (C2's P-side fractional unit with its top plate taken out on its
 own line to X2N, and by the mirror the N side's onto X2P) fails LVS in usvar_network. The
 damping_short fault, drawn in network 1's layout and schematic alike, matches LVS and
-reads 155.0 and 169.7 uVrms in the noise row at typical (`make fault-damping-short-drawn`).
+reads 145.6 and 159.4 uVrms in the noise row at typical in run AD, 1.21 and 1.33 times the
+row (`make fault-damping-short-drawn` read 155.0 and 169.7 uVrms on a build with the former
+2 pF of compensation).
 
 The networks fall short of the kit's global minima for a finished block in Activ and
 GatPoly, since the switch bands hold no fill, and exceed its maxima in Metal5, where the
@@ -810,11 +863,12 @@ run again on the resized OTA. The blocks add up to the supply meter within 0.001
 | Supply meter (the power row) | 423.3 | 370.5 | 475.4 |
 | VCMO divider of the bench, ahead of the meter | 35.9 | 29.1 | 43.5 |
 
-The power row's figure is the supply meter of the ring-down bench, 0.396 mW at typical in
-run AC (0.394 mW in run AA), against 0.424 mW on the first OTA, since the cascode branch
-fell from 21 to 13.3 uA. It holds every block and the reference, but not the bench's VCMO
-divider, which the sensor chip provides. The psr bench's meters read 138.6 to 142.3 uA for
-each OTA over the five typical samples of run AC. The breakdown above was recorded by
+The power row's figure is the supply meter of the ring-down bench, 0.397 mW at typical in
+run AD (0.396 mW in run AC), against 0.424 mW on the first OTA, since the cascode branch
+fell from 21 to 13.3 uA. The 1.2 uW between runs AC and AD, which the wider transmission
+gates and the redrawn networks bring, was not split between the blocks. It holds every block and the reference, but not the
+bench's VCMO divider, which the sensor chip provides. The psr bench's meters read 138.5 to
+142.2 uA for each OTA over the five typical samples of run AD. The breakdown above was recorded by
 `make power` on the first OTA and not again.
 
 CPU time of each run in run AC, one ngspice thread a run, eight runs at once on eight cores,
