@@ -625,7 +625,10 @@ the macro.
        figures agree. A 10 us held-phase record was tried and not landed (note "ota
        bench started from set node values").
      - ``make ringdown-length``, ``make overload-length``, ``make model-length`` (doc/runs);
-       the CPU of .ci/run in the datasheet, section Power and run time.
+       the CPU of .ci/run in the datasheet, section Power and run time. Open: run AE took
+       212.7 CPU-minutes by ``times``, over the 170 that the macro needs left free and over
+       CI's 200, since every whole-biquad run costs 10 to 40% more a run on the present
+       design.
    * - The ring-down, carrier and overload decks started from a latched first point, and
        their fits began with the summing nodes up to 30 mV off. The settling post checked
        update phases only.

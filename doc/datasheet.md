@@ -871,45 +871,46 @@ bench's VCMO divider, which the sensor chip provides. The psr bench's meters rea
 142.2 uA for each OTA over the five typical samples of run AD. The breakdown above was recorded by
 `make power` on the first OTA and not again.
 
-CPU time of each run in run AC, one ngspice thread a run, eight runs at once on eight cores,
-as `.ci/run` prints it (`python3 -m usvar.reports.cputime`). A deck's figure is its ngspice
-process's own user and system time, read from /proc by benches/cpu.sh at the end of the
-deck, and a command bench's is that of the simulations it ran. ngspice's "Total analysis
-time" is elapsed time and read up to 1.3 times more on a loaded machine, so it is not used.
+CPU time of each run in run AE (a clean clone of commit cef9b3a on an otherwise idle
+machine), one ngspice thread a run, eight runs at once on eight cores, as `.ci/run` prints
+it (`python3 -m usvar.reports.cputime`). A deck's figure is its ngspice process's own user
+and system time, read from /proc by benches/cpu.sh at the end of the deck, and a command
+bench's is that of the simulations it ran. ngspice's "Total analysis time" is elapsed time
+and read up to 1.3 times more on a loaded machine, so it is not used.
 
 | Bench | Simulated record | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|---|
-| ringdown | 70 us, trtol=50, step at most 10 ns | 16 | 86 to 151 | 31.5 |
-| psr | 90 us, trtol=50, step at most 10 ns | 20 | 111 to 196 | 50.1 |
-| carrier | 64 us, step at most 10 ns | 4 | 161 to 176 | 11.3 |
-| startup | 60 us, trtol=50, step at most 5 ns | 4 | 126 to 141 | 8.9 |
-| overload | 147 us, trtol=25, step at most 10 ns | 3 | 309 to 347 | 16.7 |
-| ota | 30 us, the AC runs and the peak points | 4 | 231 to 270 | 16.8 |
-| noise | 30 us, .noise and the differential loops | 2 | 128 to 135 | 4.4 |
-| model | 30 us held, switches, 70 us ring-down | 4 | 266 to 292 | 18.6 |
-| fault damping_short (noise) | as noise | 2 | 124 to 129 | 4.2 |
-| fault cmfb_reference_vdd (startup) | 60 us | 4 | 146 to 154 | 10.0 |
-| core (usvar_core) | 30 us and the AC runs | 4 | 39 to 44 | 2.7 |
-| driver (usvar_driver) | 2.7 us | 4 | 18 to 22 | 1.4 |
-| all | | 71 | | 176.6 |
+| ringdown | 44 us from set outputs, trtol=50, step at most 10 ns | 16 | 101 to 133 | 30.4 |
+| psr | 90 us, trtol=50, step at most 10 ns | 20 | 151 to 210 | 60.7 |
+| carrier | 64 us from set outputs, step at most 10 ns | 4 | 168 to 206 | 12.3 |
+| startup | 60 us, trtol=50, step at most 5 ns | 4 | 142 to 192 | 11.4 |
+| overload | 121 us from set outputs, trtol=25, step at most 10 ns | 3 | 298 to 303 | 15.0 |
+| ota | 30 us, the AC runs and the peak points | 4 | 268 to 314 | 19.1 |
+| noise | 30 us, .noise and the differential loops | 4 | 115 to 127 | 8.1 |
+| model | 30 us held, switches, 44 us ring-down | 4 | 263 to 295 | 18.6 |
+| fault damping_short (noise) | as noise | 2 | 114 | 3.8 |
+| fault cmfb_reference_vdd (startup) | 60 us | 4 | 147 to 156 | 10.1 |
+| core (usvar_core) | 30 us and the AC runs | 4 | 40 to 50 | 3.1 |
+| driver (usvar_driver) | 2.7 us | 4 | 21 to 23 | 1.5 |
+| all | | 73 | | 194.0 |
 
-The switch bench of usvar_network prints no CPU figure of its own, so its four runs (about
-25 s each on an idle machine) are not in the table, though `times` counts them.
+The switch bench of usvar_network prints no CPU figure of its own, so its four runs are not
+in the table, though `times` counts them.
 
-The whole `.ci/run` of run AC took 31.6 minutes on eight cores and 190.0 CPU-minutes by its
-own `times` (user 186.9, system 3.1), which also counts the tests (801 tests, 3.5 minutes
-of wall time), the layout of every drawn cell, the extraction, LVS and DRC of four
-configurations and the two faults that build the layout again. That is within the 200
-CPU-minutes at four corners, and 1.6 minutes over the 30-minute aim. For its first 10
-minutes the machine also ran `make extracted-cost` on one core. The runs' own figures add
-up to 176.6 CPU-minutes against 130.2 in run AA and 142.1 in run AB, the clean-clone runs
-before the networks were drawn, and every bench of the whole biquad takes 15 to 85% more a
-run than in run AA. The
-ring-down's own counts (`make extracted-cost`, note "Cost of the extracted networks") give
-the extracted networks 4.3% more time points and no more equations once the dummy units
-are left out, and the dummies, which cost 259 equations, are left out. The rest of the
-rise, most of it in the ota, model and overload runs, has not been split between the
-extracted wiring, the redesigned CMFB and the machine's own variation, which has moved
-1.3 times within half an hour before. Leaving the dummies out does not change the circuit,
-and the ring-down gives the same f0 and Q to the printed digit with and without them; the
-psr and carrier benches were not run with the dummies.
+The whole `.ci/run` of run AE took 36.4 minutes on eight cores and 212.7 CPU-minutes by its
+own `times` (user 209.2, system 3.4), which also counts the tests (896 tests, 5.0 minutes of
+wall time), the layout of every drawn cell, the extraction, LVS and DRC of four
+configurations and the two faults that build the layout again. That is over the
+200 CPU-minutes that CI may take and over the 170 that the macro needs left free, and
+6.4 minutes over the 30-minute aim. Run AD (commit 3dcb957, the same code but for record
+targets and comments) took 45.1 minutes and 234.8 CPU-minutes while other simulations
+shared the machine, with the runs at 214.8. Against run AC (176.6 in the runs) the shorter
+ring-down, overload and model records took about 17 CPU-minutes of time points out, and the
+noise_corners row added two noise runs, but every run of the whole biquad costs 10 to 40%
+more CPU a run than in run AC at the same record length (psr 151 to 210 s against 111 to
+196 s). That rise has not been split between the redrawn networks' wider transmission
+gates, the doubled compensation and the larger capacitors; the ring-down solves 1468
+equations against 1378. The held-phase
+deck was not shortened (note "ota bench started from set node values"). The places left to
+cut are the psr runs (60.7), the ring-down's 16 runs (30.4) and the held-phase decks of the
+ota and model benches (37.7).
