@@ -846,30 +846,32 @@ does not see.
 
 ## Power and run time
 
-The supply current of every block, from `make power` on the first OTA (a quiet clocked
+The supply power of every block, from `make power` on the present design (a quiet clocked
 transient of 40 us, each block's VDD pin through its own meter, averaged over 20 to 40 us;
-extracted OTA and CMFB as drawn before the redraw, rest schematic, no mismatch). It was not
-run again on the resized OTA. The blocks add up to the supply meter within 0.001%.
+every drawn cell extracted, bias and wire estimates schematic, no mismatch, doc/runs,
+power_breakdown). The blocks add up to the supply meter within 0.001%.
 
 | Block | typical (uW) | slow_cold (uW) | fast_hot (uW) |
 |---|---|---|---|
-| OTA 1 | 179.2 | 156.9 | 200.9 |
-| OTA 2 | 179.2 | 156.8 | 200.9 |
-| Bias | 48.0 | 42.3 | 53.7 |
-| Driver, phase 1 | 2.4 | 1.9 | 3.3 |
-| Driver, phase 2 | 2.4 | 1.9 | 3.3 |
+| OTA 1 | 169.0 | 148.4 | 188.9 |
+| OTA 2 | 169.0 | 148.4 | 188.8 |
+| Bias | 39.1 | 34.5 | 43.7 |
+| Driver, phase 1 | 3.8 | 3.0 | 5.1 |
+| Driver, phase 2 | 3.8 | 3.1 | 5.2 |
 | Reference (10 uA into IBIAS) | 12.1 | 10.9 | 13.3 |
-| CMFBs and switch networks (leakage) | under 0.01 | under 0.01 | under 0.01 |
-| Supply meter (the power row) | 423.3 | 370.5 | 475.4 |
+| CMFBs and switch networks (leakage) | under 0.02 | under 0.01 | under 0.02 |
+| Supply meter (the power row) | 396.8 | 348.2 | 444.9 |
 | VCMO divider of the bench, ahead of the meter | 35.9 | 29.1 | 43.5 |
+
+Each driver draws 3.8 uW at typical against 2.4 uW on the first OTA's record, since the
+wider transmission gates load the late lines more.
 
 The power row's figure is the supply meter of the ring-down bench, 0.397 mW at typical in
 run AD (0.396 mW in run AC), against 0.424 mW on the first OTA, since the cascode branch
 fell from 21 to 13.3 uA. The 1.2 uW between runs AC and AD, which the wider transmission
 gates and the redrawn networks bring, was not split between the blocks. It holds every block and the reference, but not the
 bench's VCMO divider, which the sensor chip provides. The psr bench's meters read 138.5 to
-142.2 uA for each OTA over the five typical samples of run AD. The breakdown above was recorded by
-`make power` on the first OTA and not again.
+142.2 uA for each OTA over the five typical samples of run AD.
 
 CPU time of each run in run AE (a clean clone of commit cef9b3a on an otherwise idle
 machine), one ngspice thread a run, eight runs at once on eight cores, as `.ci/run` prints
