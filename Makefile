@@ -82,7 +82,7 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 # too, then running again: the state the stop leaves and the time the later common mode takes
 # to come back within 20 mV
 POST_stopped_clock = python3 benches/stopped_clock.py
-$(DEV)/fixture_stopped_clock.spice: benches/fixture.spice | $(DEV)
+$(DEV)/fixture_stopped_clock.spice: benches/fixture.spice Makefile | $(DEV)
 	sed -E 's/^(v(ph|load_)[a-z0-9]+) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \3_free 0 dc \4 \5\nb\1 \3 0 v = (time < 40u || time > 240u) ? v(\3_free) : \4/' $< > $@
 	test $$(grep -c '^bv.* v = (time < 40u || time > 240u) ? ' $@) = 8
 $(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
