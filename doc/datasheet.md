@@ -58,8 +58,12 @@ With 20 pF on the pin, 5 fF of coupling from a 1.2 V phase line kicks a referenc
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
 every phase line at its idle level from 40 to 240 us and then restarts the clocks; the
-record (doc/runs, stopped_clock) gives the common modes that the stop leaves and the time
-until every output and summing-node common mode is back within 20 mV. A stop much longer
+record (doc/runs, stopped_clock, typical, every drawn cell extracted) gives the common modes
+that the stop leaves and the time until every output and summing-node common mode is back
+within 20 mV: after 200 us the output common modes sit 22.6 mV and the summing nodes
+21.8 mV above their references, V1 is unchanged, and every common mode is back within
+20 mV at the end of the first phase after the restart (0.49 us). The other corners have not
+been run. A stop much longer
 than the record, or a stop with the supply off, ends as a power-up, which the startup row
 covers.
 
