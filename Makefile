@@ -8,7 +8,7 @@ DEV := build/dev
 comma := ,
 
 .PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
-	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch \
+	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
@@ -406,6 +406,86 @@ ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 	echo "# no crossing, so the run fails at its measures before the post's 5 mV check is reached." >> doc/runs/ota_nodc.txt
 	signoff sim $< ota_nodc --corner typical --samples 0 | tee -a doc/runs/ota_nodc.txt
 	grep -h '^phase' build/signoff/ota_nodc.sim.ota_nodc/spec/ota_nodc/typical/run.log >> doc/runs/ota_nodc.txt
+
+# The held-phase deck against its own 30 us record at four corners, and the noise estimate
+# that copies it at typical, fast_hot and slow_hot, all at 85 C. The noise bench reads its
+# deck from beside its own script, so the long one runs from a copy of the benches and the
+# package. The runs go out together, sixteen at most, each on one thread.
+HELD_CORNERS = typical slow_cold fast_hot slow_hot
+HELD_NOISE_CORNERS = typical fast_hot slow_hot
+HELD_FIGURES = gain_phase1_db gain_phase2_db pm_phase1_deg pm_phase2_deg cm_pm_deg booster_pm_deg \
+	booster_ugf_mhz booster_ugf_low_mhz ugf_high_mhz gain_peak_db
+HELD_CHECKS = summing_cm_phase1_mv summing_cm_phase2_mv op_error_phase1_mv op_error_phase2_mv
+$(DEV)/ota_long.sp: benches/ota.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 10u 0 20n$$/.tran 0.1u 30u 0 20n/' $< > $@
+	grep -q '^\.tran 0\.1u 30u 0 20n$$' $@
+
+$(DEV)/held_long.toml: $(CONFIG) $(DEV)/ota_long.sp
+	rm -rf $(DEV)/held_long
+	mkdir -p $(DEV)/held_long
+	cp -r benches usvar $(DEV)/held_long/
+	cp $(DEV)/ota_long.sp $(DEV)/held_long/benches/ota.sp
+	sed -e 's|^deck = "benches/ota.sp"$$|deck = "$(DEV)/ota_long.sp"|' \
+		-e 's|^command = "python3 benches/noise.py"$$|command = "env PYTHONPATH=$(DEV)/held_long python3 $(DEV)/held_long/benches/noise.py"|' $< > $@
+	grep -q '^deck = "$(DEV)/ota_long.sp"$$' $@
+	grep -q '^command = "env PYTHONPATH=$(DEV)/held_long ' $@
+
+# one figure a line, given the file, the names and what stands between name and value
+held_figures = for name in $(2); do grep -h "^$$name$(3)" $(1) || echo "$$name missing"; done
+
+# long and short at each corner, then the differences, within 0.1 dB, 0.5 deg or 1%
+held_compare = awk -v names="$(HELD_FIGURES)" 'FNR == 1 { run++ } $$2 == "=" { value[run, $$1] = $$3 } \
+	END { count = split(names, list, " "); status = 0; \
+		for (i = 1; i <= count; i++) { name = list[i]; \
+			if (!((1, name) in value) || !((2, name) in value)) { print name " missing"; status = 1; continue } \
+			difference = value[2, name] - value[1, name]; \
+			if (name ~ /_db$$/) bound = 0.1; else if (name ~ /_deg$$/) bound = 0.5; else bound = 0.01 * value[1, name]; \
+			verdict = (difference <= bound && -difference <= bound) ? "within" : "outside"; \
+			if (verdict == "outside") status = 1; \
+			printf "%s long %s short %s difference %.4g, %s %.4g\n", name, value[1, name], value[2, name], difference, verdict, bound } \
+		exit status }' $(1) $(2)
+
+held-start: $(DEV)/held_long.toml
+	$(call committed,benches/ota.sp benches/held_biquad.spice Makefile)
+	echo "# Recorded by make held-start at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, corners $(HELD_CORNERS))" > doc/runs/held_start.txt
+	echo "# long: the same deck with a 30 us record; short: the bench as it stands" >> doc/runs/held_start.txt
+	for corner in $(HELD_CORNERS); do \
+		signoff sim $(DEV)/held_long.toml ota --corner $$corner --samples 0 -j 1 --out $(DEV)/held_long_$$corner \
+			> $(DEV)/held_long_$$corner.log 2>&1 & \
+		signoff sim $(CONFIG) ota --corner $$corner --samples 0 -j 1 --out $(DEV)/held_short_$$corner \
+			> $(DEV)/held_short_$$corner.log 2>&1 & \
+	done; wait; \
+	status=0; for corner in $(HELD_CORNERS); do \
+		for length in long short; do \
+			folder=$(DEV)/held_$${length}_$$corner/spec/ota/$$corner; \
+			echo "## ota $$corner, $$length" >> doc/runs/held_start.txt; \
+			grep -h '^error' $(DEV)/held_$${length}_$$corner.log $$folder/post.log >> doc/runs/held_start.txt; \
+			$(call held_figures,$$folder/figures.txt,$(HELD_CHECKS), ) | sed 's/ / = /' >> doc/runs/held_start.txt; \
+			$(call held_figures,$$folder/post.log,cpu_s, = ) >> doc/runs/held_start.txt; \
+		done; \
+		echo "## ota $$corner, short against long" >> doc/runs/held_start.txt; \
+		$(call held_compare,$(DEV)/held_long_$$corner/spec/ota/$$corner/post.log,$(DEV)/held_short_$$corner/spec/ota/$$corner/post.log) \
+			>> doc/runs/held_start.txt || status=1; \
+	done; \
+	for corner in $(HELD_NOISE_CORNERS); do \
+		signoff sim $(DEV)/held_long.toml noise --corner $$corner --at temp=85 --samples 0 -j 1 --out $(DEV)/noise_long_$$corner \
+			> $(DEV)/noise_long_$$corner.log 2>&1 & \
+		signoff sim $(CONFIG) noise --corner $$corner --at temp=85 --samples 0 -j 1 --out $(DEV)/noise_short_$$corner \
+			> $(DEV)/noise_short_$$corner.log 2>&1 & \
+	done; wait; \
+	for corner in $(HELD_NOISE_CORNERS); do \
+		for length in long short; do \
+			echo "## noise $$corner at 85 C, $$length" >> doc/runs/held_start.txt; \
+			grep -h '^error\|^noise ' $(DEV)/noise_$${length}_$$corner.log >> doc/runs/held_start.txt; \
+		done; \
+		cat $(DEV)/noise_long_$$corner.log $(DEV)/noise_short_$$corner.log | grep -o 'noise_uvrms=[-0-9.e+]*' | \
+			awk -F= '{ value[NR] = $$2 } END { if (NR != 2) { print "noise_uvrms missing"; exit 1 } \
+				change = 100 * (value[2] - value[1]) / value[1]; \
+				printf "noise_uvrms long %s short %s change %.3g%%, %s 0.5%%\n", value[1], value[2], change, \
+					(change <= 0.5 && -change <= 0.5) ? "within" : "outside"; exit (change <= 0.5 && -change <= 0.5) ? 0 : 1 }' \
+			>> doc/runs/held_start.txt || status=1; \
+	done; \
+	cat doc/runs/held_start.txt; exit $$status
 
 # Planted faults, each on a patched copy of the circuits and layout scripts with the
 # extracted core of the sign-off configuration. A missed row is the expected outcome, so

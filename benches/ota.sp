@@ -20,18 +20,32 @@ vsupply supply 0 dc {vdd} ac 0
 
 * The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
-.tran 0.1u 30u 0 20n
+* From the start paths' first point every phase ends within 1 mV of a 30 us record by
+* 5 us at typical and slow_cold.
+.tran 0.1u 10u 0 20n
 
 .control
 * The start paths of the held-phase circuit hold PH1 high and set the floating nodes for
-* the first point of the transient, which takes no source's dc value.
+* the first point of the transient, which takes no source's dc value. A start from .ic
+* failed, as the note "ota bench started from set node values" tells.
 run
 shell rm -f figures.txt levels.txt
 
-* stimulus levels, once the start has settled
-meas tran vdd_mean avg v(vdd_ip) from=15u to=30u > /dev/null
-meas tran vcmo_mean avg v(vcmo) from=15u to=30u > /dev/null
-meas tran vcmi_mean avg v(vcmi) from=15u to=30u > /dev/null
+* Every held operating point of this deck skips the first Newton run from the devices'
+* initial junction values and goes straight to gmin stepping. That first run fails on
+* this circuit at every corner, after itl1 iterations, and can leave the node values
+* at nan, from which gmin and source stepping then failed too (note "ota bench started
+* from set node values").
+option noopiter
+
+* Every instant is read back from the end of the record, so that .tran alone sets its length.
+let finish = tran1.time[length(tran1.time) - 1]
+let middle = finish / 2
+
+* stimulus levels over the second half of the record
+meas tran vdd_mean avg v(vdd_ip) from=$&middle to=$&finish > /dev/null
+meas tran vcmo_mean avg v(vcmo) from=$&middle to=$&finish > /dev/null
+meas tran vcmi_mean avg v(vcmi) from=$&middle to=$&finish > /dev/null
 echo "vdd $&vdd_mean" >> levels.txt
 echo "vcmo $&vcmo_mean" >> levels.txt
 echo "vcmi $&vcmi_mean" >> levels.txt
@@ -39,9 +53,9 @@ echo "vcmi $&vcmi_mean" >> levels.txt
 * transient values at the end of each phase
 foreach phase 1 2
   if $phase = 1
-    let instant = 29.49u
+    let instant = finish - 0.51u
   else
-    let instant = 29.99u
+    let instant = finish - 0.01u
   end
   foreach node outp outn lpp lpn x1p x1n x2p x2n control1 control2 vdd_ip vcmi
     meas tran {$node}_$phase find v($node) at=$&instant > /dev/null
@@ -255,11 +269,8 @@ foreach phase 1 2
     end
 
     * Each ac point keeps its own operating point as a plot, so that one solution serves
-    * both the node check and the gain. Every operating point of this deck fails its first
-    * Newton run and goes on to gmin stepping, so these points skip that run. Both options
-    * are restored before the next phase.
+    * both the node check and the gain. The option is restored before the next phase.
     option keepopinfo
-    option noopiter
     foreach sign 1 -1
       if $sign = 1
         set point = positive
@@ -345,7 +356,6 @@ foreach phase 1 2
       end
     end
     option keepopinfo=0
-    option noopiter=0
   end
 end
 
