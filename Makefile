@@ -410,7 +410,7 @@ ota-nodc: $(DEV)/ota_nodc.toml $(DEV)/ota_nodc.sp
 # The held-phase deck against its own 30 us record at four corners, and the noise estimate
 # that copies it at typical, fast_hot and slow_hot, all at 85 C. The noise bench reads its
 # deck from beside its own script, so the long one runs from a copy of the benches and the
-# package. The runs go out together, sixteen at most, each on one thread.
+# package. The ota runs go out together, then the noise runs, each on one thread.
 HELD_CORNERS = typical slow_cold fast_hot slow_hot
 HELD_NOISE_CORNERS = typical fast_hot slow_hot
 HELD_FIGURES = gain_phase1_db gain_phase2_db pm_phase1_deg pm_phase2_deg cm_pm_deg booster_pm_deg \
