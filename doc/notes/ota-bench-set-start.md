@@ -40,7 +40,20 @@ held-phase AC and op work, about 240 s of each ota run, is untouched by the reco
 
 ## Fix
 
-None landed. The deck keeps its 30 us record from the start paths' own first point. A set
-start needs the bench's DC paths made robust at the first steps, which touches the
-held-phase circuit that the oppoint bench shares, and a shorter record needs a held op
-that converges from every end point it can be given.
+The set start did not land: the deck starts from the start paths' own first point. The
+shorter record landed once the held operating points were mended.
+
+Every held op of the deck failed its first Newton run from the devices' initial junction
+values, after itl1 (1000) iterations, and only then went to gmin stepping. In a copy of
+the noise bench's failing case that first run left node values at nan, from which gmin
+stepping, source stepping and the transient op all failed in turn, while the same op with
+`option noopiter` converged by dynamic gmin stepping in 1.6 CPU-s. The deck now sets
+noopiter after its transient for every held op, as its swing-peak points already did, and
+its clocked record is 10 us.
+
+make held-start (commit 0a669f7, every drawn cell extracted, no mismatch) holds the 10 us
+deck to the same deck at 30 us: every ota figure within 0.006 dB and 0.004 deg at the four
+corners, and the noise estimate within 0.01% at typical, fast_hot and slow_hot at 85 C,
+where every held op converged. Against run AE's deck (30 us, without noopiter) the 10 us
+runs at the four corners gave every row figure within 0.01 dB and deg, in 171 to 209 CPU-s
+against 268 to 314, and the noise bench 69 to 71 CPU-s against 115 to 127.
