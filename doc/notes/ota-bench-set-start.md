@@ -56,4 +56,4 @@ deck to the same deck at 30 us: every ota figure within 0.006 dB and 0.004 deg a
 corners, and the noise estimate within 0.01% at typical, fast_hot and slow_hot at 85 C,
 where every held op converged. Against run AE's deck (30 us, without noopiter) the 10 us
 runs at the four corners gave every row figure within 0.01 dB and deg, in 171 to 209 CPU-s
-against 268 to 314, and the noise bench 69 to 71 CPU-s against 115 to 127.
+against 268 to 314, and the noise bench 69 and 71 CPU-s (fast_hot, typical at 85 C) against 115 to 127.
