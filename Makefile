@@ -6,6 +6,8 @@ JOBS ?= 2
 CONFIG := signoff/usvar.toml
 DEV := build/dev
 comma := ,
+empty :=
+space := $(empty) $(empty)
 
 .PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
@@ -13,7 +15,7 @@ comma := ,
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length capacitor-merge FORCE
 
 all: test
 
@@ -171,8 +173,8 @@ psr-reference: $(DEV)/extracted_psr_reference.toml $(DEV)/psr_reference.sp
 # Long records of the same stimulus, fitted alike, against which the short ones are held
 POST_psr_long = python3 benches/psr.py --stop 393.6e-6
 $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 90u$$/.tran 0.1u 394u/' $< > $@
-	grep -q '^\.tran 0\.1u 394u$$' $@
+	sed 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 394u 0 25n/' $< > $@
+	grep -q '^\.tran 0\.1u 394u 0 25n$$' $@
 
 psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
 	echo "# Recorded by make psr-long ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_long.txt
@@ -192,8 +194,8 @@ ringdown-reference: $(DEV)/extracted_ringdown_reference.toml $(DEV)/ringdown_ref
 
 POST_ringdown_long = python3 benches/ringdown.py --stop 299.6e-6
 $(DEV)/ringdown_long.sp: benches/ringdown.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 44u 0 10n$$/.tran 0.1u 300u 0 10n/' $< > $@
-	grep -q '^\.tran 0\.1u 300u 0 10n$$' $@
+	sed 's/^\.tran 0\.1u 44u 0 25n$$/.tran 0.1u 300u 0 25n/' $< > $@
+	grep -q '^\.tran 0\.1u 300u 0 25n$$' $@
 
 ringdown-long: $(DEV)/extracted_ringdown_long.toml $(DEV)/ringdown_long.sp
 	echo "# Recorded by make ringdown-long ($(EXTRACTED_VIEW), typical, no mismatch)" \
@@ -532,7 +534,7 @@ fault-damping-short-drawn: extracted | $(DEV)
 	echo "# Recorded by make $@ at commit $(COMMIT) (every drawn cell extracted, network 1 from its patched layout, bias and wire estimates schematic, typical, no mismatch)" \
 		> doc/runs/fault_damping_short_drawn.txt
 	grep '^-xd_' tests/faults/damping_short.patch >> doc/runs/fault_damping_short_drawn.txt
-	echo "# live cap_cmim units in the patched network 1: $$(grep -c ' cap_cmim ' $(DAMPING_RUNS)/merged/usvar_network1.spice)" \
+	echo "# live cap_cmim units in the patched network 1: $$(awk '$$4 == "cap_cmim" && $$2 != $$3' $(DAMPING_RUNS)/usvar_network1.spice | wc -l)" \
 		>> doc/runs/fault_damping_short_drawn.txt
 	-signoff sim $(DEV)/fault_damping_short_drawn.toml noise --corner typical --samples 0 2>&1 | tee -a doc/runs/fault_damping_short_drawn.txt
 
@@ -692,8 +694,10 @@ layout-pictures: layout
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
 # Magic's netlist comes from copies of the core and network configurations without the
-# merged netlists, which do not exist yet. Every cap_cmim unit stays a device of its own,
-# except the dummies, whose plates are both on VSS.
+# merged netlists, which do not exist yet. The dummy cap_cmim units, whose plates are both
+# on VSS, are left out, and the units on each pair of plates are one capacitor of their
+# area and perimeter, which saved 15% of a ring-down run. The check holds each cell's live
+# MIM area to the extraction's.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
 $(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
@@ -703,13 +707,20 @@ $(DEV)/magic_driver.toml: signoff/usvar_driver.toml | $(DEV)
 	sed -e '/^extracted = /d' $< > $@
 
 EXTRACTED = usvar_ota usvar_cmfb usvar_network1 usvar_network2 usvar_driver
+# live MIM area (um2, both plates on other nets) of an extracted netlist and of its merged
+# copy, failing unless they agree within 1e-6 and the copy has some
+MIM_AREA = awk 'FNR == 1 { file++ } $$4 == "cap_cmim" && $$2 != $$3 { w = 0; l = 0; \
+		for (i = 5; i <= NF; i++) { split($$i, pair, "="); sub(/u$$/, "", pair[2]); if (pair[1] == "w") w = pair[2]; if (pair[1] == "l") l = pair[2] } \
+		area[file] += w * l } \
+	END { bad = !(area[2] > 0) || (area[1] - area[2]) > 1e-6 * area[1] || (area[2] - area[1]) > 1e-6 * area[1]; \
+		printf "%s: live MIM %.3f um2 extracted, %.3f um2 merged%s\n", FILENAME, area[1], area[2], bad ? ", which disagree" : ""; exit bad }'
 extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
 	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
 	signoff extract $(DEV)/magic_driver.toml usvar_driver
 	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
 	for cell in $(EXTRACTED); do \
-		test $$(awk '$$4 == "cap_cmim" && $$2 != $$3' build/extracted/$$cell.spice | wc -l) = $$(grep -c ' cap_cmim ' build/extracted/merged/$$cell.spice) || exit 1; \
+		$(MIM_AREA) build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
 # wiring capacitance of each differential pair and of each coupling against its mirror image,
@@ -1577,7 +1588,7 @@ $(DEV)/dummies/usvar_network%.spice: build/extracted/merged/usvar_network%.spice
 	mkdir -p $(@D)
 	awk 'NR == FNR { if ($$4 == "cap_cmim" && $$2 == $$3) dummies = dummies $$0 "\n"; next } /^\.ends/ { printf "%s", dummies } { print }' \
 		build/extracted/usvar_network$*.spice $< > $@
-	test $$(grep -c ' cap_cmim ' $@) = $$(grep -c ' cap_cmim ' build/extracted/usvar_network$*.spice)
+	test $$(awk '$$4 == "cap_cmim" && $$2 == $$3' $@ | wc -l) = $$(awk '$$4 == "cap_cmim" && $$2 == $$3' build/extracted/usvar_network$*.spice | wc -l)
 
 $(DEV)/dummies_ringdown_cost.toml: $(DEV)/extracted_ringdown_cost.toml
 	sed -e 's|^extracted = "build/extracted/merged/\(usvar_network[12]\)\.spice"|extracted = "$(DEV)/dummies/\1.spice"|' $< > $@
@@ -1634,8 +1645,8 @@ endef
 
 POST_ringdown_70us = python3 benches/ringdown.py --stop 69.6e-6
 $(DEV)/ringdown_70us.sp: benches/ringdown.sp | $(DEV)
-	sed -e 's/^\.tran 0\.1u 44u 0 10n$$/.tran 0.1u 70u 0 10n/' $< > $@
-	grep -q '^\.tran 0\.1u 70u 0 10n$$' $@
+	sed -e 's/^\.tran 0\.1u 44u 0 25n$$/.tran 0.1u 70u 0 25n/' $< > $@
+	grep -q '^\.tran 0\.1u 70u 0 25n$$' $@
 
 ringdown-length: $(DEV)/extracted_ringdown_70us.toml $(DEV)/ringdown_70us.sp
 	$(call committed,benches/ringdown.sp benches/ringdown.py usvar/measure/ringdown.py usvar/measure/summing.py Makefile)
@@ -1663,6 +1674,103 @@ model-length-rows:
 	sed -i '/^# compared by make model-length-rows/,$$d' doc/runs/model_length.txt
 	echo "# compared by make model-length-rows at commit $(COMMIT)" >> doc/runs/model_length.txt
 	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt,command.log)
+
+# The ring-down and supply-rejection decks at their 25 ns step cap against copies at the
+# former 10 ns: the ring-down at four corners without mismatch, f0 within 0.01% and Q within
+# 0.3%, and the spur at typical with five mismatch samples, within 0.002 mVpp (a tenth of
+# the stretch row's 0.02 mVpp) sample by sample. The model's ring-down is the same deck.
+STEP_CORNERS = typical slow_cold fast_hot slow_hot
+STEP_SAMPLES = 5
+step_runs = build/signoff/step.$(1)
+POST_ringdown_10ns = python3 benches/ringdown.py
+$(DEV)/ringdown_10ns.sp: benches/ringdown.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 44u 0 25n$$/.tran 0.1u 44u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 44u 0 10n$$' $@
+POST_psr_10ns = python3 benches/psr.py
+$(DEV)/psr_10ns.sp: benches/psr.sp | $(DEV)
+	sed 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 90u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 90u 0 10n$$' $@
+
+# one line a run folder: both figures, their CPU and the difference against its bound; given
+# the two runs, the folder names, the figure, its unit and the bound (a fraction where the
+# unit is %, else in the figure's own unit), the record, the two runs' labels and the log
+# that holds the figures (post.log of a deck, command.log of a command bench)
+define compare_rows
+	status=0; for folder in $(3); do \
+		awk -v folder=$$folder -v figure=$(4) -v unit='$(5)' -v bound=$(6) -v first='$(8)' -v second='$(9)' 'FNR == 1 { run++ } \
+			$$2 == "=" { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
+			END { \
+				if (!seen[1, figure] || !seen[2, figure]) { print folder ": a run gave no " figure; exit 1 } \
+				if (unit == "%") difference = 100 * (value[2, figure] / value[1, figure] - 1); \
+				else difference = value[2, figure] - value[1, figure]; \
+				bad = difference > bound || difference < -bound; \
+				printf "%s: %s %s %s cpu_s %s, %s %s cpu_s %s, difference %+.4g%s against %s%s: %s\n", \
+					folder, figure, first, value[1, figure], value[1, "cpu_s"], second, value[2, figure], value[2, "cpu_s"], \
+					difference, unit, bound, unit, bad ? "disagree" : "agree"; exit bad }' \
+			$(1)/$$folder/$(or $(10),post.log) $(2)/$$folder/$(or $(10),post.log) || status=1; \
+	done >> $(7); exit $$status
+endef
+
+STEP_PSR_FOLDERS = $(foreach sample,$(shell seq $(STEP_SAMPLES)),typical_sample_$(sample))
+step-length: $(DEV)/extracted_ringdown_10ns.toml $(DEV)/ringdown_10ns.sp $(DEV)/extracted_psr_10ns.toml $(DEV)/psr_10ns.sp
+	$(call committed,benches/ringdown.sp benches/ringdown.py benches/psr.sp benches/psr.py Makefile)
+	echo "# Recorded by make step-length at commit $(COMMIT) ($(EXTRACTED_VIEW))" > doc/runs/step_length.txt
+	echo "# ringdown and psr as they stand (step cap 25 ns) against the same decks at 10 ns" >> doc/runs/step_length.txt
+	signoff sim $(DEV)/extracted_ringdown_10ns.toml ringdown_10ns --corner $(subst $(space),$(comma),$(STEP_CORNERS)) --samples 0 -j 4 \
+		--out $(call step_runs,ringdown_10ns) > $(DEV)/step_ringdown_10ns.log 2>&1 & \
+	signoff sim $(CONFIG) ringdown --corner $(subst $(space),$(comma),$(STEP_CORNERS)) --samples 0 -j 4 \
+		--out $(call step_runs,ringdown) > $(DEV)/step_ringdown.log 2>&1 & \
+	wait
+	signoff sim $(DEV)/extracted_psr_10ns.toml psr_10ns --corner typical --samples $(STEP_SAMPLES) -j $(STEP_SAMPLES) \
+		--out $(call step_runs,psr_10ns) > $(DEV)/step_psr_10ns.log 2>&1 & \
+	signoff sim $(CONFIG) psr --corner typical --samples $(STEP_SAMPLES) -j $(STEP_SAMPLES) \
+		--out $(call step_runs,psr) > $(DEV)/step_psr.log 2>&1 & \
+	wait
+	status=0; \
+	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
+	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
+	$(call compare_rows,$(call step_runs,psr_10ns)/spec/psr_10ns,$(call step_runs,psr)/spec/psr,$(STEP_PSR_FOLDERS),spur_mvpp, mVpp,0.002,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
+	cat doc/runs/step_length.txt; exit $$status
+
+# The extraction with every live capacitor unit a device of its own against the same
+# extraction with the units on each pair of plates merged, as make extracted gives it: the
+# ring-down at four corners without mismatch (f0 within 0.01%, Q within 0.3%), the noise
+# at typical and 85 C (within 0.5%) and the slowest branch RC of the switch bench at
+# slow_cold (within 1%).
+UNIT_RUNS = build/signoff/units
+$(DEV)/units.toml: $(CONFIG) | $(DEV)
+	sed -e 's|^extracted = "build/extracted/merged/\(usvar_[a-z0-9]*\)\.spice"|extracted = "$(DEV)/units/\1.spice"|' \
+		-e '/^\[\[fault\]\]/,/^$$/d' $< > $@
+	test $$(grep -c '^extracted = "$(DEV)/units/' $@) = 5
+$(DEV)/units_network.toml: signoff/usvar_network.toml | $(DEV)
+	sed -e 's|^extracted = "build/extracted/merged/{cell}\.spice"|extracted = "$(DEV)/units/{cell}.spice"|' \
+		-e '/^\[\[fault\]\]/,$$d' $< > $@
+	grep -q '^extracted = "$(DEV)/units/{cell}.spice"' $@
+
+capacitor-merge: extracted $(DEV)/units.toml $(DEV)/units_network.toml
+	$(call committed,usvar/layout/extraction.py benches/ringdown.sp benches/noise.py benches/ota.sp benches/switch.sp Makefile)
+	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out $(DEV)/units --units
+	echo "# Recorded by make capacitor-merge at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/capacitor_merge.txt
+	echo "# every live cap_cmim unit a device of its own (units) against the units on each pair of plates merged (merged)" \
+		>> doc/runs/capacitor_merge.txt
+	for config in $(DEV)/units.toml $(CONFIG); do \
+		name=$$(basename $$config .toml); \
+		signoff sim $$config ringdown --corner $(subst $(space),$(comma),$(STEP_CORNERS)) --samples 0 -j 4 \
+			--out $(UNIT_RUNS)/$$name.ringdown > $(DEV)/capacitor_merge_$$name.ringdown.log 2>&1 & \
+		signoff sim $$config noise --corner typical --at temp=85 --samples 0 -j 1 --out $(UNIT_RUNS)/$$name.noise \
+			> $(DEV)/capacitor_merge_$$name.noise.log 2>&1 & \
+	done; wait
+	signoff sim $(DEV)/units_network.toml switch --corner slow_cold --samples 0 -j 1 --out $(UNIT_RUNS)/units.switch \
+		> $(DEV)/capacitor_merge_units.switch.log 2>&1 & \
+	signoff sim signoff/usvar_network.toml switch --corner slow_cold --samples 0 -j 1 --out $(UNIT_RUNS)/usvar.switch \
+		> $(DEV)/capacitor_merge_usvar.switch.log 2>&1 & \
+	wait
+	status=0; \
+	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/capacitor_merge.txt,units,merged) || status=1; \
+	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/capacitor_merge.txt,units,merged) || status=1; \
+	$(call compare_rows,$(UNIT_RUNS)/units.noise/spec/noise,$(UNIT_RUNS)/usvar.noise/spec/noise,typical_temp_85.0,noise_uvrms,%,0.5,doc/runs/capacitor_merge.txt,units,merged,command.log) || status=1; \
+	$(call compare_rows,$(UNIT_RUNS)/units.switch/spec/switch,$(UNIT_RUNS)/usvar.switch/spec/switch,slow_cold,rc_max_ns,%,1,doc/runs/capacitor_merge.txt,units,merged,run.log) || status=1; \
+	cat doc/runs/capacitor_merge.txt; exit $$status
 
 POST_overload_147us = python3 benches/overload.py --stop 146.6e-6
 $(DEV)/overload_147us.sp: benches/overload.sp | $(DEV)

@@ -29,11 +29,13 @@ rin_n inn_off inn 1k
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) i(vmeter)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-* The step is held to 10 ns. With the resized OTA extracted, the default 100 ns let the
-* solver stop with 'timestep too small' on vdd in the railed start (2.6 us at typical).
+* The step is held to 25 ns. With the resized OTA extracted and a railed start, the
+* default 100 ns let the solver stop with 'timestep too small' on vdd (2.6 us at
+* typical). From the set start 25 ns gives the f0 and Q of a 10 ns cap within 0.01% and
+* 0.3% at four corners in about five sixths of the time (make step-length).
 * The fit takes the 30 periods from 14 us, 1.1 cycles of f0, which agree with the 56 of a
 * 70 us record within 0.01% in f0 and 0.3% in Q at three corners (make ringdown-length).
-.tran 0.1u 44u 0 10n
+.tran 0.1u 44u 0 25n
 
 .control
 run

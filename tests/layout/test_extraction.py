@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from usvar.layout.extraction import drop_shorted, main, merge
+from usvar.layout.extraction import drop_shorted, main, merge, merge_capacitors, rectangle
 from usvar.measure.records import MeasurementError
 
 CELL = """* cell, extracted by Magic
@@ -88,3 +90,88 @@ def test_dummy_units_leave_and_the_rest_stay():
                                  "X2 vss VSS cap_cmim l=5u w=5u\nX3 A A sg13_lv_nmos w=1u l=1u\nCw0 VSS VSS 1f\n")
     assert dropped == 2
     assert text.splitlines() == ["X0 A B cap_cmim l=5u w=5u", "X3 A A sg13_lv_nmos w=1u l=1u", "Cw0 VSS VSS 1f"]
+
+
+ARRAY = """.subckt net A B C
+X10 A B cap_cmim l=14.8u w=14.8u
+Cw0 A VSS 2e-15
+X11 A B cap_cmim l=14.8u w=14.8u
+X12 B A cap_cmim l=14.8u w=14.8u
+X13 A C cap_cmim l=14.8u w=14.8u
+X14 A B cap_cmim l=8.515u w=8.515u
+.ends
+"""
+
+
+def capacitors(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if "cap_cmim" in line}
+
+
+def size(fields):
+    sizes = dict(field.split("=") for field in fields[4:])
+    return float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u"))
+
+
+def test_units_on_the_same_plates_become_one_capacitor_of_their_area_and_perimeter():
+    text, before, after = merge_capacitors(ARRAY)
+    assert (before, after) == (5, 3)
+    width, length = size(capacitors(text)["X10"])
+    area = 2 * 14.8 ** 2 + 8.515 ** 2
+    perimeter = 4 * (2 * 14.8 + 8.515)
+    assert width * length == pytest.approx(area, rel=1e-8)
+    assert 2 * (width + length) == pytest.approx(perimeter, rel=1e-8)
+    assert width >= length
+
+
+def test_the_merged_capacitor_keeps_the_units_mismatch():
+    # the kit's relative sigma of 1% over the square root of the area in um2, on each unit's
+    # capacitance, with the units drawn independently
+    sides = (14.8, 14.8, 8.515)
+    units = [side * side for side in sides]
+    together = math.sqrt(sum((area * 0.01 / math.sqrt(area)) ** 2 for area in units)) / sum(units)
+    assert 0.01 / math.sqrt(sum(units)) == pytest.approx(together, rel=1e-12)
+
+
+def test_other_plates_and_the_other_orientation_stay_apart():
+    devices = capacitors(merge_capacitors(ARRAY)[0])
+    assert set(devices) == {"X10", "X12", "X13"}
+    assert devices["X12"] == "X12 B A cap_cmim l=14.8u w=14.8u".split()
+    assert devices["X13"] == "X13 A C cap_cmim l=14.8u w=14.8u".split()
+
+
+def test_the_merged_capacitor_takes_its_first_units_place():
+    lines = merge_capacitors(ARRAY)[0].splitlines()
+    assert lines[1].startswith("X10 A B cap_cmim ")
+    assert lines[2] == "Cw0 A VSS 2e-15"
+    assert lines[-1] == ".ends"
+
+
+def test_units_of_two_subcircuits_stay_apart():
+    text = ".subckt one A B\nX0 A B cap_cmim l=5u w=5u\n.ends\n.subckt two A B\nX0 A B cap_cmim l=5u w=5u\n.ends\n"
+    assert merge_capacitors(text)[1:] == (2, 2)
+
+
+@pytest.mark.parametrize("line", ["X0 A B cap_cmim l=5u", "X0 A B cap_cmim l=5u w=5u m=2", "X0 A B cap_cmim l=5u w=5u junk"])
+def test_a_garbled_unit_fails(line):
+    with pytest.raises(MeasurementError):
+        merge_capacitors(f".subckt c A B\n{line}\n.ends\n")
+
+
+def test_a_rectangle_exists_only_for_a_perimeter_of_at_least_a_squares():
+    assert rectangle(4.0, 8.0) == pytest.approx((2.0, 2.0))
+    with pytest.raises(MeasurementError):
+        rectangle(4.0, 7.0)
+
+
+def test_command_line_merges_the_capacitor_units(tmp_path, capsys):
+    source = tmp_path / "cell.spice"
+    source.write_text(ARRAY.replace(".ends", "X20 A B G VSS sg13_lv_nmos w=1u l=1u\n.ends"))
+    assert main([str(source), "--out", str(tmp_path / "merged")]) == 0
+    assert "5 capacitor units merged into 3" in capsys.readouterr().out
+
+
+def test_command_line_can_keep_the_units(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(ARRAY.replace(".ends", "X20 A B G VSS sg13_lv_nmos w=1u l=1u\n.ends"))
+    assert main([str(source), "--out", str(tmp_path / "units"), "--units"]) == 0
+    assert (tmp_path / "units" / "cell.spice").read_text().count(" cap_cmim ") == 5

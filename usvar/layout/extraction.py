@@ -1,4 +1,5 @@
-"""Parallel transistor fingers of an extracted cell merged into one multi-finger device each.
+"""Parallel devices of an extracted cell merged: transistor fingers into one multi-finger
+device each, capacitor units into one capacitor each.
 
 Magic extracts every finger of a drawn device as a transistor of its own. Fingers
 that share all four nets, the model, the length and the finger width are one
@@ -6,10 +7,18 @@ device of the kit with ng fingers, and simulate as such at a fraction of the
 cost. Drain and source areas follow the nets they sit on, so a finger drawn the
 other way round adds its drain area to the merged device's source. Dummy capacitor
 units, drawn with both plates on one net, carry no charge and are left out, since each
-cap_cmim is a node of its own in the simulation.
+cap_cmim is a node of its own in the simulation (its 55 mOhm series resistor).
+
+The cap_cmim units on the same two plates are one capacitor: a rectangle of their summed
+area and summed perimeter. The kit's cap_cmim is an area term and a sidewall term, so
+the rectangle holds their capacitance exactly, and its mismatch, a relative sigma of 1%
+over the square root of the area in um2, is that of the units' independent draws
+together. The units' series resistors, 55 mOhm each, become one of 55 mOhm, against
+switches of hundreds of ohms.
 """
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -102,10 +111,78 @@ def drop_shorted(text: str) -> tuple[str, int]:
     return "\n".join(kept) + "\n", dropped
 
 
+def _unit(fields: list[str]) -> tuple[float, float]:
+    """Width and length of a cap_cmim line in um."""
+    parameters = {}
+    for field in fields[4:]:
+        name, separator, number = field.partition("=")
+        if not separator:
+            raise MeasurementError(f"{fields[0]}: '{field}' is not a parameter")
+        parameters[name.lower()] = number
+    if "w" not in parameters or "l" not in parameters:
+        raise MeasurementError(f"{fields[0]} has no w or no l")
+    if set(parameters) - {"w", "l"}:
+        raise MeasurementError(f"{fields[0]} has parameters other than w and l: {' '.join(sorted(set(parameters) - {'w', 'l'}))}")
+    return value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+
+
+def rectangle(area: float, perimeter: float) -> tuple[float, float]:
+    """Width and length of the rectangle with this area and perimeter, the width the longer."""
+    half = perimeter / 2
+    discriminant = half * half - 4 * area
+    if area <= 0 or discriminant < -1e-9 * half * half:
+        raise MeasurementError(f"no rectangle has area {area:g} and perimeter {perimeter:g}")
+    root = math.sqrt(max(discriminant, 0.0))
+    return (half + root) / 2, (half - root) / 2
+
+
+def merge_capacitors(text: str) -> tuple[str, int, int]:
+    """The netlist with the cap_cmim units of each pair of plates made one, and the counts before and after.
+
+    Each merged capacitor takes the place and the name of its first unit. Units within
+    one subcircuit are merged, never across subcircuits.
+    """
+    output, groups = [], {}
+    before = 0
+    for line in _joined(text):
+        fields = line.split()
+        if fields and fields[0].lower().startswith(".subckt"):
+            groups = {}
+        if len(fields) > 3 and fields[0][:1] in "xX" and fields[3].lower() == "cap_cmim":
+            before += 1
+            width, length = _unit(fields)
+            key = (fields[1], fields[2])
+            if key not in groups:
+                groups[key] = {"name": fields[0], "count": 0, "area": 0.0, "perimeter": 0.0, "line": line}
+                output.append(groups[key])
+            group = groups[key]
+            group["count"] += 1
+            group["area"] += width * length
+            group["perimeter"] += 2 * (width + length)
+            continue
+        output.append(line)
+
+    rendered, after = [], 0
+    for entry in output:
+        if isinstance(entry, str):
+            rendered.append(entry)
+            continue
+        after += 1
+        if entry["count"] == 1:
+            rendered.append(entry["line"])
+            continue
+        width, length = rectangle(entry["area"], entry["perimeter"])
+        top, bottom = entry["line"].split()[1:3]
+        rendered.append(f"{entry['name']} {top} {bottom} cap_cmim w={width:.9g}u l={length:.9g}u")
+    return "\n".join(rendered) + "\n", before, after
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.layout.extraction", description=__doc__)
     parser.add_argument("netlists", type=Path, nargs="+", help="extracted cells, one subcircuit each")
     parser.add_argument("--out", type=Path, required=True, help="folder for the merged netlists")
+    parser.add_argument("--units", action="store_true",
+                        help="keep each live capacitor unit a device of its own, as the record of make capacitor-merge needs")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     try:
@@ -114,9 +191,13 @@ def main(argv: list[str] | None = None) -> int:
             if after == 0:
                 raise MeasurementError(f"{path} holds no transistor of the kit")
             text, dummies = drop_shorted(text)
+            units = capacitors = 0
+            if not args.units:
+                text, units, capacitors = merge_capacitors(text)
             (args.out / path.name).write_text(text)
             print(f"{path.name}: {before} extracted transistors merged into {after}"
-                  + (f", {dummies} dummy capacitor units left out" if dummies else ""))
+                  + (f", {dummies} dummy capacitor units left out" if dummies else "")
+                  + (f", {units} capacitor units merged into {capacitors}" if units else ""))
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
