@@ -15,7 +15,7 @@ space := $(empty) $(empty)
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length capacitor-merge FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows FORCE
 
 all: test
 
@@ -173,8 +173,8 @@ psr-reference: $(DEV)/extracted_psr_reference.toml $(DEV)/psr_reference.sp
 # Long records of the same stimulus, fitted alike, against which the short ones are held
 POST_psr_long = python3 benches/psr.py --stop 393.6e-6
 $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 394u 0 25n/' $< > $@
-	grep -q '^\.tran 0\.1u 394u 0 25n$$' $@
+	sed 's/^\.tran 0\.1u 90u 0 10n$$/.tran 0.1u 394u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 394u 0 10n$$' $@
 
 psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
 	echo "# Recorded by make psr-long ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_long.txt
@@ -1675,28 +1675,23 @@ model-length-rows:
 	echo "# compared by make model-length-rows at commit $(COMMIT)" >> doc/runs/model_length.txt
 	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt,command.log)
 
-# The ring-down and supply-rejection decks at their 25 ns step cap against copies at the
-# former 10 ns: the ring-down at four corners without mismatch, f0 within 0.01% and Q within
-# 0.3%, and the spur at typical with five mismatch samples, within 0.002 mVpp (a tenth of
-# the stretch row's 0.02 mVpp) sample by sample. The model's ring-down is the same deck.
+# The ring-down deck at its 25 ns step cap against a copy at the former 10 ns, at four
+# corners without mismatch: f0 within 0.01% and Q within 0.3%. The model's ring-down is the
+# same deck. The psr deck at 25 ns stopped in one of five typical samples, so it stays at
+# 10 ns (make step-length at commit e9549c2 ran both).
 STEP_CORNERS = typical slow_cold fast_hot slow_hot
-STEP_SAMPLES = 5
 step_runs = build/signoff/step.$(1)
 POST_ringdown_10ns = python3 benches/ringdown.py
 $(DEV)/ringdown_10ns.sp: benches/ringdown.sp | $(DEV)
 	sed 's/^\.tran 0\.1u 44u 0 25n$$/.tran 0.1u 44u 0 10n/' $< > $@
 	grep -q '^\.tran 0\.1u 44u 0 10n$$' $@
-POST_psr_10ns = python3 benches/psr.py
-$(DEV)/psr_10ns.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 90u 0 10n/' $< > $@
-	grep -q '^\.tran 0\.1u 90u 0 10n$$' $@
 
 # one line a run folder: both figures, their CPU and the difference against its bound; given
 # the two runs, the folder names, the figure, its unit and the bound (a fraction where the
 # unit is %, else in the figure's own unit), the record, the two runs' labels and the log
 # that holds the figures (post.log of a deck, command.log of a command bench)
 define compare_rows
-	status=0; for folder in $(3); do \
+	(status=0; for folder in $(3); do \
 		awk -v folder=$$folder -v figure=$(4) -v unit='$(5)' -v bound=$(6) -v first='$(8)' -v second='$(9)' 'FNR == 1 { run++ } \
 			$$2 == "=" { value[run, $$1] = $$3; seen[run, $$1] = 1 } \
 			END { \
@@ -1708,28 +1703,26 @@ define compare_rows
 					folder, figure, first, value[1, figure], value[1, "cpu_s"], second, value[2, figure], value[2, "cpu_s"], \
 					difference, unit, bound, unit, bad ? "disagree" : "agree"; exit bad }' \
 			$(1)/$$folder/$(or $(10),post.log) $(2)/$$folder/$(or $(10),post.log) || status=1; \
-	done >> $(7); exit $$status
+	done >> $(7); exit $$status)
 endef
 
-STEP_PSR_FOLDERS = $(foreach sample,$(shell seq $(STEP_SAMPLES)),typical_sample_$(sample))
-step-length: $(DEV)/extracted_ringdown_10ns.toml $(DEV)/ringdown_10ns.sp $(DEV)/extracted_psr_10ns.toml $(DEV)/psr_10ns.sp
-	$(call committed,benches/ringdown.sp benches/ringdown.py benches/psr.sp benches/psr.py Makefile)
+step-length: $(DEV)/extracted_ringdown_10ns.toml $(DEV)/ringdown_10ns.sp
+	$(call committed,benches/ringdown.sp benches/ringdown.py Makefile)
 	echo "# Recorded by make step-length at commit $(COMMIT) ($(EXTRACTED_VIEW))" > doc/runs/step_length.txt
-	echo "# ringdown and psr as they stand (step cap 25 ns) against the same decks at 10 ns" >> doc/runs/step_length.txt
+	echo "# ringdown as it stands (step cap 25 ns) against the same deck at 10 ns" >> doc/runs/step_length.txt
 	signoff sim $(DEV)/extracted_ringdown_10ns.toml ringdown_10ns --corner $(subst $(space),$(comma),$(STEP_CORNERS)) --samples 0 -j 4 \
 		--out $(call step_runs,ringdown_10ns) > $(DEV)/step_ringdown_10ns.log 2>&1 & \
 	signoff sim $(CONFIG) ringdown --corner $(subst $(space),$(comma),$(STEP_CORNERS)) --samples 0 -j 4 \
 		--out $(call step_runs,ringdown) > $(DEV)/step_ringdown.log 2>&1 & \
 	wait
-	signoff sim $(DEV)/extracted_psr_10ns.toml psr_10ns --corner typical --samples $(STEP_SAMPLES) -j $(STEP_SAMPLES) \
-		--out $(call step_runs,psr_10ns) > $(DEV)/step_psr_10ns.log 2>&1 & \
-	signoff sim $(CONFIG) psr --corner typical --samples $(STEP_SAMPLES) -j $(STEP_SAMPLES) \
-		--out $(call step_runs,psr) > $(DEV)/step_psr.log 2>&1 & \
-	wait
+	$(MAKE) step-length-rows
+
+step-length-rows:
+	sed -i '/^# compared by make step-length-rows/,$$d' doc/runs/step_length.txt
+	echo "# compared by make step-length-rows at commit $(COMMIT)" >> doc/runs/step_length.txt
 	status=0; \
 	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
 	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
-	$(call compare_rows,$(call step_runs,psr_10ns)/spec/psr_10ns,$(call step_runs,psr)/spec/psr,$(STEP_PSR_FOLDERS),spur_mvpp, mVpp,0.002,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
 	cat doc/runs/step_length.txt; exit $$status
 
 # The extraction with every live capacitor unit a device of its own against the same
@@ -1765,6 +1758,11 @@ capacitor-merge: extracted $(DEV)/units.toml $(DEV)/units_network.toml
 	signoff sim signoff/usvar_network.toml switch --corner slow_cold --samples 0 -j 1 --out $(UNIT_RUNS)/usvar.switch \
 		> $(DEV)/capacitor_merge_usvar.switch.log 2>&1 & \
 	wait
+	$(MAKE) capacitor-merge-rows
+
+capacitor-merge-rows:
+	sed -i '/^# compared by make capacitor-merge-rows/,$$d' doc/runs/capacitor_merge.txt
+	echo "# compared by make capacitor-merge-rows at commit $(COMMIT)" >> doc/runs/capacitor_merge.txt
 	status=0; \
 	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/capacitor_merge.txt,units,merged) || status=1; \
 	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/capacitor_merge.txt,units,merged) || status=1; \

@@ -37,11 +37,10 @@ rin_n inn_off inn 1k
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
-* The step is held to 25 ns, as in the ring-down bench. Each clock edge restarts the
-* step from a fraction of a nanosecond, so the cap sets only the points of the settled
-* part of each phase: 25 ns takes a quarter of the points of a 10 ns cap out, and
-* make step-length holds the spur of both against each other.
-.tran 0.1u 90u 0 25n
+* The step is held to 10 ns, for the start from the set outputs. At 25 ns, which took a
+* quarter of the points out, typical sample 4 stopped with 'timestep too small' on vdd
+* 0.67 us in (make step-length, commit e9549c2).
+.tran 0.1u 90u 0 10n
 
 .control
 run

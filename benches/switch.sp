@@ -53,6 +53,28 @@ set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 * input and V1), d and a in phase 2 (sharing V1 and V2)
 set ports = ( inp inn outn outp outp outn lpp lpn )
 set branches = ( b b c c d d a a )
+
+* The capacitors held on a port, C1 on OUTP and C2 on LPP, carry the kit's series
+* resistance, 55 mOhm a cap_cmim, whose real part grows with the square of the frequency
+* and belongs to no branch. With their units merged into one cap_cmim (make extracted)
+* it reached 2.5 mS at 1 GHz on LPP and gave a false corner at 0.35 ns. With every switch
+* open each port sees those capacitors alone, so their real part is taken off the port's
+* before any branch is fitted.
+alter vp1lb dc = $&high
+alter vp2lb dc = $&high
+foreach port inp inn outn outp lpp lpn
+  alter v$port ac = 1
+  ac oct 1 1meg 1024meg
+  let held = -real(i(v$port))
+  set held_plot = $curplot
+  setplot const
+  let held_{$port} = {$held_plot}.held
+  destroy all
+  alter v$port ac = 0
+end
+alter vp1lb dc = 0
+alter vp2lb dc = 0
+
 alter vp1e dc = $&high
 alter vp1l dc = $&high
 alter vp2lb dc = $&high
@@ -78,7 +100,7 @@ foreach j 1 2 3 4 5 6 7 8
     alter vswing dc = $level[$point]
     alter vsum dc = $offset[$point]
     ac oct 1 1meg 1024meg
-    let g = -real(i(v$port))
+    let g = -real(i(v$port)) - held_{$port}
     let w = 2*pi*real(frequency)
     let found = 0
     let k = 0
