@@ -15,7 +15,7 @@ space := $(empty) $(empty)
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows FORCE
 
 all: test
 
@@ -173,8 +173,8 @@ psr-reference: $(DEV)/extracted_psr_reference.toml $(DEV)/psr_reference.sp
 # Long records of the same stimulus, fitted alike, against which the short ones are held
 POST_psr_long = python3 benches/psr.py --stop 393.6e-6
 $(DEV)/psr_long.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.tran 0\.1u 90u 0 10n$$/.tran 0.1u 394u 0 10n/' $< > $@
-	grep -q '^\.tran 0\.1u 394u 0 10n$$' $@
+	sed 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 394u 0 25n/' $< > $@
+	grep -q '^\.tran 0\.1u 394u 0 25n$$' $@
 
 psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
 	echo "# Recorded by make psr-long ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_long.txt
@@ -1685,6 +1685,37 @@ POST_ringdown_10ns = python3 benches/ringdown.py
 $(DEV)/ringdown_10ns.sp: benches/ringdown.sp | $(DEV)
 	sed 's/^\.tran 0\.1u 44u 0 25n$$/.tran 0.1u 44u 0 10n/' $< > $@
 	grep -q '^\.tran 0\.1u 44u 0 10n$$' $@
+
+# The psr deck as it stands (summing nodes set at VCMI, step cap 25 ns) against the former
+# deck (outputs alone set, 10 ns) at the four corners with their five mismatch samples each,
+# as the supply_spur row runs them: the spur within 0.01 mVpp, a tenth of the row's 0.1 mVpp.
+PSR_START_CORNERS = typical,slow_cold,fast_hot,slow_hot
+PSR_START_FOLDERS = $(foreach corner,$(subst $(comma), ,$(PSR_START_CORNERS)),$(foreach sample,1 2 3 4 5,$(corner)_sample_$(sample)))
+POST_psr_former = python3 benches/psr.py
+$(DEV)/psr_former.sp: benches/psr.sp | $(DEV)
+	sed -e '/^\.ic v(xdut\.x1p)=0\.3 v(xdut\.x1n)=0\.3 v(xdut\.x2p)=0\.3 v(xdut\.x2n)=0\.3$$/d' \
+		-e 's/^\.tran 0\.1u 90u 0 25n$$/.tran 0.1u 90u 0 10n/' $< > $@
+	grep -q '^\.tran 0\.1u 90u 0 10n$$' $@
+	! grep -q '^\.ic v(xdut\.x1p)' $@
+
+psr-start: $(DEV)/extracted_psr_former.toml $(DEV)/psr_former.sp
+	$(call committed,benches/psr.sp benches/psr.py Makefile)
+	echo "# Recorded by make psr-start at commit $(COMMIT) ($(EXTRACTED_VIEW), five mismatch samples a corner)" > doc/runs/psr_start.txt
+	echo "# former: outputs alone set by .ic, step cap 10 ns; present: summing nodes at VCMI too, step cap 25 ns" >> doc/runs/psr_start.txt
+	-signoff sim $(DEV)/extracted_psr_former.toml psr_former --corner $(PSR_START_CORNERS) --samples 5 -j 4 \
+		--out $(call step_runs,psr_former) > $(DEV)/psr_start_former.log 2>&1 & \
+	signoff sim $(CONFIG) psr --corner $(PSR_START_CORNERS) --samples 5 -j 4 \
+		--out $(call step_runs,psr) > $(DEV)/psr_start_present.log 2>&1 & \
+	wait
+	$(MAKE) psr-start-rows
+
+psr-start-rows:
+	sed -i '/^# compared by make psr-start-rows/,$$d' doc/runs/psr_start.txt
+	echo "# compared by make psr-start-rows at commit $(COMMIT)" >> doc/runs/psr_start.txt
+	$(call compare_rows,$(call step_runs,psr_former)/spec/psr_former,$(call step_runs,psr)/spec/psr,$(PSR_START_FOLDERS),spur_mvpp, mVpp,0.01,doc/runs/psr_start.txt,former,present); \
+	status=$$?; grep -h '^row supply_spur' $(DEV)/psr_start_former.log | sed 's/^/former: /' >> doc/runs/psr_start.txt; \
+	grep -h '^row supply_spur' $(DEV)/psr_start_present.log | sed 's/^/present: /' >> doc/runs/psr_start.txt; \
+	cat doc/runs/psr_start.txt; exit $$status
 
 # one line a run folder: both figures, their CPU and the difference against its bound; given
 # the two runs, the folder names, the figure, its unit and the bound (a fraction where the

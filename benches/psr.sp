@@ -30,17 +30,22 @@ rin_n inn_off inn 1k
 * At trtol=50 the spur of the first two typical samples came within 1.0 and 2.6 dB of a
 * run at reltol=1e-4 with the default trtol (64.6 and 74.5 dB), against 3.6 and 4.1 dB at
 * trtol=20, in a fifth of the reference's time (make psr-reference).
-* Both output pairs start at VDD/2. From its own first operating point the resized OTA
+* Both output pairs start at VDD/2 and the summing nodes at VCMI, as in the ring-down,
+* carrier and overload benches. From its own first operating point the resized OTA
 * started one mismatch sample at fast_hot with V1 at 303 mV, whose ring (218 mV) hid the
-* kick's.
+* kick's, and with the outputs alone set the summing nodes start with no DC path.
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+.ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
-* The step is held to 10 ns, for the start from the set outputs. At 25 ns, which took a
-* quarter of the points out, typical sample 4 stopped with 'timestep too small' on vdd
-* 0.67 us in (make step-length, commit e9549c2).
-.tran 0.1u 90u 0 10n
+* The step is held to 25 ns. Each clock edge restarts the step from a fraction of a
+* nanosecond, so the cap sets only the points of the settled part of each phase, and 25 ns
+* takes about a quarter of the points of a 10 ns cap out. With the summing nodes left to
+* their first point, typical sample 4 stopped at 25 ns with 'timestep too small' on vdd
+* 0.67 us in (make step-length, commit e9549c2); make psr-start holds this deck to the
+* former one (10 ns, outputs alone set) at every corner and sample.
+.tran 0.1u 90u 0 25n
 
 .control
 run
