@@ -82,17 +82,19 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 
 # Clocks stopped from 40 to 240 us with every phase line at its idle level, the next stage's
 # too, then running again: the state the stop leaves and the time the later common mode takes
-# to come back within 20 mV
-POST_stopped_clock = python3 benches/stopped_clock.py
+# to come back within 20 mV. The window is set here alone, for the fixture and the post.
+STOP_FROM_US = 40
+STOP_UNTIL_US = 240
+POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6
 $(DEV)/fixture_stopped_clock.spice: benches/fixture.spice Makefile | $(DEV)
-	sed -E 's/^(v(ph|load_)[a-z0-9]+) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \3_free 0 dc \4 \5\nb\1 \3 0 v = (time < 40u || time > 240u) ? v(\3_free) : \4/' $< > $@
-	test $$(grep -c '^bv.* v = (time < 40u || time > 240u) ? ' $@) = 8
+	sed -E 's/^(v(ph|load_)[a-z0-9]+) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \3_free 0 dc \4 \5\nb\1 \3 0 v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? v(\3_free) : \4/' $< > $@
+	test $$(grep -c '^bv.* v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? ' $@) = 8
 $(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
 	cp $< $@
 
 STOPPED_CLOCK_CORNERS = typical fast_hot
 stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV)/fixture_stopped_clock.spice
-	echo "# Recorded by make stopped-clock at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, clocks stopped from 40 to 240 us; *_mv at the end of the stop, restart_us until every common mode is back within 20 mV)" > doc/runs/stopped_clock.txt
+	echo "# Recorded by make stopped-clock at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us; *_mv at the end of the stop, restart_us until every common mode is back within 20 mV)" > doc/runs/stopped_clock.txt
 	for corner in $(STOPPED_CLOCK_CORNERS); do \
 		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || exit 1; \
 		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock/$$corner/post.log | tr '\n' ' ')" >> doc/runs/stopped_clock.txt; \
@@ -1677,8 +1679,9 @@ model-length-rows:
 
 # The ring-down deck at its 25 ns step cap against a copy at the former 10 ns, at four
 # corners without mismatch: f0 within 0.01% and Q within 0.3%. The model's ring-down is the
-# same deck. The psr deck at 25 ns stopped in one of five typical samples, so it stays at
-# 10 ns (make step-length at commit e9549c2 ran both).
+# same deck. The psr deck at 25 ns stopped in one of five typical samples while it set its
+# outputs alone (make step-length at commit e9549c2 ran both), and make psr-start holds the
+# psr deck as it stands to its former one.
 STEP_CORNERS = typical slow_cold fast_hot slow_hot
 step_runs = build/signoff/step.$(1)
 POST_ringdown_10ns = python3 benches/ringdown.py

@@ -1,4 +1,8 @@
-"""Clocks stopped for 200 us: the state they leave and the restart, after the stimulus check."""
+"""Clocks stopped: the state they leave and the restart, after the stimulus check.
+
+The stop and restart times come as --stop and --restart from the Makefile, which also
+writes the fixture copy that stops the clocks.
+"""
 import os
 import sys
 
@@ -8,5 +12,5 @@ folder = os.environ["SIGNOFF_DIR"]
 if stimulus.main([os.path.join(folder, "levels.txt"), "--nodes", "vdd", "vcmi"]):
     sys.exit(2)
 
-status = stopped_clock.main([os.path.join(folder, "states.txt"), "--stop", "40e-6", "--restart", "240e-6"])
+status = stopped_clock.main([os.path.join(folder, "states.txt"), *sys.argv[1:]])
 sys.exit(records.finish(folder, status))
