@@ -36,16 +36,17 @@ cwire_p2l p2l 0 150f
 cwire_p2lb p2lb 0 150f
 
 * Schematic copy of the switches of the next stage's input branch (branch b of
-* usvar_network1), two transmission gates and two summing-node switches on each phase
+* usvar_network1, tests/benches/test_next_stage.py), two transmission gates and two
+* summing-node switches on each phase
 .subckt driver_next_input VCMO VCMI P1E P1L P1LB P2E P2L P2LB VDD VSS
-xsample_pn VCMO P1L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
-xsample_pp VCMO P1LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
-xsample_nn VCMO P1L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
-xsample_np VCMO P1LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
-xreturn_pn VCMO P2L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
-xreturn_pp VCMO P2LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
-xreturn_nn VCMO P2L VCMO VSS sg13_lv_nmos w=9u l=0.13u ng=1
-xreturn_np VCMO P2LB VCMO VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xsample_pn VCMO P1L VCMO VSS sg13_lv_nmos w=18u l=0.13u ng=1
+xsample_pp VCMO P1LB VCMO VDD sg13_lv_pmos w=24u l=0.13u ng=4
+xsample_nn VCMO P1L VCMO VSS sg13_lv_nmos w=18u l=0.13u ng=1
+xsample_np VCMO P1LB VCMO VDD sg13_lv_pmos w=24u l=0.13u ng=4
+xreturn_pn VCMO P2L VCMO VSS sg13_lv_nmos w=18u l=0.13u ng=1
+xreturn_pp VCMO P2LB VCMO VDD sg13_lv_pmos w=24u l=0.13u ng=4
+xreturn_nn VCMO P2L VCMO VSS sg13_lv_nmos w=18u l=0.13u ng=1
+xreturn_np VCMO P2LB VCMO VDD sg13_lv_pmos w=24u l=0.13u ng=4
 xreset_p VCMI P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xreset_n VCMI P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xshare_p VCMI P2E VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -40,13 +40,15 @@ cwire_p outp 0 0.5p
 cwire_n outn 0 0.5p
 
 .subckt nextstage in vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd vss
+* branch b of usvar_network1 as the schematic has it (tests/benches/test_next_stage.py),
 * sampled in phase 1, dumped into a virtual ground at VCMI in phase 2
 xunit1 top bottom cap_cmim w=14.8u l=14.8u
 xunit2 top bottom cap_cmim w=14.8u l=14.8u
-xsample_n in p1l bottom vss sg13_lv_nmos w=9u l=0.13u
-xsample_p in p1lb bottom vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xreturn_n vcmo p2l bottom vss sg13_lv_nmos w=9u l=0.13u
-xreturn_p vcmo p2lb bottom vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xreset vcmi p1e top vss sg13_lv_nmos w=2u l=0.13u
-xshare vcmi p2e top vss sg13_lv_nmos w=2u l=0.13u
+xfraction top bottom cap_cmim w=9.2u l=9.2u
+xsample_n in p1l bottom vss sg13_lv_nmos w=18u l=0.13u ng=1
+xsample_p in p1lb bottom vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xreturn_n vcmo p2l bottom vss sg13_lv_nmos w=18u l=0.13u ng=1
+xreturn_p vcmo p2lb bottom vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xreset vcmi p1e top vss sg13_lv_nmos w=1u l=0.13u ng=1
+xshare vcmi p2e top vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends nextstage
