@@ -1296,7 +1296,7 @@ slow-hot: | $(DEV)
 # figures at its own step, and a copy without the nodes saved for this gives their cost.
 # The runs go in two lanes of one ngspice run each.
 BOOSTERS_RUNS = build/signoff/boosters
-BOOSTERS_SLOW_HOT = --corner slow_cold --at vdd=1.08 --at temp=85
+BOOSTERS_SLOW_HOT = --corner slow_hot
 BOOSTERS_FIGURES = booster_least_mv booster_below_ns booster_phases phases fold_above_vcn_mv \
 	settling_v1 settling_v1_bound settling_v1_motion settling_v1_tau_ns settling_v1_drifts \
 	settling_v2 settling_v2_bound settling_v2_motion settling_v2_tau_ns settling_v2_drifts \
@@ -1338,7 +1338,7 @@ endef
 boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extracted_carrier_reference.toml \
 		$(DEV)/carrier_reference.sp $(DEV)/extracted_carrier_unsaved.toml $(DEV)/carrier_unsaved.sp
 	rm -rf $(BOOSTERS_RUNS)_*
-	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step --corner typical,slow_cold,fast_hot --samples 0 -j 1 \
+	( signoff sim $(DEV)/extracted_carrier_step.toml carrier_step --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 		--out $(BOOSTERS_RUNS)_step; \
 	  signoff sim $(CONFIG) carrier $(BOOSTERS_SLOW_HOT) --samples 0 -j 1 --out $(BOOSTERS_RUNS)_bench_hot; \
 	  signoff sim $(DEV)/extracted_carrier_unsaved.toml carrier_unsaved --corner typical --samples 0 -j 1 \
@@ -1347,10 +1347,10 @@ boosters: $(DEV)/extracted_carrier_step.toml $(DEV)/carrier_step.sp $(DEV)/extra
 		--out $(BOOSTERS_RUNS)_step_hot; \
 	  signoff sim $(DEV)/extracted_carrier_reference.toml carrier_reference --corner typical --samples 0 -j 1 \
 		--out $(BOOSTERS_RUNS)_reference; \
-	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out $(BOOSTERS_RUNS)_bench \
+	  signoff sim $(CONFIG) carrier --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out $(BOOSTERS_RUNS)_bench \
 	) > $(DEV)/boosters_lane2.log 2>&1; wait
 	echo "# Recorded by make boosters ($(EXTRACTED_VIEW), typical, slow_cold, fast_hot and" \
-		"slow_hot as slow_cold at 1.08 V and 85 C, no mismatch, decks and posts of commit $$(git rev-parse --short HEAD))" \
+		"slow_hot, no mismatch, decks and posts of commit $$(git rev-parse --short HEAD))" \
 		> doc/runs/boosters.txt
 	echo "# step_5ns: the carrier deck with its time step held to 5 ns; reference: the same at reltol=1e-4;" \
 		"bench: the carrier bench as it stands; unsaved: the bench without the nodes saved for this record" >> doc/runs/boosters.txt

@@ -13,15 +13,22 @@ vsupply supply 0 dc {vdd} ac 0
 .csparam peak1={peak1}
 .csparam peak2={peak2}
 
-* Each held op gets up to 1000 Newton iterations. With the default 100 an op of the
-* extracted resized OTA at slow_cold failed gmin and source stepping and fell back on a
-* transient op that outran the bench's 20 minutes.
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000
+* Each op gets up to 1000 Newton iterations. With the default 100 an op of the extracted
+* resized OTA at slow_cold failed gmin and source stepping and fell back on a transient op
+* that outran the bench's 20 minutes. Every op of this deck, the transient's first point
+* and each held phase, skips the first Newton run from the devices' initial junction
+* values and goes straight to gmin stepping. That first run fails on this circuit at every
+* corner after itl1 iterations and can leave the node values at nan, from which gmin and
+* source stepping then failed too: the held ops of the noise bench at typical and 85 C,
+* and with the next stage's branch made as drawn the transient's first point at slow_cold
+* (note "ota bench started from set node values").
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000 noopiter
 
 * The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
 * From the start paths' first point every phase ends within 1 mV of a 30 us record by
-* 5 us at typical and slow_cold.
+* 5 us at typical and slow_cold, and the 10 us record gives every figure of the 30 us one
+* within 0.006 dB and 0.004 deg at four corners (make held-start).
 .tran 0.1u 10u 0 20n
 
 .control
@@ -30,13 +37,6 @@ vsupply supply 0 dc {vdd} ac 0
 * failed, as the note "ota bench started from set node values" tells.
 run
 shell rm -f figures.txt levels.txt
-
-* Every held operating point of this deck skips the first Newton run from the devices'
-* initial junction values and goes straight to gmin stepping. That first run fails on
-* this circuit at every corner, after itl1 iterations, and can leave the node values
-* at nan, from which gmin and source stepping then failed too (note "ota bench started
-* from set node values").
-option noopiter
 
 * Every instant is read back from the end of the record, so that .tran alone sets its length.
 let finish = tran1.time[length(tran1.time) - 1]

@@ -64,8 +64,11 @@ are typed from it (tests/design/test_networks.py holds them to it).
 Every block but the bias is drawn from the kit's PCells by three klayout.db scripts (`make
 layout`): the OTA and the CMFB, both switch networks with their capacitor arrays, and the
 phase driver. `make extracted` takes Magic's netlist of each cell through `signoff
-extract`, merges the fingers of each device into one device of the kit and leaves out the
-dummy capacitor units, whose plates are both on VSS. Every row of the whole biquad
+extract`, merges the fingers of each device into one device of the kit, leaves out the
+dummy capacitor units, whose plates are both on VSS, and makes the live units on each pair
+of plates one cap_cmim of their summed area and perimeter, which holds their capacitance
+and mismatch (`make capacitor-merge` holds f0, Q, the noise and the branch RCs to the
+netlist with every unit its own device). Every row of the whole biquad
 simulates those netlists, with the bias and the estimated wiring between the blocks as
 schematics. Each drawn block also has a configuration of its own, judged on its extraction
 alone: usvar_core (the OTA with its CMFB), usvar_network (the largest branch RC) and
@@ -137,22 +140,24 @@ the waveform that the deck meant. The start-up bench checks VDD and VCMI but not
 because the biquad itself pulls the divider while its common modes settle. The psr bench
 takes the biquad through benches/biquad_metered.spice, a copy of the top level with a 0 V
 meter in each block's supply pin, which `python3 -m usvar.measure.metering` writes from
-circuits/usvar_biquad.spice and a test holds to it. The transient benches hold their step to
-10 ns (start-up 5 ns, ota and oppoint 20 ns), because at ngspice's default the resized OTA's
-extraction stopped the solver in the railed start, and the carrier needs it for its THD.
+circuits/usvar_biquad.spice and a test holds to it. The ring-down and psr decks hold their
+step to 25 ns, the carrier and overload to 10 ns (start-up 5 ns, ota and oppoint 20 ns):
+at ngspice's default the resized OTA's extraction stopped the solver in the railed start,
+and the carrier needs 10 ns for its THD. `make step-length` and `make psr-start` hold the
+25 ns decks to 10 ns copies (note "Step caps of the clocked benches, and where a looser one failed").
 
 | Bench | Stimulus and measurement | Figures |
 |---|---|---|
 | ringdown | Both output pairs and the summing nodes started at VDD/2 and VCMI, half a period of f0 at 1 V peak differential, then 30 us of quiet input. V1 is sampled at the end of every phase 1 from 14 to 43.6 us and fitted with a damped sine, once every summing node is within 20 mV of VCMI at the fit's first sample | f0_khz, q, power_mw |
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together, V1's level a second time at the end of phase 2, where V1 is valid. Each booster's least output and time below 50 mV are recorded in every phase | thd_db, output_mvpp (the fitted level less three standard errors), output_error_mvpp, gain_db, thd_v2_db, output_v2_mvpp, booster figures |
-| psr | Both output pairs started at VDD/2, then 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
-| ota | Clocked transient, then each held phase with bench-only DC paths set from it. Loop gain by voltage injection at each OTA input, the CMFB loop and each booster loop broken at their joints by voltage and current injection (Middlebrook's method), each OTA's gain with its output held at its own swing peaks (125 and 180 mV a side), and the supply error referred to each OTA input at f0 | gain, phase margin, gain_peak_db, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
+| psr | Both output pairs and the summing nodes started at VDD/2 and VCMI, then 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), and each OTA must draw at least 100 uA, so that a dead or railed biquad fails. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv, ota1_ua, ota2_ua |
+| ota | Clocked transient of 10 us, then each held phase with bench-only DC paths set from it, every held operating point found by gmin stepping from the start. Loop gain by voltage injection at each OTA input, the CMFB loop and each booster loop broken at their joints by voltage and current injection (Middlebrook's method), each OTA's gain with its output held at its own swing peaks (125 and 180 mV a side), and the supply error referred to each OTA input at f0 | gain, phase margin, gain_peak_db, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
 | startup | Supply ramp from zero in 5 us with the clocks running, both output common modes about VCMO and both summing-node common modes about VCMI sampled at the end of every phase. The figure is the later of the outputs' and the summing nodes' settling within 20 mV. Each OTA must draw at least 100 uA, each fold node sit within 20 mV of its VCN and each booster output above 50 mV at the end of the record, or the figure is the record length, 60 us | settle_us, output_us, summing_us |
 | overload | Both output pairs and the summing nodes started at VDD/2 and VCMI, three periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input to 121 us, at trtol=25 with the step held to 10 ns. The burst must take an output to at least twice its full scale. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on a cubic track of its OTA's output within 5 and 20 mV wherever that output is inside full scale, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant, at the three corners of the lock | recovery_us, f0_khz, q |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
 | model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |
 | core (configuration usvar_core) | The drawn OTA with its CMFB, the bias, the drawn drivers and network 1 as a held integrator in phase 2, clocked transient then bench-only DC paths | pm_deg |
-| switch (configuration usvar_network) | Both networks, every port on a source. In each phase a port reaches a summing node or VCMI through one branch only, and the real part of its admittance at two frequencies two octaves apart around the branch's corner gives that branch's series RC, over the output swing in 5 mV steps | rc_max_ns, each branch's resistance, capacitance and RC |
+| switch (configuration usvar_network) | Both networks, every port on a source. In each phase a port reaches a summing node or VCMI through one branch only, and the real part of its admittance at two frequencies two octaves apart around the branch's corner, less the real part that the port's held capacitors give with every switch open, gives that branch's series RC, over the output swing in 5 mV steps | rc_max_ns, each branch's resistance, capacitance and RC |
 | driver (configuration usvar_driver) | Both drivers with clocks of 25 ns non-overlap, loaded by both networks, both CMFBs (the cell itself), the next stage's input branch and 150 fF of estimated wiring a phase line | gap_ns, lead, edge and skew |
 
 The carrier bench fits V1 and V2 alike and prints `thd_v2_db` and `output_v2_mvpp` beside
@@ -189,7 +194,10 @@ mirror image, `make network-references` records the phase lines' coupling to VCM
 VCMI, `make network-density` each network's densities under the kit's deck, `make
 network-straps` the supply spur with a VDD strap beside the shield, `make switch-vcmi-high`
 the switch bench with VCMI 40 mV high, and `make extracted-cost` counts the ring-down's equations and time points on
-the schematic networks, the extraction and the extraction with its dummy units.
+the schematic networks, the extraction and the extraction with its dummy units. `make
+held-start` holds the ota deck's 10 us record to a 30 us one, and `make capacitor-merge`,
+`make step-length` and `make psr-start` hold the merged capacitor units and the looser step
+caps to what they replaced.
 
 Two circuit faults are planted as patches in tests/faults, each applied by signoff to a copy
 of the project. The damping array of integrator 1 at one whole unit a side in place of its 2.4 units

@@ -57,3 +57,16 @@ corners, and the noise estimate within 0.01% at typical, fast_hot and slow_hot a
 where every held op converged. Against run AE's deck (30 us, without noopiter) the 10 us
 runs at the four corners gave every row figure within 0.01 dB and deg, in 171 to 209 CPU-s
 against 268 to 314, and the noise bench 69 and 71 CPU-s (fast_hot, typical at 85 C) against 115 to 127.
+
+## The transient's first point at slow_cold (run AF)
+
+The clean-clone run AF (commit 7e9e907) failed the ota rows and model_q at slow_cold: the
+ota deck's transient could not find its first point ('Dynamic gmin stepping failed', true
+gmin and source stepping failed, 'Transient op failed, timestep too small'), and the model
+bench, which runs the same deck, read no levels. The commit before it had made the fixture's
+next-stage branch as drawn (18u/24u gates in place of 9u/12u), which moved that first
+point; the held ops already skipped the first Newton run, the transient's did not. The
+deck now sets noopiter on its .option line, so every op of it, the first point included,
+goes straight to gmin stepping. A development run at each corner (ota) and at slow_cold
+(model) then converged, with every ota figure equal to run AF's at the three corners that
+ran there, and the first point took 25 to 40 CPU-s less.
