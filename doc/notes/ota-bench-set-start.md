@@ -69,4 +69,4 @@ point; the held ops already skipped the first Newton run, the transient's did no
 deck now sets noopiter on its .option line, so every op of it, the first point included,
 goes straight to gmin stepping. A development run at each corner (ota) and at slow_cold
 (model) then converged, with every ota figure equal to run AF's at the three corners that
-ran there, and the first point took 25 to 40 CPU-s less.
+ran there; those runs took 26 to 42 CPU-s less than run AF's, on a machine that ran six runs at once against CI's eight.
