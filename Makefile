@@ -1317,7 +1317,8 @@ $(DEV)/carrier_reference.sp: $(DEV)/carrier_step.sp
 POST_carrier_unsaved = true
 $(DEV)/carrier_unsaved.sp: benches/carrier.sp | $(DEV)
 	sed -e 's/ v(ph1) v(ph2)$$//' -e '/^+ v(xdut\./d' -e '/^wrdata settling\.txt /d' $< > $@
-	! grep -q 'xdut\.\|settling\|v(ph1)' $@
+	! grep -q 'xdut\.boost\|xdut\.xota\|xdut\.vcn\|settling\|v(ph1)' $@
+	grep -q '^\.save v(xdut\.x1p) ' $@
 
 # one line of figures for every run folder under a --out folder, then the run's notes on
 # V1 and V2 or its errors, into the record given or the boosters record
