@@ -621,14 +621,19 @@ the macro.
    * - CI had no CPU left for the macro (199.3 CPU-minutes by ``times``).
      - medium
      - The ring-down record is 44 us, the overload 121 us and the model's ring-down 44 us,
-       each from set outputs and summing nodes, with records that show the long and short
-       figures agree. A 10 us held-phase record was tried and not landed (note "ota
-       bench started from set node values").
-     - ``make ringdown-length``, ``make overload-length``, ``make model-length`` (doc/runs);
-       the CPU of .ci/run in the datasheet, section Power and run time. Open: run AE took
-       212.7 CPU-minutes by ``times``, over the 170 that the macro needs left free and over
-       CI's 200, since every whole-biquad run costs 10 to 40% more a run on the present
-       design.
+       each from set outputs and summing nodes. The held-phase deck's record is 10 us and
+       every op of it goes straight to gmin stepping, which took the ota runs from 268 to
+       314 s to 102 to 122 s. The live capacitor units on each pair of plates are one
+       cap_cmim of their area and perimeter in the simulated netlists, 520 nodes fewer. The
+       ring-down and psr decks hold their step to 25 ns, psr with its summing nodes set at
+       VCMI. The tests run each command line in their own process. Each change comes with a
+       record that holds its figures to what it replaced.
+     - ``make ringdown-length``, ``make overload-length``, ``make model-length``, ``make
+       held-start``, ``make capacitor-merge``, ``make step-length``, ``make psr-start``
+       (doc/runs); the CPU of .ci/run in the datasheet, section Power and run time. Open: run
+       AG took 199.8 CPU-minutes by ``times``, within CI's 200 but over the 170 that the
+       macro needs left free, while every bench whose deck did not change cost 15 to 45%
+       more a run than in run AE on the same kind of machine.
    * - The ring-down, carrier and overload decks started from a latched first point, and
        their fits began with the summing nodes up to 30 mV off. The settling post checked
        update phases only.
@@ -643,3 +648,19 @@ the macro.
      - The doubled compensation lowers the main loop's crossing, so the boosters now cross
        above it.
      - The ota bench's booster_ugf_low_mhz against ugf_high_mhz in sign-off.
+   * - The fixture's next stage on each output and the driver bench's copy of its switches
+       still had branch b's former 9u/12u gates and two units.
+     - lesser
+     - Both copies are branch b as drawn (18u/24u gates, 1 um summing-node switches, the
+       9.2 um fraction), and a test holds them to the schematic. The ota deck's first point
+       at slow_cold then failed in run AF, so every op of that deck goes straight to gmin
+       stepping.
+     - tests/benches/test_next_stage.py; driver_gap 15.13 ns at slow_hot in run AG; note
+       "ota bench started from set node values".
+   * - With the capacitor units merged, the switch bench read C2's series resistor on the
+       LPP ports as a second corner (branch a at 0.35 ns and 2.61 pF).
+     - lesser
+     - The bench takes the real part that each port's held capacitors give with every
+       switch open off before it fits a branch.
+     - ``make capacitor-merge``: 6.5842 ns on the units, 6.5848 ns merged, at slow_cold;
+       note "Capacitor units merged, and the switch bench that saw their series resistor".

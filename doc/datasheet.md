@@ -5,20 +5,20 @@ Usvar is a fully differential switched-capacitor bandpass biquad on IHP SG13G2, 
 resonant sensor chip and runs from one supply of 1.08 to 1.32 V over -40 to 85 C, untrimmed.
 
 Unless a line says otherwise, every figure on this page comes from the sign-off run that
-`.ci/run` made from a clean clone of commit 3dcb957 on 2026-12-20 (run AD), which ended
+`.ci/run` made from a clean clone of commit f3e2056 on 2026-12-20 (run AG), which ended
 SIGNOFF PASS for all four configurations (usvar, usvar_core, usvar_network and
-usvar_driver) at four corners. It is the first sign-off with the networks redrawn compact,
-mirrored, shielded and filled, with every capacitor 1.2 times larger and the OTA's output
-compensation doubled (sections Layout and Noise). A second clean-clone run of commit
-cef9b3a (run AE), whose code differs from 3dcb957 only in record targets and comments,
-gives the CPU figures of section Power and run time. In
-that run the OTA, the CMFB, both networks and the drivers are their extracted layouts
-(Magic, capacitance only, each device's fingers merged and the dummy capacitor units left
-out by `make extracted`), and the bias and the estimated wiring between the blocks are
-schematics. signoff words such rows "on the schematic" because part of the biquad is still
-a schematic. Figures of the z-domain model say so, figures from other runs name their make
-target, and a figure kept from run AC (the previous sign-off, the first drawing of the
-networks, 2 pF of compensation) or from an earlier design says so.
+usvar_driver) at four corners. The networks are drawn compact, mirrored, shielded and
+filled, every capacitor is 1.2 times its first size and the OTA's output compensation is
+doubled (sections Layout and Noise). In that run the OTA, the CMFB, both networks and the
+drivers are their extracted layouts (Magic, capacitance only, by `make extracted`: each
+device's fingers merged into one device, the dummy capacitor units left out and the live
+units on each pair of plates merged into one capacitor of their area and perimeter), and
+the bias and the estimated wiring between the blocks are schematics. signoff words such
+rows "on the schematic" because part of the biquad is still a schematic. Figures of the
+z-domain model say so, figures from other runs name their make target, and a figure kept
+from run AD (the sign-off before, with every capacitor unit a device of its own and the
+former benches' starts and steps), from run AC (the first drawing of the networks, 2 pF of
+compensation) or from an earlier design says so.
 
 ## Ports
 
@@ -47,7 +47,7 @@ the IP differently should treat these as the verified envelope.
 | PH1, PH2 | 1.000 MHz, 0 to VDD, 2 ns edges, 25 ns of non-overlap at the pins, 500 ohm source | The drivers keep at least 15.2 ns of non-overlap at the switches from these edges (driver_gap) |
 | VCMO | VDD/2 from a 20 kohm to 20 kohm divider (10 kohm) with 20 pF to VSS at the pin, so it carries half of any supply ripple | Every clearing branch and both CMFBs sample it each phase, and each phase line's coupling to it kicks it by that coupling times VDD over the pin's capacitance |
 | VCMI | 0.30 V through 500 ohm with 20 pF to VSS, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
-| OUTP, OUTN | The next stage's input branch on each output (two 14.8 um units sampled in phase 1 and dumped in phase 2, its own bench-made phases) plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
+| OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on its own bench-made phases, plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
 | LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
 | IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | Start-up fails by a clear factor with the pin open or the reference at 0 A (doc/runs, startup_bias_open) |
 
@@ -58,7 +58,8 @@ With 20 pF on the pin, 5 fF of coupling from a 1.2 V phase line kicks a referenc
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
 every phase line at its idle level from 40 to 240 us and then restarts the clocks; the
-record (doc/runs, stopped_clock, typical, every drawn cell extracted) gives the common modes
+record (doc/runs, stopped_clock, typical, every drawn cell extracted, made before the
+capacitor units were merged and the next stage's copy was made as drawn) gives the common modes
 that the stop leaves and the time until every output and summing-node common mode is back
 within 20 mV: after 200 us the output common modes sit 22.6 mV and the summing nodes
 21.8 mV above their references, V1 is unchanged, and every common mode is back within
@@ -91,34 +92,34 @@ transistors, and the noise rows are the estimate from .noise and kT/C, at 27 and
 typical and at 85 C at fast_hot and slow_hot (noise_corners, the project's own).
 
 <!-- specification rows: generated by make rows, do not edit -->
-Sign-off run of .ci/run from a clean clone of commit 3dcb957 on 2026-12-20 (run AD), every drawn cell extracted.
+Sign-off run of .ci/run from a clean clone of commit f3e2056 on 2026-12-20 (run AG), every drawn cell extracted.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | slow_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | at least 36.3438, at most 36.8562 | kHz | 36.607 |  |  |  | met on the schematic |
-| function | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.607 | 36.607 | 36.604 | met on the schematic |
-| f0 | at least 36.3438, at most 36.8562 | kHz | 36.607 to 36.608 | 36.607 to 36.608 | 36.606 to 36.608 | 36.603 to 36.605 | met on the schematic |
+| function | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.607 | 36.607 | 36.605 | met on the schematic |
+| f0 | at least 36.3438, at most 36.8562 | kHz | 36.603 to 36.609 | 36.603 to 36.609 | 36.602 to 36.609 | 36.601 to 36.607 | met on the schematic |
 | q | at least 9.2, at most 10.8 |  | 10.021 | 10.021 | 10.018 | 10.014 | met on the schematic |
-| supply_spur | at least 46 | dB | 55.183 to 76.904 | 52.079 to 70.695 | 54.438 to 69.57 | 53.716 to 72.056 | met on the schematic |
-| thd | at most -55 | dB | -110.73 | -106.34 | -112.69 | -96.838 | met on the schematic |
-| thd_level | at least 500 | mVpp | 539.26 | 539.21 | 539.38 | 539.46 | met on the schematic |
-| noise | at most 120 | uVrms | 89.886 to 98.405 |  |  |  | met on the schematic |
-| ota_gain_phase1 | at least 62 | dB | 82.674 | 83.448 | 78.584 | 80.275 | met on the schematic |
-| ota_gain_phase2 | at least 62 | dB | 82.858 | 83.469 | 79.617 | 80.507 | met on the schematic |
-| ota_pm_phase1 | at least 60 | deg | 95.48 | 99.18 | 94.453 | 96.426 | met on the schematic |
-| ota_pm_phase2 | at least 60 | deg | 89.967 | 93.476 | 88.84 | 90.995 | met on the schematic |
+| supply_spur | at least 46 | dB | 61.104 to 70.472 | 57.809 to 66.002 | 61.741 to 68.261 | 59.256 to 80.028 | met on the schematic |
+| thd | at most -55 | dB | -108.48 | -106.18 | -111.88 | -96.663 | met on the schematic |
+| thd_level | at least 500 | mVpp | 539.39 | 539.38 | 539.61 | 539.28 | met on the schematic |
+| noise | at most 120 | uVrms | 89.83 to 98.344 |  |  |  | met on the schematic |
+| ota_gain_phase1 | at least 62 | dB | 82.664 | 83.457 | 78.475 | 80.262 | met on the schematic |
+| ota_gain_phase2 | at least 62 | dB | 82.871 | 83.481 | 79.632 | 80.519 | met on the schematic |
+| ota_pm_phase1 | at least 60 | deg | 95.496 | 99.105 | 94.463 | 96.47 | met on the schematic |
+| ota_pm_phase2 | at least 60 | deg | 89.965 | 93.475 | 88.841 | 90.993 | met on the schematic |
 | power | at most 0.6 | mW | 0.39735 |  |  |  | met on the schematic |
-| cm_loop_pm | at least 45 | deg | 95.421 | 87.502 | 94.831 | 96.202 | met on the schematic |
-| booster_pm | at least 45 | deg | 65.762 | 66.385 | 66.029 | 66.282 | met on the schematic |
+| cm_loop_pm | at least 45 | deg | 95.411 | 87.49 | 94.825 | 96.192 | met on the schematic |
+| booster_pm | at least 45 | deg | 65.762 | 66.386 | 66.032 | 66.282 | met on the schematic |
 | startup | at most 50 | us | 21.99 | 20.99 | 21.99 | 20.99 | met on the schematic |
-| model_q | at least -3, at most 3 | % | -0.2064 | -0.18811 | -0.22478 | -0.17829 | met on the schematic |
-| supply_spur_stretch | at least 60 | dB | 55.183 to 76.904 | 52.079 to 70.695 | 54.438 to 69.57 | 53.716 to 72.056 | missed on the schematic (stretch) |
+| model_q | at least -3, at most 3 | % | -0.20647 | -0.1889 | -0.22621 | -0.18364 | met on the schematic |
+| supply_spur_stretch | at least 60 | dB | 61.104 to 70.472 | 57.809 to 66.002 | 61.741 to 68.261 | 59.256 to 80.028 | missed on the schematic (stretch) |
 | q_stretch | at least 9.6, at most 10.4 |  | 10.021 | 10.021 | 10.018 | 10.014 | met on the schematic (stretch) |
 | overload_recovery | at most 8.7 | us | 5.523 | 5.523 | 5.523 |  | met on the schematic |
-| overload_f0 | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.606 | 36.606 |  | met on the schematic |
-| overload_q | at least 9.2, at most 10.8 |  | 10.02 | 10.02 | 10.017 |  | met on the schematic |
-| noise_corners | at most 120 | uVrms |  |  | 102.28 | 94.845 | met on the schematic |
-| ota_gain_peak | at least 62 | dB | 82.076 | 82.393 | 78.048 | 77.988 | met on the schematic |
+| overload_f0 | at least 36.3438, at most 36.8562 | kHz | 36.607 | 36.606 | 36.605 |  | met on the schematic |
+| overload_q | at least 9.2, at most 10.8 |  | 10.02 | 10.019 | 10.017 |  | met on the schematic |
+| noise_corners | at most 120 | uVrms |  |  | 102.21 | 94.791 | met on the schematic |
+| ota_gain_peak | at least 62 | dB | 82.088 | 82.404 | 77.929 | 77.998 | met on the schematic |
 <!-- end of specification rows -->
 
 Each drawn block is judged alone in a configuration of its own, with zero DRC errors in
@@ -142,18 +143,18 @@ figure is read from the transient that follows.
 slow_hot (ss, 1.08 V, 85 C with the wcs models) is where the kit's saturation voltages are
 highest and the output stack has the least headroom. It is a corner of the locked limits,
 every row without a corner list runs there, and f0 and the supply spur take their three and
-five samples there too. Every row holds there in run AD: f0 36.603 to 36.605 kHz, Q 10.014,
-the supply spur 53.7 to 72.1 dB, THD -96.8 dB at 539.5 mVpp (a bound, section Ring-down,
+five samples there too. Every row holds there in run AG: f0 36.601 to 36.607 kHz, Q 10.014,
+the supply spur 59.3 to 80.0 dB, THD -96.7 dB at 539.3 mVpp (a bound, section Ring-down,
 carrier and spur records), each OTA's gain at its swing peaks 78.0 dB, the noise estimate
-94.8 uVrms, core_pm 89.4 deg, the largest branch RC 4.44 ns and the drivers' gap 15.19 ns.
+94.8 uVrms, core_pm 89.4 deg, the largest branch RC 4.44 ns and the drivers' gap 15.13 ns.
 The overload rows do not run there (section Overload and recovery).
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each was caught in
-run AD.
+run AG.
 
-| Fault | Slip | Row it must fail | Figure in run AD |
+| Fault | Slip | Row it must fail | Figure in run AG |
 |---|---|---|---|
 | damping_short | The damping array of integrator 1 at one whole unit a side, its second unit and its 0.4-unit square deleted, from the layout script and the schematic alike, the layout and its extraction built again | noise (at most 120 uVrms) | 145.6 and 159.4 uVrms at 27 and 85 C |
 | cmfb_reference_vdd | The CMFB reference diode of usvar_bias with its source and bulk on VDD, so VCMREF sits at VDD | startup (at most 50 us) | 60 us, the record length, at every corner |
@@ -191,15 +192,16 @@ the loops that the model does not use), the series resistance of each branch fro
 switch deck, and .noise of each OTA. It writes them to a parameter file, reads that file
 back, and compares the model's Q with a ring-down of the whole biquad at the same corner
 (the ring-down bench's deck, 44 us from set outputs and summing nodes, whose f0 and Q agree
-with the 70 us record within 0.0004% and 0.002%, `make model-length`). From the model bench
-of run AD:
+with the 70 us record within 0.0004% and 0.002%, `make model-length`, and whose 25 ns step
+cap gives the f0 and Q of a 10 ns one within 0.004% and 0.006%, `make step-length`). From
+the model bench of run AG:
 
 | Corner | Model f0 (kHz) | Model Q | Transistors f0 (kHz) | Transistors Q | Q error (%) | Settling left, integrator 1 / 2 |
 |---|---|---|---|---|---|---|
 | typical | 36.600 | 10.001 | 36.607 | 10.021 | -0.206 | 7e-9 / 2e-7 |
-| slow_cold | 36.600 | 10.002 | 36.607 | 10.021 | -0.188 | 3e-10 / 9e-9 |
-| fast_hot | 36.598 | 9.9958 | 36.607 | 10.018 | -0.225 | 2e-8 / 4e-7 |
-| slow_hot | 36.599 | 9.9960 | 36.604 | 10.014 | -0.178 | 5e-7 / 6e-6 |
+| slow_cold | 36.600 | 10.002 | 36.607 | 10.021 | -0.189 | 3e-10 / 1e-8 |
+| fast_hot | 36.598 | 9.9958 | 36.607 | 10.018 | -0.226 | 2e-8 / 4e-7 |
+| slow_hot | 36.599 | 9.9961 | 36.605 | 10.014 | -0.184 | 5e-7 / 6e-6 |
 
 The locked model_q row allows 3%. The transistors' Q is 0.18 to 0.23% higher than the
 model's, because each drawn capacitor carries a little capacitance from its top plate to its
@@ -238,7 +240,9 @@ relative sigma of 1% over the square root of its area in um2) for 1,000 samples 
 1, at each corner (doc/runs, model_monte_carlo). The units are those of the drawn arrays:
 the parameter files of `make model` read each unit and its area from the extracted
 networks (87 units in C1 and in C2, 15 in a, 28 in c and 2 each in b and d, a side, the
-fractional units among them). At typical the spread is 3.23 Hz (sigma) in f0 and 0.0035 in
+fractional units among them; with the units merged by `make extracted`, each array is now
+one capacitor of the same area, whose draw has the sigma of its units' together, and the
+sweep has not been made again). At typical the spread is 3.23 Hz (sigma) in f0 and 0.0035 in
 Q, with every sample inside the f0 and q rows. The corners give the same spread, since
 the kit's mismatch does not depend on the corner.
 
@@ -248,20 +252,21 @@ the kit's mismatch does not depend on the corner.
 | slow_cold | 36.5999 | 3.23 | 36.5884 to 36.6110 | 10.0007 | 0.0035 | 1000 of 1000 |
 | fast_hot | 36.5992 | 3.23 | 36.5877 to 36.6103 | 9.9966 | 0.0035 | 1000 of 1000 |
 
-The transistor runs with mismatch of run AC (rows f0 and f0_slow_hot, three samples a
-corner, every device and every cap_cmim unit of the drawn arrays with its own draw) give:
+The transistor runs with mismatch of run AG (row f0, three samples a corner, every device
+with its own draw and each capacitor array with one draw of its whole area) give:
 
 | Corner | f0 of the three samples (kHz) | Spread (Hz) | Model's 3-sigma range (kHz) |
 |---|---|---|---|
-| typical | 36.596 to 36.601 | 5 | 36.5902 to 36.6096 |
-| slow_cold | 36.597 to 36.603 | 6 | 36.5902 to 36.6096 |
-| fast_hot | 36.596 to 36.601 | 5 | 36.5895 to 36.6089 |
-| slow_hot | 36.596 to 36.601 | 5 | not run |
+| typical | 36.603 to 36.609 | 6.6 | 36.5902 to 36.6096 |
+| slow_cold | 36.603 to 36.609 | 6.6 | 36.5902 to 36.6096 |
+| fast_hot | 36.602 to 36.609 | 6.6 | 36.5895 to 36.6089 |
+| slow_hot | 36.601 to 36.607 | 6.7 | not run |
 
-Three samples cannot give a sigma, but their spread of 5 to 6 Hz is what the model's
-3.23 Hz sigma of capacitor mismatch alone predicts for three draws, and every sample lies
-inside the model's range, so the transistors' mismatch adds little to the capacitors' in
-f0.
+Three samples cannot give a sigma, but their spread of 6.6 to 6.7 Hz is what the model's
+3.23 Hz sigma of capacitor mismatch alone allows for three draws, so the transistors'
+mismatch adds little to the capacitors' in f0. The model's range is about its own f0, which
+lies 7 Hz under the transistors' (the plates' strays, above), so the samples sit in the
+range's upper half, the highest at each corner within 0.2 Hz of its upper edge.
 
 ## OTA in its integrators
 
@@ -287,14 +292,19 @@ the loads 49 to 65 mV over the twelve combinations of the operating range. V2 st
 times V1. The output compensation is two mirrored 2 pF caps across the outputs, twice what
 stability needs, because it sets the OTA's sampled noise (section Noise).
 
-From the ota bench of run AD, worst of both OTAs, with the switches held in each phase, the
+From the ota bench of run AG, worst of both OTAs, with the switches held in each phase, the
 next stage switched in with the held phase, the summing nodes settled to VCMI and the
-operating point within 5 mV of the clocked transient.
+operating point within 5 mV of the clocked transient. The deck's clocked record is 10 us,
+whose figures lie within 0.006 dB and 0.004 deg of a 30 us record at the four corners
+(`make held-start`), and every operating point of the deck, its first point and each held
+phase, is found by gmin stepping from the start, since the first Newton run failed on this
+circuit at every corner and could leave node values at nan (note "ota bench started from
+set node values").
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| Open-loop gain, phase 1 / phase 2 (dB) | 82.7 / 82.9 | 83.4 / 83.5 | 78.6 / 79.6 | 80.3 / 80.5 |
-| Least gain at the swing peaks (dB) | 82.1 | 82.4 | 78.0 | 78.0 |
+| Open-loop gain, phase 1 / phase 2 (dB) | 82.7 / 82.9 | 83.5 / 83.5 | 78.5 / 79.6 | 80.3 / 80.5 |
+| Least gain at the swing peaks (dB) | 82.1 | 82.4 | 77.9 | 78.0 |
 | Phase margin, phase 1 / phase 2 (deg) | 95.5 / 90.0 | 99.2 / 93.5 | 94.5 / 88.8 | 96.4 / 91.0 |
 | Highest main-loop crossing (MHz) | 8.7 | 10.2 | 8.2 | 6.9 |
 | Common-mode loop phase margin (deg) | 95.4 | 87.5 | 94.8 | 96.2 |
@@ -373,19 +383,20 @@ corner from the kit's cap_cmim. kT/C is taken as kT C per side in each of a bran
 phases. The OTA noise is .noise of each OTA in each held phase at the plates that sample
 it, summed over its transistors and folded by the sampling, and both go through the loop's
 charge equations to V1. ngspice has no periodic noise analysis and its devices are silent in
-transient, so this is an estimate from .noise, not a transient measurement.
+transient, so this is an estimate from .noise, not a transient measurement. From the noise
+bench of run AG, with the next stage's branch as drawn:
 
 | Part (uVrms) | typical, 27 C | typical, 85 C | fast_hot, 85 C | slow_hot, 85 C |
 |---|---|---|---|---|
 | kT/C, integrator 1 (b, d, a) | 43.0 | 47.0 | 49.5 | 44.8 |
 | kT/C, integrator 2 (c) | 38.3 | 41.8 | 44.0 | 39.9 |
-| OTA1 in its hold phase, sampled by branch c | 38.0 | 41.6 | 42.6 | 40.7 |
+| OTA1 in its hold phase, sampled by branch c | 37.8 | 41.5 | 42.4 | 40.6 |
 | OTA2 at its summing node in its update phase | 37.2 | 40.8 | 42.0 | 39.5 |
 | OTA1 at its summing node in its update phase | 32.9 | 36.1 | 37.5 | 34.7 |
 | OTA2 in its hold phase, sampled by branch a | 29.3 | 32.1 | 33.0 | 31.3 |
 | kT/C in all | 57.6 | 62.9 | 66.2 | 60.0 |
-| OTA noise in all | 69.0 | 75.7 | 77.9 | 73.5 |
-| Total | 89.9 | 98.4 | 102.3 | 94.8 |
+| OTA noise in all | 69.0 | 75.6 | 77.8 | 73.4 |
+| Total | 89.8 | 98.3 | 102.2 | 94.8 |
 
 Every capacitor is 1.2 times what run AC had (C1 and C2 at 34.2 pF, d at 2.4 units), which
 took the kT/C part from 68.9 to 62.9 uVrms at typical and 85 C, as one over the square root
@@ -410,25 +421,33 @@ the capacitors were scaled. It has not been drawn again.
 The psr bench fits the steady tone at f0 with two harmonics and the decaying natural mode,
 since the mismatch offset and the input kick both ring out at the filter's own frequency.
 Before it reads the spur it holds the record to a live filter: each OTA must draw at least
-100 uA (138.5 to 142.2 uA at typical over the five samples of run AD), and the fitted mode must be the kick's ring, inside the
+100 uA (140.2 to 142.5 uA at typical over the five samples of run AG), and the fitted mode must be the kick's ring, inside the
 f0 and q rows' limits with an amplitude within 50% of the 4.86 mV that the ideal loop gives
-(in run AD every sample's mode lies within 3.67 to 5.89 mV). With the bias reference open (`make psr-bias-open`, first OTA) both checks
-fire, where the spur fit alone reads 86.9 dB. Both output pairs start at VDD/2, since from
-its own first operating point the resized OTA started one fast_hot sample with V1 at
-303 mV, whose 218 mV ring hid the kick's. Run AD, five mismatch samples a corner:
+(in run AG every sample's mode lies within 3.44 to 4.85 mV). With the bias reference open (`make psr-bias-open`, first OTA) both checks
+fire, where the spur fit alone reads 86.9 dB. Both output pairs start at VDD/2 and the
+summing nodes at VCMI, since from its own first operating point the resized OTA started one
+fast_hot sample with V1 at 303 mV, whose 218 mV ring hid the kick's, and with the outputs
+alone set the summing nodes began with no DC path. The step is held to 25 ns; `make
+psr-start` ran all twenty samples of the row with this deck and with the former one (outputs
+alone set, 10 ns) and found every spur within 0.0057 mVpp of the former's (note "Step caps
+of the clocked benches, and where a looser one failed"). Run AG, five mismatch samples a
+corner:
 
 | Corner | Samples 1 to 5 (dB) | Worst spur (mVpp) |
 |---|---|---|
-| typical | 55.2, 76.9, 64.2, 64.6, 57.4 | 0.035 |
-| slow_cold | 53.2, 62.8, 62.5, 70.7, 52.1 | 0.050 |
-| fast_hot | 54.4, 69.6, 62.2, 65.2, 58.3 | 0.038 |
-| slow_hot | 53.7, 72.1, 62.4, 63.9, 55.6 | 0.041 |
+| typical | 61.1, 67.0, 65.0, 61.9, 70.5 | 0.018 |
+| slow_cold | 61.0, 62.5, 58.2, 57.8, 66.0 | 0.026 |
+| fast_hot | 61.7, 63.8, 68.3, 63.4, 66.8 | 0.016 |
+| slow_hot | 60.0, 68.3, 62.2, 59.3, 80.0 | 0.022 |
 
-Every sample holds the 46 dB row and every spur is resolved. Eight of the twenty samples
-miss the stretch row's 60 dB, against seven of fifteen in run AC, and the worst, 52.1 dB at
-slow_cold sample 5 (0.050 mVpp), sits at the edge of the 0.05 mVpp budget. The draws are
-not those of run AC, because the redrawn networks hold their devices in another order, so
-single samples cannot be compared. The shield keeps metal above the summing nodes out of
+Every sample holds the 46 dB row and every spur is resolved. Three of the twenty samples
+miss the stretch row's 60 dB, against eight in run AD, and the worst is 57.8 dB at
+slow_cold sample 4 (0.026 mVpp), half of the 0.05 mVpp budget. The draws are not those of
+run AD: with the capacitor units merged each array takes one draw of its whole area where
+each unit took its own, which leaves every array's spread as it was but deals new samples,
+and the next stage's copy on each output is now the drawn branch b. So single samples
+cannot be compared with run AD, and three fewer misses is no sign that the design moved.
+The shield keeps metal above the summing nodes out of
 this figure: a VDD strap at the least spacing beside it moves typical samples 1 and 2 by
 0.47 dB at most (`make network-straps`, doc/runs, on the redrawn networks before `make
 ratios` moved the fractional squares by up to 30 nm).
@@ -453,7 +472,7 @@ CMFB. Half-size dummies on the summing-node switches did not cut the driver path
 settle after power-up in 6.0 to 8.0 us against 13.0 to 19.5 us in run AA.
 
 The startup row now takes the later of the outputs' and the summing nodes' settling within
-20 mV, and the summing nodes set it: 20.99 to 21.99 us in run AD, the outputs 5.99 to
+20 mV, and the summing nodes set it: 20.99 to 21.99 us in run AG, the outputs 5.99 to
 7.99 us. The summing nodes float on the integrating caps, ride up with the outputs and come
 back to VCMI through the branches' top-plate resets alone, at 12 to 18% of their error a
 period (note "Start-up judged on the summing nodes"). The post also requires each OTA to
@@ -492,7 +511,7 @@ VCMO").
 
 ![Supply spur at each corner](supply_spur.png)
 
-All four plots are made by `make plots` from run AD, the first three from its typical runs
+All four plots are made by `make plots` from run AG, the first three from its typical runs
 with the same windows that the benches fit. The carrier and spur plots show the fitted tones
 and natural mode over V1 and the misfit below.
 
@@ -500,14 +519,16 @@ The ratio synthesis predicts the transistors closely. For the 82.94 dB that the 
 gives at typical with the doubled compensation on the redrawn networks (`make ratios`), the
 drawn arrays put the poles at f0 = 36.600 kHz and Q = 10.000 by the charge equations
 (circuits/usvar_ratios.toml), and the ring-down gives 36.607 kHz and 10.021 at typical in
-run AD, against 36.597 kHz and 10.025 in run AC on the first drawing of the networks
+run AG, as in run AD, against 36.597 kHz and 10.025 in run AC on the first drawing of the networks
 (section Stray insensitivity on the layout).
 
 Each shortened record was held against a long record of the same deck and, where the
 tolerance changed, against the same record at reltol=1e-4 with the default trtol. All of
 these were made on the first OTA at the benches' old default step, before the step was held
 to 10 ns, at typical on its redrawn core (extracted OTA and CMFB, rest schematic), made by
-the make targets named, two mismatch samples for psr.
+the make targets named, two mismatch samples for psr. The present records and steps are
+held to their former ones by `make ringdown-length`, `make overload-length`, `make
+model-length`, `make step-length`, `make psr-start` and `make held-start` (doc/runs).
 
 | Bench | Short record | Long record | Reference, reltol=1e-4 |
 |---|---|---|---|
@@ -624,13 +645,13 @@ lengths"). The first judged sample of OTA2 falls 5.52 us after the burst. The 12
 gives the recovery of the 147 us one to the sample and f0 and Q within 0.001% and 0.03%
 (`make overload-length`, doc/runs).
 
-From run AD (every drawn cell extracted, no mismatch):
+From run AG (every drawn cell extracted, no mismatch):
 
 | Corner | recovery_us | linear_us | Overdrive | Fold and booster departure in the burst (mV) | f0 after (kHz) | Q after | cpu_s |
 |---|---|---|---|---|---|---|---|
-| typical | 5.523 | 0 | 2.38 | 10.2, 150.4 | 36.607 | 10.020 | 349 |
-| slow_cold | 5.523 | 1.523 | 2.38 | 37.9, 219.3 | 36.606 | 10.020 | 370 |
-| fast_hot | 5.523 | 0 | 2.39 | 1.1, 34.8 | 36.606 | 10.017 | 379 |
+| typical | 5.523 | 0 | 2.38 | 10.2, 150.2 | 36.607 | 10.020 | 376 |
+| slow_cold | 5.523 | 1.523 | 2.38 | 37.9, 219.3 | 36.606 | 10.019 | 379 |
+| fast_hot | 5.523 | 0 | 2.39 | 1.1, 34.8 | 36.605 | 10.017 | 404 |
 
 A steady 1250 mVpp sine with no burst (`make overload-steady`, schematic, commit 7134861)
 passes the same criterion at typical and slow_hot with its worst node at 0.2 and 0.9% of the
@@ -668,7 +689,9 @@ ratios` moved the fractional squares by up to 30 nm) the schematic networks give
 and fill. f0 moves by 0.022% and Q by 0.20%, the Q mostly from the capacitance between each
 capacitor's top and bottom plates, which is a ratio error of b and d against C1 and no
 stray (section Layout). Both runs solve 1468 equations, so the fill and the shield add no
-nodes to the merged extraction.
+nodes to the merged extraction. Since `make extracted` also merges the live capacitor units
+on each pair of plates, the extraction has 520 fewer nodes, one behind each unit's series
+resistor, and f0 and Q moved by under 0.0004% (`make capacitor-merge`, doc/runs).
 
 On the first drawing of the networks (run AC) the shift was 0.003% in f0 and 0.24% in Q,
 and `make strays`, which adds 50 fF to every summing node, every top plate, every bottom
@@ -688,21 +711,25 @@ The switch bench drives each branch through a network port in the phase where th
 reaches a summing node or VCMI through that branch alone, and reads its series RC from the
 real part of the port admittance at two frequencies two octaves apart around the RC's own
 corner. It therefore counts every plate that the branch charges and none of the
-capacitance on the port itself (C1 on OUTP). The gates are swept over the output swing
+capacitance on the port itself (C1 on OUTP). The real part that the port's held capacitors
+give alone, measured once with every switch open, is taken off first: with the capacitor
+units merged, C2's series resistor of 55 mOhm reached 2.5 mS at 1 GHz on LPP and gave a
+false corner (note "Capacitor units merged, and the switch bench that saw their series
+resistor"). The gates are swept over the output swing
 (VCMO plus or minus 175 mV) in 5 mV steps, with the summing-node switches 20 mV either side
 of VCMI every 25 mV.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
 | Branch b, series resistance of gate and switch (ohm) | 1,867 | 6,117 | 1,268 | 3,860 |
-| Branch d (ohm) | 1,916 | 6,252 | 1,368 | 3,878 |
-| Branch a (ohm) | 352 | 988 | 254 | 698 |
+| Branch d (ohm) | 1,924 | 6,259 | 1,373 | 3,972 |
+| Branch a (ohm) | 352 | 989 | 255 | 698 |
 | Branch c (ohm) | 168 | 506 | 123 | 328 |
 | Largest branch RC (ns), network_settling at most 10 | 2.02 (a) | 6.58 (c) | 1.31 (a) | 4.44 (a) |
-| Largest branch RC with VCMI at 0.34 V (ns) | | 8.29 (a) | | |
-| Early phase leads the late falling edge (ns) | 4.77 | 6.39 | 3.93 | 7.85 |
-| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 18.97 | 16.79 | 20.02 | 15.19 |
-| Late phase 10-90% edge (ns) | 2.24 | 3.09 | 1.71 | 3.33 |
+| Largest branch RC with VCMI at 0.34 V (ns), `make switch-vcmi-high` | | 8.29 (a) | | |
+| Early phase leads the late falling edge (ns) | 4.80 | 6.43 | 3.95 | 7.89 |
+| Smallest gap between one phase's late and the other's early (ns), driver_gap at least 10 | 18.92 | 16.72 | 19.98 | 15.13 |
+| Late phase 10-90% edge (ns) | 2.30 | 3.16 | 1.75 | 3.41 |
 
 The switches are sized for the 1.2 times larger capacitors (note "Switches on the 1.2 times
 larger capacitors"). The summing-node switches stay at 1 um (b and d), 4 um (a) and 8 um
@@ -716,19 +743,22 @@ The branch capacitances that the switch bench reads include their plates, for ex
 and 12.15 pF. The shield, the fill and the plates add them. On the network schematics the
 same bench gave 6.50 ns at slow_cold and 8.16 ns with VCMI high.
 
-The switch figures are from `make switch` on the redrawn networks before `make ratios`
-moved the fractional squares by up to 30 nm, and run AD gives the same 6.58 ns at
-slow_cold. The driver figures are run AD's. The driver's delay caps are 6.5 um, which hold
-the early phase's lead within 3.93 to 7.86 ns at the four corners. The wider gates slow the
-late edges to 3.33 ns at slow_hot against 2.63 ns before and take the gap from 15.92 to
-15.19 ns there. At ff, 1.32 V,
+The switch and driver figures are run AG's; the VCMI-high figure is from `make
+switch-vcmi-high` on the redrawn networks before `make ratios` moved the fractional squares
+by up to 30 nm and before the bench took the held capacitors' real part off, which moved
+network_settling at slow_cold from 6.5838 to 6.5842 ns on the same netlist. The driver's
+delay caps are 6.5 um, which hold the early phase's lead within 3.95 to 7.89 ns at the four
+corners. The wider gates of the networks, and now of the next stage's copy too, slow the
+late edges to 3.41 ns at slow_hot against 2.63 ns on the first gates and take the gap from
+15.92 to 15.13 ns there. At ff, 1.32 V,
 -40 C the lead was 2.76 ns on the former gates (note "Driver lead at slow_hot") and was not
 run again. The driver bench loads the drivers with both extracted networks, both CMFBs (the cell's
 schematic, so that a change to its switches reaches the bench; note "Driver bench loaded by
 a stale copy of the CMFB switches"), the next stage's input branch, named in the bench as a schematic copy, and
 150 fF of estimated wiring on each phase line, the same estimate that
-usvar_wires places between the blocks. Its copy of the next stage's branch b still has the
-former 9u/12u transmission gates.
+usvar_wires places between the blocks. Its copy of the next stage's branch b, like the
+fixture's next stage on each output, is the drawn branch (18u/24u gates, 1 um switches),
+and tests/benches/test_next_stage.py holds both copies to the schematic.
 
 ## Layout
 
@@ -740,8 +770,8 @@ driver). The areas are signoff's figures.
 |---|---|---|---|---|---|---|
 | usvar_ota | 74.06 by 205.06 | 15,187 | 197 transistors | 30 (28 and two shorted dummies) | 2,703 | 0 |
 | usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 | 1,656 | 0 |
-| usvar_network1 | 483.6 by 297.6 | 143,922 | 168 transistors, 415 cap_cmim | 36 and 256 (159 dummy units left out) | 54,824 | 8,123 |
-| usvar_network2 | 469.3 by 295.6 | 138,734 | 180 transistors, 402 cap_cmim | 12 and 276 (126 dummy units left out) | 59,892 | 6,473 |
+| usvar_network1 | 483.6 by 297.6 | 143,922 | 168 transistors, 415 cap_cmim | 36 and 8 (159 dummy units left out, 256 live units merged into 8) | 54,824 | 8,123 |
+| usvar_network2 | 469.3 by 295.6 | 138,734 | 180 transistors, 402 cap_cmim | 12 and 4 (126 dummy units left out, 276 live units merged into 4) | 59,892 | 6,473 |
 | usvar_driver | 27.1 by 29.1 | 789 | 24 transistors, 2 cap_cmim | 24 and 2 | 84.5 | 0 |
 
 The two networks take 282,656 um2 together, 38% less than the 456,900 um2 of the first
@@ -828,7 +858,7 @@ on the other input) fails LVS with 15 layout PMOS against 13 in the schematic, a
 network_top_plate fault (C2's P-side fractional unit with its top plate taken out on its
 own line to X2N, and by the mirror the N side's onto X2P) fails LVS in usvar_network. The
 damping_short fault, drawn in network 1's layout and schematic alike, matches LVS and
-reads 145.6 and 159.4 uVrms in the noise row at typical in run AD, 1.21 and 1.33 times the
+reads 145.5 and 159.3 uVrms in the noise row at typical in run AG, 1.21 and 1.33 times the
 row (`make fault-damping-short-drawn` read 155.0 and 169.7 uVrms on a build with the former
 2 pF of compensation).
 
@@ -871,52 +901,60 @@ Each driver draws 3.8 uW at typical against 2.4 uW on the first OTA's record, si
 wider transmission gates load the late lines more.
 
 The power row's figure is the supply meter of the ring-down bench, 0.397 mW at typical in
-run AD (0.396 mW in run AC), against 0.424 mW on the first OTA, since the cascode branch
-fell from 21 to 13.3 uA. The 1.2 uW between runs AC and AD, which the wider transmission
-gates and the redrawn networks bring, was not split between the blocks. It holds every block and the reference, but not the
-bench's VCMO divider, which the sensor chip provides. The psr bench's meters read 138.5 to
-142.2 uA for each OTA over the five typical samples of run AD.
+run AG as in run AD (0.396 mW in run AC), against 0.424 mW on the first OTA, since the
+cascode branch fell from 21 to 13.3 uA. The 1.2 uW between runs AC and AD, which the wider
+transmission gates and the redrawn networks bring, was not split between the blocks. It
+holds every block and the reference, but not the bench's VCMO divider, which the sensor
+chip provides. The psr bench's meters read 140.2 to 142.5 uA for each OTA over the five
+typical samples of run AG. The breakdown above was made before the next stage's copy was
+made as drawn, which loads only the bench's own phases.
 
-CPU time of each run in run AE (a clean clone of commit cef9b3a on an otherwise idle
+CPU time of each run in run AG (a clean clone of commit f3e2056 on an otherwise idle
 machine), one ngspice thread a run, eight runs at once on eight cores, as `.ci/run` prints
 it (`python3 -m usvar.reports.cputime`). A deck's figure is its ngspice process's own user
 and system time, read from /proc by benches/cpu.sh at the end of the deck, and a command
 bench's is that of the simulations it ran. ngspice's "Total analysis time" is elapsed time
 and read up to 1.3 times more on a loaded machine, so it is not used.
 
-| Bench | Simulated record | Runs | CPU a run (s) | CPU in all (min) |
-|---|---|---|---|---|
-| ringdown | 44 us from set outputs, trtol=50, step at most 10 ns | 16 | 101 to 133 | 30.4 |
-| psr | 90 us, trtol=50, step at most 10 ns | 20 | 151 to 210 | 60.7 |
-| carrier | 64 us from set outputs, step at most 10 ns | 4 | 168 to 206 | 12.3 |
-| startup | 60 us, trtol=50, step at most 5 ns | 4 | 142 to 192 | 11.4 |
-| overload | 121 us from set outputs, trtol=25, step at most 10 ns | 3 | 298 to 303 | 15.0 |
-| ota | 30 us, the AC runs and the peak points | 4 | 268 to 314 | 19.1 |
-| noise | 30 us, .noise and the differential loops | 4 | 115 to 127 | 8.1 |
-| model | 30 us held, switches, 44 us ring-down | 4 | 263 to 295 | 18.6 |
-| fault damping_short (noise) | as noise | 2 | 114 | 3.8 |
-| fault cmfb_reference_vdd (startup) | 60 us | 4 | 147 to 156 | 10.1 |
-| core (usvar_core) | 30 us and the AC runs | 4 | 40 to 50 | 3.1 |
-| driver (usvar_driver) | 2.7 us | 4 | 21 to 23 | 1.5 |
-| all | | 73 | | 194.0 |
+| Bench | Simulated record | Runs | CPU a run (s) | CPU in all (min) | Run AE (min) |
+|---|---|---|---|---|---|
+| ringdown | 44 us from set outputs and summing nodes, trtol=50, step at most 25 ns | 16 | 94 to 120 | 27.7 | 30.4 |
+| psr | 90 us from set outputs and summing nodes, trtol=50, step at most 25 ns | 20 | 161 to 223 | 64.9 | 60.7 |
+| carrier | 64 us from set outputs and summing nodes, step at most 10 ns | 4 | 200 to 226 | 14.1 | 12.3 |
+| startup | 60 us, trtol=50, step at most 5 ns | 4 | 180 to 207 | 12.7 | 11.4 |
+| overload | 121 us from set outputs and summing nodes, trtol=25, step at most 10 ns | 3 | 376 to 404 | 19.3 | 15.0 |
+| ota | 10 us, the AC runs and the peak points | 4 | 102 to 122 | 7.4 | 19.1 |
+| noise | 10 us, .noise and the differential loops | 4 | 43 to 56 | 3.3 | 8.1 |
+| model | 10 us held, switches, 44 us ring-down | 4 | 165 to 181 | 11.5 | 18.6 |
+| fault damping_short (noise) | as noise | 2 | 53 to 54 | 1.8 | 3.8 |
+| fault cmfb_reference_vdd (startup) | 60 us | 4 | 199 to 210 | 13.8 | 10.1 |
+| core (usvar_core) | 30 us and the AC runs | 4 | 43 to 51 | 3.1 | 3.1 |
+| driver (usvar_driver) | 2.7 us | 4 | 31 to 34 | 2.2 | 1.5 |
+| all | | 73 | | 181.9 | 194.0 |
 
 The switch bench of usvar_network prints no CPU figure of its own, so its four runs are not
 in the table, though `times` counts them.
 
-The whole `.ci/run` of run AE took 36.4 minutes on eight cores and 212.7 CPU-minutes by its
-own `times` (user 209.2, system 3.4), which also counts the tests (896 tests, 5.0 minutes of
+The whole `.ci/run` of run AG took 37.7 minutes on eight cores and 199.8 CPU-minutes by its
+own `times` (user 197.8, system 1.9), which also counts the tests (909 tests, 3.6 minutes of
 wall time), the layout of every drawn cell, the extraction, LVS and DRC of four
-configurations and the two faults that build the layout again. That is over the
-200 CPU-minutes that CI may take and over the 170 that the macro needs left free, and
-6.4 minutes over the 30-minute aim. Run AD (commit 3dcb957, the same code but for record
-targets and comments) took 45.1 minutes and 234.8 CPU-minutes while other simulations
-shared the machine, with the runs at 214.8. Against run AC (176.6 in the runs) the shorter
-ring-down, overload and model records took about 17 CPU-minutes of time points out, and the
-noise_corners row added two noise runs, but every run of the whole biquad costs 10 to 40%
-more CPU a run than in run AC at the same record length (psr 151 to 210 s against 111 to
-196 s). That rise has not been split between the redrawn networks' wider transmission
-gates, the doubled compensation and the larger capacitors; the ring-down solves 1468
-equations against 1378. The held-phase
-deck was not shortened (note "ota bench started from set node values"). The places left to
-cut are the psr runs (60.7), the ring-down's 16 runs (30.4) and the held-phase decks of the
-ota and model benches (37.7).
+configurations and the two faults that build the layout again. That is within the
+200 CPU-minutes that CI may take, but over the 170 that the macro needs left free, and
+7.7 minutes over the 30-minute aim. Run AE took 212.7 CPU-minutes on the former benches.
+
+The held-phase deck of the ota, noise and model benches is where the CPU came out: its
+record is 10 us, and every operating point goes straight to gmin stepping, where each held
+op had spent itl1 (1000) Newton iterations failing first (note "ota bench started from set
+node values"), which took the ota runs from 268 to 314 s to 102 to 122 s. The merged
+capacitor units took 5 to 13% out of a ring-down run and 36% out of a noise run (`make
+capacitor-merge`), the 25 ns step cap 23 to 25% of the ring-down's and psr's time points
+(`make step-length`, `make psr-start`), and the tests now run each command line in their own
+process (3.6 minutes against 5.0). Against that, every bench whose deck did not change
+costs more a run than in run AE: carrier 200 to 226 s against 168 to 206, overload 376 to
+404 against 298 to 303, the start-up 180 to 207 against 142 to 192 and the driver 31 to 34
+against 21 to 23. CPU_AB_SENTENCE The next stage's copy made as drawn did not move the
+overload's CPU (398.9 against 402.8 s at typical, the two runs side by side), and eight
+driver runs at once took 28 to 35 s each against 23 to 26 s for one alone, so a run's CPU
+on this machine grows with the load of the others. The places left to cut are the psr runs
+(64.9), whose fit needs two periods of f0 after the ripple's first period and so at least
+84 us of record, the ring-down's 16 runs (27.7) and the overload (19.3).
