@@ -952,7 +952,10 @@ capacitor-merge`), the 25 ns step cap 23 to 25% of the ring-down's and psr's tim
 process (3.6 minutes against 5.0). Against that, every bench whose deck did not change
 costs more a run than in run AE: carrier 200 to 226 s against 168 to 206, overload 376 to
 404 against 298 to 303, the start-up 180 to 207 against 142 to 192 and the driver 31 to 34
-against 21 to 23. CPU_AB_SENTENCE The next stage's copy made as drawn did not move the
+against 21 to 23. Run AE's ring-down deck and netlist, run again beside run AG's at
+typical on the same machine, took 132.5 CPU-s against 101.5 (23% less), where in the two
+sign-off runs they took 101 to 133 s and 94 to 120 s, so the machine ran run AG's
+unchanged decks slower than run AE's. The next stage's copy made as drawn did not move the
 overload's CPU (398.9 against 402.8 s at typical, the two runs side by side), and eight
 driver runs at once took 28 to 35 s each against 23 to 26 s for one alone, so a run's CPU
 on this machine grows with the load of the others. The places left to cut are the psr runs
