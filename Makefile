@@ -947,12 +947,15 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
+# The ota deck's 10 us record is held to 30 us without mismatch (make held-start); with
+# mismatch the start of typical samples 1 and 4 had not settled by 10 us (VCMO 0.553 V and
+# the summing nodes 113 mV off at the end of sample 1), so this record runs the 30 us copy.
 OTA_MISMATCH_CORNERS ?= typical slow_cold fast_hot
-ota-mismatch:
+ota-mismatch: $(DEV)/held_long.toml
 	for corner in $(OTA_MISMATCH_CORNERS); do \
-		echo "# Recorded by make ota-mismatch ($(EXTRACTED_VIEW), $$corner, 5 mismatch samples)" > doc/runs/ota_mismatch_$$corner.txt; \
-		signoff sim $(CONFIG) ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
-		for run in build/signoff/usvar.sim.ota/spec/ota/$$corner*; do \
+		echo "# Recorded by make ota-mismatch at commit $(COMMIT) ($(EXTRACTED_VIEW), $$corner, 5 mismatch samples, the ota deck with a 30 us record)" > doc/runs/ota_mismatch_$$corner.txt; \
+		signoff sim $(DEV)/held_long.toml ota --corner $$corner --samples 5 -j $(JOBS) | tee -a doc/runs/ota_mismatch_$$corner.txt; \
+		for run in build/signoff/held_long.sim.ota/spec/ota/$$corner*; do \
 			echo "$$(basename $$run): $$(grep -h '^psr_ota\|^error' $$run/post.log | tr '\n' ' ')" >> doc/runs/ota_mismatch_$$corner.txt; \
 		done; \
 	done
