@@ -28,7 +28,9 @@ vsupply supply 0 dc {vdd} ac 0
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
 * From the start paths' first point every phase ends within 1 mV of a 30 us record by
 * 5 us at typical and slow_cold, and the 10 us record gives every figure of the 30 us one
-* within 0.006 dB and 0.004 deg at four corners (make held-start).
+* within 0.006 dB and 0.004 deg at four corners (make held-start). That holds without
+* mismatch, as the rows run: two typical mismatch samples had not settled by 10 us, so
+* make ota-mismatch runs a 30 us copy.
 .tran 0.1u 10u 0 20n
 
 .control

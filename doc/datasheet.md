@@ -296,7 +296,9 @@ From the ota bench of run AG, worst of both OTAs, with the switches held in each
 next stage switched in with the held phase, the summing nodes settled to VCMI and the
 operating point within 5 mV of the clocked transient. The deck's clocked record is 10 us,
 whose figures lie within 0.006 dB and 0.004 deg of a 30 us record at the four corners
-(`make held-start`), and every operating point of the deck, its first point and each held
+without mismatch, as the rows run (`make held-start`); two typical mismatch samples had
+not settled by 10 us and failed the stimulus check, so `make ota-mismatch` runs a 30 us
+copy. Every operating point of the deck, its first point and each held
 phase, is found by gmin stepping from the start, since the first Newton run failed on this
 circuit at every corner and could leave node values at nan (note "ota bench started from
 set node values").

@@ -70,3 +70,14 @@ deck now sets noopiter on its .option line, so every op of it, the first point i
 goes straight to gmin stepping. A development run at each corner (ota) and at slow_cold
 (model) then converged, with every ota figure equal to run AF's at the three corners that
 ran there; those runs took 26 to 42 CPU-s less than run AF's, on a machine that ran six runs at once against CI's eight.
+
+## With mismatch
+
+`make ota-mismatch` on the 10 us deck (typical, five mismatch samples) stopped samples 1
+and 4 at the stimulus check: VCMO averaged 0.553 V over the second half of the record
+where the bench means 0.6 V, and sample 1 ended with its summing nodes 113 mV off VCMI.
+The same sample on the 30 us copy ends with VCMO at 0.596 V and the summing nodes 5.4 mV
+off. So a mismatch sample can start further from its held state than the nominal runs do,
+and 10 us holds for the nominal runs only (make held-start). The sign-off rows of this deck
+run without mismatch; `make ota-mismatch` runs the 30 us copy. A mismatch sample on the
+10 us deck fails the stimulus check rather than giving figures.
