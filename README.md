@@ -124,8 +124,9 @@ of its goal: the stretch row of the supply spur, which gates nothing (57.8 dB at
 tt and ff while every device stays saturated at the swing peaks at all twelve combinations
 (`make operating-range`, on the 2 pF compensation), the overload rows at slow_hot, where a
 burst that overloads the other corners leaves V2 past the stack's knee for 14.5 us against
-the 8.7 us bound, the summing nodes' return from a railed start, and the bias and the macro,
-which are not drawn yet.
+the 8.7 us bound, the summing nodes' return from a railed start, the settling budget of
+1e-4 a phase at full scale at slow_hot, where V2 leaves 5.6e-4 at 540 mVpp (`make
+boosters`), and the bias and the macro, which are not drawn yet.
 
 ## Benches
 

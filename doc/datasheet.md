@@ -208,7 +208,9 @@ model's, because each drawn capacitor carries a little capacitance from its top 
 own bottom plate, which the model does not read (section Layout), and f0 is within 0.025%.
 The settling that the model leaves grew by several decades from run AC, since the doubled
 compensation and the fill under the networks load each OTA's output more, and it is still
-17 times under the 1e-4 of the budget at slow_hot, the worst corner. With the damping array
+17 times under the 1e-4 of the budget at slow_hot, the worst corner. That is the
+small-signal figure: at full scale V2 leaves 5.6e-4 at slow_hot (section Boosters and
+settling at full scale). With the damping array
 one unit short on the first design (`make fault-damping-short`, typical, first OTA) the
 model gave Q = 19.912 and f0 = 36.705 kHz, and the transistors 19.912 and 36.701 kHz.
 
@@ -325,7 +327,16 @@ VSS. With the doubled compensation and the fill under the networks the main loop
 at 6.9 to 10.2 MHz, so the lowest booster crossing lies 1.6 to 1.8 times above it at every
 corner, where in run AC it sat 1 to 13% below.
 The supply rejection referred to each OTA input without mismatch only shows that the bench
-is symmetric. `make ota-mismatch` was not run again on the present design.
+is symmetric (150 to 178 dB). With mismatch, `make ota-mismatch` (doc/runs, ota_mismatch_*,
+commit e828a42, every drawn cell extracted, five samples a corner, on the deck's 30 us copy)
+gives each OTA 87.6 to 104.3 dB at typical, 82.6 to 96.1 dB at slow_cold and 86.9 to
+104.4 dB at fast_hot, against the plan's budget of 86.5 dB each: OTA2 of slow_cold sample 1
+misses it at 82.6 dB, while the supply spur row, which holds the whole path, keeps 57.8 dB
+at worst. Two of the fifteen samples gave no figure: typical sample 3 stopped with
+'timestep too small' at open1p 1.5 us into the clocked record, the failure of a bench DC
+path behind an open switch, and slow_cold sample 5 found no first point (note "ota bench
+started from set node values"). The held-phase deck is held to the rows without mismatch,
+where it ran at every corner.
 
 ## Operating range
 
@@ -597,37 +608,37 @@ boosters' outputs sit at ground.
 ## Boosters and settling at full scale
 
 At the carrier's 540 mVpp a phase edge kicks the summing nodes apart, one fold node rises a
-few hundred millivolts above VCN and its booster pulls the cascode gate toward ground for
-20 to 35 ns. The carrier bench therefore records, for every phase from 28 us on, each
-booster's least output and its time at or below 50 mV, each fold node's largest rise above
-VCN, and the settling error of V1 and V2 over the last 100 ns of their updates (note
-"Booster cut-off and settling at full scale"). At its own time step the bench leaves two to
-four accepted points in that window, so it prints that it cannot decide the 1e-4 budget.
-`make boosters` (doc/runs, boosters) decides it on a copy of the deck with the step held to
-5 ns, held at typical against the same copy at reltol=1e-4 (the first OTA's extracted core
-and CMFB, rest schematic, no mismatch). It was not run on the resized OTA, whose carrier
-bench at 10 ns still leaves 11 points in that window against the 12 it needs.
+few hundred millivolts above VCN and its booster pulls the cascode gate toward ground. The
+carrier bench therefore records, for every phase from 28 us on, each booster's least output
+and its time at or below 50 mV, each fold node's largest rise above VCN, and the settling
+error of V1 and V2 over the last 100 ns of their updates and their hold phases (note
+"Booster cut-off and settling at full scale"). At its own 10 ns step the bench leaves 11
+accepted points in that window against the 12 it needs, so it prints that it cannot decide
+the 1e-4 budget. `make boosters` (doc/runs, boosters, commit af043b1, every drawn cell
+extracted, no mismatch) decides it on a copy of the deck with the step held to 5 ns, held
+at typical against the same copy at reltol=1e-4.
 
-| Corner | Least booster output (mV) | Longest below 50 mV (ns) | Phases at or below 50 mV (of 72) | Settling error, V1 | Settling error, V2 |
-|---|---|---|---|---|---|
-| typical | 6.4 | 23.4 | 24 | 7.8e-8 | 4.6e-7 |
-| slow_cold | -5.9 | 34.1 | 34 | 4.4e-7 | 3.3e-6 |
-| fast_hot | 74 | 0 | 0 | 2.2e-7 | 5.0e-7 |
-| slow_hot (ss, 1.08 V, 85 C) | 55 | 0 | 0 | 7.3e-5 | 2.3e-5 |
+| Corner | Least booster output (mV) | Longest below 50 mV (ns) | Phases at or below 50 mV (of 72) | Settling error, V1 | Settling error, V2 | V1 in its hold phase | V2's time constant (ns) |
+|---|---|---|---|---|---|---|---|
+| typical | -5.1 | 86.8 | 42 | 6.4e-8 | 3.9e-5 | 2.8e-5 | 40.2 |
+| slow_cold | -6.9 | 108.4 | 47 | 7.5e-6 | 2.7e-5 | 1.8e-5 | 40.0 |
+| fast_hot | 4.8 | 65.2 | 36 | 1.5e-7 | 4.6e-5 | 3.3e-5 | 40.8 |
+| slow_hot | -0.6 | 83.4 | 37 | 7.2e-6 | 5.6e-4 | 4.0e-4 | 52.5 |
 
-Both outputs settle within 1e-4 of their step at every corner, the cut-off phases included.
-V1's figure at slow_hot is a drift of 0.2 uV that the fit counts as if it settled with 2 us,
-which overstates it, and V1 moves at most 7.8e-6 of its step over the last 100 ns there. The
-held step also lowers the tone fit's misfit from about 3 to 0.04 to 0.18 uV rms, and the THD
-read at slow_hot from -71.5 dB at the bench's step to -91.6 dB, so most of the distortion
-that the bench reads there comes from the solver's long steps in the phase tails.
-
-The settling post now judges each output in its hold phase as well, against the largest
-update step (note "Booster cut-off and settling at full scale"). `make boosters-hold` ran it
-at slow_cold on the first drawing of the networks with 2 pF of compensation (doc/runs,
-boosters_hold): V1 1.5e-5 and V2 1.5e-8 in their hold phases, 7.1e-7 and 1.1e-6 in their
-updates. Neither record was made again with the doubled compensation and the redrawn
-networks, where the model's settling left is at most 6e-6 (section z-domain model).
+The reference at reltol=1e-4 gives the same figures at typical within 5% (V2 3.9e-5, the
+boosters 87.4 ns below 50 mV). On the present design the boosters cut off at every corner,
+for 65 to 108 ns in half the phases, where on the first OTA they cut off at typical and
+slow_cold only, for 23 and 34 ns. V2 settles with a time constant of about 40 ns at
+typical, slow_cold and fast_hot, the plan's budget for the closed loop, and leaves 2.7 to
+4.6e-5 of its step, within the 1e-4 budget but 8 to 92 times what the first OTA left.
+At slow_hot its time constant is 52.5 ns, and V2 leaves 5.6e-4 of its step in its update
+and V1 4.0e-4 in its hold phase, over the 1e-4 budget: that budget is missed at full scale
+at slow_hot, and it stands open in signoff/pending (settling_full_scale). The z-domain
+model, which holds each OTA to its small-signal crossing, leaves 6e-6 there (section
+z-domain model), so the miss comes with the swing: the doubled compensation and the fill
+load each OTA's output more, and the cut-off boosters slow the cascodes while they recover.
+Which of these sets the 52.5 ns has not been split. THD at 540 mVpp holds the row at
+-96.3 dB at slow_hot on the 5 ns copy, and f0 and Q come from small-signal ring-downs.
 
 ## Overload and recovery
 

@@ -140,3 +140,23 @@ to 0.04 to 0.18 uV rms, and its THD from -86.6 to -88.2 dB (a bound at the floor
 to -114.5 dB at the three sign-off corners. At slow_hot the bench gives -71.5 dB and the
 copy -91.6 dB, so most of the distortion that the bench reads there comes from the solver's
 long steps in the phase tails.
+
+## On the present design (doubled compensation, redrawn networks)
+
+`make boosters` at commit af043b1 (every drawn cell extracted, no mismatch, the carrier at
+540 mVpp with its step held to 5 ns) finds the boosters cut off at every corner, for 65 to
+108 ns in 36 to 47 of the 72 phases, where on the first OTA they cut off at typical and
+slow_cold only, for 23 and 34 ns. V2 settles in its update with a time constant of about
+40 ns at typical, slow_cold and fast_hot, leaving 2.7 to 4.6e-5 of its step, and of
+52.5 ns at slow_hot, where it leaves 5.6e-4 and V1 leaves 4.0e-4 in its hold phase, over
+the 1e-4 budget. The z-domain model, which takes each OTA at its small-signal crossing,
+leaves 6e-6 at slow_hot.
+
+Cause, as far as it was run: the time constant is the large-signal one. The doubled output
+compensation (two 2 pF caps) and the fill under the networks (about 1.9 pF on each OTA1
+output) load the outputs more, and each phase edge now kicks the fold nodes far enough to
+cut the boosters off for a fifth of a phase. The parts of the 52.5 ns have not been split.
+
+Fix: none yet. The budget stands open in signoff/pending as settling_full_scale. A booster
+that cannot be cut off (a floor on its output) or an OTA stage with more slew current for
+the doubled compensation are the places to start.

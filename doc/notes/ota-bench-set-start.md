@@ -81,3 +81,8 @@ off. So a mismatch sample can start further from its held state than the nominal
 and 10 us holds for the nominal runs only (make held-start). The sign-off rows of this deck
 run without mismatch; `make ota-mismatch` runs the 30 us copy. A mismatch sample on the
 10 us deck fails the stimulus check rather than giving figures.
+On the 30 us copy (make ota-mismatch, commit e828a42) 13 of the 15 samples at typical,
+slow_cold and fast_hot gave their figures; typical sample 3 stopped with 'timestep too
+small' at open1p 1.5 us in, the failure of a bench DC path behind an open switch described
+above, and slow_cold sample 5 found no first point even by gmin stepping. Making the
+deck's DC paths robust for every mismatch sample is still open.
