@@ -15,7 +15,7 @@ space := $(empty) $(empty)
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
-	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows FORCE
+	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows thd-level-rows FORCE
 
 all: test
 
@@ -1024,7 +1024,11 @@ thd-level: $(DEV)/extracted_thd_level.toml $(DEV)/thd_level.sp $(DEV)/thd_level.
 		--at level=$(THD_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level.log
 	signoff sim $(DEV)/extracted_thd_level_high.toml thd_level_high --corner typical --samples 0 \
 		--at level=$(THD_HIGH_LEVELS) -j $(JOBS) | tee $(DEV)/thd_level_high.log
-	echo "# Recorded by make thd-level at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/thd_level.txt
+	$(MAKE) thd-level-rows
+
+# the record from the runs of make thd-level, written again without running them
+thd-level-rows:
+	echo "# Recorded by make thd-level, rows by make thd-level-rows at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/thd_level.txt
 	echo "# input_check whole: the carrier post as it stands, at each level" >> doc/runs/thd_level.txt
 	echo "# input_check after_first_period: the input pins checked from 27.322 us on, time step at most 20 ns" >> doc/runs/thd_level.txt
 	grep -h '^thd_level' $(DEV)/thd_level.log $(DEV)/thd_level_high.log | sed 's/^/# /' >> doc/runs/thd_level.txt
@@ -1504,8 +1508,9 @@ thd-decomposition-runs: $(foreach variant,half_rate reltol_5ns reltol_bench half
 
 # For every run, one line of the post's figures and the accepted time points, one of V1's
 # harmonics and one of V1's harmonics split by integrator, or the run's error. A failed run
-# loses its status file, so that the next call makes it again.
-define thd_rows
+# loses its status file, so that the next call makes it again. (Named apart from thd-level's
+# thd_rows, which this define once overrode, so that thd-level wrote no rows.)
+define thd_decomposition_rows
 	for pair in $(THD_PAIRS); do \
 		variant=$${pair%/*}; \
 		case $$variant in \
@@ -1552,7 +1557,7 @@ thd-decomposition:
 		"python3 -m usvar.measure.harmonics; third line: V1's and V2's harmonics and the parts of V1's harmonic that each" \
 		"integrator's own distortion puts there, which add as phasors, with the predistorted ratios of the ratio file," \
 		"by python3 -m usvar.measure.harmonic_sources" >> doc/runs/thd_decomposition.txt
-	status=0; $(call thd_rows); cat doc/runs/thd_decomposition.txt; exit $$status
+	status=0; $(call thd_decomposition_rows); cat doc/runs/thd_decomposition.txt; exit $$status
 
 # Stray insensitivity on the layout: 50 fF added to every summing-node-side net and every
 # bottom plate of both extracted networks, the ring-down at typical against the same
