@@ -575,35 +575,36 @@ off the filter's pole, which the level's error now carries.
 
 ![THD against output level](thd_level.png)
 
-`make thd-level` ran the carrier bench at typical on the first OTA's extracted core at input levels from
-270 to 2000 mVpp (doc/runs, thd_level, at commit 2fa4db3), at the carrier's old default step, and was not run again. From 1000 mVpp the first period,
-driven 3.71 times harder, takes the input pins past the rails, so those levels are run a
-second time with the pins checked from the second period on and the time step held to 20 ns.
-The output is the level that the thd_level row reads, the fitted level less three of its
-standard errors.
+`make thd-level` ran the carrier bench at typical on the present design (every drawn cell
+extracted, no mismatch, doc/runs, thd_level; the runs from commit e828a42, the rows by
+`make thd-level-rows`) at input levels from 270 to 2000 mVpp. From 1000 mVpp the first
+period, driven 3.71 times harder, takes the input pins past the rails, so those levels are
+run a second time with the pins checked from the second period on. The output is the level
+that the thd_level row reads, the fitted level less three of its standard errors.
 
 | Input (mVpp) | Output (mVpp) | THD (dB) | Input checked |
 |---|---|---|---|
-| 270 | 263.1 | -81.8 | whole record |
-| 540 | 537.1 | -86.6 | whole record |
-| 700 | 693.3 | -91.4 | whole record |
-| 850 | 843.8 | -93.6 | whole record |
-| 1000 | 989.1 | -72.7 | after the first period |
-| 1200 | 1129.5 | -65.3 | after the first period |
-| 1300 | 1228.0 | -63.6 | after the first period |
-| 1400 | 1323.8 | -62.3 | after the first period |
-| 1600 | 1476.6 | -59.9 | after the first period |
-| 1800 | 1460.6 | -57.3 | after the first period |
-| 2000 | 1497.7 | -55.3 | after the first period |
+| 270 | 270.0 | -132.9 | whole record |
+| 540 | 539.4 | -108.5 | whole record |
+| 700 | 697.9 | -102.4 | whole record |
+| 850 | 849.4 | -98.3 | whole record |
+| 1000 | 999.4 | -93.2 | after the first period |
+| 1200 | 1195.2 | -88.9 | after the first period |
+| 1300 | 1287.0 | -86.7 | after the first period |
+| 1400 | 1354.4 | -77.6 | after the first period |
+| 1600 | 1485.4 | -68.8 | after the first period |
+| 1800 | 1667.1 | -65.4 | after the first period |
+| 2000 | 1802.8 | -62.0 | after the first period |
 
-Up to 850 mVpp every THD is a bound at the fit's floor, so the curve there shows the floor
-and not the distortion. The -55 dB of the thd row holds to the 2000 mVpp input, about
-1500 mVpp out. From 1200 mVpp the level's standard error grows to 19 to 48 mVpp, because
-the mode and the tone are no longer apart, so the output levels there are lower bounds. The
-stop at 1400 mVpp without the 20 ns step ('timestep too small' on vdd at 48.13 us, `make
-carrier-stall` on the present deck) is the solver stepping into a booster's recovery just
-after a phase 1 edge, where both N-side fold nodes fall at 1.2 to 2.4 V/us and their
-boosters' outputs sit at ground.
+At 1000 and 1200 mVpp the whole-record check refuses the input, as it should, since the
+kicked first period leaves the pins' waveform. The -55 dB of the thd row holds to the
+2000 mVpp input, 1.8 Vpp out, with 7 dB to spare; on the first OTA it held with 0.3 dB at
+about 1.5 Vpp out (`make thd-level` at commit 2fa4db3). Only the THDs at 850 mVpp (whole
+record) and 1000 mVpp (after the first period) are measured; the others are bounds, where a
+harmonic is not resolved above twice the fit's floor and is counted at that floor (the
+post's note), so the curve shows an upper bound of the distortion. It rises from 1400 mVpp, far
+past the 500 mVpp full scale, and the output level falls behind the input as the output
+stacks compress.
 
 ## Boosters and settling at full scale
 
