@@ -631,9 +631,8 @@ the macro.
      - ``make ringdown-length``, ``make overload-length``, ``make model-length``, ``make
        held-start``, ``make capacitor-merge``, ``make step-length``, ``make psr-start``
        (doc/runs); the CPU of .ci/run in the datasheet, section Power and run time. Open: run
-       AG took 199.8 CPU-minutes by ``times``, within CI's 200 but over the 170 that the
-       macro needs left free, while every bench whose deck did not change cost 15 to 45%
-       more a run than in run AE on the same kind of machine.
+       AG took 199.8 CPU-minutes by ``times`` and run AH, the same code, 179.9, within
+       CI's 200 but over the 170 that the macro needs left free.
    * - The ring-down, carrier and overload decks started from a latched first point, and
        their fits began with the summing nodes up to 30 mV off. The settling post checked
        update phases only.

@@ -955,6 +955,11 @@ wall time), the layout of every drawn cell, the extraction, LVS and DRC of four
 configurations and the two faults that build the layout again. That is within the
 200 CPU-minutes that CI may take, but over the 170 that the macro needs left free, and
 7.7 minutes over the 30-minute aim. Run AE took 212.7 CPU-minutes on the former benches.
+A second clean-clone run, of commit 01042e9 (run AH), whose code differs from f3e2056 only
+in record targets, comments and documents, ended SIGNOFF PASS for all four configurations
+in 33.9 minutes and 179.9 CPU-minutes by `times` (user 178.1, system 1.8), the runs 162.8,
+on the same machine: the same work moves by a tenth between runs, and neither run is within
+the 170.
 
 The held-phase deck of the ota, noise and model benches is where the CPU came out: its
 record is 10 us, and every operating point goes straight to gmin stepping, where each held
