@@ -1630,6 +1630,10 @@ extracted-cost: $(DEV)/schematic_ringdown_cost.toml $(DEV)/extracted_ringdown_co
 LENGTH_CORNERS = typical,slow_cold,fast_hot
 length_runs = build/signoff/length.$(1)
 
+# a record's comparison written again: its former comparison cut off and the target and
+# commit that write it named, given the record
+rows_mark = sed -i '/^\# compared by make $@/,$$d' $(1); echo "\# compared by make $@ at commit $(COMMIT)" >> $(1)
+
 # one line a corner of the figures and CPU of both runs and their differences, failing when they
 # disagree; given long run, long bench, short run, short bench, record and the short run's log
 # (post.log of a deck, command.log of a command bench)
@@ -1682,8 +1686,7 @@ model-length:
 	$(MAKE) model-length-rows
 
 model-length-rows:
-	sed -i '/^# compared by make model-length-rows/,$$d' doc/runs/model_length.txt
-	echo "# compared by make model-length-rows at commit $(COMMIT)" >> doc/runs/model_length.txt
+	$(call rows_mark,doc/runs/model_length.txt)
 	$(call length_rows,ringdown_70us,ringdown_70us,model,model,doc/runs/model_length.txt,command.log)
 
 # The ring-down deck at its 25 ns step cap against a copy at the former 10 ns, at four
@@ -1722,8 +1725,7 @@ psr-start: $(DEV)/extracted_psr_former.toml $(DEV)/psr_former.sp
 	$(MAKE) psr-start-rows
 
 psr-start-rows:
-	sed -i '/^# compared by make psr-start-rows/,$$d' doc/runs/psr_start.txt
-	echo "# compared by make psr-start-rows at commit $(COMMIT)" >> doc/runs/psr_start.txt
+	$(call rows_mark,doc/runs/psr_start.txt)
 	$(call compare_rows,$(call step_runs,psr_former)/spec/psr_former,$(call step_runs,psr)/spec/psr,$(PSR_START_FOLDERS),spur_mvpp, mVpp,0.01,doc/runs/psr_start.txt,former,present); \
 	status=$$?; grep -h '^row supply_spur' $(DEV)/psr_start_former.log | sed 's/^/former: /' >> doc/runs/psr_start.txt; \
 	grep -h '^row supply_spur' $(DEV)/psr_start_present.log | sed 's/^/present: /' >> doc/runs/psr_start.txt; \
@@ -1761,8 +1763,7 @@ step-length: $(DEV)/extracted_ringdown_10ns.toml $(DEV)/ringdown_10ns.sp
 	$(MAKE) step-length-rows
 
 step-length-rows:
-	sed -i '/^# compared by make step-length-rows/,$$d' doc/runs/step_length.txt
-	echo "# compared by make step-length-rows at commit $(COMMIT)" >> doc/runs/step_length.txt
+	$(call rows_mark,doc/runs/step_length.txt)
 	status=0; \
 	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
 	$(call compare_rows,$(call step_runs,ringdown_10ns)/spec/ringdown_10ns,$(call step_runs,ringdown)/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/step_length.txt,10 ns,25 ns) || status=1; \
@@ -1804,8 +1805,7 @@ capacitor-merge: extracted $(DEV)/units.toml $(DEV)/units_network.toml
 	$(MAKE) capacitor-merge-rows
 
 capacitor-merge-rows:
-	sed -i '/^# compared by make capacitor-merge-rows/,$$d' doc/runs/capacitor_merge.txt
-	echo "# compared by make capacitor-merge-rows at commit $(COMMIT)" >> doc/runs/capacitor_merge.txt
+	$(call rows_mark,doc/runs/capacitor_merge.txt)
 	status=0; \
 	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),f0_khz,%,0.01,doc/runs/capacitor_merge.txt,units,merged) || status=1; \
 	$(call compare_rows,$(UNIT_RUNS)/units.ringdown/spec/ringdown,$(UNIT_RUNS)/usvar.ringdown/spec/ringdown,$(STEP_CORNERS),q,%,0.3,doc/runs/capacitor_merge.txt,units,merged) || status=1; \

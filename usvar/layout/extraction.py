@@ -43,6 +43,17 @@ def _format(number: float) -> str:
     return f"{number:.6g}"
 
 
+def _parameters(fields: list[str], first: int) -> dict[str, str]:
+    """The name=value fields of a device line from field first on, names in lower case."""
+    parameters = {}
+    for field in fields[first:]:
+        name, separator, number = field.partition("=")
+        if not separator:
+            raise MeasurementError(f"{fields[0]}: '{field}' is not a parameter")
+        parameters[name.lower()] = number
+    return parameters
+
+
 def merge(text: str) -> tuple[str, int, int]:
     """The netlist with parallel fingers merged, and the transistor counts before and after."""
     lines = _joined(text)
@@ -56,12 +67,7 @@ def merge(text: str) -> tuple[str, int, int]:
             continue
         before += 1
         drain, gate, source, bulk = fields[1:5]
-        parameters = {}
-        for field in fields[6:]:
-            name, separator, number = field.partition("=")
-            if not separator:
-                raise MeasurementError(f"{fields[0]}: '{field}' is not a parameter")
-            parameters[name.lower()] = number
+        parameters = _parameters(fields, 6)
         for name in ("w", "l"):
             if name not in parameters:
                 raise MeasurementError(f"{fields[0]} has no {name}")
@@ -113,12 +119,7 @@ def drop_shorted(text: str) -> tuple[str, int]:
 
 def _unit(fields: list[str]) -> tuple[float, float]:
     """Width and length of a cap_cmim line in um."""
-    parameters = {}
-    for field in fields[4:]:
-        name, separator, number = field.partition("=")
-        if not separator:
-            raise MeasurementError(f"{fields[0]}: '{field}' is not a parameter")
-        parameters[name.lower()] = number
+    parameters = _parameters(fields, 4)
     if "w" not in parameters or "l" not in parameters:
         raise MeasurementError(f"{fields[0]} has no w or no l")
     if set(parameters) - {"w", "l"}:
