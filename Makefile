@@ -80,15 +80,15 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
 
-# Clocks stopped from 40 to 240 us with every phase line at its idle level, the next stage's
-# too, then running again: the state the stop leaves and the time the later common mode takes
+# Clocks stopped from 40 to 240 us with every phase line at its idle level (the next stage's
+# follow the drivers), then running again: the state the stop leaves and the time the later common mode takes
 # to come back within 20 mV. The window is set here alone, for the fixture and the post.
 STOP_FROM_US = 40
 STOP_UNTIL_US = 240
 POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6
 $(DEV)/fixture_stopped_clock.spice: benches/fixture.spice Makefile | $(DEV)
-	sed -E 's/^(v(ph|load_)[a-z0-9]+) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \3_free 0 dc \4 \5\nb\1 \3 0 v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? v(\3_free) : \4/' $< > $@
-	test $$(grep -c '^bv.* v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? ' $@) = 8
+	sed -E 's/^(vph[12]) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \2_free 0 dc \3 \4\nb\1 \2 0 v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? v(\2_free) : \3/' $< > $@
+	test $$(grep -c '^bv.* v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? ' $@) = 2
 $(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
 	cp $< $@
 
@@ -1318,7 +1318,7 @@ $(DEV)/carrier_step.sp: benches/carrier.sp | $(DEV)
 
 POST_carrier_reference = python3 benches/carrier.py
 $(DEV)/carrier_reference.sp: $(DEV)/carrier_step.sp
-	sed 's/^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	sed 's/^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
 	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
 
 POST_carrier_unsaved = true
@@ -1440,7 +1440,7 @@ POST_thd_half_level = python3 $(DEV)/thd_half_level.py
 $(DEV)/thd_bench.sp: benches/carrier.sp | $(DEV)
 	cp $< $@
 	grep -q '^\.tran 0\.1u 64u 0 10n$$' $@
-	grep -q '^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$' $@
+	grep -q '^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$' $@
 
 $(DEV)/thd_step_%.sp: $(DEV)/thd_bench.sp
 	test -n "$(THD_STEP_$*)"
@@ -1450,17 +1450,16 @@ $(DEV)/thd_step_%.sp: $(DEV)/thd_bench.sp
 $(DEV)/thd_reltol_bench.sp: $(DEV)/thd_bench.sp
 $(DEV)/thd_reltol_5ns.sp: $(DEV)/thd_step_5ns.sp
 $(DEV)/thd_reltol_bench.sp $(DEV)/thd_reltol_5ns.sp:
-	sed 's/^\.option method=gear reltol=1e-3 trtol=20 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	sed 's/^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
 	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
 
-# Half rate: every clock and next-stage phase keeps its edges and its 25 ns of non-overlap
-# and lasts 500 ns longer
+# Half rate: both clocks keep their edges and their 25 ns of non-overlap, and each phase
+# lasts 500 ns longer; the next stage's phases follow the drivers
 $(DEV)/thd_fixture_half_rate.spice: benches/fixture.spice | $(DEV)
-	sed -e '/^v\(ph\|load_p\)[12]/s/ 471n 1u)$$/ 971n 2u)/' -e '/^v\(ph\|load_p\)2/s/ 5\(2[57]\|32\)n / 10\1n /' $< > $@
-	test $$(grep -c ' 971n 2u)$$' $@) = 8
+	sed -e '/^vph[12] /s/ 471n 1u)$$/ 971n 2u)/' -e '/^vph2 /s/ 525n / 1025n /' $< > $@
+	test $$(grep -c ' 971n 2u)$$' $@) = 2
 	test $$(grep -c ' 1u)$$\| 471n ' $@) = 0
 	grep -q '^vph2 ph2_source 0 dc 0 pulse(0 {vdd} 1025n 2n 2n 971n 2u)$$' $@
-	test $$(grep -c ' pulse([^ ]* [^ ]* 10\(27\|32\)n 1n 1n 971n 2u)$$' $@) = 3
 
 # the supply and references checked over the second period of 18.3 kHz
 $(DEV)/thd_half_rate.sp: $(DEV)/thd_step_2p5ns.sp $(DEV)/thd_fixture_half_rate.spice
@@ -1546,7 +1545,7 @@ thd-decomposition:
 		"$$(cat $(THD_CORE) | sha256sum | cut -c 1-12)" > doc/runs/thd_decomposition.txt
 	echo "# ss_1v08: slow_cold (ss, wcs) at 1.08 V and 85 C; ss_1v32: the same at 1.32 V; tt_1v08: typical at 1.08 V and 85 C" \
 		>> doc/runs/thd_decomposition.txt
-	echo "# bench: the carrier deck as it stands (reltol=1e-3 trtol=20, largest step 100 ns); step_N: the same with the" \
+	echo "# bench: the carrier deck as it stands (reltol=1e-3 trtol=50, largest step 10 ns); step_N: the same with the" \
 		"time step held to N; reltol_bench and reltol_5ns: reltol=1e-4 with the default trtol, at the bench's step and at 5 ns" \
 		>> doc/runs/thd_decomposition.txt
 	echo "# half_rate: step held to 2.5 ns, clock at 500 kHz with 25 ns of non-overlap, carrier at 18.3 kHz, V1 fitted" \
@@ -1829,3 +1828,72 @@ overload-length: $(DEV)/extracted_overload_147us.toml $(DEV)/overload_147us.sp
 		> $(DEV)/overload_length.log 2>&1
 	grep -h '^overload \|^row ' $(DEV)/overload_length.log >> doc/runs/overload_length.txt || true
 	$(call length_rows,overload_147us,overload_147us,overload,overload,doc/runs/overload_length.txt)
+
+# The clocked benches as they stand against those of commit d3eefb1, whose next stage took
+# six bench pulses of its own, 0 to 7 ns off the clocks' edges and of the full supply from
+# time zero, whose carrier ran at trtol=20 and whose start-up held its step to 5 ns. Every
+# bench of the sign-off configuration but the driver's, with each row's own corners and
+# samples as CI runs them, and the core's bench: each figure against a bound on its
+# difference, the CPU of both sets of runs, and the planted faults on the decks as they stand.
+CLOCKED_FORMER = d3eefb1
+COST_RUNS = build/signoff/cost
+COST_BENCHES = ringdown carrier psr startup overload ota noise model
+$(DEV)/former.toml: $(CONFIG) Makefile | $(DEV)
+	rm -rf $(DEV)/former $(DEV)/former_decks
+	mkdir -p $(DEV)/former $(DEV)/former_decks
+	git archive $(CLOCKED_FORMER) benches usvar circuits | tar -x -C $(DEV)/former
+	for deck in $(DEV)/former/benches/*.sp; do \
+		sed 's|\$$ROOT/benches/|$$ROOT/$(DEV)/former/benches/|g' $$deck > $(DEV)/former_decks/$$(basename $$deck); \
+	done
+	grep -q '^vload_p1e ' $(DEV)/former/benches/fixture.spice
+	grep -q '^\.include $$ROOT/$(DEV)/former/benches/fixture\.spice$$' $(DEV)/former_decks/psr.sp
+	sed -e 's|^deck = "benches/\(.*\)"$$|deck = "$(DEV)/former_decks/\1"|' \
+		-e 's|^command = "python3 benches/\(.*\)"$$|command = "env PYTHONPATH=$(DEV)/former python3 $(DEV)/former/benches/\1"|' \
+		-e '/^\[\[fault\]\]/,/^$$/d' $< > $@
+	test $$(grep -c '^deck = "$(DEV)/former_decks/' $@) = 6
+	test $$(grep -c '^command = "env PYTHONPATH=$(DEV)/former ' $@) = 2
+	! grep -q '^\[\[fault\]\]' $@
+$(DEV)/former_core.toml: signoff/usvar_core.toml $(DEV)/former.toml
+	sed -e 's|^deck = "benches/core\.sp"$$|deck = "$(DEV)/former_decks/core.sp"|' -e '/^\[\[fault\]\]/,$$d' $< > $@
+	grep -q '^deck = "$(DEV)/former_decks/core.sp"$$' $@
+
+clocked-cost: $(DEV)/former.toml $(DEV)/former_core.toml
+	$(call committed,benches Makefile)
+	echo "# Recorded by make clocked-cost at commit $(COMMIT) ($(EXTRACTED_VIEW), each row's corners and samples)" > doc/runs/clocked_cost.txt
+	echo "# former: the benches of commit $(CLOCKED_FORMER) (the next stage on bench pulses of its own, carrier at trtol=20," \
+		"start-up step held to 5 ns); present: the benches as they stand" >> doc/runs/clocked_cost.txt
+	signoff sim $(DEV)/former.toml $(COST_BENCHES) -j 4 --out $(COST_RUNS)/former > $(DEV)/cost_former.log 2>&1 & \
+	signoff sim $(CONFIG) $(COST_BENCHES) -j 4 --out $(COST_RUNS)/present > $(DEV)/cost_present.log 2>&1 & \
+	wait
+	signoff sim $(DEV)/former_core.toml core -j 4 --out $(COST_RUNS)/former_core > $(DEV)/cost_former_core.log 2>&1 & \
+	signoff sim signoff/usvar_core.toml core -j 4 --out $(COST_RUNS)/present_core > $(DEV)/cost_present_core.log 2>&1 & \
+	wait
+	signoff run $(CONFIG) --only faults > $(DEV)/cost_faults.log 2>&1 || true
+	$(MAKE) clocked-cost-rows
+
+# one figure of one bench in every folder of its present runs, given bench, figure, unit, bound,
+# the runs' suffix (_core for the core's) and the log that holds the figures
+cost_folders = $$(ls $(COST_RUNS)/present$(2)/spec/$(1))
+cost_compare = $(call compare_rows,$(COST_RUNS)/former$(5)/spec/$(1),$(COST_RUNS)/present$(5)/spec/$(1),$(call cost_folders,$(1),$(5)),$(2),$(3),$(4),doc/runs/clocked_cost.txt,former,present,$(6)) || status=1
+clocked-cost-rows:
+	$(call rows_mark,doc/runs/clocked_cost.txt)
+	status=0; \
+	$(call cost_compare,ringdown,f0_khz,%,0.01); $(call cost_compare,ringdown,q,%,0.3); \
+	$(call cost_compare,psr,spur_mvpp, mVpp,0.01); \
+	$(call cost_compare,carrier,output_mvpp,%,0.3); $(call cost_compare,carrier,thd_db, dB,6); \
+	$(call cost_compare,startup,settle_us, us,0.5); $(call cost_compare,startup,output_us, us,0.5); \
+	$(call cost_compare,overload,recovery_us, us,0.5); $(call cost_compare,overload,f0_khz,%,0.01); \
+	$(call cost_compare,overload,q,%,0.3); \
+	for figure in gain_phase1_db gain_phase2_db gain_peak_db; do $(call cost_compare,ota,$$figure, dB,0.1); done; \
+	for figure in pm_phase1_deg pm_phase2_deg cm_pm_deg booster_pm_deg; do $(call cost_compare,ota,$$figure, deg,0.5); done; \
+	$(call cost_compare,noise,noise_uvrms,%,0.5,,command.log); \
+	$(call cost_compare,model,f0_khz,%,0.01,,command.log); $(call cost_compare,model,q,%,0.3,,command.log); \
+	$(call cost_compare,model,model_q,%,0.3,,command.log); \
+	$(call cost_compare,core,gain_db, dB,0.1,_core); $(call cost_compare,core,pm_deg, deg,0.5,_core); \
+	echo "# CPU of the former runs, then of the present ones (python3 -m usvar.reports.cputime)" >> doc/runs/clocked_cost.txt; \
+	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/former $(COST_RUNS)/former_core >> doc/runs/clocked_cost.txt || status=1; \
+	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/present $(COST_RUNS)/present_core >> doc/runs/clocked_cost.txt || status=1; \
+	echo "# planted faults on the benches as they stand (signoff run $(CONFIG) --only faults)" >> doc/runs/clocked_cost.txt; \
+	grep -h '^PASS  faults\|^FAIL  faults\|^SIGNOFF' $(DEV)/cost_faults.log >> doc/runs/clocked_cost.txt || status=1; \
+	grep -q '^PASS  faults' $(DEV)/cost_faults.log || status=1; \
+	cat doc/runs/clocked_cost.txt; exit $$status

@@ -1,6 +1,7 @@
 * Usvar carrier: a sine at f0 sized for 500 mVpp differential out, V1 and V2 fitted over 1.3 periods
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 
@@ -24,7 +25,11 @@ rin_n inn_trim inn 1k
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12
+* trtol=50, as in the ring-down and psr benches, takes about a third of the CPU of
+* trtol=20 out, with the THD still at the fit's floor, 40 dB and more under the row, and
+* the level within 0.3% at four corners (make clocked-cost). The overload bench, whose
+* burst is four times larger, stopped at trtol=50 at slow_cold.
+.option method=gear reltol=1e-3 trtol=50 rshunt=1e12
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) v(ph1) v(ph2)
 + v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n) v(xdut.vcn1) v(xdut.vcn2)
 + v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn)

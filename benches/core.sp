@@ -20,6 +20,14 @@ xcmfb outp outn control vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmf
 xnetwork inp inn outp outn vcmo vcmo x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network1
 xwires x1p x1n outp outn vcmo vcmo vcmo vcmo p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
 
+* the next stage's phases, copies of the drivers' outputs that load no line (see the fixture)
+eload_p1e load_p1e 0 p1e 0 1
+eload_p1l load_p1l 0 p1l 0 1
+eload_p1lb load_p1lb 0 p1lb 0 1
+eload_p2e load_p2e 0 p2e 0 1
+eload_p2l load_p2l 0 p2l 0 1
+eload_p2lb load_p2lb 0 p2lb 0 1
+
 * differential injection at the OTA inputs
 vinjectp gatep x1n dc 0 ac 0
 vinjectn gaten x1p dc 0 ac 0
@@ -74,12 +82,6 @@ alter lpathc = 1e12
 alter vph1 dc = 0
 let level = tran1.vdd_ip_end
 alter vph2 dc = $&level
-alter vload_p2e dc = $&level
-alter vload_p2l dc = $&level
-alter vload_p2lb dc = 0
-alter vload_p1e dc = 0
-alter vload_p1l dc = 0
-alter vload_p1lb dc = $&level
 let shift = tran1.outp_end - tran1.x1p_end
 alter vshiftp dc = $&shift
 let shift = tran1.outn_end - tran1.x1n_end

@@ -24,16 +24,13 @@ rph1 ph1_source ph1 500
 vph2 ph2_source 0 dc 0 pulse(0 {vdd} 525n 2n 2n 471n 1u)
 rph2 ph2_source ph2 500
 
-* Next-stage input branch on each output. Its switches take bench-made phases (early, late
-* 5 ns behind, late inverted) so that no second pair of drivers costs simulation time.
-* Their dc values are the clocked transient's start, and a held-phase deck alters them
-* to follow the phase it holds, so that the next stage stays switched in.
-vload_p1e load_p1e 0 dc 0 pulse(0 {vdd} 27n 1n 1n 471n 1u)
-vload_p1l load_p1l 0 dc 0 pulse(0 {vdd} 32n 1n 1n 471n 1u)
-vload_p1lb load_p1lb 0 dc {vdd} pulse({vdd} 0 32n 1n 1n 471n 1u)
-vload_p2e load_p2e 0 dc 0 pulse(0 {vdd} 527n 1n 1n 471n 1u)
-vload_p2l load_p2l 0 dc 0 pulse(0 {vdd} 532n 1n 1n 471n 1u)
-vload_p2lb load_p2lb 0 dc {vdd} pulse({vdd} 0 532n 1n 1n 471n 1u)
+* Next-stage input branch on each output. A next stage is clocked from the same PH1 and PH2
+* through drivers like the IP's, so its switches take the IP's own phases: the deck makes
+* the nets load_p1e to load_p2lb as copies of the two drivers' outputs, with voltage-
+* controlled sources that load no driver line (benches/next_stage_phases.spice in a clocked
+* deck, the held-phase decks from their own driver nets). Six bench pulses of their own,
+* up to 7 ns off the clocks' edges, had made each clock period twenty breakpoints of the
+* transient in place of eight, and each breakpoint restarts the step.
 xload_p outp vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
 xload_n outn vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
 cwire_p outp 0 0.5p

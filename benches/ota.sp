@@ -80,22 +80,10 @@ foreach phase 1 2
     let level = tran1.vdd_ip_1
     alter vph1 dc = $&level
     alter vph2 dc = 0
-    alter vload_p1e dc = $&level
-    alter vload_p1l dc = $&level
-    alter vload_p1lb dc = 0
-    alter vload_p2e dc = 0
-    alter vload_p2l dc = 0
-    alter vload_p2lb dc = $&level
   else
     alter vph1 dc = 0
     let level = tran1.vdd_ip_2
     alter vph2 dc = $&level
-    alter vload_p2e dc = $&level
-    alter vload_p2l dc = $&level
-    alter vload_p2lb dc = 0
-    alter vload_p1e dc = 0
-    alter vload_p1l dc = 0
-    alter vload_p1lb dc = $&level
   end
   let shift = tran1.outp_$phase - tran1.x1p_$phase
   alter vshift1p dc = $&shift

@@ -1,6 +1,7 @@
 * Usvar overload: three periods of f0 at four times full scale, then a quiet input while V1 rings down
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 

@@ -4,6 +4,7 @@
 * (vmeter_ota1 and so on) and the bias block's IBIAS pin through vmeter_reference.
 .include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 

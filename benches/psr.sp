@@ -1,6 +1,7 @@
 * Usvar supply rejection: quiet input, 20 mVpp of ripple at f0 on VDD
 .include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 

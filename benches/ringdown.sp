@@ -2,6 +2,7 @@
 
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 

@@ -1,6 +1,7 @@
 * Usvar start-up: supply ramp from zero in 5 us with the clocks running
 .include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 
@@ -21,11 +22,13 @@ rin_n vcmo inn 1k
 .save v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
 
-* The step is held to 5 ns. With the extracted OTA the solver otherwise failed to step
-* through the ramp ('timestep too small' on vdd at 2.3 us at slow_cold with the first OTA
-* and 100 ns, and with the resized one at 2.6 us at slow_cold with 20 ns and at 2.57 us
-* at slow_hot with 10 ns).
-.tran 0.1u 60u 0 5n
+* The step is held to 25 ns, as in the ring-down and psr benches. The ramp had needed 5 ns
+* ('timestep too small' on vdd 2.3 to 4.0 us in, at caps of 10 to 100 ns) while the next
+* stage took bench pulses of the full supply from time zero, its switches' gates at up to
+* twice the ramping supply, with breakpoints of their own. With copies of the IP's own
+* phases, which ramp with it, 25 ns goes through at four corners with the settling times
+* of 5 ns (make clocked-cost).
+.tran 0.1u 60u 0 25n
 
 .control
 run

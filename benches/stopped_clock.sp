@@ -1,6 +1,7 @@
 * Usvar with its clocks stopped for 200 us and started again, quiet input
 .include $ROOT/circuits/usvar_biquad.spice
 .include $ROOT/build/dev/fixture_stopped_clock.spice
+.include $ROOT/benches/next_stage_phases.spice
 
 xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 

@@ -1,7 +1,8 @@
 """The benches' copies of the next stage's input branch against branch b of network 1.
 
 The fixture loads each output with a copy of branch b, and the driver bench loads its
-lines with that branch's switches, so that both follow the schematic's sizes.
+lines with that branch's switches, so that both follow the schematic's sizes. The copy's
+switches take copies of the IP's own driver outputs, which every deck with the fixture makes.
 """
 
 from collections import Counter
@@ -63,3 +64,43 @@ def test_the_driver_benchs_next_input_has_both_halves_of_branch_b():
     copy = cells("benches/driver.sp")["driver_next_input"]
     for kind, wanted in transistors.items():
         assert devices(copy.lines, kind) == Counter({size: 2 * count for size, count in wanted.items()}), kind
+
+
+PHASES = ("p1e", "p1l", "p1lb", "p2e", "p2l", "p2lb")
+
+
+def copies(text, source):
+    """The voltage-controlled copies of the six phases from the given net prefix, one a phase."""
+    lines = [line.split() for line in text.splitlines()]
+    return {phase: [fields for fields in lines if fields[:1] == [f"eload_{phase}"]] for phase in PHASES} == {
+        phase: [[f"eload_{phase}", f"load_{phase}", "0", f"{source}{phase}", "0", "1"]] for phase in PHASES}
+
+
+def test_the_fixture_leaves_the_next_stages_phases_to_the_deck():
+    text = (ROOT / "benches/fixture.spice").read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "vebg" and len(fields) > 1:
+            assert not fields[1].startswith("load_"), line
+
+
+def test_a_clocked_deck_copies_the_ips_driver_outputs():
+    assert copies((ROOT / "benches/next_stage_phases.spice").read_text(), "xdut.")
+
+
+def test_the_held_decks_copy_their_own_driver_outputs():
+    assert copies((ROOT / "benches/held_biquad.spice").read_text(), "")
+    assert copies((ROOT / "benches/core.sp").read_text(), "")
+
+
+def test_every_deck_with_the_fixture_makes_the_next_stages_phases():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    with_fixture = [deck for deck in decks if "fixture" in deck.read_text().split(".control")[0]]
+    assert len(with_fixture) >= 10
+    for deck in with_fixture:
+        text = deck.read_text()
+        clocked = ".include $ROOT/benches/next_stage_phases.spice" in text
+        held = ".include $ROOT/benches/held_biquad.spice" in text or copies(text, "")
+        assert clocked != held, deck.name
+        if clocked:
+            assert "xdut " in text, deck.name
