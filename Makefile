@@ -186,7 +186,7 @@ psr-long: $(DEV)/extracted_psr_long.toml $(DEV)/psr_long.sp
 # ringdown at reltol=1e-4 and the default trtol, the reference for the bench's tolerance
 POST_ringdown_reference = python3 benches/ringdown.py
 $(DEV)/ringdown_reference.sp: benches/ringdown.sp | $(DEV)
-	sed 's/^\.option method=gear reltol=1e-3 trtol=50 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
+	sed 's/^\.option method=gear reltol=1e-3 trtol=35 rshunt=1e12$$/.option method=gear reltol=1e-4 rshunt=1e12/' $< > $@
 	grep -q '^\.option method=gear reltol=1e-4 rshunt=1e12$$' $@
 
 ringdown-reference: $(DEV)/extracted_ringdown_reference.toml $(DEV)/ringdown_reference.sp
@@ -968,8 +968,9 @@ $(DEV)/power.sp: benches/power.sp | $(DEV)
 	cp $< $@
 
 power: $(DEV)/extracted_power.toml $(DEV)/power.sp
+	$(call committed,benches/power.sp benches/biquad_metered.spice benches/fixture.spice benches/next_stage_phases.spice usvar/measure/power.py)
 	signoff sim $< power --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) | tee $(DEV)/power.log
-	echo "# Recorded by make power ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/power_breakdown.txt
+	echo "# Recorded by make power at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch)" > doc/runs/power_breakdown.txt
 	echo "# Averages over 20 to 40 us with clocks running and a quiet input. The supply meter is the" >> doc/runs/power_breakdown.txt
 	echo "# bench's vmeter, the figure of the power row, which holds the biquad's VDD and the IBIAS reference." >> doc/runs/power_breakdown.txt
 	echo >> doc/runs/power_breakdown.txt
@@ -1857,26 +1858,33 @@ $(DEV)/former_core.toml: signoff/usvar_core.toml $(DEV)/former.toml
 	sed -e 's|^deck = "benches/core\.sp"$$|deck = "$(DEV)/former_decks/core.sp"|' -e '/^\[\[fault\]\]/,$$d' $< > $@
 	grep -q '^deck = "$(DEV)/former_decks/core.sp"$$' $@
 
-clocked-cost: $(DEV)/former.toml $(DEV)/former_core.toml
-	$(call committed,benches Makefile)
-	echo "# Recorded by make clocked-cost at commit $(COMMIT) ($(EXTRACTED_VIEW), each row's corners and samples)" > doc/runs/clocked_cost.txt
-	echo "# former: the benches of commit $(CLOCKED_FORMER) (the next stage on bench pulses of its own, carrier at trtol=20," \
-		"start-up step held to 5 ns); present: the benches as they stand" >> doc/runs/clocked_cost.txt
+clocked-cost: clocked-cost-former clocked-cost-present
+	$(MAKE) clocked-cost-rows
+
+# the former benches' runs, then the present ones with the planted faults on them
+clocked-cost-former: $(DEV)/former.toml $(DEV)/former_core.toml
 	signoff sim $(DEV)/former.toml $(COST_BENCHES) -j 4 --out $(COST_RUNS)/former > $(DEV)/cost_former.log 2>&1 & \
-	signoff sim $(CONFIG) $(COST_BENCHES) -j 4 --out $(COST_RUNS)/present > $(DEV)/cost_present.log 2>&1 & \
+	signoff sim $(DEV)/former_core.toml core -j 2 --out $(COST_RUNS)/former_core > $(DEV)/cost_former_core.log 2>&1 & \
 	wait
-	signoff sim $(DEV)/former_core.toml core -j 4 --out $(COST_RUNS)/former_core > $(DEV)/cost_former_core.log 2>&1 & \
-	signoff sim signoff/usvar_core.toml core -j 4 --out $(COST_RUNS)/present_core > $(DEV)/cost_present_core.log 2>&1 & \
+clocked-cost-present:
+	$(call committed,benches Makefile)
+	signoff sim $(CONFIG) $(COST_BENCHES) -j 4 --out $(COST_RUNS)/present > $(DEV)/cost_present.log 2>&1 & \
+	signoff sim signoff/usvar_core.toml core -j 2 --out $(COST_RUNS)/present_core > $(DEV)/cost_present_core.log 2>&1 & \
 	wait
 	signoff run $(CONFIG) --only faults > $(DEV)/cost_faults.log 2>&1 || true
-	$(MAKE) clocked-cost-rows
+	echo $(COMMIT) > $(COST_RUNS)/present.commit
 
 # one figure of one bench in every folder of its present runs, given bench, figure, unit, bound,
 # the runs' suffix (_core for the core's) and the log that holds the figures
 cost_folders = $$(ls $(COST_RUNS)/present$(2)/spec/$(1))
 cost_compare = $(call compare_rows,$(COST_RUNS)/former$(5)/spec/$(1),$(COST_RUNS)/present$(5)/spec/$(1),$(call cost_folders,$(1),$(5)),$(2),$(3),$(4),doc/runs/clocked_cost.txt,former,present,$(6)) || status=1
 clocked-cost-rows:
-	$(call rows_mark,doc/runs/clocked_cost.txt)
+	test -s $(COST_RUNS)/present.commit
+	echo "# Recorded by make clocked-cost, the present runs at commit $$(cat $(COST_RUNS)/present.commit)" \
+		"($(EXTRACTED_VIEW), each row's corners and samples)" > doc/runs/clocked_cost.txt
+	echo "# former: the benches of commit $(CLOCKED_FORMER) (the next stage on bench pulses of its own, carrier at trtol=20," \
+		"start-up step held to 5 ns); present: the benches as they stand" >> doc/runs/clocked_cost.txt
+	echo "# compared by make clocked-cost-rows at commit $(COMMIT)" >> doc/runs/clocked_cost.txt
 	status=0; \
 	$(call cost_compare,ringdown,f0_khz,%,0.01); $(call cost_compare,ringdown,q,%,0.3); \
 	$(call cost_compare,psr,spur_mvpp, mVpp,0.01); \

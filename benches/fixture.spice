@@ -31,8 +31,23 @@ rph2 ph2_source ph2 500
 * deck, the held-phase decks from their own driver nets). Six bench pulses of their own,
 * up to 7 ns off the clocks' edges, had made each clock period twenty breakpoints of the
 * transient in place of eight, and each breakpoint restarts the step.
-xload_p outp vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
-xload_n outn vcmi vcmo load_p1e load_p1l load_p1lb load_p2e load_p2l load_p2lb vdd 0 nextstage
+* Each of the next stage's phase lines is 150 fF, as usvar_wires puts on each of the IP's,
+* fed from its copy through 500 ohm, so that its switches see a line's edge and not the
+* ideal copy's.
+rline_p1e load_p1e line_p1e 500
+cline_p1e line_p1e 0 150f
+rline_p1l load_p1l line_p1l 500
+cline_p1l line_p1l 0 150f
+rline_p1lb load_p1lb line_p1lb 500
+cline_p1lb line_p1lb 0 150f
+rline_p2e load_p2e line_p2e 500
+cline_p2e line_p2e 0 150f
+rline_p2l load_p2l line_p2l 500
+cline_p2l line_p2l 0 150f
+rline_p2lb load_p2lb line_p2lb 500
+cline_p2lb line_p2lb 0 150f
+xload_p outp vcmi vcmo line_p1e line_p1l line_p1lb line_p2e line_p2l line_p2lb vdd 0 nextstage
+xload_n outn vcmi vcmo line_p1e line_p1l line_p1lb line_p2e line_p2l line_p2lb vdd 0 nextstage
 cwire_p outp 0 0.5p
 cwire_n outn 0 0.5p
 

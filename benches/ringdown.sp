@@ -26,8 +26,12 @@ rin_n inn_off inn 1k
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 
 * At trtol=50 f0 and Q lay within 0.003% and 0.01% of a 300 us record at trtol=20, in
-* 62% of the time that trtol=20 took over a 70 us record.
-.option method=gear reltol=1e-3 trtol=50 rshunt=1e12
+* 62% of the time that trtol=20 took over a 70 us record. Since the next stage takes
+* copies of the IP's phases, whose edges are no longer breakpoints, trtol=50 stopped the
+* solver at slow_cold with 'timestep too small' on vdd in three of the row's four runs
+* (3.50 us in, as P1L began to fall, or 15.58 us in, where a booster turns at the foot
+* of its dip), so the deck runs at trtol=35 (make clocked-cost).
+.option method=gear reltol=1e-3 trtol=35 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi) i(vmeter)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * The step is held to 25 ns. With the resized OTA extracted and a railed start, the

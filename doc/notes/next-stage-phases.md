@@ -1,0 +1,58 @@
+# Next stage on bench pulses: twelve breakpoints a period, and a gate above the ramping supply
+
+## What happened
+
+CI's CPU stood at 179.9 and 199.8 CPU-minutes by `times` for the same code (runs AH and AG)
+against the 170 that the macro needs, and 162.8 of run AH's went to the benches' own
+ngspice runs, most of them clocked transients of the whole biquad. The start-up deck held
+its step to 5 ns, because at 10 ns and more the supply ramp had stopped with 'timestep too
+small' on vdd (2.3 to 4.0 us in, at slow_cold and slow_hot).
+
+## What was run
+
+Copies of run AH's psr deck, typical sample 1 (commit 01042e9, every drawn cell extracted),
+run by hand with `rusage everything` after the transient, one ngspice a core:
+
+| Copy | Time points | Newton iterations | Device load time |
+|---|---:|---:|---|
+| the deck as run AH ran it | 14,973 | 51,223 | 86% of the analysis |
+| `.option klu` | 14,973 | 51,232 | no less |
+| `abstol=1e-10 vntol=1e-5` | 14,973 | 48,913 | 4% less |
+| the next stage's pulses moved onto the clocks' edges | 12,769 | 44,432 | 13% less |
+| the next stage on copies of the IP's driver outputs | 10,452 | 39,433 | 23% fewer iterations |
+
+## Cause
+
+Nearly all of a clocked run is the loading of its PSP devices, all of them at each Newton
+iteration, so the cost follows the iterations, and they follow the time points. Each edge
+of a pulse source is a breakpoint, and after each one ngspice restarts the step at a tenth
+of the gap to the next. The fixture's next stage took six bench pulses of its own (early,
+late 5 ns behind, late inverted, for each phase), up to 7 ns off the clocks' edges, so a
+clock period held twenty breakpoints where the two clocks alone make eight.
+
+Those pulses also swung the full corner supply from time zero, while the start-up deck
+ramps the supply over 5 us: the next stage's switch gates stood at up to twice the supply
+in the ramp, where the solver stopped at the looser step caps.
+
+## Fix
+
+A next stage is clocked from the same PH1 and PH2 through drivers like the IP's, so the
+fixture's next stage now switches on copies of the IP's own driver outputs, made by
+voltage-controlled sources that load no driver line (benches/next_stage_phases.spice in
+the clocked decks; the held-phase decks copy their own driver nets, so the next stage
+follows the phase they hold with no `alter` of its own). The copies add no breakpoint and
+ramp with the supply. The start-up deck then goes through the ramp at a 25 ns cap at four
+corners, and the carrier runs at trtol=50 like the ring-down and psr.
+
+`make clocked-cost` holds every bench of the sign-off configuration but the driver's, with
+each row's own corners and samples, and the core's bench, to the former benches, and
+records the CPU of both sets and the planted faults on the new decks (doc/runs).
+
+Tried and not taken:
+
+| Change | Outcome |
+|---|---|
+| ring-down at a 50 ns cap | slow_hot stopped with 'timestep too small' on vdd 0.45 us in |
+| overload at trtol=50 | slow_cold stopped with 'timestep too small' on vdd 3.5 us in |
+| carrier at trtol=50 and a 25 ns cap | the booster's least level read -12.4 mV against -3.1 mV at 10 ns (slow_hot), the phase's low point stepped over |
+| psr fitted over 1.5 and 1.2 periods of f0 in place of 2.2, on run AH's twenty waveforms | a sample's spur moved by up to 0.021 mVpp (slow_hot sample 5) and 0.053 mVpp (fast_hot sample 4), against the 0.01 mVpp of make psr-start's bound |
