@@ -1830,16 +1830,18 @@ overload-length: $(DEV)/extracted_overload_147us.toml $(DEV)/overload_147us.sp
 	grep -h '^overload \|^row ' $(DEV)/overload_length.log >> doc/runs/overload_length.txt || true
 	$(call length_rows,overload_147us,overload_147us,overload,overload,doc/runs/overload_length.txt)
 
-# The clocked benches as they stand against those of commit d3eefb1, whose next stage took
-# six bench pulses of its own, 0 to 7 ns off the clocks' edges and of the full supply from
-# time zero, whose carrier ran at trtol=20 and whose start-up held its step to 5 ns. Every
-# bench of the sign-off configuration but the driver's, with each row's own corners and
-# samples as CI runs them, and the core's bench: each figure against a bound on its
-# difference, the CPU of both sets of runs, and the planted faults on the decks as they stand.
+# The benches as they stand against those of commit d3eefb1, whose next stage took six
+# bench pulses of its own, 0 to 7 ns off the clocks' edges and of the full supply from time
+# zero, whose carrier ran at trtol=20 and whose start-up held its step to 5 ns. Every bench
+# of the sign-off configuration but the driver's, with each row's own corners and samples as
+# CI runs them, and the core's bench: each figure against a bound on its difference, the CPU
+# of both sets of runs, and the planted faults on the benches as they stand. The clocked
+# benches and the held-phase ones are run apart, each set recording its commit.
 CLOCKED_FORMER = d3eefb1
 COST_RUNS = build/signoff/cost
-COST_BENCHES = ringdown carrier psr startup overload ota noise model
-$(DEV)/former.toml: $(CONFIG) Makefile | $(DEV)
+COST_CLOCKED = ringdown carrier psr startup overload
+COST_HELD = ota noise model
+$(DEV)/former.toml: $(CONFIG) | $(DEV)
 	rm -rf $(DEV)/former $(DEV)/former_decks
 	mkdir -p $(DEV)/former $(DEV)/former_decks
 	git archive $(CLOCKED_FORMER) benches usvar circuits | tar -x -C $(DEV)/former
@@ -1858,49 +1860,54 @@ $(DEV)/former_core.toml: signoff/usvar_core.toml $(DEV)/former.toml
 	sed -e 's|^deck = "benches/core\.sp"$$|deck = "$(DEV)/former_decks/core.sp"|' -e '/^\[\[fault\]\]/,$$d' $< > $@
 	grep -q '^deck = "$(DEV)/former_decks/core.sp"$$' $@
 
-clocked-cost: clocked-cost-former clocked-cost-present
+clocked-cost: clocked-cost-former clocked-cost-clocked clocked-cost-held
 	$(MAKE) clocked-cost-rows
 
-# the former benches' runs, then the present ones with the planted faults on them
 clocked-cost-former: $(DEV)/former.toml $(DEV)/former_core.toml
-	signoff sim $(DEV)/former.toml $(COST_BENCHES) -j 4 --out $(COST_RUNS)/former > $(DEV)/cost_former.log 2>&1 & \
+	signoff sim $(DEV)/former.toml $(COST_CLOCKED) $(COST_HELD) -j 4 --out $(COST_RUNS)/former > $(DEV)/cost_former.log 2>&1 & \
 	signoff sim $(DEV)/former_core.toml core -j 2 --out $(COST_RUNS)/former_core > $(DEV)/cost_former_core.log 2>&1 & \
 	wait
-clocked-cost-present:
+clocked-cost-clocked:
 	$(call committed,benches Makefile)
-	signoff sim $(CONFIG) $(COST_BENCHES) -j 4 --out $(COST_RUNS)/present > $(DEV)/cost_present.log 2>&1 & \
+	signoff sim $(CONFIG) $(COST_CLOCKED) -j 4 --out $(COST_RUNS)/present > $(DEV)/cost_present.log 2>&1
+	echo $(COMMIT) > $(COST_RUNS)/present.commit
+clocked-cost-held:
+	$(call committed,benches Makefile)
+	signoff sim $(CONFIG) $(COST_HELD) -j 4 --out $(COST_RUNS)/present_held > $(DEV)/cost_present_held.log 2>&1 & \
 	signoff sim signoff/usvar_core.toml core -j 2 --out $(COST_RUNS)/present_core > $(DEV)/cost_present_core.log 2>&1 & \
 	wait
 	signoff run $(CONFIG) --only faults > $(DEV)/cost_faults.log 2>&1 || true
-	echo $(COMMIT) > $(COST_RUNS)/present.commit
+	echo $(COMMIT) > $(COST_RUNS)/present_held.commit
 
-# one figure of one bench in every folder of its present runs, given bench, figure, unit, bound,
-# the runs' suffix (_core for the core's) and the log that holds the figures
-cost_folders = $$(ls $(COST_RUNS)/present$(2)/spec/$(1))
-cost_compare = $(call compare_rows,$(COST_RUNS)/former$(5)/spec/$(1),$(COST_RUNS)/present$(5)/spec/$(1),$(call cost_folders,$(1),$(5)),$(2),$(3),$(4),doc/runs/clocked_cost.txt,former,present,$(6)) || status=1
+# one figure of one bench in every folder of its present runs, given bench, figure, unit,
+# bound, the former and present run folders and the log that holds the figures
+cost_compare = $(call compare_rows,$(COST_RUNS)/$(5)/spec/$(1),$(COST_RUNS)/$(6)/spec/$(1),$$(ls $(COST_RUNS)/$(6)/spec/$(1)),$(2),$(3),$(4),doc/runs/clocked_cost.txt,former,present,$(7)) || status=1
 clocked-cost-rows:
 	test -s $(COST_RUNS)/present.commit
-	echo "# Recorded by make clocked-cost, the present runs at commit $$(cat $(COST_RUNS)/present.commit)" \
-		"($(EXTRACTED_VIEW), each row's corners and samples)" > doc/runs/clocked_cost.txt
+	test -s $(COST_RUNS)/present_held.commit
+	echo "# Recorded by make clocked-cost ($(EXTRACTED_VIEW), each row's corners and samples): the clocked benches" \
+		"at commit $$(cat $(COST_RUNS)/present.commit), the held-phase ones, the core's and the faults at commit" \
+		"$$(cat $(COST_RUNS)/present_held.commit)" > doc/runs/clocked_cost.txt
 	echo "# former: the benches of commit $(CLOCKED_FORMER) (the next stage on bench pulses of its own, carrier at trtol=20," \
 		"start-up step held to 5 ns); present: the benches as they stand" >> doc/runs/clocked_cost.txt
 	echo "# compared by make clocked-cost-rows at commit $(COMMIT)" >> doc/runs/clocked_cost.txt
 	status=0; \
-	$(call cost_compare,ringdown,f0_khz,%,0.01); $(call cost_compare,ringdown,q,%,0.3); \
-	$(call cost_compare,psr,spur_mvpp, mVpp,0.01); \
-	$(call cost_compare,carrier,output_mvpp,%,0.3); $(call cost_compare,carrier,thd_db, dB,6); \
-	$(call cost_compare,startup,settle_us, us,0.5); $(call cost_compare,startup,output_us, us,0.5); \
-	$(call cost_compare,overload,recovery_us, us,0.5); $(call cost_compare,overload,f0_khz,%,0.01); \
-	$(call cost_compare,overload,q,%,0.3); \
-	for figure in gain_phase1_db gain_phase2_db gain_peak_db; do $(call cost_compare,ota,$$figure, dB,0.1); done; \
-	for figure in pm_phase1_deg pm_phase2_deg cm_pm_deg booster_pm_deg; do $(call cost_compare,ota,$$figure, deg,0.5); done; \
-	$(call cost_compare,noise,noise_uvrms,%,0.5,,command.log); \
-	$(call cost_compare,model,f0_khz,%,0.01,,command.log); $(call cost_compare,model,q,%,0.3,,command.log); \
-	$(call cost_compare,model,model_q,%,0.3,,command.log); \
-	$(call cost_compare,core,gain_db, dB,0.1,_core); $(call cost_compare,core,pm_deg, deg,0.5,_core); \
+	$(call cost_compare,ringdown,f0_khz,%,0.01,former,present); $(call cost_compare,ringdown,q,%,0.3,former,present); \
+	$(call cost_compare,psr,spur_mvpp, mVpp,0.01,former,present); \
+	$(call cost_compare,carrier,output_mvpp,%,0.3,former,present); $(call cost_compare,carrier,thd_db, dB,6,former,present); \
+	$(call cost_compare,startup,settle_us, us,0.5,former,present); $(call cost_compare,startup,output_us, us,0.5,former,present); \
+	$(call cost_compare,overload,recovery_us, us,0.5,former,present); $(call cost_compare,overload,f0_khz,%,0.01,former,present); \
+	$(call cost_compare,overload,q,%,0.3,former,present); \
+	for figure in gain_phase1_db gain_phase2_db gain_peak_db; do $(call cost_compare,ota,$$figure, dB,0.1,former,present_held); done; \
+	for figure in pm_phase1_deg pm_phase2_deg cm_pm_deg booster_pm_deg; do $(call cost_compare,ota,$$figure, deg,0.5,former,present_held); done; \
+	$(call cost_compare,noise,noise_uvrms,%,0.5,former,present_held,command.log); \
+	$(call cost_compare,model,f0_khz,%,0.01,former,present_held,command.log); \
+	$(call cost_compare,model,q,%,0.3,former,present_held,command.log); \
+	$(call cost_compare,model,model_q,%,0.3,former,present_held,command.log); \
+	$(call cost_compare,core,gain_db, dB,0.1,former_core,present_core); $(call cost_compare,core,pm_deg, deg,0.5,former_core,present_core); \
 	echo "# CPU of the former runs, then of the present ones (python3 -m usvar.reports.cputime)" >> doc/runs/clocked_cost.txt; \
 	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/former $(COST_RUNS)/former_core >> doc/runs/clocked_cost.txt || status=1; \
-	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/present $(COST_RUNS)/present_core >> doc/runs/clocked_cost.txt || status=1; \
+	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/present $(COST_RUNS)/present_held $(COST_RUNS)/present_core >> doc/runs/clocked_cost.txt || status=1; \
 	echo "# planted faults on the benches as they stand (signoff run $(CONFIG) --only faults)" >> doc/runs/clocked_cost.txt; \
 	grep -h '^PASS  faults\|^FAIL  faults\|^SIGNOFF' $(DEV)/cost_faults.log >> doc/runs/clocked_cost.txt || status=1; \
 	grep -q '^PASS  faults' $(DEV)/cost_faults.log || status=1; \

@@ -5,6 +5,7 @@
 .include $ROOT/build/extracted/merged/usvar_network1.spice
 .include $ROOT/circuits/usvar_wires.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_held.spice
 
 vsupply supply 0 dc {vdd} ac 0
 rin_p vcmo inp 1k
@@ -19,14 +20,6 @@ xota gatep gaten outp outn control vbp1 vcp1 vcn1 vbn1 boostp boostp boostn boos
 xcmfb outp outn control vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
 xnetwork inp inn outp outn vcmo vcmo x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network1
 xwires x1p x1n outp outn vcmo vcmo vcmo vcmo p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
-
-* the next stage's phases, copies of the drivers' outputs that load no line (see the fixture)
-eload_p1e load_p1e 0 p1e 0 1
-eload_p1l load_p1l 0 p1l 0 1
-eload_p1lb load_p1lb 0 p1lb 0 1
-eload_p2e load_p2e 0 p2e 0 1
-eload_p2l load_p2l 0 p2l 0 1
-eload_p2lb load_p2lb 0 p2lb 0 1
 
 * differential injection at the OTA inputs
 vinjectp gatep x1n dc 0 ac 0
@@ -82,6 +75,12 @@ alter lpathc = 1e12
 alter vph1 dc = 0
 let level = tran1.vdd_ip_end
 alter vph2 dc = $&level
+alter vload_p2e dc = $&level
+alter vload_p2l dc = $&level
+alter vload_p2lb dc = 0
+alter vload_p1e dc = 0
+alter vload_p1l dc = 0
+alter vload_p1lb dc = $&level
 let shift = tran1.outp_end - tran1.x1p_end
 alter vshiftp dc = $&shift
 let shift = tran1.outn_end - tran1.x1n_end

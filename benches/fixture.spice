@@ -25,12 +25,13 @@ vph2 ph2_source 0 dc 0 pulse(0 {vdd} 525n 2n 2n 471n 1u)
 rph2 ph2_source ph2 500
 
 * Next-stage input branch on each output. A next stage is clocked from the same PH1 and PH2
-* through drivers like the IP's, so its switches take the IP's own phases: the deck makes
-* the nets load_p1e to load_p2lb as copies of the two drivers' outputs, with voltage-
-* controlled sources that load no driver line (benches/next_stage_phases.spice in a clocked
-* deck, the held-phase decks from their own driver nets). Six bench pulses of their own,
-* up to 7 ns off the clocks' edges, had made each clock period twenty breakpoints of the
-* transient in place of eight, and each breakpoint restarts the step.
+* through drivers like the IP's, so in a clocked deck its switches take the IP's own
+* phases: benches/next_stage_phases.spice makes the nets load_p1e to load_p2lb as copies of
+* the two drivers' outputs, with voltage-controlled sources that load no driver line. Six
+* bench pulses of their own, up to 7 ns off the clocks' edges, had made each clock period
+* twenty breakpoints of the transient in place of eight, and each breakpoint restarts the
+* step. A held-phase deck keeps those pulses (benches/next_stage_held.spice), which it
+* alters to the phase it holds.
 * Each of the next stage's phase lines is 150 fF, as usvar_wires puts on each of the IP's,
 * fed from its copy through 500 ohm, so that its switches see a line's edge and not the
 * ideal copy's.

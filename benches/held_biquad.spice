@@ -16,14 +16,6 @@ xcmfb2 lpp lpn control2 vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmf
 xnetwork2 outp outn lpp lpn x2p x2n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network2
 xwires x1p x1n outp outn x2p x2n lpp lpn p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
 
-* the next stage's phases, copies of the drivers' outputs that load no line (see the fixture)
-eload_p1e load_p1e 0 p1e 0 1
-eload_p1l load_p1l 0 p1l 0 1
-eload_p1lb load_p1lb 0 p1lb 0 1
-eload_p2e load_p2e 0 p2e 0 1
-eload_p2l load_p2l 0 p2l 0 1
-eload_p2lb load_p2lb 0 p2lb 0 1
-
 * injection, differential at the OTA inputs and common mode at the CMFB control
 vinject1p gate1p x1n dc 0 ac 0
 vinject1n gate1n x1p dc 0 ac 0

@@ -1,5 +1,6 @@
 * Usvar operating point of both OTAs, every device at rest and at both output peaks, and OTA2 noise
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_held.spice
 
 vsupply supply 0 dc {vdd} ac 0
 
@@ -54,6 +55,12 @@ alter vpaths dc = 1
 alter vph1 dc = 0
 let level = tran1.vdd_ip_held
 alter vph2 dc = $&level
+alter vload_p2e dc = $&level
+alter vload_p2l dc = $&level
+alter vload_p2lb dc = 0
+alter vload_p1e dc = 0
+alter vload_p1l dc = 0
+alter vload_p1lb dc = $&level
 let shift1p = tran1.outp_held - tran1.x1p_held
 let shift1n = tran1.outn_held - tran1.x1n_held
 let shift1c = tran1.outp_held - tran1.control1_held

@@ -1,5 +1,6 @@
 * Usvar OTA loop gain, booster loops, phase margins, supply rejection and peak gain in each held phase
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/next_stage_held.spice
 
 vsupply supply 0 dc {vdd} ac 0
 
@@ -80,10 +81,22 @@ foreach phase 1 2
     let level = tran1.vdd_ip_1
     alter vph1 dc = $&level
     alter vph2 dc = 0
+    alter vload_p1e dc = $&level
+    alter vload_p1l dc = $&level
+    alter vload_p1lb dc = 0
+    alter vload_p2e dc = 0
+    alter vload_p2l dc = 0
+    alter vload_p2lb dc = $&level
   else
     alter vph1 dc = 0
     let level = tran1.vdd_ip_2
     alter vph2 dc = $&level
+    alter vload_p2e dc = $&level
+    alter vload_p2l dc = $&level
+    alter vload_p2lb dc = 0
+    alter vload_p1e dc = 0
+    alter vload_p1l dc = 0
+    alter vload_p1lb dc = $&level
   end
   let shift = tran1.outp_$phase - tran1.x1p_$phase
   alter vshift1p dc = $&shift

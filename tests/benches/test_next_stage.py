@@ -88,9 +88,14 @@ def test_a_clocked_deck_copies_the_ips_driver_outputs():
     assert copies((ROOT / "benches/next_stage_phases.spice").read_text(), "xdut.")
 
 
-def test_the_held_decks_copy_their_own_driver_outputs():
-    assert copies((ROOT / "benches/held_biquad.spice").read_text(), "")
-    assert copies((ROOT / "benches/core.sp").read_text(), "")
+def test_a_held_deck_sets_the_phases_from_sources_it_alters():
+    lines = [line.split() for line in (ROOT / "benches/next_stage_held.spice").read_text().splitlines()]
+    sources = {fields[0]: fields[1] for fields in lines if fields[:1] and fields[0].startswith("vload_")}
+    assert sources == {f"vload_{phase}": f"load_{phase}" for phase in PHASES}
+    for deck in ("ota.sp", "oppoint.sp", "core.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        for source in sources:
+            assert f"alter {source} dc = " in text, (deck, source)
 
 
 def test_every_deck_with_the_fixture_makes_the_next_stages_phases():
@@ -100,7 +105,6 @@ def test_every_deck_with_the_fixture_makes_the_next_stages_phases():
     for deck in with_fixture:
         text = deck.read_text()
         clocked = ".include $ROOT/benches/next_stage_phases.spice" in text
-        held = ".include $ROOT/benches/held_biquad.spice" in text or copies(text, "")
+        held = ".include $ROOT/benches/next_stage_held.spice" in text
         assert clocked != held, deck.name
-        if clocked:
-            assert "xdut " in text, deck.name
+        assert clocked == ("xdut " in text), deck.name

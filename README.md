@@ -134,10 +134,11 @@ Every whole-biquad bench is a plain ngspice deck in benches/ that instantiates t
 from circuits/usvar_biquad.spice, with the clocks (2 ns edges, 25 ns of non-overlap) and the
 signals fed through 500 ohm and 1 kohm, the 10 uA reference from a current source, VCMO
 from a resistive divider of VDD and each output loaded by a next-stage input branch plus
-0.5 pF. The next stage switches on copies of the IP's own driver outputs (voltage-controlled
-sources in benches/next_stage_phases.spice, the held-phase decks copying their own driver
-nets), as a next stage clocked from the same PH1 and PH2 would, with no breakpoints of its
-own (note "Next stage on bench pulses"). Each deck writes the means of VDD, VCMO and VCMI over the part of its record where
+0.5 pF. In the clocked decks the next stage switches on copies of the IP's own driver
+outputs (voltage-controlled sources in benches/next_stage_phases.spice, each through a
+150 fF phase line), as a next stage clocked from the same PH1 and PH2 would, with no
+breakpoints of its own; the held-phase decks keep bench pulses, altered to the phase they
+hold (note "Next stage on bench pulses"). Each deck writes the means of VDD, VCMO and VCMI over the part of its record where
 they should hold, and its Python post script fails when one of them is more than 1% off
 before it measures anything. The ring-down and carrier posts also hold the input pins to
 the waveform that the deck meant. The start-up bench checks VDD and VCMI but not VCMO,

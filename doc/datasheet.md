@@ -47,7 +47,7 @@ the IP differently should treat these as the verified envelope.
 | PH1, PH2 | 1.000 MHz, 0 to VDD, 2 ns edges, 25 ns of non-overlap at the pins, 500 ohm source | The drivers keep at least 15.2 ns of non-overlap at the switches from these edges (driver_gap) |
 | VCMO | VDD/2 from a 20 kohm to 20 kohm divider (10 kohm) with 20 pF to VSS at the pin, so it carries half of any supply ripple | Every clearing branch and both CMFBs sample it each phase, and each phase line's coupling to it kicks it by that coupling times VDD over the pin's capacitance |
 | VCMI | 0.30 V through 500 ohm with 20 pF to VSS, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
-| OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on copies of the IP's own driver outputs, as a next stage clocked from the same PH1 and PH2 switches, plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
+| OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on copies of the IP's own driver outputs through a 150 fF phase line, as a next stage clocked from the same PH1 and PH2 switches (the held-phase benches hold it on bench sources), plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
 | LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
 | IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | Start-up fails by a clear factor with the pin open or the reference at 0 A (doc/runs, startup_bias_open) |
 

@@ -36,13 +36,26 @@ in the ramp, where the solver stopped at the looser step caps.
 
 ## Fix
 
-A next stage is clocked from the same PH1 and PH2 through drivers like the IP's, so the
-fixture's next stage now switches on copies of the IP's own driver outputs, made by
-voltage-controlled sources that load no driver line (benches/next_stage_phases.spice in
-the clocked decks; the held-phase decks copy their own driver nets, so the next stage
-follows the phase they hold with no `alter` of its own). The copies add no breakpoint and
-ramp with the supply. The start-up deck then goes through the ramp at a 25 ns cap at four
-corners, and the carrier runs at trtol=50 like the ring-down and psr.
+A next stage is clocked from the same PH1 and PH2 through drivers like the IP's, so in the
+clocked decks the fixture's next stage now switches on copies of the IP's own driver
+outputs, made by voltage-controlled sources that load no driver line
+(benches/next_stage_phases.spice), each through a phase line of its own, 150 fF as
+usvar_wires puts on each of the IP's, fed through 500 ohm. The copies add no breakpoint
+and ramp with the supply. The held-phase decks had taken copies of their own driver nets
+too, and there gmin and source stepping failed at the ota deck's phase 2 peak point at
+slow_cold, whose transient op had not ended after 11 minutes; they keep the former pulses,
+altered to the phase they hold (benches/next_stage_held.spice), through the same lines. The start-up deck then goes through the ramp at
+a 25 ns cap at four corners, and the carrier runs at trtol=50 like the psr.
+
+The former pulses' edges had also held the step short where the IP's own late phase
+falls at slow_cold (P1L begins to fall 4 ns after PH1 ends there, where the pulses had
+breakpoints at 504 and 505 ns). With the copies, the ring-down at trtol=50 stopped at
+slow_cold with 'timestep too small' on vdd: in three of the row's four runs with the
+copies straight on the gates, 3.50 us in as P1L began to fall, and in one of the four with
+a 500 ohm or a 2 kohm line, 15.58 us in, where a booster turns at the foot of its dip.
+`abstol=1e-10 vntol=1e-5` or `itl4=50` stopped at the same instant, so it is the step and
+not the Newton loop. The ring-down runs at trtol=35, which went through all four with the
+500 ohm line; the overload stays at trtol=25.
 
 `make clocked-cost` holds every bench of the sign-off configuration but the driver's, with
 each row's own corners and samples, and the core's bench, to the former benches, and
