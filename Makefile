@@ -1834,9 +1834,10 @@ overload-length: $(DEV)/extracted_overload_147us.toml $(DEV)/overload_147us.sp
 # bench pulses of its own, 0 to 7 ns off the clocks' edges and of the full supply from time
 # zero, whose carrier ran at trtol=20 and whose start-up held its step to 5 ns. Every bench
 # of the sign-off configuration but the driver's, with each row's own corners and samples as
-# CI runs them, and the core's bench: each figure against a bound on its difference, the CPU
-# of both sets of runs, and the planted faults on the benches as they stand. The clocked
-# benches and the held-phase ones are run apart, each set recording its commit.
+# CI runs them, and the core's bench: each figure against a bound on its difference and the
+# CPU of both sets of runs. The clocked benches and the held-phase ones are run apart, each
+# set recording its commit. The planted faults on these benches are the sign-off run's
+# (signoff run --only faults runs the whole clean specification first).
 CLOCKED_FORMER = d3eefb1
 COST_RUNS = build/signoff/cost
 COST_CLOCKED = ringdown carrier psr startup overload
@@ -1876,7 +1877,6 @@ clocked-cost-held:
 	signoff sim $(CONFIG) $(COST_HELD) -j 4 --out $(COST_RUNS)/present_held > $(DEV)/cost_present_held.log 2>&1 & \
 	signoff sim signoff/usvar_core.toml core -j 2 --out $(COST_RUNS)/present_core > $(DEV)/cost_present_core.log 2>&1 & \
 	wait
-	signoff run $(CONFIG) --only faults > $(DEV)/cost_faults.log 2>&1 || true
 	echo $(COMMIT) > $(COST_RUNS)/present_held.commit
 
 # one figure of one bench in every folder of its present runs, given bench, figure, unit,
@@ -1886,7 +1886,7 @@ clocked-cost-rows:
 	test -s $(COST_RUNS)/present.commit
 	test -s $(COST_RUNS)/present_held.commit
 	echo "# Recorded by make clocked-cost ($(EXTRACTED_VIEW), each row's corners and samples): the clocked benches" \
-		"at commit $$(cat $(COST_RUNS)/present.commit), the held-phase ones, the core's and the faults at commit" \
+		"at commit $$(cat $(COST_RUNS)/present.commit), the held-phase ones and the core's at commit" \
 		"$$(cat $(COST_RUNS)/present_held.commit)" > doc/runs/clocked_cost.txt
 	echo "# former: the benches of commit $(CLOCKED_FORMER) (the next stage on bench pulses of its own, carrier at trtol=20," \
 		"start-up step held to 5 ns); present: the benches as they stand" >> doc/runs/clocked_cost.txt
@@ -1908,7 +1908,4 @@ clocked-cost-rows:
 	echo "# CPU of the former runs, then of the present ones (python3 -m usvar.reports.cputime)" >> doc/runs/clocked_cost.txt; \
 	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/former $(COST_RUNS)/former_core >> doc/runs/clocked_cost.txt || status=1; \
 	$(PYTHON) -m usvar.reports.cputime $(COST_RUNS)/present $(COST_RUNS)/present_held $(COST_RUNS)/present_core >> doc/runs/clocked_cost.txt || status=1; \
-	echo "# planted faults on the benches as they stand (signoff run $(CONFIG) --only faults)" >> doc/runs/clocked_cost.txt; \
-	grep -h '^PASS  faults\|^FAIL  faults\|^SIGNOFF' $(DEV)/cost_faults.log >> doc/runs/clocked_cost.txt || status=1; \
-	grep -q '^PASS  faults' $(DEV)/cost_faults.log || status=1; \
 	cat doc/runs/clocked_cost.txt; exit $$status

@@ -26,27 +26,12 @@ rph2 ph2_source ph2 500
 
 * Next-stage input branch on each output. A next stage is clocked from the same PH1 and PH2
 * through drivers like the IP's, so in a clocked deck its switches take the IP's own
-* phases: benches/next_stage_phases.spice makes the nets load_p1e to load_p2lb as copies of
-* the two drivers' outputs, with voltage-controlled sources that load no driver line. Six
-* bench pulses of their own, up to 7 ns off the clocks' edges, had made each clock period
-* twenty breakpoints of the transient in place of eight, and each breakpoint restarts the
-* step. A held-phase deck keeps those pulses (benches/next_stage_held.spice), which it
-* alters to the phase it holds.
-* Each of the next stage's phase lines is 150 fF, as usvar_wires puts on each of the IP's,
-* fed from its copy through 500 ohm, so that its switches see a line's edge and not the
-* ideal copy's.
-rline_p1e load_p1e line_p1e 500
-cline_p1e line_p1e 0 150f
-rline_p1l load_p1l line_p1l 500
-cline_p1l line_p1l 0 150f
-rline_p1lb load_p1lb line_p1lb 500
-cline_p1lb line_p1lb 0 150f
-rline_p2e load_p2e line_p2e 500
-cline_p2e line_p2e 0 150f
-rline_p2l load_p2l line_p2l 500
-cline_p2l line_p2l 0 150f
-rline_p2lb load_p2lb line_p2lb 500
-cline_p2lb line_p2lb 0 150f
+* phases: benches/next_stage_phases.spice drives its phase lines line_p1e to line_p2lb
+* from copies of the two drivers' outputs, with voltage-controlled sources that load no
+* driver line. Six bench pulses of their own, up to 7 ns off the clocks' edges, had made
+* each clock period twenty breakpoints of the transient in place of eight, and each
+* breakpoint restarts the step. A held-phase deck keeps those pulses on the lines
+* (benches/next_stage_held.spice), which it alters to the phase it holds.
 xload_p outp vcmi vcmo line_p1e line_p1l line_p1lb line_p2e line_p2l line_p2lb vdd 0 nextstage
 xload_n outn vcmi vcmo line_p1e line_p1l line_p1lb line_p2e line_p2l line_p2lb vdd 0 nextstage
 cwire_p outp 0 0.5p

@@ -80,18 +80,23 @@ def test_the_fixture_leaves_the_next_stages_phases_to_the_deck():
     text = (ROOT / "benches/fixture.spice").read_text()
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0][0] in "vebg" and len(fields) > 1:
-            assert not fields[1].startswith("load_"), line
+        if fields and fields[0][0] in "vebgrc" and len(fields) > 1:
+            assert not fields[1].startswith(("load_", "line_")), line
 
 
-def test_a_clocked_deck_copies_the_ips_driver_outputs():
-    assert copies((ROOT / "benches/next_stage_phases.spice").read_text(), "xdut.")
+def test_a_clocked_deck_copies_the_ips_driver_outputs_onto_lines():
+    text = (ROOT / "benches/next_stage_phases.spice").read_text()
+    assert copies(text, "xdut.")
+    lines = [line.split() for line in text.splitlines()]
+    for phase in PHASES:
+        assert [f"rline_{phase}", f"load_{phase}", f"line_{phase}", "500"] in lines
+        assert [f"cline_{phase}", f"line_{phase}", "0", "150f"] in lines
 
 
 def test_a_held_deck_sets_the_phases_from_sources_it_alters():
     lines = [line.split() for line in (ROOT / "benches/next_stage_held.spice").read_text().splitlines()]
     sources = {fields[0]: fields[1] for fields in lines if fields[:1] and fields[0].startswith("vload_")}
-    assert sources == {f"vload_{phase}": f"load_{phase}" for phase in PHASES}
+    assert sources == {f"vload_{phase}": f"line_{phase}" for phase in PHASES}
     for deck in ("ota.sp", "oppoint.sp", "core.sp"):
         text = (ROOT / "benches" / deck).read_text()
         for source in sources:

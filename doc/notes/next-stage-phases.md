@@ -31,8 +31,9 @@ late 5 ns behind, late inverted, for each phase), up to 7 ns off the clocks' edg
 clock period held twenty breakpoints where the two clocks alone make eight.
 
 Those pulses also swung the full corner supply from time zero, while the start-up deck
-ramps the supply over 5 us: the next stage's switch gates stood at up to twice the supply
-in the ramp, where the solver stopped at the looser step caps.
+ramps the supply over 5 us, so the next stage's switch gates stood at up to twice the
+supply in the ramp, where the solver had stopped at the looser step caps. Which of the two,
+the gates or the breakpoints, made it stop was not split.
 
 ## Fix
 
@@ -44,8 +45,9 @@ usvar_wires puts on each of the IP's, fed through 500 ohm. The copies add no bre
 and ramp with the supply. The held-phase decks had taken copies of their own driver nets
 too, and there gmin and source stepping failed at the ota deck's phase 2 peak point at
 slow_cold, whose transient op had not ended after 11 minutes; they keep the former pulses,
-altered to the phase they hold (benches/next_stage_held.spice), through the same lines. The start-up deck then goes through the ramp at
-a 25 ns cap at four corners, and the carrier runs at trtol=50 like the psr.
+altered to the phase they hold (benches/next_stage_held.spice), through the same lines.
+With the copies, the start-up deck goes through the ramp at a 25 ns cap at four corners,
+and the carrier runs at trtol=50 like the psr.
 
 The former pulses' edges had also held the step short where the IP's own late phase
 falls at slow_cold (P1L begins to fall 4 ns after PH1 ends there, where the pulses had
@@ -65,7 +67,7 @@ Tried and not taken:
 
 | Change | Outcome |
 |---|---|
-| ring-down at a 50 ns cap | slow_hot stopped with 'timestep too small' on vdd 0.45 us in |
-| overload at trtol=50 | slow_cold stopped with 'timestep too small' on vdd 3.5 us in |
+| ring-down at a 50 ns cap, the copies straight on the gates | slow_hot stopped with 'timestep too small' on vdd 0.45 us in |
+| overload at trtol=50, the copies straight on the gates | slow_cold stopped with 'timestep too small' on vdd 3.5 us in |
 | carrier at trtol=50 and a 25 ns cap | the booster's least level read -12.4 mV against -3.1 mV at 10 ns (slow_hot), the phase's low point stepped over |
 | psr fitted over 1.5 and 1.2 periods of f0 in place of 2.2, on run AH's twenty waveforms | a sample's spur moved by up to 0.021 mVpp (slow_hot sample 5) and 0.053 mVpp (fast_hot sample 4), against the 0.01 mVpp of make psr-start's bound |
