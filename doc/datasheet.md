@@ -541,7 +541,11 @@ these were made on the first OTA at the benches' old default step, before the st
 to 10 ns, at typical on its redrawn core (extracted OTA and CMFB, rest schematic), made by
 the make targets named, two mismatch samples for psr. The present records and steps are
 held to their former ones by `make ringdown-length`, `make overload-length`, `make
-model-length`, `make step-length`, `make psr-start` and `make held-start` (doc/runs).
+model-length`, `make step-length`, `make psr-start`, `make held-start` and `make
+clocked-cost` (doc/runs). The last holds the benches as they stand, with the next stage
+on copies of the IP's phases, the ring-down at trtol=35, the carrier at trtol=50 and the
+start-up's step at 25 ns, to the former benches at every row's corners and samples
+(note "Next stage on bench pulses").
 
 | Bench | Short record | Long record | Reference, reltol=1e-4 |
 |---|---|---|---|

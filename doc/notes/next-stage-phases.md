@@ -44,8 +44,10 @@ outputs, made by voltage-controlled sources that load no driver line
 usvar_wires puts on each of the IP's, fed through 500 ohm. The copies add no breakpoint
 and ramp with the supply. The held-phase decks had taken copies of their own driver nets
 too, and there gmin and source stepping failed at the ota deck's phase 2 peak point at
-slow_cold, whose transient op had not ended after 11 minutes; they keep the former pulses,
-altered to the phase they hold (benches/next_stage_held.spice), through the same lines.
+slow_cold, whose transient op had not ended after 11 minutes. They keep the former pulses,
+altered to the phase they hold (benches/next_stage_held.spice), straight on the gates: with
+the 500 ohm and 150 fF in between, the typical ota deck's clocked start ended with VCMO at
+0.553 V and its stimulus check refused it, so the held-phase decks are the former ones.
 With the copies, the start-up deck goes through the ramp at a 25 ns cap at four corners,
 and the carrier runs at trtol=50 like the psr.
 
