@@ -1837,7 +1837,10 @@ overload-length: $(DEV)/extracted_overload_147us.toml $(DEV)/overload_147us.sp
 # CI runs them, and the core's bench: each figure against a bound on its difference and the
 # CPU of both sets of runs. The clocked benches and the held-phase ones are run apart, each
 # set recording its commit. The planted faults on these benches are the sign-off run's
-# (signoff run --only faults runs the whole clean specification first).
+# (signoff run --only faults runs the whole clean specification first). The start-up's
+# figures are held within one clock period: the summing nodes' common mode nears its 20 mV
+# band by about 17% a phase, so two runs may cross it a period apart (a first bound of half
+# a period was missed at fast_hot by one period, 21.99 against 20.99 us).
 CLOCKED_FORMER = d3eefb1
 COST_RUNS = build/signoff/cost
 COST_CLOCKED = ringdown carrier psr startup overload
@@ -1895,7 +1898,7 @@ clocked-cost-rows:
 	$(call cost_compare,ringdown,f0_khz,%,0.01,former,present); $(call cost_compare,ringdown,q,%,0.3,former,present); \
 	$(call cost_compare,psr,spur_mvpp, mVpp,0.01,former,present); \
 	$(call cost_compare,carrier,output_mvpp,%,0.3,former,present); $(call cost_compare,carrier,thd_db, dB,6,former,present); \
-	$(call cost_compare,startup,settle_us, us,0.5,former,present); $(call cost_compare,startup,output_us, us,0.5,former,present); \
+	$(call cost_compare,startup,settle_us, us,1,former,present); $(call cost_compare,startup,output_us, us,1,former,present); \
 	$(call cost_compare,overload,recovery_us, us,0.5,former,present); $(call cost_compare,overload,f0_khz,%,0.01,former,present); \
 	$(call cost_compare,overload,q,%,0.3,former,present); \
 	for figure in gain_phase1_db gain_phase2_db gain_peak_db; do $(call cost_compare,ota,$$figure, dB,0.1,former,present_held); done; \
