@@ -14,12 +14,18 @@ vsupply supply 0 {vdd}
 rin_p vcmo inp 1k
 rin_n vcmo inn 1k
 
+* Both output pairs start at VDD/2 and the summing nodes at VCMI, and the step is held to
+* 25 ns, as in the ring-down and psr benches: from its own first point and at ngspice's
+* default step, the deck stopped at slow_cold with 'timestep too small' on vdd 4.6 us in
+* once the next stage took copies of the IP's phases.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+.ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 .option method=gear reltol=1e-3 trtol=20 rshunt=1e12
 .save v(vdd) v(vdd_ip) v(vcmo) v(vcmi) i(vmeter) i(v.xdut.vmeter_reference)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2) i(v.xdut.vmeter_cmfb1) i(v.xdut.vmeter_cmfb2)
 .save i(v.xdut.vmeter_bias) i(v.xdut.vmeter_driver1) i(v.xdut.vmeter_driver2)
 .save i(v.xdut.vmeter_network1) i(v.xdut.vmeter_network2)
-.tran 0.1u 40u
+.tran 0.1u 40u 0 25n
 
 .control
 run
