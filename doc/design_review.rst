@@ -626,13 +626,16 @@ the macro.
        314 s to 102 to 122 s. The live capacitor units on each pair of plates are one
        cap_cmim of their area and perimeter in the simulated netlists, 520 nodes fewer. The
        ring-down and psr decks hold their step to 25 ns, psr with its summing nodes set at
-       VCMI. The tests run each command line in their own process. Each change comes with a
-       record that holds its figures to what it replaced.
+       VCMI. In the clocked decks the next stage switches on copies of the IP's own driver
+       outputs, with no breakpoints of its own (twenty a clock period had become eight), the
+       start-up's step is 25 ns in place of 5 and the carrier runs at trtol=50. The tests run
+       each command line in their own process. Each change comes with a record that holds
+       its figures to what it replaced.
      - ``make ringdown-length``, ``make overload-length``, ``make model-length``, ``make
-       held-start``, ``make capacitor-merge``, ``make step-length``, ``make psr-start``
-       (doc/runs); the CPU of .ci/run in the datasheet, section Power and run time. Open: run
-       AG took 199.8 CPU-minutes by ``times`` and run AH, the same code, 179.9, within
-       CI's 200 but over the 170 that the macro needs left free.
+       held-start``, ``make capacitor-merge``, ``make step-length``, ``make psr-start``,
+       ``make clocked-cost`` (doc/runs); the CPU of .ci/run in the datasheet, section Power
+       and run time: run AI took 147.9 CPU-minutes by ``times`` and 28.9 minutes, against
+       179.9 and 199.8 for runs AH and AG on the former benches.
    * - The ring-down, carrier and overload decks started from a latched first point, and
        their fits began with the summing nodes up to 30 mV off. The settling post checked
        update phases only.

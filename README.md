@@ -78,8 +78,8 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit f3e2056 on
-2026-12-20 (run AG), with the OTA, the CMFB, both switch networks and the drivers as their
+Figures from the sign-off run of `.ci/run` from a clean clone of commit fd19429 on
+2026-12-21 (run AI), with the OTA, the CMFB, both switch networks and the drivers as their
 extracted layouts and the bias and the estimated wiring between the blocks as schematics,
 worst over typical, slow_cold, fast_hot and slow_hot (ss, 1.08 V, 85 C) and the mismatch
 samples of each row. The Usvar datasheet (section Specification rows) gives the whole
@@ -87,11 +87,11 @@ table, and section Power and run time the CPU of the run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| f0, typical | 36.3438 to 36.8562 kHz | 36.607 kHz | met |
-| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.601 to 36.609 kHz | met |
+| f0, typical | 36.3438 to 36.8562 kHz | 36.608 kHz | met |
+| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.601 to 36.610 kHz | met |
 | Q, every corner | 9.2 to 10.8 | 10.014 to 10.021 | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 57.8 dB (slow_cold) | met |
-| THD at f0 | at most -55 dB | -96.7 dB at 539 mVpp (slow_hot, a bound) | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 58.7 dB (slow_cold) | met |
+| THD at f0 | at most -55 dB | -96.5 dB at 539 mVpp (slow_hot, a bound) | met |
 | Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 98.3 uVrms (typical, 85 C) | met |
 | Output noise at fast_hot and slow_hot, 85 C (the project's own) | at most 120 uVrms | 102.2 uVrms (fast_hot) | met |
 | OTA gain, each phase | at least 62 dB | 78.5 dB (fast_hot) | met |
@@ -101,13 +101,13 @@ table, and section Power and run time the CPU of the run.
 | Booster loop phase margin | at least 45 deg | 65.8 deg (typical) | met |
 | Start-up of the output and summing-node common modes | at most 50 us | 21.99 us (typical) | met |
 | Power at typical | at most 0.6 mW | 0.397 mW | met |
-| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 86.7 deg (fast_hot) | met |
+| Drawn core: OTA with CMFB, held integrator | at least 60 deg | 86.8 deg (fast_hot) | met |
 | Drawn networks: largest branch RC | at most 10 ns | 6.58 ns (slow_cold) | met |
 | Drawn drivers: non-overlap under the switch load | at least 10 ns | 15.13 ns (slow_hot) | met |
-| z-domain model Q against the transistors, every corner | within 3% | -0.23 to -0.18% | met |
+| z-domain model Q against the transistors, every corner | within 3% | -0.22 to -0.18% | met |
 | Recovery after a 2000 mVpp burst (the project's own, three corners) | at most 8.7 us | 5.523 us | met |
-| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.605 to 36.607 kHz, 10.017 to 10.020 | met |
-| Stretch: supply rejection | at least 60 dB | 57.8 dB | missed (stretch) |
+| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.606 to 36.607 kHz, 10.018 to 10.020 | met |
+| Stretch: supply rejection | at least 60 dB | 58.7 dB | missed (stretch) |
 | Stretch: Q within 4% | 9.6 to 10.4 | 10.014 to 10.021 | met (stretch) |
 
 Every drawn cell is DRC clean in the kit's deck and matches its schematic in LVS, every
@@ -119,7 +119,7 @@ gate and a capacitor unit's top plate on the other half's summing node fail LVS)
 networks are compact (282,656 um2 together, 38% less than their first drawing), shielded on
 TopMetal2 and filled under their arrays, and the IP holds 138,200 um2 of MIM, 14,596 of it
 dummies. All four configurations end SIGNOFF PASS. signoff/pending lists what is still short
-of its goal: the stretch row of the supply spur, which gates nothing (57.8 dB at worst), the
+of its goal: the stretch row of the supply spur, which gates nothing (58.7 dB at worst), the
 50 mV headroom criterion at rest, which the folding sinks miss by up to 10 mV at -40 C at
 tt and ff while every device stays saturated at the swing peaks at all twelve combinations
 (`make operating-range`, on the 2 pF compensation), the overload rows at slow_hot, where a

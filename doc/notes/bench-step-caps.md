@@ -41,7 +41,8 @@ deck sets its summing nodes at VCMI as the ring-down, carrier and overload decks
 holds its step to 25 ns: make psr-start (commit a16b40d) ran all twenty samples of the
 supply_spur row at the four corners with both decks, and every run went through, with the
 spur within 0.0057 mVpp of the former deck's (a tenth of the row's 0.1 mVpp is the bound).
-The worst sample is slow_cold sample 5 in both, at 54.5 dB now and 54.6 dB before. The start-up keeps 5 ns.
+The worst sample is slow_cold sample 5 in both, at 54.5 dB now and 54.6 dB before. The start-up kept 5 ns
+(until the next stage took copies of the IP's phases, note "Next stage on bench pulses").
 The spur moves by up to 42% in a sample of 0.014 mVpp between the two decks, where the
 fit's standard error is at most about 0.001 mVpp, so the start leaves a part in the fitted tone
 that the decaying mode does not take; that is the bench's floor at the stretch row's level,
