@@ -80,9 +80,10 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
 
-# Clocks stopped from 40 to 240 us with every phase line at its idle level (the next stage's
-# follow the drivers), then running again: the state the stop leaves and the time the later common mode takes
-# to come back within 20 mV. The window is set here alone, for the fixture and the post.
+# Clocks stopped from 40 to 240 us with every phase line at its idle level (the next
+# stage's follow the drivers), then running again: the state the stop leaves and the time
+# the later common mode takes to come back within 20 mV. The window is set here alone, for
+# the fixture and the post.
 STOP_FROM_US = 40
 STOP_UNTIL_US = 240
 POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6

@@ -1,8 +1,9 @@
 """The benches' copies of the next stage's input branch against branch b of network 1.
 
 The fixture loads each output with a copy of branch b, and the driver bench loads its
-lines with that branch's switches, so that both follow the schematic's sizes. The copy's
-switches take copies of the IP's own driver outputs, which every deck with the fixture makes.
+lines with that branch's switches, so that both follow the schematic's sizes. In a clocked
+deck the copy's switches take copies of the IP's own driver outputs; a held-phase deck
+drives them from bench pulses that it alters to the phase it holds.
 """
 
 from collections import Counter
