@@ -74,7 +74,7 @@ def measure() -> dict[str, float]:
 
     # parameters at this corner, through their file
     sizes = blocks.unit_sizes(folder, geometries)
-    branches, strays = noise.netlist_branches(text)
+    branches, strays = noise.netlist_branches(text, blocks.parasitic_factor(folder))
     units = {side: {name: [model.Unit(sizes[(round(width, 4), round(length, 4))], width * length)
                            for width, length in found] for name, found in side_branches.items()}
              for side, side_branches in zip(model.SIDES, branches)}

@@ -36,6 +36,7 @@ def measure() -> dict[str, float]:
     figures.update(levels)
     figures.update({f"{name}_uvrms": part for name, part in result.parts_uvrms.items()})
     figures.update({f"{name}_pf": 1e12 * capacitors.mean(name) for name in ("integrating1", "d", "a", "c")})
+    print(f"note: {noise.UPPER_BOUND_NOTE}")
     return figures
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from usvar.design.netlist import mim_units, subcircuits
+from usvar.design.netlist import grounded_capacitors, mim_units, subcircuits
+from usvar.measure.records import MeasurementError
 from usvar.design.sizing import square_capacitance
 
 CIRCUITS = Path(__file__).parents[2] / "circuits"
@@ -53,8 +54,29 @@ def test_every_unit_is_its_own_instance():
 def test_spice_numbers_take_every_scale_suffix():
     from usvar.design.netlist import value
 
-    assert value("50a") == pytest.approx(50e-18)
-    assert value("145.8f") == pytest.approx(145.8e-15)
+    assert value("50a") == pytest.approx(50e-18, rel=1e-9, abs=0)
+    assert value("145.8f") == pytest.approx(145.8e-15, rel=1e-9, abs=0)
     assert value("14.8u") == pytest.approx(14.8e-6)
     assert value("2meg") == pytest.approx(2e6)
     assert value("3") == pytest.approx(3.0)
+
+
+EXTRACTED = """.subckt cell A B VSS
+Cw0 A VSS 2e-15 scale={cap_cpara}
+Cw1 VSS B 3e-15
+Cw2 A B 5e-15 scale={cap_cpara}
+.ends
+"""
+
+
+def test_plain_capacitors_to_ground_take_the_corners_factor_where_they_carry_it():
+    found = grounded_capacitors(subcircuits(EXTRACTED), "cell", cpara=1.1)
+    assert found["a"] == pytest.approx(2.2e-15, rel=1e-9, abs=0)
+    assert found["b"] == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert set(found) == {"a", "b"}
+
+
+@pytest.mark.parametrize("line", ["Cw3 A VSS 1e-15 scale=1.1", "Cw3 A VSS 1e-15 m=2", "Cw3 A VSS"])
+def test_a_capacitor_to_ground_that_is_not_plain_fails(line):
+    with pytest.raises(MeasurementError):
+        grounded_capacitors(subcircuits(EXTRACTED.replace(".ends", line + "\n.ends")), "cell")

@@ -1,8 +1,11 @@
 import math
+import os
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from usvar.layout.extraction import drop_shorted, main, merge, merge_capacitors, rectangle
+from usvar.layout.extraction import SCALED_NOTE, corner_scaled, drop_shorted, main, merge, merge_capacitors, rectangle
 from usvar.measure.records import MeasurementError
 
 CELL = """* cell, extracted by Magic
@@ -175,3 +178,57 @@ def test_command_line_can_keep_the_units(tmp_path):
     source.write_text(ARRAY.replace(".ends", "X20 A B G VSS sg13_lv_nmos w=1u l=1u\n.ends"))
     assert main([str(source), "--out", str(tmp_path / "units"), "--units"]) == 0
     assert (tmp_path / "units" / "cell.spice").read_text().count(" cap_cmim ") == 5
+
+
+def test_every_plain_capacitor_follows_the_corner_and_the_netlist_says_so():
+    text, count = corner_scaled(merge(CELL)[0])
+    lines = text.splitlines()
+    assert count == 1
+    assert lines[1] == SCALED_NOTE
+    assert "Cw0 A B 1.5e-15 scale={cap_cpara}" in lines
+    assert not any("scale=" in line for line in lines if not line.startswith("Cw"))
+
+
+@pytest.mark.parametrize("line", ["Cw1 A B", "Cw1 A B 1.5e-15 m=2", "Cw1 A B one"])
+def test_a_capacitor_that_is_not_plain_fails(line):
+    with pytest.raises(MeasurementError):
+        corner_scaled(CELL.replace(".ends", line + "\n.ends"))
+
+
+def test_command_line_scales_the_plain_capacitors(tmp_path, capsys):
+    source = tmp_path / "cell.spice"
+    source.write_text(CELL)
+    assert main([str(source), "--out", str(tmp_path / "merged")]) == 0
+    assert "1 plain capacitors scaled by cap_cpara" in capsys.readouterr().out
+    assert "Cw0 A B 1.5e-15 scale={cap_cpara}" in (tmp_path / "merged" / "cell.spice").read_text()
+
+
+PLATES = """* plates, extracted by Magic
+.subckt plates A B
+X0 A B cap_cmim l=7.6u w=7.6u
+Cw0 A B 1.5e-15
+.ends
+"""
+
+
+def corner_capacitance(tmp_path, section, netlist):
+    """The capacitance between A and B of a merged netlist as ngspice sees it at the kit's capacitor corner."""
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    deck = tmp_path / "corner.sp"
+    deck.write_text(f"* plates at {section}\n.lib {library} {section}\n{corner_scaled(netlist)[0]}"
+                    "vprobe a 0 dc 0 ac 1\nxplates a 0 plates\n"
+                    ".control\nac lin 1 1meg 1meg\nlet farads = mag(i(vprobe)) / (2 * pi * 1meg)\n"
+                    "echo \"farads $&farads\" > farads.txt\n.endc\n.end\n")
+    (tmp_path / "farads.txt").unlink(missing_ok=True)
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True, timeout=120)
+    return float((tmp_path / "farads.txt").read_text().split()[1])
+
+
+@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="needs the kit's corner library under PDK_ROOT")
+@pytest.mark.parametrize("section, factor", [("cap_typ", 1.0), ("cap_wcs", 1.1), ("cap_bcs", 0.9)])
+def test_ngspice_scales_the_plain_capacitor_by_the_kits_factor(tmp_path, section, factor):
+    # The MIM unit moves with the corner as well, so the plain capacitor is read as the
+    # difference to the same netlist without it.
+    bare = corner_capacitance(tmp_path, section, PLATES.replace("Cw0 A B 1.5e-15\n", ""))
+    femtofarads = 1e15 * (corner_capacitance(tmp_path, section, PLATES) - bare)
+    assert femtofarads == pytest.approx(factor * 1.5, rel=1e-3)

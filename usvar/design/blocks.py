@@ -10,6 +10,7 @@ import numpy as np
 
 from usvar.design import noise
 from usvar.design.netlist import mim_units, subcircuits
+from usvar.layout.extraction import CORNER_SCALE
 from usvar.measure.rawfile import read_raw
 from usvar.measure.records import MeasurementError, print_figures, read_figures
 
@@ -34,8 +35,14 @@ def geometries_of(text: str) -> list[tuple[float, float]]:
 
 
 def capacitor_probes(geometries) -> tuple[str, str]:
-    """A cap_cmim of each size on its own AC source, and the control lines that print its value."""
-    circuit, control = [], []
+    """A cap_cmim of each size on its own AC source, and the control lines that print its value.
+
+    A 1 pF plain capacitor scaled as the merged extractions scale theirs gives the corner's
+    cap_cpara.
+    """
+    circuit = ["vprobe_cpara probe_cpara 0 dc 0 ac 1", f"cprobe_cpara probe_cpara 0 1p {CORNER_SCALE}"]
+    control = ["let probe = mag(i(vprobe_cpara)) / (2 * pi * 1meg) / 1p",
+               "echo \"cpara $&probe\" >> capacitors.txt"]
     for index, (width, length) in enumerate(geometries):
         circuit += [f"vprobe{index} probe{index} 0 dc 0 ac 1",
                     f"xprobe{index} probe{index} 0 cap_cmim w={width:.4f}u l={length:.4f}u"]
@@ -98,10 +105,19 @@ def unit_sizes(folder: Path, geometries) -> dict[tuple[float, float], float]:
     return sizes
 
 
+def parasitic_factor(folder: Path) -> float:
+    """The corner's cap_cpara, as the capacitor deck measured it."""
+    measured = read_figures(folder / "capacitors.txt").get("cpara")
+    if measured is None or not 0.5 < measured < 1.5:
+        raise MeasurementError(f"the capacitor deck gave no plausible cap_cpara ({measured})")
+    return measured
+
+
 def capacitors(folder: Path, text: str, geometries) -> noise.Capacitors:
     """Every branch of both networks with the sizes that the capacitor deck measured at this corner."""
     sizes = unit_sizes(folder, geometries)
-    return noise.capacitors_from_netlist(text, lambda width, length: sizes[(round(width, 4), round(length, 4))])
+    return noise.capacitors_from_netlist(text, lambda width, length: sizes[(round(width, 4), round(length, 4))],
+                                         parasitic_factor(folder))
 
 
 def ota_noise(folder: Path) -> dict[str, np.ndarray]:

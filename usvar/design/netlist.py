@@ -78,16 +78,35 @@ def mim_units(cells: dict[str, Subcircuit], name: str) -> dict[tuple[str, str], 
     return dict(units)
 
 
-def grounded_capacitors(cells: dict[str, Subcircuit], name: str, ground: str = "vss") -> dict[str, float]:
-    """Plain capacitors from a net of a cell to its ground port, in F."""
+CORNER_SCALE = "{cap_cpara}"
+
+
+def plain_capacitance(fields: list[str], cpara: float = 1.0) -> float:
+    """A plain capacitor's value in F, times cpara where it carries scale={cap_cpara}."""
+    nodes, parameters = _nodes_and_parameters(fields)
+    if len(nodes) != 3 or set(parameters) - {"scale"}:
+        raise MeasurementError(f"{fields[0]}: '{' '.join(fields)}' is not a plain capacitor of two nodes and a value")
+    scale = parameters.get("scale")
+    if scale is None:
+        return value(nodes[2])
+    if scale != CORNER_SCALE:
+        raise MeasurementError(f"{fields[0]} is scaled by '{scale}', where only {CORNER_SCALE} is read")
+    return value(nodes[2]) * cpara
+
+
+def grounded_capacitors(cells: dict[str, Subcircuit], name: str, ground: str = "vss",
+                        cpara: float = 1.0) -> dict[str, float]:
+    """Plain capacitors from a net of a cell to its ground port, in F, at the corner's cap_cpara."""
     if name not in cells:
         raise MeasurementError(f"the netlist has no subcircuit {name}")
     totals = defaultdict(float)
     for fields in cells[name].lines:
-        if fields[0].startswith("c") and len(fields) >= 4:
+        if fields[0].startswith("c"):
+            if len(fields) < 4:
+                raise MeasurementError(f"{name}: '{' '.join(fields)}' has no value")
             first, second = fields[1], fields[2]
             if second == ground:
-                totals[first] += value(fields[3])
+                totals[first] += plain_capacitance(fields, cpara)
             elif first == ground:
-                totals[second] += value(fields[3])
+                totals[second] += plain_capacitance(fields, cpara)
     return dict(totals)

@@ -12,7 +12,16 @@ of each OTA in its hold phase. e1 and e2 carry kT/C of every switched branch
 (kT C per side in each of its two phases) and each OTA's summing-node noise
 at the end of its update phase, times the capacitance that leaves the node
 with it.
+
+The estimate is an upper bound by about 1.6%. The update-phase factor counts the
+summing node's own stray, whose charge cancels to first order between hold and
+update, and kT/C of the branch top-plate strays is left out. Together they leave
+the estimate that much high.
 """
+
+UPPER_BOUND_NOTE = ("the estimate is an upper bound by about 1.6%: the update-phase factor counts the "
+                    "summing node's own stray, which cancels to first order, and kT/C leaves out the "
+                    "branch top-plate strays")
 
 import math
 from dataclasses import dataclass, fields
@@ -97,14 +106,15 @@ class Capacitors:
         return Capacitors(side(self.positive), side(self.negative))
 
 
-def netlist_branches(text: str) -> tuple[list[dict[str, list[tuple[float, float]]]], list[dict[str, float]]]:
+def netlist_branches(text: str, cpara: float = 1.0) -> tuple[list[dict[str, list[tuple[float, float]]]], list[dict[str, float]]]:
     """The cap_cmim units (w, l in um) of every branch and the summing-node strays (F), for each side.
 
-    Both are lists of two entries, the P side first.
+    Both are lists of two entries, the P side first. cpara is the corner's factor on the
+    extraction's plain capacitors that carry it.
     """
     cells = subcircuits(text)
     units = {cell: mim_units(cells, cell) for cell in ("usvar_network1", "usvar_network2")}
-    strays = {cell: grounded_capacitors(cells, cell) for cell in ("usvar_network1", "usvar_network2", "usvar_wires")}
+    strays = {cell: grounded_capacitors(cells, cell, cpara=cpara) for cell in ("usvar_network1", "usvar_network2", "usvar_wires")}
 
     branches, summing = [], []
     for index in (1, 2):
@@ -119,13 +129,13 @@ def netlist_branches(text: str) -> tuple[list[dict[str, list[tuple[float, float]
     return branches, summing
 
 
-def capacitors_from_netlist(text: str, capacitance=mim_capacitance) -> Capacitors:
+def capacitors_from_netlist(text: str, capacitance=mim_capacitance, cpara: float = 1.0) -> Capacitors:
     """Every branch of both networks, and the summing-node strays, from the netlist's subcircuits.
 
     capacitance maps a cap_cmim's (w, l) in um to F, so that a bench can use
     the kit's value at its corner.
     """
-    branches, summing = netlist_branches(text)
+    branches, summing = netlist_branches(text, cpara)
     sides = []
     for units, strays in zip(branches, summing):
         values = {name: sum(capacitance(width, length) for width, length in found) for name, found in units.items()}

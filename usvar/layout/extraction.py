@@ -15,6 +15,11 @@ the rectangle holds their capacitance exactly, and its mismatch, a relative sigm
 over the square root of the area in um2, is that of the units' independent draws
 together. The units' series resistors, 55 mOhm each, become one of 55 mOhm, against
 switches of hundreds of ohms.
+
+Magic's plain capacitors (wiring, fill and shields) are written with scale={cap_cpara},
+the kit's parasitic factor of the corner (1.0 typical, 1.1 at wcs, 0.9 at bcs), which the
+kit's own cparasitic subcircuit applies to its extracted values. The value stays a plain
+number, which the sign-off and the project's capacitor readers take as the typical value.
 """
 
 import argparse
@@ -178,6 +183,31 @@ def merge_capacitors(text: str) -> tuple[str, int, int]:
     return "\n".join(rendered) + "\n", before, after
 
 
+CORNER_SCALE = "scale={cap_cpara}"
+SCALED_NOTE = "* plain capacitors scaled by the kit's cap_cpara at the corner"
+
+
+def corner_scaled(text: str) -> tuple[str, int]:
+    """The netlist with every plain capacitor scaled by cap_cpara, and their count.
+
+    A plain capacitor is a C line of two nodes and a value. Any other form is refused,
+    so that no capacitor keeps its typical value at a wcs or bcs corner unseen.
+    """
+    lines, count = [], 0
+    for number, line in enumerate(_joined(text)):
+        fields = line.split()
+        if fields and fields[0][:1] in "cC":
+            if len(fields) != 4:
+                raise MeasurementError(f"{fields[0]}: '{line}' is not a plain capacitor of two nodes and a value")
+            value(fields[3])
+            line = f"{line} {CORNER_SCALE}"
+            count += 1
+        lines.append(line)
+        if number == 0 and line.startswith("*"):
+            lines.append(SCALED_NOTE)
+    return "\n".join(lines) + "\n", count
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.layout.extraction", description=__doc__)
     parser.add_argument("netlists", type=Path, nargs="+", help="extracted cells, one subcircuit each")
@@ -195,10 +225,12 @@ def main(argv: list[str] | None = None) -> int:
             units = capacitors = 0
             if not args.units:
                 text, units, capacitors = merge_capacitors(text)
+            text, scaled = corner_scaled(text)
             (args.out / path.name).write_text(text)
             print(f"{path.name}: {before} extracted transistors merged into {after}"
                   + (f", {dummies} dummy capacitor units left out" if dummies else "")
-                  + (f", {units} capacitor units merged into {capacitors}" if units else ""))
+                  + (f", {units} capacitor units merged into {capacitors}" if units else "")
+                  + f", {scaled} plain capacitors scaled by cap_cpara")
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
