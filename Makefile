@@ -13,7 +13,7 @@ space := $(empty) $(empty)
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
-	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
+	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range closed-loop-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows thd-level-rows FORCE
 
@@ -946,6 +946,23 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		--title "again from the run's figures. Holds also needs the least gain at a peak to be at least 62 dB (row ota_gain_peak)." \
 		--title "carrier at 540 mVpp in with $(EXTRACTED_VIEW), run last, its bench as of commit" \
 		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
+
+# The closed-loop benches at the twelve combinations, every drawn cell extracted: ring-down,
+# carrier, start-up and overload without mismatch, psr with its first mismatch sample. The
+# record keeps every run that gave no figures, with the line that says why, and the target
+# fails after writing it when one did. About 60 runs and 160 CPU-minutes.
+CLOSED_BENCHES = ringdown carrier startup overload
+CLOSED_JOBS ?= 6
+CLOSED_AT = --corner typical,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-40,85 -j $(CLOSED_JOBS)
+closed-loop-range: extracted
+	$(call committed,benches circuits layout usvar Makefile signoff/usvar.toml)
+	-signoff sim $(CONFIG) $(CLOSED_BENCHES) $(CLOSED_AT) --samples 0 --out $(RANGE_RUNS)_closed > $(DEV)/range_closed.log 2>&1
+	-signoff sim $(CONFIG) psr $(CLOSED_AT) --samples 1 --out $(RANGE_RUNS)_psr > $(DEV)/range_psr.log 2>&1
+	$(PYTHON) -m usvar.reports.closed_loop_range $(foreach bench,$(CLOSED_BENCHES),$(bench)=$(RANGE_RUNS)_closed/spec/$(bench)) \
+		psr=$(RANGE_RUNS)_psr/spec/psr --out doc/runs/closed_loop_range.txt \
+		--title "Recorded by make closed-loop-range at commit $(COMMIT) ($(EXTRACTED_VIEW)), the twelve combinations of tt, ss" \
+		--title "and ff (with the typical, wcs and bcs passives of typical, slow_cold and fast_hot), 1.08 and 1.32 V, -40 and 85 C;" \
+		--title "ringdown, carrier, startup and overload without mismatch, psr with its first mismatch sample"
 
 # ota with five mismatch samples at each corner, for the supply rejection of each OTA
 # The ota deck's 10 us record is held to 30 us without mismatch (make held-start); with
