@@ -564,31 +564,32 @@ fault-cmfb-reference-vdd: $(DEV)/fault_cmfb_reference_vdd.toml
 # startup with the bias reference open behind 1 Tohm, and with the bench's 10 uA reference at
 # 0 A, where its 10 Mohm still feeds the bias a little: the OTAs are dead while the switched
 # capacitors still pump the common modes towards their references, and the row must be missed
-POST_startup_bias_open = python3 benches/startup.py
+# by the kick's ring alone, as on a view without the meters
+POST_startup_bias_open = python3 benches/startup.py --ring-only
 $(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
 	sed 's|^\.include $$ROOT/benches/biquad_metered\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
 	grep -q 'biquad_bias_open' $@
 
-# With the reference at 0 A and the step held to 5 ns as in the bench, the run stopped at
-# slow_cold with 'timestep too small' on VDD at 3.54 us, so this copy holds it to 2.5 ns.
-POST_startup_reference_zero = python3 benches/startup.py
+POST_startup_reference_zero = python3 benches/startup.py --ring-only
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
 $(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
-	sed -e 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' \
-		-e 's/^\.tran 0\.1u 60u 0 5n$$/.tran 0.1u 60u 0 2.5n/' $< > $@
+	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' $< > $@
 	grep -q 'fixture_reference_zero' $@
-	grep -q '^\.tran 0\.1u 60u 0 2\.5n$$' $@
 
+# each copy runs the deck's own .tran line, and its configuration carries the post above
 STARTUP_DEAD = startup_bias_open startup_reference_zero
+$(STARTUP_DEAD:%=$(DEV)/extracted_%.toml): Makefile
 startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
-	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice)
-	rm -rf $(STARTUP_DEAD:%=build/signoff/extracted_%.sim.%)
+	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice Makefile)
+	rm -rf $(foreach bench,$(STARTUP_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
 	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
 		> doc/runs/startup_bias_open.txt
 	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
-	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place, step held to 2.5 ns" \
+	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place" \
+		>> doc/runs/startup_bias_open.txt
+	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post $(POST_startup_bias_open), the meters and boosters not read." \
 		>> doc/runs/startup_bias_open.txt
 	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
 	for bench in $(STARTUP_DEAD); do \

@@ -1,4 +1,4 @@
-* Usvar start-up: supply ramp from zero in 5 us with the clocks running
+* Usvar start-up: supply ramp from zero in 5 us with the clocks running, then an input kick
 .include $ROOT/benches/biquad_metered.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/next_stage_phases.spice
@@ -7,18 +7,27 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 
 vsupply supply 0 pwl(0 0 5u {vdd})
 
-* quiet input held at VCMO
-rin_p vcmo inp 1k
-rin_n vcmo inn 1k
+* Quiet input held at VCMO, then half a period of f0 at 40 mV peak differential from 25 us,
+* once the common modes have settled. The switched capacitors pump the common modes to their
+* references even with both OTAs dead, so the kick's ring is what shows a live filter. Each
+* second source starts half a period later and cancels the first from there on.
+.param kick_start=25u
+.param input_kick=0.04
+vkick_p inp_on vcmo sin(0 {input_kick/2} 36.6k {kick_start})
+vstop_p inp_off inp_on sin(0 {input_kick/2} 36.6k {kick_start+0.5/36.6k})
+rin_p inp_off inp 1k
+vkick_n inn_on vcmo sin(0 {-input_kick/2} 36.6k {kick_start})
+vstop_n inn_off inn_on sin(0 {-input_kick/2} 36.6k {kick_start+0.5/36.6k})
+rin_n inn_off inn 1k
 
 * The loose tolerance of the long benches gives the same settling time as reltol=1e-4
 * in a quarter of the CPU time. trtol=50 gave the settling times of trtol=20 at typical
 * and slow_cold (15.49 and 5.49 us) in 80% of the time. rshunt stays out, since the
 * ramp failed with it.
 .option method=gear reltol=1e-3 trtol=50
-.save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)
+* Every probe is a net of the top level itself, since the drawn macro labels only those.
+.save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.save v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2)
 .save v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
 
@@ -53,7 +62,13 @@ let cm2 = (v(lpp) + v(lpn)) / 2 - v(vcmo)
 let cmx1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcmi)
 let cmx2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcmi)
 wrdata cm.txt cm1 cm2 cmx1 cmx2
-wrdata nodes.txt v(xdut.xota1.foldp) v(xdut.xota1.foldn) v(xdut.xota2.foldp) v(xdut.xota2.foldn) v(xdut.vcn1) v(xdut.vcn2) v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
+wrdata nodes.txt v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
+
+* the kick at the input pins and the ring of V1
+let vin = v(inp) - v(inn)
+wrdata vin.txt vin
+let v1 = v(outp) - v(outn)
+wrdata v1.txt v1
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

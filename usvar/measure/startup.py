@@ -1,20 +1,32 @@
-"""Settling of the output and summing-node common modes after power-up, with both OTAs alive at the end."""
+"""Settling of the output and summing-node common modes after power-up, with a live filter shown by an input kick's ring."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
 
 from usvar.measure import live
-from usvar.measure.overload import BOOST_TOLERANCE_V, REST_TOLERANCE_V
+from usvar.measure.overload import BOOST_TOLERANCE_V
 from usvar.measure.records import MeasurementError, add_record_options, read_figures, read_wrdata, run, sample, signal
 from usvar.measure.settling import CUTOFF_V
 
 WINDOW_V = 0.020
 
-# column order of the deck's file of operating-point nodes
-NODES = ("fold1p", "fold1n", "fold2p", "fold2n", "vcn1", "vcn2", "boost1p", "boost1n", "boost2p", "boost2n")
-FOLDS = {"fold1p": "vcn1", "fold1n": "vcn1", "fold2p": "vcn2", "fold2n": "vcn2"}
+# The kick at the input pins must be the one the ideal loop is given.
+INPUT_TOLERANCE = 0.01
+
+# V1 is read at the end of phase 1, a whole clock period after branch b sampled the input
+# that it answers, since b samples in phase 1 and integrator 1 updates in phase 2.
+READ_LAG_PERIODS = 1
+
+# The ring's phase against the ideal loop's. A second ring of half the kick's, which the
+# amplitude's 50% allows, moves it by up to 30 deg, while the f0 row's 0.7% moves it by about
+# 1 deg over the 14 us from the kick to the fit. A kick 2.3 us early or late moves it by 30 deg.
+PHASE_TOLERANCE_DEG = 30.0
+
+# column order of the deck's file of booster outputs
+NODES = ("boost1p", "boost1n", "boost2p", "boost2n")
 BOOSTER_PAIRS = (("boost1p", "boost1n"), ("boost2p", "boost2n"))
 
 
@@ -46,12 +58,12 @@ def settle_time(instants: np.ndarray, deviations: np.ndarray, window: float = WI
     return float(instants[-1] if length is None else length)
 
 
-def operating_point(table: np.ndarray, since: float, period: float, offset: float) -> tuple[dict[str, float], list[str]]:
-    """Fold nodes and booster outputs at the phase ends from `since` to the end of the record.
+def boosters(table: np.ndarray, since: float, period: float, offset: float) -> tuple[dict[str, float], list[str]]:
+    """Booster outputs at the phase ends from `since` to the end of the record.
 
-    Every fold node must stay within the rest tolerance of its VCN, every booster output
-    above the cut-off level, and the two sides of each booster within their tolerance of
-    each other. Returns the worst of each and a line for every miss.
+    Every booster output must stay above the cut-off level, and the two sides of each
+    booster within their tolerance of each other. Returns the worst of each and a line
+    for every miss.
     """
     if table.shape[1] != 2 * len(NODES):
         raise MeasurementError(f"expected {len(NODES)} time and value pairs of "
@@ -67,15 +79,7 @@ def operating_point(table: np.ndarray, since: float, period: float, offset: floa
         raise MeasurementError(f"fewer than two phase ends lie after {since:.6g} s")
 
     misses = []
-    fold_off = 0.0
-    for name, reference in FOLDS.items():
-        off = sampled[name] - sampled[reference]
-        worst = float(off[np.argmax(np.abs(off))])
-        fold_off = max(fold_off, abs(worst))
-        if abs(worst) > REST_TOLERANCE_V:
-            misses.append(f"{name} ends {1e3 * worst:.3g} mV from its VCN (at most {1e3 * REST_TOLERANCE_V:g} mV), "
-                          "so its OTA is not at its operating point")
-    least = min(float(np.min(sampled[name])) for pair in BOOSTER_PAIRS for name in pair)
+    least = min(float(np.min(values)) for values in sampled.values())
     apart = 0.0
     for positive, negative in BOOSTER_PAIRS:
         for name in (positive, negative):
@@ -89,8 +93,7 @@ def operating_point(table: np.ndarray, since: float, period: float, offset: floa
         if abs(worst) > BOOST_TOLERANCE_V:
             misses.append(f"{positive} and {negative} end {1e3 * worst:.3g} mV apart (at most "
                           f"{1e3 * BOOST_TOLERANCE_V:g} mV), so one side is not at its operating point")
-    figures = {"fold_off_mv": 1e3 * fold_off, "booster_least_mv": 1e3 * least, "booster_apart_mv": 1e3 * apart}
-    return figures, misses
+    return {"booster_least_mv": 1e3 * least, "booster_apart_mv": 1e3 * apart}, misses
 
 
 def deviations_of(table: np.ndarray, columns: list[int], start: float | None, period: float, offset: float,
@@ -103,6 +106,62 @@ def deviations_of(table: np.ndarray, columns: list[int], start: float | None, pe
     return np.array([deviation[:count] for deviation in values])
 
 
+def check_input(table: np.ndarray, peak: float, kick_start: float, f0: float, period: float, offset: float,
+                tolerance: float = INPUT_TOLERANCE) -> dict[str, float]:
+    """The differential input at branch b's sampling instants against the kick that the deck meant."""
+    time, values = signal(table, 1)
+    samples = sample(time, values, period, None, offset)
+    instants = time[0] + offset + period * np.arange(samples.size)
+    shape = live.kick(instants, 1.0, f0, kick_start)
+    if not instants[-1] >= kick_start + 0.5 / f0:
+        raise MeasurementError(f"the input record ends at {time[-1]:.6g} s, before the kick is over")
+    amplitude = float(shape @ samples) / float(shape @ shape)
+    misfit = float(np.max(np.abs(samples - amplitude * shape)))
+    if not abs(amplitude - peak) <= tolerance * peak:
+        raise MeasurementError(f"the input pins carried a kick of {1e3 * amplitude:.5g} mV peak from "
+                               f"{1e6 * kick_start:g} us where the deck meant {1e3 * peak:.5g} mV "
+                               f"(more than {100 * tolerance:g}% off)")
+    if not misfit <= tolerance * peak:
+        raise MeasurementError(f"the input pins left the meant kick by {1e3 * misfit:.3g} mV, "
+                               f"more than {100 * tolerance:g}% of its peak")
+    return {"input_kick_mv": 1e3 * amplitude, "input_misfit_mv": 1e3 * misfit}
+
+
+def dead_by(check, *arguments) -> list[str]:
+    """The line of the DeadFilter that a check raises, if it raises one."""
+    try:
+        check(*arguments)
+    except live.DeadFilter as error:
+        return [str(error)]
+    return []
+
+
+def check_ring(table: np.ndarray, peak: float, kick_start: float, f0: float, period: float, offset: float,
+               tolerance: float, phase_tolerance_deg: float, f0_khz: tuple[float, float],
+               q: tuple[float, float]) -> tuple[dict[str, float], list[str]]:
+    """V1's free ring after the kick against the ideal loop's: its pole, amplitude and phase.
+
+    The fit starts with the first clock period after the kick. Returns the figures and a line
+    for every miss.
+    """
+    fit_start = math.ceil((kick_start + 0.5 / f0) / period * (1 - 1e-9)) * period
+    amplitude, phase = live.ideal_ring(peak, fit_start, f0, fc=1 / period, offset=offset, kick_start=kick_start,
+                                       lag=READ_LAG_PERIODS)
+    time, values = signal(table, 1)
+    samples = sample(time, values, period, fit_start, offset)
+    figures = {"kick_ring_mv": 1e3 * amplitude, "kick_ring_deg": math.degrees(phase)}
+    try:
+        ring = live.fit_ring(samples, 1 / period)
+    except live.DeadFilter as error:
+        return figures, [str(error)]
+
+    figures.update({"mode_mv": 1e3 * ring.amplitude, "mode_f0_khz": ring.f0 / 1e3, "mode_q": ring.q,
+                    "mode_deg": math.degrees(ring.phase), "mode_residual": ring.residual})
+    misses = (dead_by(live.check_residual, ring) + dead_by(live.check_mode, figures, 1e3 * amplitude, tolerance, f0_khz, q)
+              + dead_by(live.check_phase, ring.phase, phase, phase_tolerance_deg))
+    return figures, misses
+
+
 def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.measure.startup", description=__doc__)
     add_record_options(parser)
@@ -111,6 +170,21 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     parser.add_argument("--summing", type=int, nargs="+", default=[],
                         help="summing-node deviation columns, each the common mode less VCMI")
     parser.add_argument("--window", type=float, default=WINDOW_V, help="settling window in V")
+    parser.add_argument("--bound-us", type=float, required=True,
+                        help="the row's bound, which the record must outlast")
+    parser.add_argument("--ring", required=True, help="wrdata file of the differential output V1")
+    parser.add_argument("--input", required=True, help="wrdata file of the differential input")
+    parser.add_argument("--kick-mv", type=float, required=True, help="peak of the half period of f0 at the input")
+    parser.add_argument("--kick-start", type=float, required=True, help="start of the kick in s")
+    parser.add_argument("--freq", type=float, default=live.F0_HZ, help="frequency of the kick in Hz")
+    parser.add_argument("--clock-period", type=float, default=1 / live.CLOCK_HZ, help="clock period in s")
+    parser.add_argument("--clock-offset", type=float, default=live.SAMPLE_OFFSET_S,
+                        help="instant in each clock period at which branch b samples the input and V1 is read")
+    parser.add_argument("--kick-tolerance", type=float, default=0.5, help="largest relative error of the ring")
+    parser.add_argument("--phase-tolerance-deg", type=float, default=PHASE_TOLERANCE_DEG,
+                        help="largest phase error of the ring")
+    parser.add_argument("--ring-f0-khz", type=float, nargs=2, default=live.F0_LIMITS_KHZ, metavar=("LOW", "HIGH"))
+    parser.add_argument("--ring-q", type=float, nargs=2, default=live.Q_LIMITS, metavar=("LOW", "HIGH"))
     parser.add_argument("--nodes", help="wrdata file of " + ", ".join(NODES))
     parser.add_argument("--currents", help="'block current' lines of each OTA's supply current in A")
     parser.add_argument("--blocks", nargs="+", default=["ota1", "ota2"], help="blocks held to the current floor")
@@ -123,9 +197,20 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         parser.error("--floor-ua must be positive")
     if not args.tail > 0:
         parser.error("--tail must be positive")
+    if not (args.kick_mv > 0 and args.kick_start >= 0 and args.freq > 0):
+        parser.error("--kick-mv and --freq must be positive and --kick-start not negative")
+    if not (args.clock_period > 0 and 0 <= args.clock_offset < args.clock_period):
+        parser.error("--clock-offset must lie within one positive --clock-period")
+    if not (0 < args.kick_tolerance < 1 and 0 < args.phase_tolerance_deg < 180):
+        parser.error("--kick-tolerance must lie between 0 and 1 and --phase-tolerance-deg between 0 and 180")
     table = read_wrdata(args.file)
     length = float(table[-1, 0])
     start = table[0, 0] if args.start is None else args.start
+
+    # A dead biquad prints the record length, which must miss the row.
+    if not 1e6 * length > args.bound_us:
+        raise MeasurementError(f"the record ends at {1e6 * length:.6g} us, no later than the row's bound of "
+                               f"{args.bound_us:g} us, so a biquad that has not started would meet it")
 
     # sample at the end of every phase, where the switches are still
     groups = {"output": args.columns}
@@ -141,14 +226,21 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
             unsettled.append(group)
     figures["settle_us"] = max(figures[f"{group}_us"] for group in groups)
 
-    # Each OTA must be alive at the end, since the switched capacitors alone pump the common
-    # modes to their references with the bias open, only more slowly.
-    dead = []
+    # The switched capacitors alone pump the common modes to their references with both OTAs
+    # dead, so the filter must also ring as the ideal loop does after the kick.
+    peak = 1e-3 * args.kick_mv
+    figures.update(check_input(read_wrdata(args.input), peak, args.kick_start, args.freq, args.clock_period,
+                               args.clock_offset))
+    found, dead = check_ring(read_wrdata(args.ring), peak, args.kick_start, args.freq, args.clock_period,
+                             args.clock_offset, args.kick_tolerance, args.phase_tolerance_deg,
+                             tuple(args.ring_f0_khz), tuple(args.ring_q))
+    figures.update(found)
     if args.currents is not None:
-        found, dead = live.under_floor(read_figures(args.currents), args.blocks, 1e-6 * args.floor_ua)
+        found, misses = live.under_floor(read_figures(args.currents), args.blocks, 1e-6 * args.floor_ua)
         figures.update(found)
+        dead += misses
     if args.nodes is not None:
-        found, misses = operating_point(read_wrdata(args.nodes), length - args.tail, args.period, args.offset)
+        found, misses = boosters(read_wrdata(args.nodes), length - args.tail, args.period, args.offset)
         figures.update(found)
         dead += misses
 
