@@ -94,3 +94,9 @@ roughly the branch capacitance over the whole summing-node capacitance. That is 
 railed-start recovery in the pending list has the same cause. A reset of the summing nodes
 to VCMI during power-up, or a common-mode path of their own, would bring start-up near the
 outputs' 6 to 8 us. Neither is needed for the start-up row, which is met by a wide margin.
+
+## Since then
+
+The fold nodes and VCN lie inside the OTA, which the drawn macro's top cell will not label,
+so the deck no longer probes them. The kick's ring now shows a live filter, and the reference
+at 0 A misses the row by the ring alone (note "Start-up met by a dead biquad").
