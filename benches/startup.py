@@ -1,4 +1,4 @@
-"""Settling of the output and summing-node common modes after the supply ramp, with the kick's ring, after the stimulus check."""
+"""Common-mode settling after the supply ramp, with the input kick's ring, after the stimulus check."""
 import argparse
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Settling of the output and summing-node common modes after power-up, with a live filter shown by an input kick's ring."""
+"""Settling of the output and summing-node common modes after power-up, and the kick's ring of a live filter."""
 
 import argparse
 import math
@@ -157,8 +157,9 @@ def check_ring(table: np.ndarray, peak: float, kick_start: float, f0: float, per
 
     figures.update({"mode_mv": 1e3 * ring.amplitude, "mode_f0_khz": ring.f0 / 1e3, "mode_q": ring.q,
                     "mode_deg": math.degrees(ring.phase), "mode_residual": ring.residual})
-    misses = (dead_by(live.check_residual, ring) + dead_by(live.check_mode, figures, 1e3 * amplitude, tolerance, f0_khz, q)
-              + dead_by(live.check_phase, ring.phase, phase, phase_tolerance_deg))
+    misses = dead_by(live.check_residual, ring)
+    misses += dead_by(live.check_mode, figures, 1e3 * amplitude, tolerance, f0_khz, q)
+    misses += dead_by(live.check_phase, ring.phase, phase, phase_tolerance_deg)
     return figures, misses
 
 
