@@ -25,7 +25,8 @@ rin_n inn_off inn 1k
 * and slow_cold (15.49 and 5.49 us) in 80% of the time. rshunt stays out, since the
 * ramp failed with it.
 .option method=gear reltol=1e-3 trtol=50
-* Every probe is a net of the top level itself, since the drawn macro labels only those.
+* Every node probed is a port or a net of the top level itself, since the drawn macro's top
+* cell labels only those. The two meters belong to the bench's metered copy.
 .save v(outp) v(outn) v(lpp) v(lpn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .save v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
