@@ -66,3 +66,145 @@ class Drawing:
         self.cell.shapes(self.pins[layer]).insert(
             db.Box(um(x - size / 2), um(y - size / 2), um(x + size / 2), um(y + size / 2)))
         self.cell.shapes(self.pins[layer]).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+
+# VSS fill
+
+# Each fill layer's stripes on a 5 um pitch: which way they run, their width and their offset
+# from the grid (um). Activ and GatPoly stripes alternate, so that no poly crosses an active.
+FILL_PITCH = 5.0
+FILL_STRIPES = {
+    "Activ": ("y", 2.4, 0.0), "GatPoly": ("y", 1.0, 3.3), "Metal1": ("x", 2.5, 0.25),
+    "Metal2": ("y", 2.5, 1.0), "Metal3": ("x", 2.5, 2.5), "Metal4": ("y", 2.5, 3.5),
+}
+FILL_CHAIN = [("Activ", "Metal1", "Cont", 0.16, 5.0), ("GatPoly", "Metal1", "Cont", 0.16, 5.0),
+              ("Metal1", "Metal2", "Via1", 0.19, 10.0), ("Metal2", "Metal3", "Via2", 0.19, 10.0),
+              ("Metal3", "Metal4", "Via3", 0.19, 10.0)]
+# how far fill keeps from what is drawn (um), by the drawn layer, for each fill layer
+FILL_CLEARANCE = {
+    "Activ": {"Activ": 1.0, "GatPoly": 1.0, "NWell": 1.5},
+    "GatPoly": {"GatPoly": 1.0, "Activ": 1.0},
+    "Metal1": {"Metal1": 0.5}, "Metal2": {"Metal2": 0.5}, "Metal3": {"Metal3": 0.5}, "Metal4": {"Metal4": 0.5},
+}
+
+
+def region_of(drawing, layer):
+    return db.Region(drawing.cell.begin_shapes_rec(drawing.layers[layer])).merged()
+
+
+def crossing_cuts(lower, upper, size, step):
+    """Square cuts where two regions overlap, spread at most step apart (um)."""
+    found = db.Region()
+    for piece in (lower & upper).sized(-um(size / 2 + 0.1)).each():
+        box = piece.bbox()
+        nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
+        for i in range(nx):
+            for j in range(ny):
+                x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
+                y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
+                if piece.inside(db.Point(x, y)):
+                    found.insert(db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
+    return found
+
+
+def cleaned(region, half_width):
+    """A fill layer without parts narrower than twice half_width, pieces under 1 um2, or two
+    edges that face each other across less than 0.3 um. Pieces left between keep-outs that
+    touch at a corner face each other across the corner's gap, and they are cut back."""
+    found = region.merged()
+    for _ in range(4):
+        found = found.sized(-half_width).sized(half_width)
+        found = db.Region([piece for piece in found.each() if piece.area() >= um(1.0) * um(1.0)])
+        close = found.space_check(um(0.3))
+        if close.is_empty():
+            return found
+        cuts = db.Region()
+        for pair in close.each():
+            box = pair.bbox().enlarged(um(0.3), um(0.3))
+            cuts.insert(db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
+        found = found - cuts
+    raise AssertionError(f"fill still too close near {close.bbox()}")
+
+
+def vss_fill(drawing, area, layers, seeds, mirror=False, clearance=None):
+    """A VSS mesh of stripes over area (a Region in database units, or one for each layer) on the given layers, clear
+    of what the cell already holds, joined layer to layer where the stripes cross and down onto
+    the VSS shapes in seeds (layer: Region) through the cut above each.
+
+    Each active and poly stripe is cut to within 6 um of a contact, as the latch-up rules ask.
+    Every piece that the cuts do not reach VSS from a seed is dropped, so that no fill floats.
+    With mirror, area is the left half and the fill is drawn with its image about x = 0.
+    Returns the fill drawn on each layer.
+    """
+    clearance = clearance or FILL_CLEARANCE
+    areas = area if isinstance(area, dict) else {layer: area for layer in layers}
+    box = db.Region()
+    for region in areas.values():
+        box += region
+    box = box.bbox()
+    pitch = um(FILL_PITCH)
+    fill = {}
+    for layer in layers:
+        along, width, offset = FILL_STRIPES[layer]
+        stripes = db.Region()
+        if along == "y":
+            start = (box.left // pitch - 1) * pitch + um(offset)
+            for x in range(start, box.right, pitch):
+                stripes.insert(db.Box(x, box.bottom, x + um(width), box.top))
+        else:
+            start = (box.bottom // pitch - 1) * pitch + um(offset)
+            for y in range(start, box.top, pitch):
+                stripes.insert(db.Box(box.left, y, box.right, y + um(width)))
+        keep = db.Region()
+        for drawn, distance in clearance[layer].items():
+            keep += region_of(drawing, drawn).sized(um(distance))
+        # Keep-outs closer than 0.6 um are joined, so that the pieces left between them never
+        # face each other across less than the layer's spacing.
+        keep = keep.merged().sized(um(0.3)).sized(-um(0.3))
+        fill[layer] = cleaned((stripes & areas[layer]) - keep, um(0.15))
+
+    cuts = {}
+    for lower, upper, cut, size, step in FILL_CHAIN:
+        if lower in fill and upper in fill:
+            cuts[(lower, upper)] = (cut, crossing_cuts(fill[lower], fill[upper], size, step))
+    for layer in ("Activ", "GatPoly"):
+        if layer in fill and (layer, "Metal1") in cuts:
+            cut, contacts = cuts[(layer, "Metal1")]
+            fill[layer] = cleaned(fill[layer] & contacts.sized(um(1.0), um(5.9), 2), um(0.2))
+            cuts[(layer, "Metal1")] = (cut, contacts.inside(fill[layer].sized(-um(0.07))))
+
+    # down onto the seeds, then through the mesh, until nothing more joins
+    joined = {layer: db.Region() for layer in fill}
+    for seed_layer, seed in seeds.items():
+        for lower, upper, cut, size, step in FILL_CHAIN:
+            for own, other in ((lower, upper), (upper, lower)):
+                if own == seed_layer and other in fill and other not in ("Activ", "GatPoly"):
+                    found = crossing_cuts(seed, fill[other], size, step)
+                    cuts[(seed_layer + " seed", other)] = (cut, found)
+                    joined[other] += fill[other].interacting(found)
+    while True:
+        before = sum(region.area() for region in joined.values())
+        for (lower, upper), (cut, found) in cuts.items():
+            if lower not in fill:
+                continue
+            live = found.interacting(joined[lower]) + found.interacting(joined[upper])
+            joined[lower] = (joined[lower] + fill[lower].interacting(live)).merged()
+            joined[upper] = (joined[upper] + fill[upper].interacting(live)).merged()
+        if sum(region.area() for region in joined.values()) == before:
+            break
+
+    drawn = {}
+    for layer, region in joined.items():
+        drawn[layer] = region
+    for (lower, upper), (cut, found) in cuts.items():
+        kept = found.interacting(joined[upper])
+        if lower in joined:
+            kept = kept.interacting(joined[lower])
+        drawn[cut] = drawn.get(cut, db.Region()) + kept
+    if "Activ" in joined:
+        drawn["pSD"] = joined["Activ"].sized(um(0.03))
+    for layer, region in drawn.items():
+        if mirror:
+            region = region + region.transformed(db.Trans(db.Trans.M90, 0, 0))
+        drawing.cell.shapes(drawing.layers[layer]).insert(region)
+    return drawn

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, region_of, um, vss_fill  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
@@ -89,6 +89,7 @@ def cmfb(layout):
     refresh = 18.2
     y_sense = 50.7
     sense = 12.86
+    y_top = y_sense + sense
     columns = (1.5 + refresh / 2, 1.5 + refresh * 1.5 + 2.92)
     half_width = columns[1] + refresh / 2 + 1.7
 
@@ -117,6 +118,19 @@ def cmfb(layout):
         cell.label("Metal3", -half_width + 0.3, channel[name], name)
     for name in ("P1LB", "P2LB"):
         cell.label("Metal3", -half_width + 0.3, high[name], name)
+
+    # VSS lines on each side of the device row, so that neither early phase's track is the
+    # one that faces VCMREF; each tied to the ptap row at both edges, where a Metal2 bar
+    # carries VSS on up to the fill
+    shields = (low["VCMREF"] + 0.75, channel["P1E"] - 0.65)
+    edge = half_width - 0.3
+    for y in shields:
+        cell.hwire("Metal3", -half_width, half_width, y, BUS)
+    for x in (-edge, edge):
+        cell.vwire("Metal1", x, y_tap + 0.5, shields[1], 0.3)
+        for y in shields:
+            cell.via(x, y, "Metal1", "Metal3")
+        cell.vwire("Metal2", x, shields[1], y_top - 0.6, 0.4)
 
     # sense caps' top plates joined across the axis, CMC down the axis
     cell.box("TopMetal1", -1.8, y_sense + 0.3, 1.8, y_sense + sense - 0.3)
@@ -191,6 +205,15 @@ def cmfb(layout):
                 strip_down(cell, far, y + 0.2, tracks[drain])
                 gate_up(cell, device, gates[gate])
 
+    # Fill above the ntap row. Under the refresh caps only up to Metal1, since the Metal5
+    # bottom plates there switch between VCMO and an output and a plate's capacitance to
+    # VSS would leak the outputs toward VCMO every period.
+    left = db.Region(db.Box(um(-half_width), um(y_ntap + 1.5), um(-1.5), um(y_top - 0.5)))
+    refresh_band = db.Region(db.Box(um(-half_width), um(y_ntap + 1.5), 0, um(y_refresh + refresh + 1.5)))
+    upper = left - refresh_band
+    areas = {"Activ": left, "GatPoly": left, "Metal1": left, "Metal2": upper, "Metal3": upper, "Metal4": upper}
+    bar = db.Region(db.Box(um(-edge - 0.2), um(shields[1]), um(-edge + 0.2), um(y_top - 0.6)))
+    vss_fill(cell, areas, list(areas), {"Metal2": bar}, mirror=True)
     return cell
 
 
@@ -658,7 +681,42 @@ def ota(layout):
     for net, x in [(net, COLUMNS[net][0]) for net in ports] + [("VDD", 18.5), ("VSS", 10.0)]:
         low, high = router.reach[(net, x)]
         cell.label("Metal4", x, (low + high) / 2, net)
+
+    ota_fill(cell, ring, y_ring, (y_cap + 8.0, y_cap + 13.0))
     return cell
+
+
+def ota_fill(cell, ring, y_ring, straps):
+    """VSS fill outboard of everything drawn, slice by slice up the cell, so that it lies beside
+    the rows and under the compensation caps but never over a device row or its routing. It is
+    tied to the ring through a Metal2 bar on each side. No Metal3 is drawn beside the output
+    straps, which are not mirror images of each other."""
+    inside = um(ring - 1.1)
+    drawn = db.Region()
+    for layer in ("Activ", "GatPoly", "Metal2", "Metal3", "Metal4", "NWell"):
+        drawn += region_of(cell, layer)
+    drawn = (drawn & db.Region(db.Box(-inside, 0, inside, um(y_ring)))).merged()
+    slice_height = um(0.5)
+    allowed = db.Region()
+    for bottom in range(0, um(y_ring), slice_height):
+        band = db.Box(-inside, bottom, 0, bottom + slice_height)
+        found = drawn & db.Region(band)
+        left = band.right if found.is_empty() else found.bbox().left
+        if left - band.left > um(3.0):
+            allowed.insert(db.Box(band.left, bottom, left - um(1.0), bottom + slice_height))
+    allowed = allowed.merged()
+    bar_x = -(ring - 0.5)
+    bar = db.Region(db.Box(um(bar_x - 0.25), um(1.5), um(bar_x + 0.25), um(y_ring - 0.5)))
+    for side in (-1, 1):
+        cell.vwire("Metal2", side * bar_x, 1.5, y_ring - 0.5, 0.5)
+        y = 2.0
+        while y < y_ring - 0.5:
+            cell.via(side * bar_x, y, "Metal1", "Metal2")
+            y += 5.0
+    metals = allowed + db.Region(db.Box(um(-ring), 0, um(-ring + 1.1), um(y_ring)))
+    areas = {"Activ": allowed, "GatPoly": allowed, "Metal1": allowed, "Metal2": allowed,
+             "Metal3": metals - db.Region(db.Box(um(-ring), um(straps[0]), 0, um(straps[1]))), "Metal4": allowed}
+    vss_fill(cell, areas, list(areas), {"Metal2": bar}, mirror=True)
 
 
 def main():

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, region_of, um, vss_fill  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
@@ -142,6 +142,14 @@ def driver(layout):
     cell.box("NWell", -1.31, Y_PMOS - 0.6, right + 1.31, Y_NTAP + 1.24)
     cell.label("Metal1", right / 2, 0.5, "VSS")
     cell.label("Metal1", right / 2, Y_NTAP + 0.5, "VDD")
+
+    # VSS fill below the ptap row, around and under the delay caps (their bottom plates are
+    # VSS), tied onto the row from Metal2 up
+    below = db.Region(db.Box(um(-1.0), um(y_cap - 0.4), um(right + 1.0), um(-0.5)))
+    over = db.Region(db.Box(um(-1.0), um(y_cap - 0.4), um(right + 1.0), um(1.0)))
+    areas = {"Activ": below, "GatPoly": below, "Metal1": below, "Metal2": over, "Metal3": over, "Metal4": over}
+    ties = region_of(cell, "Metal1") & db.Region(db.Box(um(-1.0), 0, um(right + 1.0), um(1.0)))
+    vss_fill(cell, areas, list(areas), {"Metal1": ties})
     return cell
 
 

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, um, vss_fill  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 # A copy for the shield's record: a VDD strap on TopMetal2 at the least spacing from the shield,
@@ -816,6 +816,21 @@ class Network:
         cell.cell.shapes(cell.layers["pSD"]).insert(layers["Activ"].sized(um(0.03)))
         self.fill_layers = layers
 
+    def band_fill(self):
+        """VSS fill in each switch band between its two tie rows, clear of the switches and their
+        drops, and tied down onto the rows."""
+        cell = self.half
+        for side in ("top", "bottom"):
+            inner, outer = self.band_ptap[side]
+            y1, y2 = sorted((self.Y(side, inner), self.Y(side, outer + 1.0)))
+            area = db.Region(db.Box(um(self.edge + 1.0), um(y1), um(-3.0), um(y2)))
+            rows = db.Region()
+            for distance in (inner, outer):
+                low, high = sorted((self.Y(side, distance), self.Y(side, distance + 1.0)))
+                rows.insert(db.Box(um(self.edge + 1.0), um(low), 0, um(high)))
+            ties = db.Region(cell.cell.begin_shapes_rec(cell.layers["Metal1"])) & rows
+            vss_fill(cell, area, ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"], {"Metal1": ties.merged()})
+
     # shield
 
     def shield(self):
@@ -965,6 +980,7 @@ def network(layout, name):
     drawn.bands()
     drawn.tracks()
     drawn.fill()
+    drawn.band_fill()
     drawn.shield()
     drawn.half.check()
     drawn.crossovers()
