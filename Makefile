@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 .PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
-	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
+	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows thd-level-rows FORCE
@@ -816,11 +816,12 @@ network-straps: extracted $(foreach strap,$(STRAPS),$(DEV)/strap_$(strap).toml)
 	status=0; $(PYTHON) -m usvar.layout.straps doc/runs/network_straps.txt > $(DEV)/straps_changes.txt || status=$$?; \
 		cat $(DEV)/straps_changes.txt >> doc/runs/network_straps.txt; cat doc/runs/network_straps.txt; exit $$status
 
-# Coupling of the clock lines to the references in the extracted networks
+# Coupling of the clock lines to the references in the extracted networks and CMFB
 network-references: extracted
 	echo "# Recorded by make network-references at commit $(COMMIT) (python3 -m usvar.layout.references on Magic's extraction of the GDS of make layout, by signoff extract)" \
 		> doc/runs/network_references.txt
 	status=0; $(PYTHON) -m usvar.layout.references build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		build/extracted/usvar_cmfb.spice \
 		>> doc/runs/network_references.txt || status=$$?; cat doc/runs/network_references.txt; exit $$status
 
 # Each network's densities under the kit's density deck, run on one thread
@@ -835,6 +836,20 @@ network-density: layout | $(DEV)
 		sed -n "s/^.*: \([A-Za-z0-9]* *Density % = .*\)$$/$$cell \1/p" $(DEV)/$$cell.density.out >> doc/runs/network_density.txt; \
 	done
 	cat doc/runs/network_density.txt
+
+# Every drawn cell's densities under the kit's deck and their sum over the cells' summed area,
+# each cell counted as many times as the IP holds it
+DENSITY_CELLS = usvar_network1:1 usvar_network2:1 usvar_ota:2 usvar_cmfb:2 usvar_driver:2
+density: layout | $(DEV)
+	$(call committed,layout)
+	for entry in $(DENSITY_CELLS); do cell=$${entry%%:*}; \
+		klayout -b -r $(DENSITY_DECK) -rd input=$(CURDIR)/build/layout/$$cell.gds -rd topcell=$$cell -rd threads=1 \
+			-rd report=$(CURDIR)/$(DEV)/$$cell.density.lyrdb -rd log=$(CURDIR)/$(DEV)/$$cell.density.log > $(DEV)/$$cell.density.out 2>&1 || exit 1; \
+	done
+	echo "# Recorded by make density at commit $(COMMIT) (the kit's density deck on the GDS of make layout, one thread; the sum weights each cell's densities by its box area and count)" \
+		> doc/runs/density.txt
+	status=0; $(PYTHON) -m usvar.layout.density $(foreach entry,$(DENSITY_CELLS),$(entry):$(DEV)/$(firstword $(subst :, ,$(entry))).density.out) \
+		>> doc/runs/density.txt || status=$$?; cat doc/runs/density.txt; exit $$status
 
 # The switch bench at slow_cold with VCMI 40 mV above nominal, on the merged extraction
 $(DEV)/switch_vcmi_high.sp: benches/switch.sp | $(DEV)

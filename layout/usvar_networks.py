@@ -818,12 +818,14 @@ class Network:
 
     def band_fill(self):
         """VSS fill in each switch band between its two tie rows, clear of the switches and their
-        drops, and tied down onto the rows."""
+        drops, and tied down onto the rows. The summing-node band is filled only beyond its
+        switches, since fill beside their drops moved the early phases' couplings to VCMI apart."""
         cell = self.half
         for side in ("top", "bottom"):
             inner, outer = self.band_ptap[side]
             y1, y2 = sorted((self.Y(side, inner), self.Y(side, outer + 1.0)))
-            area = db.Region(db.Box(um(self.edge + 1.0), um(y1), um(-3.0), um(y2)))
+            right = -3.0 if side == "bottom" else min(x for _, x, _, _ in self.drops[side]) - 3.0
+            area = db.Region(db.Box(um(self.edge + 1.0), um(y1), um(right), um(y2)))
             rows = db.Region()
             for distance in (inner, outer):
                 low, high = sorted((self.Y(side, distance), self.Y(side, distance + 1.0)))

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from usvar.layout.references import couplings, judged, main
+from usvar.layout.references import couplings, judged, largest, main
 from usvar.measure.records import MeasurementError
 
 TEXT = (CASES / "references_network.spice").read_text()
@@ -66,3 +66,49 @@ def test_garbled_or_missing_nets_fail(text, tmp_path):
     path.write_text(text)
     assert main([str(path)]) == 2
     assert main([str(tmp_path / "missing.spice")]) == 2
+
+
+CMFB = (CASES / "references_cmfb.spice").read_text()
+# the same lines once VCMREF faces VSS on both sides of the device row
+SHIELDED = CMFB.replace("8.4863e-16", "3.817e-17").replace("4.539e-17", "3.772e-17")
+
+
+def test_the_cmfb_is_judged_on_its_own_references():
+    name, found = couplings(CMFB)
+    assert name == "usvar_cmfb"
+    assert found[("P1E", "VCMREF")] == pytest.approx(848.63e-18)
+    assert found[("P2L", "VCMO")] == pytest.approx(1.35e-15)
+    # the CMFB has no VCMI, and the networks no VCMREF
+    assert ("P1E", "VCMI") not in found
+    assert ("P1E", "VCMREF") not in couplings(TEXT)[1]
+
+
+def test_the_cmfb_as_first_drawn_misses_and_its_shielded_lines_meet():
+    found = {row["reference"]: row for row in judged(couplings(CMFB)[1])}
+    assert found["VCMREF"]["difference"] == pytest.approx(1 - 45.39 / 848.63, rel=1e-6)
+    assert not found["VCMREF"]["met"]
+    assert found["VCMO"]["met"]
+    assert all(row["met"] for row in judged(couplings(SHIELDED)[1]))
+
+
+@pytest.mark.parametrize("line, clock", [("Cw7 P2L VCMO 1.35e-15", "P2L"), ("Cw6 P1L VCMO 1.1e-16", "P1L")])
+def test_any_clock_line_over_the_limit_fails(line, clock, tmp_path, capsys):
+    worst = largest(couplings(SHIELDED)[1])
+    assert (worst["clock"], worst["reference"], worst["met"]) == ("P2L", "VCMO", True)
+    text = SHIELDED.replace(line, line.rsplit(" ", 1)[0] + " 5.2f")
+    worst = largest(couplings(text)[1])
+    assert worst["clock"] == clock and worst["farads"] == pytest.approx(5.2e-15) and not worst["met"]
+    path = tmp_path / "cmfb.spice"
+    path.write_text(text)
+    assert main([str(path)]) == 1
+    assert f"largest coupling {clock} to VCMO 5.200 fF, missed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [
+    CMFB.replace("Cw0 P1E VCMREF 8.4863e-16\n", "").replace("Cw1 P1L VCMREF 9.49e-18\n", "")
+        .replace("Cw2 P2E VCMREF 4.539e-17\n", "").replace("Cw3 P2L VCMREF 9.31e-18\n", "").replace("Cw9 VCMREF VSS 9.3f\n", ""),
+    CMFB.replace("usvar_cmfb", "usvar_bias"),
+])
+def test_a_cmfb_without_vcmref_or_an_unknown_cell_fails(text):
+    with pytest.raises(MeasurementError):
+        couplings(text)
