@@ -823,7 +823,12 @@ network-references: extracted
 		> doc/runs/network_references.txt
 	status=0; $(PYTHON) -m usvar.layout.references build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
 		build/extracted/usvar_cmfb.spice \
-		>> doc/runs/network_references.txt || status=$$?; cat doc/runs/network_references.txt; exit $$status
+		>> doc/runs/network_references.txt || status=$$?; \
+	echo "# net charge of the late lines at each phase change, at 1.2 V, each CMFB counted twice, and what it leaves on the bench's VCMO" \
+		>> doc/runs/network_references.txt; \
+	$(PYTHON) -m usvar.layout.phase_charge build/extracted/usvar_network1.spice build/extracted/usvar_network2.spice \
+		build/extracted/usvar_cmfb.spice:2 >> doc/runs/network_references.txt || status=$$?; \
+	cat doc/runs/network_references.txt; exit $$status
 
 # Each network's densities under the kit's density deck, run on one thread
 DENSITY_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/density.drc
