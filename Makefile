@@ -14,6 +14,7 @@ space := $(empty) $(empty)
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short fault-cmfb-reference-vdd startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range \
+	bias-layout bias-extracted bias-density bias-startup bias-fault \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
 	thd-decomposition-runs strays extracted-cost ringdown-length model-length model-length-rows overload-length step-length step-length-rows capacitor-merge capacitor-merge-rows psr-start psr-start-rows thd-level-rows FORCE
 
@@ -665,7 +666,7 @@ plots:
 	$(PYTHON) -m usvar.reports.plots --run build/signoff/usvar/spec --limits signoff/usvar.limits.toml --out doc
 
 # core, network and driver layouts, drawn from the kit's PCells
-LAYOUT_SCRIPTS = layout/usvar_core.py layout/usvar_networks.py layout/usvar_driver.py
+LAYOUT_SCRIPTS = layout/usvar_core.py layout/usvar_networks.py layout/usvar_driver.py layout/usvar_bias.py
 layout:
 	mkdir -p build/layout
 	for script in $(LAYOUT_SCRIPTS); do \
@@ -678,12 +679,13 @@ KLAYOUT_PYTHON ?= $(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo $
 CORE_GDS = build/layout/usvar_ota.gds build/layout/usvar_cmfb.gds
 DRIVER_GDS = build/layout/usvar_driver.gds
 NETWORK_GDS = build/layout/usvar_network1.gds build/layout/usvar_network2.gds
+BIAS_GDS = build/layout/usvar_bias.gds
 
 tie-distance: layout
 	test -n "$(KLAYOUT_PYTHON)"
 	echo "# Recorded by make tie-distance at commit $$(git rev-parse --short HEAD) (klayout.db on the GDS of make layout, kit latch-up rules LU.a and LU.b)" \
 		> doc/runs/tie_distance.txt
-	status=0; $(KLAYOUT_PYTHON) -m usvar.layout.ties $(CORE_GDS) $(NETWORK_GDS) $(DRIVER_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
+	status=0; $(KLAYOUT_PYTHON) -m usvar.layout.ties $(CORE_GDS) $(NETWORK_GDS) $(DRIVER_GDS) $(BIAS_GDS) >> doc/runs/tie_distance.txt || status=$$?; \
 		cat doc/runs/tie_distance.txt; exit $$status
 
 # layout pictures of the datasheet, small on purpose
@@ -692,7 +694,7 @@ layout-pictures: layout
 	$(KLAYOUT_PYTHON) -m usvar.layout.pictures --technology $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		build/layout/usvar_ota.gds doc/usvar_ota.png build/layout/usvar_cmfb.gds doc/usvar_cmfb.png \
 		build/layout/usvar_network1.gds doc/usvar_network1.png build/layout/usvar_network2.gds doc/usvar_network2.png \
-		$(DRIVER_GDS) doc/usvar_driver.png
+		$(DRIVER_GDS) doc/usvar_driver.png $(BIAS_GDS) doc/usvar_bias.png
 
 # Extraction of the drawn cells. Magic gives every finger as a transistor of its own, and
 # the rows simulate the same netlist with each device's fingers merged, at half the cost.
@@ -700,7 +702,7 @@ layout-pictures: layout
 # merged netlists, which do not exist yet. The dummy cap_cmim units, whose plates are both
 # on VSS, are left out, and the units on each pair of plates are one capacitor of their
 # area and perimeter, which saved 15% of a ring-down run. The check holds each cell's live
-# MIM area to the extraction's.
+# MIM area to the extraction's; the bias has none.
 $(DEV)/magic.toml: signoff/usvar_core.toml | $(DEV)
 	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
 $(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
@@ -708,8 +710,10 @@ $(DEV)/magic_network.toml: signoff/usvar_network.toml | $(DEV)
 
 $(DEV)/magic_driver.toml: signoff/usvar_driver.toml | $(DEV)
 	sed -e '/^extracted = /d' $< > $@
+$(DEV)/magic_bias.toml: signoff/usvar_bias.toml | $(DEV)
+	sed -e '/^extracted = /d' -e '/^\[\[fault\]\]/,$$d' $< > $@
 
-EXTRACTED = usvar_ota usvar_cmfb usvar_network1 usvar_network2 usvar_driver
+EXTRACTED = usvar_ota usvar_cmfb usvar_network1 usvar_network2 usvar_driver usvar_bias
 # live MIM area (um2, both plates on other nets) of an extracted netlist and of its merged
 # copy, failing unless they agree within 1e-6 and the copy has some
 MIM_AREA = awk 'FNR == 1 { file++ } $$4 == "cap_cmim" && $$2 != $$3 { w = 0; l = 0; \
@@ -717,12 +721,13 @@ MIM_AREA = awk 'FNR == 1 { file++ } $$4 == "cap_cmim" && $$2 != $$3 { w = 0; l =
 		area[file] += w * l } \
 	END { bad = !(area[2] > 0) || (area[1] - area[2]) > 1e-6 * area[1] || (area[2] - area[1]) > 1e-6 * area[1]; \
 		printf "%s: live MIM %.3f um2 extracted, %.3f um2 merged%s\n", FILENAME, area[1], area[2], bad ? ", which disagree" : ""; exit bad }'
-extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml
+extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml $(DEV)/magic_bias.toml
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
 	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
 	signoff extract $(DEV)/magic_driver.toml usvar_driver
+	signoff extract $(DEV)/magic_bias.toml usvar_bias
 	$(PYTHON) -m usvar.layout.extraction $(EXTRACTED:%=build/extracted/%.spice) --out build/extracted/merged
-	for cell in $(EXTRACTED); do \
+	for cell in $(filter-out usvar_bias,$(EXTRACTED)); do \
 		$(MIM_AREA) build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
@@ -835,6 +840,87 @@ network-density: layout | $(DEV)
 		sed -n "s/^.*: \([A-Za-z0-9]* *Density % = .*\)$$/$$cell \1/p" $(DEV)/$$cell.density.out >> doc/runs/network_density.txt; \
 	done
 	cat doc/runs/network_density.txt
+
+# The bias alone, drawn and extracted with its fingers merged, for the build of its fault
+bias-layout:
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/usvar_bias.py
+
+bias-extracted: bias-layout $(DEV)/magic_bias.toml
+	signoff extract $(DEV)/magic_bias.toml usvar_bias
+	$(PYTHON) -m usvar.layout.extraction build/extracted/usvar_bias.spice --out build/extracted/merged
+
+# The bias's densities under the kit's density deck, run on one thread as for the networks
+bias-density: bias-layout | $(DEV)
+	$(call committed,layout/usvar_bias.py layout/drawing.py)
+	echo "# Recorded by make bias-density at commit $(COMMIT) (the kit's density deck on the GDS of layout/usvar_bias.py, one thread)" \
+		> doc/runs/bias_density.txt
+	klayout -b -r $(DENSITY_DECK) -rd input=$(CURDIR)/$(BIAS_GDS) -rd topcell=usvar_bias -rd threads=1 \
+		-rd report=$(CURDIR)/$(DEV)/usvar_bias.density.lyrdb -rd log=$(CURDIR)/$(DEV)/usvar_bias.density.log > $(DEV)/usvar_bias.density.out 2>&1
+	test $$(grep -c 'Density % =' $(DEV)/usvar_bias.density.out) = 10
+	sed -n "s/^.*: \([A-Za-z0-9]* *Density % = .*\)$$/usvar_bias \1/p" $(DEV)/usvar_bias.density.out >> doc/runs/bias_density.txt
+	echo "usvar_bias extent $$($(KLAYOUT_PYTHON) -c 'import klayout.db as db; layout = db.Layout(); layout.read("$(BIAS_GDS)"); box = layout.top_cell().dbbox(); print(f"{box.width():.2f} by {box.height():.2f} um, {box.width() * box.height():.1f} um2")')" \
+		>> doc/runs/bias_density.txt
+	cat doc/runs/bias_density.txt
+
+# bias_startup at the four corners, the drawn bias extracted and every other cell schematic
+BIAS_CORNERS = typical,slow_cold,fast_hot,slow_hot
+bias-startup: bias-extracted
+	$(call committed,layout/usvar_bias.py circuits/usvar_bias.spice signoff/usvar_bias.toml benches/startup.sp benches/startup.py)
+	rm -rf build/signoff/usvar_bias.sim.startup
+	echo "# Recorded by make bias-startup at commit $(COMMIT) (usvar_bias extracted, every other cell schematic, no mismatch)" \
+		> doc/runs/bias_startup.txt
+	-signoff sim signoff/usvar_bias.toml startup --corner $(BIAS_CORNERS) --samples 0 -j $(JOBS) > $(DEV)/bias_startup.log 2>&1
+	grep -h '^row ' $(DEV)/bias_startup.log >> doc/runs/bias_startup.txt
+	$(call every_figure,usvar_bias.sim.startup,startup,doc/runs/bias_startup.txt)
+	cat doc/runs/bias_startup.txt
+	test $$(grep -c '^row bias_startup, met' doc/runs/bias_startup.txt) = 4
+
+# The CMFB reference fault on the drawn bias: the patched layout drawn and extracted in a
+# copy, then the startup deck with VCMREF's level over its last ten periods, on the bias
+# as drawn and on the copy, at typical. signoff extract writes build/extracted, so the bias
+# is extracted again last.
+BIAS_FAULT = $(DEV)/cmfb_reference_vdd
+BIAS_FAULT_RECORD = doc/runs/bias_fault_cmfb_reference_vdd.txt
+$(DEV)/startup_vcmref.sp: benches/startup.sp | $(DEV)
+	sed -e 's/^\.save v(outp) v(outn) v(lpp) v(lpn) v(vdd_ip) v(vcmo) v(vcmi)$$/& v(xdut.vcmref)/' \
+		-e 's/^meas tran vcmi_mean avg v(vcmi) from=5u to=60u$$/&\nmeas tran vcmref_end avg v(xdut.vcmref) from=50u to=60u/' $< > $@
+	grep -q ' v(xdut\.vcmref)$$' $@
+	grep -q '^meas tran vcmref_end avg v(xdut\.vcmref) from=50u to=60u$$' $@
+$(DEV)/bias_vcmref.toml: signoff/usvar_bias.toml | $(DEV)
+	sed -e 's|^deck = "benches/startup\.sp"$$|deck = "$(DEV)/startup_vcmref.sp"|' -e '/^\[\[fault\]\]/,$$d' $< > $@
+	grep -q '^deck = "$(DEV)/startup_vcmref\.sp"$$' $@
+
+bias-fault: bias-extracted $(DEV)/startup_vcmref.sp $(DEV)/bias_vcmref.toml
+	$(call committed,tests/faults/cmfb_reference_vdd.patch layout/usvar_bias.py circuits/usvar_bias.spice benches/startup.sp benches/startup.py)
+	rm -rf $(BIAS_FAULT) build/signoff/bias_vcmref.sim.startup build/signoff/bias_cmfb_reference_vdd.sim.startup
+	mkdir -p $(BIAS_FAULT)/gds $(BIAS_FAULT)/merged
+	cp -r circuits layout $(BIAS_FAULT)/
+	patch -p1 -d $(BIAS_FAULT) < tests/faults/cmfb_reference_vdd.patch
+	LAYOUT_OUT=$(BIAS_FAULT)/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r $(BIAS_FAULT)/layout/usvar_bias.py
+	sed -e 's|^schematic = "circuits/|schematic = "$(BIAS_FAULT)/circuits/|' \
+		-e 's|^layout = "build/layout/usvar_bias\.gds"$$|layout = "$(BIAS_FAULT)/gds/usvar_bias.gds"|' \
+		-e 's|^extracted = "build/extracted/merged/usvar_bias\.spice"$$|extracted = "$(BIAS_FAULT)/merged/usvar_bias.spice"|' \
+		$(DEV)/bias_vcmref.toml > $(BIAS_FAULT)/bias_cmfb_reference_vdd.toml
+	test $$(grep -c '$(BIAS_FAULT)/' $(BIAS_FAULT)/bias_cmfb_reference_vdd.toml) = 3
+	sed -e '/^extracted = /d' $(BIAS_FAULT)/bias_cmfb_reference_vdd.toml > $(BIAS_FAULT)/magic.toml
+	signoff extract $(BIAS_FAULT)/magic.toml usvar_bias
+	cp build/extracted/usvar_bias.spice $(BIAS_FAULT)/
+	$(PYTHON) -m usvar.layout.extraction $(BIAS_FAULT)/usvar_bias.spice --out $(BIAS_FAULT)/merged
+	signoff extract $(DEV)/magic_bias.toml usvar_bias
+	echo "# Recorded by make $@ at commit $(COMMIT) (usvar_bias extracted, every other cell schematic, typical, no mismatch)" > $(BIAS_FAULT_RECORD)
+	grep '^+xcmref ' tests/faults/cmfb_reference_vdd.patch >> $(BIAS_FAULT_RECORD)
+	echo "# xcmref in the patched extraction: $$(grep ' VCMREF VCMREF VDD VSS sg13_lv_nmos ' $(BIAS_FAULT)/merged/usvar_bias.spice | wc -l) device" >> $(BIAS_FAULT_RECORD)
+	-signoff sim $(DEV)/bias_vcmref.toml startup --corner typical --samples 0 -j 1 > $(DEV)/bias_vcmref.log 2>&1
+	-signoff sim $(BIAS_FAULT)/bias_cmfb_reference_vdd.toml startup --corner typical --samples 0 -j 1 > $(DEV)/bias_cmfb_reference_vdd.log 2>&1
+	for run in bias_vcmref bias_cmfb_reference_vdd; do \
+		echo "## $$run" >> $(BIAS_FAULT_RECORD); \
+		grep -h '^row ' $(DEV)/$$run.log >> $(BIAS_FAULT_RECORD); \
+		grep -h '^vcmref_end ' build/signoff/$$run.sim.startup/spec/startup/typical/run.log >> $(BIAS_FAULT_RECORD); \
+		$(call every_figure,$$run.sim.startup,startup,$(BIAS_FAULT_RECORD)); \
+	done
+	cat $(BIAS_FAULT_RECORD)
+	$(call startup_missed,bias_cmfb_reference_vdd.sim.startup,startup,$(BIAS_FAULT_RECORD))
 
 # The switch bench at slow_cold with VCMI 40 mV above nominal, on the merged extraction
 $(DEV)/switch_vcmi_high.sp: benches/switch.sp | $(DEV)

@@ -47,13 +47,35 @@ RING = 35.0
 TAP_INNER = 33.5
 WELL = 32.9
 
+# fill meshes: stripe direction, width and pitch (um), alternating so that each layer
+# crosses the next
+MESH = {
+    "Metal1": ("x", 2.0, 3.0, 0.5),
+    "Metal2": ("y", 3.0, 4.0, 2.0),
+    "Metal3": ("x", 3.0, 4.0, 0.5),
+    "Metal4": ("y", 3.0, 4.0, 0.5),
+    "Metal5": ("x", 3.0, 4.0, 0.5),
+    "TopMetal1": ("y", 3.0, 5.0, 1.0),
+    "TopMetal2": ("x", 4.0, 6.5, 1.0),
+}
+# cut, its size and the enclosure the wider of its two metals needs (um)
+CUTS = {
+    ("Metal1", "Metal2"): ("Via1", 0.19, 0.1),
+    ("Metal2", "Metal3"): ("Via2", 0.19, 0.1),
+    ("Metal3", "Metal4"): ("Via3", 0.19, 0.1),
+    ("Metal4", "Metal5"): ("Via4", 0.19, 0.1),
+    ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42),
+    ("TopMetal1", "TopMetal2"): ("TopVia2", 0.9, 0.5),
+}
+SPACING = {"Metal1": 0.3, "Metal2": 0.5, "Metal3": 0.5, "Metal4": 0.5, "Metal5": 0.5, "TopMetal1": 1.7, "TopMetal2": 2.1}
+
 
 class Bias:
     def __init__(self, layout):
         self.cell = Drawing(layout, "usvar_bias")
         self.lines = {}      # (net, y) -> [x, ...]
         self.taps = {}       # net -> [y, ...] of rails its column joins
-        self.rows = []       # outlines of the matched rows
+        self.rows = []       # outlines of the matched groups, which no fill enters
 
     # devices
 
@@ -146,6 +168,124 @@ class Bias:
                 cell.vwire("Metal3", COLUMNS[net], min(ys) - 0.145, max(ys) + 0.145, LINE)
         self.reach = reach
 
+    # fill
+
+    def fill(self):
+        """VSS fill: Activ, GatPoly and Metal1 beside the replica rows, and stripes of Metal2
+        to TopMetal2 over all but the matched groups. A stripe piece is kept only where it
+        reaches the ring, through the ring's own cuts or through the pieces it crosses."""
+        cell = self.cell
+        bbox = cell.cell.bbox()
+        outline = db.Region(bbox)
+        groups = db.Region()
+        for box in self.rows:
+            groups.insert(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
+        groups = groups.sized(um(0.6))
+
+        def drawn(layer):
+            return db.Region(cell.cell.begin_shapes_rec(cell.layers[layer])).merged()
+
+        # Activ, GatPoly and Metal1 in the free corners of the replica band, joined to the
+        # ring's sides on Metal1. The Activ is P+ on the substrate, so it is a tie as well.
+        y_low, y_high = 15.2, 23.2
+        front = {"Activ": db.Region(), "GatPoly": db.Region(), "Metal1": db.Region()}
+        for side in (-1, 1):
+            inner, outer = 19.8, RING - 1.6
+            low, high = sorted((side * inner, side * (RING - 0.2)))
+            for y in (y_low, y_low + 3.0, y_low + 6.0):
+                front["Metal1"].insert(region((low, y, high, y + 2.0)))
+            x = outer
+            while x - 3.0 >= inner:
+                low, high = sorted((side * x, side * (x - 3.0)))
+                front["Activ"].insert(region((low, y_low, high, y_high - 0.4)))
+                if x - 4.2 >= inner:
+                    low, high = sorted((side * (x - 3.4), side * (x - 4.2)))
+                    front["GatPoly"].insert(region((low, y_low, high, y_high - 0.4)))
+                x -= 4.6
+        contacts = db.Region()
+        for layer in ("Activ", "GatPoly"):
+            for x, y in cuts((front[layer] & front["Metal1"]).sized(-um(0.08 + 0.1)), 0.16, step=1.5):
+                contacts.insert(db.Box(x - um(0.08), y - um(0.08), x + um(0.08), y + um(0.08)))
+        for layer, shapes in front.items():
+            cell.cell.shapes(cell.layers[layer]).insert(shapes)
+        cell.cell.shapes(cell.layers["Cont"]).insert(contacts)
+        cell.cell.shapes(cell.layers["pSD"]).insert(front["Activ"].sized(um(0.03)))
+
+        # stripes clipped to the free area of each layer
+        ring_rows = region((-RING, 55.9, RING, 58.0)) + region((-RING, -1.0, RING, 1.6))
+        ring_sides = region((-RING - 1.0, -1.0, -RING + 1.4, 58.0)) + region((RING - 1.4, -1.0, RING + 1.0, 58.0))
+        pieces = {}
+        for layer, (along, width, pitch, offset) in MESH.items():
+            stripes = db.Region()
+            if along == "y":
+                x = bbox.left + um(offset)
+                while x < bbox.right:
+                    stripes.insert(db.Box(x, bbox.bottom, x + um(width), bbox.top))
+                    x += um(pitch)
+            else:
+                y = bbox.bottom + um(offset)
+                while y < bbox.top:
+                    stripes.insert(db.Box(bbox.left, y, bbox.right, y + um(width)))
+                    y += um(pitch)
+            # Metal1 also fills the gaps between the cascodes whole
+            if layer == "Metal1":
+                for box in self.gaps:
+                    stripes.insert(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
+            free = outline - groups - drawn(layer).sized(um(SPACING[layer]))
+            if layer in ("Metal2", "Metal3"):
+                free -= ring_rows
+            if layer == "Metal2":
+                free -= ring_sides
+            half = um(max(0.5, SPACING[layer] / 2))
+            found = (stripes & free).merged().sized(-half).sized(half)
+            pieces[layer] = list(found.each())
+
+        # Anchors: Metal4 stripes down to the ring's top and bottom rows, Metal3 stripes to its sides
+        ring_metal = drawn("Metal1") & (region((-RING, 56.5, RING, 57.5)) + region((-RING, 0.0, RING, 1.0))
+                                        + region((-RING, 0.0, -RING + 1.0, 57.5)) + region((RING - 1.0, 0.0, RING, 57.5)))
+        grounded = {layer: [False] * len(found) for layer, found in pieces.items()}
+        stacks = []
+        for layer in ("Metal4", "Metal3"):
+            for index, piece in enumerate(pieces[layer]):
+                points = cuts((db.Region(piece) & ring_metal).sized(-um(0.3)), 0.4, step=20.0)
+                if points:
+                    grounded[layer][index] = True
+                    stacks += [(x, y, layer) for x, y in points[:2]]
+
+        # carried across crossings until nothing more is reached
+        order = list(MESH)
+        changed = True
+        while changed:
+            changed = False
+            for lower, upper in zip(order, order[1:]):
+                _, size, enclosure = CUTS[(lower, upper)]
+                for a, b in ((lower, upper), (upper, lower)):
+                    for i, piece in enumerate(pieces[a]):
+                        if grounded[a][i]:
+                            continue
+                        for j, other in enumerate(pieces[b]):
+                            if grounded[b][j] and not (db.Region(piece) & db.Region(other)).sized(
+                                    -um(size / 2 + enclosure)).is_empty():
+                                grounded[a][i] = changed = True
+                                break
+
+        kept = {layer: db.Region([piece for piece, live in zip(found, grounded[layer]) if live])
+                for layer, found in pieces.items()}
+        for layer, shapes in kept.items():
+            cell.cell.shapes(cell.layers[layer]).insert(shapes)
+        for lower, upper in zip(order, order[1:]):
+            name, size, enclosure = CUTS[(lower, upper)]
+            for x, y in cuts((kept[lower] & kept[upper]).sized(-um(size / 2 + enclosure)), size):
+                cell.cell.shapes(cell.layers[name]).insert(
+                    db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
+        for x, y, layer in stacks:
+            cell.via(x / 1000, y / 1000, "Metal1", layer)
+        # Metal2 over the replica band's corners meets their Metal1 fill
+        for x, y in cuts((kept["Metal2"] & front["Metal1"]).sized(-um(0.095 + 0.1)), 0.19):
+            cell.cell.shapes(cell.layers["Via1"]).insert(
+                db.Box(x - um(0.095), y - um(0.095), x + um(0.095), y + um(0.095)))
+        self.fill_layers = {**front, **kept}
+
     def draw(self):
         cell = self.cell
 
@@ -155,8 +295,9 @@ class Bias:
         cell.pcell("ptap1", -RING, ring_top, w=f"{2 * RING:g}u", l="1u")
         for x in (-RING, RING - 1.0):
             cell.pcell("ptap1", x, 1.6, w="1u", l=f"{ring_top - 2.2:g}u")
-        for x in (-RING + 0.5, RING - 0.5):
-            cell.vwire("Metal1", x, 0.5, ring_top + 0.5, 0.6)
+        for side in (-1, 1):
+            cell.box("Metal1", side * (RING - 0.16), 0.5, side * (RING - 2.0), ring_top + 0.5)
+        cell.box("Metal1", -RING + 0.16, 54.9, RING - 0.16, ring_top + 0.97)
         self.tap("VSS", 0.5)
 
         # NMOS sources on IBIAS: bottom units over the ring, top units above their channel
@@ -179,7 +320,9 @@ class Bias:
             else:
                 self.device(SOURCE_TOP, x, y_top, *nets, rails, levels)
             x += pitch
-        self.rows.append((x0 + 0.6, y_top, x - pitch + SOURCE_TOP[2] + 0.68, y_top + SOURCE_TOP[1]))
+        # one group, both rows and the channel between them
+        low, bottom, high, _ = self.rows.pop()
+        self.rows.append((low, bottom, high, y_top + SOURCE_TOP[1]))
 
         # tie row between the sources and the replicas
         cell.pcell("ptap1", -TAP_INNER, y_tie, w=f"{2 * TAP_INNER:g}u", l="1u")
@@ -241,10 +384,13 @@ class Bias:
             self.device(FEED, x, y_feed, inner + index, "VBP" + index, "VDD", feed_rails, feed_levels)
             self.device(CASCODE, x + shift, y_cascode, outer if outer == "VCMREF" else outer + index,
                         "VCP" + index, inner + index, cascode_rails, {**below, **cascode_levels})
+        self.gaps = []
+        for position in range(count - 1):
+            left = x0 + position * feed_pitch + shift + CASCODE[2] + 0.53 + 0.08 + 0.3
+            self.gaps.append((left, y_cascode + 0.3, left + feed_pitch - CASCODE[2] - 0.38 - 0.76, y_cascode + CASCODE[1] - 0.3))
         right = x0 + (count - 1) * feed_pitch + FEED[2] + 0.68
         cascode_left, cascode_right = x0 + shift, x0 + (count - 1) * feed_pitch + shift + CASCODE[2] + 0.68
         self.rows.append((x0, y_feed, right, y_feed + FEED[1]))
-        self.rows.append((cascode_left, y_cascode, cascode_right, y_cascode + CASCODE[1]))
 
         # VCP diodes at the ends of the cascode row
         vcp_width = VCP[2] + 0.68
@@ -260,6 +406,7 @@ class Bias:
             cell.box("pSD", low - 0.18, bottom - 0.3, high + 0.18, top + 0.3)
 
         self.wire()
+        self.fill()
 
         # ports
         labels = {"VCN1": None, "VCN2": None}
@@ -272,6 +419,26 @@ class Bias:
             ys = self.reach[net]
             cell.label("Metal3", COLUMNS[net], (min(ys) + max(ys)) / 2, net)
         return cell
+
+
+def region(box):
+    return db.Region(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
+
+
+def cuts(overlap, size, step=3.0):
+    """Cut centres on a grid of at most step inside each piece of an overlap already shrunk
+    by the cut's half size and enclosure."""
+    found = []
+    for piece in overlap.each():
+        box = piece.bbox()
+        nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
+        for i in range(nx):
+            for j in range(ny):
+                x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
+                y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
+                if piece.inside(db.Point(x, y)):
+                    found.append((x, y))
+    return found
 
 
 def main():
