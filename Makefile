@@ -874,7 +874,7 @@ bias-startup: bias-extracted
 	grep -h '^row ' $(DEV)/bias_startup.log >> doc/runs/bias_startup.txt
 	$(call every_figure,usvar_bias.sim.startup,startup,doc/runs/bias_startup.txt)
 	cat doc/runs/bias_startup.txt
-	test $$(grep -c '^row bias_startup, met' doc/runs/bias_startup.txt) = 4
+	grep -q '^row bias_startup, met .*; 4 values ' doc/runs/bias_startup.txt
 
 # The CMFB reference fault on the drawn bias: the patched layout drawn and extracted in a
 # copy, then the startup deck with VCMREF's level over its last ten periods, on the bias
