@@ -1,4 +1,6 @@
 import importlib.util
+import shutil
+import subprocess
 from collections import defaultdict
 
 import klayout.db as db
@@ -12,19 +14,13 @@ bias = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bias)
 
 
-@pytest.fixture
-def drawn(monkeypatch):
-    """The bias drawn with each kit PCell stood in for by an empty cell, and every finger recorded.
-
-    The kit's PCell library is not loaded outside KLayout, so the tests see the script's own
-    placement, wiring, labels and fill, not the PCells' shapes.
-    """
+def draw(module, monkeypatch):
     fingers = []
-    device = bias.Bias.device
+    device = module.Bias.device
 
     def stand_in(self, name, x, y, **params):
         cell = self.layout.create_cell(name)
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(bias.um(x), bias.um(y))))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(module.um(x), module.um(y))))
         return cell
 
     def recorded(self, size, x, y, drain, gate, source, *args, **kwargs):
@@ -32,17 +28,41 @@ def drawn(monkeypatch):
                         "d": drain, "g": gate, "s": source})
         return device(self, size, x, y, drain, gate, source, *args, **kwargs)
 
-    monkeypatch.setattr(bias.Drawing, "pcell", stand_in)
-    monkeypatch.setattr(bias.Bias, "device", recorded)
+    monkeypatch.setattr(module.Drawing, "pcell", stand_in)
+    monkeypatch.setattr(module.Bias, "device", recorded)
     layout = db.Layout()
     layout.dbu = 0.001
-    drawing = bias.Bias(layout)
+    drawing = module.Bias(layout)
     drawing.draw()
     return drawing, fingers
 
 
-def schematic():
-    return subcircuits((ROOT / "circuits" / "usvar_bias.spice").read_text())["usvar_bias"]
+@pytest.fixture
+def drawn(monkeypatch):
+    """The bias drawn with each kit PCell stood in for by an empty cell, and every finger recorded.
+
+    The kit's PCell library is not loaded outside KLayout, so the tests see the script's own
+    placement, wiring, labels and fill, not the PCells' shapes.
+    """
+    return draw(bias, monkeypatch)
+
+
+def schematic(root=ROOT):
+    return subcircuits((root / "circuits" / "usvar_bias.spice").read_text())["usvar_bias"]
+
+
+def schematic_devices(root=ROOT):
+    devices = []
+    for fields in schematic(root).lines:
+        parameters = dict(field.split("=") for field in fields[6:])
+        kind = "nmos" if fields[5] == "sg13_lv_nmos" else "pmos"
+        devices.append((kind, *fields[1:4], value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6))
+    return devices
+
+
+def drawn_devices(fingers):
+    return [(part["kind"], part["d"].lower(), part["g"].lower(), part["s"].lower(), part["w"], part["l"])
+            for part in fingers]
 
 
 def widths(devices):
@@ -57,14 +77,22 @@ def widths(devices):
 
 def test_the_drawing_holds_every_device_of_the_schematic(drawn):
     _, fingers = drawn
-    devices = []
-    for fields in schematic().lines:
-        parameters = dict(field.split("=") for field in fields[6:])
-        kind = "nmos" if fields[5] == "sg13_lv_nmos" else "pmos"
-        devices.append((kind, *fields[1:4], value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6))
-    drawn_devices = [(part["kind"], part["d"].lower(), part["g"].lower(), part["s"].lower(), part["w"], part["l"])
-                     for part in fingers]
-    assert widths(drawn_devices) == widths(devices)
+    assert widths(drawn_devices(fingers)) == widths(schematic_devices())
+
+
+def test_the_reference_fault_moves_the_drawing_and_the_schematic_alike(tmp_path, monkeypatch):
+    for folder in ("circuits", "layout"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    patch = ROOT / "tests" / "faults" / "cmfb_reference_vdd.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True, timeout=30)
+    spec = importlib.util.spec_from_file_location("usvar_bias_fault", tmp_path / "layout" / "usvar_bias.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    _, fingers = draw(module, monkeypatch)
+    devices = schematic_devices(tmp_path)
+    assert widths(drawn_devices(fingers)) == widths(devices)
+    assert ("nmos", "vcmref", "vcmref", "vdd", 6.9, 2.0) in devices
+    assert widths(devices) != widths(schematic_devices())
 
 
 def test_every_finger_has_the_width_of_its_devices_fingers(drawn):

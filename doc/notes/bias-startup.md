@@ -1,0 +1,50 @@
+# Start-up on the drawn bias
+
+The configuration usvar_bias judges the drawn bias alone. Its one row, bias_startup, runs the
+start-up deck with usvar_bias from its merged extraction and every other cell of the biquad
+from its schematic, as the row's locked text asks, so its [library] lists all seven cells
+with their schematics and only usvar_bias has a [[cell]] with a layout. signoff notes the
+other six as not laid out and checks DRC, LVS and extraction on the bias alone, with the
+kit's density rules on. The start-up deck was used as it stood at commit 2649f64 (supply
+ramp, common modes, OTA currents, fold nodes and boosters; no input kick yet).
+
+## Runs
+
+make bias-startup (doc/runs/bias_startup.txt, no mismatch):
+
+| Corner | Outputs settled (us) | Summing nodes settled (us) | settle_us | Each OTA (uA) | CPU (s) |
+|---|---|---|---|---|---|
+| typical | 6.99 | 21.99 | 21.99 | 140.8 | 84.3 |
+| slow_cold | 5.99 | 20.99 | 20.99 | 137.4 | 90.2 |
+| fast_hot | 7.99 | 20.99 | 20.99 | 143.1 | 82.6 |
+| slow_hot | 7.99 | 20.99 | 20.99 | 136.7 | 89.5 |
+
+The row's bound is 50 us. The common modes of both outputs and both summing nodes were
+plotted from the typical and corner records and settle as the figures say, and VCN sits at
+0.16 to 0.22 V over the corners, as the schematic's comment expects.
+
+The ring-down at typical on the whole biquad with every drawn cell extracted, the bias
+included (`signoff sim signoff/usvar.toml ringdown --corner typical --samples 0 -j 1`),
+gave f0 36.60774 kHz and Q 10.02119 at 0.3972 mW, against 36.608 kHz and 10.021 in run AI
+with the bias as a schematic.
+
+## The CMFB reference fault
+
+tests/faults/cmfb_reference_vdd.patch puts xcmref's source on VDD in the schematic and in the
+layout script alike, its body staying on the substrate, since an NMOS body cannot be put on
+VDD in this p-substrate. The patched layout passes DRC and LVS against the patched
+schematic. make bias-fault draws and extracts the patched bias in a copy and runs the
+start-up deck, with VCMREF's mean over its last ten periods added, on both extractions at
+typical (doc/runs/bias_fault_cmfb_reference_vdd.txt; the common mode is the mean of the same
+runs' cm.txt):
+
+| Bias | VCMREF, 50 to 60 us (V) | Output common mode less VCMO, 50 to 60 us (mV) | settle_us | bias_startup |
+|---|---|---|---|---|
+| as drawn | 0.262 | 2.5 | 21.99 | met |
+| xcmref's source on VDD | 1.199 | -548.5 | 60 | missed |
+
+With its source on VDD the diode can only carry current from VCMREF into VDD, so its two
+feeders have nothing to sink into and VCMREF rises to within 0.5 mV of VDD. The CMFB then drives
+both output common modes to the low rail, the fold nodes end 165 mV from VCN, and the post
+prints the record length. In the configuration the fault's build is `make bias-extracted`,
+which draws and extracts the bias alone in the copy.
