@@ -232,7 +232,7 @@ def run_kicked(path):
 
 
 def test_cli_spur_with_its_kick_ringing():
-    expected = 1e3 * kick_ring(0.08, 29e-6, offset=0.9e-6)
+    expected = 1e3 * kick_ring(0.08, 29e-6, offset=0.9e-6, lag=1)
     done = run_kicked(kicked_spur("generated_live_kicked.txt", expected))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -243,7 +243,7 @@ def test_cli_spur_with_its_kick_ringing():
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_cli_spur_without_the_kick_ring_fails(scale):
-    expected = 1e3 * kick_ring(0.08, 29e-6, offset=0.9e-6)
+    expected = 1e3 * kick_ring(0.08, 29e-6, offset=0.9e-6, lag=1)
     done = run_kicked(kicked_spur("generated_live_wrong.txt", scale * expected))
     assert done.returncode != 0
     assert "not alive" in done.stderr
@@ -261,7 +261,7 @@ def test_cli_dead_filter_fails():
 
 def unresolved_kicked_spur(name, scale):
     # the kick's ring 20 Hz from the ripple, so that the spur is only bounded
-    expected = kick_ring(0.08, 29e-6, offset=0.9e-6)
+    expected = kick_ring(0.08, 29e-6, offset=0.9e-6, lag=1)
     rng = np.random.default_rng(3)
     samples = record(count=70, first=29, mode=scale * expected, tone=5.4e-6, natural=36.62e3)
     return staircase(name, samples + 0.3e-6 * rng.standard_normal(70), 29), 1e3 * expected

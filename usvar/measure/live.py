@@ -72,9 +72,9 @@ def ideal_ring(peak: float, start: float, f0: float = F0_HZ, q: float = Q, fc: f
 
 
 def kick_ring(peak: float, start: float, f0: float = F0_HZ, q: float = Q, fc: float = CLOCK_HZ,
-              offset: float = SAMPLE_OFFSET_S, kick_start: float = 0.0) -> float:
+              offset: float = SAMPLE_OFFSET_S, kick_start: float = 0.0, lag: int = 0) -> float:
     """Peak of V1's free ring at start + offset after the kick, as the tone fit reports the mode's amplitude."""
-    return ideal_ring(peak, start, f0, q, fc, offset, kick_start)[0]
+    return ideal_ring(peak, start, f0, q, fc, offset, kick_start, lag)[0]
 
 
 @dataclass(frozen=True)

@@ -435,7 +435,9 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     if args.kick_mv is not None:
         if args.start is None:
             raise MeasurementError("a kicked record needs the start of its fit")
-        expected_mv = 1e3 * kick_ring(1e-3 * args.kick_mv, args.start, args.freq, offset=args.offset)
+        # Branch b samples the input in phase 1 and integrator 1 takes it in phase 2, so V1 read
+        # at the end of phase 1 answers the input of one clock period before.
+        expected_mv = 1e3 * kick_ring(1e-3 * args.kick_mv, args.start, args.freq, offset=args.offset, lag=1)
         check_mode(figures, expected_mv, args.kick_tolerance, tuple(args.kick_f0_khz), tuple(args.kick_q))
         figures["kick_ring_mv"] = expected_mv
     return {labelled(name, args.label): value for name, value in figures.items()}
