@@ -92,10 +92,10 @@ def region_of(drawing, layer):
     return db.Region(drawing.cell.begin_shapes_rec(drawing.layers[layer])).merged()
 
 
-def crossing_cuts(lower, upper, size, step):
-    """Square cuts where two regions overlap, spread at most step apart (um)."""
-    found = db.Region()
-    for piece in (lower & upper).sized(-um(size / 2 + 0.1)).each():
+def cut_centres(region, step):
+    """Cut centres (database units) on a grid at most step apart (um) inside each piece of a region."""
+    found = []
+    for piece in region.each():
         box = piece.bbox()
         nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
         for i in range(nx):
@@ -103,7 +103,15 @@ def crossing_cuts(lower, upper, size, step):
                 x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
                 y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
                 if piece.inside(db.Point(x, y)):
-                    found.insert(db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
+                    found.append((x, y))
+    return found
+
+
+def crossing_cuts(lower, upper, size, step):
+    """Square cuts where two regions overlap, spread at most step apart (um)."""
+    found = db.Region()
+    for x, y in cut_centres((lower & upper).sized(-um(size / 2 + 0.1)), step):
+        found.insert(db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
     return found
 
 

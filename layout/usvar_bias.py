@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, cut_centres, um  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 
@@ -204,7 +204,7 @@ class Bias:
                 x -= 4.6
         contacts = db.Region()
         for layer in ("Activ", "GatPoly"):
-            for x, y in cuts((front[layer] & front["Metal1"]).sized(-um(0.08 + 0.1)), 0.16, step=1.5):
+            for x, y in cut_centres((front[layer] & front["Metal1"]).sized(-um(0.08 + 0.1)), 1.5):
                 contacts.insert(db.Box(x - um(0.08), y - um(0.08), x + um(0.08), y + um(0.08)))
         for layer, shapes in front.items():
             cell.cell.shapes(cell.layers[layer]).insert(shapes)
@@ -247,7 +247,7 @@ class Bias:
         stacks = []
         for layer in ("Metal4", "Metal3"):
             for index, piece in enumerate(pieces[layer]):
-                points = cuts((db.Region(piece) & ring_metal).sized(-um(0.3)), 0.4, step=20.0)
+                points = cut_centres((db.Region(piece) & ring_metal).sized(-um(0.3)), 20.0)
                 if points:
                     grounded[layer][index] = True
                     stacks += [(x, y, layer) for x, y in points[:2]]
@@ -275,13 +275,13 @@ class Bias:
             cell.cell.shapes(cell.layers[layer]).insert(shapes)
         for lower, upper in zip(order, order[1:]):
             name, size, enclosure = CUTS[(lower, upper)]
-            for x, y in cuts((kept[lower] & kept[upper]).sized(-um(size / 2 + enclosure)), size):
+            for x, y in cut_centres((kept[lower] & kept[upper]).sized(-um(size / 2 + enclosure)), 3.0):
                 cell.cell.shapes(cell.layers[name]).insert(
                     db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
         for x, y, layer in stacks:
             cell.via(x / 1000, y / 1000, "Metal1", layer)
         # Metal2 over the replica band's corners meets their Metal1 fill
-        for x, y in cuts((kept["Metal2"] & front["Metal1"]).sized(-um(0.095 + 0.1)), 0.19):
+        for x, y in cut_centres((kept["Metal2"] & front["Metal1"]).sized(-um(0.095 + 0.1)), 3.0):
             cell.cell.shapes(cell.layers["Via1"]).insert(
                 db.Box(x - um(0.095), y - um(0.095), x + um(0.095), y + um(0.095)))
         self.fill_layers = {**front, **kept}
@@ -423,22 +423,6 @@ class Bias:
 
 def region(box):
     return db.Region(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
-
-
-def cuts(overlap, size, step=3.0):
-    """Cut centres on a grid of at most step inside each piece of an overlap already shrunk
-    by the cut's half size and enclosure."""
-    found = []
-    for piece in overlap.each():
-        box = piece.bbox()
-        nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
-        for i in range(nx):
-            for j in range(ny):
-                x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
-                y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
-                if piece.inside(db.Point(x, y)):
-                    found.append((x, y))
-    return found
 
 
 def main():

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um, vss_fill  # noqa: E402
+from drawing import Drawing, crossing_cuts, um, vss_fill  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 # A copy for the shield's record: a VDD strap on TopMetal2 at the least spacing from the shield,
@@ -788,18 +788,7 @@ class Network:
         layers["Metal4"] = trimmed(columns & under, "Metal4")
 
         def cuts(lower, upper, size, step=10.0):
-            """Cuts where two layers cross, every step at most."""
-            found = db.Region()
-            for piece in (layers[lower] & layers[upper]).sized(-um(size / 2 + 0.1)).each():
-                box = piece.bbox()
-                nx, ny = box.width() // um(step) + 1, box.height() // um(step) + 1
-                for i in range(nx):
-                    for j in range(ny):
-                        x = box.left + (box.width() * (2 * i + 1)) // (2 * nx) // 5 * 5
-                        y = box.bottom + (box.height() * (2 * j + 1)) // (2 * ny) // 5 * 5
-                        if piece.inside(db.Point(x, y)):
-                            found.insert(db.Box(x - um(size / 2), y - um(size / 2), x + um(size / 2), y + um(size / 2)))
-            return found
+            return crossing_cuts(layers[lower], layers[upper], size, step)
 
         # each diffusion and poly stripe is kept within 6 um of a contact, as the latch-up rules ask
         contacts = {}
