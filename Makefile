@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 .PHONY: all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short startup-bias-open \
-	power thd-level thd-plot tie-distance wiring-balance network-plates network-references network-density density switch-vcmi-high \
+	power thd-level thd-plot tie-distance wiring-balance network-plates network-references density switch-vcmi-high \
 	network-straps fault-damping-short-drawn core-extracted layout-pictures tail-well operating-range closed-loop-range \
 	bias-layout bias-extracted bias-density bias-startup bias-fault \
 	boosters boosters-hold slow-hot oppoint-nodc overload overload-latched overload-trtol overload-steady thd-decomposition \
@@ -826,18 +826,7 @@ network-references: extracted
 		build/extracted/usvar_cmfb.spice:2 >> doc/runs/network_references.txt || status=$$?; \
 	cat doc/runs/network_references.txt; exit $$status
 
-# Each network's densities under the kit's density deck, run on one thread
 DENSITY_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/density.drc
-network-density: layout | $(DEV)
-	echo "# Recorded by make network-density at commit $(COMMIT) (the kit's density deck on the GDS of make layout, one thread)" \
-		> doc/runs/network_density.txt
-	for cell in usvar_network1 usvar_network2; do \
-		klayout -b -r $(DENSITY_DECK) -rd input=$(CURDIR)/build/layout/$$cell.gds -rd topcell=$$cell -rd threads=1 \
-			-rd report=$(CURDIR)/$(DEV)/$$cell.density.lyrdb -rd log=$(CURDIR)/$(DEV)/$$cell.density.log > $(DEV)/$$cell.density.out 2>&1 || exit 1; \
-		test $$(grep -c 'Density % =' $(DEV)/$$cell.density.out) = 10 || exit 1; \
-		sed -n "s/^.*: \([A-Za-z0-9]* *Density % = .*\)$$/$$cell \1/p" $(DEV)/$$cell.density.out >> doc/runs/network_density.txt; \
-	done
-	cat doc/runs/network_density.txt
 
 # Every drawn cell's densities under the kit's deck and their sum over the cells' summed area,
 # each cell counted as many times as the IP holds it

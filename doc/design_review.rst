@@ -586,10 +586,11 @@ the macro.
        Metal4 stripes in one mesh, Metal4 only under Metal5), mirrored, with none on
        TopMetal1 or TopMetal2 over a top plate or summing-node track. The extraction holds
        it.
-     - ``make network-density`` (doc/runs, network_density): Metal1 to Metal4 37 to 40%,
-       Activ 34.0 and 34.1% and GatPoly 14.7 and 15.0% against 35 and 15%, and Metal5 at
-       66.0 and 66.3% over the kit's 60% maximum, which the macro's density check must
-       settle. The networks are not judged with density on.
+     - The networks' densities were then recorded under the kit's deck: Metal1 to Metal4
+       37 to 40%, Activ 34.0 and 34.1% and GatPoly 14.7 and 15.0% against 35 and 15%, and
+       Metal5 at 66.0 and 66.3% over the kit's 60% maximum. Since the switch bands were
+       filled, ``make density`` (doc/runs, density) records every cell and their sum, and
+       the shortfall closes in section "Bias drawn, cells filled and a live start-up".
    * - P1E ran beside VCMO in both networks (53.5 and 27.8 fF against 0.58 and 0.38 fF for
        P2E), and the datasheet gave no port requirements.
      - medium

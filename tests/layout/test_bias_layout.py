@@ -182,6 +182,6 @@ def test_no_fill_enters_a_matched_group(drawn):
 def test_cuts_land_only_where_both_layers_hold_one():
     # two crossing stripes: a cut fits only where both are wider than the cut and its enclosure
     wide = bias.region((0, 0, 3, 10)) & bias.region((-5, 4, 8, 7))
-    assert bias.cuts(wide.sized(-bias.um(0.095 + 0.1)), 0.19)
+    assert bias.cut_centres(wide.sized(-bias.um(0.095 + 0.1)), 3.0)
     narrow = bias.region((0, 0, 0.3, 10)) & bias.region((-5, 4, 8, 7))
-    assert bias.cuts(narrow.sized(-bias.um(0.095 + 0.1)), 0.19) == []
+    assert bias.cut_centres(narrow.sized(-bias.um(0.095 + 0.1)), 3.0) == []

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from usvar.layout.extraction import SCALED_NOTE, corner_scaled, drop_shorted, main, merge, merge_capacitors, rectangle
+from usvar.layout.extraction import (SCALED_NOTE, corner_scaled, drop_shorted, drop_shorted_transistors, main, merge,
+                                     merge_capacitors, rectangle)
 from usvar.measure.records import MeasurementError
 
 CELL = """* cell, extracted by Magic
@@ -232,3 +233,23 @@ def test_ngspice_scales_the_plain_capacitor_by_the_kits_factor(tmp_path, section
     bare = corner_capacitance(tmp_path, section, PLATES.replace("Cw0 A B 1.5e-15\n", ""))
     femtofarads = 1e15 * (corner_capacitance(tmp_path, section, PLATES) - bare)
     assert femtofarads == pytest.approx(factor * 1.5, rel=1e-3)
+
+
+def test_transistors_with_every_terminal_on_one_net_leave():
+    text = CELL.replace(".ends", "X9 VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u\nX10 VDD VDD VDD VDD sg13_lv_pmos w=2u l=1u\n"
+                                 "X11 VSS VSS A VSS sg13_lv_nmos w=2u l=1u\n.ends")
+    kept, dropped = drop_shorted_transistors(text)
+    assert dropped == 2
+    names = [line.split()[0] for line in kept.splitlines() if line.startswith("X")]
+    assert "X9" not in names and "X10" not in names
+    # a device with a terminal on another net stays, and so does every other line
+    assert "X11" in names and "Cw0 A B 1.5e-15" in kept
+    assert drop_shorted_transistors(CELL) == (CELL, 0)
+
+
+def test_command_line_counts_the_dummy_transistors(tmp_path, capsys):
+    source = tmp_path / "cell.spice"
+    source.write_text(CELL.replace(".ends", "X9 VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u\n.ends"))
+    assert main([str(source), "--out", str(tmp_path / "merged")]) == 0
+    assert "1 of them dummies with every terminal on one net, left out" in capsys.readouterr().out
+    assert "X9 " not in (tmp_path / "merged" / "cell.spice").read_text()

@@ -7,7 +7,9 @@ device of the kit with ng fingers, and simulate as such at a fraction of the
 cost. Drain and source areas follow the nets they sit on, so a finger drawn the
 other way round adds its drain area to the merged device's source. Dummy capacitor
 units, drawn with both plates on one net, carry no charge and are left out, since each
-cap_cmim is a node of its own in the simulation (its 55 mOhm series resistor).
+cap_cmim is a node of its own in the simulation (its 55 mOhm series resistor). So are
+the dummy transistors with all four terminals on one net, which cost a model evaluation
+each and carry nothing.
 
 The cap_cmim units on the same two plates are one capacitor: a rectangle of their summed
 area and summed perimeter. The kit's cap_cmim is an area term and a sidewall term, so
@@ -122,6 +124,24 @@ def drop_shorted(text: str) -> tuple[str, int]:
     return "\n".join(kept) + "\n", dropped
 
 
+def drop_shorted_transistors(text: str) -> tuple[str, int]:
+    """The netlist without the transistors whose four terminals are one net, and their count.
+
+    Such a device is a dummy at the end of a matched row. With no voltage across any of its
+    junctions or its gate it carries no charge, so it is left out as the dummy capacitor
+    units are, and the sign-off's LVS drops it the same way.
+    """
+    kept, dropped = [], 0
+    for line in _joined(text):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][:1] in "xX" and fields[5].lower() in TRANSISTORS \
+                and len({net.lower() for net in fields[1:5]}) == 1:
+            dropped += 1
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
 def _unit(fields: list[str]) -> tuple[float, float]:
     """Width and length of a cap_cmim line in um."""
     parameters = _parameters(fields, 4)
@@ -222,12 +242,14 @@ def main(argv: list[str] | None = None) -> int:
             if after == 0:
                 raise MeasurementError(f"{path} holds no transistor of the kit")
             text, dummies = drop_shorted(text)
+            text, shorted = drop_shorted_transistors(text)
             units = capacitors = 0
             if not args.units:
                 text, units, capacitors = merge_capacitors(text)
             text, scaled = corner_scaled(text)
             (args.out / path.name).write_text(text)
             print(f"{path.name}: {before} extracted transistors merged into {after}"
+                  + (f", {shorted} of them dummies with every terminal on one net, left out" if shorted else "")
                   + (f", {dummies} dummy capacitor units left out" if dummies else "")
                   + (f", {units} capacitor units merged into {capacitors}" if units else "")
                   + f", {scaled} plain capacitors scaled by cap_cpara")

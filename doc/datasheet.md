@@ -73,12 +73,19 @@ covers.
 
 ## Operating conditions
 
-| Corner | Process | VDD | Temperature | MIM and resistors |
+| Corner | Process | VDD | Temperature | MIM, extracted parasitics and resistors |
 |---|---|---|---|---|
 | typical | tt | 1.20 V | 27 C | typical |
-| slow_cold | ss | 1.08 V | -40 C | wcs (MIM +10%) |
-| fast_hot | ff | 1.32 V | 85 C | bcs (MIM -10%) |
-| slow_hot | ss | 1.08 V | 85 C | wcs (MIM +10%) |
+| slow_cold | ss | 1.08 V | -40 C | wcs (MIM and parasitics +10%) |
+| fast_hot | ff | 1.32 V | 85 C | bcs (MIM and parasitics -10%) |
+| slow_hot | ss | 1.08 V | 85 C | wcs (MIM and parasitics +10%) |
+
+The extracted parasitics are Magic's plain capacitors (wiring, fill and shields), which the
+merged netlists write with `scale={cap_cpara}`, so that they move with the kit's parasitic
+factor as the kit's own cparasitic subcircuit moves an extracted value. signoff reads each
+value as a plain number, and the noise estimate and the model read the factor at the corner
+from their capacitor deck (tests/layout/test_extraction.py and tests/design/test_blocks.py
+hold the scaling through ngspice at typical, wcs and bcs).
 
 Mismatch samples use the kit's mismatch models with fixed seeds (three samples a corner for
 f0, five for the supply spur). The sign-off holds all four corners, each of them a corner
@@ -160,7 +167,7 @@ run AI.
 | Fault | Slip | Row it must fail | Figure in run AI |
 |---|---|---|---|
 | damping_short | The damping array of integrator 1 at one whole unit a side, its second unit and its 0.4-unit square deleted, from the layout script and the schematic alike, the layout and its extraction built again | noise (at most 120 uVrms) | 145.6 and 159.4 uVrms at 27 and 85 C |
-| cmfb_reference_vdd | The CMFB reference diode of usvar_bias with its source and bulk on VDD, so VCMREF sits at VDD | startup (at most 50 us) | 60 us, the record length, at every corner |
+| cmfb_reference_vdd (usvar_bias) | The CMFB reference diode xcmref of the bias with its source on VDD in place of VSS, its body left on the substrate, in the layout script and the schematic alike, the bias drawn and extracted again, so that VCMREF rises to VDD | bias_startup (at most 50 us) | 60 us, the record length, at every corner |
 | input_gate_swap (usvar_core) | One input-pair gate on INN in place of INP in the layout script | lvs | no match |
 | network_top_plate (usvar_network) | The top plate of C2's P-side fractional unit bridged onto X2N in the layout script | lvs | no match |
 
@@ -170,9 +177,12 @@ never see the short array. The network fault changes connectivity, because two i
 units swapped would leave the netlist as it is. The
 damping fault also moves the model: `make fault-damping-short` (typical, on the first OTA) gives a model Q
 of 19.912 and the same 19.912 from the transistors' ring-down, against 10.000 and 9.9994
-without it. Under the CMFB fault (`make fault-cmfb-reference-vdd`, typical) the record ends
-with a common mode more than 20 mV from VCMO, and VCMO itself, which the biquad loads through
-the bench's divider, averages 0.571 V against 0.600 V.
+without it. The CMFB fault lives in usvar_bias, where the bias is drawn, and an NMOS body
+cannot sit on VDD in this substrate, so the slip moves xcmref's source alone and the patched
+layout still matches its patched schematic. Under it (`make bias-fault`, typical, doc/runs,
+bias_fault_cmfb_reference_vdd) VCMREF sits at VDD, both CMFB controls are driven high, the
+output common modes end about 0.55 V under VCMO and V1 decays after the kick without
+ringing, so the record length is printed.
 
 ## z-domain model
 
@@ -399,7 +409,11 @@ corner from the kit's cap_cmim. kT/C is taken as kT C per side in each of a bran
 phases. The OTA noise is .noise of each OTA in each held phase at the plates that sample
 it, summed over its transistors and folded by the sampling, and both go through the loop's
 charge equations to V1. ngspice has no periodic noise analysis and its devices are silent in
-transient, so this is an estimate from .noise, not a transient measurement. From the noise
+transient, so this is an estimate from .noise, not a transient measurement. It is an upper
+bound by about 1.6%: the update-phase factor counts the summing node's own stray, whose charge
+cancels to first order between hold and update, and kT/C of the branch top-plate strays is
+left out, and together they leave the estimate that much high. The bench says so in a note
+line of its own. From the noise
 bench of run AI, with the next stage's branch as drawn:
 
 | Part (uVrms) | typical, 27 C | typical, 85 C | fast_hot, 85 C | slow_hot, 85 C |
@@ -491,18 +505,28 @@ CMFB. Half-size dummies on the summing-node switches did not cut the driver path
 "Half-size dummies on the summing-node switches"). With this CMFB the output common modes
 settle after power-up in 6.0 to 8.0 us against 13.0 to 19.5 us in run AA.
 
-The startup row now takes the later of the outputs' and the summing nodes' settling within
-20 mV, and the summing nodes set it: 20.99 to 21.99 us in run AI, the outputs 5.99 to
-7.99 us. The summing nodes float on the integrating caps, ride up with the outputs and come
-back to VCMI through the branches' top-plate resets alone, at 12 to 18% of their error a
-period (note "Start-up judged on the summing nodes"). The post also requires each OTA to
-draw at least 100 uA, each fold node to sit within 20 mV of its VCN and each booster output
-above 50 mV at the end of the record, or it prints the record length (60 us) with a note,
-so a powered but dead biquad misses the row by 1.2 times (`make startup-bias-open`). The
-deck holds its step to 25 ns, where it needed 5 ns through the supply ramp while the next
-stage took bench pulses of the full supply from time zero; `make clocked-cost` holds it to
-the former deck at four corners, the summing nodes' settling equal or one period earlier
-(fast_hot, 20.99 against 21.99 us) and the outputs' equal.
+The startup row takes the later of the outputs' and the summing nodes' settling within
+20 mV, and the summing nodes set it: 20.99 to 21.99 us at the four corners, the outputs 5.99
+to 7.99 us. The summing nodes float on the integrating caps, ride up with the outputs and
+come back to VCMI through the branches' top-plate resets alone, at 12 to 18% of their error
+a period (note "Start-up judged on the summing nodes"). The switched capacitors pump the
+common modes to their references even with both OTAs dead, so settling alone shows no live
+filter: with the bench's reference at 0 A both OTAs draw 1.6 uA and the outputs and summing
+nodes still settle in 36.99 and 45.49 us at typical. The deck therefore kicks the input with
+half a period of f0 at 40 mV peak at 25 us, once the common modes have settled, and the post
+fits V1 from 39.49 to 59.49 us as a free ring, inside the same 60 us record. The ring must
+have f0 and Q within their rows' limits and the amplitude and phase of the ideal loop's ring
+(5.84 mV at 95.7 deg) within 50% and 30 deg; the four corners give 5.78 to 5.79 mV at 95.8 to
+95.9 deg, at 36.605 to 36.608 kHz and Q 10.014 to 10.021. Where the deck keeps its meters
+each OTA must also draw at least 100 uA and each booster output stay above 50 mV. A biquad
+that fails a check prints the record's length, 60 us, which the post refuses to be no longer
+than the row's bound, so a dead biquad misses the row by 1.2 times. `make startup-bias-open`
+(doc/runs, startup_bias_open) runs the reference at 0 A and IBIAS open at typical and
+slow_cold, each judged by the ring alone: every run reads 60 us, the 0 A reference ringing at
+14.8 kHz and Q 1.45 at typical and with no ringing pole at all at slow_cold (note "Start-up met
+by a dead biquad"). Every net that the post probes is a port or a net
+of the top level itself, which the macro's top cell will label. The deck holds its step to
+25 ns.
 
 On the fully extracted biquad the decomposition no longer splits the paths
 (`make psr-clean-drivers` and `make psr-clean-vcmo`, doc/runs). With VCMO divided from a
@@ -791,17 +815,18 @@ and tests/benches/test_next_stage.py holds both copies to the schematic.
 
 ## Layout
 
-Every block but the bias is drawn, by layout/usvar_core.py (the OTA and the CMFB),
-layout/usvar_networks.py (both switch networks) and layout/usvar_driver.py (the phase
-driver). The areas are signoff's figures.
+Every block is drawn, by layout/usvar_core.py (the OTA and the CMFB),
+layout/usvar_networks.py (both switch networks), layout/usvar_driver.py (the phase
+driver) and layout/usvar_bias.py (the bias distribution). The areas are signoff's figures.
 
 | Cell | Size (um) | Area (um2) | Extracted devices | Simulated | Live MIM (um2) | Dummy MIM (um2) |
 |---|---|---|---|---|---|---|
-| usvar_ota | 74.06 by 205.06 | 15,187 | 197 transistors | 30 (28 and two shorted dummies) | 2,703 | 0 |
+| usvar_ota | 74.06 by 205.06 | 15,187 | 197 transistors | 23 (7 dummies with all four terminals on one net left out) | 2,703 | 0 |
 | usvar_cmfb | 85.7 by 64.2 | 5,499 | 24 transistors, 6 cap_cmim | 24 and 6 | 1,656 | 0 |
 | usvar_network1 | 483.6 by 297.6 | 143,922 | 168 transistors, 415 cap_cmim | 36 and 8 (159 dummy units left out, 256 live units merged into 8) | 54,824 | 8,123 |
 | usvar_network2 | 469.3 by 295.6 | 138,734 | 180 transistors, 402 cap_cmim | 12 and 4 (126 dummy units left out, 276 live units merged into 4) | 59,892 | 6,473 |
 | usvar_driver | 27.1 by 29.1 | 789 | 24 transistors, 2 cap_cmim | 24 and 2 | 84.5 | 0 |
+| usvar_bias | 70.06 by 57.56 | 4,033 | 71 transistors | 35 (5 dummies left out) | 0 | 0 |
 
 The two networks take 282,656 um2 together, 38% less than the 456,900 um2 of the first
 drawing. All the IP's MIM, both networks, both OTAs, both CMFBs and both drivers, comes to
@@ -818,6 +843,8 @@ of 25.8 by 51.6 um (section Noise).
 ![usvar_network2](usvar_network2.png)
 
 ![usvar_driver](usvar_driver.png)
+
+![usvar_bias](usvar_bias.png)
 
 The OTA is drawn as two mirror images about one vertical axis inside a substrate ring. The
 left half carries the P-side nets and the right half is the same drawing with every net
@@ -859,6 +886,38 @@ Metal4 only under Metal5. An OTA can sit above the top edge with its axis on the
 The driver is one column an inverter along the chain from PH to LATEB, with its two delay
 caps below. The pictures are drawn from the GDS by `make layout-pictures`.
 
+The bias is drawn in matched rows, every device in one orientation with dummies at the row
+ends. The NMOS sources on IBIAS stand in two rows ordered D R P1 P2 V1 R R V2 P2 P1 R D (R the
+reference, P the PMOS references of each set, V the cascode-gate sources), the sink-gate
+replicas in one row D xnbias1 xcmref xnbias2 D with the CMFB reference diode on the cell's
+axis, each set's VCN pair side by side on either side of that row, and the VBP feeds in one
+row of sixteen 8u/2u units, set 2 mirroring set 1, with their cascodes above them (note
+"Bias layout").
+
+Every cell carries VSS fill on Activ, GatPoly and Metal1 to Metal4 (the bias to TopMetal2),
+drawn by one routine of layout/drawing.py, which ties every piece to VSS through cuts onto
+shapes already on VSS and drops any piece that cannot reach one, so no fill floats. The
+networks take theirs in both switch bands between the tie rows, mirrored with the half cell;
+the summing-node band is filled only from 3 um beyond its outermost switch, because fill
+beside the reset switches pushed P1E and P2E apart at VCMI to 8.3 and 7.1%. The OTA is
+filled beside its rows out to the ring and under the compensation caps, the CMFB above its
+n-tap row (under its refresh caps the fill stops at Metal1, because those bottom plates
+switch between VCMO and an output), the driver below its p-tap row and the bias around its
+matched rows. No fill lies in a matched array or on the top metals over a top plate or a
+summing-node track (note "Fill of the drawn cells"). Each cell's extraction, and so every
+row, network_settling, the mirror checks and the tie distances, sees its fill. `make
+density` runs the kit's density deck on each cell and sums the densities over the cells'
+area, each OTA, CMFB and driver counted twice (doc/runs, density):
+
+DENSITY_TABLE
+
+The cells together meet every minimum of the kit's deck, so the macro meets them at
+whatever area its floorplan takes once its channels and ring are filled to the same. The
+networks and the bias meet them on their own, while the OTA, the CMFB and the driver, whose
+rows and routing leave little room, fall short on some layers and lean on the networks.
+Metal5 sits just over its 60% maximum over the cells, because the networks' bottom plates
+alone cover 66% of each, which the macro's other area brings under 60%.
+
 | Check | Figure | Record |
 |---|---|---|
 | Worst distance from an active to a tie of its kind, OTA | 11.2 um (N+), 15.1 um (P+) | `make tie-distance` |
@@ -867,9 +926,10 @@ caps below. The pictures are drawn from the GDS by `make layout-pictures`.
 | Worst distance, driver | 3.0 um (N+), 4.8 um (P+) | `make tie-distance` |
 | P and N plate nets of the networks, wiring in all | 0.16% apart at worst (b_top_p against b_top_n, 87.53 and 87.67 fF) | `make network-plates` |
 | Each coupling of a network's differential net against its mirror image, above 10 aF, within 1% | 0.65% at worst (b_top_p to a_bottom_n against b_top_n to a_bottom_p), network 2 0.02% | `make network-plates` |
-| P1E and P2E to each reference, within 10% of each other and under 5 fF | VCMI 0.330 and 0.346 fF (network 1), 0.188 and 0.185 fF (network 2), VCMO under 10 aF | `make network-references` |
+| Worst distance, bias | BIAS_TIES | `make tie-distance` |
+| P1E and P2E to each reference, within 10% of each other and under 5 fF, and every clock line under 5 fF to each reference its cell touches | VCMI 0.330 and 0.346 fF (network 1), 0.188 and 0.185 fF (network 2), VCMO under 10 aF in the networks; CMFB 0.068 and 0.071 fF to VCMO, 0.038 and 0.038 fF to VCMREF; largest line network 2's P2LB to VCMO, 4.80 fF | `make network-references` |
+| Net charge of the clock lines on each reference at a phase change (VDD times the rising lines' couplings less the falling lines'), both networks and both CMFBs | PHASE_CHARGE | `make network-references` |
 | VDD strap on TopMetal2 2 um from the shield, along its top edge or below the branch arrays | the supply spur of typical samples 1 and 2 moves by 0.47 dB at most (66.55 and 71.15 dB without) | `make network-straps` |
-| Densities of each network under the kit's deck | Metal1 to Metal4 37 to 40%, Activ 34.1 and 34.0%, GatPoly 14.7 and 15.0%, Metal5 66.3 and 66.0%, TopMetal1 36.1 and 40.8%, TopMetal2 68.8 and 67.8% | `make network-density` |
 | Differential pairs of the OTA, wiring in all | 0.00 to 0.01% apart | `make wiring-balance` |
 | Each coupling of a differential net against its mirror image, above 10 aF | 0.12% at worst (INP and INN to VSS, 1268.8 against 1267.3 aF) | `make wiring-balance` |
 | Differential pairs of the CMFB | 0.00% | `make wiring-balance` |
@@ -891,11 +951,8 @@ reads 145.5 and 159.3 uVrms in the noise row at typical in run AI, 1.21 and 1.33
 row (`make fault-damping-short-drawn` read 155.0 and 169.7 uVrms on a build with the former
 2 pF of compensation).
 
-The networks fall short of the kit's global minima for a finished block in Activ and
-GatPoly, since the switch bands hold no fill, and exceed its maxima in Metal5, where the
-bottom plates alone cover half of each network. TopMetal2 sits just under its 70% because
-the shield is slit in the gaps between columns. The macro's own channels bring its global
-figures toward the targets.
+TopMetal2 sits just under its 70% over each network because the shield is slit in the
+gaps between columns.
 
 The extraction holds the plates that the schematics estimated (doc/runs, network_plates).
 Each summing node carries 494 fF to VSS against 145.5 fF estimated, most of it the shield

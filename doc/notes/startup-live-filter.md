@@ -33,8 +33,9 @@ The record stays 60 us with its 25 ns step cap. The ring must match the ideal lo
 The ideal loop is read one clock period later than in the psr post. Branch b samples the
 input in phase 1 and integrator 1 updates in phase 2, so the V1 that we read at the end of
 phase 1 answers the input sampled a period earlier. With that lag the typical ring came
-within 0.9% and 0.12 deg of the ideal loop's. The psr post still takes the loop without the
-lag, which puts its expected ring 1.1% low (4.858 against 4.914 mV), well inside its 50%.
+within 0.9% and 0.12 deg of the ideal loop's. The psr post had taken the loop without the
+lag, which put its expected ring 1.1% low (4.858 against 4.914 mV), well inside its 50%; it
+now takes the same lag.
 
 The phase catches what the amplitude lets through: an inverted output, or a filter that
 answers a kick 2.3 us or more away from the deck's. The post also holds the kick at the input
