@@ -667,3 +667,109 @@ the macro.
        switch open off before it fits a branch.
      - ``make capacitor-merge``: 6.5842 ns on the units, 6.5848 ns merged, at slow_cold;
        note "Capacitor units merged, and the switch bench that saw their series resistor".
+
+Bias drawn, cells filled and a live start-up
+--------------------------------------------
+
+The tenth round read the compact networks, the noise margin and the start-up as landed, and
+the eleventh read the plan that followed. Their findings on the start-up, the density, the
+clock lines and the bias close here. The macro's findings (the floorplan, one extraction,
+the faults on the macro) come with the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - With the bench's 10 uA reference at 0 A both OTAs draw 1.6 uA, yet the switched
+       capacitors pump the common modes to their references: the outputs settled in
+       36.99 us and the summing nodes in 45.49 us at typical, inside the 50 us row. Only the
+       100 uA current floor refused it, and a flat macro keeps no meters.
+     - high
+     - The start-up deck kicks the input with half a period of f0 at 40 mV peak at 25 us,
+       once the common modes have settled, and fits V1 from 39.49 to 59.49 us as a free
+       ring. Its f0 and Q must lie within their rows' limits and its amplitude and phase
+       within 50% and 30 deg of the ideal loop's. A biquad that fails gets the record's
+       length, 60 us, and the post refuses a record no longer than the row's bound. The
+       current floor stays where the view keeps its meters. No run grew.
+     - ``make startup-bias-open`` (doc/runs, startup_bias_open): the reference at 0 A and
+       IBIAS open, at typical and slow_cold, each 60 us through the ring alone (at 0 A
+       the ring sits at 14.8 kHz and Q 1.45, or holds no ringing pole); the startup and
+       bias_startup rows in sign-off; tests/measure/test_startup.py.
+   * - The start-up post read fold nodes and VCN inside the OTA, which a flat macro does
+       not label, so a fault's run on the macro would crash rather than miss.
+     - high
+     - The deck probes ports and nets of usvar_biquad's own body alone (the summing
+       nodes, the booster joins), and the ring shows a live filter on any view.
+     - benches/startup.sp; psr's probes were read and are pins of the top level. The
+       macro's labels come with the macro (signoff/pending, usvar_macro).
+   * - The cells were under the kit's density minimums before the macro added anything
+       (over 325,585 um2 Activ 32.7%, GatPoly 14.5%, Metal1 34.7%, Metal2 32.5%, Metal4
+       32.9%), so no compact floorplan could fill its channels to make up the rest.
+     - high
+     - VSS fill from one routine of layout/drawing.py, every piece tied to VSS: in the
+       networks' switch bands (mirrored, the summing-node band only beyond its switches),
+       beside and under the OTA's rows and caps, above the CMFB's devices, under the
+       driver's caps, and around the bias's matched rows. No fill lies in a matched array
+       or on the top metals over a top plate.
+     - ``make density`` (doc/runs, density): every minimum met over the cells' summed
+       area, the bias included (DENSITY_SUM). network_settling, the mirror checks,
+       the tie distances and core_pm in sign-off and doc/runs.
+   * - The clock-to-reference record judged P1E and P2E only, and not the CMFB, whose P1E
+       coupled 0.85 fF to VCMREF against P2E's 0.045 fF.
+     - medium
+     - The CMFB's VCMREF line has a VSS line on each side of its device row, which
+       screens P1E. The record reads the CMFB, every clock line against 5 fF to each
+       reference the cell touches, and P1E against P2E within 10%.
+     - ``make network-references`` (doc/runs, network_references): the CMFB's P1E and P2E
+       0.038 fF each to VCMREF, every line under 5 fF (network 2's P2LB to VCMO 4.80 fF at
+       most).
+   * - The late lines cannot match between phases, since the switches that touch VCMO
+       belong to one phase by the topology.
+     - high
+     - The record gives the net charge that each phase change puts on each reference and
+       what it leaves on VCMO at its 20 pF one phase later.
+     - ``make network-references``: 2.41 fC on VCMO at each change from phase 1 to phase 2
+       (the other sign back) over both networks and both CMFBs, a 120 uV step on its 20 pF and
+       11 uV left at the sampling instant one phase later; VCMI and VCMREF under 0.02 fC.
+   * - The CMFB fault edited only the bias schematic, so once the bias was drawn it would
+       simulate the unchanged layout (ninth round).
+     - high
+     - The bias is drawn (layout/usvar_bias.py) and judged in usvar_bias. The fault puts
+       xcmref's source on VDD in the layout script and the schematic alike (an NMOS body
+       cannot sit on VDD in this substrate), with a build that draws and extracts the bias,
+       and lives in usvar_bias alone.
+     - Caught at four corners in sign-off (60 us); ``make bias-fault`` (doc/runs,
+       bias_fault_cmfb_reference_vdd): VCMREF at VDD, the output common mode 0.55 V low.
+   * - The first order's CPU did not add up: a kick that waited for the 50 us bound and a
+       second configuration running the CMFB fault again would have taken it past 170
+       CPU-minutes.
+     - high
+     - The kick at 25 us, its ring inside the present 60 us record; the CMFB fault in
+       usvar_bias only.
+     - CI_CPU
+   * - Magic's plain capacitors (fill, shield, wiring) stayed at typical at the wcs and bcs
+       corners, while the MIM moved 10%.
+     - lesser
+     - The merged netlists write each with ``scale={cap_cpara}``, the kit's parasitic
+       factor, which ngspice applies and the noise estimate and the model read at the
+       corner through their capacitor deck; signoff reads the value as a plain number.
+     - tests/layout/test_extraction.py and tests/design/test_blocks.py, through ngspice at
+       cap_typ, cap_wcs and cap_bcs; network_settling 6.59 ns at slow_cold against 6.58.
+   * - The noise estimate is an upper bound by about 1.6%, which its docstring did not say.
+     - lesser
+     - The estimate's docstring and the noise bench's note line say so.
+     - The noise rows' post logs.
+   * - The ring-down stopped at ss, 1.32 V, -40 C, one of the twelve combinations.
+     - lesser
+     - Every closed-loop deck is run at the twelve combinations on the final layouts, failures
+       recorded.
+     - ``make closed-loop-range`` (doc/runs, closed_loop_range).
+   * - With the bias drawn and the parasitics scaled, the start-up ramp stopped on vdd at
+       typical and at slow_hot, and the ota bench's held peak point at slow_cold did not
+       converge (run AK).
+     - lesser
+     - 1 nF of decoupling at the start-up deck's supply pin; the dummy transistors with all
+       four terminals on one net left out of the merged extractions, as the dummy capacitor
+       units are, which also takes about 7% off each closed-loop run.
+     - Note "Start-up ramp and held peak points after the bias was drawn"; the startup,
+       bias_startup and ota rows in sign-off.

@@ -5,23 +5,21 @@ Usvar is a fully differential switched-capacitor bandpass biquad on IHP SG13G2, 
 resonant sensor chip and runs from one supply of 1.08 to 1.32 V over -40 to 85 C, untrimmed.
 
 Unless a line says otherwise, every figure on this page comes from the sign-off run that
-`.ci/run` made from a clean clone of commit fd19429 on 2026-12-21 (run AI), which ended
-SIGNOFF PASS for all four configurations (usvar, usvar_core, usvar_network and
-usvar_driver) at four corners. In its clocked benches the next stage on each output
-switches on copies of the IP's own driver outputs (section Ports); run AG (commit f3e2056,
-2026-12-20), the sign-off before, gave it bench pulses of its own, and a figure kept from
-run AG says so. The networks are drawn compact, mirrored, shielded and
-filled, every capacitor is 1.2 times its first size and the OTA's output compensation is
-doubled (sections Layout and Noise). In that run the OTA, the CMFB, both networks and the
-drivers are their extracted layouts (Magic, capacitance only, by `make extracted`: each
-device's fingers merged into one device, the dummy capacitor units left out and the live
-units on each pair of plates merged into one capacitor of their area and perimeter), and
-the bias and the estimated wiring between the blocks are schematics. signoff words such
-rows "on the schematic" because part of the biquad is still a schematic. Figures of the
-z-domain model say so, figures from other runs name their make target, and a figure kept
-from run AD (the sign-off before, with every capacitor unit a device of its own and the
-former benches' starts and steps), from run AC (the first drawing of the networks, 2 pF of
-compensation) or from an earlier design says so.
+`.ci/run` made from a clean clone of commit c5b20cd on 2026-12-21 (run AL), which ended
+SIGNOFF PASS for all five configurations (usvar, usvar_core, usvar_network, usvar_driver
+and usvar_bias) at four corners. In that run every block is its extracted layout (Magic,
+capacitance only, by `make extracted`: each device's fingers merged into one device, the
+dummy capacitor units and the dummy transistors with all four terminals on one net left out,
+the live units on each pair of plates merged into one capacitor of their area and
+perimeter, and Magic's plain capacitors scaled by the kit's cap_cpara at the corner), the
+bias and the fill of every cell among them, and only the estimated wiring between the blocks
+is a schematic, which is why signoff words the biquad's rows "on the schematic". The
+networks are drawn compact, mirrored, shielded and filled, every capacitor is 1.2 times its
+first size and the OTA's output compensation is doubled (sections Layout and Noise). Figures
+of the z-domain model say so, figures from other runs name their make target, and a figure
+kept from an earlier run (run AI, commit fd19429, with the bias as a schematic and the cells
+unfilled; run AG, the next stage on bench pulses; run AD, every capacitor unit a device of
+its own; run AC, the first drawing of the networks) or from an earlier design says so.
 
 ## Ports
 

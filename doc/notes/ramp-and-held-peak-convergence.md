@@ -30,8 +30,13 @@ operating point at half the peak before the full one all failed the same way.
 
 ## Fix
 
-The start-up deck puts 1 nF of decoupling on the supply pin, as a supply has. It ran through
-at all four corners in both configurations, with the same settling figures as before.
+The start-up deck puts 10 nF of decoupling on the supply pin, as a supply has. 1 nF took the
+typical run through, but with the dummy transistors left out (below) the bias alone stopped
+again at slow_hot at 2.11 us (run AL, commit c5b20cd). A raised-cosine ramp in place of the
+linear one stopped at slow_cold, and a larger gmin got through but changes the circuit. With
+10 nF the deck ran through at all four corners with every cell extracted, with the bias
+alone, and with the bias under the CMFB fault, which it misses at 60 us at each, with the
+same settling figures as before.
 
 The merged netlists leave out the transistors whose four terminals are one net, the dummies
 at the ends of the matched rows (seven in each OTA, five in the bias), as they already left
