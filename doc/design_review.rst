@@ -693,7 +693,7 @@ the faults on the macro) come with the macro.
        current floor stays where the view keeps its meters. No run grew.
      - ``make startup-bias-open`` (doc/runs, startup_bias_open): the reference at 0 A and
        IBIAS open, at typical and slow_cold, each 60 us through the ring alone (at 0 A
-       the ring sits at 14.8 kHz and Q 1.45, or holds no ringing pole); the startup and
+       the ring sits at 14.9 kHz and Q 1.43, or holds no ringing pole); the startup and
        bias_startup rows in sign-off; tests/measure/test_startup.py.
    * - The start-up post read fold nodes and VCN inside the OTA, which a flat macro does
        not label, so a fault's run on the macro would crash rather than miss.
@@ -712,7 +712,8 @@ the faults on the macro) come with the macro.
        driver's caps, and around the bias's matched rows. No fill lies in a matched array
        or on the top metals over a top plate.
      - ``make density`` (doc/runs, density): every minimum met over the cells' summed
-       area, the bias included (DENSITY_SUM). network_settling, the mirror checks,
+       area, the bias included (Activ 37.41%, GatPoly 16.71%, Metal1 to Metal4 39.11 to
+       42.04%, TopMetal1 and TopMetal2 36.10 and 58.95%). network_settling, the mirror checks,
        the tie distances and core_pm in sign-off and doc/runs.
    * - The clock-to-reference record judged P1E and P2E only, and not the CMFB, whose P1E
        coupled 0.85 fF to VCMREF against P2E's 0.045 fF.
@@ -746,7 +747,9 @@ the faults on the macro) come with the macro.
      - high
      - The kick at 25 us, its ring inside the present 60 us record; the CMFB fault in
        usvar_bias only.
-     - CI_CPU
+     - Run AL, on a machine otherwise idle until its last minutes: 141.8 CPU-minutes by ``times``; run AM, the final
+       code, 178.8 with the twelve-combination record running beside it (datasheet, section
+       Power and run time). The 170 is not shown on an idle machine for the final code.
    * - Magic's plain capacitors (fill, shield, wiring) stayed at typical at the wcs and bcs
        corners, while the MIM moved 10%.
      - lesser

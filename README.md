@@ -84,55 +84,53 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit fd19429 on
-2026-12-21 (run AI), with the OTA, the CMFB, both switch networks and the drivers as their
-extracted layouts and the bias and the estimated wiring between the blocks as schematics,
-worst over typical, slow_cold, fast_hot and slow_hot (ss, 1.08 V, 85 C) and the mismatch
-samples of each row. The Usvar datasheet (section Specification rows) gives the whole
-table, and section Power and run time the CPU of the run.
+Figures from the sign-off run of `.ci/run` from a clean clone of commit fdd5dcd on
+2026-12-21 (run AM), with every block as its extracted layout (the bias, the fill of every
+cell and the corner's parasitic factor among them) and only the estimated wiring between the
+blocks as a schematic, worst over typical, slow_cold, fast_hot and slow_hot (ss, 1.08 V,
+85 C) and the mismatch samples of each row. The Usvar datasheet (section Specification rows)
+gives the whole table, and section Power and run time the CPU of the run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | f0, typical | 36.3438 to 36.8562 kHz | 36.608 kHz | met |
-| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.601 to 36.610 kHz | met |
-| Q, every corner | 9.2 to 10.8 | 10.014 to 10.021 | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 58.7 dB (slow_cold) | met |
-| THD at f0 | at most -55 dB | -96.5 dB at 539 mVpp (slow_hot, a bound) | met |
-| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 98.3 uVrms (typical, 85 C) | met |
-| Output noise at fast_hot and slow_hot, 85 C (the project's own) | at most 120 uVrms | 102.2 uVrms (fast_hot) | met |
+| f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.605 to 36.608 kHz | met |
+| Q, every corner | 9.2 to 10.8 | 10.016 to 10.023 | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 56.3 dB (slow_cold) | met |
+| THD at f0 | at most -55 dB | -96.0 dB at 539 mVpp (slow_hot, a bound) | met |
+| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 98.2 uVrms (typical, 85 C) | met |
+| Output noise at fast_hot and slow_hot, 85 C (the project's own) | at most 120 uVrms | 102.3 uVrms (fast_hot) | met |
 | OTA gain, each phase | at least 62 dB | 78.5 dB (fast_hot) | met |
 | OTA gain at its own swing peaks (the project's own) | at least 62 dB | 77.9 dB (fast_hot) | met |
-| OTA phase margin, each phase | at least 60 deg | 88.8 deg (fast_hot) | met |
-| CMFB loop phase margin | at least 45 deg | 87.5 deg (slow_cold) | met |
-| Booster loop phase margin | at least 45 deg | 65.8 deg (typical) | met |
-| Start-up of the output and summing-node common modes | at most 50 us | 21.99 us (typical) | met |
+| OTA phase margin, each phase | at least 60 deg | 88.9 deg (fast_hot) | met |
+| CMFB loop phase margin | at least 45 deg | 86.6 deg (slow_cold) | met |
+| Booster loop phase margin | at least 45 deg | 66.1 deg (typical) | met |
+| Start-up of the output and summing-node common modes, with a live filter | at most 50 us | 21.99 us (typical) | met |
 | Power at typical | at most 0.6 mW | 0.397 mW | met |
 | Drawn core: OTA with CMFB, held integrator | at least 60 deg | 86.8 deg (fast_hot) | met |
-| Drawn networks: largest branch RC | at most 10 ns | 6.58 ns (slow_cold) | met |
-| Drawn drivers: non-overlap under the switch load | at least 10 ns | 15.13 ns (slow_hot) | met |
-| z-domain model Q against the transistors, every corner | within 3% | -0.22 to -0.18% | met |
+| Drawn networks: largest branch RC | at most 10 ns | 6.60 ns (slow_cold) | met |
+| Drawn drivers: non-overlap under the switch load | at least 10 ns | 14.89 ns (slow_hot) | met |
+| Drawn bias: start-up with a live filter, the rest as schematics | at most 50 us | 21.99 us (typical) | met |
+| z-domain model Q against the transistors, every corner | within 3% | -0.21 to -0.20% | met |
 | Recovery after a 2000 mVpp burst (the project's own, three corners) | at most 8.7 us | 5.523 us | met |
-| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.606 to 36.607 kHz, 10.018 to 10.020 | met |
-| Stretch: supply rejection | at least 60 dB | 58.7 dB | missed (stretch) |
-| Stretch: Q within 4% | 9.6 to 10.4 | 10.014 to 10.021 | met (stretch) |
+| f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.605 to 36.607 kHz, 10.015 to 10.021 | met |
+| Stretch: supply rejection | at least 60 dB | 56.3 dB | missed (stretch) |
+| Stretch: Q within 4% | 9.6 to 10.4 | 10.016 to 10.023 | met (stretch) |
 
-Every drawn cell is DRC clean in the kit's deck and matches its schematic in LVS, every
-active lies within 17.4 um of a tie, every coupling of a differential net of the OTA within
-0.12% of its mirror image and of the networks within 0.65%, and all four planted faults are
-caught (the damping array at one unit a side, drawn and extracted, fails the noise row at
-145.5 and 159.3 uVrms, the CMFB reference on VDD fails start-up at 60 us, the swapped input
-gate and a capacitor unit's top plate on the other half's summing node fail LVS). The
-networks are compact (282,656 um2 together, 38% less than their first drawing), shielded on
-TopMetal2 and filled under their arrays, and the IP holds 138,200 um2 of MIM, 14,596 of it
-dummies. All four configurations end SIGNOFF PASS. signoff/pending lists what is still short
-of its goal: the stretch row of the supply spur, which gates nothing (58.7 dB at worst), the
-50 mV headroom criterion at rest, which the folding sinks miss by up to 10 mV at -40 C at
-tt and ff while every device stays saturated at the swing peaks at all twelve combinations
-(`make operating-range`, on the 2 pF compensation), the overload rows at slow_hot, where a
-burst that overloads the other corners leaves V2 past the stack's knee for 14.5 us against
-the 8.7 us bound, the summing nodes' return from a railed start, the settling budget of
-1e-4 a phase at full scale at slow_hot, where V2 leaves 5.6e-4 at 540 mVpp (`make
-boosters`), and the bias and the macro, which are not drawn yet.
+Every drawn cell is DRC clean in the kit's deck (the bias with the kit's density rules on)
+and matches its schematic in LVS, every active lies within 17.4 um of a tie, every coupling
+of a differential net of the OTA within 0.12% of its mirror image and of the networks within
+0.65%, and all five planted faults are caught (the damping array at one unit a side, drawn
+and extracted, fails the noise row, the CMFB reference diode's source on VDD in the drawn
+bias fails bias_startup at 60 us, the swapped input gate and a capacitor unit's top plate on
+the other half's summing node fail LVS). The cells together meet the kit's density minimums
+over their summed area (`make density`). All five configurations end SIGNOFF PASS.
+signoff/pending lists what is still short of its goal: the stretch row of the supply spur,
+which gates nothing (56.3 dB at worst, 8 of 20 samples under 60 dB, not comparable sample by
+sample with the former runs, because every netlist changed and the mismatch draws follow the
+netlists), the project's own criteria
+on headroom at rest, overload and railed-start recovery at slow_hot and full-scale settling,
+and the macro, which is not drawn yet.
 
 ## Benches
 
