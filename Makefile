@@ -875,7 +875,7 @@ bias-startup: bias-extracted
 	grep -h '^row ' $(DEV)/bias_startup.log >> doc/runs/bias_startup.txt
 	$(call every_figure,usvar_bias.sim.startup,startup,doc/runs/bias_startup.txt)
 	cat doc/runs/bias_startup.txt
-	grep -q '^row bias_startup, met .*; 4 values ' doc/runs/bias_startup.txt
+	grep -q '^row bias_startup, met: .*; 4 values ' doc/runs/bias_startup.txt
 
 # The CMFB reference fault on the drawn bias: the patched layout drawn and extracted in a
 # copy, then the startup deck with VCMREF's level over its last ten periods, on the bias
@@ -1035,7 +1035,8 @@ operating-range: $(DEV)/oppoint.toml $(DEV)/oppoint.sp
 		--title "$(CARRIER_COMMIT). V2 a side is the carrier's V2 scaled to 500 mVpp of V1."
 
 # The closed-loop benches at the twelve combinations, every drawn cell extracted: ring-down,
-# carrier, start-up and overload without mismatch, psr with its first mismatch sample. The
+# carrier, start-up and overload without mismatch, psr with its first mismatch sample (signoff
+# draws two or more, so two are run and the record reads the first). The
 # record keeps every run that gave no figures, with the line that says why, and the target
 # fails after writing it when one did. About 60 runs and 160 CPU-minutes.
 CLOSED_BENCHES = ringdown carrier startup overload
@@ -1044,9 +1045,9 @@ CLOSED_AT = --corner typical,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-40
 closed-loop-range: extracted
 	$(call committed,benches circuits layout usvar Makefile signoff/usvar.toml)
 	-signoff sim $(CONFIG) $(CLOSED_BENCHES) $(CLOSED_AT) --samples 0 --out $(RANGE_RUNS)_closed > $(DEV)/range_closed.log 2>&1
-	-signoff sim $(CONFIG) psr $(CLOSED_AT) --samples 1 --out $(RANGE_RUNS)_psr > $(DEV)/range_psr.log 2>&1
+	-signoff sim $(CONFIG) psr $(CLOSED_AT) --samples 2 --out $(RANGE_RUNS)_psr > $(DEV)/range_psr.log 2>&1
 	$(PYTHON) -m usvar.reports.closed_loop_range $(foreach bench,$(CLOSED_BENCHES),$(bench)=$(RANGE_RUNS)_closed/spec/$(bench)) \
-		psr=$(RANGE_RUNS)_psr/spec/psr --out doc/runs/closed_loop_range.txt \
+		psr=$(RANGE_RUNS)_psr/spec/psr:1 --out doc/runs/closed_loop_range.txt \
 		--title "Recorded by make closed-loop-range at commit $(COMMIT) ($(EXTRACTED_VIEW)), the twelve combinations of tt, ss" \
 		--title "and ff (with the typical, wcs and bcs passives of typical, slow_cold and fast_hot), 1.08 and 1.32 V, -40 and 85 C;" \
 		--title "ringdown, carrier, startup and overload without mismatch, psr with its first mismatch sample"

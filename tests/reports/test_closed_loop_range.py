@@ -48,14 +48,22 @@ def test_a_run_without_its_figure_fails(tmp_path):
     assert record({"ringdown": root})[1] == 12
 
 
-def test_sampled_runs_are_read(tmp_path):
+def test_the_sample_asked_for_is_read_and_no_other(tmp_path):
     root = sweep(tmp_path, "psr", lambda combination: {"rejection_db": 70.0, "spur_mvpp": 0.006}, sample=True)
-    assert record({"psr": root})[1] == 0
+    assert record({"psr": root}, {"psr": 1})[1] == 0
+    # without the sample every run is another sample's, so none is read
+    assert record({"psr": root})[1] == 12
+    for combination in combinations():
+        name = f"{combination.corner}_temp_{combination.temp:g}_vdd_{combination.vdd:g}_sample_2"
+        (root / name).mkdir()
+        (root / name / "post.log").write_text("rejection_db = 40\nspur_mvpp = 0.2\n")
+    lines, failed = record({"psr": root}, {"psr": 1})
+    assert failed == 0 and not any("| 40 |" in line for line in lines)
 
 
 def test_two_runs_of_one_combination_fail(tmp_path):
-    root = sweep(tmp_path, "psr", lambda combination: {"rejection_db": 70.0, "spur_mvpp": 0.006}, sample=True)
-    (root / "typical_temp_85_vdd_1.32").mkdir()
+    root = sweep(tmp_path, "psr", lambda combination: {"rejection_db": 70.0, "spur_mvpp": 0.006})
+    (root / "typical_temp_85.0_vdd_1.32").mkdir()
     with pytest.raises(MeasurementError):
         runs(root)
 
@@ -68,3 +76,5 @@ def test_the_command_writes_the_record_and_fails_on_a_stop(tmp_path):
     assert main([f"ringdown={tmp_path / 'none'}", "--out", str(out)]) == 2
     with pytest.raises(SystemExit):
         main([f"nobench={root}", "--out", str(out)])
+    with pytest.raises(SystemExit):
+        main([f"ringdown={root}:0", "--out", str(out)])

@@ -21,14 +21,19 @@ FIGURES = {
 STOPS = re.compile(r"timestep too small|error|stopped|aborted|failed", re.I)
 
 
-def runs(root: Path) -> dict[Combination, Path]:
-    """Run folders named CORNER_temp_T_vdd_V, with a _sample_N suffix where mismatch was drawn, by combination."""
+def runs(root: Path, sample: int | None = None) -> dict[Combination, Path]:
+    """Run folders named CORNER_temp_T_vdd_V, with a _sample_N suffix where mismatch was drawn, by combination.
+
+    With a sample given, only that sample's runs are read, since signoff draws two or more.
+    """
     if not root.is_dir():
         raise MeasurementError(f"{root} is not a folder of runs")
     found = {}
     for folder in sorted(root.iterdir()):
         match = FOLDER.match(folder.name)
         if not match or match["corner"] not in CORNERS:
+            continue
+        if (int(match["sample"]) if match["sample"] else None) != sample:
             continue
         key = Combination(match["corner"], float(match["vdd"]), float(match["temp"]))
         if key in found:
@@ -62,9 +67,9 @@ def result(bench: str, folder: Path | None) -> tuple[dict[str, float], str]:
     return figures, ""
 
 
-def record(roots: dict[str, Path]) -> tuple[list[str], int]:
+def record(roots: dict[str, Path], samples: dict[str, int] | None = None) -> tuple[list[str], int]:
     """Lines of the record and the number of runs that gave no figures."""
-    found = {bench: runs(root) for bench, root in roots.items()}
+    found = {bench: runs(root, (samples or {}).get(bench)) for bench, root in roots.items()}
     benches = list(roots)
     header = ["Process", "VDD (V)", "Temp (C)"] + [f"{bench} {FIGURES[bench][0]}" for bench in benches]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -88,18 +93,24 @@ def record(roots: dict[str, Path]) -> tuple[list[str], int]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.reports.closed_loop_range", description=__doc__)
-    parser.add_argument("runs", nargs="+", help="BENCH=FOLDER, the spec/BENCH folder of a signoff sim over the twelve")
+    parser.add_argument("runs", nargs="+", help="BENCH=FOLDER or BENCH=FOLDER:SAMPLE, the spec/BENCH folder of a "
+                                                "signoff sim over the twelve and the mismatch sample to read")
     parser.add_argument("--out", type=Path, required=True, help="record to write")
     parser.add_argument("--title", action="append", default=[], help="a line of the record's heading")
     args = parser.parse_args(argv)
-    roots = {}
+    roots, samples = {}, {}
     for entry in args.runs:
         bench, separator, folder = entry.partition("=")
         if not separator or bench not in FIGURES:
             parser.error(f"'{entry}' is not BENCH=FOLDER with a bench of {', '.join(FIGURES)}")
+        folder, colon, sample = folder.rpartition(":") if ":" in folder else (folder, "", "")
+        if colon:
+            if not sample.isdigit() or int(sample) < 1:
+                parser.error(f"'{entry}' names no mismatch sample of 1 or more")
+            samples[bench] = int(sample)
         roots[bench] = Path(folder)
     try:
-        lines, failed = record(roots)
+        lines, failed = record(roots, samples)
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
