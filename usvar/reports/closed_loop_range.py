@@ -81,7 +81,7 @@ def record(roots: dict[str, Path], samples: dict[str, int] | None = None) -> tup
             figures, why = result(bench, folder)
             if why:
                 failed += 1
-                cells.append("stopped")
+                cells.append("no figures")
                 details.append(f"{combination.label} {bench}: {why}")
                 continue
             cells.append(f"{figures[FIGURES[bench][0]]:.5g}")

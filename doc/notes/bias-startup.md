@@ -65,3 +65,12 @@ feeders have nothing to sink into and VCMREF rises to within 0.5 mV of VDD. The 
 both output common modes to the low rail, the fold nodes end 165 mV from VCN, and the post
 prints the record length. In the configuration the fault's build is `make bias-extracted`,
 which draws and extracts the bias alone in the copy.
+
+## Since then
+
+The start-up deck now kicks the input at 25 us and checks the ring, and it carries 10 nF of
+decoupling at the supply pin (note "Start-up ramp and held peak points after the bias was
+drawn"). `make bias-startup` and `make bias-fault` were run again on that deck: bias_startup
+reads 20.99 to 21.99 us at the four corners with the ring at 36.598 to 36.600 kHz and Q 9.995
+to 10.002, and under the fault VCMREF sits at 1.1994 V, the output common modes end 0.55 V
+under VCMO and V1 decays after the kick without ringing, so the run reads 60 us.
