@@ -700,8 +700,9 @@ the faults on the macro) come with the macro.
      - high
      - The deck probes ports and nets of usvar_biquad's own body alone (the summing
        nodes, the booster joins), and the ring shows a live filter on any view.
-     - benches/startup.sp; psr's probes were read and are pins of the top level. The
-       macro's labels come with the macro (signoff/pending, usvar_macro).
+     - benches/startup.sp; psr's node probes were read and are pins of the top level, and
+       its two supply meters belong to the bench's metered copy. The macro's labels come
+       with the macro (signoff/pending, usvar_macro).
    * - The cells were under the kit's density minimums before the macro added anything
        (over 325,585 um2 Activ 32.7%, GatPoly 14.5%, Metal1 34.7%, Metal2 32.5%, Metal4
        32.9%), so no compact floorplan could fill its channels to make up the rest.

@@ -14,8 +14,8 @@ def rows(text):
 def test_each_clock_against_each_reference():
     name, found = couplings(TEXT)
     assert name == "usvar_network1"
-    assert found[("P1E", "VCMI")] == pytest.approx(330e-18)
-    assert found[("P1LB", "VCMO")] == pytest.approx(4.21e-15)
+    assert found[("P1E", "VCMI")] == pytest.approx(330e-18, rel=1e-9, abs=0)
+    assert found[("P1LB", "VCMO")] == pytest.approx(4.21e-15, rel=1e-9, abs=0)
     # no coupling at all is a zero, not a miss
     assert found[("P1E", "VCMO")] == 0.0
 
@@ -76,8 +76,8 @@ SHIELDED = CMFB.replace("8.4863e-16", "3.817e-17").replace("4.539e-17", "3.772e-
 def test_the_cmfb_is_judged_on_its_own_references():
     name, found = couplings(CMFB)
     assert name == "usvar_cmfb"
-    assert found[("P1E", "VCMREF")] == pytest.approx(848.63e-18)
-    assert found[("P2L", "VCMO")] == pytest.approx(1.35e-15)
+    assert found[("P1E", "VCMREF")] == pytest.approx(848.63e-18, rel=1e-9, abs=0)
+    assert found[("P2L", "VCMO")] == pytest.approx(1.35e-15, rel=1e-9, abs=0)
     # the CMFB has no VCMI, and the networks no VCMREF
     assert ("P1E", "VCMI") not in found
     assert ("P1E", "VCMREF") not in couplings(TEXT)[1]
@@ -97,7 +97,7 @@ def test_any_clock_line_over_the_limit_fails(line, clock, tmp_path, capsys):
     assert (worst["clock"], worst["reference"], worst["met"]) == ("P2L", "VCMO", True)
     text = SHIELDED.replace(line, line.rsplit(" ", 1)[0] + " 5.2f")
     worst = largest(couplings(text)[1])
-    assert worst["clock"] == clock and worst["farads"] == pytest.approx(5.2e-15) and not worst["met"]
+    assert worst["clock"] == clock and worst["farads"] == pytest.approx(5.2e-15, rel=1e-9, abs=0) and not worst["met"]
     path = tmp_path / "cmfb.spice"
     path.write_text(text)
     assert main([str(path)]) == 1

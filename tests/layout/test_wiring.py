@@ -30,10 +30,10 @@ def netlist(rapt="1f"):
 
 def test_ground_and_coupling_are_summed_apart():
     _, ground, coupling = capacitances(netlist())
-    assert ground["outp"] == pytest.approx(10e-15)
+    assert ground["outp"] == pytest.approx(10e-15, rel=1e-9, abs=0)
     # OUTN and CMC, the cap_cmim device left out
-    assert coupling["outp"] == pytest.approx(5e-15)
-    assert coupling["cmc"] == pytest.approx(6e-15)
+    assert coupling["outp"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert coupling["cmc"] == pytest.approx(6e-15, rel=1e-9, abs=0)
     assert "vss" not in ground
 
 
@@ -42,7 +42,7 @@ def test_each_pair_against_its_partner():
     assert name == "usvar_cmfb"
     out = rows[0]
     assert out["pair"] == "OUT"
-    assert sum(out["p"]) == pytest.approx(15e-15)
+    assert sum(out["p"]) == pytest.approx(15e-15, rel=1e-9, abs=0)
     assert out["mismatch"] == pytest.approx(0.0)
     # rant 1 fF plus 0.5 fF of coupling to rapb, rapt 1 fF
     assert rows[1]["mismatch"] == pytest.approx((1.0 - 1.5) / 1.0)
@@ -113,7 +113,7 @@ def test_each_coupling_is_summed_and_meets_its_image():
     # FOLDP to VBN comes as 2 fF and 1.5 fF
     row = rows[("FOLDP", "VBN")]
     assert row["image"] == ("FOLDN", "VBN")
-    assert row["p"] == pytest.approx(3.5e-15) and row["n"] == pytest.approx(3.5e-15)
+    assert row["p"] == pytest.approx(3.5e-15, rel=1e-9, abs=0) and row["n"] == pytest.approx(3.5e-15, rel=1e-9, abs=0)
     assert all(row["met"] and row["difference"] == pytest.approx(0.0) for row in rows.values())
     # the pair's own coupling is its own image
     assert ("FOLDP", "FOLDN") not in rows
@@ -124,7 +124,7 @@ def test_a_coupling_is_held_against_its_image_and_not_its_partner():
     # FOLDP to CASCODEN (1 fF) against FOLDN to CASCODEP (1 fF), never against FOLDN to CASCODEN (2 fF)
     row = rows[("FOLDP", "CASCODEN")]
     assert row["image"] == ("FOLDN", "CASCODEP")
-    assert row["p"] == pytest.approx(1e-15) and row["n"] == pytest.approx(1e-15)
+    assert row["p"] == pytest.approx(1e-15, rel=1e-9, abs=0) and row["n"] == pytest.approx(1e-15, rel=1e-9, abs=0)
     # named from the side whose first pair net is P: INP to FOLDN, not INN to FOLDP
     assert rows[("INP", "FOLDN")]["image"] == ("INN", "FOLDP")
     assert ("INN", "FOLDP") not in rows
