@@ -12,7 +12,7 @@ FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd
 
 # the figures each bench is read for, the first its table column
 FIGURES = {
-    "ringdown": ("f0_khz", "q", "power_mw"),
+    "ringdown": ("f0_khz", "q"),
     "carrier": ("thd_db", "output_mvpp"),
     "psr": ("rejection_db", "spur_mvpp"),
     "startup": ("settle_us",),
