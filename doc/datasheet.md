@@ -409,7 +409,29 @@ cell extracted and the passives of the locked corner whose process each combinat
 without mismatch and psr with its first mismatch sample. A run that gives no figures stays in
 the record with the line that says why.
 
-CLOSED_TABLE
+| Process | VDD (V) | Temp (C) | Ring-down f0 (kHz) | Ring-down Q | THD of V1 (dB) | Start-up (us) | Overload recovery (us) | Supply spur, sample 1 (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -40 | 36.608 | 10.022 | -111.4 | 20.99 | 5.523 | 59.8 |
+| tt | 1.08 | 85 | 36.606 | 10.015 | -103.8 | 19.99 | 9.523 (late) | 58.8 |
+| tt | 1.32 | -40 | 36.608 | 10.025 | -106.0 | 22.99 | 5.523 | 58.6 |
+| tt | 1.32 | 85 | 36.607 | 10.019 | -106.9 | 21.99 | 5.523 | 58.1 |
+| ss | 1.08 | -40 | 36.608 | 10.023 | -105.5 | 20.99 | 5.523 | 62.1 |
+| ss | 1.08 | 85 | 36.606 | 10.016 | -96.0 | 20.99 | 9.523 (late) | 59.8 |
+| ss | 1.32 | -40 | 36.608 | 10.026 | -103.2 | 23.99 | 5.523 | 59.2 |
+| ss | 1.32 | 85 | 36.607 | 10.021 | -98.5 | 22.99 | 5.523 | 58.6 |
+| ff | 1.08 | -40 | 36.608 | 10.021 | -112.0 | 19.99 | 5.523 | 58.7 |
+| ff | 1.08 | 85 | 36.606 | 10.012 | -103.1 | 19.99 | 9.523 (late) | 57.7 |
+| ff | 1.32 | -40 | 36.608 | 10.024 | -104.2 | 22.99 | 5.523 | 57.8 |
+| ff | 1.32 | 85 | 36.606 | 10.016 | -113.8 | 20.99 | 5.523 | 56.4 |
+
+Every deck ran to its end at all twelve combinations, the ring-down at ss, 1.32 V and -40 C
+among them (f0 36.608 kHz, Q 10.026). f0 stays within 36.606 to 36.608 kHz and Q within 10.012
+to 10.026, THD of V1 at -96.0 dB or lower (a bound at the fit's floor) and the start-up at
+19.99 to 23.99 us. The overload recovers in 5.523 us at nine combinations and in 9.523 us at
+1.08 V and 85 C at every process, past the 8.7 us of the project's own overload rows, whose
+post then gives no f0 or Q (signoff/pending, overload_slow_hot). The supply spur's first
+mismatch sample lies at 56.4 to 62.1 dB, every one inside the 46 dB row and all but one under
+the 60 dB stretch row.
 
 ## Noise
 
