@@ -767,7 +767,10 @@ the faults on the macro) come with the macro.
      - lesser
      - Every closed-loop deck is run at the twelve combinations on the final layouts, failures
        recorded.
-     - ``make closed-loop-range`` (doc/runs, closed_loop_range).
+     - ``make closed-loop-range`` (doc/runs, closed_loop_range): every deck ran to its end at
+       all twelve, the ring-down at ss, 1.32 V, -40 C at 36.608 kHz and Q 10.026; the overload
+       at 1.08 V and 85 C recovers in 9.523 us at every process, past the project's own 8.7 us
+       (signoff/pending, overload_slow_hot).
    * - With the bias drawn and the parasitics scaled, the start-up ramp stopped on vdd at
        typical and at slow_hot, and the ota bench's held peak point at slow_cold did not
        converge (run AK).

@@ -59,13 +59,13 @@ With 20 pF on the pin, 5 fF of coupling from a 1.2 V phase line kicks a referenc
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
 every phase line at its idle level from 40 to 240 us and then restarts the clocks; the
-record (doc/runs, stopped_clock, typical, every drawn cell extracted, made before the
-capacitor units were merged and the next stage's copy was made as drawn) gives the common modes
-that the stop leaves and the time until every output and summing-node common mode is back
-within 20 mV: after 200 us the output common modes sit 22.6 mV and the summing nodes
-21.8 mV above their references, V1 is unchanged, and every common mode is back within
-20 mV at the end of the first phase after the restart (0.49 us). The other corners have not
-been run. A stop much longer
+record (doc/runs, stopped_clock, at typical and fast_hot with every drawn cell extracted,
+the bias among them) gives the common modes that the stop leaves and the time until every
+output and summing-node common mode is back within 20 mV. After 200 us the output common
+modes sit 20.3 mV and the summing nodes 20.0 to 20.4 mV above their references at typical,
+and 37.9 mV and 38.0 to 39.0 mV at fast_hot, where the junctions leak most; V1 moves by
+under 4 uV, and every common mode is back within 20 mV at the end of the first phase after
+the restart (0.49 us) at both corners. slow_cold and slow_hot have not been run. A stop much longer
 than the record, or a stop with the supply off, ends as a power-up, which the startup row
 covers.
 
@@ -94,8 +94,8 @@ at slow_hot too, where the low supply meets the heat.
 
 Every row of the locked limits at each corner, over the mismatch samples where the row has
 them (least to greatest), with the limit and the status as signoff printed them. Rows of
-the whole biquad ran with every drawn cell extracted and the bias and wire estimates as
-schematics, which signoff calls "on the schematic". The model_q row compares the z-domain model with the
+the whole biquad ran with every drawn cell extracted, the bias among them, and the wire
+estimates as schematics, which signoff calls "on the schematic". The model_q row compares the z-domain model with the
 transistors, and the noise rows are the estimate from .noise and kT/C, at 27 and 85 C at
 typical and at 85 C at fast_hot and slow_hot (noise_corners, the project's own).
 
