@@ -29,7 +29,7 @@ import math
 import sys
 from pathlib import Path
 
-from usvar.design.netlist import value
+from usvar.design.netlist import CORNER_SCALE as PARASITIC_FACTOR, value
 from usvar.measure.records import MeasurementError
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -203,7 +203,7 @@ def merge_capacitors(text: str) -> tuple[str, int, int]:
     return "\n".join(rendered) + "\n", before, after
 
 
-CORNER_SCALE = "scale={cap_cpara}"
+CORNER_SCALE = f"scale={PARASITIC_FACTOR}"
 SCALED_NOTE = "* plain capacitors scaled by the kit's cap_cpara at the corner"
 
 
