@@ -1,6 +1,7 @@
 import pytest
 
-from usvar.measure.loopgain import check_held, main, read_figures, summarise
+from usvar.measure.loopgain import check_held, main, summarise
+from usvar.measure.records import read_figures
 from usvar.measure.records import MeasurementError
 
 

@@ -1,10 +1,7 @@
 """Figures of the core bench: the drawn OTA with its CMFB as a held integrator."""
 
-import argparse
-from pathlib import Path
-
 from usvar.measure.loopgain import OPERATING_POINT_LIMIT_MV
-from usvar.measure.records import MeasurementError, read_figures, run
+from usvar.measure.records import MeasurementError, figures_command, run
 
 FIGURES = ("pm_deg", "gain_db", "ugf_mhz")
 
@@ -29,13 +26,8 @@ def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT
     return summary
 
 
-def measure(argv: list[str] | None = None) -> dict[str, float]:
-    parser = argparse.ArgumentParser(prog="python3 -m usvar.measure.core", description=__doc__)
-    parser.add_argument("file", type=Path, help="figures written by the core bench")
-    parser.add_argument("--limit-mv", type=float, default=OPERATING_POINT_LIMIT_MV,
-                        help="largest operating-point error against the transient")
-    args = parser.parse_args(argv)
-    return summarise(read_figures(args.file), args.limit_mv)
+measure = figures_command(summarise, "python3 -m usvar.measure.core", __doc__, "core", OPERATING_POINT_LIMIT_MV,
+                          "largest operating-point error against the transient")
 
 
 def main(argv: list[str] | None = None) -> int:

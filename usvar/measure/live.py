@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from usvar.design.poles import pole_from_response, response_from_pole
-from usvar.measure.records import MeasurementError, read_figures, run
+from usvar.measure.records import MeasurementError, checked_samples, read_figures, run
 
 F0_HZ = 36.6e3
 Q = 10.0
@@ -102,13 +102,7 @@ def fit_ring(samples, fc: float = CLOCK_HZ) -> Ring:
     holds to MAXIMUM_RING_RESIDUAL. Too few samples is an error of the bench, and a record that
     holds no decaying ring raises DeadFilter.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < MINIMUM_RING_SAMPLES:
-        raise MeasurementError(f"the ring fit needs at least {MINIMUM_RING_SAMPLES} samples, got {samples.size}")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("the ring record contains non-finite samples")
-    if not (math.isfinite(fc) and fc > 0):
-        raise MeasurementError(f"sampling rate {fc} is not positive")
+    samples = checked_samples(samples, fc, MINIMUM_RING_SAMPLES, "the ring after the kick")
     if np.ptp(samples) <= 1e-9 * max(np.max(np.abs(samples)), 1e-3):
         raise DeadFilter("V1 holds no ring after the kick")
 

@@ -1,9 +1,6 @@
 """Figures of the OTA bench: worst of both OTAs in each held phase."""
 
-import argparse
-from pathlib import Path
-
-from usvar.measure.records import MeasurementError, read_figures, run
+from usvar.measure.records import MeasurementError, figures_command, run
 
 OTAS = (1, 2)
 PHASES = (1, 2)
@@ -101,13 +98,8 @@ def summarise(figures: dict[str, float], limit_mv: float = OPERATING_POINT_LIMIT
     return summary
 
 
-def measure(argv: list[str] | None = None) -> dict[str, float]:
-    parser = argparse.ArgumentParser(prog="python3 -m usvar.measure.loopgain", description=__doc__)
-    parser.add_argument("file", type=Path, help="figures written by the ota bench")
-    parser.add_argument("--limit-mv", type=float, default=OPERATING_POINT_LIMIT_MV,
-                        help="largest operating-point error against the transient")
-    args = parser.parse_args(argv)
-    return summarise(read_figures(args.file), args.limit_mv)
+measure = figures_command(summarise, "python3 -m usvar.measure.loopgain", __doc__, "ota", OPERATING_POINT_LIMIT_MV,
+                          "largest operating-point error against the transient")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,11 +1,8 @@
 """Each OTA's incremental gain at DC with its held output at its own swing peaks."""
 
-import argparse
-from pathlib import Path
-
 from usvar.measure import loopgain
 from usvar.measure.oppoint import COMMON_MODE_MV, SWING_TOLERANCE
-from usvar.measure.records import MeasurementError, read_figures, run
+from usvar.measure.records import MeasurementError, figures_command, run
 
 POINTS = {"positive": 1, "negative": -1}
 
@@ -87,13 +84,9 @@ def summarise(figures: dict[str, float], limit_mv: float = loopgain.OPERATING_PO
     return summary
 
 
-def measure(argv: list[str] | None = None) -> dict[str, float]:
-    parser = argparse.ArgumentParser(prog="python3 -m usvar.measure.peakgain", description=__doc__)
-    parser.add_argument("file", type=Path, help="figures written by the ota bench")
-    parser.add_argument("--limit-mv", type=float, default=loopgain.OPERATING_POINT_LIMIT_MV,
-                        help="largest error of a held point against where its DC paths should hold it")
-    args = parser.parse_args(argv)
-    return summarise(read_figures(args.file), args.limit_mv)
+measure = figures_command(summarise, "python3 -m usvar.measure.peakgain", __doc__, "ota",
+                          loopgain.OPERATING_POINT_LIMIT_MV,
+                          "largest error of a held point against where its DC paths should hold it")
 
 
 def main(argv: list[str] | None = None) -> int:

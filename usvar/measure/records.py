@@ -147,6 +147,29 @@ def sampled_record(args: argparse.Namespace) -> np.ndarray:
     return sample(time, values, args.period, args.start, args.offset, args.stop)
 
 
+def checked_samples(samples, rate: float, minimum: int, what: str = "record") -> np.ndarray:
+    """A record sampled at rate as a 1-D array of at least minimum finite samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < minimum:
+        raise MeasurementError(f"{what} is too short: at least {minimum} samples are needed, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError(f"{what} contains non-finite samples")
+    if not (math.isfinite(rate) and rate > 0):
+        raise MeasurementError(f"sampling rate {rate} is not positive")
+    return samples
+
+
+def figures_command(summarise, prog: str, description: str | None, bench: str, limit_mv: float, limit_help: str):
+    """The measure() of a post that summarises a held bench's figures file within an operating-point limit."""
+    def measure(argv: list[str] | None = None) -> dict[str, float]:
+        parser = argparse.ArgumentParser(prog=prog, description=description)
+        parser.add_argument("file", type=Path, help=f"figures written by the {bench} bench")
+        parser.add_argument("--limit-mv", type=float, default=limit_mv, help=limit_help)
+        args = parser.parse_args(argv)
+        return summarise(read_figures(args.file), args.limit_mv)
+    return measure
+
+
 def print_figures(figures: dict[str, float]) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")

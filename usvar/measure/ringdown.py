@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from usvar.design.poles import response_from_pole
-from usvar.measure.records import MeasurementError, add_record_options, run, sampled_record
+from usvar.measure.records import MeasurementError, add_record_options, checked_samples, run, sampled_record
 
 # One cycle of f0 is enough on a settled record. On the extracted biquad a fit of 28 samples
 # gave f0 within 0.0003% and Q within 0.01% of a fit of 56.
@@ -64,13 +64,7 @@ def fit(samples, fc: float = 1.0e6, maximum_residual: float = MAXIMUM_RESIDUAL) 
 
     The residual is the rms misfit over the rms of the fitted damped sine.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < MINIMUM_SAMPLES:
-        raise MeasurementError(f"ring-down needs at least {MINIMUM_SAMPLES} samples, got {samples.size}")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("ring-down contains non-finite samples")
-    if not (math.isfinite(fc) and fc > 0):
-        raise MeasurementError(f"sampling rate {fc} is not positive")
+    samples = checked_samples(samples, fc, MINIMUM_SAMPLES, "the ring-down")
     if np.ptp(samples) <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
         raise MeasurementError("ring-down is flat")
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.signal.windows import blackmanharris
 
-from usvar.measure.records import MeasurementError, add_record_options, run, sampled_record
+from usvar.measure.records import MeasurementError, add_record_options, checked_samples, run, sampled_record
 
 LOBE_BINS = 4
 MINIMUM_PERIODS = 9.5
@@ -38,13 +38,7 @@ class Spectrum:
 
 
 def windowed_spectrum(samples, rate: float) -> Spectrum:
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < 4 * LOBE_BINS:
-        raise MeasurementError(f"record is too short ({samples.size} samples)")
-    if not np.all(np.isfinite(samples)):
-        raise MeasurementError("record contains non-finite samples")
-    if not (math.isfinite(rate) and rate > 0):
-        raise MeasurementError(f"sampling rate {rate} is not positive")
+    samples = checked_samples(samples, rate, 4 * LOBE_BINS)
     if np.ptp(samples) <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
         raise MeasurementError("record is flat")
 
