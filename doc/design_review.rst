@@ -775,7 +775,8 @@ the faults on the macro) come with the macro.
        typical and at slow_hot, and the ota bench's held peak point at slow_cold did not
        converge (run AK).
      - lesser
-     - 1 nF of decoupling at the start-up deck's supply pin; the dummy transistors with all
+     - 10 nF of decoupling at the start-up deck's supply pin (1 nF still stopped at slow_hot
+       with the bias alone, run AL); the dummy transistors with all
        four terminals on one net left out of the merged extractions, as the dummy capacitor
        units are, which also takes about 7% off each closed-loop run.
      - Note "Start-up ramp and held peak points after the bias was drawn"; the startup,
