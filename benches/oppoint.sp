@@ -14,8 +14,12 @@ vpeak1 peak1 0 {peak1}
 vpeak2 peak2 0 {peak2}
 
 * Each held point's op gets up to 1000 Newton iterations. With the default 100 the
-* negative peak at tt, 1.32 V, -40 C failed gmin and source stepping alike.
-.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000
+* negative peak at tt, 1.32 V, -40 C failed gmin and source stepping alike. Every op, the
+* transient's first point and each held point, skips the first Newton run and goes
+* straight to gmin stepping, as the ota deck does: with the bias drawn and the cells
+* filled, that first run left the transient's first point at ss and 85 C, at both supply
+* ends, where gmin and source stepping then failed (note "oppoint deck at ss and 85 C").
+.option method=gear reltol=1e-3 trtol=20 rshunt=1e12 itl1=1000 noopiter
 
 * The step is held to 20 ns. With the default cap of 600 ns (a fiftieth of the record)
 * the solver failed at slow_cold in the recovery from the first phase edge, 140 ns in.
