@@ -129,8 +129,8 @@ signoff/pending lists what is still short of its goal: the stretch row of the su
 which gates nothing (56.3 dB at worst, 8 of 20 samples under 60 dB, not comparable sample by
 sample with the former runs, because every netlist changed and the mismatch draws follow the
 netlists), the project's own criteria
-on headroom at rest, overload and railed-start recovery at slow_hot and full-scale settling,
-and the macro, which is not drawn yet.
+on headroom at rest at -40 C, the overload recovery and the full-scale settling at slow_hot
+and the recovery from a railed start at every corner, and the macro, which is not drawn yet.
 
 ## Benches
 

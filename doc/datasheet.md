@@ -686,31 +686,32 @@ and its time at or below 50 mV, each fold node's largest rise above VCN, and the
 error of V1 and V2 over the last 100 ns of their updates and their hold phases (note
 "Booster cut-off and settling at full scale"). At its own 10 ns step the bench leaves 11
 accepted points in that window against the 12 it needs, so it prints that it cannot decide
-the 1e-4 budget. `make boosters` (doc/runs, boosters, commit af043b1, every drawn cell
-extracted, no mismatch) decides it on a copy of the deck with the step held to 5 ns, held
+the 1e-4 budget. `make boosters` (doc/runs, boosters, commit 63cb2d8, every drawn cell
+extracted, the bias and the fill among them, no mismatch) decides it on a copy of the deck with the step held to 5 ns, held
 at typical against the same copy at reltol=1e-4.
 
 | Corner | Least booster output (mV) | Longest below 50 mV (ns) | Phases at or below 50 mV (of 72) | Settling error, V1 | Settling error, V2 | V1 in its hold phase | V2's time constant (ns) |
 |---|---|---|---|---|---|---|---|
-| typical | -5.1 | 86.8 | 42 | 6.4e-8 | 3.9e-5 | 2.8e-5 | 40.2 |
-| slow_cold | -6.9 | 108.4 | 47 | 7.5e-6 | 2.7e-5 | 1.8e-5 | 40.0 |
-| fast_hot | 4.8 | 65.2 | 36 | 1.5e-7 | 4.6e-5 | 3.3e-5 | 40.8 |
-| slow_hot | -0.6 | 83.4 | 37 | 7.2e-6 | 5.6e-4 | 4.0e-4 | 52.5 |
+| typical | -4.9 | 86.9 | 42 | 6.5e-8 | 4.0e-5 | 2.9e-5 | 40.4 |
+| slow_cold | -6.7 | 108.9 | 47 | 1.9e-6 | 2.8e-5 | 1.8e-5 | 40.5 |
+| fast_hot | 4.7 | 65.6 | 36 | 1.3e-7 | 4.2e-5 | 3.1e-5 | 40.4 |
+| slow_hot | -0.3 | 82.5 | 36 | 9.4e-6 | 6.1e-4 | 4.3e-4 | 53.3 |
 
-The reference at reltol=1e-4 gives the same figures at typical within 5% (V2 3.9e-5, the
-boosters 87.4 ns below 50 mV). On the present design the boosters cut off at every corner,
-for 65 to 108 ns in half the phases, where on the first OTA they cut off at typical and
+The reference at reltol=1e-4 gives the same figures at typical within 3% (V2 4.1e-5, the
+boosters 87.5 ns below 50 mV). On the present design the boosters cut off at every corner,
+for 65 to 109 ns in half the phases, where on the first OTA they cut off at typical and
 slow_cold only, for 23 and 34 ns. V2 settles with a time constant of about 40 ns at
-typical, slow_cold and fast_hot, the plan's budget for the closed loop, and leaves 2.7 to
-4.6e-5 of its step, within the 1e-4 budget but 8 to 92 times what the first OTA left.
-At slow_hot its time constant is 52.5 ns, and V2 leaves 5.6e-4 of its step in its update
-and V1 4.0e-4 in its hold phase, over the 1e-4 budget: that budget is missed at full scale
+typical, slow_cold and fast_hot, the plan's budget for the closed loop, and leaves 2.8 to
+4.2e-5 of its step, within the 1e-4 budget but 8 to 92 times what the first OTA left (that
+comparison is from the record at commit af043b1, before the bias was drawn and the cells
+filled, which gave 2.7 to 4.6e-5). At slow_hot its time constant is 53.3 ns, and V2 leaves
+6.1e-4 of its step in its update and V1 4.3e-4 in its hold phase, over the 1e-4 budget: that budget is missed at full scale
 at slow_hot, and it stands open in signoff/pending (settling_full_scale). The z-domain
-model, which holds each OTA to its small-signal crossing, leaves 6e-6 there (section
+model, which holds each OTA to its small-signal crossing, leaves 9e-6 there (section
 z-domain model), so the miss comes with the swing: the doubled compensation and the fill
 load each OTA's output more, and the cut-off boosters slow the cascodes while they recover.
-Which of these sets the 52.5 ns has not been split. THD at 540 mVpp holds the row at
--96.3 dB at slow_hot on the 5 ns copy, and f0 and Q come from small-signal ring-downs.
+Which of these sets the 53.3 ns has not been split. THD at 540 mVpp holds the row at
+-95.9 dB at slow_hot on the 5 ns copy, and f0 and Q come from small-signal ring-downs.
 
 ## Overload and recovery
 
@@ -751,14 +752,19 @@ recovery on the schematic (`make overload OVERLOAD_VIEW=schematic`, commit 71348
 the fold nodes and boosters back at 5.52 us. The overload rows therefore run at the three
 corners of the lock and stand open at slow_hot in signoff/pending.
 
-The railed starts of `make overload-latched` (doc/runs, overload_latched, OTA and CMFB
-extracted, networks and drivers as schematics, commit 821e861) start once from the top rail
-and once from the bottom. With the refresh of the present CMFB, which moves the output
-common mode two thirds of the way to VCMO each phase, the output common modes come back
-within 20 mV in 3.0 to 5.0 us from either rail, against 16 to 26 us with the first CMFB.
-The summing nodes then take 9.5 to 18 us: they are carried with the outputs through the
-integrating caps, overshoot VCMI by about 120 mV and are taken back by the branches'
-top-plate resets at about 15% a clock period (note "CMFB refresh and the VCMO path of the
+The railed starts of `make overload-latched` (doc/runs, overload_latched, commit 63cb2d8,
+every drawn cell extracted, the bias and the fill among them, wire estimates schematic, no
+mismatch) start once from the top rail and once from the bottom, at typical, slow_cold,
+fast_hot and slow_hot. With the refresh of the present CMFB, which moves the output common
+mode two thirds of the way to VCMO each phase, the output common modes come back within
+20 mV in 2.99 to 4.99 us from either rail, against 16 to 26 us with the first CMFB. The
+summing nodes then take 9.49 to 11.99 us from the top rail and 14.99 to 16.99 us from the
+bottom (10.49 and 14.99 us at slow_hot): they are carried with the outputs through the
+integrating caps, overshoot VCMI and are taken back by the branches' top-plate resets at
+about 15% a clock period (the overshoot of about 120 mV and that rate were read on the
+record of commit 821e861 and not read again). After either railed start the overload burst
+recovers in 5.523 us at typical, slow_cold and fast_hot with f0 and Q as after a set start,
+and in 9.523 us at slow_hot, as the overload rows' own runs there do (note "CMFB refresh and the VCMO path of the
 supply spur"). The railed-start bound of this datasheet is therefore 20 us, and the 8.7 us
 of the overload rows is met by the burst of those rows, which does not rail the common
 modes.
@@ -1007,25 +1013,26 @@ does not see.
 
 ## Power and run time
 
-The supply power of every block, from `make power` at commit b541730 (a quiet clocked
+The supply power of every block, from `make power` at commit 63cb2d8 (a quiet clocked
 transient of 40 us from set outputs and summing nodes, each block's VDD pin through its own
-meter, averaged over 20 to 40 us; every drawn cell extracted, the next stage as drawn on
-copies of the IP's phases, bias and wire estimates schematic, no mismatch, doc/runs,
-power_breakdown). The blocks add up to the supply meter within 0.001%.
+meter, averaged over 20 to 40 us; every drawn cell extracted, the bias and the fill of every
+cell among them, the next stage as drawn on copies of the IP's phases, wire estimates
+schematic, no mismatch, doc/runs, power_breakdown). The blocks add up to the supply meter
+within 0.001%.
 
 | Block | typical (uW) | slow_cold (uW) | fast_hot (uW) |
 |---|---|---|---|
 | OTA 1 | 169.0 | 148.4 | 188.8 |
 | OTA 2 | 169.0 | 148.4 | 188.8 |
 | Bias | 39.1 | 34.5 | 43.7 |
-| Driver, phase 1 | 3.9 | 3.0 | 5.0 |
-| Driver, phase 2 | 3.9 | 3.1 | 5.1 |
+| Driver, phase 1 | 3.95 | 3.19 | 4.93 |
+| Driver, phase 2 | 3.96 | 3.19 | 4.93 |
 | Reference (10 uA into IBIAS) | 12.1 | 10.9 | 13.3 |
-| CMFBs and switch networks (leakage) | under 0.01 | under 0.01 | under 0.02 |
-| Supply meter (the power row) | 396.9 | 348.2 | 444.8 |
+| CMFBs and switch networks (leakage) | under 0.01 | under 0.01 | under 0.03 |
+| Supply meter (the power row) | 397.1 | 348.4 | 444.6 |
 | VCMO divider of the bench, ahead of the meter | 36.0 | 29.1 | 43.6 |
 
-Each driver draws 3.9 uW at typical against 2.4 uW on the first OTA's record, since the
+Each driver draws 3.95 uW at typical against 2.4 uW on the first OTA's record, since the
 wider transmission gates load the late lines more. The next stage's gates are charged by
 the bench's copies of the phases, not by the IP's drivers, so they are not in these figures.
 
