@@ -24,9 +24,9 @@ the negative peak moves OTA2's low output toward the NMOS stack's knee, where th
 circuit, with every DC path of the bench open but the start paths, gives the solver little
 to hold on to, and each op starts from scratch. That note found the peak point at slow_cold
 to have thin margin, and this is the same kind of stop at another combination. The
-circuit is not in question there: the carrier bench at the same combination runs V2 past
-those peaks with THD at -110.4 dB for V2, and the oppoint deck, which holds the same peaks on
-the schematics, converged at all twelve.
+circuit is not in question there: the carrier bench at the same combination takes V2 to
+176 mV a side, next to those peaks, with its THD at -110.4 dB (a bound at the fit's floor),
+and the oppoint deck, which holds the same peaks on the schematics, converged at all twelve.
 
 ## Fix
 
