@@ -748,9 +748,10 @@ the faults on the macro) come with the macro.
      - high
      - The kick at 25 us, its ring inside the present 60 us record; the CMFB fault in
        usvar_bias only.
-     - Run AL, on a machine otherwise idle until its last minutes: 141.8 CPU-minutes by ``times``; run AM, the final
-       code, 178.8 with the twelve-combination record running beside it (datasheet, section
-       Power and run time). The 170 is not shown on an idle machine for the final code.
+     - Run AN, a clean clone of commit 0acd094 on an otherwise idle machine: 163.2
+       CPU-minutes by ``times`` and 34.6 minutes (datasheet, section Power and run time);
+       run AM, with the twelve-combination record beside it, 178.8, and run AL, with 1 nF of
+       start-up decoupling, 141.8.
    * - Magic's plain capacitors (fill, shield, wiring) stayed at typical at the wcs and bcs
        corners, while the MIM moved 10%.
      - lesser
@@ -781,3 +782,25 @@ the faults on the macro) come with the macro.
        units are, which also takes about 7% off each closed-loop run.
      - Note "Start-up ramp and held peak points after the bias was drawn"; the startup,
        bias_startup and ota rows in sign-off.
+   * - The railed starts, the full-scale settling, the operating range's device and gain
+       record, the power breakdown and the model's sweeps were records of former designs.
+     - lesser
+     - Each made again on the present design, every drawn cell extracted.
+     - doc/runs: overload_latched (summing nodes back 9.49 to 16.99 us after a railed
+       start, 10.49 and 14.99 us at slow_hot, outputs 2.99 to 4.99 us; signoff/pending,
+       railed_start_recovery), boosters (V2 6.1e-4 of its step at slow_hot; pending,
+       settling_full_scale), operating_range (pending, operating_range_headroom),
+       power_breakdown, model_corners and model_monte_carlo (f0 sigma 2.88 Hz).
+   * - Made again, the oppoint deck's first point failed at ss and 85 C at both supply ends,
+       since its ops still began with the Newton run that the ota deck had given up.
+     - lesser
+     - The oppoint deck goes straight to gmin stepping too.
+     - ``make operating-range`` at commit 6a796f9: the oppoint deck ran at all twelve
+       combinations; note "oppoint deck at ss and 85 C".
+   * - The ota bench stops at tt, 1.08 V, 85 C, one of the twelve combinations, at its
+       phase 2 negative peak points.
+     - lesser
+     - Open: more gmin or source steps did not get through; a held point reached by
+       continuation from the transient's end state is the next thing to try.
+     - Note "ota bench's negative peak points at tt, 1.08 V, 85 C"; signoff/pending,
+       operating_range_headroom; the four corners of the ota rows run in sign-off.

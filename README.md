@@ -84,10 +84,10 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit fdd5dcd on
-2026-12-21 (run AM), with every block as its extracted layout (the bias, the fill of every
-cell and the corner's parasitic factor among them) and only the estimated wiring between the
-blocks as a schematic, worst over typical, slow_cold, fast_hot and slow_hot (ss, 1.08 V,
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 0acd094 on
+2026-12-21 (run AN, the same figures as run AM on commit fdd5dcd), with every block as its
+extracted layout (the bias, the fill of every cell and the corner's parasitic factor among
+them) and only the estimated wiring between the blocks as a schematic, worst over typical, slow_cold, fast_hot and slow_hot (ss, 1.08 V,
 85 C) and the mismatch samples of each row. The Usvar datasheet (section Specification rows)
 gives the whole table, and section Power and run time the CPU of the run.
 
