@@ -1,8 +1,7 @@
 import pytest
 
 from usvar.measure.loopgain import check_held, main, summarise
-from usvar.measure.records import read_figures
-from usvar.measure.records import MeasurementError
+from usvar.measure.records import MeasurementError, read_figures
 
 
 def bench_figures(**changes):

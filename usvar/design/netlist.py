@@ -78,7 +78,8 @@ def mim_units(cells: dict[str, Subcircuit], name: str) -> dict[tuple[str, str], 
     return dict(units)
 
 
-CORNER_SCALE = "{cap_cpara}"
+# the kit's parasitic factor at the corner, as an extracted plain capacitor's scale names it
+PARASITIC_FACTOR = "{cap_cpara}"
 
 
 def plain_capacitance(fields: list[str], cpara: float = 1.0) -> float:
@@ -89,8 +90,8 @@ def plain_capacitance(fields: list[str], cpara: float = 1.0) -> float:
     scale = parameters.get("scale")
     if scale is None:
         return value(nodes[2])
-    if scale != CORNER_SCALE:
-        raise MeasurementError(f"{fields[0]} is scaled by '{scale}', where only {CORNER_SCALE} is read")
+    if scale != PARASITIC_FACTOR:
+        raise MeasurementError(f"{fields[0]} is scaled by '{scale}', where only {PARASITIC_FACTOR} is read")
     return value(nodes[2]) * cpara
 
 

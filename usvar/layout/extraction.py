@@ -29,7 +29,7 @@ import math
 import sys
 from pathlib import Path
 
-from usvar.design.netlist import CORNER_SCALE as PARASITIC_FACTOR, value
+from usvar.design.netlist import PARASITIC_FACTOR, value
 from usvar.measure.records import MeasurementError
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
