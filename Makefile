@@ -29,7 +29,9 @@ ratios:
 	$(PYTHON) -m usvar.design.ratios --gain-from build/signoff/usvar.sim.ota/spec/ota/typical/figures.txt \
 		--out circuits/usvar_ratios.toml
 
-sim:
+# one bench at one corner, on the drawn cells and the macro, which it builds first where needed
+sim: extracted
+	test -n "$(BENCH)"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 signoff:
@@ -672,11 +674,15 @@ plots:
 # core, network and driver layouts, drawn from the kit's PCells
 # the macro last, since it places the cells drawn before it
 LAYOUT_SCRIPTS = layout/usvar_core.py layout/usvar_networks.py layout/usvar_driver.py layout/usvar_bias.py layout/usvar_biquad.py
-layout:
+LAYOUT_DONE = build/layout/drawn.stamp
+layout: $(LAYOUT_DONE)
+$(LAYOUT_DONE): $(LAYOUT_SCRIPTS) layout/drawing.py
 	mkdir -p build/layout
+	rm -f $@
 	for script in $(LAYOUT_SCRIPTS); do \
 		LAYOUT_OUT=build/layout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r $$script || exit 1; \
 	done
+	touch $@
 
 # one script's cells alone, for the builds of the layout faults, which change nothing else
 layout-%: | $(DEV)
@@ -733,7 +739,14 @@ MIM_AREA = awk 'FNR == 1 { file++ } $$4 == "cap_cmim" && $$2 != $$3 { w = 0; l =
 		area[file] += w * l } \
 	END { bad = !(area[2] > 0) || (area[1] - area[2]) > 1e-6 * area[1] || (area[2] - area[1]) > 1e-6 * area[1]; \
 		printf "%s: live MIM %.3f um2 extracted, %.3f um2 merged%s\n", FILENAME, area[1], area[2], bad ? ", which disagree" : ""; exit bad }'
-extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml $(DEV)/magic_bias.toml $(DEV)/magic_macro.toml
+# The merged netlists are remade only when a layout or what the extraction reads is newer,
+# so that a bench run from a fresh clone builds them first and later runs go straight on.
+EXTRACTED_DONE = build/extracted/merged/extracted.stamp
+extracted: $(EXTRACTED_DONE)
+# a cell redrawn on its own (make layout-core, make damping-build) is extracted again too
+$(EXTRACTED:%=build/layout/%.gds): $(LAYOUT_DONE) ;
+$(EXTRACTED_DONE): $(EXTRACTED:%=build/layout/%.gds) usvar/layout/extraction.py $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml $(DEV)/magic_bias.toml $(DEV)/magic_macro.toml
+	rm -f $@
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
 	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2
 	signoff extract $(DEV)/magic_driver.toml usvar_driver
@@ -743,6 +756,7 @@ extracted: layout $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_drive
 	for cell in $(filter-out usvar_bias,$(EXTRACTED)); do \
 		$(MIM_AREA) build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
+	touch $@
 
 # What the damping fault touches, made again in the fault's copy of the project and its
 # build: the networks drawn, the macro around them, and both extracted and merged

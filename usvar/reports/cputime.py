@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import statistics
 from collections import defaultdict
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from usvar.measure.records import MeasurementError, run
 
 FIGURE = re.compile(r"^cpu_s = (\S+)$", re.MULTILINE)
 LOGS = ("post.log", "command.log")
+# bash's times: the shell's user and system time, then its children's, as 1m2.345s
+TIMES_LINE = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s$")
 
 
 def run_seconds(folder: Path) -> float | None:
@@ -55,14 +58,52 @@ def table(groups: dict[str, list[float]], missing: list[str]) -> str:
     return "\n".join(lines)
 
 
+def shell_seconds(path: Path) -> float:
+    """User and system time of a shell and of all it waited for, from the two lines of its times."""
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) != 2:
+        raise MeasurementError(f"{path}: {len(lines)} lines where times prints 2")
+    seconds = 0.0
+    for line in lines:
+        found = TIMES_LINE.match(line)
+        if not found:
+            raise MeasurementError(f"{path}: not a line of times: {line!r}")
+        minutes_user, user, minutes_system, system = (float(group) for group in found.groups())
+        seconds += 60 * minutes_user + user + 60 * minutes_system + system
+    return seconds
+
+
+def against_reference(total_s: float, groups: dict[str, list[float]], reference: str) -> tuple[float, float, int]:
+    """The whole run's CPU as a multiple of the median run of one bench, with that median and its count."""
+    runs = groups.get(reference)
+    if not runs:
+        raise MeasurementError(f"no run of {reference} printed cpu_s")
+    median = statistics.median(runs)
+    if median <= 0:
+        raise MeasurementError(f"the median run of {reference} took {median} s")
+    return total_s / median, median, len(runs)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.reports.cputime", description=__doc__)
     parser.add_argument("roots", nargs="+", type=Path, help="folders of sign-off runs, such as build/signoff/usvar")
+    parser.add_argument("--times", type=Path, help="what the shell's times printed for the whole run")
+    parser.add_argument("--reference", default="usvar/spec/ringdown",
+                        help="the bench whose median run the whole run's CPU is given against")
 
     def measure(arguments):
         args = parser.parse_args(arguments)
-        print(table(*gather(args.roots)))
-        return {}
+        groups, missing = gather(args.roots)
+        print(table(groups, missing))
+        if args.times is None:
+            return {}
+        total = shell_seconds(args.times)
+        ratio, median, count = against_reference(total, groups, args.reference)
+        print(f"note: the whole run against the median of {count} runs of {args.reference}")
+        return {"ci_cpu_min": total / 60, "reference_median_s": median, "ci_cpu_ratio": ratio}
 
     return run(measure, argv)
 
