@@ -744,8 +744,7 @@ MIM_AREA = awk 'FNR == 1 { file++ } $$4 == "cap_cmim" && $$2 != $$3 { w = 0; l =
 EXTRACTED_DONE = build/extracted/merged/extracted.stamp
 extracted: $(EXTRACTED_DONE)
 # a cell redrawn on its own (make layout-core, make damping-build) is extracted again too
-$(EXTRACTED:%=build/layout/%.gds): $(LAYOUT_DONE) ;
-$(EXTRACTED_DONE): $(EXTRACTED:%=build/layout/%.gds) usvar/layout/extraction.py $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml $(DEV)/magic_bias.toml $(DEV)/magic_macro.toml
+$(EXTRACTED_DONE): $(LAYOUT_DONE) $(wildcard $(EXTRACTED:%=build/layout/%.gds)) usvar/layout/extraction.py $(DEV)/magic.toml $(DEV)/magic_network.toml $(DEV)/magic_driver.toml $(DEV)/magic_bias.toml $(DEV)/magic_macro.toml
 	rm -f $@
 	signoff extract $(DEV)/magic.toml usvar_ota usvar_cmfb
 	signoff extract $(DEV)/magic_network.toml usvar_network1 usvar_network2

@@ -256,8 +256,16 @@ tests that read a GDS import), all from the test extras.
 
 ```
 python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
+PATH=$PWD/build/venv/bin:$PATH make sim BENCH=ringdown CORNER=typical
 PATH=$PWD/build/venv/bin:$PATH make test
 ```
+
+The second line is the main job. It draws every cell and the macro, extracts them (about
+two minutes the first time, and again only when a layout script or what the extraction
+reads has changed) and runs the ring-down at typical on the macro's extraction, whose line
+ends with f0_khz and q (36.608 kHz and 10.021 at commit 0b52a2c, about a minute of CPU
+for the run itself and as much again for signoff's own check of the extraction). Any other
+bench runs the same way, at one corner without mismatch.
 
 `bash .ci/run` does the same from a clean clone, builds the layout and the merged
 extraction (`make extracted`), the macro's abstract (`make lef`) and the check of the wire
