@@ -14,7 +14,7 @@ xnetwork1 inp inn outp outn lpp lpn x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb 
 xota2 gate2p gate2n lpp lpn control2_ota vbp2 vcp2 vcn2 vbn2 boost2p cascode2p boost2n cascode2n vdd_ip 0 usvar_ota
 xcmfb2 lpp lpn control2 vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
 xnetwork2 outp outn lpp lpn x2p x2n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network2
-xwires x1p x1n outp outn x2p x2n lpp lpn p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
+xwires x1p x1n outp outn x2p x2n lpp lpn p1e p1l p1lb p2e p2l p2lb control1 control2 boost1p boost1n boost2p boost2n vbp1 vcp1 vcn1 vbn1 vbp2 vcp2 vcn2 vbn2 vcmref vcmo vcmi 0 usvar_wires
 
 * injection, differential at the OTA inputs and common mode at the CMFB control
 vinject1p gate1p x1n dc 0 ac 0

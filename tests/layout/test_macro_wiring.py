@@ -3,7 +3,8 @@ import shutil
 import pytest
 
 from conftest import CASES, run_module
-from usvar.layout.macro_wiring import drift, joining, nets_between_blocks, instances, main, wire_load, wiring, within
+from usvar.layout.macro_wiring import (drift, joining, left_out, nets_between_blocks, instances, main, read_wires, wire_load,
+                                       wired, wiring, within)
 from usvar.measure.records import MeasurementError
 
 FOLDER = CASES / "macro_wiring"
@@ -103,14 +104,15 @@ def test_the_command_prints_the_load_to_type_in(tmp_path):
     done = command(tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert "cx1p_wire X1P VSS 20.9f" in lines
-    assert "cx2p_p1e_wire X2P P1E 1.2f" in lines
+    assert "cx1p_wire X1P VSS 20.9f scale={cap_cpara}" in lines
+    assert "cx2p_p1e_wire X2P P1E 1.2f scale={cap_cpara}" in lines
 
 
 @pytest.mark.parametrize("old, new", [
     ("cx1p_wire X1P VSS 20.9f", "cx1p_wire X1P VSS 41.8f"),
     ("cp1e_x2p_wire P1E X2P 1.2f", "cp1e_x2p_wire P1E X2P 0.6f"),
     ("clpp_wire LPP VSS 40.5f", "clpp_wire LPP VSS 44.6f"),
+    ("clpp_wire LPP VSS 40.5f", "clpp_wire LPP VSS 36.4f"),
 ])
 def test_a_capacitor_off_by_more_than_the_tolerance_fails(tmp_path, old, new):
     done = command(tmp_path, wires=read("usvar_wires.spice").replace(old, new))
@@ -135,7 +137,7 @@ def test_a_schematic_with_swapped_pins_fails(tmp_path):
 
 
 def test_a_coupling_the_wires_lack_fails(tmp_path):
-    done = command(tmp_path, wires=read("usvar_wires.spice").replace("cx1p_outp_wire X1P OUTP 2f\n", ""))
+    done = command(tmp_path, wires=read("usvar_wires.spice").replace("cx1p_outp_wire X1P OUTP 2f scale={cap_cpara}\n", ""))
     assert done.returncode == 1
     assert any(line.startswith("X1P to OUTP") and "missed" in line for line in done.stdout.splitlines())
 
@@ -153,9 +155,11 @@ def test_a_missing_file_fails(tmp_path, name):
     ("macro", "C3 X1P VSS 32f", "C3 X1P VSS 32"),
     ("macro", ".subckt usvar_biquad", ".subckt usvar_other"),
     ("wires", "cx1p_wire X1P VSS 20.9f", "cx1p_wire X1P VSS twenty"),
-    ("wires", "cx1p_wire X1P VSS 20.9f", "cx1p_wire X1P VSS"),
+    ("wires", "cx1p_wire X1P VSS 20.9f scale={cap_cpara}", "cx1p_wire X1P VSS scale={cap_cpara}"),
     ("wires", "cx1p_wire X1P VSS 20.9f", "cx1p_wire X1P VDD 20.9f"),
     ("wires", "cx1p_wire X1P VSS 20.9f", "rx1p_wire X1P VSS 20.9"),
+    ("wires", "cx1p_wire X1P VSS 20.9f scale={cap_cpara}", "cx1p_wire X1P VSS 20.9f"),
+    ("wires", "cx1p_wire X1P VSS 20.9f scale={cap_cpara}", "cx1p_wire X1P VSS 20.9f scale=1.1"),
     ("schematic", "xnet2 OUTP LPP X2P P1E VSS usvar_net", "xnet2 OUTP LPP X2P VSS usvar_net"),
     ("schematic", "xnet2 OUTP LPP X2P P1E VSS usvar_net", "xnet2 OUTP LPP X2P P1E VSS usvar_wires"),
 ])
@@ -175,3 +179,36 @@ def test_a_net_with_less_in_the_macro_than_in_its_cells_is_refused():
 def test_a_wire_net_that_joins_no_two_blocks_is_refused():
     with pytest.raises(MeasurementError, match="INP is not a net between"):
         wire_load(found(), ["inp"])
+
+
+def test_a_net_of_a_femtofarad_or_more_is_wired_and_a_lighter_one_is_not():
+    # each booster join holds 0.25 fF of the macro's own wiring
+    assert wired(found()) == ["x1p", "outp", "x2p", "lpp", "p1e"]
+    assert left_out(found(), ["x1p", "outp", "x2p", "lpp", "p1e"]) == []
+    assert left_out(found(), ["x1p", "outp", "p1e"]) == ["x2p", "lpp"]
+
+
+def test_a_net_that_the_wires_leave_out_fails(tmp_path):
+    wires = read("usvar_wires.spice").replace(" LPP P1E VSS", " P1E VSS") \
+        .replace("clpp_wire LPP VSS 40.5f scale={cap_cpara}\n", "") \
+        .replace("clpp_x2p_wire LPP X2P 1.5f scale={cap_cpara}\n", "") \
+        .replace("cx2p_wire X2P VSS 15f", "cx2p_wire X2P VSS 16.5f")
+    assert "LPP" not in wires
+    done = command(tmp_path, wires=wires)
+    assert done.returncode == 1
+    missed = [line for line in done.stdout.splitlines() if "missed" in line]
+    assert len(missed) == 1 and missed[0].split()[:3] == ["LPP", "total", "42.000"], missed
+    assert "left out of usvar_wires" in missed[0]
+
+
+def test_the_written_file_holds_the_macro_and_scales_every_line(tmp_path):
+    written = tmp_path / "written.spice"
+    assert main([str(FOLDER / "macro.spice"), "--schematic", str(FOLDER / "schematic.spice"),
+                 "--cells", str(FOLDER / "cells"), "--write", str(written)]) == 0
+    text = written.read_text()
+    nets, elements = read_wires(text)
+    assert nets == ["x1p", "outp", "x2p", "lpp", "p1e"]
+    assert elements == pytest.approx(LOAD, rel=1e-3)
+    lines = [line for line in text.splitlines() if line.startswith("c")]
+    assert lines and all(line.endswith(" scale={cap_cpara}") for line in lines)
+    assert within(drift(found(), text))

@@ -7,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from usvar.design.netlist import subcircuits, value
+from usvar.design.netlist import PARASITIC_FACTOR, plain_capacitance, subcircuits
 from usvar.layout.wiring import FLOOR, GROUND, parse
 from usvar.measure.records import MeasurementError
 
@@ -19,6 +19,25 @@ SUPPLIES = ("vdd", GROUND)
 # own; below it, it goes into each net's total to VSS.
 COUPLING_THRESHOLD = 1e-15
 TOLERANCE = 0.10
+
+# Every net between blocks with at least this much wiring belongs in the wire load.
+LEAST_NET = 1e-15
+
+# the wire load's ports in the order of the benches' instance lines, and its headings; a
+# wired net that neither names goes last, under a heading of its own
+PORTS = ("x1p", "x1n", "outp", "outn", "x2p", "x2n", "lpp", "lpn", "p1e", "p1l", "p1lb", "p2e", "p2l", "p2lb",
+         "cmc1", "cmc2", "boost1p", "boost1n", "boost2p", "boost2n",
+         "vbp1", "vcp1", "vcn1", "vbn1", "vbp2", "vcp2", "vcn2", "vbn2", "vcmref", "vcmo", "vcmi")
+GROUPS = (
+    ("summing nodes, from each network's east edge to its OTA's input", ("x1p", "x1n", "x2p", "x2n")),
+    ("outputs, to both networks, the CMFB and the pins", ("outp", "outn", "lpp", "lpn")),
+    ("phase lines, from the drivers to both networks and both CMFBs", ("p1e", "p1l", "p1lb", "p2e", "p2l", "p2lb")),
+    ("CMFB controls, from each CMFB to its OTA", ("cmc1", "cmc2")),
+    ("booster joins, each booster output to its cascode gate", ("boost1p", "boost1n", "boost2p", "boost2n")),
+    ("bias lines, from the bias to each OTA", ("vbp1", "vcp1", "vcn1", "vbn1", "vbp2", "vcp2", "vcn2", "vbn2")),
+    ("references, from the pins or the bias to the networks and both CMFBs", ("vcmref", "vcmo", "vcmi")),
+)
+OTHERS = "other nets between blocks"
 
 
 def joining(first: str, second: str) -> tuple[str, str]:
@@ -164,12 +183,16 @@ def read_wires(text: str) -> tuple[list[str], dict[tuple[str, str], float]]:
     elements = defaultdict(float)
     for fields in cells[WIRES].lines:
         line = " ".join(fields)
-        if not fields[0].startswith("c") or len(fields) != 4:
+        if not fields[0].startswith("c") or len(fields) != 5:
             raise MeasurementError(f"{WIRES}: '{line}' is not a capacitor between two nets")
+        # The wiring moves with the kit's parasitic factor, as the extraction's does, so a
+        # line that stays at its typical value at wcs and bcs is refused.
+        if fields[4] != f"scale={PARASITIC_FACTOR}":
+            raise MeasurementError(f"{WIRES}: '{line}' is not scaled by {PARASITIC_FACTOR}")
         first, second = fields[1], fields[2]
         if first not in ports or second not in ports or first == second:
             raise MeasurementError(f"{WIRES}: '{line}' does not join two of its ports")
-        farads = value(fields[3])
+        farads = plain_capacitance(fields)
         if not 0 < farads < 1e-9:
             raise MeasurementError(f"{WIRES}: '{line}' is no wiring capacitance")
         elements[joining(first, second)] += farads
@@ -178,12 +201,25 @@ def read_wires(text: str) -> tuple[list[str], dict[tuple[str, str], float]]:
     return [port for port in ports if port != GROUND], dict(elements)
 
 
+def wired(found: Wiring, least: float = LEAST_NET) -> list[str]:
+    """The nets between blocks that carry at least the given wiring, in the wire load's order."""
+    nets = [net for net in found.nets if found.total(net) >= least]
+    return sorted(nets, key=lambda net: PORTS.index(net) if net in PORTS else len(PORTS) + found.nets.index(net))
+
+
+def left_out(found: Wiring, nets: list[str], least: float = LEAST_NET) -> list[str]:
+    """The nets that the macro wires above the least and the wire load lacks."""
+    return [net for net in wired(found, least) if net not in nets]
+
+
 def drift(found: Wiring, wires: str, threshold: float = COUPLING_THRESHOLD) -> list[dict]:
-    """Every capacitor of the wire load against the macro's, and every one that either side lacks."""
+    """Every capacitor of the wire load against the macro's, every one that either side lacks,
+    and every net that the macro wires and the load leaves out."""
     nets, elements = read_wires(wires)
     couplings = {pair for pair in elements if GROUND not in pair}
     load = wire_load(found, nets, threshold, couplings)
-    rows = []
+    rows = [{"nets": (net.upper(), "total"), "macro": found.total(net), "wires": None, "difference": math.inf}
+            for net in left_out(found, nets)]
     order = {net: index for index, net in enumerate(nets)}
     for pair in sorted(set(load) | set(elements),
                        key=lambda pair: (GROUND not in pair, *sorted(order.get(net, -1) for net in pair))):
@@ -208,12 +244,47 @@ def named(pair: tuple[str, str], order: dict[str, int]) -> tuple[str, str]:
 def spice_lines(load: dict[tuple[str, str], float], nets: list[str]) -> list[str]:
     """The wire load's capacitors as circuits/usvar_wires.spice writes them, values in fF."""
     order = {net: index for index, net in enumerate(nets)}
-    lines = [f"c{net}_wire {net.upper()} VSS {1e15 * load[joining(net, GROUND)]:.4g}f" for net in nets]
+    scale = f"scale={PARASITIC_FACTOR}"
+    lines = [f"c{net}_wire {net.upper()} VSS {1e15 * load[joining(net, GROUND)]:.4g}f {scale}" for net in nets]
     couplings = sorted((pair for pair in load if GROUND not in pair), key=lambda pair: sorted(map(order.get, pair)))
     for pair in couplings:
         first, second = sorted(pair, key=order.get)
-        lines.append(f"c{first}_{second}_wire {first.upper()} {second.upper()} {1e15 * load[pair]:.4g}f")
+        lines.append(f"c{first}_{second}_wire {first.upper()} {second.upper()} {1e15 * load[pair]:.4g}f {scale}")
     return lines
+
+
+def wires_file(load: dict[tuple[str, str], float], nets: list[str], command: str) -> str:
+    """circuits/usvar_wires.spice: the ports in the order of GROUPS, each group's capacitors
+    under its heading, a coupling with the group of its first net."""
+    known = {net: label for label, group in GROUPS for net in group}
+    order = {net: index for index, net in enumerate(nets)}
+    headings, sections = [], defaultdict(list)
+    for line in spice_lines(load, nets):
+        first = min(line.split()[1:3], key=lambda net: order.get(net.lower(), len(order))).lower()
+        label = known.get(first, OTHERS)
+        if label not in headings:
+            headings.append(label)
+        sections[label].append(line)
+    headings.sort(key=lambda label: [group[0] for group in GROUPS].index(label) if label != OTHERS else len(GROUPS))
+    text = [
+        "* Usvar wire loads on the nets between blocks",
+        "* Generated from the macro's extraction by",
+        f"*   {command}",
+        "* do not edit by hand.",
+        "",
+        "* The load of every bench that runs the blocks apart. Each port is named as the net of",
+        "* usvar_biquad that it loads, since the metered copy is wired by those names. Each net",
+        "* takes its whole wiring in the drawn macro to VSS, less each coupling of",
+        f"* {1e15 * COUPLING_THRESHOLD:g} fF or more to another of these nets, which is a capacitor of its own. Every line",
+        "* moves with the kit's cap_cpara, as the extraction's plain capacitors do. make",
+        "* macro-wires holds each within 10% of the extraction and fails on a net that the macro",
+        f"* wires with {1e15 * LEAST_NET:g} fF or more and this file leaves out.",
+        f".subckt {WIRES} {' '.join(net.upper() for net in nets)} VSS",
+    ]
+    for label in headings:
+        text += ["", f"* {label}", *sections[label]]
+    text += ["", f".ends {WIRES}"]
+    return "\n".join(text) + "\n"
 
 
 def _femto(farads: float | None) -> str:
@@ -228,6 +299,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cells", type=Path, default=Path("build/extracted"),
                         help="folder of the cells' own extractions, one CELL.spice each")
     parser.add_argument("--wires", type=Path, help="the wire load to hold to the macro")
+    parser.add_argument("--write", type=Path, help="write the wire load of every wired net to this file")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="largest relative drift of a capacitor")
     parser.add_argument("--threshold-ff", type=float, default=1e15 * COUPLING_THRESHOLD,
                         help="least coupling between two nets of the wire load that is a capacitor of its own")
@@ -240,14 +312,17 @@ def main(argv: list[str] | None = None) -> int:
         found = wiring(args.macro.read_text(), schematic, extractions)
         wires = None if args.wires is None else args.wires.read_text()
         if wires is None:
-            nets = [net for net in found.nets if found.total(net) > 0]
+            nets = wired(found)
             for net in sorted(set(found.nets) - set(nets)):
-                print(f"note: {net.upper()} has no wiring of its own in the macro, so it is left out of the load",
-                      file=sys.stderr)
+                print(f"note: {net.upper()} has {1e15 * found.total(net):.3g} fF of wiring of its own in the macro, "
+                      f"under {1e15 * LEAST_NET:g} fF, so it is left out of the load", file=sys.stderr)
         else:
             nets = read_wires(wires)[0]
         load = wire_load(found, nets, threshold)
         rows = None if wires is None else drift(found, wires, threshold)
+        if args.write is not None:
+            command = f"python3 -m usvar.layout.macro_wiring {args.macro} --write {args.write}"
+            args.write.write_text(wires_file(load, nets, command))
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -276,8 +351,12 @@ def main(argv: list[str] | None = None) -> int:
     for row in rows:
         met = abs(row["difference"]) <= args.tolerance
         drifted = "-" if math.isinf(row["difference"]) else f"{100 * row['difference']:.1f}%"
-        print(f"{' to '.join(row['nets']):<18} {_femto(row['macro']):>10} "
-              f"{_femto(row['wires']):>10} {drifted:>8}  {'met' if met else 'missed'} (within {100 * args.tolerance:g}%)")
+        if row["nets"][1] == "total":
+            verdict = f"missed (wired in the macro, left out of {WIRES})"
+        else:
+            verdict = f"{'met' if met else 'missed'} (within {100 * args.tolerance:g}%)"
+        print(f"{' '.join(row['nets']) if row['nets'][1] == 'total' else ' to '.join(row['nets']):<18} "
+              f"{_femto(row['macro']):>10} {_femto(row['wires']):>10} {drifted:>8}  {verdict}")
     return 0 if within(rows, args.tolerance) else 1
 
 
