@@ -896,14 +896,14 @@ macro-floorplan: layout | $(DEV)
 # differential net against its mirror image, and every clock line against each reference
 MACRO_NETLIST = build/extracted/usvar_biquad.spice
 macro-mirror: extracted
-	$(call committed,layout usvar/layout/wiring.py)
-	echo "# Recorded by make macro-mirror at commit $(COMMIT) (python3 -m usvar.layout.wiring on Magic's extraction of the macro, by signoff extract)" \
+	$(call committed,layout usvar/layout/wiring.py usvar/layout/mirror.py)
+	echo "# Recorded by make macro-mirror at commit $(COMMIT) (python3 -m usvar.layout.mirror on Magic's extraction of the macro, by signoff extract)" \
 		> doc/runs/macro_wiring_balance.txt
 	echo "# total = to VSS (the substrate node) + coupling to every other net; devices not counted" >> doc/runs/macro_wiring_balance.txt
-	echo "# mirror image = the same coupling with each net of a pair exchanged for its partner" >> doc/runs/macro_wiring_balance.txt
-	status=0; $(PYTHON) -m usvar.layout.wiring $(MACRO_NETLIST) >> doc/runs/macro_wiring_balance.txt || status=$$?; \
-		grep -c ' missed ' doc/runs/macro_wiring_balance.txt | sed 's/^/# rows missed: /' >> doc/runs/macro_wiring_balance.txt; \
-		tail -1 doc/runs/macro_wiring_balance.txt; exit $$status
+	echo "# imbalance = the P net's coupling less the N net's to the same aggressor (a pair's two nets summed), at_V1 = its error at V1" \
+		>> doc/runs/macro_wiring_balance.txt
+	status=0; $(PYTHON) -m usvar.layout.mirror $(MACRO_NETLIST) >> doc/runs/macro_wiring_balance.txt || status=$$?; \
+		tail -3 doc/runs/macro_wiring_balance.txt; exit $$status
 
 macro-references: extracted
 	$(call committed,layout usvar/layout/references.py usvar/layout/phase_charge.py)
