@@ -893,7 +893,8 @@ macro-floorplan: layout | $(DEV)
 	cat doc/runs/macro_floorplan.txt
 
 # The macro's balance and references on its own flat extraction: every coupling of a
-# differential net against its mirror image, and every clock line against each reference
+# differential net against its mirror image, carried to V1, and the charge that the clock
+# lines put on each reference
 MACRO_NETLIST = build/extracted/usvar_biquad.spice
 macro-mirror: extracted
 	$(call committed,layout usvar/layout/wiring.py usvar/layout/mirror.py)
@@ -906,13 +907,12 @@ macro-mirror: extracted
 		tail -3 doc/runs/macro_wiring_balance.txt; exit $$status
 
 macro-references: extracted
-	$(call committed,layout usvar/layout/references.py usvar/layout/phase_charge.py)
-	echo "# Recorded by make macro-references at commit $(COMMIT) (python3 -m usvar.layout.references on Magic's extraction of the macro, by signoff extract)" \
+	$(call committed,layout usvar/layout/references.py usvar/layout/phase_charge.py usvar/layout/macro_references.py)
+	echo "# Recorded by make macro-references at commit $(COMMIT) (python3 -m usvar.layout.macro_references on Magic's extraction of the macro, by signoff extract)" \
 		> doc/runs/macro_references.txt
-	status=0; $(PYTHON) -m usvar.layout.references $(MACRO_NETLIST) >> doc/runs/macro_references.txt || status=$$?; \
-	echo "# net charge of the late lines at each phase change, at 1.2 V, both networks and both CMFBs in the one netlist, and what it leaves on the bench's VCMO" \
-		>> doc/runs/macro_references.txt; \
-	$(PYTHON) -m usvar.layout.phase_charge $(MACRO_NETLIST) >> doc/runs/macro_references.txt || status=$$?; \
+	echo "# each clock line's coupling to each reference, the net charge at each phase change at 1.2 V, and what it leaves at the sampling instant" \
+		>> doc/runs/macro_references.txt
+	status=0; $(PYTHON) -m usvar.layout.macro_references $(MACRO_NETLIST) >> doc/runs/macro_references.txt || status=$$?; \
 	cat doc/runs/macro_references.txt; exit $$status
 
 # The ring-down's cost on the macro's extraction against the cells' own with usvar_wires
