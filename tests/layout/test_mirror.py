@@ -1,9 +1,10 @@
 import math
 
+import numpy as np
 import pytest
 
 from conftest import CASES, run_module
-from usvar.layout.mirror import main, weighed
+from usvar.layout.mirror import KINDS, RATIO_A, main, weighed
 from usvar.measure.records import MeasurementError
 
 TEXT = (CASES / "mirror_macro.spice").read_text()
@@ -99,3 +100,24 @@ def test_a_garbled_or_missing_input_fails(tmp_path, old, new):
     path.write_text(TEXT.replace(old, new))
     assert main([str(path)]) == 2
     assert main([str(tmp_path / "missing.spice")]) == 2
+
+
+def steady_v1(injected_on):
+    """V1 in Vpp from the charge equations with 1 fF of a 20 mVpp aggressor at f0 on a summing node."""
+    d, c = 0.02322598, 0.32311895
+    samples = 20000
+    aggressor = 0.01 * np.sin(2 * np.pi * 0.0366 * np.arange(samples))
+    v1, w = np.zeros(samples), 0.0
+    for n in range(1, samples):
+        charge = 1e-15 / INTEGRATING * (aggressor[n] - aggressor[n - 1])
+        v1[n] = (v1[n - 1] - RATIO_A * w + (charge if injected_on == 1 else 0.0)) / (1 + d)
+        w += c * v1[n] + (charge if injected_on == 2 else 0.0)
+    tail = v1[-2000:]
+    return tail.max() - tail.min()
+
+
+@pytest.mark.parametrize("summing, kind", [(1, "summing1"), (2, "summing2")])
+def test_the_summing_transfers_agree_with_the_charge_equations(summing, kind):
+    # the steady tone of a charge equation step by step, against the record's transfer;
+    # 5.8 uVpp a fF on integrator 1 and 4.2 on integrator 2
+    assert KINDS[kind].ripple(1e-15, 1e-12) == pytest.approx(steady_v1(summing), rel=0.01)

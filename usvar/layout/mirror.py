@@ -1,13 +1,11 @@
 """The macro's mirror record by effect: each pair's total, and every coupling of a differential net
 against its mirror image carried to V1.
 
-A coupling that differs from its mirror image puts a differential error on its victim pair,
-which we carry to V1 through the transfer of the victim's kind. A summing node, a top plate
-switched onto one and every net inside an OTA pass their charge onto the integrating
-capacitor. A driven net (an input pin, an output, a bottom plate on one) divides the
-coupling against its own impedance at f0, and its node gain takes that to V1. The
-aggressors are the nets that carry the supply's ripple, at 20 mVpp, and the clock lines,
-at full-swing edges of 1.2 V. The sums per victim are held to 2 uVpp and 10 uV.
+A coupling that differs from its mirror image puts a differential error on its victim. A
+summing node, a top plate switched onto one and every net inside an OTA pass their charge
+onto the integrating capacitor, while a driven net (an input pin, an output, a bottom plate)
+divides the coupling against its own impedance at f0 and its gain takes that to V1. We sum
+the errors per victim, from the nets that carry the supply's ripple and from the clock lines.
 """
 
 import argparse
@@ -184,10 +182,9 @@ def weighed(text: str) -> tuple[list[dict], list[Victim], list[dict]]:
 
     # A differential aggressor acts through its common mode, which both its nets carry, so its
     # two couplings to a victim are summed with their signs before they are weighed.
-    summed = defaultdict(float)
-    images = {}
+    summed, aggressors = defaultdict(float), {}
     for row in rows:
-        own, image = [tuple(net.lower() for net in nets) for nets in (row["nets"], row["image"])]
+        own = tuple(net.lower() for net in row["nets"])
         for index in (0, 1):
             net, other = own[index], own[1 - index]
             if net not in of_net or aggressor(other, differential) == "quiet":
@@ -196,21 +193,19 @@ def weighed(text: str) -> tuple[list[dict], list[Victim], list[dict]]:
             key = (victim.label, of_net[other][0].label if other in of_net else other)
             # the P net's coupling less the N net's, whichever side the row was named from
             summed[key] += side * (row["p"] - row["n"])
-            images.setdefault(key, (other, image[1 - index]))
+            aggressors.setdefault(key, other)
 
     couplings = []
-    for (label, _), farads in summed.items():
-        victim = victims[label]
-        other, image = images[(label, _)]
+    for key, farads in summed.items():
+        victim, other = victims[key[0]], aggressors[key]
         swing = aggressor(other, differential)
-        name = _ if other not in of_net else f"{'/'.join(net.upper() for net in of_net[other][0].nets)}"
-        entry = {"victim": label, "aggressor": name.upper() if other not in of_net else name,
-                 "image": image.upper(), "swing": swing, "farads": farads}
+        name = "/".join(net.upper() for net in of_net[other][0].nets) if other in of_net else other.upper()
+        entry = {"victim": victim.label, "aggressor": name, "swing": swing, "farads": farads}
         if swing == "ripple":
             entry["volts"] = victim.kind.ripple(farads, victim.capacitance)
             victim.ripple += entry["volts"]
             if victim.worst_ripple is None or entry["volts"] > victim.worst_ripple[1]:
-                victim.worst_ripple = (entry["aggressor"], entry["volts"], farads)
+                victim.worst_ripple = (name, entry["volts"], farads)
         else:
             edge = EDGES.get(other)
             entry["volts"] = victim.kind.step(farads, victim.capacitance) * (edge or 1)
@@ -219,7 +214,7 @@ def weighed(text: str) -> tuple[list[dict], list[Victim], list[dict]]:
             else:
                 victim.signed_step += entry["volts"]
             if victim.worst_step is None or abs(entry["volts"]) > abs(victim.worst_step[1]):
-                victim.worst_step = (entry["aggressor"], entry["volts"], farads)
+                victim.worst_step = (name, entry["volts"], farads)
         couplings.append(entry)
     if not couplings:
         raise MeasurementError("no coupling of a differential net to a net that swings")
