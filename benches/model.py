@@ -25,8 +25,11 @@ ECHOED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
 def write_decks(folder: Path, header: Path, netlist: Path, geometries) -> list[Path]:
-    # the ring-down bench's own deck, its levels kept apart from the held deck's
-    levels = {"> levels.txt": "> ringdown_levels.txt"}
+    # The ring-down bench's own deck, its levels kept apart from the held deck's. It runs the
+    # cells apart, so it takes the top level with the macro's wiring between them (the
+    # metered copy, whose meters are 0 V sources), as the held deck does.
+    levels = {"> levels.txt": "> ringdown_levels.txt",
+              f".include {blocks.ROOT}/circuits/usvar_biquad.spice": f".include {blocks.ROOT}/benches/biquad_metered.spice"}
     blocks.spice_init(folder, "noise_spectra", "differential_only")
     return [
         blocks.capacitor_deck(folder, header, geometries),
