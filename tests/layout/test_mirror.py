@@ -121,3 +121,15 @@ def test_the_summing_transfers_agree_with_the_charge_equations(summing, kind):
     # the steady tone of a charge equation step by step, against the record's transfer;
     # 5.8 uVpp a fF on integrator 1 and 4.2 on integrator 2
     assert KINDS[kind].ripple(1e-15, 1e-12) == pytest.approx(steady_v1(summing), rel=0.01)
+
+
+@pytest.mark.parametrize("vdd, vcmo, worst", [("0.3f", "0.25f", "VDD"), ("0.25f", "0.3f", "VCMO")])
+def test_the_worst_aggressor_is_picked_in_either_order(vdd, vcmo, worst):
+    # 0.1 and 0.05 fF on X1P against X1N's 0.2 fF to each
+    text = TEXT.replace("X1P VDD 0.3f", f"X1P VDD {vdd}").replace("X1P VSS 99.5f", "X1P VSS 99.25f") \
+        .replace("C63 X1N VDD 0.2f", f"C63 X1N VDD 0.2f\nC90 X1P VCMO {vcmo}\nC91 X1N VCMO 0.2f") \
+        .replace("X1N VSS 99.8f", "X1N VSS 99.6f")
+    x1 = victims(text)["X1"]
+    assert x1.worst_ripple[0] == worst
+    assert 1e6 * x1.worst_ripple[1] == pytest.approx(0.5807, abs=1e-4)
+    assert 1e6 * x1.ripple == pytest.approx(1.5 * 0.5807, abs=1e-4)
