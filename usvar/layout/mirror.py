@@ -12,6 +12,7 @@ import argparse
 import math
 import sys
 from collections import defaultdict
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,8 +55,8 @@ class Kind:
     name: str
     ripple_per_coulomb: float = 0.0
     step_per_coulomb: float = 0.0
-    impedance: object = None
-    settling: object = None
+    impedance: Callable[[float], float] | None = None
+    settling: Callable[[float], float] | None = None
     gain: float = 0.0
     step_gain: float = 0.0
 
