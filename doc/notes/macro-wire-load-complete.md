@@ -46,7 +46,10 @@ figure on a machine shared with other work.
 | model | q, q_error_pct | 10.021, -0.2052% | 10.021, -0.2051% | 149.5, 158.7 |
 | driver (usvar_driver) | gap_ns | 18.663 ns | 18.664 ns | 28.1, 28.2 |
 | core (usvar_core) | pm_deg, gain_db | 88.001 deg, 83.116 dB | 87.982 deg, 83.115 dB | 53.5, 53.0 |
+| startup (usvar_bias, the metered copy) | settle_us, the kick's fitted ring | 21.99 us, 5.798 mV | 21.99 us, 5.832 mV | 91.2, 91.1 |
 
 The booster joins' 2.2 fF lower each booster loop's crossing by 1%, and its margin rises by
-0.4 deg. The model's ring-down samples at the end of each phase 1 lie within 0.17 uV of the
+0.4 deg. The booster and common-mode loop gains of OTA1 in phase 2, written out by a copy of
+the ota deck on both netlists, lie on one another from 1 Hz to 1 GHz, with no second
+crossing. The model's ring-down samples at the end of each phase 1 lie within 0.17 uV of the
 run without the wires on a 135 mV ring, and its ring-down took 91.4 CPU-s against 82.6.
