@@ -50,6 +50,6 @@ figure on a machine shared with other work.
 
 The booster joins' 2.2 fF lower each booster loop's crossing by 1%, and its margin rises by
 0.4 deg. The booster and common-mode loop gains of OTA1 in phase 2, written out by a copy of
-the ota deck on both netlists, lie on one another from 1 Hz to 1 GHz, with no second
+the ota deck on both netlists, lie on one another over their sweeps, with no second
 crossing. The model's ring-down samples at the end of each phase 1 lie within 0.17 uV of the
 run without the wires on a 135 mV ring, and its ring-down took 91.4 CPU-s against 82.6.
