@@ -19,7 +19,7 @@ xbias ibias vbp1 vcp1 vcn1 vbn1 vbp2 vcp2 vcn2 vbn2 vcmref vdd_ip 0 usvar_bias
 xota gatep gaten outp outn control vbp1 vcp1 vcn1 vbn1 boostp boostp boostn boostn vdd_ip 0 usvar_ota
 xcmfb outp outn control vcmo vcmref p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_cmfb
 xnetwork inp inn outp outn vcmo vcmo x1p x1n vcmi vcmo p1e p1l p1lb p2e p2l p2lb vdd_ip 0 usvar_network1
-xwires x1p x1n outp outn vcmo vcmo vcmo vcmo p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
+xwires x1p x1n outp outn vcmo vcmo vcmo vcmo p1e p1l p1lb p2e p2l p2lb control vcmo boostp boostn vcmo vcmo vbp1 vcp1 vcn1 vbn1 vbp2 vcp2 vcn2 vbn2 vcmref vcmo vcmi 0 usvar_wires
 
 * differential injection at the OTA inputs
 vinjectp gatep x1n dc 0 ac 0

@@ -30,7 +30,7 @@ xnext cmo cmi p1e p1l p1lb p2e p2l p2lb vdd 0 driver_next_input
 
 * The clock lines' wiring is the wire load of the blocks run apart, its summing nodes held
 * at VCMI and its outputs at VCMO as the networks' are here.
-xwires cmi cmi cmo cmo cmi cmi cmo cmo p1e p1l p1lb p2e p2l p2lb 0 usvar_wires
+xwires cmi cmi cmo cmo cmi cmi cmo cmo p1e p1l p1lb p2e p2l p2lb cmi cmi 0 0 0 0 0 0 0 0 0 0 0 0 cmi cmo cmi 0 usvar_wires
 
 * Schematic copy of the switches of the next stage's input branch (branch b of
 * usvar_network1, tests/benches/test_next_stage.py), two transmission gates and two
