@@ -50,15 +50,22 @@ the IP differently should treat these as the verified envelope.
 | Port | Verified with | Why it matters |
 |---|---|---|
 | PH1, PH2 | 1.000 MHz, 0 to VDD, 2 ns edges, 25 ns of non-overlap at the pins, 500 ohm source | The drivers keep at least 15.2 ns of non-overlap at the switches from these edges (driver_gap) |
-| VCMO | VDD/2 from a 20 kohm to 20 kohm divider (10 kohm) with 20 pF to VSS at the pin, so it carries half of any supply ripple | Every clearing branch and both CMFBs sample it each phase, and each phase line's coupling to it kicks it by that coupling times VDD over the pin's capacitance |
-| VCMI | 0.30 V through 500 ohm with 20 pF to VSS, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
+| VCMO | VDD/2 from a 20 kohm to 20 kohm divider (10 kohm) with 20 pF to VSS at the pin, so it carries half of any supply ripple. The source must be 10 kohm or less with 20 pF or more at the pin | Every clearing branch and both CMFBs sample it each phase, and the phase lines' net coupling to it kicks it each phase change (see below) |
+| VCMI | 0.30 V through 500 ohm with 20 pF to VSS at the pin, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
 | OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on copies of the IP's own driver outputs through a 150 fF phase line, as a next stage clocked from the same PH1 and PH2 switches (the held-phase benches hold it on bench sources), plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
 | LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
 | IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | Start-up fails by a clear factor with the pin open or the reference at 0 A (doc/runs, startup_bias_open) |
 
-The phase lines' couplings to the references inside the networks are in section Layout.
-With 20 pF on the pin, 5 fF of coupling from a 1.2 V phase line kicks a reference by
-0.3 mV, which the reference's own source takes out well within the phase.
+The six phase lines couple to the references inside the cells and along the macro's
+channels, and the late lines cannot cancel between the phases, because the switches that
+touch VCMO belong to one phase by the topology. On the drawn macro they put a net 3.71 fC
+on VCMO at each phase change. On 20 pF that is a 186 uV step, of which 17.6 uV is still
+there at the next sampling instant behind 10 kohm, and about 0.03 uV reaches V1
+differentially through three sigma of ratio mismatch. VCMI takes 0.34 fC, which its
+500 ohm source clears within the phase (`make macro-references`, doc/runs,
+macro_references, which holds each reference to 6 fC a phase change and 30 uV at
+sampling). With a 10 kohm source no decoupling leaves more than 29 uV at today's charge,
+the worst being near 47 pF, where its time constant equals the 471 ns phase.
 
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
@@ -102,7 +109,7 @@ of the ringdown, carrier, psr, startup and overload benches (function, f0, q, po
 supply_spur, thd, thd_level, startup, the overload rows and the stretch rows) ran on the
 macro's flat extraction. The ota rows, ota_gain_peak, noise, noise_corners and model_q ran
 on the cells' own extractions, the bias among them, with usvar_wires between them as
-typed from the macro, a schematic, which is why signoff calls those rows "on the
+written from the macro's extraction, a schematic, which is why signoff calls those rows "on the
 schematic". The model_q row compares the z-domain model with the
 transistors, and the noise rows are the estimate from .noise and kT/C, at 27 and 85 C at
 typical and at 85 C at fast_hot and slow_hot (noise_corners, the project's own).
@@ -1043,10 +1050,16 @@ run on the macro's flat extraction, fingers merged, dummy units left out and pla
 capacitors scaled by cap_cpara as the cells' are. The held-phase decks (ota, core), the
 noise estimate and the model's block runs break loops at block ports that the macro joins
 into single nets, so they run on the cells' extractions with the wiring between the cells
-typed from the macro net by net into circuits/usvar_wires.spice, which `make macro-wires`
-holds within 10% of the macro's extraction. The model's transistor ring-down stays with its
-block runs on the cells, since the model bench simulates the blocks it reads its
-parameters from; the macro's own Q is held by the q and macro_q rows. On the macro the
+written from the macro's extraction into circuits/usvar_wires.spice (`python3 -m
+usvar.layout.macro_wiring ... --write`). It holds every net that the macro wires between
+blocks with 1 fF or more, the CMFB controls, the booster joins, the bias lines and the
+references among them, each line scaled by cap_cpara as the extraction's plain capacitors
+are, and `make macro-wires` holds each line within 10% of the extraction and fails on a
+wired net that the file leaves out. The model's transistor ring-down runs the cells with
+the same wiring (the metered copy of the top level), as its held decks do. One run of the model bench at typical on each side of that change
+(commit 6ce2bfd against 4962379, schematic wiring, extracted cells) put V1 within 0.17 uV
+of the run without the wiring on a 135 mV ring, and q_error_pct at -0.2051 against
+-0.2052. On the macro the
 ring-down costs what it costs on the cells (75.18 against 75.25 CPU-s at typical, 914
 against 934 circuit equations, doc/runs, macro_cost).
 
