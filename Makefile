@@ -2149,6 +2149,28 @@ lef: layout
 	for port in $(MACRO_PORTS); do grep -q "^  PIN $$port$$" $(MACRO_LEF) || { echo "$(MACRO_LEF) has no pin $$port" >&2; exit 1; }; done
 	grep '^  SIZE ' $(MACRO_LEF)
 
+# The GDS that a chip team takes: the macro with the kit's nofill over its outline, written
+# after the extraction from the GDS that Magic and signoff read, which must carry none. The
+# step must leave that GDS and the extracted netlists as they were, and the copy must pass the
+# kit's main deck. Then the copy's densities under the kit's density deck.
+.PHONY: delivery fill-trial
+DELIVERY = build/delivery
+DELIVERY_GDS = $(DELIVERY)/usvar_biquad.gds
+DELIVERY_DENSITY = $(DELIVERY)/density
+delivery:
+	$(KLAYOUT_PYTHON) -m usvar.layout.delivery $(MACRO_GDS) $(DELIVERY_GDS) --drc $(DELIVERY)/drc \
+		--netlist build/extracted/usvar_biquad.spice --netlist build/extracted/merged/usvar_biquad.spice
+	mkdir -p $(DELIVERY_DENSITY)
+	klayout -b -r $(DENSITY_DECK) -rd input=$(CURDIR)/$(DELIVERY_GDS) -rd topcell=usvar_biquad -rd threads=1 \
+		-rd report=$(CURDIR)/$(DELIVERY_DENSITY)/usvar_biquad.lyrdb -rd log=$(CURDIR)/$(DELIVERY_DENSITY)/usvar_biquad.log \
+		> $(DELIVERY_DENSITY)/usvar_biquad.out 2>&1
+	$(PYTHON) -m usvar.layout.density usvar_biquad:1:$(DELIVERY_DENSITY)/usvar_biquad.out
+
+# The delivery copy in a seal ring of the kit's, filled by the kit's filler, with no fill of
+# any layer allowed inside the macro's outline
+fill-trial:
+	$(KLAYOUT_PYTHON) -m usvar.layout.fill_trial $(DELIVERY_GDS) $(DELIVERY)/fill_trial
+
 PLACEMENT_RUN = build/macro_placement
 PLACEMENT_BASE = ihp-sg13g2/usvar_macro_placement/base
 macro-placement: lef
