@@ -2153,7 +2153,7 @@ lef: layout
 # after the extraction from the GDS that Magic and signoff read, which must carry none. The
 # step must leave that GDS and the extracted netlists as they were, and the copy must pass the
 # kit's main deck. Then the copy's densities under the kit's density deck.
-.PHONY: delivery fill-trial
+.PHONY: delivery fill-trial macro-shields
 DELIVERY = build/delivery
 DELIVERY_GDS = $(DELIVERY)/usvar_biquad.gds
 DELIVERY_DENSITY = $(DELIVERY)/density
@@ -2170,6 +2170,11 @@ delivery:
 # any layer allowed inside the macro's outline
 fill-trial:
 	$(KLAYOUT_PYTHON) -m usvar.layout.fill_trial $(DELIVERY_GDS) $(DELIVERY)/fill_trial
+
+# Every summing-node and top-plate shape under the VSS TopMetal2, and the two routes of each
+# differential pair within 2% of each other in length on every layer
+macro-shields:
+	$(KLAYOUT_PYTHON) -m usvar.layout.shields $(MACRO_GDS)
 
 PLACEMENT_RUN = build/macro_placement
 PLACEMENT_BASE = ihp-sg13g2/usvar_macro_placement/base
