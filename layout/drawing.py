@@ -216,3 +216,107 @@ def vss_fill(drawing, area, layers, seeds, mirror=False, clearance=None):
             region = region + region.transformed(db.Trans(db.Trans.M90, 0, 0))
         drawing.cell.shapes(drawing.layers[layer]).insert(region)
     return drawn
+
+
+# Routing of the macro's top level
+
+LEVELS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal1": ("Via1", 0.19), "Metal2": ("Via2", 0.19), "Metal3": ("Via3", 0.19), "Metal4": ("Via4", 0.19),
+        "Metal5": ("TopVia1", 0.42), "TopMetal1": ("TopVia2", 0.9)}
+# pad of each metal around each cut below and above it (um)
+PADS = {("Via1", "Metal1"): 0.29, ("Via1", "Metal2"): 0.29, ("Via2", "Metal2"): 0.29, ("Via2", "Metal3"): 0.29,
+        ("Via3", "Metal3"): 0.29, ("Via3", "Metal4"): 0.29, ("Via4", "Metal4"): 0.29, ("Via4", "Metal5"): 0.29,
+        ("TopVia1", "Metal5"): 0.62, ("TopVia1", "TopMetal1"): 1.64, ("TopVia2", "TopMetal1"): 1.9,
+        ("TopVia2", "TopMetal2"): 2.0}
+WIDTH = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.4, "TopMetal1": 1.64,
+         "TopMetal2": 2.0}
+
+
+class Wiring(Drawing):
+    def wire(self, layer, x1, y1, x2, y2, width=None):
+        half = (width or WIDTH[layer]) / 2
+        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def stack(self, x, y, bottom, top):
+        first, last = LEVELS.index(bottom), LEVELS.index(top)
+        for level in range(first, last):
+            lower, upper = LEVELS[level], LEVELS[level + 1]
+            cut, size = CUTS[lower]
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            for metal in (lower, upper):
+                pad = PADS[(cut, metal)]
+                # pads that stand alone between two cuts meet the Metal2 to Metal4 area rule
+                if metal not in (bottom, top) and metal in ("Metal2", "Metal3", "Metal4"):
+                    pad = 0.4
+                self.box(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def path(self, net, points, layers):
+        """A Manhattan path through points, each segment on its own layer, stacked at the bends."""
+        for (x1, y1), (x2, y2), layer in zip(points, points[1:], layers):
+            self.wire(layer, x1, y1, x2, y2)
+        for (x, y), before, after in zip(points[1:-1], layers, layers[1:]):
+            if before != after:
+                low, high = sorted((before, after), key=LEVELS.index)
+                self.stack(x, y, low, high)
+
+    def cut(self, x, y, cut):
+        """A single cut with the pad above it only, landing on a port or ring of its own."""
+        if cut == "TopVia2":
+            self.box(cut, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+            self.box("TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+            return
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal5", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def labelled_ports(layout, cell):
+    """Each labelled port of a cell: its net, metal, the metal shape under its label and the label's point."""
+    found = []
+    for name in LEVELS:
+        shapes = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+        for text in cell.shapes(layout.layer(LAYERS[name][0], 2)).each():
+            if text.is_text():
+                where = text.text.trans.disp.to_p()
+                for piece in shapes.interacting(db.Region(db.Box(where, where).enlarged(1, 1))).each():
+                    found.append((text.text_string, name, piece.bbox(), where))
+    return found
+
+
+def open_summing_shapes(layout, cell, ports, plates=False):
+    """A cell's shapes on the given ports' nets, and with plates on every MIM top plate's net
+    but VSS, that its own TopMetal2 leaves open, traced flat over poly and metal in its frame."""
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    flat = copy.create_cell(cell.name)
+    flat.copy_tree(cell)
+    flat.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(copy, flat, []))
+    conductors = ["GatPoly"] + LEVELS
+    regions = {name: l2n.make_layer(copy.layer(*LAYERS[name]), name) for name in conductors}
+    for cut, lower, upper in zip(("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"), conductors, conductors[1:]):
+        via = l2n.make_layer(copy.layer(*LAYERS[cut]), cut)
+        for pair in ((via, via), (regions[lower], via), (via, regions[upper])):
+            l2n.connect(*pair)
+    for region in regions.values():
+        l2n.connect(region)
+    l2n.extract_netlist()
+
+    def net(metal, point):
+        found = l2n.probe_net(regions[metal], point)
+        if found is None:
+            raise AssertionError(f"{cell.name} has no {metal} at {point}")
+        return found
+
+    labels = labelled_ports(layout, cell)
+    probes = [(metal, point) for name, metal, box, point in labels if name in ports]
+    if plates:
+        mim = db.Region(flat.begin_shapes_rec(copy.layer(*LAYERS["MIM"]))).merged()
+        top = db.Region(flat.begin_shapes_rec(copy.layer(*LAYERS["TopMetal1"])))
+        probes += [("TopMetal1", next((db.Region(piece) & top).each()).bbox().center()) for piece in mim.each()]
+    vss = {net(metal, point).cluster_id for name, metal, box, point in labels if name == "VSS"}
+    nets = {found.cluster_id: found for found in (net(*probe) for probe in probes) if found.cluster_id not in vss}
+    shapes = db.Region()
+    for found in nets.values():
+        for name in conductors[:-1]:
+            shapes += l2n.shapes_of_net(found, regions[name], True)
+    return shapes - db.Region(flat.begin_shapes_rec(copy.layer(*LAYERS["TopMetal2"])))

@@ -5,23 +5,12 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, Drawing, um, vss_fill  # noqa: E402
+from drawing import LAYERS, LEVELS, Wiring, labelled_ports, open_summing_shapes, um, vss_fill  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 # the floorplan alone, every cell placed and nothing drawn between them, for its record
 FLOORPLAN = os.environ.get("MACRO_FLOORPLAN", "") == "1"
 CELLS = ("usvar_network1", "usvar_network2", "usvar_ota", "usvar_cmfb", "usvar_driver", "usvar_bias")
-
-LEVELS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = {"Metal1": ("Via1", 0.19), "Metal2": ("Via2", 0.19), "Metal3": ("Via3", 0.19), "Metal4": ("Via4", 0.19),
-        "Metal5": ("TopVia1", 0.42), "TopMetal1": ("TopVia2", 0.9)}
-# pad of each metal around each cut below and above it (um)
-PADS = {("Via1", "Metal1"): 0.29, ("Via1", "Metal2"): 0.29, ("Via2", "Metal2"): 0.29, ("Via2", "Metal3"): 0.29,
-        ("Via3", "Metal3"): 0.29, ("Via3", "Metal4"): 0.29, ("Via4", "Metal4"): 0.29, ("Via4", "Metal5"): 0.29,
-        ("TopVia1", "Metal5"): 0.62, ("TopVia1", "TopMetal1"): 1.64, ("TopVia2", "TopMetal1"): 1.9,
-        ("TopVia2", "TopMetal2"): 2.0}
-WIDTH = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.4, "TopMetal1": 1.64,
-         "TopMetal2": 2.0}
 
 # Floorplan (um). Network 2 sits at the bottom and network 1, mirrored, at the top, with the
 # band of OTAs, CMFBs, drivers and the bias between them: row B (integrator 2) under row A
@@ -34,6 +23,8 @@ TOP = 12.0
 LOW = 5.4            # between a network and its row
 GAP_ROWS = 4.0
 GAP_BIAS = 16.0      # between each OTA's input end and the bias
+# heights of each output pair's run west from its OTA, from the band's centre line (um)
+OUTPUT_LEVELS = (78.9, 77.9)
 # columns of the left channel (um), each reference between two VSS columns
 COLUMNS = {"VCMO": 12.0, "P1L": 14.0, "P1LB": 15.0, "P2L": 16.0, "P2LB": 17.0, "P1E": 18.0, "P2E": 19.0, "VCMI": 21.0,
            "OUTN": 23.0, "OUTP": 24.0, "LPN": 26.0, "LPP": 27.0}
@@ -47,50 +38,19 @@ class Macro:
         self.port_cache = {}
         self.guards = []
         self.ports_drawn = {}
-        self.shield_boxes = []
+        self.shielded = []
         for name in CELLS:
             options = db.LoadLayoutOptions()
             options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
             layout.read(os.path.join(OUT, name + ".gds"), options)
             self.cells[name] = layout.cell(name)
         # the top cell as the cells' scripts and their fill routine draw
-        self.drawing = Drawing(layout, "usvar_biquad")
+        self.drawing = Wiring(layout, "usvar_biquad")
         self.top, self.layers = self.drawing.cell, self.drawing.layers
-
-    # drawing
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.drawing.box(layer, x1, y1, x2, y2)
-
-    def wire(self, layer, x1, y1, x2, y2, width=None):
-        half = (width or WIDTH[layer]) / 2
-        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-    def stack(self, x, y, bottom, top):
-        first, last = LEVELS.index(bottom), LEVELS.index(top)
-        for level in range(first, last):
-            lower, upper = LEVELS[level], LEVELS[level + 1]
-            cut, size = CUTS[lower]
-            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-            for metal in (lower, upper):
-                pad = PADS[(cut, metal)]
-                # pads that stand alone between two cuts meet the Metal2 to Metal4 area rule
-                if metal not in (bottom, top) and metal in ("Metal2", "Metal3", "Metal4"):
-                    pad = 0.4
-                self.box(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-    def path(self, net, points, layers):
-        """A Manhattan path through points, each segment on its own layer, stacked at the bends."""
-        for (x1, y1), (x2, y2), layer in zip(points, points[1:], layers):
-            self.wire(layer, x1, y1, x2, y2)
-        for (x, y), before, after in zip(points[1:-1], layers, layers[1:]):
-            if before != after:
-                low, high = sorted((before, after), key=LEVELS.index)
-                self.stack(x, y, low, high)
+        self.box, self.wire, self.stack, self.path, self.cut = (getattr(self.drawing, name) for name in ("box", "wire", "stack", "path", "cut"))
 
     def label(self, layer, x, y, net):
-        self.top.shapes(self.pins[layer]).insert(db.Box(um(x - 0.1), um(y - 0.1), um(x + 0.1), um(y + 0.1)))
-        self.top.shapes(self.pins[layer]).insert(db.Text(net, db.Trans(um(x), um(y))))
+        self.drawing.label(layer, x, y, net, size=0.2)
 
     def place(self, name, cell, trans):
         self.top.insert(db.CellInstArray(self.cells[cell].cell_index(), trans))
@@ -108,28 +68,14 @@ class Macro:
         return found.left / 1000, found.bottom / 1000, found.right / 1000, found.top / 1000
 
     def ports(self, cell):
-        """Each labelled port of a cell: its net and the metal shape under its label, in the cell's frame."""
         if cell not in self.port_cache:
-            found = []
-            source = self.cells[cell]
-            for name in LEVELS:
-                spec = LAYERS[name]
-                labels = self.layout.layer(spec[0], 2)
-                shapes = db.Region(source.begin_shapes_rec(self.layout.layer(*spec))).merged()
-                for text in source.shapes(labels).each():
-                    if not text.is_text():
-                        continue
-                    where = text.text.trans.disp
-                    touched = shapes.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
-                    for piece in touched.each():
-                        found.append((text.text_string, name, piece.bbox()))
-            self.port_cache[cell] = found
+            self.port_cache[cell] = labelled_ports(self.layout, self.cells[cell])
         return self.port_cache[cell]
 
     def pin(self, instance, net, layer=None):
         """The box (um) of an instance's port in the macro's frame."""
         cell, trans = self.instances[instance]
-        boxes = [box for name, metal, box in self.ports(cell) if name == net and (layer is None or metal == layer)]
+        boxes = [box for name, metal, box, _ in self.ports(cell) if name == net and (layer is None or metal == layer)]
         if len(boxes) != 1:
             raise AssertionError(f"{instance} has {len(boxes)} shapes for {net}")
         box = boxes[0].transformed(trans)
@@ -173,7 +119,6 @@ class Macro:
         self.place("xdriver1", "usvar_driver", db.Trans(db.Trans.M0, um(x_driver), um(a_top + driver.bottom)))
         self.place("xdriver2", "usvar_driver", db.Trans(um(x_driver), um(b_bottom - driver.bottom)))
 
-
     # routes
 
     def mid(self, instance, net, layer=None):
@@ -185,8 +130,7 @@ class Macro:
         return self.y_centre + (distance if row == "A" else -distance)
 
     def summing_nodes(self, row):
-        """Each summing node from its network's east edge, under the low channel, down the gap
-        beside the bias and along the OTA's axis to its input line."""
+        """Each summing node from its network's east edge, down the gap beside the bias to its input."""
         network, ota, index = ("xnetwork1", "xota1", "1") if row == "A" else ("xnetwork2", "xota2", "2")
         edge = self.bbox(network)[2]
         # the east edge carries each summing-node track's mirror image
@@ -199,14 +143,23 @@ class Macro:
         x_gap = {"P": 444.5, "N": 445.5}
         low = {"P": 79.24, "N": 78.24}
         x_input = 385.0
+        # The N track leaves the edge 1 um further out and reaches an input 2 um further in, so
+        # the P route gets the 3 um of Metal4 it lacks as a stub past its bend in the channel.
+        stub = abs(east["N"] - east["P"]) + abs(inputs["N"] - inputs["P"])
         for name in "PN":
             net = "X" + index + name
-            y_track = east[name]
-            self.path(net, [(edge - 0.4, y_track), (x_channel[name], y_track), (x_channel[name], self.Y(row, low[name])),
-                            (x_gap[name], self.Y(row, low[name])), (x_gap[name], inputs[name]), (x_input, inputs[name])],
-                      ["Metal3", "Metal4", "Metal3", "Metal4", "Metal5"])
+            y_track, y_low = east[name], self.Y(row, low[name])
+            points = [(edge - 0.4, y_track), (x_channel[name], y_track), (x_channel[name], y_low),
+                      (x_gap[name], y_low), (x_gap[name], inputs[name]), (x_input, inputs[name])]
+            self.path(net, points, ["Metal3", "Metal4", "Metal3", "Metal4", "Metal5"])
             self.stack(x_input, inputs[name], "Metal4", "Metal5")
+            self.shielded.append(points)
+            if name == "P":
+                self.shielded.append([(x_channel[name], y_low), (x_channel[name], self.Y(row, low[name] - stub))])
+                self.wire("Metal4", *self.shielded[-1][0], *self.shielded[-1][1])
             self.label("Metal4", x_gap[name], self.Y(row, 60.0), net)
+        # the OTA's VSS stack at 436 um lands on the shield, its only metal path to the ring
+        self.shielded.append([(436.0, self.mid(ota, "VSS")[1]), (x_gap["P"], self.mid(ota, "VSS")[1])])
 
     def bias_lines(self, row):
         """The bias's set of lines for one OTA, from the bias's edge under the OTA's outer strip."""
@@ -214,7 +167,6 @@ class Macro:
         west = self.bbox("xbias")[0]
         y = {net: self.mid("xbias", net + index)[1] for net in ("VBP", "VCP", "VBN", "VCN")}
         pin = {net: self.mid(ota, net) for net in ("VBP", "VCP", "VBN")}
-        x_vcn, y_vcn = 380.5, self.Y(row, 19.53)
         # VBN straight over the OTA's input end
         self.path("VBN" + index, [(west + 0.1, y["VBN"]), (441.0, y["VBN"]), (420.0, y["VBN"]), (420.0, pin["VBN"][1])],
                   ["Metal3", "Metal5", "Metal5"])
@@ -223,7 +175,7 @@ class Macro:
         for net, x_drop, level, x_port, y_port, far in (
                 ("VCP", 442.0, 4.94, pin["VCP"][0], pin["VCP"][1], 52.84),
                 ("VBP", 443.0, 5.94, 330.0, pin["VBP"][1], None),
-                ("VCN", 441.0, 6.94, x_vcn, y_vcn, None)):
+                ("VCN", 441.0, 6.94, 380.5, self.Y(row, 19.53), None)):
             points = [(west + 0.1, y[net]), (x_drop, y[net]), (x_drop, self.Y(row, level)), (x_port, self.Y(row, level)),
                       (x_port, y_port)]
             self.path(net + index, points, ["Metal3", "Metal4", "Metal5", "Metal5"])
@@ -240,21 +192,23 @@ class Macro:
             cascode = self.mid(ota, "CASCODE" + side)[1]
             net = "BOOST" + index + side
             self.path(net, [(386.0, boost), (394.5, boost), (394.5, cascode), (400.0, cascode)], ["Metal5"] * 3)
-            self.stack(386.0, boost, "Metal4", "Metal5")
-            self.stack(400.0, cascode, "Metal4", "Metal5")
+            for x, y in ((386.0, boost), (400.0, cascode)):
+                self.stack(x, y, "Metal4", "Metal5")
             self.label("Metal5", 394.5, (boost + cascode) / 2, net)
-
 
     def cmc(self, row):
         ota, cmfb, index = ("xota1", "xcmfb1", "1") if row == "A" else ("xota2", "xcmfb2", "2")
         port = self.mid(ota, "CMC")[1]
         pin = self.mid(cmfb, "CMC")[1]
         east = self.bbox(cmfb)[2]
+        # The run keeps to the midline between the two output lines, so that it couples to both
+        # alike and stays 10 um off the OTA's TopMetal1 plates, which lie on one side of it only.
+        level = self.Y(row, sum(OUTPUT_LEVELS) / 2)
         self.stack(424.0, port, "Metal4", "TopMetal1")
-        self.path("CMC" + index, [(424.0, port), (424.0, pin), (154.5, pin)], ["TopMetal1", "TopMetal1"])
+        self.path("CMC" + index, [(424.0, port), (424.0, level), (154.5, level), (154.5, pin)], ["TopMetal1"] * 3)
         self.stack(154.5, pin, "Metal3", "TopMetal1")
         self.wire("Metal3", east - 0.4, pin, 154.5, pin)
-        self.label("TopMetal1", 300.0, pin, "CMC" + index)
+        self.label("TopMetal1", 300.0, level, "CMC" + index)
 
     def vcmref(self):
         west = self.bbox("xbias")[0]
@@ -267,19 +221,20 @@ class Macro:
         self.label("Metal3", 300.0, y, "VCMREF")
 
     def outputs(self, row):
-        """The OTA's output pair up to the low channel, west past its CMFB to the left channel,
-        with a branch into each CMFB pin split at the CMFB's axis."""
+        """The output pair west past its CMFB to the left channel, split into the CMFB at its axis."""
         ota, cmfb = ("xota1", "xcmfb1") if row == "A" else ("xota2", "xcmfb2")
         p, n = ("OUTP", "OUTN") if row == "A" else ("LPP", "LPN")
         x_channel = {p: COLUMNS[p], n: COLUMNS[n]}
         x_riser = {p: 319.5, n: 318.5}
         # each output is a Metal4 line 13.5 um off the OTA's axis
         port = {p: self.point(ota, -13.5, 120.0)[1], n: self.point(ota, 13.5, 120.0)[1]}
-        level = {p: self.Y(row, 78.9), n: self.Y(row, 77.9)}
-        # the P line crosses over the N output on its way out, its own pair
+        level = {p: self.Y(row, OUTPUT_LEVELS[0]), n: self.Y(row, OUTPUT_LEVELS[1])}
+        # The P riser crosses the N output on its way out, so both start past the far output and
+        # each runs over both halves of the OTA, the N one as a stub, with the same Metal5.
+        start = self.Y(row, 5.94)
         for net in (p, n):
             self.stack(x_riser[net], port[net], "Metal4", "Metal5")
-            self.path(net, [(x_riser[net], port[net]), (x_riser[net], level[net]), (x_channel[net], level[net])],
+            self.path(net, [(x_riser[net], start), (x_riser[net], level[net]), (x_channel[net], level[net])],
                       ["Metal5", "Metal3"])
             self.stack(x_channel[net], level[net], "Metal3", "Metal4")
         left, bottom, right, top = self.bbox(cmfb)
@@ -291,10 +246,8 @@ class Macro:
             self.path(net, [(x_axis, level[net]), (x_axis, split), (x_edge, split), (x_edge, pins[net][1]), (end, pins[net][1])],
                       ["Metal4", "Metal3", "Metal4", "Metal3"])
 
-
     def phases(self):
-        """Each driver's three lines down the gap beside the CMFBs, into both CMFBs, and out
-        across the band's middle to their columns in the left channel."""
+        """Each driver's lines down the gap beside the CMFBs, into both, and out to their columns."""
         gap = {"P1LB": 59.3, "P2LB": 60.1, "P1L": 60.9, "P2L": 61.7, "P1E": 62.5, "P2E": 63.3}
         across = {"P1LB": -3.0, "P2LB": -2.0, "P1L": -1.0, "P2L": 1.0, "P1E": 2.0, "P2E": 3.0}
         west = self.bbox("xcmfb1")[0]
@@ -372,10 +325,8 @@ class Macro:
                 self.stack(x, y, "Metal3", "Metal4")
                 self.wire("Metal3", x, y, edge + 0.5, y)
 
-
     def splits(self):
-        """Each pair that enters a network by both edges runs to the network's axis and splits
-        there: OUTP/OUTN under network 2 to c, INP/INN and LPP/LPN over network 1 to b and a."""
+        """Pairs that enter a network by both edges split at its axis: OUT under network 2, IN and LP over network 1."""
         n1, n2 = "xnetwork1", "xnetwork2"
         left, bottom, right, top = self.bbox(n2)
         axis = (left + right) / 2
@@ -396,14 +347,22 @@ class Macro:
         axis = (left + right) / 2
         tracks = {net: self.mid(n1, net)[1] for net in ("INP", "INN", "LPP", "LPN")}
         lp_low = {net: self.mid(n2, net)[1] for net in ("LPP", "LPN")}
-        y_in = {"INP": top + 3.4, "INN": top + 4.4}
+        y_in = {"INP": top + 3.65, "INN": top + 4.65}
         y_lp = {"LPP": top + 6.9, "LPN": top + 7.9}
         split_in, split_lp = top + 0.9, top + 1.9
+        # VSS lines outside the input pair (1 um) and the lowpass pair (1.25 um) across the whole
+        # width, so that each line has VSS on its outer side and no fill stripe beside one line only
+        for y in (top + 2.65, top + 5.65, top + 9.15):
+            self.wire("Metal3", 1.75, y, self.width - 1.75, y)
+            self.stack(1.75, y, "Metal3", "Metal4")
+            self.stack(self.width - 1.75, y, "Metal3", "Metal4")
         for net, x_axis, x_edge in (("INP", axis - 0.5, left - 0.5), ("INN", axis + 0.5, right + 0.9)):
             self.path(net, [(0.15, y_in[net]), (x_axis, y_in[net]), (x_axis, split_in), (x_edge, split_in),
                             (x_edge, tracks[net]), (left + 0.5 if net == "INP" else right - 0.5, tracks[net])],
                       ["Metal3", "Metal4", "Metal3", "Metal4", "Metal3"])
             self.port(net, "Metal3", 0.15, y_in[net])
+        # INP drops 1 um less to its split, and makes it up below its edge riser
+        self.wire("Metal4", left - 0.5, tracks["INP"], left - 0.5, tracks["INP"] - (y_in["INN"] - y_in["INP"]))
         for net, x_column, x_axis, x_edge in (("LPP", COLUMNS["LPP"], axis - 1.5, left - 1.5), ("LPN", COLUMNS["LPN"], axis + 1.5, right + 1.9)):
             self.path(net, [(x_column, lp_low[net]), (x_column, y_lp[net]), (x_axis, y_lp[net]), (x_axis, split_lp),
                             (x_edge, split_lp), (x_edge, tracks[net]), (left + 0.5 if net == "LPP" else right - 0.5, tracks[net])],
@@ -421,30 +380,23 @@ class Macro:
         west = self.bbox(n2)[0]
         self.wire("Metal3", west + 0.5, self.mid(n2, "VDD")[1], west - 2.5, self.mid(n2, "VDD")[1])
 
-
     def pins_west(self):
         """Clocks and references from the west edge under the ring, IBIAS from the east."""
         for driver, net in (("xdriver1", "PH1"), ("xdriver2", "PH2")):
             y = self.mid(driver, "PH")[1]
             self.wire("Metal2", 0.15, y, self.pin(driver, "PH")[0] + 0.3, y)
             self.port(net, "Metal2", 0.15, y)
-        y = self.Y("A", 21.0)
-        self.wire("Metal3", 0.15, y, COLUMNS["VCMI"], y)
-        self.stack(COLUMNS["VCMI"], y, "Metal3", "Metal4")
-        self.wire("Metal4", COLUMNS["VCMI"], y, COLUMNS["VCMI"], self.mid("xnetwork1", "VCMI")[1])
-        self.port("VCMI", "Metal3", 0.15, y)
-        y = self.Y("B", 150.0)
-        self.wire("Metal3", 0.15, y, COLUMNS["VCMO"], y)
-        self.stack(COLUMNS["VCMO"], y, "Metal3", "Metal4")
-        self.port("VCMO", "Metal3", 0.15, y)
+        for net, y in (("VCMI", self.Y("A", 21.0)), ("VCMO", self.Y("B", 150.0))):
+            self.wire("Metal3", 0.15, y, COLUMNS[net], y)
+            self.stack(COLUMNS[net], y, "Metal3", "Metal4")
+            self.port(net, "Metal3", 0.15, y)
+        self.wire("Metal4", COLUMNS["VCMI"], self.Y("A", 21.0), COLUMNS["VCMI"], self.mid("xnetwork1", "VCMI")[1])
         y = self.mid("xbias", "IBIAS")[1]
         self.wire("Metal3", self.pin("xbias", "IBIAS")[2] - 0.3, y, self.width - 0.15, y)
         self.port("IBIAS", "Metal3", self.width - 0.15, y)
 
-
     def supplies(self):
-        """VSS ring on TopMetal2 over the VDD ring on TopMetal1, each block's VDD its own
-        labelled TopMetal2 strap down to the VDD ring, and VSS straps up to the VSS ring."""
+        """The rings, and each block's VDD its own labelled TopMetal2 strap to the VDD ring."""
         w, h = self.width, self.height
         vss, vdd = (0.0, 3.5), (4.5, 9.5)
         # the VSS ring leaves a gap on the east side, where the VDD pin reaches the edge
@@ -453,11 +405,8 @@ class Macro:
             self.box(layer, inner, inner, w - inner, outer)
             self.box(layer, inner, h - outer, w - inner, h - inner)
             self.box(layer, inner, inner, outer, h - inner)
-            if layer == "TopMetal2":
-                self.box(layer, w - outer, inner, w - inner, notch[0])
-                self.box(layer, w - outer, notch[1], w - inner, h - inner)
-            else:
-                self.box(layer, w - outer, inner, w - inner, h - inner)
+            for bottom, top in ((inner, notch[0]), (notch[1], h - inner)) if layer == "TopMetal2" else ((inner, h - inner),):
+                self.box(layer, w - outer, bottom, w - inner, top)
         self.port("VSS", "TopMetal2", 1.75, h / 2)
         self.box("TopMetal2", w - 7.0, notch[0] + 2.0, w, notch[1] - 2.0)
         self.cut(w - 7.0, (notch[0] + notch[1]) / 2, "TopVia2")
@@ -465,14 +414,9 @@ class Macro:
         ring_west, ring_east, ring_bottom = 7.0, w - 7.0, 7.0
 
         def strap(net, x, y, x_ring, y_ring=None):
-            """A TopMetal2 strap from a block's stack at (x, y) to the ring's TopMetal1 (VDD) or
-            its TopMetal2 (VSS), straight across or straight down."""
-            if y_ring is None:
-                self.wire("TopMetal2", x, y, x_ring, y)
-                end = (x_ring, y)
-            else:
-                self.wire("TopMetal2", x, y, x, y_ring)
-                end = (x, y_ring)
+            """A TopMetal2 strap from a block's stack across or down to its ring."""
+            end = (x_ring, y) if y_ring is None else (x, y_ring)
+            self.wire("TopMetal2", x, y, *end)
             if net == "VDD":
                 self.cut(*end, "TopVia2")
             # a text label, which names the strap without making it a pin of the abstract
@@ -491,9 +435,9 @@ class Macro:
                 strap("VDD", x_stack, y, ring_east)
             tie = self.pin(network, "VSS")
             y = (tie[1] + tie[3]) / 2
-            self.wire("Metal1", left + 0.4, y, 29.0, y, 0.5)
-            self.stack(29.0, y, "Metal1", "TopMetal2")
-            strap("VSS", 29.0, y, 1.75)
+            self.wire("Metal1", left + 0.4, y, left - 1.0, y, 0.5)
+            self.stack(left - 1.0, y, "Metal1", "TopMetal2")
+            strap("VSS", left - 1.0, y, 1.75)
 
         for row in ("A", "B"):
             ota, cmfb, driver = ("xota1", "xcmfb1", "xdriver1") if row == "A" else ("xota2", "xcmfb2", "xdriver2")
@@ -514,16 +458,16 @@ class Macro:
             self.wire("Metal1", east - 0.6, y_vss, 151.8, y_vss, 0.5)
             self.stack(151.5, y_vss, "Metal1", "TopMetal2")
             strap("VSS", 151.5, y_vss, 1.75)
-            # driver: VDD rail to the west, VSS rail joined to the CMFB's strap
-            x_west = self.bbox(driver)[0]
+            # driver: VDD rail to the west, VSS rail joined to the CMFB's strap, both at the networks' west edge
+            x_west, x_strap = self.bbox(driver)[0], self.bbox("xnetwork1")[0]
             y = self.point(driver, 12.23, 17.3)[1]
-            self.wire("Metal1", x_west + 0.8, y, 30.0, y, 0.5)
-            self.stack(30.0, y, "Metal1", "TopMetal2")
-            strap("VDD", 30.0, y, ring_west)
+            self.wire("Metal1", x_west + 0.8, y, x_strap, y, 0.5)
+            self.stack(x_strap, y, "Metal1", "TopMetal2")
+            strap("VDD", x_strap, y, ring_west)
             y = self.point(driver, 12.23, 0.5)[1]
-            self.wire("Metal1", x_west + 0.8, y, 30.0, y, 0.5)
-            self.wire("Metal1", 30.0, y, 30.0, y_vss, 0.5)
-            self.stack(30.0, y_vss, "Metal1", "TopMetal2")
+            self.wire("Metal1", x_west + 0.8, y, x_strap, y, 0.5)
+            self.wire("Metal1", x_strap, y, x_strap, y_vss, 0.5)
+            self.stack(x_strap, y_vss, "Metal1", "TopMetal2")
             # OTA VSS into the shield over its input
             self.stack(436.0, self.mid(ota, "VSS")[1], "Metal4", "TopMetal2")
 
@@ -540,22 +484,27 @@ class Macro:
         strap("VSS", 520.5, y, w - 1.75)
 
     def shields(self):
-        """Grounded TopMetal2 over the summing-node tracks and each OTA's input region, tied to
-        the east VSS ring."""
+        """VSS TopMetal2 2 um beyond every summing-node route and over what the cells leave open of their summing nodes."""
+        shield = db.Region()
+        for points in self.shielded:
+            for (x1, y1), (x2, y2) in zip(points, points[1:]):
+                shield.insert(db.Box(um(min(x1, x2) - 2.0), um(min(y1, y2) - 2.0), um(max(x1, x2) + 2.0), um(max(y1, y2) + 2.0)))
         for row in ("A", "B"):
-            boxes = [(514.0, 76.44, 520.0, 108.44), (443.0, 76.44, 520.0, 81.04),
-                     (443.0, 34.94, 447.0, 81.04), (350.0, 34.94, 447.0, 50.44), (514.0, 95.0, self.width - 1.75, 99.0)]
-            if row == "B":
-                boxes[0] = (500.5, 76.44, 520.0, 109.76)
-            for x1, d1, x2, d2 in boxes:
-                self.box("TopMetal2", x1, self.Y(row, d1), x2, self.Y(row, d2))
-                y1, y2 = sorted((self.Y(row, d1), self.Y(row, d2)))
-                self.shield_boxes.append(db.Box(um(x1), um(y1), um(x2), um(y2)))
-
+            self.box("TopMetal2", self.shielded[0][1][0] - 2.0, self.Y(row, 95.0), self.width - 1.75, self.Y(row, 99.0))
+        for name, (cell, trans) in self.instances.items():
+            if cell in ("usvar_ota", "usvar_network1", "usvar_network2"):
+                ports = ("INP", "INN") if cell == "usvar_ota" else ("X" + cell[-1] + "P", "X" + cell[-1] + "N")
+                open_shapes = open_summing_shapes(self.layout, self.cells[cell], ports, cell != "usvar_ota").transformed(trans)
+                shield += db.Region([piece.bbox() for piece in open_shapes.sized(um(1.0)).merged().each()])
+        # Gaps under 2 um between the pieces and the cells' own shields are closed, so that no two
+        # face each other across less than TopMetal2's spacing. The cells hold no other TopMetal2.
+        own = db.Region(self.top.shapes(self.layers["TopMetal2"]))
+        cells = db.Region(self.top.begin_shapes_rec(self.layers["TopMetal2"])) - own
+        self.shield_region = ((shield + cells).sized(um(1.0)).sized(-um(1.0)) & shield.sized(um(2.0))) - cells
+        self.top.shapes(self.layers["TopMetal2"]).insert(self.shield_region)
 
     def fill(self):
-        """VSS fill on Activ, GatPoly and Metal1 to Metal4 over the channels and under the ring,
-        joined to a Metal4 line under the VSS ring that is stacked up to it every 40 um."""
+        """VSS fill over the channels and under the ring, joined to a Metal4 line stacked up to the VSS ring every 40 um."""
         w, h = self.width, self.height
         seed = db.Region()
         line = 1.75
@@ -591,13 +540,11 @@ class Macro:
             left, bottom, right, top = self.bbox(name)
             area -= db.Region(db.Box(um(left), um(bottom), um(right), um(top)))
         # none near the summing-node tracks, so that both nodes of a pair see the same
-        for box in self.shield_boxes:
-            area -= db.Region(box).sized(um(1.0))
+        area -= self.shield_region.sized(um(1.0))
         vss_fill(self.drawing, area, ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"], {"Metal4": seed})
 
     def port(self, net, layer, x, y):
-        """A pin's label on its metal at the boundary, with a pad of 0.6 by 2 um from the edge
-        inward, so that a chip's router finds an access point past the abstract's obstruction."""
+        """A pin's label on a pad of 0.6 by 2 um from the edge, where a router finds it past the obstruction."""
         self.ports_drawn.setdefault(net, []).append((x, y, layer))
         if layer.startswith("TopMetal"):
             # a supply pin is a stretch of its ring or tab, 2 um deep from the edge and 8 um long
@@ -610,27 +557,13 @@ class Macro:
             edge = 0.0 if y < 1.0 else self.height
             pad = (x - 0.3, edge, x + 0.3, edge + (2.0 if edge == 0.0 else -2.0))
         self.box(layer, *pad)
-        x1, x2 = sorted(pad[0::2])
-        y1, y2 = sorted(pad[1::2])
+        (x1, x2), (y1, y2) = sorted(pad[0::2]), sorted(pad[1::2])
         self.top.shapes(self.pins[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
         self.top.shapes(self.pins[layer]).insert(db.Text(net, db.Trans(um(x), um(y))))
 
-    def cut(self, x, y, cut):
-        """A single cut with the pad above it only, landing on a port or ring of its own."""
-        if cut == "TopVia2":
-            self.box(cut, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-            self.box("TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-            return
-        size = 0.19
-        self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        self.box("Metal5", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
     def report(self):
         area = self.width * self.height
-        cells = 0.0
-        for cell, trans in self.instances.values():
-            box = self.cells[cell].dbbox()
-            cells += box.width() * box.height()
+        cells = sum(self.cells[cell].dbbox().area() for cell, _ in self.instances.values())
         lines = [f"macro {self.width:.2f} x {self.height:.2f} um, {area:.0f} um2 ({area / 1e6:.4f} mm2) with its ring",
                  f"cells {cells:.0f} um2 ({100 * cells / area:.1f}% of the macro), channels and ring {area - cells:.0f} um2"]
         for name, (cell, trans) in sorted(self.instances.items()):
@@ -651,19 +584,10 @@ def main():
         layout.write(os.path.join(OUT, "usvar_biquad_floorplan.gds"))
         return
     for row in ("A", "B"):
-        macro.summing_nodes(row)
-        macro.bias_lines(row)
-        macro.boosts(row)
-        macro.cmc(row)
-        macro.outputs(row)
-    macro.vcmref()
-    macro.phases()
-    macro.columns()
-    macro.splits()
-    macro.pins_west()
-    macro.supplies()
-    macro.shields()
-    macro.fill()
+        for step in (macro.summing_nodes, macro.bias_lines, macro.boosts, macro.cmc, macro.outputs):
+            step(row)
+    for step in (macro.vcmref, macro.phases, macro.columns, macro.splits, macro.pins_west, macro.supplies, macro.shields, macro.fill):
+        step()
     layout.write(os.path.join(OUT, "usvar_biquad.gds"))
 
 
