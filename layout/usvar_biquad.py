@@ -16,6 +16,9 @@ CELLS = ("usvar_network1", "usvar_network2", "usvar_ota", "usvar_cmfb", "usvar_d
 # band of OTAs, CMFBs, drivers and the bias between them: row B (integrator 2) under row A
 # (integrator 1), each a mirror image of the other about the band's centre line.
 RING = 10.0          # VSS ring on TopMetal2 over the VDD ring on TopMetal1, with the pins' crossings
+VSS_RING, VDD_RING = (0.0, 3.5), (4.5, 9.5)     # each ring's inner and outer distance from the edge
+VSS_LINE, VDD_LINE = sum(VSS_RING) / 2, sum(VDD_RING) / 2
+NOTCH = (600.0, 612.0)  # the gap in the VSS ring's east side where the VDD pin reaches the edge
 LEFT = 20.0          # channel west of the networks
 RIGHT = 9.5          # channel east of the networks
 BOTTOM = 12.0
@@ -353,9 +356,9 @@ class Macro:
         # VSS lines outside the input pair (1 um) and the lowpass pair (1.25 um) across the whole
         # width, so that each line has VSS on its outer side and no fill stripe beside one line only
         for y in (top + 2.65, top + 5.65, top + 9.15):
-            self.wire("Metal3", 1.75, y, self.width - 1.75, y)
-            self.stack(1.75, y, "Metal3", "Metal4")
-            self.stack(self.width - 1.75, y, "Metal3", "Metal4")
+            self.wire("Metal3", VSS_LINE, y, self.width - VSS_LINE, y)
+            self.stack(VSS_LINE, y, "Metal3", "Metal4")
+            self.stack(self.width - VSS_LINE, y, "Metal3", "Metal4")
         for net, x_axis, x_edge in (("INP", axis - 0.5, left - 0.5), ("INN", axis + 0.5, right + 0.9)):
             self.path(net, [(0.15, y_in[net]), (x_axis, y_in[net]), (x_axis, split_in), (x_edge, split_in),
                             (x_edge, tracks[net]), (left + 0.5 if net == "INP" else right - 0.5, tracks[net])],
@@ -398,20 +401,18 @@ class Macro:
     def supplies(self):
         """The rings, and each block's VDD its own labelled TopMetal2 strap to the VDD ring."""
         w, h = self.width, self.height
-        vss, vdd = (0.0, 3.5), (4.5, 9.5)
-        # the VSS ring leaves a gap on the east side, where the VDD pin reaches the edge
-        notch = (600.0, 612.0)
-        for layer, (inner, outer) in (("TopMetal2", vss), ("TopMetal1", vdd)):
+        notch = NOTCH
+        for layer, (inner, outer) in (("TopMetal2", VSS_RING), ("TopMetal1", VDD_RING)):
             self.box(layer, inner, inner, w - inner, outer)
             self.box(layer, inner, h - outer, w - inner, h - inner)
             self.box(layer, inner, inner, outer, h - inner)
             for bottom, top in ((inner, notch[0]), (notch[1], h - inner)) if layer == "TopMetal2" else ((inner, h - inner),):
                 self.box(layer, w - outer, bottom, w - inner, top)
-        self.port("VSS", "TopMetal2", 1.75, h / 2)
-        self.box("TopMetal2", w - 7.0, notch[0] + 2.0, w, notch[1] - 2.0)
-        self.cut(w - 7.0, (notch[0] + notch[1]) / 2, "TopVia2")
+        self.port("VSS", "TopMetal2", VSS_LINE, h / 2)
+        self.box("TopMetal2", w - VDD_LINE, notch[0] + 2.0, w, notch[1] - 2.0)
+        self.cut(w - VDD_LINE, (notch[0] + notch[1]) / 2, "TopVia2")
         self.port("VDD", "TopMetal2", w - 0.5, (notch[0] + notch[1]) / 2)
-        ring_west, ring_east, ring_bottom = 7.0, w - 7.0, 7.0
+        ring_west, ring_east, ring_bottom = VDD_LINE, w - VDD_LINE, VDD_LINE
 
         def strap(net, x, y, x_ring, y_ring=None):
             """A TopMetal2 strap from a block's stack across or down to its ring."""
@@ -437,7 +438,7 @@ class Macro:
             y = (tie[1] + tie[3]) / 2
             self.wire("Metal1", left + 0.4, y, left - 1.0, y, 0.5)
             self.stack(left - 1.0, y, "Metal1", "TopMetal2")
-            strap("VSS", left - 1.0, y, 1.75)
+            strap("VSS", left - 1.0, y, VSS_LINE)
 
         for row in ("A", "B"):
             ota, cmfb, driver = ("xota1", "xcmfb1", "xdriver1") if row == "A" else ("xota2", "xcmfb2", "xdriver2")
@@ -457,7 +458,7 @@ class Macro:
             y_vss = self.Y(row, 66.94)
             self.wire("Metal1", east - 0.6, y_vss, 151.8, y_vss, 0.5)
             self.stack(151.5, y_vss, "Metal1", "TopMetal2")
-            strap("VSS", 151.5, y_vss, 1.75)
+            strap("VSS", 151.5, y_vss, VSS_LINE)
             # driver: VDD rail to the west, VSS rail joined to the CMFB's strap, both at the networks' west edge
             x_west, x_strap = self.bbox(driver)[0], self.bbox("xnetwork1")[0]
             y = self.point(driver, 12.23, 17.3)[1]
@@ -481,7 +482,7 @@ class Macro:
         x, y = self.mid("xbias", "VSS")
         self.wire("Metal3", self.pin("xbias", "VSS")[2] - 0.3, y, 520.5, y)
         self.stack(520.5, y, "Metal3", "TopMetal2")
-        strap("VSS", 520.5, y, w - 1.75)
+        strap("VSS", 520.5, y, w - VSS_LINE)
 
     def shields(self):
         """VSS TopMetal2 2 um beyond every summing-node route and over what the cells leave open of their summing nodes."""
@@ -490,7 +491,7 @@ class Macro:
             for (x1, y1), (x2, y2) in zip(points, points[1:]):
                 shield.insert(db.Box(um(min(x1, x2) - 2.0), um(min(y1, y2) - 2.0), um(max(x1, x2) + 2.0), um(max(y1, y2) + 2.0)))
         for row in ("A", "B"):
-            self.box("TopMetal2", self.shielded[0][1][0] - 2.0, self.Y(row, 95.0), self.width - 1.75, self.Y(row, 99.0))
+            self.box("TopMetal2", self.shielded[0][1][0] - 2.0, self.Y(row, 95.0), self.width - VSS_LINE, self.Y(row, 99.0))
         for name, (cell, trans) in self.instances.items():
             if cell in ("usvar_ota", "usvar_network1", "usvar_network2"):
                 ports = ("INP", "INN") if cell == "usvar_ota" else ("X" + cell[-1] + "P", "X" + cell[-1] + "N")
@@ -507,7 +508,7 @@ class Macro:
         """VSS fill over the channels and under the ring, joined to a Metal4 line stacked up to the VSS ring every 40 um."""
         w, h = self.width, self.height
         seed = db.Region()
-        line = 1.75
+        line = VSS_LINE
         sides = [(line, line, w - line, line), (line, h - line, w - line, h - line),
                  (line, line, line, h - line), (w - line, line, w - line, h - line)]
         for x1, y1, x2, y2 in sides:
@@ -525,7 +526,7 @@ class Macro:
                 x, y = (x1 + 40.0 * step, y1) if y1 == y2 else (x1, y1 + 40.0 * step)
                 clear = keep.interacting(db.Region(db.Box(um(x - 2.0), um(y - 2.0), um(x + 2.0), um(y + 2.0)))).is_empty()
                 # none in the VSS ring's notch for the VDD pin
-                if clear and not (x > w - 5.0 and 595.0 < y < 617.0):
+                if clear and not (x > w - 5.0 and NOTCH[0] - 5.0 < y < NOTCH[1] + 5.0):
                     self.stack(x, y, "Metal4", "TopMetal2")
 
         # the VSS columns beside the references join the line at their lower ends

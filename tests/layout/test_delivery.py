@@ -122,6 +122,10 @@ def test_a_copy_with_an_open_layer_or_a_long_tile_fails(tmp_path):
 def test_a_missing_or_misnamed_gds_fails(tmp_path):
     with pytest.raises(MeasurementError):
         delivery.write_copy(tmp_path / "none.gds", tmp_path / "copy.gds", "usvar_biquad")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a GDS stream")
+    with pytest.raises(MeasurementError, match="not a readable GDS"):
+        delivery.write_copy(garbled, tmp_path / "copy.gds", "usvar_biquad")
     source = macro(tmp_path / "usvar_biquad.gds")
     with pytest.raises(MeasurementError, match="top cells"):
         delivery.write_copy(source, tmp_path / "copy.gds", "usvar_macro")

@@ -61,6 +61,10 @@ def test_a_chip_without_fill_or_seal_ring_fails(tmp_path):
 def test_a_missing_gds_or_macro_fails(tmp_path):
     with pytest.raises(MeasurementError):
         fill_trial.fill_count(tmp_path / "none.gds", "usvar_biquad")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a GDS stream")
+    with pytest.raises(MeasurementError, match="not a readable GDS"):
+        fill_trial.fill_count(garbled, "usvar_biquad")
     with pytest.raises(MeasurementError, match="placements"):
         fill_trial.fill_count(chip(tmp_path / "filled.gds"), "usvar_macro")
     with pytest.raises(MeasurementError):

@@ -88,7 +88,7 @@ def test_a_missing_or_garbled_input_fails(tmp_path):
         shields.check(case(tmp_path / "bare.gds", plates=False), "usvar_biquad")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a GDS stream")
-    with pytest.raises((MeasurementError, RuntimeError)):
+    with pytest.raises(MeasurementError, match="not a readable GDS"):
         shields.check(garbled, "usvar_biquad")
 
 

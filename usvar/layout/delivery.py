@@ -57,7 +57,10 @@ def read_top(path: Path, cell: str) -> db.Layout:
     if not path.is_file():
         raise MeasurementError(f"{path}: no such GDS")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MeasurementError(f"{path}: not a readable GDS ({error})") from None
     tops = [top.name for top in layout.top_cells()]
     if tops != [cell]:
         raise MeasurementError(f"{path}: top cells {tops}, expected {cell} alone")

@@ -19,12 +19,20 @@ TOP = "fill_trial"
 MARGIN = 100.0
 
 
+def read(path: Path) -> db.Layout:
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MeasurementError(f"{path}: not a readable GDS ({error})") from None
+    return layout
+
+
 def wrap(delivery: Path, out: Path, cell: str, margin: float = MARGIN) -> float:
     """A square chip of its own around the macro, margin um clear on every side; its side (um)."""
-    if not delivery.is_file():
-        raise MeasurementError(f"{delivery}: no such GDS")
-    layout = db.Layout()
-    layout.read(str(delivery))
+    layout = read(delivery)
     macro = layout.cell(cell)
     if macro is None:
         raise MeasurementError(f"{delivery}: no cell {cell}")
@@ -52,10 +60,7 @@ def fill_count(filled: Path, cell: str) -> dict[str, tuple[int, int]]:
     """Pieces of each fill layer inside the macro's outline and outside it, in the filled chip.
     The outline must lie in the seal ring's opening, and the filler must have filled every layer
     somewhere, or the trial proves nothing."""
-    if not filled.is_file():
-        raise MeasurementError(f"{filled}: no such GDS")
-    layout = db.Layout()
-    layout.read(str(filled))
+    layout = read(filled)
     top = layout.cell(TOP)
     if top is None:
         raise MeasurementError(f"{filled}: no cell {TOP}")

@@ -31,7 +31,10 @@ class Traced:
         if not path.is_file():
             raise MeasurementError(f"{path}: no such GDS")
         self.layout = db.Layout()
-        self.layout.read(str(path))
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise MeasurementError(f"{path}: not a readable GDS ({error})") from None
         self.top = self.layout.cell(cell)
         if self.top is None:
             raise MeasurementError(f"{path}: no cell {cell}")
