@@ -2170,7 +2170,7 @@ lef: layout
 DELIVERY = build/delivery
 DELIVERY_GDS = $(DELIVERY)/usvar_biquad.gds
 DELIVERY_DENSITY = $(DELIVERY)/density
-delivery:
+delivery: extracted
 	$(KLAYOUT_PYTHON) -m usvar.layout.delivery $(MACRO_GDS) $(DELIVERY_GDS) --drc $(DELIVERY)/drc \
 		--netlist build/extracted/usvar_biquad.spice --netlist build/extracted/merged/usvar_biquad.spice
 	mkdir -p $(DELIVERY_DENSITY)
@@ -2186,7 +2186,7 @@ fill-trial:
 
 # Every summing-node and top-plate shape under the VSS TopMetal2, and the two routes of each
 # differential pair within 2% of each other in length on every layer
-macro-shields:
+macro-shields: layout
 	$(KLAYOUT_PYTHON) -m usvar.layout.shields $(MACRO_GDS)
 
 PLACEMENT_RUN = build/macro_placement
