@@ -46,7 +46,7 @@ every corner.
 | Integrator 1 network (C1, branches b, d, a) | circuits/usvar_network1.spice |
 | Integrator 2 network (C2, branch c) | circuits/usvar_network2.spice |
 | Phase drivers (early, late, late inverted) | circuits/usvar_driver.spice |
-| Wiring between the blocks, typed from the macro's extraction | circuits/usvar_wires.spice |
+| Wiring between the blocks, written from the macro's extraction | circuits/usvar_wires.spice |
 | Top level, the macro's LVS schematic | circuits/usvar_biquad.spice |
 | Layout of the OTA and the CMFB | layout/usvar_core.py |
 | Layout of both switch networks | layout/usvar_networks.py |
@@ -67,9 +67,10 @@ are typed from it (tests/design/test_networks.py holds them to it).
 Every block is drawn from the kit's PCells by four klayout.db scripts (`make layout`): the
 OTA and the CMFB, both switch networks with their capacitor arrays, the phase driver and
 the bias. A fifth script places and wires them as one macro, usvar_biquad (0.4265 mm2 with
-its VDD and VSS rings), with shields over the summing-node tracks, each block's VDD on a
-strap of its own and its channels filled to the kit's densities; `make lef` writes its
-abstract. Each cell carries grounded fill, so that the cells together meet the kit's
+its VDD and VSS rings), with shields drawn from the summing-node routes they cover, each
+block's VDD on a strap of its own and its channels filled to the kit's densities; `make lef`
+writes its abstract, and `make delivery` the copy that a chip takes, with the kit's nofill
+over its outline, after the extraction (Usvar datasheet, section Integration). Each cell carries grounded fill, so that the cells together meet the kit's
 density minimums over their summed area (`make density`). `make extracted` takes Magic's
 netlist of each cell through `signoff extract`, merges the fingers of each device into one
 device of the kit, leaves out the dummy capacitor units, whose plates are both on VSS, and
@@ -81,8 +82,11 @@ with the kit's parasitic factor at each corner (1.1 at wcs, 0.9 at bcs) as the k
 extracted parasitics do. The macro is extracted the same way, and every deck that closes
 the loop through usvar_biquad (ringdown, carrier, psr, startup, overload) simulates its flat
 extraction, while the held-phase decks (ota, core), the noise estimate and the model's block
-runs simulate the cells' extractions with the wiring between them typed from the macro into
-circuits/usvar_wires.spice (`make macro-wires` holds it within 10% of the extraction). Each
+runs, the model's transistor ring-down among them, simulate the cells' extractions with the
+wiring between them written from the macro's extraction into circuits/usvar_wires.spice,
+every net that the macro wires between blocks with 1 fF or more, scaled by cap_cpara (`make
+macro-wires` holds each line within 10% of the extraction and fails on a wired net that the
+file leaves out). Each
 drawn block also has a configuration of its own, judged on its extraction alone: usvar_core
 (the OTA with its CMFB), usvar_network (the largest branch RC), usvar_driver (the
 non-overlap the drivers keep under the switch load), usvar_bias (the start-up with the drawn
@@ -267,11 +271,20 @@ ends with f0_khz and q (36.608 kHz and 10.021 at commit 0b52a2c, about a minute 
 for the run itself and as much again for signoff's own check of the extraction). Any other
 bench runs the same way, at one corner without mismatch.
 
-`bash .ci/run` does the same from a clean clone, builds the layout and the merged
-extraction (`make extracted`), the macro's abstract (`make lef`) and the check of the wire
-load against the macro (`make macro-wires`), runs `signoff run` on every configuration in signoff/, prints
-the CPU time of every simulation run (`python3 -m usvar.reports.cputime`), signoff/pending and its
-own `times`. A deck's CPU time is its ngspice process's own user and system time, which
-benches/cpu.sh reads from /proc at the end of the deck, and a command bench's is that of
-the simulations it ran. ngspice's "Total analysis time" is elapsed time, so it is not used.
-While designing, one bench runs at one corner with `make sim BENCH=ringdown CORNER=typical`.
+`bash .ci/run` does the same from a clean clone, in lanes whose `-j` add up to the
+machine's cores. The tests run in one lane while the layout and the merged extraction are
+built (`make extracted`). Then `signoff run signoff/usvar.toml` takes three quarters of the
+cores, and beside it one core runs the checks of the drawing: the macro's abstract (`make
+lef`), the wire load against the macro (`make macro-wires`), the macro's balance (`make
+macro-mirror`) and clock-to-reference charge (`make macro-references`), the shields and
+pair lengths (`make macro-shields`), the delivery copy with its nofill (`make delivery`)
+and the fill trial (`make fill-trial`). Once the tests and those checks are done, the five
+drawn blocks' configurations follow one another on the remaining quarter, the macro's and
+the bias's first. Every stage prints a timestamp and each lane its wall time. At the end
+the script prints the CPU time of every simulation run (`python3 -m usvar.reports.cputime`),
+its own `times`, that total against the median CPU of the usvar configuration's ring-down
+runs in the same run (ci_cpu_ratio, since CPU per run moves with the machine and its load),
+and signoff/pending. A deck's CPU time is its ngspice process's own user and system time,
+which benches/cpu.sh reads from /proc at the end of the deck, and a command bench's is that
+of the simulations it ran. ngspice's "Total analysis time" is elapsed time, so it is not
+used.

@@ -80,6 +80,42 @@ the restart (0.49 us) at both corners. slow_cold and slow_hot have not been run.
 than the record, or a stop with the supply off, ends as a power-up, which the startup row
 covers.
 
+## Integration
+
+A chip takes the delivery copy of the macro, build/delivery/usvar_biquad.gds (`make
+delivery`), with the abstract build/lef/usvar_biquad.lef (`make lef`), and never
+build/layout/usvar_biquad.gds, which is the copy that Magic extracts and signoff judges.
+The macro fills itself to the kit's density minimums (see section Layout), and the chip's
+fill must not add floating metal inside it, because fill over the summing-node tracks and
+the early phase lines couples to one node of a pair alone. The kit's filler on the macro
+without a keep-out put 25,103 pieces inside its outline, 6,371 of them on Metal5. So the
+delivery copy carries the kit's nofill shapes (datatype 23) over the whole 533.07 by
+800.12 um outline:
+
+| Layer | Nofill | Shape |
+|---|---|---|
+| Activ | 1/23 | one box over the outline |
+| GatPoly | 5/23 | four tiles of at most 266.0 by 399.6 um with 1 um gaps, since the kit's GFil.i caps a GatPoly nofill area at 400 by 400 um and abutting tiles merge |
+| Metal1 to Metal5 | 8/23, 10/23, 30/23, 50/23, 67/23 | one box each |
+| TopMetal1, TopMetal2 | 126/23, 134/23 | one box each |
+
+The kit's Activ and GatPoly filler treats Activ nofill as a keep-out for both layers, and a
+1 um gap holds none of its pieces, so no FEOL fill lands in the GatPoly gaps. The chip's
+fill tool must honour datatype 23, as the kit's filler does. `make fill-trial` places the
+delivery copy in a seal ring of the kit's, runs the kit's filler over it and fails on any
+piece inside the outline (none in doc/runs, macro_delivery, at commit e66cae4). The kit's
+main DRC deck finds nothing in the delivery copy, whose densities are those of the macro
+(Activ 38.29%, GatPoly 17.10%, Metal1 to Metal4 41.03 to 42.85%, Metal5 46.79%, TopMetal1
+31.27%, TopMetal2 49.39%). Magic reads datatype 23 as layers of its own, which would break
+the macro's LVS (Activ and GatPoly nofill) or take 42% of its wiring capacitance away with
+no error (metal nofill), so the nofill is written only after the extraction, and `make
+delivery` fails unless the extracted GDS and both extracted netlists are unchanged by it.
+
+The abstract has one obstruction a layer over every drawn metal but the pins, the ring,
+shields and fill among it, so no chip route may cross the macro. VCMO and VCMI need the
+sources and decoupling of the port table above (section What the ports need), and IBIAS
+its 10 uA.
+
 ## Operating conditions
 
 | Corner | Process | VDD | Temperature | MIM, extracted parasitics and resistors |
@@ -1007,10 +1043,16 @@ faces the bias, which straddles both rows at the east end with one set of lines 
 OTA. Each summing-node pair leaves its network's east edge, runs side by side down the east
 channel, along the channel between the network and its row and down the gap beside the
 bias, then along the OTA's axis on Metal5 to its input lines, under a grounded TopMetal2
-shield over the whole run and the OTA's input region. The phase lines, VCMO and VCMI run in
+shield drawn from the routes themselves, 2 um beyond each side, and over whatever the
+networks and the OTA leave open of their summing-node and top-plate shapes (the OTA's input
+gates and the networks' switch contacts at the band's edge). The phase lines, VCMO and VCMI run in
 the west channel, each reference between two VSS columns, and cross no summing node. Each
 output pair runs up from its OTA to the channel over its row and west to the west channel,
-with a branch into its CMFB split at the CMFB's axis. INP/INN, LPP/LPN and OUTP/OUTN each
+with a branch into its CMFB split at the CMFB's axis, and the CMFB's control line CMC
+runs on the midline between the two lines of its pair. Both output risers span the whole
+OTA on Metal5, the one that ends first as a stub, and the input pair runs in the band over
+network 1 between full-width VSS guard lines, so that each line of a pair sees the same
+metal. INP/INN, LPP/LPN and OUTP/OUTN each
 run to the axis of the network they enter and split there, so both lines of a pair cover
 the same length, and the late tracks get stubs of equal length at the edge they do not
 leave by, so that both lines of a split cross the same metal. The VSS ring is TopMetal2 over
@@ -1027,7 +1069,7 @@ and none lies within 1 um of a shield (note "Macro floorplan and its first drawi
 | Cells in it | 329,617 um2 (77.3%) |
 | Live MIM | 123,605.5 um2 (with 14,596 um2 of dummy units, 138,200 um2) |
 | Extracted | 909 transistors merged into 235 (10 dummies left out), 285 dummy capacitor units left out, 556 live units merged into 36, 1,126 wiring capacitors |
-| Densities (kit's deck over the macro) | Activ 38.53%, GatPoly 17.21%, Metal1 42.28%, Metal2 41.42%, Metal3 43.19%, Metal4 41.21%, Metal5 46.77%, TopMetal1 31.26%, TopMetal2 49.50% |
+| Densities (kit's deck over the macro, `make delivery` at commit e66cae4) | Activ 38.29%, GatPoly 17.10%, Metal1 42.01%, Metal2 41.13%, Metal3 42.85%, Metal4 41.03%, Metal5 46.79%, TopMetal1 31.27%, TopMetal2 49.39% |
 
 | Pin | Edge | Layer |
 |---|---|---|
@@ -1083,6 +1125,41 @@ worst moves 1.1 dB; without mismatch the macro's spur is 0.8 uVpp higher, the VD
 straps coupling to the blocks' nets, still 60 dB under the row's 0.1 mVpp. The stray
 record (make strays) adds capacitance to nets of the networks' own extraction and was not
 run on the macro.
+
+The macro's balance is judged by what each asymmetry does at V1. `make macro-mirror`
+(python3 -m usvar.layout.mirror) holds each differential pair's total capacitance within 1%
+of its partner's, and carries every coupling of a differential net, less its mirror image,
+to V1 through the transfer of its kind of victim: for a summing node, a top plate switched
+onto one or a net inside an OTA, the charge onto the integrating capacitor (5.81 uVpp at V1
+per fF of imbalance at 20 mVpp on integrator 1's, 4.17 on integrator 2's, from the loop's
+charge equations); for a driven net, the divider of the coupling against the net's own
+impedance at f0 (the bench's 1 kohm source on the input pins, the OTA's closed loop at its
+6.3 MHz crossing on the outputs) and the net's gain to V1. The errors of one victim from the
+nets that carry the supply's ripple (VDD, IBIAS, the bias lines, CMC, the references, the
+tails) add in magnitude against 2 uVpp, a tenth of the stretch row's spur, and those from
+the clock lines' edges against 10 uV of step at the sampling instant. `make macro-shields`
+traces every summing-node and top-plate shape from the labelled ports of the GDS and holds
+it under the VSS TopMetal2, and holds the two routes of each pair within 2% of each other
+on every layer. All three run in CI. The figures below are from the present drawing
+(doc/runs, macro_wiring_balance, macro_references and macro_shields, commits c949fb4 and
+e66cae4, the macro's extraction).
+
+| Check | Worst | Bound |
+|---|---|---|
+| Pair totals (X1, X2, OUT, LP, IN and the 26 pairs inside the cells) | OUT 0.84%, IN 0.12% (7.12% on the first drawing), X1 0.00%, X2 0.03% | 1% |
+| Ripple at V1 from the supply's nets, per victim | LP 0.695 uVpp (VDD 845 aF and VBP2 690 aF of imbalance), the OTA1 fold nodes 0.278, OUT 0.095, X1 0.081 | 2 uVpp |
+| Clock step at V1, per victim | X1 0.007 uV (P2E, 1.7 aF) | 10 uV |
+| Net charge of the six clock lines on each reference at a phase change | VCMO 3.71 fC, VCMI 0.34 fC, VCMREF 0.001 fC | 6 fC |
+| Left at the sampling instant on the port table's decoupling | VCMO 17.6 uV (0.03 uV of it differential), VCMI and VCMREF under 0.001 uV | 30 uV |
+| Summing-node and top-plate shapes outside the VSS TopMetal2 | none (4 summing nodes, 8 top plates) | none |
+| Route length of each pair on one layer | 1.64% (X1 and X2 on Metal5) | 2% |
+
+The first drawing of the macro missed the pair totals on IN (the INN riser had 17 fF more to
+VSS than INP, from a fill stripe beside it alone) and 2 uVpp on LP (3.45 uVpp, the input
+risers and CMC2 running beside LPN), and its shields, drawn as literal boxes, left 19.8 um2
+of each OTA's input gates and the networks' switch contacts at the band's edge open (notes
+"Macro shields drawn from the routes" and "The macro's mirror and reference records by
+effect").
 
 | Check | Figure | Record |
 |---|---|---|

@@ -45,11 +45,10 @@ gm of at least 2 pi f_c C, that is about a tenth of what the summing-node transf
 the record counts those nets as their summing node. The bounds are 2 uVpp a victim from the
 ripple, a tenth of the stretch row's spur, and 10 uV of step a victim from the clock lines.
 
-## Results on the present drawing
+## Results on the first drawing and after the mend
 
-`make macro-mirror` on the macro's extraction of the present drawing (the extraction made
-at commit 4962379) fails on two victims, and the record doc/runs/macro_wiring_balance.txt
-keeps the misses.
+`make macro-mirror` on the extraction of the first drawing (commit 4962379) failed on two
+victims.
 
 | Check | Worst | Bound | Cause |
 |---|---|---|---|
@@ -58,9 +57,12 @@ keeps the misses.
 | Ripple at V1, next | BOOST1 0.66 uVpp, OUT 0.16 uVpp, X1 0.14 uVpp | 2 uVpp | CMC1 to the booster joins, 96 aF |
 | Clock step at V1 | X1 0.007 uV | 10 uV | P2E, 1.7 aF more on X1P |
 
-Every summing node holds within 0.05% and every other total within 0.9%. The two misses are
-the input risers and the CMFB control beside one output of each pair, which the macro's
-routes (layout/usvar_biquad.py) must mend. They are not mended here.
+The macro's routes were then mended (note "Macro shields drawn from the routes"): each CMC
+on the midline between its output pair, the input pair between full-width VSS guard lines
+in place of a fill stripe beside INN alone, and both output risers over the whole OTA. On
+that drawing (commit c949fb4, doc/runs, macro_wiring_balance) every check is met: IN 0.12%
+and OUT 0.84% in total, LP 0.695 uVpp (VDD and VBP2 against LPP and LPN, 845 and 690 aF),
+X1 0.007 uV of clock step.
 
 ## The references
 
