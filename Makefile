@@ -553,47 +553,102 @@ define startup_missed
 	done
 endef
 
-# startup with the bias reference open behind 1 Tohm, and with the bench's 10 uA reference at
-# 0 A, where its 10 Mohm still feeds the bias a little: the OTAs are dead while the switched
-# capacitors still pump the common modes towards their references, and the row must be missed
-# by the kick's ring alone, as on a view without the meters
-POST_startup_bias_open = python3 benches/startup.py --ring-only
-$(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
-	sed 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
-	grep -q 'biquad_bias_open' $@
-
-POST_startup_reference_zero = python3 benches/startup.py --ring-only
+# The dead starts. The reference at 0 A (its 10 Mohm to VDD still feeds the bias a little)
+# and IBIAS open behind 1 Tohm are made in copies of the fixture, which hold on any view.
+# OTA2's VBP line is cut in a copy of the macro's flat extraction: its tail, loads and booster
+# sources take a gate of their own held at VDD behind 1 Tohm, while the bias keeps VBP2.
+# A variant configuration lists that copy as usvar_biquad, because signoff replaces a deck's
+# own copy of a listed cell with the configured one.
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
-$(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
-	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' $< > $@
-	grep -q 'fixture_reference_zero' $@
+$(DEV)/fixture_bias_open.spice: benches/fixture.spice | $(DEV)
+	sed -e '/^ibias vdd_ip ibias 10u$$/d' -e 's/^rbias vdd_ip ibias 10meg$$/rreference_open ibias 0 1e12/' $< > $@
+	grep -q '^rreference_open ibias 0 1e12$$' $@
+	! grep -q '^ibias \|^rbias ' $@
 
-# each copy runs the deck's own .tran line, and its configuration carries the post above
-STARTUP_DEAD = startup_bias_open startup_reference_zero
+OTA2_CUT = xota2_vbp_open
+OTA2_CUT_DEVICES = 5
+$(DEV)/biquad_ota2_unbiased.spice: build/extracted/merged/usvar_biquad.spice | $(DEV)
+	awk '/^X/ && $$3 == "vbp2" && ($$2 ~ /^xota2_/ || $$4 ~ /^xota2_/) { $$3 = "$(OTA2_CUT)" } { print } \
+		/^\.subckt usvar_biquad / { print "rvbp2_open $(OTA2_CUT) VDD 1e12" }' $< > $@
+	test $$(grep -c '^X[0-9]* [^ ]* $(OTA2_CUT) ' $@) = $(OTA2_CUT_DEVICES)
+	test $$(grep -c '^rvbp2_open $(OTA2_CUT) VDD 1e12$$' $@) = 1
+
+# each dead variant of a deck, given deck and variant: the fixture's copy or the deck as it is
+DEAD_VARIANTS = reference_zero bias_open ota2_unbiased
+dead_fixture = $(if $(filter ota2_unbiased,$(2)),,$(DEV)/fixture_$(2).spice)
+define dead_deck
+$(DEV)/$(1)_$(2).sp: benches/$(1).sp $(call dead_fixture,$(1),$(2)) | $(DEV)
+	sed 's|^\.include $$$$ROOT/benches/fixture\.spice$$$$|.include $$$$ROOT/$(or $(call dead_fixture,$(1),$(2)),benches/fixture.spice)|' $$< > $$@
+	grep -q '^\.include $$$$ROOT/$(or $(call dead_fixture,$(1),$(2)),benches/fixture.spice)$$$$' $$@
+endef
+$(foreach deck,startup psr,$(foreach variant,$(DEAD_VARIANTS),$(eval $(call dead_deck,$(deck),$(variant)))))
+
+# the configuration of OTA2's variant: usvar_biquad from the patched extraction
+OTA2_TOMLS = $(DEV)/extracted_startup_ota2_unbiased.toml $(DEV)/extracted_psr_ota2_unbiased.toml
+$(OTA2_TOMLS): $(DEV)/extracted_%.toml: $(CONFIG) $(DEV)/biquad_ota2_unbiased.spice Makefile | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" \
+		"$$($(DRAWN_CELLS) | sed 's|^extracted = "build/extracted/merged/usvar_biquad\.spice"$$|extracted = "$(DEV)/biquad_ota2_unbiased.spice"|')" > $@
+	test $$(grep -c '^extracted = "$(DEV)/biquad_ota2_unbiased\.spice"$$' $@) = 1
+
+# The patched line of a variant, which its run's netlist (run.sp, with the configured cells in
+# cells.spice) must hold, given variant
+dead_patch_reference_zero = ^ibias vdd_ip ibias 0$$
+dead_patch_bias_open = ^rreference_open ibias 0 1e12$$
+dead_patch_ota2_unbiased = ^rvbp2_open $(OTA2_CUT) VDD 1e12$$
+
+# Every run of a variant must hold its patch, given run folder path below build/signoff,
+# variant and record
+define dead_patched
+	test $$(ls -d build/signoff/$(1)/*/ 2>/dev/null | wc -l) -gt 0 || { echo "# $(2): no run" >> $(3); exit 1; }; \
+	for folder in build/signoff/$(1)/*/; do \
+		cat $${folder}run.sp $${folder}cells.spice 2>/dev/null | grep -q '$(dead_patch_$(2))' \
+			|| { echo "# $(2) $$(basename $$folder): the patched line is not in its netlist" >> $(3); exit 1; }; \
+		echo "# $(2) $$(basename $$folder): $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))') patched line in its netlist" >> $(3); \
+	done
+endef
+
+# one variant's part of the startup record, given variant and record
+define startup_dead_record
+	echo "## startup_$(1)" >> $(2); \
+	( $(call dead_patched,extracted_startup_$(1).sim.startup_$(1)/spec/startup_$(1),$(1),$(2)) ) || status=1; \
+	grep -h '^row \|^startup' $(DEV)/startup_$(1).log >> $(2); \
+	$(call every_figure,extracted_startup_$(1).sim.startup_$(1),startup_$(1),$(2)); \
+	( $(call startup_missed,extracted_startup_$(1).sim.startup_$(1),startup_$(1),$(2)) ) || status=1; \
+	for folder in build/signoff/extracted_startup_$(1).sim.startup_$(1)/spec/startup_$(1)/*/; do \
+		echo "$$(basename $$folder) with the boosters read: $$($(PYTHON) -m usvar.measure.startup $${folder}cm.txt --columns 1 3 --summing 5 7 \
+			--period 0.5e-6 --offset 0.49e-6 --bound-us 50 --ring $${folder}v1.txt --input $${folder}vin.txt --kick-mv 40 --kick-start 25e-6 \
+			--nodes $${folder}nodes.txt --tail 10e-6 2>&1 | grep -E '^(booster_[a-z]+_mv|settle_us) =|^note: .*booster' | tr '\n' ' ')" >> $(2); \
+	done;
+endef
+
+# The startup rows are missed by the kick's ring alone, as on the macro, which has no meters.
+# Each run is then read again with the boosters, which have never refused a dead biquad.
+DEAD_CORNERS = typical,slow_cold
+$(foreach variant,$(DEAD_VARIANTS),$(eval POST_startup_$(variant) = python3 benches/startup.py --ring-only))
+STARTUP_DEAD = $(DEAD_VARIANTS:%=startup_%)
 $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml): Makefile
 startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
 	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice Makefile)
 	rm -rf $(foreach bench,$(STARTUP_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
-	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
+	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
 		> doc/runs/startup_bias_open.txt
-	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
 	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place" \
 		>> doc/runs/startup_bias_open.txt
-	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post $(POST_startup_bias_open), the meters and boosters not read." \
+	echo "# startup_bias_open: IBIAS left open behind 1 Tohm to ground, in place of the reference and its 10 Mohm" \
 		>> doc/runs/startup_bias_open.txt
-	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
+	echo "# startup_ota2_unbiased: OTA2's VBP line cut in the flat extraction, its $(OTA2_CUT_DEVICES) gates held at VDD behind 1 Tohm" \
+		>> doc/runs/startup_bias_open.txt
+	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post python3 benches/startup.py --ring-only, the boosters read after it." \
+		>> doc/runs/startup_bias_open.txt
+	echo "# The startup row must be missed in every run, at settle_us = $(STARTUP_LENGTH_US)." >> doc/runs/startup_bias_open.txt
 	for bench in $(STARTUP_DEAD); do \
-		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner typical,slow_cold --samples 0 -j $(JOBS) \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
 			> $(DEV)/$$bench.log 2>&1 & \
 	done; wait
-	status=0; for bench in $(STARTUP_DEAD); do \
-		echo "## $$bench" >> doc/runs/startup_bias_open.txt; \
-		grep -h '^row \|^startup' $(DEV)/$$bench.log >> doc/runs/startup_bias_open.txt; \
-		$(call every_figure,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt); \
-		( $(call startup_missed,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt) ) || status=1; \
-	done; exit $$status
+	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call startup_dead_record,$(variant),doc/runs/startup_bias_open.txt)) exit $$status
 
 clean:
 	rm -rf build
