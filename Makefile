@@ -126,27 +126,50 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 	-signoff sim $< psr_unpowered --corner typical --samples 0 | tee -a doc/runs/psr_unpowered.txt
 	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
 
-# psr with the bias reference open: every OTA is dead, and the live-filter checks must fire
+# psr on the dead variants of the start-up records: the kick's ring must refuse each of them,
+# while the spur fit alone (read again for IBIAS open) sees nothing wrong
 PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
 	--floor-mvpp 0.01
-POST_psr_bias_open = python3 benches/psr.py
-$(DEV)/biquad_bias_open.spice: $(DEV)/biquad_unloaded.spice | $(DEV)
-	sed 's/^vmeter_reference IBIAS IBIAS_bias 0$$/rreference_open IBIAS IBIAS_bias 1e12/' $< > $@
-	grep -q '^rreference_open IBIAS IBIAS_bias 1e12$$' $@
-$(DEV)/psr_bias_open.sp: benches/psr.sp $(DEV)/biquad_bias_open.spice | $(DEV)
-	sed 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
-	grep -q 'biquad_bias_open' $@
+PSR_DEAD = $(DEAD_VARIANTS:%=psr_%)
+$(foreach variant,$(DEAD_VARIANTS),$(eval POST_psr_$(variant) = python3 benches/psr.py))
+$(PSR_DEAD:%=$(DEV)/extracted_%.toml): Makefile
 
-psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
-	echo "# Recorded by make psr-bias-open at commit $(COMMIT) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/psr_bias_open.txt
-	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The run must fail." >> doc/runs/psr_bias_open.txt
-	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
-	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
-	echo "# The same record through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt
-	$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		>> doc/runs/psr_bias_open.txt 2>&1
-	-$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		--kick-mv 40 --kick-tolerance 0.5 >> doc/runs/psr_bias_open.txt 2>&1
+# every run of a psr variant must end in the kick-ring refusal, given variant and record
+define psr_refused
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		grep -q '^error: the filter is not alive: ' $${folder}post.log 2>/dev/null \
+			|| { echo "# psr_$(1) $$(basename $$folder): the kick's ring did not refuse it" >> $(2); exit 1; }; \
+	done
+endef
+
+define psr_dead_record
+	echo "## psr_$(1)" >> $(2); \
+	( $(call dead_patched,extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1),$(1),$(2)) ) || status=1; \
+	grep -h '^psr_$(1) ' $(DEV)/psr_$(1).log >> $(2); \
+	$(call every_figure,extracted_psr_$(1).sim.psr_$(1),psr_$(1),$(2)); \
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		echo "$$(basename $$folder): $$(awk '{ total += $$2 } END { printf "cpu_s = %.2f (cpu.txt)", total }' $${folder}cpu.txt)" >> $(2); \
+	done; \
+	( $(call psr_refused,$(1),$(2)) ) || status=1;
+endef
+
+psr-bias-open: $(PSR_DEAD:%=$(DEV)/extracted_%.toml) $(PSR_DEAD:%=$(DEV)/%.sp)
+	$(call committed,benches/psr.sp benches/psr.py usvar/measure/tones.py benches/fixture.spice Makefile)
+	rm -rf $(foreach bench,$(PSR_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
+	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
+		> doc/runs/psr_bias_open.txt
+	echo "# The variants of make startup-bias-open on the psr deck. Every run must fail on the kick's ring." >> doc/runs/psr_bias_open.txt
+	for bench in $(PSR_DEAD); do \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
+			> $(DEV)/$$bench.log 2>&1 & \
+	done; wait
+	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call psr_dead_record,$(variant),doc/runs/psr_bias_open.txt)) \
+	echo "# psr_bias_open through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt; \
+	for folder in build/signoff/extracted_psr_bias_open.sim.psr_bias_open/spec/psr_bias_open/*/; do \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) 2>&1 | tr '\n' ' ')" >> doc/runs/psr_bias_open.txt; \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) --kick-mv 40 --kick-tolerance 0.5 2>&1 | tr '\n' ' ')" \
+			>> doc/runs/psr_bias_open.txt; \
+	done; exit $$status
 
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
@@ -555,10 +578,11 @@ endef
 
 # The dead starts. The reference at 0 A (its 10 Mohm to VDD still feeds the bias a little)
 # and IBIAS open behind 1 Tohm are made in copies of the fixture, which hold on any view.
-# OTA2's VBP line is cut in a copy of the macro's flat extraction: its tail, loads and booster
-# sources take a gate of their own held at VDD behind 1 Tohm, while the bias keeps VBP2.
-# A variant configuration lists that copy as usvar_biquad, because signoff replaces a deck's
-# own copy of a listed cell with the configured one.
+# OTA2 is unbiased in a copy of the macro's flat extraction, where the gates of its VBP line
+# (tail, loads and booster sources) are tied to VDD while the bias keeps VBP2. signoff matches
+# a configured extraction against its schematic, so the top level's schematic takes the same
+# cut (OTA2's VBP pin on VDD), and a variant configuration lists both copies as usvar_biquad,
+# because signoff replaces a deck's own copy of a listed cell with the configured one.
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
@@ -567,13 +591,14 @@ $(DEV)/fixture_bias_open.spice: benches/fixture.spice | $(DEV)
 	grep -q '^rreference_open ibias 0 1e12$$' $@
 	! grep -q '^ibias \|^rbias ' $@
 
-OTA2_CUT = xota2_vbp_open
 OTA2_CUT_DEVICES = 5
 $(DEV)/biquad_ota2_unbiased.spice: build/extracted/merged/usvar_biquad.spice | $(DEV)
-	awk '/^X/ && $$3 == "vbp2" && ($$2 ~ /^xota2_/ || $$4 ~ /^xota2_/) { $$3 = "$(OTA2_CUT)" } { print } \
-		/^\.subckt usvar_biquad / { print "rvbp2_open $(OTA2_CUT) VDD 1e12" }' $< > $@
-	test $$(grep -c '^X[0-9]* [^ ]* $(OTA2_CUT) ' $@) = $(OTA2_CUT_DEVICES)
-	test $$(grep -c '^rvbp2_open $(OTA2_CUT) VDD 1e12$$' $@) = 1
+	awk '/^X/ && $$3 == "vbp2" && ($$2 ~ /^xota2_/ || $$4 ~ /^xota2_/) { $$3 = "VDD" } { print }' $< > $@
+	test $$(grep -c '^X[0-9]* VDD VDD xota2_' $@) = $(OTA2_CUT_DEVICES)
+	test $$(grep -c '^X[0-9]* [^ ]* vbp2 [^ ]*xota2_' $@) = 0
+$(DEV)/biquad_ota2_unbiased_schematic.spice: circuits/usvar_biquad.spice | $(DEV)
+	sed 's/^xota2 X2N X2P LPP LPN CMC2 VBP2 /xota2 X2N X2P LPP LPN CMC2 VDD /' $< > $@
+	grep -q '^xota2 X2N X2P LPP LPN CMC2 VDD VCP2 ' $@
 
 # each dead variant of a deck, given deck and variant: the fixture's copy or the deck as it is
 DEAD_VARIANTS = reference_zero bias_open ota2_unbiased
@@ -585,19 +610,21 @@ $(DEV)/$(1)_$(2).sp: benches/$(1).sp $(call dead_fixture,$(1),$(2)) | $(DEV)
 endef
 $(foreach deck,startup psr,$(foreach variant,$(DEAD_VARIANTS),$(eval $(call dead_deck,$(deck),$(variant)))))
 
-# the configuration of OTA2's variant: usvar_biquad from the patched extraction
+# the configuration of OTA2's variant: usvar_biquad from the patched extraction and schematic
 OTA2_TOMLS = $(DEV)/extracted_startup_ota2_unbiased.toml $(DEV)/extracted_psr_ota2_unbiased.toml
-$(OTA2_TOMLS): $(DEV)/extracted_%.toml: $(CONFIG) $(DEV)/biquad_ota2_unbiased.spice Makefile | $(DEV)
+$(OTA2_TOMLS): $(DEV)/extracted_%.toml: $(CONFIG) $(DEV)/biquad_ota2_unbiased.spice $(DEV)/biquad_ota2_unbiased_schematic.spice Makefile | $(DEV)
 	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
 		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" \
-		"$$($(DRAWN_CELLS) | sed 's|^extracted = "build/extracted/merged/usvar_biquad\.spice"$$|extracted = "$(DEV)/biquad_ota2_unbiased.spice"|')" > $@
+		"$$($(DRAWN_CELLS) | sed -e 's|^extracted = "build/extracted/merged/usvar_biquad\.spice"$$|extracted = "$(DEV)/biquad_ota2_unbiased.spice"|' \
+			-e 's|^schematic = \["circuits/usvar_biquad\.spice", |schematic = ["$(DEV)/biquad_ota2_unbiased_schematic.spice", |')" > $@
 	test $$(grep -c '^extracted = "$(DEV)/biquad_ota2_unbiased\.spice"$$' $@) = 1
+	test $$(grep -c '^schematic = \["$(DEV)/biquad_ota2_unbiased_schematic\.spice", ' $@) = 1
 
 # The patched line of a variant, which its run's netlist (run.sp, with the configured cells in
 # cells.spice) must hold, given variant
 dead_patch_reference_zero = ^ibias vdd_ip ibias 0$$
 dead_patch_bias_open = ^rreference_open ibias 0 1e12$$
-dead_patch_ota2_unbiased = ^rvbp2_open $(OTA2_CUT) VDD 1e12$$
+dead_patch_ota2_unbiased = ^X[0-9]* VDD VDD xota2_
 
 # Every run of a variant must hold its patch, given run folder path below build/signoff,
 # variant and record
@@ -606,7 +633,7 @@ define dead_patched
 	for folder in build/signoff/$(1)/*/; do \
 		cat $${folder}run.sp $${folder}cells.spice 2>/dev/null | grep -q '$(dead_patch_$(2))' \
 			|| { echo "# $(2) $$(basename $$folder): the patched line is not in its netlist" >> $(3); exit 1; }; \
-		echo "# $(2) $$(basename $$folder): $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))') patched line in its netlist" >> $(3); \
+		echo "# $(2) $$(basename $$folder): $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))') lines of its patch in its netlist" >> $(3); \
 	done
 endef
 
@@ -639,7 +666,7 @@ startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(
 		>> doc/runs/startup_bias_open.txt
 	echo "# startup_bias_open: IBIAS left open behind 1 Tohm to ground, in place of the reference and its 10 Mohm" \
 		>> doc/runs/startup_bias_open.txt
-	echo "# startup_ota2_unbiased: OTA2's VBP line cut in the flat extraction, its $(OTA2_CUT_DEVICES) gates held at VDD behind 1 Tohm" \
+	echo "# startup_ota2_unbiased: OTA2's VBP line cut in the flat extraction and the schematic, its $(OTA2_CUT_DEVICES) gates tied to VDD" \
 		>> doc/runs/startup_bias_open.txt
 	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post python3 benches/startup.py --ring-only, the boosters read after it." \
 		>> doc/runs/startup_bias_open.txt
