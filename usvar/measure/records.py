@@ -13,11 +13,15 @@ class MeasurementError(ValueError):
     pass
 
 
+# a vector name of a wrdata header, never a number
+VECTOR_NAME = re.compile(r"^[A-Za-z_][\w.#:]*(\([\w.#:,]+\))?$")
+
+
 def read_wrdata(path: str | Path) -> np.ndarray:
     """Whitespace columns as one array of rows.
 
-    A first line without numbers is taken as the vector names that ngspice
-    writes with wr_vecnames set.
+    A first line of vector names, as ngspice writes with wr_vecnames set, is
+    skipped when it names every column and holds no number.
     """
     try:
         text = Path(path).read_text()
@@ -26,7 +30,7 @@ def read_wrdata(path: str | Path) -> np.ndarray:
 
     rows = []
     width = None
-    header = False
+    names = None
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -34,8 +38,8 @@ def read_wrdata(path: str | Path) -> np.ndarray:
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            if not rows and not header:
-                header = True
+            if not rows and names is None and all(VECTOR_NAME.match(field) for field in fields):
+                names = fields
                 continue
             raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
         if width is None:
@@ -46,6 +50,8 @@ def read_wrdata(path: str | Path) -> np.ndarray:
 
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
+    if names is not None and len(names) != width:
+        raise MeasurementError(f"{path}: {len(names)} names in the first line for {width} columns")
     if width < 2:
         raise MeasurementError(f"{path}: a time column and at least one value column are needed")
     table = np.array(rows)
