@@ -33,10 +33,12 @@ if args.steady:
                                       "--stop", args.stop])
     sys.exit(records.finish(folder, status))
 
-# A latched start is timed first, so that its figures stand in the record even where the
-# burst's recovery fails.
-if args.rail and overload.rail_main([os.path.join(folder, "rail.txt"), "--rail", args.rail, "--stop", args.stop]):
-    sys.exit(2)
+# A railed start is timed first and held to the datasheet's 20 us, and the burst after it is
+# measured either way, so that both stand in the record.
+railed = 0
+if args.rail:
+    railed = overload.rail_main([os.path.join(folder, "rail.txt"), "--rail", args.rail, "--stop", args.stop,
+                                 "--bound-us", "20"])
 if summing.main(start_check):
     sys.exit(2)
 
@@ -44,4 +46,4 @@ if summing.main(start_check):
 # Its 30 samples give f0 and Q as the 56 of a 147 us record did (make overload-length).
 status = overload.main([os.path.join(folder, "recovery.txt"), "--burst-end", "81.967e-6",
                         "--fit-start", "90.667e-6", "--stop", args.stop])
-sys.exit(records.finish(folder, status))
+sys.exit(records.finish(folder, status or railed))

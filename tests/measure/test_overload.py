@@ -92,7 +92,8 @@ def test_node_held_off_its_track_recovers_only_when_released():
     assert found["boost_us"] == pytest.approx(101.49 - 81.967, abs=1e-6)
     assert found["recovery_us"] == pytest.approx(101.49 - 81.967, abs=1e-6)
     assert found["late"] == 1
-    assert "q" not in found
+    assert found["late_fit_us"] == pytest.approx(101.49 - 81.967, abs=1e-6)
+    assert found["q"] == pytest.approx(10.0, rel=1e-4)
 
 
 def test_rest_that_moved_is_timed_by_its_return():
@@ -333,13 +334,24 @@ def test_cli_prints_recovery_and_fit():
     assert found["q"] == pytest.approx(10.0, rel=1e-5)
 
 
-def test_cli_late_recovery_prints_its_figure_and_fails():
-    path = write("generated_overload_late.txt", record({"boost2n": (0, 101.2e-6, 0.1)}))
+def test_cli_late_recovery_prints_its_figure_and_the_fit_after_it():
+    path = write("generated_overload_late.txt", record({"boost2n": (0, 101.2e-6, 0.1)}, f0=36.3e3, q=12.0))
     done = run_module("usvar.measure.overload", *arguments(path))
-    assert done.returncode == 2
-    assert figures(done.stdout)["recovery_us"] == pytest.approx(101.49 - 81.967, abs=1e-5)
-    assert "after the ring-down fit began" in done.stderr
-    assert "q" not in figures(done.stdout)
+    assert done.returncode == 0, done.stderr
+    found = figures("\n".join(line for line in done.stdout.splitlines() if " = " in line))
+    assert found["recovery_us"] == pytest.approx(101.49 - 81.967, abs=1e-5)
+    assert found["late_fit_us"] == pytest.approx(101.49 - 81.967, abs=1e-5)
+    assert found["f0_khz"] == pytest.approx(36.3, rel=1e-5)
+    assert found["q"] == pytest.approx(12.0, rel=1e-4)
+    assert "f0 and Q are fitted from 19.52 us on" in done.stdout
+
+
+def test_recovery_too_late_to_fit_keeps_its_figures():
+    # V1 off its ring-down to 97.2 us leaves at most 24 samples to 120.6 us, short of a fit
+    with pytest.raises(overload.Unrecovered, match="after the late recovery cannot be fitted") as caught:
+        overload.recovery(record({"v1": (0, 97.2e-6, 0.003)}), BURST_END, FIT_START, 120.6e-6)
+    assert caught.value.figures["recovery_us"] >= 97.49 - 81.967 - 1e-6
+    assert "q" not in caught.value.figures
 
 
 def test_cli_unrecovered_output_prints_the_node_figures_and_fails():
@@ -442,13 +454,23 @@ def test_rail_record_that_is_short_or_wrong_fails():
         overload.rail_exit(rail_record(summing_ends=(31e-6, 200e-6)), "bottom", STOP)
 
 
-def test_cli_notes_a_start_later_than_the_bound():
+def test_cli_fails_a_start_later_than_its_bound_and_prints_it():
     path = write("generated_overload_rail.txt", rail_record())
     done = run_module("usvar.measure.overload", "rail", path, "--rail", "bottom", "--stop", STOP)
+    assert done.returncode == 2
+    assert figures(done.stdout)["rail_us"] == pytest.approx(31.49)
+    assert "31.49 us after it, later than the 20 us bound" in done.stderr
+    done = run_module("usvar.measure.overload", "rail", path, "--rail", "bottom", "--stop", STOP, "--bound-us", "40")
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert figures("\n".join(line for line in lines if " = " in line))["rail_us"] == pytest.approx(31.49)
-    assert lines[-1] == "note: the common modes left the railed start 31.49 us after it, later than the 8.7 us overload bound"
+    assert done.stdout.splitlines()[-1] == \
+        "note: the common modes left the railed start 31.49 us after it, later than the 8.7 us overload bound"
+
+
+def test_cli_start_inside_the_bound_passes():
+    path = write("generated_overload_rail_mid.txt", rail_record(output_ends=(5e-6, 5e-6), summing_ends=(12e-6, 19e-6)))
+    done = run_module("usvar.measure.overload", "rail", path, "--rail", "bottom", "--stop", STOP)
+    assert done.returncode == 0, done.stderr
+    assert figures("\n".join(line for line in done.stdout.splitlines() if " = " in line))["rail_us"] == pytest.approx(19.49)
     path = write("generated_overload_rail_fast.txt", rail_record(output_ends=(1e-6, 1e-6), summing_ends=(2e-6, 2e-6)))
     done = run_module("usvar.measure.overload", "rail", path, "--rail", "bottom", "--stop", STOP)
     assert done.returncode == 0 and "note:" not in done.stdout

@@ -205,11 +205,11 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
     # V1 on its linear ring-down, held in phase 1
     offset = PHASE_ENDS[0]
     v1 = sample(time, columns["v1"], period, 0.0, offset, stop)
-    instants = offset + period * np.arange(v1.size)
-    window = instants >= fit_start
+    held = offset + period * np.arange(v1.size)
+    window = held >= fit_start
     fit = ringdown.fit(v1[window], 1 / period)
     model = extrapolated(fit, np.arange(v1.size) - np.flatnonzero(window)[0])
-    linear = recovered_at(instants, v1 - model, LINEAR_TOLERANCE_V, burst_end)
+    linear = recovered_at(held, v1 - model, LINEAR_TOLERANCE_V, burst_end)
 
     # fold nodes and booster outputs at the end of each phase
     instants, phases = phase_instants(stop, period)
@@ -288,9 +288,16 @@ def recovery(table: np.ndarray, burst_end: float, fit_start: float, stop: float,
         raise Unrecovered("V1 is still off its linear ring-down at the end of the record", figures)
     latest = max(linear, *times["fold"], *times["boost"])
     figures = {"recovery_us": 1e6 * (latest - burst_end), "linear_us": 1e6 * (linear - burst_end), **figures}
+
+    # A recovery later than the fit's start is fitted again from the recovery on, so that
+    # f0 and Q stand beside the late figure.
     if latest > fit_start:
-        figures["late"] = 1.0
-        return figures
+        later = held >= latest
+        try:
+            fit = ringdown.fit(v1[later], 1 / period)
+        except MeasurementError as error:
+            raise Unrecovered(f"the ring-down after the late recovery cannot be fitted: {error}", figures) from None
+        figures.update({"late": 1.0, "late_fit_us": 1e6 * (float(held[later][0]) - burst_end)})
     figures.update({"f0_khz": fit.f0 / 1e3, "q": fit.q, "fit_residual": fit.residual})
     return figures
 
@@ -365,8 +372,10 @@ RAIL_STARTS = {
                "x2p": "vss", "x2n": "vss", "cmc1": "vdd", "cmc2": "vdd"},
 }
 
-# Overload bound of the project's own recovery row, against which a latched start is held too
+# Overload bound of the project's own recovery row, beside which a railed start is noted, and
+# the datasheet's railed-start bound, which it must meet
 RECOVERY_BOUND_US = 8.7
+RAIL_BOUND_US = 20.0
 
 
 def rail_exit(table: np.ndarray, rail: str, stop: float, period: float = 1e-6) -> dict[str, float]:
@@ -423,6 +432,7 @@ def rail_main(argv: list[str] | None = None) -> int:
     parser.add_argument("--rail", choices=sorted(RAIL_STARTS), required=True, help="rail of the latched start")
     parser.add_argument("--stop", type=float, required=True, help="end of the record in s")
     parser.add_argument("--period", type=float, default=1e-6, help="clock period in s")
+    parser.add_argument("--bound-us", type=float, default=RAIL_BOUND_US, help="latest return of the common modes in us")
     args = parser.parse_args(argv)
     try:
         figures = rail_exit(read_wrdata(args.file), args.rail, args.stop, args.period)
@@ -430,6 +440,10 @@ def rail_main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print_figures(figures)
+    if figures["rail_us"] > args.bound_us:
+        print(f"error: the common modes left the railed start {figures['rail_us']:.4g} us after it, "
+              f"later than the {args.bound_us:g} us bound", file=sys.stderr)
+        return 2
     if figures["rail_us"] > RECOVERY_BOUND_US:
         print(f"note: the common modes left the railed start {figures['rail_us']:.4g} us after it, "
               f"later than the {RECOVERY_BOUND_US:g} us overload bound")
@@ -454,15 +468,15 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # A late recovery is printed before the failure, so that the record shows how late it was.
+    # A late recovery passes here with its figure, which the recovery row then holds to its bound.
     late = figures.pop("late", 0.0)
     print_figures(figures)
     if figures["fold_departure_mv"] <= 1e3 * FOLD_TOLERANCE_V and figures["boost_departure_mv"] <= 1e3 * BOOST_TOLERANCE_V:
         print("note: no fold node or booster output left its tolerance in the burst, so the stack stayed on its tracks")
     if late:
-        print(f"error: the biquad recovered {figures['recovery_us']:.4g} us after the burst, after the "
-              f"ring-down fit began at {1e6 * (args.fit_start - args.burst_end):.4g} us", file=sys.stderr)
-        return 2
+        print(f"note: the biquad recovered {figures['recovery_us']:.4g} us after the burst, after the ring-down "
+              f"window began at {1e6 * (args.fit_start - args.burst_end):.4g} us, so f0 and Q are fitted from "
+              f"{figures['late_fit_us']:.4g} us on")
     return 0
 
 
