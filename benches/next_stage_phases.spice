@@ -1,8 +1,8 @@
 * Usvar bench: the next stage's phases in a clocked deck, copies of the IP's driver outputs
 * (xdut's P1E to P2LB), which load no driver line and add no breakpoint to the transient.
-* Each of the next stage's phase lines is 150 fF, as usvar_wires puts on each of the IP's,
-* fed from its copy through 500 ohm, so that its switches see a line's edge and not the
-* ideal copy's.
+* Each of the next stage's phase lines takes 150 fF to ground as its own wiring, fed from its
+* copy through 500 ohm, so that its switches see a line's edge and not the ideal copy's. The
+* macro's own lines carry 288 to 420 fF each in its flat extraction.
 eload_p1e load_p1e 0 xdut.p1e 0 1
 rline_p1e load_p1e line_p1e 500
 cline_p1e line_p1e 0 150f
