@@ -1349,7 +1349,7 @@ OVERLOAD_BUILT = every block as its schematic
 else
 OVERLOAD_CONFIG = $(CONFIG)
 OVERLOAD_PREFIX = extracted_
-OVERLOAD_BUILT = $(EXTRACTED_VIEW)
+OVERLOAD_BUILT = the drawn macro's flat extraction
 endif
 OVERLOAD_NAME = $(basename $(notdir $(OVERLOAD_CONFIG)))
 
@@ -1396,7 +1396,7 @@ $(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/
 
 # recovery, ring-down, latched start and CPU of each run, given config name, bench and record.
 # A post that fails prints no cpu_s, so the deck's own cpu.txt gives it.
-OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|v2_full_scale_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|v2_full_scale_mv|late_fit_us|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
 	for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
@@ -1407,13 +1407,16 @@ define overload_rows
 	done >> $(3)
 endef
 
-# Every run of an overload record must pass, and all four must have run. Given config name,
-# bench and record.
+# Every run of an overload record must pass and recover within the overload bound, which
+# slow_hot, where the rows do not hold it, must meet here too, and all four must have run.
+# Given config name, bench and record.
+OVERLOAD_BOUND_US = 8.7
 define overload_status
 	status=0; for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
-		grep -q '^cpu_s = ' $$log && continue; \
-		echo "# $$(basename $$(dirname $$log)): failed" >> $(3); status=1; \
+		if ! grep -q '^cpu_s = ' $$log; then echo "# $$(basename $$(dirname $$log)): failed" >> $(3); status=1; continue; fi; \
+		awk '$$1 == "recovery_us" { found = 1; late = $$3 > $(OVERLOAD_BOUND_US) } END { exit !(found && !late) }' $$log \
+			|| { echo "# $$(basename $$(dirname $$log)): no recovery within $(OVERLOAD_BOUND_US) us" >> $(3); status=1; }; \
 	done; \
 	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(1),$(2))) 2>/dev/null | wc -l) = 4 \
 		|| { echo "# not every corner has a post log" >> $(3); status=1; }; \
@@ -1444,6 +1447,8 @@ overload-latched:
 	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
 	echo "# Recorded by make overload-latched OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_latched.txt
+	echo "# rail_*_us until the output and summing-node common modes stay within 20 mV, held to the datasheet's 20 us" \
+		>> doc/runs/overload_latched.txt
 	for rail in top bottom; do \
 		echo "# $$rail rail:" >> doc/runs/overload_latched.txt; \
 		grep '^\.ic ' $(DEV)/overload_$$rail.sp | sed 's/^/#   /' >> doc/runs/overload_latched.txt; \
