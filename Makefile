@@ -81,27 +81,48 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
 
-# Clocks stopped from 40 to 240 us with every phase line at its idle level (the next
-# stage's follow the drivers), then running again: the state the stop leaves and the time
-# the later common mode takes to come back within 20 mV. The window is set here alone, for
-# the fixture and the post.
+# Clocks stopped from STOP_FROM_US to STOP_UNTIL_US with every phase line at its idle level
+# (the next stage's follow the drivers), then running again. The stop must leave every common
+# mode at least 100 mV off its reference, so the restart is a railed start from drifted
+# common modes, held to the datasheet's 20 us. The window is set here alone, for the fixture,
+# the deck and the post. Each clock is a pulse of STOP_FROM_US periods and a second one from
+# the restart, so that the stop holds no breakpoint.
 STOP_FROM_US = 40
-STOP_UNTIL_US = 240
-POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6
+STOP_UNTIL_US = 2040
+STOP_LEAST_MV = 100
+STOP_BOUND_US = 20
+POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6 \
+	--least-mv $(STOP_LEAST_MV) --bound-us $(STOP_BOUND_US)
 $(DEV)/fixture_stopped_clock.spice: benches/fixture.spice Makefile | $(DEV)
-	sed -E 's/^(vph[12]) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \2_free 0 dc \3 \4\nb\1 \2 0 v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? v(\2_free) : \3/' $< > $@
-	test $$(grep -c '^bv.* v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? ' $@) = 2
-$(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
-	cp $< $@
+	sed -E -e 's/^(vph[12]) (ph[12])_source 0 dc 0 pulse\(0 \{vdd\} ([0-9]+)n 2n 2n 471n 1u\)$$/\1 \2_early 0 dc 0 pulse(0 {vdd} \3n 2n 2n 471n 1u $(STOP_FROM_US))\n\1_restart \2_source \2_early dc 0 pulse(0 {vdd} {$(STOP_UNTIL_US)u+\3n} 2n 2n 471n 1u)/' $< > $@
+	test $$(grep -c '^vph[12] ph[12]_early 0 dc 0 pulse(0 {vdd} [0-9]*n 2n 2n 471n 1u $(STOP_FROM_US))$$' $@) = 2
+	test $$(grep -c '^vph[12]_restart ph[12]_source ph[12]_early dc 0 pulse(0 {vdd} {$(STOP_UNTIL_US)u+[0-9]*n} 2n 2n 471n 1u)$$' $@) = 2
+$(DEV)/stopped_clock.sp: benches/stopped_clock.sp Makefile | $(DEV)
+	sed -e 's/^\.param stop_from=.*$$/.param stop_from=$(STOP_FROM_US)u/' -e 's/^\.param stop_until=.*$$/.param stop_until=$(STOP_UNTIL_US)u/' $< > $@
+	grep -q '^\.param stop_from=$(STOP_FROM_US)u$$' $@
+	grep -q '^\.param stop_until=$(STOP_UNTIL_US)u$$' $@
+
+# the drawn cells' configuration with the bench's own time-out, under signoff's 30 minutes
+STOPPED_CLOCK_MINUTES = 20
+$(DEV)/extracted_stopped_clock.toml: $(CONFIG) Makefile | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "stopped_clock"\ndeck = "$(DEV)/stopped_clock.sp"\npost = "$(POST_stopped_clock)"\nminutes = $(STOPPED_CLOCK_MINUTES)\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS))" > $@
+	grep -q '^extracted = ' $@
 
 STOPPED_CLOCK_CORNERS = typical fast_hot
+STOPPED_CLOCK_RUNS = build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock
 stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV)/fixture_stopped_clock.spice
-	echo "# Recorded by make stopped-clock at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us; *_mv at the end of the stop, restart_us until every common mode is back within 20 mV)" > doc/runs/stopped_clock.txt
-	for corner in $(STOPPED_CLOCK_CORNERS); do \
-		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || exit 1; \
-		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock/$$corner/post.log | tr '\n' ' ')" >> doc/runs/stopped_clock.txt; \
-	done
-	cat doc/runs/stopped_clock.txt
+	$(call committed,benches/stopped_clock.sp benches/stopped_clock.py usvar/measure/stopped_clock.py benches/fixture.spice Makefile)
+	echo "# Recorded by make stopped-clock at commit $(COMMIT) (the drawn macro's flat extraction, no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us)" > doc/runs/stopped_clock.txt
+	echo "# stopped_*_mv at the end of the stop, each at least $(STOP_LEAST_MV) mV off its reference; restart_us until every common mode is back within 20 mV, at most $(STOP_BOUND_US) us" >> doc/runs/stopped_clock.txt
+	echo "# Bench time-out $(STOPPED_CLOCK_MINUTES) minutes; the step is held near 10 ns while the clocks run and grows to 0.5 us in the stop." >> doc/runs/stopped_clock.txt
+	status=0; for corner in $(STOPPED_CLOCK_CORNERS); do \
+		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || status=1; \
+		log=$(STOPPED_CLOCK_RUNS)/$$corner/post.log; \
+		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)" >> doc/runs/stopped_clock.txt; \
+		echo "$$corner: $$(grep -c . $(STOPPED_CLOCK_RUNS)/$$corner/states.txt) time points, $$(awk '{ total += $$2 } END { printf "%.1f", total / 60 }' $(STOPPED_CLOCK_RUNS)/$$corner/cpu.txt) CPU-minutes" \
+			>> doc/runs/stopped_clock.txt; \
+	done; cat doc/runs/stopped_clock.txt; exit $$status
 
 # psr with no ripple: the solver's floor at f0, with one mismatch sample pair
 POST_psr_floor = python3 benches/psr.py

@@ -52,3 +52,27 @@ def test_garbled_records_fail():
         measure_table(table[:, :10], STOP, RESTART, 1e-6, 0.49e-6)
     with pytest.raises(MeasurementError, match="inside the record"):
         measure_table(table, STOP, 300e-6, 1e-6, 0.49e-6)
+
+
+def test_drift_under_the_least_fails_for_the_nearest_common_mode():
+    # cm2 and sum2 stay at zero in the record, so a drift floor refuses it at either sign of the drift
+    for drift in (-0.2, 0.2):
+        with pytest.raises(MeasurementError, match="cm2 ends the stop 0 mV off its reference, under 100 mV"):
+            measure_table(record(drift=drift), STOP, RESTART, 1e-6, 0.49e-6, least=0.1)
+
+
+def test_drift_over_the_least_passes():
+    table = record(drift=-0.25)
+    for column in (3, 7):
+        table[:, column] = table[:, 1]
+    figures = measure_table(table, STOP, RESTART, 1e-6, 0.49e-6, least=0.1)
+    assert figures["stopped_cm2_mv"] == pytest.approx(-250, abs=1)
+    assert figures["stopped_sum1_mv"] == pytest.approx(-125, abs=1)
+
+
+def test_restart_later_than_its_bound_fails():
+    # the outputs' 0.2 V with 3 us takes 3 us * ln(10), about 6.9 us, to come within 20 mV
+    slow = record(tau_sum=1e-6, tau_out=3e-6)
+    assert measure_table(slow, STOP, RESTART, 1e-6, 0.49e-6, bound=8e-6)["restart_us"] < 8
+    with pytest.raises(MeasurementError, match="more than 5 us"):
+        measure_table(slow, STOP, RESTART, 1e-6, 0.49e-6, bound=5e-6)
