@@ -607,17 +607,17 @@ endef
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
-$(DEV)/fixture_bias_open.spice: benches/fixture.spice | $(DEV)
+$(DEV)/fixture_bias_open.spice: benches/fixture.spice Makefile | $(DEV)
 	sed -e '/^ibias vdd_ip ibias 10u$$/d' -e 's/^rbias vdd_ip ibias 10meg$$/rreference_open ibias 0 1e12/' $< > $@
 	grep -q '^rreference_open ibias 0 1e12$$' $@
 	! grep -q '^ibias \|^rbias ' $@
 
 OTA2_CUT_DEVICES = 5
-$(DEV)/biquad_ota2_unbiased.spice: build/extracted/merged/usvar_biquad.spice | $(DEV)
+$(DEV)/biquad_ota2_unbiased.spice: build/extracted/merged/usvar_biquad.spice Makefile | $(DEV)
 	awk '/^X/ && $$3 == "vbp2" && ($$2 ~ /^xota2_/ || $$4 ~ /^xota2_/) { $$3 = "VDD" } { print }' $< > $@
 	test $$(grep -c '^X[0-9]* VDD VDD xota2_' $@) = $(OTA2_CUT_DEVICES)
 	test $$(grep -c '^X[0-9]* [^ ]* vbp2 [^ ]*xota2_' $@) = 0
-$(DEV)/biquad_ota2_unbiased_schematic.spice: circuits/usvar_biquad.spice | $(DEV)
+$(DEV)/biquad_ota2_unbiased_schematic.spice: circuits/usvar_biquad.spice Makefile | $(DEV)
 	sed 's/^xota2 X2N X2P LPP LPN CMC2 VBP2 /xota2 X2N X2P LPP LPN CMC2 VDD /' $< > $@
 	grep -q '^xota2 X2N X2P LPP LPN CMC2 VDD VCP2 ' $@
 
