@@ -147,51 +147,6 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 	-signoff sim $< psr_unpowered --corner typical --samples 0 | tee -a doc/runs/psr_unpowered.txt
 	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
 
-# psr on the dead variants of the start-up records: the kick's ring must refuse each of them,
-# while the spur fit alone (read again for IBIAS open) sees nothing wrong
-PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
-	--floor-mvpp 0.01
-PSR_DEAD = $(DEAD_VARIANTS:%=psr_%)
-$(foreach variant,$(DEAD_VARIANTS),$(eval POST_psr_$(variant) = python3 benches/psr.py))
-$(PSR_DEAD:%=$(DEV)/extracted_%.toml): Makefile
-
-# every run of a psr variant must end in the kick-ring refusal, given variant and record
-define psr_refused
-	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
-		grep -q '^error: the filter is not alive: ' $${folder}post.log 2>/dev/null \
-			|| { echo "# psr_$(1) $$(basename $$folder): the kick's ring did not refuse it" >> $(2); exit 1; }; \
-	done
-endef
-
-define psr_dead_record
-	echo "## psr_$(1)" >> $(2); \
-	( $(call dead_patched,extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1),$(1),$(2)) ) || status=1; \
-	grep -h '^psr_$(1) ' $(DEV)/psr_$(1).log >> $(2); \
-	$(call every_figure,extracted_psr_$(1).sim.psr_$(1),psr_$(1),$(2)); \
-	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
-		echo "$$(basename $$folder): $$(awk '{ total += $$2 } END { printf "cpu_s = %.2f (cpu.txt)", total }' $${folder}cpu.txt)" >> $(2); \
-	done; \
-	( $(call psr_refused,$(1),$(2)) ) || status=1;
-endef
-
-psr-bias-open: $(PSR_DEAD:%=$(DEV)/extracted_%.toml) $(PSR_DEAD:%=$(DEV)/%.sp)
-	$(call committed,benches/psr.sp benches/psr.py usvar/measure/tones.py benches/fixture.spice Makefile)
-	rm -rf $(foreach bench,$(PSR_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
-	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
-		> doc/runs/psr_bias_open.txt
-	echo "# The variants of make startup-bias-open on the psr deck. Every run must fail on the kick's ring." >> doc/runs/psr_bias_open.txt
-	for bench in $(PSR_DEAD); do \
-		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
-			> $(DEV)/$$bench.log 2>&1 & \
-	done; wait
-	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call psr_dead_record,$(variant),doc/runs/psr_bias_open.txt)) \
-	echo "# psr_bias_open through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt; \
-	for folder in build/signoff/extracted_psr_bias_open.sim.psr_bias_open/spec/psr_bias_open/*/; do \
-		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) 2>&1 | tr '\n' ' ')" >> doc/runs/psr_bias_open.txt; \
-		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) --kick-mv 40 --kick-tolerance 0.5 2>&1 | tr '\n' ' ')" \
-			>> doc/runs/psr_bias_open.txt; \
-	done; exit $$status
-
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
 $(DEV)/psr_no_kick.sp: benches/psr.sp | $(DEV)
@@ -654,7 +609,7 @@ define dead_patched
 	for folder in build/signoff/$(1)/*/; do \
 		cat $${folder}run.sp $${folder}cells.spice 2>/dev/null | grep -q '$(dead_patch_$(2))' \
 			|| { echo "# $(2) $$(basename $$folder): the patched line is not in its netlist" >> $(3); exit 1; }; \
-		echo "# $(2) $$(basename $$folder): $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))') lines of its patch in its netlist" >> $(3); \
+		echo "# $(2) $$(basename $$folder): patched lines in its netlist: $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))')" >> $(3); \
 	done
 endef
 
@@ -697,6 +652,51 @@ startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(
 			> $(DEV)/$$bench.log 2>&1 & \
 	done; wait
 	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call startup_dead_record,$(variant),doc/runs/startup_bias_open.txt)) exit $$status
+
+# psr on the dead variants of the start-up records: the kick's ring must refuse each of them,
+# while the spur fit alone (read again for IBIAS open) sees nothing wrong
+PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
+	--floor-mvpp 0.01
+PSR_DEAD = $(DEAD_VARIANTS:%=psr_%)
+$(foreach variant,$(DEAD_VARIANTS),$(eval POST_psr_$(variant) = python3 benches/psr.py))
+$(PSR_DEAD:%=$(DEV)/extracted_%.toml): Makefile
+
+# every run of a psr variant must end in the kick-ring refusal, given variant and record
+define psr_refused
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		grep -q '^error: the filter is not alive: ' $${folder}post.log 2>/dev/null \
+			|| { echo "# psr_$(1) $$(basename $$folder): the kick's ring did not refuse it" >> $(2); exit 1; }; \
+	done
+endef
+
+define psr_dead_record
+	echo "## psr_$(1)" >> $(2); \
+	( $(call dead_patched,extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1),$(1),$(2)) ) || status=1; \
+	grep -h '^psr_$(1) ' $(DEV)/psr_$(1).log >> $(2); \
+	$(call every_figure,extracted_psr_$(1).sim.psr_$(1),psr_$(1),$(2)); \
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		echo "$$(basename $$folder): $$(awk '{ total += $$2 } END { printf "cpu_s = %.2f (cpu.txt)", total }' $${folder}cpu.txt)" >> $(2); \
+	done; \
+	( $(call psr_refused,$(1),$(2)) ) || status=1;
+endef
+
+psr-bias-open: $(PSR_DEAD:%=$(DEV)/extracted_%.toml) $(PSR_DEAD:%=$(DEV)/%.sp)
+	$(call committed,benches/psr.sp benches/psr.py usvar/measure/tones.py benches/fixture.spice Makefile)
+	rm -rf $(foreach bench,$(PSR_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
+	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
+		> doc/runs/psr_bias_open.txt
+	echo "# The variants of make startup-bias-open on the psr deck. Every run must fail on the kick's ring." >> doc/runs/psr_bias_open.txt
+	for bench in $(PSR_DEAD); do \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
+			> $(DEV)/$$bench.log 2>&1 & \
+	done; wait
+	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call psr_dead_record,$(variant),doc/runs/psr_bias_open.txt)) \
+	echo "# psr_bias_open through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt; \
+	for folder in build/signoff/extracted_psr_bias_open.sim.psr_bias_open/spec/psr_bias_open/*/; do \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) 2>&1 | tr '\n' ' ')" >> doc/runs/psr_bias_open.txt; \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) --kick-mv 40 --kick-tolerance 0.5 2>&1 | tr '\n' ' ')" \
+			>> doc/runs/psr_bias_open.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
