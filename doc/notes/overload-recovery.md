@@ -93,8 +93,9 @@ Once it is linear again, the biquad rings the overload down with its envelope ti
 87 us, and a user reads the carrier again once that has decayed far enough. A recovery time d
 delays every level of that decay by d, which costs the same as an overload exp(d / 87 us) times
 larger. The row's bound of 8.7 us, a tenth of the time constant, keeps that cost within 11%
-(0.9 dB) and to nine clock periods. The ring-down fit begins at that bound, so a later recovery
-prints its figure and fails the bench.
+(0.9 dB) and to nine clock periods. The ring-down fit begins at that bound. A later recovery
+prints its figure, with f0 and Q fitted again from the recovery on, and the row fails it on
+its bound; the overload records fail it at slow_hot too, where the rows do not hold.
 
 ## Results
 
@@ -116,8 +117,8 @@ system time, read from cpu.txt where the post failed.
 At typical, slow_cold and fast_hot the nodes are on their tracks at every judged sample after
 the burst, so their time is the first look at 5.52 us, and V1 is on its ring-down within
 1.5 us. The overload is weakest at fast_hot, where BOOST2P rises 33 mV off its track at the
-burst's last V2 peak and the fold nodes stay held. At slow_hot the post prints no f0 and Q
-because the recovery is late.
+burst's last V2 peak and the fold nodes stay held. At slow_hot the post of that commit printed no f0
+and Q because the recovery is late; the post now fits them from the late recovery on.
 
 ## At slow_hot
 

@@ -73,20 +73,8 @@ of the kick at every corner, and the fitted samples sit on the values held throu
 
 ## Dead biquads
 
-`make startup-bias-open` runs the deck as it stands at typical and slow_cold, once with the
-bias block's IBIAS pin open behind 1 Tohm and once with the bench's reference at 0 A, and
-the post with `--ring-only`:
-
-| Run | Corner | output_us | summing_us | Ring | settle_us |
-|---|---|---|---|---|---|
-| IBIAS open | typical | 60 | 60 | no ring, a plain decay (R = 0.751 a period) | 60 |
-| IBIAS open | slow_cold | 59.99 | 47.49 | no ring, a plain decay (R = 0.749) | 60 |
-| reference at 0 A | typical | 36.99 | 45.49 | 14.85 kHz, Q 1.45, 3.47 mV, 82 deg behind | 60 |
-| reference at 0 A | slow_cold | 37.99 | 47.49 | no decaying ring (R = 1.037, a slow drift) | 60 |
-
-With the reference at 0 A the common modes settle inside the row at both corners, so the
-ring alone refuses that biquad, by 1.2 times the row. With the pin open, V1 follows the kick
-inverted at about 1 mV through the switched capacitors and then decays without ringing. The
-former copy of the reference-at-0-A deck held its step to 2.5 ns because a run had stopped
-in the ramp at 5 ns, and on the present deck every run went through at the deck's own 25 ns,
-so the copy now runs the deck's .tran line as it is.
+The first dead-start records, with the bias block's IBIAS pin open behind 1 Tohm in a copy of
+the top level, predate the macro. On the macro that copy is replaced by the configured cell,
+so those variants ran the live biquad. The note "Dead-start records that ran the live macro"
+gives how the variants are made now (the reference at 0 A, IBIAS open and OTA2 unbiased) and
+their figures at typical and slow_cold, where every run misses the row through the kick's ring.
