@@ -54,6 +54,22 @@ integrates the kick to about 9 mV and V1 then sinks slowly, since the second int
 longer closes the loop. With the reference at 0 A the faint OTAs give a slow, well damped
 answer of about 3 mV.
 
+`make psr-bias-open` at commit ccf8b26 runs the same three variants on the psr deck, on the
+same view (doc/runs, psr_bias_open). Every run ended in the kick-ring refusal:
+
+| Variant | Corner | Fitted mode | CPU (s) |
+|---|---|---|---|
+| reference at 0 A | typical | 14.66 kHz, Q 2.31, 2.30 mV | 139.7 |
+| reference at 0 A | slow_cold | 14.35 kHz, Q 2.19, 2.47 mV | 141.8 |
+| IBIAS open | typical | 7.31 kHz, Q 0.53, 0.56 mV | 138.3 |
+| IBIAS open | slow_cold | 6.83 kHz, Q 0.5 (the fit's floor) | 138.1 |
+| OTA2 unbiased | typical | 7.01 kHz, Q 0.88, 8.81 mV | 131.5 |
+| OTA2 unbiased | slow_cold | 6.99 kHz, Q 0.90, 8.94 mV | 150.9 |
+
+The ideal loop rings at 4.914 mV in that window. The spur fit alone would have passed the
+open bias, with 67.4 dB at typical and 67.8 dB at slow_cold, which is why the psr post holds
+the kick's ring as well. V1 of each typical run was plotted and looked at.
+
 The booster check never refused a dead biquad. Read again over the last 10 us of these runs,
 the least booster output was 76.7 to 222.2 mV against its 50 mV cut-off. On the macro, which
 has no meters, the liveness of the start-up row rests on the kick's ring alone.
