@@ -116,8 +116,9 @@ stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV
 	echo "# Recorded by make stopped-clock at commit $(COMMIT) (the drawn macro's flat extraction, no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us)" > doc/runs/stopped_clock.txt
 	echo "# stopped_*_mv at the end of the stop, each at least $(STOP_LEAST_MV) mV off its reference; restart_us until every common mode is back within 20 mV, at most $(STOP_BOUND_US) us" >> doc/runs/stopped_clock.txt
 	echo "# Bench time-out $(STOPPED_CLOCK_MINUTES) minutes; the step is held near 10 ns while the clocks run and grows to 0.5 us in the stop." >> doc/runs/stopped_clock.txt
-	status=0; for corner in $(STOPPED_CLOCK_CORNERS); do \
-		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || status=1; \
+	status=0; signoff sim $< stopped_clock --corner $(subst $(space),$(comma),$(STOPPED_CLOCK_CORNERS)) --samples 0 -j 1 \
+		> $(DEV)/stopped_clock.log 2>&1 || status=1; \
+	for corner in $(STOPPED_CLOCK_CORNERS); do \
 		log=$(STOPPED_CLOCK_RUNS)/$$corner/post.log; \
 		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)" >> doc/runs/stopped_clock.txt; \
 		echo "$$corner: $$(grep -c . $(STOPPED_CLOCK_RUNS)/$$corner/states.txt) time points, $$(awk '{ total += $$2 } END { printf "%.1f", total / 60 }' $(STOPPED_CLOCK_RUNS)/$$corner/cpu.txt) CPU-minutes" \
