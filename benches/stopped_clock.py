@@ -1,7 +1,7 @@
 """Clocks stopped: the state they leave and the restart, after the stimulus check.
 
-The stop and restart times come as --stop and --restart from the Makefile, which also
-writes the fixture copy that stops the clocks.
+The stop and restart times, the least drift and the restart's bound come from the
+Makefile, which also writes the fixture copy that stops the clocks.
 """
 import os
 import sys
