@@ -120,6 +120,15 @@ the burst, so their time is the first look at 5.52 us, and V1 is on its ring-dow
 burst's last V2 peak and the fold nodes stay held. At slow_hot the post of that commit printed no f0
 and Q because the recovery is late; the post now fits them from the late recovery on.
 
+At commit 6747fcc the post was run on the drawn macro's flat extraction at 1.08 V and 85 C
+(`signoff sim signoff/usvar.toml overload --corner typical --at vdd=1.08 --at temp=85
+--samples 0 -j 1`, and the same at slow_cold), where the recovery is late. It printed
+recovery_us 9.523 at both, with f0 and Q fitted from 9.523 us on: 36.592 kHz and Q 9.959
+at tt (297.7 CPU-s), 36.583 kHz and Q 9.955 at ss (278.3 CPU-s). signoff judged the rows there
+as at typical and slow_cold, so overload_recovery was missed (9.523 us against 8.7) while
+overload_f0 and overload_q were met. V1, V2 and the fold nodes of the tt run were plotted and
+looked at.
+
 ## At slow_hot
 
 At slow_hot the nodes recover as at the other corners, and V1 does not. V2's first peak in the
