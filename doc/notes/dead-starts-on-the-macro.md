@@ -39,7 +39,7 @@ mismatch, post `benches/startup.py --ring-only` (doc/runs, startup_bias_open).
 
 | Variant | Corner | output_us | summing_us | Ring | settle_us | Least booster (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| reference at 0 A | typical | 35.99 | 44.49 | 15.01 kHz, Q 1.39, 3.47 mV, 85 deg behind | 60 | 108.3 | 91.0 |
+| reference at 0 A | typical | 35.99 | 44.49 | 15.01 kHz, Q 1.39, 3.47 mV, 85 deg behind | 60 | 108.3 | 95.2 |
 | reference at 0 A | slow_cold | 36.99 | 45.49 | no decaying ring (R = 1.082) | 60 | 222.2 | 105.0 |
 | IBIAS open | typical | 60 | 60 | plain decay (R = 0.747) | 60 | 76.7 | 91.0 |
 | IBIAS open | slow_cold | 59.99 | 42.49 | plain decay (R = 0.744) | 60 | 129.6 | 110.6 |
