@@ -83,27 +83,49 @@ $(DEV)/cmfb_schematic_%.toml: $(CONFIG) | $(DEV)
 	! grep -q '^name = "usvar_cmfb"$$' $@
 	grep -q '^name = "usvar_ota"$$' $@
 
-# Clocks stopped from 40 to 240 us with every phase line at its idle level (the next
-# stage's follow the drivers), then running again: the state the stop leaves and the time
-# the later common mode takes to come back within 20 mV. The window is set here alone, for
-# the fixture and the post.
+# Clocks stopped from STOP_FROM_US to STOP_UNTIL_US with every phase line at its idle level
+# (the next stage's follow the drivers), then running again. The stop must leave every common
+# mode at least 100 mV off its reference, so the restart is a railed start from drifted
+# common modes, held to the datasheet's 20 us. The window is set here alone, for the fixture,
+# the deck and the post. Each clock is a pulse of STOP_FROM_US periods and a second one from
+# the restart, so that the stop holds no breakpoint.
 STOP_FROM_US = 40
-STOP_UNTIL_US = 240
-POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6
+STOP_UNTIL_US = 2040
+STOP_LEAST_MV = 100
+STOP_BOUND_US = 20
+POST_stopped_clock = python3 benches/stopped_clock.py --stop $(STOP_FROM_US)e-6 --restart $(STOP_UNTIL_US)e-6 \
+	--least-mv $(STOP_LEAST_MV) --bound-us $(STOP_BOUND_US)
 $(DEV)/fixture_stopped_clock.spice: benches/fixture.spice Makefile | $(DEV)
-	sed -E 's/^(vph[12]) ([a-z0-9_]+) 0 dc ([^ ]+) (pulse\(.*\))$$/\1_free \2_free 0 dc \3 \4\nb\1 \2 0 v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? v(\2_free) : \3/' $< > $@
-	test $$(grep -c '^bv.* v = (time < $(STOP_FROM_US)u || time > $(STOP_UNTIL_US)u) ? ' $@) = 2
-$(DEV)/stopped_clock.sp: benches/stopped_clock.sp | $(DEV)
-	cp $< $@
+	sed -E -e 's/^(vph[12]) (ph[12])_source 0 dc 0 pulse\(0 \{vdd\} ([0-9]+)n 2n 2n 471n 1u\)$$/\1 \2_early 0 dc 0 pulse(0 {vdd} \3n 2n 2n 471n 1u $(STOP_FROM_US))\n\1_restart \2_source \2_early dc 0 pulse(0 {vdd} {$(STOP_UNTIL_US)u+\3n} 2n 2n 471n 1u)/' $< > $@
+	test $$(grep -c '^vph[12] ph[12]_early 0 dc 0 pulse(0 {vdd} [0-9]*n 2n 2n 471n 1u $(STOP_FROM_US))$$' $@) = 2
+	test $$(grep -c '^vph[12]_restart ph[12]_source ph[12]_early dc 0 pulse(0 {vdd} {$(STOP_UNTIL_US)u+[0-9]*n} 2n 2n 471n 1u)$$' $@) = 2
+$(DEV)/stopped_clock.sp: benches/stopped_clock.sp Makefile | $(DEV)
+	sed -e 's/^\.param stop_from=.*$$/.param stop_from=$(STOP_FROM_US)u/' -e 's/^\.param stop_until=.*$$/.param stop_until=$(STOP_UNTIL_US)u/' $< > $@
+	grep -q '^\.param stop_from=$(STOP_FROM_US)u$$' $@
+	grep -q '^\.param stop_until=$(STOP_UNTIL_US)u$$' $@
+
+# the drawn cells' configuration with the bench's own time-out, under signoff's 30 minutes
+STOPPED_CLOCK_MINUTES = 20
+$(DEV)/extracted_stopped_clock.toml: $(CONFIG) Makefile | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "stopped_clock"\ndeck = "$(DEV)/stopped_clock.sp"\npost = "$(POST_stopped_clock)"\nminutes = $(STOPPED_CLOCK_MINUTES)\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" "$$($(DRAWN_CELLS))" > $@
+	grep -q '^extracted = ' $@
 
 STOPPED_CLOCK_CORNERS = typical fast_hot
+STOPPED_CLOCK_RUNS = build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock
 stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV)/fixture_stopped_clock.spice
-	echo "# Recorded by make stopped-clock at commit $(COMMIT) ($(EXTRACTED_VIEW), no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us; *_mv at the end of the stop, restart_us until every common mode is back within 20 mV)" > doc/runs/stopped_clock.txt
+	$(call committed,benches/stopped_clock.sp benches/stopped_clock.py usvar/measure/stopped_clock.py benches/fixture.spice Makefile)
+	echo "# Recorded by make stopped-clock at commit $(COMMIT) (the drawn macro's flat extraction, no mismatch, clocks stopped from $(STOP_FROM_US) to $(STOP_UNTIL_US) us)" > doc/runs/stopped_clock.txt
+	echo "# stopped_*_mv at the end of the stop, each at least $(STOP_LEAST_MV) mV off its reference; restart_us until every common mode is back within 20 mV, at most $(STOP_BOUND_US) us" >> doc/runs/stopped_clock.txt
+	echo "# Bench time-out $(STOPPED_CLOCK_MINUTES) minutes; the step is held near 10 ns while the clocks run and grows to 0.5 us in the stop." >> doc/runs/stopped_clock.txt
+	status=0; signoff sim $< stopped_clock --corner $(subst $(space),$(comma),$(STOPPED_CLOCK_CORNERS)) --samples 0 -j 1 \
+		> $(DEV)/stopped_clock.log 2>&1 || status=1; \
 	for corner in $(STOPPED_CLOCK_CORNERS); do \
-		signoff sim $< stopped_clock --corner $$corner --samples 0 -j 1 > $(DEV)/stopped_clock_$$corner.log 2>&1 || exit 1; \
-		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' build/signoff/extracted_stopped_clock.sim.stopped_clock/spec/stopped_clock/$$corner/post.log | tr '\n' ' ')" >> doc/runs/stopped_clock.txt; \
-	done
-	cat doc/runs/stopped_clock.txt
+		log=$(STOPPED_CLOCK_RUNS)/$$corner/post.log; \
+		echo "$$corner: $$(grep -E '^(stopped_[a-z0-9]+_mv|restart_us|cpu_s) =' $$log | tr '\n' ' ')$$(grep -h -m 1 '^error' $$log)" >> doc/runs/stopped_clock.txt; \
+		echo "$$corner: $$(grep -c . $(STOPPED_CLOCK_RUNS)/$$corner/states.txt) time points, $$(awk '{ total += $$2 } END { printf "%.1f", total / 60 }' $(STOPPED_CLOCK_RUNS)/$$corner/cpu.txt) CPU-minutes" \
+			>> doc/runs/stopped_clock.txt; \
+	done; cat doc/runs/stopped_clock.txt; exit $$status
 
 # psr with no ripple: the solver's floor at f0, with one mismatch sample pair
 POST_psr_floor = python3 benches/psr.py
@@ -127,28 +149,6 @@ psr-unpowered: $(DEV)/psr_unpowered.toml $(DEV)/psr_unpowered.sp
 	grep '^vsupply' $(DEV)/psr_unpowered.sp >> doc/runs/psr_unpowered.txt
 	-signoff sim $< psr_unpowered --corner typical --samples 0 | tee -a doc/runs/psr_unpowered.txt
 	cat build/signoff/psr_unpowered.sim.psr_unpowered/spec/psr_unpowered/typical/levels.txt >> doc/runs/psr_unpowered.txt
-
-# psr with the bias reference open: every OTA is dead, and the live-filter checks must fire
-PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
-	--floor-mvpp 0.01
-POST_psr_bias_open = python3 benches/psr.py
-$(DEV)/biquad_bias_open.spice: $(DEV)/biquad_unloaded.spice | $(DEV)
-	sed 's/^vmeter_reference IBIAS IBIAS_bias 0$$/rreference_open IBIAS IBIAS_bias 1e12/' $< > $@
-	grep -q '^rreference_open IBIAS IBIAS_bias 1e12$$' $@
-$(DEV)/psr_bias_open.sp: benches/psr.sp $(DEV)/biquad_bias_open.spice | $(DEV)
-	sed 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
-	grep -q 'biquad_bias_open' $@
-
-psr-bias-open: $(DEV)/extracted_psr_bias_open.toml $(DEV)/psr_bias_open.sp
-	echo "# Recorded by make psr-bias-open at commit $(COMMIT) ($(EXTRACTED_VIEW), typical, no mismatch)" > doc/runs/psr_bias_open.txt
-	echo "# The bias block's IBIAS pin is left open behind 1 Tohm. The run must fail." >> doc/runs/psr_bias_open.txt
-	-signoff sim $< psr_bias_open --corner typical --samples 0 2>&1 | tee -a doc/runs/psr_bias_open.txt
-	cat $(call run_folder,extracted_psr_bias_open,psr_bias_open)/post.log >> doc/runs/psr_bias_open.txt
-	echo "# The same record through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt
-	$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		>> doc/runs/psr_bias_open.txt 2>&1
-	-$(PYTHON) -m usvar.measure.tones $(call run_folder,extracted_psr_bias_open,psr_bias_open)/v1.txt $(PSR_FIT) \
-		--kick-mv 40 --kick-tolerance 0.5 >> doc/runs/psr_bias_open.txt 2>&1
 
 # psr with no input kick, to show what the kick costs the spur
 POST_psr_no_kick = python3 $(DEV)/psr_no_kick.py
@@ -555,46 +555,150 @@ define startup_missed
 	done
 endef
 
-# startup with the bias reference open behind 1 Tohm, and with the bench's 10 uA reference at
-# 0 A, where its 10 Mohm still feeds the bias a little: the OTAs are dead while the switched
-# capacitors still pump the common modes towards their references, and the row must be missed
-# by the kick's ring alone, as on a view without the meters
-POST_startup_bias_open = python3 benches/startup.py --ring-only
-$(DEV)/startup_bias_open.sp: benches/startup.sp $(DEV)/biquad_bias_open.spice | $(DEV)
-	sed 's|^\.include $$ROOT/circuits/usvar_biquad\.spice$$|.include $$ROOT/$(DEV)/biquad_bias_open.spice|' $< > $@
-	grep -q 'biquad_bias_open' $@
-
-POST_startup_reference_zero = python3 benches/startup.py --ring-only
+# The dead starts. The reference at 0 A (its 10 Mohm to VDD still feeds the bias a little)
+# and IBIAS open behind 1 Tohm are made in copies of the fixture, which hold on any view.
+# OTA2 is unbiased in a copy of the macro's flat extraction, where the gates of its VBP line
+# (tail, loads and booster sources) are tied to VDD while the bias keeps VBP2. signoff matches
+# a configured extraction against its schematic, so the top level's schematic takes the same
+# cut (OTA2's VBP pin on VDD), and a variant configuration lists both copies as usvar_biquad,
+# because signoff replaces a deck's own copy of a listed cell with the configured one.
 $(DEV)/fixture_reference_zero.spice: benches/fixture.spice | $(DEV)
 	sed 's/^ibias vdd_ip ibias 10u$$/ibias vdd_ip ibias 0/' $< > $@
 	grep -q '^ibias vdd_ip ibias 0$$' $@
-$(DEV)/startup_reference_zero.sp: benches/startup.sp $(DEV)/fixture_reference_zero.spice | $(DEV)
-	sed 's|^\.include $$ROOT/benches/fixture\.spice$$|.include $$ROOT/$(DEV)/fixture_reference_zero.spice|' $< > $@
-	grep -q 'fixture_reference_zero' $@
+$(DEV)/fixture_bias_open.spice: benches/fixture.spice Makefile | $(DEV)
+	sed -e '/^ibias vdd_ip ibias 10u$$/d' -e 's/^rbias vdd_ip ibias 10meg$$/rreference_open ibias 0 1e12/' $< > $@
+	grep -q '^rreference_open ibias 0 1e12$$' $@
+	! grep -q '^ibias \|^rbias ' $@
 
-# each copy runs the deck's own .tran line, and its configuration carries the post above
-STARTUP_DEAD = startup_bias_open startup_reference_zero
+OTA2_CUT_DEVICES = 5
+$(DEV)/biquad_ota2_unbiased.spice: build/extracted/merged/usvar_biquad.spice Makefile | $(DEV)
+	awk '/^X/ && $$3 == "vbp2" && ($$2 ~ /^xota2_/ || $$4 ~ /^xota2_/) { $$3 = "VDD" } { print }' $< > $@
+	test $$(grep -c '^X[0-9]* VDD VDD xota2_' $@) = $(OTA2_CUT_DEVICES)
+	test $$(grep -c '^X[0-9]* [^ ]* vbp2 [^ ]*xota2_' $@) = 0
+$(DEV)/biquad_ota2_unbiased_schematic.spice: circuits/usvar_biquad.spice Makefile | $(DEV)
+	sed 's/^xota2 X2N X2P LPP LPN CMC2 VBP2 /xota2 X2N X2P LPP LPN CMC2 VDD /' $< > $@
+	grep -q '^xota2 X2N X2P LPP LPN CMC2 VDD VCP2 ' $@
+
+# each dead variant of a deck, given deck and variant: the fixture's copy or the deck as it is
+DEAD_VARIANTS = reference_zero bias_open ota2_unbiased
+dead_fixture = $(if $(filter ota2_unbiased,$(2)),,$(DEV)/fixture_$(2).spice)
+define dead_deck
+$(DEV)/$(1)_$(2).sp: benches/$(1).sp $(call dead_fixture,$(1),$(2)) | $(DEV)
+	sed 's|^\.include $$$$ROOT/benches/fixture\.spice$$$$|.include $$$$ROOT/$(or $(call dead_fixture,$(1),$(2)),benches/fixture.spice)|' $$< > $$@
+	grep -q '^\.include $$$$ROOT/$(or $(call dead_fixture,$(1),$(2)),benches/fixture.spice)$$$$' $$@
+endef
+$(foreach deck,startup psr,$(foreach variant,$(DEAD_VARIANTS),$(eval $(call dead_deck,$(deck),$(variant)))))
+
+# the configuration of OTA2's variant: usvar_biquad from the patched extraction and schematic
+OTA2_TOMLS = $(DEV)/extracted_startup_ota2_unbiased.toml $(DEV)/extracted_psr_ota2_unbiased.toml
+$(OTA2_TOMLS): $(DEV)/extracted_%.toml: $(CONFIG) $(DEV)/biquad_ota2_unbiased.spice $(DEV)/biquad_ota2_unbiased_schematic.spice Makefile | $(DEV)
+	printf 'include = "signoff/usvar.limits.toml"\n%s\n\n%s\n\n[[bench]]\nname = "$*"\ndeck = "$(DEV)/$*.sp"\npost = "$(POST_$*)"\n' \
+		"$$(sed -n '/^\[library\]/,/^schematic/p' $(CONFIG))" \
+		"$$($(DRAWN_CELLS) | sed -e 's|^extracted = "build/extracted/merged/usvar_biquad\.spice"$$|extracted = "$(DEV)/biquad_ota2_unbiased.spice"|' \
+			-e 's|^schematic = \["circuits/usvar_biquad\.spice", |schematic = ["$(DEV)/biquad_ota2_unbiased_schematic.spice", |')" > $@
+	test $$(grep -c '^extracted = "$(DEV)/biquad_ota2_unbiased\.spice"$$' $@) = 1
+	test $$(grep -c '^schematic = \["$(DEV)/biquad_ota2_unbiased_schematic\.spice", ' $@) = 1
+
+# The patched line of a variant, which its run's netlist (run.sp, with the configured cells in
+# cells.spice) must hold, given variant
+dead_patch_reference_zero = ^ibias vdd_ip ibias 0$$
+dead_patch_bias_open = ^rreference_open ibias 0 1e12$$
+dead_patch_ota2_unbiased = ^X[0-9]* VDD VDD xota2_
+
+# Every run of a variant must hold its patch, given run folder path below build/signoff,
+# variant and record
+define dead_patched
+	test $$(ls -d build/signoff/$(1)/*/ 2>/dev/null | wc -l) -gt 0 || { echo "# $(2): no run" >> $(3); exit 1; }; \
+	for folder in build/signoff/$(1)/*/; do \
+		cat $${folder}run.sp $${folder}cells.spice 2>/dev/null | grep -q '$(dead_patch_$(2))' \
+			|| { echo "# $(2) $$(basename $$folder): the patched line is not in its netlist" >> $(3); exit 1; }; \
+		echo "# $(2) $$(basename $$folder): patched lines in its netlist: $$(cat $${folder}run.sp $${folder}cells.spice | grep -c '$(dead_patch_$(2))')" >> $(3); \
+	done
+endef
+
+# one variant's part of the startup record, given variant and record
+define startup_dead_record
+	echo "## startup_$(1)" >> $(2); \
+	( $(call dead_patched,extracted_startup_$(1).sim.startup_$(1)/spec/startup_$(1),$(1),$(2)) ) || status=1; \
+	grep -h '^row \|^startup' $(DEV)/startup_$(1).log >> $(2); \
+	$(call every_figure,extracted_startup_$(1).sim.startup_$(1),startup_$(1),$(2)); \
+	( $(call startup_missed,extracted_startup_$(1).sim.startup_$(1),startup_$(1),$(2)) ) || status=1; \
+	for folder in build/signoff/extracted_startup_$(1).sim.startup_$(1)/spec/startup_$(1)/*/; do \
+		echo "$$(basename $$folder) with the boosters read: $$($(PYTHON) -m usvar.measure.startup $${folder}cm.txt --columns 1 3 --summing 5 7 \
+			--period 0.5e-6 --offset 0.49e-6 --bound-us 50 --ring $${folder}v1.txt --input $${folder}vin.txt --kick-mv 40 --kick-start 25e-6 \
+			--nodes $${folder}nodes.txt --tail 10e-6 2>&1 | grep -E '^(booster_[a-z]+_mv|settle_us) =|^note: .*booster' | tr '\n' ' ')" >> $(2); \
+	done;
+endef
+
+# The startup rows are missed by the kick's ring alone, as on the macro, which has no meters.
+# Each run is then read again with the boosters, which have never refused a dead biquad.
+DEAD_CORNERS = typical,slow_cold
+$(foreach variant,$(DEAD_VARIANTS),$(eval POST_startup_$(variant) = python3 benches/startup.py --ring-only))
+STARTUP_DEAD = $(DEAD_VARIANTS:%=startup_%)
 $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml): Makefile
 startup-bias-open: $(STARTUP_DEAD:%=$(DEV)/extracted_%.toml) $(STARTUP_DEAD:%=$(DEV)/%.sp)
 	$(call committed,benches/startup.sp benches/startup.py usvar/measure/startup.py usvar/measure/live.py benches/fixture.spice Makefile)
 	rm -rf $(foreach bench,$(STARTUP_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
-	echo "# Recorded by make $@ at commit $(COMMIT) ($(EXTRACTED_VIEW), typical and slow_cold, no mismatch)" \
+	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
 		> doc/runs/startup_bias_open.txt
-	echo "# startup_bias_open: the bias block's IBIAS pin left open behind 1 Tohm" >> doc/runs/startup_bias_open.txt
 	echo "# startup_reference_zero: the bench's 10 uA reference at 0 A, its 10 Mohm to VDD left in place" \
 		>> doc/runs/startup_bias_open.txt
-	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post $(POST_startup_bias_open), the meters and boosters not read." \
+	echo "# startup_bias_open: IBIAS left open behind 1 Tohm to ground, in place of the reference and its 10 Mohm" \
 		>> doc/runs/startup_bias_open.txt
-	echo "# The startup row must be missed in every run." >> doc/runs/startup_bias_open.txt
+	echo "# startup_ota2_unbiased: OTA2's VBP line cut in the flat extraction and the schematic, its $(OTA2_CUT_DEVICES) gates tied to VDD" \
+		>> doc/runs/startup_bias_open.txt
+	echo "# Deck $$(grep '^\.tran ' benches/startup.sp); post python3 benches/startup.py --ring-only, the boosters read after it." \
+		>> doc/runs/startup_bias_open.txt
+	echo "# The startup row must be missed in every run, at settle_us = $(STARTUP_LENGTH_US)." >> doc/runs/startup_bias_open.txt
 	for bench in $(STARTUP_DEAD); do \
-		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner typical,slow_cold --samples 0 -j $(JOBS) \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
 			> $(DEV)/$$bench.log 2>&1 & \
 	done; wait
-	status=0; for bench in $(STARTUP_DEAD); do \
-		echo "## $$bench" >> doc/runs/startup_bias_open.txt; \
-		grep -h '^row \|^startup' $(DEV)/$$bench.log >> doc/runs/startup_bias_open.txt; \
-		$(call every_figure,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt); \
-		( $(call startup_missed,extracted_$$bench.sim.$$bench,$$bench,doc/runs/startup_bias_open.txt) ) || status=1; \
+	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call startup_dead_record,$(variant),doc/runs/startup_bias_open.txt)) exit $$status
+
+# psr on the dead variants of the start-up records: the kick's ring must refuse each of them,
+# while the spur fit alone (read again for IBIAS open) sees nothing wrong
+PSR_FIT = --freq 36600 --ripple-mvpp 20 --harmonics 3 --start 29e-6 --stop 89.6e-6 --period 1e-6 --offset 0.49e-6 \
+	--floor-mvpp 0.01
+PSR_DEAD = $(DEAD_VARIANTS:%=psr_%)
+$(foreach variant,$(DEAD_VARIANTS),$(eval POST_psr_$(variant) = python3 benches/psr.py))
+$(PSR_DEAD:%=$(DEV)/extracted_%.toml): Makefile
+
+# every run of a psr variant must end in the kick-ring refusal, given variant and record
+define psr_refused
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		grep -q '^error: the filter is not alive: ' $${folder}post.log 2>/dev/null \
+			|| { echo "# psr_$(1) $$(basename $$folder): the kick's ring did not refuse it" >> $(2); exit 1; }; \
+	done
+endef
+
+define psr_dead_record
+	echo "## psr_$(1)" >> $(2); \
+	( $(call dead_patched,extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1),$(1),$(2)) ) || status=1; \
+	grep -h '^psr_$(1) ' $(DEV)/psr_$(1).log >> $(2); \
+	$(call every_figure,extracted_psr_$(1).sim.psr_$(1),psr_$(1),$(2)); \
+	for folder in build/signoff/extracted_psr_$(1).sim.psr_$(1)/spec/psr_$(1)/*/; do \
+		echo "$$(basename $$folder): $$(awk '{ total += $$2 } END { printf "cpu_s = %.2f (cpu.txt)", total }' $${folder}cpu.txt)" >> $(2); \
+	done; \
+	( $(call psr_refused,$(1),$(2)) ) || status=1;
+endef
+
+psr-bias-open: $(PSR_DEAD:%=$(DEV)/extracted_%.toml) $(PSR_DEAD:%=$(DEV)/%.sp)
+	$(call committed,benches/psr.sp benches/psr.py usvar/measure/tones.py benches/fixture.spice Makefile)
+	rm -rf $(foreach bench,$(PSR_DEAD),build/signoff/extracted_$(bench).sim.$(bench))
+	echo "# Recorded by make $@ at commit $(COMMIT) (the drawn macro's flat extraction, typical and slow_cold, no mismatch)" \
+		> doc/runs/psr_bias_open.txt
+	echo "# The variants of make startup-bias-open on the psr deck. Every run must fail on the kick's ring." >> doc/runs/psr_bias_open.txt
+	for bench in $(PSR_DEAD); do \
+		signoff sim $(DEV)/extracted_$$bench.toml $$bench --corner $(DEAD_CORNERS) --samples 0 -j 1 \
+			> $(DEV)/$$bench.log 2>&1 & \
+	done; wait
+	status=0; $(foreach variant,$(DEAD_VARIANTS),$(call psr_dead_record,$(variant),doc/runs/psr_bias_open.txt)) \
+	echo "# psr_bias_open through the spur fit alone, then with the kick's ring held as the bench holds it:" >> doc/runs/psr_bias_open.txt; \
+	for folder in build/signoff/extracted_psr_bias_open.sim.psr_bias_open/spec/psr_bias_open/*/; do \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) 2>&1 | tr '\n' ' ')" >> doc/runs/psr_bias_open.txt; \
+		echo "$$(basename $$folder): $$($(PYTHON) -m usvar.measure.tones $${folder}v1.txt $(PSR_FIT) --kick-mv 40 --kick-tolerance 0.5 2>&1 | tr '\n' ' ')" \
+			>> doc/runs/psr_bias_open.txt; \
 	done; exit $$status
 
 clean:
@@ -1280,7 +1384,7 @@ OVERLOAD_BUILT = every block as its schematic
 else
 OVERLOAD_CONFIG = $(CONFIG)
 OVERLOAD_PREFIX = extracted_
-OVERLOAD_BUILT = $(EXTRACTED_VIEW)
+OVERLOAD_BUILT = the drawn macro's flat extraction
 endif
 OVERLOAD_NAME = $(basename $(notdir $(OVERLOAD_CONFIG)))
 
@@ -1327,7 +1431,7 @@ $(DEV)/overload_top.sp $(DEV)/overload_bottom.sp: $(DEV)/overload_%.sp: benches/
 
 # recovery, ring-down, latched start and CPU of each run, given config name, bench and record.
 # A post that fails prints no cpu_s, so the deck's own cpu.txt gives it.
-OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|v2_full_scale_mv|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
+OVERLOAD_FIGURES = recovery_us|linear_us|fold_us|boost_us|start_us|fold_departure_mv|boost_departure_mv|v2_full_scale_mv|late_fit_us|f0_khz|q|rail_output_us|rail_summing_us|rail_us|cpu_s
 define overload_rows
 	for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
@@ -1338,13 +1442,16 @@ define overload_rows
 	done >> $(3)
 endef
 
-# Every run of an overload record must pass, and all four must have run. Given config name,
-# bench and record.
+# Every run of an overload record must pass and recover within the overload bound, which
+# slow_hot, where the rows do not hold it, must meet here too, and all four must have run.
+# Given config name, bench and record.
+OVERLOAD_BOUND_US = 8.7
 define overload_status
 	status=0; for log in $(addsuffix /post.log,$(call overload_runs,$(1),$(2))); do \
 		[ -e $$log ] || continue; \
-		grep -q '^cpu_s = ' $$log && continue; \
-		echo "# $$(basename $$(dirname $$log)): failed" >> $(3); status=1; \
+		if ! grep -q '^cpu_s = ' $$log; then echo "# $$(basename $$(dirname $$log)): failed" >> $(3); status=1; continue; fi; \
+		awk '$$1 == "recovery_us" { found = 1; late = $$3 > $(OVERLOAD_BOUND_US) } END { exit !(found && !late) }' $$log \
+			|| { echo "# $$(basename $$(dirname $$log)): no recovery within $(OVERLOAD_BOUND_US) us" >> $(3); status=1; }; \
 	done; \
 	test $$(ls $(addsuffix /post.log,$(call overload_runs,$(1),$(2))) 2>/dev/null | wc -l) = 4 \
 		|| { echo "# not every corner has a post log" >> $(3); status=1; }; \
@@ -1375,6 +1482,8 @@ overload-latched:
 	$(MAKE) -j 2 overload-latched-top overload-latched-bottom
 	echo "# Recorded by make overload-latched OVERLOAD_VIEW=$(OVERLOAD_VIEW) ($(OVERLOAD_BUILT), no mismatch) at $(OVERLOAD_CORNERS) and slow_hot, commit $(COMMIT)" \
 		> doc/runs/overload_latched.txt
+	echo "# rail_*_us until the output and summing-node common modes stay within 20 mV, held to the datasheet's 20 us" \
+		>> doc/runs/overload_latched.txt
 	for rail in top bottom; do \
 		echo "# $$rail rail:" >> doc/runs/overload_latched.txt; \
 		grep '^\.ic ' $(DEV)/overload_$$rail.sp | sed 's/^/#   /' >> doc/runs/overload_latched.txt; \
