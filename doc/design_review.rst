@@ -606,10 +606,13 @@ the macro.
        and a biquad with no bias was refused only by how slowly the capacitors pump.
      - medium
      - The figure is the later of the outputs' and the summing nodes' settling within
-       20 mV, and a biquad whose OTAs draw under 100 uA, whose fold nodes sit off VCN or
-       whose boosters are cut off at the end of the record gets the record length.
+       20 mV, and a biquad whose OTAs draw under 100 uA or whose fold nodes sit off VCN
+       gets the record length. The booster check beside them (a booster output cut off at
+       the end of the record) never refused a dead biquad, and on the macro liveness rests
+       on the kick's ring (section The macro closed for a chip).
      - The startup row in sign-off; ``make startup-bias-open`` (doc/runs,
-       startup_bias_open), 60 us against 50 with the reference open and at 0 A.
+       startup_bias_open), 60 us against 50 with the reference open, at 0 A and with OTA2
+       unbiased, on the macro.
    * - The overload post refused a more linear stack with "burst did not overload".
      - low
      - The burst must take an output to at least twice its full scale; the departures of
@@ -691,10 +694,11 @@ the faults on the macro) come with the macro.
        within 50% and 30 deg of the ideal loop's. A biquad that fails gets the record's
        length, 60 us, and the post refuses a record no longer than the row's bound. The
        current floor stays where the view keeps its meters. No run grew.
-     - ``make startup-bias-open`` (doc/runs, startup_bias_open): the reference at 0 A and
-       IBIAS open, at typical and slow_cold, each 60 us through the ring alone (at 0 A
-       the ring sits at 14.9 kHz and Q 1.43, or holds no ringing pole); the startup and
-       bias_startup rows in sign-off; tests/measure/test_startup.py.
+     - ``make startup-bias-open`` (doc/runs, startup_bias_open, on the macro since commit
+       c55b6c3): the reference at 0 A, IBIAS open and OTA2 unbiased, at typical and
+       slow_cold, each 60 us through the ring alone (at 0 A the ring sits at 15.01 kHz and
+       Q 1.39, or holds no ringing pole); the startup and bias_startup rows in sign-off;
+       tests/measure/test_startup.py.
    * - The start-up post read fold nodes and VCN inside the OTA, which a flat macro does
        not label, so a fault's run on the macro would crash rather than miss.
      - high
@@ -878,3 +882,182 @@ macro and the supplies a path split needs.
      - lesser
      - Each port's Metal3 column runs to the cell's edge before the fill is laid.
      - The kit's deck and LVS on the bias in sign-off (usvar_bias); doc/runs, bias_density.
+
+The macro closed for a chip
+---------------------------
+
+The thirteenth and fourteenth rounds read the drawn macro and the plan that followed it:
+the chip's fill over the macro, the dead-start records on its flat view, the balance and
+reference criteria, the held decks' wire load and CI's lanes. The rows below close them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - The dead-start records could not reach the macro, and one target would record a
+       pass: the IBIAS-open variants patched a copy of the top level, which signoff replaced
+       with the listed macro (settle_us 21.99, a ring at 36.608 kHz, no rreference_open in
+       the run's netlist), and ``make psr-bias-open`` checked nothing of its run.
+     - high
+     - IBIAS opened and the reference zeroed in copies of the fixture, which hold on any
+       view; OTA2 unbiased by its five VBP gates tied to VDD in a copy of the flat
+       extraction and of the top level's schematic, which a variant configuration lists as
+       usvar_biquad; every variant target greps each run's netlist for its patch and fails
+       unless the run misses through the kick's ring.
+     - ``make startup-bias-open`` and ``make psr-bias-open`` on the macro (doc/runs,
+       startup_bias_open and psr_bias_open): all three dead starts at typical and slow_cold,
+       settle_us 60 in every start-up run and every psr run refused by the ring (the
+       reference at 0 A rings at 15.01 kHz, Q 1.39 at typical).
+   * - The booster check was presented as a second guard of liveness, but it never refused a
+       dead biquad: in the six dead-start runs on the macro the least booster output was 76.7
+       to 222.2 mV against the 50 mV cut-off.
+     - lesser
+     - The row of the start-up's live check below is corrected; on the macro the start-up
+       row's liveness rests on the kick's ring alone.
+     - ``make startup-bias-open`` (doc/runs, startup_bias_open, commit c55b6c3).
+   * - The chip's fill would float metal inside the macro, which carried no nofill shapes:
+       the kit's filler on a copy in a seal ring put 22,899 pieces inside the outline,
+       Metal5 to 65.2% (over its 60% maximum), and floating Metal5 and TopMetal1 over
+       network 1's P1E, VCMI and P2E tracks took X1P to P2E from 73 to 502 aF while X1N
+       stayed at 72.
+     - high
+     - A delivery copy written after the extraction carries the kit's nofill (datatype 23)
+       over the whole outline on every layer the macro fills itself; the datasheet's
+       section Integration says which GDS a chip takes.
+     - ``make fill-trial`` in CI (doc/runs, macro_delivery): the kit's filler over the
+       delivery copy in a seal ring puts no piece inside the outline, 25,103 on the copy
+       without nofill; ``tests/layout/test_fill_trial.py``.
+   * - Nofill as first ordered breaks the macro's checks. GatPoly nofill over the 533 by
+       800 um outline fails the kit's GFil.i (400 by 400 um at most), also as abutting
+       tiles, which merge; Magic reads datatype 23 as layers of its own, so Activ and
+       GatPoly nofill fail LVS (315 layout NMOS against 125) and metal nofill takes the
+       wiring capacitance from 22.79 to 13.20 pF with no error.
+     - high
+     - GatPoly nofill in four tiles of at most 266.0 by 399.6 um with 1 um gaps, Activ
+       nofill over the whole outline, which the kit's filler also takes as the GatPoly
+       keep-out; the nofill only in the delivery copy, after the extraction.
+     - ``make delivery`` in CI: the kit's main deck finds nothing in the copy, and the step
+       fails unless the extracted GDS (sha256) and both extracted netlists (22.832 pF) are
+       unchanged by it and the copy less its datatype 23 equals the source;
+       ``tests/layout/test_delivery.py``.
+   * - CI ran its six configurations one after another, with about two of eight cores busy
+       outside the usvar configuration's runs, so the landing machine took 52.3 minutes
+       against the 30-minute aim, and the cause was not in the record.
+     - medium
+     - Lanes: the tests beside the build, then the usvar configuration on three quarters
+       of the cores beside the drawing's checks, and the five drawn blocks' configurations
+       on the last quarter; a timestamp a stage and each lane's wall time in the log.
+     - .ci/run; the closing figures of CI's log (lanes, wall time, CPU by ``times``).
+   * - The CI budget did not add up: lanes save no CPU, CPU per run rises with the load
+       (the typical ring-down 75 CPU-s idle against 83 to 94 in CI), and two ``signoff
+       run`` at their default ``-j 8`` put sixteen runs on eight cores.
+     - high
+     - Lanes whose ``-j`` add up to the cores; CI's CPU by ``times`` given against the
+       median CPU of the same run's ring-downs of the usvar configuration (at most 130).
+     - ``python3 -m usvar.reports.cputime --times`` at the end of .ci/run prints
+       ci_cpu_min, reference_median_s and ci_cpu_ratio; ``tests/reports/test_cputime.py``.
+   * - The mirror and reference criteria judged geometry, not effect: 78 missed couplings
+       of a few aF each moved the spur by well under 0.1 uVpp, P2L to VCMO could not be
+       under 5 fF on the macro when the cells alone gave 6.6 fF, and the datasheet said the
+       late lines' kick on VCMO was taken out within the phase while 17.6 uV was left at
+       the sampling instant. Among the misses were three real asymmetries: CMC to OUTP and
+       OUTN 5.9 against 8.4 fF, OUTP with 28 um more Metal5 over its OTA, and the INN
+       riser 17 fF more to VSS than INP.
+     - medium
+     - Each pair's total within 1%, every coupling of a differential net carried to V1
+       through the transfer of its kind of victim and summed per victim against 2 uVpp of
+       ripple and 10 uV of clock step; the three asymmetries mended in the macro's routes
+       (CMC on the midline of its pair, both output risers over the whole OTA, the input
+       pair between full-width VSS guard lines); the datasheet corrected.
+     - ``make macro-mirror`` in CI (doc/runs, macro_wiring_balance): IN 0.12% and OUT
+       0.84% in total, LP 0.695 uVpp, X1 0.007 uV (the first drawing missed on IN, 7.12%,
+       and LP, 3.45 uVpp); ``tests/layout/test_mirror.py``.
+   * - The mirror criterion as first revised could not be met or computed: 1% on every
+       coupling of the summing nodes and outputs asks 0.3 aF of X1P and X1N to VCMI, and a
+       difference times a swing times a gain is in fF V, not volts.
+     - high
+     - 1% on each pair's total only; the summing-node transfer from the loop's charge
+       equations (5.81 uVpp per fF at 20 mVpp on integrator 1, 4.17 on integrator 2, in
+       place of the plan's 4.7), a driven net's from its source or closed-loop impedance
+       at f0.
+     - ``tests/layout/test_mirror.py`` steps the charge equations sample by sample and
+       holds both transfers within 1%.
+   * - The reference bound as first revised could not fail (three sigma of ratio mismatch
+       times 17.6 uV is 0.033 uV against 1 uV), and neither record ran in CI.
+     - medium
+     - The net charge of all six clock lines on each reference held to 6 fC a phase change
+       and its residue at the sampling instant on the port table's decoupling to 30 uV;
+       the differential share printed.
+     - ``make macro-references`` in CI (doc/runs, macro_references): VCMO 3.71 fC and
+       17.6 uV (0.033 uV differential), VCMI 0.34 fC; a test adds 2 fF of P2L beside VCMO
+       and misses at 6.06 fC (``tests/layout/test_macro_references.py``).
+   * - The held decks' wire load missed nets that the macro wires between blocks (CMC1
+       and CMC2 51.7 fF, VCMREF 85.6, VCP 34, VBP 30, VCN 14.6, the booster joins 2.2), its
+       check held only the nets it named, its lines stayed at typical at wcs and bcs, and
+       the model's transistor ring-down ran the blocks with no wiring.
+     - medium
+     - usvar_wires written whole from the macro's extraction, every shared net with 1 fF
+       or more (VCMO, VCMI and VBN too), each line scaled by cap_cpara; the core, driver
+       and held decks take its new ports; the model's ring-down runs the metered copy with
+       the wiring.
+     - ``make macro-wires`` in CI fails on a line more than 10% off and on a wired net the
+       file leaves out; at typical the ota, noise, core and driver figures moved by at most
+       0.4 deg (booster_pm 66.64 against 66.23).
+   * - A stop of milliseconds at the deck's 10 ns step is 200,000 to 300,000 time points, 34
+       to 51 CPU-minutes a run, past signoff's 30-minute bench time-out, while the 200 us
+       stop left the common modes only 20.3 mV off at typical, so its restart of 0.49 us
+       tested little; a stop with the supply up ends as a railed start, never run on the
+       macro.
+     - medium
+     - A 2 ms stop with no breakpoint in it (each clock two counted pulse sources) and the
+       step left to grow to 0.5 us while the clocks are stopped; the post fails unless every
+       common mode ends 100 mV off and is back within 20 us. The railed start run on the
+       macro and held to the datasheet's 20 us.
+     - ``make stopped-clock`` on the macro (doc/runs, stopped_clock, commit 6988421):
+       139 to 140 mV off at typical and 309 to 310 mV at fast_hot, back in 0.99 and 1.99 us,
+       196 and 191 CPU-s; ``make overload-latched`` on the macro (doc/runs,
+       overload_latched, commit b87fa90): 9.49 to 16.99 us, within 20 us at four corners.
+   * - The macro script held about 80 absolute coordinates tuned to the cells and drew
+       the shields as literal boxes, and nothing checked shield coverage or pair balance.
+       Drawn from the routes, the check found 19.8 um2 of each OTA's input gates and the
+       networks' switch contacts at the band's edge outside the shield, and the output
+       pairs 52% apart on Metal5.
+     - lesser
+     - The shields drawn from the summing-node routes and from what the cells leave open,
+       the routing helpers in layout/drawing.py, the script at 593 lines. About 70 macro
+       coordinates stay literal, since they have no exact relation to a cell's port or box.
+     - ``make macro-shields`` in CI (doc/runs, macro_shields): no summing-node or top-plate
+       shape outside the VSS TopMetal2, pairs within 1.64% a layer;
+       ``tests/layout/test_shields.py``.
+   * - A late overload recovery printed an error in place of its figure, so f0 and Q after the
+       burst were not printed at 1.08 V and 85 C.
+     - lesser
+     - The late recovery is printed and the ring-down fitted again from the recovery on; the
+       recovery row fails on its bound.
+     - tt and ss at 1.08 V and 85 C on the macro: 9.523 us, f0 36.592 and 36.583 kHz, Q
+       9.959 and 9.955 (note "Overload bench and its recovery figure"); ``tests/measure/test_overload.py``.
+   * - read_wrdata took a non-numeric first line for a header, so a garbled first data row
+       was skipped.
+     - lesser
+     - A first line is skipped only when it holds one vector name a column and no number.
+     - ``tests/measure/test_records.py`` with the garbled and misnamed cases in tests/cases.
+   * - The twelve-combination closed-loop record and the overload, railed-start and settling
+       pending rows cited records from the cells' view.
+     - lesser
+     - The railed-start and overload rows now cite their runs on the macro. The settling
+       record (make boosters) and the twelve-combination record were not run again on the
+       macro, and signoff/pending says so.
+     - signoff/pending.
+   * - A stale comment in benches/next_stage_phases.spice tied its 150 fF a phase line to
+       usvar_wires.
+     - lesser
+     - The comment gives the deck's own 150 fF and the macro's 288 to 420 fF on its phase
+       lines.
+     - benches/next_stage_phases.spice.
+   * - A newcomer's main job failed from a fresh clone: ``make sim BENCH=ringdown`` stopped
+       on the missing merged netlist of the macro, since the rule built nothing first.
+     - lesser
+     - ``make sim`` builds the layout and the extraction it needs, each remade only when
+       what it reads has changed; the README's second command is the main job.
+     - A fresh clone of commit 0b52a2c: the README's set-up, then ``make sim BENCH=ringdown
+       CORNER=typical``, f0 36.608 kHz and Q 10.021 in 4.5 minutes.

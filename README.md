@@ -202,9 +202,11 @@ ota-mismatch` (each OTA's supply error with five mismatch samples), `make booste
 the step held to 5 ns, since the bench's own step cannot resolve 1e-4), `make
 overload-latched` (the overload from the top and the bottom rail), `make overload-steady`
 (the recovery criterion on a steady sine with no burst), `make slow-hot` (every bench at
-ss, 1.08 V, 85 C), `make stopped-clock` (the clocks held at their idle levels for 200 us,
-then restarted), `make startup-bias-open` (start-up with the bias reference open and at
-0 A, which must miss the row),
+ss, 1.08 V, 85 C), `make stopped-clock` (the clocks held at their idle levels for 2 ms,
+then restarted, failing unless every common mode has drifted 100 mV and is back within
+20 us), `make startup-bias-open` and `make psr-bias-open` (start-up and psr with the bias
+reference open, at 0 A and with OTA2 unbiased, on the macro, each failing unless every run
+holds its patch and is refused by the kick's ring),
 and the recorded comparisons in doc/runs (short against long records, the spur paths, the
 psr floor, the stimulus and operating-point checks firing on broken decks). The model's
 longer runs are make targets too: `make model` runs the model bench at every corner, and

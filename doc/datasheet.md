@@ -54,7 +54,7 @@ the IP differently should treat these as the verified envelope.
 | VCMI | 0.30 V through 500 ohm with 20 pF to VSS at the pin, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
 | OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on copies of the IP's own driver outputs through a 150 fF phase line, as a next stage clocked from the same PH1 and PH2 switches (the held-phase benches hold it on bench sources), plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
 | LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
-| IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | Start-up fails by a clear factor with the pin open or the reference at 0 A (doc/runs, startup_bias_open) |
+| IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | On the macro, start-up and the psr bench refuse the biquad by the kick's ring with the pin open, the reference at 0 A or OTA2 unbiased (doc/runs, startup_bias_open and psr_bias_open) |
 
 The six phase lines couple to the references inside the cells and along the macro's
 channels, and the late lines cannot cancel between the phases, because the switches that
@@ -69,16 +69,23 @@ the worst being near 47 pF, where its time constant equals the 471 ns phase.
 
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
-every phase line at its idle level from 40 to 240 us and then restarts the clocks; the
-record (doc/runs, stopped_clock, at typical and fast_hot with every drawn cell extracted,
-the bias among them) gives the common modes that the stop leaves and the time until every
-output and summing-node common mode is back within 20 mV. After 200 us the output common
-modes sit 20.3 mV and the summing nodes 20.0 to 20.4 mV above their references at typical,
-and 37.9 mV and 38.0 to 39.0 mV at fast_hot, where the junctions leak most; V1 moves by
-under 4 uV, and every common mode is back within 20 mV at the end of the first phase after
-the restart (0.49 us) at both corners. slow_cold and slow_hot have not been run. A stop much longer
-than the record, or a stop with the supply off, ends as a power-up, which the startup row
-covers.
+every phase line at its idle level for 2 ms (40 to 2040 us) and then restarts the clocks, on
+the macro's flat extraction with no mismatch (doc/runs, stopped_clock, commit 6988421). The
+step grows to 0.5 us while the clocks are stopped and is held near 10 ns while they run,
+which a fixed 10 ns step matched within 2.4 uV on the common modes (note "Stopped clock of
+milliseconds"), so a run takes about 3.3 CPU-minutes. The post fails unless every common
+mode ends the stop at least 100 mV off its reference and all are back within 20 mV at most
+20 us after the restart, the railed-start bound of section Overload and recovery.
+
+| Corner | Output common modes at the end of the stop (mV) | Summing-node common modes (mV) | V1 moved (uV) | Back within 20 mV after the restart (us) | CPU (s) |
+|---|---|---|---|---|---|
+| typical | 140.1, 140.1 | 139.8, 139.3 | 9.8 | 0.99 | 196.4 |
+| fast_hot | 309.6, 309.7 | 309.7, 308.8 | 4.8 | 1.99 | 190.6 |
+
+Every common mode drifts up in a straight line through the stop, and the CMFB takes the
+outputs back a phase at a time after the restart, with the summing nodes following.
+slow_cold and slow_hot have not been run. A stop with the supply off ends as a power-up,
+which the startup row covers.
 
 ## Integration
 
@@ -491,8 +498,10 @@ Every deck ran to its end at all twelve combinations, the ring-down at ss, 1.32 
 among them (f0 36.608 kHz, Q 10.026). f0 stays within 36.606 to 36.608 kHz and Q within 10.012
 to 10.026, THD of V1 at -96.0 dB or lower (a bound at the fit's floor) and the start-up at
 19.99 to 23.99 us. The overload recovers in 5.523 us at nine combinations and in 9.523 us at
-1.08 V and 85 C at every process, past the 8.7 us of the project's own overload rows, whose
-post then gives no f0 or Q (signoff/pending, overload_slow_hot). The supply spur's first
+1.08 V and 85 C at every process, past the 8.7 us of the project's own overload rows (signoff/pending, overload_slow_hot).
+That record's post gave no f0 or Q for a late recovery; it now fits them from the recovery
+on, and a single run on the macro at tt and ss, 1.08 V, 85 C (commit 6747fcc) gives 9.523 us
+with f0 36.592 and 36.583 kHz and Q 9.959 and 9.955. The supply spur's first
 mismatch sample lies at 56.4 to 62.1 dB, every one inside the 46 dB row and all but one under
 the 60 dB stretch row.
 
@@ -615,14 +624,28 @@ fits V1 from 39.49 to 59.49 us as a free ring, inside the same 60 us record. The
 have f0 and Q within their rows' limits and the amplitude and phase of the ideal loop's ring
 (5.84 mV at 95.7 deg) within 50% and 30 deg; the four corners give 5.78 to 5.79 mV at 95.8 to
 95.9 deg, at 36.605 to 36.608 kHz and Q 10.014 to 10.021. Where the deck keeps its meters
-each OTA must also draw at least 100 uA and each booster output stay above 50 mV. A biquad
+(the drawn bias's own configuration) each OTA must also draw at least 100 uA and each
+booster output stay above 50 mV. A biquad
 that fails a check prints the record's length, 60 us, which the post refuses to be no longer
-than the row's bound, so a dead biquad misses the row by 1.2 times. `make startup-bias-open`
-(doc/runs, startup_bias_open) runs the reference at 0 A and IBIAS open at typical and
-slow_cold, each judged by the ring alone: every run reads 60 us, the 0 A reference ringing at
-14.9 kHz and Q 1.43 at typical and with no ringing pole at all at slow_cold (note "Start-up met
-by a dead biquad"). Every net that the post probes is a port or a net
-of the top level itself, which the macro's top cell will label. The deck holds its step to
+than the row's bound, so a dead biquad misses the row by 1.2 times. On the macro liveness
+rests on the ring alone. `make startup-bias-open` (doc/runs, startup_bias_open, commit
+c55b6c3, the macro's flat extraction) runs the reference at 0 A, IBIAS open and OTA2
+unbiased (the five gates on its VBP line tied to VDD in a copy of the extraction) at typical
+and slow_cold, and every run reads 60 us:
+
+| Variant | Corner | Outputs and summing nodes settled (us) | Kick's ring | Least booster output (mV) |
+|---|---|---|---|---|
+| Reference at 0 A | typical | 35.99, 44.49 | 15.01 kHz, Q 1.39, 3.47 mV against 5.84 | 108.3 |
+| Reference at 0 A | slow_cold | 36.99, 45.49 | no decaying ring (pole radius 1.082) | 222.2 |
+| IBIAS open | typical | 60, 60 | plain decay (radius 0.747) | 76.7 |
+| IBIAS open | slow_cold | 59.99, 42.49 | plain decay (radius 0.744) | 129.6 |
+| OTA2 unbiased | typical | 60, 60 | slow decay (radius 0.962) | 82.6 |
+| OTA2 unbiased | slow_cold | 59.99, 43.49 | slow decay (radius 0.977) | 124.9 |
+
+With the reference at 0 A the common modes settle inside the row's 50 us, and every
+booster output stays above the 50 mV that the metered deck's check takes as cut off, so
+neither would refuse a dead biquad (note "Dead-start records that ran the live macro"). Every net that the
+post probes is a port or a net of the top level itself, which the macro's top cell labels. The deck holds its step to
 25 ns.
 
 On the fully extracted biquad the decomposition no longer splits the paths
@@ -817,19 +840,20 @@ recovery on the schematic (`make overload OVERLOAD_VIEW=schematic`, commit 71348
 the fold nodes and boosters back at 5.52 us. The overload rows therefore run at the three
 corners of the lock and stand open at slow_hot in signoff/pending.
 
-The railed starts of `make overload-latched` (doc/runs, overload_latched, commit 63cb2d8,
-every drawn cell extracted, the bias and the fill among them, wire estimates schematic, no
-mismatch) start once from the top rail and once from the bottom, at typical, slow_cold,
-fast_hot and slow_hot. With the refresh of the present CMFB, which moves the output common
+The railed starts of `make overload-latched` (doc/runs, overload_latched, commit b87fa90,
+the macro's flat extraction, no mismatch) start once from the top rail and once from the
+bottom, at typical, slow_cold, fast_hot and slow_hot, and the record fails a railed start
+whose common modes are not back within 20 mV by 20 us. With the refresh of the present CMFB, which moves the output common
 mode two thirds of the way to VCMO each phase, the output common modes come back within
 20 mV in 2.99 to 4.99 us from either rail, against 16 to 26 us with the first CMFB. The
-summing nodes then take 9.49 to 11.99 us from the top rail and 14.99 to 16.99 us from the
-bottom (10.49 and 14.99 us at slow_hot): they are carried with the outputs through the
+summing nodes then take 9.49 to 11.99 us from the top rail and 16.99 us from the bottom
+(10.49 and 14.99 us at slow_hot): they are carried with the outputs through the
 integrating caps, overshoot VCMI and are taken back by the branches' top-plate resets at
 about 15% a clock period (the overshoot of about 120 mV and that rate were read on the
 record of commit 821e861 and not read again). After either railed start the overload burst
 recovers in 5.523 us at typical, slow_cold and fast_hot with f0 and Q as after a set start,
-and in 9.523 us at slow_hot, as the overload rows' own runs there do (note "CMFB refresh and the VCMO path of the
+and in 9.523 us at slow_hot (f0 36.583 kHz and Q 9.955, fitted from the recovery on), as
+the overload rows' own runs there do, so the record exits with a failure there (note "CMFB refresh and the VCMO path of the
 supply spur"). The railed-start bound of this datasheet is therefore 20 us, and the 8.7 us
 of the overload rows is met by the burst of those rows, which does not rail the common
 modes.
