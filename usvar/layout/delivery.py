@@ -53,7 +53,7 @@ def nofill_layers(layout: db.Layout) -> list[int]:
     return [index for index in layout.layer_indexes() if layout.get_info(index).datatype == DATATYPE]
 
 
-def read_top(path: Path, cell: str) -> db.Layout:
+def read_gds(path: Path) -> db.Layout:
     if not path.is_file():
         raise MeasurementError(f"{path}: no such GDS")
     layout = db.Layout()
@@ -61,6 +61,11 @@ def read_top(path: Path, cell: str) -> db.Layout:
         layout.read(str(path))
     except RuntimeError as error:
         raise MeasurementError(f"{path}: not a readable GDS ({error})") from None
+    return layout
+
+
+def read_top(path: Path, cell: str) -> db.Layout:
+    layout = read_gds(path)
     tops = [top.name for top in layout.top_cells()]
     if tops != [cell]:
         raise MeasurementError(f"{path}: top cells {tops}, expected {cell} alone")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from usvar.layout.delivery import read_gds
 from usvar.measure.records import MeasurementError
 
 # fill (datatype 22) that the kit's three filler macros draw
@@ -19,20 +20,9 @@ TOP = "fill_trial"
 MARGIN = 100.0
 
 
-def read(path: Path) -> db.Layout:
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasurementError(f"{path}: not a readable GDS ({error})") from None
-    return layout
-
-
 def wrap(delivery: Path, out: Path, cell: str, margin: float = MARGIN) -> float:
     """A square chip of its own around the macro, margin um clear on every side; its side (um)."""
-    layout = read(delivery)
+    layout = read_gds(delivery)
     macro = layout.cell(cell)
     if macro is None:
         raise MeasurementError(f"{delivery}: no cell {cell}")
@@ -60,7 +50,7 @@ def fill_count(filled: Path, cell: str) -> dict[str, tuple[int, int]]:
     """Pieces of each fill layer inside the macro's outline and outside it, in the filled chip.
     The outline must lie in the seal ring's opening, and the filler must have filled every layer
     somewhere, or the trial proves nothing."""
-    layout = read(filled)
+    layout = read_gds(filled)
     top = layout.cell(TOP)
     if top is None:
         raise MeasurementError(f"{filled}: no cell {TOP}")
