@@ -34,6 +34,12 @@ vsupply supply 0 dc {vdd} ac 0
 * make ota-mismatch runs a 30 us copy.
 .tran 0.1u 10u 0 20n
 
+* The summing nodes' level as a first guess for every op. Without it the transient's first
+* op of the damping fault's copy failed gmin and source stepping at typical and 27 C, and
+* the transient op that took its place left VCMO 46 mV low over the record. A guess of
+* VDD/2 on the outputs as well failed the swing-peak ops at slow_cold.
+.nodeset v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3
+
 .control
 * The start paths of the held-phase circuit hold PH1 high and set the floating nodes for
 * the first point of the transient, which takes no source's dc value. A start from .ic

@@ -7,11 +7,12 @@ xdut inp inn outp outn lpp lpn ph1 ph2 ibias vcmi vcmo vdd_ip 0 usvar_biquad
 
 vsupply supply 0 pwl(0 0 5u {vdd})
 
-* 10 nF of decoupling at the supply pin, as a supply has. Without it the solver stopped with
+* 100 nF of decoupling at the supply pin, as a supply has. Without it the solver stopped with
 * 'timestep too small' on vdd 2.1 to 2.5 us into the ramp (typical with every drawn cell
-* extracted, slow_hot with the bias alone), where the bias turns on, and with 1 nF it still
-* stopped at slow_hot with the bias alone.
-cdecouple vdd 0 10n
+* extracted, slow_hot with the bias alone), where the bias turns on; with 1 nF it still
+* stopped at slow_hot with the bias alone, and with 10 nF it stopped there at 2.12 us on the
+* CMFB reference fault's copy once the wire load held every net between the blocks.
+cdecouple vdd 0 100n
 
 * Quiet input held at VCMO, then half a period of f0 at 40 mV peak differential from 25 us,
 * once the common modes have settled. The switched capacitors pump the common modes to their
