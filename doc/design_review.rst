@@ -947,15 +947,18 @@ reference criteria, the held decks' wire load and CI's lanes. The rows below clo
      - Lanes: the tests beside the build, then the usvar configuration on three quarters
        of the cores beside the drawing's checks, and the five drawn blocks' configurations
        on the last quarter; a timestamp a stage and each lane's wall time in the log.
-     - .ci/run; the closing figures of CI's log (lanes, wall time, CPU by ``times``).
+     - .ci/run's log: run AR (clean clone of commit 44336cb, 8 cores) took 25.8 minutes,
+       the usvar lane 22.9 and the drawn blocks' lane 21.3.
    * - The CI budget did not add up: lanes save no CPU, CPU per run rises with the load
        (the typical ring-down 75 CPU-s idle against 83 to 94 in CI), and two ``signoff
        run`` at their default ``-j 8`` put sixteen runs on eight cores.
      - high
      - Lanes whose ``-j`` add up to the cores; CI's CPU by ``times`` given against the
        median CPU of the same run's ring-downs of the usvar configuration (at most 130).
-     - ``python3 -m usvar.reports.cputime --times`` at the end of .ci/run prints
-       ci_cpu_min, reference_median_s and ci_cpu_ratio; ``tests/reports/test_cputime.py``.
+     - ``python3 -m usvar.reports.cputime --times --budget 130`` at the end of .ci/run
+       prints ci_cpu_min, reference_median_s and ci_cpu_ratio and fails over the budget
+       (run AR: 150.1 CPU-minutes, a median ring-down of 76.9 CPU-s, 117);
+       ``tests/reports/test_cputime.py``.
    * - The mirror and reference criteria judged geometry, not effect: 78 missed couplings
        of a few aF each moved the spur by well under 0.1 uVpp, P2L to VCMO could not be
        under 5 fF on the macro when the cells alone gave 6.6 fF, and the datasheet said the

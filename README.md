@@ -97,8 +97,8 @@ applies.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` from a clean clone of commit 0a4daf1 on
-2026-12-21 (run AP, the same figures as run AO on commit f429c4d), with the closed-loop rows
+Figures from the sign-off run of `.ci/run` from a clean clone of commit 44336cb on
+2026-12-21 (run AR), with the closed-loop rows
 on the drawn macro's flat extraction and the held-phase rows, the noise and the model on the
 cells' extractions with the macro's wiring between them, worst over typical, slow_cold,
 fast_hot and slow_hot (ss, 1.08 V, 85 C) and the mismatch samples of each row. The Usvar
@@ -110,26 +110,26 @@ the CPU of the run.
 | f0, typical | 36.3438 to 36.8562 kHz | 36.608 kHz | macro | met |
 | f0, every corner, with mismatch | 36.3438 to 36.8562 kHz | 36.605 to 36.611 kHz | macro | met |
 | Q, every corner | 9.2 to 10.8 | 10.016 to 10.023 | macro | met |
-| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 55.3 dB (slow_cold) | macro | met |
-| THD at f0 | at most -55 dB | -95.5 dB at 539 mVpp (slow_hot, a bound) | macro | met |
-| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 97.8 uVrms (typical, 85 C) | cells | met |
+| Supply spur, 20 mVpp ripple at f0, with mismatch | at least 46 dB | 55.4 dB (slow_cold) | macro | met |
+| THD at f0 | at most -55 dB | -95.4 dB at 540 mVpp (slow_hot, a bound) | macro | met |
+| Output noise, 30 to 44 kHz, estimate from .noise and kT/C | at most 120 uVrms | 97.7 uVrms (typical, 85 C) | cells | met |
 | Output noise at fast_hot and slow_hot, 85 C (the project's own) | at most 120 uVrms | 101.8 uVrms (fast_hot) | cells | met |
 | OTA gain, each phase | at least 62 dB | 78.5 dB (fast_hot) | cells | met |
 | OTA gain at its own swing peaks (the project's own) | at least 62 dB | 77.9 dB (fast_hot) | cells | met |
 | OTA phase margin, each phase | at least 60 deg | 88.9 deg (fast_hot) | cells | met |
 | CMFB loop phase margin | at least 45 deg | 86.3 deg (slow_cold) | cells | met |
-| Booster loop phase margin | at least 45 deg | 66.2 deg (typical) | cells | met |
+| Booster loop phase margin | at least 45 deg | 66.6 deg (typical) | cells | met |
 | Start-up of the output and summing-node common modes, with a live filter | at most 50 us | 21.99 us (typical) | macro | met |
 | Power at typical | at most 0.6 mW | 0.398 mW | macro | met |
 | Drawn core: OTA with CMFB, held integrator | at least 60 deg | 86.8 deg (fast_hot) | cells | met |
 | Drawn networks: largest branch RC | at most 10 ns | 6.60 ns (slow_cold) | cells | met |
-| Drawn drivers: non-overlap under the switch load | at least 10 ns | 14.54 ns (slow_hot) | cells | met |
+| Drawn drivers: non-overlap under the switch load | at least 10 ns | 14.47 ns (slow_hot) | cells | met |
 | Drawn bias: start-up with a live filter, the rest as schematics | at most 50 us | 21.99 us (typical) | bias drawn | met |
 | Drawn macro: Q of its own ring-down | 9.2 to 10.8 | 10.016 to 10.023 | macro | met |
 | z-domain model Q against the transistors, every corner | within 3% | -0.21 to -0.20% | cells | met |
 | Recovery after a 2000 mVpp burst (the project's own, three corners) | at most 8.7 us | 5.523 us | macro | met |
 | f0 and Q after the burst (the project's own, three corners) | f0 and q limits | 36.605 to 36.607 kHz, 10.015 to 10.021 | macro | met |
-| Stretch: supply rejection | at least 60 dB | 55.3 dB | macro | missed (stretch) |
+| Stretch: supply rejection | at least 60 dB | 55.4 dB | macro | missed (stretch) |
 | Stretch: Q within 4% | 9.6 to 10.4 | 10.016 to 10.023 | macro | met (stretch) |
 
 Every drawn cell and the macro are DRC clean in the kit's deck (the bias and the macro with
@@ -139,11 +139,14 @@ side fails the noise row on the cells and macro_q on the macro, Q 23.9; the CMFB
 diode's source on VDD in the drawn bias fails bias_startup at 60 us; the swapped input gate
 and a capacitor unit's top plate on the other half's summing node fail LVS). All six
 configurations end SIGNOFF PASS. signoff/pending lists what is still short of its goal: the
-stretch row of the supply spur, which gates nothing (55.3 dB at worst, 11 of 20 samples under
+stretch row of the supply spur, which gates nothing (55.4 dB at worst, 11 of 20 samples under
 60 dB), the project's own criteria on headroom at rest at -40 C, the overload recovery and
-the full-scale settling at slow_hot, the recovery from a railed start, the macro's mirror
-check and clock-to-reference couplings, and CI's CPU, 205.2 CPU-minutes by `times` against
-the 200 that the architecture gives it with the macro.
+the full-scale settling at slow_hot, the recovery from a railed start, and the spur's
+path-split records, which do not yet hold on the macro's flat view. The macro's balance and
+clock-to-reference records, its shield and pair check, the delivery copy and the fill trial
+all pass in CI. Run AR took 25.8 minutes on eight cores and 150.1 CPU-minutes by `times`,
+117 times the median CPU of its own ring-down runs, within the project's budget of 130,
+which `.ci/run` holds.
 
 ## Benches
 
