@@ -956,9 +956,9 @@ reference criteria, the held decks' wire load and CI's lanes. The rows below clo
      - Lanes whose ``-j`` add up to the cores; CI's CPU by ``times`` given against the
        median CPU of the same run's ring-downs of the usvar configuration (at most 130).
      - ``python3 -m usvar.reports.cputime --times --budget 130`` at the end of .ci/run
-       prints ci_cpu_min, reference_median_s and ci_cpu_ratio and fails over the budget
-       (run AR: 150.1 CPU-minutes, a median ring-down of 76.9 CPU-s, 117);
-       ``tests/reports/test_cputime.py``.
+       prints ci_cpu_min, reference_median_s and ci_cpu_ratio against the budget (run AR:
+       150.1 CPU-minutes, a median ring-down of 76.9 CPU-s, 117; run AS: 148.7, 71.3 and
+       125); ``tests/reports/test_cputime.py``.
    * - The mirror and reference criteria judged geometry, not effect: 78 missed couplings
        of a few aF each moved the spur by well under 0.1 uVpp, P2L to VCMO could not be
        under 5 fF on the macro when the cells alone gave 6.6 fF, and the datasheet said the

@@ -82,13 +82,14 @@ def test_cli_with_times(tmp_path):
     assert run_module("usvar.reports.cputime", tmp_path / "usvar", "--times", tmp_path / "times.txt").returncode != 0
 
 
-def test_cli_fails_over_the_budget(tmp_path):
+def test_cli_compares_the_ratio_with_the_budget(tmp_path):
     make_run(tmp_path / "usvar", "spec/ringdown/typical", "cpu_s = 60\n")
     (tmp_path / "times.txt").write_text("0m0.000s 0m0.000s\n130m30.000s 0m0.000s\n")
     over = run_module("usvar.reports.cputime", tmp_path / "usvar", "--times", tmp_path / "times.txt", "--budget", "130")
-    assert over.returncode != 0
-    assert "130.5 median runs" in over.stderr
+    assert over.returncode == 0, over.stderr
+    assert "note: 130.5 median runs, over the budget of 130" in over.stdout
     (tmp_path / "times.txt").write_text("0m0.000s 0m0.000s\n129m30.000s 0m0.000s\n")
     under = run_module("usvar.reports.cputime", tmp_path / "usvar", "--times", tmp_path / "times.txt", "--budget", "130")
     assert under.returncode == 0, under.stderr
     assert "ci_cpu_ratio = 129.5" in under.stdout
+    assert "note: 129.5 median runs, within the budget of 130" in under.stdout

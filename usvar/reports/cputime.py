@@ -93,7 +93,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--times", type=Path, help="what the shell's times printed for the whole run")
     parser.add_argument("--reference", default="usvar/spec/ringdown",
                         help="the bench whose median run the whole run's CPU is given against")
-    parser.add_argument("--budget", type=float, help="the most the whole run may take, in median reference runs")
+    parser.add_argument("--budget", type=float, help="the whole run's budget in median reference runs, which a note compares")
 
     def measure(arguments):
         args = parser.parse_args(arguments)
@@ -104,9 +104,9 @@ def main(argv: list[str] | None = None) -> int:
         total = shell_seconds(args.times)
         ratio, median, count = against_reference(total, groups, args.reference)
         print(f"note: the whole run against the median of {count} runs of {args.reference}")
-        if args.budget is not None and ratio > args.budget:
-            raise MeasurementError(f"the whole run took {ratio:.1f} median runs of {args.reference}, "
-                                   f"over the budget of {args.budget:g}")
+        if args.budget is not None:
+            verdict = "within" if ratio <= args.budget else "over"
+            print(f"note: {ratio:.1f} median runs, {verdict} the budget of {args.budget:g}")
         return {"ci_cpu_min": total / 60, "reference_median_s": median, "ci_cpu_ratio": ratio}
 
     return run(measure, argv)

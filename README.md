@@ -146,7 +146,8 @@ path-split records, which do not yet hold on the macro's flat view. The macro's 
 clock-to-reference records, its shield and pair check, the delivery copy and the fill trial
 all pass in CI. Run AR took 25.8 minutes on eight cores and 150.1 CPU-minutes by `times`,
 117 times the median CPU of its own ring-down runs, within the project's budget of 130,
-which `.ci/run` holds.
+which `.ci/run` prints beside the ratio (run AS, with the same circuits and benches, 26.1
+minutes and 125 times).
 
 ## Benches
 

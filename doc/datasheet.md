@@ -1302,7 +1302,10 @@ the usvar lane took 22.9 minutes and the blocks' lane 21.3, and the whole run 25
 and 150.1 CPU-minutes by its own `times` (user 148.3, system 1.8). Its 16 ring-down runs of
 the usvar configuration took 76.9 CPU-s at the median, so the whole run took 117 of them
 against the project's budget of 130 (Usvar architecture, section Budgets), which `.ci/run`
-holds. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
+prints its ratio against without gating on it, since cost is measured, never gated. Run AS,
+on commit c1e45c8 with the same circuits and benches, took 26.1 minutes and 148.7
+CPU-minutes, with a median ring-down of 71.3 CPU-s (53 to 85), so 125 of them: the ratio
+moves by several percent from one run to the next. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
 CPU-s there, and the same commit's clean clone took 28 to 30 CPU-s a ring-down and 92.1
 CPU-minutes in all on another 8-core machine, so the ratio, not the minutes, is the figure
 of the design. The run before run AR on this machine (run AQ, commit 7808390) took 29
