@@ -39,13 +39,14 @@ rin_n inn_off inn 1k
 .save v(xdut.boost1p) v(xdut.boost1n) v(xdut.boost2p) v(xdut.boost2n)
 .save i(v.xdut.vmeter_ota1) i(v.xdut.vmeter_ota2)
 
-* The step is held to 25 ns, as in the ring-down and psr benches. The ramp had needed 5 ns
-* ('timestep too small' on vdd 2.3 to 4.0 us in, at caps of 10 to 100 ns) while the next
-* stage took bench pulses of the full supply from time zero, its switches' gates at up to
-* twice the ramping supply, with breakpoints of their own. With copies of the IP's own
-* phases, which ramp with it, 25 ns goes through at four corners with the settling times
-* of 5 ns (make clocked-cost).
-.tran 0.1u 60u 0 25n
+* The step is held to 20 ns. The ramp had needed 5 ns ('timestep too small' on vdd 2.3 to
+* 4.0 us in, at caps of 10 to 100 ns) while the next stage took bench pulses of the full
+* supply from time zero, its switches' gates at up to twice the ramping supply, with
+* breakpoints of their own. With copies of the IP's own phases, which ramp with it, 25 ns
+* went through at four corners with the settling times of 5 ns (make clocked-cost), until
+* the dead start with IBIAS open stopped at slow_cold 2.37 us into the ramp on the mended
+* macro. At 20 ns it and the CMFB reference fault's copy at slow_hot both run through.
+.tran 0.1u 60u 0 20n
 
 .control
 run
