@@ -696,8 +696,8 @@ the faults on the macro) come with the macro.
        current floor stays where the view keeps its meters. No run grew.
      - ``make startup-bias-open`` (doc/runs, startup_bias_open, on the macro since commit
        c55b6c3): the reference at 0 A, IBIAS open and OTA2 unbiased, at typical and
-       slow_cold, each 60 us through the ring alone (at 0 A the ring sits at 15.01 kHz and
-       Q 1.39, or holds no ringing pole); the startup and bias_startup rows in sign-off;
+       slow_cold, each 60 us through the ring alone (at 0 A the ring sits at 14.96 kHz and
+       Q 1.42, or holds no ringing pole); the startup and bias_startup rows in sign-off;
        tests/measure/test_startup.py.
    * - The start-up post read fold nodes and VCN inside the OTA, which a flat macro does
        not label, so a fault's run on the macro would crash rather than miss.
@@ -904,17 +904,18 @@ reference criteria, the held decks' wire load and CI's lanes. The rows below clo
        extraction and of the top level's schematic, which a variant configuration lists as
        usvar_biquad; every variant target greps each run's netlist for its patch and fails
        unless the run misses through the kick's ring.
-     - ``make startup-bias-open`` and ``make psr-bias-open`` on the macro (doc/runs,
+     - ``make startup-bias-open`` and ``make psr-bias-open`` on the mended macro (doc/runs,
        startup_bias_open and psr_bias_open): all three dead starts at typical and slow_cold,
-       settle_us 60 in every start-up run and every psr run refused by the ring (the
-       reference at 0 A rings at 15.01 kHz, Q 1.39 at typical).
+       settle_us 60 in every start-up run through the ring (the reference at 0 A rings at
+       14.96 kHz, Q 1.42 at typical), and every psr run refused, five by the ring and the
+       reference at 0 A at slow_cold by the fit's drift check, so that record exits 1.
    * - The booster check was presented as a second guard of liveness, but it never refused a
        dead biquad: in the six dead-start runs on the macro the least booster output was 76.7
        to 222.2 mV against the 50 mV cut-off.
      - lesser
      - The row of the start-up's live check below is corrected; on the macro the start-up
        row's liveness rests on the kick's ring alone.
-     - ``make startup-bias-open`` (doc/runs, startup_bias_open, commit c55b6c3).
+     - ``make startup-bias-open`` (doc/runs, startup_bias_open, commits c55b6c3 and 7359562).
    * - The chip's fill would float metal inside the macro, which carried no nofill shapes:
        the kit's filler on a copy in a seal ring put 22,899 pieces inside the outline,
        Metal5 to 65.2% (over its 60% maximum), and floating Metal5 and TopMetal1 over
@@ -1016,10 +1017,10 @@ reference criteria, the held decks' wire load and CI's lanes. The rows below clo
        step left to grow to 0.5 us while the clocks are stopped; the post fails unless every
        common mode ends 100 mV off and is back within 20 us. The railed start run on the
        macro and held to the datasheet's 20 us.
-     - ``make stopped-clock`` on the macro (doc/runs, stopped_clock, commit 6988421):
-       139 to 140 mV off at typical and 309 to 310 mV at fast_hot, back in 0.99 and 1.99 us,
-       196 and 191 CPU-s; ``make overload-latched`` on the macro (doc/runs,
-       overload_latched, commit b87fa90): 9.49 to 16.99 us, within 20 us at four corners.
+     - ``make stopped-clock`` on the mended macro (doc/runs, stopped_clock, commit 306a9cf):
+       141 to 142 mV off at typical and 311 to 312 mV at fast_hot, back in 0.99 and 1.99 us,
+       198 and 186 CPU-s; ``make overload-latched`` there (doc/runs, overload_latched,
+       commit 306a9cf): 9.49 to 16.99 us, within 20 us at four corners.
    * - The macro script held about 80 absolute coordinates tuned to the cells and drew
        the shields as literal boxes, and nothing checked shield coverage or pair balance.
        Drawn from the routes, the check found 19.8 um2 of each OTA's input gates and the

@@ -166,8 +166,8 @@ the waveform that the deck meant. The start-up bench checks VDD and VCMI but not
 because the biquad itself pulls the divider while its common modes settle. The psr bench
 takes the biquad through benches/biquad_metered.spice, a copy of the top level with a 0 V
 meter in each block's supply pin, which `python3 -m usvar.measure.metering` writes from
-circuits/usvar_biquad.spice and a test holds to it. The ring-down, psr and start-up decks
-hold their step to 25 ns, the carrier and overload to 10 ns (ota and oppoint 20 ns): at
+circuits/usvar_biquad.spice and a test holds to it. The ring-down and psr decks
+hold their step to 25 ns, the carrier and overload to 10 ns (ota, oppoint and start-up 20 ns): at
 ngspice's default the resized OTA's extraction stopped the solver in the railed start, and
 the carrier needs 10 ns for its THD. The ring-down, psr, start-up and carrier run at
 trtol=50, the overload at 25. `make step-length` and `make psr-start` hold the 25 ns decks
@@ -181,7 +181,7 @@ the IP's phases.
 | carrier | A 540 mVpp differential sine at f0, its first period 3.71 times larger so that the resonator starts at its steady amplitude. V1 and V2 from 28 to 64 us (1.3 periods) are each fitted with the tone, its harmonics 2 to 5 and the decaying natural mode together, V1's level a second time at the end of phase 2, where V1 is valid. Each booster's least output and time below 50 mV are recorded in every phase | thd_db, output_mvpp (the fitted level less three standard errors), output_error_mvpp, gain_db, thd_v2_db, output_v2_mvpp, booster figures |
 | psr | Both output pairs and the summing nodes started at VDD/2 and VCMI, then 20 mVpp of ripple at f0 on VDD (the first period larger, as above), VCMO carrying half of it, and half a period of f0 at 40 mV peak at the input, then a quiet input. V1 from 29 to 89.6 us is fitted with the steady tone, two harmonics and the decaying natural mode. The mode must be the input kick's ring (f0 and Q within their rows' limits, amplitude within 50% of the ideal loop's), so that a dead or railed biquad fails; on the macro no OTA can be metered. A spur that the fit cannot tell from the mode is counted at a bound, with a note | spur_mvpp, rejection_db, mode_f0_khz, mode_q, mode_mv |
 | ota | Clocked transient of 10 us, then each held phase with bench-only DC paths set from it, every held operating point found by gmin stepping from the start. Loop gain by voltage injection at each OTA input, the CMFB loop and each booster loop broken at their joints by voltage and current injection (Middlebrook's method), each OTA's gain with its output held at its own swing peaks (125 and 180 mV a side), and the supply error referred to each OTA input at f0 | gain, phase margin, gain_peak_db, cm_pm_deg, booster_pm_deg, psr_ota1_db, psr_ota2_db |
-| startup | Supply ramp from zero in 5 us with the clocks running, the step held to 25 ns, both output common modes about VCMO and both summing-node common modes about VCMI sampled at the end of every phase, then half a period of f0 at 40 mV peak at the input from 25 us. The figure is the later of the outputs' and the summing nodes' settling within 20 mV. V1 from 39.49 to 59.49 us is fitted as a free ring, which must have f0 and Q within their rows' limits and the amplitude (within 50%) and phase (within 30 deg) of the ideal loop's ring, because the switched capacitors pump the common modes to their references even with both OTAs dead. Where the deck keeps its meters, each OTA must also draw at least 100 uA and each booster output stay above 50 mV. A biquad that fails a check gets the record length, 60 us, and the post refuses a record no longer than the row's bound. Every net it probes is a port or a net of the top level | settle_us, output_us, summing_us, mode_f0_khz, mode_q, mode_mv, kick_ring_mv |
+| startup | Supply ramp from zero in 5 us with the clocks running, 100 nF of decoupling at the supply pin, the step held to 20 ns, both output common modes about VCMO and both summing-node common modes about VCMI sampled at the end of every phase, then half a period of f0 at 40 mV peak at the input from 25 us. The figure is the later of the outputs' and the summing nodes' settling within 20 mV. V1 from 39.49 to 59.49 us is fitted as a free ring, which must have f0 and Q within their rows' limits and the amplitude (within 50%) and phase (within 30 deg) of the ideal loop's ring, because the switched capacitors pump the common modes to their references even with both OTAs dead. Where the deck keeps its meters, each OTA must also draw at least 100 uA and each booster output stay above 50 mV. A biquad that fails a check gets the record length, 60 us, and the post refuses a record no longer than the row's bound. Every net it probes is a port or a net of the top level | settle_us, output_us, summing_us, mode_f0_khz, mode_q, mode_mv, kick_ring_mv |
 | overload | Both output pairs and the summing nodes started at VDD/2 and VCMI, three periods of f0 at 2000 mVpp differential (four times full scale), then a quiet input to 121 us, at trtol=25 with the step held to 10 ns. The burst must take an output to at least twice its full scale. The biquad is taken as recovered once V1 is back on its fitted ring-down within 0.445 mV and every fold node and booster output is back on a cubic track of its OTA's output within 5 and 20 mV wherever that output is inside full scale, and the ring-down after the burst is fitted for f0 and Q. Rows of the project's own hold the recovery to 8.7 us, a tenth of the envelope time constant, at the three corners of the lock | recovery_us, f0_khz, q |
 | noise | A command bench. The held phases of the ota deck with .noise of each OTA at the plates that sample it, folded by the sampling, plus kT/C of every branch, through the loop's charge equations to V1, integrated from 30 to 44 kHz. Every capacitor is read from the network blocks in the simulated netlist | noise_uvrms, ktc_uvrms, ota_uvrms |
 | model | A command bench. The z-domain model with its parameters from the same corner: every capacitor from the simulated netlist, each OTA's gain and loop crossing in each held phase, each branch's switch resistance and the OTAs' .noise, written to a parameter file and read back. Its Q is held against the ring-down deck run at the same corner | model_q, q, q_error_pct, model_noise_uvrms |

@@ -54,7 +54,7 @@ the IP differently should treat these as the verified envelope.
 | VCMI | 0.30 V through 500 ohm with 20 pF to VSS at the pin, no ripple | The summing-node switches sit at VCMI; network_settling was recorded with VCMI 40 mV high as well |
 | OUTP, OUTN | The next stage's input branch on each output, a copy of branch b as drawn (two 14.8 um units and a 9.2 um fraction, 18u/24u gates, 1 um summing-node switches), sampled in phase 1 and dumped in phase 2 on copies of the IP's own driver outputs through a 150 fF phase line, as a next stage clocked from the same PH1 and PH2 switches (the held-phase benches hold it on bench sources), plus 0.5 pF of wiring to VSS | V1 is valid at the end of phase 2 and held through phase 1, when the next stage samples it |
 | LPP, LPN | No load beyond the IP's own | A load here adds to branch a's and the CMFB's and has not been run |
-| IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | On the macro, start-up and the psr bench refuse the biquad by the kick's ring with the pin open, the reference at 0 A or OTA2 unbiased (doc/runs, startup_bias_open and psr_bias_open) |
+| IBIAS | 10 uA pushed into the pin, in parallel with 10 Mohm | On the macro, the start-up bench refuses the biquad by the kick's ring with the pin open, the reference at 0 A or OTA2 unbiased, and the psr bench refuses it too, by the ring or, with the reference at 0 A at slow_cold, by its fit's drift check (doc/runs, startup_bias_open and psr_bias_open) |
 
 The six phase lines couple to the references inside the cells and along the macro's
 channels, and the late lines cannot cancel between the phases, because the switches that
@@ -70,7 +70,7 @@ the worst being near 47 pF, where its time constant equals the 471 ns phase.
 A stopped clock leaves every switch open with both integrators holding their charge, and
 the summing nodes and outputs drift on junction leakage only. `make stopped-clock` holds
 every phase line at its idle level for 2 ms (40 to 2040 us) and then restarts the clocks, on
-the macro's flat extraction with no mismatch (doc/runs, stopped_clock, commit 6988421). The
+the mended macro's flat extraction with no mismatch (doc/runs, stopped_clock, commit 306a9cf). The
 step grows to 0.5 us while the clocks are stopped and is held near 10 ns while they run,
 which a fixed 10 ns step matched within 2.4 uV on the common modes (note "Stopped clock of
 milliseconds"), so a run takes about 3.3 CPU-minutes. The post fails unless every common
@@ -79,8 +79,8 @@ mode ends the stop at least 100 mV off its reference and all are back within 20 
 
 | Corner | Output common modes at the end of the stop (mV) | Summing-node common modes (mV) | V1 moved (uV) | Back within 20 mV after the restart (us) | CPU (s) |
 |---|---|---|---|---|---|
-| typical | 140.1, 140.1 | 139.8, 139.3 | 9.8 | 0.99 | 196.4 |
-| fast_hot | 309.6, 309.7 | 309.7, 308.8 | 4.8 | 1.99 | 190.6 |
+| typical | 141.8, 141.7 | 141.4, 140.8 | 10.1 | 0.99 | 198.1 |
+| fast_hot | 312.1, 312.2 | 312.2, 311.2 | 3.1 | 1.99 | 185.5 |
 
 Every common mode drifts up in a straight line through the stop, and the CMFB takes the
 outputs back a phase at a time after the restart, with the summing nodes following.
@@ -629,24 +629,26 @@ booster output stay above 50 mV. A biquad
 that fails a check prints the record's length, 60 us, which the post refuses to be no longer
 than the row's bound, so a dead biquad misses the row by 1.2 times. On the macro liveness
 rests on the ring alone. `make startup-bias-open` (doc/runs, startup_bias_open, commit
-c55b6c3, the macro's flat extraction) runs the reference at 0 A, IBIAS open and OTA2
+7359562, the mended macro's flat extraction) runs the reference at 0 A, IBIAS open and OTA2
 unbiased (the five gates on its VBP line tied to VDD in a copy of the extraction) at typical
 and slow_cold, and every run reads 60 us:
 
 | Variant | Corner | Outputs and summing nodes settled (us) | Kick's ring | Least booster output (mV) |
 |---|---|---|---|---|
-| Reference at 0 A | typical | 35.99, 44.49 | 15.01 kHz, Q 1.39, 3.47 mV against 5.84 | 108.3 |
-| Reference at 0 A | slow_cold | 36.99, 45.49 | no decaying ring (pole radius 1.082) | 222.2 |
-| IBIAS open | typical | 60, 60 | plain decay (radius 0.747) | 76.7 |
-| IBIAS open | slow_cold | 59.99, 42.49 | plain decay (radius 0.744) | 129.6 |
-| OTA2 unbiased | typical | 60, 60 | slow decay (radius 0.962) | 82.6 |
-| OTA2 unbiased | slow_cold | 59.99, 43.49 | slow decay (radius 0.977) | 124.9 |
+| Reference at 0 A | typical | 35.99, 44.49 | 14.96 kHz, Q 1.42, 3.43 mV against 5.84 | 108.1 |
+| Reference at 0 A | slow_cold | 36.99, 45.49 | no decaying ring (pole radius 1.079) | 221.9 |
+| IBIAS open | typical | 60, 60 | plain decay (radius 0.746) | 76.7 |
+| IBIAS open | slow_cold | 59.99, 42.49 | plain decay (radius 0.743) | 129.7 |
+| OTA2 unbiased | typical | 60, 60 | slow decay (radius 0.964) | 82.6 |
+| OTA2 unbiased | slow_cold | 59.99, 43.49 | slow decay (radius 0.977) | 125.0 |
 
 With the reference at 0 A the common modes settle inside the row's 50 us, and every
 booster output stays above the 50 mV that the metered deck's check takes as cut off, so
 neither would refuse a dead biquad (note "Dead-start records that ran the live macro"). Every net that the
 post probes is a port or a net of the top level itself, which the macro's top cell labels. The deck holds its step to
-25 ns.
+20 ns and has 100 nF of decoupling at the supply pin, each because a ramp through the bias's
+turn-on had stopped the solver on a dead start or a fault's copy (note "Two planted faults
+that stopped in the solver after the wire load was completed").
 
 On the fully extracted biquad the decomposition no longer splits the paths
 (`make psr-clean-drivers` and `make psr-clean-vcmo`, doc/runs). With VCMO divided from a
@@ -840,8 +842,8 @@ recovery on the schematic (`make overload OVERLOAD_VIEW=schematic`, commit 71348
 the fold nodes and boosters back at 5.52 us. The overload rows therefore run at the three
 corners of the lock and stand open at slow_hot in signoff/pending.
 
-The railed starts of `make overload-latched` (doc/runs, overload_latched, commit b87fa90,
-the macro's flat extraction, no mismatch) start once from the top rail and once from the
+The railed starts of `make overload-latched` (doc/runs, overload_latched, commit 306a9cf,
+the mended macro's flat extraction, no mismatch) start once from the top rail and once from the
 bottom, at typical, slow_cold, fast_hot and slow_hot, and the record fails a railed start
 whose common modes are not back within 20 mV by 20 us. With the refresh of the present CMFB, which moves the output common
 mode two thirds of the way to VCMO each phase, the output common modes come back within

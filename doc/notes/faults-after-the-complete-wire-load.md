@@ -36,5 +36,12 @@ ramp on the extracted core"), which 10 nF of decoupling had cleared before.
   the step held to 20 ns instead ran through as well. The nominal bias_startup and startup
   rows keep their figures (20.99 to 21.99 us at the four corners).
 
+With 100 nF the dead start with IBIAS open then stopped at slow_cold 2.37 us into the
+ramp on the mended macro (`make startup-bias-open`, commit 306a9cf), where a copy held to a
+20 ns step, and one with 1 uF, ran through. Both start-up decks now hold their step to
+20 ns as well as taking 100 nF. With both, the CMFB fault's copy misses at 60 us at the four
+corners, every dead start misses at 60 us at typical and slow_cold (commit 7359562), and
+the startup and bias_startup rows read 20.99 to 21.99 us at the four corners.
+
 Each of these was run with `signoff sim` at the corners named, on the fault's copy and on
-the design; the figures of the other rows are in the closing sign-off run.
+the design, and then by .ci/run on a clean clone.
