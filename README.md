@@ -286,7 +286,9 @@ macro-mirror`) and clock-to-reference charge (`make macro-references`), the shie
 pair lengths (`make macro-shields`), the delivery copy with its nofill (`make delivery`)
 and the fill trial (`make fill-trial`). Once the tests and those checks are done, the five
 drawn blocks' configurations follow one another on the remaining quarter, the macro's and
-the bias's first. Every stage prints a timestamp and each lane its wall time. At the end
+the bias's first. On a machine of fewer than six cores they follow the usvar configuration
+on every core instead, since its runs are four fifths of the CPU (about 75 minutes on two
+cores by the CPU of run AR, which has not been run there). Every stage prints a timestamp and each lane its wall time. At the end
 the script prints the CPU time of every simulation run (`python3 -m usvar.reports.cputime`),
 its own `times`, that total against the median CPU of the usvar configuration's ring-down
 runs in the same run (ci_cpu_ratio, since CPU per run moves with the machine and its load),
