@@ -147,7 +147,9 @@ clock-to-reference records, its shield and pair check, the delivery copy and the
 all pass in CI. Run AR took 25.8 minutes on eight cores and 150.1 CPU-minutes by `times`,
 117 times the median CPU of its own ring-down runs, within the project's budget of 130,
 which `.ci/run` prints beside the ratio (run AS, with the same circuits and benches, 26.1
-minutes and 125 times).
+minutes and 125 times; run AT, commit 4a6ede6 with the start-up decks at 20 ns, every figure
+the same but bias_startup at fast_hot, one clock period later, in 25.1 minutes, 147.6
+CPU-minutes and 120 times).
 
 ## Benches
 

@@ -1307,7 +1307,11 @@ against the project's budget of 130 (Usvar architecture, section Budgets), which
 prints its ratio against without gating on it, since cost is measured, never gated. Run AS,
 on commit c1e45c8 with the same circuits and benches, took 26.1 minutes and 148.7
 CPU-minutes, with a median ring-down of 71.3 CPU-s (53 to 85), so 125 of them: the ratio
-moves by several percent from one run to the next. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
+moves by several percent from one run to the next. Run AT, on commit 4a6ede6 with the
+start-up decks' step held to 20 ns, gave every figure of run AR but one (bias_startup at
+fast_hot 21.99 us against 20.99) in 25.1 minutes and 147.6 CPU-minutes, the usvar lane 21.7
+minutes and the blocks' lane 20.2, its ring-downs 74.0 CPU-s at the median, so 120 of them;
+its start-up runs took 76 to 100 CPU-s against 53 to 74 at 25 ns. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
 CPU-s there, and the same commit's clean clone took 28 to 30 CPU-s a ring-down and 92.1
 CPU-minutes in all on another 8-core machine, so the ratio, not the minutes, is the figure
 of the design. The run before run AR on this machine (run AQ, commit 7808390) took 29
