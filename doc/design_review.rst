@@ -865,8 +865,9 @@ macro and the supplies a path split needs.
        and every pair that enters a network by both edges splits at its axis.
      - ``make macro-floorplan`` (doc/runs, macro_floorplan), 0.4265 mm2 with the ring;
        ``make macro-mirror`` (doc/runs, macro_wiring_balance): X1P/X1N 0.00%, X2P/X2N
-       0.05%, OUTP/OUTN 0.60%, LPP/LPN 0.10% in total, and 78 rows of the 1% mirror check
-       still missed (signoff/pending, macro_mirror).
+       0.05%, OUTP/OUTN 0.60%, LPP/LPN 0.10% in total on the first drawing, where 78 rows
+       of the 1% mirror check were missed; the check by effect that replaced it is met on
+       the mended drawing (section The macro closed for a chip).
    * - damping_short cannot fail on the macro, since it fails the noise row, which stays on
        the cells.
      - medium
