@@ -142,14 +142,17 @@ configurations end SIGNOFF PASS. signoff/pending lists what is still short of it
 stretch row of the supply spur, which gates nothing (55.4 dB at worst, 11 of 20 samples under
 60 dB), the project's own criteria on headroom at rest at -40 C, the overload recovery and
 the full-scale settling at slow_hot, the recovery from a railed start, and the spur's
-path-split records, which do not yet hold on the macro's flat view. The macro's balance and
+path-split records, which do not yet hold on the macro's flat view, the psr bench's refusal
+of one dead start by its drift check rather than the ring, and CI's CPU ratio. The macro's balance and
 clock-to-reference records, its shield and pair check, the delivery copy and the fill trial
 all pass in CI. Run AR took 25.8 minutes on eight cores and 150.1 CPU-minutes by `times`,
 117 times the median CPU of its own ring-down runs, within the project's budget of 130,
 which `.ci/run` prints beside the ratio (run AS, with the same circuits and benches, 26.1
 minutes and 125 times; run AT, commit 4a6ede6 with the start-up decks at 20 ns, every figure
 the same but bias_startup at fast_hot, one clock period later, in 25.1 minutes, 147.6
-CPU-minutes and 120 times).
+CPU-minutes and 120 times). Run AU, on commit d2eb2ae, took 22.1 minutes and 132.2
+CPU-minutes, but 139 times its ring-downs' median, so the budget stays open in
+signoff/pending (ci_cpu).
 
 ## Benches
 

@@ -1311,7 +1311,10 @@ moves by several percent from one run to the next. Run AT, on commit 4a6ede6 wit
 start-up decks' step held to 20 ns, gave every figure of run AR but one (bias_startup at
 fast_hot 21.99 us against 20.99) in 25.1 minutes and 147.6 CPU-minutes, the usvar lane 21.7
 minutes and the blocks' lane 20.2, its ring-downs 74.0 CPU-s at the median, so 120 of them;
-its start-up runs took 76 to 100 CPU-s against 53 to 74 at 25 ns. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
+its start-up runs took 76 to 100 CPU-s against 53 to 74 at 25 ns. Run AU, on commit d2eb2ae
+with the same benches, took 22.1 minutes and 132.2 CPU-minutes, but its ring-downs took only
+57.1 CPU-s at the median (50 to 68), so 139 of them, over the budget: the ring-downs moved
+more than the whole run, and signoff/pending keeps the budget open (ci_cpu). CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
 CPU-s there, and the same commit's clean clone took 28 to 30 CPU-s a ring-down and 92.1
 CPU-minutes in all on another 8-core machine, so the ratio, not the minutes, is the figure
 of the design. The run before run AR on this machine (run AQ, commit 7808390) took 29
