@@ -9,7 +9,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: damping-build macro-floorplan macro-ringdown-range macro-mirror macro-references macro-cost all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
+.PHONY: records damping-build macro-floorplan macro-ringdown-range macro-mirror macro-references macro-cost all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references density switch-vcmi-high \
@@ -36,6 +36,14 @@ sim: extracted
 
 signoff:
 	signoff run $(CONFIG)
+
+# A record by name: records/NAME.py builds its variant, runs it and writes doc/runs/NAME.txt.
+# RECORD_ARGS passes its options (a corner, a seed) through.
+record-%: extracted
+	$(PYTHON) records/$*.py $(RECORD_ARGS)
+
+records:
+	@for script in records/*.py; do printf '%-24s %s\n' "$$(basename $$script .py)" "$$(sed -n '1s/^"""//; 1s/"""$$//p' $$script)"; done
 
 # Recorded runs. Each writes a deck variant and a configuration of its own under build/dev.
 # main figures and CPU time of every run of a recorded bench, given config name, bench and record
