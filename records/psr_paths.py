@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -128,7 +129,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corners", nargs="+", default=["typical", "slow_cold", "fast_hot", "slow_hot"])
     parser.add_argument("--worst", nargs="+", default=["slow_cold=2", "fast_hot=2", "slow_hot=2"],
                         help="the worst sample of each corner but typical, as CORNER=N (typical runs its first two)")
-    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("-j", "--jobs", type=int, default=6, help="ngspice runs at a time")
     parser.add_argument("--draft", action="store_true", help="write build/psr_paths/psr_paths.txt from a working tree")
     args = parser.parse_args(argv)
     try:
@@ -146,30 +147,33 @@ def main(argv: list[str] | None = None) -> int:
         print(f"psr_paths: {error}", file=sys.stderr)
         return 2
 
-    found = {}
-    failed = []
-    for name in VARIANTS:
-        for corner, count in samples.items():
-            _, folder = variant.simulate(config, f"psr_paths_{name}", corner, count, jobs=args.jobs)
-            for number in range(1, count + 1):
-                if corner != "typical" and number != count:
-                    continue
-                run = folder / f"{corner}_sample_{number}"
-                try:
-                    if not variant.holds(run, instance(VARIANTS[name][0])):
-                        raise MeasurementError(f"{run} does not hold its own supply straps")
-                    found[name, corner, number] = phasor(run)
-                except MeasurementError as error:
-                    failed.append(f"{name} {corner} sample {number}: {error}")
-                    found[name, corner, number] = None
-    for name in WHAT_IFS:
-        _, folder = variant.simulate(config, f"psr_paths_{name}", "typical", 2, jobs=args.jobs)
-        for number in (1, 2):
+    jobs = {(name, corner): count for name in VARIANTS for corner, count in samples.items()}
+    jobs.update({(name, "typical"): 2 for name in WHAT_IFS})
+
+    def run(key):
+        name, corner = key
+        count = jobs[key]
+        _, folder = variant.simulate(config, f"psr_paths_{name}", corner, count, jobs=count, out=FOLDER / "runs" / f"{name}_{corner}")
+        numbers = (1, 2) if corner == "typical" else (count,)
+        results = {}
+        for number in numbers:
+            run_folder = folder / f"{corner}_sample_{number}"
             try:
-                found[name, "typical", number] = phasor(folder / f"typical_sample_{number}")
+                if not variant.holds(run_folder, instance({**VARIANTS, **WHAT_IFS}[name][0])):
+                    raise MeasurementError(f"{run_folder} does not hold its own supply straps")
+                results[name, corner, number] = phasor(run_folder)
             except MeasurementError as error:
-                failed.append(f"{name} typical sample {number}: {error}")
-                found[name, "typical", number] = None
+                results[name, corner, number] = error
+        return results
+
+    found, failed = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs // 2)) as pool:
+        for results in pool.map(run, list(jobs)):
+            for key, value in results.items():
+                if isinstance(value, MeasurementError):
+                    failed.append(f"{key[0]} {key[1]} sample {key[2]}: {value}")
+                    value = None
+                found[key] = value
 
     lines = ["Each path is the drawn spur less the spur with that path on a clean supply, as phasors of V1 at f0 (peak).",
              "The sum of the paths is held to the drawn spur within the post's floor of 5 uV peak.", ""]

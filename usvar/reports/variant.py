@@ -91,13 +91,19 @@ def _value(value) -> str:
 
 
 def simulate(config: Path, bench: str, corner: str, samples: int = 0, seed: int | None = None, jobs: int = 1,
-             extra: tuple[str, ...] = ()) -> tuple[int, Path]:
-    """One signoff sim of a bench at a corner; its exit status and the folder of its runs."""
+             extra: tuple[str, ...] = (), out: Path | None = None) -> tuple[int, Path]:
+    """One signoff sim of a bench at a corner; its exit status and the folder of its runs.
+
+    out gives the run its own folder, so that runs of one bench at several corners can go side by side.
+    """
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples), "-j", str(jobs), *extra]
     if seed is not None:
         command += ["--seed", str(seed)]
-    status = subprocess.run(command).returncode
-    return status, Path("build/signoff") / f"{config.stem}.sim.{bench}" / "spec" / bench
+    if out is not None:
+        command += ["--out", str(out)]
+    status = subprocess.run(command, stdout=subprocess.DEVNULL if out is not None else None).returncode
+    root = out if out is not None else Path("build/signoff") / f"{config.stem}.sim.{bench}"
+    return status, root / "spec" / bench
 
 
 def runs(folder: Path, corner: str, samples: int) -> list[Path]:
