@@ -1,6 +1,7 @@
 """Datasheet plots from the ring-down, carrier and psr records of a sign-off run."""
 
 import argparse
+import re
 import tomllib
 from pathlib import Path
 
@@ -207,10 +208,95 @@ def thd_level_plot(record: Path, out: Path, title: str) -> None:
     figure.savefig(out)
 
 
+CURVE_HEADER = ["frequency_hz", "read_hz", "run", "source", "spur_mvpp", "rejection_db", "error_mvpp", "phase_deg",
+                "cpu_s", "status"]
+CURVE_SOURCES = ("transistors", "model")
+CURVE_STATUSES = ("ok", "unresolved", "stopped")
+
+
+def read_psr_curve(record: Path) -> tuple[str, list[dict]]:
+    """The first header line and the rows of a psr_curve record. A stopped run keeps its row without figures."""
+    try:
+        lines = record.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {record}: {error}") from error
+    split = [line.split() for line in lines]
+    if CURVE_HEADER not in split or not lines[0].startswith("# "):
+        raise MeasurementError(f"{record}: no header line or no '{' '.join(CURVE_HEADER)}' line")
+    start = split.index(CURVE_HEADER) + 1
+
+    rows = []
+    for number, fields in enumerate(split[start:], start=start + 1):
+        if not fields:
+            continue
+        if len(fields) != len(CURVE_HEADER) or fields[3] not in CURVE_SOURCES or fields[9] not in CURVE_STATUSES:
+            raise MeasurementError(f"{record}, line {number}: not a row of the table")
+        try:
+            row = {name: None if field == "-" else float(field) for name, field in zip(CURVE_HEADER, fields)
+                   if name not in ("run", "source", "status")}
+        except ValueError:
+            raise MeasurementError(f"{record}, line {number}: not a row of the table") from None
+        row.update(run=fields[2], source=fields[3], status=fields[9])
+        if row["frequency_hz"] is None or row["read_hz"] is None:
+            raise MeasurementError(f"{record}, line {number}: a row needs its frequencies")
+        if row["status"] != "stopped" and (row["spur_mvpp"] is None or row["rejection_db"] is None):
+            raise MeasurementError(f"{record}, line {number}: a run that did not stop lacks its figures")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{record}: no runs in the table")
+    return lines[0][2:], rows
+
+
+def psr_curve_plot(record: Path, limits: Path, out: Path) -> None:
+    """Rejection against the ripple's frequency, each run a line, the model's points below the transistors'."""
+    import matplotlib.pyplot as plt
+
+    recorded, rows = read_psr_curve(record)
+    bars = spur_rows(limits)
+    found = re.search(r"make (\S+) \(commit (\w+)\)", recorded)
+    if found is None:
+        raise MeasurementError(f"{record}: its first line names no make target and commit")
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    for position, run in enumerate(dict.fromkeys(row["run"] for row in rows)):
+        colour = f"C{position}"
+        for source, style in (("transistors", "o-"), ("model", "s--")):
+            points = sorted((row for row in rows if row["run"] == run and row["source"] == source
+                             and row["status"] != "stopped"), key=lambda row: row["frequency_hz"])
+            if not points:
+                continue
+            direct = [row for row in points if row["frequency_hz"] == row["read_hz"]]
+            axes.plot([row["frequency_hz"] for row in direct], [row["rejection_db"] for row in direct], style,
+                      color=colour, markersize=4, linewidth=0.9, fillstyle="full" if source == "transistors" else "none",
+                      label=f"{run.replace('_', ' ')}, {'transistors' if source == 'transistors' else 'z-domain model'}")
+            folded = [row for row in points if row["frequency_hz"] != row["read_hz"]]
+            axes.plot([row["frequency_hz"] for row in folded], [row["rejection_db"] for row in folded], "v",
+                      color=colour, markersize=6, linestyle="none")
+            for row in points:
+                if row["status"] == "unresolved":
+                    axes.annotate("bound", (row["frequency_hz"], row["rejection_db"]), xytext=(4, 4),
+                                  textcoords="offset points", fontsize=6)
+    if any(row["frequency_hz"] != row["read_hz"] for row in rows):
+        axes.plot([], [], "v", color="0.4", linestyle="none", label="folded by the clock onto f0, at the ripple's frequency")
+    for name, style in (("supply_spur", "-"), ("supply_spur_stretch", "--")):
+        axes.axhline(bars[name]["min"], color="0.3", linestyle=style, linewidth=0.8,
+                     label=f"{name}, at least {bars[name]['min']:g} dB at f0")
+    axes.set_xscale("log")
+    axes.set_xlabel("ripple frequency on VDD (Hz)")
+    axes.set_ylabel("rejection of 20 mVpp at V1 (dB)")
+    axes.set_title(f"Supply rejection against the ripple's frequency, make {found[1]}, commit {found[2]}\n"
+                   "transistors on the macro's flat extraction; z-domain model where marked", fontsize=8)
+    axes.grid(linewidth=0.3, which="both")
+    axes.legend(fontsize=6, loc="best")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m usvar.reports.plots", description=__doc__)
     parser.add_argument("--run", type=Path, help="spec folder of a sign-off run")
     parser.add_argument("--thd-level", type=Path, help="record of make thd-level, plotted alone as thd_level.png")
+    parser.add_argument("--psr-curve", type=Path, help="record of make record-psr_curve, plotted alone as psr_curve.png")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
     parser.add_argument("--netlist", default="every drawn cell extracted",
@@ -224,8 +310,11 @@ def main(argv: list[str] | None = None) -> int:
         thd_level_plot(args.thd_level, args.out / "thd_level.png",
                        f"THD of V1 at f0 against level, make thd-level, {args.corner}\n{args.netlist}, rest schematic")
         return 0
+    if args.psr_curve is not None:
+        psr_curve_plot(args.psr_curve, args.limits, args.out / "psr_curve.png")
+        return 0
     if args.run is None:
-        parser.error("--run or --thd-level is needed")
+        parser.error("--run, --thd-level or --psr-curve is needed")
 
     # the same windows and harmonics as the benches' own fits
     ringdown_plot(args.run / "ringdown" / args.corner / "v1.txt", args.out / "ringdown.png",
