@@ -1,4 +1,4 @@
-"""Supply rejection against the ripple's frequency, the psr deck on the macro from 10 to 1036.6 kHz, mismatch sample 1."""
+"""Supply rejection against the ripple's frequency, the psr deck on the macro from 10 to 1036.6 kHz, mismatch samples 1 and 2."""
 
 import argparse
 import cmath
@@ -152,7 +152,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
 
     # every corner of a bench in one call, since each call empties its bench's folder
-    lines, failures, rejections, found_runs, cpu = [], [], {}, {}, 0.0
+    lines, failures, rejections, found_runs, band, cpu = [], [], {}, {}, [], 0.0
     for frequency in args.frequencies:
         where = f"{spice_frequency(frequency)}Hz"
         status, folder = variant.simulate(config, bench_name(frequency), ",".join(args.corners), args.samples,
@@ -176,6 +176,8 @@ def main(argv: list[str] | None = None) -> int:
                     continue
                 cpu += found["cpu_s"]
                 found_runs[(frequency, run.name)] = found
+                if found.get("band_harmonics", 0) > 0:
+                    band.append(f"{where}, {run.name} {found['band_harmonic_mvpp']:.3g} mVpp")
                 rejections[f"{where}, {run.name}"] = found["rejection_db"]
                 resolved = found["spur_resolved"] == 1
                 if not resolved:
@@ -206,13 +208,16 @@ def main(argv: list[str] | None = None) -> int:
         "the fixture's divider), the supply's first-period kick of 3.71 at f0 alone, and the record long enough for "
         f"{ripple.LEAST_PERIODS:g} periods of the tone that V1 is read at",
         "V1 once a period at the end of phase 1 from 29 us, its tone at the ripple's frequency or where the clock "
-        "folds it, fitted with the decaying mode; spur and its standard error in mVpp, rejection 20 log10(20 mVpp / "
-        "spur), phase of V1's samples over the ripple's in degrees",
+        f"folds it, fitted with its harmonics up to {ripple.HARMONIC_REACH:g} f0 (at least {ripple.HARMONICS}) and the "
+        "decaying mode; spur and its standard error in mVpp, rejection 20 log10(20 mVpp / spur), phase of V1's samples "
+        "over the ripple's in degrees",
         f"CPU of the runs {cpu:.0f} s",
     ]
     if rejections:
         where, value = ripple.least(rejections)
         header.append(f"least rejection {value:.2f} dB, {where}")
+    if band:
+        header.append("largest harmonic of the ripple inside 30 to 44 kHz: " + ", ".join(band))
     header += notes
     header += [f"failed: {message}" for message in failures]
     path = variant.write(NAME, header, [" ".join(HEADER), *lines])

@@ -11,7 +11,8 @@ CLOCK = 1e6
 VDD = 1.2
 
 
-def held_record(frequency, tone, phase, count, mode=2e-3, natural=36.61e3, noise=0.01e-6, first=29, q=10.0):
+def held_record(frequency, tone, phase, count, mode=2e-3, natural=36.61e3, noise=0.01e-6, first=29, q=10.0,
+                harmonics=()):
     """V1 samples from index first on: offset, a decaying mode and a tone at the read frequency.
 
     phase is the tone's phase over the ripple's own samples at the read frequency, with the ripple
@@ -24,8 +25,9 @@ def held_record(frequency, tone, phase, count, mode=2e-3, natural=36.61e3, noise
     reference = found.sampled_phase(2 * math.pi * frequency * instants[0] + 0.3)
     omega = 2 * math.pi * found.read / CLOCK
     generator = np.random.default_rng(7)
+    extra = sum(size * np.cos(order * omega * index + shift) for order, size, shift in harmonics)
     return (0.4e-3 + mode * radius**index * np.cos(angle * index + 0.9) + tone * np.cos(omega * index + reference + phase)
-            + noise * generator.standard_normal(count))
+            + extra + noise * generator.standard_normal(count))
 
 
 def write_run(folder, frequency, tone, phase, supply_peak=0.01, supply_frequency=None, short=0.0, **mode):
@@ -101,6 +103,17 @@ def test_spur_and_phase_of_a_known_tone(frequency):
     doubled = ripple.spur(held_record(frequency, 2 * tone, phase, count), found, 20.0,
                           2 * math.pi * frequency * instant + 0.3)
     assert doubled.mvpp == pytest.approx(2 * result.mvpp, rel=0.01)
+
+
+def test_harmonics_near_f0_of_a_low_ripple():
+    found = ripple.image(10e3)
+    samples = held_record(10e3, 0.5e-6, 0.4, ripple.window(found).samples,
+                          harmonics=[(2, 0.15e-6, 1.0), (3, 0.2e-6, -2.0), (4, 0.2e-6, 0.5), (5, 0.04e-6, 0.0)])
+    result = ripple.spur(samples, found, 20.0, 0.0)
+    assert result.mvpp == pytest.approx(1e-3, rel=0.01)
+    assert sorted(result.band_harmonics()) == [3, 4]
+    assert result.band_harmonics()[4] == pytest.approx(0.4e-3, rel=0.02)
+    assert ripple.spur(held_record(36.6e3, 15e-6, 0.4, 61), ripple.image(36.6e3), 20.0, 0.0).band_harmonics() == {}
 
 
 @pytest.mark.parametrize("frequency", [10e3, 963.4e3, 1036.6e3])

@@ -81,3 +81,35 @@ def test_limits_without_the_rows_fail(tmp_path):
         spur_rows(limits)
     with pytest.raises(MeasurementError, match="cannot read"):
         spur_rows(tmp_path / "none.toml")
+
+
+# The rejection curve's record
+
+def test_psr_curve_rows(cases):
+    from usvar.reports.plots import read_psr_curve
+
+    header, rows = read_psr_curve(cases / "psr_curve_record.txt")
+    assert header.startswith("Recorded by make record-psr_curve (commit 0000000)")
+    assert [(row["frequency_hz"], row["read_hz"], row["source"], row["status"]) for row in rows] == [
+        (10e3, 10e3, "transistors", "ok"), (36.6e3, 36.6e3, "transistors", "ok"),
+        (963.4e3, 36.6e3, "transistors", "unresolved"), (1036.6e3, 36.6e3, "transistors", "stopped"),
+        (100.0, 100.0, "model", "ok")]
+    assert rows[1]["rejection_db"] == 60.0 and rows[3]["rejection_db"] is None and rows[4]["error_mvpp"] is None
+
+
+@pytest.mark.parametrize("change", ["garbled", "no_table", "short_row", "no_figure", "empty"])
+def test_psr_curve_refuses_a_bad_record(cases, tmp_path, change):
+    from usvar.reports.plots import read_psr_curve
+
+    text = (cases / "psr_curve_record.txt").read_text()
+    record = {"garbled": cases / "psr_curve_garbled.txt", "no_table": tmp_path / "record.txt",
+              "short_row": tmp_path / "record.txt", "no_figure": tmp_path / "record.txt",
+              "empty": cases / "empty.txt"}[change]
+    if change == "no_table":
+        record.write_text(text.replace("frequency_hz read_hz", "frequency read_hz"))
+    elif change == "short_row":
+        record.write_text(text.replace(" 290.0 ok", " ok"))
+    elif change == "no_figure":
+        record.write_text(text.replace("0.02 60.00 0.0003", "- - 0.0003"))
+    with pytest.raises(MeasurementError):
+        read_psr_curve(record)

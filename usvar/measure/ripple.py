@@ -22,6 +22,12 @@ BENCH_SAMPLES = 61
 FLOOR_MVPP = 0.01
 HARMONICS = 3
 
+# The resonator lifts the harmonics of a low ripple that land near f0 to the size of the
+# fundamental that it holds down, so the fit takes every harmonic up to 1.5 f0. At 10 kHz,
+# slow_cold sample 2 left 0.21 and 0.19 uV at 30 and 40 kHz beside 0.48 uV at 10 kHz.
+HARMONIC_REACH = 1.5
+BAND_HZ = (30e3, 44e3)
+
 # Off f0 the window holds this many periods of the tone it fits, a margin over the fit's own two.
 LEAST_PERIODS = 2.2
 
@@ -161,18 +167,27 @@ class Spur:
     def phase_deg(self) -> float:
         return math.degrees(self.phase)
 
+    def band_harmonics(self) -> dict[int, float]:
+        """Harmonics of the read frequency inside the carrier band, in mVpp."""
+        return {order: 2e3 * value for order, value in self.fit.tones.items()
+                if order > 1 and BAND_HZ[0] <= order * self.image.read <= BAND_HZ[1]}
+
     @property
     def phasor(self) -> complex:
         """V1's fitted tone in V peak, at its phase over the ripple's."""
         return self.fit.fundamental * complex(math.cos(self.phase), math.sin(self.phase))
 
 
+def harmonics(found: Image) -> int:
+    return max(HARMONICS, math.ceil(HARMONIC_REACH * F0_HZ / found.read))
+
+
 def spur(samples, found: Image, ripple_mvpp: float, ripple_phase: float, clock: float = CLOCK_HZ,
-         harmonics: int = HARMONICS, floor_mvpp: float = FLOOR_MVPP) -> Spur:
+         floor_mvpp: float = FLOOR_MVPP) -> Spur:
     """V1's tone in samples taken once a clock period, ripple_phase being the ripple's phase at the first sample."""
     if not (math.isfinite(ripple_mvpp) and ripple_mvpp > 0):
         raise MeasurementError(f"ripple of {ripple_mvpp} mVpp is not positive")
-    fit = tones.fit(samples, clock, found.read, harmonics, floor=floor_mvpp / 2e3, bound=True)
+    fit = tones.fit(samples, clock, found.read, harmonics(found), floor=floor_mvpp / 2e3, bound=True)
     if fit.fundamental == 0:
         raise MeasurementError("fitted spur is exactly zero")
     relative = fit.phases[1] - found.sampled_phase(ripple_phase)
@@ -216,6 +231,10 @@ def figures(folder: Path, frequency: float, ripple_mvpp: float, kick_mv: float, 
               "error_mvpp": found.error_mvpp, "phase_deg": found.phase_deg, "spur_resolved": float(found.resolved),
               "mode_mv": 1e3 * fit.mode_amplitude, "mode_f0_khz": mode_f0 / 1e3, "mode_q": mode_q,
               "fit_residual_uv": 1e6 * fit.residual_rms}
+    band = found.band_harmonics()
+    result["band_harmonics"] = len(band)
+    if band:
+        result["band_harmonic_mvpp"] = max(band.values())
 
     # The kick is half a period of f0 at the input whatever the ripple, and branch b takes it one
     # clock period before V1 shows it.
