@@ -25,8 +25,8 @@ HEADER = ["frequency_hz", "read_hz", "run", "source", "spur_mvpp", "rejection_db
 # the deck's means, taken over whole ripple periods after the first
 LEVELS = (("vdd", "vdd_ip"), ("vcmo", "vcmo"), ("vcmi", "vcmi"))
 LEVELS_DRAWN = "from=27.322u to=81.967u"
-FIGURES = ("spur_mvpp", "spur_fitted_mvpp", "rejection_db", "error_mvpp", "phase_deg", "spur_resolved", "read_khz",
-           "cpu_s")
+FIGURES = ("spur_mvpp", "spur_fitted_mvpp", "rejection_db", "tone_error_mvpp", "phase_deg", "spur_resolved",
+           "read_khz", "cpu_s")
 
 
 def spice_frequency(frequency: float) -> str:
@@ -84,10 +84,10 @@ def read_run(run: Path, patch: list[str]) -> dict[str, float]:
 
 def row_text(frequency: float, run: str, found: dict | None, status: str) -> str:
     if found is None:
-        return " ".join([f"{frequency:g}", f"{ripple.image(frequency).read:g}", run, "transistors", *["-"] * 5, status])
-    numbers = [f"{found['spur_mvpp']:.5g}", f"{found['rejection_db']:.2f}", f"{found['error_mvpp']:.3g}",
+        return " ".join([f"{frequency:.0f}", f"{ripple.image(frequency).read:.0f}", run, "transistors", *["-"] * 5, status])
+    numbers = [f"{found['spur_mvpp']:.5g}", f"{found['rejection_db']:.2f}", f"{found['tone_error_mvpp']:.3g}",
                f"{found['phase_deg']:.1f}", f"{found['cpu_s']:.1f}"]
-    return " ".join([f"{frequency:g}", f"{1e3 * found['read_khz']:g}", run, "transistors", *numbers, status])
+    return " ".join([f"{frequency:.0f}", f"{1e3 * found['read_khz']:.0f}", run, "transistors", *numbers, status])
 
 
 def phasor(found: dict[str, float]) -> complex:
@@ -113,11 +113,11 @@ def model_part(split_file: Path, found: dict) -> tuple[list[str], list[str], lis
     lines = []
     for frequency, phasor in zip(supply_curve.FREQUENCIES, supply_curve.spur(parameters, split, supply_curve.FREQUENCIES)):
         mvpp = 2e3 * abs(phasor)
-        lines.append(" ".join([f"{frequency:g}", f"{frequency:g}", run, "model", f"{mvpp:.5g}",
+        lines.append(" ".join([f"{frequency:.0f}", f"{frequency:.0f}", run, "model", f"{mvpp:.5g}",
                                f"{20 * math.log10(RIPPLE_MVPP / mvpp):.2f}", "-", f"{math.degrees(cmath.phase(phasor)):.1f}",
                                "-", "ok"]))
     check = supply_curve.agreement(parameters, split, supply_curve.FREQUENCIES[-1], phasor(lowest),
-                                   lowest["error_mvpp"] / 2e3, phasor(at_f0))
+                                   lowest["tone_error_mvpp"] / 2e3, phasor(at_f0))
     words = (f"model at 10 kHz, {run}: {2e3 * check.model:.4g} mVpp against the transistors' "
              f"{2e3 * check.transistors:.4g}, which must lie within {2e3 * check.bound:.3g} mVpp")
     notes = [f"{words}; paths from {split_file}, model parameters from the model bench at {split.corner}"]

@@ -5,7 +5,8 @@ import pytest
 
 from usvar.design.poles import pole_from_response
 from usvar.measure import live, ripple
-from usvar.measure.records import MeasurementError
+from conftest import run_module
+from usvar.measure.records import MeasurementError, post_figures
 
 CLOCK = 1e6
 VDD = 1.2
@@ -134,6 +135,24 @@ def test_figures_of_a_live_run(tmp_path):
     assert found["spur_resolved"] == 1
     assert found["read_khz"] == pytest.approx(100.0)
     assert found["kick_ring_mv"] == pytest.approx(4.91, abs=0.02)
+
+
+def test_the_post_prints_what_a_record_reads(tmp_path, monkeypatch):
+    write_run(tmp_path, 250e3, 15e-6, 0.5, mode=4.9e-3, natural=36.608e3)
+    (tmp_path / "levels.txt").write_text("vdd 1.19982\nvcmo 0.59997\nvcmi 0.3\n")
+    (tmp_path / "cpu.txt").write_text("user_s 101.5\nsystem_s 0.5\n")
+    time = np.arange(0, 90e-6, 10e-9)
+    kick = live.kick(time, 0.04)
+    np.savetxt(tmp_path / "vin.txt", np.column_stack([time, kick]), fmt="%.12e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    done = run_module("usvar.measure.ripple", "--freq", "250000")
+    assert done.returncode == 0, done.stderr
+    (tmp_path / "post.log").write_text(done.stdout)
+    found = post_figures(tmp_path / "post.log")
+    assert found["spur_mvpp"] == pytest.approx(0.03, rel=0.01)
+    assert found["tone_error_mvpp"] > 0 and found["spur_resolved"] == 1 and found["cpu_s"] == pytest.approx(102.0)
+    assert found["supply_mvpp"] == pytest.approx(20.0, rel=1e-3)
 
 
 # Refused records

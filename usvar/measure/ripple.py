@@ -228,7 +228,7 @@ def figures(folder: Path, frequency: float, ripple_mvpp: float, kick_mv: float, 
     mode_f0, mode_q = fit.mode_response(CLOCK_HZ)
     result = {"supply_mvpp": 2e3 * supply.peak, "supply_misfit": supply.misfit, "read_khz": found.image.read / 1e3,
               "spur_mvpp": found.mvpp, "rejection_db": found.rejection_db, "spur_fitted_mvpp": 2e3 * fit.fundamental,
-              "error_mvpp": found.error_mvpp, "phase_deg": found.phase_deg, "spur_resolved": float(found.resolved),
+              "tone_error_mvpp": found.error_mvpp, "phase_deg": found.phase_deg, "spur_resolved": float(found.resolved),
               "mode_mv": 1e3 * fit.mode_amplitude, "mode_f0_khz": mode_f0 / 1e3, "mode_q": mode_q,
               "fit_residual_uv": 1e6 * fit.residual_rms}
     band = found.band_harmonics()
