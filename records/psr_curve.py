@@ -9,11 +9,12 @@ from pathlib import Path
 from usvar.design import model, supply_curve
 from usvar.measure import ripple
 from usvar.measure.records import MeasurementError
-from usvar.reports import variant
+from usvar.reports import plots, variant
 
 NAME = "psr_curve"
 DECK = Path("benches/psr.sp")
 FOLDER = Path("build/records") / NAME
+PLOT = Path("doc") / f"{NAME}.png"
 FREQUENCIES = (10e3, 36.6e3, 100e3, 250e3, 963.4e3, 1036.6e3)
 CORNERS = ("typical", "slow_cold")
 SAMPLES = 2
@@ -75,6 +76,11 @@ def read_run(run: Path, patch: list[str]) -> dict[str, float]:
     missing = [line for line in patch if not variant.holds(run, line)]
     if missing:
         raise MeasurementError(f"{run}/run.sp lacks its patched line {missing[0]!r}")
+    if not (run / "post.log").is_file():
+        log = run / "run.log"
+        stops = [line.strip() for line in (log.read_text().splitlines() if log.is_file() else [])
+                 if "too small" in line or "aborted" in line]
+        raise MeasurementError("ngspice stopped: " + (stops[0] if stops else f"no post.log and no reason in {log}"))
     found = variant.figures(run)
     absent = [name for name in FIGURES if name not in found]
     if absent:
@@ -201,7 +207,8 @@ def main(argv: list[str] | None = None) -> int:
     if not args.paths:
         notes.append("the z-domain model below 10 kHz was not run: no path split was given (--paths)")
 
-    samples = f"mismatch samples 1 to {args.samples}" if args.samples else "no mismatch"
+    samples = (f"mismatch samples 1 {'and' if args.samples == 2 else 'to'} {args.samples}" if args.samples
+               else "no mismatch")
     header = [
         f"Recorded by make record-{NAME} (commit {commit}), {variant.VIEW}, {samples}",
         f"benches/psr.sp with its ripple of {RIPPLE_MVPP:g} mVpp on VDD at each frequency (VCMO carries half through "
@@ -220,8 +227,14 @@ def main(argv: list[str] | None = None) -> int:
         header.append("largest harmonic of the ripple inside 30 to 44 kHz: " + ", ".join(band))
     header += notes
     header += [f"failed: {message}" for message in failures]
+    header.append(f"{PLOT} is drawn from this table by python3 -m usvar.reports.plots --psr-curve")
     path = variant.write(NAME, header, [" ".join(HEADER), *lines])
     print(path.read_text(), end="")
+    try:
+        plots.psr_curve_plot(path, variant.CONFIG.parent / "usvar.limits.toml", PLOT)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 1 if failures else 0
 
 

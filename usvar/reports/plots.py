@@ -1,6 +1,7 @@
 """Datasheet plots from the ring-down, carrier and psr records of a sign-off run."""
 
 import argparse
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -257,37 +258,50 @@ def psr_curve_plot(record: Path, limits: Path, out: Path) -> None:
     if found is None:
         raise MeasurementError(f"{record}: its first line names no make target and commit")
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.6, 3.8), dpi=100)
+    lowest = min([bars["supply_spur"]["min"]] + [row["rejection_db"] for row in rows if row["status"] != "stopped"])
+    stopped_at = lowest - 4
     for position, run in enumerate(dict.fromkeys(row["run"] for row in rows)):
         colour = f"C{position}"
         for source, style in (("transistors", "o-"), ("model", "s--")):
-            points = sorted((row for row in rows if row["run"] == run and row["source"] == source
-                             and row["status"] != "stopped"), key=lambda row: row["frequency_hz"])
+            points = sorted((row for row in rows if row["run"] == run and row["source"] == source),
+                            key=lambda row: row["frequency_hz"])
             if not points:
                 continue
+
+            # a stopped run breaks its line and is marked under the curves
             direct = [row for row in points if row["frequency_hz"] == row["read_hz"]]
-            axes.plot([row["frequency_hz"] for row in direct], [row["rejection_db"] for row in direct], style,
+            axes.plot([row["frequency_hz"] for row in direct],
+                      [math.nan if row["status"] == "stopped" else row["rejection_db"] for row in direct], style,
                       color=colour, markersize=4, linewidth=0.9, fillstyle="full" if source == "transistors" else "none",
                       label=f"{run.replace('_', ' ')}, {'transistors' if source == 'transistors' else 'z-domain model'}")
-            folded = [row for row in points if row["frequency_hz"] != row["read_hz"]]
+            folded = [row for row in points if row["frequency_hz"] != row["read_hz"] and row["status"] != "stopped"]
             axes.plot([row["frequency_hz"] for row in folded], [row["rejection_db"] for row in folded], "v",
                       color=colour, markersize=6, linestyle="none")
             for row in points:
-                if row["status"] == "unresolved":
+                if row["status"] == "stopped":
+                    axes.plot(row["frequency_hz"], stopped_at, "x", color=colour, markersize=6)
+                elif row["status"] == "unresolved":
                     axes.annotate("bound", (row["frequency_hz"], row["rejection_db"]), xytext=(4, 4),
                                   textcoords="offset points", fontsize=6)
     if any(row["frequency_hz"] != row["read_hz"] for row in rows):
-        axes.plot([], [], "v", color="0.4", linestyle="none", label="folded by the clock onto f0, at the ripple's frequency")
+        axes.plot([], [], "v", color="0.4", linestyle="none", label="folded onto f0 by the clock,\nat the ripple's frequency")
+    if any(row["status"] == "stopped" for row in rows):
+        axes.plot([], [], "x", color="0.4", linestyle="none", label="run stopped, no figure")
     for name, style in (("supply_spur", "-"), ("supply_spur_stretch", "--")):
         axes.axhline(bars[name]["min"], color="0.3", linestyle=style, linewidth=0.8,
                      label=f"{name}, at least {bars[name]['min']:g} dB at f0")
     axes.set_xscale("log")
+    axes.set_ylim(stopped_at - 3, None)
     axes.set_xlabel("ripple frequency on VDD (Hz)")
     axes.set_ylabel("rejection of 20 mVpp at V1 (dB)")
-    axes.set_title(f"Supply rejection against the ripple's frequency, make {found[1]}, commit {found[2]}\n"
-                   "transistors on the macro's flat extraction; z-domain model where marked", fontsize=8)
+    views = "transistors on the macro's flat extraction"
+    if any(row["source"] == "model" for row in rows):
+        views += ", z-domain model dashed"
+    axes.set_title(f"Supply rejection against the ripple's frequency, make {found[1]}, commit {found[2]}\n{views}",
+                   fontsize=8)
     axes.grid(linewidth=0.3, which="both")
-    axes.legend(fontsize=6, loc="best")
+    axes.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(out)
 
