@@ -117,15 +117,17 @@ def model_part(split_file: Path, found: dict) -> tuple[list[str], list[str], lis
     parameters = model.read_parameters(folder / split.corner / "parameters.toml")
 
     lines = []
-    for frequency, phasor in zip(supply_curve.FREQUENCIES, supply_curve.spur(parameters, split, supply_curve.FREQUENCIES)):
-        mvpp = 2e3 * abs(phasor)
+    for frequency, tone in zip(supply_curve.FREQUENCIES, supply_curve.spur(parameters, split, supply_curve.FREQUENCIES)):
+        mvpp = 2e3 * abs(tone)
         lines.append(" ".join([f"{frequency:.0f}", f"{frequency:.0f}", run, "model", f"{mvpp:.5g}",
-                               f"{20 * math.log10(RIPPLE_MVPP / mvpp):.2f}", "-", f"{math.degrees(cmath.phase(phasor)):.1f}",
+                               f"{20 * math.log10(RIPPLE_MVPP / mvpp):.2f}", "-", f"{math.degrees(cmath.phase(tone)):.1f}",
                                "-", "ok"]))
     check = supply_curve.agreement(parameters, split, supply_curve.FREQUENCIES[-1], phasor(lowest),
                                    lowest["tone_error_mvpp"] / 2e3, phasor(at_f0))
+    left = abs(phasor(at_f0) - sum(entry.phasor for entry in split.paths))
     words = (f"model at 10 kHz, {run}: {2e3 * check.model:.4g} mVpp against the transistors' "
-             f"{2e3 * check.transistors:.4g}, which must lie within {2e3 * check.bound:.3g} mVpp")
+             f"{2e3 * check.transistors:.4g}, which must lie within {2e3 * check.bound:.3g} mVpp (the paths leave "
+             f"{2e3 * left:.3g} mVpp of the transistors' spur at f0)")
     notes = [f"{words}; paths from {split_file}, model parameters from the model bench at {split.corner}"]
     return lines, notes, [] if check.holds else [words]
 
