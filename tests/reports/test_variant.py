@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from usvar.measure.records import MeasurementError
@@ -67,3 +69,45 @@ def test_runs_and_holds(tmp_path):
     assert not variant.holds(tmp_path / "typical_sample_1", "vclean vdd_clean")
     with pytest.raises(MeasurementError):
         variant.holds(tmp_path / "typical_sample_2", "xdut")
+
+
+def test_seeded_runs_number_as_signoff_does(tmp_path):
+    for name in ("slow_cold_sample_20001", "slow_cold_sample_20002", "slow_cold_sample_1"):
+        (tmp_path / name).mkdir()
+    assert variant.seeded_runs(tmp_path, "slow_cold", 2, 2) == [tmp_path / "slow_cold_sample_20001",
+                                                               tmp_path / "slow_cold_sample_20002"]
+    with pytest.raises(MeasurementError):
+        variant.seeded_runs(tmp_path, "slow_cold", 2, 3)
+    with pytest.raises(MeasurementError):
+        variant.seeded_runs(tmp_path, "slow_cold", 3, 2)
+
+
+def test_stopped_finds_the_stop_and_needs_a_log(tmp_path):
+    ended, stopped, unrun = (tmp_path / name for name in ("ended", "stopped", "unrun"))
+    for run in (ended, stopped, unrun):
+        run.mkdir()
+    (ended / "run.log").write_text("Initial Transient Solution\nvdd_mean = 1.19982\n")
+    (stopped / "run.log").write_text('Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 6.1e-05, '
+                                     'timestep = 1.25e-19: trouble with node "vdd"\ntran simulation(s) aborted\n')
+    assert variant.stopped(ended) is None
+    assert "trouble with node \"vdd\"" in variant.stopped(stopped)
+    with pytest.raises(MeasurementError):
+        variant.stopped(unrun)
+
+
+def test_simulate_to_passes_its_folder(tmp_path, monkeypatch):
+    commands = []
+    monkeypatch.setattr(variant.subprocess, "run", lambda command: commands.append(command) or type("Done", (), {"returncode": 1})())
+    status, folder = variant.simulate_to(tmp_path / "out", Path("build/dev/psr_floor.toml"), "psr_floor", "typical,slow_cold", 5, 2, 2)
+    assert status == 1 and folder == tmp_path / "out" / "spec" / "psr_floor"
+    assert commands[0][:4] == ["signoff", "sim", "build/dev/psr_floor.toml", "psr_floor"]
+    assert commands[0][commands[0].index("--out") + 1] == str(tmp_path / "out")
+    assert commands[0][commands[0].index("--seed") + 1] == "2" and commands[0][commands[0].index("--corner") + 1] == "typical,slow_cold"
+
+
+def test_write_draft_keeps_out_of_the_records(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = variant.write_draft("psr_floor", ["Recorded at commit abc"], ["typical 0.001"])
+    assert path == Path("build/records/psr_floor.txt")
+    assert path.read_text() == "# Recorded at commit abc\ntypical 0.001\n"
+    assert not (tmp_path / "doc").exists()

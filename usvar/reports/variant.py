@@ -130,3 +130,38 @@ def write(name: str, header: list[str], lines: list[str]) -> Path:
     path = RECORDS / f"{name}.txt"
     path.write_text("".join(f"# {line}\n" for line in header) + "".join(line + "\n" for line in lines))
     return path
+
+
+def simulate_to(out: Path, config: Path, bench: str, corners: str, samples: int = 0, seed: int | None = None,
+                jobs: int = 1) -> tuple[int, Path]:
+    """simulate into a folder of the record's own, so that one record's draws do not empty each other's."""
+    status, _ = simulate(config, bench, corners, samples, seed, jobs, extra=("--out", str(out)))
+    return status, out / "spec" / bench
+
+
+def seeded_runs(folder: Path, corner: str, samples: int, seed: int) -> list[Path]:
+    """The run folders of one corner for another draw of samples, numbered as signoff numbers them."""
+    names = [f"{corner}_sample_{abs(seed) % 100_000 * 10_000 + number}" for number in range(1, samples + 1)]
+    missing = [name for name in names if not (folder / name).is_dir()]
+    if missing:
+        raise MeasurementError(f"{folder} holds no run {', '.join(missing)}")
+    return [folder / name for name in names]
+
+
+def stopped(run: Path) -> str | None:
+    """The line of the run's ngspice log that stopped its transient, if any did."""
+    log = run / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{run} has no run.log")
+    for line in log.read_text(errors="replace").splitlines():
+        if "timestep too small" in line.lower() or line.lower().startswith("doanalyses: ") or "simulation(s) aborted" in line.lower():
+            return line.strip()
+    return None
+
+
+def write_draft(name: str, header: list[str], lines: list[str]) -> Path:
+    """A record run with fewer corners or samples than its own, kept out of doc/runs."""
+    path = Path("build/records") / f"{name}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"# {line}\n" for line in header) + "".join(line + "\n" for line in lines))
+    return path

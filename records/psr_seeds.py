@@ -1,0 +1,58 @@
+"""The psr bench on two other draws of mismatch samples at typical and slow_cold: every run must end and pass its post."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from usvar.measure.records import MeasurementError
+from usvar.reports import variant
+
+NAME = "psr_seeds"
+DEFAULTS = {"seeds": "2,3", "corners": "typical,slow_cold", "samples": 5}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", default=DEFAULTS["seeds"], help="draws of samples, none of them the sign-off's 0")
+    parser.add_argument("--corners", default=DEFAULTS["corners"])
+    parser.add_argument("--samples", type=int, default=DEFAULTS["samples"])
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    seeds = [int(seed) for seed in args.seeds.split(",")]
+    if 0 in seeds or args.samples < 1:
+        parser.error("every seed must differ from the sign-off's 0, with at least one sample")
+    commit = variant.commit()
+
+    # each draw in a folder of its own, both corners at once
+    lines = [f"{'seed':>4} {'run':<24} {'spur_mvpp':>10} {'rejection_db':>12} {'cpu_s':>7}  outcome"]
+    failed = False
+    for seed in seeds:
+        status, folder = variant.simulate_to(Path("build/signoff") / f"{NAME}_{seed}", variant.CONFIG, "psr",
+                                             args.corners, args.samples, seed, args.jobs)
+        failed |= status != 0
+        for corner in args.corners.split(","):
+            for run in variant.seeded_runs(folder, corner, args.samples, seed):
+                stop = variant.stopped(run)
+                try:
+                    figures = variant.figures(run)
+                    spur, rejection = figures["spur_mvpp"], figures["rejection_db"]
+                except (MeasurementError, KeyError) as error:
+                    stop = stop or f"no spur ({error})"
+                if stop:
+                    lines.append(f"{seed:>4} {run.name:<24} {'':>10} {'':>12} {'':>7}  stopped or failed: {stop}")
+                    failed = True
+                    continue
+                lines.append(f"{seed:>4} {run.name:<24} {spur:>10.5f} {rejection:>12.2f} {figures['cpu_s']:>7.1f}  ended")
+
+    header = [f"Recorded by make record-{NAME} at commit {commit} ({variant.VIEW})",
+              f"The psr bench of {variant.CONFIG} with seeds {args.seeds}, corners {args.corners}, "
+              f"{args.samples} mismatch samples each; every run must end and pass its post",
+              "Fail" if failed else "Pass"]
+    print("\n".join(lines))
+    full = (args.seeds, args.corners, args.samples) == tuple(DEFAULTS.values())
+    print(f"written to {(variant.write if full else variant.write_draft)(NAME, header, lines)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
