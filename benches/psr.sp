@@ -40,6 +40,13 @@ rin_n inn_off inn 1k
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
+* The default charge tolerance (1e-14 C, scaled by trtol) leaves the drivers' small
+* internal nodes out of the step control, so on typical sample 3 of seed 1 a step of
+* 1.6 ns ran across the late chain's edges after a PH2 edge. Its Newton failed, and the
+* retries start from the failed iterate, so the run stopped with 'timestep too small' on
+* vdd 29.0 us in. 3e-15 C takes those edges in shorter steps for about a fifth more CPU
+* (note "psr deck stopped on other draws").
+.option chgtol=3e-15
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 * The step is held to 25 ns. Each clock edge restarts the step from a fraction of a
 * nanosecond, so the cap sets only the points of the settled part of each phase, and 25 ns

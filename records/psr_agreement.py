@@ -11,12 +11,30 @@ NAME = "psr_agreement"
 LONG = "psr_long_form"
 FLOOR_MVPP = 0.004
 DEFAULTS = {"corners": "typical", "samples": 2}
+HEADING = f"{'run':<22} {'bench_mvpp':>10} {'long_mvpp':>10} {'apart_mvpp':>10} {'bench_cpu_s':>11} {'long_cpu_s':>10}  outcome"
 
-# The long form's record runs until the kick's ring has fallen to 3% of its size at the
-# fit's start, and its tolerances are the solver's defaults but for reltol.
+# The long form runs until the kick's ring has fallen to 3% of its size at the fit's
+# start, with the solver's default trtol.
 PATCHES = {".option method=gear reltol=1e-3 trtol=50 rshunt=1e12\n": ".option method=gear reltol=1e-4 rshunt=1e12\n",
            ".tran 0.1u 90u 0 25n\n": ".tran 0.1u 350u 0 25n\n"}
 LONG_STOP = "349.6e-6"
+
+
+def judged(short: Path, long: Path) -> tuple[str, bool]:
+    """A sample's line of the table and whether it fails the record."""
+    for line in PATCHES.values():
+        if not variant.holds(long, line):
+            raise MeasurementError(f"{long} did not run the long form ({line.strip()})")
+    try:
+        bench, reference = variant.figures(short), variant.figures(long)
+        apart = abs(bench["spur_mvpp"] - reference["spur_mvpp"])
+        cpu = (bench["cpu_s"], reference["cpu_s"])
+    except (MeasurementError, KeyError) as error:
+        return (f"{short.name:<22} {'':>10} {'':>10} {'':>10} {'':>11} {'':>10}  failed: "
+                f"{variant.stopped(short) or variant.stopped(long) or error}"), True
+    outside = apart > FLOOR_MVPP
+    return (f"{short.name:<22} {bench['spur_mvpp']:>10.5f} {reference['spur_mvpp']:>10.5f} {apart:>10.5f} "
+            f"{cpu[0]:>11.1f} {cpu[1]:>10.1f}  " + (f"apart by more than {FLOOR_MVPP} mVpp" if outside else "agree")), outside
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -36,40 +54,25 @@ def main(argv: list[str] | None = None) -> int:
     deck.write_text(text)
     config = variant.configuration(Path("build/dev") / f"{NAME}.toml", [
         {"name": "psr", "deck": "benches/psr.sp", "post": "python3 benches/psr.py", "minutes": 30},
-        {"name": LONG, "deck": str(deck), "post": f"python3 benches/psr.py --stop {LONG_STOP}", "minutes": 120}])
-    results = {}
+        {"name": LONG, "deck": str(deck), "post": f"python3 benches/psr.py --stop {LONG_STOP}", "minutes": 150}])
+    statuses, folders = {}, {}
     for bench in (LONG, "psr"):
-        status, folder = variant.simulate_to(Path("build/signoff") / f"{NAME}_{bench}", config, bench, args.corners,
-                                             args.samples, jobs=args.jobs)
-        results[bench] = (status, folder)
+        statuses[bench], folders[bench] = variant.simulate_to(Path("build/signoff") / f"{NAME}_{bench}", config, bench,
+                                                              args.corners, args.samples, jobs=args.jobs)
 
     # spur of each sample in both forms
-    lines = [f"{'run':<22} {'bench_mvpp':>10} {'long_mvpp':>10} {'apart_mvpp':>10} {'bench_cpu_s':>11} {'long_cpu_s':>10}  outcome"]
-    failed = any(status != 0 for status, _ in results.values())
+    lines, failed = [HEADING], any(statuses.values())
     for corner in args.corners.split(","):
-        pairs = zip(variant.runs(results["psr"][1], corner, args.samples), variant.runs(results[LONG][1], corner, args.samples))
-        for short, long in pairs:
-            for line in PATCHES.values():
-                if not variant.holds(long, line):
-                    raise MeasurementError(f"{long} did not run the long form ({line.strip()})")
-            try:
-                bench, reference = variant.figures(short), variant.figures(long)
-                apart = abs(bench["spur_mvpp"] - reference["spur_mvpp"])
-            except (MeasurementError, KeyError) as error:
-                lines.append(f"{short.name:<22} {'':>10} {'':>10} {'':>10} {'':>11} {'':>10}  failed: "
-                             f"{variant.stopped(short) or variant.stopped(long) or error}")
-                failed = True
-                continue
-            outside = apart > FLOOR_MVPP
-            failed |= outside
-            lines.append(f"{short.name:<22} {bench['spur_mvpp']:>10.5f} {reference['spur_mvpp']:>10.5f} {apart:>10.5f} "
-                         f"{bench['cpu_s']:>11.1f} {reference['cpu_s']:>10.1f}  "
-                         + (f"apart by more than {FLOOR_MVPP} mVpp" if outside else "agree"))
+        for short, long in zip(variant.runs(folders["psr"], corner, args.samples),
+                               variant.runs(folders[LONG], corner, args.samples)):
+            line, fails = judged(short, long)
+            lines.append(line)
+            failed |= fails
 
     header = [f"Recorded by make record-{NAME} at commit {commit} ({variant.VIEW})",
               f"benches/psr.sp against its long form ({', '.join(line.strip() for line in PATCHES.values())}, fitted to "
-              f"{LONG_STOP} s), corners {args.corners}, {args.samples} mismatch samples each, "
-              f"every spur within {FLOOR_MVPP} mVpp of the long form's",
+              f"{LONG_STOP} s), corners {args.corners}, {args.samples} mismatch samples each, every spur within "
+              f"{FLOOR_MVPP} mVpp of the long form's; signoff sim exited {statuses[LONG]} and {statuses['psr']}",
               "Fail" if failed else "Pass"]
     print("\n".join(lines))
     full = (args.corners, args.samples) == tuple(DEFAULTS.values())
