@@ -40,12 +40,12 @@ rin_n inn_off inn 1k
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 .ic v(xdut.x1p)=0.3 v(xdut.x1n)=0.3 v(xdut.x2p)=0.3 v(xdut.x2n)=0.3
 .option method=gear reltol=1e-3 trtol=50 rshunt=1e12
-* The default charge tolerance (1e-14 C, scaled by trtol) leaves the drivers' small
-* internal nodes out of the step control, so on typical sample 3 of seed 1 a step of
-* 1.6 ns ran across the late chain's edges after a PH2 edge. Its Newton failed, and the
-* retries start from the failed iterate, so the run stopped with 'timestep too small' on
-* vdd 29.0 us in. 3e-15 C takes those edges in shorter steps for about a fifth more CPU
-* (note "psr deck stopped on other draws").
+* A charge under chgtol has its error held to trtol x reltol x chgtol, 0.5 fC at the
+* default 1e-14 C, a large part of what a small gate moves in an edge, so the step control
+* barely sees the drivers' edges. On typical sample 3 of seed 1 one step of 1.1 ns took
+* driver 2's late chain to mid-rail after a PH2 edge, the next step failed, and the
+* retries, which start from the failed iterate, stopped with 'timestep too small' on vdd
+* 29.0 us in. 3e-15 C costs about a fifth more CPU (note "psr deck stopped on other draws").
 .option chgtol=3e-15
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 * The step is held to 25 ns. Each clock edge restarts the step from a fraction of a
