@@ -1066,3 +1066,45 @@ reference criteria, the held decks' wire load and CI's lanes. The rows below clo
        what it reads has changed; the README's second command is the main job.
      - A fresh clone of commit 0b52a2c: the README's set-up, then ``make sim BENCH=ringdown
        CORNER=typical``, f0 36.608 kHz and Q 10.021 in 4.5 minutes.
+
+Supply rejection on the macro
+-----------------------------
+
+The fourteenth round's orders for the supply rejection close here as far as they are
+built: the spur's paths split on the macro, the deck run on other draws, its floor and its
+long form, and the rejection against the ripple's frequency. The design change that the
+split points to is not made, and the stretch row stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - The spur's path split needs each block's supply apart, which a flat macro with one
+       VDD ring joins into one net, and signoff refuses a deck's own copy of a listed cell
+       with other ports.
+     - high
+     - The record draws the macro again with each block's VDD strap cut from the ring and
+       labelled as a pin (a patch of the drawing script's copy), extracts it against a copy
+       of the top level with nine supply ports, and fails unless its merged netlist holds
+       the signed-off devices in their order, so that every mismatch sample is the same
+       draw. One OTA or the bias alone on a clean supply sees the whole ripple between the
+       bias lines and its sources (580 to 975 uV), so the bias and both OTAs are one path.
+     - ``make record-psr_paths`` (doc/runs, psr_paths, commit 1a3be02): the drivers 1.2 to
+       5.8 uV, the OTAs with the bias 3.1 to 9.1 uV, VCMO 2.3 to 5.7 uV at the first two
+       typical samples and the worst of each corner, the CMFBs, networks and ring at most
+       0.61 uV; the paths and the ring add up to the drawn spur within 1.3 uV of V1.
+   * - The rejection curve's 1 kHz point would take 21 to 91 CPU-minutes a run, and none
+       of 1, 10, 100 or 250 kHz folds into 30 to 44 kHz, while 963.4 and 1036.6 kHz, which
+       the clock folds onto f0, were left out.
+     - medium
+     - 10, 36.6, 100, 250, 963.4 and 1036.6 kHz on transistors, each fitted at the ripple's
+       frequency or where the clock folds it; below 10 kHz the z-domain model with the
+       split's phasors, held to the transistors at 10 kHz.
+     - ``make record-psr_curve`` (doc/runs, psr_curve, and doc/psr_curve.png): 86.4 dB or
+       more at 10 kHz, the ripples beside the clock as low as 56.8 dB, the same as at f0
+       within a few dB; ``tests/measure/test_ripple.py``, ``tests/design/test_supply_curve.py``.
+   * - A rippled VCMI is not part of the bench, so it cannot be one of the paths that add
+       up to the spur.
+     - lesser
+     - The record runs VCMI from a divider of the supply beside the sum, as a what-if.
+     - doc/runs, psr_paths: 8.56 and 10.86 uV against 7.28 and 13.92 uV as drawn at typical.

@@ -141,9 +141,11 @@ and a capacitor unit's top plate on the other half's summing node fail LVS). All
 configurations end SIGNOFF PASS. signoff/pending lists what is still short of its goal: the
 stretch row of the supply spur, which gates nothing (55.4 dB at worst, 11 of 20 samples under
 60 dB), the project's own criteria on headroom at rest at -40 C, the overload recovery and
-the full-scale settling at slow_hot, the recovery from a railed start, and the spur's
-path-split records, which do not yet hold on the macro's flat view, the psr bench's refusal
-of one dead start by its drift check rather than the ring, and CI's CPU ratio. The macro's balance and
+the full-scale settling at slow_hot, the recovery from a railed start, the psr bench's refusal
+of one dead start by its drift check rather than the ring, and CI's CPU ratio. The spur's
+paths, split on the macro with each block's VDD strap on a pin of its own, are the drivers'
+early stages, the OTAs' tails with the bias and VCMO in about equal parts, and the stretch
+row needs a change to two of those cells (Usvar datasheet, section Supply rejection). The macro's balance and
 clock-to-reference records, its shield and pair check, the delivery copy and the fill trial
 all pass in CI. Run AR took 25.8 minutes on eight cores and 150.1 CPU-minutes by `times`,
 117 times the median CPU of its own ring-down runs, within the project's budget of 130,
@@ -203,6 +205,13 @@ and the carrier at the twelve combinations of tt, ss and ff, 1.08 and 1.32 V, an
 85 C. `make thd-decomposition` splits V1's THD at 85 C into the solver's share and the
 circuit's (against the step, reltol, half rate and half level, and by integrator).
 
+Records are short scripts in records/, each run by name (`make record-NAME` runs
+records/NAME.py and writes doc/runs/NAME.txt; `make records` lists them): `psr_paths` splits
+the supply spur into its paths on the macro, `psr_curve` gives the rejection against the
+ripple's frequency from 10 kHz to either side of the clock (the model below 10 kHz),
+`psr_seeds` runs the psr bench on two other mismatch draws, `psr_floor` its floor with no
+ripple, and `psr_agreement` holds it to its long form. Each takes its corners as options,
+so that one corner can run alone while working. The older records are still make targets.
 `make switch` and `make driver` record the switch and driver benches at four corners.
 Design benches with no row of their own: `make oppoint` (every OTA device's Vds against its Vdsat
 at three corners, each held point checked against the clocked transient first), `make

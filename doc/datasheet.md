@@ -472,38 +472,38 @@ output stacks' headroom as the circuit's part at 1.08 V).
 The full device tables are in doc/runs (operating_range_devices, and oppoint_typical,
 oppoint_slow_cold and oppoint_fast_hot, which predate the resize).
 
-The closed-loop benches were run at the same twelve combinations on the final layouts by
-`make closed-loop-range` at commit fdd5dcd (doc/runs, closed_loop_range), with every drawn
-cell extracted and the passives of the locked corner whose process each combination takes
-(typical for tt, wcs for ss, bcs for ff): the ring-down, carrier, start-up and overload
-without mismatch and psr with its first mismatch sample. A run that gives no figures stays in
-the record with the line that says why.
+The closed-loop benches were run at the same twelve combinations on the drawn macro's flat
+extraction by `make closed-loop-range`'s two signoff runs (doc/runs, closed_loop_range), the
+ring-down, carrier, start-up and overload without mismatch at commit 30f9116 and psr with its
+first mismatch sample at commit a11f97d, whose only change to the benches, circuits and
+layout is the psr deck's charge tolerance. Each combination takes the passives of the
+locked corner whose process it takes (typical for tt, wcs for ss, bcs for ff). A run that
+gives no figures would stay in the record with the line that says why.
 
 | Process | VDD (V) | Temp (C) | Ring-down f0 (kHz) | Ring-down Q | THD of V1 (dB) | Start-up (us) | Overload recovery (us) | Supply spur, sample 1 (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.08 | -40 | 36.608 | 10.022 | -111.4 | 20.99 | 5.523 | 59.8 |
-| tt | 1.08 | 85 | 36.606 | 10.015 | -103.8 | 19.99 | 9.523 (late) | 58.8 |
-| tt | 1.32 | -40 | 36.608 | 10.025 | -106.0 | 22.99 | 5.523 | 58.6 |
-| tt | 1.32 | 85 | 36.607 | 10.019 | -106.9 | 21.99 | 5.523 | 58.1 |
-| ss | 1.08 | -40 | 36.608 | 10.023 | -105.5 | 20.99 | 5.523 | 62.1 |
-| ss | 1.08 | 85 | 36.606 | 10.016 | -96.0 | 20.99 | 9.523 (late) | 59.8 |
-| ss | 1.32 | -40 | 36.608 | 10.026 | -103.2 | 23.99 | 5.523 | 59.2 |
-| ss | 1.32 | 85 | 36.607 | 10.021 | -98.5 | 22.99 | 5.523 | 58.6 |
-| ff | 1.08 | -40 | 36.608 | 10.021 | -112.0 | 19.99 | 5.523 | 58.7 |
-| ff | 1.08 | 85 | 36.606 | 10.012 | -103.1 | 19.99 | 9.523 (late) | 57.7 |
-| ff | 1.32 | -40 | 36.608 | 10.024 | -104.2 | 22.99 | 5.523 | 57.8 |
-| ff | 1.32 | 85 | 36.606 | 10.016 | -113.8 | 20.99 | 5.523 | 56.4 |
+| tt | 1.08 | -40 | 36.608 | 10.022 | -117.2 | 20.99 | 5.523 | 62.5 |
+| tt | 1.08 | 85 | 36.606 | 10.015 | -103.6 | 19.99 | 9.523 (late) | 61.0 |
+| tt | 1.32 | -40 | 36.608 | 10.025 | -109.7 | 22.99 | 5.523 | 64.5 |
+| tt | 1.32 | 85 | 36.607 | 10.019 | -105.5 | 21.99 | 5.523 | 62.2 |
+| ss | 1.08 | -40 | 36.608 | 10.023 | -105.9 | 20.99 | 5.523 | 60.0 |
+| ss | 1.08 | 85 | 36.606 | 10.016 | -95.4 | 20.99 | 9.523 (late) | 60.8 |
+| ss | 1.32 | -40 | 36.608 | 10.026 | -110.0 | 23.99 | 5.523 | 63.8 |
+| ss | 1.32 | 85 | 36.607 | 10.021 | -97.6 | 22.99 | 5.523 | 62.3 |
+| ff | 1.08 | -40 | 36.608 | 10.021 | -110.9 | 19.99 | 5.523 | 63.6 |
+| ff | 1.08 | 85 | 36.606 | 10.012 | -104.8 | 19.99 | 9.523 (late) | 61.0 |
+| ff | 1.32 | -40 | 36.608 | 10.024 | -108.8 | 22.99 | 5.523 | 65.4 |
+| ff | 1.32 | 85 | 36.606 | 10.016 | -102.8 | 20.99 | 5.523 | 62.1 |
 
-Every deck ran to its end at all twelve combinations, the ring-down at ss, 1.32 V and -40 C
-among them (f0 36.608 kHz, Q 10.026). f0 stays within 36.606 to 36.608 kHz and Q within 10.012
-to 10.026, THD of V1 at -96.0 dB or lower (a bound at the fit's floor) and the start-up at
-19.99 to 23.99 us. The overload recovers in 5.523 us at nine combinations and in 9.523 us at
-1.08 V and 85 C at every process, past the 8.7 us of the project's own overload rows (signoff/pending, overload_slow_hot).
-That record's post gave no f0 or Q for a late recovery; it now fits them from the recovery
-on, and a single run on the macro at tt and ss, 1.08 V, 85 C (commit 6747fcc) gives 9.523 us
-with f0 36.592 and 36.583 kHz and Q 9.959 and 9.955. The supply spur's first
-mismatch sample lies at 56.4 to 62.1 dB, every one inside the 46 dB row and all but one under
-the 60 dB stretch row.
+Every deck ran to its end at all twelve combinations. f0 stays within 36.606 to 36.608 kHz
+and Q within 10.012 to 10.026, THD of V1 at -95.4 dB or lower (a bound at the fit's floor)
+and the start-up at 19.99 to 23.99 us, as on the cells' view before the macro was drawn.
+The overload recovers in 5.523 us at nine combinations and in 9.523 us at 1.08 V and 85 C
+at every process, past the 8.7 us of the project's own overload rows (signoff/pending,
+overload_slow_hot), with f0 36.583 to 36.595 kHz and Q 9.955 to 9.965 fitted from the
+recovery on. The supply spur's first mismatch sample lies at 60.0 to 65.4 dB, every one
+inside the 46 dB row; the stretch row's worst samples are the second ones (section Supply
+rejection).
 
 ## Noise
 
@@ -585,8 +585,7 @@ eight samples under 60 dB in run AN, but the draws are not the same: the mismatc
 follow the netlists, so single samples of the macro cannot be set against the cells'.
 Without mismatch the macro's spur at typical is 1.96 uVpp against the cells' 1.14 uVpp, the
 VDD ring and straps coupling to the blocks' nets. The spread over five samples is what the
-row sees, and the stretch row stays open until the paths are split and the spur is designed
-down (signoff/pending).
+row sees (section Paths on the macro).
 The shield keeps metal above the summing nodes out of
 this figure: a VDD strap at the least spacing beside it moves typical samples 1 and 2 by
 0.47 dB at most (`make network-straps`, doc/runs, on the redrawn networks before `make
@@ -650,13 +649,62 @@ post probes is a port or a net of the top level itself, which the macro's top ce
 turn-on had stopped the solver on a dead start or a fault's copy (note "Two planted faults
 that stopped in the solver after the wire load was completed").
 
-On the fully extracted biquad the decomposition no longer splits the paths
-(`make psr-clean-drivers` and `make psr-clean-vcmo`, doc/runs). With VCMO divided from a
-clean supply the first two typical samples give 62.5 and 65.2 dB against 60.5 and 75.8 dB
-as drawn, and with the drivers on a clean supply 54.9 and 56.7 dB, so the driver path and
-another now partly cancel. The phasor fit that takes the paths by difference stops on
-these records, where a slow drift of V1 carries most of the misfit, so the phasors are
-printed only where the fit resolves them.
+### Paths on the macro
+
+The spur's paths were split on the macro itself (`make record-psr_paths`, doc/runs,
+psr_paths, commit 1a3be02). The record draws the macro again with each block's VDD strap
+cut from the ring and brought out to a pin of its own, extracts it against a copy of the
+top level with nine supply ports, and holds its merged netlist to the signed-off one device
+by device, so that each mismatch sample is the same draw. Each path then runs from a clean
+copy of the supply in turn, and its phasor is the drawn spur's less the variant's. The
+table gives V1's tone at f0 in uV peak.
+
+| Sample | As drawn | Drivers | OTAs and bias | VCMO | CMFBs, networks, ring |
+|---|---|---|---|---|---|
+| typical 1 | 7.28 | 1.23 | 3.19 | 5.15 | 0.32 or less |
+| typical 2 | 13.92 | 4.45 | 4.76 | 4.60 | 0.40 or less |
+| slow_cold 2 | 17.08 | 5.06 | 9.05 | 3.57 | 0.51 or less |
+| fast_hot 2 | 14.27 | 5.75 | 3.10 | 5.74 | 0.41 or less |
+| slow_hot 2 | 13.49 | 3.48 | 6.52 | 2.25 | 0.61 or less |
+
+The three paths add almost in phase at the worst samples, and the paths with the ring add
+up to the drawn spur within 1.3 uV. The bias makes every OTA's PMOS gate lines from its own
+strap, so the bias and both OTAs form one path (one OTA alone on a clean supply gives 720
+to 950 uV). VCMI from a divider of the supply, which the bench does not have, gives 8.56 and
+10.86 uV at typical, beside the sum.
+
+Development runs on copies of the split macro trace each path further (note "Supply spur
+paths on the macro"). The driver path is the high level of the two early-phase output
+stages alone, whose ripple the summing-node switches' channel charge follows. The OTA path
+is mostly each tail's drain-source ripple, since a tail with 0.29 V between VDD and the
+pair's sources at slow_cold rejects its supply poorly. All three are common-mode
+disturbances of the outputs and summing nodes, which the capacitors' mismatch turns
+differential: with matched capacitors typical sample 2 falls from 13.9 to 3.7 uV. No
+choice of VCMI helps every sample (0.25 V takes slow_cold sample 3 from 15.2 to 10.7 uV and
+sample 2 from 17.1 to 21.2 uV), and 20 pF on each bias line moves the spur by 0.2 dB.
+
+Taking one path out of slow_cold sample 2 leaves 8.7 to 14.2 uV against the stretch row's
+10 uV, so the row needs two of three changes, each to a drawn cell: the early output stages
+from a rail that does not carry the ripple, an OTA tail that rejects its supply at
+slow_cold (a longer tail at the same current and Vdsat, four times its area), or VCMO
+taken through a filter inside the macro with a path for the start-up. None is made yet, and
+the stretch row stays in signoff/pending.
+
+### Rejection against the ripple's frequency
+
+![Supply rejection against the ripple's frequency](psr_curve.png)
+
+`make record-psr_curve` (doc/runs, psr_curve) runs the psr deck on the macro with its 20
+mVpp of ripple moved to 10, 100 and 250 kHz and to 963.4 and 1036.6 kHz, at typical and
+slow_cold with mismatch samples 1 and 2, and fits V1's tone at the ripple's frequency or
+where the clock folds it. Below 10 kHz the curve is the z-domain model's, from the split's
+phasors with every path taken into integrator 1, which the transistors' fall from f0 to
+10 kHz matches (30.6 dB for integrator 1's transfer against 19.4 dB for integrator 2's).
+The rejection rises by about 30 dB at 10 kHz and 20 to 25 dB at 100 kHz. A ripple beside the
+clock frequency (f_clock plus or minus f0) is sampled onto f0 and meets the filter's full
+gain, so a supply tone there must be held to the same level as one at f0.
+
+### The deck on other draws, its floor and its long form
 
 A small spur can lie so close to the decaying mode that the fit cannot tell the two apart.
 The post then counts the spur at the largest tone of three fits (the mode alone, the mode

@@ -57,8 +57,8 @@ tail's drain-source ripple, which a tail with only 0.29 V between VDD and the pa
 sources at slow_cold rejects poorly, partly cancelled by the PMOS loads. All three paths are common-
 mode disturbances of the outputs and summing nodes, and the capacitors' mismatch (and, less,
 the switches') turns them differential: with matched capacitors sample 2 falls to 3.7 uV.
-The bias lines track VDD already, and no choice of VCMI helps, since the VCMO path is not
-the summing nodes' difference from VCMI alone.
+The bias lines track VDD already, and no choice of VCMI helps every sample, since the VCMO
+path is not the summing nodes' difference from VCMI alone.
 
 ## What a fix needs
 
