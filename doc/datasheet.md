@@ -706,6 +706,27 @@ gain, so a supply tone there must be held to the same level as one at f0.
 
 ### The deck on other draws, its floor and its long form
 
+On draws other than the sign-off's the deck stopped once in 35 runs ('timestep too small'
+on vdd, typical sample 3 of seed 1, 29.0 us in), on a late-phase edge of a driver whose
+small gates the step control barely saw. The deck now sets `.option chgtol=3e-15`, which
+costs about a fifth more CPU (note "psr deck stopped on other draws"). `make
+record-psr_seeds` (doc/runs, psr_seeds, commit 0dea539) runs seeds 1 and 2 with five samples
+at typical and slow_cold: all 20 runs end, at 55.34 to 74.07 dB. With no ripple the same
+deck reads 0.00001 to 0.00057 mVpp at the ten samples of typical and slow_cold (`make
+record-psr_floor`, doc/runs, psr_floor), under a fifth of the stretch row's 0.02 mVpp.
+
+The deck's short record reads the spur low. `make record-psr_agreement` (doc/runs,
+psr_agreement, commit 3d3024c) holds it to a 350 us record at reltol=1e-4 on the first two
+typical samples: 0.01399 against 0.01776 mVpp and 0.02779 against 0.03570 mVpp, the second
+0.0079 mVpp apart against the 0.004 mVpp that the floor allows, so the record fails. The
+length, not the tolerance, makes the difference: after the input kick the summing nodes'
+common mode relaxes with a time constant of 5.9 us, which mismatch shows in V1 as 0.3 to 0.8
+uV at the fit's start, and the one-mode fit trades it against the tone. A development fit
+with a settling term beside the mode brings the short record within 0.0002 mVpp of the long
+one (note "psr fit read the spur low beside the kick's settling"). The post does not use it
+yet, so the rejection figures above may be up to about 2 dB high, and signoff/pending
+carries the agreement as its own row.
+
 A small spur can lie so close to the decaying mode that the fit cannot tell the two apart.
 The post then counts the spur at the largest tone of three fits (the mode alone, the mode
 with a slow drift, the mode with a second mode), each plus three of its own standard
