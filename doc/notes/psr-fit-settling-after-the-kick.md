@@ -33,9 +33,9 @@ circuit at ss, 1.08 V, 85 C"), where it was taken for the solver's wander.
 
 ## Fix
 
-usvar.measure.tones fits a settling term A r^n beside the tones and the mode when asked
-(`--settling`), with r refined together with the mode's pole and held to fall to a twentieth
-over the record. On the agreement record's own runs it reads:
+A development fit took a settling term A r^n beside the tones and the mode, with r refined
+together with the mode's pole and held to fall to a twentieth over the record. It is not in
+usvar.measure.tones yet. On the agreement record's own runs it reads:
 
 | Run | Bench, one mode | Bench, with settling | Long form, one mode | Long form, with settling | Settling at 29 us |
 |---|---|---|---|---|---|
@@ -43,5 +43,6 @@ over the record. On the agreement record's own runs it reads:
 | typical sample 2 | 0.02779 | 0.03586 | 0.03570 | 0.03585 | 0.61 uV, 5.92 us |
 
 The bench then agrees with the long form within 0.0002 mVpp, and the misfit falls to 0.0005
-to 0.0007 uV rms. The psr post does not use it yet, because it moves the sign-off's own
-figures by more than the 0.004 mVpp floor, mostly upward.
+to 0.0007 uV rms. The psr post does not use it yet: it moves the sign-off's own figures by
+more than the 0.004 mVpp floor, mostly upward, and it has not been run on every sample of the
+row. The agreement stays in signoff/pending until the post takes it.
