@@ -1100,9 +1100,10 @@ split points to is not made, and the stretch row stays in signoff/pending.
      - 10, 36.6, 100, 250, 963.4 and 1036.6 kHz on transistors, each fitted at the ripple's
        frequency or where the clock folds it; below 10 kHz the z-domain model with the
        split's phasors, held to the transistors at 10 kHz.
-     - ``make record-psr_curve`` (doc/runs, psr_curve, and doc/psr_curve.png): 86.4 dB or
-       more at 10 kHz, the ripples beside the clock as low as 56.8 dB, the same as at f0
-       within a few dB; ``tests/measure/test_ripple.py``, ``tests/design/test_supply_curve.py``.
+     - ``make record-psr_curve`` (doc/runs, psr_curve, commit a11f97d, and doc/psr_curve.png):
+       86.5 dB or more at 10 kHz, 79.7 dB or more at 100 kHz, the ripples beside the clock as
+       low as 56.6 dB, within a few dB of f0's; the model within its bound of the transistors
+       at 10 kHz; ``tests/measure/test_ripple.py``, ``tests/design/test_supply_curve.py``.
    * - A rippled VCMI is not part of the bench, so it cannot be one of the paths that add
        up to the spur.
      - lesser

@@ -700,7 +700,13 @@ slow_cold with mismatch samples 1 and 2, and fits V1's tone at the ripple's freq
 where the clock folds it. Below 10 kHz the curve is the z-domain model's, from the split's
 phasors with every path taken into integrator 1, which the transistors' fall from f0 to
 10 kHz matches (30.6 dB for integrator 1's transfer against 19.4 dB for integrator 2's).
-The rejection rises by about 30 dB at 10 kHz and 20 to 25 dB at 100 kHz. A ripple beside the
+All 24 transistor runs ended (commit a11f97d, 3,884 CPU-s). The rejection rises to 86.5 dB
+or more at 10 kHz and 79.7 dB or more at 100 kHz, and the model meets the transistors at 10
+kHz within its bound (93.2 against 96.3 dB at typical sample 1, 86.1 against 86.5 dB at
+slow_cold sample 2); below, it falls by 20 dB a decade, 126.8 dB or more at 100 Hz. The
+record took the split's phasors in the fit's frame, which leaves the model's magnitudes
+unchanged but overstates the residual in its 10 kHz check; the inputs in records/inputs are
+since turned into the curve's frame. A ripple beside the
 clock frequency (f_clock plus or minus f0) is sampled onto f0 and meets the filter's full
 gain, so a supply tone there must be held to the same level as one at f0.
 
