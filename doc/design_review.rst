@@ -1109,3 +1109,46 @@ split points to is not made, and the stretch row stays in signoff/pending.
      - lesser
      - The record runs VCMI from a divider of the supply beside the sum, as a what-if.
      - doc/runs, psr_paths: 8.56 and 10.86 uV against 7.28 and 13.92 uV as drawn at typical.
+   * - On another fixed seed the psr deck stopped on one draw of five ('timestep too small'
+       on vdd), so a row whose runs stop on a fresh draw was not yet a row that holds.
+     - medium
+     - ``.option chgtol=3e-15`` in the deck, so that the drivers' small gates enter the step
+       control; a driver's late-phase edge had been taken in one step that Newton could not
+       close (note "psr deck stopped on other draws"); about a fifth more CPU a run.
+     - ``make record-psr_seeds`` (doc/runs, psr_seeds, commit 0dea539): seeds 1 and 2, five
+       samples at typical and slow_cold, all 20 runs end (55.34 to 74.07 dB); the
+       twelve-combination psr runs and the curve's 24 runs end as well.
+   * - The no-ripple floor had to be made again on the macro, at most a fifth of the stretch
+       row's 0.02 mVpp; the last record read 6.45 uVpp on one sample, on the cells' view.
+     - lesser
+     - The floor remade on the macro with the deck as it stands, ten samples.
+     - ``make record-psr_floor`` (doc/runs, psr_floor, commit 0dea539): 0.00001 to 0.00057
+       mVpp at typical and slow_cold.
+   * - The clocked-cost record's 0.01 mVpp says nothing at the stretch row's 0.02 mVpp, so
+       any shortening of the psr deck had to be held to its long form within the floor.
+     - medium
+     - A record of the deck against a 350 us record at reltol=1e-4. It misses: the one-mode
+       fit trades the summing nodes' common-mode settling after the kick (tau 5.9 us) against
+       the tone and reads the spur low; a fit with a settling term closes it in development
+       runs but is not yet in the post (note "psr fit read the spur low beside the kick's
+       settling").
+     - ``make record-psr_agreement`` (doc/runs, psr_agreement, commit 3d3024c): typical
+       sample 2 0.02779 against 0.03570 mVpp, 0.0079 apart against 0.004; signoff/pending,
+       psr_agreement.
+   * - The stretch row needs a design change that the split points to, so that every sample
+       is 60 dB below the ripple at four corners.
+     - high
+     - Not made. The split and development runs on copies show that the row needs two of
+       three changes to drawn cells (the early output stages from a rail without ripple, an
+       OTA tail that rejects its supply at slow_cold, VCMO filtered inside the macro with a
+       start-up path); no reference or bias decoupling that leaves the cells as drawn helps
+       every sample.
+     - signoff/pending, supply_spur_stretch, with the best figure (55.35 dB, slow_cold
+       sample 2) and note "Supply spur paths on the macro".
+   * - The twelve-combination closed-loop record was from the cells' view.
+     - lesser
+     - Run again on the macro's flat extraction.
+     - doc/runs, closed_loop_range (commits 30f9116 and a11f97d): every deck ran to its end;
+       f0 36.606 to 36.608 kHz, Q 10.012 to 10.026, start-up 19.99 to 23.99 us, the supply
+       spur's first sample 60.0 to 65.4 dB, the overload's 9.523 us at 1.08 V and 85 C as
+       before.
