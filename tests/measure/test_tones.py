@@ -424,3 +424,64 @@ def test_the_solvers_wander_is_bounded_and_a_large_one_refused():
     assert TRUE_SPUR < result.fundamental_bound < 6 * TRUE_SPUR
     with pytest.raises(MeasurementError, match="not steady tones with one decaying mode"):
         fit(beside_the_mode(5, noise=0.02e-6) + wandering(1.5e-6, seed=11), RATE, F0, 3, floor=5e-6, bound=True)
+
+
+# Settling term
+
+def settling_record(amplitude, radius=0.845, tone=TRUE_SPUR * 3, count=61):
+    """A spur beside the kicked mode with a common-mode settling that starts with the record, as after the supply's kick."""
+    samples = record(count=count, first=29, mode=4.7e-3, tone=tone, natural=36.608e3)
+    return samples + amplitude * radius ** np.arange(count)
+
+
+@pytest.mark.parametrize("amplitude", [1.5e-6, -1.5e-6])
+def test_a_settling_term_biases_the_one_mode_fit_and_is_fitted_apart(amplitude):
+    samples = settling_record(amplitude)
+    alone = fit(samples, RATE, F0, 3, floor=5e-6, bound=True)
+    assert abs(alone.fundamental - 3 * TRUE_SPUR) > 0.1 * 3 * TRUE_SPUR
+    result = fit(samples, RATE, F0, 3, floor=5e-6, bound=True, settling=True)
+    assert result.fundamental == pytest.approx(3 * TRUE_SPUR, rel=0.02)
+    assert result.settling_amplitude == pytest.approx(amplitude, rel=0.05)
+    assert result.settling_radius == pytest.approx(0.845, abs=0.005)
+    assert result.residual_rms < 0.01 * alone.residual_rms
+
+
+def test_a_settling_fit_of_a_record_without_settling_keeps_the_tone():
+    samples = record(count=61, first=29, mode=4.7e-3, tone=10e-6, natural=36.608e3)
+    alone = fit(samples, RATE, F0, 3)
+    result = fit(samples, RATE, F0, 3, settling=True)
+    assert result.fundamental == pytest.approx(alone.fundamental, rel=1e-3)
+    assert abs(result.settling_amplitude) < 1e-3 * 10e-6
+
+
+def test_a_settling_term_must_decay_within_the_record():
+    # a slow exponential is a drift, which the settling term may not take
+    samples = settling_record(0.0) + 20e-6 * 0.995 ** np.arange(61)
+    result = fit(samples, RATE, F0, 3, floor=5e-6, bound=True, settling=True)
+    assert result.settling_radius <= 0.05 ** (1 / 61) + 1e-12
+
+
+@pytest.mark.parametrize(
+    "samples, message",
+    [(settling_record(0.6e-6, count=13), "at least 24"),
+     (np.where(np.arange(61) == 30, np.nan, settling_record(0.6e-6)), "non-finite"),
+     (np.random.default_rng(5).normal(0.0, 1e-3, 61), "not steady tones")],
+    ids=["short", "nan", "noise"],
+)
+def test_garbled_records_fail_with_settling(samples, message):
+    with pytest.raises(MeasurementError, match=message):
+        fit(samples, RATE, F0, 3, bound=True, settling=True)
+
+
+def test_cli_settling_prints_its_term():
+    path = staircase("generated_tones_settling.txt", settling_record(0.6e-6, count=70), 29)
+    arguments = (path, "--freq", F0, "--column", 1, "--minus", 3, "--start", 29e-6, "--stop", 91.6e-6,
+                 "--offset", 0.9e-6, "--harmonics", 3, "--ripple-mvpp", 20, "--floor-mvpp", 0.01)
+    done = run_cli(*arguments, "--settling")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["spur_mvpp"] == pytest.approx(2e3 * 3 * TRUE_SPUR, rel=0.02)
+    assert found["settling_uv"] == pytest.approx(0.6, rel=0.05)
+    assert found["settling_us"] == pytest.approx(-1 / math.log(0.845), rel=0.05)
+    plain = figures(run_cli(*arguments).stdout)
+    assert "settling_uv" not in plain

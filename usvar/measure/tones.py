@@ -27,6 +27,10 @@ AT_FLOOR_DB = 1.0
 # from a steady tone at the same frequency.
 LEAST_DECAY = 0.7
 
+# A settling term must fall to this part of its first value over the record, or it could
+# not be told from the offset.
+SETTLING_DECAY = 0.05
+
 # A tone that the fit cannot tell from the mode is counted at its fitted amplitude plus
 # this many standard errors, and so is a level that a row holds from below.
 BOUND_ERRORS = 3.0
@@ -59,6 +63,8 @@ class Fit:
     fundamental_error: float
     resolved: bool = True
     alternative_bound: float = 0.0
+    settling_amplitude: float = 0.0
+    settling_radius: float = 0.0
 
     @property
     def fundamental(self) -> float:
@@ -116,6 +122,9 @@ class Fit:
 
     def mode(self, index: np.ndarray) -> np.ndarray:
         return self.mode_amplitude * self.radius**index * np.cos(self.angle * index + self.mode_phase)
+
+    def settling(self, index: np.ndarray) -> np.ndarray:
+        return self.settling_amplitude * self.settling_radius**index
 
 
 def _basis(index: np.ndarray, omega: float, orders: list[int], radius: float, angle: float) -> np.ndarray:
@@ -175,17 +184,22 @@ def _tone_of(samples, build, poles) -> tuple[float, float]:
     return amplitude, math.sqrt(max(float(direction @ covariance @ direction), 0.0))
 
 
-def _structure(samples, index, omega, orders, radius, angle, largest_radius) -> dict[str, tuple[float, float, float]]:
-    """Share of the misfit's power, fundamental and its error once a drift, or a second mode, joins the fit."""
-    alone = _misfit_power(samples, _basis(index, omega, orders, radius, angle))
+def _structure(samples, index, omega, orders, radius, angle, largest_radius,
+               extra: np.ndarray | None = None) -> dict[str, tuple[float, float, float]]:
+    """Share of the misfit's power, fundamental and its error once a drift, or a second mode, joins the fit.
+
+    extra holds columns that every basis keeps, such as a settling term at its fitted radius.
+    """
+    kept = np.empty((len(index), 0)) if extra is None else extra.reshape(len(index), -1)
+    alone = _misfit_power(samples, np.column_stack([_basis(index, omega, orders, radius, angle), kept]))
     scaled = index / len(index)
 
     def with_drift(pole):
-        return np.column_stack([_basis(index, omega, orders, *pole), scaled, scaled**2])
+        return np.column_stack([_basis(index, omega, orders, *pole), kept, scaled, scaled**2])
 
     def with_second(poles):
         envelope = poles[2] ** index
-        return np.column_stack([_basis(index, omega, orders, *poles[:2]),
+        return np.column_stack([_basis(index, omega, orders, *poles[:2]), kept,
                                 envelope * np.cos(poles[3] * index), envelope * np.sin(poles[3] * index)])
 
     def misfit(build):
@@ -228,8 +242,11 @@ def _check_record(samples: np.ndarray, rate: float, frequency: float, minimum_pe
 
 def fit(samples, rate: float, frequency: float, harmonics: int = 1,
         maximum_residual: float = MAXIMUM_RESIDUAL, floor: float = 0.0,
-        minimum_periods: float = MINIMUM_PERIODS, bound: bool = False) -> Fit:
+        minimum_periods: float = MINIMUM_PERIODS, bound: bool = False, settling: bool = False) -> Fit:
     """Fit tones at frequency times 1 to harmonics, an offset and R^n cos(theta n + phi).
+
+    With settling, a term A r^n joins them, for a record that starts while a common mode
+    settles and shows through mismatch. It must fall to a twentieth over the record.
 
     The tone amplitudes are peak values. Harmonics at or above Nyquist are left out.
     The residual is the rms misfit over the rms of the fitted signal without its offset.
@@ -245,8 +262,9 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     omega = 2 * math.pi * frequency / rate
     orders = [order for order in range(1, harmonics + 1) if order * omega < math.pi * (1 - NYQUIST_MARGIN)]
     index = np.arange(len(samples), dtype=float)
-    if len(samples) < 2 * len(orders) + 8:
-        raise MeasurementError(f"{len(samples)} samples are too few for {len(orders)} tones and the mode")
+    if len(samples) < 2 * len(orders) + 8 + 2 * settling:
+        raise MeasurementError(f"{len(samples)} samples are too few for {len(orders)} tones and the mode"
+                               + " and a settling term" * settling)
 
     # coarse search over the mode's pole, each point solved for its linear terms
     largest_radius = LEAST_DECAY ** (1 / len(samples))
@@ -270,6 +288,10 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     )
     radius, angle = (float(value) for value in solution.x)
     terms, misfit = _solve(samples, index, omega, orders, radius, angle)
+    settling_radius = 0.0
+    if settling:
+        radius, angle, settling_radius = _settle(samples, index, omega, orders, radius, angle, largest_radius)
+        terms, misfit = _solve_settling(samples, index, omega, orders, (radius, angle, settling_radius))
 
     offset = float(terms[0])
     tones, phases = {}, {}
@@ -277,8 +299,10 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
         cosine, sine = terms[1 + 2 * position : 3 + 2 * position]
         tones[order] = float(math.hypot(cosine, sine))
         phases[order] = float(math.atan2(-sine, cosine))
-    mode_amplitude = float(math.hypot(*terms[-2:]))
-    mode_phase = float(math.atan2(-terms[-1], terms[-2]))
+    mode_at = 1 + 2 * len(orders)
+    mode_amplitude = float(math.hypot(*terms[mode_at : mode_at + 2]))
+    mode_phase = float(math.atan2(-terms[mode_at + 1], terms[mode_at]))
+    settling_amplitude = float(terms[-1]) if settling else 0.0
 
     signal = samples - offset - misfit
     spread = math.sqrt(np.mean(signal**2))
@@ -293,9 +317,13 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
 
     # A misfit that a second mode or a drift leaves can trade the tone against a mode of
     # nearly the same frequency. Its standard error then far exceeds what the record allows.
-    covariance = _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit)[1:3, 1:3]
-    direction = terms[1:3] / tones[1] if tones[1] > 0 else np.array([1.0, 0.0])
-    fundamental_error = math.sqrt(max(float(direction @ covariance @ direction), 0.0))
+    if settling:
+        _, fundamental_error = _tone_of(samples, _settling_basis(index, omega, orders),
+                                        [radius, angle, settling_radius])
+    else:
+        covariance = _standard_errors(samples, index, omega, orders, radius, angle, terms, misfit)[1:3, 1:3]
+        direction = terms[1:3] / tones[1] if tones[1] > 0 else np.array([1.0, 0.0])
+        fundamental_error = math.sqrt(max(float(direction @ covariance @ direction), 0.0))
     allowed = MAXIMUM_TONE_ERROR * max(tones[1], floor, RESOLUTION * spread)
     resolved = fundamental_error <= allowed
     if not resolved and not bound:
@@ -310,8 +338,9 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
     alternative_bound = 0.0
     scale = max(floor, RESOLUTION * spread)
     if not resolved:
+        extra = settling_radius**index if settling else None
         for name, (share, moved, error) in _structure(samples, index, omega, orders, radius, angle,
-                                                      largest_radius).items():
+                                                      largest_radius, extra).items():
             structure = math.sqrt(share) * residual_rms
             if share > LARGEST_SHARE and structure > LARGEST_STRUCTURE * scale:
                 raise MeasurementError(
@@ -322,7 +351,31 @@ def fit(samples, rate: float, frequency: float, harmonics: int = 1,
                 )
             alternative_bound = max(alternative_bound, moved + BOUND_ERRORS * error)
     return Fit(tones, phases, offset, radius, angle, mode_amplitude, mode_phase, omega, residual_rms, residual,
-               fundamental_error, resolved, alternative_bound)
+               fundamental_error, resolved, alternative_bound, settling_amplitude, settling_radius)
+
+
+def _settling_basis(index, omega, orders):
+    return lambda poles: np.column_stack([_basis(index, omega, orders, poles[0], poles[1]), poles[2] ** index])
+
+
+def _solve_settling(samples, index, omega, orders, poles):
+    basis = _settling_basis(index, omega, orders)(poles)
+    terms, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return terms, samples - basis @ terms
+
+
+def _settle(samples, index, omega, orders, radius, angle, largest_radius) -> tuple[float, float, float]:
+    """The mode's pole and the settling term's radius, refined together from several settling radii."""
+    largest_settling = SETTLING_DECAY ** (1 / len(samples))
+    best = (math.inf, None)
+    for start in np.linspace(0.3, largest_settling, 8):
+        poles = _refine(lambda poles: _solve_settling(samples, index, omega, orders, poles)[1],
+                        [radius, angle, min(start, largest_settling * (1 - 1e-9))],
+                        [0.5, 0.0, 0.0], [largest_radius, math.pi, largest_settling], [1e-3, 1e-2, 1e-2])
+        misfit = _solve_settling(samples, index, omega, orders, poles)[1]
+        if float(misfit @ misfit) < best[0]:
+            best = (float(misfit @ misfit), poles)
+    return tuple(float(value) for value in best[1])
 
 
 def labelled(name: str, label: str | None) -> str:
@@ -357,6 +410,8 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
                         help="instant in each period at which the signal is valid, where its level is fitted; "
                              "by default the level comes from the same samples as the THD")
     parser.add_argument("--label", help="name of the signal, put after the first word of every figure")
+    parser.add_argument("--settling", action="store_true",
+                        help="fit a settling term A r^n as well, for a record that starts while a common mode settles")
     args = parser.parse_args(argv)
     if args.kick_mv is not None and not (args.kick_mv > 0 and 0 < args.kick_tolerance < 1):
         parser.error("--kick-mv must be positive and --kick-tolerance between 0 and 1")
@@ -379,7 +434,7 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
     rate = 1 / args.period
     spur_record = args.ripple_mvpp is not None
     result = fit(samples, rate, args.freq, args.harmonics, args.max_residual, floor, args.min_periods,
-                 bound=spur_record)
+                 bound=spur_record, settling=args.settling)
 
     if spur_record:
         if result.fundamental == 0:
@@ -432,6 +487,9 @@ def measure(argv: list[str] | None = None) -> dict[str, float]:
         "fit_residual_uv": 1e6 * result.residual_rms,
         "tone_error_uv": 1e6 * result.fundamental_error,
     })
+    if args.settling:
+        figures.update({"settling_uv": 1e6 * result.settling_amplitude,
+                        "settling_us": -1e6 / (rate * math.log(result.settling_radius)) if result.settling_radius > 0 else 0.0})
     if args.kick_mv is not None:
         if args.start is None:
             raise MeasurementError("a kicked record needs the start of its fit")
@@ -447,7 +505,7 @@ def level_fit(args: argparse.Namespace, rate: float, distortion: Fit) -> Fit:
     """The tone fitted again where the signal is valid, which must agree with the THD's own fit."""
     instants = argparse.Namespace(**{**vars(args), "offset": args.level_offset})
     level = fit(sampled_record(instants), rate, args.freq, args.harmonics, args.max_residual,
-                minimum_periods=args.min_periods)
+                minimum_periods=args.min_periods, settling=args.settling)
     apart = abs(level.fundamental - distortion.fundamental)
     errors = math.hypot(level.fundamental_error, distortion.fundamental_error)
     if apart > BOUND_ERRORS * errors + LEVEL_AGREEMENT * level.fundamental:
