@@ -45,7 +45,8 @@ rin_n inn_off inn 1k
 * barely sees the drivers' edges. On typical sample 3 of seed 1 one step of 1.1 ns took
 * driver 2's late chain to mid-rail after a PH2 edge, the next step failed, and the
 * retries, which start from the failed iterate, stopped with 'timestep too small' on vdd
-* 29.0 us in. 3e-15 C costs about a fifth more CPU (note "psr deck stopped on other draws").
+* 29.0 us in. 3e-15 C costs a tenth to a fifth more CPU (note "psr deck stopped on other
+* draws").
 .option chgtol=3e-15
 .save v(outp) v(outn) v(inp) v(inn) v(vdd_ip) v(vcmo) v(vcmi)
 * The step is held to 25 ns. Each clock edge restarts the step from a fraction of a

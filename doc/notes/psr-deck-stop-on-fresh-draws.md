@@ -51,13 +51,18 @@ The deck sets `.option chgtol=3e-15` on a line of its own, so that the allowed e
 small gate's charge falls to 0.15 fC, and the Makefile's records that patch the option line
 still find it. On the copy at rshunt=1.2e12 the steps after that PH2 edge become 0.17, 0.20,
 0.21, 0.29, 0.43, 0.86 and 1.15 ns in place of 0.27, 0.29, 0.38, 0.54, 1.09 and the failed
-1.6 ns, and the six copies that stopped with the default ended. The cost is about a fifth
-more CPU: typical sample 1 of seed 2 took 131.0 CPU-s and 12,032 points against 109.7 CPU-s
-and 10,513 points, both run side by side, and its spur moved from 0.01296 to 0.01294 mVpp.
-At 1e-15 the same run took 137.7 against 101.5 CPU-s. A tighter trtol went through as well
-but tightens the error of every charge, the integrating capacitors' included.
+1.6 ns, and the six copies that stopped with the default ended. The cost is a tenth to a
+fifth more CPU: typical sample 1 of seed 2 took 131.0 CPU-s and 12,032 points against 109.7
+CPU-s and 10,513 points, both run side by side, and its spur moved from 0.01296 to 0.01294
+mVpp. At 1e-15 the same run took 137.7 against 101.5 CPU-s. On the sign-off's draw at
+typical and slow_cold (five samples each, commit 0dea539, with a copy of the deck without
+the option beside it) the spurs moved by 0.00002 to 0.00053 mVpp, and by 0.00334 mVpp on
+slow_cold sample 3 (0.03042 to 0.02708), all within the 0.004 mVpp floor, and the ten runs
+took 1150.9 CPU-s against 1045.7. A tighter trtol went through as well but tightens the
+error of every charge, the integrating capacitors' included.
 
 Note that this shows the edge that stopped now converges. It cannot show that no other edge
 of another draw will stop, since a stop came once in 35 runs. `make record-psr_seeds` runs
 seeds 1 and 2 at typical and slow_cold with the deck as it stands and fails on any run that
-stops.
+stops. At commit 0dea539 all twenty runs ended (doc/runs/psr_seeds.txt), typical sample 3 of
+seed 1 with a spur of 0.00804 mVpp.
