@@ -33,9 +33,9 @@ circuit at ss, 1.08 V, 85 C"), where it was taken for the solver's wander.
 
 ## Fix
 
-A development fit took a settling term A r^n beside the tones and the mode, with r refined
-together with the mode's pole and held to fall to a twentieth over the record. It is not in
-usvar.measure.tones yet. On the agreement record's own runs it reads:
+usvar.measure.tones fits a settling term A r^n beside the tones and the mode when asked
+(`--settling`), with r refined together with the mode's pole and held to fall to a twentieth
+over the record. On the agreement record's own runs it reads:
 
 | Run | Bench, one mode | Bench, with settling | Long form, one mode | Long form, with settling | Settling at 29 us |
 |---|---|---|---|---|---|
@@ -43,6 +43,20 @@ usvar.measure.tones yet. On the agreement record's own runs it reads:
 | typical sample 2 | 0.02779 | 0.03586 | 0.03570 | 0.03585 | 0.61 uV, 5.92 us |
 
 The bench then agrees with the long form within 0.0002 mVpp, and the misfit falls to 0.0005
-to 0.0007 uV rms. The psr post does not use it yet: it moves the sign-off's own figures by
-more than the 0.004 mVpp floor, mostly upward, and it has not been run on every sample of the
-row. The agreement stays in signoff/pending until the post takes it.
+to 0.0007 uV rms. The psr post does not use it yet, because it moves the sign-off's own
+figures by more than the 0.004 mVpp floor, and upward. On the sign-off's draw at commit
+0dea539 (`signoff sim signoff/usvar.toml psr --corner typical,slow_cold --samples 5`, the
+same runs refitted with `--settling`):
+
+| Sample | typical, one mode | typical, with settling | slow_cold, one mode | slow_cold, with settling |
+|---|---|---|---|---|
+| 1 | 0.01399 | 0.01780 | 0.02003 | 0.02315 |
+| 2 | 0.02779 | 0.03586 | 0.03414 | 0.04323 |
+| 3 | 0.01755 | 0.02609 | 0.02708 | 0.03486 |
+| 4 | 0.00945 | 0.01587 | 0.01267 | 0.01809 |
+| 5 | 0.02130 | 0.02985 | 0.02418 | 0.03323 |
+
+Spurs are in mVpp. Every sample reads 0.003 to 0.009 mVpp more, and the worst, slow_cold
+sample 2, goes from 55.35 to 53.3 dB. Every spur still holds the supply_spur row's 0.1 mVpp. The
+long form was run at typical only, so the slow_cold figures rest on the same fit without a
+long record of their own.
