@@ -9,7 +9,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: records damping-build macro-floorplan macro-ringdown-range macro-mirror macro-references macro-cost all test ratios sim signoff psr-floor stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
+.PHONY: records damping-build macro-floorplan macro-ringdown-range macro-mirror macro-references macro-cost all test ratios sim signoff stopped-clock psr-unpowered psr-bias-open psr-no-kick psr-reference psr-long ringdown-reference ringdown-long carrier-long psr-slow-hot carrier-slow-hot \
 	carrier-frequencies short-psr short-ringdown short-carrier psr-clean-drivers psr-clean-vcmo psr-clean-vcmo-cmfb psr-clean-vcmo-networks psr-phasors ota-nodc ota-mismatch held-start \
 	oppoint switch driver plots clean layout extracted model model-sweeps rows fault-damping-short startup-bias-open \
 	power thd-level thd-plot tie-distance wiring-balance network-plates network-references density switch-vcmi-high \
@@ -134,17 +134,6 @@ stopped-clock: $(DEV)/extracted_stopped_clock.toml $(DEV)/stopped_clock.sp $(DEV
 		echo "$$corner: $$(grep -c . $(STOPPED_CLOCK_RUNS)/$$corner/states.txt) time points, $$(awk '{ total += $$2 } END { printf "%.1f", total / 60 }' $(STOPPED_CLOCK_RUNS)/$$corner/cpu.txt) CPU-minutes" \
 			>> doc/runs/stopped_clock.txt; \
 	done; cat doc/runs/stopped_clock.txt; exit $$status
-
-# psr with no ripple: the solver's floor at f0, with one mismatch sample pair
-POST_psr_floor = python3 benches/psr.py
-$(DEV)/psr_floor.sp: benches/psr.sp | $(DEV)
-	sed 's/^\.param ripple=0.02$$/.param ripple=0/' $< > $@
-	grep -q '^\.param ripple=0$$' $@
-
-psr-floor: $(DEV)/extracted_psr_floor.toml $(DEV)/psr_floor.sp
-	echo "# Recorded by make psr-floor at commit $$(git rev-parse --short HEAD) ($(EXTRACTED_VIEW), typical, 2 mismatch samples)" > doc/runs/psr_floor.txt
-	signoff sim $< psr_floor --corner typical --samples 2 -j $(JOBS) | tee -a doc/runs/psr_floor.txt
-	$(call per_run,extracted_psr_floor,psr_floor,doc/runs/psr_floor.txt)
 
 # psr with the first cut's supply line, offset in the dc field: the supply check must fire
 POST_psr_unpowered = python3 benches/psr.py

@@ -727,11 +727,12 @@ typical samples: 0.01399 against 0.01776 mVpp and 0.02779 against 0.03570 mVpp, 
 0.0079 mVpp apart against the 0.004 mVpp that the floor allows, so the record fails. The
 length, not the tolerance, makes the difference: after the input kick the summing nodes'
 common mode relaxes with a time constant of 5.9 us, which mismatch shows in V1 as 0.3 to 0.8
-uV at the fit's start, and the one-mode fit trades it against the tone. A development fit
-with a settling term beside the mode brings the short record within 0.0002 mVpp of the long
-one (note "psr fit read the spur low beside the kick's settling"). The post does not use it
-yet, so the rejection figures above may be up to about 2 dB high, and signoff/pending
-carries the agreement as its own row.
+uV at the fit's start, and the one-mode fit trades it against the tone. The tone fit's
+settling term (`--settling`) brings the short record within 0.0002 mVpp of the long one and
+reads the sign-off's samples at typical and slow_cold 0.003 to 0.009 mVpp higher (slow_cold
+sample 2 at 53.3 dB; note "psr fit read the spur low beside the kick's settling"). The post
+does not use it yet, so the rejection figures above may be about 2 dB high, and
+signoff/pending carries the agreement as its own row.
 
 A small spur can lie so close to the decaying mode that the fit cannot tell the two apart.
 The post then counts the spur at the largest tone of three fits (the mode alone, the mode
@@ -793,8 +794,9 @@ the long one, whose late samples drift at trtol=50 (f0 fitted from 150 us on is 
 than from 14 us). For psr the spur of sample 2, the one above the 0.01 mVpp that the fit
 must resolve, lies 0.9 dB from the reference and 3.1 dB from the long record. Sample 1's
 spur is 3.5, 6.0 and 10.8 uVpp in the three runs, under 0.01 mVpp in each and near the
-solver's floor, which `make psr-floor` gives as 6.5 and 2.3 uVpp with no ripple at all
-(with the 40 mV kick, commit 9bc2de4), at least 23.8 dB below the 0.1 mVpp row. The kick
+solver's floor, which the former `make psr-floor` gave as 6.5 and 2.3 uVpp with no ripple
+at all (with the 40 mV kick, commit 9bc2de4, before the macro), at least 23.8 dB below the
+0.1 mVpp row; on the macro `make record-psr_floor` now gives 0.6 uVpp at most. The kick
 costs sample 2 0.9 dB against `make psr-no-kick`. The carrier's short and long records
 (`make short-carrier` and `make carrier-long`, commit e05af70) give the same level within
 half a standard error. Their THDs are bounds at the fits' floors, whose fitted V2 THDs agree
