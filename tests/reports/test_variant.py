@@ -97,7 +97,7 @@ def test_stopped_finds_the_stop_and_needs_a_log(tmp_path):
 
 def test_simulate_to_passes_its_folder(tmp_path, monkeypatch):
     commands = []
-    monkeypatch.setattr(variant.subprocess, "run", lambda command: commands.append(command) or type("Done", (), {"returncode": 1})())
+    monkeypatch.setattr(variant.subprocess, "run", lambda command, **options: commands.append(command) or type("Done", (), {"returncode": 1})())
     status, folder = variant.simulate_to(tmp_path / "out", Path("build/dev/psr_floor.toml"), "psr_floor", "typical,slow_cold", 5, 2, 2)
     assert status == 1 and folder == tmp_path / "out" / "spec" / "psr_floor"
     assert commands[0][:4] == ["signoff", "sim", "build/dev/psr_floor.toml", "psr_floor"]

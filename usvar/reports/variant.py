@@ -141,8 +141,7 @@ def write(name: str, header: list[str], lines: list[str]) -> Path:
 def simulate_to(out: Path, config: Path, bench: str, corners: str, samples: int = 0, seed: int | None = None,
                 jobs: int = 1) -> tuple[int, Path]:
     """simulate into a folder of the record's own, so that one record's draws do not empty each other's."""
-    status, _ = simulate(config, bench, corners, samples, seed, jobs, extra=("--out", str(out)))
-    return status, out / "spec" / bench
+    return simulate(config, bench, corners, samples, seed, jobs, out=out)
 
 
 def seeded_runs(folder: Path, corner: str, samples: int, seed: int) -> list[Path]:
