@@ -154,7 +154,9 @@ minutes and 125 times; run AT, commit 4a6ede6 with the start-up decks at 20 ns, 
 the same but bias_startup at fast_hot, one clock period later, in 25.1 minutes, 147.6
 CPU-minutes and 120 times). Run AU, on commit d2eb2ae, took 22.1 minutes and 132.2
 CPU-minutes, but 139 times its ring-downs' median, so the budget stays open in
-signoff/pending (ci_cpu).
+signoff/pending (ci_cpu). Run AW, on commit 83baefa with the psr deck's charge tolerance,
+took 23 minutes and 137.9 CPU-minutes, 160 times its ring-downs' median of 51.8 CPU-s; every
+configuration signed off, the stretch row at 55.36 dB.
 
 ## Benches
 

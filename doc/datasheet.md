@@ -569,17 +569,18 @@ deck and with the former one (outputs alone set, 10 ns) and found every spur wit
 mVpp of the former's (note "Step caps of the clocked benches, and where a looser one
 failed"), and `make clocked-cost` held the deck with the next stage on copies of the IP's
 phases to the former one at the same twenty samples, every spur within 0.0044 mVpp. Run
-AP, on the macro, five mismatch samples a corner:
+AW (commit 83baefa, the deck with its charge tolerance), on the macro, five mismatch samples
+a corner:
 
 | Corner | Samples 1 to 5 (dB) | Worst spur (mVpp) |
 |---|---|---|
-| typical | 62.7, 57.0, 60.9, 66.5, 59.2 | 0.028 |
-| slow_cold | 59.7, 55.3, 57.1, 64.0, 58.2 | 0.035 |
-| fast_hot | 61.8, 56.7, 61.7, 70.3, 57.5 | 0.029 |
-| slow_hot | 60.5, 56.9, 58.4, 65.8, 57.8 | 0.029 |
+| typical | 63.1, 57.1, 61.1, 66.5, 59.5 | 0.028 |
+| slow_cold | 59.99, 55.4, 57.4, 64.0, 58.4 | 0.034 |
+| fast_hot | 62.1, 56.9, 62.2, 71.0, 57.8 | 0.029 |
+| slow_hot | 60.8, 57.1, 58.9, 66.3, 58.1 | 0.028 |
 
 Every sample holds the 46 dB row and every spur is resolved. Eleven of the twenty samples
-miss the stretch row's 60 dB, and the worst is 55.3 dB at slow_cold sample 2 (0.035 mVpp),
+miss the stretch row's 60 dB, and the worst is 55.36 dB at slow_cold sample 2 (0.034 mVpp),
 under the 0.05 mVpp budget. The cells with the estimated wiring gave 56.3 dB at worst and
 eight samples under 60 dB in run AN, but the draws are not the same: the mismatch samples
 follow the netlists, so single samples of the macro cannot be set against the cells'.
@@ -1391,7 +1392,10 @@ minutes and the blocks' lane 20.2, its ring-downs 74.0 CPU-s at the median, so 1
 its start-up runs took 76 to 100 CPU-s against 53 to 74 at 25 ns. Run AU, on commit d2eb2ae
 with the same benches, took 22.1 minutes and 132.2 CPU-minutes, but its ring-downs took only
 57.1 CPU-s at the median (50 to 68), so 139 of them, over the budget: the ring-downs moved
-more than the whole run, and signoff/pending keeps the budget open (ci_cpu). CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
+more than the whole run, and signoff/pending keeps the budget open (ci_cpu). Run AW, on
+commit 83baefa with the psr deck's charge tolerance (a tenth to a fifth more CPU a psr run),
+took 23 minutes and 137.9 CPU-minutes, psr's twenty runs 37.7 of them, and its ring-downs
+51.8 CPU-s at the median (45 to 67), so 160 of them. CPU per run moves with the machine and its load: run AP's ring-downs took 83 to 94
 CPU-s there, and the same commit's clean clone took 28 to 30 CPU-s a ring-down and 92.1
 CPU-minutes in all on another 8-core machine, so the ratio, not the minutes, is the figure
 of the design. The run before run AR on this machine (run AQ, commit 7808390) took 29
