@@ -57,8 +57,8 @@ def main(argv: list[str] | None = None) -> int:
         {"name": LONG, "deck": str(deck), "post": f"python3 benches/psr.py --stop {LONG_STOP}", "minutes": 150}])
     statuses, folders = {}, {}
     for bench in (LONG, "psr"):
-        statuses[bench], folders[bench] = variant.simulate_to(Path("build/signoff") / f"{NAME}_{bench}", config, bench,
-                                                              args.corners, args.samples, jobs=args.jobs)
+        statuses[bench], folders[bench] = variant.simulate(config, bench, args.corners, args.samples, jobs=args.jobs,
+                                                           out=Path("build/signoff") / f"{NAME}_{bench}")
 
     # spur of each sample in both forms
     lines, failed = [HEADING], any(statuses.values())
@@ -74,9 +74,7 @@ def main(argv: list[str] | None = None) -> int:
               f"{LONG_STOP} s), corners {args.corners}, {args.samples} mismatch samples each, every spur within "
               f"{FLOOR_MVPP} mVpp of the long form's; signoff sim exited {statuses[LONG]} and {statuses['psr']}",
               "Fail" if failed else "Pass"]
-    print("\n".join(lines))
-    full = (args.corners, args.samples) == tuple(DEFAULTS.values())
-    print(f"written to {(variant.write if full else variant.write_draft)(NAME, header, lines)}")
+    variant.publish(NAME, header, lines, (args.corners, args.samples) == tuple(DEFAULTS.values()))
     return 1 if failed else 0
 
 

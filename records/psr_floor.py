@@ -45,8 +45,8 @@ def main(argv: list[str] | None = None) -> int:
     deck.write_text(variant.patched(Path("benches/psr.sp").read_text(), DRAWN, PATCH))
     config = variant.configuration(Path("build/dev") / f"{NAME}.toml",
                                    [{"name": NAME, "deck": str(deck), "post": "python3 benches/psr.py", "minutes": 30}])
-    status, folder = variant.simulate_to(Path("build/signoff") / NAME, config, NAME, args.corners, args.samples,
-                                         jobs=args.jobs)
+    status, folder = variant.simulate(config, NAME, args.corners, args.samples, jobs=args.jobs,
+                                      out=Path("build/signoff") / NAME)
 
     # every run's spur against the bound
     lines, failed = [HEADING], status != 0
@@ -60,9 +60,7 @@ def main(argv: list[str] | None = None) -> int:
               f"The psr deck with {PATCH.strip()}, corners {args.corners}, {args.samples} mismatch samples each, "
               f"every spur at most {BOUND_MVPP} mVpp; signoff sim exited {status}",
               "Fail" if failed else "Pass"]
-    print("\n".join(lines))
-    full = (args.corners, args.samples) == tuple(DEFAULTS.values())
-    print(f"written to {(variant.write if full else variant.write_draft)(NAME, header, lines)}")
+    variant.publish(NAME, header, lines, (args.corners, args.samples) == tuple(DEFAULTS.values()))
     return 1 if failed else 0
 
 

@@ -10,12 +10,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from usvar.layout import supply_split  # noqa: E402
-from usvar.measure import records, tones  # noqa: E402
-from usvar.measure.records import MeasurementError  # noqa: E402
-from usvar.reports import variant  # noqa: E402
+from usvar.layout import supply_split
+from usvar.measure import records, tones
+from usvar.measure.records import MeasurementError
+from usvar.reports import variant
 
 FOLDER = Path("build/psr_paths")
 BIQUAD_FILES = ["circuits/usvar_ota.spice", "circuits/usvar_cmfb.spice", "circuits/usvar_bias.spice",

@@ -43,8 +43,8 @@ def main(argv: list[str] | None = None) -> int:
     # each draw in a folder of its own, both corners at once
     lines, statuses, failed = [HEADING], [], False
     for seed in seeds:
-        status, folder = variant.simulate_to(Path("build/signoff") / f"{NAME}_{seed}", variant.CONFIG, "psr",
-                                             args.corners, args.samples, seed, args.jobs)
+        status, folder = variant.simulate(variant.CONFIG, "psr", args.corners, args.samples, seed, args.jobs,
+                                          out=Path("build/signoff") / f"{NAME}_{seed}")
         statuses.append(status)
         failed |= status != 0
         for corner in args.corners.split(","):
@@ -58,9 +58,7 @@ def main(argv: list[str] | None = None) -> int:
               f"{args.samples} mismatch samples each; every run must end and pass its post; "
               f"signoff sim exited {', '.join(map(str, statuses))}",
               "Fail" if failed else "Pass"]
-    print("\n".join(lines))
-    full = (args.seeds, args.corners, args.samples) == tuple(DEFAULTS.values())
-    print(f"written to {(variant.write if full else variant.write_draft)(NAME, header, lines)}")
+    variant.publish(NAME, header, lines, (args.seeds, args.corners, args.samples) == tuple(DEFAULTS.values()))
     return 1 if failed else 0
 
 

@@ -95,10 +95,10 @@ def test_stopped_finds_the_stop_and_needs_a_log(tmp_path):
         variant.stopped(unrun)
 
 
-def test_simulate_to_passes_its_folder(tmp_path, monkeypatch):
+def test_simulate_passes_its_own_folder(tmp_path, monkeypatch):
     commands = []
     monkeypatch.setattr(variant.subprocess, "run", lambda command, **options: commands.append(command) or type("Done", (), {"returncode": 1})())
-    status, folder = variant.simulate_to(tmp_path / "out", Path("build/dev/psr_floor.toml"), "psr_floor", "typical,slow_cold", 5, 2, 2)
+    status, folder = variant.simulate(Path("build/dev/psr_floor.toml"), "psr_floor", "typical,slow_cold", 5, 2, 2, out=tmp_path / "out")
     assert status == 1 and folder == tmp_path / "out" / "spec" / "psr_floor"
     assert commands[0][:4] == ["signoff", "sim", "build/dev/psr_floor.toml", "psr_floor"]
     assert commands[0][commands[0].index("--out") + 1] == str(tmp_path / "out")
@@ -111,3 +111,13 @@ def test_write_draft_keeps_out_of_the_records(tmp_path, monkeypatch):
     assert path == Path("build/records/psr_floor.txt")
     assert path.read_text() == "# Recorded at commit abc\ntypical 0.001\n"
     assert not (tmp_path / "doc").exists()
+
+
+def test_publish_writes_a_whole_run_to_the_records_and_a_part_to_a_draft(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "doc" / "runs").mkdir(parents=True)
+    assert variant.publish("psr_floor", ["Pass"], ["typical 0.001"], True) == Path("doc/runs/psr_floor.txt")
+    assert variant.publish("psr_floor", ["Pass"], ["typical 0.002"], False) == Path("build/records/psr_floor.txt")
+    assert Path("doc/runs/psr_floor.txt").read_text() == "# Pass\ntypical 0.001\n"
+    assert Path("build/records/psr_floor.txt").read_text() == "# Pass\ntypical 0.002\n"
+    assert "typical 0.001" in capsys.readouterr().out

@@ -106,13 +106,16 @@ def simulate(config: Path, bench: str, corner: str, samples: int = 0, seed: int 
     return status, root / "spec" / bench
 
 
-def runs(folder: Path, corner: str, samples: int) -> list[Path]:
-    """The run folders of one corner, sample by sample, each of which must exist."""
-    names = [corner] if samples == 0 else [f"{corner}_sample_{number}" for number in range(1, samples + 1)]
+def _existing(folder: Path, names: list[str]) -> list[Path]:
     missing = [name for name in names if not (folder / name).is_dir()]
     if missing:
         raise MeasurementError(f"{folder} holds no run {', '.join(missing)}")
     return [folder / name for name in names]
+
+
+def runs(folder: Path, corner: str, samples: int) -> list[Path]:
+    """The run folders of one corner, sample by sample, each of which must exist."""
+    return _existing(folder, [corner] if samples == 0 else [f"{corner}_sample_{number}" for number in range(1, samples + 1)])
 
 
 def figures(run: Path) -> dict[str, float]:
@@ -132,25 +135,19 @@ def holds(run: Path, line: str) -> bool:
     return any(candidate.strip() == line.strip() for candidate in text.splitlines())
 
 
-def write(name: str, header: list[str], lines: list[str]) -> Path:
-    path = RECORDS / f"{name}.txt"
+def _write(path: Path, header: list[str], lines: list[str]) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(f"# {line}\n" for line in header) + "".join(line + "\n" for line in lines))
     return path
 
 
-def simulate_to(out: Path, config: Path, bench: str, corners: str, samples: int = 0, seed: int | None = None,
-                jobs: int = 1) -> tuple[int, Path]:
-    """simulate into a folder of the record's own, so that one record's draws do not empty each other's."""
-    return simulate(config, bench, corners, samples, seed, jobs, out=out)
+def write(name: str, header: list[str], lines: list[str]) -> Path:
+    return _write(RECORDS / f"{name}.txt", header, lines)
 
 
 def seeded_runs(folder: Path, corner: str, samples: int, seed: int) -> list[Path]:
     """The run folders of one corner for another draw of samples, numbered as signoff numbers them."""
-    names = [f"{corner}_sample_{abs(seed) % 100_000 * 10_000 + number}" for number in range(1, samples + 1)]
-    missing = [name for name in names if not (folder / name).is_dir()]
-    if missing:
-        raise MeasurementError(f"{folder} holds no run {', '.join(missing)}")
-    return [folder / name for name in names]
+    return _existing(folder, [f"{corner}_sample_{abs(seed) % 100_000 * 10_000 + number}" for number in range(1, samples + 1)])
 
 
 def stopped(run: Path) -> str | None:
@@ -166,7 +163,12 @@ def stopped(run: Path) -> str | None:
 
 def write_draft(name: str, header: list[str], lines: list[str]) -> Path:
     """A record run with fewer corners or samples than its own, kept out of doc/runs."""
-    path = Path("build/records") / f"{name}.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f"# {line}\n" for line in header) + "".join(line + "\n" for line in lines))
+    return _write(Path("build/records") / f"{name}.txt", header, lines)
+
+
+def publish(name: str, header: list[str], lines: list[str], full: bool) -> Path:
+    """A record's table printed, and written to doc/runs when the run was whole, to build/records when not."""
+    print("\n".join(lines))
+    path = (write if full else write_draft)(name, header, lines)
+    print(f"written to {path}")
     return path
